@@ -117,6 +117,26 @@ def step_shift_md() -> str:
     return "\n".join(lines)
 
 
+def pex_md() -> str:
+    """What the extraction holds: tank C per side (both extractions) and the resistance of the
+    extracted wiring from each spiral port to the device terminals."""
+    path = BUILD / "pex" / "pex_summary.json"
+    if not path.exists():
+        return "extraction not run"
+    s = json.loads(path.read_text())
+    rc = s["rc"]
+    names = {"pair_drain": "pair drains", "pair_gate": "pair gates (poly)", "mim": "MiM top plates",
+             "fine": "fine MOS-cap gates (poly)", "switch": "switch S/D", "other": "other"}
+    lines = [f"- C-only extraction: tank wiring C outp {s['C_outp_F'] * 1e15:.1f} fF, outn {s['C_outn_F'] * 1e15:.1f} fF;"
+             f" resistance view: outp {rc['C_outp_F'] * 1e15:.1f} fF, outn {rc['C_outn_F'] * 1e15:.1f} fF"
+             f" ({rc['n_resistors']} extracted resistors).",
+             "", "| net | terminals | R from the spiral port, max (ohm) | mean (ohm) |", "|---|---|---|---|"]
+    for net, kinds in rc["r_pin_to_terminals_ohm"].items():
+        for k, (mx, mean) in sorted(kinds.items()):
+            lines.append(f"| {net} | {names.get(k, k)} | {mx:.2f} | {mean:.2f} |")
+    return "\n".join(lines)
+
+
 def va_md() -> str:
     path = BUILD / "results" / "veriloga.json"
     if not path.exists():
@@ -191,6 +211,9 @@ gives the reason for the one revised limit (fine LSB).
 
 ## FoM and FoM_T (as defined in LaRocca et al.)
 {fom(res)}
+
+## Extraction (Magic: C-only, and R+C of the resistance view, which the extracted benches run)
+{pex_md()}
 
 ## Schematic -> extracted: capacitance of every step (drive bench, differential)
 {step_shift_md()}

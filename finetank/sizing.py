@@ -89,7 +89,7 @@ def draw_and_extract(s: dict) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(yaml.safe_dump(_plain(s), sort_keys=True))
     summ = lflow.main_flow(path, c.BUILD / "layout", log=lambda m: None)
-    pex.build(path, c.BUILD / "layout" / "dco_pex.spice", c.BUILD / "pex")
+    pex.build(path, c.BUILD / "layout", c.BUILD / "pex")
     log(f"  layout {summ['width_um']} x {summ['height_um']} um, DRC {summ['drc_magic']}/{summ['drc_klayout']}, "
         f"LVS {'match' if summ['lvs_pass'] else 'MISMATCH'}; extracted")
 

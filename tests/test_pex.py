@@ -28,16 +28,40 @@ def test_flatten_maps_wrapper_ports():
 
 def test_render_pins_spiral_and_pair():
     f = _flat()
-    full = pex.render(f, SPIRAL)
+    full = pex.render(f, SPIRAL, spiral_halves=2)
     sub = [l for l in full.splitlines() if l.startswith(".subckt dco")][0]
     assert sub.split()[2:] == pex.PINS
     assert "res_generic_m5" not in full and "XL outp outn VDD VSS spiral_lumped" in full
     assert "XMP_1 " in full and "XMF_0 " in full
-    nopair = pex.render(f, SPIRAL, drop_pair=True)
+    nopair = pex.render(f, SPIRAL, drop_pair=True, spiral_halves=2)
     assert "XMP_1 " not in nopair and "XMP_2 " not in nopair
     assert "XMF_0 " in nopair and "XMD " in nopair
-    nosp = pex.render(f, None)
+    nosp = pex.render(f, None, spiral_halves=2)
     assert "spiral_lumped" not in nosp and "res_generic_m5" not in nosp
+
+
+def test_render_checks_spiral_halves():
+    with pytest.raises(ValueError, match="spiral"):
+        pex.render(_flat(), SPIRAL)            # the resistance view must hold no spiral halves
+
+
+def _rc():
+    return pex.flatten((CASES / "mini_rc.spice").read_text(), top="dco_rc")
+
+
+def test_rc_pair_on_network_nodes():
+    f = _rc()
+    assert [pex.is_pair(d) for d in f["devices"]] == [True, True, False]
+    assert "X0 " not in pex.render(f, SPIRAL, drop_pair=True)
+    assert "R0 outp outp.n0 1" in pex.render(f, SPIRAL)
+
+
+def test_rc_terminal_resistance():
+    r = pex.r_to_terminals(_rc(), "outp")
+    par = 1 / (1 / 1 + 1 / 8)                  # pin -> n0: 1 ohm parallel with 4 + 4 ohm
+    assert r["pair_drain"][0] == pytest.approx(par + 2, abs=1e-3)
+    assert r["mim"][0] == pytest.approx(par + 3, abs=1e-3)
+    assert pex.r_to_terminals(_rc(), "outn")["pair_gate"][0] == pytest.approx(10)
 
 
 def test_summary():
@@ -51,15 +75,16 @@ def test_summary():
 def test_pex_sim_op(tmp_path):
     if not shutil.which("ngspice"):
         pytest.skip("ngspice not installed")
-    src = ROOT / "build" / "layout" / "dco_pex.spice"
-    if not src.exists():
+    src = ROOT / "build" / "layout"
+    if not (src / "rc" / "dco_rc.spice").exists():
         if not shutil.which("magic"):
             pytest.skip("magic not installed")
         from finetank.layout import flow
         flow.main_flow(flow.default_sizing(), tmp_path / "layout", log=lambda m: None)
-        src = tmp_path / "layout" / "dco_pex.spice"
+        src = tmp_path / "layout"
     out = tmp_path / "pex"
-    assert pex.main(["--pex", str(src), "--out", str(out)]) == 0
+    assert pex.main(["--layout", str(src), "--out", str(out)]) == 0
+    assert "outp.t" in (out / "dco_pex_sim.spice").read_text()       # R networks are in
     from finetank import tech
     lib = tech.pdk_dir() / "libs.tech/combined/sky130.lib.spice"
     deck = f"""* op

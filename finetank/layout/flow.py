@@ -46,6 +46,45 @@ quit -noprompt
 """
 
 
+def rc_script(cv, cell="dco") -> str:
+    """Resistance + capacitance extraction of the resistance view (spiral -> port pads, see
+    top.draw). Flattened first: extresist only ties its networks to devices in the same cell.
+    The spiral itself is left to its lumped model (its R_s includes the met4 underpasses)."""
+    return cv.tcl(cell) + f"""
+select top cell
+writeall force
+flatten {cell}_rc
+load {cell}_rc
+select top cell
+extract path .
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {cell}_rc.spice
+quit -noprompt
+"""
+
+
+def rc_extract(sizing: dict, out: Path, cell="dco", **draw_kw) -> Path:
+    """Draw the resistance view into out/rc, extract R and C; returns the flat RC netlist."""
+    d = out / "rc"
+    d.mkdir(parents=True, exist_ok=True)
+    cv = top.draw(sizing, d, spiral_ports_only=True, **draw_kw)
+    (d / "rc.tcl").write_text(rc_script(cv, cell))
+    r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "rc.tcl"], d, timeout=600)
+    (d / "magic.log").write_text(r.stdout + r.stderr)
+    net = d / f"{cell}_rc.spice"
+    if r.returncode != 0 or not net.exists():
+        raise RuntimeError(f"RC extraction failed (magic exit {r.returncode}); see {d / 'magic.log'}")
+    return net
+
+
 def run(cmd, cwd, timeout=300, env=None):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
 
@@ -92,6 +131,8 @@ def main_flow(sizing_path: Path, out: Path, fault: str | None = None, guard_ring
     step("magic: draw, extract, gds, lef, drc(full)")
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "dco.tcl"], out, timeout=600)
     (out / "magic.log").write_text(r.stdout + r.stderr)
+    step("magic: resistance view (spiral as port pads), flat R+C extraction")
+    rc_net = rc_extract(sizing, out, guard_ring=guard_ring, shield=shield, fault=fault)
     drc_m = checks.parse_magic_drc(out / "drc_magic.txt")
     (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
     step(f"magic DRC total {drc_m['total']}")
@@ -119,7 +160,7 @@ def main_flow(sizing_path: Path, out: Path, fault: str | None = None, guard_ring
                "drc_magic": drc_m["total"], "drc_klayout": drc_k["total"], "lvs_pass": lvs["pass"],
                "lvs_detail": lvs["detail"], "guard_ring": lc["guard_ring"]["pass"],
                "shield": lc["shield"]["pass"], **area, "fault": fault,
-               "seconds": round(time.time() - t0, 1)}
+               "rc_netlist": str(rc_net.relative_to(out)), "seconds": round(time.time() - t0, 1)}
     (out / "summary.json").write_text(json.dumps(summary, indent=1))
     step("done")
     return summary

@@ -46,7 +46,10 @@ def ref_netlist(sizing: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str | None = None) -> Canvas:
+def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str | None = None,
+         spiral_ports_only=False) -> Canvas:
+    """The whole tile. spiral_ports_only: the resistance-extraction view (spiral -> labelled port
+    pads; everything else identical)."""
     if fault and fault not in FAULTS:
         raise KeyError(f"unknown fault {fault}; known: {sorted(FAULTS)}")
     guard_ring = guard_ring and fault != "no_guard_ring"
@@ -73,6 +76,13 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     G = {n: geo_all[key(*v)] for n, v in var.items()}
     cv = Canvas()
     r = tech.rules()
+
+    def edge_pin(net, layer, rect, **kw):
+        """Tile-edge pin; in the resistance view the spiral's nets are pinned at the spiral."""
+        if spiral_ports_only and net in B.SPIRAL_PORT_NETS.values():
+            cv.paint(layer, rect)
+        else:
+            cv.pin(net, layer, rect, **kw)
 
     def pitch(g):
         bb = G[g + "t"]["bbox"]
@@ -207,8 +217,8 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     cv.hwire("m4", groups[0]["x0"], W, y_outp, bus_w)
     cv.hwire("m4", groups[0]["x0"], W, y_outn, bus_w)
     cv.notes["tank_bus"] = {"layer": "met4", "length_um": W - groups[0]["x0"], "width_um": bus_w}
-    cv.pin("outp", "m4", (W - 1.0, y_outp - bus_w / 2, W, y_outp + bus_w / 2))
-    cv.pin("outn", "m4", (W - 1.0, y_outn - bus_w / 2, W, y_outn + bus_w / 2))
+    edge_pin("outp", "m4", (W - 1.0, y_outp - bus_w / 2, W, y_outp + bus_w / 2))
+    edge_pin("outn", "m4", (W - 1.0, y_outn - bus_w / 2, W, y_outn + bus_w / 2))
     # ---------------------------------------------------------------- right column
     x_tn = xr0 + 1.5                 # outn trunk (met4)
     x_tp = xr1 - 4.0                 # outp trunk (met4)
@@ -335,7 +345,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     cv.pin("VSS", "m1", (0.0, 2.0, 1.6, 3.0), use="GROUND")
     # the lead region below the rings may overhang the active area (met5 only); shield stays clear
     sy0 = tech.snap(max(y_outp - bus_w / 2, y_top_act + 1.5 - gsp.lead_len))
-    ports = B.spiral(cv, gsp, sx0, sy0)
+    ports = B.spiral(cv, gsp, sx0, sy0, ports_only=spiral_ports_only)
     # P1 -> outp bus (met4), P2 -> outn bus (met5 down the channel), CT -> VDD (met4 to the right)
     p1 = ports["P1"]
     cx1 = (p1[0] + p1[2]) / 2
@@ -350,7 +360,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     cv.paint("v4", (ct[0] + 0.6, ct[1] + 0.6, ct[2] - 0.6, ct[3] - 0.6))
     cv.paint("m4", (ct[0], cyv - 1.5, W, cyv + 1.5))
     cv.paint("m4", (ct[0], ct[1], ct[2], ct[3]))
-    cv.pin("VDD", "m4", (W - 1.0, cyv - 1.5, W, cyv + 1.5), use="POWER")
+    edge_pin("VDD", "m4", (W - 1.0, cyv - 1.5, W, cyv + 1.5), use="POWER")
     x_vdd = W - 5.0
     cv.via(x_vdd, cyv, "m3", "m4")
     cv.vwire("m3", x_vdd, rr_top[1], cyv, 0.8)
