@@ -128,7 +128,7 @@ def run(view: str, points: list, s: dict, pushing: bool = True, full: bool = Fal
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
+    ap.add_argument("--view", default="schematic", choices=["schematic", *c.EXTRACTED])
     ap.add_argument("--full", action="store_true", help="every corner x temperature, not only check points")
     a = ap.parse_args(argv)
     spec = spec_mod.load()

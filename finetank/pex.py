@@ -9,8 +9,10 @@ Two extractions come from the layout flow (finetank.layout.flow):
                                 fine-bank routing, the VDD centre-tap lead (met4 under the spiral)
                                 as resistor networks; wiring C lumped on each net's pin node; the
                                 spiral drawn as its three port pads, which are the outp/outn/VDD
-                                pins. This is the sign-off (simulation) view.
-The simulation netlists are a single subckt `dco` with the schematic pin order:
+                                pins. (Its benches: the view `extracted_rc`; see
+                                docs/rc-extraction.md for what it shows.)
+The simulation netlists are a single subckt `dco` with the schematic pin order, one set per
+extraction: dco_pex_sim* (C only: the view `extracted`) and dco_pexrc_sim* (R+C: `extracted_rc`):
   dco_pex_sim.spice           + XL spiral_lumped on the pins (the spiral's own model: R_s with
                               its met4 underpasses, shunt C, substrate R and C)
   dco_pex_sim_nospiral.spice  spiral removed (drive bench drives outp/outn directly)
@@ -268,6 +270,18 @@ def r_to_terminals(flat: dict, net: str) -> dict:
     return {k: (round(max(v), 3), round(sum(v) / len(v), 3)) for k, v in out.items()}
 
 
+def same_devices(rc: dict, c_only: dict) -> None:
+    """The resistance view must hold the LVS-checked tile's devices: same models and sizes, same
+    number of pair fingers. Raises ValueError otherwise."""
+    def sig(flat):
+        return sorted((m, *sorted(p for p in ps if p.split("=")[0] in ("w", "l", "W", "L")))
+                      for _, _, m, ps in flat["devices"])
+    if sig(rc) != sig(c_only):
+        raise ValueError("the resistance view's devices differ from the extracted tile's")
+    if sum(map(is_pair, rc["devices"])) != sum(map(is_pair, c_only["devices"])):
+        raise ValueError("the resistance view and the C-only extraction disagree on the pair")
+
+
 def build(sizing_path: Path, layout: Path, out: Path) -> dict:
     """layout: the layout flow's output folder (dco_pex.spice and rc/dco_rc.spice)."""
     sizing = netlist.load_params(sizing_path)
@@ -278,10 +292,11 @@ def build(sizing_path: Path, layout: Path, out: Path) -> dict:
         raise ValueError("the resistance view holds no extracted resistor")
     sp_txt = spiral.render_subckt(netlist.spiral_geom(sizing), 2.4e9, name="spiral_lumped")
     out.mkdir(parents=True, exist_ok=True)
-    files = {"dco_pex_sim.spice": render(flat, sp_txt),
-             "dco_pex_sim_nospiral.spice": render(flat, None),
-             "dco_pex_sim_nopair.spice": render(flat, sp_txt, drop_pair=True),
-             "dco_pexc_sim.spice": render(flat_c, sp_txt, spiral_halves=2)}
+    files = {}
+    for stem, fl, halves in (("dco_pex_sim", flat_c, 2), ("dco_pexrc_sim", flat, 0)):
+        files[f"{stem}.spice"] = render(fl, sp_txt, spiral_halves=halves)
+        files[f"{stem}_nospiral.spice"] = render(fl, None, spiral_halves=halves)
+        files[f"{stem}_nopair.spice"] = render(fl, sp_txt, drop_pair=True, spiral_halves=halves)
     for f, t in files.items():
         (out / f).write_text(t)
     s = summary(flat_c)
@@ -290,8 +305,7 @@ def build(sizing_path: Path, layout: Path, out: Path) -> dict:
                "n_resistors": sum(1 for r in flat["res"]),
                "r_pin_to_terminals_ohm": {n: r_to_terminals(flat, n) for n in ("outp", "outn", "VDD")}}
     s["n_pair_devices"] = sum(is_pair(d) for d in flat["devices"])
-    if s["n_pair_devices"] != sum(is_pair(d) for d in flat_c["devices"]):
-        raise ValueError("the resistance view and the C-only extraction disagree on the pair")
+    same_devices(flat, flat_c)
     s["files"] = sorted(files)
     (out / "pex_summary.json").write_text(json.dumps(s, indent=1))
     return s

@@ -64,6 +64,15 @@ def test_rc_terminal_resistance():
     assert pex.r_to_terminals(_rc(), "outn")["pair_gate"][0] == pytest.approx(10)
 
 
+def test_rc_must_match_tile_devices():
+    f = _rc()
+    pex.same_devices(f, _rc())
+    g = _rc()
+    g["devices"] = g["devices"][:-1]
+    with pytest.raises(ValueError, match="devices differ"):
+        pex.same_devices(g, f)
+
+
 def test_summary():
     s = pex.summary(_flat())
     assert s["C_outp_F"] == pytest.approx(3.5e-15) and s["C_outn_F"] == pytest.approx(4.5e-15)

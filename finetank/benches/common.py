@@ -21,7 +21,7 @@ class Point:
     corner: str = "tt"
     temp: float = 27.0
     vdd: float = 1.8
-    view: str = "schematic"          # schematic | extracted (CACE's netlist_source)
+    view: str = "schematic"          # schematic | extracted | extracted_rc (CACE's netlist_source)
 
     @property
     def key(self) -> str:
@@ -35,6 +35,10 @@ def load_sizing(path: Path | None = None) -> dict:
     return yaml.safe_load(path.read_text())
 
 
+# extracted views -> simulation netlist stem (finetank.pex): C only, and R + C (extresist)
+EXTRACTED = {"extracted": "dco_pex_sim", "extracted_rc": "dco_pexrc_sim"}
+
+
 def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool = True) -> Path:
     """The DUT netlist file of a view: schematic is rendered here; extracted comes from PEX."""
     suffix = ("" if with_spiral else "_nospiral") + ("" if with_pair else "_nopair")
@@ -43,8 +47,8 @@ def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool 
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(netlist.render_dut(sizing, "sim", with_spiral=with_spiral, with_pair=with_pair))
         return out
-    if view == "extracted":
-        p = BUILD / "pex" / f"dco_pex_sim{suffix}.spice"
+    if view in EXTRACTED:
+        p = BUILD / "pex" / f"{EXTRACTED[view]}{suffix}.spice"
         if not p.exists():
             raise FileNotFoundError(f"{p} missing: run `make pex` first")
         return p

@@ -342,7 +342,11 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     ring = (1.5, 1.5, W - 1.5, y_top_act)
     if guard_ring:
         B.guard_ring(cv, ring)
-    cv.pin("VSS", "m1", (0.0, 2.0, 1.6, 3.0), use="GROUND")
+    # VSS pin on the right edge at the tail row's VSS track: the tail's DC current (and the
+    # mirror reference's) returns straight to the pin, not round the 0.8 um guard-ring met1
+    # (~70 ohm from the tail sources to a bottom-left pin in the R extraction: 2.4 mA x 70 ohm)
+    yvss = tinfo["tracks"]["VSS"]
+    cv.pin("VSS", "m1", (ring[2] - 0.4, yvss - 0.5, W, yvss + 0.5), use="GROUND")
     # the lead region below the rings may overhang the active area (met5 only); shield stays clear
     sy0 = tech.snap(max(y_outp - bus_w / 2, y_top_act + 1.5 - gsp.lead_len))
     ports = B.spiral(cv, gsp, sx0, sy0, ports_only=spiral_ports_only)
