@@ -6,6 +6,8 @@ STAMP := .venv/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 VIEWS ?= schematic,extracted
+# extracted (C only, the sign-off view) | extracted_rc (R + C, docs/rc-extraction.md)
+PEX_VIEW ?= extracted
 
 .PHONY: all venv sizing netlist sim check layout drc lvs pex readback postsim mc30 veriloga datasheet faults mc300 test unit clean
 
@@ -36,7 +38,7 @@ pex: venv
 	$(PY) -m finetank.pex
 
 postsim: venv
-	$(PY) -m finetank.characterise --view extracted
+	$(PY) -m finetank.characterise --view $(PEX_VIEW)
 
 datasheet: venv
 	$(PY) -m finetank.datasheet

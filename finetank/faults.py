@@ -77,7 +77,7 @@ def missing_fine_step(sizing_path: Path, d: Path) -> tuple[bool, str]:
     """Extract the faulted tile and sweep fine codes 0..3 at coarse 16 on it: the step of the
     opened bit (0) must be missing (< 25 % of the intact bit-1 step / 2)."""
     from . import pex
-    pex.build(sizing_path, d, d / "pex")
+    pex.build(sizing_path, d, d / "pex", rc=False)
     s = c.load_sizing(sizing_path)
     rows = tran.run(c.Point("tt", 27.0, view="extracted"), [(16, k) for k in range(4)], s,
                     tag="_fault_fine", tstop=30e-9, window=20e-9, dut=d / "pex" / "dco_pex_sim.spice")

@@ -282,24 +282,30 @@ def same_devices(rc: dict, c_only: dict) -> None:
         raise ValueError("the resistance view and the C-only extraction disagree on the pair")
 
 
-def build(sizing_path: Path, layout: Path, out: Path) -> dict:
-    """layout: the layout flow's output folder (dco_pex.spice and rc/dco_rc.spice)."""
+def build(sizing_path: Path, layout: Path, out: Path, rc: bool = True) -> dict:
+    """layout: the layout flow's output folder (dco_pex.spice and rc/dco_rc.spice). rc=False: the
+    C-only set alone (planted faults whose check runs on the C-only view)."""
     sizing = netlist.load_params(sizing_path)
     layout = Path(layout)
     flat_c = flatten((layout / "dco_pex.spice").read_text())
-    flat = flatten((layout / "rc" / "dco_rc.spice").read_text(), top="dco_rc")
-    if not flat["res"]:
+    flat = flatten((layout / "rc" / "dco_rc.spice").read_text(), top="dco_rc") if rc else None
+    if rc and not flat["res"]:
         raise ValueError("the resistance view holds no extracted resistor")
     sp_txt = spiral.render_subckt(netlist.spiral_geom(sizing), 2.4e9, name="spiral_lumped")
     out.mkdir(parents=True, exist_ok=True)
     files = {}
-    for stem, fl, halves in (("dco_pex_sim", flat_c, 2), ("dco_pexrc_sim", flat, 0)):
+    for stem, fl, halves in (("dco_pex_sim", flat_c, 2), ("dco_pexrc_sim", flat, 0))[:2 if rc else 1]:
         files[f"{stem}.spice"] = render(fl, sp_txt, spiral_halves=halves)
         files[f"{stem}_nospiral.spice"] = render(fl, None, spiral_halves=halves)
         files[f"{stem}_nopair.spice"] = render(fl, sp_txt, drop_pair=True, spiral_halves=halves)
     for f, t in files.items():
         (out / f).write_text(t)
     s = summary(flat_c)
+    s["files"] = sorted(files)
+    if not rc:
+        s["n_pair_devices"] = sum(is_pair(d) for d in flat_c["devices"])
+        (out / "pex_summary.json").write_text(json.dumps(s, indent=1))
+        return s
     s["rc"] = {**{k: v for k, v in summary(flat).items() if k != "floating_nets"},
                "floating_nets": sorted(floating_nets(flat)), "resistors": r_summary(flat),
                "n_resistors": sum(1 for r in flat["res"]),

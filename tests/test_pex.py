@@ -93,12 +93,15 @@ def test_pex_sim_op(tmp_path):
         src = tmp_path / "layout"
     out = tmp_path / "pex"
     assert pex.main(["--layout", str(src), "--out", str(out)]) == 0
-    assert "outp.t" in (out / "dco_pex_sim.spice").read_text()       # R networks are in
+    assert "outp.t" in (out / "dco_pexrc_sim.spice").read_text()       # R networks are in
+    assert "outp.t" not in (out / "dco_pex_sim.spice").read_text()
     from finetank import tech
+    import re
     lib = tech.pdk_dir() / "libs.tech/combined/sky130.lib.spice"
-    deck = f"""* op
+    for net in ("dco_pex_sim.spice", "dco_pexrc_sim.spice"):
+        deck = f"""* op
 .lib {lib} tt
-.include {out / 'dco_pex_sim.spice'}
+.include {out / net}
 VDD vdd 0 1.8
 XD vdd 0 outp outn 0 0 0 0 0 0 0 0 0 dco
 .control
@@ -107,9 +110,8 @@ print -i(VDD)
 .endc
 .end
 """
-    (tmp_path / "op.cir").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    import re
-    m = re.search(r"-i\(vdd\)\s*=\s*([-+0-9.eE]+)", r.stdout, re.I)
-    assert m, r.stdout[-2000:] + r.stderr[-2000:]
-    assert 2e-3 <= float(m.group(1)) <= 3e-3
+        (tmp_path / "op.cir").write_text(deck)
+        r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+        m = re.search(r"-i\(vdd\)\s*=\s*([-+0-9.eE]+)", r.stdout, re.I)
+        assert m, r.stdout[-2000:] + r.stderr[-2000:]
+        assert 2e-3 <= float(m.group(1)) <= 3e-3, net

@@ -18,7 +18,7 @@ def main(argv=None) -> int:
     s = flow.main_flow(a.sizing or flow.default_sizing(), a.out, fault=a.fault,
                        guard_ring=not a.no_guard_ring, shield=not a.no_shield)
     print(json.dumps(s, indent=1))
-    ok = (s["drc_magic"] == 0 and s["drc_klayout"] == 0 and s["lvs_pass"] and s["guard_ring"]
+    ok = (s["drc_magic"] == 0 and s["drc_klayout"] == 0 and s["lvs_pass"] and s["guard_ring"] and s["rc_error"] is None
           and s["shield"] and s["width_um"] <= 300 and s["height_um"] <= 300)
     return 0 if ok else 1
 

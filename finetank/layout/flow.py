@@ -132,7 +132,11 @@ def main_flow(sizing_path: Path, out: Path, fault: str | None = None, guard_ring
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "dco.tcl"], out, timeout=600)
     (out / "magic.log").write_text(r.stdout + r.stderr)
     step("magic: resistance view (spiral as port pads), flat R+C extraction")
-    rc_net = rc_extract(sizing, out, guard_ring=guard_ring, shield=shield, fault=fault)
+    try:
+        rc_net, rc_err = rc_extract(sizing, out, guard_ring=guard_ring, shield=shield, fault=fault), None
+    except RuntimeError as e:      # recorded in the summary; finetank.pex fails without the RC netlist
+        rc_net, rc_err = None, str(e)
+        step(f"resistance view NOT extracted: {e}")
     drc_m = checks.parse_magic_drc(out / "drc_magic.txt")
     (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
     step(f"magic DRC total {drc_m['total']}")
@@ -160,7 +164,7 @@ def main_flow(sizing_path: Path, out: Path, fault: str | None = None, guard_ring
                "drc_magic": drc_m["total"], "drc_klayout": drc_k["total"], "lvs_pass": lvs["pass"],
                "lvs_detail": lvs["detail"], "guard_ring": lc["guard_ring"]["pass"],
                "shield": lc["shield"]["pass"], **area, "fault": fault,
-               "rc_netlist": str(rc_net.relative_to(out)), "seconds": round(time.time() - t0, 1)}
+               "rc_netlist": rc_net and str(rc_net.relative_to(out)), "rc_error": rc_err, "seconds": round(time.time() - t0, 1)}
     (out / "summary.json").write_text(json.dumps(summary, indent=1))
     step("done")
     return summary
