@@ -212,7 +212,7 @@ gives the reason for the one revised limit (fine LSB).
 ## FoM and FoM_T (as defined in LaRocca et al.)
 {fom(res)}
 
-## Extraction (Magic: C-only, and R+C of the resistance view, which the extracted benches run)
+## Extraction (Magic: C only, the signed-off `extracted` view; and R+C of the resistance view, `extracted_rc`, docs/rc-extraction.md)
 {pex_md()}
 
 ## Schematic -> extracted: capacitance of every step (drive bench, differential)

@@ -1,6 +1,8 @@
 """Shared pieces of the benches: DUT files per view, template rendering, waveform analysis."""
 from __future__ import annotations
 
+import os
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,7 +47,13 @@ def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool 
     if view == "schematic":
         out = BUILD / "netlist" / f"dco_sim{suffix}_{sizing_tag(sizing)}.spice"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(netlist.render_dut(sizing, "sim", with_spiral=with_spiral, with_pair=with_pair))
+        text = netlist.render_dut(sizing, "sim", with_spiral=with_spiral, with_pair=with_pair)
+        if not (out.exists() and out.read_text() == text):
+            # concurrent benches share this file: write a private copy, then rename it into place
+            # (a plain write_text let another bench read it half-written: 'unknown subckt dco')
+            tmp = out.with_name(f"{out.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+            tmp.write_text(text)
+            os.replace(tmp, out)
         return out
     if view in EXTRACTED:
         p = BUILD / "pex" / f"{EXTRACTED[view]}{suffix}.spice"
