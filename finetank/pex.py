@@ -235,8 +235,8 @@ def r_to_terminals(flat: dict, net: str) -> dict:
     terminals on it, by kind: {"pair_drain", "pair_gate", "mim", "fine", "switch", "other"} ->
     (max, mean). Solved on the network's Laplacian (node `net` grounded)."""
     import numpy as np
-    edges = [(a, b, _val(v)) for _, (a, b), v, _ in
-             ((r[0], r[1][:2], r[2], r[3]) for r in flat["res"]) if base(a) == net and v != SPIRAL_RES]
+    edges = [(nodes[0], nodes[1], _val(v)) for _, nodes, v, _ in flat["res"]
+             if base(nodes[0]) == net and v != SPIRAL_RES]
     nodes = sorted({n for a, b, _ in edges for n in (a, b)} - {net})
     if not nodes:
         return {}
@@ -302,17 +302,12 @@ def build(sizing_path: Path, layout: Path, out: Path, rc: bool = True) -> dict:
         (out / f).write_text(t)
     s = summary(flat_c)
     s["files"] = sorted(files)
-    if not rc:
-        s["n_pair_devices"] = sum(is_pair(d) for d in flat_c["devices"])
-        (out / "pex_summary.json").write_text(json.dumps(s, indent=1))
-        return s
-    s["rc"] = {**{k: v for k, v in summary(flat).items() if k != "floating_nets"},
-               "floating_nets": sorted(floating_nets(flat)), "resistors": r_summary(flat),
-               "n_resistors": sum(1 for r in flat["res"]),
-               "r_pin_to_terminals_ohm": {n: r_to_terminals(flat, n) for n in ("outp", "outn", "VDD")}}
-    s["n_pair_devices"] = sum(is_pair(d) for d in flat["devices"])
-    same_devices(flat, flat_c)
-    s["files"] = sorted(files)
+    s["n_pair_devices"] = sum(is_pair(d) for d in flat_c["devices"])
+    if rc:
+        same_devices(flat, flat_c)
+        s["rc"] = {**summary(flat), "resistors": r_summary(flat),
+                   "n_resistors": len(flat["res"]),
+                   "r_pin_to_terminals_ohm": {n: r_to_terminals(flat, n) for n in ("outp", "outn", "VDD")}}
     (out / "pex_summary.json").write_text(json.dumps(s, indent=1))
     return s
 
