@@ -6,7 +6,7 @@ STAMP := .venv/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 VIEWS ?= schematic,extracted
-# extracted (C only, the sign-off view) | extracted_rc (R + C, docs/rc-extraction.md)
+# extracted (R + C, the sign-off view, docs/rc-extraction.md) | extracted_c (C only)
 PEX_VIEW ?= extracted
 
 .PHONY: all venv sizing netlist sim check layout drc lvs pex readback postsim mc30 veriloga datasheet faults mc300 test unit clean

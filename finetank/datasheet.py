@@ -127,9 +127,9 @@ def pex_md() -> str:
     rc = s["rc"]
     names = {"pair_drain": "pair drains", "pair_gate": "pair gates (poly)", "mim": "MiM top plates",
              "fine": "fine MOS-cap gates (poly)", "switch": "switch S/D", "other": "other"}
-    lines = [f"- C-only extraction: tank wiring C outp {s['C_outp_F'] * 1e15:.1f} fF, outn {s['C_outn_F'] * 1e15:.1f} fF;"
-             f" resistance view: outp {rc['C_outp_F'] * 1e15:.1f} fF, outn {rc['C_outn_F'] * 1e15:.1f} fF"
-             f" ({rc['n_resistors']} extracted resistors).",
+    lines = [f"- R + C extraction (signed off): tank wiring C outp {rc['C_outp_F'] * 1e15:.1f} fF, outn "
+             f"{rc['C_outn_F'] * 1e15:.1f} fF ({rc['n_resistors']} extracted resistors); C-only extraction: outp "
+             f"{s['C_outp_F'] * 1e15:.1f} fF, outn {s['C_outn_F'] * 1e15:.1f} fF.",
              "", "| net | terminals | R from the spiral port, max (ohm) | mean (ohm) |", "|---|---|---|---|"]
     for net, kinds in rc["r_pin_to_terminals_ohm"].items():
         for k, (mx, mean) in sorted(kinds.items()):
@@ -212,7 +212,7 @@ gives the reason for the one revised limit (fine LSB).
 ## FoM and FoM_T (as defined in LaRocca et al.)
 {fom(res)}
 
-## Extraction (Magic: C only, the signed-off `extracted` view; and R+C of the resistance view, `extracted_rc`, docs/rc-extraction.md)
+## Extraction (Magic: R + C of the resistance view, the signed-off `extracted` view, docs/rc-extraction.md; and C only, `extracted_c`)
 {pex_md()}
 
 ## Schematic -> extracted: capacitance of every step (drive bench, differential)

@@ -79,7 +79,7 @@ def missing_fine_step(sizing_path: Path, d: Path) -> tuple[bool, str]:
     from . import pex
     pex.build(sizing_path, d, d / "pex", rc=False)
     s = c.load_sizing(sizing_path)
-    rows = tran.run(c.Point("tt", 27.0, view="extracted"), [(16, k) for k in range(4)], s,
+    rows = tran.run(c.Point("tt", 27.0, view="extracted_c"), [(16, k) for k in range(4)], s,
                     tag="_fault_fine", tstop=30e-9, window=20e-9, dut=d / "pex" / "dco_pex_sim.spice")
     f = [r["freq"] for r in rows]
     step0, step1 = f[0] - f[1], (f[0] - f[2]) / 2

@@ -61,10 +61,12 @@ def step(sizing: dict, models: dict, tgt: dict) -> dict:
         raise RuntimeError("C_min from parasitics alone exceeds C(f_max): resize the spiral (smaller L)")
     m = max(1, math.ceil(mim_side(2 * fixed_new) / 30.0) ** 2)
     s["fixed"].update(m=m, mim_w=snap(mim_side(2 * fixed_new / m)))
-    # coarse: all on must reach f_lo at the fastest corner
-    need_range = max(c_for_f(mo, tgt["f_lo"]) - c_for_f(mo, tgt["f_hi"]) for mo in models.values())
-    d_unit = min(mo.t.d_coarse[0] for mo in models.values())
-    ratio = need_range / (31 * d_unit)
+    # coarse: all on must reach f_lo at every corner. The bank's measured range (the sum of the
+    # bits, not 31 x bit 0: the extracted MSB lands below 16 units once its routing R is in) is
+    # scaled to what is still needed on top of the new base C and the fine bank
+    d_base = need_base - worst_base
+    ratio = max((c_for_f(mo, tgt["f_lo"]) - (mo.t.c_base + d_base) - sum(mo.t.d_fine)) / sum(mo.t.d_coarse)
+                for mo in models.values())
     s["coarse"]["mim_w"] = snap((s["coarse"]["mim_w"] + MIM_DW) * math.sqrt(ratio) - MIM_DW)
     s["coarse"]["sw_w"] = snap(max(1.0, s["coarse"]["sw_w"] * ratio), 0.05)
     # fine: 15 LSB >= overlap * largest coarse unit step (bit 0), at every corner

@@ -23,7 +23,7 @@ class Point:
     corner: str = "tt"
     temp: float = 27.0
     vdd: float = 1.8
-    view: str = "schematic"          # schematic | extracted | extracted_rc (CACE's netlist_source)
+    view: str = "schematic"          # schematic | extracted (R + C, signed off) | extracted_c (CACE's netlist_source)
 
     @property
     def key(self) -> str:
@@ -37,8 +37,9 @@ def load_sizing(path: Path | None = None) -> dict:
     return yaml.safe_load(path.read_text())
 
 
-# extracted views -> simulation netlist stem (finetank.pex): C only, and R + C (extresist)
-EXTRACTED = {"extracted": "dco_pex_sim", "extracted_rc": "dco_pexrc_sim"}
+# extracted views -> simulation netlist stem (finetank.pex): the signed-off view is R + C (Magic
+# extresist on the resistance view, docs/rc-extraction.md); extracted_c is the C-only extraction
+EXTRACTED = {"extracted": "dco_pexrc_sim", "extracted_c": "dco_pex_sim"}
 
 
 def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool = True) -> Path:

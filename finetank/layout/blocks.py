@@ -10,6 +10,9 @@ from .canvas import Canvas, R
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 TRACK_W, TRACK_P = 0.3, 0.6
+V2_OFF = 0.5       # via2 offset from the stripe's via1 along a met3-doubled track (um)
+M3_BREAK = 0.6     # half-gap left in met3-doubled tracks at a break (um)
+M3_ENC_V2 = 0.065   # via2.5: met3 enclosure of the via2 cut beyond the drawn contact (um)
 
 
 def nfet_params(w, l, side):
@@ -29,14 +32,24 @@ def nfet_geo(geo):
     return {"left": left, "right": right, "pad": pad, "diff": diff}
 
 
-def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=None, straps=()):
+def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=None, straps=(),
+            track_w=TRACK_W, track_p=TRACK_P, m3_nets=(), v2_fill=(), m3_ext=(), m3_breaks=(), gate_ext=None):
     """Row of nf=1 nfets. devs: list of (d, g, s, side). Device k centre at x0+k*pitch; diffusion
     bottom at y0. S on the left stripe, D on the right. track_nets: S/D nets bottom-up (one met2
-    track each). ext: net -> (xa, xb) to stretch its track/gate bus. Returns geometry info."""
+    track each, track_w wide at track_p pitch). m3_nets: tracks doubled in met3 over the stripes
+    (via2 at every stripe; never two adjacent tracks). v2_fill: tracks given via2 (up to a met3
+    sheet the caller draws) in every gap between their via1s. ext: net -> (xa, xb) to stretch its
+    track/gate bus (gate_ext, if given, for the gate buses instead); m3_ext: met3-doubled nets whose met3 also runs to their ext points. A None in
+    devs is an empty slot (its x lands in info["slots"]); m3_breaks: x where the met3 tracks leave
+    a gap (M3_BREAK each side) for another net's via stack. Returns geometry info."""
     ext = ext or {}
-    info = {"tracks": {}, "bus": {}, "x": [], "pads": []}
+    info = {"tracks": {}, "bus": {}, "x": [], "pads": [], "slots": []}
     stripes = {}
-    for k, (d, g, s, side) in enumerate(devs):
+    for k, dev in enumerate(devs):
+        if dev is None:
+            info["slots"].append(x0 + k * pitch)
+            continue
+        d, g, s, side = dev
         geo = geos[side]
         ng = nfet_geo(geo)
         x = x0 + k * pitch
@@ -56,22 +69,54 @@ def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=N
                 cv.paint("m1", (L[0], P[1], Rr[2], L[1] + 0.3))
         sy0, sy1 = L[1], L[3]
     vs = tech.via_size("m1", "m2")
+    vs2 = tech.via_size("m2", "m3")
+    m3w = tech.snap(max(tech.rules()["m3_w"], vs2 + 2 * M3_ENC_V2))
+    for a, b in zip(track_nets, track_nets[1:]):
+        if a in m3_nets and b in m3_nets and track_p < m3w + tech.rules()["m3_s"]:
+            raise ValueError(f"{name}: adjacent met3-doubled tracks {a}, {b} at pitch {track_p}")
     for t, net in enumerate(track_nets):
-        ty = sy0 + 0.35 + t * TRACK_P
-        if ty + 0.3 > sy1:
+        ty = sy0 + 0.2 + track_w / 2 + t * track_p
+        if ty + track_w / 2 + 0.15 > sy1:
             raise ValueError(f"{name}: no room for track {net} (w={w})")
         xs = [ (r[0] + r[2]) / 2 for r in stripes.get(net, [])]
         xa, xb = min(xs), max(xs)
         if net in ext:
             xa, xb = min(xa, ext[net][0]), max(xb, ext[net][1])
-        cv.hwire("m2", xa - 0.25, xb + 0.25, ty, TRACK_W)
+        cv.hwire("m2", xa - 0.25, xb + 0.25, ty, track_w)
         for xc in xs:
             cv.paint("v1", (xc - vs / 2, ty - vs / 2, xc + vs / 2, ty + vs / 2))
             cv.paint("m1", (xc - vs / 2, ty - vs / 2 - 0.07, xc + vs / 2, ty + vs / 2 + 0.07))
+        if net in m3_nets:
+            # parallel met3 over the stripes (to the ext points too for m3_ext nets); via2 beside
+            # each stripe's via1 (a via2 painted over it would replace it), on an m2 pad
+            xvs = _v2_sites(sorted(xs), vs, vs2)
+            span = xvs + xs + (list(ext[net]) if net in m3_ext and net in ext else [])
+            lo, hi = min(span) - m3w / 2, max(span) + m3w / 2
+            cuts = sorted(b for b in m3_breaks if lo < b < hi)
+            edges = [lo] + [e for b in cuts for e in (b - M3_BREAK, b + M3_BREAK)] + [hi]
+            p2 = tech.pad_size("m2") / 2
+            for a, b in zip(edges[::2], edges[1::2]):
+                seg = [xv for xv in xvs if a + vs2 / 2 + 0.1 <= xv <= b - vs2 / 2 - 0.1]
+                if not seg:
+                    raise ValueError(f"{name}: met3 segment of {net} at x {a:.2f}..{b:.2f} has no via2")
+                cv.hwire("m3", a, b, ty, m3w)
+                info.setdefault("m3_vias", {}).setdefault(net, []).extend(seg)
+                for xv in seg:
+                    cv.paint("m2", (xv - p2, ty - p2, xv + p2, ty + p2))
+                    cv.paint("v2", (xv - vs2 / 2, ty - vs2 / 2, xv + vs2 / 2, ty + vs2 / 2))
+        if net in v2_fill:
+            # the track ends count as boundaries (0.1 um m2 enclosure), the via1s with 0.1 um clear
+            e = vs / 2 + 0.1
+            # (an ext point is where the caller lands its own via: kept clear like a via1)
+            sites = sorted(set(xs) | (set(ext[net]) if net in ext else set()))
+            sx = [xa - 0.25 + 0.1 - e] + sites + [xb + 0.25 - 0.1 + e]
+            for a, b in zip(sx, sx[1:]):
+                x0v, x1v = a + e, b - e
+                if x1v - x0v >= vs2:
+                    cv.paint("v2", (x0v, ty - track_w / 2 + 0.05, x1v, ty + track_w / 2 - 0.05))
         info["tracks"][net] = ty
     for side in ("t", "b"):
         pads = [(g, P) for g, sd, P in info["pads"] if sd == side]
-        nets = {g for g, P in pads if g not in ("VSS",) or not any(d == g for d, *_ in devs if False)}
         real = [(g, P) for g, P in pads if not _is_dummy_gate(devs, g)]
         if not real:
             continue
@@ -80,8 +125,9 @@ def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=N
             raise ValueError(f"{name}: gate nets {gnets} on side {side}")
         g = gnets.pop()
         xa, xb = min(P[0] for _, P in real), max(P[2] for _, P in real)
-        if g in ext:
-            xa, xb = min(xa, ext[g][0]), max(xb, ext[g][1])
+        gx = ext if gate_ext is None else gate_ext
+        if g in gx:
+            xa, xb = min(xa, gx[g][0]), max(xb, gx[g][1])
         P = real[0][1]
         by0, by1 = (P[1], P[1] + 0.33) if side == "t" else (P[3] - 0.33, P[3])
         cv.paint("m1", (xa, by0, xb, by1))
@@ -89,6 +135,21 @@ def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=N
     info["stripes"] = stripes
     info["y"] = (sy0, sy1)
     return info
+
+
+def _v2_sites(xs, vs1, vs2, gap=0.3, gap1=0.1):
+    """Via2 x positions along a met3-doubled track: one beside each stripe's via1 (V2_OFF to the
+    right, else left), at least gap1 clear of every via1 and gap of the other via2s, within the stripes'
+    span."""
+    out = []
+    for xc in xs:
+        for cand in (xc + V2_OFF, xc - V2_OFF):
+            if xs[0] - V2_OFF <= cand <= xs[-1] + V2_OFF \
+                    and all(abs(cand - a) >= (vs1 + vs2) / 2 + gap1 for a in xs) \
+                    and all(abs(cand - b) >= vs2 + gap for b in out):
+                out.append(cand)
+                break
+    return out
 
 
 def _is_dummy_gate(devs, g):

@@ -60,6 +60,19 @@ class Canvas:
                     p = max(p, vs / 2 + 0.12)
                 self.paint(m, (x - p, y - p, x + p, y + p))
 
+    def via_array(self, x, y, lo: str, hi: str, w: float, h: float):
+        """Via stack lo -> hi as one w x h contact area per level (Magic cuts it into an array of
+        cuts, and the extraction divides the contact resistance among them), with metal pads."""
+        i0, i1 = tech.STACK.index(lo), tech.STACK.index(hi)
+        for k in range(i0, i1):
+            a, b = tech.STACK[k], tech.STACK[k + 1]
+            vs = tech.via_size(a, b)
+            vw, vh = max(w, vs), max(h, vs)
+            self.paint(tech.VIAS[(a, b)], (x - vw / 2, y - vh / 2, x + vw / 2, y + vh / 2))
+            for m in (a, b):
+                e = max(0.0, (tech.pad_size(m) - vs) / 2)
+                self.paint(m, (x - vw / 2 - e, y - vh / 2 - e, x + vw / 2 + e, y + vh / 2 + e))
+
     def pin(self, net, layer, r, use="SIGNAL", direction="INOUT"):
         self.pins.append((net, layer, R(*r), use, direction))
         self.paint(layer, r)

@@ -13,9 +13,26 @@ from .probe import key, probe
 RES0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
 XHIGH_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
+# S/D track plans of the rows (met2 width / pitch, um): the switch and tail rows have room for wide
+# tracks (their stripes are 4-7 um); the pair row's 2.5 um fingers keep the minimum plan
+SW_TRACKS = {"track_w": 1.2, "track_p": 2.2}
+TANK_BUS_W = 4.0         # met4 tank buses (outp above the P row, outn below the N row), um
+FIX_STUB_W = 3.0         # met4 stub + via4 array from the N fixed cap's top plate, um
+FIX_RISER_W = 4.0        # met5 riser from there down to the outn bus, um
+RIGHT_COL = 62.0         # minimum right-column width (fine, pair, tail rows), um
+PAIR_ROW_MARGIN = 17.0   # right-column width beyond the pair row's finger span, um
+TAIL_TAPS = 3            # empty slots in the pair row where the tail track leaves by met4
+TAIL_DROPS = 3           # met4 drops onto the tail row's tail track
+TAIL_M4_W = 1.0          # met4 width of the tail taps / strap, um
+TRUNK_W = 3.0            # met4 drain trunks (they carry the pair's whole RF current), um
+TRUNK2_OFF = 4.0         # second drain trunks, this far inside the first ones, um
+TRUNK_VIA_W = 1.3        # via3 array from the met3-doubled drain tracks to the met4 trunks, um
+SHEET_ENC = 0.1          # met3 sheet beyond the edge of the switch track it lands on (um)
+TAIL_TRACKS = {"track_w": 0.5, "track_p": 1.1}
+
 # layout faults as data: name -> description (applied by draw())
 FAULTS = {
-    "tank_tail_short": "met3 strap from the outp trunk to the tail connector",
+    "tank_tail_short": "met4 strap from the tail strap to the outp trunk",
     "fine_drain_open": "fine-bank bit 0 MOS caps (both sides) S/D not connected to fb0",
     "mim_spacing": "two MiM units of the MSB placed closer than capm spacing",
     "pair_missized": "one pair finger drawn narrower (layout only)",
@@ -121,7 +138,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     x_fix_end = xf0 + fix_w
     # vertical plan of the coarse block
     y_outn = 4.0                       # outn bus centre
-    bus_w = 2.0
+    bus_w = TANK_BUS_W
     cell_h = {c: B._bb(G[c]["layers"]["m3"]) for c in ("unit", "fixed")}
     y_nrow = y_outn + bus_w / 2 + 1.0 - cell_h["unit"][1]  # cell origin y (N row)
     n_top = y_nrow + cell_h["unit"][3]
@@ -188,17 +205,26 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         info = B.mos_row(cv, f"MS{i}", xc - span / 2, sw_y0, devs, co["sw_w"], co["sw_l"],
                          {"t": G["swt"], "b": G["swb"]}, ppitch, [f"dn{i}", f"dp{i}"],
                          ext={f"dn{i}": (g["xdn"], g["xdn"]), f"dp{i}": (g["xdp"], g["xdp"]),
-                              f"cb{i}": (xg - 0.25, xg)})
+                              f"cb{i}": (xg - 0.25, xg)},
+                         v2_fill=(f"dn{i}", f"dp{i}"), **SW_TRACKS)
         y_dn, y_dp = info["tracks"][f"dn{i}"], info["tracks"][f"dp{i}"]
-        cv.vwire("m3", g["xdn"], y_nrow + m3[3] - 0.1, y_dn + 0.3, 0.6)
-        cv.via(g["xdn"], y_dn, "m2", "m3")
-        cv.vwire("m3", g["xdp"], rb_topc - 0.3, y_prow + m3[1] + 0.1, 0.6)
-        cv.via(g["xdp"], y_dp, "m2", "m3")
-        # bias resistors under the dn / dp verticals
+        # the bit's whole RF current runs bottom plate -> switch -> bottom plate: each side is one
+        # met3 sheet as wide as the cap group (N row up to the dn track, dp track up to the P row),
+        # tied to its track by via2 between every pair of stripes (a 0.6 um riser with one via
+        # stack was ~8 ohm in series with the MSB in the R extraction)
+        hw = SW_TRACKS["track_w"] / 2 + SHEET_ENC
+        cv.paint("m3", (g["x0"], y_nrow + m3[3] - 0.1, g["x1"], y_dn + hw))
+        cv.paint("m3", (g["x0"], y_dp - hw, g["x1"], y_prow + m3[1] + 0.1))
+        # bias resistors under the cap group's ends: RBN to the dn sheet (via), RBP by met1 up to
+        # the dp track's extension (the dn sheet covers the resistors)
         for nm, xv, net in (("RBN", g["xdn"], "dn"), ("RBP", g["xdp"], "dp")):
             cv.inst(RES0P35, f"{nm}{i}", var["rbias"][1], xv, y_rb, rb)
-            if not (fault == "net_open" and nm == "RBP" and i == 0):
+            if nm == "RBN":
                 cv.via(xv, rb_topc, "m1", "m3")
+            else:
+                cv.vwire("m1", xv, rb_topc - 0.2, y_dp, 0.4)
+                if not (fault == "net_open" and i == 0):
+                    cv.via(xv, y_dp, "m1", "m2")
             bot = rb_m1[0]
             cv.paint("m1", (xv + bot[0], y_vss, xv + bot[2], y_rb + bot[3]))
         # gate bus -> cb line (met2) -> left edge
@@ -212,7 +238,10 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     # VSS rail of the coarse block (met1), to the guard ring on the left
     cv.hwire("m1", 1.0, x_coarse_end + 1.0, y_vss, 0.5)
     # tank buses
-    xr1 = xr0 + 62.0
+    # right column: at least RIGHT_COL um, wider when the pair row needs it (row + the two trunks,
+    # the tail connector and their clearances)
+    pw_need = pitch("pair") * (2 * pr["fingers"] + pr["dummies"] + TAIL_TAPS - 1)
+    xr1 = xr0 + max(RIGHT_COL, tech.snap(pw_need + PAIR_ROW_MARGIN))
     W = tech.snap(max(xr1 + 4.0, x_fix_end + 6.0))   # VDD met3 riser at W - 5 clears the caps
     cv.hwire("m4", groups[0]["x0"], W, y_outp, bus_w)
     cv.hwire("m4", groups[0]["x0"], W, y_outn, bus_w)
@@ -270,7 +299,13 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         seq += ["A", "B"] if k % 2 == 0 else ["B", "A"]
     nd = pr["dummies"]
     pdevs = [("VSS", "VSS", "VSS", "b")] * (nd // 2)
-    for c in seq:
+    # empty slots for the tail taps, mirror-symmetric about the row centre (seq is a palindrome,
+    # so the common centroid is kept)
+    n_seq, half = len(seq), [len(seq) * j // (TAIL_TAPS + 1) for j in range(1, TAIL_TAPS // 2 + 1)]
+    slots = set(half) | {n_seq - k for k in half} | ({n_seq // 2} if TAIL_TAPS % 2 else set())
+    for k, c in enumerate(seq):
+        if k in slots:
+            pdevs.append(None)
         pdevs.append(("outp", "outn", "tail", "t") if c == "A" else ("outn", "outp", "tail", "b"))
     pdevs += [("VSS", "VSS", "VSS", "t")] * (nd - nd // 2)
     y_p = y_f + 5.0
@@ -278,10 +313,16 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     px0 = (x_tn + x_tp) / 2 - pw / 2
     x_tail = x_tp - 2.0
     geos = {"t": G["pairt"], "b": G["pairb"]}
+    x_taps = [px0 + k * ppair for k, d in enumerate(pdevs) if d is None]
+    # the drain tracks are doubled in met3 up to the trunks (the m2-only run from the first finger
+    # to a single via stack was ~9-10 ohm carrying the pair's whole RF current); the tail track
+    # leaves by met4 taps in the row's empty slots
     pinfo = B.mos_row(cv, "MP", px0, y_p, pdevs, pr["w_finger"], pr["l"], geos, ppair,
-                      ["tail", "outn", "outp", "VSS"],
-                      ext={"outn": (x_tn, x_tn), "outp": (x_tp, x_tp), "tail": (x_tail, x_tail),
-                           "VSS": (W - 1.5, W - 1.5)})
+                      ["outn", "tail", "outp", "VSS"], m3_nets=("outn", "outp"), m3_ext=("outn", "outp"),
+                      m3_breaks=x_taps,
+                      ext={"outn": (x_tn, x_tp - TRUNK2_OFF), "outp": (x_tn + TRUNK2_OFF, x_tp),
+                           "VSS": (W - 1.5, W - 1.5)},
+                      gate_ext={"outn": (x_tn, x_tn), "outp": (x_tp, x_tp)})
     if fault == "pair_missized":
         # replace the first A finger by a narrower one (same diffusion bottom)
         k = nd // 2
@@ -295,15 +336,19 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         for st in (mg["left"], mg["right"]):
             cv.paint("m1", (xk + st[0], y_p + 0.1, xk + st[2], pinfo["y"][1]))
         cv.paint("m1", (xk + mg["pad"][0], inst.y + mg["pad"][1], xk + mg["pad"][2], pinfo["bus"]["outn"][0] + 0.2))
-    cv.via(x_tn, pinfo["tracks"]["outn"], "m2", "m4")
-    cv.via(x_tp, pinfo["tracks"]["outp"], "m2", "m4")
+    # each drain track is fed from both ends: the trunks (outn left, outp right) and a second met4
+    # trunk at the other end (outn from its bus below, outp from its bus above)
+    for net, xt in (("outn", x_tn), ("outp", x_tp), ("outn", x_tp - TRUNK2_OFF), ("outp", x_tn + TRUNK2_OFF)):
+        cv.via_array(xt, pinfo["tracks"][net], "m3", "m4", TRUNK_VIA_W, 0.0)
+    cv.vwire("m4", x_tp - TRUNK2_OFF, y_outn, pinfo["tracks"]["outn"] + 0.3, TRUNK_W)
+    cv.vwire("m4", x_tn + TRUNK2_OFF, pinfo["tracks"]["outp"] - 0.3, y_outp, TRUNK_W)
     cv.via(x_tn, pinfo["bus"]["outn"][0], "m1", "m4")
     cv.via(x_tp, pinfo["bus"]["outp"][0], "m1", "m4")
     cv.via(W - 1.5, pinfo["tracks"]["VSS"], "m1", "m2")
     # trunks
     p_top_y = max(q[2][3] for q in pinfo["pads"]) + 0.5
-    cv.vwire("m4", x_tn, y_outn, p_top_y, 1.5)
-    cv.vwire("m4", x_tp, finfo["bus"]["outp"][0] - 0.5, y_outp, 1.5)
+    cv.vwire("m4", x_tn, y_outn, p_top_y, TRUNK_W)
+    cv.vwire("m4", x_tp, finfo["bus"]["outp"][0] - 0.5, y_outp, TRUNK_W)
     # tail row: REF, TAIL x n, dummies at the right
     tdevs = [("nbias", "nbias", "VSS", "t")] * tl["fingers_ref"] + [("tail", "nbias", "VSS", "t")] * tl["fingers_tail"]
     tdevs += [("VSS", "VSS", "VSS", "b")] * tl["dummies"]
@@ -313,20 +358,33 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     x_nb = tx0 - 2.0
     tinfo = B.mos_row(cv, "MT", tx0, y_t, tdevs, tl["w_finger"], tl["l"], {"t": G["tailt"], "b": G["tailb"]},
                       tp, ["VSS", "nbias", "tail"],
-                      ext={"nbias": (x_nb, x_nb), "tail": (x_tail, x_tail), "VSS": (W - 1.5, W - 1.5)})
-    cv.via(W - 1.5, tinfo["tracks"]["VSS"], "m1", "m2")
+                      ext={"nbias": (x_nb, x_nb), "VSS": (W - 1.5, W - 1.5)},
+                      m3_nets=("VSS", "tail"), m3_ext=("VSS",), **TAIL_TRACKS)
+    # the tail's DC current leaves on the met3-doubled VSS track, down a via array to the pin (a
+    # shared m2-only run and one via1 raised every source, the reference's too, by ~30 mV)
+    cv.via_array(W - 1.5, tinfo["tracks"]["VSS"], "m1", "m3", 1.0, TAIL_TRACKS["track_w"] - 0.1)
     # nbias: gate bus <-> track at x_nb
     yb = tinfo["bus"]["nbias"][0]
     cv.via(x_nb, tinfo["tracks"]["nbias"], "m1", "m2")
     cv.vwire("m1", x_nb, tinfo["tracks"]["nbias"], yb + 0.1, 0.4)
     B.tap_strip(cv, x_tn + 2.0, W - 1.5, p_top_y + 0.9)
-    # tail connector (met3) between the pair and tail rows
-    cv.via(x_tail, pinfo["tracks"]["tail"], "m2", "m3")
-    cv.via(x_tail, tinfo["tracks"]["tail"], "m2", "m3")
-    cv.vwire("m3", x_tail, pinfo["tracks"]["tail"], tinfo["tracks"]["tail"], 0.5)
+    # tail connection: a via stack in each empty slot of the pair row, met4 up to a met4 strap over
+    # the tap strip, and down onto the tail row's met3 tail track at its via2 sites
+    y_strap = p_top_y + 0.9
+    t_tail = tinfo["tracks"]["tail"]
+    t_sites = tinfo["m3_vias"]["tail"]
+    mids = [(a + b) / 2 for a, b in zip(t_sites, t_sites[1:])]   # between via2s (no stacked via3)
+    drops = [mids[k * (len(mids) - 1) // max(1, TAIL_DROPS - 1)] for k in range(TAIL_DROPS)]
+    for xt in x_taps:
+        cv.via(xt, pinfo["tracks"]["tail"], "m2", "m4")
+        cv.vwire("m4", xt, pinfo["tracks"]["tail"], y_strap, TAIL_M4_W)
+    for xd in drops:
+        cv.via(xd, t_tail, "m3", "m4")
+        cv.vwire("m4", xd, y_strap, t_tail, TAIL_M4_W)
+    xs_strap = x_taps + drops
+    cv.hwire("m4", min(xs_strap) - TAIL_M4_W / 2, max(xs_strap) + TAIL_M4_W / 2, y_strap, TAIL_M4_W)
     if fault == "tank_tail_short":
-        cv.hwire("m3", x_tail, x_tp, pinfo["tracks"]["tail"], 0.5)
-        cv.via(x_tp, pinfo["tracks"]["tail"], "m3", "m4")
+        cv.hwire("m4", max(xs_strap), x_tp, y_strap, TAIL_M4_W)
     if tinfo["x"][-1] + 2 > x_tail:
         raise ValueError("tail row too wide")
     # reference resistor: bottom terminal on the nbias bus, top terminal to VDD
@@ -382,12 +440,15 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     cv.inst(B.MIM, "CNF_0", var["fixed"][1], xo, yo_n, G["fixed"])
     cv.paint("m4", (xo + fm4[0], y_outp, xo + fm4[2], yo_p + fm4[1] + 0.3))
     # (the cell's right m4 stripe is the bottom-plate contact: land the riser inside the top plate)
-    x_outn_riser = tech.snap(xo + fm4[2] - 1.5)
-    yv = tech.snap(yo_n + fm3[3] + 1.5)    # via4 above the cell (no via over the capm)
-    cv.paint("m4", (x_outn_riser - 1.0, yo_n + fm4[3] - 0.3, x_outn_riser + 1.0, yv))
-    cv.via(x_outn_riser, yv, "m4", "m5")
-    cv.via(x_outn_riser, y_outn, "m4", "m5")
-    cv.vwire("m5", x_outn_riser, y_outn, yv, 1.6)
+    # (the riser carries the N fixed cap's whole RF current: ~3.9 ohm when 1.6 um wide with single
+    # via4s, the largest single loss on the tank nets in the R extraction)
+    sw4 = FIX_STUB_W
+    x_outn_riser = tech.snap(xo + fm4[2] - 0.5 - sw4 / 2)
+    yv = tech.snap(yo_n + fm3[3] + 0.5 + sw4 / 2)    # via4 above the cell (no via over the capm)
+    cv.paint("m4", (x_outn_riser - sw4 / 2, yo_n + fm4[3] - 0.3, x_outn_riser + sw4 / 2, yv + sw4 / 2))
+    cv.via_array(x_outn_riser, yv, "m4", "m5", sw4 - 0.4, sw4 - 0.4)
+    cv.via_array(x_outn_riser, y_outn, "m4", "m5", sw4 - 0.4, bus_w - 0.4)
+    cv.vwire("m5", x_outn_riser, y_outn - bus_w / 2, yv + sw4 / 2, FIX_RISER_W)
     # (met3 drawn over the cells' capm would merge the plates in extraction: keep it at the edge)
     xvf = xf0 - 0.6
     cv.paint("m3", (xvf - 0.4, y_top_act, xf0 + 0.1, yo_n + fm3[3] - 0.1))

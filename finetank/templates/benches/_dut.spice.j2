@@ -1,5 +1,7 @@
 {#- shared bench header: kit models at a corner, temperature, the DUT (schematic or extracted) and its sources -#}
 .lib {{ lib }} {{ corner }}
+* KLU sparse solver: the R + C extraction runs ~3x faster, same results (docs/rc-extraction.md)
+.options klu
 .include {{ dut }}
 .temp {{ temp }}
 Vss vss 0 0

@@ -3,6 +3,7 @@
 * steps through the words every {{ tseg }} s (as an ADPLL does); seed {{ seed }}, {{ runs }} runs
 * temp={{ temp }} vdd={{ vdd }} view={{ view }}
 .lib {{ lib }} {{ corner }}_mm
+.options klu
 .include {{ dut }}
 .temp {{ temp }}
 Vss vss 0 0

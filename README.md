@@ -25,8 +25,8 @@ make test     # the test command: unit tests, short form of every bench + spec c
 | `sim` | schematic benches at the spec's check points (tt 27 C, ss 125 C, ff -40 C): corner words, coarse/fine sweeps, start-up, .ac tank, pushing -> `build/results/schematic.json` |
 | `check` | spec check -> table + `build/spec_check.json`, exit 1 on any failure |
 | `layout` (= `drc`, `lvs`) | Magic Tcl written by Python, Magic + KLayout DRC, netgen LVS, guard-ring/shield check, LEF, PNG -> `build/layout/` |
-| `pex` | extracted netlists for simulation -> `build/pex/`: C only (`extracted`) and R + C (`extracted_rc`, Magic extresist on a flattened copy of the tile with the spiral as its port pads) |
-| `postsim` | the same benches on the extracted view (`PEX_VIEW=extracted_rc make postsim` for the R + C view; see `docs/rc-extraction.md`) |
+| `pex` | extracted netlists for simulation -> `build/pex/`: R + C (`extracted`, the signed-off view: Magic extresist on a flattened copy of the tile with the spiral as its port pads) and C only (`extracted_c`) |
+| `postsim` | the same benches on the extracted R + C view (`PEX_VIEW=extracted_c make postsim` for the C-only one; see `docs/rc-extraction.md`) |
 | `datasheet` | `docs/datasheet.md` |
 | `faults` | planted faults; fails unless each is caught by its check |
 | `mc300` | 300-run Monte Carlo |
