@@ -69,8 +69,11 @@ def job_startup(pt, s):
     return dict(rows=rows, noise=nz)
 
 
+AC_WORDS = [(k, 8) for k in range(32)] + [(0, 0), (31, 15)]   # every coarse code, and the band ends
+
+
 def job_ac(pt, s):
-    return ac_tank.run(pt, s, [(0, 0), MID, (31, 15)])
+    return ac_tank.run(pt, s, AC_WORDS)
 
 
 def leeson(f0, q, rp, amp, F, df=1e6, temp_c=27.0):
@@ -79,9 +82,11 @@ def leeson(f0, q, rp, amp, F, df=1e6, temp_c=27.0):
 
 
 def phase_noise(ac_rows, word_rows, F, temp_c):
+    """Leeson at each .ac word, with the amplitude and frequency simulated at that word (corner
+    words first, else the coarse sweep)."""
     out = []
-    amp = {(r["coarse"], r["fine"]): r["amp"] for r in word_rows}
-    freq = {(r["coarse"], r["fine"]): r["freq"] for r in word_rows}
+    amp = {(r["coarse"], r["fine"]): r["amp"] for r in reversed(word_rows)}
+    freq = {(r["coarse"], r["fine"]): r["freq"] for r in reversed(word_rows)}
     for a in ac_rows:
         w = (a["coarse"], a["fine"])
         f0 = freq[w]
@@ -121,7 +126,7 @@ def run(view: str, points: list, s: dict, pushing: bool = True, full: bool = Fal
         res["points"].setdefault(pt.key, dict(corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=view))[name] = o
     for p in res["points"].values():
         if "ac" in p and "words" in p:
-            p["phase_noise"] = phase_noise(p["ac"], p["words"]["words"], F, p["temp_c"])
+            p["phase_noise"] = phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F, p["temp_c"])
     res["elapsed_s"] = time.time() - t0
     return res
 

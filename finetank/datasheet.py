@@ -68,7 +68,7 @@ def plot_fine(res: dict) -> str:
 def plot_pn(res: dict) -> str:
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
     for p in res["points"].values():
-        pn = p.get("phase_noise")
+        pn = sorted((r for r in p.get("phase_noise") or [] if r["fine"] == 8), key=lambda r: r["coarse"])
         if pn:
             x = [r["coarse"] for r in pn]
             y = [r["pn_dbc"] for r in pn]
@@ -167,6 +167,8 @@ def fom(res: dict) -> str:
         tr = 200 * (max(f) - min(f)) / (max(f) + min(f))
         pw = max(w["idd"] for w in p["words"]["words"]) * p["vdd"] * 1e3
         for r in p["phase_noise"]:
+            if (r["coarse"], r["fine"]) not in ((0, 0), (16, 8), (31, 15)):
+                continue                      # the table keeps the band ends and the mid word
             fo = r["pn_dbc"] - 20 * math.log10(r["f0"] / 1e6) + 10 * math.log10(pw)
             lines.append(f"| {p['corner']} {p['temp_c']:g} C, coarse {r['coarse']} | {r['f0'] / 1e9:.3f} | {r['pn_dbc']:.1f} | "
                          f"{pw:.2f} | {tr:.1f} | {fo:.1f} | {fo - 20 * math.log10(tr / 10):.1f} |")

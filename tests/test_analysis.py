@@ -56,3 +56,18 @@ def test_model_frequency_is_lc():
     f = behav.freq(m, 600e-15, 27.0)
     assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(behav.l_eff(m, f, 27.0) * 600e-15)), rel=1e-6)
     assert behav.freq(m, 700e-15, 27.0) < f
+
+
+def test_phase_noise_at_every_ac_word_uses_that_words_amplitude():
+    """Leeson per .ac word: amplitude/frequency of the corner word when simulated there, else of the
+    coarse sweep; at one amplitude and Q, twice the R_p is 3 dB more phase noise (P_sig = A^2 / 2 R_p)."""
+    from finetank.characterise import phase_noise, AC_WORDS
+    assert {(k, 8) for k in range(32)} <= set(AC_WORDS)
+    words = [dict(coarse=31, fine=15, amp=0.5, freq=2.0e9)]
+    sweep = [dict(coarse=k, fine=8, amp=0.4 + 0.01 * k, freq=2.6e9 - 1e7 * k) for k in range(32)]
+    ac = [dict(coarse=31, fine=15, rp=350.0, q=4.0), dict(coarse=3, fine=8, rp=700.0, q=5.0),
+          dict(coarse=4, fine=8, rp=350.0, q=5.0)]
+    pn = phase_noise(ac, words + sweep, 4.0, 27.0)
+    assert pn[0]["amp"] == 0.5 and pn[0]["f0"] == 2.0e9
+    assert abs(pn[1]["amp"] - 0.43) < 1e-12 and pn[1]["f0"] == 2.57e9
+    assert pn[1]["pn_dbc"] > pn[2]["pn_dbc"] + 2.0
