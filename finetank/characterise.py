@@ -17,6 +17,10 @@ from .benches import ac_tank, common as c, drive, noise, tran
 
 K_B = 1.380649e-23
 MID = (16, 8)
+# (tstop, window) of the sweeps, s. After the bench's 0.2 pC kick the tank is at its final
+# amplitude within ~2 ns: on the R + C view at ss 125 C, 10/5 ns and 14/8 ns gave the same f as
+# 15/6 and 25/15 ns within 5e-5 (bit-exact to 1e-5 but at code 0), < 2 % of a fine LSB
+COARSE_T, FINE_T = (10e-9, 5e-9), (14e-9, 8e-9)
 
 
 def log(msg):
@@ -43,11 +47,11 @@ def fine_stats(rows) -> dict:
 
 
 def job_sweeps(pt, s, full: bool = False):
-    coarse = tran.run(pt, [(k, 8) for k in range(32)], s, tag="_coarse", tstop=15e-9, window=6e-9)
+    coarse = tran.run(pt, [(k, 8) for k in range(32)], s, tag="_coarse", tstop=COARSE_T[0], window=COARSE_T[1])
     f = np.array([r["freq"] for r in coarse])
     top = int(np.argmin(np.abs(f - 2.6e9)))
     top = min(top, 30)
-    fine = tran.run(pt, [(top, k) for k in range(16)], s, tag="_fine", tstop=25e-9, window=15e-9)
+    fine = tran.run(pt, [(top, k) for k in range(16)], s, tag="_fine", tstop=FINE_T[0], window=FINE_T[1])
     ff = np.array([r["freq"] for r in fine])
     steps = -np.diff(ff)
     coarse_step = f[top] - f[top + 1]
@@ -56,8 +60,8 @@ def job_sweeps(pt, s, full: bool = False):
                 coarse_step_at_top=float(coarse_step),
                 fine_range_steps=float((ff[0] - ff[-1]) / coarse_step),
                 coarse_min_step=float(np.min(-np.diff(f))), fine_at=[fine_stats(fine)] + (
-                    [fine_stats(tran.run(pt, [(code, k) for k in range(16)], s, tag=f"_fine{code}", tstop=25e-9,
-                                         window=15e-9)) for code in (16, 31)] if full else []))
+                    [fine_stats(tran.run(pt, [(code, k) for k in range(16)], s, tag=f"_fine{code}", tstop=FINE_T[0],
+                                         window=FINE_T[1])) for code in (16, 31)] if full else []))
 
 
 def job_startup(pt, s):

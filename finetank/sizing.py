@@ -19,6 +19,9 @@ CORNERS = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0), ("ss", -40.0), ("ff", 125
 MIM_CA = 2e-15            # F/um^2, kit model sw_cap_mim_ca (C = ca (W+0.15)(L+0.15))
 MIM_DW = 0.15
 AMP = 0.6                 # drive amplitude used while sizing, V (differential peak)
+# the extracted rounds accept band edges within 0.3 % of the targets (the 2 % sizing margin keeps
+# >= 1.7 %): each round is a layout + extraction, and 0.1 % took one more round for 0.05 % in f
+EXTRACTED_TOL = 3e-3
 
 
 def log(msg: str) -> None:
@@ -33,12 +36,29 @@ def snap(v: float, grid: float = 0.01) -> float:
     return round(round(v / grid) * grid, 4)
 
 
-def measure(sizing: dict, view: str = "schematic") -> dict:
-    pts = [c.Point(corner=k, temp=t, view=view) for k, t in CORNERS]
-    rows = c.sim.run_many(pts, lambda p: drive.run(p, sizing, AMP, tag="_sizing"), "sizing drive")
+def measure(sizing: dict, view: str = "schematic", corners: list | None = None,
+            corr: dict | None = None) -> dict:
+    """Models per corner from the drive bench. corr: corner -> (dC_base, k_coarse, k_fine), the
+    extracted-minus-schematic back-annotation applied to a schematic measurement."""
+    pts = [c.Point(corner=k, temp=t, view=view) for k, t in (corners or CORNERS)]
+    rows = c.sim.run_many(pts, lambda p: drive.run(p, sizing, AMP, tag="_sizing"), f"sizing drive {view}")
     m = sp.model(netlist.spiral_geom(sizing), 2.4e9)
-    return {(p.corner, p.temp): behav.Model(m, behav.CapTable.from_drive(r, corner=p.corner, temp=p.temp))
-            for p, r in zip(pts, rows)}
+    out = {}
+    for p, r in zip(pts, rows):
+        t = behav.CapTable.from_drive(r, corner=p.corner, temp=p.temp)
+        if corr:
+            dc, kc, kf = corr[(p.corner, p.temp)]
+            t.c_base += dc
+            t.d_coarse = [x * kc for x in t.d_coarse]
+            t.d_fine = [x * kf for x in t.d_fine]
+        out[(p.corner, p.temp)] = behav.Model(m, t)
+    return out
+
+
+def back_annotation(ext: dict, sch: dict) -> dict:
+    """Per corner: extracted - schematic base C, and extracted / schematic coarse and fine ranges."""
+    return {k: (ext[k].t.c_base - sch[k].t.c_base, sum(ext[k].t.d_coarse) / sum(sch[k].t.d_coarse),
+                sum(ext[k].t.d_fine) / sum(sch[k].t.d_fine)) for k in ext}
 
 
 def band_edges(models: dict) -> dict:
@@ -47,6 +67,12 @@ def band_edges(models: dict) -> dict:
 
 def c_for_f(mo: behav.Model, f: float) -> float:
     return 1 / ((2 * math.pi * f) ** 2 * behav.l_eff(mo.sm, f, mo.t.temp))
+
+
+def binding(models: dict) -> list:
+    """The corners that set the band: slowest with every cap off, fastest with every cap on."""
+    edges = band_edges(models)
+    return sorted({min(edges, key=lambda k: edges[k][0]), max(edges, key=lambda k: edges[k][1])})
 
 
 def step(sizing: dict, models: dict, tgt: dict) -> dict:
@@ -64,7 +90,7 @@ def step(sizing: dict, models: dict, tgt: dict) -> dict:
     # coarse: all on must reach f_lo at every corner. The bank's measured range (the sum of the
     # bits, not 31 x bit 0: the extracted MSB lands below 16 units once its routing R is in) is
     # scaled to what is still needed on top of the new base C and the fine bank
-    d_base = need_base - worst_base
+    d_base = fixed_new - fixed_now
     ratio = max((c_for_f(mo, tgt["f_lo"]) - (mo.t.c_base + d_base) - sum(mo.t.d_fine)) / sum(mo.t.d_coarse)
                 for mo in models.values())
     s["coarse"]["mim_w"] = snap((s["coarse"]["mim_w"] + MIM_DW) * math.sqrt(ratio) - MIM_DW)
@@ -96,31 +122,70 @@ def draw_and_extract(s: dict) -> None:
         f"LVS {'match' if summ['lvs_pass'] else 'MISMATCH'}; extracted")
 
 
-def size(params: dict, view: str = "schematic") -> tuple[dict, list]:
-    """The loop. view 'extracted': every pass draws and extracts the tile first and measures the
-    extracted netlist (layout parasitics inside the loop, the designer's second pass)."""
+def covered(models: dict, tgt: dict, tol: float = 1e-3) -> tuple[bool, float, float]:
+    """Band edges within tol of the targets (which already hold the sizing margin beyond the band)."""
+    edges = band_edges(models)
+    lo, hi = max(e[1] for e in edges.values()), min(e[0] for e in edges.values())
+    return hi >= tgt["f_hi"] * (1 - tol) and lo <= tgt["f_lo"] * (1 + tol), hi, lo
+
+
+def _row(it, view, hi, lo, s, models) -> dict:
+    return dict(iter=it, view=view, f_max_min_corner=hi, f_min_max_corner=lo, fixed_w=s["fixed"]["mim_w"],
+                fixed_m=s["fixed"]["m"], coarse_w=s["coarse"]["mim_w"], fine_w=s["fine"]["w"],
+                L_eff=behav.l_eff(next(iter(models.values())).sm, 2.35e9, 27.0))
+
+
+def _log(row: dict, s: dict) -> None:
+    log(f"[{row['view']}] iter {row['iter']}: f_max(all off, slowest corner) {row['f_max_min_corner'] / 1e9:.4f} GHz  "
+        f"f_min(all on, fastest) {row['f_min_max_corner'] / 1e9:.4f} GHz  L_eff {row['L_eff'] * 1e9:.3f} nH  "
+        f"fixed {s['fixed']['m']}x{s['fixed']['mim_w']} um  coarse MiM {s['coarse']['mim_w']} um  fine W {s['fine']['w']} um")
+
+
+def size(params: dict, corners: list | None = None, corr: dict | None = None,
+         label: str = "schematic") -> tuple[dict, list, dict]:
+    """The loop on the schematic benches (with corr: back-annotated by the extraction)."""
     sz = params["sizing"]
     tgt = targets(params)
     s, history = copy.deepcopy(params), []
     for it in range(1, sz["max_iter"] + 1):
-        if view == "extracted":
-            draw_and_extract(s)
-        models = measure(s, view)
-        edges = band_edges(models)
-        lo = max(e[1] for e in edges.values())
-        hi = min(e[0] for e in edges.values())
-        row = dict(iter=it, view=view, f_max_min_corner=hi, f_min_max_corner=lo, fixed_w=s["fixed"]["mim_w"],
-                   fixed_m=s["fixed"]["m"], coarse_w=s["coarse"]["mim_w"], fine_w=s["fine"]["w"],
-                   L_eff=behav.l_eff(next(iter(models.values())).sm, 2.35e9, 27.0))
-        history.append(row)
-        log(f"[{view}] iter {it}: f_max(all off, slowest corner) {hi / 1e9:.4f} GHz  f_min(all on, fastest) "
-            f"{lo / 1e9:.4f} GHz  L_eff {row['L_eff'] * 1e9:.3f} nH  fixed {s['fixed']['m']}x{s['fixed']['mim_w']} um  "
-            f"coarse MiM {s['coarse']['mim_w']} um  fine W {s['fine']['w']} um")
-        if hi >= tgt["f_hi"] * 0.999 and lo <= tgt["f_lo"] * 1.001 and it > 1:
+        models = measure(s, "schematic", corners, corr)
+        ok, hi, lo = covered(models, tgt)
+        history.append(_row(it, label, hi, lo, s, models))
+        _log(history[-1], s)
+        if ok and it > 1:
             log("band covered at every sizing corner with margin")
-            return s, history
+            return s, history, models
         s = step(s, models, tgt)
     raise RuntimeError(f"sizing did not converge in {sz['max_iter']} iterations")
+
+
+def size_extracted(params: dict, corners: list) -> tuple[dict, list]:
+    """The designer's second pass: draw and extract the tile, measure the extracted view at the
+    binding corners, back-annotate the schematic benches with the difference (base C, coarse and
+    fine ranges) and re-run the loop on them; repeat until the extracted tile itself covers the
+    band, then confirm at every sizing corner."""
+    sz = params["sizing"]
+    tgt = targets(params)
+    s, history = copy.deepcopy(params), []
+    for rnd in range(1, sz["max_iter"] + 1):
+        draw_and_extract(s)
+        ext = measure(s, "extracted", corners)
+        ok, hi, lo = covered(ext, tgt, EXTRACTED_TOL)
+        history.append(_row(rnd, "extracted", hi, lo, s, ext))
+        _log(history[-1], s)
+        if ok:
+            ext = measure(s, "extracted")
+            ok, hi, lo = covered(ext, tgt, EXTRACTED_TOL)
+            history.append(_row(f"{rnd} (every corner)", "extracted", hi, lo, s, ext))
+            _log(history[-1], s)
+            if ok:
+                log("extracted tile covers the band at every sizing corner with margin")
+                return s, history
+            corners = None
+        corr = back_annotation(ext, measure(s, "schematic", corners))
+        s, h, _ = size(s, corners, corr, label=f"schematic, back-annotated {rnd}")
+        history += h
+    raise RuntimeError(f"extracted sizing did not converge in {sz['max_iter']} rounds")
 
 
 def refine_estimate(s: dict) -> dict:
@@ -150,9 +215,9 @@ def main(argv=None) -> int:
                     help="second pass: iterate with the drawn and extracted tile in the loop")
     a = ap.parse_args(argv)
     params = netlist.load_params()
-    s, hist = size(params)
+    s, hist, models = size(params)
     if a.with_layout:
-        s, hist2 = size(s, view="extracted")
+        s, hist2 = size_extracted(s, binding(models))
         hist += hist2
         s["layout_estimate"] = refine_estimate(s)
     s["sizing_result"] = dict(history=hist, f_max_transient_ss125=check_fmax(s, "extracted" if a.with_layout else "schematic"))

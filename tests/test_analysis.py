@@ -71,3 +71,19 @@ def test_phase_noise_at_every_ac_word_uses_that_words_amplitude():
     assert pn[0]["amp"] == 0.5 and pn[0]["f0"] == 2.0e9
     assert abs(pn[1]["amp"] - 0.43) < 1e-12 and pn[1]["f0"] == 2.57e9
     assert pn[1]["pn_dbc"] > pn[2]["pn_dbc"] + 2.0
+
+
+def test_sizing_binding_corners_are_slowest_off_and_fastest_on():
+    from finetank.sizing import binding
+
+    class M:
+        def __init__(self, f_off, f_on):
+            self.e = {(0, 0): f_off, (31, 15): f_on}
+
+        def f(self, c, fn):
+            return self.e[(c, fn)]
+    models = {("tt", 27.0): M(2.70e9, 2.05e9), ("ss", 125.0): M(2.62e9, 1.99e9),
+              ("ff", -40.0): M(2.75e9, 2.09e9), ("ss", -40.0): M(2.64e9, 2.00e9)}
+    assert binding(models) == [("ff", -40.0), ("ss", 125.0)]
+    models[("ss", -40.0)] = M(2.60e9, 2.00e9)
+    assert binding(models) == [("ff", -40.0), ("ss", -40.0)]

@@ -7,7 +7,9 @@ from pathlib import Path
 from .. import sim
 from . import common as c
 
-TSTOP, TSTEP, WINDOW = 20e-9, 5e-12, 8e-9
+# 12/6 ns: same f as 20/8 ns within 1e-5 (kick start, finetank.characterise); TSTEP is not
+# relaxed: 10 ps moved f by -0.16 %
+TSTOP, TSTEP, WINDOW = 12e-9, 5e-12, 6e-9
 
 
 def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms: float = 5e-6,
