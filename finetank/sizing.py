@@ -47,10 +47,12 @@ def measure(sizing: dict, view: str = "schematic", corners: list | None = None,
     for p, r in zip(pts, rows):
         t = behav.CapTable.from_drive(r, corner=p.corner, temp=p.temp)
         if corr:
+            raw = copy.deepcopy(t)
             dc, kc, kf = corr[(p.corner, p.temp)]
             t.c_base += dc
             t.d_coarse = [x * kc for x in t.d_coarse]
             t.d_fine = [x * kf for x in t.d_fine]
+            t.extra["schematic"] = raw          # the uncorrected table (step(): fine-bank rule)
         out[(p.corner, p.temp)] = behav.Model(m, t)
     return out
 
@@ -96,9 +98,11 @@ def step(sizing: dict, models: dict, tgt: dict) -> dict:
     s["coarse"]["mim_w"] = snap((s["coarse"]["mim_w"] + MIM_DW) * math.sqrt(ratio) - MIM_DW)
     s["coarse"]["sw_w"] = snap(max(1.0, s["coarse"]["sw_w"] * ratio), 0.05)
     # fine: 15 LSB >= overlap * largest coarse unit step (bit 0), at every corner
-    d_cu = max(mo.t.d_coarse[0] for mo in models.values()) * ratio
-    d_f = min(mo.t.d_fine[0] for mo in models.values())
-    f_ratio = tgt["overlap"] * tgt["fine_margin"] * d_cu / (15 * d_f)
+    # (with back-annotation the rule must hold in both views: measure() keeps the schematic table)
+    views = [[mo.t for mo in models.values()],
+             [mo.t.extra["schematic"] for mo in models.values() if "schematic" in mo.t.extra]]
+    need = max(max(t.d_coarse[0] for t in v) * ratio / min(t.d_fine[0] for t in v) for v in views if v)
+    f_ratio = tgt["overlap"] * tgt["fine_margin"] * need / 15
     s["fine"]["w"] = snap(max(0.42, s["fine"]["w"] * f_ratio), 0.01)
     return s
 

@@ -20,7 +20,7 @@ make test     # the test command: unit tests, short form of every bench + spec c
 ## Flow (Makefile targets)
 | target | what |
 |---|---|
-| `sizing` | Jurgo & Navickas loop: L from the band, C_min measured by ngspice, unit caps from the ratio, f_max check with every switch off -> `build/sizing.yaml` |
+| `sizing` | Jurgo & Navickas loop: L from the band, C_min measured by ngspice, unit caps from the ratio, f_max check with every switch off; then rounds of layout + R + C extraction that back-annotate the loop until the extracted tile covers the band at every corner -> `build/sizing.yaml` |
 | `netlist` | Jinja2 netlists, sim and LVS views -> `build/netlist/` |
 | `sim` | schematic benches at the spec's check points (tt 27 C, ss 125 C, ff -40 C): corner words, coarse/fine sweeps, start-up, .ac tank, pushing -> `build/results/schematic.json` |
 | `check` | spec check -> table + `build/spec_check.json`, exit 1 on any failure |
