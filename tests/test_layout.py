@@ -98,3 +98,37 @@ def test_layout_check_fails_without_ring_and_shield(bare_result):
     s, out = bare_result
     lc = json.loads((out / "layout_check.json").read_text())
     assert not lc["guard_ring"]["pass"] and not lc["shield"]["pass"] and not lc["pass"]
+
+
+def test_v2_sites_clear_of_via1_and_each_other():
+    """Via2 beside each stripe's via1 on a met3-doubled track: never on a via1, never crowded."""
+    from finetank.layout.blocks import _v2_sites, V2_OFF
+    xs = [0.0, 1.33, 2.66, 2.99, 6.0]
+    sites = _v2_sites(xs, 0.30, 0.32)
+    assert sites and all(abs(a - b) >= 0.31 + 0.1 - 1e-9 for a in sites for b in xs)
+    assert all(abs(a - b) >= 0.32 + 0.3 - 1e-9 for i, a in enumerate(sites) for b in sites[i + 1:])
+    assert all(xs[0] - V2_OFF <= a <= xs[-1] + V2_OFF for a in sites)
+
+
+def test_pair_row_slots_and_met3_breaks():
+    """Empty slots land in info['slots']; every met3 segment between breaks carries a via2, and no
+    met3 of a doubled track overlaps a break's keep-out."""
+    from finetank.layout import blocks as B
+    from finetank.layout.canvas import Canvas
+    geo = {"bbox": [-0.49, -1.4, 0.49, 1.4], "offset": [0, 0],
+           "layers": {"m1": [[-0.2, -1.5, 0.2, -1.17], [-0.45, -1.2, -0.28, 1.2], [0.28, -1.2, 0.45, 1.2]],
+                      "diff": [[-0.45, -1.25, 0.45, 1.25]]}}
+    devs = [("outp", "outn", "tail", "t"), ("outn", "outp", "tail", "b"), None,
+            ("outp", "outn", "tail", "t"), ("outn", "outp", "tail", "b")]
+    cv = Canvas()
+    info = B.mos_row(cv, "T", 0.0, 0.0, devs, 2.5, 0.15, {"t": geo, "b": geo}, 1.33,
+                     ["outn", "tail", "outp"], m3_nets=("outn", "outp"), m3_breaks=[2.66])
+    assert info["slots"] == [2.66]
+    m3 = [r for l, r in cv.rects if l == "m3"]
+    assert len(m3) == 4 and all(r[2] <= 2.66 - B.M3_BREAK + 1e-9 or r[0] >= 2.66 + B.M3_BREAK - 1e-9 for r in m3)
+    for net in ("outn", "outp"):
+        v = info["m3_vias"][net]
+        assert any(x < 2.66 for x in v) and any(x > 2.66 for x in v)
+    with pytest.raises(ValueError, match="adjacent met3"):
+        B.mos_row(Canvas(), "T", 0.0, 0.0, devs, 2.5, 0.15, {"t": geo, "b": geo}, 1.33,
+                  ["outn", "outp", "tail"], m3_nets=("outn", "outp"))

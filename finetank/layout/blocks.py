@@ -89,14 +89,14 @@ def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=N
         if net in m3_nets:
             # parallel met3 over the stripes (to the ext points too for m3_ext nets); via2 beside
             # each stripe's via1 (a via2 painted over it would replace it), on an m2 pad
-            xvs = _v2_sites(sorted(xs), vs, vs2)
+            xvs = _v2_sites(sorted(xs), vs, vs2, breaks=m3_breaks)
             span = xvs + xs + (list(ext[net]) if net in m3_ext and net in ext else [])
             lo, hi = min(span) - m3w / 2, max(span) + m3w / 2
             cuts = sorted(b for b in m3_breaks if lo < b < hi)
             edges = [lo] + [e for b in cuts for e in (b - M3_BREAK, b + M3_BREAK)] + [hi]
             p2 = tech.pad_size("m2") / 2
             for a, b in zip(edges[::2], edges[1::2]):
-                seg = [xv for xv in xvs if a + vs2 / 2 + 0.1 <= xv <= b - vs2 / 2 - 0.1]
+                seg = [xv for xv in xvs if a - 1e-9 <= xv - m3w / 2 and xv + m3w / 2 <= b + 1e-9]
                 if not seg:
                     raise ValueError(f"{name}: met3 segment of {net} at x {a:.2f}..{b:.2f} has no via2")
                 cv.hwire("m3", a, b, ty, m3w)
@@ -137,16 +137,17 @@ def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=N
     return info
 
 
-def _v2_sites(xs, vs1, vs2, gap=0.3, gap1=0.1):
+def _v2_sites(xs, vs1, vs2, gap=0.3, gap1=0.1, breaks=()):
     """Via2 x positions along a met3-doubled track: one beside each stripe's via1 (V2_OFF to the
     right, else left), at least gap1 clear of every via1 and gap of the other via2s, within the stripes'
-    span."""
+    span, and outside the met3 breaks (the via's half-width and 0.1 um beyond M3_BREAK)."""
     out = []
     for xc in xs:
         for cand in (xc + V2_OFF, xc - V2_OFF):
             if xs[0] - V2_OFF <= cand <= xs[-1] + V2_OFF \
                     and all(abs(cand - a) >= (vs1 + vs2) / 2 + gap1 for a in xs) \
-                    and all(abs(cand - b) >= vs2 + gap for b in out):
+                    and all(abs(cand - b) >= vs2 + gap for b in out) \
+                    and all(abs(cand - b) >= M3_BREAK + vs2 / 2 + 0.1 for b in breaks):
                 out.append(cand)
                 break
     return out

@@ -62,5 +62,54 @@ the targets (2 % margin beyond the band), then every sizing corner is checked on
 The coarse step now scales the measured sum of the bits (the extracted MSB is below 16 units once its
 routing R is in), not 31 × bit 0.
 
-## Results
-See the CI rehearsal figures below and `docs/datasheet.md`.
+## Results (R + C view signed off)
+Run: `make sizing netlist layout pex readback sim postsim check` on 8 CPUs at commit "Sizing: the
+fine-bank rule holds in both views" (the CI rehearsal on 2 CPUs gives the same sizing; its figures are in
+the session's closing note). Check over schematic and extracted: **72 passed, 0 failed**.
+
+Sizing result: pair 22 × 2.5 µm / 0.15 µm per side, coarse MiM 3.73 µm with 7.4 µm switches, fine
+MOS caps 0.71 / 0.5 µm, fixed MiM 7.42 µm per side. Tile 292.53 × 287.88 µm (was 279.16 × 286.34 µm
+with the old layout; brief ≤ 300 × 300 µm).
+
+| figure (limit; brief) | tt 27 °C sch / ext | ss 125 °C sch / ext | ff −40 °C sch / ext |
+|---|---|---|---|
+| core current, mA (≤ 3; ≤ 3) | 2.711 / 2.619 | 2.566 / 2.485 | 2.832 / 2.738 |
+| f_min, GHz (≤ 2.1; band 2.1–2.6) | 1.986 / 2.054 | 1.945 / 2.004 | 2.006 / 2.081 |
+| f_max, GHz (≥ 2.6) | 2.667 / 2.688 | 2.631 / 2.652 | 2.683 / 2.694 |
+| smallest coarse step, MHz (> 0; monotonic) | 14.99 / 14.79 | 14.71 / 14.52 | 14.81 / 14.57 |
+| fine LSB, MHz (≤ 3.5; brief ≤ 1.5, revised at milestone 1) | 2.873 / 2.858 | 3.127 / 3.227 | 2.810 / 2.818 |
+| fine range, coarse steps (≥ 1.3) | 1.432 / 1.631 | 1.437 / 1.660 | 1.374 / 1.584 |
+| start-up, ns (≤ 20) | 3.92 / 3.54 | 4.23 / 3.97 | 3.89 / 3.51 |
+| phase noise, worst word, dBc/Hz (≤ −100) | −117.2 / −116.2 | −111.0 / −110.1 | −122.5 / −121.4 |
+| amplitude, worst corner word, V (≥ 0.4 at ss 125 °C) | | **0.4543 / 0.4340** | |
+| agreement with the model, % (≤ 0.5 sch; ≤ 1 ext after refit) | 0.34 / 0.28 | 0.29 / 0.29 | 0.32 / 0.34 |
+
+R_p and Q from the .ac bench on the extracted view (fine 8), coarse codes 0 / 16 / 31:
+tt 907 / 599 / 470 Ω, Q 6.89 / 5.37 / 4.74; ss 125 °C 680 / 458 / 362 Ω, Q 5.17 / 4.08 / 3.59;
+ff −40 °C 1185 / 776 / 608 Ω, Q 9.03 / 6.99 / 6.18. Phase noise is now computed at every coarse
+code (32 .ac words plus the band ends) with the amplitude simulated at that code.
+
+R from the spiral port (`pex_summary.json`, Laplacian solve), max / mean: pair drains 45.7 / 44.6 Ω
+(contact of one 2.5 µm finger, ~36 Ω, is most of it), pair gates 661 / 650 Ω, fine gates 263 / 256 Ω,
+MiM top plates 1.76 / 0.88 Ω (outn 3.43 / 1.83 Ω), VDD lead 42.1 Ω. Tail sources sit 31.4–35.9 Ω
+from the VSS pin (was 45–59 Ω), the mirror reference 31.4 Ω.
+
+### What the extracted R still costs (final layout, ss 125 °C, word (31,15), 15 ns transient)
+| variant | A(31,15) | f(0,0) | I |
+|---|---|---|---|
+| R + C as extracted | 0.434 V | 2.678 GHz | 2.47 mA |
+| tank-net wiring < 30 Ω shorted (buses, trunks, tracks, plates) | 0.468 V | 2.693 GHz | 2.47 mA |
+| VSS network shorted | 0.447 V | 2.684 GHz | 2.53 mA |
+| pair gate poly shorted | 0.442 V | 2.689 GHz | 2.48 mA |
+| switch S/D contacts shorted | 0.442 V | 2.679 GHz | 2.47 mA |
+| tail / bias nets shorted | 0.438 V | 2.680 GHz | 2.49 mA |
+| every extracted R shorted | 0.505 V | 2.709 GHz | 2.56 mA |
+
+The amplitude margin at ss 125 °C is 8.5 % on the extracted view (0.434 V against 0.4 V).
+The largest remaining share is the tank-net wiring, spread over many sub-ohm segments: no single
+resistor dominates any more.
+
+## Cost
+The R + C benches run ~1.9× slower than the C-only ones (15 ns transient, same words: 24.8 s vs
+13.1 s). With KLU, the shortened bench windows and the back-annotated sizing, the CI rehearsal on
+2 CPUs went from 3022 s (R + C postsim, old windows, old sizing) to about 2370 s.
