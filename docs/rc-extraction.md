@@ -18,7 +18,7 @@ Run on 2026-12-16. The points are tt 27 °C, ss 125 °C and ff −40 °C, all at
   read-back checks against the GDS.
 - **Device check.** `pex.same_devices` fails the build if the resistance view's devices (model, W, L,
   pair fingers) differ from the LVS-checked extraction.
-- **What is extracted** (1491 resistors): tank buses and trunks; the pair's drain, source and gate
+- **What is extracted** (1494 resistors): tank buses and trunks; the pair's drain, source and gate
   connections including poly and licon (185 Ω per diffusion cut, 152 Ω per poly cut in the kit's Magic
   tech); the switch nodes; the fine-bank lines; the VDD centre-tap lead; VSS, the tail and the ring.
   Wiring C is lumped on each net's pin node; device C is on its own terminal.
@@ -63,9 +63,9 @@ The coarse step now scales the measured sum of the bits (the extracted MSB is be
 routing R is in), not 31 × bit 0.
 
 ## Results (R + C view signed off)
-Run: `make sizing netlist layout pex readback sim postsim check` on 8 CPUs at commit "Sizing: the
-fine-bank rule holds in both views" (the CI rehearsal on 2 CPUs gives the same sizing; its figures are in
-the session's closing note). Check over schematic and extracted: **72 passed, 0 failed**.
+Run: `bash .ci/run` on a clean clone of commit e1f15e9, pinned to 2 CPUs (`taskset -c 0,1`); the
+figures are the same as an 8-CPU run of the flow. Check over schematic and extracted:
+**72 passed, 0 failed**; planted faults 10/10 caught.
 
 Sizing result: pair 22 × 2.5 µm / 0.15 µm per side, coarse MiM 3.73 µm with 7.4 µm switches, fine
 MOS caps 0.71 / 0.5 µm, fixed MiM 7.42 µm per side. Tile 292.53 × 287.88 µm (was 279.16 × 286.34 µm
@@ -111,5 +111,7 @@ resistor dominates any more.
 
 ## Cost
 The R + C benches run ~1.9× slower than the C-only ones (15 ns transient, same words: 24.8 s vs
-13.1 s). With KLU, the shortened bench windows and the back-annotated sizing, the CI rehearsal on
-2 CPUs went from 3022 s (R + C postsim, old windows, old sizing) to about 2370 s.
+13.1 s). On 2 CPUs the whole CI rehearsal (`.ci/run`) took 2893 s (brief: 60 min): sizing 652 s, schematic
+benches 192 s, R + C benches 1407 s, MC 116 s, Verilog-A 130 s, faults 127 s, tool tests 240 s.
+Before KLU, the shortened bench windows and the back-annotated sizing, the same run with the R + C
+postsim took 3022 s.
