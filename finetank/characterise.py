@@ -117,12 +117,12 @@ def run(view: str, points: list, s: dict, pushing: bool = True, full: bool = Fal
     spec = spec_mod.load()
     F = spec.figures["phase_noise"].conditions["noise_factor"]
     tasks = []
-    for pt in points:
-        sweeps = (lambda p, sz: job_sweeps(p, sz, full=True)) if full else job_sweeps
-        tasks += [(pt, "words", job_words), (pt, "sweeps", sweeps), (pt, "startup", job_startup),
-                  (pt, "ac", job_ac)]
+    sweeps = (lambda p, sz: job_sweeps(p, sz, full=True)) if full else job_sweeps
+    # longest first (the sweeps are ~4x any other job), so the last job on each CPU is a short one
+    for name, job in (("sweeps", sweeps), ("words", job_words), ("startup", job_startup), ("ac", job_ac)):
+        tasks += [(pt, name, job) for pt in points]
     if pushing and view == "schematic":
-        tasks.append((points[0], "pushing", job_pushing))
+        tasks.insert(len(points), (points[0], "pushing", job_pushing))
     t0 = time.time()
     outs = c.sim.run_many(tasks, lambda t: t[2](t[0], s), f"characterise {view}")
     res = {"view": view, "points": {}}
