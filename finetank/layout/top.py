@@ -238,8 +238,8 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     # VSS rail of the coarse block (met1), to the guard ring on the left
     cv.hwire("m1", 1.0, x_coarse_end + 1.0, y_vss, 0.5)
     # tank buses
-    # right column: at least RIGHT_COL um, wider when the pair row needs it (row + the two trunks,
-    # the tail connector and their clearances)
+    # right column: at least RIGHT_COL um, wider when the pair row needs it (row, its tail-tap
+    # slots, the four drain trunks and their clearances)
     pw_need = pitch("pair") * (2 * pr["fingers"] + pr["dummies"] + TAIL_TAPS - 1)
     xr1 = xr0 + max(RIGHT_COL, tech.snap(pw_need + PAIR_ROW_MARGIN))
     W = tech.snap(max(xr1 + 4.0, x_fix_end + 6.0))   # VDD met3 riser at W - 5 clears the caps
@@ -311,7 +311,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     y_p = y_f + 5.0
     pw = ppair * (len(pdevs) - 1)
     px0 = (x_tn + x_tp) / 2 - pw / 2
-    x_tail = x_tp - 2.0
+    x_tail = x_tp - 2.0               # right limit of the tail row
     geos = {"t": G["pairt"], "b": G["pairb"]}
     x_taps = [px0 + k * ppair for k, d in enumerate(pdevs) if d is None]
     # the drain tracks are doubled in met3 up to the trunks (the m2-only run from the first finger
