@@ -1,17 +1,23 @@
-# fine-tank flow. Targets are thin and named by the flow; each calls one Python module.
-# Generated files go to build/ (git-ignored).  FT_JOBS=n limits parallel ngspice processes.
-SHELL := /bin/bash
-PY    := .venv/bin/python
-STAMP := .venv/.installed
+# fine-tank flow. Targets are thin and named by the flow; each calls one Python entry point with
+# the block as a parameter: `make BLOCK=dco layout`. `make all` runs the short flow of every block.
+# Generated files go to build/<block>/ (git-ignored).  FT_JOBS=n limits parallel ngspice processes.
+SHELL  := /bin/bash
+PY     := .venv/bin/python
+STAMP  := .venv/.installed
+BLOCK  ?= dco
+BLOCKS := $(notdir $(patsubst %/spec.yaml,%,$(wildcard blocks/*/spec.yaml)))
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
-VIEWS ?= schematic,extracted
-# extracted (R + C, the sign-off view, docs/rc-extraction.md) | extracted_c (C only)
-PEX_VIEW ?= extracted
+FLOW   := $(PY) -m finetank.flow
 
-.PHONY: all venv sizing netlist sim check layout drc lvs pex readback postsim mc30 veriloga datasheet faults mc300 test unit clean
+.PHONY: all venv spec sizing sizing-check netlist layout drc lvs pex sim postsim check faults datasheet \
+        signoff mc300 release notmet test unit clean $(BLOCKS)
 
-all: venv sizing netlist layout pex readback sim postsim mc30 veriloga check datasheet
+all: venv
+	@for b in $(BLOCKS); do $(FLOW) ci --block $$b || exit 1; done
+
+$(BLOCKS): venv
+	$(FLOW) ci --block $@
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -19,51 +25,33 @@ $(STAMP): requirements.txt
 	.venv/bin/pip install -q -r requirements.txt
 	touch $(STAMP)
 
-sizing: venv
-	$(PY) -m finetank.sizing --with-layout
-
-netlist: venv
-	$(PY) -m finetank.netlist
-
-sim: venv
-	$(PY) -m finetank.characterise --view schematic
-
-check: venv
-	$(PY) -m finetank.check --views $(VIEWS)
+spec netlist pex sizing sizing-check sim postsim check faults datasheet signoff: venv
+	$(FLOW) $@ --block $(BLOCK)
 
 layout drc lvs: venv
-	$(PY) -m finetank.layout
+	$(FLOW) layout --block $(BLOCK)
 
-pex: venv
-	$(PY) -m finetank.pex
-
-postsim: venv
-	$(PY) -m finetank.characterise --view $(PEX_VIEW)
-
-datasheet: venv
-	$(PY) -m finetank.datasheet
-
-faults: venv
-	$(PY) -m finetank.faults
+# the block's own stages (e.g. make BLOCK=dco readback | mc30 | veriloga)
+readback mc30 veriloga: venv
+	$(FLOW) $@ --block $(BLOCK)
 
 mc300: venv
-	$(PY) -m finetank.mc --runs 300
+	$(PY) -m blocks.dco.mc --runs 300
+
+notmet: venv
+	$(PY) -m finetank.notmet
+
+# no release while a figure is not met
+release: venv
+	$(PY) -m finetank.notmet --release
+	@echo "release: every figure is met"
 
 unit: venv
 	$(PY) -m pytest -q -m "not ngspice and not magic and not klayout and not netgen"
 
-# the test command (README): the short form of every bench, the spec check, layout checks, faults, pytest
+# the test command (README): unit tests, every block's short flow, the tool-marked tests
 test: venv
 	bash scripts/test.sh
 
 clean:
 	rm -rf build
-
-readback: venv
-	$(PY) -m finetank.readback
-
-mc30: venv
-	$(PY) -m finetank.mc --runs 30
-
-veriloga: venv
-	$(PY) -m finetank.veriloga

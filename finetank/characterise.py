@@ -1,156 +1,119 @@
-"""Schematic/extracted characterisation: runs the benches at the condition points and writes
-build/results/<view>.json (raw figures per point). Short form (CI): the spec's check points.
-Full form adds every corner x temperature for the corner words and coarse sweep."""
+"""The shared bench runner: runs a block's benches at a set of condition points, in parallel ngspice
+processes, and writes the raw results per point.
+
+A point runs exactly the benches of the figures its spec holds there (finetank.pvt.benches_at);
+the block's INFO_JOBS (data for the datasheet that no figure holds) run at the first check point in
+the schematic view. Results: build/<block>/results/<set>/<view>.json, one entry per point key, each
+stamped with the sizing it was simulated on. The `signoff` set keeps each finished point in
+build/<block>/results/signoff/points/ so an interrupted run resumes where it stopped.
+
+python -m finetank.characterise --block dco --view schematic [--set check|signoff]
+"""
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
-import math
 import sys
 import time
+from pathlib import Path
 
-import numpy as np
+import yaml
 
-from . import behav, netlist, spiral as sp
-from . import spec as spec_mod
-from .benches import ac_tank, common as c, drive, noise, tran
-
-K_B = 1.380649e-23
-MID = (16, 8)
-# (tstop, window) of the sweeps, s. After the bench's 0.2 pC kick the tank is at its final
-# amplitude within ~2 ns: on the R + C view at ss 125 C, 10/5 ns and 14/8 ns gave the same f as
-# 15/6 and 25/15 ns within 5e-5 (bit-exact to 1e-5 but at code 0), < 2 % of a fine LSB
-COARSE_T, FINE_T = (10e-9, 5e-9), (14e-9, 8e-9)
+from . import block as block_mod, pvt, sim
 
 
 def log(msg):
     print(msg, file=sys.stderr, flush=True)
 
 
-def job_words(pt, s):
-    rows = tran.run(pt, c.CORNER_WORDS, s)
-    table = drive.fit_table(pt, s)
-    model = behav.Model(sp.model(netlist.spiral_geom(s), 2.4e9), table)
-    for r in rows:
-        r["f_model"] = model.f(r["coarse"], r["fine"])
-        r["amp_model"] = model.amp(r["coarse"], r["fine"], r["f_model"])
-        r["err_pct"] = 100 * (r["f_model"] / r["freq"] - 1)
-    return dict(words=rows, cap_table=table.as_dict())
+def sizing_tag(sizing: dict) -> str:
+    return hashlib.sha1(yaml.safe_dump(sizing, sort_keys=True).encode()).hexdigest()[:10]
 
 
-def fine_stats(rows) -> dict:
-    ff = np.array([r["freq"] for r in rows])
-    steps = -np.diff(ff)
-    lsb = (ff[0] - ff[-1]) / 15
-    return dict(code=rows[0]["coarse"], lsb_max=float(np.max(np.abs(steps))), range=float(ff[0] - ff[-1]),
-                dnl=[float(x / lsb - 1) for x in steps])
+def points_for(blk, view: str, which: str) -> list[pvt.Point]:
+    pts = pvt.check_set(blk.spec, [view]) if which == "check" else pvt.full_set(blk.spec, [view])
+    return [p for p in pts if pvt.benches_at(blk.spec, p)]
 
 
-def job_sweeps(pt, s, full: bool = False):
-    coarse = tran.run(pt, [(k, 8) for k in range(32)], s, tag="_coarse", tstop=COARSE_T[0], window=COARSE_T[1])
-    f = np.array([r["freq"] for r in coarse])
-    top = int(np.argmin(np.abs(f - 2.6e9)))
-    top = min(top, 30)
-    fine = tran.run(pt, [(top, k) for k in range(16)], s, tag="_fine", tstop=FINE_T[0], window=FINE_T[1])
-    ff = np.array([r["freq"] for r in fine])
-    steps = -np.diff(ff)
-    coarse_step = f[top] - f[top + 1]
-    return dict(coarse=coarse, fine=fine, fine_code_top=top, fine_lsb=float(np.max(np.abs(steps))),
-                fine_min_step=float(np.min(steps)), fine_range=float(ff[0] - ff[-1]),
-                coarse_step_at_top=float(coarse_step),
-                fine_range_steps=float((ff[0] - ff[-1]) / coarse_step),
-                coarse_min_step=float(np.min(-np.diff(f))), fine_at=[fine_stats(fine)] + (
-                    [fine_stats(tran.run(pt, [(code, k) for k in range(16)], s, tag=f"_fine{code}", tstop=FINE_T[0],
-                                         window=FINE_T[1])) for code in (16, 31)] if full else []))
-
-
-def job_startup(pt, s):
-    """.noise at the static bias sizes the trnoise sources (checked against a transient-noise PSD),
-    then start-up from a supply ramp with those sources as the only excitation."""
-    nz = noise.run(pt, s)
-    rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"], tstop=20e-9,
-                    tag="_su")
-    return dict(rows=rows, noise=nz)
-
-
-AC_WORDS = [(k, 8) for k in range(32)] + [(0, 0), (31, 15)]   # every coarse code, and the band ends
-
-
-def job_ac(pt, s):
-    return ac_tank.run(pt, s, AC_WORDS)
-
-
-def leeson(f0, q, rp, amp, F, df=1e6, temp_c=27.0):
-    psig = amp ** 2 / (2 * rp)
-    return 10 * math.log10(2 * F * K_B * (temp_c + 273.15) / psig * (1 + (f0 / (2 * q * df)) ** 2))
-
-
-def phase_noise(ac_rows, word_rows, F, temp_c):
-    """Leeson at each .ac word, with the amplitude and frequency simulated at that word (corner
-    words first, else the coarse sweep)."""
-    out = []
-    amp = {(r["coarse"], r["fine"]): r["amp"] for r in reversed(word_rows)}
-    freq = {(r["coarse"], r["fine"]): r["freq"] for r in reversed(word_rows)}
-    for a in ac_rows:
-        w = (a["coarse"], a["fine"])
-        f0 = freq[w]
-        pn = leeson(f0, a["q"], a["rp"], amp[w], F, temp_c=temp_c)
-        out.append(dict(coarse=w[0], fine=w[1], f0=f0, rp=a["rp"], q=a["q"], amp=amp[w], pn_dbc=pn,
-                        trend=4 * 10 * math.log10(f0) - 3 * 10 * math.log10(a["rp"])))
-    return out
-
-
-def job_pushing(pt, s):
-    res = {}
-    for v in (1.62, 1.8, 1.98):
-        p = c.Point(pt.corner, pt.temp, v, pt.view)
-        res[v] = tran.run(p, [(0, 0), MID, (31, 15)], s, tag="_push")
-    out = []
-    for k in range(3):
-        f = [res[v][k]["freq"] for v in (1.62, 1.8, 1.98)]
-        out.append(dict(coarse=res[1.8][k]["coarse"], fine=res[1.8][k]["fine"], f=f,
-                        mhz_per_v=(f[2] - f[0]) / 0.36 / 1e6))
-    return out
-
-
-def run(view: str, points: list, s: dict, pushing: bool = True, full: bool = False) -> dict:
-    spec = spec_mod.load()
-    F = spec.figures["phase_noise"].conditions["noise_factor"]
+def plan(blk, points: list[pvt.Point], info: bool) -> list[tuple]:
+    order = getattr(blk.mod, "JOB_ORDER", list(blk.mod.JOBS))
     tasks = []
-    sweeps = (lambda p, sz: job_sweeps(p, sz, full=True)) if full else job_sweeps
-    # longest first (the sweeps are ~4x any other job), so the last job on each CPU is a short one
-    for name, job in (("sweeps", sweeps), ("words", job_words), ("startup", job_startup), ("ac", job_ac)):
-        tasks += [(pt, name, job) for pt in points]
-    if pushing and view == "schematic":
-        tasks.insert(len(points), (points[0], "pushing", job_pushing))
+    for p in points:
+        for b in pvt.benches_at(blk.spec, p):
+            tasks.append((p, b))
+    if info and points and points[0].view == "schematic":
+        c, t, v = blk.spec.check_points[0]
+        tasks += [(pvt.Point(c, t, v, "schematic"), b) for b in getattr(blk.mod, "INFO_JOBS", [])]
+    return sorted(tasks, key=lambda x: order.index(x[1]) if x[1] in order else len(order))
+
+
+def result_path(blk, which: str, view: str) -> Path:
+    return blk.build / "results" / which / f"{view}.json"
+
+
+def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -> dict:
+    sizing = blk.sizing()
+    tag = sizing_tag(sizing)
+    done_dir = blk.build / "results" / which / "points"
+    tasks = plan(blk, points, info)
+    res = {"block": blk.name, "set": which, "sizing_tag": tag, "points": {}}
+    keep = {}
+    if which == "signoff":                       # resume: finished points of this very sizing
+        for p in {t[0] for t in tasks}:
+            f = done_dir / f"{p.key}.json"
+            if f.exists():
+                d = json.loads(f.read_text())
+                if d.get("sizing_tag") == tag:
+                    keep[p.key] = d["point"]
+        tasks = [t for t in tasks if t[0].key not in keep]
+        if keep:
+            log(f"resuming: {len(keep)} points already simulated on sizing {tag}")
+    jobs = blk.hook("jobs")
     t0 = time.time()
-    outs = c.sim.run_many(tasks, lambda t: t[2](t[0], s), f"characterise {view}")
-    res = {"view": view, "points": {}}
-    for (pt, name, _), o in zip(tasks, outs):
-        res["points"].setdefault(pt.key, dict(corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=view))[name] = o
-    for p in res["points"].values():
-        if "ac" in p and "words" in p:
-            p["phase_noise"] = phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F, p["temp_c"])
+    remaining = {}
+    for p, b in tasks:
+        remaining[p.key] = remaining.get(p.key, 0) + 1
+
+    def one(task):
+        p, b = task
+        return jobs[b](p, sizing)
+
+    def finished(task, out):
+        p, b = task
+        d = res["points"].setdefault(p.key, dict(corner=p.corner, temp_c=p.temp, vdd=p.vdd, view=p.view))
+        d[b] = out
+        remaining[p.key] -= 1
+        if remaining[p.key] == 0:
+            if blk.has("derive"):
+                blk.hook("derive")(blk, d)
+            if which == "signoff":
+                done_dir.mkdir(parents=True, exist_ok=True)
+                (done_dir / f"{p.key}.json").write_text(json.dumps({"sizing_tag": tag, "point": d}, default=float))
+            log(f"  point {p.label()} done ({time.time() - t0:.0f} s)")
+
+    sim.run_many(tasks, one, f"{blk.name} {which} {points[0].view if points else ''}", on_done=finished)
+    res["points"].update(keep)
     res["elapsed_s"] = time.time() - t0
     return res
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--view", default="schematic", choices=["schematic", *c.EXTRACTED])
-    ap.add_argument("--full", action="store_true", help="every corner x temperature, not only check points")
+    ap.add_argument("--block", default="dco")
+    ap.add_argument("--view", default="schematic")
+    ap.add_argument("--set", dest="which", choices=["check", "signoff"], default="check")
     a = ap.parse_args(argv)
-    spec = spec_mod.load()
-    pts = [c.Point(k, float(t), view=a.view) for k, t in spec.check_points]
-    if a.full:
-        pts += [c.Point(k, float(t), view=a.view) for k in spec.corners for t in spec.temperatures
-                if (k, float(t)) not in {(p.corner, p.temp) for p in pts}]
-    s = c.load_sizing()
-    res = run(a.view, pts, s, full=a.full)
-    out = c.BUILD / "results" / f"{a.view}{'_full' if a.full else ''}.json"
+    blk = block_mod.load(a.block)
+    if a.view not in blk.spec.views:
+        log(f"{blk.spec.path}: view {a.view!r} is not among conditions.views {blk.spec.views}")
+        return 2
+    pts = points_for(blk, a.view, a.which)
+    res = run(blk, pts, a.which)
+    out = result_path(blk, a.which, a.view)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1, default=float))
-    log(f"wrote {out} ({res['elapsed_s']:.0f} s)")
+    log(f"wrote {out} ({len(res['points'])} points, {res['elapsed_s']:.0f} s)")
     return 0
 
 

@@ -1,5 +1,14 @@
-"""Spec check: holds every measured figure against the spec (limit and the brief's figure side by
-side) at the check points, prints one table, writes build/spec_check.json, exits 1 on any failure."""
+"""The spec check of a block: holds every figure at every condition point it declares inside the
+run's set (CI: the spec's check points; `--set signoff`: the whole space), in every view it names.
+
+A point a figure declares that has no result, or whose result lacks that figure, is a failing row
+(the file or the bench is named). Layout figures (DRC, LVS, area, geometric checks) are held once.
+Failing rows are then matched against the not-yet-met list (finetank.notmet): a failing row on the
+list is reported as known; a failing row not on it fails the check; a row on the list that now
+passes also fails it (the list cannot go stale).
+
+python -m finetank.check --block dco [--set check|signoff]   -> table, build/<block>/spec_check_<set>.json
+"""
 from __future__ import annotations
 
 import argparse
@@ -8,139 +17,122 @@ import math
 import sys
 from pathlib import Path
 
-from . import spec as spec_mod
-from .benches.common import BUILD
+from . import block as block_mod, notmet, pvt
+from .characterise import result_path
 
 
-def _row(spec, fig, measured, corner="", temp=None, vdd=1.8, view="schematic", note=""):
+def row(spec, fig, measured, corner="", temp=None, vdd=None, view="", note="") -> dict:
     f = spec.figures[fig]
-    ok = (not (isinstance(measured, float) and math.isnan(measured))) and spec.check(fig, measured)
-    return dict(figure=fig, limit=spec.limit_text(fig), brief=spec.brief_text(fig), unit=f.unit,
-                measured=measured, corner=corner, temp_c=temp, vdd=vdd, view=view, **{"pass": bool(ok)},
-                note=note)
+    bad = measured is None or (isinstance(measured, float) and math.isnan(measured))
+    ok = (not bad) and spec.check(fig, measured)
+    return dict(block=spec.block, figure=fig, limit=f.limit_text, brief=f.brief_text, unit=f.unit,
+                measured=measured, corner=corner, temp_c=temp, vdd=vdd, view=view, note=note,
+                **{"pass": bool(ok)})
 
 
-def _max(vals) -> float:
-    """max that propagates NaN (a dead oscillator must not be hidden by Python's max ordering)."""
-    vals = [float(v) for v in vals]
-    return float("nan") if any(math.isnan(v) for v in vals) else max(vals)
-
-
-def _min(vals) -> float:
-    vals = [float(v) for v in vals]
-    return float("nan") if any(math.isnan(v) for v in vals) else min(vals)
-
-
-def point_rows(spec, p: dict) -> list[dict]:
-    k = dict(corner=p["corner"], temp=p["temp_c"], vdd=p["vdd"], view=p["view"])
-    words = p["words"]["words"]
-    sw = p["sweeps"]
-    rows = [
-        _row(spec, "core_current", _max(w["idd"] for w in words) * 1e3, **k, note="max over corner words"),
-        _row(spec, "band_low", _min(w["freq"] for w in sw["coarse"]) / 1e9, **k, note="coarse 31, fine 8"),
-        _row(spec, "band_high", _max(w["freq"] for w in sw["coarse"]) / 1e9, **k, note="coarse 0, fine 8"),
-        _row(spec, "coarse_monotonic", sw["coarse_min_step"] / 1e6, **k, note="smallest coarse step"),
-        _row(spec, "fine_lsb", sw["fine_lsb"] / 1e6, **k, note=f"coarse code {sw['fine_code_top']}"),
-        _row(spec, "fine_range", sw["fine_range_steps"], **k, note=f"coarse code {sw['fine_code_top']}"),
-        _row(spec, "startup", _max(s["t90"] for s in p["startup"]["rows"]) * 1e9, **k, note="supply ramp + trnoise"),
-        _row(spec, "phase_noise", _max(x["pn_dbc"] for x in p["phase_noise"]), **k, note="worst word"),
-        _row(spec, "agreement_" + ("schematic" if p["view"] == "schematic" else "extracted"),
-             _max(abs(w["err_pct"]) for w in words), **k, note="worst corner word"),
-    ]
-    nz = p["startup"]["noise"]
-    rows.append(dict(figure="trnoise_sizing", limit=f"<= {nz['tol_db']} dB", brief=".noise-sized trnoise checked",
-                     unit="dB", measured=nz["err_db"], corner=p["corner"], temp_c=p["temp_c"], vdd=p["vdd"],
-                     view=p["view"], note=f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}",
-                     **{"pass": abs(nz["err_db"]) <= nz["tol_db"]}))
-    if p["corner"] == "ss" and p["temp_c"] == 125:
-        rows.append(_row(spec, "amplitude", _min(w["amp"] for w in words), **k, note="worst corner word"))
-    if "pushing" in p:
-        push = p["pushing"]
-        ok = all(all(math.isfinite(f) for f in x["f"]) for x in push)
-        worst = _max(abs(x["mhz_per_v"]) for x in push)
-        rows.append(_row(spec, "supply", 1.62 if ok else float("nan"), **k,
-                         note=f"lowest VDD of the pushing bench with every word oscillating; "
-                              f"pushing up to {worst:.1f} MHz/V"))
-    return rows
-
-
-def missing_row(figure: str, path: Path) -> dict:
+def missing_row(figure: str, path: Path, block: str = "") -> dict:
     """A result file that should exist but does not is a failure, not a skipped row."""
-    return dict(figure=figure, limit="result present", brief="", unit="", measured=float("nan"), corner="",
-                temp_c=None, vdd=None, view="", note=f"{path} missing", **{"pass": False})
+    return dict(block=block, figure=figure, limit="result present", brief="", unit="", measured=float("nan"),
+                corner="", temp_c=None, vdd=None, view="", note=f"{path} missing", **{"pass": False})
 
 
-def layout_rows(spec, s: dict) -> list[dict]:
-    return [_row(spec, "tile_area", max(s["width_um"], s["height_um"]), view="layout",
-                 note=f"{s['width_um']:.1f} x {s['height_um']:.1f} um; DRC magic {s['drc_magic']} "
-                      f"klayout {s['drc_klayout']}; LVS {'pass' if s['lvs_pass'] else 'FAIL'}")]
+def load_results(blk, which: str, views: list) -> tuple[dict, dict]:
+    """view -> {point key: point result}; view -> path of a missing result file."""
+    out, missing = {}, {}
+    for v in views:
+        p = result_path(blk, which, v)
+        if p.exists():
+            out[v] = json.loads(p.read_text())["points"]
+        else:
+            missing[v] = p
+    return out, missing
 
 
-def check_rows(layout: dict) -> list[dict]:
-    """DRC count and LVS are figures too (held at zero / match)."""
+def pvt_rows(blk, points: list, results: dict, missing: dict) -> list:
+    spec = blk.spec
     rows = []
-    for name, val, ok in (("drc_magic", layout["drc_magic"], layout["drc_magic"] == 0),
-                          ("drc_klayout", layout["drc_klayout"], layout["drc_klayout"] == 0),
-                          ("lvs", "match" if layout["lvs_pass"] else "mismatch", layout["lvs_pass"]),
-                          ("guard_ring", layout["guard_ring"], bool(layout["guard_ring"])),
-                          ("shield", layout["shield"], bool(layout["shield"]))):
-        rows.append(dict(figure=name, limit="0" if name.startswith("drc") else "present/match",
-                         brief="zero errors on the kit's full deck" if name.startswith("drc") else "clean",
-                         unit="", measured=val, corner="", temp_c=None, vdd=None, view="layout",
-                         **{"pass": bool(ok)}, note=""))
+    cache = {}
+    measure = blk.hook("measure")
+    for name, f in spec.figures.items():
+        if not f.pvt:
+            continue
+        for p in pvt.held(f, points):
+            k = dict(corner=p.corner, temp=p.temp, vdd=p.vdd, view=p.view)
+            if p.view in missing:
+                rows.append(row(spec, name, float("nan"), **k, note=f"not simulated: {missing[p.view]} missing"))
+                continue
+            pr = results[p.view].get(p.key)
+            if pr is None:
+                rows.append(row(spec, name, float("nan"), **k, note="not simulated: no result at this point"))
+                continue
+            if p.key not in cache:
+                cache[p.key] = measure(blk, pr)
+            m = cache[p.key]
+            if name not in m:
+                rows.append(row(spec, name, float("nan"), **k,
+                                note=f"not measured: bench {'/'.join(f.benches)} did not run here"))
+                continue
+            val, note = m[name]
+            rows.append(row(spec, name, val, **k, note=note))
     return rows
 
 
-def mc_rows(spec) -> list[dict]:
-    """Where matching matters: the Monte Carlo worst case (build/results/mc30.json)."""
-    path = BUILD / "results" / "mc30.json"
+def supply_row(blk, points: list, results: dict) -> list:
+    """The brief's supply row is the supply axis: every supply of the run's set must have been
+    simulated (every other row is held there)."""
+    spec = blk.spec
+    if "supply" not in spec.brief_rows:
+        return []
+    want = sorted({p.vdd for p in points})
+    got = sorted({float(r["vdd"]) for v in results.values() for r in v.values()})
+    lack = [x for x in want if x not in got]
+    s = spec.conditions["supply"]
+    return [dict(block=spec.block, figure="supply", limit=f"{s['min']:g} .. {s['max']:g} V (typ {s['typ']:g})",
+                 brief=s["brief"], unit="V", measured="/".join(f"{x:g}" for x in got), corner="", temp_c=None,
+                 vdd=None, view="", note="supplies every row was held at" + (f"; NOT simulated: {lack}" if lack else ""),
+                 **{"pass": not lack and bool(got)})]
+
+
+def layout_rows(blk) -> list:
+    spec = blk.spec
+    figs = [n for n, f in spec.figures.items() if not f.pvt]
+    if not figs:
+        return []
+    path = blk.build / "layout" / "summary.json"
     if not path.exists():
-        return [missing_row("monte_carlo", path)]
-    mc = json.loads(path.read_text())
-    st = mc["stats"]
-    k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], view=f"{mc['view']} MC{mc['n']}")
-    nan = lambda key: st[key]["nan"] > 0  # noqa: E731  a run that did not oscillate
-    worst = lambda key, side: float("nan") if nan(key) else st[key][side]  # noqa: E731
-    return [
-        _row(spec, "coarse_monotonic", worst("msb_step_MHz", "min"), **k,
-             note=f"MSB boundary f(15)-f(16), seed {mc['seed']}; mean {st['msb_step_MHz']['mean']:.3g}"),
-        _row(spec, "startup", worst("t90_ns", "max"), **k, note="worst run"),
-        _row(spec, "core_current", worst("idd_mA", "max"), **k, note="worst run"),
-    ]
+        return [row(spec, n, float("nan"), view="layout", note=f"not measured: {path} missing") for n in figs]
+    s = json.loads(path.read_text())
+    m = {"drc_magic": (s["drc_magic"], ", ".join(f"{k}: {v}" for k, v in s["drc_magic_rules"].items())[:120]),
+         "drc_klayout": (s["drc_klayout"], ", ".join(f"{k}: {v}" for k, v in s["drc_klayout_rules"].items())[:120]),
+         "lvs_errors": (0 if s["lvs_pass"] else 1, s["lvs_detail"])}
+    for name, ok in s["checks"].items():
+        m[name] = (0 if ok else 1, "present" if ok else "MISSING")
+    if blk.has("layout_rows"):
+        m.update(blk.hook("layout_rows")(blk, s))
+    out = []
+    for n in figs:
+        if n in m:
+            out.append(row(spec, n, m[n][0], view="layout", note=m[n][1]))
+        else:
+            out.append(row(spec, n, float("nan"), view="layout", note="not measured by the layout flow"))
+    return out
 
 
-def side_by_side(rows: list) -> None:
-    """Schematic and extracted figures of the same row and condition next to each other."""
-    by = {}
+class _CheckApi:
+    """What a block's extra_rows hook may use."""
+    row = staticmethod(row)
+    missing_row = staticmethod(missing_row)
+
+
+def collect(blk, which: str = "check", views: list | None = None) -> list:
+    views = views or blk.spec.views
+    points = pvt.check_set(blk.spec, views) if which == "check" else pvt.full_set(blk.spec, views)
+    results, missing = load_results(blk, which, views)
+    rows = pvt_rows(blk, points, results, missing) + supply_row(blk, points, results) + layout_rows(blk)
+    if blk.has("extra_rows"):
+        rows += blk.hook("extra_rows")(blk, _CheckApi)
     for r in rows:
-        if r["view"] in ("schematic", "extracted"):
-            by.setdefault((r["figure"], r["corner"], r["temp_c"]), {})[r["view"]] = r
-    pairs = [(k, v) for k, v in by.items() if len(v) == 2]
-    if not pairs:
-        return
-    print(f"\n{'figure':22s} {'corner':>7s} {'T':>5s} {'schematic':>11s} {'extracted':>11s} {'limit':>14s} brief")
-    for (fig, corner, t), v in pairs:
-        print(f"{fig:22s} {corner:>7s} {t:>5g} {fmt(v['schematic']['measured']):>11s} "
-              f"{fmt(v['extracted']['measured']):>11s} {v['schematic']['limit']:>14s} {v['schematic']['brief']}")
-
-
-def collect(views: list[str]) -> list[dict]:
-    spec = spec_mod.load()
-    rows = []
-    for v in views:
-        path = BUILD / "results" / f"{v}.json"
-        if not path.exists():
-            raise SystemExit(f"{path} missing: run the `sim` stage for view {v}")
-        res = json.loads(path.read_text())
-        for p in res["points"].values():
-            rows += point_rows(spec, p)
-    rows += mc_rows(spec)
-    lp = BUILD / "layout" / "summary.json"
-    if lp.exists():
-        summary = json.loads(lp.read_text())
-        rows += layout_rows(spec, summary) + check_rows(summary)
-    else:
-        rows.append(missing_row("layout", lp))
+        r["block"] = blk.name
     return rows
 
 
@@ -150,29 +142,57 @@ def fmt(v):
     return str(v)
 
 
-def print_table(rows):
-    hdr = f"{'figure':22s} {'limit':>14s} {'brief':>30s} {'measured':>10s} {'unit':>12s} {'corner':>7s} {'T':>5s} {'view':>10s} pass"
+def print_table(rows, known: dict) -> None:
+    hdr = (f"{'figure':22s} {'limit':>16s} {'brief':>28s} {'measured':>10s} {'unit':>8s} {'corner':>7s} "
+           f"{'T':>5s} {'VDD':>5s} {'view':>12s} verdict")
     print(hdr)
     print("-" * len(hdr))
     for r in rows:
         t = "" if r["temp_c"] is None else f"{r['temp_c']:g}"
-        print(f"{r['figure']:22s} {r['limit']:>14s} {r['brief'][:30]:>30s} {fmt(r['measured']):>10s} "
-              f"{r['unit']:>12s} {r['corner']:>7s} {t:>5s} {r['view']:>10s} {'PASS' if r['pass'] else 'FAIL'}")
+        v = "" if r["vdd"] is None else f"{r['vdd']:g}"
+        verdict = "PASS" if r["pass"] else (f"not yet met (#{known[notmet.key(r)]})" if notmet.key(r) in known else "FAIL")
+        print(f"{r['figure']:22s} {r['limit']:>16s} {r['brief'][:28]:>28s} {fmt(r['measured']):>10s} "
+              f"{r['unit'][:8]:>8s} {r['corner']:>7s} {t:>5s} {v:>5s} {r['view'][:12]:>12s} {verdict}"
+              + (f"  [{r['note']}]" if not r["pass"] and r.get("note") else ""))
+
+
+def side_by_side(rows: list) -> None:
+    """Schematic and extracted figures of the same row and condition next to each other."""
+    by = {}
+    for r in rows:
+        if r["view"] in ("schematic", "extracted"):
+            by.setdefault((r["figure"], r["corner"], r["temp_c"], r["vdd"]), {})[r["view"]] = r
+    pairs = [(k, v) for k, v in by.items() if len(v) == 2]
+    if not pairs:
+        return
+    print(f"\n{'figure':22s} {'corner':>7s} {'T':>5s} {'VDD':>5s} {'schematic':>11s} {'extracted':>11s} {'limit':>16s}")
+    for (fig, corner, t, vdd), v in pairs:
+        print(f"{fig:22s} {corner:>7s} {t:>5g} {vdd:>5g} {fmt(v['schematic']['measured']):>11s} "
+              f"{fmt(v['extracted']['measured']):>11s} {v['schematic']['limit']:>16s}")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--views", default="schematic")
-    ap.add_argument("--out", default=str(BUILD / "spec_check.json"))
+    ap.add_argument("--block", default="dco")
+    ap.add_argument("--set", dest="which", choices=["check", "signoff"], default="check")
+    ap.add_argument("--views", default=None, help="comma-separated; default: the spec's views")
     a = ap.parse_args(argv)
-    rows = collect(a.views.split(","))
-    print_table(rows)
+    blk = block_mod.load(a.block)
+    rows = collect(blk, a.which, a.views.split(",") if a.views else None)
+    listed = notmet.load()
+    verdict = notmet.judge(rows, listed, blk.name)
+    print_table(rows, verdict["known"])
     side_by_side(rows)
-    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.out).write_text(json.dumps(rows, indent=1, default=str))
-    bad = [r for r in rows if not r["pass"]]
-    print(f"\n{len(rows) - len(bad)} passed, {len(bad)} failed")
-    return 1 if bad else 0
+    out = blk.build / f"spec_check_{a.which}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(dict(rows=rows, verdict={k: v for k, v in verdict.items() if k != "known"}),
+                              indent=1, default=str))
+    print(notmet.report(verdict))
+    n_fail = sum(not r["pass"] for r in rows)
+    print(f"\n{blk.name}: {len(rows) - n_fail} passed, {n_fail} failed "
+          f"({len(verdict['known'])} on the not-yet-met list, {len(verdict['unlisted'])} not on it, "
+          f"{len(verdict['stale'])} listed rows that now pass)")
+    return 0 if verdict["ok"] else 1
 
 
 if __name__ == "__main__":

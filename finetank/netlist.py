@@ -1,86 +1,33 @@
-"""Render the DCO netlist (Jinja2) from a sizing dict.
-
-`render_dut(sizing, view)`: view 'sim' instantiates the spiral's lumped model, view 'lvs' the
-spiral cell's LVS view (two met5 resistors, as Magic extracts the rm5-marked track).
-"""
+"""Shared netlist rendering: one Jinja2 environment over a block's templates and the shared ones
+(devices such as the spiral), strict about undefined variables."""
 from __future__ import annotations
 
-import copy
 from pathlib import Path
 
 import jinja2
-import yaml
 
-from . import spiral as sp
-
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = Path(__file__).resolve().parent / "templates"
-PARAMS = ROOT / "design" / "params.yaml"
-SPIRAL_NAME = "spiral_lumped"
-SD_LEN = 0.29   # um, source/drain diffusion length of a contacted finger (Magic gencell: ad = 0.29 W)
+SHARED = Path(__file__).resolve().parent / "templates"
 
 
-def env() -> jinja2.Environment:
-    e = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+def env(*dirs: Path) -> jinja2.Environment:
+    e = jinja2.Environment(loader=jinja2.FileSystemLoader([str(d) for d in dirs] + [str(SHARED)]),
                            undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     e.filters["fmt"] = lambda v, f="%.6g": f % v
     return e
 
 
-def load_params(path: Path = PARAMS) -> dict:
-    with open(path) as fh:
-        return yaml.safe_load(fh)
-
-
-def spiral_geom(sizing: dict) -> sp.SpiralGeom:
-    s = sizing["spiral"]
-    return sp.SpiralGeom(turns=int(s["turns"]), width=float(s["width"]),
-                         spacing=float(s["spacing"]), outer=float(s["outer"]))
-
-
-def unit_tables(sizing: dict) -> tuple[list, list]:
-    """Per-bit multiplicities; a sizing may override them (used by planted faults)."""
-    c, f = sizing["coarse"], sizing["fine"]
-    cu = c.get("units") or [{"mim_m": 2 ** i, "sw_m": 2 ** i} for i in range(c["bits"])]
-    fu = f.get("units") or [{"m": 2 ** j} for j in range(f["bits"])]
-    return cu, fu
-
-
-def spiral_lvs(sizing: dict) -> dict:
-    """w/l of the rm5 marker patch that makes each spiral half extract as res_generic_m5."""
-    g = spiral_geom(sizing)
-    rm5 = sp.polygons(g)["rm5"][0]
-    # the patch spans the track (w = track width) and is short along it (l)
-    w = round(max(rm5[2] - rm5[0], rm5[3] - rm5[1]), 3)
-    l = round(min(rm5[2] - rm5[0], rm5[3] - rm5[1]), 3)
-    return {"w": w, "l": l}
-
-
-def render_dut(sizing: dict, view: str = "sim", f0: float = 2.4e9, with_spiral: bool = True,
-               with_pair: bool = True) -> str:
-    if view not in ("sim", "lvs"):
-        raise ValueError(f"view must be 'sim' or 'lvs', got {view!r}")
-    cu, fu = unit_tables(sizing)
-    ctx = copy.deepcopy(sizing)
-    ctx.update(sd=SD_LEN, view=view, with_spiral=with_spiral, with_pair=with_pair, coarse_units=cu, fine_units=fu, spiral_name=SPIRAL_NAME)
-    if view == "sim":
-        ctx["spiral_subckt"] = sp.render_subckt(spiral_geom(sizing), f0, name=SPIRAL_NAME)
-    else:
-        ctx["spiral_lvs"] = spiral_lvs(sizing)
-    return env().get_template("dco.spice.j2").render(**ctx)
-
-
-def main() -> int:
-    """Render the schematic netlists (sim and LVS views) from build/sizing.yaml into build/netlist/."""
-    src = ROOT / "build" / "sizing.yaml"
-    sizing = yaml.safe_load(src.read_text()) if src.exists() else load_params()
-    out = ROOT / "build" / "netlist"
-    out.mkdir(parents=True, exist_ok=True)
-    for view in ("sim", "lvs"):
-        (out / f"dco_{view}.spice").write_text(render_dut(sizing, view))
-        print(f"wrote {out / f'dco_{view}.spice'}")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+def subckt_pins(text: str, name: str) -> list[str]:
+    """Pins of `.subckt name` in a netlist text (continuation lines joined)."""
+    lines, cur = [], ""
+    for ln in text.splitlines():
+        if ln.startswith("+"):
+            cur += " " + ln[1:]
+        else:
+            lines.append(cur)
+            cur = ln
+    lines.append(cur)
+    for ln in lines:
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
+            return [x for x in t[2:] if "=" not in x]
+    raise ValueError(f"no .subckt {name} in netlist")

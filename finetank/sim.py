@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from .kit import pdk_dir
+from .tech import pdk_dir
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -59,9 +59,9 @@ def run_deck(text: str, workdir: Path, name: str, timeout: float = 1500) -> str:
     return proc.stdout
 
 
-def run_many(tasks: list, fn, label: str, jobs: int | None = None) -> list:
+def run_many(tasks: list, fn, label: str, jobs: int | None = None, on_done=None) -> list:
     """Apply fn to each task in parallel (threads driving ngspice processes), keep order,
-    print progress `label k/n (elapsed)`."""
+    print progress `label k/n (elapsed)`; on_done(task, result) is called as each one finishes."""
     jobs = jobs or jobs_default()
     t0 = time.time()
     out = [None] * len(tasks)
@@ -69,6 +69,8 @@ def run_many(tasks: list, fn, label: str, jobs: int | None = None) -> list:
         futs = {ex.submit(fn, t): i for i, t in enumerate(tasks)}
         for k, fut in enumerate(cf.as_completed(futs), 1):
             out[futs[fut]] = fut.result()
+            if on_done:
+                on_done(tasks[futs[fut]], out[futs[fut]])
             print(f"  [{label}] {k}/{len(tasks)} done ({time.time() - t0:.0f} s)", file=sys.stderr, flush=True)
     return out
 

@@ -1,10 +1,11 @@
-"""Load and validate the DCO specification (spec/dco.yaml), the single source of truth.
+"""Load and validate a block's specification (blocks/<block>/spec.yaml), its single source of truth.
 
-``load(path)`` parses the YAML, checks it against the brief's table of invariants and returns a
+``load(path)`` parses the YAML, checks it against the schema and its own rules (brief rows present
+with their units, every declared condition inside the spec's space, revisions recorded) and returns a
 :class:`Spec`. Any defect raises :class:`SpecError` whose message names the file, the key path
 (e.g. ``figures.fine_lsb.limit.max``) and what was expected. Loading writes nothing.
 
-CLI: ``python -m finetank.spec [path]`` prints the table (figure, limit, brief's figure, unit,
+CLI: ``python -m finetank.spec [block or path ...]`` (default: every block) prints the table (figure, limit, brief's figure, unit,
 bench) or the error, exiting 2 on error.
 """
 from __future__ import annotations
@@ -18,43 +19,26 @@ from typing import Any
 
 import yaml
 
-DEFAULT_PATH = Path(__file__).resolve().parent.parent / "spec" / "dco.yaml"
-
-# Every row of the brief's table, with the unit it must be stated in.
-REQUIRED_FIGURES: dict[str, str] = {
-    "supply": "V",
-    "core_current": "mA",
-    "band_low": "GHz",
-    "band_high": "GHz",
-    "coarse_monotonic": "MHz",
-    "fine_lsb": "MHz",
-    "fine_range": "coarse steps",
-    "startup": "ns",
-    "amplitude": "V",
-    "phase_noise": "dBc/Hz",
-    "tile_area": "um",
-    "agreement_schematic": "%",
-    "agreement_extracted": "%",
-}
-
-BENCHES = {"tran", "coarse_sweep", "fine_sweep", "startup", "ac_tank", "noise", "pushing",
-           "mc", "layout", "drc", "lvs"}
+# bench that every block has: the layout flow (DRC, LVS, area, layout checks), held once, not per point
+LAYOUT_BENCH = "layout"
 
 _BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 KNOWN_CORNERS = frozenset(_BASE_CORNERS) | frozenset(c + "_mm" for c in _BASE_CORNERS)
 TEMP_RANGE = (-55.0, 150.0)
+SUPPLY_ROW = "supply"     # a brief row that is the supply axis (conditions.supply), not a figure
 
-TOP_KEYS = {"name", "pdk", "pins", "conditions", "figures", "revisions"}
+TOP_KEYS = {"block", "name", "pdk", "pins", "conditions", "benches", "brief_rows", "figures", "revisions"}
+TOP_REQUIRED = {"block", "name", "pdk", "pins", "conditions", "benches", "figures", "revisions"}
 PIN_KEYS = {"name", "type", "direction", "description"}
 PIN_REQUIRED = {"name", "type", "direction"}
-COND_KEYS = {"vdd", "corners", "temperatures", "check_points", "views"}
-VDD_KEYS = {"typ", "min", "max", "unit"}
-CHECK_POINT_KEYS = {"corner", "temp_c"}
+COND_KEYS = {"supply", "corners", "temperatures", "check_points", "views"}
+SUPPLY_KEYS = {"typ", "min", "max", "unit", "points", "brief"}
+CHECK_POINT_KEYS = {"corner", "temp_c", "vdd"}
 FIGURE_KEYS = {"description", "unit", "limit", "brief", "conditions", "bench", "strict"}
 FIGURE_REQUIRED = {"unit", "limit", "brief", "conditions", "bench"}
 LIMIT_KEYS = {"min", "typ", "max"}
 BRIEF_KEYS = {"text", "min", "typ", "max"}
-FIG_COND_KEYS = {"corners", "temps", "offset_hz", "noise_factor"}
+AXES = {"corners": "corners", "temps": "temperatures", "supplies": "supplies", "views": "views"}
 REVISION_KEYS = {"figure", "milestone", "brief", "revised", "unit", "reason"}
 REVISION_MILESTONE = 1  # the brief allows one revision, at the first milestone
 MIN_REASON_CHARS = 100
@@ -75,10 +59,21 @@ class Figure:
     brief_min: float | None
     brief_max: float | None
     brief_typ: float | None
-    bench: str
+    bench: str | list
     conditions: dict = field(default_factory=dict)
     strict: bool = False
     description: str = ""
+    space: dict = field(default_factory=dict)     # resolved corners/temps/supplies/views it is held at
+    params: dict = field(default_factory=dict)    # other condition values the bench takes
+
+    @property
+    def benches(self) -> list[str]:
+        return list(self.bench) if isinstance(self.bench, list) else [self.bench]
+
+    @property
+    def pvt(self) -> bool:
+        """Held per condition point (False: the layout bench, held once)."""
+        return LAYOUT_BENCH not in self.benches
 
     def check(self, value: float) -> bool:
         v = float(value)
@@ -120,24 +115,39 @@ class Revision:
 @dataclass(frozen=True)
 class Spec:
     path: Path
+    block: str
     name: str
     pdk: str
     pins: list
     conditions: dict
+    benches: dict
+    brief_rows: dict
     figures: dict[str, Figure]
     revisions: list[Revision]
 
     @property
     def corners(self) -> list[str]:
-        return list(self.conditions.get("corners", []))
+        return list(self.conditions["corners"])
 
     @property
     def temperatures(self) -> list[float]:
-        return list(self.conditions.get("temperatures", []))
+        return [float(t) for t in self.conditions["temperatures"]]
 
     @property
-    def check_points(self) -> list[tuple[str, float]]:
-        return [(p["corner"], p["temp_c"]) for p in self.conditions.get("check_points", [])]
+    def supplies(self) -> list[float]:
+        return [float(v) for v in self.conditions["supply"]["points"]]
+
+    @property
+    def vdd_typ(self) -> float:
+        return float(self.conditions["supply"]["typ"])
+
+    @property
+    def views(self) -> list[str]:
+        return list(self.conditions["views"])
+
+    @property
+    def check_points(self) -> list[tuple[str, float, float]]:
+        return [(p["corner"], float(p["temp_c"]), float(p["vdd"])) for p in self.conditions["check_points"]]
 
     def check(self, name: str, value: float) -> bool:
         return self.figures[name].check(value)
@@ -148,8 +158,20 @@ class Spec:
     def brief_text(self, name: str) -> str:
         return self.figures[name].brief_text
 
+    def pin_names(self) -> list[str]:
+        """Pin names with buses expanded: 'cb[4:0]' -> cb0 .. cb4 (subckt order: as listed, LSB first)."""
+        out = []
+        for p in self.pins:
+            m = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", p["name"])
+            if m:
+                hi, lo = int(m.group(2)), int(m.group(3))
+                out += [f"{m.group(1)}{i}" for i in range(min(hi, lo), max(hi, lo) + 1)]
+            else:
+                out.append(p["name"])
+        return out
+
     def table(self) -> list[tuple[str, str, str, str, str]]:
-        return [(n, f.limit_text, f.brief_text, f.unit, f.bench) for n, f in self.figures.items()]
+        return [(n, f.limit_text, f.brief_text, f.unit, ",".join(f.benches)) for n, f in self.figures.items()]
 
 
 def _fmt(x: float) -> str:
@@ -226,27 +248,43 @@ def _validate(data: Any, path: Path) -> Spec:
     v = _V(path)
     if not isinstance(data, dict):
         v.fail("<top>", f"expected a mapping at the top level, got {type(data).__name__}")
-    v.keys(data, "", TOP_KEYS, TOP_KEYS)
+    v.keys(data, "", TOP_KEYS, TOP_REQUIRED)
+    block = v.text(data["block"], "block")
+    if block != path.parent.name and path.name == "spec.yaml":
+        v.fail("block", f"expected the block folder's name {path.parent.name!r}, got {block!r}")
     name = v.text(data["name"], "name")
     pdk = v.text(data["pdk"], "pdk")
 
     pins = v.seq(data["pins"], "pins")
+    if not pins:
+        v.fail("pins", "expected at least one pin")
     for i, p in enumerate(pins):
         v.keys(v.mapping(p, f"pins[{i}]"), f"pins[{i}]", PIN_KEYS, PIN_REQUIRED)
         v.text(p["name"], f"pins[{i}].name")
 
     cond = v.mapping(data["conditions"], "conditions")
-    v.keys(cond, "conditions", COND_KEYS, {"corners", "temperatures", "check_points"})
-    if "vdd" in cond:
-        vdd = v.mapping(cond["vdd"], "conditions.vdd")
-        v.keys(vdd, "conditions.vdd", VDD_KEYS)
-        v.min_typ_max({k: x for k, x in vdd.items() if k != "unit"}, "conditions.vdd", True)
-        if vdd.get("unit", "V") != "V":
-            v.fail("conditions.vdd.unit", f"expected unit 'V', got {vdd['unit']!r}")
+    v.keys(cond, "conditions", COND_KEYS, COND_KEYS)
+    sup = v.mapping(cond["supply"], "conditions.supply")
+    v.keys(sup, "conditions.supply", SUPPLY_KEYS, {"typ", "min", "max", "unit", "points"})
+    sv = v.min_typ_max({k: x for k, x in sup.items() if k in LIMIT_KEYS}, "conditions.supply", True)
+    if sup["unit"] != "V":
+        v.fail("conditions.supply.unit", f"expected unit 'V', got {sup['unit']!r}")
+    spts = [v.number(x, f"conditions.supply.points[{i}]")
+            for i, x in enumerate(v.seq(sup["points"], "conditions.supply.points"))]
+    for must in ("min", "typ", "max"):
+        if not any(_eq(sv[must], x) for x in spts):
+            v.fail("conditions.supply.points", f"expected the supply's {must} ({sv[must]:g} V) among "
+                                               f"the points {spts}")
     for i, c in enumerate(v.seq(cond["corners"], "conditions.corners")):
         v.corner(c, f"conditions.corners[{i}]")
     for i, t in enumerate(v.seq(cond["temperatures"], "conditions.temperatures")):
         v.temp(t, f"conditions.temperatures[{i}]")
+    views = v.seq(cond["views"], "conditions.views")
+    for i, x in enumerate(views):
+        if x not in ("schematic", "extracted", "extracted_c"):
+            v.fail(f"conditions.views[{i}]", f"unknown view {x!r}; views: schematic, extracted, extracted_c")
+    axes = {"corners": list(cond["corners"]), "temps": [float(t) for t in cond["temperatures"]],
+            "supplies": spts, "views": list(views)}
     cps = v.seq(cond["check_points"], "conditions.check_points")
     if not cps:
         v.fail("conditions.check_points", "expected at least one check point")
@@ -255,41 +293,72 @@ def _validate(data: Any, path: Path) -> Spec:
         v.keys(v.mapping(cp, k), k, CHECK_POINT_KEYS, CHECK_POINT_KEYS)
         v.corner(cp["corner"], f"{k}.corner")
         v.temp(cp["temp_c"], f"{k}.temp_c")
+        v.number(cp["vdd"], f"{k}.vdd")
+        for ax, val in (("corners", cp["corner"]), ("temps", float(cp["temp_c"])), ("supplies", float(cp["vdd"]))):
+            if val not in axes[ax]:
+                v.fail(f"{k}", f"{val!r} is not in the spec's {AXES[ax]} {axes[ax]}")
+
+    benches = v.mapping(data["benches"], "benches")
+    for b, d in benches.items():
+        v.text(d, f"benches.{b}")
+    if LAYOUT_BENCH not in benches:
+        v.fail("benches", f"expected the {LAYOUT_BENCH!r} bench (DRC, LVS, area are figures too)")
 
     figs_raw = v.mapping(data["figures"], "figures")
-    for req in REQUIRED_FIGURES:
+    brief_rows = v.mapping(data.get("brief_rows") or {}, "brief_rows")
+    for req, unit in brief_rows.items():
+        if req == SUPPLY_ROW:
+            continue
         if req not in figs_raw:
             v.fail(f"figures.{req}", f"row {req!r} of the brief's table is missing from figures "
-                                     f"(required rows: {list(REQUIRED_FIGURES)})")
+                                     f"(required rows: {list(brief_rows)})")
     figures: dict[str, Figure] = {}
     for fname, f in figs_raw.items():
         k = f"figures.{fname}"
         v.mapping(f, k)
         v.keys(f, k, FIGURE_KEYS, FIGURE_REQUIRED)
         unit = f["unit"]
-        want = REQUIRED_FIGURES.get(fname)
+        want = brief_rows.get(fname)
         if want is not None and unit != want:
             v.fail(f"{k}.unit", f"wrong unit: expected {want!r}, got {unit!r}")
-        v.text(unit, f"{k}.unit")
+        if not isinstance(unit, str):
+            v.fail(f"{k}.unit", f"expected a string, got {unit!r}")
         lim = v.mapping(f["limit"], f"{k}.limit")
         v.keys(lim, f"{k}.limit", LIMIT_KEYS)
         lv = v.min_typ_max(lim, f"{k}.limit", need_bound=True)
         br = v.mapping(f["brief"], f"{k}.brief")
         v.keys(br, f"{k}.brief", BRIEF_KEYS, {"text"})
         btext = v.text(br["text"], f"{k}.brief.text")
-        bv = v.min_typ_max({x: y for x, y in br.items() if x != "text"}, f"{k}.brief", False)
-        fc = v.mapping(f["conditions"] if f["conditions"] is not None else {}, f"{k}.conditions")
-        v.keys(fc, f"{k}.conditions", FIG_COND_KEYS)
-        for i, c in enumerate(v.seq(fc.get("corners", []), f"{k}.conditions.corners")):
-            v.corner(c, f"{k}.conditions.corners[{i}]")
-        for i, t in enumerate(v.seq(fc.get("temps", []), f"{k}.conditions.temps")):
-            v.temp(t, f"{k}.conditions.temps[{i}]")
-        for extra in ("offset_hz", "noise_factor"):
-            if extra in fc:
-                v.number(fc[extra], f"{k}.conditions.{extra}")
+        bv = v.min_typ_max({x: y for x, y in br.items() if x != "text"}, f"{k}.brief", False) \
+            if len(br) > 1 else {}
         bench = f["bench"]
-        if bench not in BENCHES:
-            v.fail(f"{k}.bench", f"unknown bench {bench!r}; known benches: {sorted(BENCHES)}")
+        blist = bench if isinstance(bench, list) else [bench]
+        for b in blist:
+            if b not in benches:
+                v.fail(f"{k}.bench", f"unknown bench {b!r}; known benches: {sorted(benches)}")
+        fc = v.mapping(f["conditions"] if f["conditions"] is not None else {}, f"{k}.conditions")
+        space, params = {}, {}
+        for ck, cv in fc.items():
+            if ck in AXES:
+                vals = v.seq(cv, f"{k}.conditions.{ck}")
+                for i, x in enumerate(vals):
+                    xx = float(v.number(x, f"{k}.conditions.{ck}[{i}]")) if ck in ("temps", "supplies") else x
+                    if ck == "corners":
+                        v.corner(x, f"{k}.conditions.corners[{i}]")
+                    if xx not in axes[ck]:
+                        v.fail(f"{k}.conditions.{ck}[{i}]", f"{x!r} is not in the spec's {AXES[ck]} "
+                                                            f"{axes[ck]}: it could never be simulated")
+                space[ck] = [float(x) if ck in ("temps", "supplies") else x for x in vals]
+            else:
+                params[ck] = v.number(cv, f"{k}.conditions.{ck}")
+        if LAYOUT_BENCH in blist:
+            if space:
+                v.fail(f"{k}.conditions", f"a {LAYOUT_BENCH!r} figure is held once: no PVT conditions")
+            if len(blist) > 1:
+                v.fail(f"{k}.bench", f"a {LAYOUT_BENCH!r} figure takes no other bench")
+        else:
+            for ax in AXES:
+                space.setdefault(ax, list(axes[ax]))
         strict = f.get("strict", False)
         if not isinstance(strict, bool):
             v.fail(f"{k}.strict", f"expected true/false, got {strict!r}")
@@ -302,7 +371,12 @@ def _validate(data: Any, path: Path) -> Spec:
             name=fname, unit=unit, limit_min=lv.get("min"), limit_max=lv.get("max"),
             typ=lv.get("typ"), brief_text=btext, brief_min=bv.get("min"),
             brief_max=bv.get("max"), brief_typ=bv.get("typ"), bench=bench,
-            conditions=dict(fc), strict=strict, description=desc)
+            conditions=dict(fc), strict=strict, description=desc, space=space, params=params)
+    if SUPPLY_ROW in brief_rows:
+        if brief_rows[SUPPLY_ROW] != "V":
+            v.fail(f"brief_rows.{SUPPLY_ROW}", f"expected 'V', got {brief_rows[SUPPLY_ROW]!r}")
+        if "brief" not in sup:
+            v.fail("conditions.supply.brief", "the brief's supply row must be quoted here")
 
     # revisions
     revs_raw = data["revisions"]
@@ -350,8 +424,8 @@ def _validate(data: Any, path: Path) -> Spec:
                    f"(limit {s}={getattr(F, 'typ' if s == 'typ' else 'limit_' + s)}, brief "
                    f"{s}={getattr(F, 'brief_' + s)})")
 
-    return Spec(path=path, name=name, pdk=pdk, pins=list(pins), conditions=dict(cond),
-                figures=figures, revisions=revisions)
+    return Spec(path=path, block=block, name=name, pdk=pdk, pins=list(pins), conditions=dict(cond),
+                benches=dict(benches), brief_rows=dict(brief_rows), figures=figures, revisions=revisions)
 
 
 def _eq(a, b) -> bool:
@@ -372,7 +446,7 @@ def _bound_sides(F: Figure) -> list[str]:
     return [s for s, x in (("min", F.brief_min), ("max", F.brief_max)) if x is not None]
 
 
-def load(path: str | Path = DEFAULT_PATH) -> Spec:
+def load(path: str | Path) -> Spec:
     """Read and validate the spec; raise SpecError on any defect. Writes nothing."""
     p = Path(path)
     try:
@@ -399,15 +473,21 @@ def format_table(spec: Spec) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    from .block import BLOCKS, names
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else DEFAULT_PATH
-    try:
-        spec = load(path)
-    except SpecError as e:
-        print(f"spec error: {e}", file=sys.stderr)
-        return 2
-    print(format_table(spec))
-    return 0
+    paths = argv or [BLOCKS / n / "spec.yaml" for n in names()]
+    rc = 0
+    for path in paths:
+        p = Path(path)
+        p = p if p.suffix in (".yaml", ".yml") else (p if p.is_dir() else BLOCKS / str(path)) / "spec.yaml"
+        try:
+            spec = load(p)
+        except SpecError as e:
+            print(f"spec error: {e}", file=sys.stderr)
+            rc = 2
+            continue
+        print(format_table(spec))
+    return rc
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# The project's test command (README): fast unit tests, then the flow's short form -- sizing with the
-# tile in the loop, layout DRC/LVS/checks, extraction, spiral read-back, every bench on the schematic
-# and the extracted view at the spec's check points, the 30-run Monte Carlo, the Verilog-A view, the
-# spec check, the planted faults -- and the tool-marked tests. Prints the time of each stage; exits
-# non-zero if any stage fails.
+# The project's test command (README): fast unit tests; the not-yet-met list; then every block's
+# short flow (finetank.flow ci: netlist, layout with DRC/LVS/checks, extraction, the block's own
+# stages, the benches at the spec's check points in every view, the spec check against the list,
+# the planted faults beside their controls, the datasheet); then the tool-marked tests, which read
+# the flow's outputs; the list again at the end. Prints each stage's time; exits non-zero if any
+# stage fails.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=.venv/bin/python
@@ -17,20 +18,13 @@ stage() {
   if "$@"; then echo "=== stage $name: ok ($(( $(date +%s) - t )) s)"
   else echo "=== stage $name: FAILED ($(( $(date +%s) - t )) s)"; fail=1; fi
 }
-stage unit      $PY -m pytest -q -m "not ngspice and not magic and not klayout and not netgen"
-stage spec      $PY -m finetank.spec
-stage sizing    $PY -m finetank.sizing --with-layout
-stage netlist   $PY -m finetank.netlist
-stage layout    $PY -m finetank.layout
-stage pex       $PY -m finetank.pex
-stage readback  $PY -m finetank.readback
-stage sim       $PY -m finetank.characterise --view schematic
-stage postsim   $PY -m finetank.characterise --view extracted
-stage mc30      $PY -m finetank.mc --runs 30
-stage veriloga  $PY -m finetank.veriloga
-stage check     $PY -m finetank.check --views schematic,extracted
-stage faults    $PY -m finetank.faults
-stage datasheet $PY -m finetank.datasheet
-stage tools     $PY -m pytest -q -m "ngspice or magic or klayout or netgen"
+stage unit    $PY -m pytest -q -m "not ngspice and not magic and not klayout and not netgen"
+stage notmet  $PY -m finetank.notmet
+stage spec    $PY -m finetank.spec
+for b in $(ls blocks/*/spec.yaml | xargs -n1 dirname | xargs -n1 basename); do
+  stage "block-$b" $PY -m finetank.flow ci --block "$b"
+done
+stage tools   $PY -m pytest -q -m "ngspice or magic or klayout or netgen"
+$PY -m finetank.notmet
 echo "=== total $(( $(date +%s) - T0 )) s"
 exit $fail

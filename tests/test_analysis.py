@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from finetank import behav, netlist, spiral as sp
-from finetank.benches import common as c, drive
+from blocks.dco import behav, netlist
+from finetank.devices import spiral as sp
+from blocks.dco.benches import common as c, drive
 
 
 def synth(f=2.4e9, amp=0.8, tau=2e-9, t_end=30e-9, dt=2e-12):
@@ -52,7 +53,7 @@ def test_captable_decodes_and_adds():
 
 
 def test_model_frequency_is_lc():
-    m = sp.model(netlist.spiral_geom(netlist.load_params()), 2.4e9)
+    m = netlist.spiral_model(netlist.load_params())
     f = behav.freq(m, 600e-15, 27.0)
     assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(behav.l_eff(m, f, 27.0) * 600e-15)), rel=1e-6)
     assert behav.freq(m, 700e-15, 27.0) < f
@@ -61,7 +62,7 @@ def test_model_frequency_is_lc():
 def test_phase_noise_at_every_ac_word_uses_that_words_amplitude():
     """Leeson per .ac word: amplitude/frequency of the corner word when simulated there, else of the
     coarse sweep; at one amplitude and Q, twice the R_p is 3 dB more phase noise (P_sig = A^2 / 2 R_p)."""
-    from finetank.characterise import phase_noise, AC_WORDS
+    from blocks.dco.jobs import phase_noise, AC_WORDS
     assert {(k, 8) for k in range(32)} <= set(AC_WORDS)
     words = [dict(coarse=31, fine=15, amp=0.5, freq=2.0e9)]
     sweep = [dict(coarse=k, fine=8, amp=0.4 + 0.01 * k, freq=2.6e9 - 1e7 * k) for k in range(32)]
@@ -74,7 +75,7 @@ def test_phase_noise_at_every_ac_word_uses_that_words_amplitude():
 
 
 def test_sizing_binding_corners_are_slowest_off_and_fastest_on():
-    from finetank.sizing import binding
+    from blocks.dco.sizing import binding
 
     class M:
         def __init__(self, f_off, f_on):

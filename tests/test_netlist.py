@@ -1,7 +1,9 @@
-"""Netlist templates: structure of the DCO in both views, no ideal element inside the block."""
+"""Netlist templates: structure of the DCO in both views, no ideal element inside the block (the
+schematic views here; the extracted netlists in the tool tier, test_views.py)."""
 import re
 
-from finetank import faults, netlist
+from blocks.dco import faults, netlist
+from finetank import ideal
 
 
 def dco_body(text):
@@ -19,12 +21,26 @@ def test_sim_view_has_every_block():
     assert re.search(r"XCP4 outp dp4 sky130_fd_pr__cap_mim_m3_1 .* m=16", body)
 
 
-def test_no_ideal_element_inside_the_block():
+def test_no_ideal_element_in_the_schematic_views():
     p = netlist.load_params()
     for view in ("sim", "lvs"):
-        body = dco_body(netlist.render_dut(p, view))
-        ideal = [ln for ln in body.splitlines() if re.match(r"^[VIEGFHBLCK]", ln, re.I)]
-        assert ideal == [], ideal
+        assert ideal.scan(netlist.render_dut(p, view)) == [], view
+
+
+def test_ideal_scanner_can_fail():
+    """Each kind of ideal element is flagged; the spiral cell and kit devices are not."""
+    p = netlist.load_params()
+    good = netlist.render_dut(p, "sim")
+    for bad_line in ("Vx outp 0 1", "Ix VDD tail 1m", "Ex a 0 outp outn 1", "Gx a 0 outp outn 1m",
+                     "Bx a 0 v=v(outp)", "Rx outp outn 1k", "Cx outp 0 1p", "Lx outp outn 1n",
+                     "Xx outp outn ideal_cap"):
+        text = good.replace(".ends dco", bad_line + "\n.ends dco")
+        assert ideal.scan(text), bad_line
+    # parasitics are allowed only in an extracted netlist
+    text = good.replace(".ends dco", "C99 outp VSS 1.2f\n.ends dco")
+    assert ideal.scan(text) and not ideal.scan(text, extracted=True)
+    # the spiral's lumped model holds R/L/C; anywhere else they are ideal stand-ins
+    assert re.search(r"^L\w* ", good[:good.index(".subckt dco")], re.M)
 
 
 def test_lvs_view_spiral_as_met5_resistors():
@@ -39,6 +55,13 @@ def test_spiral_model_is_from_geometry():
     a = netlist.render_dut(p, "sim")
     p2 = dict(p, spiral=dict(p["spiral"], turns=p["spiral"]["turns"] - 1))
     assert a != netlist.render_dut(p2, "sim")
+
+
+def test_pins_match_the_spec():
+    from finetank import block, netlist as shared
+    blk = block.load("dco")
+    text = netlist.render_dut(netlist.load_params(), "sim")
+    assert shared.subckt_pins(text, "dco") == blk.spec.pin_names()
 
 
 def test_msb_half_fault_is_data():

@@ -13,7 +13,7 @@ import yaml
 from finetank import spec as S
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "spec" / "dco.yaml"
+SPEC = ROOT / "blocks" / "dco" / "spec.yaml"
 CASES = ROOT / "tests" / "cases"
 
 # bad case -> (key path the message must name, fragment of what was expected)
@@ -21,6 +21,9 @@ BAD = {
     "spec_missing_row.yaml": ("figures.fine_lsb", "missing"),
     "spec_wrong_unit.yaml": ("figures.core_current.unit", "expected 'mA', got 'A'"),
     "spec_unknown_corner.yaml": ("conditions.corners[4]", "unknown corner 'tx'"),
+    "spec_condition_outside_space.yaml": ("figures.band_low.conditions.temps[2]", "could never be simulated"),
+    "spec_check_point_no_vdd.yaml": ("conditions.check_points[0].vdd", "missing"),
+    "spec_unknown_bench.yaml": ("figures.amplitude.bench", "unknown bench 'tran'"),
     "spec_non_number.yaml": ("figures.core_current.limit.max", "expected a number"),
     "spec_unknown_key.yaml": ("figures.tile_area.maximum", "unknown key 'maximum'"),
     "spec_unrecorded_revision.yaml": ("figures.fine_range.limit.min",
@@ -34,23 +37,37 @@ def spec():
     return S.load(SPEC)
 
 
+BRIEF_ROWS = {"supply": "V", "core_current": "mA", "band_low": "GHz", "band_high": "GHz",
+              "coarse_monotonic": "MHz", "fine_lsb": "MHz", "fine_range": "coarse steps", "startup": "ns",
+              "amplitude": "V", "phase_noise": "dBc/Hz", "tile_area": "um", "agreement_schematic": "%",
+              "agreement_extracted": "%"}
+
+
 def test_real_spec_loads(spec):
-    assert set(S.REQUIRED_FIGURES) <= set(spec.figures)
-    for name, unit in S.REQUIRED_FIGURES.items():
-        assert spec.figures[name].unit == unit
-    assert spec.corners[:3] == ["tt", "ss", "ff"]
-    assert ("tt", 27) in spec.check_points and len(spec.check_points) >= 3
+    # every row of the brief's table stays, in its unit
+    assert spec.brief_rows == BRIEF_ROWS
+    for name, unit in BRIEF_ROWS.items():
+        if name != "supply":
+            assert spec.figures[name].unit == unit
+    assert spec.corners == ["tt", "ss", "ff", "sf", "fs"] and spec.supplies == [1.62, 1.8, 1.98]
+    # the check points issue 12 names, at least
+    for cp in [("tt", 27, 1.8), ("ss", 125, 1.62), ("ff", -40, 1.98), ("fs", -40, 1.62), ("sf", 125, 1.98)]:
+        assert cp in spec.check_points
+    assert spec.views == ["schematic", "extracted"]
     assert [r.figure for r in spec.revisions] == ["fine_lsb"]
 
 
-def test_default_path_loads():
-    assert S.load().figures.keys() == S.load(SPEC).figures.keys()
+def test_declared_space(spec):
+    f = spec.figures["band_low"]
+    assert f.space["corners"] == ["tt", "ss", "ff"] and f.space["supplies"] == [1.62, 1.8, 1.98]
+    assert spec.figures["agreement_extracted"].space["views"] == ["extracted"]
+    assert not spec.figures["drc_klayout"].pvt and spec.figures["startup"].pvt
+    assert spec.figures["phase_noise"].benches == ["ac", "words", "sweeps"]
 
 
 def test_helpers(spec):
     f = spec.figures["fine_lsb"]
-    assert (f.limit_max, f.brief_max, f.limit_min, f.unit, f.bench) == (3.5, 1.5, None, "MHz",
-                                                                        "fine_sweep")
+    assert (f.limit_max, f.brief_max, f.limit_min, f.unit, f.bench) == (3.5, 1.5, None, "MHz", "sweeps")
     assert spec.limit_text("fine_lsb") == "<= 3.5 MHz"
     assert spec.brief_text("fine_lsb") == "<= 1.5 MHz"
     assert spec.limit_text("fine_range") == ">= 1.3 coarse steps"
@@ -61,8 +78,7 @@ def test_helpers(spec):
     assert spec.figures["coarse_monotonic"].strict
     assert spec.limit_text("coarse_monotonic") == "> 0 MHz"
     assert not spec.check("coarse_monotonic", 0.0) and spec.check("coarse_monotonic", 1e-3)
-    assert spec.check("supply", 1.8) and not spec.check("supply", 2.0)
-    assert spec.figures["phase_noise"].conditions["offset_hz"] == 1e6
+    assert spec.figures["phase_noise"].params["offset_hz"] == 1e6
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
@@ -86,7 +102,7 @@ def test_bad_cases_each_have_one_defect():
 
 
 def test_cli(capsys):
-    assert S.main([str(SPEC)]) == 0
+    assert S.main([str(SPEC)]) == 0 and S.main(["dco"]) == 0
     out = capsys.readouterr().out
     assert "fine_lsb" in out and "<= 3.5 MHz" in out and "<= 1.5 MHz" in out
     assert S.main([str(CASES / "spec_wrong_unit.yaml")]) == 2
@@ -99,17 +115,20 @@ def test_load_writes_nothing(tmp_path, monkeypatch):
     work = tmp_path / "cwd"
     work.mkdir()
     monkeypatch.chdir(work)
-    before_root = sorted(os.listdir(ROOT / "spec"))
+    before_root = sorted(os.listdir(ROOT / "blocks" / "dco"))
     S.load(copy)
     with pytest.raises(S.SpecError):
         S.load(CASES / "spec_bad_revision.yaml")
     assert os.listdir(work) == []
     assert sorted(os.listdir(tmp_path)) == ["cwd", "dco.yaml"]
-    assert sorted(os.listdir(ROOT / "spec")) == before_root
+    assert sorted(os.listdir(ROOT / "blocks" / "dco")) == before_root
 
 
 def test_limits_frozen(spec):
     frozen = yaml.safe_load((CASES / "spec_frozen_limits.yaml").read_text())
+    sup = frozen.pop("supply")
+    s = spec.conditions["supply"]
+    assert (s["min"], s["typ"], s["max"]) == (sup["min"], sup["typ"], sup["max"])
     assert set(frozen) == set(spec.figures)
     for name, lim in frozen.items():
         f = spec.figures[name]
@@ -158,15 +177,15 @@ def test_bool_and_order_refused(tmp_path):
     p = _mutated(tmp_path, "    limit: {max: 0.5}", "    limit: {max: true}")
     with pytest.raises(S.SpecError, match=r"figures\.agreement_schematic\.limit\.max"):
         S.load(p)
-    p = _mutated(tmp_path, "{min: 1.62, typ: 1.8, max: 1.98}", "{min: 1.62, typ: 2.0, max: 1.98}")
-    with pytest.raises(S.SpecError, match=r"figures\.supply\.limit: expected typ <= max"):
+    p = _mutated(tmp_path, "{typ: 1.8, min: 1.62, max: 1.98,", "{typ: 2.0, min: 1.62, max: 1.98,")
+    with pytest.raises(S.SpecError, match=r"conditions\.supply: expected typ <= max"):
         S.load(p)
 
 
 def test_unknown_bench_and_temp(tmp_path):
-    p = _mutated(tmp_path, "    bench: layout", "    bench: magic")
+    p = _mutated(tmp_path, "    conditions: {}\n    bench: layout\n  drc_magic:", "    conditions: {}\n    bench: magic\n  drc_magic:")
     with pytest.raises(S.SpecError, match=r"figures\.tile_area\.bench: unknown bench 'magic'"):
         S.load(p)
-    p = _mutated(tmp_path, "    - {corner: ss, temp_c: 125}", "    - {corner: ss, temp_c: 175}")
+    p = _mutated(tmp_path, "    - {corner: ss, temp_c: 125, vdd: 1.62}", "    - {corner: ss, temp_c: 175, vdd: 1.62}")
     with pytest.raises(S.SpecError, match=r"conditions\.check_points\[1\]\.temp_c"):
         S.load(p)

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 import yaml
 
-from finetank import spiral
+from finetank.devices import spiral
 from finetank.kit import kit
 
 FIXTURE = Path(__file__).parent / "fixtures" / "spiral_published.yaml"

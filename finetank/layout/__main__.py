@@ -1,26 +1,24 @@
-"""python -m finetank.layout [--sizing FILE] [--out build/layout] [--fault NAME]"""
+"""python -m finetank.layout --block NAME [--sizing FILE] [--out build/<block>/layout] [--fault NAME]"""
 import argparse
 import json
 import sys
 from pathlib import Path
 
-from . import flow, top
+from finetank import block as block_mod
+from . import flow
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m finetank.layout")
+    ap.add_argument("--block", default="dco")
     ap.add_argument("--sizing", type=Path, default=None)
-    ap.add_argument("--out", type=Path, default=flow.ROOT / "build" / "layout")
-    ap.add_argument("--fault", choices=sorted(top.FAULTS), default=None)
-    ap.add_argument("--no-guard-ring", action="store_true")
-    ap.add_argument("--no-shield", action="store_true")
+    ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--fault", default=None)
     a = ap.parse_args(argv)
-    s = flow.main_flow(a.sizing or flow.default_sizing(), a.out, fault=a.fault,
-                       guard_ring=not a.no_guard_ring, shield=not a.no_shield)
-    print(json.dumps(s, indent=1))
-    ok = (s["drc_magic"] == 0 and s["drc_klayout"] == 0 and s["lvs_pass"] and s["guard_ring"] and s["rc_error"] is None
-          and s["shield"] and s["width_um"] <= 300 and s["height_um"] <= 300)
-    return 0 if ok else 1
+    blk = block_mod.load(a.block)
+    s = flow.main_flow(blk, a.sizing or blk.sizing_path(), a.out or blk.build / "layout", fault=a.fault)
+    print(json.dumps({k: v for k, v in s.items() if k != "notes"}, indent=1))
+    return 0 if flow.clean(s) else 1
 
 
 if __name__ == "__main__":

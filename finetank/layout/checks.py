@@ -44,12 +44,23 @@ def parse_netgen(text: str) -> dict:
     detail = final + ("; property errors" if prop else "") + ("; pin mismatch" if pins_bad else "")
     devs = re.findall(r"Number of devices:\s*(\d+).*?\|\s*Number of devices:\s*(\d+)", text)
     nets = re.findall(r"Number of nets:\s*(\d+).*?\|\s*Number of nets:\s*(\d+)", text)
-    return {"pass": ok, "detail": detail, "devices": devs[-1] if devs else None,
+    # what kind of failure it is (a planted fault names the kind it must produce)
+    if ok:
+        kind = "match"
+    elif not finals:
+        kind = "no result"          # netgen did not finish: a crash is not an LVS verdict
+    elif final.startswith("Circuits match uniquely") or "match uniquely with property errors" in text:
+        kind = "property" if prop else "pins"
+    elif "do not match" in final:
+        kind = "net" if ("NET mismatches" in text or (nets and nets[-1][0] != nets[-1][1])) else "device"
+    else:
+        kind = "other"
+    return {"pass": ok, "detail": detail, "kind": kind, "devices": devs[-1] if devs else None,
             "nets": nets[-1] if nets else None}
 
 
 # ------------------------------------------------------------------ geometric checks (gdstk)
-def _flat_rects(gds: Path, layer: tuple, cell="dco"):
+def _flat_rects(gds: Path, layer: tuple, cell):
     import gdstk
     lib = gdstk.read_gds(str(gds))
     c = [x for x in lib.cells if x.name == cell][0]
@@ -57,7 +68,7 @@ def _flat_rects(gds: Path, layer: tuple, cell="dco"):
     return polys
 
 
-def gds_bbox(gds: Path, cell="dco"):
+def gds_bbox(gds: Path, cell):
     import gdstk
     lib = gdstk.read_gds(str(gds))
     c = [x for x in lib.cells if x.name == cell][0]
@@ -124,37 +135,36 @@ def ring_encloses(polys, box, step=0.2) -> dict:
     return {"pass": leak == 0, "outside_cells_in_active_bbox": leak, "step_um": step}
 
 
-def layout_check(gds: Path, notes: dict) -> dict:
-    """Guard ring (tap ring closed around the active devices' bbox) and ground shield
-    (>= 50 % fill inside the spiral bbox, present under each side)."""
+def _flat(gds: Path, cell: str):
     import gdstk
     lib = gdstk.read_gds(str(gds))
-    c = [x for x in lib.cells if x.name == "dco"][0]
-    flat = c.copy("flat").flatten()
-    # active devices bbox: diffusion (GDS 'DIFF') of the whole flattened tile
+    c = [x for x in lib.cells if x.name == cell][0]
+    return c.copy("flat").flatten()
+
+
+def guard_ring_check(gds: Path, cell: str) -> dict:
+    """Tap ring closed around the bounding box of every diffusion of the flattened cell."""
+    flat = _flat(gds, cell)
     diff = flat.get_polygons(layer=tech.gds("diff")[0], datatype=tech.gds("diff")[1])
     tap = flat.get_polygons(layer=tech.gds("tap")[0], datatype=tech.gds("tap")[1])
-    res = {}
-    if diff:
-        xs = [p.bounding_box() for p in diff]
-        act = (min(b[0][0] for b in xs), min(b[0][1] for b in xs), max(b[1][0] for b in xs), max(b[1][1] for b in xs))
-        res["active_bbox"] = [round(v, 3) for v in act]
-        rc = ring_encloses(tap, act)
-    else:
-        rc = {"pass": False, "reason": "no active devices"}
-    res["guard_ring"] = rc
-    sb = notes.get("spiral")
-    lay = {"m1": tech.gds("met1"), "li": tech.gds("li")}
-    sh = flat.get_polygons(layer=lay["m1"][0], datatype=lay["m1"][1])
-    if sb:
-        fill = _cover(sh, sb)
-        w = (sb[2] - sb[0]) * 0.15
-        sides = {"bottom": (sb[0], sb[1], sb[2], sb[1] + w), "top": (sb[0], sb[3] - w, sb[2], sb[3]),
-                 "left": (sb[0], sb[1], sb[0] + w, sb[3]), "right": (sb[2] - w, sb[1], sb[2], sb[3])}
-        sf = {k: round(_cover(sh, b), 3) for k, b in sides.items()}
-        res["shield"] = {"fill": round(fill, 3), "sides": sf,
-                         "pass": fill >= 0.5 and all(v >= 0.3 for v in sf.values())}
-    else:
-        res["shield"] = {"pass": False, "reason": "no spiral"}
-    res["pass"] = res["guard_ring"]["pass"] and res["shield"]["pass"]
-    return res
+    if not diff:
+        return {"pass": False, "reason": "no active devices"}
+    xs = [p.bounding_box() for p in diff]
+    act = (min(b[0][0] for b in xs), min(b[0][1] for b in xs), max(b[1][0] for b in xs), max(b[1][1] for b in xs))
+    return {**ring_encloses(tap, act), "active_bbox": [round(v, 3) for v in act]}
+
+
+def shield_check(gds: Path, cell: str, box) -> dict:
+    """Ground shield (met1) under a box (the spiral): >= 50 % fill, >= 30 % under each side."""
+    if not box:
+        return {"pass": False, "reason": "no spiral box in the generator's notes"}
+    flat = _flat(gds, cell)
+    m1 = tech.gds("met1")
+    sh = flat.get_polygons(layer=m1[0], datatype=m1[1])
+    sb = box
+    fill = _cover(sh, sb)
+    w = (sb[2] - sb[0]) * 0.15
+    sides = {"bottom": (sb[0], sb[1], sb[2], sb[1] + w), "top": (sb[0], sb[3] - w, sb[2], sb[3]),
+             "left": (sb[0], sb[1], sb[0] + w, sb[3]), "right": (sb[2] - w, sb[1], sb[2], sb[3])}
+    sf = {k: round(_cover(sh, b), 3) for k, b in sides.items()}
+    return {"fill": round(fill, 3), "sides": sf, "pass": fill >= 0.5 and all(v >= 0.3 for v in sf.values())}

@@ -1,4 +1,11 @@
-"""Run the layout flow: draw (Magic Tcl), extract, DRC (Magic + KLayout), LVS (netgen), checks."""
+"""The shared layout flow of a block: its generator draws (Magic Tcl written by Python) and returns
+the netlist it draws; Magic extracts (LVS and C-only PEX netlists), writes GDS and LEF and runs its
+full DRC; KLayout runs the kit's deck; netgen compares the extraction with the generator's netlist;
+the block's own geometric checks (guard ring, shield, ...) run on the GDS; an optional resistance
+view is extracted with R and C (extresist). Summary -> <out>/summary.json.
+
+python -m finetank.layout --block NAME [--out DIR] [--fault NAME]
+"""
 from __future__ import annotations
 
 import json
@@ -6,21 +13,26 @@ import os
 import subprocess
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from finetank import netlist, tech
-from . import checks, top
+from finetank import tech
+from . import checks
+from .canvas import Canvas
 from .probe import rcfile
 
-ROOT = Path(__file__).resolve().parents[2]
+
+@dataclass
+class Drawn:
+    """What a block's layout generator returns: the drawing, the netlist it draws (the LVS
+    reference), the top cell's name, and notes (block boxes) for the geometric checks."""
+    canvas: Canvas
+    netlist: str
+    cell: str
+    notes: dict = field(default_factory=dict)
 
 
-def default_sizing() -> Path:
-    b = ROOT / "build" / "sizing.yaml"
-    return b if b.exists() else netlist.PARAMS
-
-
-def magic_script(cv, cell="dco") -> str:
+def magic_script(cv, cell) -> str:
     return cv.tcl(cell) + f"""
 select top cell
 writeall force
@@ -46,7 +58,7 @@ quit -noprompt
 """
 
 
-def rc_script(cv, cell="dco") -> str:
+def rc_script(cv, cell) -> str:
     """Resistance + capacitance extraction of the resistance view (spiral -> port pads, see
     top.draw). Flattened first: extresist only ties its networks to devices in the same cell.
     The spiral itself is left to its lumped model (its R_s includes the met4 underpasses)."""
@@ -71,12 +83,13 @@ quit -noprompt
 """
 
 
-def rc_extract(sizing: dict, out: Path, cell="dco", **draw_kw) -> Path:
-    """Draw the resistance view into out/rc, extract R and C; returns the flat RC netlist."""
+def rc_extract(blk, sizing: dict, out: Path, **draw_kw) -> Path:
+    """Draw the block's resistance view into out/rc, extract R and C; returns the flat RC netlist."""
     d = out / "rc"
     d.mkdir(parents=True, exist_ok=True)
-    cv = top.draw(sizing, d, spiral_ports_only=True, **draw_kw)
-    (d / "rc.tcl").write_text(rc_script(cv, cell))
+    dr = blk.hook("layout")(blk, sizing, d, rc_view=True, **draw_kw)
+    cell = dr.cell
+    (d / "rc.tcl").write_text(rc_script(dr.canvas, cell))
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "rc.tcl"], d, timeout=600)
     (d / "magic.log").write_text(r.stdout + r.stderr)
     net = d / f"{cell}_rc.spice"
@@ -89,7 +102,7 @@ def run(cmd, cwd, timeout=300, env=None):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
 
 
-def klayout_drc(out: Path, cell="dco") -> dict:
+def klayout_drc(out: Path, cell) -> dict:
     deck = tech.pdk_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
     rep = out / "drc_klayout.lyrdb"
     if rep.exists():
@@ -107,73 +120,84 @@ def klayout_drc(out: Path, cell="dco") -> dict:
     return res
 
 
-def netgen_lvs(out: Path, cell="dco") -> dict:
+def netgen_lvs(out: Path, cell) -> dict:
     setup = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
     r = run(["netgen", "-batch", "lvs", f"{cell}_lvs.spice {cell}", f"{cell}_ref.spice {cell}",
              str(setup), "lvs.out", "-json"], out, timeout=300)
     return checks.parse_netgen((out / "lvs.out").read_text() if (out / "lvs.out").exists() else r.stdout)
 
 
-def main_flow(sizing_path: Path, out: Path, fault: str | None = None, guard_ring=True, shield=True,
-              log=print) -> dict:
+def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=print, **draw_kw) -> dict:
+    """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test)."""
+    import yaml
     t0 = time.time()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    sizing = netlist.load_params(sizing_path)
+    sizing = yaml.safe_load(Path(sizing_path).read_text())
 
     def step(msg):
         log(f"[{time.time() - t0:6.1f}s] {msg}")
 
-    step(f"draw (sizing {sizing_path}, fault {fault})")
-    cv = top.draw(sizing, out, guard_ring=guard_ring, shield=shield, fault=fault)
-    (out / "dco.tcl").write_text(magic_script(cv))
-    (out / "dco_ref.spice").write_text(top.ref_netlist(sizing))
+    step(f"draw {blk.name} (sizing {sizing_path}, fault {fault})")
+    dr = blk.hook("layout")(blk, sizing, out, fault=fault, **draw_kw)
+    cell = dr.cell
+    (out / f"{cell}.tcl").write_text(magic_script(dr.canvas, cell))
+    (out / f"{cell}_ref.spice").write_text(dr.netlist)
     step("magic: draw, extract, gds, lef, drc(full)")
-    r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "dco.tcl"], out, timeout=600)
+    r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f"{cell}.tcl"], out, timeout=600)
     (out / "magic.log").write_text(r.stdout + r.stderr)
-    step("magic: resistance view (spiral as port pads), flat R+C extraction")
-    try:
-        rc_net, rc_err = rc_extract(sizing, out, guard_ring=guard_ring, shield=shield, fault=fault), None
-    except RuntimeError as e:      # recorded in the summary; finetank.pex fails without the RC netlist
-        rc_net, rc_err = None, str(e)
-        step(f"resistance view NOT extracted: {e}")
+    rc_net, rc_err = None, None
+    if getattr(blk.mod, "RC_VIEW", False):
+        step("magic: resistance view, flat R+C extraction")
+        try:
+            rc_net = rc_extract(blk, sizing, out, fault=fault, **draw_kw)
+        except RuntimeError as e:      # recorded in the summary; the extraction stage fails without it
+            rc_err = str(e)
+            step(f"resistance view NOT extracted: {e}")
     drc_m = checks.parse_magic_drc(out / "drc_magic.txt")
     (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
     step(f"magic DRC total {drc_m['total']}")
-    drc_k = klayout_drc(out)
+    drc_k = klayout_drc(out, cell)
     (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
     step(f"klayout DRC total {drc_k['total']}")
-    lvs = netgen_lvs(out)
+    lvs = netgen_lvs(out, cell)
     (out / "lvs.json").write_text(json.dumps(lvs, indent=1))
     step(f"netgen LVS pass={lvs['pass']} ({lvs['detail']})")
-    (out / "notes.json").write_text(json.dumps(cv.notes, indent=1, default=list))
-    lc = checks.layout_check(out / "dco.gds", cv.notes)
+    notes = {**dr.canvas.notes, **dr.notes}
+    (out / "notes.json").write_text(json.dumps(notes, indent=1, default=list))
+    gds = out / f"{cell}.gds"
+    lc = blk.hook("layout_checks")(blk, gds, notes) if blk.has("layout_checks") else {}
     (out / "layout_check.json").write_text(json.dumps(lc, indent=1))
-    step(f"layout check guard_ring={lc['guard_ring']['pass']} shield={lc['shield']['pass']}")
-    bb = checks.gds_bbox(out / "dco.gds")
+    step("layout checks " + ", ".join(f"{k}={v['pass']}" for k, v in lc.items()))
+    bb = checks.gds_bbox(gds, cell) if gds.exists() else (0, 0, float("nan"), float("nan"))
     area = {"width_um": round(bb[2] - bb[0], 3), "height_um": round(bb[3] - bb[1], 3)}
     area["area_um2"] = round(area["width_um"] * area["height_um"], 1)
-    (out / "area.json").write_text(json.dumps(area, indent=1))
-    png = render_png(out)
+    png = render_png(out, cell)
     step(f"area {area['width_um']} x {area['height_um']} um; png {png}")
-    from ..kit import kit as _kit
-    tb = cv.notes.get("tank_bus", {})
-    bus_ohm = (_kit().rsh["met4"] * tb["length_um"] / tb["width_um"]) if tb else None
-    summary = {"tank_bus_end_to_end_ohm": None if bus_ohm is None else round(bus_ohm, 3),
-               "tank_bus": tb, "density_report_only": drc_k.get("density_report_only"),
-               "drc_magic": drc_m["total"], "drc_klayout": drc_k["total"], "lvs_pass": lvs["pass"],
-               "lvs_detail": lvs["detail"], "guard_ring": lc["guard_ring"]["pass"],
-               "shield": lc["shield"]["pass"], **area, "fault": fault,
-               "rc_netlist": rc_net and str(rc_net.relative_to(out)), "rc_error": rc_err, "seconds": round(time.time() - t0, 1)}
-    (out / "summary.json").write_text(json.dumps(summary, indent=1))
+    summary = {"block": blk.name, "cell": cell, "drc_magic": drc_m["total"], "drc_magic_rules": drc_m["rules"],
+               "drc_klayout": drc_k["total"], "drc_klayout_rules": drc_k.get("categories", {}),
+               "density_report_only": drc_k.get("density_report_only"),
+               "lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs.get("kind"),
+               "checks": {k: bool(v["pass"]) for k, v in lc.items()}, **area, "fault": fault,
+               "rc_netlist": rc_net and str(rc_net.relative_to(out)), "rc_error": rc_err,
+               "notes": {k: v for k, v in notes.items() if isinstance(v, (int, float, str, dict))},
+               "seconds": round(time.time() - t0, 1)}
+    (out / "summary.json").write_text(json.dumps(summary, indent=1, default=list))
     step("done")
     return summary
 
 
-def render_png(out: Path):
+def clean(summary: dict) -> bool:
+    """Zero DRC in both tools, an LVS match, and every geometric check present."""
+    return (summary["drc_magic"] == 0 and summary["drc_klayout"] == 0 and summary["lvs_pass"]
+            and all(summary["checks"].values()) and summary["rc_error"] is None)
+
+
+def render_png(out: Path, cell: str):
     py = os.environ.get("PYTHON_EXE")
     script = Path(__file__).with_name("render_png.py")
-    cmd = [py, str(script), str(out / "dco.gds"), str(out / "dco.png")] if py else \
-        ["klayout", "-zz", "-r", str(script), "-rd", f"gds={out / 'dco.gds'}", "-rd", f"png={out / 'dco.png'}"]
+    gds, png = out / f"{cell}.gds", out / f"{cell}.png"
+    cmd = [py, str(script), str(gds), str(png)] if py else \
+        ["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}"]
     r = run(cmd, out, timeout=120)
-    return "ok" if (out / "dco.png").exists() and r.returncode == 0 else f"failed: {r.stderr[-300:]}"
+    return "ok" if png.exists() and r.returncode == 0 else f"failed: {r.stderr[-300:]}"

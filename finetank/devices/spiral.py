@@ -31,7 +31,7 @@ from finetank import kit as kit_mod
 from finetank.kit import MU0, kit
 
 GRID = 0.005
-TEMPLATES = Path(__file__).parent / "templates"
+TEMPLATES = Path(__file__).parent
 
 # Mohan et al. 1999, Table I (modified Wheeler, square) and Table II (current sheet, square)
 WHEELER_SQUARE = (2.34, 2.75)

@@ -3,7 +3,13 @@ with ngspice (drive bench: pair, tail, switch off-state, fine bank, spiral model
 capacitors from the required ratio, check f_max with every switch off, grow the coarse bank, resize
 L (here: the fixed capacitance that sets f_max; the spiral is resized only if C_min alone is too large)
 and repeat until the band is covered at every sizing corner with margin.
-Writes build/sizing.yaml deterministically (sorted keys, rounded values)."""
+Writes build/dco/sizing.yaml deterministically (sorted keys, rounded values); the accepted result is
+committed as blocks/dco/params.yaml (the block's sizes, which the netlists and the layout read).
+
+--check (CI): the committed sizes must meet the loop's exit criterion as they stand: the extracted
+tile (build/dco/pex, from the layout stage) covers the band with the sizing margin at every sizing
+corner, the transient f_max check holds, and the schematic benches' layout estimate still matches
+the extraction. It fails (naming what moved) when the sizes are stale."""
 from __future__ import annotations
 
 import copy
@@ -12,7 +18,8 @@ import sys
 
 import yaml
 
-from . import behav, netlist, spiral as sp
+from finetank.devices import spiral as sp
+from . import behav, netlist
 from .benches import common as c, drive, tran
 
 CORNERS = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0), ("ss", -40.0), ("ff", 125.0)]
@@ -42,7 +49,7 @@ def measure(sizing: dict, view: str = "schematic", corners: list | None = None,
     extracted-minus-schematic back-annotation applied to a schematic measurement."""
     pts = [c.Point(corner=k, temp=t, view=view) for k, t in (corners or CORNERS)]
     rows = c.sim.run_many(pts, lambda p: drive.run(p, sizing, AMP, tag="_sizing"), f"sizing drive {view}")
-    m = sp.model(netlist.spiral_geom(sizing), 2.4e9)
+    m = netlist.spiral_model(sizing)
     out = {}
     for p, r in zip(pts, rows):
         t = behav.CapTable.from_drive(r, corner=p.corner, temp=p.temp)
@@ -114,14 +121,15 @@ def targets(params: dict) -> dict:
 
 
 def draw_and_extract(s: dict) -> None:
-    """Write the sizing, draw the tile, extract it and build the simulation netlists (build/)."""
+    """Write the sizing, draw the tile, extract it and build the simulation netlists (build/dco/)."""
+    from finetank import block as block_mod
+    from finetank.layout import flow as lflow
     from . import pex
-    from .layout import flow as lflow
     path = c.BUILD / "sizing.yaml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(yaml.safe_dump(_plain(s), sort_keys=True))
-    summ = lflow.main_flow(path, c.BUILD / "layout", log=lambda m: None)
-    pex.build(path, c.BUILD / "layout", c.BUILD / "pex")
+    summ = lflow.main_flow(block_mod.load("dco"), path, c.BUILD / "layout", log=lambda m: None)
+    pex.build(s, c.BUILD / "layout", c.BUILD / "pex")
     log(f"  layout {summ['width_um']} x {summ['height_um']} um, DRC {summ['drc_magic']}/{summ['drc_klayout']}, "
         f"LVS {'match' if summ['lvs_pass'] else 'MISMATCH'}; extracted")
 
@@ -156,7 +164,7 @@ def size(params: dict, corners: list | None = None, corr: dict | None = None,
         ok, hi, lo = covered(models, tgt)
         history.append(_row(it, label, hi, lo, s, models))
         _log(history[-1], s)
-        if ok and it > 1:
+        if ok:
             log("band covered at every sizing corner with margin")
             return s, history, models
         s = step(s, models, tgt)
@@ -196,6 +204,10 @@ def refine_estimate(s: dict) -> dict:
     """Schematic-bench parasitic estimate refit so the all-off capacitance of the schematic bench
     equals the extracted one at tt (the schematic and extracted views then start from the same C)."""
     pt_s, pt_e = c.Point("tt", 27.0), c.Point("tt", 27.0, view="extracted")
+    return _estimate_from(s, pt_s, pt_e)
+
+
+def _estimate_from(s: dict, pt_s, pt_e) -> dict:
     rs, re_ = c.sim.run_many([pt_s, pt_e], lambda p: drive.run(p, s, AMP, words=[(0, 0)], tag="_est"), "estimate")
     est = dict(s["layout_estimate"])
     d = re_[0]["C"] - rs[0]["C"]                      # differential
@@ -212,13 +224,41 @@ def check_fmax(s: dict, view: str) -> float:
     return r["freq"]
 
 
+ESTIMATE_TOL = 0.05      # the layout estimate may move 5 % before the committed sizes count as stale
+
+
+def check(s: dict) -> int:
+    """CI: the committed sizes meet the loop's exit criterion on the extracted tile as it stands."""
+    tgt = targets(s)
+    ext = measure(s, "extracted")
+    ok, hi, lo = covered(ext, tgt, EXTRACTED_TOL)
+    log(f"extracted tile, every sizing corner: f_max(all off, slowest) {hi / 1e9:.4f} GHz (target "
+        f"{tgt['f_hi'] / 1e9:.4f}), f_min(all on, fastest) {lo / 1e9:.4f} GHz (target {tgt['f_lo'] / 1e9:.4f}), "
+        f"tolerance {EXTRACTED_TOL:.1%}: {'covered' if ok else 'NOT covered'}")
+    est = refine_estimate(s)
+    old = s["layout_estimate"]["c_node_vss"]
+    est_ok = abs(est["c_node_vss"] / old - 1) <= ESTIMATE_TOL
+    log(f"layout estimate: committed {old * 1e15:.1f} fF, extraction gives {est['c_node_vss'] * 1e15:.1f} fF "
+        f"per node ({'within' if est_ok else 'OUTSIDE'} {ESTIMATE_TOL:.0%})")
+    f_max = check_fmax(s, "extracted")
+    fmax_ok = f_max >= tgt["f_hi"] * (1 - EXTRACTED_TOL)
+    if not (ok and est_ok and fmax_ok):
+        log("the committed sizes (blocks/dco/params.yaml) are stale: run `make sizing BLOCK=dco` and commit them")
+        return 1
+    log("committed sizes: the loop's exit criterion holds")
+    return 0
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser()
     ap.add_argument("--with-layout", action="store_true",
                     help="second pass: iterate with the drawn and extracted tile in the loop")
+    ap.add_argument("--check", action="store_true", help="CI: the committed sizes as they stand")
     a = ap.parse_args(argv)
     params = netlist.load_params()
+    if a.check:
+        return check(params)
     s, hist, models = size(params)
     if a.with_layout:
         s, hist2 = size_extracted(s, binding(models))
@@ -228,7 +268,7 @@ def main(argv=None) -> int:
     out = c.BUILD / "sizing.yaml"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(yaml.safe_dump(_plain(s), sort_keys=True))
-    log(f"wrote {out}")
+    log(f"wrote {out}; commit the accepted sizes as {netlist.PARAMS}")
     return 0
 
 

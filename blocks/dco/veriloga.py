@@ -25,7 +25,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behav, netlist, sim, spiral as sp
+from finetank import sim
+from finetank.devices import spiral as sp
+from . import behav, netlist
 from .benches import common as c
 
 VA_DIR = c.BUILD / "va"
@@ -35,9 +37,6 @@ DF_PN = 1e6
 KFN = 1e6                       # Hz per volt on pin fn
 TOL_PY, TOL_TR, TOL_PN_DB = 0.001, 0.005, 3.0
 TOL_TR_EXTRACTED = 0.01     # the model fitted to the extracted netlist vs the extracted transistors
-# fallback when build/results/schematic.json is missing (tt 27 C schematic drive-bench values)
-NOMINAL = behav.CapTable(4.0619e-13, [1.0439e-14, 2.1018e-14, 4.2176e-14, 8.4491e-14, 1.6912e-13],
-                         [1.0168e-15, 2.0336e-15, 4.0671e-15, 8.1342e-15], "tt", 27.0, "schematic", 0.935)
 
 
 # ---------------------------------------------------------------- rendering / compiling
@@ -176,23 +175,34 @@ def run_push(osdi: Path, word: tuple, pt: c.Point, dv: float = 0.1, tag: str = "
 
 
 # ---------------------------------------------------------------- checks
-def load_points(path: Path = c.BUILD / "results" / "schematic.json") -> list:
-    """[(Point, CapTable, transistor rows or None, pn_dbc or None, pushing MHz/V)] per result point."""
+def result_file(view: str) -> Path:
+    return c.BUILD / "results" / "check" / f"{view}.json"
+
+
+def load_points(path: Path) -> list:
+    """[(Point, CapTable, transistor rows, pn_dbc, pushing MHz/V)] for every point of a result file
+    that has the corner words and the phase noise (the points where the agreement rows are held).
+    A missing file is an error, never a fallback."""
     if not path.exists():
-        return [(c.Point("tt", 27.0), NOMINAL, None, None, 0.0)]
+        raise FileNotFoundError(f"{path} missing: run the benches (sim / postsim stage) first")
     res = json.loads(path.read_text())
+    push = next((r["mhz_per_v"] for p in res["points"].values() for r in p.get("pushing") or []
+                 if (r["coarse"], r["fine"]) == (16, 8)), None)
     out = []
     for p in res["points"].values():
-        d = p["words"]["cap_table"]
-        t = behav.CapTable.from_dict(d)
-        pn = next((r["pn_dbc"] for r in p.get("phase_noise") or [] if (r["coarse"], r["fine"]) == (16, 8)), None)
-        push = next((r["mhz_per_v"] for r in p.get("pushing") or [] if (r["coarse"], r["fine"]) == (16, 8)), 0.0)
-        out.append((c.Point(p["corner"], p["temp_c"], p["vdd"], p["view"]), t, p["words"]["words"], pn, push))
+        if "words" not in p or "phase_noise" not in p:
+            continue
+        t = behav.CapTable.from_dict(p["words"]["cap_table"])
+        pn = next(r["pn_dbc"] for r in p["phase_noise"] if (r["coarse"], r["fine"]) == (16, 8))
+        pt = c.Point(p["corner"], p["temp_c"], p["vdd"], p["view"])
+        out.append((pt, t, p["words"]["words"], pn, push if pt.view == "schematic" and p.get("pushing") else 0.0))
+    if not out:
+        raise ValueError(f"{path}: no point with corner words and phase noise")
     return out
 
 
 def spiral_model():
-    return sp.model(netlist.spiral_geom(c.load_sizing()), 2.4e9)
+    return netlist.spiral_model(c.load_sizing())
 
 
 def check_point(pt, table, rows, pn_dbc, push, words=c.CORNER_WORDS, noise: bool = True) -> dict:
@@ -202,7 +212,7 @@ def check_point(pt, table, rows, pn_dbc, push, words=c.CORNER_WORDS, noise: bool
     osdi = compile_va(render_va(table, sm, table.temp, table.amp, push * 1e6 / f_mid),
                       VA_DIR, f"dco_va_{pt.key.lower()}")
     f_va = run_steps(osdi, words, pt, tag=f"steps_{pt.key.lower()}")
-    out = dict(key=pt.key, osdi=str(osdi), words=[])
+    out = dict(key=pt.key, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, words=[])
     tr = {(r["coarse"], r["fine"]): r["freq"] for r in rows or []}
     for w, fv in zip(words, f_va):
         fp = model.f(*w)
@@ -211,31 +221,24 @@ def check_point(pt, table, rows, pn_dbc, push, words=c.CORNER_WORDS, noise: bool
                                  f_tr=ft, err_tr_pct=None if ft is None else 100 * (fv / ft - 1)))
     out["pass_py"] = all(abs(r["err_py_pct"]) < 100 * TOL_PY for r in out["words"])
     tol_tr = TOL_TR if pt.view == "schematic" else TOL_TR_EXTRACTED
-    out["pass_tr"] = None if not tr else all(abs(r["err_tr_pct"]) < 100 * tol_tr
-                                             for r in out["words"] if r["f_tr"] is not None)
+    out["tol_tr_pct"] = 100 * tol_tr
+    out["pass_tr"] = bool(tr) and all(r["f_tr"] is not None and abs(r["err_tr_pct"]) < 100 * tol_tr
+                                      for r in out["words"])
     if push:
         out["push"] = dict(set_mhz_per_v=push, meas_mhz_per_v=run_push(osdi, (16, 8), pt, tag=f"push_{pt.key.lower()}"))
         out["pass_push"] = bool(abs(out["push"]["meas_mhz_per_v"] / push - 1) < 0.05)
     if noise:
-        out["noise"] = run_noise(osdi, (16, 8), pt, pn_dbc if pn_dbc is not None else -115.0,
-                                 tag=f"noise_{pt.key.lower()}")
+        out["noise"] = run_noise(osdi, (16, 8), pt, pn_dbc, tag=f"noise_{pt.key.lower()}")
         out["pass_pn"] = bool(abs(out["noise"]["pn_meas"] - out["noise"]["pn_set"]) < TOL_PN_DB)
     return out
 
 
 def agreement(points=None, noise: bool = True) -> dict:
-    """Schematic model(s) and, when the extraction has been characterised, a second model fitted to
-    the extracted netlist (its capacitances), each against its own transistor view."""
-    if points is None:
-        pts = load_points()
-        ext = c.BUILD / "results" / "extracted.json"
-        if ext.exists():
-            pts += load_points(ext)
-    else:
-        pts = points
+    """The model fitted to each view (its drive-bench capacitances), each against its own
+    transistor view, at every point where the agreement rows are held."""
+    pts = points if points is not None else [x for v in ("schematic", "extracted") for x in load_points(result_file(v))]
     res = sim.run_many(pts, lambda p: check_point(*p, noise=noise), "veriloga")
-    ok = all(r["pass_py"] and r["pass_tr"] is not False and r.get("pass_pn", True) and r.get("pass_push", True)
-             for r in res)
+    ok = all(r["pass_py"] and r["pass_tr"] and r.get("pass_pn", True) and r.get("pass_push", True) for r in res)
     return dict(points=res, pass_all=ok)
 
 
@@ -243,7 +246,7 @@ def table_text(res: dict) -> str:
     lines = []
     for r in res["points"]:
         lines.append(f"{r['key']}: py {'PASS' if r['pass_py'] else 'FAIL'}  "
-                     f"tr {({None: 'n/a', True: 'PASS', False: 'FAIL'})[r['pass_tr']]}"
+                     f"tr {'PASS' if r['pass_tr'] else 'FAIL'}"
                      + (f"  pn {'PASS' if r['pass_pn'] else 'FAIL'} set {r['noise']['pn_set']:.2f} "
                         f"meas {r['noise']['pn_meas']:.2f} dBc/Hz" if "noise" in r else "")
                      + (f"  push {'PASS' if r['pass_push'] else 'FAIL'} set {r['push']['set_mhz_per_v']:.2f} "

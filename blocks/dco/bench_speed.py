@@ -5,7 +5,7 @@ from __future__ import annotations
 import sys
 import time
 
-from . import sim
+from finetank import sim
 from .benches import common as c, tran
 
 

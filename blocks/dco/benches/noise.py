@@ -9,7 +9,7 @@ import math
 import numpy as np
 from scipy import signal
 
-from .. import sim
+from finetank import sim
 from . import common as c
 
 TOL_DB = 1.0

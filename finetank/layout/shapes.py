@@ -3,7 +3,7 @@ spiral + patterned ground shield, guard ring.  All numbers come from the sizing 
 probe geometry of the gencells, or finetank.tech."""
 from __future__ import annotations
 
-from finetank import spiral as sp
+from finetank.devices import spiral as sp
 from finetank import tech
 from .canvas import Canvas, R
 

@@ -9,31 +9,19 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from .. import netlist, sim
+from finetank import block as block_mod, sim
+from finetank.pvt import Point  # noqa: F401  (benches take a condition point)
+from .. import netlist
 
-BUILD = sim.BUILD
+HERE = Path(__file__).resolve().parents[1]
+BUILD = block_mod.BUILD / HERE.name
 NC, NF = 5, 4
 # corner words (coarse, fine) in capacitor-on terms: all off, all on, mid, each coarse-bit boundary
 CORNER_WORDS = [(0, 0), (31, 15), (16, 8), (1, 8), (2, 8), (3, 8), (4, 8), (7, 8), (8, 8), (15, 8)]
 
 
-@dataclass
-class Point:
-    """One condition point."""
-    corner: str = "tt"
-    temp: float = 27.0
-    vdd: float = 1.8
-    view: str = "schematic"          # schematic | extracted (R + C, signed off) | extracted_c (CACE's netlist_source)
-
-    @property
-    def key(self) -> str:
-        return f"{self.view}_{self.corner}_{self.temp:g}C_{self.vdd:g}V"
-
-
 def load_sizing(path: Path | None = None) -> dict:
-    path = path or (BUILD / "sizing.yaml")
-    if not path.exists():
-        path = netlist.PARAMS
+    path = path or netlist.PARAMS      # the committed, converged sizes
     return yaml.safe_load(path.read_text())
 
 
@@ -76,6 +64,10 @@ def render(template: str, **ctx) -> str:
     ctx.setdefault("nf", NF)
     ctx.setdefault("layout_estimate", None)
     return netlist.env().get_template(f"benches/{template}").render(**ctx)
+
+
+def vdd_of(pt) -> float:
+    return float(pt.vdd)
 
 
 def rising_crossings(t: np.ndarray, v: np.ndarray) -> np.ndarray:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import sim
+from finetank import sim
 from . import common as c
 
 # 12/6 ns: same f as 20/8 ns within 1e-5 (kick start, finetank.characterise); TSTEP is not

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import sim
+from finetank import sim
 from .benches import common as c
 
 CHUNK = 5
@@ -89,7 +89,8 @@ def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
     chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt) for k in range(math.ceil(n / CHUNK))]
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
-    return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, view=pt.view, runs=runs, stats=stats(runs))
+    return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,
+                stats=stats(runs))
 
 
 def main(argv=None) -> int:

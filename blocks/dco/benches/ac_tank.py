@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .. import sim
+from finetank import sim
 from . import common as c
 
 

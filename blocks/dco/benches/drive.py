@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .. import sim
+from finetank import sim
 from . import common as c
 
 F_DRIVE = 2.4e9

@@ -9,7 +9,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from . import spiral as sp
+from finetank.devices import spiral as sp
 
 
 @dataclass

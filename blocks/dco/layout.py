@@ -4,11 +4,12 @@ from __future__ import annotations
 import copy
 from pathlib import Path
 
-from finetank import netlist, tech
-from . import blocks as B
-from .canvas import Canvas
-from .blocks import TRACK_P
-from .probe import key, probe
+from finetank import tech
+from finetank.layout import shapes as B
+from finetank.layout.canvas import Canvas
+from finetank.layout.probe import key, probe
+from finetank.layout.shapes import TRACK_P
+from . import netlist
 
 RES0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
 XHIGH_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}

@@ -1,0 +1,144 @@
+"""The DCO block's hooks for the shared flow (finetank.block): netlist, layout generator, extraction,
+benches (JOBS), how a point's bench results become the spec's figures (measure), Monte Carlo rows,
+planted faults, datasheet sections and extra CI stages."""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from finetank.layout import checks as lchecks
+from finetank.layout.flow import Drawn
+from . import jobs, netlist
+
+RC_VIEW = True          # the layout flow also extracts the resistance view (R + C, the signed-off view)
+CELL = "dco"
+
+JOBS = {"words": jobs.job_words, "sweeps": jobs.job_sweeps, "startup": jobs.job_startup,
+        "ac": jobs.job_ac, "pushing": jobs.job_pushing}
+# benches no figure holds, run at the first check point in the schematic view (datasheet data)
+INFO_JOBS = ["pushing"]
+# longest first, so that no CPU idles behind a long job at the end of a run
+JOB_ORDER = ["sweeps", "pushing", "words", "startup", "ac"]
+
+
+# ---------------------------------------------------------------- netlist, layout, extraction
+def render(blk, sizing: dict, view: str = "sim") -> str:
+    """The block's netlist: view 'sim' (spiral as its lumped model) or 'lvs' (as the layout draws it)."""
+    return netlist.render_dut(sizing, view)
+
+
+def layout(blk, sizing: dict, workdir: Path, fault: str | None = None, rc_view: bool = False,
+           guard_ring: bool = True, shield: bool = True) -> Drawn:
+    """The whole tile; returns the drawing with the netlist it draws (LVS reference)."""
+    from . import layout as lay
+    cv = lay.draw(sizing, workdir, guard_ring=guard_ring, shield=shield, fault=fault,
+                  spiral_ports_only=rc_view)
+    return Drawn(cv, lay.ref_netlist(sizing), CELL)
+
+
+def layout_checks(blk, gds: Path, notes: dict) -> dict:
+    """What R-C extraction cannot see: the guard ring and the ground shield under the spiral."""
+    return {"guard_ring": lchecks.guard_ring_check(gds, CELL),
+            "shield": lchecks.shield_check(gds, CELL, notes.get("spiral"))}
+
+
+def extract(blk, sizing: dict, layout_dir: Path, out: Path, rc: bool = True) -> dict:
+    from . import pex
+    s = pex.build(sizing, layout_dir, out, rc=rc)
+    print(pex.report(s))
+    return s
+
+
+# ---------------------------------------------------------------- figures from bench results
+def _max(vals) -> float:
+    """max that propagates NaN (a dead oscillator must not be hidden by Python's max ordering)."""
+    vals = [float(v) for v in vals]
+    return float("nan") if not vals or any(math.isnan(v) for v in vals) else max(vals)
+
+
+def _min(vals) -> float:
+    vals = [float(v) for v in vals]
+    return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
+
+
+def derive(blk, p: dict) -> None:
+    """Phase noise (Leeson) at each .ac word, with the amplitude and frequency simulated there."""
+    if "ac" in p and "words" in p and "sweeps" in p:
+        F = blk.spec.figures["phase_noise"].params["noise_factor"]
+        p["phase_noise"] = jobs.phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F,
+                                            p["temp_c"])
+
+
+def measure(blk, p: dict) -> dict:
+    """{figure: (value, note)} for every figure whose benches ran at this point."""
+    out = {}
+    if "words" in p:
+        words = p["words"]["words"]
+        out["core_current"] = (_max(w["idd"] for w in words) * 1e3, "max over corner words")
+        out["amplitude"] = (_min(w["amp"] for w in words), "worst corner word")
+        agr = "agreement_schematic" if p["view"] == "schematic" else "agreement_extracted"
+        out[agr] = (_max(abs(w["err_pct"]) for w in words), "worst corner word")
+    if "sweeps" in p:
+        sw = p["sweeps"]
+        out["band_low"] = (_min(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 31, fine 8")
+        out["band_high"] = (_max(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 0, fine 8")
+        out["coarse_monotonic"] = (sw["coarse_min_step"] / 1e6, "smallest coarse step")
+        out["fine_lsb"] = (sw["fine_lsb"] / 1e6, f"coarse code {sw['fine_code_top']}")
+        out["fine_range"] = (sw["fine_range_steps"], f"coarse code {sw['fine_code_top']}")
+    if "startup" in p:
+        su = p["startup"]
+        out["startup"] = (_max(s["t90"] for s in su["rows"]) * 1e9, "supply ramp + trnoise")
+        nz = su["noise"]
+        out["trnoise_sizing"] = (abs(nz["err_db"]), f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}")
+    if "phase_noise" in p:
+        out["phase_noise"] = (_max(x["pn_dbc"] for x in p["phase_noise"]), "worst word")
+    return out
+
+
+def extra_rows(blk, check) -> list:
+    """Where matching matters: the 30-run Monte Carlo (build/dco/results/mc30.json)."""
+    path = blk.build / "results" / "mc30.json"
+    if not path.exists():
+        return [check.missing_row("monte_carlo", path)]
+    mc = json.loads(path.read_text())
+    st = mc["stats"]
+    k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc.get("vdd", 1.8), view=f"{mc['view']} MC{mc['n']}")
+
+    def worst(key, side):
+        return float("nan") if st[key]["nan"] > 0 else st[key][side]
+    return [
+        check.row(blk.spec, "coarse_monotonic", worst("msb_step_MHz", "min"), **k,
+                  note=f"MSB boundary f(15)-f(16), seed {mc['seed']}; mean {st['msb_step_MHz']['mean']:.3g}"),
+        check.row(blk.spec, "startup", worst("t90_ns", "max"), **k, note="worst run"),
+        check.row(blk.spec, "core_current", worst("idd_mA", "max"), **k, note="worst run"),
+    ]
+
+
+# ---------------------------------------------------------------- sizing, faults, datasheet, stages
+def sizing(blk, check: bool = False) -> int:
+    from . import sizing as sz
+    return sz.main(["--check"] if check else ["--with-layout"])
+
+
+def _faults():
+    from .faults import FAULTS as F
+    return F
+
+
+def __getattr__(name):          # FAULTS and STAGES are loaded on first use (they import the benches)
+    if name == "FAULTS":
+        return _faults()
+    if name == "STAGES":
+        from .stages import STAGES as S
+        return S
+    if name == "datasheet":
+        from .datasheet import sections
+        return sections
+    raise AttributeError(name)
+
+
+def layout_rows(blk, summary: dict) -> dict:
+    """The tile row of the brief: the larger side of the bounding box."""
+    return {"tile_area": (max(summary["width_um"], summary["height_um"]),
+                          f"{summary['width_um']:.1f} x {summary['height_um']:.1f} um")}

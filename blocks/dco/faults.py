@@ -1,0 +1,118 @@
+"""The DCO's planted faults (the brief's five, and four more): each is a small, named, data-driven
+change to a copy of the design under build/dco/faults/ (never the sources), with the check that must
+catch it and the reason. Run by the shared harness (finetank.faults) beside an unfaulted control."""
+from __future__ import annotations
+
+import copy
+
+import yaml
+
+from finetank.devices import readback as rb
+from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
+from . import behav, netlist
+from .benches import common as c, drive, tran
+
+
+def pair_third(s: dict) -> dict:
+    f = copy.deepcopy(s)
+    f["pair"]["w_finger"] = round(s["pair"]["w_finger"] / 3, 2)
+    return f
+
+
+def msb_half(s: dict) -> dict:
+    f = copy.deepcopy(s)
+    n = s["coarse"]["bits"]
+    units = [{"mim_m": 2 ** i, "sw_m": 2 ** i} for i in range(n)]
+    units[-1]["mim_m"] = 2 ** (n - 1) // 2
+    f["coarse"]["units"] = units
+    return f
+
+
+def _spec_verdict(blk, values: dict, where: str) -> Verdict:
+    """Spec rows (figure -> measured) held against the block's spec."""
+    bad = [k for k, v in values.items() if not blk.spec.check(k, v)]
+    det = ", ".join(f"{k} {v:.4g} {blk.spec.figures[k].unit}" for k, v in values.items())
+    return Verdict(not bad, [f"spec:{k}" for k in bad], f"{where}: {det}")
+
+
+def run_pair_third(blk, faulted: bool) -> Verdict:
+    """Pair width cut to a third: no start-up at ss 125 C (start-up and amplitude rows)."""
+    s = blk.sizing()
+    pt = c.Point("ss", 125.0, blk.spec.vdd_typ)
+    su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
+                  tag="_fault_pair" if faulted else "_fault_pair_control")
+    return _spec_verdict(blk, {"startup": max(r["t90"] for r in su) * 1e9,
+                               "amplitude": min(r["amp"] for r in su)}, "ss 125 C, start-up bench")
+
+
+def run_msb_half(blk, faulted: bool) -> Verdict:
+    """Coarse MSB halved: coarse monotonicity fails, and the behavioural model (the intended design's
+    unit capacitances) disagrees with the transistor frequency."""
+    s = blk.sizing()
+    pt = c.Point("tt", 27.0, blk.spec.vdd_typ)
+    sweep = tran.run(pt, [(k, 8) for k in range(32)], msb_half(s) if faulted else s,
+                     tag="_fault_msb" if faulted else "_fault_msb_control")
+    f = [r["freq"] for r in sweep]
+    min_step = min(a - b for a, b in zip(f[:-1], f[1:])) / 1e6
+    amp = max(r["amp"] for r in sweep)
+    table = behav.CapTable.from_drive(drive.run(pt, s, amp, tag="_fault_msb_nominal"))
+    model = behav.Model(netlist.spiral_model(s), table)
+    err = max(abs(model.f(k, 8) / f[k] - 1) * 100 for k in (0, 15, 16, 31))
+    return _spec_verdict(blk, {"coarse_monotonic": min_step, "agreement_schematic": err},
+                         "tt 27 C, coarse sweep")
+
+
+def fine_step(blk, out, faulted: bool) -> Verdict:
+    """Fine codes 0..3 at coarse 16 on the C-only extraction of the (faulted or unfaulted) tile: the
+    step of bit 0 must be there (>= 25 % of the mean of the next two steps)."""
+    from . import pex
+    d = out / "pex"
+    pex.build(blk.sizing(), out, d, rc=False)
+    rows = tran.run(c.Point("tt", 27.0, blk.spec.vdd_typ, "extracted_c"), [(16, k) for k in range(4)],
+                    blk.sizing(), tag="_fault_fine" + ("" if faulted else "_control"), tstop=30e-9,
+                    window=20e-9, dut=d / "dco_pex_sim.spice")
+    f = [r["freq"] for r in rows]
+    step0, step1 = f[0] - f[1], (f[0] - f[2]) / 2
+    ok = abs(step0) >= 0.25 * step1
+    return Verdict(ok, [] if ok else ["fine step missing"],
+                   f"fine step 0->1 {step0 / 1e6:.3g} MHz vs LSB {step1 / 1e6:.3g} MHz")
+
+
+def run_spiral_mismatch(blk, faulted: bool) -> Verdict:
+    """The drawn spiral differs from the model cell (track 2 um narrower): the read-back must fail."""
+    from finetank.layout import flow
+    s = blk.sizing()
+    lay = blk.build / "layout"
+    if faulted:
+        f = copy.deepcopy(s)
+        f["spiral"]["width"] = s["spiral"]["width"] - 2.0
+        lay = blk.build / "faults" / "spiral_mismatch"
+        lay.mkdir(parents=True, exist_ok=True)
+        (lay / "sizing.yaml").write_text(yaml.safe_dump(f))
+        flow.main_flow(blk, lay / "sizing.yaml", lay, log=lambda m: None)
+    r = rb.run(lay, "dco", netlist.spiral_geom(s), netlist.f_model(s))
+    bad = [row.get("name") for row in r["rows"] if not row["ok"]]
+    return Verdict(r["pass"], [f"readback:{b}" for b in bad], f"read-back {'pass' if r['pass'] else 'fail'} {bad[:3]}")
+
+
+FAULTS = [
+    Fault("pair_third", "pair finger width cut to a third (schematic)", "spec at ss 125 C",
+          ["spec:startup"], run_pair_third),
+    Fault("msb_half", "coarse MSB capacitor halved (schematic)", "spec at tt 27 C",
+          ["spec:coarse_monotonic", "spec:agreement_schematic"], run_msb_half),
+    layout_fault("tank_tail_short", "met4 strap from the tail strap to the outp trunk", "lvs",
+                 ["lvs:net"], lvs_verdict),
+    layout_fault("fine_drain_open", "fine-bank bit 0 MOS caps: S/D not connected to fb0",
+                 "lvs + fine step (extracted)", ["lvs:net", "fine step missing"], lvs_verdict, extra=fine_step),
+    layout_fault("mim_spacing", "two MiM units of the MSB closer than the capm spacing", "drc",
+                 ["klayout:capm.2a", "magic:MiM cap spacing"], drc_verdict),
+    layout_fault("pair_missized", "one pair finger drawn narrower (layout only)", "lvs",
+                 ["lvs:property"], lvs_verdict),
+    layout_fault("net_open", "bias resistor RBP0 not connected to dp0", "lvs", ["lvs:net"], lvs_verdict),
+    layout_fault("no_guard_ring", "guard ring omitted", "layout: guard ring", ["guard_ring:missing"],
+                 layout_check_verdict("guard_ring")),
+    layout_fault("no_shield", "ground shield omitted", "layout: shield", ["shield:missing"],
+                 layout_check_verdict("shield")),
+    Fault("spiral_mismatch", "spiral drawn 2 um narrower than the model cell", "spiral read-back",
+          ["readback:"], run_spiral_mismatch),
+]

@@ -1,0 +1,119 @@
+"""The DCO's benches as jobs of the shared runner (finetank.characterise): each takes a condition
+point and the sizing and returns the raw figures of that bench. The spec names them (benches:)."""
+from __future__ import annotations
+
+import json
+import math
+
+import numpy as np
+
+from . import behav, netlist
+from .benches import ac_tank, common as c, drive, noise, tran
+
+K_B = 1.380649e-23
+MID = (16, 8)
+# (tstop, window) of the sweeps, s. After the bench's 0.2 pC kick the tank is at its final
+# amplitude within ~2 ns: on the R + C view at ss 125 C, 10/5 ns and 14/8 ns gave the same f as
+# 15/6 and 25/15 ns within 5e-5 (bit-exact to 1e-5 but at code 0), < 2 % of a fine LSB
+COARSE_T, FINE_T = (10e-9, 5e-9), (14e-9, 8e-9)
+
+
+def job_words(pt, s):
+    rows = tran.run(pt, c.CORNER_WORDS, s)
+    table = drive.fit_table(pt, s)
+    model = behav.Model(netlist.spiral_model(s), table)
+    for r in rows:
+        r["f_model"] = model.f(r["coarse"], r["fine"])
+        r["amp_model"] = model.amp(r["coarse"], r["fine"], r["f_model"])
+        r["err_pct"] = 100 * (r["f_model"] / r["freq"] - 1)
+    return dict(words=rows, cap_table=table.as_dict())
+
+
+def fine_stats(rows) -> dict:
+    ff = np.array([r["freq"] for r in rows])
+    steps = -np.diff(ff)
+    lsb = (ff[0] - ff[-1]) / 15
+    return dict(code=rows[0]["coarse"], lsb_max=float(np.max(np.abs(steps))), range=float(ff[0] - ff[-1]),
+                dnl=[float(x / lsb - 1) for x in steps])
+
+
+def job_sweeps(pt, s, full: bool = False):
+    coarse = tran.run(pt, [(k, 8) for k in range(32)], s, tag="_coarse", tstop=COARSE_T[0], window=COARSE_T[1])
+    f = np.array([r["freq"] for r in coarse])
+    top = int(np.argmin(np.abs(f - 2.6e9)))
+    top = min(top, 30)
+    fine = tran.run(pt, [(top, k) for k in range(16)], s, tag="_fine", tstop=FINE_T[0], window=FINE_T[1])
+    ff = np.array([r["freq"] for r in fine])
+    steps = -np.diff(ff)
+    coarse_step = f[top] - f[top + 1]
+    return dict(coarse=coarse, fine=fine, fine_code_top=top, fine_lsb=float(np.max(np.abs(steps))),
+                fine_min_step=float(np.min(steps)), fine_range=float(ff[0] - ff[-1]),
+                coarse_step_at_top=float(coarse_step),
+                fine_range_steps=float((ff[0] - ff[-1]) / coarse_step),
+                coarse_min_step=float(np.min(-np.diff(f))), fine_at=[fine_stats(fine)] + (
+                    [fine_stats(tran.run(pt, [(code, k) for k in range(16)], s, tag=f"_fine{code}", tstop=FINE_T[0],
+                                         window=FINE_T[1])) for code in (16, 31)] if full else []))
+
+
+def noise_at(pt, s) -> dict:
+    """The .noise sizing of the trnoise sources depends on the corner, temperature and supply, not
+    on the view (one pair device at the schematic's static bias): computed once per P/T/V and kept
+    beside the sizing it was made for (the schematic and extracted start-up benches share it)."""
+    f = c.BUILD / "sim" / f"noise_{pt.corner}_{pt.temp:g}C_{pt.vdd:g}V_{c.sizing_tag(s)}.json"
+    if f.exists():
+        return json.loads(f.read_text())
+    nz = noise.run(pt, s)
+    f.parent.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".{id(nz)}.tmp")
+    tmp.write_text(json.dumps(nz, default=float))
+    tmp.replace(f)
+    return nz
+
+
+def job_startup(pt, s):
+    """.noise at the static bias sizes the trnoise sources (checked against a transient-noise PSD),
+    then start-up from a supply ramp with those sources as the only excitation."""
+    nz = noise_at(pt, s)
+    rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"], tstop=20e-9,
+                    tag="_su")
+    return dict(rows=rows, noise=nz)
+
+
+AC_WORDS = [(k, 8) for k in range(32)] + [(0, 0), (31, 15)]   # every coarse code, and the band ends
+
+
+def job_ac(pt, s):
+    return ac_tank.run(pt, s, AC_WORDS)
+
+
+def leeson(f0, q, rp, amp, F, df=1e6, temp_c=27.0):
+    psig = amp ** 2 / (2 * rp)
+    return 10 * math.log10(2 * F * K_B * (temp_c + 273.15) / psig * (1 + (f0 / (2 * q * df)) ** 2))
+
+
+def phase_noise(ac_rows, word_rows, F, temp_c):
+    """Leeson at each .ac word, with the amplitude and frequency simulated at that word (corner
+    words first, else the coarse sweep)."""
+    out = []
+    amp = {(r["coarse"], r["fine"]): r["amp"] for r in reversed(word_rows)}
+    freq = {(r["coarse"], r["fine"]): r["freq"] for r in reversed(word_rows)}
+    for a in ac_rows:
+        w = (a["coarse"], a["fine"])
+        f0 = freq[w]
+        pn = leeson(f0, a["q"], a["rp"], amp[w], F, temp_c=temp_c)
+        out.append(dict(coarse=w[0], fine=w[1], f0=f0, rp=a["rp"], q=a["q"], amp=amp[w], pn_dbc=pn,
+                        trend=4 * 10 * math.log10(f0) - 3 * 10 * math.log10(a["rp"])))
+    return out
+
+
+def job_pushing(pt, s):
+    """Supply pushing around the point's supply: three words at the spec's three supplies."""
+    res = {}
+    for v in (1.62, 1.8, 1.98):
+        res[v] = tran.run(pt.with_(vdd=v), [(0, 0), MID, (31, 15)], s, tag="_push")
+    out = []
+    for k in range(3):
+        f = [res[v][k]["freq"] for v in (1.62, 1.8, 1.98)]
+        out.append(dict(coarse=res[1.8][k]["coarse"], fine=res[1.8][k]["fine"], f=f,
+                        mhz_per_v=(f[2] - f[0]) / 0.36 / 1e6))
+    return out
