@@ -5,8 +5,9 @@ python -m finetank.flow STAGE [--block NAME]
 stages: spec, netlist, layout, pex, sizing, sizing-check, sim, postsim, check, faults, datasheet,
         signoff, ci, and the block's own (its STAGES hook, e.g. readback, mc30, veriloga).
 `ci` runs the short form in order and prints each stage's time: netlist, layout, pex, the block's
-after-pex stages, sizing-check (blocks with a sizing loop), the benches at the check points in
-every view, the block's after-sim stages, the spec check, the planted faults, the datasheet.
+after-pex stages, the benches at the check points in every view, sizing-check (blocks with a sizing
+loop: it reads the benches' results), the block's after-sim stages, the spec check, the planted
+faults, the datasheet.
 """
 from __future__ import annotations
 
@@ -109,11 +110,11 @@ def ci_plan(blk) -> list[tuple[str, object]]:
     if blk.has("extract"):
         plan.append(("pex", st_pex))
     plan += [(n, f) for n, (f, w) in own.items() if w == "after_pex"]
-    if blk.has("sizing"):
-        plan.append(("sizing-check", st_sizing_check))
     plan += [("sim", st_sim)]
     if any(v != "schematic" for v in blk.spec.views):
         plan.append(("postsim", st_postsim))
+    if blk.has("sizing"):
+        plan.append(("sizing-check", st_sizing_check))
     plan += [(n, f) for n, (f, w) in own.items() if w == "after_sim"]
     plan += [("check", st_check)]
     if blk.has("faults"):

@@ -38,7 +38,8 @@ def key(r: dict) -> tuple:
     return (r["block"], r["figure"], r.get("corner") or "", t, v, r.get("view") or "")
 
 
-def load(path: Path = PATH) -> list[dict]:
+def load(path: Path | None = None) -> list[dict]:
+    path = path or PATH
     if not path.exists():
         raise NotMetError(f"{path}: missing (the not-yet-met list must exist, even empty: 'rows: []')")
     data = yaml.safe_load(path.read_text()) or {}

@@ -1,53 +1,149 @@
-"""The spec check must be able to fail: synthetic results outside each limit are flagged."""
+"""The spec check must be able to fail: every declared point is held, a point without a result is a
+failing row, each limit can fail, and the not-yet-met list behaves (known / unlisted / stale)."""
 import copy
+import json
 
-from finetank import check, spec
+import pytest
 
-
-def point(**over):
-    words = [dict(coarse=0, fine=0, freq=2.65e9, amp=1.0, idd=2.7e-3, err_pct=0.2),
-             dict(coarse=31, fine=15, freq=2.03e9, amp=0.5, idd=2.7e-3, err_pct=-0.3)]
-    p = dict(corner="ss", temp_c=125.0, vdd=1.8, view="schematic",
-             words=dict(words=words),
-             sweeps=dict(coarse=[dict(freq=2.65e9), dict(freq=2.03e9)], coarse_min_step=13e6,
-                         fine_lsb=2.6e6, fine_range_steps=1.45, fine_code_top=2),
-             startup=dict(rows=[dict(t90=4e-9)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)), phase_noise=[dict(pn_dbc=-115.0)])
-    for k, v in over.items():
-        p[k] = v
-    return p
+from finetank import block, check, notmet, pvt
 
 
-def rows_by_fig(p):
-    return {r["figure"]: r for r in check.point_rows(spec.load(), p)}
+@pytest.fixture(scope="module")
+def blk():
+    return block.load("dco")
 
 
-def test_good_point_passes():
-    assert all(r["pass"] for r in rows_by_fig(point()).values())
+def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):
+    words = [dict(coarse=0, fine=0, freq=2.65e9, amp=1.0, idd=2.7e-3),
+             dict(coarse=31, fine=15, freq=2.03e9, amp=0.5, idd=2.7e-3)]
+    return dict(corner=corner, temp_c=temp, vdd=vdd, view=view, words=dict(words=words),
+                agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)],
+                sweeps=dict(coarse=[dict(freq=2.65e9), dict(freq=2.03e9)], coarse_min_step=13e6,
+                            fine_lsb=2.6e6, fine_range_steps=1.45, fine_code_top=2),
+                startup=dict(rows=[dict(t90=4e-9)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
+                phase_noise=[dict(pn_dbc=-115.0)])
 
 
-def test_each_limit_can_fail():
-    s = spec.load()
-    bad = point()
-    bad["words"] = copy.deepcopy(bad["words"])
-    bad["words"]["words"][0].update(idd=3.2e-3, err_pct=0.8, amp=0.3)
-    bad["words"]["words"][1].update(amp=0.3)
+def measured(blk, p):
+    return blk.hook("measure")(blk, p)
+
+
+def test_good_point_passes(blk):
+    m = measured(blk, good_point())
+    assert all(blk.spec.check(k, v) for k, (v, _) in m.items()), m
+
+
+def test_each_limit_can_fail(blk):
+    bad = good_point()
+    bad["words"]["words"][0].update(idd=3.2e-3, amp=0.3)
+    bad["agreement"][0]["err_pct"] = 0.8
     bad["sweeps"] = dict(coarse=[dict(freq=2.55e9), dict(freq=2.2e9)], coarse_min_step=-1e6,
                          fine_lsb=4e6, fine_range_steps=1.1, fine_code_top=2)
     bad["startup"] = dict(rows=[dict(t90=25e-9)], noise=dict(tol_db=1.0, err_db=2.0, i_n=1.8e-11, gamma=1.5))
     bad["phase_noise"] = [dict(pn_dbc=-95.0)]
-    r = {x["figure"]: x for x in check.point_rows(s, bad)}
+    m = measured(blk, bad)
     for fig in ("core_current", "band_low", "band_high", "coarse_monotonic", "fine_lsb", "fine_range",
                 "startup", "phase_noise", "agreement_schematic", "amplitude", "trnoise_sizing"):
-        assert not r[fig]["pass"], fig
+        assert not blk.spec.check(fig, m[fig][0]), fig
 
 
-def test_nan_fails():
-    p = point()
-    p["startup"] = dict(rows=[dict(t90=float("nan"))], noise=point()["startup"]["noise"])
-    assert not rows_by_fig(p)["startup"]["pass"]
+def test_nan_fails(blk):
+    p = good_point()
+    p["startup"]["rows"] = [dict(t90=float("nan"))]
+    assert not check.row(blk.spec, "startup", measured(blk, p)["startup"][0])["pass"]
 
 
-def test_rows_carry_brief_and_keys():
-    for r in check.point_rows(spec.load(), point()):
-        assert set(r) >= {"figure", "limit", "brief", "unit", "measured", "corner", "temp_c", "vdd", "view", "pass"}
-        assert r["brief"]
+def _results(blk, tmp_path, monkeypatch, drop=None):
+    """Synthetic result files for the check set in both views (a point may be dropped)."""
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    for view in blk.spec.views:
+        pts = {}
+        for p in pvt.check_set(blk.spec, [view]):
+            if p.key == drop:
+                continue
+            d = good_point(p.corner, p.temp, p.vdd, view)
+            pts[p.key] = d
+        f = tmp_path / blk.name / "results" / "check" / f"{view}.json"
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text(json.dumps({"points": pts}))
+
+
+def test_every_declared_point_is_held(blk, tmp_path, monkeypatch):
+    _results(blk, tmp_path, monkeypatch)
+    rows = check.collect(blk, "check")
+    held = {(r["figure"], r["corner"], r["temp_c"], r["vdd"], r["view"]) for r in rows}
+    pts = pvt.check_set(blk.spec)
+    for name, f in blk.spec.figures.items():
+        if f.pvt:
+            for p in pvt.held(f, pts):
+                assert (name, p.corner, p.temp, p.vdd, p.view) in held
+    # the amplitude row is held at ss 125 C in both views, at the check point's supply
+    assert ("amplitude", "ss", 125.0, 1.62, "extracted") in held
+    assert not any(r["figure"] == "amplitude" and r["corner"] == "tt" for r in rows)
+
+
+def test_point_not_simulated_is_a_failing_row(blk, tmp_path, monkeypatch):
+    _results(blk, tmp_path, monkeypatch, drop="extracted_ff_-40C_1.98V")
+    rows = [r for r in check.collect(blk, "check") if r["corner"] == "ff" and r["view"] == "extracted"]
+    assert rows and all(not r["pass"] and "not simulated" in r["note"] for r in rows)
+
+
+def test_missing_result_file_fails(blk, tmp_path, monkeypatch):
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    rows = check.collect(blk, "check")
+    assert rows and not any(r["pass"] for r in rows if r["view"] in ("schematic", "extracted"))
+    assert any("missing" in r["note"] for r in rows)
+
+
+def test_bench_that_did_not_run_is_a_failing_row(blk, tmp_path, monkeypatch):
+    _results(blk, tmp_path, monkeypatch)
+    f = tmp_path / blk.name / "results" / "check" / "schematic.json"
+    d = json.loads(f.read_text())
+    del d["points"]["schematic_tt_27C_1.8V"]["startup"]
+    f.write_text(json.dumps(d))
+    r = [x for x in check.collect(blk, "check") if x["figure"] == "startup" and x["corner"] == "tt"
+         and x["view"] == "schematic"]
+    assert len(r) == 1 and not r[0]["pass"] and "did not run" in r[0]["note"]
+
+
+def _row(fig, ok, corner="ff", t=-40.0, v=1.98, view="extracted", measured=3.3):
+    return dict(block="dco", figure=fig, corner=corner, temp_c=t, vdd=v, view=view, measured=measured,
+                limit="<= 3 mA", brief="<= 3 mA", **{"pass": ok})
+
+
+def _listed(fig="core_current", corner="ff", t=-40.0, v=1.98, view="extracted"):
+    return dict(block="dco", figure=fig, corner=corner, temp_c=t, vdd=v, view=view, measured=3.3,
+                limit="<= 3 mA", brief="<= 3 mA", issue=13, reason="")
+
+
+def test_notmet_known_unlisted_stale():
+    listed = [_listed()]
+    v = notmet.judge([_row("core_current", False)], listed, "dco")
+    assert v["ok"] and len(v["known"]) == 1
+    v = notmet.judge([_row("core_current", False, corner="sf", t=125.0)], listed, "dco")
+    assert not v["ok"] and len(v["unlisted"]) == 1 and len(v["unheld"]) == 1
+    v = notmet.judge([_row("core_current", True)], listed, "dco")
+    assert not v["ok"] and len(v["stale"]) == 1
+    other = dict(_row("core_current", False), limit="<= 2.5 mA")
+    assert not notmet.judge([other], listed, "dco")["ok"]       # the list must quote today's limit
+
+
+def test_notmet_file_loads_and_validates(tmp_path):
+    rows = notmet.load()
+    assert isinstance(rows, list)
+    bad = tmp_path / "l.yaml"
+    bad.write_text("rows:\n  - {block: dco, figure: x, condition: {corner: tt}, measured: 1, limit: a, brief: b}\n")
+    with pytest.raises(notmet.NotMetError, match="missing keys"):
+        notmet.load(bad)
+    with pytest.raises(notmet.NotMetError, match="missing"):
+        notmet.load(tmp_path / "absent.yaml")
+
+
+def test_release_refuses_while_rows(tmp_path, monkeypatch):
+    p = tmp_path / "l.yaml"
+    p.write_text("rows:\n  - {block: dco, figure: x, condition: {corner: tt, temp_c: 27, vdd: 1.8, view: schematic}, "
+                 "measured: 1, limit: a, brief: b, issue: 13}\n")
+    monkeypatch.setattr(notmet, "PATH", p)
+    assert notmet.main(["--release"]) == 1
+    p.write_text("rows: []\n")
+    assert notmet.main(["--release"]) == 0

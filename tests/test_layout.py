@@ -47,62 +47,65 @@ def test_magic_drc_parser():
     assert r["total"] == 3 and sum(r["rules"].values()) == 3
 
 
-def _have(*tools):
-    return all(shutil.which(t) for t in tools)
+def test_netgen_parser_kinds():
+    """A planted fault names the kind of LVS failure it must produce: the parser tells them apart,
+    and a run without a final result (a crash) is not an LVS verdict."""
+    assert checks.parse_netgen((CASES / "lvs_pass.out").read_text())["kind"] == "match"
+    assert checks.parse_netgen((CASES / "lvs_prop.out").read_text())["kind"] == "property"
+    assert checks.parse_netgen((CASES / "lvs_fail.out").read_text())["kind"] == "net"
+    assert checks.parse_netgen("netgen: segmentation fault")["kind"] == "no result"
+
+
+BUILD = ROOT / "build" / "dco" / "layout"
 
 
 @pytest.fixture(scope="module")
-def flow_result(tmp_path_factory):
-    if not _have("magic", "klayout", "netgen"):
-        pytest.skip("EDA tools not installed")
-    from finetank.layout import flow
-    out = tmp_path_factory.mktemp("layout")
-    return flow.main_flow(flow.default_sizing(), out, log=lambda m: None), out
-
-
-@pytest.fixture(scope="module")
-def bare_result(tmp_path_factory):
-    if not _have("magic", "klayout", "netgen"):
-        pytest.skip("EDA tools not installed")
-    from finetank.layout import flow
-    out = tmp_path_factory.mktemp("layout_bare")
-    return flow.main_flow(flow.default_sizing(), out, guard_ring=False, shield=False, log=lambda m: None), out
+def summary():
+    """The layout stage's output (tool tier: the flow ran before the tests; they read it)."""
+    p = BUILD / "summary.json"
+    if not p.exists():
+        pytest.fail(f"{p} missing: run `make layout BLOCK=dco` (CI runs the flow before the tool tests)")
+    return json.loads(p.read_text())
 
 
 @pytest.mark.magic
-def test_magic_drc_clean(flow_result):
-    assert flow_result[0]["drc_magic"] == 0
+def test_magic_drc_clean(summary):
+    assert summary["drc_magic"] == 0
 
 
 @pytest.mark.klayout
-def test_klayout_drc_clean(flow_result):
-    assert flow_result[0]["drc_klayout"] == 0
+def test_klayout_drc_clean(summary):
+    assert summary["drc_klayout"] == 0
 
 
 @pytest.mark.netgen
-def test_lvs_pass(flow_result):
-    assert flow_result[0]["lvs_pass"], flow_result[0]["lvs_detail"]
+def test_lvs_pass(summary):
+    assert summary["lvs_pass"] and summary["lvs_kind"] == "match", summary["lvs_detail"]
 
 
 @pytest.mark.magic
-def test_layout_check_and_area(flow_result):
-    s, out = flow_result
-    assert s["guard_ring"] and s["shield"]
-    assert s["width_um"] <= 300 and s["height_um"] <= 300
-    for f in ("dco.gds", "dco.lef", "dco_pex.spice", "area.json", "summary.json"):
-        assert (out / f).exists(), f
+def test_layout_check_and_area(summary):
+    assert summary["checks"] == {"guard_ring": True, "shield": True}
+    assert summary["width_um"] <= 300 and summary["height_um"] <= 300
+    for f in ("dco.gds", "dco.lef", "dco_pex.spice", "rc/dco_rc.spice", "summary.json"):
+        assert (BUILD / f).exists(), f
 
 
 @pytest.mark.magic
-def test_layout_check_fails_without_ring_and_shield(bare_result):
-    s, out = bare_result
-    lc = json.loads((out / "layout_check.json").read_text())
-    assert not lc["guard_ring"]["pass"] and not lc["shield"]["pass"] and not lc["pass"]
+def test_layout_checks_fail_without_ring_and_shield():
+    """The planted faults no_guard_ring / no_shield: the faults stage ran them beside the control."""
+    p = ROOT / "build" / "dco" / "faults.json"
+    if not p.exists():
+        pytest.fail(f"{p} missing: run `make faults BLOCK=dco`")
+    rows = {r["fault"]: r for r in json.loads(p.read_text())["rows"]}
+    for name, reason in (("no_guard_ring", "guard_ring:missing"), ("no_shield", "shield:missing")):
+        r = rows[name]
+        assert r["control"]["passed"] and not r["faulted"]["passed"] and reason in r["faulted"]["reasons"]
 
 
 def test_v2_sites_clear_of_via1_and_each_other():
     """Via2 beside each stripe's via1 on a met3-doubled track: never on a via1, never crowded."""
-    from finetank.layout.blocks import _v2_sites, V2_OFF
+    from finetank.layout.shapes import _v2_sites, V2_OFF
     xs = [0.0, 1.33, 2.66, 2.99, 6.0]
     sites = _v2_sites(xs, 0.30, 0.32)
     assert sites and all(abs(a - b) >= 0.31 + 0.1 - 1e-9 for a in sites for b in xs)
@@ -113,7 +116,7 @@ def test_v2_sites_clear_of_via1_and_each_other():
 def test_pair_row_slots_and_met3_breaks():
     """Empty slots land in info['slots']; every met3 segment between breaks carries a via2, and no
     met3 of a doubled track overlaps a break's keep-out."""
-    from finetank.layout import blocks as B
+    from finetank.layout import shapes as B
     from finetank.layout.canvas import Canvas
     geo = {"bbox": [-0.49, -1.4, 0.49, 1.4], "offset": [0, 0],
            "layers": {"m1": [[-0.2, -1.5, 0.2, -1.17], [-0.45, -1.2, -0.28, 1.2], [0.28, -1.2, 0.45, 1.2]],

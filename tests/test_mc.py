@@ -1,8 +1,8 @@
 """Monte Carlo: a fixed seed gives identical numbers run after run; another seed gives others."""
 import pytest
 
-from finetank import mc
-from finetank.benches import common as c
+from blocks.dco import mc
+from blocks.dco.benches import common as c
 
 pytestmark = [pytest.mark.ngspice, pytest.mark.slow]
 
@@ -15,7 +15,7 @@ def test_pwl_words_apply_fine_pins_active_low():
 
 def test_same_seed_same_numbers():
     s = c.load_sizing()
-    pt = c.Point("tt", 27.0)
+    pt = c.Point("tt", 27.0, 1.8)
     a = mc.run_chunk((0, 1, 11, s, pt))
     b = mc.run_chunk((0, 1, 11, s, pt))
     assert a == b

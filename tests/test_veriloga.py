@@ -1,17 +1,20 @@
-"""Verilog-A behavioural DCO (issue 7): rendering, OpenVAF compile, stepped-code bench vs the Python
-model (0.1 %), vs transistor results (0.5 %, if build/results/schematic.json exists), phase noise (3 dB)."""
+"""Verilog-A behavioural DCO: rendering and fits (unit), and the Verilog-A stage's results (tool tier:
+read from build/dco/results/veriloga.json, written by the stage; never rerun here)."""
+import json
 import re
 
 import pytest
 
-from finetank import veriloga as va
-from finetank.benches import common as c
+from blocks.dco import behav, veriloga as va
+from blocks.dco.benches import common as c
 
-SCHEMATIC = c.BUILD / "results" / "schematic.json"
+RESULT = c.BUILD / "results" / "veriloga.json"
+TABLE = behav.CapTable(4.0e-13, [1.0e-14, 2.0e-14, 4.0e-14, 8.0e-14, 1.6e-13],
+                       [1.0e-15, 2.0e-15, 4.0e-15, 8.0e-15], "tt", 27.0, "schematic", 0.9)
 
 
 def test_render_numbers_and_no_events():
-    t = va.NOMINAL
+    t = TABLE
     text = va.render_va(t, va.spiral_model(), t.temp, 0.9, kpush_per_v=-4e-3)
     for v in [t.c_base, *t.d_coarse, *t.d_fine]:
         assert f"{v:.12g}" in text
@@ -22,7 +25,6 @@ def test_render_numbers_and_no_events():
 
 def test_l_fit_accuracy():
     import numpy as np
-    from finetank import behav
     sm = va.spiral_model()
     coef = va.fit_l(sm, 27.0)
     f = np.linspace(*va.F_FIT, 37)
@@ -36,38 +38,39 @@ def test_pwl_fine_pins_active_low():
     assert p["fb0"].startswith("0 0") and p["fb1"].startswith("0 1.8")
 
 
+def test_missing_results_are_an_error(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        va.load_points(tmp_path / "schematic.json")
+
+
 @pytest.fixture(scope="module")
 def res():
-    return va.agreement(noise=True)
+    if not RESULT.exists():
+        pytest.fail(f"{RESULT} missing: run `make veriloga BLOCK=dco` (CI's Verilog-A stage)")
+    return json.loads(RESULT.read_text())
 
 
 @pytest.mark.ngspice
-def test_python_agreement(res):
+def test_views_compared_at_every_agreement_point(res):
+    views = {r["view"] for r in res["points"]}
+    assert views == {"schematic", "extracted"}
     for r in res["points"]:
         assert len(r["words"]) == len(c.CORNER_WORDS)
-        for w in r["words"]:
-            assert abs(w["err_py_pct"]) < 100 * va.TOL_PY, (r["key"], w)
+        assert all(w["f_tr"] is not None for w in r["words"]), r["key"]
 
 
 @pytest.mark.ngspice
-def test_phase_noise_3db(res):
+def test_python_and_transistor_agreement(res):
+    for r in res["points"]:
+        for w in r["words"]:
+            assert abs(w["err_py_pct"]) < 100 * va.TOL_PY, (r["key"], w)
+            assert abs(w["err_tr_pct"]) < r["tol_tr_pct"], (r["key"], w)
+
+
+@pytest.mark.ngspice
+def test_phase_noise_3db_and_pushing(res):
     for r in res["points"]:
         n = r["noise"]
         assert abs(n["pn_meas"] - n["pn_set"]) < va.TOL_PN_DB, (r["key"], n)
-
-
-@pytest.mark.ngspice
-def test_pushing(res):
-    for r in res["points"]:
         if "push" in r:
             assert r["pass_push"], r["push"]
-
-
-@pytest.mark.ngspice
-def test_transistor_agreement(res):
-    if not SCHEMATIC.exists():
-        pytest.skip("build/results/schematic.json missing (run characterisation first)")
-    for r in res["points"]:
-        for w in r["words"]:
-            if w["f_tr"] is not None:
-                assert abs(w["err_tr_pct"]) < 100 * va.TOL_TR, (r["key"], w)

@@ -14,12 +14,12 @@ from . import jobs, netlist
 RC_VIEW = True          # the layout flow also extracts the resistance view (R + C, the signed-off view)
 CELL = "dco"
 
-JOBS = {"words": jobs.job_words, "sweeps": jobs.job_sweeps, "startup": jobs.job_startup,
-        "ac": jobs.job_ac, "pushing": jobs.job_pushing}
+JOBS = {"words": jobs.job_words, "model": jobs.job_model, "sweeps": jobs.job_sweeps,
+        "startup": jobs.job_startup, "ac": jobs.job_ac, "pushing": jobs.job_pushing}
 # benches no figure holds, run at the first check point in the schematic view (datasheet data)
 INFO_JOBS = ["pushing"]
 # longest first, so that no CPU idles behind a long job at the end of a run
-JOB_ORDER = ["sweeps", "pushing", "words", "startup", "ac"]
+JOB_ORDER = ["sweeps", "pushing", "words", "startup", "model", "ac"]
 
 
 # ---------------------------------------------------------------- netlist, layout, extraction
@@ -63,7 +63,10 @@ def _min(vals) -> float:
 
 
 def derive(blk, p: dict) -> None:
-    """Phase noise (Leeson) at each .ac word, with the amplitude and frequency simulated there."""
+    """The model against the transistors on the corner words; phase noise (Leeson) at each .ac
+    word, with the amplitude and frequency simulated there."""
+    if "model" in p and "words" in p:
+        p["agreement"] = jobs.agree(p["words"]["words"], p["model"]["cap_table"], blk.sizing())
     if "ac" in p and "words" in p and "sweeps" in p:
         F = blk.spec.figures["phase_noise"].params["noise_factor"]
         p["phase_noise"] = jobs.phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F,
@@ -77,8 +80,9 @@ def measure(blk, p: dict) -> dict:
         words = p["words"]["words"]
         out["core_current"] = (_max(w["idd"] for w in words) * 1e3, "max over corner words")
         out["amplitude"] = (_min(w["amp"] for w in words), "worst corner word")
+    if "agreement" in p:
         agr = "agreement_schematic" if p["view"] == "schematic" else "agreement_extracted"
-        out[agr] = (_max(abs(w["err_pct"]) for w in words), "worst corner word")
+        out[agr] = (_max(abs(w["err_pct"]) for w in p["agreement"]), "worst corner word")
     if "sweeps" in p:
         sw = p["sweeps"]
         out["band_low"] = (_min(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 31, fine 8")

@@ -91,9 +91,9 @@ def step_shift_md() -> str:
     re_ = {(p["corner"], p["temp_c"], p["vdd"]): p for p in json.loads(pe.read_text())["points"].values()}
     lines = ["| corner | T | VDD | term | schematic (fF) | extracted (fF) | moved |", "|---|---|---|---|---|---|---|"]
     for k in sorted(set(rs) & set(re_)):
-        if "words" not in rs[k] or "words" not in re_[k]:
+        if "model" not in rs[k] or "model" not in re_[k]:
             continue
-        a, b = rs[k]["words"]["cap_table"], re_[k]["words"]["cap_table"]
+        a, b = rs[k]["model"]["cap_table"], re_[k]["model"]["cap_table"]
         terms = [("C all off", a["c_base"], b["c_base"])]
         terms += [(f"coarse bit {i}", x, y) for i, (x, y) in enumerate(zip(a["d_coarse"], b["d_coarse"]))]
         terms += [(f"fine bit {j}", x, y) for j, (x, y) in enumerate(zip(a["d_fine"], b["d_fine"]))]

@@ -89,7 +89,7 @@ def run_spiral_mismatch(blk, faulted: bool) -> Verdict:
         lay = blk.build / "faults" / "spiral_mismatch"
         lay.mkdir(parents=True, exist_ok=True)
         (lay / "sizing.yaml").write_text(yaml.safe_dump(f))
-        flow.main_flow(blk, lay / "sizing.yaml", lay, log=lambda m: None)
+        flow.main_flow(blk, lay / "sizing.yaml", lay, log=lambda m: None, rc=False)
     r = rb.run(lay, "dco", netlist.spiral_geom(s), netlist.f_model(s))
     bad = [row.get("name") for row in r["rows"] if not row["ok"]]
     return Verdict(r["pass"], [f"readback:{b}" for b in bad], f"read-back {'pass' if r['pass'] else 'fail'} {bad[:3]}")

@@ -19,14 +19,24 @@ COARSE_T, FINE_T = (10e-9, 5e-9), (14e-9, 8e-9)
 
 
 def job_words(pt, s):
-    rows = tran.run(pt, c.CORNER_WORDS, s)
-    table = drive.fit_table(pt, s)
-    model = behav.Model(netlist.spiral_model(s), table)
-    for r in rows:
-        r["f_model"] = model.f(r["coarse"], r["fine"])
-        r["amp_model"] = model.amp(r["coarse"], r["fine"], r["f_model"])
-        r["err_pct"] = 100 * (r["f_model"] / r["freq"] - 1)
-    return dict(words=rows, cap_table=table.as_dict())
+    """Transient (kick start) on the corner words: frequency, amplitude, supply current."""
+    return dict(words=tran.run(pt, c.CORNER_WORDS, s))
+
+
+def job_model(pt, s):
+    """The behavioural model's table at this point, from the drive bench alone (no transient)."""
+    return dict(cap_table=drive.fit_table(pt, s).as_dict())
+
+
+def agree(words: list, cap_table: dict, s: dict) -> list:
+    """The model's frequency and amplitude beside the transistor's, per corner word."""
+    model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(cap_table))
+    out = []
+    for r in words:
+        fm = model.f(r["coarse"], r["fine"])
+        out.append(dict(coarse=r["coarse"], fine=r["fine"], f_tr=r["freq"], f_model=fm,
+                        amp_model=model.amp(r["coarse"], r["fine"], fm), err_pct=100 * (fm / r["freq"] - 1)))
+    return out
 
 
 def fine_stats(rows) -> dict:

@@ -6,10 +6,10 @@ and repeat until the band is covered at every sizing corner with margin.
 Writes build/dco/sizing.yaml deterministically (sorted keys, rounded values); the accepted result is
 committed as blocks/dco/params.yaml (the block's sizes, which the netlists and the layout read).
 
---check (CI): the committed sizes must meet the loop's exit criterion as they stand: the extracted
-tile (build/dco/pex, from the layout stage) covers the band with the sizing margin at every sizing
-corner, the transient f_max check holds, and the schematic benches' layout estimate still matches
-the extraction. It fails (naming what moved) when the sizes are stale."""
+--check (CI): the committed sizes must meet the loop's exit criterion as they stand: on the drive-bench
+models the CI benches fitted at the check points, the extracted tile covers the band with the sizing
+margin, and the schematic benches' layout estimate still matches the extraction. It fails (naming
+what moved) when the sizes are stale."""
 from __future__ import annotations
 
 import copy
@@ -227,22 +227,40 @@ def check_fmax(s: dict, view: str) -> float:
 ESTIMATE_TOL = 0.05      # the layout estimate may move 5 % before the committed sizes count as stale
 
 
+def _models(view: str) -> dict:
+    import json
+    from . import netlist as nl
+    path = c.BUILD / "results" / "check" / f"{view}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} missing: the sizing check reads the benches' results (run sim/postsim)")
+    pts = json.loads(path.read_text())["points"]
+    sm = nl.spiral_model(nl.load_params())
+    out = {(p["corner"], p["temp_c"], p["vdd"]): behav.Model(sm, behav.CapTable.from_dict(p["model"]["cap_table"]))
+           for p in pts.values() if "model" in p}
+    if not out:
+        raise ValueError(f"{path}: no point with the drive-bench model")
+    return out
+
+
 def check(s: dict) -> int:
-    """CI: the committed sizes meet the loop's exit criterion on the extracted tile as it stands."""
+    """CI: the committed sizes meet the loop's exit criterion as they stand, on the drive-bench
+    models the CI benches fitted at the check points (no extra simulation): the extracted tile
+    covers the band with the sizing margin, and the schematic benches' layout estimate still
+    matches the extraction (all-off capacitance at tt)."""
     tgt = targets(s)
-    ext = measure(s, "extracted")
+    ext, sch = _models("extracted"), _models("schematic")
     ok, hi, lo = covered(ext, tgt, EXTRACTED_TOL)
-    log(f"extracted tile, every sizing corner: f_max(all off, slowest) {hi / 1e9:.4f} GHz (target "
+    log(f"extracted tile at the check points {sorted(ext)}: f_max(all off, slowest) {hi / 1e9:.4f} GHz (target "
         f"{tgt['f_hi'] / 1e9:.4f}), f_min(all on, fastest) {lo / 1e9:.4f} GHz (target {tgt['f_lo'] / 1e9:.4f}), "
         f"tolerance {EXTRACTED_TOL:.1%}: {'covered' if ok else 'NOT covered'}")
-    est = refine_estimate(s)
+    tt = next(k for k in ext if k[0] == "tt")
+    d = ext[tt].t.c_base - sch[tt].t.c_base            # differential all-off C, extracted - schematic
     old = s["layout_estimate"]["c_node_vss"]
-    est_ok = abs(est["c_node_vss"] / old - 1) <= ESTIMATE_TOL
-    log(f"layout estimate: committed {old * 1e15:.1f} fF, extraction gives {est['c_node_vss'] * 1e15:.1f} fF "
-        f"per node ({'within' if est_ok else 'OUTSIDE'} {ESTIMATE_TOL:.0%})")
-    f_max = check_fmax(s, "extracted")
-    fmax_ok = f_max >= tgt["f_hi"] * (1 - EXTRACTED_TOL)
-    if not (ok and est_ok and fmax_ok):
+    est_ok = abs(2 * d) <= ESTIMATE_TOL * old
+    log(f"layout estimate: extracted - schematic all-off C at {tt} = {d * 1e15:+.2f} fF diff -> the estimate "
+        f"({old * 1e15:.1f} fF per node) would move {2 * d * 1e15:+.2f} fF ({'within' if est_ok else 'OUTSIDE'} "
+        f"{ESTIMATE_TOL:.0%})")
+    if not (ok and est_ok):
         log("the committed sizes (blocks/dco/params.yaml) are stale: run `make sizing BLOCK=dco` and commit them")
         return 1
     log("committed sizes: the loop's exit criterion holds")

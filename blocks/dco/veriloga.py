@@ -190,9 +190,9 @@ def load_points(path: Path) -> list:
                  if (r["coarse"], r["fine"]) == (16, 8)), None)
     out = []
     for p in res["points"].values():
-        if "words" not in p or "phase_noise" not in p:
+        if "words" not in p or "model" not in p or "phase_noise" not in p:
             continue
-        t = behav.CapTable.from_dict(p["words"]["cap_table"])
+        t = behav.CapTable.from_dict(p["model"]["cap_table"])
         pn = next(r["pn_dbc"] for r in p["phase_noise"] if (r["coarse"], r["fine"]) == (16, 8))
         pt = c.Point(p["corner"], p["temp_c"], p["vdd"], p["view"])
         out.append((pt, t, p["words"]["words"], pn, push if pt.view == "schematic" and p.get("pushing") else 0.0))

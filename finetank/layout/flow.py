@@ -127,8 +127,10 @@ def netgen_lvs(out: Path, cell) -> dict:
     return checks.parse_netgen((out / "lvs.out").read_text() if (out / "lvs.out").exists() else r.stdout)
 
 
-def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=print, **draw_kw) -> dict:
-    """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test)."""
+def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=print, rc: bool = True,
+              **draw_kw) -> dict:
+    """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test); rc=False
+    skips the resistance view (planted faults are judged on DRC, LVS and the C-only extraction)."""
     import yaml
     t0 = time.time()
     out = Path(out).resolve()
@@ -147,7 +149,7 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f"{cell}.tcl"], out, timeout=600)
     (out / "magic.log").write_text(r.stdout + r.stderr)
     rc_net, rc_err = None, None
-    if getattr(blk.mod, "RC_VIEW", False):
+    if rc and getattr(blk.mod, "RC_VIEW", False):
         step("magic: resistance view, flat R+C extraction")
         try:
             rc_net = rc_extract(blk, sizing, out, fault=fault, **draw_kw)
