@@ -28,7 +28,7 @@ BUILD = ROOT / "build"
 REQUIRED_HOOKS = {
     "render": "render(blk, sizing, view) -> str: the block's subckt; view 'sim' or 'lvs'",
     "layout": "layout(blk, sizing, workdir, fault=None, **kw) -> Drawn(canvas, ref_netlist, cell)",
-    "jobs": "JOBS: {bench name: fn(blk, point, sizing) -> dict}, the benches its spec names",
+    "jobs": "JOBS: {bench name: fn(point, sizing) -> dict}, the benches its spec names",
     "measure": "measure(blk, point_result) -> {figure: (value, note)} from one point's bench results",
 }
 OPTIONAL_HOOKS = {

@@ -32,6 +32,8 @@ class Canvas:
     notes: dict = field(default_factory=dict)      # block name -> bbox / info
 
     def paint(self, layer: str, r: tuple):
+        if layer not in _ORDER:
+            raise ValueError(f"layer {layer!r} is not drawn by Canvas.tcl (layers: {_ORDER})")
         r = R(*r)
         if r[2] - r[0] <= 0 or r[3] - r[1] <= 0:
             raise ValueError(f"empty rect {layer} {r}")

@@ -116,6 +116,8 @@ def ring_encloses(polys, box, step=0.2) -> dict:
     if not polys:
         return {"pass": False, "reason": "no tap"}
     bbs = [p.bounding_box() for p in polys]
+    # a rectangle narrower than the raster step could fall between samples and open a closed ring
+    step = max(0.05, min(step, min(min(c - a, d - b) for (a, b), (c, d) in bbs) / 2))
     x0 = min(min(b[0][0] for b in bbs), box[0]) - 2 * step
     y0 = min(min(b[0][1] for b in bbs), box[1]) - 2 * step
     x1 = max(max(b[1][0] for b in bbs), box[2]) + 2 * step
