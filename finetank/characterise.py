@@ -7,7 +7,7 @@ the schematic view. Results: build/<block>/results/<set>/<view>.json, one entry 
 stamped with the sizing it was simulated on. The `signoff` set keeps each finished point in
 build/<block>/results/signoff/points/ so an interrupted run resumes where it stopped.
 
-python -m finetank.characterise --block dco --view schematic [--set check|signoff]
+python -m finetank.characterise --block NAME --view schematic [--set check|signoff]
 """
 from __future__ import annotations
 
@@ -100,7 +100,7 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     ap.add_argument("--view", default="schematic")
     ap.add_argument("--set", dest="which", choices=["check", "signoff"], default="check")
     a = ap.parse_args(argv)

@@ -7,7 +7,7 @@ Failing rows are then matched against the not-yet-met list (finetank.notmet): a 
 list is reported as known; a failing row not on it fails the check; a row on the list that now
 passes also fails it (the list cannot go stale).
 
-python -m finetank.check --block dco [--set check|signoff]   -> table, build/<block>/spec_check_<set>.json
+python -m finetank.check --block NAME [--set check|signoff]   -> table, build/<block>/spec_check_<set>.json
 """
 from __future__ import annotations
 
@@ -173,7 +173,7 @@ def side_by_side(rows: list) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     ap.add_argument("--set", dest="which", choices=["check", "signoff"], default="check")
     ap.add_argument("--views", default=None, help="comma-separated; default: the spec's views")
     a = ap.parse_args(argv)

@@ -130,7 +130,7 @@ def rows_md(rows: list, known: dict) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     a = ap.parse_args(argv)
     blk = block_mod.load(a.block)
     src = blk.build / "spec_check_check.json"

@@ -8,7 +8,7 @@ or a failure for another reason is not a catch.
 
 Layout faults share one control: the unfaulted layout run of the same flow (build/<block>/layout).
 
-python -m finetank.faults --block dco [--only NAME,...]   -> table, build/<block>/faults.json
+python -m finetank.faults --block NAME [--only NAME,...]   -> table, build/<block>/faults.json
 """
 from __future__ import annotations
 
@@ -109,7 +109,7 @@ def run_one(blk, f: Fault) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     ap.add_argument("--only", default=None)
     a = ap.parse_args(argv)
     blk = block_mod.load(a.block)

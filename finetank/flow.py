@@ -156,7 +156,7 @@ def ci(blk) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("stage")
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     a = ap.parse_args(argv)
     blk = block_mod.load(a.block)
     if a.stage == "ci":

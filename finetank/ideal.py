@@ -7,6 +7,8 @@ from __future__ import annotations
 
 import re
 
+from .devices import spiral
+
 SOURCES = "VIEGFHB"
 PASSIVES = "RCL"
 
@@ -34,7 +36,7 @@ def subckts(text: str) -> dict:
     return out
 
 
-def scan(text: str, model_cells=("spiral_lumped",), extracted: bool = False) -> list[str]:
+def scan(text: str, model_cells=(spiral.CELL,), extracted: bool = False) -> list[str]:
     """Offending lines (empty list: clean). model_cells: subckts that are device models (allowed to
     hold R/L/C); extracted: parasitic R/C elements with numeric values are the extraction's."""
     bad = []

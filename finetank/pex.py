@@ -95,7 +95,7 @@ def flatten(text: str, top: str) -> dict:
 
 
 def base(node: str) -> str:
-    """Net of an extresist node ('outp.t12', 'outp.n3' -> 'outp')."""
+    """Net of an extresist node ('net.t12', 'net.n3' -> 'net')."""
     return node.split(".")[0]
 
 

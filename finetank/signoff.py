@@ -2,7 +2,7 @@
 view; not in CI): runs the benches (resumable, with progress), holds every row at every point it
 declares, and writes the generated report docs/<block>/signoff.md whose header names the commit.
 
-python -m finetank.signoff --block dco [--views schematic,extracted] [--report-only]
+python -m finetank.signoff --block NAME [--views schematic,extracted] [--report-only]
 """
 from __future__ import annotations
 
@@ -37,7 +37,7 @@ def report(blk, rows: list, verdict: dict, elapsed: float, views: list) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     ap.add_argument("--views", default=None)
     ap.add_argument("--report-only", action="store_true", help="hold and report what has been simulated")
     a = ap.parse_args(argv)

@@ -159,7 +159,7 @@ class Spec:
         return self.figures[name].brief_text
 
     def pin_names(self) -> list[str]:
-        """Pin names with buses expanded: 'cb[4:0]' -> cb0 .. cb4 (subckt order: as listed, LSB first)."""
+        """Pin names with buses expanded: 'b[3:0]' -> b0 .. b3 (subckt order: as listed, LSB first)."""
         out = []
         for p in self.pins:
             m = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", p["name"])

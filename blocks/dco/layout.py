@@ -12,6 +12,7 @@ from finetank.layout.shapes import TRACK_P
 from . import netlist
 
 RES0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
+SPIRAL_PORT_NETS = {"P1": "outp", "P2": "outn", "CT": "VDD"}     # the DCO's nets on the spiral's ports
 XHIGH_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
 # S/D track plans of the rows (met2 width / pitch, um): the switch and tail rows have room for wide
@@ -97,7 +98,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
 
     def edge_pin(net, layer, rect, **kw):
         """Tile-edge pin; in the resistance view the spiral's nets are pinned at the spiral."""
-        if spiral_ports_only and net in B.SPIRAL_PORT_NETS.values():
+        if spiral_ports_only and net in SPIRAL_PORT_NETS.values():
             cv.paint(layer, rect)
         else:
             cv.pin(net, layer, rect, **kw)
@@ -408,7 +409,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     cv.pin("VSS", "m1", (ring[2] - 0.4, yvss - 0.5, W, yvss + 0.5), use="GROUND")
     # the lead region below the rings may overhang the active area (met5 only); shield stays clear
     sy0 = tech.snap(max(y_outp - bus_w / 2, y_top_act + 1.5 - gsp.lead_len))
-    ports = B.spiral(cv, gsp, sx0, sy0, ports_only=spiral_ports_only)
+    ports = B.spiral(cv, gsp, sx0, sy0, ports_only=spiral_ports_only, port_nets=SPIRAL_PORT_NETS)
     # P1 -> outp bus (met4), P2 -> outn bus (met5 down the channel), CT -> VDD (met4 to the right)
     p1 = ports["P1"]
     cx1 = (p1[0] + p1[2]) / 2

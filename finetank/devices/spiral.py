@@ -32,6 +32,7 @@ from finetank.kit import MU0, kit
 
 GRID = 0.005
 TEMPLATES = Path(__file__).parent
+CELL = "spiral_lumped"      # the model cell's name (a netlist scanner allows its R, L, C)
 
 # Mohan et al. 1999, Table I (modified Wheeler, square) and Table II (current sheet, square)
 WHEELER_SQUARE = (2.34, 2.75)
@@ -525,7 +526,7 @@ def eng(x: float) -> str:
     return f"{x / 10 ** e:.5g}{suffix[e]}"
 
 
-def render_subckt(g: SpiralGeom, f0: float, name: str = "spiral_lumped", **kw) -> str:
+def render_subckt(g: SpiralGeom, f0: float, name: str = CELL, **kw) -> str:
     import jinja2
     m = model(g, f0, **kw)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), keep_trailing_newline=True,
@@ -747,12 +748,12 @@ def main(argv=None) -> int:
     rb.add_argument("gds")
     rb.add_argument("--geom-yaml", help="YAML with SpiralGeom fields (or a 'spiral:' key)")
     rb.add_argument("--cell")
-    rb.add_argument("--f0", type=float, default=2.4e9)
+    rb.add_argument("--f0", type=float, required=True)
     rb.add_argument("--tol-l", type=float, default=0.10)
     rb.add_argument("--tol-r", type=float, default=0.10)
     rb.set_defaults(func=_cli_readback)
     ca = sub.add_parser("candidates", help="print the candidate table")
-    ca.add_argument("--f0", type=float, default=2.4e9)
+    ca.add_argument("--f0", type=float, required=True)
     ca.set_defaults(func=_cli_candidates)
     args = ap.parse_args(argv)
     return args.func(args)

@@ -10,7 +10,7 @@ from . import flow
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m finetank.layout")
-    ap.add_argument("--block", default="dco")
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
     ap.add_argument("--sizing", type=Path, default=None)
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--fault", default=None)

@@ -183,22 +183,19 @@ def guard_ring(cv: Canvas, box, width=0.8):
     cv.notes["guard_ring"] = list(box)
 
 
-SPIRAL_PORT_NETS = {"P1": "outp", "P2": "outn", "CT": "VDD"}
-
-
-def spiral(cv: Canvas, geom, x0, y0, ports_only=False):
+def spiral(cv: Canvas, geom, x0, y0, ports_only=False, port_nets: dict | None = None):
     """The spiral's met5/via4/met4 + rm5 patches translated to (x0, y0). Returns absolute ports.
-    ports_only: draw only the three met5 port pads, each the pin of its net (P1 outp, P2 outn,
-    CT VDD) -- the resistance-extraction view: the spiral is its lumped model, and its terminals
+    ports_only: draw only the three met5 port pads, each the pin of its net (port_nets: the block's
+    net on each port P1, P2, CT) -- the resistance-extraction view: the spiral is its lumped model, and its terminals
     sit on the extracted networks where the drawn spiral meets them (the tile-edge pins of these
     nets are left unlabelled, as one net's two same-named labels would be shorted together)."""
     p = sp.polygons(geom)
     if ports_only:
         p = {"met5": [], "met4": [], "via4": [], "rm5": [], "ports": p["ports"]}
-        for k, net in SPIRAL_PORT_NETS.items():
+        for k, net in port_nets.items():
             r = p["ports"][k][1]
             cv.pin(net, "m5", (r[0] + x0, r[1] + y0, r[2] + x0, r[3] + y0),
-                   use="POWER" if net == "VDD" else "SIGNAL")
+                   use="POWER" if k == "CT" else "SIGNAL")
     g = (tech.rules()["v4_w"] - (p["via4"][0][2] - p["via4"][0][0])) / 2 if p["via4"] else 0.0
     for lay, key in (("m5", "met5"), ("m4", "met4"), ("v4", "via4"), ("rm5", "rm5")):
         e = g if lay == "v4" else 0.0     # magic via4 = cut + enclosure

@@ -1,0 +1,69 @@
+"""The block loader and the flow's plan: a block is a folder; a folder that lacks a hook or names a
+bench it does not implement is refused with the file named; the shared flow names no block."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from finetank import block, flow, pvt
+
+ROOT = Path(__file__).resolve().parents[1]
+INV = ROOT / "tests" / "cases" / "blocks" / "inv"
+
+
+def test_blocks_found():
+    assert "dco" in block.names()
+    assert block.load("dco").spec.block == "dco"
+
+
+def test_example_block_loads_by_path():
+    b = block.load(str(INV))
+    assert b.name == "inv" and b.build.name == "inv"
+    assert [n for n, _ in flow.ci_plan(b)][:3] == ["spec", "netlist", "layout"]
+    assert "pex" not in [n for n, _ in flow.ci_plan(b)]           # schematic-only block: no extraction
+
+
+def test_dco_plan_has_every_stage():
+    names = [n for n, _ in flow.ci_plan(block.load("dco"))]
+    for s in ("layout", "pex", "readback", "sim", "postsim", "sizing-check", "mc30", "veriloga", "check",
+              "faults", "datasheet"):
+        assert s in names, s
+    assert names.index("postsim") < names.index("sizing-check") < names.index("check")
+
+
+def test_missing_hook_refused(tmp_path):
+    d = tmp_path / "a" / "inv"
+    shutil.copytree(INV, d)
+    (d / "block.py").write_text((d / "block.py").read_text().replace("def measure(", "def measure_off("))
+    with pytest.raises(block.BlockError, match=r"block\.py: missing hooks \['measure'\]"):
+        block.load(str(d))
+
+
+def test_unimplemented_bench_refused(tmp_path):
+    d = tmp_path / "b" / "inv"
+    shutil.copytree(INV, d)
+    (d / "block.py").write_text(re.sub(r"JOBS = \{[^}]*\}", "JOBS = {}", (d / "block.py").read_text()))
+    with pytest.raises(block.BlockError, match=r"spec\.yaml: benches \['dc'\] named by figures have no job"):
+        block.load(str(d))
+
+
+def test_points_run_only_what_is_held_there():
+    spec = block.load("dco").spec
+    assert pvt.benches_at(spec, pvt.Point("fs", -40.0, 1.62, "extracted")) == ["words"]
+    full = pvt.benches_at(spec, pvt.Point("ss", 125.0, 1.62, "extracted"))
+    assert set(full) == {"words", "model", "sweeps", "startup", "ac"}
+    assert len(pvt.full_set(spec)) == 5 * 3 * 3 * 2
+
+
+def test_shared_flow_names_no_block():
+    """No block name, design frequency or block pin in the shared modules."""
+    words = re.compile(r"\b(dco|outp|outn|2\.4e9|spiral_lumped|cb0|fb0)\b")
+    bad = []
+    for f in sorted((ROOT / "finetank").rglob("*.py")):
+        for i, line in enumerate(f.read_text().splitlines(), 1):
+            code = line.split("#")[0]
+            own = f.name == "spiral.py" and "spiral_lumped" in code      # the device's own cell name
+            if words.search(code) and not own:
+                bad.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()}")
+    assert bad == [], "\n".join(bad)

@@ -3,19 +3,29 @@
 Numbers below are hand calculations; where a number comes from the kit or from a bench it says so.
 Symbols: f = oscillation frequency, L = differential tank inductance (P1-P2), C = differential tank
 capacitance, R_p = differential parallel loss resistance, A = differential peak amplitude.
-The final sizes are in `build/sizing.yaml` (written by `make sizing`); the start values in
-`design/params.yaml`.
+The committed sizes are in `blocks/dco/params.yaml` (the converged result of `make sizing BLOCK=dco`;
+CI's sizing-check confirms them). This analysis was written at milestone 1, when some sizes differed;
+where a size has changed since, the text gives both. The sizes now:
+
+| device | milestone 1 | now (`blocks/dco/params.yaml`) | why it changed |
+|---|---|---|---|
+| pair, per side | 8 fingers x 5 um / 0.15 um (40 um) | 22 fingers x 2.5 um / 0.15 um (55 um) | gate resistance in the R + C extraction (`docs/dco/rc-extraction.md`) |
+| fixed MiM per side | 12 x 12 um | 7.42 x 7.42 um | the sizing loop with the extracted tile in it (more routing C) |
+| coarse MiM unit | 3.66 x 3.66 um | 3.73 x 3.73 um | the sizing loop |
+| coarse switch unit | 7 um / 0.15 um | 7.4 um / 0.15 um | scaled with the unit |
+| fine MOS cap | 0.68 um / 0.5 um | 0.71 um / 0.5 um | the fine-bank rule held in both views |
+| spiral | 5 turns, 8 um, 2 um spacing, 220 um | unchanged | |
 
 ## 1. L from the band (and why this spiral)
 The band is 2.1-2.6 GHz; with a 2 % margin beyond the worst corner the coarse range must cover
-f_lo = 2.058 GHz to f_hi = 2.652 GHz at every corner (`design/params.yaml: sizing.margin`).
+f_lo = 2.058 GHz to f_hi = 2.652 GHz at every corner (`blocks/dco/params.yaml: sizing.margin`).
 L is set by amplitude and area, not by the band alone: the amplitude row (>= 0.4 V at ss, 125 C) with
 <= 3 mA needs R_p >= A / ((2/pi) I_tail) = 0.4 / (0.637 * 2.3 mA) = 273 ohm at the bottom of the band,
 at 125 C, after the bank losses. R_p = Q w L, and a met5 spiral in SKY130 has Q ~ 5 (met5 0.0285 ohm/sq,
-1.26 um thick, skin depth 1.95 um at 2.4 GHz: `finetank/kit.py`, `finetank/spiral.py`), and the met5
+1.26 um thick, skin depth 1.95 um at 2.4 GHz: `finetank/kit.py`, `finetank/devices/spiral.py`), and the met5
 TCR (tc1rm5 = 3.5e-3/K from the kit) lowers Q by 1/(1 + 3.5e-3*95) = 0.75 at 125 C.
 So L must be large: R_p(2.0 GHz, 125 C) = 0.75 * (w L)^2 / R_s.
-Candidates (f0 = 2.4 GHz, model from the drawn geometry, `python -m finetank.spiral candidates`):
+Candidates (f0 = 2.4 GHz, model from the drawn geometry, `python -m finetank.devices.spiral candidates`):
 
 | turns | outer (um) | w (um) | L (nH) | Q | R_p (ohm) |
 |---|---|---|---|---|---|
@@ -34,25 +44,26 @@ C needed: C(f) = 1/((2 pi f)^2 L_eff): C_top = C(2.652 GHz) = 434 fF, C_bot = C(
 so the banks must switch 278 fF, a ratio C_bot/C_top = 1.64.
 
 ## 2. C_min from parasitics (measured)
-The drive bench (`finetank/benches/drive.py`) drives the tank nodes with a sine and takes C from the
-fundamental of the current, with the kit's models: pair (2 x 8 x 5 um), tail, switches off, fine bank,
+The drive bench (`blocks/dco/benches/drive.py`) drives the tank nodes with a sine and takes C from the
+fundamental of the current, with the kit's models: pair (2 x 8 x 5 um then; 2 x 22 x 2.5 um now), tail, switches off, fine bank,
 bias resistors (S/D areas as drawn). With every switch off the circuit without the fixed cap is ~80 fF
 differential at tt; the spiral model adds its own C through L_eff. The first layout added ~100 fF
 differential of routing (tank buses over the coarse bank: outp/outn to VSS 109/106 fF, outp-outn
 14.5 fF, ~65 fF to switch and bias nodes), so the loop's second pass measures the **extracted** tile
 (`make sizing` draws and extracts the tile in every pass). C_min stays far below C_top = 434 fF, so f_max
-is not parasitic-limited: a fixed MiM of 12 x 12 um per side (~150 fF differential) tops it up to C_top,
+is not parasitic-limited: a fixed MiM of 12 x 12 um per side at milestone 1 (~150 fF differential; now
+7.42 x 7.42 um, ~60 fF, since the 22-finger pair and the wider buses add C) tops it up to C_top,
 sized from the slowest corner's measured all-off C.
 
 ## 3. Unit capacitors from the required ratio
 Coarse: 31 units must give 278 fF at the corner with the smallest unit step: dC_c = 278/31 = 9.0 fF
 differential per unit; the extracted pass grows it to ~10 fF because the routing adds to the units'
-off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (C = 2 fF/um^2 * (3.66+0.15)^2
+off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.73 um now) (C = 2 fF/um^2 * (3.66+0.15)^2
 = 29 fF each, 14.5 fF in series) minus the off-state residue (switch junction, bottom plate and routing
-in series) ~ 10 fF measured. Switch: 7 um/0.15 um per unit, R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30
+in series) ~ 10 fF measured. Switch: 7 um/0.15 um per unit (7.4 um now), R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30
 at 2.4 GHz.
 Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 1.0 fF differential per LSB (1.8 fF single-ended): an nfet MOS
-cap W = 0.68 um, L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4 fF/um^2 * 0.34
+cap W = 0.68 um (0.71 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4 fF/um^2 * 0.34
 um^2 = 2.7 fF, of which ~65 % switches.
 
 ## 4. Mutual consistency of the table (fine LSB, fine range, coverage) -> fine LSB revised
@@ -75,7 +86,7 @@ LSB(f) = f dC_f / (2 C(f)) >= f * 1.3 * ((f_hi/f_lo)^2 - 1) / (2 * 31 * 15) * C_
 **Revised: fine LSB <= 3.5 MHz** (brief: 1.5 MHz), held at the in-band coarse code nearest 2.6 GHz
 (the worst in-band code, since the step grows as f^3), with ~17 % margin over the 3.0 MHz worst seen (ss 125 C).
 Fine range >= 1.3 coarse steps is kept (it is the sizing rule of Jurgo & Navickas: fine tuning must
-cover one coarse step, with 30 % overlap). Recorded in `spec/dco.yaml: revisions`.
+cover one coarse step, with 30 % overlap). Recorded in `blocks/dco/spec.yaml: revisions`.
 
 ## 5. Tank Q and R_p
 R_p = Q w L_eff of the spiral (665 ohm at 2.4 GHz, 27 C) in parallel with the banks' loss. The AC tank
@@ -94,7 +105,7 @@ at tt and ff, bench 1.18 and 1.57 V), where the current-limited formula would gi
 
 ## 7. Start-up
 Small-signal: the pair gives -gm/2 differentially. gm = 13.0 mS per device at I_D = 1.40 mA
-(gm/I_D = 9.3, W = 40 um, L = 0.15 um; the noise bench's .op at tt). Net G = gm/2 - 1/R_p =
+(gm/I_D = 9.3, W = 40 um, L = 0.15 um at milestone 1, 55 um now; the noise bench's .op at tt). Net G = gm/2 - 1/R_p =
 6.5 mS - 2.05 mS = 4.45 mS (all on, tt). The envelope grows as exp(t G/(2C)): tau = 2 * 712 fF /
 4.45 mS = 0.32 ns. From the thermal noise floor
 sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV to 90 % of 0.73 V is ln(12 200) = 9.4 tau = 3.0 ns, plus the
@@ -104,7 +115,7 @@ tau = 0.49 ns, ~5 ns. **Confirmed: <= 20 ns**, with 4x margin.
 
 ## 8. Phase noise (Leeson), noise factor
 L(df) = 10 log10(2 F k T / P_sig * (1 + (f0/(2 Q df))^2)), P_sig = A^2/(2 R_p).
-F = 3 (stated in `spec/dco.yaml`): 1 + gamma for the pair (gamma = 1.5 measured by the noise bench for
+F = 3 (stated in `blocks/dco/spec.yaml`): 1 + gamma for the pair (gamma = 1.5 measured by the noise bench for
 L = 0.15 um) plus ~0.5 for the tail's noise folded around f0; F = 3 is a round, slightly pessimistic
 figure for this topology (Hajimiri & Lee's analysis gives 2-4 for an NMOS-only pair with a tail source).
 tt, mid word: A = 0.94 V, R_p = 617 ohm, Q = 5.7, f0 = 2.28 GHz: P_sig = 0.71 mW,
@@ -119,6 +130,14 @@ the diode (4 um / 0.5 um) sits at V_GS ~ 1.1 V at this current, so I_ref = (1.8 
 I_tail = 15 * 0.16 = 2.4 mA; total 2.56 mA. Bench: 2.70 mA at tt 27 C, 2.83 mA at ff -40 C, 2.56 mA at ss 125 C
 (bench). xhigh_po has a negative TC, so the current is highest cold. **Confirmed: <= 3 mA** (6 % margin
 at ff -40 C). **Supply 1.8 V confirmed**; pushing is measured at 1.62/1.8/1.98 V.
+
+Supply as a condition axis (issue 12: every row is now held at 1.62, 1.8 and 1.98 V). The reference
+current follows the supply: I_ref = (VDD - V_GS)/R_ref, so I scales by (VDD - 1.1)/(1.8 - 1.1):
+x 1.26 at 1.98 V and x 0.74 at 1.62 V. Hence 2.83 mA * 1.2 (V_GS rises with the current) ~ 3.4 mA at
+ff -40 C 1.98 V (bench, schematic: 3.39 mA) and 2.57 mA * 1.24 ~ 3.2 mA at sf 125 C 1.98 V (bench:
+3.24 mA), both above 3 mA; and A ~ 0.48 V * 0.74 = 0.36 V at ss 125 C 1.62 V (bench: 0.34 V), below
+0.4 V. These rows are on the not-yet-met list (`not-yet-met.yaml`), to be closed by a reference whose
+current does not follow VDD (the DCO steady-state issue, #13); the limits stay.
 
 ## 10. Monotonic coarse codes
 The binary bank is monotonic when the MSB step error is below one unit: 16 dC_u - 15 dC_u >= 0 ->

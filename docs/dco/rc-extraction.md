@@ -54,7 +54,7 @@ ss 125 °C, code 31, so the amplitude was very sensitive to every loss. The fixe
 units were then re-sized by the sizing loop on the R + C view (below).
 
 ## Sizing with the extraction in the loop
-`python -m finetank.sizing --with-layout`: the schematic loop first, then rounds of
+`make sizing BLOCK=dco` (`blocks/dco/sizing.py --with-layout`): the schematic loop first, then rounds of
 draw → extract (R + C) → drive bench at the two binding corners (slowest all-off, fastest all-on) →
 back-annotate the schematic benches with the per-corner difference (base C, coarse and fine ranges) →
 re-run the schematic loop. A round ends when the extracted tile itself covers the band within 0.3 % of
