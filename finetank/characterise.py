@@ -77,12 +77,16 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
 
     def one(task):
         p, b = task
-        return jobs[b](p, sizing)
+        t = time.time()
+        out = jobs[b](p, sizing)
+        return out, time.time() - t
 
-    def finished(task, out):
+    def finished(task, result):
         p, b = task
+        out, dt = result
         d = res["points"].setdefault(p.key, dict(corner=p.corner, temp_c=p.temp, vdd=p.vdd, view=p.view))
         d[b] = out
+        d.setdefault("seconds", {})[b] = round(dt, 1)
         remaining[p.key] -= 1
         if remaining[p.key] == 0:
             if blk.has("derive"):

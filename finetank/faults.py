@@ -42,7 +42,8 @@ class Fault:
 
 # ---------------------------------------------------------------- shared verdicts on a layout summary
 def lvs_verdict(s: dict) -> Verdict:
-    return Verdict(bool(s["lvs_pass"]), [] if s["lvs_pass"] else [f"lvs:{s.get('lvs_kind')}"], s["lvs_detail"])
+    return Verdict(bool(s["lvs_pass"]), [] if s["lvs_pass"] else [f"lvs:{s.get('lvs_kind')}"],
+                   f"LVS {s.get('lvs_kind')}: {s['lvs_detail']}")
 
 
 def drc_verdict(s: dict) -> Verdict:

@@ -78,7 +78,8 @@ def judge(rows: list, listed: list, block: str) -> dict:
     unheld = [x for k, x in mine.items() if k not in held]
     # a listed row must quote the spec's limit and brief as they are now
     drift = [x for k, x in mine.items() if k in held and (held[k]["limit"] != x["limit"])]
-    return dict(known=known, unlisted=unlisted, stale=stale, unheld=unheld, drift=drift,
+    now = {k: held[k]["measured"] for k in mine if k in held}
+    return dict(known=known, unlisted=unlisted, stale=stale, unheld=unheld, drift=drift, now=now,
                 listed=list(mine.values()), ok=not unlisted and not stale and not drift)
 
 
@@ -91,7 +92,9 @@ def _cond(x: dict) -> str:
 def report(v: dict) -> str:
     lines = ["", "not-yet-met list (this block):" if v["listed"] else "not-yet-met list (this block): empty"]
     for x in v["listed"]:
-        lines.append(f"  {x['figure']:18s} {_cond(x):28s} listed {x['measured']:.4g} limit {x['limit']} "
+        m = v["now"].get(key(x))
+        now = f"this run {m:.4g}" if isinstance(m, (int, float)) else "not held in this run"
+        lines.append(f"  {x['figure']:18s} {_cond(x):28s} listed {x['measured']:.4g}, {now}; limit {x['limit']} "
                      f"(brief {x['brief']}) -> issue #{x['issue']}")
     for r in v["unlisted"]:
         lines.append(f"  FAIL, NOT ON THE LIST: {r['figure']} {_cond(r)}: {r['measured']} vs {r['limit']} {r.get('note', '')}")

@@ -20,7 +20,7 @@ def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):
                 agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)],
                 sweeps=dict(coarse=[dict(freq=2.65e9), dict(freq=2.03e9)], coarse_min_step=13e6,
                             fine_lsb=2.6e6, fine_range_steps=1.45, fine_code_top=2),
-                startup=dict(rows=[dict(t90=4e-9)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
+                startup=dict(rows=[dict(t90=4e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
                 phase_noise=[dict(pn_dbc=-115.0)])
 
 
@@ -39,7 +39,7 @@ def test_each_limit_can_fail(blk):
     bad["agreement"][0]["err_pct"] = 0.8
     bad["sweeps"] = dict(coarse=[dict(freq=2.55e9), dict(freq=2.2e9)], coarse_min_step=-1e6,
                          fine_lsb=4e6, fine_range_steps=1.1, fine_code_top=2)
-    bad["startup"] = dict(rows=[dict(t90=25e-9)], noise=dict(tol_db=1.0, err_db=2.0, i_n=1.8e-11, gamma=1.5))
+    bad["startup"] = dict(rows=[dict(t90=25e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=2.0, i_n=1.8e-11, gamma=1.5))
     bad["phase_noise"] = [dict(pn_dbc=-95.0)]
     m = measured(blk, bad)
     for fig in ("core_current", "band_low", "band_high", "coarse_monotonic", "fine_lsb", "fine_range",
@@ -49,7 +49,7 @@ def test_each_limit_can_fail(blk):
 
 def test_nan_fails(blk):
     p = good_point()
-    p["startup"]["rows"] = [dict(t90=float("nan"))]
+    p["startup"]["rows"] = [dict(t90=1e-9, amp=0.01, coarse=31, fine=15)]     # never started
     assert not check.row(blk.spec, "startup", measured(blk, p)["startup"][0])["pass"]
 
 

@@ -201,8 +201,8 @@ def test_cli_exit_codes(tmp_path, capsys):
                                              "spacing": g.spacing, "outer": g.outer}}))
     good = spiral.write_gds(g, tmp_path / "good.gds")
     bad = spiral.write_gds(replace(g, turns=4), tmp_path / "bad.gds")
-    assert spiral.main(["readback", str(good), "--geom-yaml", str(gy)]) == 0
-    assert spiral.main(["readback", str(bad), "--geom-yaml", str(gy)]) == 1
+    assert spiral.main(["readback", str(good), "--geom-yaml", str(gy), "--f0", "2.4e9"]) == 0
+    assert spiral.main(["readback", str(bad), "--geom-yaml", str(gy), "--f0", "2.4e9"]) == 1
     assert "RESULT: FAIL" in capsys.readouterr().out
 
 

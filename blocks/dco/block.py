@@ -62,6 +62,17 @@ def _min(vals) -> float:
     return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
 
 
+def startup_ns(blk, rows: list) -> tuple:
+    """(worst t90 in ns, note) over the start-up words; a word whose final amplitude is below the
+    spec's started_v never started: its time is undefined (NaN), so the row fails."""
+    v0 = blk.spec.figures["startup"].params["started_v"]
+    dead = [r for r in rows if not r["amp"] >= v0]
+    if dead:
+        return float("nan"), (f"no start-up: word {dead[0]['coarse']},{dead[0]['fine']} settles at "
+                              f"{dead[0]['amp']:.3g} V (< {v0:g} V)")
+    return _max(r["t90"] for r in rows) * 1e9, "supply ramp + trnoise"
+
+
 def derive(blk, p: dict) -> None:
     """The model against the transistors on the corner words; phase noise (Leeson) at each .ac
     word, with the amplitude and frequency simulated there."""
@@ -92,7 +103,7 @@ def measure(blk, p: dict) -> dict:
         out["fine_range"] = (sw["fine_range_steps"], f"coarse code {sw['fine_code_top']}")
     if "startup" in p:
         su = p["startup"]
-        out["startup"] = (_max(s["t90"] for s in su["rows"]) * 1e9, "supply ramp + trnoise")
+        out["startup"] = startup_ns(blk, su["rows"])
         nz = su["noise"]
         out["trnoise_sizing"] = (abs(nz["err_db"]), f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}")
     if "phase_noise" in p:

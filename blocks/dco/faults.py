@@ -29,9 +29,10 @@ def msb_half(s: dict) -> dict:
 
 
 def _spec_verdict(blk, values: dict, where: str) -> Verdict:
-    """Spec rows (figure -> measured) held against the block's spec."""
-    bad = [k for k, v in values.items() if not blk.spec.check(k, v)]
-    det = ", ".join(f"{k} {v:.4g} {blk.spec.figures[k].unit}" for k, v in values.items())
+    """Spec rows (figure -> measured, or (measured, note)) held against the block's spec."""
+    values = {k: v if isinstance(v, tuple) else (v, "") for k, v in values.items()}
+    bad = [k for k, (v, _) in values.items() if not blk.spec.check(k, v)]
+    det = ", ".join(f"{k} {v:.4g} {blk.spec.figures[k].unit}" + (f" ({n})" if n else "") for k, (v, n) in values.items())
     return Verdict(not bad, [f"spec:{k}" for k in bad], f"{where}: {det}")
 
 
@@ -41,8 +42,9 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
     pt = c.Point("ss", 125.0, blk.spec.vdd_typ)
     su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
                   tag="_fault_pair" if faulted else "_fault_pair_control")
-    return _spec_verdict(blk, {"startup": max(r["t90"] for r in su) * 1e9,
-                               "amplitude": min(r["amp"] for r in su)}, "ss 125 C, start-up bench")
+    from .block import startup_ns
+    return _spec_verdict(blk, {"startup": startup_ns(blk, su), "amplitude": min(r["amp"] for r in su)},
+                         "ss 125 C, start-up bench")
 
 
 def run_msb_half(blk, faulted: bool) -> Verdict:
@@ -97,7 +99,7 @@ def run_spiral_mismatch(blk, faulted: bool) -> Verdict:
 
 FAULTS = [
     Fault("pair_third", "pair finger width cut to a third (schematic)", "spec at ss 125 C",
-          ["spec:startup"], run_pair_third),
+          ["spec:startup", "spec:amplitude"], run_pair_third),
     Fault("msb_half", "coarse MSB capacitor halved (schematic)", "spec at tt 27 C",
           ["spec:coarse_monotonic", "spec:agreement_schematic"], run_msb_half),
     layout_fault("tank_tail_short", "met4 strap from the tail strap to the outp trunk", "lvs",
@@ -106,7 +108,7 @@ FAULTS = [
                  "lvs + fine step (extracted)", ["lvs:net", "fine step missing"], lvs_verdict, extra=fine_step),
     layout_fault("mim_spacing", "two MiM units of the MSB closer than the capm spacing", "drc",
                  ["klayout:capm.2a", "magic:MiM cap spacing"], drc_verdict),
-    layout_fault("pair_missized", "one pair finger drawn narrower (layout only)", "lvs",
+    layout_fault("pair_missized", "the pair drawn with L 0.20 um against 0.15 um in its netlist", "lvs",
                  ["lvs:property"], lvs_verdict),
     layout_fault("net_open", "bias resistor RBP0 not connected to dp0", "lvs", ["lvs:net"], lvs_verdict),
     layout_fault("no_guard_ring", "guard ring omitted", "layout: guard ring", ["guard_ring:missing"],

@@ -13,6 +13,7 @@ from . import netlist
 
 RES0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
 SPIRAL_PORT_NETS = {"P1": "outp", "P2": "outn", "CT": "VDD"}     # the DCO's nets on the spiral's ports
+PAIR_MISSIZE_DL = 0.05   # um: the pair_missized fault draws the pair this much longer than its netlist
 XHIGH_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
 # S/D track plans of the rows (met2 width / pitch, um): the switch and tail rows have room for wide
@@ -37,7 +38,7 @@ FAULTS = {
     "tank_tail_short": "met4 strap from the tail strap to the outp trunk",
     "fine_drain_open": "fine-bank bit 0 MOS caps (both sides) S/D not connected to fb0",
     "mim_spacing": "two MiM units of the MSB placed closer than capm spacing",
-    "pair_missized": "one pair finger drawn narrower (layout only)",
+    "pair_missized": "every pair finger drawn with L 0.05 um longer than the netlist's (layout only)",
     "net_open": "bias resistor RBP0 not connected to dp0",
     "no_guard_ring": "guard ring omitted",
     "no_shield": "ground shield omitted",
@@ -76,17 +77,17 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     S = sizing
     pr, tl, co, fi, fx = S["pair"], S["tail"], S["coarse"], S["fine"], S["fixed"]
     cu, fu = netlist.unit_tables(S)
-    mis_w = round(pr["w_finger"] / 3, 2)
+    # the pair_missized fault: a key device drawn at another size than its netlist (LVS property error)
+    pl = tech.snap(pr["l"] + PAIR_MISSIZE_DL) if fault == "pair_missized" else pr["l"]
     # ---------------------------------------------------------------- probe gencell variants
     var = {}
     def want(name, dev, p):
         var[name] = (dev, p)
     for side in "tb":
-        want(f"pair{side}", B.NFET, B.nfet_params(pr["w_finger"], pr["l"], side))
+        want(f"pair{side}", B.NFET, B.nfet_params(pr["w_finger"], pl, side))
         want(f"tail{side}", B.NFET, B.nfet_params(tl["w_finger"], tl["l"], side))
         want(f"sw{side}", B.NFET, B.nfet_params(co["sw_w"], co["sw_l"], side))
         want(f"fine{side}", B.NFET, B.nfet_params(fi["w"], fi["l"], side))
-        want(f"mis{side}", B.NFET, B.nfet_params(mis_w, pr["l"], side))
     want("unit", B.MIM, {"w": co["mim_w"], "l": co["mim_w"]})
     want("fixed", B.MIM, {"w": fx["mim_w"], "l": fx["mim_w"]})
     want("rbias", RES0P35, {"l": co["rbias_l"], "guard": 0})
@@ -319,25 +320,12 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     # the drain tracks are doubled in met3 up to the trunks (the m2-only run from the first finger
     # to a single via stack was ~9-10 ohm carrying the pair's whole RF current); the tail track
     # leaves by met4 taps in the row's empty slots
-    pinfo = B.mos_row(cv, "MP", px0, y_p, pdevs, pr["w_finger"], pr["l"], geos, ppair,
+    pinfo = B.mos_row(cv, "MP", px0, y_p, pdevs, pr["w_finger"], pl, geos, ppair,
                       ["outn", "tail", "outp", "VSS"], m3_nets=("outn", "outp"), m3_ext=("outn", "outp"),
                       m3_breaks=x_taps,
                       ext={"outn": (x_tn, x_tp - TRUNK2_OFF), "outp": (x_tn + TRUNK2_OFF, x_tp),
                            "VSS": (W - 1.5, W - 1.5)},
                       gate_ext={"outn": (x_tn, x_tn), "outp": (x_tp, x_tp)})
-    if fault == "pair_missized":
-        # replace the first A finger by a narrower one (same diffusion bottom)
-        k = nd // 2
-        inst = [q for q in cv.insts if q.name == f"MP_{k}"][0]
-        mg = B.nfet_geo(G["mist"])
-        inst.params = B.nfet_params(mis_w, pr["l"], "t")
-        inst.geo = G["mist"]
-        inst.y = tech.snap(y_p - mg["diff"][1])
-        # the narrow finger's stripes do not reach the upper tracks: patch them with met1
-        xk = inst.x
-        for st in (mg["left"], mg["right"]):
-            cv.paint("m1", (xk + st[0], y_p + 0.1, xk + st[2], pinfo["y"][1]))
-        cv.paint("m1", (xk + mg["pad"][0], inst.y + mg["pad"][1], xk + mg["pad"][2], pinfo["bus"]["outn"][0] + 0.2))
     # each drain track is fed from both ends: the trunks (outn left, outp right) and a second met4
     # trunk at the other end (outn from its bus below, outp from its bus above)
     for net, xt in (("outn", x_tn), ("outp", x_tp), ("outn", x_tp - TRUNK2_OFF), ("outp", x_tn + TRUNK2_OFF)):

@@ -99,9 +99,12 @@ def main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27.0)
+    ap.add_argument("--vdd", type=float, default=None, help="default: the spec's typical supply")
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
-    res = run(a.runs, a.seed, c.Point(a.corner, a.temp), c.load_sizing())
+    from finetank import block
+    vdd = a.vdd if a.vdd is not None else block.load("dco").spec.vdd_typ
+    res = run(a.runs, a.seed, c.Point(a.corner, a.temp, vdd), c.load_sizing())
     out = a.out or str(c.BUILD / "results" / f"mc{a.runs}.json")
     c.BUILD.joinpath("results").mkdir(parents=True, exist_ok=True)
     with open(out, "w") as fh:

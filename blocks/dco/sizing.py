@@ -23,6 +23,7 @@ from . import behav, netlist
 from .benches import common as c, drive, tran
 
 CORNERS = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0), ("ss", -40.0), ("ff", 125.0)]
+BINDING = [("ss", 125.0), ("ff", -40.0)]    # slowest all-off, fastest all-on (the loop's binding corners)
 MIM_CA = 2e-15            # F/um^2, kit model sw_cap_mim_ca (C = ca (W+0.15)(L+0.15))
 MIM_DW = 0.15
 AMP = 0.6                 # drive amplitude used while sizing, V (differential peak)
@@ -47,7 +48,7 @@ def measure(sizing: dict, view: str = "schematic", corners: list | None = None,
             corr: dict | None = None) -> dict:
     """Models per corner from the drive bench. corr: corner -> (dC_base, k_coarse, k_fine), the
     extracted-minus-schematic back-annotation applied to a schematic measurement."""
-    pts = [c.Point(corner=k, temp=t, view=view) for k, t in (corners or CORNERS)]
+    pts = [c.Point(corner=k, temp=t, vdd=sizing["sizing"]["vdd"], view=view) for k, t in (corners or CORNERS)]
     rows = c.sim.run_many(pts, lambda p: drive.run(p, sizing, AMP, tag="_sizing"), f"sizing drive {view}")
     m = netlist.spiral_model(sizing)
     out = {}
@@ -203,7 +204,8 @@ def size_extracted(params: dict, corners: list) -> tuple[dict, list]:
 def refine_estimate(s: dict) -> dict:
     """Schematic-bench parasitic estimate refit so the all-off capacitance of the schematic bench
     equals the extracted one at tt (the schematic and extracted views then start from the same C)."""
-    pt_s, pt_e = c.Point("tt", 27.0), c.Point("tt", 27.0, view="extracted")
+    v = s["sizing"]["vdd"]
+    pt_s, pt_e = c.Point("tt", 27.0, v), c.Point("tt", 27.0, v, view="extracted")
     return _estimate_from(s, pt_s, pt_e)
 
 
@@ -219,7 +221,7 @@ def _estimate_from(s: dict, pt_s, pt_e) -> dict:
 
 def check_fmax(s: dict, view: str) -> float:
     """The loop's explicit check: f_max with every switch off, by transient, at the slow corner."""
-    r = tran.run(c.Point(corner="ss", temp=125.0, view=view), [(0, 0)], s, tag="_fmax")[0]
+    r = tran.run(c.Point(corner="ss", temp=125.0, vdd=s["sizing"]["vdd"], view=view), [(0, 0)], s, tag="_fmax")[0]
     log(f"transient check, every switch off, ss 125 C, {view}: f_max = {r['freq'] / 1e9:.4f} GHz")
     return r["freq"]
 
@@ -227,37 +229,38 @@ def check_fmax(s: dict, view: str) -> float:
 ESTIMATE_TOL = 0.05      # the layout estimate may move 5 % before the committed sizes count as stale
 
 
-def _models(view: str) -> dict:
+def _tt_models() -> dict:
+    """view -> the drive-bench model the CI benches fitted at tt, 27 C, typical supply."""
     import json
-    from . import netlist as nl
-    path = c.BUILD / "results" / "check" / f"{view}.json"
-    if not path.exists():
-        raise FileNotFoundError(f"{path} missing: the sizing check reads the benches' results (run sim/postsim)")
-    pts = json.loads(path.read_text())["points"]
-    sm = nl.spiral_model(nl.load_params())
-    out = {(p["corner"], p["temp_c"], p["vdd"]): behav.Model(sm, behav.CapTable.from_dict(p["model"]["cap_table"]))
-           for p in pts.values() if "model" in p}
-    if not out:
-        raise ValueError(f"{path}: no point with the drive-bench model")
+    out = {}
+    for view in ("schematic", "extracted"):
+        path = c.BUILD / "results" / "check" / f"{view}.json"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} missing: the sizing check reads the benches' results (run sim/postsim)")
+        p = next((p for p in json.loads(path.read_text())["points"].values()
+                  if (p["corner"], p["temp_c"]) == ("tt", 27.0) and "model" in p), None)
+        if p is None:
+            raise ValueError(f"{path}: no drive-bench model at tt 27 C")
+        out[view] = behav.CapTable.from_dict(p["model"]["cap_table"])
     return out
 
 
 def check(s: dict) -> int:
-    """CI: the committed sizes meet the loop's exit criterion as they stand, on the drive-bench
-    models the CI benches fitted at the check points (no extra simulation): the extracted tile
-    covers the band with the sizing margin, and the schematic benches' layout estimate still
-    matches the extraction (all-off capacitance at tt)."""
+    """CI: the committed sizes meet the loop's exit criterion as they stand: the extracted tile
+    covers the band with the sizing margin at the loop's binding corners (drive bench, typical
+    supply, as the loop measures), and the schematic benches' layout estimate still matches the
+    extraction (all-off capacitance at tt, from the CI benches' drive-bench models)."""
     tgt = targets(s)
-    ext, sch = _models("extracted"), _models("schematic")
+    ext = measure(s, "extracted", BINDING)
     ok, hi, lo = covered(ext, tgt, EXTRACTED_TOL)
-    log(f"extracted tile at the check points {sorted(ext)}: f_max(all off, slowest) {hi / 1e9:.4f} GHz (target "
+    log(f"extracted tile at the binding corners {BINDING}: f_max(all off, slowest) {hi / 1e9:.4f} GHz (target "
         f"{tgt['f_hi'] / 1e9:.4f}), f_min(all on, fastest) {lo / 1e9:.4f} GHz (target {tgt['f_lo'] / 1e9:.4f}), "
         f"tolerance {EXTRACTED_TOL:.1%}: {'covered' if ok else 'NOT covered'}")
-    tt = next(k for k in ext if k[0] == "tt")
-    d = ext[tt].t.c_base - sch[tt].t.c_base            # differential all-off C, extracted - schematic
+    t = _tt_models()
+    d = t["extracted"].c_base - t["schematic"].c_base        # differential all-off C, extracted - schematic
     old = s["layout_estimate"]["c_node_vss"]
     est_ok = abs(2 * d) <= ESTIMATE_TOL * old
-    log(f"layout estimate: extracted - schematic all-off C at {tt} = {d * 1e15:+.2f} fF diff -> the estimate "
+    log(f"layout estimate: extracted - schematic all-off C at tt 27 C = {d * 1e15:+.2f} fF diff -> the estimate "
         f"({old * 1e15:.1f} fF per node) would move {2 * d * 1e15:+.2f} fF ({'within' if est_ok else 'OUTSIDE'} "
         f"{ESTIMATE_TOL:.0%})")
     if not (ok and est_ok):

@@ -44,15 +44,25 @@ def parse_netgen(text: str) -> dict:
     detail = final + ("; property errors" if prop else "") + ("; pin mismatch" if pins_bad else "")
     devs = re.findall(r"Number of devices:\s*(\d+).*?\|\s*Number of devices:\s*(\d+)", text)
     nets = re.findall(r"Number of nets:\s*(\d+).*?\|\s*Number of nets:\s*(\d+)", text)
-    # what kind of failure it is (a planted fault names the kind it must produce)
+    # what kind of failure it is (a planted fault names the kind it must produce). netgen's last
+    # "Final result" is often the pin matching that follows a topology mismatch: read them all.
+    allf = " ".join(finals) + (" do not match" if "Netlists do not match" in text else "")
+    dev_bad = bool(devs) and devs[-1][0] != devs[-1][1]
+    net_bad = (bool(nets) and nets[-1][0] != nets[-1][1]) or "NET mismatches" in text
     if ok:
         kind = "match"
     elif not finals:
         kind = "no result"          # netgen did not finish: a crash is not an LVS verdict
-    elif final.startswith("Circuits match uniquely") or "match uniquely with property errors" in text:
-        kind = "property" if prop else "pins"
-    elif "do not match" in final:
-        kind = "net" if ("NET mismatches" in text or (nets and nets[-1][0] != nets[-1][1])) else "device"
+    elif "do not match" in allf and dev_bad:
+        kind = "device"
+    elif "do not match" in allf and net_bad:
+        kind = "net"
+    elif "do not match" in allf:
+        kind = "topology"
+    elif prop:
+        kind = "property"
+    elif pins_bad:
+        kind = "pins"
     else:
         kind = "other"
     return {"pass": ok, "detail": detail, "kind": kind, "devices": devs[-1] if devs else None,
