@@ -185,7 +185,7 @@ def main(argv=None) -> int:
     side_by_side(rows)
     out = blk.build / f"spec_check_{a.which}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(dict(rows=rows, verdict={k: v for k, v in verdict.items() if k != "known"}),
+    out.write_text(json.dumps(dict(rows=rows, verdict={k: v for k, v in verdict.items() if k not in ("known", "now")}),
                               indent=1, default=str))
     print(notmet.report(verdict))
     n_fail = sum(not r["pass"] for r in rows)
