@@ -108,8 +108,8 @@ def faults_md(blk) -> str:
     lines = ["| fault | check | expected reason | control | faulted | verdict |", "|---|---|---|---|---|---|"]
     for r in rows:
         lines.append(f"| {r['fault']}: {r['description']} | {r['check']} | {', '.join(r['expect'])} | "
-                     f"{'pass' if r['control']['passed'] else 'FAIL'}: {r['control']['detail'][:80]} | "
-                     f"{'pass' if r['faulted']['passed'] else 'FAIL'}: {r['faulted']['detail'][:80]} | "
+                     f"{'pass' if r['control']['passed'] else 'FAIL'}: {r['control']['detail'][:160]} | "
+                     f"{'pass' if r['faulted']['passed'] else 'FAIL'}: {r['faulted']['detail'][:160]} | "
                      f"{'caught' if r['caught'] else '**' + r['verdict'] + '**'} |")
     return "\n".join(lines)
 
