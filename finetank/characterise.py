@@ -37,11 +37,15 @@ def points_for(blk, view: str, which: str) -> list[pvt.Point]:
 
 
 def plan(blk, points: list[pvt.Point], info: bool) -> list[tuple]:
+    """(point, bench) tasks. A bench that another bench at the same point also yields (the block's
+    PROVIDES: {bench: [benches its deck also measures]}) is not run twice."""
     order = getattr(blk.mod, "JOB_ORDER", list(blk.mod.JOBS))
+    provides = getattr(blk.mod, "PROVIDES", {})
     tasks = []
     for p in points:
-        for b in pvt.benches_at(blk.spec, p):
-            tasks.append((p, b))
+        need = pvt.benches_at(blk.spec, p)
+        covered = {x for b in need for x in provides.get(b, [])}
+        tasks += [(p, b) for b in need if b not in covered]
     if info and points and points[0].view == "schematic":
         c, t, v = blk.spec.check_points[0]
         tasks += [(pvt.Point(c, t, v, "schematic"), b) for b in getattr(blk.mod, "INFO_JOBS", [])]
@@ -85,7 +89,9 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
         p, b = task
         out, dt = result
         d = res["points"].setdefault(p.key, dict(corner=p.corner, temp_c=p.temp, vdd=p.vdd, view=p.view))
+        also = out.pop("_provides", {}) if isinstance(out, dict) else {}
         d[b] = out
+        d.update(also)
         d.setdefault("seconds", {})[b] = round(dt, 1)
         remaining[p.key] -= 1
         if remaining[p.key] == 0:

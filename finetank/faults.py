@@ -73,7 +73,9 @@ def layout_fault(name: str, description: str, check: str, expect: list, verdict:
             s, out = json.loads(p.read_text()), blk.build / "layout"
         else:
             out = blk.build / "faults" / name
-            s = flow.main_flow(blk, blk.sizing_path(), out, fault=name, log=lambda m: None, rc=False)
+            # the resistance view is never a fault's check; DRC runs only where DRC is the check
+            s = flow.main_flow(blk, blk.sizing_path(), out, fault=name, log=lambda m: None, rc=False,
+                               drc=verdict is drc_verdict)
         v = verdict(s)
         if extra is not None:
             e = extra(blk, out, faulted)

@@ -16,6 +16,8 @@ CELL = "dco"
 
 JOBS = {"words": jobs.job_words, "model": jobs.job_model, "sweeps": jobs.job_sweeps,
         "startup": jobs.job_startup, "ac": jobs.job_ac, "pushing": jobs.job_pushing}
+# the coarse-sweep deck also runs the corner words (each word its own kick-started transient)
+PROVIDES = {"sweeps": ["words"]}
 # benches no figure holds, run at the first check point in the schematic view (datasheet data)
 INFO_JOBS = ["pushing"]
 # longest first, so that no CPU idles behind a long job at the end of a run

@@ -11,6 +11,7 @@ from finetank.devices import readback as rb
 from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
 from . import behav, netlist
 from .benches import common as c, drive, tran
+from .jobs import FINE_T
 
 
 def pair_third(s: dict) -> dict:
@@ -71,8 +72,8 @@ def fine_step(blk, out, faulted: bool) -> Verdict:
     d = out / "pex"
     pex.build(blk.sizing(), out, d, rc=False)
     rows = tran.run(c.Point("tt", 27.0, blk.spec.vdd_typ, "extracted_c"), [(16, k) for k in range(4)],
-                    blk.sizing(), tag="_fault_fine" + ("" if faulted else "_control"), tstop=30e-9,
-                    window=20e-9, dut=d / "dco_pex_sim.spice")
+                    blk.sizing(), tag="_fault_fine" + ("" if faulted else "_control"), tstop=FINE_T[0],
+                    window=FINE_T[1], dut=d / "dco_pex_sim.spice")
     f = [r["freq"] for r in rows]
     step0, step1 = f[0] - f[1], (f[0] - f[2]) / 2
     ok = abs(step0) >= 0.25 * step1
@@ -91,7 +92,7 @@ def run_spiral_mismatch(blk, faulted: bool) -> Verdict:
         lay = blk.build / "faults" / "spiral_mismatch"
         lay.mkdir(parents=True, exist_ok=True)
         (lay / "sizing.yaml").write_text(yaml.safe_dump(f))
-        flow.main_flow(blk, lay / "sizing.yaml", lay, log=lambda m: None, rc=False)
+        flow.main_flow(blk, lay / "sizing.yaml", lay, log=lambda m: None, rc=False, drc=False)
     r = rb.run(lay, "dco", netlist.spiral_geom(s), netlist.f_model(s))
     bad = [row.get("name") for row in r["rows"] if not row["ok"]]
     return Verdict(r["pass"], [f"readback:{b}" for b in bad], f"read-back {'pass' if r['pass'] else 'fail'} {bad[:3]}")

@@ -19,8 +19,9 @@ COARSE_T, FINE_T = (10e-9, 5e-9), (14e-9, 8e-9)
 
 
 def job_words(pt, s):
-    """Transient (kick start) on the corner words: frequency, amplitude, supply current."""
-    return dict(words=tran.run(pt, c.CORNER_WORDS, s))
+    """Transient (kick start) on the corner words: frequency, amplitude, supply current (the same
+    tstop and window as the coarse sweep, so a point that runs the sweep reads them from its deck)."""
+    return dict(words=tran.run(pt, c.CORNER_WORDS, s, tstop=COARSE_T[0], window=COARSE_T[1]))
 
 
 def job_model(pt, s):
@@ -47,8 +48,16 @@ def fine_stats(rows) -> dict:
                 dnl=[float(x / lsb - 1) for x in steps])
 
 
-def job_sweeps(pt, s, full: bool = False):
-    coarse = tran.run(pt, [(k, 8) for k in range(32)], s, tag="_coarse", tstop=COARSE_T[0], window=COARSE_T[1])
+def job_sweeps(pt, s):
+    """All 32 coarse codes (fine 8), then the 16 fine codes at the in-band code nearest 2.6 GHz. The
+    coarse deck also runs the corner words that are not coarse codes at fine 8, so it yields the
+    corner-word bench as well (PROVIDES): each word is its own kick-started transient either way."""
+    sweep = [(k, 8) for k in range(32)]
+    extra = [w for w in c.CORNER_WORDS if w not in sweep]
+    rows = tran.run(pt, sweep + extra, s, tag="_coarse", tstop=COARSE_T[0], window=COARSE_T[1])
+    coarse = rows[:len(sweep)]
+    by = {(r["coarse"], r["fine"]): r for r in rows}
+    words = dict(words=[by[w] for w in c.CORNER_WORDS])
     f = np.array([r["freq"] for r in coarse])
     top = int(np.argmin(np.abs(f - 2.6e9)))
     top = min(top, 30)
@@ -56,13 +65,11 @@ def job_sweeps(pt, s, full: bool = False):
     ff = np.array([r["freq"] for r in fine])
     steps = -np.diff(ff)
     coarse_step = f[top] - f[top + 1]
-    return dict(coarse=coarse, fine=fine, fine_code_top=top, fine_lsb=float(np.max(np.abs(steps))),
+    return dict(_provides={"words": words}, coarse=coarse, fine=fine, fine_code_top=top, fine_lsb=float(np.max(np.abs(steps))),
                 fine_min_step=float(np.min(steps)), fine_range=float(ff[0] - ff[-1]),
                 coarse_step_at_top=float(coarse_step),
                 fine_range_steps=float((ff[0] - ff[-1]) / coarse_step),
-                coarse_min_step=float(np.min(-np.diff(f))), fine_at=[fine_stats(fine)] + (
-                    [fine_stats(tran.run(pt, [(code, k) for k in range(16)], s, tag=f"_fine{code}", tstop=FINE_T[0],
-                                         window=FINE_T[1])) for code in (16, 31)] if full else []))
+                coarse_min_step=float(np.min(-np.diff(f))), fine_at=[fine_stats(fine)])
 
 
 def noise_at(pt, s) -> dict:

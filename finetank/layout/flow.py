@@ -32,8 +32,8 @@ class Drawn:
     notes: dict = field(default_factory=dict)
 
 
-def magic_script(cv, cell) -> str:
-    return cv.tcl(cell) + f"""
+def magic_script(cv, cell, drc: bool = True) -> str:
+    return cv.tcl(cell) + (f"""
 select top cell
 writeall force
 extract path ext
@@ -44,6 +44,7 @@ ext2spice cthresh 0
 ext2spice -p ext -o {cell}_pex.spice
 gds write {cell}.gds
 lef write {cell}.lef
+""" + (f"""
 drc style drc(full)
 drc on
 select top cell
@@ -54,8 +55,8 @@ set fh [open drc_magic.txt w]
 puts $fh "TOTAL $n"
 foreach {{msg boxes}} [drc listall why] {{ puts $fh "[llength $boxes]\\t$msg\\t[lindex $boxes 0]" }}
 close $fh
-quit -noprompt
-"""
+""" if drc else "") + """quit -noprompt
+""")
 
 
 def rc_script(cv, cell) -> str:
@@ -128,7 +129,7 @@ def netgen_lvs(out: Path, cell) -> dict:
 
 
 def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=print, rc: bool = True,
-              **draw_kw) -> dict:
+              drc: bool = True, **draw_kw) -> dict:
     """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test); rc=False
     skips the resistance view (planted faults are judged on DRC, LVS and the C-only extraction)."""
     import yaml
@@ -143,7 +144,7 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
     step(f"draw {blk.name} (sizing {sizing_path}, fault {fault})")
     dr = blk.hook("layout")(blk, sizing, out, fault=fault, **draw_kw)
     cell = dr.cell
-    (out / f"{cell}.tcl").write_text(magic_script(dr.canvas, cell))
+    (out / f"{cell}.tcl").write_text(magic_script(dr.canvas, cell, drc))
     (out / f"{cell}_ref.spice").write_text(dr.netlist)
     step("magic: draw, extract, gds, lef, drc(full)")
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f"{cell}.tcl"], out, timeout=600)
@@ -156,12 +157,16 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
         except RuntimeError as e:      # recorded in the summary; the extraction stage fails without it
             rc_err = str(e)
             step(f"resistance view NOT extracted: {e}")
-    drc_m = checks.parse_magic_drc(out / "drc_magic.txt")
-    (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
-    step(f"magic DRC total {drc_m['total']}")
-    drc_k = klayout_drc(out, cell)
-    (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
-    step(f"klayout DRC total {drc_k['total']}")
+    if drc:
+        drc_m = checks.parse_magic_drc(out / "drc_magic.txt")
+        (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
+        step(f"magic DRC total {drc_m['total']}")
+        drc_k = klayout_drc(out, cell)
+        (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
+        step(f"klayout DRC total {drc_k['total']}")
+    else:                            # not run (a fault judged by LVS): no number, never a pass
+        drc_m = {"total": None, "rules": {}}
+        drc_k = {"total": None, "categories": {}}
     lvs = netgen_lvs(out, cell)
     (out / "lvs.json").write_text(json.dumps(lvs, indent=1))
     step(f"netgen LVS pass={lvs['pass']} ({lvs['detail']})")
