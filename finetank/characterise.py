@@ -61,7 +61,8 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
     tag = sizing_tag(sizing)
     done_dir = blk.build / "results" / which / "points"
     tasks = plan(blk, points, info)
-    res = {"block": blk.name, "set": which, "sizing_tag": tag, "points": {}}
+    from .datasheet import commit
+    res = {"block": blk.name, "set": which, "sizing_tag": tag, "commit": commit(), "points": {}}
     keep = {}
     if which == "signoff":                       # resume: finished points of this very sizing
         for p in {t[0] for t in tasks}:
@@ -99,7 +100,8 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
                 blk.hook("derive")(blk, d)
             if which == "signoff":
                 done_dir.mkdir(parents=True, exist_ok=True)
-                (done_dir / f"{p.key}.json").write_text(json.dumps({"sizing_tag": tag, "point": d}, default=float))
+                (done_dir / f"{p.key}.json").write_text(json.dumps({"sizing_tag": tag, "commit": res["commit"],
+                                                                     "point": d}, default=float))
             log(f"  point {p.label()} done ({time.time() - t0:.0f} s)")
 
     sim.run_many(tasks, one, f"{blk.name} {which} {points[0].view if points else ''}", on_done=finished)
