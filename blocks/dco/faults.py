@@ -10,8 +10,8 @@ import yaml
 from finetank.devices import readback as rb
 from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
 from . import behav, netlist
-from .benches import common as c, drive, tran
-from .jobs import FINE_T
+from .benches import common as c, tran
+from .jobs import COARSE_T, FINE_T
 
 
 def pair_third(s: dict) -> dict:
@@ -48,21 +48,34 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
                          "ss 125 C, start-up bench")
 
 
+def _tt_result(blk) -> dict:
+    """The CI benches' unfaulted tt point (schematic, typical supply): the control of the spec faults."""
+    import json
+    path = c.BUILD / "results" / "check" / "schematic.json"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} missing: the control is the CI's own run of the unfaulted design")
+    key = c.Point("tt", 27.0, blk.spec.vdd_typ).key
+    return json.loads(path.read_text())["points"][key]
+
+
 def run_msb_half(blk, faulted: bool) -> Verdict:
     """Coarse MSB halved: coarse monotonicity fails, and the behavioural model (the intended design's
-    unit capacitances) disagrees with the transistor frequency."""
+    unit capacitances, as the CI's drive bench fitted them) disagrees with the transistor frequency.
+    The control is the CI's own coarse sweep of the unfaulted design at the same point and window."""
     s = blk.sizing()
-    pt = c.Point("tt", 27.0, blk.spec.vdd_typ)
-    sweep = tran.run(pt, [(k, 8) for k in range(32)], msb_half(s) if faulted else s,
-                     tag="_fault_msb" if faulted else "_fault_msb_control")
+    ref = _tt_result(blk)
+    if faulted:
+        pt = c.Point("tt", 27.0, blk.spec.vdd_typ)
+        sweep = tran.run(pt, [(k, 8) for k in range(32)], msb_half(s), tag="_fault_msb",
+                         tstop=COARSE_T[0], window=COARSE_T[1])
+    else:
+        sweep = ref["sweeps"]["coarse"]
     f = [r["freq"] for r in sweep]
     min_step = min(a - b for a, b in zip(f[:-1], f[1:])) / 1e6
-    amp = max(r["amp"] for r in sweep)
-    table = behav.CapTable.from_drive(drive.run(pt, s, amp, tag="_fault_msb_nominal"))
-    model = behav.Model(netlist.spiral_model(s), table)
+    model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(ref["model"]["cap_table"]))
     err = max(abs(model.f(k, 8) / f[k] - 1) * 100 for k in (0, 15, 16, 31))
     return _spec_verdict(blk, {"coarse_monotonic": min_step, "agreement_schematic": err},
-                         "tt 27 C, coarse sweep")
+                         "tt 27 C, coarse sweep" + ("" if faulted else " (the CI's run)"))
 
 
 def fine_step(blk, out, faulted: bool) -> Verdict:
