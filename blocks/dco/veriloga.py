@@ -154,7 +154,12 @@ def trnoise_rms(s_f: float, nt: float, kfn: float = KFN) -> float:
     return math.sqrt(s_f / (2 * nt)) / kfn
 
 
-def run_noise(osdi: Path, word: tuple, pt: c.Point, pn_dbc: float, ncyc: int = 3000,
+# 1000 periods: the period variance is estimated within sqrt(2/1000) = 4.5 % (0.2 dB), against the
+# check's 3 dB tolerance (3000 periods gave 2.6 %, 0.11 dB, at three times the simulation time)
+NCYC_NOISE = 1000
+
+
+def run_noise(osdi: Path, word: tuple, pt: c.Point, pn_dbc: float, ncyc: int = NCYC_NOISE,
               tstep: float = 2e-12, nt: float = 10e-12, tag: str = "noise") -> dict:
     """Transient-noise run; period jitter -> L(1 MHz) = f0^3 sigma_T^2 / Df^2."""
     f_guess = 2.3e9
