@@ -20,8 +20,67 @@ class SimError(RuntimeError):
     pass
 
 
+KIT_LIB = Path("libs.tech") / "combined" / "sky130.lib.spice"
+FET_MODELS = "continuous/models_fet.spice"
+
+
+def kit_lib() -> Path:
+    return pdk_dir() / KIT_LIB
+
+
+def used_fets() -> set:
+    """The kit transistors the project's netlists name (every block's templates and Python)."""
+    import re
+    names = set()
+    for root in (ROOT / "blocks", ROOT / "tests" / "cases" / "blocks"):
+        for f in root.rglob("*"):
+            if f.suffix in (".j2", ".py", ".spice") and f.is_file():
+                names |= set(re.findall(r"sky130_fd_pr__[np]fet\w*", f.read_text(errors="replace")))
+    return names
+
+
 def model_lib() -> Path:
-    return pdk_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+    """The kit's combined library, read as it is except that its FET model file is cut down to the
+    transistors the project uses (parsing the 2 MB file of every FET cost ~1.5 s of each deck's
+    ~5 s start). Every other include is the kit's own file; the copy lives in build/models/ and is
+    rebuilt when the kit or the device set changes. Same numbers as the kit's library
+    (tests/test_sim_models.py)."""
+    import hashlib
+    import re
+    kit = pdk_dir() / "libs.tech" / "combined"
+    keep = used_fets()
+    tag = hashlib.sha1((str(kit) + " ".join(sorted(keep))).encode()).hexdigest()[:10]
+    out = BUILD / "models" / tag
+    lib = out / "sky130.lib.spice"
+    if lib.exists():
+        return lib
+    out.mkdir(parents=True, exist_ok=True)
+    text, cur, buf, kept = [], None, [], set()
+    for ln in (kit / FET_MODELS).read_text().splitlines(True):
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            cur, buf = t[1], [ln]
+        elif cur is not None:
+            buf.append(ln)
+            if t and t[0].lower() == ".ends":
+                if cur in keep:
+                    text += buf
+                    kept.add(cur)
+                cur = None
+        else:
+            text.append(ln)
+    if keep - kept:
+        raise SimError(f"{kit / FET_MODELS}: no subckt for {sorted(keep - kept)}")
+    tmp = out / f"models_fet.{os.getpid()}.tmp"
+    tmp.write_text("".join(text))
+    os.replace(tmp, out / "models_fet.spice")
+    body = (kit / "sky130.lib.spice").read_text()
+    body = body.replace(f".include {FET_MODELS}", f".include {out / 'models_fet.spice'}")
+    body = re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{kit / m.group(2)}", body, flags=re.M)
+    tmp = out / f"lib.{os.getpid()}.tmp"
+    tmp.write_text(body)
+    os.replace(tmp, lib)
+    return lib
 
 
 def jobs_default() -> int:

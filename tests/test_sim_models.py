@@ -1,0 +1,35 @@
+"""The cut-down model library (finetank.sim.model_lib) gives the kit library's numbers: the same
+operating point of every transistor family the project uses, at a corner and its mismatch variant."""
+import re
+import subprocess
+
+import pytest
+
+from finetank import sim
+
+pytestmark = pytest.mark.ngspice
+
+
+def op_current(lib, corner, tmp_path, name):
+    d = tmp_path / name
+    sim.prepare_dir(d)
+    fets = sorted(sim.used_fets())
+    lines = [f"* op {name}", f".lib {lib} {corner}", "V1 d 0 1.8", "V2 g 0 0.9"]
+    for k, f in enumerate(fets):
+        pol = "n" if "nfet" in f else "p"
+        lines.append(f"X{k} d g 0 0 {f} W=1 L=0.15" if pol == "n" else f"X{k} 0 g d d {f} W=1 L=0.15")
+    lines += [".control", "op", "print i(V1)", "quit", ".endc", ".end"]
+    (d / "op.cir").write_text("\n".join(lines) + "\n")
+    r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, capture_output=True, text=True, timeout=300)
+    m = re.search(r"i\(v1\)\s*=\s*([-+0-9.eE]+)", r.stdout)
+    assert m, r.stdout[-2000:] + r.stderr[-2000:]
+    return float(m.group(1))
+
+
+@pytest.mark.parametrize("corner", ["ss", "tt_mm"])
+def test_subset_library_matches_the_kit(corner, tmp_path):
+    a = op_current(sim.kit_lib(), corner, tmp_path, "kit")
+    b = op_current(sim.model_lib(), corner, tmp_path, "subset")
+    assert a != 0 and (a == b or corner.endswith("_mm")), (a, b)
+    if corner.endswith("_mm"):          # mismatch draws are random per run: same order of magnitude
+        assert abs(b / a - 1) < 0.2
