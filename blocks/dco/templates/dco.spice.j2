@@ -1,4 +1,4 @@
-* fine-tank DCO core -- rendered by finetank.netlist from build/sizing.yaml; view={{ view }}
+* fine-tank DCO core -- rendered by blocks/dco/netlist.py from blocks/dco/params.yaml; view={{ view }}
 * pins: VDD VSS outp outn cb0..cb{{ coarse.bits - 1 }} (coarse, 1 = capacitor on, f down)
 *       fb0..fb{{ fine.bits - 1 }} (fine, 1 = MOS cap S/D at VDD = low C, f up)
 * device W/L in um (the kit models set .option scale=1e-6); sim view: S/D area and perimeter of a
