@@ -15,7 +15,7 @@ GRID = 0.005
 
 # Magic paint type names used by the generator
 LAYERS = {"li": "locali", "m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4",
-          "m5": "metal5", "rm5": "rmetal5", "psd": "psubdiff", "psc": "psubdiffcont",
+          "m5": "metal5", "rm5": "rmetal5", "psd": "psubdiff", "psc": "psubdiffcont", "nsd": "nsubdiff",
           "mcon": "viali", "v1": "via1", "v2": "via2", "v3": "via3", "v4": "via4"}
 # via type between metal k and k+1, and the metal on each side
 VIAS = {("li", "m1"): "mcon", ("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3",

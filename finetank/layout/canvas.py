@@ -7,7 +7,7 @@ from finetank import tech
 from finetank.tech import snap
 
 # paint order: plain layers first, contacts last (a contact painted over metal keeps both)
-_ORDER = ["psd", "li", "m1", "m2", "m3", "m4", "m5", "rm5", "psc", "mcon", "v1", "v2", "v3", "v4"]
+_ORDER = ["psd", "nsd", "li", "m1", "m2", "m3", "m4", "m5", "rm5", "psc", "mcon", "v1", "v2", "v3", "v4"]
 
 
 def R(x0, y0, x1, y1) -> tuple:
@@ -30,6 +30,7 @@ class Canvas:
     insts: list = field(default_factory=list)
     pins: list = field(default_factory=list)       # (net, layer, rect, use, direction)
     notes: dict = field(default_factory=dict)      # block name -> bbox / info
+    labels: list = field(default_factory=list)     # (net, layer, rect): names an internal net (no port)
 
     def paint(self, layer: str, r: tuple):
         if layer not in _ORDER:
@@ -79,6 +80,10 @@ class Canvas:
         self.pins.append((net, layer, R(*r), use, direction))
         self.paint(layer, r)
 
+    def label(self, net, layer, r):
+        """Name an internal net (kept by extraction, e.g. for probing it in the extracted view)."""
+        self.labels.append((net, layer, R(*r)))
+
     def inst(self, device, name, params, x, y, geo):
         self.insts.append(Inst(device, name, dict(params), snap(x), snap(y), geo))
 
@@ -107,6 +112,9 @@ class Canvas:
             for l2, r in self.rects:
                 if l2 == lay:
                     L.append(f"box {r[0]}um {r[1]}um {r[2]}um {r[3]}um ; paint {tech.LAYERS[lay]}")
+        for net, layer, r in self.labels:
+            L.append(f"box {r[0]}um {r[1]}um {r[2]}um {r[3]}um")
+            L.append(f"label {net} c {tech.LAYERS[layer]}")
         for k, (net, layer, r, use, d) in enumerate(self.pins, 1):
             L.append(f"box {r[0]}um {r[1]}um {r[2]}um {r[3]}um")
             L.append(f"label {net} c {tech.LAYERS[layer]}")
