@@ -41,7 +41,10 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
     """Pair width cut to a third: no start-up at ss 125 C (start-up and amplitude rows)."""
     s = blk.sizing()
     pt = c.Point("ss", 125.0, blk.spec.vdd_typ)
+    from .jobs import noise_at
+    nz = noise_at(pt, s)             # the start-up bench's own .noise-sized sources (unfaulted bias)
     su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
+                  noise_rms=nz["trnoise_rms"], noise_nt=nz["trnoise_nt"],
                   tag="_fault_pair" if faulted else "_fault_pair_control")
     from .block import startup_ns
     return _spec_verdict(blk, {"startup": startup_ns(blk, su), "amplitude": min(r["amp"] for r in su)},

@@ -91,7 +91,8 @@ def job_startup(pt, s):
     """.noise at the static bias sizes the trnoise sources (checked against a transient-noise PSD),
     then start-up from a supply ramp with those sources as the only excitation."""
     nz = noise_at(pt, s)
-    rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"], tstop=20e-9,
+    rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"],
+                    noise_nt=nz["trnoise_nt"], tstop=20e-9,
                     tag="_su")
     return dict(rows=rows, noise=nz)
 

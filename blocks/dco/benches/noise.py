@@ -13,7 +13,10 @@ from finetank import sim
 from . import common as c
 
 TOL_DB = 1.0
-NT = 5e-12
+# trnoise sample interval: white up to 1/(2 NT) = 25 GHz; its linear interpolation costs
+# sinc^4(f NT) = -0.07 dB at 2.5 GHz. A 5 ps interval (the transient's step) put a breakpoint every
+# step: 17850 timepoints for a 20 ns start-up instead of 7005 (2.3x the time, same t90 within 0.01 ns)
+NT = 20e-12
 F0 = 2.4e9
 
 

@@ -12,7 +12,7 @@ from . import common as c
 TSTOP, TSTEP, WINDOW = 12e-9, 5e-12, 6e-9
 
 
-def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms: float = 5e-6,
+def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms: float = 5e-6, noise_nt: float = 20e-12,
         tstop: float = TSTOP, tag: str = "", seed: int = 1,
         window: float = WINDOW, dut=None) -> list[dict]:
     """dut: an explicit DUT netlist file (e.g. a faulted extraction) instead of the view's own."""
@@ -20,7 +20,7 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
     wd = c.BUILD / "sim" / name
     text = c.render("tran.spice.j2", layout_estimate=sizing.get("layout_estimate"), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
                     dut=dut or c.dut_path(pt.view, sizing), words=words, startup=startup, ramp="0.5n",
-                    noise_rms=noise_rms, kick="1m", tstep=f"{TSTEP:g}", tstop=f"{tstop:g}",
+                    noise_rms=noise_rms, noise_nt=f"{noise_nt:g}", kick="1m", tstep=f"{TSTEP:g}", tstop=f"{tstop:g}",
                     tag=name, seed=seed)
     sim.run_deck(text, wd, name)
     rows = []

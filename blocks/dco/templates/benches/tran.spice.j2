@@ -5,8 +5,8 @@
 {% include "benches/_dut.spice.j2" %}
 {%- if startup %}
 Vdd vdd 0 PWL(0 0 {{ ramp }} {{ vdd }})
-Inp outp 0 trnoise({{ noise_rms }} {{ tstep }} 0 0)
-Inn outn 0 trnoise({{ noise_rms }} {{ tstep }} 0 0)
+Inp outp 0 trnoise({{ noise_rms }} {{ noise_nt }} 0 0)
+Inn outn 0 trnoise({{ noise_rms }} {{ noise_nt }} 0 0)
 {%- else %}
 Vdd vdd 0 {{ vdd }}
 Ikick outp outn PULSE(0 {{ kick }} 0.02n 0.02n 0.02n 0.2n 1)
