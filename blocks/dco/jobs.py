@@ -13,9 +13,11 @@ from .benches import ac_tank, common as c, drive, noise, tran
 K_B = 1.380649e-23
 MID = (16, 8)
 # (tstop, window) of the sweeps, s. After the bench's 0.2 pC kick the tank is at its final
-# amplitude within ~2 ns: on the R + C view at ss 125 C, 10/5 ns and 14/8 ns gave the same f as
-# 15/6 and 25/15 ns within 5e-5 (bit-exact to 1e-5 but at code 0), < 2 % of a fine LSB
-COARSE_T, FINE_T = (10e-9, 5e-9), (14e-9, 8e-9)
+# amplitude within ~2 ns. Against a 30/20 ns run (R + C view, ss 125 C 1.62 V), 10/5 ns reads the
+# coarse words (0,8) (16,8) (31,8) at -14 / -3 / -19 ppm and the fine words (2,0) (2,7) (2,15) at
+# -12 / -10 / -8 ppm (14/8 ns: -9 / -7 / -6 ppm): the fine range moves 3.5 ppm of f, 0.3 % of a
+# 1230 ppm fine step, so the fine sweep uses the coarse sweep's 10/5 ns (it was 14/8 ns)
+COARSE_T = FINE_T = (10e-9, 5e-9)
 
 
 def job_words(pt, s):
