@@ -89,8 +89,36 @@ it is reported, a failing row not on it fails CI, and a row on it that now passe
 Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotlib, pytest, PyYAML, and
 gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
 
-## How long it takes
-See the CI-time section below (measured on 2 CPUs with `taskset -c 0,1 bash .ci/run`).
+## How long it takes (CI on 2 CPUs)
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit ddb071e, 2026-12-16; the other
+six CPUs were running the sign-off during part of the extracted stage):
+
+| stage | s | what runs |
+|---|---|---|
+| venv + unit tests + not-yet-met list + spec | ~10 (+ pip) | |
+| dco/layout (+ pex, read-back) | 27 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 201 | schematic benches at the 5 check points (18 ngspice jobs) |
+| dco/postsim | 1257 | R + C extracted benches at the 5 check points (17 jobs, 2480 CPU-s) |
+| dco/sizing-check | 52 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 140 | 30-run mismatch Monte Carlo |
+| dco/veriloga | 84 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 120 | spec check against the list; 10 planted faults beside their controls |
+| **DCO part** | **1882** (31 min) | the issue's goal is 25 min: not met, see below |
+| tools (pytest tool tier) | 123 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2015** (34 min) | brief: 60 min |
+
+Where the time goes: the extracted R + C netlist (1378 nodes, 124 transistor fingers, 1494
+resistors) costs ~1 s of CPU per simulated ns; each full check point simulates ~500 ns of sweeps
+(34 kick-started words for the coarse codes and corner words, 16 fine codes, 10 ns each), plus
+start-up, the drive-bench model and .ac. What was cut (issue 12): the sizing loop (652 s) became a
+52 s check of the committed sizes; the noise bench runs once per P/T/V instead of once per view; the
+tool tests read the flow's outputs (306 s -> 123 s, with the example block); the coarse-sweep deck
+also yields the corner words; the start-up trnoise is sampled every 20 ps (2.3x fewer timepoints);
+the fine sweep uses the coarse window; LVS-judged faults skip DRC and the resistance view; each deck
+reads a model library cut to the transistors we use (-1.5 s a deck). Measured and kept: `alterparam`
++ `reset` per word costs nothing measurable (the re-parse is 0.2 s; `alter` of the sources gave the
+same 36 s), and one OpenVAF compile takes 0.16 s. The next cut needs settled, code-stepped sweeps
+(one settle, then short holds per code), which the switch-node bias of issue 13 makes valid.
 
 ngspice runs one process per CPU with `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: with its default
 spinning OpenMP wait, several concurrent decks starved each other.
