@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -39,6 +40,9 @@ def used_fets() -> set:
     return names
 
 
+_LIB_LOCK = threading.Lock()
+
+
 def model_lib() -> Path:
     """The kit's combined library, read as it is except that its FET model file is cut down to the
     transistors the project uses (parsing the 2 MB file of every FET cost ~1.5 s of each deck's
@@ -46,14 +50,19 @@ def model_lib() -> Path:
     rebuilt when the kit or the device set changes. Same numbers as the kit's library
     (tests/test_sim_models.py)."""
     import hashlib
-    import re
     kit = pdk_dir() / "libs.tech" / "combined"
     keep = used_fets()
     tag = hashlib.sha1((str(kit) + " ".join(sorted(keep))).encode()).hexdigest()[:10]
     out = BUILD / "models" / tag
     lib = out / "sky130.lib.spice"
-    if lib.exists():
-        return lib
+    with _LIB_LOCK:          # benches start in threads: one of them builds the copy
+        if not lib.exists():
+            _cut_lib(kit, keep, out, lib)
+    return lib
+
+
+def _cut_lib(kit: Path, keep: set, out: Path, lib: Path) -> None:
+    import re
     out.mkdir(parents=True, exist_ok=True)
     text, cur, buf, kept = [], None, [], set()
     for ln in (kit / FET_MODELS).read_text().splitlines(True):
@@ -71,16 +80,15 @@ def model_lib() -> Path:
             text.append(ln)
     if keep - kept:
         raise SimError(f"{kit / FET_MODELS}: no subckt for {sorted(keep - kept)}")
-    tmp = out / f"models_fet.{os.getpid()}.tmp"
+    tmp = out / f"models_fet.{os.getpid()}.{threading.get_ident()}.tmp"
     tmp.write_text("".join(text))
     os.replace(tmp, out / "models_fet.spice")
     body = (kit / "sky130.lib.spice").read_text()
     body = body.replace(f".include {FET_MODELS}", f".include {out / 'models_fet.spice'}")
     body = re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{kit / m.group(2)}", body, flags=re.M)
-    tmp = out / f"lib.{os.getpid()}.tmp"
+    tmp = out / f"lib.{os.getpid()}.{threading.get_ident()}.tmp"
     tmp.write_text(body)
     os.replace(tmp, lib)
-    return lib
 
 
 def jobs_default() -> int:
