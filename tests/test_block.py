@@ -67,3 +67,16 @@ def test_shared_flow_names_no_block():
             if words.search(code) and not own:
                 bad.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()}")
     assert bad == [], "\n".join(bad)
+
+
+def test_band_at_the_inductor_corner():
+    """The band ends move as 1/sqrt(L): the low end at L (1 - u) rises, the high end at L (1 + u)
+    falls, u from the spiral model's error against the measured spirals."""
+    from blocks.dco import block as dco
+    from finetank.devices import spiral
+    b = block.load("dco")
+    out = dco.band_lcorner(b, 2.05, 2.65)
+    u = spiral.l_uncertainty(b.spec.figures["band_low_lcorner"].params["l_percentile"])
+    assert out["band_low_lcorner"][0] == pytest.approx(2.05 / (1 - u) ** 0.5)
+    assert out["band_high_lcorner"][0] == pytest.approx(2.65 / (1 + u) ** 0.5)
+    assert out["band_low_lcorner"][0] > 2.05 and out["band_high_lcorner"][0] < 2.65

@@ -249,3 +249,22 @@ def test_ngspice_impedance(tmp_path, ct_ac_ground):
     assert l_eff == pytest.approx(m.L_diff, rel=0.10)
     if not ct_ac_ground:                                      # same network as the python model
         assert z[i] == pytest.approx(spiral.z_diff(m, f[i]), rel=1e-3)
+
+
+# ----------------------------------------------------------------- inductor corner (issue 13)
+def test_l_uncertainty_from_measured_spirals(tmp_path):
+    u90 = spiral.l_uncertainty(90)
+    errs = np.abs(spiral.l_errors())
+    assert len(errs) == 50
+    # the 90th percentile of |error|: 45 of the 50 spirals lie within it
+    assert np.sum(errs <= u90 + 1e-12) >= 45 and 0.02 < u90 < 0.04, u90
+    assert spiral.l_uncertainty(50) < u90 < spiral.l_uncertainty(99)
+    # a data set the estimator misses by 10 % everywhere gives u = 10 %
+    rows = published_rows()
+    for r in rows:
+        r["L_nH"] = spiral.l_modified_wheeler(r["n"], r["d_out_um"], r["d_in_um"]) * 1e9 / 1.1
+    f = tmp_path / "off.yaml"
+    f.write_text(yaml.safe_dump({"rows": rows}))
+    assert spiral.l_uncertainty(90, path=f) == pytest.approx(0.1)
+    with pytest.raises(FileNotFoundError):
+        spiral.l_uncertainty(90, path=tmp_path / "missing.yaml")

@@ -7,6 +7,7 @@ import json
 import math
 from pathlib import Path
 
+from finetank.devices import spiral
 from finetank.layout import checks as lchecks
 from finetank.layout.flow import Drawn
 from . import jobs, netlist
@@ -75,6 +76,16 @@ def startup_ns(blk, rows: list) -> tuple:
     return _max(r["t90"] for r in rows) * 1e9, "supply ramp + trnoise"
 
 
+def band_lcorner(blk, f_low: float, f_high: float) -> dict:
+    """The band ends with the spiral at L (1 -+ u), u from the model's error against the measured
+    spirals (f scales as 1/sqrt(L)): the low end at L (1 - u), the high end at L (1 + u)."""
+    out = {}
+    for fig, f, sign in (("band_low_lcorner", f_low, -1), ("band_high_lcorner", f_high, +1)):
+        u = spiral.l_uncertainty(blk.spec.figures[fig].params["l_percentile"])
+        out[fig] = (f / math.sqrt(1 + sign * u), f"L {'+' if sign > 0 else '-'} {100 * u:.2f} %")
+    return out
+
+
 def derive(blk, p: dict) -> None:
     """The model against the transistors on the corner words; phase noise (Leeson) at each .ac
     word, with the amplitude and frequency simulated there."""
@@ -100,6 +111,7 @@ def measure(blk, p: dict) -> dict:
         sw = p["sweeps"]
         out["band_low"] = (_min(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 31, fine 8")
         out["band_high"] = (_max(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 0, fine 8")
+        out.update(band_lcorner(blk, out["band_low"][0], out["band_high"][0]))
         out["coarse_monotonic"] = (sw["coarse_min_step"] / 1e6, "smallest coarse step")
         out["fine_lsb"] = (sw["fine_lsb"] / 1e6, f"coarse code {sw['fine_code_top']}")
         out["fine_range"] = (sw["fine_range_steps"], f"coarse code {sw['fine_code_top']}")

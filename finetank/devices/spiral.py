@@ -332,6 +332,27 @@ def l_current_sheet(n: int, d_out_um: float, d_in_um: float) -> float:
     return MU0 * n * n * davg * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho * rho)
 
 
+# measured planar spirals (n, d_out, d_in, L): the model's L estimator is held against them
+MEASURED = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "spiral_published.yaml"
+
+
+def l_errors(estimator=None, path: Path = MEASURED) -> np.ndarray:
+    """Relative error (estimate / measured - 1) of an L estimator (default: the one model() uses,
+    modified Wheeler) over the measured spirals in `path`."""
+    import yaml
+    est = estimator or l_modified_wheeler
+    rows = yaml.safe_load(Path(path).read_text())["rows"]
+    if not rows:
+        raise ValueError(f"{path}: no measured spirals")
+    return np.array([est(r["n"], r["d_out_um"], r["d_in_um"]) * 1e9 / r["L_nH"] - 1 for r in rows])
+
+
+def l_uncertainty(percentile: float, estimator=None, path: Path = MEASURED) -> float:
+    """u: the given percentile of |error| of the model's L estimator over the measured spirals;
+    the inductor corner is L (1 -+ u)."""
+    return float(np.percentile(np.abs(l_errors(estimator, path)), percentile))
+
+
 def skin_depth(rho_ohm_m: float, f: float) -> float:
     return math.sqrt(rho_ohm_m / (math.pi * f * MU0))
 

@@ -5,6 +5,8 @@ supply: {min: 1.62, typ: 1.8, max: 1.98}
 core_current: {min: null, typ: null, max: 3.0}
 band_low: {min: null, typ: null, max: 2.1}
 band_high: {min: 2.6, typ: null, max: null}
+band_low_lcorner: {min: null, typ: null, max: 2.1}
+band_high_lcorner: {min: 2.6, typ: null, max: null}
 coarse_monotonic: {min: 0.0, typ: null, max: null}
 fine_lsb: {min: null, typ: null, max: 3.5}
 fine_range: {min: 1.3, typ: null, max: null}
