@@ -182,3 +182,88 @@ def same_devices(rc: dict, c_only: dict) -> None:
                       for _, _, m, ps in flat["devices"])
     if sig(rc) != sig(c_only):
         raise ValueError("the resistance view's devices differ from the extracted tile's")
+
+
+# ----------------------------------------------------------------------------------------------
+# internal nets of the schematic found in an extraction (the extractor names unlabelled nets by
+# position, e.g. a_43181_2700, and the R + C view splits each into sub-nodes a_43181_2700.t5)
+# terminals that a device may swap, by terminal count: MOS d/s (d g s b), resistor and capacitor ends
+PERMUTABLE = {4: (0, 2), 3: (0, 1), 2: (0, 1)}
+# a device family: the extractor names a fixed-width variant of a model with a '_<w>p<frac>' suffix
+# (res_xhigh_po W=1.41 in the schematic extracts as res_xhigh_po_1p41)
+WIDTH_VARIANT = re.compile(r"_\d+p\d+$")
+
+
+class NetMatchError(ValueError):
+    """A schematic net has no unique counterpart in the extraction."""
+
+
+def device_graph(text: str, top: str) -> dict:
+    """The devices of subckt `top` (elements whose model is not a subckt of the same file: the
+    kit's devices), with the extraction's parasitic resistors merging sub-nodes into nets.
+    -> {"pins", "devices": [(model, [net, ...], [node, ...])], "nets": set}."""
+    subs = parse(text)
+    if top not in subs:
+        raise ValueError(f"no .subckt {top}")
+    parent: dict = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+    raw = []
+    for line in subs[top]["body"]:
+        name, nodes, model, _ = _split(line)
+        kind = name[0].upper()
+        if kind == "R" and not model[0].isalpha():          # parasitic resistor: one net
+            parent[find(nodes[0])] = find(nodes[1])
+        elif kind == "X" and model not in subs:
+            raw.append((WIDTH_VARIANT.sub("", model), nodes))
+    devices = [(m, [find(n) for n in nodes], nodes) for m, nodes in raw]
+    pins = {find(p): p for p in subs[top]["ports"]}
+    return {"pins": pins, "devices": devices, "nets": {n for _, nets, _ in devices for n in nets}}
+
+
+def _classes(g: dict, rounds: int) -> dict:
+    """Colour refinement: a net's class is its pin name (or 'internal'), refined by the set of
+    (device model, its terminal role, the classes on the device's other terminals). Sets, not
+    counts: a device drawn as n fingers matches one with m=n."""
+    import hashlib
+    col = {n: "pin:" + g["pins"][n] if n in g["pins"] else "internal" for n in g["nets"]}
+    for _ in range(rounds):
+        sig = {n: set() for n in g["nets"]}
+        for model, nets, _ in g["devices"]:
+            perm = PERMUTABLE.get(len(nets), ())
+            role = ["sd" if i in perm else str(i) for i in range(len(nets))]
+            for i, n in enumerate(nets):
+                others = tuple(sorted((role[j], col[m]) for j, m in enumerate(nets) if j != i))
+                sig[n].add((model, role[i], others))
+        col = {n: col[n] if n in g["pins"] else
+               hashlib.sha1(repr((col[n], sorted(sig[n]))).encode()).hexdigest()[:16] for n in g["nets"]}
+    return col
+
+
+def match_nets(ref_text: str, ext_text: str, top: str, names: list, rounds: int = 6) -> dict:
+    """{schematic net: a node of the extraction on the same net} for each of `names`: the nets are
+    matched by their device connections (colour refinement from the pins); the node is the first
+    device terminal of that net in the extraction. A name that is not a net of the schematic, or has
+    no unique counterpart in the extraction, raises NetMatchError."""
+    ref, ext = device_graph(ref_text, top), device_graph(ext_text, top)
+    cr, ce = _classes(ref, rounds), _classes(ext, rounds)
+    by_class: dict = {}
+    for n, c in ce.items():
+        by_class.setdefault(c, []).append(n)
+    out = {}
+    for name in names:
+        if name not in cr:
+            raise NetMatchError(f"{name!r} is not a net of the schematic's subckt {top} (nets: "
+                                f"{sorted(n for n in cr if n not in ref['pins'])})")
+        hits = by_class.get(cr[name], [])
+        if len(hits) != 1:
+            raise NetMatchError(f"{name!r}: {len(hits)} nets of the extraction connect as it does "
+                                f"(expected exactly one){': ' + ', '.join(sorted(hits)[:5]) if hits else ''}")
+        out[name] = next(node for _, nets, nodes in ext["devices"] for net, node in zip(nets, nodes)
+                         if net == hits[0])
+    return out

@@ -31,14 +31,20 @@ TOP_KEYS = {"block", "name", "pdk", "pins", "conditions", "benches", "brief_rows
 TOP_REQUIRED = {"block", "name", "pdk", "pins", "conditions", "benches", "figures", "revisions"}
 PIN_KEYS = {"name", "type", "direction", "description"}
 PIN_REQUIRED = {"name", "type", "direction"}
-COND_KEYS = {"supply", "corners", "temperatures", "check_points", "views"}
+COND_KEYS = {"supply", "corners", "temperatures", "check_points", "views", "settle"}
+COND_REQUIRED = COND_KEYS - {"settle"}
 SUPPLY_KEYS = {"typ", "min", "max", "unit", "points", "brief"}
 CHECK_POINT_KEYS = {"corner", "temp_c", "vdd"}
-FIGURE_KEYS = {"description", "unit", "limit", "brief", "conditions", "bench", "strict"}
+FIGURE_KEYS = {"description", "unit", "limit", "brief", "conditions", "bench", "strict", "reason"}
 FIGURE_REQUIRED = {"unit", "limit", "brief", "conditions", "bench"}
 LIMIT_KEYS = {"min", "typ", "max"}
 BRIEF_KEYS = {"text", "min", "typ", "max"}
 AXES = {"corners": "corners", "temps": "temperatures", "supplies": "supplies", "views": "views"}
+# conditions.settle: the two-window settle proof of the transient benches (finetank.settle); each
+# quantity {max, unit, reason}; '%' is relative to the first window's value, any other unit absolute
+SETTLE_KEYS = {"max", "unit", "reason"}
+SETTLE_UNITS = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9, "V": 1.0, "mV": 1e-3, "uV": 1e-6,
+                "A": 1.0, "mA": 1e-3, "uA": 1e-6, "%": 1e-2}
 REVISION_KEYS = {"figure", "milestone", "brief", "revised", "unit", "reason"}
 REVISION_MILESTONE = 1  # the brief allows one revision, at the first milestone
 MIN_REASON_CHARS = 100
@@ -63,6 +69,7 @@ class Figure:
     conditions: dict = field(default_factory=dict)
     strict: bool = False
     description: str = ""
+    reason: str = ""                               # why the limit (a row the brief does not have)
     space: dict = field(default_factory=dict)     # resolved corners/temps/supplies/views it is held at
     params: dict = field(default_factory=dict)    # other condition values the bench takes
 
@@ -103,6 +110,28 @@ class Figure:
 
 
 @dataclass(frozen=True)
+class SettleTolerance:
+    """How far a quantity may move between the two closing windows of a transient (conditions.settle)."""
+    name: str
+    max: float            # in `unit`
+    unit: str
+    reason: str
+
+    @property
+    def relative(self) -> bool:
+        return self.unit == "%"
+
+    @property
+    def si(self) -> float:
+        """The tolerance in SI units (a fraction when relative)."""
+        return self.max * SETTLE_UNITS[self.unit]
+
+    def text(self, moved_si: float) -> str:
+        """A movement (SI, or a fraction when relative) in this tolerance's unit."""
+        return f"{moved_si / SETTLE_UNITS[self.unit]:.3g} {self.unit}"
+
+
+@dataclass(frozen=True)
 class Revision:
     figure: str
     milestone: int
@@ -124,6 +153,16 @@ class Spec:
     brief_rows: dict
     figures: dict[str, Figure]
     revisions: list[Revision]
+    settle: dict = field(default_factory=dict)     # quantity -> SettleTolerance (conditions.settle)
+
+    def settle_tolerances(self, names) -> dict:
+        """The tolerances a bench's settle proof needs; one the spec does not state is an error that
+        names the file and the key."""
+        lack = [n for n in names if n not in self.settle]
+        if lack:
+            raise SpecError(f"{self.path}: conditions.settle.{lack[0]}: required by the settle proof of "
+                            f"the transient benches, missing (stated: {sorted(self.settle)})")
+        return {n: self.settle[n] for n in names}
 
     @property
     def corners(self) -> list[str]:
@@ -263,7 +302,7 @@ def _validate(data: Any, path: Path) -> Spec:
         v.text(p["name"], f"pins[{i}].name")
 
     cond = v.mapping(data["conditions"], "conditions")
-    v.keys(cond, "conditions", COND_KEYS, COND_KEYS)
+    v.keys(cond, "conditions", COND_KEYS, COND_REQUIRED)
     sup = v.mapping(cond["supply"], "conditions.supply")
     v.keys(sup, "conditions.supply", SUPPLY_KEYS, {"typ", "min", "max", "unit", "points"})
     sv = v.min_typ_max({k: x for k, x in sup.items() if k in LIMIT_KEYS}, "conditions.supply", True)
@@ -297,6 +336,8 @@ def _validate(data: Any, path: Path) -> Spec:
         for ax, val in (("corners", cp["corner"]), ("temps", float(cp["temp_c"])), ("supplies", float(cp["vdd"]))):
             if val not in axes[ax]:
                 v.fail(f"{k}", f"{val!r} is not in the spec's {AXES[ax]} {axes[ax]}")
+
+    settle = _settle(v, cond.get("settle"))
 
     benches = v.mapping(data["benches"], "benches")
     for b, d in benches.items():
@@ -367,11 +408,12 @@ def _validate(data: Any, path: Path) -> Spec:
         desc = f.get("description", "")
         if not isinstance(desc, str):
             v.fail(f"{k}.description", f"expected a string, got {desc!r}")
+        reason = v.text(f["reason"], f"{k}.reason") if "reason" in f else ""
         figures[fname] = Figure(
             name=fname, unit=unit, limit_min=lv.get("min"), limit_max=lv.get("max"),
             typ=lv.get("typ"), brief_text=btext, brief_min=bv.get("min"),
             brief_max=bv.get("max"), brief_typ=bv.get("typ"), bench=bench,
-            conditions=dict(fc), strict=strict, description=desc, space=space, params=params)
+            conditions=dict(fc), strict=strict, description=desc, reason=reason, space=space, params=params)
     if SUPPLY_ROW in brief_rows:
         if brief_rows[SUPPLY_ROW] != "V":
             v.fail(f"brief_rows.{SUPPLY_ROW}", f"expected 'V', got {brief_rows[SUPPLY_ROW]!r}")
@@ -425,7 +467,26 @@ def _validate(data: Any, path: Path) -> Spec:
                    f"{s}={getattr(F, 'brief_' + s)})")
 
     return Spec(path=path, block=block, name=name, pdk=pdk, pins=list(pins), conditions=dict(cond),
-                benches=dict(benches), brief_rows=dict(brief_rows), figures=figures, revisions=revisions)
+                benches=dict(benches), brief_rows=dict(brief_rows), figures=figures, revisions=revisions,
+                settle=settle)
+
+
+def _settle(v: _V, raw) -> dict:
+    """conditions.settle: {quantity: {max, unit, reason}} -> {quantity: SettleTolerance}."""
+    if raw is None:
+        return {}
+    out = {}
+    for q, d in v.mapping(raw, "conditions.settle").items():
+        k = f"conditions.settle.{q}"
+        v.keys(v.mapping(d, k), k, SETTLE_KEYS, SETTLE_KEYS)
+        mx = v.number(d["max"], f"{k}.max")
+        if not mx > 0:
+            v.fail(f"{k}.max", f"expected a tolerance > 0, got {mx:g}")
+        if d["unit"] not in SETTLE_UNITS:
+            v.fail(f"{k}.unit", f"unknown unit {d['unit']!r}; units: {sorted(SETTLE_UNITS)}")
+        reason = v.text(d["reason"], f"{k}.reason")
+        out[q] = SettleTolerance(q, mx, d["unit"], reason)
+    return out
 
 
 def _eq(a, b) -> bool:
