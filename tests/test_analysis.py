@@ -88,3 +88,14 @@ def test_sizing_binding_corners_are_slowest_off_and_fastest_on():
     assert binding(models) == [("ff", -40.0), ("ss", 125.0)]
     models[("ss", -40.0)] = M(2.60e9, 2.00e9)
     assert binding(models) == [("ff", -40.0), ("ss", -40.0)]
+
+
+def test_settle_probe_missing_from_a_view_is_loud():
+    """The probed nets are the block's data (params.yaml settle_probes); a name the view does not
+    have (e.g. a net of the redesign not yet drawn) stops the bench, it is never skipped."""
+    s = c.load_sizing()
+    assert set(c.probes("schematic", s)) == set(s["settle_probes"])
+    assert c.probes("schematic", s)["tail"] == "v(x1.tail)"
+    s = dict(s, settle_probes=s["settle_probes"] + ["ngate"])
+    with pytest.raises(c.ProbeError, match=r"settle probe missing from the schematic view .*'ngate'"):
+        c.probes("schematic", s)

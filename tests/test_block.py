@@ -50,9 +50,9 @@ def test_unimplemented_bench_refused(tmp_path):
 
 def test_points_run_only_what_is_held_there():
     spec = block.load("dco").spec
-    assert pvt.benches_at(spec, pvt.Point("fs", -40.0, 1.62, "extracted")) == ["words"]
+    assert pvt.benches_at(spec, pvt.Point("fs", -40.0, 1.62, "extracted")) == ["words", "steps"]
     full = pvt.benches_at(spec, pvt.Point("ss", 125.0, 1.62, "extracted"))
-    assert set(full) == {"words", "model", "sweeps", "startup", "ac"}
+    assert set(full) == {"words", "model", "sweeps", "startup", "ac", "steps"}
     assert len(pvt.full_set(spec)) == 5 * 3 * 3 * 2
 
 

@@ -13,15 +13,24 @@ def blk():
     return block.load("dco")
 
 
+def settled(**q):
+    """A bench row whose two closing windows agree (a settled run), with quantities q."""
+    w = dict(freq=q.get("freq", 2.4e9), amp=q.get("amp", 0.8), idd=q.get("idd", 2.7e-3), **{"node:tail": 0.9})
+    return dict(q, windows=dict(a=dict(w), b=dict(w)))
+
+
 def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):
-    words = [dict(coarse=0, fine=0, freq=2.65e9, amp=1.0, idd=2.7e-3),
-             dict(coarse=31, fine=15, freq=2.03e9, amp=0.5, idd=2.7e-3)]
+    words = [settled(coarse=0, fine=0, freq=2.65e9, amp=1.0, idd=2.7e-3),
+             settled(coarse=31, fine=15, freq=2.03e9, amp=0.5, idd=2.7e-3)]
+    segs = [settled(step="power-up", coarse=16, fine=8, t1=40e-9, settling=6e-9),
+            settled(step="16,8 -> 16,7", coarse=16, fine=7, t1=60e-9, settling=2e-9)]
     return dict(corner=corner, temp_c=temp, vdd=vdd, view=view, words=dict(words=words),
                 agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)],
-                sweeps=dict(coarse=[dict(freq=2.65e9), dict(freq=2.03e9)], coarse_min_step=13e6,
-                            fine_lsb=2.6e6, fine_range_steps=1.45, fine_code_top=2),
-                startup=dict(rows=[dict(t90=4e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
-                phase_noise=[dict(pn_dbc=-115.0)])
+                sweeps=dict(coarse=[settled(coarse=0, fine=8, freq=2.65e9), settled(coarse=31, fine=8, freq=2.03e9)],
+                            fine=[settled(coarse=2, fine=0), settled(coarse=2, fine=15)],
+                            coarse_min_step=13e6, fine_lsb=2.6e6, fine_range_steps=1.45, fine_code_top=2),
+                startup=dict(rows=[settled(t90=4e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
+                phase_noise=[dict(pn_dbc=-115.0)], steps=dict(lsb=2e6, segments=segs))
 
 
 def measured(blk, p):
@@ -37,14 +46,37 @@ def test_each_limit_can_fail(blk):
     bad = good_point()
     bad["words"]["words"][0].update(idd=3.2e-3, amp=0.3)
     bad["agreement"][0]["err_pct"] = 0.8
-    bad["sweeps"] = dict(coarse=[dict(freq=2.55e9), dict(freq=2.2e9)], coarse_min_step=-1e6,
+    bad["sweeps"] = dict(coarse=[settled(coarse=0, fine=8, freq=2.55e9), settled(coarse=31, fine=8, freq=2.2e9)],
+                         fine=[settled(coarse=2, fine=0)], coarse_min_step=-1e6,
                          fine_lsb=4e6, fine_range_steps=1.1, fine_code_top=2)
-    bad["startup"] = dict(rows=[dict(t90=25e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=2.0, i_n=1.8e-11, gamma=1.5))
+    bad["startup"] = dict(rows=[settled(t90=25e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=2.0, i_n=1.8e-11, gamma=1.5))
     bad["phase_noise"] = [dict(pn_dbc=-95.0)]
+    bad["steps"]["segments"][1]["settling"] = 21e-9
     m = measured(blk, bad)
     for fig in ("core_current", "band_low", "band_high", "coarse_monotonic", "fine_lsb", "fine_range",
-                "startup", "phase_noise", "agreement_schematic", "amplitude", "trnoise_sizing"):
+                "startup", "phase_noise", "agreement_schematic", "amplitude", "trnoise_sizing", "freq_settling"):
         assert not blk.spec.check(fig, m[fig][0]), fig
+
+
+@pytest.mark.parametrize("where", ["words", "coarse", "fine", "startup", "steps"])
+def test_unsettled_run_fails_its_rows_with_a_number_nowhere(blk, where):
+    """One run whose closing windows disagree (a node still moving 5 mV) turns every row read from it
+    into NaN with the note naming what moved; the good point's other rows keep their numbers."""
+    p = good_point()
+    row = {"words": p["words"]["words"][1], "coarse": p["sweeps"]["coarse"][0], "fine": p["sweeps"]["fine"][1],
+           "startup": p["startup"]["rows"][0], "steps": p["steps"]["segments"][1]}[where]
+    row["windows"]["b"]["node:tail"] += 5e-3
+    m = measured(blk, p)
+    figs = {"words": ["core_current", "amplitude", "agreement_schematic", "phase_noise"],
+            "coarse": ["band_low", "band_high", "coarse_monotonic", "fine_range", "phase_noise"],
+            "fine": ["fine_lsb", "fine_range"], "startup": ["startup"], "steps": ["freq_settling"]}[where]
+    for fig in figs:
+        v, note = m[fig]
+        assert v != v and note.startswith("not settled (") and "node tail moved 5 mV > 2 mV" in note, (fig, m[fig])
+        assert not check.row(blk.spec, fig, v)["pass"]
+    for fig, (v, note) in m.items():
+        if fig not in figs:
+            assert v == v and blk.spec.check(fig, v), (fig, v, note)
 
 
 def test_nan_fails(blk):

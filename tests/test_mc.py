@@ -8,7 +8,8 @@ pytestmark = [pytest.mark.ngspice, pytest.mark.slow]
 
 
 def test_pwl_words_apply_fine_pins_active_low():
-    p = mc.pwl([(31, 15), (0, 0)], 1.8)
+    words = [(31, 15), (0, 0)]
+    p = c.pwl(words, mc.edges(words), 1.8)
     assert p["cb4"].startswith("0 1.8") and p["fb0"].startswith("0 0.0")
     assert p["fb0"].endswith("1.8")
 

@@ -147,7 +147,8 @@ def _mutated(tmp_path, old, new, drop_revisions=False):
 
 
 def test_changed_limit_without_revision_fails(tmp_path):
-    p = _mutated(tmp_path, "    limit: {max: 20.0}", "    limit: {max: 25.0}")
+    p = _mutated(tmp_path, '    limit: {max: 20.0}\n    brief: {text: "<= 20 ns',
+                 '    limit: {max: 25.0}\n    brief: {text: "<= 20 ns')
     with pytest.raises(S.SpecError, match=r"figures\.startup\.limit\.max: limit of startup "
                                           r"differs from the brief's figure without a revision"):
         S.load(p)

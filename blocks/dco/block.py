@@ -7,6 +7,7 @@ import json
 import math
 from pathlib import Path
 
+from finetank import settle
 from finetank.layout import checks as lchecks
 from finetank.layout.flow import Drawn
 from . import jobs, netlist
@@ -15,13 +16,13 @@ RC_VIEW = True          # the layout flow also extracts the resistance view (R +
 CELL = "dco"
 
 JOBS = {"words": jobs.job_words, "model": jobs.job_model, "sweeps": jobs.job_sweeps,
-        "startup": jobs.job_startup, "ac": jobs.job_ac, "pushing": jobs.job_pushing}
+        "startup": jobs.job_startup, "steps": jobs.job_steps, "ac": jobs.job_ac, "pushing": jobs.job_pushing}
 # the coarse-sweep deck also runs the corner words (each word its own kick-started transient)
 PROVIDES = {"sweeps": ["words"]}
 # benches no figure holds, run at the first check point in the schematic view (datasheet data)
 INFO_JOBS = ["pushing"]
 # longest first, so that no CPU idles behind a long job at the end of a run
-JOB_ORDER = ["sweeps", "pushing", "words", "startup", "model", "ac"]
+JOB_ORDER = ["sweeps", "steps", "pushing", "words", "startup", "model", "ac"]
 
 
 # ---------------------------------------------------------------- netlist, layout, extraction
@@ -64,15 +65,53 @@ def _min(vals) -> float:
     return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
 
 
+def not_settled(blk, rows: list, label) -> str:
+    """'' when every row's closing windows prove it settled (the spec's conditions.settle), else
+    the note of the first that did not: 'not settled (<label>: what moved, by how much)'."""
+    for r in rows:
+        a, b = r["windows"]["a"], r["windows"]["b"]
+        v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})))
+        if not v.ok:
+            return f"not settled ({label(r)}: {v.detail})"
+    return ""
+
+
+def _word(r) -> str:
+    return f"word {r['coarse']},{r['fine']}"
+
+
+def settled_figure(blk, rows: list, value: float, note: str, label=_word) -> tuple:
+    """(value, note) when the rows it is read from settled, else (NaN, 'not settled (...)')."""
+    bad = not_settled(blk, rows, label)
+    return (float("nan"), bad) if bad else (value, note)
+
+
 def startup_ns(blk, rows: list) -> tuple:
-    """(worst t90 in ns, note) over the start-up words; a word whose final amplitude is below the
-    spec's started_v never started: its time is undefined (NaN), so the row fails."""
+    """(worst t90 in ns, note) over the start-up words, t90 read against each word's settled
+    amplitude; a word whose settled amplitude is below the spec's started_v never started: its time
+    is undefined (NaN), so the row fails; so does a run that did not settle."""
     v0 = blk.spec.figures["startup"].params["started_v"]
     dead = [r for r in rows if not r["amp"] >= v0]
     if dead:
-        return float("nan"), (f"no start-up: word {dead[0]['coarse']},{dead[0]['fine']} settles at "
+        return float("nan"), (f"no start-up: word {dead[0]['coarse']},{dead[0]['fine']} ends at "
                               f"{dead[0]['amp']:.3g} V (< {v0:g} V)")
-    return _max(r["t90"] for r in rows) * 1e9, "supply ramp + trnoise"
+    return settled_figure(blk, rows, _max(r["t90"] for r in rows) * 1e9,
+                          "supply ramp + trnoise, 90 % of the settled amplitude")
+
+
+def freq_settling_ns(blk, st: dict) -> tuple:
+    """(worst settling time in ns, note) over the code-stepped deck's segments: each segment's end
+    must prove it settled; a segment whose frequency never stayed inside the band has no time."""
+    segs = st["segments"]
+    label = lambda sg: f"segment {sg['step']}, {sg['t1'] * 1e9:g} ns"   # noqa: E731
+    bad = not_settled(blk, segs, label)
+    if bad:
+        return float("nan"), bad
+    never = [sg for sg in segs if math.isnan(sg["settling"])]
+    if never:
+        return float("nan"), f"{never[0]['step']}: never within +-{st['lsb'] / 1e6:.3g} MHz"
+    worst = max(segs, key=lambda sg: sg["settling"])
+    return worst["settling"] * 1e9, f"worst {worst['step']}; band +-{st['lsb'] / 1e6:.3g} MHz"
 
 
 def derive(blk, p: dict) -> None:
@@ -87,29 +126,36 @@ def derive(blk, p: dict) -> None:
 
 
 def measure(blk, p: dict) -> dict:
-    """{figure: (value, note)} for every figure whose benches ran at this point."""
+    """{figure: (value, note)} for every figure whose benches ran at this point; a figure read from
+    a transient that did not prove it settled is NaN with the note 'not settled (...)'."""
     out = {}
     if "words" in p:
         words = p["words"]["words"]
-        out["core_current"] = (_max(w["idd"] for w in words) * 1e3, "max over corner words")
-        out["amplitude"] = (_min(w["amp"] for w in words), "worst corner word")
+        out["core_current"] = settled_figure(blk, words, _max(w["idd"] for w in words) * 1e3, "max over corner words")
+        out["amplitude"] = settled_figure(blk, words, _min(w["amp"] for w in words), "worst corner word")
     if "agreement" in p:
         agr = "agreement_schematic" if p["view"] == "schematic" else "agreement_extracted"
-        out[agr] = (_max(abs(w["err_pct"]) for w in p["agreement"]), "worst corner word")
+        out[agr] = settled_figure(blk, p["words"]["words"], _max(abs(w["err_pct"]) for w in p["agreement"]),
+                                  "worst corner word")
     if "sweeps" in p:
         sw = p["sweeps"]
-        out["band_low"] = (_min(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 31, fine 8")
-        out["band_high"] = (_max(w["freq"] for w in sw["coarse"]) / 1e9, "coarse 0, fine 8")
-        out["coarse_monotonic"] = (sw["coarse_min_step"] / 1e6, "smallest coarse step")
-        out["fine_lsb"] = (sw["fine_lsb"] / 1e6, f"coarse code {sw['fine_code_top']}")
-        out["fine_range"] = (sw["fine_range_steps"], f"coarse code {sw['fine_code_top']}")
+        co, both = sw["coarse"], sw["coarse"] + sw["fine"]
+        top = f"coarse code {sw['fine_code_top']}"
+        out["band_low"] = settled_figure(blk, co, _min(w["freq"] for w in co) / 1e9, "coarse 31, fine 8")
+        out["band_high"] = settled_figure(blk, co, _max(w["freq"] for w in co) / 1e9, "coarse 0, fine 8")
+        out["coarse_monotonic"] = settled_figure(blk, co, sw["coarse_min_step"] / 1e6, "smallest coarse step")
+        out["fine_lsb"] = settled_figure(blk, sw["fine"], sw["fine_lsb"] / 1e6, top)
+        out["fine_range"] = settled_figure(blk, both, sw["fine_range_steps"], top)
     if "startup" in p:
         su = p["startup"]
         out["startup"] = startup_ns(blk, su["rows"])
         nz = su["noise"]
         out["trnoise_sizing"] = (abs(nz["err_db"]), f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}")
     if "phase_noise" in p:
-        out["phase_noise"] = (_max(x["pn_dbc"] for x in p["phase_noise"]), "worst word")
+        out["phase_noise"] = settled_figure(blk, p["words"]["words"] + p["sweeps"]["coarse"],
+                                            _max(x["pn_dbc"] for x in p["phase_noise"]), "worst word")
+    if "steps" in p:
+        out["freq_settling"] = freq_settling_ns(blk, p["steps"])
     return out
 
 

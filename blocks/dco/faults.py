@@ -11,7 +11,7 @@ from finetank.devices import readback as rb
 from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
 from . import behav, netlist
 from .benches import common as c, tran
-from .jobs import COARSE_T, FINE_T
+from .jobs import COARSE_T, FINE_T, STARTUP_T
 
 
 def pair_third(s: dict) -> dict:
@@ -44,8 +44,8 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
     from .jobs import noise_at
     nz = noise_at(pt, s)             # the start-up bench's own .noise-sized sources (unfaulted bias)
     su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
-                  noise_rms=nz["trnoise_rms"], noise_nt=nz["trnoise_nt"],
-                  tag="_fault_pair" if faulted else "_fault_pair_control")
+                  noise_rms=nz["trnoise_rms"], noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0],
+                  window=STARTUP_T[1], tag="_fault_pair" if faulted else "_fault_pair_control")
     from .block import startup_ns
     return _spec_verdict(blk, {"startup": startup_ns(blk, su), "amplitude": min(r["amp"] for r in su)},
                          "ss 125 C, start-up bench")

@@ -7,6 +7,8 @@ import math
 
 import numpy as np
 
+from finetank import settle
+
 from . import behav, netlist
 from .benches import ac_tank, common as c, drive, noise, tran
 
@@ -18,6 +20,15 @@ MID = (16, 8)
 # -12 / -10 / -8 ppm (14/8 ns: -9 / -7 / -6 ppm): the fine range moves 3.5 ppm of f, 0.3 % of a
 # 1230 ppm fine step, so the fine sweep uses the coarse sweep's 10/5 ns (it was 14/8 ns)
 COARSE_T = FINE_T = (10e-9, 5e-9)
+# (tstop, closing window) of the start-up bench, s (see docs/dco/settle.md)
+STARTUP_T = (40e-9, 10e-9)
+# the code-stepped deck: power-up at (16, 8), then fine 8 -> 7 -> 8, coarse 16 -> 15 -> 16, and
+# 16 -> 0 -> 31 -> 0 (the 16 -> 0 step is on the way); the fine 7 -> 8 pair sets the +-1 LSB band
+STEP_WORDS = [(16, 8), (16, 7), (16, 8), (15, 8), (16, 8), (0, 8), (31, 8), (0, 8)]
+LSB_PAIR = ((16, 7), (16, 8))
+# s: power-up segment, hold per code step, closing window of each segment (two halves: the settle
+# proof), kick after the supply ramp, cycles per frequency estimate (docs/dco/settle.md)
+STEPS_T = dict(power_up=40e-9, hold=25e-9, window=5e-9, kick_at=0.6e-9, cycles=2)
 
 
 def job_words(pt, s):
@@ -91,12 +102,56 @@ def noise_at(pt, s) -> dict:
 
 def job_startup(pt, s):
     """.noise at the static bias sizes the trnoise sources (checked against a transient-noise PSD),
-    then start-up from a supply ramp with those sources as the only excitation."""
+    then start-up from a supply ramp with those sources as the only excitation, run STARTUP_T long:
+    its closing window proves the amplitude settled, and t90 is read against that amplitude."""
     nz = noise_at(pt, s)
     rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"],
-                    noise_nt=nz["trnoise_nt"], tstop=20e-9,
-                    tag="_su")
+                    noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su")
     return dict(rows=rows, noise=nz)
+
+
+def step_edges(words: list) -> list:
+    """Start of each word's segment in the code-stepped deck: power-up, then a hold per step."""
+    return [0.0] + [STEPS_T["power_up"] + k * STEPS_T["hold"] for k in range(len(words) - 1)]
+
+
+def steps_analysis(data, probes: list, words: list, edges: list, t_end: float) -> dict:
+    """Per segment of the code-stepped deck: its closing windows (settle proof), its settled
+    frequency and amplitude, and its settling time: from the segment's start (the supply ramp, or
+    the code step) until the frequency (zero crossings over STEPS_T['cycles'] cycles) stays within
+    +-1 LSB of the settled value, the LSB being |f(16,7) - f(16,8)| settled in this same deck (the
+    fine 7 -> 8 step's two segments)."""
+    t, vd = data[:, 0], data[:, 1]
+    cols = {"idd": -data[:, 2]}
+    cols.update({f"node:{p}": data[:, 3 + k] for k, p in enumerate(probes)})
+    ends = list(edges[1:]) + [t_end]
+    segs = []
+    for k, (w, t0, t1) in enumerate(zip(words, edges, ends)):
+        cw = settle.closing_windows(t, vd, cols, t1, STEPS_T["window"])
+        segs.append(dict(step="power-up" if k == 0 else f"{words[k - 1][0]},{words[k - 1][1]} -> {w[0]},{w[1]}",
+                         coarse=w[0], fine=w[1], t0=t0, t1=t1, freq=cw["span"]["freq"], amp=cw["span"]["amp"],
+                         windows={"a": cw["a"], "b": cw["b"]}))
+    k7 = next(k for k, sg in enumerate(segs) if (sg["coarse"], sg["fine"]) == LSB_PAIR[0])
+    lsb = abs(segs[k7]["freq"] - segs[k7 + 1]["freq"])
+    tm, f = settle.inst_freq(t, vd, STEPS_T["cycles"])
+    for sg in segs:
+        sg["settling"] = settle.settling_time(tm, f, sg["t0"], sg["t1"], sg["freq"], lsb)
+    return dict(lsb=lsb, segments=segs, trace=_decimated(tm, f))
+
+
+def _decimated(tm, f, n: int = 400) -> dict:
+    """The instantaneous frequency, at most n points (datasheet plot)."""
+    step = max(1, len(tm) // n)
+    return dict(t=[float(x) for x in tm[::step]], f=[float(x) for x in f[::step]])
+
+
+def job_steps(pt, s):
+    """The frequency's settling after the supply ramp and after each code step of STEP_WORDS, in one
+    transient whose code pins are PWL sources."""
+    edges = step_edges(STEP_WORDS)
+    t_end = edges[-1] + STEPS_T["hold"]
+    data, probes = tran.run_steps(pt, STEP_WORDS, edges, s, tstop=t_end, kick_at=STEPS_T["kick_at"])
+    return dict(words=STEP_WORDS, edges=edges, **steps_analysis(data, probes, STEP_WORDS, edges, t_end))
 
 
 AC_WORDS = [(k, 8) for k in range(32)] + [(0, 0), (31, 15)]   # every coarse code, and the band ends

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from finetank import sim
+from finetank import settle, sim
 from .benches import common as c
 
 CHUNK = 5
@@ -20,22 +20,8 @@ TSEG, TFIRST, TSTEP, WIN = 10e-9, 20e-9, 5e-12, 6e-9
 WORDS = [(31, 15), (0, 0), (16, 8), (15, 8), (16, 0), (16, 7), (16, 15)]
 
 
-def pwl(words, vdd, nc=c.NC, nf=c.NF) -> dict:
-    """PWL strings for every bit pin; fine pins are active-low (cap on = 0 V)."""
-    edges = [0.0] + [TFIRST + k * TSEG for k in range(len(words) - 1)]
-    out = {}
-    for name, n, bit_of in (("cb", nc, lambda w, i: (w[0] >> i) & 1), ("fb", nf, lambda w, j: 1 - ((w[1] >> j) & 1))):
-        for b in range(n):
-            pts, prev = [], None
-            for t, w in zip(edges, words):
-                v = vdd * bit_of(w, b)
-                if prev is None:
-                    pts.append(f"0 {v}")
-                elif v != prev:
-                    pts += [f"{t:.4g} {prev}", f"{t + 20e-12:.4g} {v}"]
-                prev = v
-            out[f"{name}{b}"] = " ".join(pts)
-    return out
+def edges(words) -> list:
+    return [0.0] + [TFIRST + k * TSEG for k in range(len(words) - 1)]
 
 
 def segments(words):
@@ -48,7 +34,7 @@ def analyse_run(data: np.ndarray, words) -> dict:
     out = {}
     for w, (a, b) in zip(words, segments(words)):
         m = (t >= a) & (t <= b)
-        tz = c.rising_crossings(t[m], vd[m])
+        tz = settle.rising_crossings(t[m], vd[m])
         f = (len(tz) - 1) / (tz[-1] - tz[0]) if len(tz) > 2 else float("nan")
         out[w] = f
     first = (t <= TFIRST)
@@ -65,7 +51,7 @@ def run_chunk(args) -> list:
     wd = c.BUILD / "mc" / name
     tstop = TFIRST + TSEG * (len(WORDS) - 1)
     text = c.render("mc.spice.j2", layout_estimate=s.get("layout_estimate"), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
-                    dut=c.dut_path(pt.view, s), pwl=pwl(WORDS, pt.vdd), ramp="0.5n", tseg=f"{TSEG:g}", noise_rms=5e-6,
+                    dut=c.dut_path(pt.view, s), pwl=c.pwl(WORDS, edges(WORDS), pt.vdd), ramp="0.5n", tseg=f"{TSEG:g}", noise_rms=5e-6,
                     tstep=f"{TSTEP:g}", tstop=f"{tstop:g}", seed=seed, runs=nruns, tag=name)
     sim.run_deck(text, wd, name)
     return [analyse_run(sim.read_wrdata(wd / f"{name}_run{r}"), WORDS) for r in range(nruns)]

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from finetank import sim
+from finetank import settle, sim
 from finetank.devices import spiral as sp
 from . import behav, netlist
 from .benches import common as c
@@ -132,7 +132,7 @@ def _run(osdi: Path, pt: c.Point, tag: str, words: list, hold: float, tstep: flo
 def seg_freqs(data: np.ndarray, n: int, hold: float, frac: float = 0.5) -> list:
     """Frequency of each held segment from rising zero crossings in its last `frac`."""
     t, v = data[:, 0], data[:, 1]
-    tz = c.rising_crossings(t, v)
+    tz = settle.rising_crossings(t, v)
     out = []
     for k in range(n):
         z = tz[(tz > (k + 1 - frac) * hold) & (tz < (k + 1) * hold)]
@@ -165,7 +165,7 @@ def run_noise(osdi: Path, word: tuple, pt: c.Point, pn_dbc: float, ncyc: int = N
     f_guess = 2.3e9
     tstop = ncyc / f_guess
     d = _run(osdi, pt, tag, [word], tstop, tstep, trnoise_rms(sf_from_leeson(pn_dbc), nt), nt)
-    tz = c.rising_crossings(d[:, 0], d[:, 1])
+    tz = settle.rising_crossings(d[:, 0], d[:, 1])
     per = np.diff(tz[tz > 2e-9])
     f0 = 1 / per.mean()
     l_meas = 10 * math.log10(f0 ** 3 * per.var() / DF_PN ** 2)

@@ -20,3 +20,4 @@ shield: {min: null, typ: null, max: 0.0}
 trnoise_sizing: {min: null, typ: null, max: 1.0}
 agreement_schematic: {min: null, typ: null, max: 0.5}
 agreement_extracted: {min: null, typ: null, max: 1.0}
+freq_settling: {min: null, typ: null, max: 20.0}

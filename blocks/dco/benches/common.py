@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from finetank import block as block_mod, sim
+from finetank import block as block_mod, pex, settle, sim
 from finetank.pvt import Point  # noqa: F401  (benches take a condition point)
 from .. import netlist
 
@@ -52,6 +52,32 @@ def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool 
     raise ValueError(f"unknown view {view!r}")
 
 
+class ProbeError(ValueError):
+    """A probed node (params.yaml settle_probes) that a view does not have."""
+
+
+def probes(view: str, sizing: dict, dut: Path | None = None) -> dict:
+    """{schematic net: ngspice vector} of the internal nets the settle proof watches (the block's
+    data: params.yaml settle_probes), inside the bench's DUT instance X1. The schematic names them;
+    an extracted view names them by position, so they are found there by connection. A probe that
+    the view does not have is an error naming the view and its file."""
+    names = list(sizing.get("settle_probes") or [])
+    dut = dut or dut_path(view, sizing)
+    try:
+        if view == "schematic":
+            nodes = {n: n for n in names}
+            have = pex.device_graph(dut.read_text(), "dco")["nets"]
+            lack = [n for n in names if n not in have]
+            if lack:
+                raise pex.NetMatchError(f"{lack[0]!r} is not a net of subckt dco (nets: {sorted(have)})")
+        else:
+            nodes = pex.match_nets(netlist.render_dut(sizing, "sim"), dut.read_text(), "dco", names)
+    except pex.NetMatchError as e:
+        raise ProbeError(f"settle probe missing from the {view} view ({dut}): {e} "
+                         f"[probes: {netlist.PARAMS} settle_probes]") from None
+    return {n: f"v(x1.{nodes[n]})" for n in names}
+
+
 def sizing_tag(sizing: dict) -> str:
     """Short content hash so concurrent benches on different sizings never share a DUT file."""
     import hashlib
@@ -63,49 +89,55 @@ def render(template: str, **ctx) -> str:
     ctx.setdefault("nc", NC)
     ctx.setdefault("nf", NF)
     ctx.setdefault("layout_estimate", None)
+    ctx.setdefault("pwl", None)           # code pins as PWL sources (code-stepped benches)
+    ctx.setdefault("kick_at", "0.02n")
+    ctx.setdefault("probes", "")
     return netlist.env().get_template(f"benches/{template}").render(**ctx)
+
+
+CODE_EDGE = 20e-12     # s, rise/fall of a code pin in the code-stepped benches
+
+
+def pwl(words: list, edges: list, vdd: float, nc: int = NC, nf: int = NF) -> dict:
+    """PWL strings for every code pin: word k from edges[k] on (edges[0] = 0), each change a
+    CODE_EDGE ramp; fine pins are active-low (cap on = 0 V)."""
+    out = {}
+    for name, n, bit_of in (("cb", nc, lambda w, i: (w[0] >> i) & 1), ("fb", nf, lambda w, j: 1 - ((w[1] >> j) & 1))):
+        for b in range(n):
+            pts, prev = [], None
+            for t, w in zip(edges, words):
+                v = vdd * bit_of(w, b)
+                if prev is None:
+                    pts.append(f"0 {v}")
+                elif v != prev:
+                    pts += [f"{t:.6g} {prev}", f"{t + CODE_EDGE:.6g} {v}"]
+                prev = v
+            out[f"{name}{b}"] = " ".join(pts)
+    return out
 
 
 def vdd_of(pt) -> float:
     return float(pt.vdd)
 
 
-def rising_crossings(t: np.ndarray, v: np.ndarray) -> np.ndarray:
-    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
-def cycle_peaks(t: np.ndarray, v: np.ndarray):
-    """(time, half peak-to-peak) per cycle between rising zero crossings."""
-    tz = rising_crossings(t, v)
-    idx = np.searchsorted(t, tz)
-    out_t, out_a = [], []
-    for a, b in zip(idx[:-1], idx[1:]):
-        seg = v[a:b]
-        if len(seg) > 2:
-            out_t.append(t[b])
-            out_a.append((seg.max() - seg.min()) / 2)
-    return np.array(out_t), np.array(out_a)
-
-
 @dataclass
 class Wave:
-    freq: float            # Hz, over the last `window`
-    amp: float             # differential peak, V
-    idd: float             # mean supply current, A
-    t90: float             # first cycle end with amplitude >= 90 % of final, s
-    extra: dict = field(default_factory=dict)
+    freq: float            # Hz, over the closing span (both settle windows)
+    amp: float             # differential peak, V, over the closing span
+    idd: float             # mean supply current, A, over the closing span
+    t90: float             # first cycle end with amplitude >= 90 % of amp, s
+    windows: dict = field(default_factory=dict)   # the two closing windows (finetank.settle): 'a', 'b'
 
 
-def analyse(data: np.ndarray, window: float) -> Wave:
-    t, vd, ivdd = data[:, 0], data[:, 1], data[:, 2]
-    tend = t[-1]
-    m = t >= tend - window
-    tz = rising_crossings(t[m], vd[m])
-    if len(tz) < 3:
-        return Wave(float("nan"), float(np.ptp(vd[m]) / 2), float(-ivdd[m].mean()), float("nan"))
-    freq = (len(tz) - 1) / (tz[-1] - tz[0])
-    tp, ap = cycle_peaks(t, vd)
-    amp = float(ap[tp >= tend - window].mean()) if np.any(tp >= tend - window) else float("nan")
-    t90 = float(tp[np.argmax(ap >= 0.9 * amp)]) if np.any(ap >= 0.9 * amp) else float("nan")
-    return Wave(float(freq), amp, float(-ivdd[m].mean()), t90)
+def analyse(data: np.ndarray, window: float, probes: list | None = None) -> Wave:
+    """A transient (columns: time, v(vd), i(vdd), then one column per probe label) read over its
+    closing `window`, which is also the settle proof: its two halves, each cut to whole cycles."""
+    t, vd = data[:, 0], data[:, 1]
+    cols = {"idd": -data[:, 2]}
+    cols.update({f"node:{p}": data[:, 3 + k] for k, p in enumerate(probes or [])})
+    w = settle.closing_windows(t, vd, cols, float(t[-1]), window)
+    sp = w["span"]
+    tp, ap = settle.cycle_peaks(t, vd)
+    hit = ap >= 0.9 * sp["amp"]
+    t90 = float(tp[np.argmax(hit)]) if np.any(hit) else float("nan")
+    return Wave(sp["freq"], sp["amp"], sp["idd"], t90, windows={"a": w["a"], "b": w["b"]})

@@ -7,10 +7,10 @@
 Vss vss 0 0
 .param{% for i in range(nc) %} cbv{{ i }}=0{% endfor %}{% for j in range(nf) %} fbv{{ j }}=0{% endfor %}
 {%- for i in range(nc) %}
-Vcb{{ i }} cb{{ i }} 0 {cbv{{ i }}}
+Vcb{{ i }} cb{{ i }} 0 {% if pwl %}PWL({{ pwl['cb%d' % i] }}){% else %}{cbv{{ i }}}{% endif %}
 {%- endfor %}
 {%- for j in range(nf) %}
-Vfb{{ j }} fb{{ j }} 0 {fbv{{ j }}}
+Vfb{{ j }} fb{{ j }} 0 {% if pwl %}PWL({{ pwl['fb%d' % j] }}){% else %}{fbv{{ j }}}{% endif %}
 {%- endfor %}
 X1 vdd vss outp outn{% for i in range(nc) %} cb{{ i }}{% endfor %}{% for j in range(nf) %} fb{{ j }}{% endfor %} dco
 Ed vd 0 outp outn 1

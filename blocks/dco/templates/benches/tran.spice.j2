@@ -1,24 +1,29 @@
-* bench tran: frequency, amplitude, current{% if startup %}, start-up from a supply ramp with noise{% endif %}
+* bench tran: frequency, amplitude, current{% if startup %}, start-up from a supply ramp with noise{% endif %}{% if pwl %}, code steps (PWL code pins) from a supply ramp{% endif %}
 * corner={{ corner }} temp={{ temp }} vdd={{ vdd }} view={{ view }}
 * word = (coarse, fine) in capacitor-on terms: coarse bit 1 = unit on; fine bit 1 = MOS cap at high C
 {% import "benches/_macros.spice.j2" as mac %}
 {% include "benches/_dut.spice.j2" %}
-{%- if startup %}
+{%- if startup or pwl %}
 Vdd vdd 0 PWL(0 0 {{ ramp }} {{ vdd }})
+{%- else %}
+Vdd vdd 0 {{ vdd }}
+{%- endif %}
+{%- if startup %}
 Inp outp 0 trnoise({{ noise_rms }} {{ noise_nt }} 0 0)
 Inn outn 0 trnoise({{ noise_rms }} {{ noise_nt }} 0 0)
 {%- else %}
-Vdd vdd 0 {{ vdd }}
-Ikick outp outn PULSE(0 {{ kick }} 0.02n 0.02n 0.02n 0.2n 1)
+Ikick outp outn PULSE(0 {{ kick }} {{ kick_at }} 0.02n 0.02n 0.2n 1)
 {%- endif %}
 .control
 set wr_singlescale
 setseed {{ seed }}
 {%- for w in words %}
 * word {{ w }}
+{%- if not pwl %}
 {{ mac.set_word(w, vdd, nc, nf) }}
+{%- endif %}
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-wrdata {{ tag }}_{{ loop.index0 }}.txt v(vd) i(vdd)
+wrdata {{ tag }}_{{ loop.index0 }}.txt v(vd) i(vdd) {{ probes }}
 echo "DONE k={{ loop.index0 }}"
 destroy all
 {%- endfor %}
