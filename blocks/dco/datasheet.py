@@ -141,6 +141,31 @@ def fom(res: dict) -> str:
     return "\n".join(lines)
 
 
+def steps_md(blk) -> str:
+    """Settling time of the frequency (+-1 LSB) after the supply ramp and after each code step, per
+    point and view (the freq_settling row's bench); a segment whose end did not settle says so."""
+    from finetank import settle
+    lines = []
+    for view in blk.spec.views:
+        path = BUILD / "results" / "check" / f"{view}.json"
+        if not path.exists():
+            continue
+        for p in json.loads(path.read_text())["points"].values():
+            st = p.get("steps")
+            if not st:
+                continue
+            head = f"{p['corner']} {p['temp_c']:g} C {p['vdd']:g} V {view}"
+            for sg in st["segments"]:
+                a, b = sg["windows"]["a"], sg["windows"]["b"]
+                v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})))
+                ts = "n/a" if math.isnan(sg["settling"]) else f"{sg['settling'] * 1e9:.2f}"
+                lines.append(f"| {head} | {sg['step']} | {sg['freq'] / 1e9:.5f} | {ts} | {v.note} |")
+            lines.append(f"| {head} | LSB band | +-{st['lsb'] / 1e6:.3f} MHz | | |")
+    if not lines:
+        return "not run"
+    return "\n".join(["| point | step | settled f (GHz) | settling (ns) | end of segment |", "|---|---|---|---|---|"] + lines)
+
+
 def va_md() -> str:
     """Verilog-A (OpenVAF) against the Python model and the transistors, per point and word."""
     path = BUILD / "results" / "veriloga.json"
@@ -190,6 +215,7 @@ def sections(blk, img) -> list:
            ("Phase noise vs code (Leeson) with the w^4/R_p^3 trend (LaRocca et al., eq. 5; compared, not a pass mark)",
             f"![pn]({plot_pn(res_full)})"),
            ("Supply pushing (tt, 27 C)", push_md),
+           ("Frequency settling (+-1 LSB) after the supply ramp and each code step", steps_md(blk)),
            ("FoM and FoM_T (as defined in LaRocca et al.)", fom(res_full)),
            ("Extraction (Magic: R + C of the resistance view, the signed-off `extracted` view; C only, `extracted_c`)", pex_md()),
            ("Schematic -> extracted: capacitance of every step (drive bench, differential)", step_shift_md()),
