@@ -120,5 +120,9 @@ reads a model library cut to the transistors we use (-1.5 s a deck). Measured an
 same 36 s), and one OpenVAF compile takes 0.16 s. The next cut needs settled, code-stepped sweeps
 (one settle, then short holds per code), which the switch-node bias of issue 13 makes valid.
 
+Issue 13 (settled benches, `docs/dco/settle.md`): every transient proves it settled before a figure is
+read; the code-stepped `steps` deck (freq_settling) and the 40 ns start-up add ~1140 CPU-s to the
+extracted check points and ~130 to the schematic ones (measured on 8 CPUs): about +10 min on 2 CPUs.
+
 ngspice runs one process per CPU with `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: with its default
 spinning OpenMP wait, several concurrent decks starved each other.
