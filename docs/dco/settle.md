@@ -103,9 +103,10 @@ the not-yet-met list before: core current at 1.98 V, amplitude at ss 125 C 1.62 
 
 Reading: every start-up and every code-stepped deck fails on the switch nodes (150 kOhm to VSS,
 ~75 ns): after the supply ramp they start ~1.3 V high and still move 30-90 mV per window at 40 ns;
-after each coarse step the toggled bits' nodes move 5-30 mV per 2.5 ns. The frequency itself is
-within +-1 LSB 0-2.5 ns after each step in every deck, but the segments are not settled, so no
-settling time is reported. At sf 125 C 1.98 V even the kick-started corner word (0,0) still moves
+after each coarse step the toggled bits' nodes move 5-30 mV per 2.5 ns. Indicative only (the
+segments are not settled, so the row reports no number): the band |f(16,7) - f(16,8)| came out
+3.5-5.5 MHz (inflated by the drift), the frequency entered it 25-36 ns after the supply ramp (never,
+within 40 ns, at tt / ss / fs schematic and fs extracted) and 2-15 ns after the worst code step. At sf 125 C 1.98 V even the kick-started corner word (0,0) still moves
 2.5-8.6 mV on dn3/dn4 between its windows (schematic and extracted), so the current and amplitude
 there are not read. The planted fault pair_third cannot be judged on today's circuit: its control
 (the unfaulted design at ss 125 C, start-up bench) fails the start-up row as "not settled" (word
