@@ -74,6 +74,24 @@ figures:
     brief: {text: "band 2.1-2.6 GHz at tt, ss, ff, -40 and 125 C by some code", min: 2.6}
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125]}
     bench: sweeps
+  band_low_lcorner:
+    description: >-
+      band_low with the spiral at L (1 - u): u is the l_percentile-th percentile of |error| of the
+      model's L estimator (modified Wheeler) against the 50 measured spirals in
+      tests/fixtures/spiral_published.yaml (2.88 % at the 90th). f scales as 1/sqrt(L): the tank's C
+      is unchanged, and the loss term of the resonance, (R/L)^2 ~ omega^2/Q_L^2, moves f by < 0.1 %
+    unit: GHz
+    limit: {max: 2.1}
+    brief: {text: "band 2.1-2.6 GHz at tt, ss, ff, -40 and 125 C by some code (inductor corner L +- u: issue 13)", max: 2.1}
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], l_percentile: 90}
+    bench: sweeps
+  band_high_lcorner:
+    description: band_high with the spiral at L (1 + u), u as in band_low_lcorner
+    unit: GHz
+    limit: {min: 2.6}
+    brief: {text: "band 2.1-2.6 GHz at tt, ss, ff, -40 and 125 C by some code (inductor corner L +- u: issue 13)", min: 2.6}
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], l_percentile: 90}
+    bench: sweeps
   coarse_monotonic:
     description: Coarse codes monotonic (smallest step between adjacent codes, in the direction of the code)
     unit: MHz
