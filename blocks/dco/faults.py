@@ -38,7 +38,11 @@ def _spec_verdict(blk, values: dict, where: str) -> Verdict:
 
 
 def run_pair_third(blk, faulted: bool) -> Verdict:
-    """Pair width cut to a third: no start-up at ss 125 C (start-up and amplitude rows)."""
+    """Pair width cut to a third: no start-up at ss 125 C. The check is whether the oscillator
+    starts at all: the amplitude at the end of the start-up bench's supply-ramp run, on both start-up
+    words, against the spec's started_v (its start-up row's 'never started' threshold). Whether it
+    also settles in time is the start-up row's business (the unfaulted design is on the not-yet-met
+    list there, issue 13), so this fault is judged on start-up itself, beside its control."""
     s = blk.sizing()
     pt = c.Point("ss", 125.0, blk.spec.vdd_typ)
     from .jobs import noise_at
@@ -46,9 +50,11 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
     su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
                   noise_rms=nz["trnoise_rms"], noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0],
                   window=STARTUP_T[1], tag="_fault_pair" if faulted else "_fault_pair_control")
-    from .block import startup_ns
-    return _spec_verdict(blk, {"startup": startup_ns(blk, su), "amplitude": min(r["amp"] for r in su)},
-                         "ss 125 C, start-up bench")
+    v0 = blk.spec.figures["startup"].params["started_v"]
+    dead = [r for r in su if not r["amp"] >= v0]
+    det = ", ".join(f"word {r['coarse']},{r['fine']} ends at {r['amp']:.3g} V" for r in su)
+    return Verdict(not dead, ["startup:none"] if dead else [],
+                   f"ss 125 C, start-up bench ({STARTUP_T[0] * 1e9:g} ns): {det} (started: >= {v0:g} V)")
 
 
 def _tt_result(blk) -> dict:
@@ -115,8 +121,8 @@ def run_spiral_mismatch(blk, faulted: bool) -> Verdict:
 
 
 FAULTS = [
-    Fault("pair_third", "pair finger width cut to a third (schematic)", "spec at ss 125 C",
-          ["spec:startup", "spec:amplitude"], run_pair_third),
+    Fault("pair_third", "pair finger width cut to a third (schematic)", "start-up at ss 125 C",
+          ["startup:none"], run_pair_third),
     Fault("msb_half", "coarse MSB capacitor halved (schematic)", "spec at tt 27 C",
           ["spec:coarse_monotonic", "spec:agreement_schematic"], run_msb_half),
     layout_fault("tank_tail_short", "met4 strap from the tail strap to the outp trunk", "lvs",
