@@ -155,6 +155,70 @@ the spiral's L_eff(f, T). Residual errors: Groszkowski's harmonic shift, df/f = 
 (I_n/I_1)^2/(2Q^2) ~ -(0.167)/(2 * 36) = -0.23 % for a hard-switched pair at Q = 6, and the pair's
 amplitude-dependent C. Both stay below 0.5 %. **Confirmed: 0.5 % schematic, 1 % extracted.**
 
+## 13. Steady state (issue 13): the circuit the settled benches ask for (schematic study, not yet drawn)
+The settled benches (`docs/dco/settle.md`) show what the 12 ns windows from `.op` hid: after a supply
+ramp the switch nodes start ~1.3 V high (the ramp couples through the MiM units) and relax through
+150 kOhm with tau = R (C_mim + C_x) = 150 k x ~0.5 pF ~ 75 ns on the MSB, so neither the start-up nor
+the code-stepped deck settles within its window on today's circuit (on the not-yet-met list, #13).
+The changes below were sized by hand and simulated on the schematic in scratch decks this session;
+they are not in `blocks/dco/` yet, because the layout, LVS and extraction must follow them in the
+same change (the tile has 7.5 um of width and 12 um of height left under 300 x 300 um).
+
+**Switch-node bias to the complement.** Each bit's switch nodes go through res_xhigh_po to cbb<i>,
+the bit's complement from an inverter inside the block: off, they sit at VDD (junctions reverse-biased
+by 1.8 V, V_GS = -1.8 V, no rectification by the tank swing); on, at VSS. Equal time constants per bit
+with the kit's fixed widths, which double from one to the next: 0.35, 0.69, 1.41, 2.85, 5.73 um at one
+L. At L = 17 um: R_LSB = 2000 ohm/sq x 16.94/0.294 = 115 kOhm, C = 30 + ~6 fF, tau = 4.2 ns;
+R_MSB = 2000 x 16.94/5.67 = 6.0 kOhm, C = 16 x 36 fF, tau = 3.5 ns. A 16 -> 15 step moves the off
+junctions' C by ~18 fF per side (0 -> 1.8 V), ~30 MHz, and 2.3 tau = 8 ns brings that inside one
+fine LSB (3 MHz). Loss: the off branch is C_mim in series with (R_b || C_x); with X_x ~ 0.9 kOhm at
+2.4 GHz its series loss is X_x^2/R_b ~ 0.13 kOhm on the MSB, Q_off ~ 12, an equivalent
+~12 kOhm differential across the tank at code 0 (R_p there is 0.7-0.9 kOhm: -6 %), nothing at code
+31 where the amplitude row binds. Simulated (schematic, tt 27 C 1.8 V): off nodes at 1.79-1.80 V;
+the 16 -> 15 step within 0.06 MHz of its final value 20-25 ns after the step; f at (0, 8) 2.770 GHz
+against 2.667 GHz today (+3.8 %: the reverse-biased off junctions have less C), which is the tuning
+range the inductor corner (L +- 2.88 %, section 1 and `band_*_lcorner`) needs.
+
+**A reference whose current does not follow VDD: constant-gm (beta multiplier).** MREF (diode, the
+tail's mirror reference) and MBN2 (K = 8 times its W/L, source on res_xhigh_po RS), pfet mirror
+MBP1/MBP2, start-up (weak pfet pull-up of a sense node, an nfet that pulls it down once the tail
+gate is up, a kick nfet on the pfet gate). I = 2 (1 - 1/sqrt(K))^2 / (mu C_ox (W/L)_REF RS^2): set by
+RS and mu only, so it rises with temperature as T^1.5 (x 1.75 from -40 to 125 C, simulated 1.46 ->
+2.56 mA at ss 1.8 V), which is what the tank needs: R_p falls with temperature (met5 TCR, switch
+R_on), and the simulated amplitude of word (31, 15) stays 0.43-0.52 V from -40 to 125 C. Supply:
+the reference amplifies a mirror error delta by 1 + 1/(1 - 1/sqrt(K)) (3 at K = 4, 2.55 at K = 8);
+today's 0.5 um devices at 1.62 V leave MBN2 at V_DS 0.21 V against V_dsat 0.17 V (+10 %), the pfet
+mirror +4 %, the tail +3 %: +17 % from 1.62 to 1.98 V (simulated). Pfet W/L 64 (V_ov 0.22 V), MBN2
+8/1 with K = 8, tail L = 1 um bring it to +6 to +7 % (simulated 2.46 -> 2.64 mA at ss 125 C, with the
+whole bias). Proposed sizes: tail 60 x 4/1 um from MREF 2 x 4/1 (ratio 30), MBN2 8 x 8/1, RS
+res_xhigh_po_2p85 L = 3.41 um, pfets 16 x 4/1 each, start-up 0.42/4, 2/0.5, 2/0.15.
+
+**Tail-gate filter.** RF (res_xhigh_po_1p41, L = 1.6 um, 2.4 kOhm) into the tail's own gate
+capacitance (60 x 4/1 um, 1.33 pF) plus a 5 x 5 um MOS capacitor: 1.5 pF, corner 44 MHz (18 MHz with
+the reference's output resistance). It keeps the reference's noise around 2 f0 (x 30 through the
+mirror) off the tail; a lower corner would make the start-up slower than 20 ns (settling 0.87 V to
+2 mV takes 6 tau).
+
+Simulated with these sizes (schematic, settled, noise start; all 45 points for the current by .op):
+
+| point | current (mA) | amplitude (31, 15) (V) | t90 (ns) |
+|---|---|---|---|
+| ss 125 C 1.62 V | 2.46 | 0.445 | 19.5 |
+| ss 125 C 1.98 V | 2.64 | 0.489 | 11.5 |
+| ff 125 C 1.98 V | 2.54 | 0.467 | 9.5 |
+| ss -40 C 1.62 V | 1.42 | 0.507 | 14.1 |
+| worst of 45 (.op) | 2.63 (ss 125 C 1.98 V) | | |
+
+What it still lacks, with numbers: the start-up (19.5 ns at ss 125 C 1.62 V) has 2.5 % margin, not
+the issue's 10 %; the current has 2.6 % margin to 2.7 mA (12 % to 3 mA); the bias settles to 2 mV
+only 30-56 ns after the supply ramp (the reference's slow mode, tau 10-15 ns), which the start-up
+bench's settle proof must wait for; the gate area grows by ~270 um^2 (tail 60 fingers, pfets).
+Caveat for silicon: ngspice applies no TC to xhigh_po (its body resistor is a behavioural
+expression; the model card's tc1 = -2.47e-3/K is not used): with it, RS would fall 22 % at 125 C and
+the current would rise a further x 1.6 there. The next step is the layout of these devices (the
+inverters and a VDD rail through the coarse bank, the bias cell and a two-row tail in the right
+column), then the extracted view at the 45 points.
+
 ## Summary
 | row | brief | decision |
 |---|---|---|
