@@ -18,7 +18,8 @@ def op_current(lib, corner, tmp_path, name):
     for k, f in enumerate(fets):
         pol = "n" if "nfet" in f else "p"
         lines.append(f"X{k} d g 0 0 {f} W=1 L=0.15" if pol == "n" else f"X{k} 0 g d d {f} W=1 L=0.15")
-    lines += [".control", "op", "print i(V1)", "quit", ".endc", ".end"]
+    # mismatch draws: the netlist is parsed (first draw) before .control runs, so seed, then redraw
+    lines += [".control", "setseed 7", "reset", "op", "print i(V1)", "quit", ".endc", ".end"]
     (d / "op.cir").write_text("\n".join(lines) + "\n")
     r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, capture_output=True, text=True, timeout=300)
     m = re.search(r"i\(v1\)\s*=\s*([-+0-9.eE]+)", r.stdout)
@@ -30,6 +31,4 @@ def op_current(lib, corner, tmp_path, name):
 def test_subset_library_matches_the_kit(corner, tmp_path):
     a = op_current(sim.kit_lib(), corner, tmp_path, "kit")
     b = op_current(sim.model_lib(), corner, tmp_path, "subset")
-    assert a != 0 and (a == b or corner.endswith("_mm")), (a, b)
-    if corner.endswith("_mm"):          # mismatch draws are random per run: same order of magnitude
-        assert abs(b / a - 1) < 0.2
+    assert a != 0 and a == b, (a, b)
