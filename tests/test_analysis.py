@@ -96,6 +96,6 @@ def test_settle_probe_missing_from_a_view_is_loud():
     s = c.load_sizing()
     assert set(c.probes("schematic", s)) == set(s["settle_probes"])
     assert c.probes("schematic", s)["tail"] == "v(x1.tail)"
-    s = dict(s, settle_probes=s["settle_probes"] + ["ngate"])
-    with pytest.raises(c.ProbeError, match=r"settle probe missing from the schematic view .*'ngate'"):
+    s = dict(s, settle_probes=s["settle_probes"] + ["nbias2"])
+    with pytest.raises(c.ProbeError, match=r"settle probe missing from the schematic view .*'nbias2'"):
         c.probes("schematic", s)

@@ -135,3 +135,37 @@ def test_pair_row_slots_and_met3_breaks():
     with pytest.raises(ValueError, match="adjacent met3"):
         B.mos_row(Canvas(), "T", 0.0, 0.0, devs, 2.5, 0.15, {"t": geo, "b": geo}, 1.33,
                   ["outn", "outp", "tail"], m3_nets=("outn", "outp"))
+
+
+# ----------------------------------------------------------------- guard ring: every diffusion enclosed
+def _ring(x0, y0, x1, y1, w=0.3, gap=None):
+    """Four tap rectangles round a box (gap: leave a gap of that width in the top side)."""
+    import gdstk
+    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
+    if gap:
+        xm = (x0 + x1) / 2
+        sides += [(x0 - w, y1, xm - gap / 2, y1 + w), (xm + gap / 2, y1, x1 + w, y1 + w)]
+    else:
+        sides.append((x0 - w, y1, x1 + w, y1 + w))
+    return [gdstk.rectangle((a, b), (c, d)) for a, b, c, d in sides]
+
+
+def test_every_diffusion_enclosed_by_some_tap_ring():
+    import gdstk
+    from finetank.layout.checks import enclosed_by_tap
+    d1, d2 = gdstk.rectangle((1, 1), (2, 2)), gdstk.rectangle((11, 1), (12, 2))
+    # each device in its own ring
+    assert enclosed_by_tap(_ring(0, 0, 3, 3) + _ring(10, 0, 13, 3), [d1, d2])["pass"]
+    # one shared ring round both
+    assert enclosed_by_tap(_ring(0, 0, 13, 3), [d1, d2])["pass"]
+    # a ring with a 0.5 um gap: the flood reaches its device
+    r = enclosed_by_tap(_ring(0, 0, 3, 3, gap=0.5) + _ring(10, 0, 13, 3), [d1, d2])
+    assert not r["pass"] and r["not_enclosed"] == [[1.0, 1.0, 2.0, 2.0]]
+    # a device outside every ring
+    r = enclosed_by_tap(_ring(0, 0, 3, 3), [d1, d2])
+    assert not r["pass"] and r["not_enclosed"] == [[11.0, 1.0, 12.0, 2.0]]
+    # a ring drawn as one non-rectangular polygon (an L and its mirror) still encloses
+    ell = [gdstk.Polygon([(-0.3, -0.3), (3.3, -0.3), (3.3, 0), (0, 0), (0, 3.3), (-0.3, 3.3)]),
+           gdstk.Polygon([(3.3, 3.3), (-0.3, 3.3), (-0.3, 3.0), (3.0, 3.0), (3.0, -0.3), (3.3, -0.3)])]
+    assert enclosed_by_tap(ell, [d1])["pass"]
+    assert not enclosed_by_tap([], [d1])["pass"] and not enclosed_by_tap(ell, [])["pass"]

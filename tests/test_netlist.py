@@ -15,8 +15,20 @@ def test_sim_view_has_every_block():
     body = dco_body(netlist.render_dut(p, "sim"))
     assert re.search(r"^XL outp outn VDD VSS spiral_lumped$", body, re.M)
     assert re.search(r"^XM1 outp outn tail VSS sky130_fd_pr__nfet_01v8 ", body, re.M)
-    assert re.search(r"^XRREF VDD nbias VSS sky130_fd_pr__res_xhigh_po ", body, re.M)
-    assert re.search(r"^XMTAIL tail nbias VSS VSS sky130_fd_pr__nfet_01v8 ", body, re.M)
+    # constant-gm reference (pfet mirror, MREF diode, MBN2 on RS), start-up, tail-gate filter
+    for dev in (r"XMBP1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 ", r"XMBP2 nbias pg VDD VDD sky130_fd_pr__pfet_01v8 ",
+                r"XMREF nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 ", r"XMBN2 pg nbias ns VSS sky130_fd_pr__nfet_01v8 ",
+                r"XRS ns VSS VSS sky130_fd_pr__res_xhigh_po_\w+ ", r"XMSU3 pg su VSS VSS ",
+                r"XRF nbias ngate VSS sky130_fd_pr__res_xhigh_po_\w+ ",
+                r"XMTAIL tail ngate VSS VSS sky130_fd_pr__nfet_01v8 "):
+        assert re.search("^" + dev, body, re.M), dev
+    # the switch nodes biased through res_xhigh_po to the bit's complement, made inside the block
+    for i in range(5):
+        assert re.search(rf"^XMIP{i} cbb{i} cb{i} VDD VDD sky130_fd_pr__pfet_01v8 ", body, re.M)
+        assert re.search(rf"^XRBP{i} dp{i} cbb{i} VSS sky130_fd_pr__res_xhigh_po_\w+ ", body, re.M)
+    # binary resistor widths: one time constant per bit
+    assert [re.search(rf"^XRBN{i} \S+ \S+ VSS sky130_fd_pr__res_xhigh_po_(\w+) ", body, re.M).group(1)
+            for i in range(5)] == ["0p35", "0p69", "1p41", "2p85", "5p73"]
     assert len(re.findall(r"^XCP\d ", body, re.M)) == 5 and len(re.findall(r"^XMFP\d ", body, re.M)) == 4
     assert re.search(r"XCP4 outp dp4 sky130_fd_pr__cap_mim_m3_1 .* m=16", body)
 

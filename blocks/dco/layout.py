@@ -9,12 +9,21 @@ from finetank.layout import shapes as B
 from finetank.layout.canvas import Canvas
 from finetank.layout.probe import key, probe
 from finetank.layout.shapes import TRACK_P
-from . import netlist
+from . import layout_bias as LB, netlist
 
-RES0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
+PFET = "sky130_fd_pr__pfet_01v8"
 SPIRAL_PORT_NETS = {"P1": "outp", "P2": "outn", "CT": "VDD"}     # the DCO's nets on the spiral's ports
 PAIR_MISSIZE_DL = 0.05   # um: the pair_missized fault draws the pair this much longer than its netlist
-XHIGH_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+# switch-node bias: the bits' complement inverters sit above the tile's ring at its left end, each
+# bit's cb (met3) and cbb (met4) run in a lane between the ring and the first cap group, and the cbb
+# tracks (met2) run under the bias resistors (docs/dco/hand-analysis.md, section 13)
+LANE_X0 = 2.6            # first lane (um)
+LANE_P = 0.85            # lane pitch: a 0.52 um via pad beside a 0.3 um line keeps > 0.3 um spacing
+CBB_P = 0.6              # cbb track pitch (met2, 0.3 um wide)
+INV_X0 = 3.5             # first inverter column centre
+INV_NY = 5.8             # nfet centre above the ring's top edge (its gate via clears the lane jogs)
+INV_GAP = 1.15           # nfet cell top to pfet cell bottom (nwell to the nfet's p-tap ring)
+VDD_Y = 2.0              # VDD line (met2) above the ring's top edge
 
 # S/D track plans of the rows (met2 width / pitch, um): the switch and tail rows have room for wide
 # tracks (their stripes are 4-7 um); the pair row's 2.5 um fingers keep the minimum plan
@@ -45,25 +54,10 @@ FAULTS = {
 }
 
 
-def rref_device(w: float) -> str:
-    for ww, suf in XHIGH_FIXED.items():
-        if abs(w - ww) < 1e-6:
-            return f"sky130_fd_pr__res_xhigh_po_{suf}"
-    raise ValueError(f"rref.w={w} has no fixed-width xhigh_po gencell; use one of {list(XHIGH_FIXED)}")
-
-
 def ref_netlist(sizing: dict) -> str:
-    """LVS reference = netlist.render_dut(sizing, 'lvs'), with the reference resistor named by its
-    fixed-width cell (Magic has no generic res_xhigh_po gencell)."""
-    txt = netlist.render_dut(sizing, "lvs")
-    w = sizing["rref"]["w"]
-    out = []
-    for line in txt.splitlines():
-        if line.startswith("XRREF") and "sky130_fd_pr__res_xhigh_po " in line:
-            line = line.replace("sky130_fd_pr__res_xhigh_po ", rref_device(w) + " ")
-            line = " ".join(t for t in line.split() if not t.upper().startswith("W="))
-        out.append(line)
-    return "\n".join(out) + "\n"
+    """LVS reference = netlist.render_dut(sizing, 'lvs') (its resistors are the kit's fixed-width
+    res_xhigh_po cells, the ones Magic draws)."""
+    return netlist.render_dut(sizing, "lvs")
 
 
 def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str | None = None,
@@ -90,8 +84,13 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         want(f"fine{side}", B.NFET, B.nfet_params(fi["w"], fi["l"], side))
     want("unit", B.MIM, {"w": co["mim_w"], "l": co["mim_w"]})
     want("fixed", B.MIM, {"w": fx["mim_w"], "l": fx["mim_w"]})
-    want("rbias", RES0P35, {"l": co["rbias_l"], "guard": 0})
-    want("rref", rref_device(S["rref"]["w"]), {"l": S["rref"]["l"], "guard": 0})
+    for i in range(co["bits"]):
+        want(f"rbias{i}", netlist.xhigh_device(co["rbias_w"][i]), {"l": co["rbias_l"], "guard": 0})
+    inv = {"nf": 1, "guard": 1, "l": co["inv_l"]}
+    want("invn", B.NFET, dict(inv, w=co["inv_n_w"], topc=0, botc=1))     # gate contact below
+    want("invp", PFET, dict(inv, w=co["inv_p_w"], topc=1, botc=0))       # gate contact above
+    want("reft", B.NFET, B.nfet_params(tl["w_ref"], tl["l"], "t"))
+    var.update(LB.variants(S))          # the bias cell's devices
     geo_all = probe(list(var.values()), workdir)
     G = {n: geo_all[key(*v)] for n, v in var.items()}
     cv = Canvas()
@@ -116,7 +115,8 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     cgap = tech.snap(max(r["m3_s"], r["capm_s"] - insets) + 0.1)
     upitch = unit_w + cgap
     fix_m3 = B._bb(G["fixed"]["layers"]["m3"])
-    x = 4.0
+    lanes = [tech.snap(LANE_X0 + k * LANE_P) for k in range(co["bits"])]
+    x = tech.snap(lanes[-1] + 0.35 + 1.0)
     groups = []
     order = list(range(co["bits"]))[::-1]
     chan = None
@@ -146,14 +146,14 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     y_nrow = y_outn + bus_w / 2 + 1.0 - cell_h["unit"][1]  # cell origin y (N row)
     n_top = y_nrow + cell_h["unit"][3]
     y_vss = n_top + 1.5                # VSS rail centre (met1)
-    rb = G["rbias"]
-    rb_bb = rb["bbox"]
-    rb_m1 = sorted(rb["layers"]["m1"], key=lambda q: q[1])
-    y_rb = y_vss + 1.0 - rb_m1[0][1]   # resistor origin
-    rb_top = y_rb + rb_m1[-1][3]
-    rb_topc = y_rb + (rb_m1[-1][1] + rb_m1[-1][3]) / 2
-    y_tap = y_rb + rb_bb[3] + 1.1
-    sw_y0 = y_rb + rb_bb[3] + 2.6    # switch diffusion bottom
+    y_cbb = [tech.snap(y_vss + 0.9 + k * CBB_P) for k in range(co["bits"])]   # cbb<k> tracks (met2)
+    rbs = [G[f"rbias{i}"] for i in range(co["bits"])]
+    rb_m1s = [sorted(g_["layers"]["m1"], key=lambda q: q[1]) for g_ in rbs]
+    # resistor origin: every bottom terminal 0.45 um above the last cbb track
+    y_rb = tech.snap(y_cbb[-1] + 0.6 - min(m[0][1] for m in rb_m1s))
+    rb_bbtop = max(g_["bbox"][3] for g_ in rbs)
+    y_tap = y_rb + rb_bbtop + 1.1
+    sw_y0 = y_rb + rb_bbtop + 2.6    # switch diffusion bottom
     swg = B.nfet_geo(G["swt"])
     sw_top = sw_y0 + (swg["pad"][3] - swg["diff"][1]) + 0.4
     y_cb0 = sw_top + 0.6
@@ -164,6 +164,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     xr0 = x_coarse_end + 4.0            # right column
     # ---------------------------------------------------------------- coarse bank drawing
     ppitch = pitch("sw")
+    lane_y = {}                         # bit -> (its cb line y, its cbb track y, its lane x)
     for gi, g in enumerate(groups):
         cell = g["cell"]
         m3 = B._bb(G[cell]["layers"]["m3"])
@@ -187,8 +188,13 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
             for a, b in zip(xs, xs[1:]):      # join bottom plates (met3) in the gaps
                 if b + m3[0] > a + m3[2]:
                     cv.paint("m3", (a + m3[2] - 0.05, yo + m3[1], b + m3[0] + 0.05, yo + m3[3]))
-        g["xdn"] = g["x0"] + 0.8
-        g["xdp"] = g["x1"] - 0.8
+        if g["bit"] != "F":
+            # bias resistors at the group's ends (cell bbox 0.2 um inside), their top terminals on
+            # the dn sheet (RBN) and the dp track (RBP)
+            bb = rbs[g["bit"]]["bbox"]
+            g["xdn"], g["xdp"] = tech.snap(g["x0"] + 0.2 - bb[0]), tech.snap(g["x1"] - 0.2 - bb[2])
+            if g["xdn"] + bb[2] + 0.4 > g["xdp"] + bb[0]:
+                raise ValueError(f"bias resistors of bit {g['bit']} do not fit in its cap group")
         if g["bit"] == "F":
             # fixed caps: bottom plates to the VSS rail
             for yo, ya in ((y_prow, y_prow + m3[1] + 0.1), (y_nrow, y_nrow + m3[3] - 0.1)):
@@ -197,6 +203,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
                 cv.via(xv, y_vss, "m1", "m3")
             continue
         i = g["bit"]
+        y_line = y_cb0 + gi * TRACK_P
         # dn: N row met3 up to the switch row; dp: P row down to the resistor top
         sw_n = cu[i]["sw_m"]
         devs = [(f"dp{i}", f"cb{i}", f"dn{i}", "t")] * sw_n
@@ -220,19 +227,27 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         cv.paint("m3", (g["x0"], y_dp - hw, g["x1"], y_prow + m3[1] + 0.1))
         # bias resistors under the cap group's ends: RBN to the dn sheet (via), RBP by met1 up to
         # the dp track's extension (the dn sheet covers the resistors)
+        rb, rb_m1 = rbs[i], rb_m1s[i]
+        rb_topc = y_rb + (rb_m1[-1][1] + rb_m1[-1][3]) / 2
+        bot = rb_m1[0]
         for nm, xv, net in (("RBN", g["xdn"], "dn"), ("RBP", g["xdp"], "dp")):
-            cv.inst(RES0P35, f"{nm}{i}", var["rbias"][1], xv, y_rb, rb)
+            cv.inst(var[f"rbias{i}"][0], f"{nm}{i}", var[f"rbias{i}"][1], xv, y_rb, rb)
             if nm == "RBN":
                 cv.via(xv, rb_topc, "m1", "m3")
             else:
                 cv.vwire("m1", xv, rb_topc - 0.2, y_dp, 0.4)
                 if not (fault == "net_open" and i == 0):
                     cv.via(xv, y_dp, "m1", "m2")
-            bot = rb_m1[0]
-            cv.paint("m1", (xv + bot[0], y_vss, xv + bot[2], y_rb + bot[3]))
+            # bottom terminal down to the bit's cbb track
+            cv.vwire("m1", xv, y_cbb[i] - 0.2, y_rb + bot[3], 0.4)
+            cv.via(xv, y_cbb[i], "m1", "m2")
+        # the bit's lanes: cb (met3) from its cb line, cbb (met4) down to its cbb track
+        cv.via(lanes[gi], y_line, "m2", "m3")
+        cv.hwire("m2", lanes[gi] - 0.25, g["xdp"] + 0.25, y_cbb[i], 0.3)
+        cv.via(lanes[gi], y_cbb[i], "m2", "m4")
+        lane_y[i] = (y_line, y_cbb[i], lanes[gi])
         # gate bus -> cb line (met2) -> left edge
         yb, _ = info["bus"][f"cb{i}"]
-        y_line = y_cb0 + gi * TRACK_P
         cv.via(xg, yb, "m1", "m2")
         cv.vwire("m2", xg, yb, y_line + 0.15, 0.3)
         cv.hwire("m2", 0.0, xg + 0.15, y_line, 0.3)
@@ -339,24 +354,28 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     p_top_y = max(q[2][3] for q in pinfo["pads"]) + 0.5
     cv.vwire("m4", x_tn, y_outn, p_top_y, TRUNK_W)
     cv.vwire("m4", x_tp, finfo["bus"]["outp"][0] - 0.5, y_outp, TRUNK_W)
-    # tail row: REF, TAIL x n, dummies at the right
-    tdevs = [("nbias", "nbias", "VSS", "t")] * tl["fingers_ref"] + [("tail", "nbias", "VSS", "t")] * tl["fingers_tail"]
-    tdevs += [("VSS", "VSS", "VSS", "b")] * tl["dummies"]
+    # tail row: the bias cell's diode MREF at the left, then the tail fingers, dummies at the right
+    tdevs = [("tail", "ngate", "VSS", "t")] * tl["fingers_tail"] + [("VSS", "VSS", "VSS", "b")] * tl["dummies"]
     tp = pitch("tail")
     y_t = p_top_y + 2.6
-    tx0 = x_tn + 6.0
-    x_nb = tx0 - 2.0
+    x_ref = x_tn + 6.0
+    tx0 = x_ref + 2 * tp
+    x_ng = x_ref + tp                 # the tail gate bus reaches left to here, for the ngate via
     tinfo = B.mos_row(cv, "MT", tx0, y_t, tdevs, tl["w_finger"], tl["l"], {"t": G["tailt"], "b": G["tailb"]},
-                      tp, ["VSS", "nbias", "tail"],
-                      ext={"nbias": (x_nb, x_nb), "VSS": (W - 1.5, W - 1.5)},
+                      tp, ["VSS", "tail"], ext={"VSS": (W - 1.5, W - 1.5)}, gate_ext={"ngate": (x_ng, x_ng)},
                       m3_nets=("VSS", "tail"), m3_ext=("VSS",), **TAIL_TRACKS)
+    x_nb = x_ref - 1.2                # MREF's diode tie (gate bus <-> its nbias track)
+    rinfo = B.mos_row(cv, "MR", x_ref, y_t, [("nbias", "nbias", "VSS", "t")], tl["w_ref"], tl["l"],
+                      {"t": G["reft"]}, tp, ["VSS", "nbias"], ext={"VSS": (x_ref, tx0), "nbias": (x_nb, x_nb)},
+                      **TAIL_TRACKS)
     # the tail's DC current leaves on the met3-doubled VSS track, down a via array to the pin (a
     # shared m2-only run and one via1 raised every source, the reference's too, by ~30 mV)
     cv.via_array(W - 1.5, tinfo["tracks"]["VSS"], "m1", "m3", 1.0, TAIL_TRACKS["track_w"] - 0.1)
-    # nbias: gate bus <-> track at x_nb
-    yb = tinfo["bus"]["nbias"][0]
-    cv.via(x_nb, tinfo["tracks"]["nbias"], "m1", "m2")
-    cv.vwire("m1", x_nb, tinfo["tracks"]["nbias"], yb + 0.1, 0.4)
+    # MREF is a diode: gate bus <-> its nbias track, left of it
+    yb = rinfo["bus"]["nbias"][0]
+    cv.via(x_nb, rinfo["tracks"]["nbias"], "m1", "m2")
+    cv.vwire("m1", x_nb, rinfo["tracks"]["nbias"], yb + 0.1, 0.4)
+    cv.hwire("m1", x_nb, x_ref, yb, 0.33)
     B.tap_strip(cv, x_tn + 2.0, W - 1.5, p_top_y + 0.9)
     # tail connection: a via stack in each empty slot of the pair row, met4 up to a met4 strap over
     # the tap strip, and down onto the tail row's met3 tail track at its via2 sites
@@ -377,15 +396,36 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         cv.hwire("m4", max(xs_strap), x_tp, y_strap, TAIL_M4_W)
     if tinfo["x"][-1] + 2 > x_tail:
         raise ValueError("tail row too wide")
-    # reference resistor: bottom terminal on the nbias bus, top terminal to VDD
-    rr = G["rref"]
-    rr_m1 = sorted(rr["layers"]["m1"], key=lambda q: q[1])
-    x_rr = x_nb - 2.0
-    y_rr = yb - (rr_m1[0][1] + rr_m1[0][3]) / 2
-    cv.inst(var["rref"][0], "RREF", var["rref"][1], x_rr, y_rr, rr)
-    cv.hwire("m1", x_rr, x_nb, yb, 0.33)
-    rr_top = (x_rr, y_rr + (rr_m1[-1][1] + rr_m1[-1][3]) / 2)
-    y_top_act = max(y_outp + bus_w / 2, y_rr + rr["bbox"][3]) + 1.5
+    # bias cell (constant-gm reference, start-up, tail-gate filter) above the tail row
+    t_top = max(q[2][3] for q in tinfo["pads"] + rinfo["pads"]) + 1.0
+    bx0 = tech.snap(x_tn + TRUNK2_OFF + TRUNK_W / 2 + 1.0)
+    bias = LB.draw_bias(cv, G, var, S, bx0, tech.snap(t_top))
+    bb = bias["bbox"]
+    if bb[2] > x_tp - TRUNK_W / 2 - 1.0:
+        raise ValueError(f"bias cell too wide for the right column: {bb} (right limit {x_tp - TRUNK_W / 2 - 1.0})")
+    port = {n: ((r[0] + r[2]) / 2, (r[1] + r[3]) / 2, lay) for n, (lay, r) in bias["ports"].items()}
+    # nbias: MREF's gate bus -> met2 up to the port; ngate: the tail's gate bus -> met3 jog -> port
+    px, py, play = port["nbias"]
+    y_j = tech.snap(t_top - 0.5)
+    cv.via(x_nb, yb, "m1", "m2")
+    cv.vwire("m2", x_nb, yb, y_j, 0.3)
+    cv.hwire("m2", x_nb - 0.15, px + 0.15, y_j, 0.3)
+    cv.vwire("m2", px, y_j, py, 0.3)
+    _via_between(cv, px, py, "m2", play)
+    gx, gy, glay = port["ngate"]
+    ytb = tinfo["bus"]["ngate"][0]
+    xg_t = x_ng
+    cv.via(xg_t, ytb, "m1", "m3")
+    cv.vwire("m3", xg_t, ytb, y_j - 0.6, 0.3)
+    cv.hwire("m3", min(xg_t, gx) - 0.15, max(xg_t, gx) + 0.15, y_j - 0.6, 0.3)
+    cv.vwire("m3", gx, y_j - 0.6, gy, 0.3)
+    _via_between(cv, gx, gy, glay, "m3")
+    # VSS: the cell's port -> met2 right to the guard ring's right edge
+    vx, vy, vlay = port["VSS"]
+    _via_between(cv, vx, vy, vlay, "m2")
+    cv.hwire("m2", vx, W - 1.5, vy, 0.4)
+    cv.via(W - 1.5, vy, "m1", "m2")
+    y_top_act = max(y_outp + bus_w / 2, bb[3]) + 1.5
     # ---------------------------------------------------------------- guard ring, spiral, shield
     ring = (1.5, 1.5, W - 1.5, y_top_act)
     if guard_ring:
@@ -415,9 +455,11 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     edge_pin("VDD", "m4", (W - 1.0, cyv - 1.5, W, cyv + 1.5), use="POWER")
     x_vdd = W - 5.0
     cv.via(x_vdd, cyv, "m3", "m4")
-    cv.vwire("m3", x_vdd, rr_top[1], cyv, 0.8)
-    cv.hwire("m3", rr_top[0], x_vdd, rr_top[1], 0.6)
-    cv.via(rr_top[0], rr_top[1], "m1", "m3")
+    vdx, vdy, vdlay = port["VDD"]
+    _via_between(cv, vdx, vdy, vdlay, "m3")
+    cv.hwire("m3", vdx, x_vdd, vdy, 0.6)
+    cv.vwire("m3", x_vdd, min(vdy, ring[3] + VDD_Y) - 0.3, cyv, 0.8)
+    inverters(cv, G, var, groups, lane_y, ring[3], x_vdd)
     # fixed caps beside the spiral: P cap just above the ring (top plate down to the outp bus),
     # N cap above it (top plate to a met5 riser down to the outn bus); bottom plates (met3) joined
     # by one met3 vertical down to the ring top (VSS)
@@ -453,5 +495,98 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     return cv
 
 
+def _via_between(cv: Canvas, x: float, y: float, a: str, b: str):
+    """Via stack between layers a and b (either order); nothing when they are the same layer."""
+    if a != b:
+        lo, hi = sorted((a, b), key=tech.STACK.index)
+        cv.via(x, y, lo, hi)
+
+
 def TR(n):
     return n * B.TRACK_P
+
+
+def inverters(cv: Canvas, G: dict, var: dict, groups: list, lane_y: dict, yt: float, x_vdd: float):
+    """The bits' complement inverters above the ring's top edge yt, one column per cap group (left to
+    right as the groups), each pfet over its nfet (gencells with their own tap rings, chained in li:
+    the nfets' p-tap rings to VSS, the pfets' n-tap rings to VDD; the pfets' nwells abut). The nfet's
+    gate contact is below it, the pfet's above; a met2 line joins them. A bit's cb lane (met3) lands
+    on its nfet's gate, its cbb lane (met4) on the drain strap between the two devices; lane k jogs
+    below lane k-1, so no lane crosses another. VDD: a met2 line from the riser at x_vdd."""
+    gn, gp = G["invn"], G["invp"]
+    pit = tech.snap(gp["bbox"][2] - gp["bbox"][0])
+    yn = yt + INV_NY
+    yp = tech.snap(yn + gn["bbox"][3] + INV_GAP - gp["bbox"][1])
+    ymid = tech.snap((yn + gn["bbox"][3] + yp + gp["bbox"][1]) / 2)
+    n = len(groups)
+    xcs = [tech.snap(INV_X0 + k * pit) for k in range(n)]
+    dn_off, li_w = 0.45, 0.17           # drain strap (met1, 0.3 um) right of the column centre
+    ring = {}
+    for nm, geo in (("n", gn), ("p", gp)):
+        li = geo["layers"]["li"]
+        ring[nm] = (min(q[1] for q in li), max(q[3] for q in li), min(q[0] for q in li), max(q[2] for q in li))
+    for k, g in enumerate(groups):
+        i, xc = g["bit"], xcs[k]
+        cv.inst(var["invn"][0], f"MIN{i}", var["invn"][1], xc, yn, gn)
+        cv.inst(var["invp"][0], f"MIP{i}", var["invp"][1], xc, yp, gp)
+        for y0, geo in ((yn, gn), (yp, gp)):
+            d = B._bb(geo["layers"]["diff"])
+            yc = y0 + (d[1] + d[3]) / 2
+            cv.paint("li", (xc + ring["n"][2] + 0.05, yc - li_w / 2, xc - 0.2, yc + li_w / 2))  # source -> ring
+        pad_n = min(gn["layers"]["m1"], key=lambda q: q[1])        # nfet gate pad (lowest met1)
+        pad_p = max(gp["layers"]["m1"], key=lambda q: q[3])        # pfet gate pad (highest met1)
+        # nfet gate: met1 down out of its ring, via stack to met3 (the cb lane)
+        yv = yn + ring["n"][0] - 0.45
+        cv.paint("m1", (xc + pad_n[0], yv, xc + pad_n[2], yn + pad_n[3]))
+        _via1(cv, xc, yv)
+        _via2(cv, xc, yv)
+        # pfet gate: via1 on its pad; met2 from the nfet's gate via up to it
+        yg_p = yp + (pad_p[1] + pad_p[3]) / 2
+        _via1(cv, xc, yg_p)
+        cv.vwire("m2", xc, yv, yg_p, 0.14)
+        # drains: met1 strap from the nfet's right stripe to the pfet's, the cbb via stack between
+        cv.vwire("m1", xc + dn_off, yn + 0.3, yp - 0.5, 0.3)
+        _via1(cv, xc + dn_off, ymid)
+        _via2(cv, xc + dn_off, ymid)
+        cv.via(xc + dn_off, ymid, "m3", "m4")
+        # lanes: jog rows below the nfets' gate vias, lane k's under lane k-1's
+        y_line, y_cbb, xl = lane_y[i]
+        yj = tech.snap(yt + 0.9 + (n - 1 - k) * 0.6)
+        cv.vwire("m3", xl, y_line, yj + 0.15, 0.3)
+        cv.hwire("m3", xl - 0.15, xc + 0.15, yj, 0.3)
+        cv.vwire("m3", xc, yj - 0.15, yv, 0.3)
+        cv.vwire("m4", xl, y_cbb, yj + 0.15, 0.3)
+        cv.hwire("m4", xl - 0.15, xc + dn_off + 0.15, yj, 0.3)
+        cv.vwire("m4", xc + dn_off, yj - 0.15, ymid, 0.3)
+    # ring chains (li, along the rings' bottom edges), each tied by one contact: VSS on the left
+    # (met1 down to the tile ring's top edge), VDD on the right (met1 down to the VDD line)
+    for nm, y0 in (("n", yn), ("p", yp)):
+        cv.paint("li", (xcs[0] + ring[nm][2], y0 + ring[nm][0], xcs[-1] + ring[nm][3], y0 + ring[nm][0] + li_w))
+    x_vss_t, x_vdd_t = tech.snap(xcs[0] - 1.2), tech.snap(xcs[-1] + 1.4)
+    xr_n, xr_p = xcs[0] + ring["n"][2] + li_w / 2, xcs[-1] + ring["p"][3] - li_w / 2
+    cv.via(xr_n, yn, "li", "m1")
+    cv.hwire("m1", x_vss_t - 0.2, xr_n, yn, 0.3)
+    cv.vwire("m1", x_vss_t, yt, yn + 0.15, 0.4)
+    cv.via(xr_p, yp, "li", "m1")
+    cv.hwire("m1", xr_p, x_vdd_t + 0.2, yp, 0.3)
+    y_vl = yt + VDD_Y
+    cv.vwire("m1", x_vdd_t, y_vl, yp + 0.15, 0.4)
+    cv.via(x_vdd_t, y_vl, "m1", "m2")
+    cv.hwire("m2", x_vdd_t - 0.3, x_vdd + 0.3, y_vl, 0.6)
+    cv.via(x_vdd, y_vl, "m2", "m3")
+
+
+def _via1(cv: Canvas, x: float, y: float):
+    """Compact via1: the via box, met1 stretched along x (via.5a), met2 along y (met2.5)."""
+    v = tech.via_size("m1", "m2")
+    cv.paint("m1", (x - v / 2 - 0.035, y - v / 2, x + v / 2 + 0.035, y + v / 2))
+    cv.paint("m2", (x - v / 2, y - v / 2 - 0.035, x + v / 2, y + v / 2 + 0.035))
+    cv.paint("v1", (x - v / 2, y - v / 2, x + v / 2, y + v / 2))
+
+
+def _via2(cv: Canvas, x: float, y: float):
+    """Compact via2: the via box, met2 stretched along x (via2.4a), met3 around it (met3.4)."""
+    v = tech.via_size("m2", "m3")
+    cv.paint("m2", (x - v / 2 - 0.05, y - v / 2, x + v / 2 + 0.05, y + v / 2))
+    cv.paint("m3", (x - v / 2 - 0.025, y - v / 2 - 0.025, x + v / 2 + 0.025, y + v / 2 + 0.025))
+    cv.paint("v2", (x - v / 2, y - v / 2, x + v / 2, y + v / 2))

@@ -17,6 +17,8 @@ HERE = Path(__file__).resolve().parent
 TEMPLATES = HERE / "templates"
 PARAMS = HERE / "params.yaml"
 SPIRAL_NAME = "spiral_lumped"
+# the kit's fixed-width res_xhigh_po cells (Magic draws only these), um -> name suffix
+XHIGH_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 SD_LEN = 0.29   # um, source/drain diffusion length of a contacted finger (Magic gencell: ad = 0.29 W)
 
 
@@ -29,6 +31,14 @@ def load_params(path: Path = PARAMS) -> dict:
         return yaml.safe_load(fh)
 
 
+def xhigh_device(w: float) -> str:
+    """The kit's fixed-width res_xhigh_po cell of width w (um)."""
+    for ww, suf in XHIGH_FIXED.items():
+        if abs(w - ww) < 1e-6:
+            return f"sky130_fd_pr__res_xhigh_po_{suf}"
+    raise ValueError(f"res_xhigh_po width {w} um has no fixed-width cell; use one of {list(XHIGH_FIXED)}")
+
+
 def spiral_geom(sizing: dict) -> sp.SpiralGeom:
     s = sizing["spiral"]
     return sp.SpiralGeom(turns=int(s["turns"]), width=float(s["width"]),
@@ -39,6 +49,10 @@ def unit_tables(sizing: dict) -> tuple[list, list]:
     """Per-bit multiplicities; a sizing may override them (used by planted faults)."""
     c, f = sizing["coarse"], sizing["fine"]
     cu = c.get("units") or [{"mim_m": 2 ** i, "sw_m": 2 ** i} for i in range(c["bits"])]
+    rbw = c["rbias_w"]
+    if len(rbw) != c["bits"]:
+        raise ValueError(f"{PARAMS}: coarse.rbias_w needs one width per bit ({c['bits']}), got {rbw}")
+    cu = [dict(u, rb_dev=u.get("rb_dev", xhigh_device(rbw[i]))) for i, u in enumerate(cu)]
     fu = f.get("units") or [{"m": 2 ** j} for j in range(f["bits"])]
     return cu, fu
 
@@ -72,7 +86,8 @@ def render_dut(sizing: dict, view: str = "sim", with_spiral: bool = True,
         raise ValueError(f"view must be 'sim' or 'lvs', got {view!r}")
     cu, fu = unit_tables(sizing)
     ctx = copy.deepcopy(sizing)
-    ctx.update(sd=SD_LEN, view=view, with_spiral=with_spiral, with_pair=with_pair, coarse_units=cu, fine_units=fu, spiral_name=SPIRAL_NAME)
+    ctx.update(sd=SD_LEN, view=view, with_spiral=with_spiral, with_pair=with_pair, coarse_units=cu, fine_units=fu, spiral_name=SPIRAL_NAME,
+               rs_dev=xhigh_device(sizing["bias"]["rs_w"]), rf_dev=xhigh_device(sizing["filter"]["r_w"]))
     if view == "sim":
         ctx["spiral_subckt"] = spiral_subckt(sizing)
     else:

@@ -154,16 +154,68 @@ def _flat(gds: Path, cell: str):
     return c.copy("flat").flatten()
 
 
+def _cells(p, x0: float, y0: float, step: float):
+    """(i0, i1, j0, j1, mask): the grid cells (centres x0 + (i + 1/2) step, ...) a polygon covers;
+    mask is None for an axis-parallel rectangle (the whole index box), else a boolean array."""
+    import gdstk
+    import numpy as np
+    (a, b), (c, d) = p.bounding_box()
+    i0, i1 = int(np.ceil((a - x0) / step - 0.5)), int(np.floor((c - x0) / step - 0.5))
+    j0, j1 = int(np.ceil((b - y0) / step - 0.5)), int(np.floor((d - y0) / step - 0.5))
+    if i1 < i0 or j1 < j0:
+        return None
+    pts = p.points
+    if len(pts) == 4 and all(pts[k][0] == pts[(k + 1) % 4][0] or pts[k][1] == pts[(k + 1) % 4][1]
+                             for k in range(4)):
+        return i0, i1, j0, j1, None
+    xs = x0 + (np.arange(i0, i1 + 1) + 0.5) * step
+    ys = y0 + (np.arange(j0, j1 + 1) + 0.5) * step
+    xx, yy = np.meshgrid(xs, ys, indexing="ij")
+    mask = np.array(gdstk.inside(list(zip(xx.ravel(), yy.ravel())), [p])).reshape(xx.shape)
+    return i0, i1, j0, j1, mask
+
+
+def enclosed_by_tap(tap, diff, step: float = 0.05) -> dict:
+    """Every diffusion inside some closed tap ring: flood-fill the area that is not tap from
+    outside; no diffusion may be reached. (Each device may have its own ring, or share one.)"""
+    import numpy as np
+    from scipy import ndimage
+    if not diff:
+        return {"pass": False, "reason": "no active devices"}
+    if not tap:
+        return {"pass": False, "reason": "no tap"}
+    bbs = [p.bounding_box() for p in tap + diff]
+    x0, y0 = min(b[0][0] for b in bbs) - 2 * step, min(b[0][1] for b in bbs) - 2 * step
+    x1, y1 = max(b[1][0] for b in bbs) + 2 * step, max(b[1][1] for b in bbs) + 2 * step
+    shape = (int((x1 - x0) / step) + 1, int((y1 - y0) / step) + 1)
+    grid = np.zeros(shape, bool)
+    for p in tap:
+        c = _cells(p, x0, y0, step)
+        if c:
+            i0, i1, j0, j1, m = c
+            grid[i0:i1 + 1, j0:j1 + 1] |= True if m is None else m
+    lab, _ = ndimage.label(~grid)
+    reach = lab == lab[0, 0]
+    open_ = []
+    for p in diff:
+        c = _cells(p, x0, y0, step)
+        if c is None:
+            continue
+        i0, i1, j0, j1, m = c
+        hit = reach[i0:i1 + 1, j0:j1 + 1]
+        if np.any(hit if m is None else hit & m):
+            (a, b), (cc, d) = p.bounding_box()
+            open_.append([round(a, 3), round(b, 3), round(cc, 3), round(d, 3)])
+    return {"pass": not open_, "diffusions": len(diff), "not_enclosed": open_[:10],
+            "not_enclosed_count": len(open_), "step_um": step}
+
+
 def guard_ring_check(gds: Path, cell: str) -> dict:
-    """Tap ring closed around the bounding box of every diffusion of the flattened cell."""
+    """Every diffusion of the flattened cell enclosed by a closed tap ring (its own or a shared one)."""
     flat = _flat(gds, cell)
     diff = flat.get_polygons(layer=tech.gds("diff")[0], datatype=tech.gds("diff")[1])
     tap = flat.get_polygons(layer=tech.gds("tap")[0], datatype=tech.gds("tap")[1])
-    if not diff:
-        return {"pass": False, "reason": "no active devices"}
-    xs = [p.bounding_box() for p in diff]
-    act = (min(b[0][0] for b in xs), min(b[0][1] for b in xs), max(b[1][0] for b in xs), max(b[1][1] for b in xs))
-    return {**ring_encloses(tap, act), "active_bbox": [round(v, 3) for v in act]}
+    return enclosed_by_tap(tap, diff)
 
 
 def shield_check(gds: Path, cell: str, box) -> dict:

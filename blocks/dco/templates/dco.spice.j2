@@ -10,6 +10,13 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VSS sky130_fd_pr__nfet_01v8 W={{ w }} L={{ l
 X{{ name }} {{ d }} {{ g }} {{ s }} VSS sky130_fd_pr__nfet_01v8 W={{ w }} L={{ l }} nf=1 m={{ m }}
 {%- endif %}
 {%- endmacro %}
+{%- macro pfet(name, d, g, s, w, l, m=1) %}
+{%- if view == 'sim' %}
+X{{ name }} {{ d }} {{ g }} {{ s }} VDD sky130_fd_pr__pfet_01v8 W={{ w }} L={{ l }} nf=1 m={{ m }} ad={{ '%.4g' % (w * sd) }} as={{ '%.4g' % (w * sd) }} pd={{ '%.4g' % (2 * (w + sd)) }} ps={{ '%.4g' % (2 * (w + sd)) }}
+{%- else %}
+X{{ name }} {{ d }} {{ g }} {{ s }} VDD sky130_fd_pr__pfet_01v8 W={{ w }} L={{ l }} nf=1 m={{ m }}
+{%- endif %}
+{%- endmacro %}
 {%- if view == 'sim' and with_spiral %}
 {{ spiral_subckt }}
 {%- endif %}
@@ -35,21 +42,36 @@ RL2 VDD outn sky130_fd_pr__res_generic_m5 w={{ spiral_lvs.w }} l={{ spiral_lvs.l
 {%- if pair.dummies %}
 {{- nfet('MDP', 'VSS', 'VSS', 'VSS', pair.w_finger, pair.l, pair.dummies) }}
 {%- endif %}
-* ---- tail mirror fed from the res_xhigh_po reference
-XRREF VDD nbias VSS sky130_fd_pr__res_xhigh_po W={{ rref.w }} L={{ rref.l }}
-{{- nfet('MREF', 'nbias', 'nbias', 'VSS', tail.w_finger, tail.l, tail.fingers_ref) }}
-{{- nfet('MTAIL', 'tail', 'nbias', 'VSS', tail.w_finger, tail.l, tail.fingers_tail) }}
+* ---- bias: constant-gm (beta-multiplier) reference defined by the res_xhigh_po RS, with start-up
+*      I_ref = 2 / (mu Cox (W/L)_N1 RS^2) (1 - 1/sqrt(K))^2: independent of VDD (docs/dco/hand-analysis.md)
+{{- pfet('MBP1', 'pg', 'pg', 'VDD', bias.p_w, bias.p_l, bias.p_m) }}
+{{- pfet('MBP2', 'nbias', 'pg', 'VDD', bias.p_w, bias.p_l, bias.p_m) }}
+{{- nfet('MREF', 'nbias', 'nbias', 'VSS', tail.w_ref, tail.l) }}
+{{- nfet('MBN2', 'pg', 'nbias', 'ns', bias.n2_w, bias.n2_l, bias.k) }}
+XRS ns VSS VSS {{ rs_dev }} L={{ bias.rs_l }}
+* start-up: su is high while the tail gate ngate is low and pulls pg down; off once ngate is up
+{{- pfet('MSU1', 'su', 'VSS', 'VDD', bias.su_p_w, bias.su_p_l) }}
+{{- nfet('MSU2', 'su', 'ngate', 'VSS', bias.su_n_w, bias.su_n_l) }}
+{{- nfet('MSU3', 'pg', 'su', 'VSS', bias.su_k_w, bias.su_k_l) }}
+* ---- tail mirror, its gate filtered (res_xhigh_po + nfet MOS capacitor)
+XRF nbias ngate VSS {{ rf_dev }} L={{ filter.r_l }}
+{{- nfet('MCF', 'VSS', 'ngate', 'VSS', filter.c_w, filter.c_l, filter.c_m) }}
+{{- nfet('MTAIL', 'tail', 'ngate', 'VSS', tail.w_finger, tail.l, tail.fingers_tail) }}
 {%- if tail.dummies %}
 {{- nfet('MDT', 'VSS', 'VSS', 'VSS', tail.w_finger, tail.l, tail.dummies) }}
 {%- endif %}
-* ---- coarse bank: bit i = 2^i units of (MiM - switch - MiM); switch nodes biased to VSS
+* ---- coarse bank: bit i = 2^i units of (MiM - switch - MiM); the switch nodes are biased through
+*      res_xhigh_po to the bit's complement (off: VDD, junctions reverse-biased; on: VSS). The resistor
+*      width doubles with the bit (0.35 .. 5.73 um at one length): the same time constant in every bit
 {%- for i in range(coarse.bits) %}
 {%- set u = coarse_units[i] %}
+{{- pfet('MIP' ~ i, 'cbb' ~ i, 'cb' ~ i, 'VDD', coarse.inv_p_w, coarse.inv_l) }}
+{{- nfet('MIN' ~ i, 'cbb' ~ i, 'cb' ~ i, 'VSS', coarse.inv_n_w, coarse.inv_l) }}
 XCP{{ i }} outp dp{{ i }} sky130_fd_pr__cap_mim_m3_1 W={{ coarse.mim_w }} L={{ coarse.mim_w }} m={{ u.mim_m }}
 XCN{{ i }} outn dn{{ i }} sky130_fd_pr__cap_mim_m3_1 W={{ coarse.mim_w }} L={{ coarse.mim_w }} m={{ u.mim_m }}
 {{- nfet('MS' ~ i, 'dp' ~ i, 'cb' ~ i, 'dn' ~ i, coarse.sw_w, coarse.sw_l, u.sw_m) }}
-XRBP{{ i }} dp{{ i }} VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L={{ coarse.rbias_l }}
-XRBN{{ i }} dn{{ i }} VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L={{ coarse.rbias_l }}
+XRBP{{ i }} dp{{ i }} cbb{{ i }} VSS {{ u.rb_dev }} L={{ coarse.rbias_l }}
+XRBN{{ i }} dn{{ i }} cbb{{ i }} VSS {{ u.rb_dev }} L={{ coarse.rbias_l }}
 {%- endfor %}
 * ---- fine bank: bit j = 2^j nfet MOS caps per side, gate on the tank, S/D on fb<j>
 {%- for j in range(fine.bits) %}
