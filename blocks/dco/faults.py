@@ -11,7 +11,7 @@ from finetank.devices import readback as rb
 from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
 from . import behav, netlist
 from .benches import common as c, tran
-from .jobs import COARSE_T, FINE_T, STARTUP_T
+from .jobs import COARSE_WORDS, STARTUP_T, stepped
 
 
 def pair_third(s: dict) -> dict:
@@ -75,8 +75,8 @@ def run_msb_half(blk, faulted: bool) -> Verdict:
     ref = _tt_result(blk)
     if faulted:
         pt = c.Point("tt", 27.0, blk.spec.vdd_typ)
-        sweep = tran.run(pt, [(k, 8) for k in range(32)], msb_half(s), tag="_fault_msb",
-                         tstop=COARSE_T[0], window=COARSE_T[1])
+        rows = {(r["coarse"], r["fine"]): r for r in stepped(pt, msb_half(s), COARSE_WORDS, "_fault_msb")}
+        sweep = [rows[(k, 8)] for k in range(32)]
     else:
         sweep = ref["sweeps"]["coarse"]
     f = [r["freq"] for r in sweep]
@@ -93,9 +93,8 @@ def fine_step(blk, out, faulted: bool) -> Verdict:
     from . import pex
     d = out / "pex"
     pex.build(blk.sizing(), out, d, rc=False)
-    rows = tran.run(c.Point("tt", 27.0, blk.spec.vdd_typ, "extracted_c"), [(16, k) for k in range(4)],
-                    blk.sizing(), tag="_fault_fine" + ("" if faulted else "_control"), tstop=FINE_T[0],
-                    window=FINE_T[1], dut=d / "dco_pex_sim.spice")
+    rows = stepped(c.Point("tt", 27.0, blk.spec.vdd_typ, "extracted_c"), blk.sizing(), [(16, k) for k in range(4)],
+                   "_fault_fine" + ("" if faulted else "_control"), dut=d / "dco_pex_sim.spice")
     f = [r["freq"] for r in rows]
     step0, step1 = f[0] - f[1], (f[0] - f[2]) / 2
     ok = abs(step0) >= 0.25 * step1

@@ -14,14 +14,19 @@ from .benches import ac_tank, common as c, drive, noise, tran
 
 K_B = 1.380649e-23
 MID = (16, 8)
-# (tstop, window) of the sweeps, s. After the bench's 0.2 pC kick the tank is at its final
-# amplitude within ~2 ns. Against a 30/20 ns run (R + C view, ss 125 C 1.62 V), 10/5 ns reads the
-# coarse words (0,8) (16,8) (31,8) at -14 / -3 / -19 ppm and the fine words (2,0) (2,7) (2,15) at
-# -12 / -10 / -8 ppm (14/8 ns: -9 / -7 / -6 ppm): the fine range moves 3.5 ppm of f, 0.3 % of a
-# 1230 ppm fine step, so the fine sweep uses the coarse sweep's 10/5 ns (it was 14/8 ns)
-COARSE_T = FINE_T = (10e-9, 5e-9)
+# Code-stepped sweeps (docs/dco/settle.md): one transient per sweep, from the operating point with a
+# kick, its code pins PWL. The first word is read after `first` (the oscillation builds up and the
+# tail-gate filter relaxes after the tail node's shift, tau ~ 5 ns); every later word after a hold:
+# `coarse` when the step flips a coarse bit (its switch nodes swing 1.8 V through their bias
+# resistors, tau ~ 1 ns: within 2 mV after ~6.5 tau), `fine` when only fine bits change (the MOS caps are
+# driven directly). Each word's closing `window` is its reading and its settle proof (s).
+SWEEP_T = dict(first=20e-9, coarse=15e-9, fine=6e-9, window=5e-9, kick_at=0.02e-9)
+# the corner words in the order the stepped words deck runs them (few units switched off per step),
+# and the coarse sweep's words (every coarse code at fine 8, between the band ends)
+WORD_ORDER = sorted(c.CORNER_WORDS)
+COARSE_WORDS = [(0, 0)] + [(k, 8) for k in range(32)] + [(31, 15)]
 # (tstop, closing window) of the start-up bench, s (see docs/dco/settle.md)
-STARTUP_T = (40e-9, 10e-9)
+STARTUP_T = (60e-9, 20e-9)
 # the code-stepped deck: power-up at (16, 8), then fine 8 -> 7 -> 8, coarse 16 -> 15 -> 16, and
 # 16 -> 0 -> 31 -> 0 (the 16 -> 0 step is on the way); the fine 7 -> 8 pair sets the +-1 LSB band
 STEP_WORDS = [(16, 8), (16, 7), (16, 8), (15, 8), (16, 8), (0, 8), (31, 8), (0, 8)]
@@ -31,10 +36,28 @@ LSB_PAIR = ((16, 7), (16, 8))
 STEPS_T = dict(power_up=40e-9, hold=25e-9, window=5e-9, kick_at=0.6e-9, cycles=2)
 
 
+def sweep_ends(words: list) -> tuple:
+    """(edges, ends): where each word's segment starts and ends in a code-stepped sweep."""
+    ends = [SWEEP_T["first"]]
+    for a, b in zip(words, words[1:]):
+        ends.append(ends[-1] + SWEEP_T["coarse" if a[0] != b[0] else "fine"])
+    return [0.0] + ends[:-1], ends
+
+
+def stepped(pt, s, words: list, tag: str, dut=None) -> list:
+    """The words read one after another in one code-stepped transient (rows as tran.run's); dut: an
+    explicit DUT netlist (a faulted extraction) instead of the view's own."""
+    edges, ends = sweep_ends(words)
+    data, probes = tran.run_steps(pt, words, edges, s, tstop=ends[-1], kick_at=SWEEP_T["kick_at"],
+                                  tag=tag, ramp=False, dut=dut)
+    return c.segment_rows(pt, data, probes, words, ends, SWEEP_T["window"])
+
+
 def job_words(pt, s):
-    """Transient (kick start) on the corner words: frequency, amplitude, supply current (the same
-    tstop and window as the coarse sweep, so a point that runs the sweep reads them from its deck)."""
-    return dict(words=tran.run(pt, c.CORNER_WORDS, s, tstop=COARSE_T[0], window=COARSE_T[1]))
+    """The corner words in one code-stepped transient: frequency, amplitude, supply current (a
+    point that runs the sweeps reads them from its coarse deck)."""
+    rows = {(r["coarse"], r["fine"]): r for r in stepped(pt, s, WORD_ORDER, "_words")}
+    return dict(words=[rows[w] for w in c.CORNER_WORDS])
 
 
 def job_model(pt, s):
@@ -62,19 +85,18 @@ def fine_stats(rows) -> dict:
 
 
 def job_sweeps(pt, s):
-    """All 32 coarse codes (fine 8), then the 16 fine codes at the in-band code nearest 2.6 GHz. The
-    coarse deck also runs the corner words that are not coarse codes at fine 8, so it yields the
-    corner-word bench as well (PROVIDES): each word is its own kick-started transient either way."""
+    """All 32 coarse codes (fine 8), from (0, 0) to (31, 15), then the 16 fine codes at the in-band
+    code nearest 2.6 GHz, each sweep one code-stepped transient. The coarse deck holds every corner
+    word, so it yields the corner-word bench as well (PROVIDES)."""
     sweep = [(k, 8) for k in range(32)]
-    extra = [w for w in c.CORNER_WORDS if w not in sweep]
-    rows = tran.run(pt, sweep + extra, s, tag="_coarse", tstop=COARSE_T[0], window=COARSE_T[1])
-    coarse = rows[:len(sweep)]
+    rows = stepped(pt, s, COARSE_WORDS, "_coarse")
     by = {(r["coarse"], r["fine"]): r for r in rows}
+    coarse = [by[w] for w in sweep]
     words = dict(words=[by[w] for w in c.CORNER_WORDS])
     f = np.array([r["freq"] for r in coarse])
     top = int(np.argmin(np.abs(f - 2.6e9)))
     top = min(top, 30)
-    fine = tran.run(pt, [(top, k) for k in range(16)], s, tag="_fine", tstop=FINE_T[0], window=FINE_T[1])
+    fine = stepped(pt, s, [(top, k) for k in range(16)], "_fine")
     ff = np.array([r["freq"] for r in fine])
     steps = -np.diff(ff)
     coarse_step = f[top] - f[top + 1]
@@ -122,8 +144,7 @@ def steps_analysis(data, probes: list, words: list, edges: list, t_end: float) -
     +-1 LSB of the settled value, the LSB being |f(16,7) - f(16,8)| settled in this same deck (the
     fine 7 -> 8 step's two segments)."""
     t, vd = data[:, 0], data[:, 1]
-    cols = {"idd": -data[:, 2]}
-    cols.update({f"node:{p}": data[:, 3 + k] for k, p in enumerate(probes)})
+    cols = c.columns(data, probes)
     ends = list(edges[1:]) + [t_end]
     segs = []
     for k, (w, t0, t1) in enumerate(zip(words, edges, ends)):

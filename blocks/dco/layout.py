@@ -21,7 +21,7 @@ LANE_X0 = 2.6            # first lane (um)
 LANE_P = 0.85            # lane pitch: a 0.52 um via pad beside a 0.3 um line keeps > 0.3 um spacing
 CBB_P = 0.6              # cbb track pitch (met2, 0.3 um wide)
 INV_X0 = 3.5             # first inverter column centre
-INV_NY = 5.8             # nfet centre above the ring's top edge (its gate via clears the lane jogs)
+JOG_Y0, JOG_P = 0.9, 0.6  # lane jog rows above the ring's top edge (met3 / met4, 0.3 um wide)
 INV_GAP = 1.15           # nfet cell top to pfet cell bottom (nwell to the nfet's p-tap ring)
 VDD_Y = 2.0              # VDD line (met2) above the ring's top edge
 
@@ -515,16 +515,18 @@ def inverters(cv: Canvas, G: dict, var: dict, groups: list, lane_y: dict, yt: fl
     below lane k-1, so no lane crosses another. VDD: a met2 line from the riser at x_vdd."""
     gn, gp = G["invn"], G["invp"]
     pit = tech.snap(gp["bbox"][2] - gp["bbox"][0])
-    yn = yt + INV_NY
-    yp = tech.snap(yn + gn["bbox"][3] + INV_GAP - gp["bbox"][1])
-    ymid = tech.snap((yn + gn["bbox"][3] + yp + gp["bbox"][1]) / 2)
     n = len(groups)
-    xcs = [tech.snap(INV_X0 + k * pit) for k in range(n)]
-    dn_off, li_w = 0.45, 0.17           # drain strap (met1, 0.3 um) right of the column centre
     ring = {}
     for nm, geo in (("n", gn), ("p", gp)):
         li = geo["layers"]["li"]
         ring[nm] = (min(q[1] for q in li), max(q[3] for q in li), min(q[0] for q in li), max(q[2] for q in li))
+    # the nfets' gate vias sit one jog pitch above the highest jog row, 0.45 um under their rings
+    y_vg = yt + JOG_Y0 + n * JOG_P + 0.05
+    yn = tech.snap(y_vg + 0.45 - ring["n"][0])
+    yp = tech.snap(yn + gn["bbox"][3] + INV_GAP - gp["bbox"][1])
+    ymid = tech.snap((yn + gn["bbox"][3] + yp + gp["bbox"][1]) / 2)
+    xcs = [tech.snap(INV_X0 + k * pit) for k in range(n)]
+    dn_off, li_w = 0.45, 0.17           # drain strap (met1, 0.3 um) right of the column centre
     for k, g in enumerate(groups):
         i, xc = g["bit"], xcs[k]
         cv.inst(var["invn"][0], f"MIN{i}", var["invn"][1], xc, yn, gn)
@@ -551,7 +553,7 @@ def inverters(cv: Canvas, G: dict, var: dict, groups: list, lane_y: dict, yt: fl
         cv.via(xc + dn_off, ymid, "m3", "m4")
         # lanes: jog rows below the nfets' gate vias, lane k's under lane k-1's
         y_line, y_cbb, xl = lane_y[i]
-        yj = tech.snap(yt + 0.9 + (n - 1 - k) * 0.6)
+        yj = tech.snap(yt + JOG_Y0 + (n - 1 - k) * JOG_P)
         cv.vwire("m3", xl, y_line, yj + 0.15, 0.3)
         cv.hwire("m3", xl - 0.15, xc + 0.15, yj, 0.3)
         cv.vwire("m3", xc, yj - 0.15, yv, 0.3)

@@ -129,12 +129,33 @@ class Wave:
     windows: dict = field(default_factory=dict)   # the two closing windows (finetank.settle): 'a', 'b'
 
 
+def columns(data: np.ndarray, probes: list | None = None) -> dict:
+    """The settle-checked columns of a transient (time, v(vd), i(vdd), then one per probe label)."""
+    cols = {"idd": -data[:, 2]}
+    cols.update({f"node:{p}": data[:, 3 + k] for k, p in enumerate(probes or [])})
+    return cols
+
+
+def segment_rows(pt, data: np.ndarray, probes: list, words: list, ends: list, window: float) -> list:
+    """A code-stepped transient read word by word: word k over the closing `window` of its segment
+    (ending at ends[k]), which is also its settle proof (two halves, each cut to whole cycles)."""
+    t, vd = data[:, 0], data[:, 1]
+    cols = columns(data, probes)
+    rows = []
+    for w, t1 in zip(words, ends):
+        cw = settle.closing_windows(t, vd, cols, t1, window)
+        sp = cw["span"]
+        rows.append(dict(corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, coarse=w[0], fine=w[1],
+                         freq=sp["freq"], amp=sp["amp"], idd=sp["idd"], t90=None,
+                         windows={"a": cw["a"], "b": cw["b"]}))
+    return rows
+
+
 def analyse(data: np.ndarray, window: float, probes: list | None = None) -> Wave:
     """A transient (columns: time, v(vd), i(vdd), then one column per probe label) read over its
     closing `window`, which is also the settle proof: its two halves, each cut to whole cycles."""
     t, vd = data[:, 0], data[:, 1]
-    cols = {"idd": -data[:, 2]}
-    cols.update({f"node:{p}": data[:, 3 + k] for k, p in enumerate(probes or [])})
+    cols = columns(data, probes)
     w = settle.closing_windows(t, vd, cols, float(t[-1]), window)
     sp = w["span"]
     tp, ap = settle.cycle_peaks(t, vd)

@@ -17,9 +17,10 @@ RAMP = 0.5e-9           # supply ramp of the start-up and code-stepped benches
 
 
 def _render(pt: c.Point, sizing: dict, dut, name: str, probes: dict, **kw) -> str:
+    kw.setdefault("ramp", f"{RAMP:g}")
     return c.render("tran.spice.j2", layout_estimate=sizing.get("layout_estimate"), corner=pt.corner,
                     temp=pt.temp, vdd=pt.vdd, view=pt.view, dut=dut or c.dut_path(pt.view, sizing),
-                    ramp=f"{RAMP:g}", kick="1m", tstep=f"{TSTEP:g}", tag=name,
+                    kick="1m", tstep=f"{TSTEP:g}", tag=name,
                     probes=" ".join(probes.values()), **kw)
 
 
@@ -45,14 +46,15 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
 
 
 def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float, kick_at: float,
-              tag: str = "", dut=None):
-    """One transient from a supply ramp (and a kick at kick_at) through `words`, word k from
-    edges[k] on. Returns the waveform (columns: time, v(vd), i(vdd), one per probe) and the probe
-    labels."""
+              tag: str = "", dut=None, ramp: bool = True):
+    """One transient through `words`, word k from edges[k] on, from a supply ramp (ramp) or from the
+    operating point, with a kick at kick_at. Returns the waveform (columns: time, v(vd), i(vdd), one
+    per probe) and the probe labels."""
     name = f"steps_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
     pr = c.probes(pt.view, sizing, dut)
     text = _render(pt, sizing, dut, name, pr, words=[words[0]], pwl=c.pwl(words, edges, pt.vdd), startup=False,
+                   ramp=f"{RAMP:g}" if ramp else "",
                    kick_at=f"{kick_at:g}", tstop=f"{tstop:g}", seed=1)
     sim.run_deck(text, wd, name)
     return sim.read_wrdata(wd / f"{name}_0.txt"), list(pr)

@@ -1,9 +1,9 @@
-* bench tran: frequency, amplitude, current{% if startup %}, start-up from a supply ramp with noise{% endif %}{% if pwl %}, code steps (PWL code pins) from a supply ramp{% endif %}
+* bench tran: frequency, amplitude, current{% if startup %}, start-up from a supply ramp with noise{% endif %}{% if pwl %}, code steps (PWL code pins){% if ramp %} from a supply ramp{% else %} from the operating point{% endif %}{% endif %}
 * corner={{ corner }} temp={{ temp }} vdd={{ vdd }} view={{ view }}
 * word = (coarse, fine) in capacitor-on terms: coarse bit 1 = unit on; fine bit 1 = MOS cap at high C
 {% import "benches/_macros.spice.j2" as mac %}
 {% include "benches/_dut.spice.j2" %}
-{%- if startup or pwl %}
+{%- if startup or (pwl and ramp) %}
 Vdd vdd 0 PWL(0 0 {{ ramp }} {{ vdd }})
 {%- else %}
 Vdd vdd 0 {{ vdd }}
