@@ -18,9 +18,9 @@ MID = (16, 8)
 # kick, its code pins PWL. The first word is read after `first` (the oscillation builds up and the
 # tail-gate filter relaxes after the tail node's shift, tau ~ 5 ns); every later word after a hold:
 # `coarse` when the step flips a coarse bit (its switch nodes swing 1.8 V through their bias
-# resistors, tau ~ 1 ns: within 2 mV after ~6.5 tau), `fine` when only fine bits change (the MOS caps are
-# driven directly). Each word's closing `window` is its reading and its settle proof (s).
-SWEEP_T = dict(first=20e-9, coarse=15e-9, fine=6e-9, window=5e-9, kick_at=0.02e-9)
+# resistors, the inverter and the extracted wiring, tau ~ 1.5-2 ns: within 2 mV after ~6.5 tau),
+# `fine` when only fine bits change (the MOS caps are driven directly). Each word's closing `window` is its reading and its settle proof (s).
+SWEEP_T = dict(first=20e-9, coarse=18e-9, fine=6e-9, window=5e-9, kick_at=0.02e-9)
 # the corner words in the order the stepped words deck runs them (few units switched off per step),
 # and the coarse sweep's words (every coarse code at fine 8, between the band ends)
 WORD_ORDER = sorted(c.CORNER_WORDS)

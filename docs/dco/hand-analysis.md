@@ -15,6 +15,8 @@ where a size has changed since, the text gives both. The sizes now:
 | coarse switch unit | 7 um / 0.15 um | 7.4 um / 0.15 um | scaled with the unit |
 | fine MOS cap | 0.68 um / 0.5 um | 0.71 um / 0.5 um | the fine-bank rule held in both views |
 | spiral | 5 turns, 8 um, 2 um spacing, 220 um | unchanged | |
+| bias | res_xhigh_po reference, 1:15 mirror | constant-gm cell, 1:30 mirror (tail 15 x 8/0.5 um) | current independent of VDD (section 13) |
+| switch-node bias | 150 kOhm to VSS | per-bit res_xhigh_po (4 um long) to the bit's complement | settles in ~1 ns, off junctions reverse-biased (section 13) |
 
 ## 1. L from the band (and why this spiral)
 The band is 2.1-2.6 GHz; with a 2 % margin beyond the worst corner the coarse range must cover
@@ -125,19 +127,12 @@ tt, mid word: A = 0.94 V, R_p = 617 ohm, Q = 5.7, f0 = 2.28 GHz: P_sig = 0.71 mW
 compared in the datasheet.
 
 ## 9. Core current, supply
-I = I_ref (1 + 15). R_ref = 2000 ohm/sq * 3/1.41 + 2 * 188/(1.41+1.41) = 4.39 kohm (kit model terms);
-the diode (4 um / 0.5 um) sits at V_GS ~ 1.1 V at this current, so I_ref = (1.8 - 1.1)/4.39 k = 0.16 mA and
-I_tail = 15 * 0.16 = 2.4 mA; total 2.56 mA. Bench: 2.70 mA at tt 27 C, 2.83 mA at ff -40 C, 2.56 mA at ss 125 C
-(bench). xhigh_po has a negative TC, so the current is highest cold. **Confirmed: <= 3 mA** (6 % margin
-at ff -40 C). **Supply 1.8 V confirmed**; pushing is measured at 1.62/1.8/1.98 V.
-
-Supply as a condition axis (issue 12: every row is now held at 1.62, 1.8 and 1.98 V). The reference
-current follows the supply: I_ref = (VDD - V_GS)/R_ref, so I scales by (VDD - 1.1)/(1.8 - 1.1):
-x 1.26 at 1.98 V and x 0.74 at 1.62 V. Hence 2.83 mA * 1.2 (V_GS rises with the current) ~ 3.4 mA at
-ff -40 C 1.98 V (bench, schematic: 3.39 mA) and 2.57 mA * 1.24 ~ 3.2 mA at sf 125 C 1.98 V (bench:
-3.24 mA), both above 3 mA; and A ~ 0.48 V * 0.74 = 0.36 V at ss 125 C 1.62 V (bench: 0.34 V), below
-0.4 V. These rows are on the not-yet-met list (`not-yet-met.yaml`), to be closed by a reference whose
-current does not follow VDD (the DCO steady-state issue, #13); the limits stay.
+Milestone 1 used a resistor reference, I_ref = (VDD - V_GS)/R_ref with a 1:15 mirror: 2.70 mA at tt,
+2.83 mA at ff -40 C, **confirmed <= 3 mA** at 1.8 V. Held at 1.62 and 1.98 V (issue 12) it followed the
+supply, x 1.26 at 1.98 V (3.39 mA at ff -40 C) and x 0.74 at 1.62 V (amplitude 0.34 V at ss 125 C):
+both rows went on the not-yet-met list, and issue 13 replaced the reference with a constant-gm cell
+(section 13): 1.79-2.59 mA over the check points, +6.5 % from 1.62 to 1.98 V. **Supply 1.8 V
+confirmed**; pushing is measured at 1.62/1.8/1.98 V; the limit stays.
 
 ## 10. Monotonic coarse codes
 The binary bank is monotonic when the MSB step error is below one unit: 16 dC_u - 15 dC_u >= 0 ->
@@ -155,69 +150,51 @@ the spiral's L_eff(f, T). Residual errors: Groszkowski's harmonic shift, df/f = 
 (I_n/I_1)^2/(2Q^2) ~ -(0.167)/(2 * 36) = -0.23 % for a hard-switched pair at Q = 6, and the pair's
 amplitude-dependent C. Both stay below 0.5 %. **Confirmed: 0.5 % schematic, 1 % extracted.**
 
-## 13. Steady state (issue 13): the circuit the settled benches ask for (schematic study, not yet drawn)
-The settled benches (`docs/dco/settle.md`) show what the 12 ns windows from `.op` hid: after a supply
-ramp the switch nodes start ~1.3 V high (the ramp couples through the MiM units) and relax through
-150 kOhm with tau = R (C_mim + C_x) = 150 k x ~0.5 pF ~ 75 ns on the MSB, so neither the start-up nor
-the code-stepped deck settles within its window on today's circuit (on the not-yet-met list, #13).
-The changes below were sized by hand and simulated on the schematic in scratch decks this session;
-they are not in `blocks/dco/` yet, because the layout, LVS and extraction must follow them in the
-same change (the tile has 7.5 um of width and 12 um of height left under 300 x 300 um).
+## 13. Steady state (issue 13): switch-node bias, a supply-independent reference, the tail-gate filter
+The settled benches (`docs/dco/settle.md`) showed what 12 ns windows from `.op` hid: after a supply
+ramp the switch nodes started ~1.3 V high and relaxed through 150 kOhm to VSS (tau = R (C_mim + C_x)
+~ 75 ns on the MSB), and the reference current followed VDD. The circuit now in `blocks/dco/`
+(netlist `templates/dco.spice.j2`, sizes `params.yaml`, layout `layout.py` + `layout_bias.py`):
 
-**Switch-node bias to the complement.** Each bit's switch nodes go through res_xhigh_po to cbb<i>,
-the bit's complement from an inverter inside the block: off, they sit at VDD (junctions reverse-biased
-by 1.8 V, V_GS = -1.8 V, no rectification by the tank swing); on, at VSS. Equal time constants per bit
-with the kit's fixed widths, which double from one to the next: 0.35, 0.69, 1.41, 2.85, 5.73 um at one
-L. At L = 17 um: R_LSB = 2000 ohm/sq x 16.94/0.294 = 115 kOhm, C = 30 + ~6 fF, tau = 4.2 ns;
-R_MSB = 2000 x 16.94/5.67 = 6.0 kOhm, C = 16 x 36 fF, tau = 3.5 ns. A 16 -> 15 step moves the off
-junctions' C by ~18 fF per side (0 -> 1.8 V), ~30 MHz, and 2.3 tau = 8 ns brings that inside one
-fine LSB (3 MHz). Loss: the off branch is C_mim in series with (R_b || C_x); with X_x ~ 0.9 kOhm at
-2.4 GHz its series loss is X_x^2/R_b ~ 0.13 kOhm on the MSB, Q_off ~ 12, an equivalent
-~12 kOhm differential across the tank at code 0 (R_p there is 0.7-0.9 kOhm: -6 %), nothing at code
-31 where the amplitude row binds. Simulated (schematic, tt 27 C 1.8 V): off nodes at 1.79-1.80 V;
-the 16 -> 15 step within 0.06 MHz of its final value 20-25 ns after the step; f at (0, 8) 2.770 GHz
-against 2.667 GHz today (+3.8 %: the reverse-biased off junctions have less C), which is the tuning
-range the inductor corner (L +- 2.88 %, section 1 and `band_*_lcorner`) needs.
+**Switch nodes biased to the bit's complement.** Each bit's switch nodes go through res_xhigh_po to
+cbb<i>, the output of an inverter inside the block (4/0.15 nfet, 8/0.15 pfet): off, the nodes sit at
+VDD (junctions reverse-biased by 1.8 V, V_GS = -1.8 V, no rectification of the tank swing); on, at
+VSS. One time constant for every bit from the kit's fixed widths, which double from bit to bit
+(0.35, 0.69, 1.41, 2.85, 5.73 um) at one length, L = 4 um: R_MSB = 2000 ohm/sq x 3.94/5.67 + 2 x 27 =
+1.44 kOhm, plus the inverter's ~0.35 kOhm, into C = 16 x (30 + 6) fF: tau = 1.0 ns; R_LSB = 27 kOhm
+into 36 fF: tau = 1.0 ns. A code step therefore settles in ~3-4.5 ns to +-1 fine LSB (simulated, every
+check point) and its switch nodes to 2 mV in ~7 tau. The price is loss in the off state: the off
+branch is C_mim in series with (R_b || C_x), whose series loss X_x^2/R_b ~ 0.9^2/1.44 kOhm ~ 0.5 kOhm
+on the MSB gives Q_off ~ 2 and lowers R_p at low codes (amplitude at code 0 about -20 %); at code 31,
+where the amplitude row binds, every branch is on and the bias resistors load only the common mode.
+The off junctions at VDD also have less C than at VSS: f at (0, 8) rose from 2.667 to 2.765 GHz (tt,
+schematic), the range the inductor corner (L +- 2.88 %, `band_*_lcorner`) needs.
 
-**A reference whose current does not follow VDD: constant-gm (beta multiplier).** MREF (diode, the
-tail's mirror reference) and MBN2 (K = 8 times its W/L, source on res_xhigh_po RS), pfet mirror
-MBP1/MBP2, start-up (weak pfet pull-up of a sense node, an nfet that pulls it down once the tail
-gate is up, a kick nfet on the pfet gate). I = 2 (1 - 1/sqrt(K))^2 / (mu C_ox (W/L)_REF RS^2): set by
-RS and mu only, so it rises with temperature as T^1.5 (x 1.75 from -40 to 125 C, simulated 1.46 ->
-2.56 mA at ss 1.8 V), which is what the tank needs: R_p falls with temperature (met5 TCR, switch
-R_on), and the simulated amplitude of word (31, 15) stays 0.43-0.52 V from -40 to 125 C. Supply:
-the reference amplifies a mirror error delta by 1 + 1/(1 - 1/sqrt(K)) (3 at K = 4, 2.55 at K = 8);
-today's 0.5 um devices at 1.62 V leave MBN2 at V_DS 0.21 V against V_dsat 0.17 V (+10 %), the pfet
-mirror +4 %, the tail +3 %: +17 % from 1.62 to 1.98 V (simulated). Pfet W/L 64 (V_ov 0.22 V), MBN2
-8/1 with K = 8, tail L = 1 um bring it to +6 to +7 % (simulated 2.46 -> 2.64 mA at ss 125 C, with the
-whole bias). Proposed sizes: tail 60 x 4/1 um from MREF 2 x 4/1 (ratio 30), MBN2 8 x 8/1, RS
-res_xhigh_po_2p85 L = 3.41 um, pfets 16 x 4/1 each, start-up 0.42/4, 2/0.5, 2/0.15.
+**Constant-gm (beta-multiplier) reference.** MREF (diode, 4/0.5, the tail mirror's reference) and
+MBN2 (8 x 8/1, K = (W/L)_N2/(W/L)_REF = 8) on res_xhigh_po RS (2.85 x 4.0 um), pfet mirror MBP1/MBP2
+(16 x 4/1 each, V_ov ~ 0.22 V so MBN2 keeps V_DS > V_dsat at 1.62 V), start-up (weak pfet pull-up of a
+sense node, an nfet that pulls it down once the tail gate is up, a kick nfet on the pfet gate).
+I = 2 (1 - 1/sqrt(K))^2 / (mu C_ox (W/L)_REF RS^2): set by RS and mu, so it rises with temperature as
+~T^1.5, which is what the tank needs (R_p falls with temperature: met5 TCR, switch R_on): simulated
+current 1.79 mA (ff -40 C 1.98 V) to 2.59 mA (ss 125 C 1.62 V, sf 125 C 1.98 V), amplitude of
+(31, 15) 0.46 V at ss 125 C 1.62 V. Supply: the loop amplifies a mirror error by
+1 + 1/(1 - 1/sqrt(K)) = 2.55 at K = 8; with L = 1 um pfets and MBN2 the current moves +6.5 % from
+1.62 to 1.98 V at ss 125 C (bias-only .op; it was +17 % with 0.5 um devices, and (VDD - V_GS)/R
+moved x 1.7). The tail mirror ratio is 30 (15 x 8/0.5 against 4/0.5).
 
-**Tail-gate filter.** RF (res_xhigh_po_1p41, L = 1.6 um, 2.4 kOhm) into the tail's own gate
-capacitance (60 x 4/1 um, 1.33 pF) plus a 5 x 5 um MOS capacitor: 1.5 pF, corner 44 MHz (18 MHz with
-the reference's output resistance). It keeps the reference's noise around 2 f0 (x 30 through the
-mirror) off the tail; a lower corner would make the start-up slower than 20 ns (settling 0.87 V to
-2 mV takes 6 tau).
+**Tail-gate filter.** RF (res_xhigh_po 1.41 x 0.8 um, ~1.3 kOhm) from nbias into the tail's own gate
+capacitance (~0.5 pF) plus a 2 x 2 um MOS capacitor: with the reference's output resistance (~5 kOhm,
+boosted by the loop) a corner of ~50 MHz, which keeps the reference's noise and the 2 f0 ripple off
+the tail by ~40 dB at 5 GHz. It is small on purpose: the frequency's settling after power-up is the
+reference's relaxation after its start-up overshoot (tau ~ 5 ns); with a 0.2 pF capacitor the
+power-up settling was 19.5-19.9 ns, with 2 x 2 um 15-19 ns (schematic), against 20 ns.
 
-Simulated with these sizes (schematic, settled, noise start; all 45 points for the current by .op):
-
-| point | current (mA) | amplitude (31, 15) (V) | t90 (ns) |
-|---|---|---|---|
-| ss 125 C 1.62 V | 2.46 | 0.445 | 19.5 |
-| ss 125 C 1.98 V | 2.64 | 0.489 | 11.5 |
-| ff 125 C 1.98 V | 2.54 | 0.467 | 9.5 |
-| ss -40 C 1.62 V | 1.42 | 0.507 | 14.1 |
-| worst of 45 (.op) | 2.63 (ss 125 C 1.98 V) | | |
-
-What it still lacks, with numbers: the start-up (19.5 ns at ss 125 C 1.62 V) has 2.5 % margin, not
-the issue's 10 %; the current has 2.6 % margin to 2.7 mA (12 % to 3 mA); the bias settles to 2 mV
-only 30-56 ns after the supply ramp (the reference's slow mode, tau 10-15 ns), which the start-up
-bench's settle proof must wait for; the gate area grows by ~270 um^2 (tail 60 fingers, pfets).
-Caveat for silicon: ngspice applies no TC to xhigh_po (its body resistor is a behavioural
-expression; the model card's tc1 = -2.47e-3/K is not used): with it, RS would fall 22 % at 125 C and
-the current would rise a further x 1.6 there. The next step is the layout of these devices (the
-inverters and a VDD rail through the coarse bank, the bias cell and a two-row tail in the right
-column), then the extracted view at the 45 points.
+What it costs and what is left: the gate area grew by the pfet mirror (128 um^2), MBN2 (64 um^2), the
+tail (60 um^2) and the inverters; the tile is 295.9 x 274.8 um (was 292.5 x 287.9: the shorter bias
+resistors lowered the bank by 13 um). Caveat for silicon: ngspice applies no TC to xhigh_po (its body
+resistor is a behavioural expression; the model card's tc1 = -2.47e-3/K is not used): with it, RS
+would fall 22 % at 125 C and the current would rise a further x 1.6 there, past 3 mA: a resistor
+with the opposite TC in series with RS (or a PTAT/CTAT blend) is the fix if silicon shows it.
 
 ## Summary
 | row | brief | decision |
