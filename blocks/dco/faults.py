@@ -11,7 +11,7 @@ from finetank.devices import readback as rb
 from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
 from . import behav, netlist
 from .benches import common as c, tran
-from .jobs import COARSE_WORDS, STARTUP_T, stepped
+from .jobs import COARSE_WORDS, RELATIVE_TSTEP, STARTUP_T, stepped
 
 
 def pair_third(s: dict) -> dict:
@@ -49,7 +49,7 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
     nz = noise_at(pt, s)             # the start-up bench's own .noise-sized sources (unfaulted bias)
     su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
                   noise_rms=nz["trnoise_rms"], noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0],
-                  window=STARTUP_T[1], tag="_fault_pair" if faulted else "_fault_pair_control")
+                  window=STARTUP_T[1], tag="_fault_pair" if faulted else "_fault_pair_control", tstep=RELATIVE_TSTEP)
     v0 = blk.spec.figures["startup"].params["started_v"]
     dead = [r for r in su if not r["amp"] >= v0]
     det = ", ".join(f"word {r['coarse']},{r['fine']} ends at {r['amp']:.3g} V" for r in su)

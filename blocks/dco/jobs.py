@@ -33,7 +33,11 @@ STEP_WORDS = [(16, 8), (16, 7), (16, 8), (15, 8), (16, 8), (0, 8), (31, 8), (0, 
 LSB_PAIR = ((16, 7), (16, 8))
 # s: power-up segment, hold per code step, closing window of each segment (two halves: the settle
 # proof), kick after the supply ramp, cycles per frequency estimate (docs/dco/settle.md)
-STEPS_T = dict(power_up=40e-9, hold=25e-9, window=5e-9, kick_at=0.6e-9, cycles=2)
+STEPS_T = dict(power_up=40e-9, hold=18e-9, window=5e-9, kick_at=0.6e-9, cycles=2)
+# maximum time step of the start-up and code-stepped benches: they read only quantities relative to
+# the same run's settled frequency and amplitude (t90, settling to +-1 LSB, the settle proof), and a
+# 10 ps step shifts the whole run's f by -0.16 % (tran.TSTEP's note), which cancels; half the CPU
+RELATIVE_TSTEP = 10e-12
 
 
 def sweep_ends(words: list) -> tuple:
@@ -128,7 +132,8 @@ def job_startup(pt, s):
     its closing window proves the amplitude settled, and t90 is read against that amplitude."""
     nz = noise_at(pt, s)
     rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"],
-                    noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su")
+                    noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su",
+                    tstep=RELATIVE_TSTEP)
     return dict(rows=rows, noise=nz)
 
 
@@ -171,7 +176,8 @@ def job_steps(pt, s):
     transient whose code pins are PWL sources."""
     edges = step_edges(STEP_WORDS)
     t_end = edges[-1] + STEPS_T["hold"]
-    data, probes = tran.run_steps(pt, STEP_WORDS, edges, s, tstop=t_end, kick_at=STEPS_T["kick_at"])
+    data, probes = tran.run_steps(pt, STEP_WORDS, edges, s, tstop=t_end, kick_at=STEPS_T["kick_at"],
+                                  tstep=RELATIVE_TSTEP)
     return dict(words=STEP_WORDS, edges=edges, **steps_analysis(data, probes, STEP_WORDS, edges, t_end))
 
 

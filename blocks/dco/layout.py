@@ -40,7 +40,7 @@ TRUNK_W = 3.0            # met4 drain trunks (they carry the pair's whole RF cur
 TRUNK2_OFF = 4.0         # second drain trunks, this far inside the first ones, um
 TRUNK_VIA_W = 1.3        # via3 array from the met3-doubled drain tracks to the met4 trunks, um
 SHEET_ENC = 0.1          # met3 sheet beyond the edge of the switch track it lands on (um)
-TAIL_TRACKS = {"track_w": 0.5, "track_p": 1.1}
+TAIL_TRACKS = {"track_w": 1.0, "track_p": 1.8}   # wide: the tail current's IR drop on VSS sets MREF against MTAIL
 
 # layout faults as data: name -> description (applied by draw())
 FAULTS = {

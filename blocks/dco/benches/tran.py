@@ -18,23 +18,25 @@ RAMP = 0.5e-9           # supply ramp of the start-up and code-stepped benches
 
 def _render(pt: c.Point, sizing: dict, dut, name: str, probes: dict, **kw) -> str:
     kw.setdefault("ramp", f"{RAMP:g}")
+    kw.setdefault("tstep", f"{TSTEP:g}")
     return c.render("tran.spice.j2", layout_estimate=sizing.get("layout_estimate"), corner=pt.corner,
                     temp=pt.temp, vdd=pt.vdd, view=pt.view, dut=dut or c.dut_path(pt.view, sizing),
-                    kick="1m", tstep=f"{TSTEP:g}", tag=name,
+                    kick="1m", tag=name,
                     probes=" ".join(probes.values()), **kw)
 
 
 def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms: float = 5e-6, noise_nt: float = 20e-12,
         tstop: float = TSTOP, tag: str = "", seed: int = 1,
-        window: float = WINDOW, dut=None) -> list[dict]:
+        window: float = WINDOW, dut=None, tstep: float = TSTEP) -> list[dict]:
     """One transient per word. window: the closing span the figures are read over, whose two halves
     are the settle proof. dut: an explicit DUT netlist file (e.g. a faulted extraction) instead of
-    the view's own."""
+    the view's own. tstep: the maximum time step (TSTEP unless a bench reads only relative
+    quantities)."""
     name = f"{'startup' if startup else 'tran'}_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
     pr = c.probes(pt.view, sizing, dut)
     text = _render(pt, sizing, dut, name, pr, words=words, startup=startup, noise_rms=noise_rms,
-                   noise_nt=f"{noise_nt:g}", tstop=f"{tstop:g}", seed=seed)
+                   noise_nt=f"{noise_nt:g}", tstop=f"{tstop:g}", seed=seed, tstep=f"{tstep:g}")
     sim.run_deck(text, wd, name)
     rows = []
     for k, w in enumerate(words):
@@ -46,7 +48,7 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
 
 
 def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float, kick_at: float,
-              tag: str = "", dut=None, ramp: bool = True):
+              tag: str = "", dut=None, ramp: bool = True, tstep: float = TSTEP):
     """One transient through `words`, word k from edges[k] on, from a supply ramp (ramp) or from the
     operating point, with a kick at kick_at. Returns the waveform (columns: time, v(vd), i(vdd), one
     per probe) and the probe labels."""
@@ -54,7 +56,7 @@ def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float,
     wd = c.BUILD / "sim" / name
     pr = c.probes(pt.view, sizing, dut)
     text = _render(pt, sizing, dut, name, pr, words=[words[0]], pwl=c.pwl(words, edges, pt.vdd), startup=False,
-                   ramp=f"{RAMP:g}" if ramp else "",
+                   ramp=f"{RAMP:g}" if ramp else "", tstep=f"{tstep:g}",
                    kick_at=f"{kick_at:g}", tstop=f"{tstop:g}", seed=1)
     sim.run_deck(text, wd, name)
     return sim.read_wrdata(wd / f"{name}_0.txt"), list(pr)
