@@ -55,20 +55,24 @@ uses 2 x 5 ns windows (0.15 MHz is 2.4 sigma there; the noise seed is fixed, so 
 The +-1 LSB band of the settling time (2-5 MHz) is 30x the per-cycle floor.
 
 ## Run lengths (data in blocks/dco/jobs.py)
-- words and sweeps: unchanged 10 ns from `.op` + kick, read over the last 5 ns as before; the two
-  2.5 ns halves are the proof. On today's circuit they settle at 4 of the 5 schematic check points.
-- start-up: 40 ns (was 20), closing span 10 ns (2 x 5 ns); t90 is read against the amplitude of
-  that span, and only when the span proves it settled.
+- sweeps and corner words: code-stepped transients (`SWEEP_T`), one per sweep, from the operating
+  point with a kick, the code pins PWL. The coarse deck runs (0,0), every coarse code at fine 8, and
+  (31,15); the fine deck the 16 fine codes at the in-band code nearest 2.6 GHz; the corner-word deck
+  (points that run no sweep) the corner words in code order. The first word is read after 20 ns (the
+  oscillation builds up and the reference relaxes after the tail node's shift, tau ~ 5 ns); every
+  later word after a hold of 18 ns when the step flips a coarse bit (its switch nodes swing 1.8 V
+  through their bias resistors, the inverter and the wiring: tau ~ 1-2 ns, within 2 mV after ~6.5
+  tau; 15 ns sufficed in the schematic view, not in the extracted one) or 6 ns when only fine bits
+  change. Each word's closing 5 ns (2 x 2.5 ns) is its reading and its settle proof.
+- start-up: 60 ns, closing span 20 ns (2 x 10 ns: the trnoise sources make the frequency of a
+  shorter window wander by ~0.1-0.2 MHz); t90 is read against the amplitude of that span, and only
+  when the span proves it settled.
 - code steps (`steps`, the `freq_settling` row): power-up at (16,8), then (16,7) (16,8) (15,8) (16,8)
-  (0,8) (31,8) (0,8); 40 ns power-up, 25 ns per step, closing span 5 ns (2 x 2.5 ns) per segment;
-  215 ns per deck. The +-1 LSB band is |f(16,7) - f(16,8)| settled in the same deck. A segment
-  whose end does not settle fails the row.
-
-Chosen so that a healthy circuit settles: a scratch variant with fast switch-node bias (rbias_l 1 um
-instead of 20 um, never committed) at tt 27 C settles every segment with 40/25 ns (frequency within
-+-1 LSB 0-5.6 ns after each step, 3.4 ns after power-up) and its start-up (t90 6.1 ns). With 30 ns
-power-up or 20 ns holds the same variant still moved 2.0-2.4 mV on dp4/dn4 between windows: the
-shorter lengths were not taken.
+  (0,8) (31,8) (0,8); 40 ns power-up, 18 ns per step, closing span 5 ns (2 x 2.5 ns) per segment.
+  The +-1 LSB band is |f(16,7) - f(16,8)| settled in the same deck.
+- the start-up and code-stepped benches run at a 10 ps maximum step (the others at 5 ps): they read
+  only quantities relative to the same run's settled frequency and amplitude, and a 10 ps step
+  shifts the whole run's frequency by -0.16 %, which cancels.
 
 ## Results on today's circuit (check points)
 Measured at the CI check points (commit of this document; `make BLOCK=dco sim postsim`). Rows that
