@@ -74,57 +74,34 @@ The +-1 LSB band of the settling time (2-5 MHz) is 30x the per-cycle floor.
   only quantities relative to the same run's settled frequency and amplitude, and a 10 ps step
   shifts the whole run's frequency by -0.16 %, which cancels.
 
-## Results on today's circuit (check points)
-Measured at the CI check points (commit of this document; `make BLOCK=dco sim postsim`). Rows that
-pass are not listed: every other row held at these points passed with its number (words and sweeps
-from `.op` + kick settle at tt, ss, ff and fs in both views). Failing rows (22; six of them were on
-the not-yet-met list before: core current at 1.98 V, amplitude at ss 125 C 1.62 V):
+## Results (check points, both views)
+On the issue-12 circuit (switch nodes 150 kOhm to VSS, a reference following VDD) every start-up and
+every code-stepped deck failed "not settled": after the supply ramp the switch nodes started ~1.3 V
+high and still moved 30-90 mV per window at 40 ns, and after each coarse step the toggled bits' nodes
+moved 5-30 mV per 2.5 ns (22 failing rows, on the not-yet-met list then).
 
-| point | view | figure | measured | verdict | why (the two worst movements) |
-|---|---|---|---|---|---|
-| ff -40 C 1.98 V | schematic | core_current | 3.38 | FAIL | max over corner words |
-| sf 125 C 1.98 V | schematic | core_current | nan | FAIL | not settled (word 0,0: node dp4 moved 8.59 mV > 2 mV; node dn4 moved 8.53 mV > 2 mV) |
-| ff -40 C 1.98 V | extracted | core_current | 3.263 | FAIL | max over corner words |
-| sf 125 C 1.98 V | extracted | core_current | nan | FAIL | not settled (word 0,0: node dn3 moved 2.6 mV > 2 mV; node dn4 moved 2.45 mV > 2 mV) |
-| tt 27 C 1.8 V | schematic | startup | nan | FAIL | not settled (word 0,0: node dp3 moved 80.3 mV > 2 mV; node dn3 moved 80.3 mV > 2 mV) |
-| ss 125 C 1.62 V | schematic | startup | nan | FAIL | not settled (word 0,0: node dn3 moved 68.4 mV > 2 mV; node dp3 moved 68.3 mV > 2 mV) |
-| ff -40 C 1.98 V | schematic | startup | nan | FAIL | not settled (word 0,0: node dp3 moved 88 mV > 2 mV; node dn3 moved 87.9 mV > 2 mV) |
-| tt 27 C 1.8 V | extracted | startup | nan | FAIL | not settled (word 0,0: node dn3 moved 67.3 mV > 2 mV; node dn2 moved 65 mV > 2 mV) |
-| ss 125 C 1.62 V | extracted | startup | nan | FAIL | not settled (word 0,0: node dn3 moved 57.7 mV > 2 mV; node dn2 moved 56.4 mV > 2 mV) |
-| ff -40 C 1.98 V | extracted | startup | nan | FAIL | not settled (word 0,0: node dn3 moved 73.6 mV > 2 mV; node dp3 moved 70.4 mV > 2 mV) |
-| ss 125 C 1.62 V | schematic | amplitude | 0.3438 | FAIL | worst corner word |
-| ss 125 C 1.62 V | extracted | amplitude | 0.3226 | FAIL | worst corner word |
-| tt 27 C 1.8 V | schematic | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: freq moved 7.89 MHz > 0.15 MHz; node dn3 moved 38.8 mV > 2 mV) |
-| ss 125 C 1.62 V | schematic | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: freq moved 30.8 MHz > 0.15 MHz; node dp3 moved 31.3 mV > 2 mV) |
-| ff -40 C 1.98 V | schematic | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: freq moved 3.67 MHz > 0.15 MHz; node dn3 moved 40.1 mV > 2 mV) |
-| fs -40 C 1.62 V | schematic | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: freq moved 47.2 MHz > 0.15 MHz; node dp3 moved 34.1 mV > 2 mV) |
-| sf 125 C 1.98 V | schematic | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: node dn3 moved 40.8 mV > 2 mV; node dp3 moved 40.8 mV > 2 mV) |
-| tt 27 C 1.8 V | extracted | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: node dn3 moved 29.6 mV > 2 mV; node dp3 moved 28.3 mV > 2 mV) |
-| ss 125 C 1.62 V | extracted | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: freq moved 6.03 MHz > 0.15 MHz; node dn3 moved 26.6 mV > 2 mV) |
-| ff -40 C 1.98 V | extracted | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: node dn3 moved 33.2 mV > 2 mV; node dp3 moved 31.7 mV > 2 mV) |
-| fs -40 C 1.62 V | extracted | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: freq moved 31.6 MHz > 0.15 MHz; node dn3 moved 27.3 mV > 2 mV) |
-| sf 125 C 1.98 V | extracted | freq_settling | nan | FAIL | not settled (segment power-up, 40 ns: node dn3 moved 36.9 mV > 2 mV; node dp3 moved 35.4 mV > 2 mV) |
+On the issue-13 circuit (hand analysis, section 13) every bench settles at every check point in both
+views, and the rows read (CI run of commit 7d05005's parent, 8 CPUs; schematic / extracted R + C):
 
-Reading: every start-up and every code-stepped deck fails on the switch nodes (150 kOhm to VSS,
-~75 ns): after the supply ramp they start ~1.3 V high and still move 30-90 mV per window at 40 ns;
-after each coarse step the toggled bits' nodes move 5-30 mV per 2.5 ns. Indicative only (the
-segments are not settled, so the row reports no number): the band |f(16,7) - f(16,8)| came out
-3.5-5.5 MHz (inflated by the drift), the frequency entered it 25-36 ns after the supply ramp (never,
-within 40 ns, at tt / ss / fs schematic and fs extracted) and 2-15 ns after the worst code step. At sf 125 C 1.98 V even the kick-started corner word (0,0) still moves
-2.5-8.6 mV on dn3/dn4 between its windows (schematic and extracted), so the current and amplitude
-there are not read. The planted fault pair_third cannot be judged on today's circuit: its control
-(the unfaulted design at ss 125 C, start-up bench) fails the start-up row as "not settled" (word
-31,15: frequency moved 13.3 MHz, switch nodes > 2 mV), so the harness reports "control FAILED the
-check"; msb_half and fine_drain_open are caught as before.
+| row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
+|---|---|---|---|---|---|---|
+| core current, mA | 2.07 / 2.20 | 2.58 / 2.75 | 1.79 / 1.89 | 1.79 / 1.89 | 2.59 / 2.77 | <= 3 |
+| start-up, ns | 8.1 / 9.5 | 13.9 / 16.4 | 5.6 / 6.5 | | | <= 20 |
+| freq_settling (power-up), ns | 18.5 / 20.5 | 19.3 / 19.3 | 15.7 / 13.6 | 18.4 / 20.9 | 17.3 / 18.4 | <= 20 |
+| freq_settling (worst code step), ns | 3.7 / 8.2 | 4.3 / 9.4 | 3.3 / 7.0 | 4.1 / 9.4 | 3.4 / 7.4 | <= 20 |
+
+The power-up settling is the bias reference's relaxation after its start-up overshoot (tau ~ 5 ns):
+the frequency overshoots by ~4.5 MHz when the bias comes up and creeps back into the +-1 LSB band;
+tt and fs in the extracted view exceed 20 ns by 0.5 and 0.9 ns (on the not-yet-met list, issue 13).
 
 ## What it costs (CPU seconds, measured on 8 CPUs, `seconds` in the results)
 | bench | schematic (5 points) | extracted R + C (5 points) |
 |---|---|---|
-| steps (new, 215 ns per deck) | 105 | 974 |
-| startup (40 ns, was 20 ns; 3 points) | 54 (about +27) | 332 (about +165) |
-| all benches of the stage | 412 | 3084 |
+| sweeps (code-stepped: coarse 34 words, fine 16 words; 3 points) | 306 | 2188 |
+| steps (215 ns per deck at 10 ps) | 74 | 526 at 18 ns holds (25 ns now: ~650) |
+| startup (2 words x 60 ns at 10 ps; 3 points) | 87 | 435 |
+| words (stepped corner words; the 2 points without sweeps) | 50 | 372 |
+| model, ac | 76 | 410 |
+| all benches of the stage | 615 | 3932 |
 
-The probes add nothing measurable (twelve more vectors written per run). Estimated on 2 CPUs: about
-+70 s for dco/sim and about +570 s for dco/postsim, i.e. the DCO part from ~31 to ~42 min. The cut
-that pays for it is the one the README names: once the switch nodes settle fast, the sweeps can
-become code-stepped decks (one settle, then a hold per code) that share the steps deck's power-up.
+The stage times on 2 CPUs are in the README.
