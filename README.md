@@ -85,44 +85,45 @@ it is reported, a failing row not on it fails CI, and a row on it that now passe
   are active-low: `fb<j>` = 0 V is high C (S/D at 0 V, inverted channel).
 - Device W/L in the netlists are in um (the kit models set `.option scale=1e-6`).
 
+## Circuit (DCO, `docs/dco/hand-analysis.md` section 13)
+NMOS cross-coupled pair on a centre-tapped met5 spiral; tail mirror (15 x 8/0.5 um, ratio 30) from a
+constant-gm (beta-multiplier) reference set by res_xhigh_po, with start-up, through a tail-gate RC
+filter; 5-bit binary MiM coarse bank whose switch nodes are biased through per-bit res_xhigh_po to the
+bit's complement (an inverter per bit inside the block: off at VDD, on at VSS, ~1 ns); 4-bit nfet
+MOS-cap fine bank. The pin interface is `dco VDD VSS outp outn cb0..cb4 fb0..fb3`.
+
 ## Packages
 Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotlib, pytest, PyYAML, and
 gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit ddb071e, 2026-12-16; the other
-six CPUs were running the sign-off during part of the extracted stage):
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit 7d05005, 2026-12-16; the other
+six CPUs were running the extracted sign-off at the same time, so these are upper bounds):
 
 | stage | s | what runs |
 |---|---|---|
-| venv + unit tests + not-yet-met list + spec | ~10 (+ pip) | |
-| dco/layout (+ pex, read-back) | 27 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 201 | schematic benches at the 5 check points (18 ngspice jobs) |
-| dco/postsim | 1257 | R + C extracted benches at the 5 check points (17 jobs, 2480 CPU-s) |
-| dco/sizing-check | 52 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 140 | 30-run mismatch Monte Carlo |
-| dco/veriloga | 84 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 120 | spec check against the list; 10 planted faults beside their controls |
-| **DCO part** | **1882** (31 min) | the issue's goal is 25 min: not met, see below |
-| tools (pytest tool tier) | 123 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **2015** (34 min) | brief: 60 min |
+| venv + unit tests + not-yet-met list + spec | 7 (+ pip) | |
+| dco/layout (+ pex, read-back) | 20 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 282 | schematic benches at the 5 check points |
+| dco/postsim | 1755 | R + C extracted benches at the 5 check points (~3900 CPU-s, `docs/dco/settle.md`) |
+| dco/sizing-check | 58 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 124 | 30-run mismatch Monte Carlo |
+| dco/veriloga | 40 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 112 | spec check against the list; 10 planted faults beside their controls |
+| **DCO part** | **2392** (40 min) | issue 12's goal was 25 min: not met, see below |
+| tools (pytest tool tier) | 59 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2459** (41 min) | brief: 60 min |
 
-Where the time goes: the extracted R + C netlist (1378 nodes, 124 transistor fingers, 1494
-resistors) costs ~1 s of CPU per simulated ns; each full check point simulates ~500 ns of sweeps
-(34 kick-started words for the coarse codes and corner words, 16 fine codes, 10 ns each), plus
-start-up, the drive-bench model and .ac. What was cut (issue 12): the sizing loop (652 s) became a
-52 s check of the committed sizes; the noise bench runs once per P/T/V instead of once per view; the
-tool tests read the flow's outputs (306 s -> 123 s, with the example block); the coarse-sweep deck
-also yields the corner words; the start-up trnoise is sampled every 20 ps (2.3x fewer timepoints);
-the fine sweep uses the coarse window; LVS-judged faults skip DRC and the resistance view; each deck
-reads a model library cut to the transistors we use (-1.5 s a deck). Measured and kept: `alterparam`
-+ `reset` per word costs nothing measurable (the re-parse is 0.2 s; `alter` of the sources gave the
-same 36 s), and one OpenVAF compile takes 0.16 s. The next cut needs settled, code-stepped sweeps
-(one settle, then short holds per code), which the switch-node bias of issue 13 makes valid.
-
-Issue 13 (settled benches, `docs/dco/settle.md`): every transient proves it settled before a figure is
-read; the code-stepped `steps` deck (freq_settling) and the 40 ns start-up add ~1140 CPU-s to the
-extracted check points and ~130 to the schematic ones (measured on 8 CPUs): about +10 min on 2 CPUs.
+Where the time goes: the extracted R + C netlist (~2200 resistors) costs ~1 s of CPU per simulated
+ns. Every figure is read from a settled run (`docs/dco/settle.md`): the sweeps are code-stepped
+transients (coarse: 34 words, 20 ns then 18 ns per coarse step; fine: 16 words, 6 ns per step), the
+start-up runs 60 ns and the code-stepped settling deck 215 ns, both at a 10 ps step (they read only
+quantities relative to the same run). The hold per coarse step is set by the switch nodes, which must
+move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing). The issue-12 goal of
+25 min for the DCO was set before the settle proof; with it the extracted benches alone take ~29 min on
+2 CPUs. Earlier cuts (issue 12): the sizing loop (652 s) became a 52 s check of the committed sizes;
+the noise bench runs once per P/T/V; the tool tests read the flow's outputs; LVS-judged faults skip
+DRC and the resistance view; each deck reads a model library cut to the transistors we use.
 
 ngspice runs one process per CPU with `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: with its default
 spinning OpenMP wait, several concurrent decks starved each other.

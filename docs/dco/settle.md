@@ -81,14 +81,15 @@ high and still moved 30-90 mV per window at 40 ns, and after each coarse step th
 moved 5-30 mV per 2.5 ns (22 failing rows, on the not-yet-met list then).
 
 On the issue-13 circuit (hand analysis, section 13) every bench settles at every check point in both
-views, and the rows read (CI run of commit 7d05005's parent, 8 CPUs; schematic / extracted R + C):
+views; the rows read (2-CPU CI rehearsal of commit 7d05005; schematic / extracted R + C):
 
 | row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
 |---|---|---|---|---|---|---|
 | core current, mA | 2.07 / 2.20 | 2.58 / 2.75 | 1.79 / 1.89 | 1.79 / 1.89 | 2.59 / 2.77 | <= 3 |
-| start-up, ns | 8.1 / 9.5 | 13.9 / 16.4 | 5.6 / 6.5 | | | <= 20 |
-| freq_settling (power-up), ns | 18.5 / 20.5 | 19.3 / 19.3 | 15.7 / 13.6 | 18.4 / 20.9 | 17.3 / 18.4 | <= 20 |
-| freq_settling (worst code step), ns | 3.7 / 8.2 | 4.3 / 9.4 | 3.3 / 7.0 | 4.1 / 9.4 | 3.4 / 7.4 | <= 20 |
+| start-up t90, ns | 7.9 / 9.2 | 13.2 / 15.5 | 5.4 / 6.6 |  |  | <= 20 |
+| freq_settling power-up, ns | 18.5 / 20.5 | 19.3 / 19.3 | 15.7 / 13.6 | 18.4 / 20.9 | 17.3 / 18.9 | <= 20 |
+| freq_settling worst code step, ns | 3.7 / 8.4 | 4.3 / 9.2 | 3.5 / 7.2 | 4.3 / 9.2 | 3.2 / 7.2 | <= 20 |
+| amplitude (31,15), V | 0.524 / 0.565 | 0.448 / 0.488 | 0.625 / 0.663 | 0.618 / 0.652 | 0.461 / 0.506 | >= 0.4 (ss 125 C) |
 
 The power-up settling is the bias reference's relaxation after its start-up overshoot (tau ~ 5 ns):
 the frequency overshoots by ~4.5 MHz when the bias comes up and creeps back into the +-1 LSB band;
