@@ -174,7 +174,9 @@ def measure(blk, p: dict) -> dict:
 
 
 def extra_rows(blk, check) -> list:
-    """Where matching matters: the 30-run Monte Carlo (build/dco/results/mc30.json)."""
+    """Where matching matters: the 30-run Monte Carlo (build/dco/results/mc30.json) at the P/T/V point
+    where the amplitude binds: the MSB step, start-up, current and amplitude of its worst run (a run
+    that did not settle has no figures, so its row fails)."""
     path = blk.build / "results" / "mc30.json"
     if not path.exists():
         return [check.missing_row("monte_carlo", path)]
@@ -189,6 +191,7 @@ def extra_rows(blk, check) -> list:
                   note=f"MSB boundary f(15)-f(16), seed {mc['seed']}; mean {st['msb_step_MHz']['mean']:.3g}"),
         check.row(blk.spec, "startup", worst("t90_ns", "max"), **k, note="worst run"),
         check.row(blk.spec, "core_current", worst("idd_mA", "max"), **k, note="worst run"),
+        check.row(blk.spec, "amplitude", worst("amp_V", "min"), **k, note="worst run, word 31,15"),
     ]
 
 

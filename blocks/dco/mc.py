@@ -1,8 +1,11 @@
 """Mismatch Monte Carlo: fixed-seed runs on the kit's *_mm corner (every device gets its own draw:
-pair, switches, MiM, MOS caps, mirror). Per run: start-up time and amplitude, frequency on the corner
-words, MSB-boundary monotonicity (f(15,8) > f(16,8)) and fine DNL at the mid-code major transition
-(7 -> 8). Runs are split in fixed chunks (seed = base + chunk index) so the numbers do not depend on
-the number of cores; the same seed gives identical numbers."""
+pair, switches, MiM, MOS caps, mirror, bias cell), at the P/T/V point where the amplitude row binds
+(POINT). Per run, one code-stepped transient: start-up time and amplitude, frequency on the words,
+MSB-boundary monotonicity (f(15,8) > f(16,8)) and fine DNL at the mid-code major transition (7 -> 8).
+Every word is read over its segment's closing window, which is also its settle proof (the spec's
+conditions.settle, as the CI benches): a run with a segment that did not settle has no figures (NaN).
+Runs are split in fixed chunks (seed = base + chunk index) so the numbers do not depend on the number
+of cores; the same seed gives identical numbers."""
 from __future__ import annotations
 
 import argparse
@@ -16,45 +19,64 @@ from finetank import settle, sim
 from .benches import common as c
 
 CHUNK = 5
-TSEG, TFIRST, TSTEP, WIN = 10e-9, 20e-9, 5e-12, 6e-9
+TSTEP = 5e-12
+# the P/T/V point of the CI's Monte Carlo: where the amplitude row binds (ss, 125 C, 1.62 V; hand
+# analysis, section 13); the MSB step is held there too
+POINT = ("ss", 125.0, 1.62)
+# first the band bottom (31, 15), where the amplitude is read; then every step the issue-13 deck
+# holds (the MSB boundary both ways and the fine 7 -> 8 pair)
 WORDS = [(31, 15), (0, 0), (16, 8), (15, 8), (16, 0), (16, 7), (16, 15)]
+FIRST = 30e-9            # from the operating point with a ~1 mV kick: build-up, then the bias relaxes
 
 
-def edges(words) -> list:
-    return [0.0] + [TFIRST + k * TSEG for k in range(len(words) - 1)]
+def timing(words) -> tuple:
+    """(edges, ends) of the words' segments: the first FIRST long, then the sweeps' holds."""
+    from .jobs import SWEEP_T, sweep_ends
+    edges, ends = sweep_ends(words)
+    shift = FIRST - SWEEP_T["first"]
+    return [0.0] + [e + shift for e in edges[1:]], [e + shift for e in ends]
 
 
-def segments(words):
-    ends = [TFIRST + k * TSEG for k in range(len(words))]
-    return [(e - WIN, e) for e in ends]
-
-
-def analyse_run(data: np.ndarray, words) -> dict:
-    t, vd, i = data[:, 0], data[:, 1], data[:, 2]
-    out = {}
-    for w, (a, b) in zip(words, segments(words)):
-        m = (t >= a) & (t <= b)
-        tz = settle.rising_crossings(t[m], vd[m])
-        f = (len(tz) - 1) / (tz[-1] - tz[0]) if len(tz) > 2 else float("nan")
-        out[w] = f
-    first = (t <= TFIRST)
-    wv = c.analyse(data[first], WIN)
-    lsb = (out[(16, 0)] - out[(16, 15)]) / 15
-    return dict(freq={f"{k[0]},{k[1]}": v for k, v in out.items()}, amp=wv.amp, t90=wv.t90,
-                idd=wv.idd, msb_step=out[(15, 8)] - out[(16, 8)],
-                fine_dnl_7_8=(out[(16, 7)] - out[(16, 8)]) / lsb - 1 if lsb > 0 else float("nan"))
+def analyse_run(data: np.ndarray, probes: list, words, tol) -> dict:
+    """One run's figures, each word over its segment's closing window; NaN figures (and the reason
+    in 'unsettled') when a segment's two closing windows do not prove it settled."""
+    from .jobs import SWEEP_T
+    t, vd = data[:, 0], data[:, 1]
+    cols = c.columns(data, probes)
+    out, bad = {}, ""
+    for w, t1 in zip(words, timing(words)[1]):
+        cw = settle.closing_windows(t, vd, cols, t1, SWEEP_T["window"])
+        v = settle.judge(cw["a"], cw["b"], tol)
+        if not v.ok and not bad:
+            bad = f"word {w[0]},{w[1]}: {v.detail}"
+        out[w] = cw["span"]
+    f = {w: x["freq"] for w, x in out.items()}
+    first = out[words[0]]
+    tp, ap = settle.cycle_peaks(t, vd)
+    hit = ap >= 0.9 * first["amp"]
+    t90 = float(tp[np.argmax(hit)]) if np.any(hit) else float("nan")
+    lsb = (f[(16, 0)] - f[(16, 15)]) / 15
+    res = dict(freq={f"{k[0]},{k[1]}": v for k, v in f.items()}, amp=first["amp"], t90=t90,
+               idd=max(x["idd"] for x in out.values()), msb_step=f[(15, 8)] - f[(16, 8)],
+               fine_dnl_7_8=(f[(16, 7)] - f[(16, 8)]) / lsb - 1 if lsb > 0 else float("nan"))
+    if bad:
+        res = {k: ({kk: float("nan") for kk in v} if isinstance(v, dict) else float("nan")) for k, v in res.items()}
+    res["unsettled"] = bad
+    return res
 
 
 def run_chunk(args) -> list:
-    k, nruns, seed, s, pt = args
+    k, nruns, seed, s, pt, tol = args
     name = f"mc_{pt.key}_seed{seed}"
     wd = c.BUILD / "mc" / name
-    tstop = TFIRST + TSEG * (len(WORDS) - 1)
+    edges, ends = timing(WORDS)
+    pr = c.probes(pt.view, s)
     text = c.render("mc.spice.j2", layout_estimate=s.get("layout_estimate"), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
-                    dut=c.dut_path(pt.view, s), pwl=c.pwl(WORDS, edges(WORDS), pt.vdd), ramp="0.5n", tseg=f"{TSEG:g}", noise_rms=5e-6,
-                    tstep=f"{TSTEP:g}", tstop=f"{tstop:g}", seed=seed, runs=nruns, tag=name)
+                    dut=c.dut_path(pt.view, s), pwl=c.pwl(WORDS, edges, pt.vdd), noise_rms=5e-6,
+                    tstep=f"{TSTEP:g}", tstop=f"{ends[-1]:g}", seed=seed, runs=nruns, tag=name,
+                    probes=" ".join(pr.values()))
     sim.run_deck(text, wd, name)
-    return [analyse_run(sim.read_wrdata(wd / f"{name}_run{r}"), WORDS) for r in range(nruns)]
+    return [analyse_run(sim.read_wrdata(wd / f"{name}_run{r}"), list(pr), WORDS, tol) for r in range(nruns)]
 
 
 def stats(runs: list) -> dict:
@@ -72,31 +94,34 @@ def stats(runs: list) -> dict:
 
 
 def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
-    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt) for k in range(math.ceil(n / CHUNK))]
+    from finetank import block
+    spec = block.load("dco").spec
+    tol = spec.settle_tolerances(["freq", "amp", "idd", "node"])
+    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt, tol) for k in range(math.ceil(n / CHUNK))]
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
     return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,
-                stats=stats(runs))
+                stats=stats(runs), unsettled=[r["unsettled"] for r in runs if r["unsettled"]])
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--runs", type=int, default=30)
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", type=float, default=27.0)
-    ap.add_argument("--vdd", type=float, default=None, help="default: the spec's typical supply")
+    ap.add_argument("--corner", default=POINT[0])
+    ap.add_argument("--temp", type=float, default=POINT[1])
+    ap.add_argument("--vdd", type=float, default=POINT[2])
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
-    from finetank import block
-    vdd = a.vdd if a.vdd is not None else block.load("dco").spec.vdd_typ
-    res = run(a.runs, a.seed, c.Point(a.corner, a.temp, vdd), c.load_sizing())
+    res = run(a.runs, a.seed, c.Point(a.corner, a.temp, a.vdd), c.load_sizing())
     out = a.out or str(c.BUILD / "results" / f"mc{a.runs}.json")
     c.BUILD.joinpath("results").mkdir(parents=True, exist_ok=True)
     with open(out, "w") as fh:
         json.dump(res, fh, indent=1, default=float)
     for k, v in res["stats"].items():
         print(f"{k:22s} mean {v['mean']:.5g}  sigma {v['sigma']:.3g}  min {v['min']:.5g}  max {v['max']:.5g}  nan {v['nan']}")
+    for u in res["unsettled"][:5]:
+        print(f"not settled: {u}")
     print(f"wrote {out}")
     return 0
 

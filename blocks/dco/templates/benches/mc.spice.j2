@@ -1,6 +1,6 @@
 * bench mc: mismatch Monte Carlo ({{ corner }}_mm: AGAUSS draws per device, incl. pair and switches)
 * one transient per run: start-up from rest (operating point + a small kick) at the first word, then the code
-* steps through the words every {{ tseg }} s (as an ADPLL does); seed {{ seed }}, {{ runs }} runs
+* steps through the words (as an ADPLL does); seed {{ seed }}, {{ runs }} runs
 * temp={{ temp }} vdd={{ vdd }} view={{ view }}
 .lib {{ lib }} {{ corner }}_mm
 .options klu
@@ -28,7 +28,7 @@ let run = 0
 dowhile run < {{ runs }}
   mc_source
   tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-  wrdata {{ tag }}_run$&run v(vd) i(vdd)
+  wrdata {{ tag }}_run$&run v(vd) i(vdd) {{ probes }}
   destroy all
   let run = run + 1
 end
