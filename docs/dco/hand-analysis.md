@@ -189,6 +189,19 @@ the tail by ~40 dB at 5 GHz. It is small on purpose: the frequency's settling af
 reference's relaxation after its start-up overshoot (tau ~ 5 ns); with a 0.2 pF capacitor the
 power-up settling was 19.5-19.9 ns, with 2 x 2 um 15-19 ns (schematic), against 20 ns.
 
+Measured (2-CPU CI rehearsal, check points, schematic / extracted R + C; `docs/dco/settle.md`): core
+current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) at ss 125 C 1.62 V 0.448 / 0.488 V, start-up
+13.2 / 15.5 ns at ss 125 C, frequency settling after a code step 3-9 ns, after power-up 13.6-20.9 ns
+(two extracted points above 20 ns: not-yet-met, issue 13). The whole space in the schematic view
+(`docs/dco/signoff.md`, 45 points) passes every row; the tightest are the fine range (+0.4 % at ff
+125 C 1.62 V) and the power-up settling (19.9 ns at ss 27 C 1.62 V).
+
+Mismatch (30-run Monte Carlo at ss_mm 125 C 1.62 V, settled): the tail current's sigma is 0.195 mA
+(7.5 %), from one 4/0.5 um MREF mirrored x 30 (sigma_Vt of a 2 um^2 device ~ 5 mV at A_Vt ~ 5 mV um,
+times gm/I ~ 8 /V, plus the reference's own spread); the amplitude follows it, 0.453 +- 0.043 V, worst
+0.356 V (not-yet-met, issue 13), and the current's worst run is 2.996 mA. The next step is a larger
+MREF and tail unit (4x the area cuts sigma_Vt 2x) within the same mirror ratio.
+
 What it costs and what is left: the gate area grew by the pfet mirror (128 um^2), MBN2 (64 um^2), the
 tail (60 um^2) and the inverters; the tile is 295.9 x 274.8 um (was 292.5 x 287.9: the shorter bias
 resistors lowered the bank by 13 um). Caveat for silicon: ngspice applies no TC to xhigh_po (its body
