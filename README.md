@@ -97,22 +97,22 @@ Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotl
 gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit 7d05005, 2026-12-16; the other
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit bf59944, 2026-12-16; the other
 six CPUs were running the extracted sign-off at the same time, so these are upper bounds):
 
 | stage | s | what runs |
 |---|---|---|
-| venv + unit tests + not-yet-met list + spec | 7 (+ pip) | |
-| dco/layout (+ pex, read-back) | 20 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 282 | schematic benches at the 5 check points |
-| dco/postsim | 1755 | R + C extracted benches at the 5 check points (~3900 CPU-s, `docs/dco/settle.md`) |
-| dco/sizing-check | 58 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 124 | 30-run mismatch Monte Carlo |
-| dco/veriloga | 40 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 112 | spec check against the list; 10 planted faults beside their controls |
-| **DCO part** | **2392** (40 min) | issue 12's goal was 25 min: not met, see below |
-| tools (pytest tool tier) | 59 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **2459** (41 min) | brief: 60 min |
+| venv + unit tests + not-yet-met list + spec | 6 (+ pip) | |
+| dco/layout (+ pex, read-back) | 19 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 313 | schematic benches at the 5 check points |
+| dco/postsim | 1786 | R + C extracted benches at the 5 check points (~3900 CPU-s, `docs/dco/settle.md`) |
+| dco/sizing-check | 57 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 199 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 44 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 121 | spec check against the list; 10 planted faults beside their controls |
+| **DCO part** | **2540** (42 min) | issue 12's goal was 25 min: not met, see below |
+| tools (pytest tool tier) | 84 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2630** (44 min) | brief: 60 min |
 
 Where the time goes: the extracted R + C netlist (~2200 resistors) costs ~1 s of CPU per simulated
 ns. Every figure is read from a settled run (`docs/dco/settle.md`): the sweeps are code-stepped
