@@ -18,7 +18,7 @@ CELL = "dco"
 
 JOBS = {"words": jobs.job_words, "model": jobs.job_model, "sweeps": jobs.job_sweeps,
         "startup": jobs.job_startup, "steps": jobs.job_steps, "ac": jobs.job_ac, "pushing": jobs.job_pushing}
-# the coarse-sweep deck also runs the corner words (each word its own kick-started transient)
+# the coarse-sweep deck holds every corner word (one code-stepped transient)
 PROVIDES = {"sweeps": ["words"]}
 # benches no figure holds, run at the first check point in the schematic view (datasheet data)
 INFO_JOBS = ["pushing"]
