@@ -17,6 +17,7 @@ import numpy as np
 
 from finetank import settle, sim
 from .benches import common as c
+from .jobs import SWEEP_T, sweep_ends
 
 CHUNK = 5
 TSTEP = 5e-12
@@ -31,7 +32,6 @@ FIRST = 30e-9            # from the operating point with a ~1 mV kick: build-up,
 
 def timing(words) -> tuple:
     """(edges, ends) of the words' segments: the first FIRST long, then the sweeps' holds."""
-    from .jobs import SWEEP_T, sweep_ends
     edges, ends = sweep_ends(words)
     shift = FIRST - SWEEP_T["first"]
     return [0.0] + [e + shift for e in edges[1:]], [e + shift for e in ends]
@@ -40,7 +40,6 @@ def timing(words) -> tuple:
 def analyse_run(data: np.ndarray, probes: list, words, tol) -> dict:
     """One run's figures, each word over its segment's closing window; NaN figures (and the reason
     in 'unsettled') when a segment's two closing windows do not prove it settled."""
-    from .jobs import SWEEP_T
     t, vd = data[:, 0], data[:, 1]
     cols = c.columns(data, probes)
     out, bad = {}, ""
@@ -52,11 +51,8 @@ def analyse_run(data: np.ndarray, probes: list, words, tol) -> dict:
         out[w] = cw["span"]
     f = {w: x["freq"] for w, x in out.items()}
     first = out[words[0]]
-    tp, ap = settle.cycle_peaks(t, vd)
-    hit = ap >= 0.9 * first["amp"]
-    t90 = float(tp[np.argmax(hit)]) if np.any(hit) else float("nan")
     lsb = (f[(16, 0)] - f[(16, 15)]) / 15
-    res = dict(freq={f"{k[0]},{k[1]}": v for k, v in f.items()}, amp=first["amp"], t90=t90,
+    res = dict(freq={f"{k[0]},{k[1]}": v for k, v in f.items()}, amp=first["amp"], t90=c.t90(t, vd, first["amp"]),
                idd=max(x["idd"] for x in out.values()), msb_step=f[(15, 8)] - f[(16, 8)],
                fine_dnl_7_8=(f[(16, 7)] - f[(16, 8)]) / lsb - 1 if lsb > 0 else float("nan"))
     if bad:

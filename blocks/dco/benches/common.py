@@ -151,6 +151,13 @@ def segment_rows(pt, data: np.ndarray, probes: list, words: list, ends: list, wi
     return rows
 
 
+def t90(t: np.ndarray, vd: np.ndarray, amp: float) -> float:
+    """First cycle peak at >= 90 % of the settled amplitude `amp` (NaN if none reaches it)."""
+    tp, ap = settle.cycle_peaks(t, vd)
+    hit = ap >= 0.9 * amp
+    return float(tp[np.argmax(hit)]) if np.any(hit) else float("nan")
+
+
 def analyse(data: np.ndarray, window: float, probes: list | None = None) -> Wave:
     """A transient (columns: time, v(vd), i(vdd), then one column per probe label) read over its
     closing `window`, which is also the settle proof: its two halves, each cut to whole cycles."""
@@ -158,7 +165,4 @@ def analyse(data: np.ndarray, window: float, probes: list | None = None) -> Wave
     cols = columns(data, probes)
     w = settle.closing_windows(t, vd, cols, float(t[-1]), window)
     sp = w["span"]
-    tp, ap = settle.cycle_peaks(t, vd)
-    hit = ap >= 0.9 * sp["amp"]
-    t90 = float(tp[np.argmax(hit)]) if np.any(hit) else float("nan")
-    return Wave(sp["freq"], sp["amp"], sp["idd"], t90, windows={"a": w["a"], "b": w["b"]})
+    return Wave(sp["freq"], sp["amp"], sp["idd"], t90(t, vd, sp["amp"]), windows={"a": w["a"], "b": w["b"]})
