@@ -1,7 +1,8 @@
 """Load and validate a block's specification (blocks/<block>/spec.yaml), its single source of truth.
 
 ``load(path)`` parses the YAML, checks it against the schema and its own rules (brief rows present
-with their units, every declared condition inside the spec's space, revisions recorded) and returns a
+with their units, every declared condition inside the spec's space, no limit looser than the brief's
+figure: the brief's table is the floor, and no limit is revised) and returns a
 :class:`Spec`. Any defect raises :class:`SpecError` whose message names the file, the key path
 (e.g. ``figures.fine_lsb.limit.max``) and what was expected. Loading writes nothing.
 
@@ -27,27 +28,24 @@ KNOWN_CORNERS = frozenset(_BASE_CORNERS) | frozenset(c + "_mm" for c in _BASE_CO
 TEMP_RANGE = (-55.0, 150.0)
 SUPPLY_ROW = "supply"     # a brief row that is the supply axis (conditions.supply), not a figure
 
-TOP_KEYS = {"block", "name", "pdk", "pins", "conditions", "benches", "brief_rows", "figures", "revisions"}
-TOP_REQUIRED = {"block", "name", "pdk", "pins", "conditions", "benches", "figures", "revisions"}
+TOP_KEYS = {"block", "name", "pdk", "pins", "conditions", "benches", "brief_rows", "figures"}
+TOP_REQUIRED = {"block", "name", "pdk", "pins", "conditions", "benches", "figures"}
 PIN_KEYS = {"name", "type", "direction", "description"}
 PIN_REQUIRED = {"name", "type", "direction"}
 COND_KEYS = {"supply", "corners", "temperatures", "check_points", "views", "settle"}
 COND_REQUIRED = COND_KEYS - {"settle"}
 SUPPLY_KEYS = {"typ", "min", "max", "unit", "points", "brief"}
 CHECK_POINT_KEYS = {"corner", "temp_c", "vdd"}
-FIGURE_KEYS = {"description", "unit", "limit", "brief", "conditions", "bench", "strict", "reason"}
+FIGURE_KEYS = {"description", "unit", "limit", "brief", "conditions", "bench", "strict", "reason", "settle"}
 FIGURE_REQUIRED = {"unit", "limit", "brief", "conditions", "bench"}
 LIMIT_KEYS = {"min", "typ", "max"}
-BRIEF_KEYS = {"text", "min", "typ", "max"}
+BRIEF_KEYS = {"text", "row", "min", "typ", "max"}
 AXES = {"corners": "corners", "temps": "temperatures", "supplies": "supplies", "views": "views"}
 # conditions.settle: the two-window settle proof of the transient benches (finetank.settle); each
 # quantity {max, unit, reason}; '%' is relative to the first window's value, any other unit absolute
 SETTLE_KEYS = {"max", "unit", "reason"}
 SETTLE_UNITS = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9, "V": 1.0, "mV": 1e-3, "uV": 1e-6,
                 "A": 1.0, "mA": 1e-3, "uA": 1e-6, "%": 1e-2}
-REVISION_KEYS = {"figure", "milestone", "brief", "revised", "unit", "reason"}
-REVISION_MILESTONE = 1  # the brief allows one revision, at the first milestone
-MIN_REASON_CHARS = 100
 
 
 class SpecError(ValueError):
@@ -72,6 +70,8 @@ class Figure:
     reason: str = ""                               # why the limit (a row the brief does not have)
     space: dict = field(default_factory=dict)     # resolved corners/temps/supplies/views it is held at
     params: dict = field(default_factory=dict)    # other condition values the bench takes
+    settle: str = ""                               # the conditions.settle quantity its value is read as
+    brief_row: str = ""                            # the brief's table row it quotes (brief.row)
 
     @property
     def benches(self) -> list[str]:
@@ -132,16 +132,6 @@ class SettleTolerance:
 
 
 @dataclass(frozen=True)
-class Revision:
-    figure: str
-    milestone: int
-    brief: float
-    revised: float
-    unit: str
-    reason: str
-
-
-@dataclass(frozen=True)
 class Spec:
     path: Path
     block: str
@@ -152,8 +142,21 @@ class Spec:
     benches: dict
     brief_rows: dict
     figures: dict[str, Figure]
-    revisions: list[Revision]
     settle: dict = field(default_factory=dict)     # quantity -> SettleTolerance (conditions.settle)
+
+    def regression_tolerance(self, name: str, listed: float) -> float:
+        """How far a figure may move past a listed (not-yet-met) value before it counts as worse, in
+        the figure's unit: the spec's settle tolerance of the quantity the figure is read as (its
+        `settle` key; a relative tolerance is taken of the listed value), else the gate cases'
+        step, 0.1 % of the limit's magnitude (one count for a zero limit)."""
+        f = self.figures[name]
+        if f.settle:
+            tol = self.settle[f.settle]
+            if tol.relative:
+                return abs(listed) * tol.si if math.isfinite(listed) else 0.0
+            return tol.si / SETTLE_UNITS[f.unit]
+        lim = f.limit_max if f.limit_max is not None else f.limit_min
+        return 1.0 if lim == 0 else 1e-3 * abs(lim)
 
     def settle_tolerances(self, names) -> dict:
         """The tolerances a bench's settle proof needs; one the spec does not state is an error that
@@ -370,8 +373,10 @@ def _validate(data: Any, path: Path) -> Spec:
         br = v.mapping(f["brief"], f"{k}.brief")
         v.keys(br, f"{k}.brief", BRIEF_KEYS, {"text"})
         btext = v.text(br["text"], f"{k}.brief.text")
-        bv = v.min_typ_max({x: y for x, y in br.items() if x != "text"}, f"{k}.brief", False) \
-            if len(br) > 1 else {}
+        brow = v.text(br["row"], f"{k}.brief.row") if "row" in br else ""
+        bnum = {x: y for x, y in br.items() if x in LIMIT_KEYS}
+        bv = v.min_typ_max(bnum, f"{k}.brief", False) if bnum else {}
+        _floor(v, k, lv, bv, f.get("strict", False))
         bench = f["bench"]
         blist = bench if isinstance(bench, list) else [bench]
         for b in blist:
@@ -409,65 +414,33 @@ def _validate(data: Any, path: Path) -> Spec:
         if not isinstance(desc, str):
             v.fail(f"{k}.description", f"expected a string, got {desc!r}")
         reason = v.text(f["reason"], f"{k}.reason") if "reason" in f else ""
+        sq = f.get("settle", "")
+        if sq and sq not in settle:
+            v.fail(f"{k}.settle", f"names no settle quantity of conditions.settle: {sq!r} "
+                                  f"(stated: {sorted(settle)})")
+        if sq and not settle[sq].relative and unit not in SETTLE_UNITS:
+            v.fail(f"{k}.settle", f"the figure's unit {unit!r} cannot take the {sq!r} tolerance "
+                                  f"({settle[sq].unit}); units: {sorted(SETTLE_UNITS)}")
+        if sq and not settle[sq].relative and SETTLE_UNITS[unit] and \
+                _dim(unit) != _dim(settle[sq].unit):
+            v.fail(f"{k}.settle", f"unit {unit!r} and the {sq!r} tolerance's {settle[sq].unit!r} differ in kind")
         figures[fname] = Figure(
             name=fname, unit=unit, limit_min=lv.get("min"), limit_max=lv.get("max"),
             typ=lv.get("typ"), brief_text=btext, brief_min=bv.get("min"),
             brief_max=bv.get("max"), brief_typ=bv.get("typ"), bench=bench,
-            conditions=dict(fc), strict=strict, description=desc, reason=reason, space=space, params=params)
+            conditions=dict(fc), strict=strict, description=desc, reason=reason, space=space, params=params,
+            settle=sq, brief_row=brow)
     if SUPPLY_ROW in brief_rows:
         if brief_rows[SUPPLY_ROW] != "V":
             v.fail(f"brief_rows.{SUPPLY_ROW}", f"expected 'V', got {brief_rows[SUPPLY_ROW]!r}")
         if "brief" not in sup:
             v.fail("conditions.supply.brief", "the brief's supply row must be quoted here")
 
-    # revisions
-    revs_raw = data["revisions"]
-    revs_raw = [] if revs_raw is None else v.seq(revs_raw, "revisions")
-    revisions: list[Revision] = []
-    seen: set[str] = set()
-    for i, r in enumerate(revs_raw):
-        k = f"revisions[{i}]"
-        v.keys(v.mapping(r, k), k, REVISION_KEYS, REVISION_KEYS)
-        fig = r["figure"]
-        if fig not in figures:
-            v.fail(f"{k}.figure", f"names no figure: {fig!r}; figures: {list(figures)}")
-        if fig in seen:
-            v.fail(f"{k}.figure", f"second revision of {fig!r}; the brief allows one revision")
-        seen.add(fig)
-        ms = r["milestone"]
-        if isinstance(ms, bool) or ms != REVISION_MILESTONE:
-            v.fail(f"{k}.milestone", f"expected {REVISION_MILESTONE} (the brief allows one "
-                                     f"revision, at the first milestone), got {ms!r}")
-        F = figures[fig]
-        if r["unit"] != F.unit:
-            v.fail(f"{k}.unit", f"expected {F.unit!r} (the unit of {fig}), got {r['unit']!r}")
-        b = v.number(r["brief"], f"{k}.brief")
-        rv = v.number(r["revised"], f"{k}.revised")
-        sides = _differing_sides(F) or _bound_sides(F)
-        side_b = {"min": F.brief_min, "max": F.brief_max, "typ": F.brief_typ}
-        side_l = {"min": F.limit_min, "max": F.limit_max, "typ": F.typ}
-        if not any(_eq(b, side_b[s]) for s in sides):
-            v.fail(f"{k}.brief", f"expected the brief's figure for {fig} on the limiting side "
-                                 f"({', '.join(f'{s}={side_b[s]}' for s in sides)}), got {b:g}")
-        if not any(_eq(rv, side_l[s]) for s in sides):
-            v.fail(f"{k}.revised", f"expected the current limit of {fig} "
-                                   f"({', '.join(f'{s}={side_l[s]}' for s in sides)}), got {rv:g}")
-        reason = r["reason"]
-        if not isinstance(reason, str) or len(reason.strip()) < MIN_REASON_CHARS \
-                or not re.search(r"\d", reason):
-            v.fail(f"{k}.reason", f"expected a hand-analysis reason of at least "
-                                  f"{MIN_REASON_CHARS} characters with numbers in it")
-        revisions.append(Revision(fig, int(ms), b, rv, r["unit"], reason))
-    for fname, F in figures.items():
-        if _differing_sides(F) and fname not in seen:
-            s = _differing_sides(F)[0]
-            v.fail(f"figures.{fname}.limit.{s}",
-                   f"limit of {fname} differs from the brief's figure without a revision entry "
-                   f"(limit {s}={getattr(F, 'typ' if s == 'typ' else 'limit_' + s)}, brief "
-                   f"{s}={getattr(F, 'brief_' + s)})")
-
+    if "revisions" in data:
+        v.fail("revisions", "no limit is revised: the brief's table is the floor (a limit may be "
+                            "tighter than the brief's figure, never looser)")
     return Spec(path=path, block=block, name=name, pdk=pdk, pins=list(pins), conditions=dict(cond),
-                benches=dict(benches), brief_rows=dict(brief_rows), figures=figures, revisions=revisions,
+                benches=dict(benches), brief_rows=dict(brief_rows), figures=figures,
                 settle=settle)
 
 
@@ -493,18 +466,29 @@ def _eq(a, b) -> bool:
     return b is not None and a is not None and math.isclose(a, b, rel_tol=1e-12, abs_tol=1e-12)
 
 
-def _differing_sides(F: Figure) -> list[str]:
-    """Sides (min/typ/max) where the brief gives a number and the limit does not match it."""
-    out = []
-    for s, bval, lval in (("min", F.brief_min, F.limit_min), ("max", F.brief_max, F.limit_max),
-                          ("typ", F.brief_typ, F.typ)):
-        if bval is not None and not _eq(bval, lval):
-            out.append(s)
-    return out
+def _floor(v: _V, k: str, lim: dict, brief: dict, strict: bool) -> None:
+    """The brief's figure is the floor: a limit may be tighter, never looser, and a side the brief
+    bounds must be bounded."""
+    if "max" in brief:
+        if "max" not in lim:
+            v.fail(f"{k}.limit.max", f"the brief bounds it (max {brief['max']:g}); the limit has no max")
+        if lim["max"] > brief["max"] and not _eq(lim["max"], brief["max"]):
+            v.fail(f"{k}.limit.max", f"looser than the brief's figure: limit max {lim['max']:g} > brief's "
+                                     f"{brief['max']:g} (the brief's table is the floor)")
+    if "min" in brief:
+        if "min" not in lim:
+            v.fail(f"{k}.limit.min", f"the brief bounds it (min {brief['min']:g}); the limit has no min")
+        if lim["min"] < brief["min"] and not _eq(lim["min"], brief["min"]):
+            v.fail(f"{k}.limit.min", f"looser than the brief's figure: limit min {lim['min']:g} < brief's "
+                                     f"{brief['min']:g} (the brief's table is the floor)")
 
 
-def _bound_sides(F: Figure) -> list[str]:
-    return [s for s, x in (("min", F.brief_min), ("max", F.brief_max)) if x is not None]
+def _dim(unit: str) -> str:
+    """The physical kind of a settle unit: 'MHz' -> 'Hz'."""
+    for base in ("Hz", "V", "A"):
+        if unit.endswith(base):
+            return base
+    return unit
 
 
 def load(path: str | Path) -> Spec:
@@ -526,10 +510,7 @@ def format_table(spec: Spec) -> str:
     w = [max(len(r[i]) for r in rows) for i in range(5)]
     lines = ["  ".join(c.ljust(w[i]) for i, c in enumerate(r)).rstrip() for r in rows]
     lines.insert(1, "  ".join("-" * x for x in w))
-    revised = {r.figure for r in spec.revisions}
     out = [f"{spec.name} ({spec.pdk}): {spec.path}"] + lines
-    if revised:
-        out.append("revised at milestone 1: " + ", ".join(sorted(revised)))
     return "\n".join(out)
 
 

@@ -86,4 +86,3 @@ figures:
     brief: {text: "example block: no brief table; guard ring round each device"}
     conditions: {}
     bench: layout
-revisions: []
