@@ -70,7 +70,7 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
             if f.exists():
                 d = json.loads(f.read_text())
                 if d.get("sizing_tag") == tag:
-                    keep[p.key] = d["point"]
+                    keep[p.key] = dict(d["point"], commit=d["point"].get("commit", d.get("commit", "")))
         tasks = [t for t in tasks if t[0].key not in keep]
         if keep:
             log(f"resuming: {len(keep)} points already simulated on sizing {tag}")
@@ -89,7 +89,8 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
     def finished(task, result):
         p, b = task
         out, dt = result
-        d = res["points"].setdefault(p.key, dict(corner=p.corner, temp_c=p.temp, vdd=p.vdd, view=p.view))
+        d = res["points"].setdefault(p.key, dict(corner=p.corner, temp_c=p.temp, vdd=p.vdd, view=p.view,
+                                                 commit=res["commit"]))
         also = out.pop("_provides", {}) if isinstance(out, dict) else {}
         d[b] = out
         d.update(also)

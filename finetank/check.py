@@ -21,13 +21,16 @@ from . import block as block_mod, notmet, pvt
 from .characterise import result_path
 
 
-def row(spec, fig, measured, corner="", temp=None, vdd=None, view="", note="") -> dict:
+def row(spec, fig, measured, corner="", temp=None, vdd=None, view="", note="", commit="") -> dict:
+    """One row of the check: a figure's value at a point against its limit. A value that is not a
+    number (None, NaN, a count that was never read) fails."""
     f = spec.figures[fig]
-    bad = measured is None or (isinstance(measured, float) and math.isnan(measured))
+    bad = measured is None or isinstance(measured, bool) or not isinstance(measured, (int, float)) \
+        or math.isnan(measured)
     ok = (not bad) and spec.check(fig, measured)
     return dict(block=spec.block, figure=fig, limit=f.limit_text, brief=f.brief_text, unit=f.unit,
-                measured=measured, corner=corner, temp_c=temp, vdd=vdd, view=view, note=note,
-                **{"pass": bool(ok)})
+                measured=float("nan") if bad else measured, corner=corner, temp_c=temp, vdd=vdd, view=view,
+                note=note, commit=commit, **{"pass": bool(ok)})
 
 
 def missing_row(figure: str, path: Path, block: str = "") -> dict:
@@ -42,7 +45,10 @@ def load_results(blk, which: str, views: list) -> tuple[dict, dict]:
     for v in views:
         p = result_path(blk, which, v)
         if p.exists():
-            out[v] = json.loads(p.read_text())["points"]
+            d = json.loads(p.read_text())
+            out[v] = d["points"]
+            for pr in out[v].values():         # the commit each point was simulated at (resumed: its own)
+                pr.setdefault("commit", d.get("commit", ""))
         else:
             missing[v] = p
     return out, missing
@@ -73,7 +79,7 @@ def pvt_rows(blk, points: list, results: dict, missing: dict) -> list:
                                 note=f"not measured: bench {'/'.join(f.benches)} did not run here"))
                 continue
             val, note = m[name]
-            rows.append(row(spec, name, val, **k, note=note))
+            rows.append(row(spec, name, val, **k, note=note, commit=pr.get("commit", "")))
     return rows
 
 
@@ -102,11 +108,18 @@ def layout_rows(blk) -> list:
     if not path.exists():
         return [row(spec, n, float("nan"), view="layout", note=f"not measured: {path} missing") for n in figs]
     s = json.loads(path.read_text())
-    m = {"drc_magic": (s["drc_magic"], ", ".join(f"{k}: {v}" for k, v in s["drc_magic_rules"].items())[:120]),
-         "drc_klayout": (s["drc_klayout"], ", ".join(f"{k}: {v}" for k, v in s["drc_klayout_rules"].items())[:120]),
-         "lvs_errors": (0 if s["lvs_pass"] else 1, s["lvs_detail"])}
+    m = {}
+    for fig, tool, rules in (("drc_magic", "magic", "drc_magic_rules"), ("drc_klayout", "klayout", "drc_klayout_rules")):
+        err = s.get("drc_errors", {}).get(tool)
+        m[fig] = (float("nan"), f"not measured: {err}") if s[fig] is None or err else \
+            (s[fig], ", ".join(f"{k}: {v}" for k, v in s[rules].items())[:120])
+    lvs_none = s.get("lvs_kind") == "no result"
+    m["lvs_errors"] = (float("nan"), f"not measured: {s.get('lvs_report', 'lvs.out')} missing or without a final "
+                                     f"result") if lvs_none else (0 if s["lvs_pass"] else 1, s["lvs_detail"])
+    counts = s.get("check_counts", {})
     for name, ok in s["checks"].items():
-        m[name] = (0 if ok else 1, "present" if ok else "MISSING")
+        n = counts.get(name, 0 if ok else 1)
+        m[name] = (n, "present" if ok and not n else f"MISSING ({n})")
     if blk.has("layout_rows"):
         m.update(blk.hook("layout_rows")(blk, s))
     out = []
@@ -180,7 +193,7 @@ def main(argv=None) -> int:
     blk = block_mod.load(a.block)
     rows = collect(blk, a.which, a.views.split(",") if a.views else None)
     listed = notmet.load()
-    verdict = notmet.judge(rows, listed, blk.name)
+    verdict = notmet.judge(rows, listed, blk.name, blk.spec)
     print_table(rows, verdict["known"])
     side_by_side(rows)
     out = blk.build / f"spec_check_{a.which}.json"
@@ -191,7 +204,7 @@ def main(argv=None) -> int:
     n_fail = sum(not r["pass"] for r in rows)
     print(f"\n{blk.name}: {len(rows) - n_fail} passed, {n_fail} failed "
           f"({len(verdict['known'])} on the not-yet-met list, {len(verdict['unlisted'])} not on it, "
-          f"{len(verdict['stale'])} listed rows that now pass)")
+          f"{len(verdict['stale'])} listed rows that now pass, {len(verdict['worse'])} worse than listed)")
     return 0 if verdict["ok"] else 1
 
 

@@ -1,29 +1,45 @@
 """The not-yet-met list: ONE file in the repository (not-yet-met.yaml) holding every figure that does
 not meet its limit yet, each with the measured value, the limit, the brief's figure and the issue
-that will close it.
+that will close it, and every item of the brief that is not built yet. It is empty only when every
+block, row and fault of the brief is built and met.
 
-judge(rows, listed, block) compares a spec check's rows with the list:
+Two kinds of row:
+  figure rows     block, figure, condition (corner, temp_c, vdd, view), measured, limit, brief, issue,
+                  reason; and `commit` (the sign-off that measured it) when no CI stage holds the row
+  not-built rows  block, item ('not built'), brief (the brief's words), issue, reason: a block the
+                  brief asks for that has no folder under blocks/ yet
+
+judge(rows, listed, block, spec) compares a spec check's rows with the list:
   known     failing rows that are on the list (reported, they do not fail CI)
   unlisted  failing rows that are not on the list (fail CI)
   stale     rows on the list that were held in this run and passed (fail CI: take them off)
-  unheld    rows on the list that this run did not hold (signoff-only points; reported)
+  worse     listed rows measured worse than their listed value by more than the spec's tolerance for
+            that figure (Spec.regression_tolerance; a number that became NaN is worse) (fail CI)
+  drift     listed rows whose limit or brief text is not the spec's any more (fail CI)
+  uncommitted  listed rows this run did not hold that name no sign-off commit (fail CI: nothing holds them)
+  commit    (sign-off only) listed rows whose commit is not the one the sign-off simulated them at (fail)
+  unheld    listed rows this run did not hold (sign-off-only points; reported)
 
-python -m finetank.notmet            prints the list (CI does, on every run)
+python -m finetank.notmet            prints the list (CI does, on every run) and holds each row of a
+                                     sign-off against the committed sign-off report that measured it
 python -m finetank.notmet --release  exits 1 while the list holds a row (make release)
 """
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
 import yaml
 
-from .block import ROOT
+from .block import BLOCKS, ROOT
 
 PATH = ROOT / "not-yet-met.yaml"
-ROW_KEYS = {"block", "figure", "condition", "measured", "limit", "brief", "issue", "reason"}
-ROW_REQUIRED = ROW_KEYS - {"reason"}
+ROW_KEYS = {"block", "figure", "condition", "measured", "limit", "brief", "issue", "reason", "commit"}
+ROW_REQUIRED = ROW_KEYS - {"reason", "commit"}
+BUILT_KEYS = {"block", "item", "brief", "issue", "reason"}
+NOT_BUILT = "not built"
 COND_KEYS = {"corner", "temp_c", "vdd", "view"}
 
 
@@ -38,6 +54,32 @@ def key(r: dict) -> tuple:
     return (r["block"], r["figure"], r.get("corner") or "", t, v, r.get("view") or "")
 
 
+def _issue(path, k, r) -> int | None:
+    """The issue that will close the row: its number, or null with a reason saying none is filed."""
+    i = r["issue"]
+    if i is None:
+        if not str(r.get("reason", "")).strip():
+            raise NotMetError(f"{path}: {k}.issue: null (no issue filed yet) needs a reason")
+        return None
+    if isinstance(i, bool) or not isinstance(i, int) or i <= 0:
+        raise NotMetError(f"{path}: {k}.issue: expected the number of the issue that will close it (or null)")
+    return i
+
+
+def _not_built(path, k, r) -> dict:
+    extra, lack = set(r) - BUILT_KEYS, BUILT_KEYS - {"reason"} - set(r)
+    if extra or lack:
+        raise NotMetError(f"{path}: {k}: a not-built row: unknown keys {sorted(extra)} / missing keys {sorted(lack)}")
+    if r["item"] != NOT_BUILT:
+        raise NotMetError(f"{path}: {k}.item: expected {NOT_BUILT!r}")
+    for f in ("block", "brief"):
+        if not isinstance(r[f], str) or not r[f].strip():
+            raise NotMetError(f"{path}: {k}.{f}: expected a non-empty string")
+    return dict(block=r["block"], figure=NOT_BUILT, corner="", temp_c=None, vdd=None, view="", measured=math.nan,
+                limit="built, and every row met", brief=r["brief"], issue=_issue(path, k, r),
+                reason=r.get("reason", ""), commit="")
+
+
 def load(path: Path | None = None) -> list[dict]:
     path = path or PATH
     if not path.exists():
@@ -50,37 +92,67 @@ def load(path: Path | None = None) -> list[dict]:
         k = f"rows[{i}]"
         if not isinstance(r, dict):
             raise NotMetError(f"{path}: {k}: expected a mapping")
-        extra, lack = set(r) - ROW_KEYS, ROW_REQUIRED - set(r)
-        if extra or lack:
-            raise NotMetError(f"{path}: {k}: unknown keys {sorted(extra)} / missing keys {sorted(lack)}")
-        c = r["condition"]
-        if not isinstance(c, dict) or not set(c) <= COND_KEYS:
-            raise NotMetError(f"{path}: {k}.condition: expected a mapping with keys among {sorted(COND_KEYS)}")
-        if not isinstance(r["issue"], int) or r["issue"] <= 0:
-            raise NotMetError(f"{path}: {k}.issue: expected the number of the issue that will close it")
-        if not isinstance(r["measured"], (int, float)) or isinstance(r["measured"], bool):
-            raise NotMetError(f"{path}: {k}.measured: expected a number")
-        row = dict(block=r["block"], figure=r["figure"], corner=c.get("corner", ""), temp_c=c.get("temp_c"),
-                   vdd=c.get("vdd"), view=c.get("view", ""), measured=float(r["measured"]), limit=r["limit"],
-                   brief=r["brief"], issue=r["issue"], reason=r.get("reason", ""))
+        if "item" in r:
+            row = _not_built(path, k, r)
+        else:
+            extra, lack = set(r) - ROW_KEYS, ROW_REQUIRED - set(r)
+            if extra or lack:
+                raise NotMetError(f"{path}: {k}: unknown keys {sorted(extra)} / missing keys {sorted(lack)}")
+            c = r["condition"]
+            if not isinstance(c, dict) or not set(c) <= COND_KEYS:
+                raise NotMetError(f"{path}: {k}.condition: expected a mapping with keys among {sorted(COND_KEYS)}")
+            if not isinstance(r["measured"], (int, float)) or isinstance(r["measured"], bool):
+                raise NotMetError(f"{path}: {k}.measured: expected a number (.nan for 'not settled')")
+            cm = r.get("commit", "")
+            if "commit" in r and (not isinstance(cm, str) or not cm.strip() or " " in cm.strip()):
+                raise NotMetError(f"{path}: {k}.commit: expected the commit of the sign-off that measured it")
+            row = dict(block=r["block"], figure=r["figure"], corner=c.get("corner", ""), temp_c=c.get("temp_c"),
+                       vdd=c.get("vdd"), view=c.get("view", ""), measured=float(r["measured"]), limit=r["limit"],
+                       brief=r["brief"], issue=_issue(path, k, r), reason=r.get("reason", ""), commit=cm)
         if key(row) in {key(x) for x in out}:
             raise NotMetError(f"{path}: {k}: the same row twice")
         out.append(row)
     return out
 
 
-def judge(rows: list, listed: list, block: str) -> dict:
-    mine = {key(x): x for x in listed if x["block"] == block}
+def is_worse(spec, figure: str, listed: float, now) -> bool:
+    """A measured value worse than the listed one by more than the figure's tolerance, on the side
+    of the limit it fails; a number that became NaN (or went missing) is worse, a listed NaN cannot
+    get worse."""
+    if math.isnan(listed):
+        return False
+    if not isinstance(now, (int, float)) or isinstance(now, bool) or math.isnan(now):
+        return True
+    f = spec.figures[figure]
+    tol = spec.regression_tolerance(figure, listed)
+    if f.limit_max is not None and (f.limit_min is None or listed > f.limit_max or now > f.limit_max):
+        return now > listed + tol
+    return now < listed - tol
+
+
+def judge(rows: list, listed: list, block: str, spec=None, signoff: bool = False) -> dict:
+    """The spec check's rows against the list (see the module's docstring). `spec` (the block's)
+    holds the tolerance of 'worse'; without it no row is judged worse. `signoff`: this run is the
+    sign-off, whose rows carry the commit their point was simulated at."""
+    mine = {key(x): x for x in listed if x["block"] == block and x["figure"] != NOT_BUILT}
     held = {key(r): r for r in rows}
     known = {k: mine[k]["issue"] for k, r in held.items() if not r["pass"] and k in mine}
     unlisted = [r for k, r in held.items() if not r["pass"] and k not in mine]
     stale = [mine[k] for k, r in held.items() if r["pass"] and k in mine]
     unheld = [x for k, x in mine.items() if k not in held]
+    worse = [dict(mine[k], now=held[k]["measured"]) for k in known
+             if spec is not None and mine[k]["figure"] in spec.figures
+             and is_worse(spec, mine[k]["figure"], mine[k]["measured"], held[k]["measured"])]
     # a listed row must quote the spec's limit and brief as they are now
-    drift = [x for k, x in mine.items() if k in held and (held[k]["limit"] != x["limit"])]
+    drift = [x for k, x in mine.items() if k in held and (held[k]["limit"] != x["limit"] or
+                                                           held[k].get("brief", x["brief"]) != x["brief"])]
+    uncommitted = [] if signoff else [x for x in unheld if not x.get("commit")]
+    commit = [dict(x, now_commit=held[k].get("commit", "not recorded")) for k, x in mine.items()
+              if signoff and k in held and x.get("commit") and held[k].get("commit") != x["commit"]]
     now = {k: held[k]["measured"] for k in mine if k in held}
-    return dict(known=known, unlisted=unlisted, stale=stale, unheld=unheld, drift=drift, now=now,
-                listed=list(mine.values()), ok=not unlisted and not stale and not drift)
+    ok = not (unlisted or stale or worse or drift or uncommitted or commit)
+    return dict(known=known, unlisted=unlisted, stale=stale, unheld=unheld, worse=worse, drift=drift,
+                uncommitted=uncommitted, commit=commit, now=now, listed=list(mine.values()), ok=ok)
 
 
 def _cond(x: dict) -> str:
@@ -89,31 +161,54 @@ def _cond(x: dict) -> str:
     return f"{x['corner']}{t}{v} {x['view']}".strip()
 
 
+def _num(x) -> str:
+    return f"{x:.4g}" if isinstance(x, (int, float)) and not isinstance(x, bool) else str(x)
+
+
+def _issue_text(x: dict) -> str:
+    return f"#{x['issue']}" if x["issue"] else "no issue filed"
+
+
 def report(v: dict) -> str:
     lines = ["", "not-yet-met list (this block):" if v["listed"] else "not-yet-met list (this block): empty"]
     for x in v["listed"]:
         m = v["now"].get(key(x))
-        now = f"this run {m:.4g}" if isinstance(m, (int, float)) else "not held in this run"
-        lines.append(f"  {x['figure']:18s} {_cond(x):28s} listed {x['measured']:.4g}, {now}; limit {x['limit']} "
-                     f"(brief {x['brief']}) -> issue #{x['issue']}")
+        now = f"this run {_num(m)}" if key(x) in v["now"] else "not held in this run"
+        lines.append(f"  {x['figure']:18s} {_cond(x):28s} listed {_num(x['measured'])}, {now}; limit {x['limit']} "
+                     f"(brief {x['brief']}) -> {_issue_text(x)}")
     for r in v["unlisted"]:
         lines.append(f"  FAIL, NOT ON THE LIST: {r['figure']} {_cond(r)}: {r['measured']} vs {r['limit']} {r.get('note', '')}")
     for x in v["stale"]:
         lines.append(f"  STALE: {x['figure']} {_cond(x)} now passes: take it off {PATH.name}")
+    for x in v["worse"]:
+        lines.append(f"  WORSE: {x['figure']} {_cond(x)} measured {_num(x['now'])}, listed {_num(x['measured'])} "
+                     f"(limit {x['limit']}): a regression the list may not hide")
     for x in v["drift"]:
-        lines.append(f"  STALE LIMIT: {x['figure']} {_cond(x)} lists limit {x['limit']!r}, the spec says otherwise")
+        lines.append(f"  STALE LIMIT: {x['figure']} {_cond(x)} lists limit {x['limit']!r} / brief {x['brief']!r}, "
+                     f"the spec says otherwise")
+    for x in v["uncommitted"]:
+        lines.append(f"  NOT HELD: {x['figure']} {_cond(x)}: no CI stage holds it and it names no sign-off commit")
+    for x in v["commit"]:
+        lines.append(f"  STALE COMMIT: {x['figure']} {_cond(x)} lists sign-off {x['commit']}, this sign-off "
+                     f"simulated it at {x['now_commit']}: update the row")
     for x in v["unheld"]:
-        lines.append(f"  (not held in this run: {x['figure']} {_cond(x)}; held by make signoff)")
+        lines.append(f"  (not held in this run: {x['figure']} {_cond(x)}; sign-off {x.get('commit') or '?'})")
     return "\n".join(lines)
 
 
 def print_list(rows: list) -> None:
     print(f"not-yet-met list ({PATH.name}): {len(rows)} rows")
     if rows:
-        print(f"  {'block':6s} {'figure':18s} {'condition':30s} {'measured':>9s}  {'limit':16s} {'brief':18s} issue")
+        print(f"  {'block':10s} {'figure':18s} {'point':30s} {'measured':>9s}  {'limit':24s} {'brief':30s} issue")
     for x in rows:
-        print(f"  {x['block']:6s} {x['figure']:18s} {_cond(x):30s} {x['measured']:9.4g}  {x['limit']:16s} "
-              f"{x['brief'][:18]:18s} #{x['issue']}")
+        print(f"  {x['block']:10s} {x['figure']:18s} {_cond(x):30s} "
+              f"{(NOT_BUILT if x['figure'] == NOT_BUILT else _num(x['measured'])):>9s}  {x['limit'][:24]:24s} "
+              f"{x['brief'][:30]:30s} {_issue_text(x)}")
+
+
+def stale_not_built(rows: list, blocks: Path = BLOCKS) -> list:
+    """Not-built rows whose block now has a folder (built: its figures are held; take the row off)."""
+    return [x for x in rows if x["figure"] == NOT_BUILT and (blocks / x["block"] / "spec.yaml").exists()]
 
 
 def main(argv=None) -> int:
@@ -126,10 +221,19 @@ def main(argv=None) -> int:
         print(f"not-yet-met list error: {e}", file=sys.stderr)
         return 2
     print_list(rows)
+    rc = 0
+    for x in stale_not_built(rows):
+        print(f"STALE: {x['block']} is built now (blocks/{x['block']}/spec.yaml): take its not-built row off",
+              file=sys.stderr)
+        rc = 1
+    from . import signoff
+    for msg in signoff.against_reports(rows):
+        print(f"SIGN-OFF ROW: {msg}", file=sys.stderr)
+        rc = 1
     if a.release and rows:
-        print(f"release refused: {len(rows)} figures are not met yet ({PATH.name})", file=sys.stderr)
+        print(f"release refused: {len(rows)} rows are not met or not built yet ({PATH.name})", file=sys.stderr)
         return 1
-    return 0
+    return rc
 
 
 if __name__ == "__main__":

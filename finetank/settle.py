@@ -124,9 +124,10 @@ def judge(a: dict, b: dict, tolerances: dict) -> Verdict:
             moved[q] = math.nan
             bad.append((math.inf, f"{label(q)} undefined (no whole cycles)"))
             continue
-        d = abs(y - x) / abs(x) if tol.relative else abs(y - x)
         if tol.relative and x == 0:
             d = math.inf if y != x else 0.0
+        else:
+            d = abs(y - x) / abs(x) if tol.relative else abs(y - x)
         moved[q] = d
         if not d < tol.si:
             bad.append((d / tol.si, f"{label(q)} moved {tol.text(d)} > {tol.text(tol.si)}"))

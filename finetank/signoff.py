@@ -2,12 +2,19 @@
 view; not in CI): runs the benches (resumable, with progress), holds every row at every point it
 declares, and writes the generated report docs/<block>/signoff.md whose header names the commit.
 
+The not-yet-met list's rows that only the sign-off holds carry the commit the sign-off simulated
+them at: this run fails on a listed row whose commit is not the one it simulated that point at, or
+whose value got worse (finetank.notmet.judge with signoff=True). CI, which does not simulate those
+points, holds each such row against the committed report instead (against_reports).
+
 python -m finetank.signoff --block NAME [--views schematic,extracted] [--report-only]
 """
 from __future__ import annotations
 
 import argparse
 import json
+import math
+import re
 import sys
 import time
 
@@ -65,7 +72,7 @@ def main(argv=None) -> int:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(res, indent=1, default=float))
     rows = check.collect(blk, "signoff", views)
-    verdict = notmet.judge(rows, notmet.load(), blk.name)
+    verdict = notmet.judge(rows, notmet.load(), blk.name, blk.spec, signoff=True)
     (blk.build / "spec_check_signoff.json").write_text(json.dumps(dict(rows=rows), indent=1, default=str))
     out = datasheet.DOCS / blk.name / "signoff.md"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -77,3 +84,61 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- the committed report, read back
+SIMULATED_AT = re.compile(r"the benches were simulated at (.+?); the sizes")
+
+
+def report_path(block: str):
+    return datasheet.DOCS / block / "signoff.md"
+
+
+def read_report(block: str) -> dict:
+    """The committed sign-off report of a block: {'commits': {commit: points}, 'failing': {(figure,
+    where): measured text}} from its header and its failing-points table (both written by report())."""
+    p = report_path(block)
+    if not p.exists():
+        return {"missing": str(p), "commits": {}, "failing": {}}
+    text = p.read_text()
+    m = SIMULATED_AT.search(text)
+    commits = dict(re.findall(r"(\w+) \((\d+) points\)", m.group(1))) if m else {}
+    failing, part = {}, text.split("## Failing points", 1)
+    if len(part) == 2:
+        for line in part[1].split("\n## ", 1)[0].splitlines():
+            c = [x.strip() for x in line.strip().strip("|").split("|")]
+            if len(c) >= 9 and c[0] not in ("figure", "---"):
+                fig, meas, corner, t, v, view = c[0], c[2], c[4], c[5], c[6], c[7]
+                failing[(fig, corner, t, v, view)] = meas
+    return {"missing": "", "commits": commits, "failing": failing}
+
+
+def _pt(x: dict) -> tuple:
+    t = "" if x["temp_c"] is None else f"{float(x['temp_c']):g}"
+    v = "" if x["vdd"] is None else f"{float(x['vdd']):g}"
+    return (x["figure"], x["corner"], t, v, x["view"])
+
+
+def against_reports(listed: list) -> list[str]:
+    """Each listed row that names a sign-off commit, held against the committed report of its block:
+    the report must have been simulated at that commit and show the row failing with the listed
+    value (as the report prints it, 4 significant digits). Returns what does not agree."""
+    out, reports = [], {}
+    for x in listed:
+        if not x.get("commit"):
+            continue
+        r = reports.setdefault(x["block"], read_report(x["block"]))
+        where = f"{x['block']} {x['figure']} {' '.join(_pt(x)[1:])}"
+        if r["missing"]:
+            out.append(f"{where}: names sign-off {x['commit']}, but {r['missing']} is missing")
+            continue
+        if x["commit"] not in r["commits"]:
+            out.append(f"{where}: names sign-off {x['commit']}; {report_path(x['block']).name} was simulated at "
+                       f"{', '.join(r['commits']) or 'an unrecorded commit'}")
+        got = r["failing"].get(_pt(x))
+        want = "nan" if math.isnan(x["measured"]) else f"{x['measured']:.4g}"
+        if got is None:
+            out.append(f"{where}: not among the report's failing points")
+        elif got != want:
+            out.append(f"{where}: listed {want}, the report measured {got}")
+    return out

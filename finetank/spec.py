@@ -290,6 +290,9 @@ def _validate(data: Any, path: Path) -> Spec:
     v = _V(path)
     if not isinstance(data, dict):
         v.fail("<top>", f"expected a mapping at the top level, got {type(data).__name__}")
+    if "revisions" in data:
+        v.fail("revisions", "no limit is revised: the brief's table is the floor (a limit may be "
+                            "tighter than the brief's figure, never looser)")
     v.keys(data, "", TOP_KEYS, TOP_REQUIRED)
     block = v.text(data["block"], "block")
     if block != path.parent.name and path.name == "spec.yaml":
@@ -436,9 +439,6 @@ def _validate(data: Any, path: Path) -> Spec:
         if "brief" not in sup:
             v.fail("conditions.supply.brief", "the brief's supply row must be quoted here")
 
-    if "revisions" in data:
-        v.fail("revisions", "no limit is revised: the brief's table is the floor (a limit may be "
-                            "tighter than the brief's figure, never looser)")
     return Spec(path=path, block=block, name=name, pdk=pdk, pins=list(pins), conditions=dict(cond),
                 benches=dict(benches), brief_rows=dict(brief_rows), figures=figures,
                 settle=settle)

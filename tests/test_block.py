@@ -48,12 +48,24 @@ def test_unimplemented_bench_refused(tmp_path):
         block.load(str(d))
 
 
-def test_points_run_only_what_is_held_there():
+def test_points_run_only_what_is_held_there(tmp_path):
     spec = block.load("dco").spec
-    assert pvt.benches_at(spec, pvt.Point("fs", -40.0, 1.62, "extracted")) == ["words", "steps"]
-    full = pvt.benches_at(spec, pvt.Point("ss", 125.0, 1.62, "extracted"))
-    assert set(full) == {"words", "model", "sweeps", "startup", "ac", "steps"}
+    every = {"words", "model", "sweeps", "startup", "ac", "steps"}
+    assert set(pvt.benches_at(spec, pvt.Point("fs", -40.0, 1.62, "extracted"))) == every
     assert len(pvt.full_set(spec)) == 5 * 3 * 3 * 2
+    # the start-up rows held at ss only: a fs point no longer runs the start-up bench
+    text = spec.path.read_text()
+    for fig in ("startup", "trnoise_sizing"):
+        i = text.index(f"\n  {fig}:\n")
+        j = text.index("    conditions: {", i)
+        text = text[:j] + "    conditions: {corners: [ss], " + text[j + len("    conditions: {"):]
+    p = tmp_path / "dco" / "spec.yaml"
+    p.parent.mkdir()
+    p.write_text(text.replace("{corners: [ss], }", "{corners: [ss]}"))
+    from finetank import spec as S
+    cut = S.load(p)
+    assert set(pvt.benches_at(cut, pvt.Point("fs", -40.0, 1.62, "extracted"))) == every - {"startup"}
+    assert set(pvt.benches_at(cut, pvt.Point("ss", 125.0, 1.62, "extracted"))) == every
 
 
 def test_shared_flow_names_no_block():

@@ -28,7 +28,7 @@ def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):
                 agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)],
                 sweeps=dict(coarse=[settled(coarse=0, fine=8, freq=2.65e9), settled(coarse=31, fine=8, freq=2.03e9)],
                             fine=[settled(coarse=2, fine=0), settled(coarse=2, fine=15)],
-                            coarse_min_step=13e6, fine_lsb=2.6e6, fine_range_steps=1.45, fine_code_top=2),
+                            coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45, fine_code_top=2),
                 startup=dict(rows=[settled(t90=4e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
                 phase_noise=[dict(pn_dbc=-115.0)], steps=dict(lsb=2e6, segments=segs))
 

@@ -38,7 +38,7 @@ def test_block_is_a_folder(flowed):
     blk, sp, *_ = flowed
     assert blk.name == "inv" and blk.root == INV.resolve() and blk.build.name == "inv"
     assert sp.block == "inv" and sp.pin_names() == ["VDD", "VSS", "in", "out"]
-    assert not sp.brief_rows and sp.revisions == []
+    assert not sp.brief_rows
     for h in block.REQUIRED_HOOKS:
         assert blk.has(h)
     assert blk.has("layout_checks")

@@ -1,5 +1,6 @@
-"""Spec loader/validator: the real spec loads, each bad input is refused with a clear message,
-loading writes nothing, and the limits are frozen (tests/cases/spec_frozen_limits.yaml)."""
+"""Spec loader/validator: the real spec loads, each bad input is refused with a clear message that
+names the file and the key, loading writes nothing, and no limit is looser than the brief's figure
+(the brief itself is read by tests/test_brief.py)."""
 from __future__ import annotations
 
 import os
@@ -16,20 +17,17 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "blocks" / "dco" / "spec.yaml"
 CASES = ROOT / "tests" / "cases"
 
-# bad case -> (key path the message must name, fragment of what was expected)
-BAD = {
-    "spec_missing_row.yaml": ("figures.fine_lsb", "missing"),
-    "spec_wrong_unit.yaml": ("figures.core_current.unit", "expected 'mA', got 'A'"),
-    "spec_unknown_corner.yaml": ("conditions.corners[4]", "unknown corner 'tx'"),
-    "spec_condition_outside_space.yaml": ("figures.band_low.conditions.temps[2]", "could never be simulated"),
-    "spec_check_point_no_vdd.yaml": ("conditions.check_points[0].vdd", "missing"),
-    "spec_unknown_bench.yaml": ("figures.amplitude.bench", "unknown bench 'tran'"),
-    "spec_non_number.yaml": ("figures.core_current.limit.max", "expected a number"),
-    "spec_unknown_key.yaml": ("figures.tile_area.maximum", "unknown key 'maximum'"),
-    "spec_unrecorded_revision.yaml": ("figures.fine_range.limit.min",
-                                      "differs from the brief's figure without a revision entry"),
-    "spec_bad_revision.yaml": ("revisions[0].milestone", "first milestone"),
-}
+DEFECTS = yaml.safe_load((CASES / "spec_defects.yaml").read_text())
+
+
+def _with_defect(tmp_path, name: str) -> Path:
+    """The real spec with one defect (tests/cases/spec_defects.yaml), written to tmp_path."""
+    d = DEFECTS[name]
+    text = SPEC.read_text()
+    assert text.count(d["old"]) == 1, f"{name}: its text is not in the spec exactly once"
+    p = tmp_path / f"spec_{name}.yaml"
+    p.write_text(text.replace(d["old"], d["new"]))
+    return p
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +52,6 @@ def test_real_spec_loads(spec):
     for cp in [("tt", 27, 1.8), ("ss", 125, 1.62), ("ff", -40, 1.98), ("fs", -40, 1.62), ("sf", 125, 1.98)]:
         assert cp in spec.check_points
     assert spec.views == ["schematic", "extracted"]
-    assert [r.figure for r in spec.revisions] == ["fine_lsb"]
 
 
 def test_declared_space(spec):
@@ -67,11 +64,11 @@ def test_declared_space(spec):
 
 def test_helpers(spec):
     f = spec.figures["fine_lsb"]
-    assert (f.limit_max, f.brief_max, f.limit_min, f.unit, f.bench) == (3.5, 1.5, None, "MHz", "sweeps")
-    assert spec.limit_text("fine_lsb") == "<= 3.5 MHz"
+    assert (f.limit_max, f.brief_max, f.limit_min, f.unit, f.bench) == (1.5, 1.5, None, "MHz", "sweeps")
+    assert spec.limit_text("fine_lsb") == "<= 1.5 MHz"
     assert spec.brief_text("fine_lsb") == "<= 1.5 MHz"
     assert spec.limit_text("fine_range") == ">= 1.3 coarse steps"
-    assert spec.check("fine_lsb", 3.5) and not spec.check("fine_lsb", 3.5001)
+    assert spec.check("fine_lsb", 1.5) and not spec.check("fine_lsb", 1.5015)
     assert spec.check("amplitude", 0.4) and not spec.check("amplitude", 0.399)
     assert not spec.check("core_current", float("nan"))
     # coarse_monotonic is strict: a zero step is not monotonic
@@ -81,31 +78,22 @@ def test_helpers(spec):
     assert spec.figures["phase_noise"].params["offset_hz"] == 1e6
 
 
-@pytest.mark.parametrize("case", sorted(BAD))
-def test_bad_case_refused(case):
-    key, what = BAD[case]
-    path = CASES / case
+@pytest.mark.parametrize("case", sorted(DEFECTS))
+def test_bad_case_refused(tmp_path, case):
+    path = _with_defect(tmp_path, case)
     with pytest.raises(S.SpecError) as ei:
         S.load(path)
     msg = str(ei.value)
     assert str(path) in msg, msg
-    assert key in msg, msg
-    assert what in msg, msg
+    assert DEFECTS[case]["key"] in msg, msg
+    assert DEFECTS[case]["expect"] in msg, msg
 
 
-def test_bad_cases_each_have_one_defect():
-    """Each case differs from the real spec only locally (so it tests what its name says)."""
-    real = SPEC.read_text().splitlines()
-    for case in BAD:
-        lines = [l for l in (CASES / case).read_text().splitlines() if not l.startswith("# BAD")]
-        assert len(set(lines) ^ set(real)) < 40, case
-
-
-def test_cli(capsys):
+def test_cli(capsys, tmp_path):
     assert S.main([str(SPEC)]) == 0 and S.main(["dco"]) == 0
     out = capsys.readouterr().out
-    assert "fine_lsb" in out and "<= 3.5 MHz" in out and "<= 1.5 MHz" in out
-    assert S.main([str(CASES / "spec_wrong_unit.yaml")]) == 2
+    assert "fine_lsb" in out and "<= 1.5 MHz" in out
+    assert S.main([str(_with_defect(tmp_path, "wrong_unit"))]) == 2
     assert "figures.core_current.unit" in capsys.readouterr().err
 
 
@@ -118,60 +106,27 @@ def test_load_writes_nothing(tmp_path, monkeypatch):
     before_root = sorted(os.listdir(ROOT / "blocks" / "dco"))
     S.load(copy)
     with pytest.raises(S.SpecError):
-        S.load(CASES / "spec_bad_revision.yaml")
+        S.load(_with_defect(tmp_path, "revision_recorded"))
     assert os.listdir(work) == []
-    assert sorted(os.listdir(tmp_path)) == ["cwd", "dco.yaml"]
+    assert sorted(os.listdir(tmp_path)) == ["cwd", "dco.yaml", "spec_revision_recorded.yaml"]
     assert sorted(os.listdir(ROOT / "blocks" / "dco")) == before_root
 
 
-def test_limits_frozen(spec):
-    frozen = yaml.safe_load((CASES / "spec_frozen_limits.yaml").read_text())
-    sup = frozen.pop("supply")
-    s = spec.conditions["supply"]
-    assert (s["min"], s["typ"], s["max"]) == (sup["min"], sup["typ"], sup["max"])
-    assert set(frozen) == set(spec.figures)
-    for name, lim in frozen.items():
-        f = spec.figures[name]
-        assert (f.limit_min, f.typ, f.limit_max) == (lim["min"], lim["typ"], lim["max"]), name
-
-
-def _mutated(tmp_path, old, new, drop_revisions=False):
+def _mutated(tmp_path, old, new):
     text = SPEC.read_text()
     assert text.count(old) == 1
-    text = text.replace(old, new)
-    if drop_revisions:
-        text = re.sub(r"revisions:\n(.|\n)*", "revisions: []\n", text)
     p = tmp_path / "changed.yaml"
-    p.write_text(text)
+    p.write_text(text.replace(old, new))
     return p
 
 
-def test_changed_limit_without_revision_fails(tmp_path):
-    p = _mutated(tmp_path, '    limit: {max: 20.0}\n    brief: {text: "<= 20 ns',
-                 '    limit: {max: 25.0}\n    brief: {text: "<= 20 ns')
-    with pytest.raises(S.SpecError, match=r"figures\.startup\.limit\.max: limit of startup "
-                                          r"differs from the brief's figure without a revision"):
-        S.load(p)
-
-
-def test_revised_limit_must_match_revision(tmp_path):
-    p = _mutated(tmp_path, "    limit: {max: 3.5}", "    limit: {max: 4.0}")
-    with pytest.raises(S.SpecError, match=r"revisions\[0\]\.revised"):
-        S.load(p)
-
-
-def test_dropped_revision_fails(tmp_path):
-    p = _mutated(tmp_path, "name: fine-tank DCO", "name: fine-tank DCO", drop_revisions=True)
-    with pytest.raises(S.SpecError, match="limit of fine_lsb differs"):
-        S.load(p)
-
-
-def test_short_reason_fails(tmp_path):
-    text = re.sub(r"reason: >-\n(      .*\n)+", "reason: because\n", SPEC.read_text())
-    p = tmp_path / "r.yaml"
-    p.write_text(text)
-    with pytest.raises(S.SpecError, match=r"revisions\[0\]\.reason"):
-        S.load(p)
+def test_limit_at_or_tighter_than_the_brief_loads(tmp_path):
+    """The brief's figure is the floor: a tighter limit is the designer's choice, a looser one is not."""
+    S.load(_mutated(tmp_path, "    limit: {max: 1.5}\n", "    limit: {max: 1.4}\n"))
+    S.load(_mutated(tmp_path, "    limit: {min: 1.3}\n", "    limit: {min: 1.31}\n"))
+    with pytest.raises(S.SpecError, match=r"figures\.startup\.limit\.max: looser than the brief's figure"):
+        S.load(_mutated(tmp_path, '    limit: {max: 20.0}\n    brief: {row: "Start-up"',
+                        '    limit: {max: 20.02}\n    brief: {row: "Start-up"'))
 
 
 def test_bool_and_order_refused(tmp_path):

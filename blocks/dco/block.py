@@ -43,8 +43,10 @@ def layout(blk, sizing: dict, workdir: Path, fault: str | None = None, rc_view: 
 
 def layout_checks(blk, gds: Path, notes: dict) -> dict:
     """What R-C extraction cannot see: the guard ring and the ground shield under the spiral."""
+    sp = blk.spec.figures["shield"].params
     return {"guard_ring": lchecks.guard_ring_check(gds, CELL),
-            "shield": lchecks.shield_check(gds, CELL, notes.get("spiral"))}
+            "shield": lchecks.shield_check(gds, CELL, notes.get("spiral"), sp["fill_min_pct"] / 100,
+                                           sp["side_min_pct"] / 100, sp["side_band_pct"] / 100)}
 
 
 def extract(blk, sizing: dict, layout_dir: Path, out: Path, rc: bool = True) -> dict:

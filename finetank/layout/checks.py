@@ -9,22 +9,33 @@ from finetank import tech
 
 
 def parse_magic_drc(path: Path) -> dict:
-    """File written by the flow: 'TOTAL n' then 'count<TAB>message' lines."""
-    if not Path(path).exists():
-        return {"total": -1, "rules": {}, "error": "no drc output"}
-    total, rules = -1, {}
-    for line in Path(path).read_text().splitlines():
+    """File written by the flow: 'TOTAL n' then 'count<TAB>message' lines. A missing report, or one
+    without its TOTAL line, has no count (None) and an error that names the file: never a number."""
+    path = Path(path)
+    if not path.exists():
+        return {"total": None, "rules": {}, "error": f"{path} missing"}
+    total, rules = None, {}
+    for line in path.read_text().splitlines():
         if line.startswith("TOTAL"):
             total = int(line.split()[1])
         elif "\t" in line:
             n, msg = line.split("\t")[:2]
             rules[msg] = rules.get(msg, 0) + int(n)
+    if total is None:
+        return {"total": None, "rules": rules, "error": f"{path}: no TOTAL line"}
     return {"total": total, "rules": rules}
 
 
 def count_lyrdb(path: Path) -> dict:
-    """Count <item> per <category> in a KLayout report database."""
-    root = ET.parse(path).getroot()
+    """Count <item> per <category> in a KLayout report database; a missing or unreadable report has
+    no count (None) and an error that names the file."""
+    path = Path(path)
+    if not path.exists():
+        return {"total": None, "categories": {}, "error": f"{path} missing"}
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        return {"total": None, "categories": {}, "error": f"{path}: unreadable ({e})"}
     cats = {}
     items = root.find("items")
     for it in (items if items is not None else []):
@@ -86,17 +97,14 @@ def gds_bbox(gds: Path, cell):
     return (a, b, cc, d)
 
 
-def _cover(polys, box, step=1.0):
-    """Fraction of sample points of `box` covered by polygons (grid sampling)."""
+def _cover(polys, box) -> float:
+    """Fraction of the area of `box` (x0, y0, x1, y1) covered by the union of polygons (exact)."""
     import gdstk
-    import numpy as np
-    xs = np.arange(box[0] + step / 2, box[2], step)
-    ys = np.arange(box[1] + step / 2, box[3], step)
-    pts = [(x, y) for x in xs for y in ys]
-    if not pts or not polys:
+    rect = gdstk.rectangle((box[0], box[1]), (box[2], box[3]))
+    if not polys or not rect.area() > 0:
         return 0.0
-    inside = gdstk.inside(pts, polys)
-    return sum(inside) / len(pts)
+    inter = gdstk.boolean(gdstk.boolean(polys, [], "or"), [rect], "and")
+    return sum(p.area() for p in inter) / rect.area()
 
 
 def ring_closed(polys, box, probe_step=2.0) -> dict:
@@ -211,24 +219,42 @@ def enclosed_by_tap(tap, diff, step: float = 0.05) -> dict:
 
 
 def guard_ring_check(gds: Path, cell: str) -> dict:
-    """Every diffusion of the flattened cell enclosed by a closed tap ring (its own or a shared one)."""
+    """Every diffusion of the flattened cell enclosed by a closed tap ring (its own or a shared one).
+    'count': the diffusions not enclosed (all of them when there is no tap; 1 when there is no
+    diffusion to guard, which is a drawing that lost its devices)."""
     flat = _flat(gds, cell)
     diff = flat.get_polygons(layer=tech.gds("diff")[0], datatype=tech.gds("diff")[1])
     tap = flat.get_polygons(layer=tech.gds("tap")[0], datatype=tech.gds("tap")[1])
-    return enclosed_by_tap(tap, diff)
+    r = enclosed_by_tap(tap, diff)
+    r["count"] = r.get("not_enclosed_count", len(diff) or 1)
+    return r
 
 
-def shield_check(gds: Path, cell: str, box) -> dict:
-    """Ground shield (met1) under a box (the spiral): >= 50 % fill, >= 30 % under each side."""
+def shield_cover(polys, box, side_band: float) -> dict:
+    """Coverage of `box` by the shield polygons: the whole box, and a band of side_band (a fraction
+    of the box's width) along each of its four sides."""
+    x0, y0, x1, y1 = box
+    w = (x1 - x0) * side_band
+    sides = {"bottom": (x0, y0, x1, y0 + w), "top": (x0, y1 - w, x1, y1),
+             "left": (x0, y0, x0 + w, y1), "right": (x1 - w, y0, x1, y1)}
+    return {"fill": _cover(polys, box), "sides": {k: _cover(polys, b) for k, b in sides.items()}}
+
+
+def shield_verdict(cover: dict, fill_min: float, side_min: float) -> dict:
+    """The shield's criteria (fractions): fill >= fill_min and each side >= side_min. 'count': the
+    criteria not met (0..5)."""
+    short = [f"fill {cover['fill']:.4f} < {fill_min:g}"] if not cover["fill"] >= fill_min else []
+    short += [f"{k} {v:.4f} < {side_min:g}" for k, v in cover["sides"].items() if not v >= side_min]
+    return {"fill": round(cover["fill"], 4), "sides": {k: round(v, 4) for k, v in cover["sides"].items()},
+            "short": short, "count": len(short), "pass": not short}
+
+
+def shield_check(gds: Path, cell: str, box, fill_min: float, side_min: float, side_band: float) -> dict:
+    """Ground shield (met1) under a box (the spiral): fill and each side's band against the minima
+    (fractions; the block's spec states them)."""
     if not box:
-        return {"pass": False, "reason": "no spiral box in the generator's notes"}
+        return {"pass": False, "count": 1, "reason": "no spiral box in the generator's notes"}
     flat = _flat(gds, cell)
     m1 = tech.gds("met1")
     sh = flat.get_polygons(layer=m1[0], datatype=m1[1])
-    sb = box
-    fill = _cover(sh, sb)
-    w = (sb[2] - sb[0]) * 0.15
-    sides = {"bottom": (sb[0], sb[1], sb[2], sb[1] + w), "top": (sb[0], sb[3] - w, sb[2], sb[3]),
-             "left": (sb[0], sb[1], sb[0] + w, sb[3]), "right": (sb[2] - w, sb[1], sb[2], sb[3])}
-    sf = {k: round(_cover(sh, b), 3) for k, b in sides.items()}
-    return {"fill": round(fill, 3), "sides": sf, "pass": fill >= 0.5 and all(v >= 0.3 for v in sf.values())}
+    return shield_verdict(shield_cover(sh, box, side_band), fill_min, side_min)

@@ -111,7 +111,9 @@ def klayout_drc(out: Path, cell) -> dict:
     r = run(["klayout", "-b", "-r", str(deck), "-rd", f"input={out / (cell + '.gds')}",
              "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
              "-rd", "floating_met=1", "-rd", f"top_cell={cell}", "-rd", "thr=2"], out, timeout=600)
-    res = checks.count_lyrdb(rep) if rep.exists() else {"total": -1, "categories": {}, "error": r.stderr[-2000:]}
+    res = checks.count_lyrdb(rep)
+    if res["total"] is None:
+        res["error"] += f" (klayout exit {r.returncode}: {r.stderr[-500:]})"
     dens = tech.pdk_dir() / "libs.tech/klayout/drc/met_min_ca_density.lydrc"
     drep = out / "density.lyrdb"
     if dens.exists():
@@ -165,8 +167,8 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
         (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
         step(f"klayout DRC total {drc_k['total']}")
     else:                            # not run (a fault judged by LVS): no number, never a pass
-        drc_m = {"total": None, "rules": {}}
-        drc_k = {"total": None, "categories": {}}
+        drc_m = {"total": None, "rules": {}, "error": "DRC not run"}
+        drc_k = {"total": None, "categories": {}, "error": "DRC not run"}
     lvs = netgen_lvs(out, cell)
     (out / "lvs.json").write_text(json.dumps(lvs, indent=1))
     step(f"netgen LVS pass={lvs['pass']} ({lvs['detail']})")
@@ -183,9 +185,12 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
     step(f"area {area['width_um']} x {area['height_um']} um; png {png}")
     summary = {"block": blk.name, "cell": cell, "drc_magic": drc_m["total"], "drc_magic_rules": drc_m["rules"],
                "drc_klayout": drc_k["total"], "drc_klayout_rules": drc_k.get("categories", {}),
+               "drc_errors": {k: d["error"] for k, d in (("magic", drc_m), ("klayout", drc_k)) if d.get("error")},
+               "lvs_report": str(out / "lvs.out"),
                "density_report_only": drc_k.get("density_report_only"),
                "lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs.get("kind"),
-               "checks": {k: bool(v["pass"]) for k, v in lc.items()}, **area, "fault": fault,
+               "checks": {k: bool(v["pass"]) for k, v in lc.items()},
+               "check_counts": {k: v.get("count", 0 if v["pass"] else 1) for k, v in lc.items()}, **area, "fault": fault,
                "rc_netlist": rc_net and str(rc_net.relative_to(out)), "rc_error": rc_err,
                "notes": {k: v for k, v in notes.items() if isinstance(v, (int, float, str, dict))},
                "seconds": round(time.time() - t0, 1)}

@@ -146,9 +146,10 @@ def layout_checks(blk, gds: Path, notes: dict) -> dict:
     diff = flat.get_polygons(layer=dl[0], datatype=dl[1])
     tap = flat.get_polygons(layer=tl[0], datatype=tl[1])
     if not diff:
-        return {"guard_rings": {"pass": False, "reason": "no active devices"}}
+        return {"guard_rings": {"pass": False, "count": 2, "reason": "no active devices"}}
     per = []
     for poly in diff:
         (a, b), (c, d) = poly.bounding_box()
         per.append(lchecks.ring_encloses(tap, (a, b, c, d), step=0.05))
-    return {"guard_rings": {"pass": len(diff) == 2 and all(r["pass"] for r in per), "devices": per}}
+    n = sum(not r["pass"] for r in per) + abs(len(diff) - 2)
+    return {"guard_rings": {"pass": n == 0, "count": n, "devices": per}}
