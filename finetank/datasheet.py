@@ -138,7 +138,7 @@ def main(argv=None) -> int:
         print(f"{src} missing: run the check stage first", file=sys.stderr)
         return 1
     rows = json.loads(src.read_text())["rows"]
-    known = notmet.judge(rows, notmet.load(), blk.name)["known"]
+    known = notmet.judge(rows, notmet.load(), blk.name, blk.spec)["known"]
     out_dir = DOCS / blk.name
     img = out_dir / "img"
     img.mkdir(parents=True, exist_ok=True)

@@ -38,6 +38,7 @@ class Fault:
     expect: list          # every reason that must appear among the faulted run's reasons
     run: Callable         # run(blk, faulted: bool) -> Verdict
     layout: bool = False  # a layout fault (its control is the unfaulted layout run)
+    brief: str = ""       # the brief's words for it, when the brief asks for this fault
 
 
 # ---------------------------------------------------------------- shared verdicts on a layout summary
@@ -61,7 +62,7 @@ def layout_check_verdict(name: str) -> Callable:
 
 
 def layout_fault(name: str, description: str, check: str, expect: list, verdict: Callable,
-                 extra: Callable | None = None) -> Fault:
+                 extra: Callable | None = None, brief: str = "") -> Fault:
     """A fault drawn by the block's generator (fault=name), judged on the layout flow's summary;
     extra(blk, out_dir, faulted) -> Verdict adds a second check on the same faulted layout."""
     def run(blk, faulted: bool) -> Verdict:
@@ -81,7 +82,7 @@ def layout_fault(name: str, description: str, check: str, expect: list, verdict:
             e = extra(blk, out, faulted)
             v = Verdict(v.passed and e.passed, v.reasons + e.reasons, f"{v.detail}; {e.detail}")
         return v
-    return Fault(name, description, check, expect, run, layout=True)
+    return Fault(name, description, check, expect, run, layout=True, brief=brief)
 
 
 def matched(expect: list, reasons: list) -> bool:

@@ -23,6 +23,10 @@ judge(rows, listed, block, spec) compares a spec check's rows with the list:
 python -m finetank.notmet            prints the list (CI does, on every run) and holds each row of a
                                      sign-off against the committed sign-off report that measured it
 python -m finetank.notmet --release  exits 1 while the list holds a row (make release)
+python -m finetank.notmet --propose build/<block>/spec_check_<set>.json --issue N --reason TEXT
+                                     prints, as rows of the list, the failing rows of a spec check that
+                                     the list does not hold yet (a sign-off point with its commit), for
+                                     review before they are added
 """
 from __future__ import annotations
 
@@ -199,9 +203,9 @@ def report(v: dict) -> str:
 def print_list(rows: list) -> None:
     print(f"not-yet-met list ({PATH.name}): {len(rows)} rows")
     if rows:
-        print(f"  {'block':10s} {'figure':18s} {'point':30s} {'measured':>9s}  {'limit':24s} {'brief':30s} issue")
+        print(f"  {'block':13s} {'figure':18s} {'point':30s} {'measured':>9s}  {'limit':24s} {'brief':30s} issue")
     for x in rows:
-        print(f"  {x['block']:10s} {x['figure']:18s} {_cond(x):30s} "
+        print(f"  {x['block']:13s} {x['figure']:18s} {_cond(x):30s} "
               f"{(NOT_BUILT if x['figure'] == NOT_BUILT else _num(x['measured'])):>9s}  {x['limit'][:24]:24s} "
               f"{x['brief'][:30]:30s} {_issue_text(x)}")
 
@@ -211,10 +215,41 @@ def stale_not_built(rows: list, blocks: Path = BLOCKS) -> list:
     return [x for x in rows if x["figure"] == NOT_BUILT and (blocks / x["block"] / "spec.yaml").exists()]
 
 
+def propose(check_json: Path, issue: int | None, reason: str) -> str:
+    """YAML rows for the failing rows of a spec check (build/<block>/spec_check_<set>.json) that the
+    list does not hold; a row at a point no CI stage holds carries the commit it was simulated at."""
+    import json
+    from . import block as block_mod, pvt
+    rows = json.loads(Path(check_json).read_text())["rows"]
+    have = {key(x) for x in load()}
+    out = []
+    for r in rows:
+        if r["pass"] or key(r) in have:
+            continue
+        spec = block_mod.load(r["block"]).spec
+        ci = r["view"] == "layout" or "MC" in r["view"] or any(
+            p.corner == r["corner"] and p.temp == r["temp_c"] and p.vdd == r["vdd"] and p.view == r["view"]
+            for p in pvt.check_set(spec))
+        m = r["measured"]
+        m = ".nan" if m is None or (isinstance(m, float) and math.isnan(m)) else f"{float(m):.6g}"
+        c = "" if ci else f", commit: {r['commit']}"
+        out.append(f"  - {{block: {r['block']}, figure: {r['figure']}, condition: {{corner: {r['corner']}, "
+                   f"temp_c: {r['temp_c']:g}, vdd: {r['vdd']:g}, view: {r['view']}}},\n"
+                   f"     measured: {m}, limit: {json.dumps(r['limit'])}, brief: {json.dumps(r['brief'])}, "
+                   f"issue: {issue if issue else 'null'}{c},\n     reason: {json.dumps(reason or r.get('note', ''))}}}")
+    return "\n".join(out)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--release", action="store_true", help="refuse (exit 1) while the list holds a row")
+    ap.add_argument("--propose", default=None, help="a spec check's json: print its unlisted failing rows as rows")
+    ap.add_argument("--issue", type=int, default=None)
+    ap.add_argument("--reason", default="")
     a = ap.parse_args(argv)
+    if a.propose:
+        print(propose(Path(a.propose), a.issue, a.reason))
+        return 0
     try:
         rows = load()
     except NotMetError as e:

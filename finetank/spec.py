@@ -28,7 +28,7 @@ KNOWN_CORNERS = frozenset(_BASE_CORNERS) | frozenset(c + "_mm" for c in _BASE_CO
 TEMP_RANGE = (-55.0, 150.0)
 SUPPLY_ROW = "supply"     # a brief row that is the supply axis (conditions.supply), not a figure
 
-TOP_KEYS = {"block", "name", "pdk", "pins", "conditions", "benches", "brief_rows", "figures"}
+TOP_KEYS = {"block", "name", "pdk", "pins", "conditions", "benches", "brief_rows", "figures", "brief_item"}
 TOP_REQUIRED = {"block", "name", "pdk", "pins", "conditions", "benches", "figures"}
 PIN_KEYS = {"name", "type", "direction", "description"}
 PIN_REQUIRED = {"name", "type", "direction"}
@@ -143,6 +143,7 @@ class Spec:
     brief_rows: dict
     figures: dict[str, Figure]
     settle: dict = field(default_factory=dict)     # quantity -> SettleTolerance (conditions.settle)
+    brief_item: str = ""                           # the brief's words for the block (its 'Next release' item)
 
     def regression_tolerance(self, name: str, listed: float) -> float:
         """How far a figure may move past a listed (not-yet-met) value before it counts as worse, in
@@ -299,6 +300,7 @@ def _validate(data: Any, path: Path) -> Spec:
         v.fail("block", f"expected the block folder's name {path.parent.name!r}, got {block!r}")
     name = v.text(data["name"], "name")
     pdk = v.text(data["pdk"], "pdk")
+    brief_item = v.text(data["brief_item"], "brief_item") if "brief_item" in data else ""
 
     pins = v.seq(data["pins"], "pins")
     if not pins:
@@ -441,7 +443,7 @@ def _validate(data: Any, path: Path) -> Spec:
 
     return Spec(path=path, block=block, name=name, pdk=pdk, pins=list(pins), conditions=dict(cond),
                 benches=dict(benches), brief_rows=dict(brief_rows), figures=figures,
-                settle=settle)
+                settle=settle, brief_item=brief_item)
 
 
 def _settle(v: _V, raw) -> dict:

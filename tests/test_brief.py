@@ -312,3 +312,41 @@ def test_brief_number_change_is_caught(tmp_path, spec):
     p.write_text(src, encoding="utf-8")
     problems = B.compare(B.read(p), spec)
     _assert_caught(problems, SPEC, "figures.fine_lsb", "not a verbatim excerpt")
+
+
+# ---------------------------------------------------------------- items and faults of the brief not built yet
+def _built_or_listed(brief_obj, blocks: list, listed: list) -> list[str]:
+    """Each 'Next release' item of the brief: a block whose spec names it (brief_item), or a
+    not-built row of the list that quotes it; each planted fault of the brief: a block's fault that
+    quotes it, or a not-built row that does. Returns what is neither."""
+    from finetank import notmet
+    not_built = {x["brief"] for x in listed if x["figure"] == notmet.NOT_BUILT}
+    items = {b.spec.brief_item for b in blocks}
+    faults = {f.brief for b in blocks if b.has("faults") for f in b.hook("faults")}
+    return ([f"item not built and not listed: {i}" for i in brief_obj.next_release if i not in items | not_built] +
+            [f"fault not planted and not listed: {f}" for f in brief_obj.faults if f not in faults | not_built])
+
+
+def test_every_brief_item_and_fault_is_built_or_on_the_list():
+    from finetank import block as block_mod, notmet
+    blocks = [block_mod.load(n) for n in block_mod.names()]
+    listed = notmet.load()
+    assert _built_or_listed(B.read(), blocks, listed) == []
+    # and a not-built row does not outlive its block
+    assert notmet.stale_not_built(listed) == []
+
+
+def test_an_item_dropped_from_the_list_is_caught():
+    from finetank import block as block_mod, notmet
+    blocks = [block_mod.load(n) for n in block_mod.names()]
+    listed = notmet.load()
+    for x in [x for x in listed if x["figure"] == notmet.NOT_BUILT]:
+        left = [y for y in listed if y is not x]
+        assert _built_or_listed(B.read(), blocks, left), x["brief"]
+    # a planted fault of the brief taken away is caught too
+    class NoFaults:
+        spec = blocks[0].spec
+
+        def has(self, name):
+            return False
+    assert any("fault not planted" in m for m in _built_or_listed(B.read(), [NoFaults()], listed))

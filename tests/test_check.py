@@ -180,3 +180,30 @@ def test_release_refuses_while_rows(tmp_path, monkeypatch):
     assert notmet.main(["--release"]) == 1
     p.write_text("rows: []\n")
     assert notmet.main(["--release"]) == 0
+
+
+def test_declared_pairs_are_the_points_the_check_holds(blk, tmp_path, monkeypatch):
+    """From the spec's YAML itself (not through finetank.pvt): each figure's declared corners, temps,
+    supplies and views (an axis it does not name: the whole axis) at the CI check points are exactly
+    the rows the check holds; and every (corner, view) pair a figure declares is held by CI."""
+    import yaml
+    raw = yaml.safe_load(blk.spec.path.read_text())
+    cond = raw["conditions"]
+    _results(blk, tmp_path, monkeypatch)
+    rows = check.collect(blk, "check")
+    for name, f in raw["figures"].items():
+        if f["bench"] == "layout":
+            continue
+        c = f.get("conditions") or {}
+        corners = c.get("corners", cond["corners"])
+        temps = [float(t) for t in c.get("temps", cond["temperatures"])]
+        sups = [float(v) for v in c.get("supplies", cond["supply"]["points"])]
+        views = c.get("views", cond["views"])
+        want = {(cp["corner"], float(cp["temp_c"]), float(cp["vdd"]), v) for cp in cond["check_points"]
+                for v in views if cp["corner"] in corners and float(cp["temp_c"]) in temps
+                and float(cp["vdd"]) in sups}
+        got = {(r["corner"], r["temp_c"], r["vdd"], r["view"]) for r in rows
+               if r["figure"] == name and "MC" not in r["view"]}
+        assert got == want, name
+        assert {(x[0], x[3]) for x in want} == {(k, v) for k in corners for v in views}, \
+            f"{name}: a declared (corner, view) pair no CI check point holds"

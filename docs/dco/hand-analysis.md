@@ -1,4 +1,4 @@
-# Hand analysis (milestone 1): every row of the brief's table, confirmed or revised
+# Hand analysis (milestone 1): every row of the brief's table, confirmed or shown out of reach
 
 Numbers below are hand calculations; where a number comes from the kit or from a bench it says so.
 Symbols: f = oscillation frequency, L = differential tank inductance (P1-P2), C = differential tank
@@ -68,27 +68,50 @@ Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 1.0 fF differential per LSB (1.8 fF single
 cap W = 0.68 um (0.71 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4 fF/um^2 * 0.34
 um^2 = 2.7 fF, of which ~65 % switches.
 
-## 4. Mutual consistency of the table (fine LSB, fine range, coverage) -> fine LSB revised
-Both the coarse and the fine step of a fixed capacitance grow as f^3 (df = f dC/(2C), C ~ 1/f^2), so
-their ratio is set by capacitance alone: fine range / coarse step = 15 dC_f / dC_c >= 1.3.
-Coverage needs 31 dC_c >= C_bot - C_top = C_top((f_hi/f_lo)^2 - 1). The LSB at frequency f is
-LSB(f) = f dC_f / (2 C(f)) >= f * 1.3 * ((f_hi/f_lo)^2 - 1) / (2 * 31 * 15) * C_top/C(f).
+## 4. Why one 5 + 4-bit binary DCO covering 2.1-2.6 GHz cannot meet the fine LSB (<= 1.5 MHz)
+The brief's table is the floor: the fine LSB is held at the brief's 1.5 MHz (issue 19; the
+milestone-1 revision to 3.5 MHz is withdrawn). This section shows that the brief's own architecture
+cannot reach it, so every point where it fails is on the not-yet-met list with its measured value.
 
-- No corner margin at all (f_hi/f_lo = 2.6/2.1 = 1.238, C_top = C(2.6)): LSB(2.6 GHz) >= 2.6e9 * 1.3 *
-  0.533 / 930 = **1.94 MHz** > 1.5 MHz. The brief's 1.5 MHz cannot hold together with 1.3 coarse steps
-  and a 5 + 4 bit binary split, even before corners.
-- With the corner spread measured here (C_base and the units shift the band by about +-2 % over
-  tt/ss/ff and -40..125 C) and the 2 % margin: f_hi/f_lo = 2.652/2.058 = 1.289, C_top/C(2.6) =
-  (2.6/2.652)^2 = 0.96: LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.661 / 930 * 0.96 = 2.31 MHz; with the 15 %
-  sizing margin on the fine unit (`sizing.fine_margin`) 2.66 MHz; the benches measure 2.73-3.00 MHz (schematic and extracted) at the in-band code nearest
-  2.6 GHz (schematic, tt 27 C / ss 125 C / ff -40 C).
-- Keeping 1.5 MHz instead would need fine range < 1 coarse step (gaps in the tuning curve), a 6-bit
-  coarse bank, or a fine bank with more bits - all outside the brief's architecture.
+Both the coarse and the fine step of a fixed capacitance step grow as f^3 (df = f dC/(2C), C ~ 1/f^2),
+so their ratio is set by capacitance alone. The brief fixes three things:
+- fine range >= 1.3 coarse steps: 15 dC_f >= 1.3 dC_c (4-bit fine bank, 15 LSBs);
+- coverage by a 5-bit coarse bank: 31 dC_c >= C_bot - C_top = C_top((f_hi/f_lo)^2 - 1);
+- one DCO spans the band f_lo = 2.1 GHz .. f_hi = 2.6 GHz.
 
-**Revised: fine LSB <= 3.5 MHz** (brief: 1.5 MHz), held at the in-band coarse code nearest 2.6 GHz
-(the worst in-band code, since the step grows as f^3), with ~17 % margin over the 3.0 MHz worst seen (ss 125 C).
-Fine range >= 1.3 coarse steps is kept (it is the sizing rule of Jurgo & Navickas: fine tuning must
-cover one coarse step, with 30 % overlap). Recorded in `blocks/dco/spec.yaml: revisions`.
+The LSB at frequency f is LSB(f) = f dC_f / (2 C(f)). Chaining the two inequalities:
+
+    LSB(f) >= f * 1.3 * ((f_hi/f_lo)^2 - 1) / (2 * 31 * 15) * C_top / C(f)
+
+At the band top (f = 2.6 GHz, C = C_top), with no corner margin at all:
+(2.6/2.1)^2 - 1 = 0.533, so LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.533 / 930 = **1.94 MHz > 1.5 MHz**.
+This bound holds before any corner, temperature, extraction or sizing margin.
+
+With margin the bound is higher still:
+- The corner spread (the band moves by about +-2 % over tt/ss/ff and -40..125 C) and the 2 % margin
+  of the sizing loop give f_hi/f_lo = 2.652/2.058 = 1.289 and C_top/C(2.6) = 0.96:
+  LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.661 / 930 * 0.96 = 2.31 MHz.
+- With the 15 % sizing margin on the fine unit (`sizing.fine_margin`): 2.66 MHz.
+- The benches measure 3.0-3.35 MHz at the in-band coarse code nearest 2.6 GHz (schematic and
+  extracted, every corner). The numbers per point are in `docs/dco/signoff.md` and on the
+  not-yet-met list.
+
+What would meet it:
+- **Two overlapping DCOs** (the brief's "second, overlapping DCO with a larger inductor"), each
+  covering half the band. Each one's ratio is sqrt(2.6/2.1) = 1.113, so (f_hi/f_lo)^2 - 1 = 0.238 and
+  LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.238 / 930 = 0.87 MHz with no margin.
+  - With the same corner spread and margins as above, each DCO's ratio is 1.113 * 1.289/1.238 = 1.159,
+    so LSB >= 2.6e9 * 1.3 * 0.343 / 930 * 0.96 = 1.20 MHz; with the 15 % fine-unit margin 1.38 MHz.
+  - That is under 1.5 MHz, with 8 % left.
+  - This is the route the not-yet-met list names. The attempts (three, recorded in docs/ with
+    numbers) come with the second DCO, which has no issue filed yet.
+- Any of these also meets it, but lies outside the brief's architecture:
+  - fine range < 1 coarse step (gaps in the tuning curve);
+  - a 6-bit coarse bank;
+  - a fine bank with more bits (5 bits: the bound halves to 0.94 MHz).
+
+The fine range >= 1.3 coarse steps is kept. It is the sizing rule of Jurgo & Navickas: fine tuning
+must cover one coarse step, with 30 % overlap.
 
 ## 5. Tank Q and R_p
 R_p = Q w L_eff of the spiral (665 ohm at 2.4 GHz, 27 C) in parallel with the banks' loss. The AC tank
@@ -216,7 +239,7 @@ with the opposite TC in series with RS (or a PTAT/CTAT blend) is the fix if sili
 | core current | <= 3 mA | confirmed |
 | band | 2.1-2.6 GHz at tt/ss/ff, -40/125 C | confirmed |
 | coarse monotonic | monotonic | confirmed |
-| fine LSB | <= 1.5 MHz | **revised to <= 3.5 MHz** (section 4) |
+| fine LSB | <= 1.5 MHz | held at 1.5 MHz; out of reach for one 5 + 4-bit DCO over 2.1-2.6 GHz (>= 1.94 MHz, section 4): on the not-yet-met list |
 | fine range | >= 1.3 coarse steps | confirmed |
 | start-up | <= 20 ns | confirmed |
 | amplitude | >= 0.4 V at ss, 125 C | confirmed |
