@@ -163,7 +163,7 @@ def print_table(rows, known: dict) -> None:
     for r in rows:
         t = "" if r["temp_c"] is None else f"{r['temp_c']:g}"
         v = "" if r["vdd"] is None else f"{r['vdd']:g}"
-        verdict = "PASS" if r["pass"] else (f"not yet met (#{known[notmet.key(r)]})" if notmet.key(r) in known else "FAIL")
+        verdict = "PASS" if r["pass"] else (f"not yet met ({notmet.issue_label(known[notmet.key(r)])})" if notmet.key(r) in known else "FAIL")
         print(f"{r['figure']:22s} {r['limit']:>16s} {r['brief'][:28]:>28s} {fmt(r['measured']):>10s} "
               f"{r['unit'][:8]:>8s} {r['corner']:>7s} {t:>5s} {v:>5s} {r['view'][:12]:>12s} {verdict}"
               + (f"  [{r['note']}]" if not r["pass"] and r.get("note") else ""))

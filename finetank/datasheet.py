@@ -122,7 +122,7 @@ def rows_md(rows: list, known: dict) -> str:
         m = f"{m:.4g}" if isinstance(m, float) else str(m)
         t = "" if r["temp_c"] is None else f"{r['temp_c']:g}"
         v = "" if r["vdd"] is None else f"{r['vdd']:g}"
-        verdict = "PASS" if r["pass"] else (f"not yet met (#{known[notmet.key(r)]})" if notmet.key(r) in known else "**FAIL**")
+        verdict = "PASS" if r["pass"] else (f"not yet met ({notmet.issue_label(known[notmet.key(r)])})" if notmet.key(r) in known else "**FAIL**")
         out.append(f"| {r['figure']} | {r['limit']} | {m} | {r['unit']} | {r['corner']} | {t} | {v} | {r['view']} | "
                    f"{verdict} | {r.get('note', '')} |")
     return "\n".join(out)

@@ -169,8 +169,12 @@ def _num(x) -> str:
     return f"{x:.4g}" if isinstance(x, (int, float)) and not isinstance(x, bool) else str(x)
 
 
+def issue_label(issue: int | None) -> str:
+    return f"#{issue}" if issue else "no issue filed"
+
+
 def _issue_text(x: dict) -> str:
-    return f"#{x['issue']}" if x["issue"] else "no issue filed"
+    return issue_label(x["issue"])
 
 
 def report(v: dict) -> str:

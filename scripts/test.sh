@@ -21,6 +21,7 @@ stage() {
 stage unit    $PY -m pytest -q -m "not ngspice and not magic and not klayout and not netgen"
 stage notmet  $PY -m finetank.notmet
 stage spec    $PY -m finetank.spec
+stage brief   $PY -m finetank.brief
 for b in $(ls blocks/*/spec.yaml | xargs -n1 dirname | xargs -n1 basename); do
   stage "block-$b" $PY -m finetank.flow ci --block "$b"
 done

@@ -25,8 +25,8 @@ make test     # the test command (scripts/test.sh): unit tests, the not-yet-met 
 ```
 blocks/<block>/
   spec.yaml      the single source of truth: pins, conditions (corners x temperatures x supplies x
-                 views, the CI check points), the benches, every figure with its limit, the brief's
-                 figure and the bench that measures it, the one recorded revision
+                 views, the CI check points, settle tolerances), the benches, every figure with its
+                 limit, the brief's row and figure it quotes, and the bench that measures it
   params.yaml    its sizes (tunable numbers are data)
   block.py       its hooks for the shared flow: render (netlist), layout (the generator returns the
                  netlist it draws), extract, JOBS (its benches), measure (bench results -> figures),
@@ -35,7 +35,9 @@ blocks/<block>/
   ...            its own Python (benches, sizing loop, behavioural models)
 finetank/        the shared flow; it names no block
   block.py       loads a block (by name or folder) and checks its hooks against its spec
-  spec.py        loads and validates a spec (errors name the file and the key)
+  spec.py        loads and validates a spec (errors name the file and the key; no limit looser than
+                 the brief's figure)
+  brief.py       reads ../shared/brief.md and holds each spec against its table
   pvt.py         condition points; the CI check set and the full sign-off space; which benches a point needs
   characterise.py  runs a block's benches at a set of points (parallel ngspice) -> build/<block>/results/
   check.py       holds every figure at every point it declares; a point not simulated is a failing row
@@ -62,15 +64,45 @@ flow takes through spec, bench, layout, DRC, LVS and the spec check in the tool-
 | `make release` | refuses while the not-yet-met list holds a row |
 
 ## The spec check and the not-yet-met list
-Every figure declares the corners, temperatures, supplies and views it is held at (an axis it does not
-name: the whole axis). CI holds every figure at the spec's check points (DCO: tt 27 C 1.8 V, ss 125 C
-1.62 V, ff -40 C 1.98 V, fs -40 C 1.62 V, sf 125 C 1.98 V) in every view it names; a point runs exactly
-the benches of the figures held there. A declared point without a result, or a bench that did not run
-there, is a failing row. DRC counts, LVS, the layout checks and the tile are figures too.
+The brief's table is the floor. The spec loader refuses a limit looser than the brief's figure and
+any `revisions` key (no limit is revised, whatever the brief allows). `tests/test_brief.py` reads
+`../shared/brief.md` itself (`finetank/brief.py`; `FT_BRIEF` overrides the path, a missing brief fails
+the test). It holds every row of the brief's table against every block's spec:
+- the limit (at least as strict as the brief's number), the unit and the quoted text;
+- the corners and temperatures the row names, or, where it names none, all five corners and all
+  three temperatures.
 
-`not-yet-met.yaml` is the one list of figures not met yet: block, figure, condition, measured value,
-limit, the brief's figure and the issue that will close it. CI prints it on every run; a failing row on
-it is reported, a failing row not on it fails CI, and a row on it that now passes fails CI too.
+The same test holds the brief's "Next release" items and planted faults: each is built, or it is a
+row of the list.
+
+Every figure declares the corners, temperatures, supplies and views it is held at (an axis it does
+not name: the whole axis). CI holds every figure at the spec's check points (DCO: tt 27 C 1.8 V, ss
+125 C 1.62 V, ff -40 C 1.98 V, fs -40 C 1.62 V, sf 125 C 1.98 V) in every view it names. A point runs
+exactly the benches of the figures held there. These are failing rows:
+- a declared point without a result, or a bench that did not run there;
+- a missing report (DRC, LVS, layout summary, Monte Carlo), which names the file and has no count.
+
+DRC counts, LVS, the layout checks (guard ring: diffusions not enclosed; shield: criteria not met,
+thresholds in the spec) and the tile are figures too. `tests/test_gates.py` takes every gate just
+past and just inside its limit, for each kind and side (max, min, strict, two-sided, each count,
+NaN, each settle quantity, never started). Beside each case it plants the mutation it must catch.
+
+`not-yet-met.yaml` is the one list. It holds every figure not met yet: block, figure, point, measured
+value, limit, the brief's figure, and the issue that will close it (null when none is filed; the
+reason says so). It also holds every block of the brief not built yet. CI prints it on every run.
+The list cannot hide anything:
+- a failing row not on it fails CI;
+- a row on it that now passes fails CI;
+- a row on it measured worse than its listed value fails CI. The tolerance is the spec's settle
+  tolerance of the quantity the figure is read as (its `settle` key), else 0.1 % of its limit.
+
+A row that no CI stage holds (a sign-off point) names the commit of the sign-off that measured it.
+- CI holds it against the committed `docs/<block>/signoff.md`: same commit, same value.
+- `make signoff` fails on a row whose commit is not the one it simulated that point at.
+- `python -m finetank.notmet --propose build/<block>/spec_check_<set>.json --issue N --reason ...`
+  prints a check's unlisted failing rows in the list's form, for review.
+
+`make release` refuses while the list holds a row.
 
 ## Views of the DCO (files)
 - schematic: `build/dco/netlist/dco_sim.spice` (spiral as its lumped model), `dco_lvs.spice`
