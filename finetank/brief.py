@@ -26,7 +26,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .spec import SUPPLY_ROW, Figure, Spec, SpecError, load as load_spec
+from .spec import SUPPLY_ROW, Figure, Spec, load_many
 
 ROOT = Path(__file__).resolve().parent.parent
 ENV = "FT_BRIEF"
@@ -450,24 +450,14 @@ def report(brief: Brief, spec: Spec) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from .block import BLOCKS, names
     argv = sys.argv[1:] if argv is None else argv
     try:
         brief = read()
     except BriefError as e:
         print(f"brief error: {e}", file=sys.stderr)
         return 2
-    rc, specs = 0, []
-    for blk in argv or names():
-        p = Path(blk)
-        p = p if p.suffix in (".yaml", ".yml") else (p if p.is_dir() else BLOCKS / str(blk)) / "spec.yaml"
-        try:
-            spec = load_spec(p)
-        except SpecError as e:
-            print(f"spec error: {e}", file=sys.stderr)
-            rc = 2
-            continue
-        specs.append(spec)
+    specs, rc = load_many(argv)
+    for spec in specs:
         print(report(brief, spec))
         problems = compare(brief, spec, every_row=False)
         for pr in problems:

@@ -516,20 +516,25 @@ def format_table(spec: Spec) -> str:
     return "\n".join(out)
 
 
-def main(argv: list[str] | None = None) -> int:
+def load_many(args: list[str]) -> tuple[list[Spec], int]:
+    """The specs a CLI names (a block name, a block folder or a spec file; none: every block), and
+    2 when one could not be loaded (its error printed), else 0."""
     from .block import BLOCKS, names
-    argv = sys.argv[1:] if argv is None else argv
-    paths = argv or [BLOCKS / n / "spec.yaml" for n in names()]
-    rc = 0
-    for path in paths:
+    specs, rc = [], 0
+    for path in args or [BLOCKS / n / "spec.yaml" for n in names()]:
         p = Path(path)
         p = p if p.suffix in (".yaml", ".yml") else (p if p.is_dir() else BLOCKS / str(path)) / "spec.yaml"
         try:
-            spec = load(p)
+            specs.append(load(p))
         except SpecError as e:
             print(f"spec error: {e}", file=sys.stderr)
             rc = 2
-            continue
+    return specs, rc
+
+
+def main(argv: list[str] | None = None) -> int:
+    specs, rc = load_many(sys.argv[1:] if argv is None else argv)
+    for spec in specs:
         print(format_table(spec))
     return rc
 
