@@ -16,7 +16,7 @@ from finetank import brief as B
 from finetank import spec as S
 
 ROOT = Path(__file__).resolve().parent.parent
-BRIEF = ROOT.parent / "shared" / "brief.md"
+BRIEF = B.brief_path()          # ../shared/brief.md beside the project (FT_BRIEF overrides)
 SPEC = ROOT / "blocks" / "dco" / "spec.yaml"
 
 LABELS = ["Supply", "Core current", "Band", "Coarse codes", "Fine LSB", "Fine range", "Start-up",
@@ -152,8 +152,8 @@ def test_cli_agrees(capsys):
 
 
 # every figure with a brief number that quotes the brief's table
-EASED = [n for n, f in S.load(SPEC).figures.items()
-         if f.brief_row and (f.brief_min is not None or f.brief_max is not None)]
+EASED = [n for n, f in yaml.safe_load(SPEC.read_text())["figures"].items()
+         if f["brief"].get("row") and ("min" in f["brief"] or "max" in f["brief"])]
 
 
 def test_eased_covers_every_row(spec):

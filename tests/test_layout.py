@@ -161,6 +161,9 @@ def test_every_diffusion_enclosed_by_some_tap_ring():
     # a ring with a 0.5 um gap: the flood reaches its device
     r = enclosed_by_tap(_ring(0, 0, 3, 3, gap=0.5) + _ring(10, 0, 13, 3), [d1, d2])
     assert not r["pass"] and r["not_enclosed"] == [[1.0, 1.0, 2.0, 2.0]]
+    # just past: a gap of two raster steps (0.1 um) is one diffusion not enclosed (one count)
+    r = enclosed_by_tap(_ring(0, 0, 3, 3, gap=0.1) + _ring(10, 0, 13, 3), [d1, d2])
+    assert not r["pass"] and r["not_enclosed_count"] == 1
     # a device outside every ring
     r = enclosed_by_tap(_ring(0, 0, 3, 3), [d1, d2])
     assert not r["pass"] and r["not_enclosed"] == [[11.0, 1.0, 12.0, 2.0]]
