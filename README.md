@@ -129,22 +129,26 @@ Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotl
 gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit bf59944, 2026-12-16; the other
-six CPUs were running the extracted sign-off at the same time, so these are upper bounds):
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit 0ef37ad, 2026-12-17, empty HOME;
+the other six CPUs were running the extracted sign-off at the same time, so these are upper bounds):
 
 | stage | s | what runs |
 |---|---|---|
-| venv + unit tests + not-yet-met list + spec | 6 (+ pip) | |
-| dco/layout (+ pex, read-back) | 19 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 313 | schematic benches at the 5 check points |
-| dco/postsim | 1786 | R + C extracted benches at the 5 check points (~3900 CPU-s, `docs/dco/settle.md`) |
-| dco/sizing-check | 57 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 199 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 44 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 121 | spec check against the list; 10 planted faults beside their controls |
-| **DCO part** | **2540** (42 min) | issue 12's goal was 25 min: not met, see below |
-| tools (pytest tool tier) | 84 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **2630** (44 min) | brief: 60 min |
+| venv + unit tests + not-yet-met list + spec + brief | 7 (+ pip) | |
+| dco/layout (+ pex, read-back) | 14 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 279 | schematic benches at the 5 check points |
+| dco/postsim | 2257 | R + C extracted benches at the 5 check points (every bench at every point since issue 19) |
+| dco/sizing-check | 46 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 146 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 58 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 85 | spec check against the list; 10 planted faults beside their controls |
+| **DCO part** | **2887** (48 min) | issue 21 sets the DCO's share at 20 min |
+| tools (pytest tool tier) | 61 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2956** (49 min) | brief: 60 min |
+
+Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
+phase noise, agreement) are held at all five corners. The fs and sf check points now run the
+sweeps, start-up, .ac and drive benches too, which adds ~470 s to the extracted stage.
 
 Where the time goes: the extracted R + C netlist (~2200 resistors) costs ~1 s of CPU per simulated
 ns. Every figure is read from a settled run (`docs/dco/settle.md`): the sweeps are code-stepped
