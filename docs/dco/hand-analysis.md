@@ -92,9 +92,9 @@ With margin the bound is higher still:
   of the sizing loop give f_hi/f_lo = 2.652/2.058 = 1.289 and C_top/C(2.6) = 0.96:
   LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.661 / 930 * 0.96 = 2.31 MHz.
 - With the 15 % sizing margin on the fine unit (`sizing.fine_margin`): 2.66 MHz.
-- The benches measure 3.0-3.35 MHz at the in-band coarse code nearest 2.6 GHz (schematic and
-  extracted, every corner). The numbers per point are in `docs/dco/signoff.md` and on the
-  not-yet-met list.
+- The benches measure 2.99-3.35 MHz at the in-band coarse code nearest 2.6 GHz, at all 90 points
+  of the space (5 corners x 3 temperatures x 3 supplies, schematic and extracted; sign-off simulated
+  at a5ae3f7). The numbers per point are in `docs/dco/signoff.md` and on the not-yet-met list.
 
 What would meet it:
 - **Two overlapping DCOs** (the brief's "second, overlapping DCO with a larger inductor"), each
