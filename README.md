@@ -129,22 +129,24 @@ Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotl
 gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone (commit 0ef37ad, 2026-12-17, empty HOME;
-the other six CPUs were running the extracted sign-off at the same time, so these are upper bounds):
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, twice. The first
+run, of 0ef37ad, took 2956 s while the other six CPUs ran the extracted sign-off. The second, of
+3063d23 (2026-12-17), took 3449 s with those CPUs idle but the machine slower (the schematic stage
+took 425 s against 279 s). The table gives the second run:
 
 | stage | s | what runs |
 |---|---|---|
-| venv + unit tests + not-yet-met list + spec + brief | 7 (+ pip) | |
-| dco/layout (+ pex, read-back) | 14 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 279 | schematic benches at the 5 check points |
-| dco/postsim | 2257 | R + C extracted benches at the 5 check points (every bench at every point since issue 19) |
-| dco/sizing-check | 46 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 146 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 58 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 85 | spec check against the list; 10 planted faults beside their controls |
-| **DCO part** | **2887** (48 min) | issue 21 sets the DCO's share at 20 min |
-| tools (pytest tool tier) | 61 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **2956** (49 min) | brief: 60 min |
+| venv + unit tests + not-yet-met list + spec + brief | 9 (+ pip) | |
+| dco/layout (+ pex, read-back) | 18 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 425 | schematic benches at the 5 check points |
+| dco/postsim | 2642 | R + C extracted benches at the 5 check points (every bench at every point since issue 19) |
+| dco/sizing-check | 35 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 126 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 55 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 79 | spec check against the list; 10 planted faults beside their controls |
+| **DCO part** | **3380** (56 min) | issue 21 sets the DCO's share at 20 min |
+| tools (pytest tool tier) | 59 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **3449** (57 min) | brief: 60 min (hard limit 120) |
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the
