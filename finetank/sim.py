@@ -104,15 +104,22 @@ def ngspice_env() -> dict:
     return dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
 
 
+# appended to the kit's spinit in every run folder: ngspice's own thread count (OMP_NUM_THREADS
+# alone does not set it; without it each deck runs two threads and the runs do not repeat)
+ONE_THREAD = "\n* fine-tank: one thread per ngspice run\nset num_threads=1\n"
+
+
 def prepare_dir(workdir: Path) -> Path:
+    """A run folder with .spiceinit: the kit's spinit and `set num_threads=1`."""
     workdir.mkdir(parents=True, exist_ok=True)
     spinit = pdk_dir() / "libs.tech" / "ngspice" / "spinit"
-    shutil.copyfile(spinit, workdir / ".spiceinit")
+    (workdir / ".spiceinit").write_text(spinit.read_text() + ONE_THREAD)
     return workdir
 
 
 def run_deck(text: str, workdir: Path, name: str, timeout: float = 1500) -> str:
-    """Run one deck; raise SimError on a non-zero exit or an ngspice error line."""
+    """Run one deck in its run folder (prepare_dir: one thread); raise SimError on a non-zero exit
+    or an ngspice error line. Every ngspice run of the project and its tests goes through here."""
     prepare_dir(workdir)
     deck = workdir / f"{name}.spice"
     deck.write_text(text)

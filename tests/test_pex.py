@@ -1,12 +1,10 @@
 """finetank.pex: extracted netlist -> simulation netlists."""
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from blocks.dco import pex as dpex
-from finetank import ideal, pex
+from finetank import ideal, pex, sim
 
 CASES = Path(__file__).parent / "cases" / "pex"
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,10 +105,9 @@ print -i(VDD)
 .endc
 .end
 """
-        (tmp_path / "op.cir").write_text(deck)
-        r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-        m = re.search(r"-i\(vdd\)\s*=\s*([-+0-9.eE]+)", r.stdout, re.I)
-        assert m, r.stdout[-2000:] + r.stderr[-2000:]
+        out = sim.run_deck(deck, tmp_path, "op", timeout=600)
+        m = re.search(r"-i\(vdd\)\s*=\s*([-+0-9.eE]+)", out, re.I)
+        assert m, out[-2000:]
         assert 2e-3 <= float(m.group(1)) <= 3e-3, net
 
 

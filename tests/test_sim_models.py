@@ -1,7 +1,6 @@
 """The cut-down model library (finetank.sim.model_lib) gives the kit library's numbers: the same
 operating point of every transistor family the project uses, at a corner and its mismatch variant."""
 import re
-import subprocess
 
 import pytest
 
@@ -12,7 +11,6 @@ pytestmark = pytest.mark.ngspice
 
 def op_current(lib, corner, tmp_path, name):
     d = tmp_path / name
-    sim.prepare_dir(d)
     fets = sorted(sim.used_fets())
     lines = [f"* op {name}", f".lib {lib} {corner}", "V1 d 0 1.8", "V2 g 0 0.9"]
     for k, f in enumerate(fets):
@@ -20,11 +18,17 @@ def op_current(lib, corner, tmp_path, name):
         lines.append(f"X{k} d g 0 0 {f} W=1 L=0.15" if pol == "n" else f"X{k} 0 g d d {f} W=1 L=0.15")
     # mismatch draws: the netlist is parsed (first draw) before .control runs, so seed, then redraw
     lines += [".control", "setseed 7", "reset", "op", "print i(V1)", "quit", ".endc", ".end"]
-    (d / "op.cir").write_text("\n".join(lines) + "\n")
-    r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, capture_output=True, text=True, timeout=300)
-    m = re.search(r"i\(v1\)\s*=\s*([-+0-9.eE]+)", r.stdout)
-    assert m, r.stdout[-2000:] + r.stderr[-2000:]
+    out = sim.run_deck("\n".join(lines) + "\n", d, "op", timeout=300)
+    m = re.search(r"i\(v1\)\s*=\s*([-+0-9.eE]+)", out)
+    assert m, out[-2000:]
     return float(m.group(1))
+
+
+def test_every_run_is_one_thread(tmp_path):
+    """The run folder's .spiceinit sets num_threads=1, and ngspice takes it."""
+    out = sim.run_deck("* threads\nR1 a 0 1\nV1 a 0 1\n.control\necho NT $num_threads\nquit\n.endc\n.end\n",
+                       tmp_path, "nt", timeout=60)
+    assert re.search(r"^NT 1$", out, re.M), out[-500:]
 
 
 @pytest.mark.parametrize("corner", ["ss", "tt_mm"])

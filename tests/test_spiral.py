@@ -1,8 +1,6 @@
 """Spiral inductor: formulas vs published data, drawing, read-back, planted faults, SPICE."""
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,6 +9,7 @@ import numpy as np
 import pytest
 import yaml
 
+from finetank import sim
 from finetank.devices import spiral
 from finetank.kit import kit
 
@@ -228,15 +227,12 @@ def ngspice_z(tmp_path, g, ct_ac_ground):
             "R1 p1 0 1g\nR2 p2 0 1g\n" + ct +
             ".control\nac dec 200 1e8 1e11\nlet z = v(p1)-v(p2)\n"
             "wrdata z.txt real(z) imag(z)\n.endc\n.end\n")
-    (tmp_path / "t.spice").write_text(deck)
-    subprocess.run(["ngspice", "-b", "t.spice"], cwd=tmp_path, check=True, capture_output=True,
-                   timeout=120)
+    sim.run_deck(deck, tmp_path, "t", timeout=120)
     d = np.loadtxt(tmp_path / "z.txt")
     return d[:, 0], d[:, 1] + 1j * d[:, 3]
 
 
 @pytest.mark.ngspice
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 @pytest.mark.parametrize("ct_ac_ground", [False, True])
 def test_ngspice_impedance(tmp_path, ct_ac_ground):
     g = spiral.default_geom()
