@@ -110,15 +110,14 @@ def layout_rows(blk) -> list:
     s = json.loads(path.read_text())
     m = {}
     for fig, tool, rules in (("drc_magic", "magic", "drc_magic_rules"), ("drc_klayout", "klayout", "drc_klayout_rules")):
-        err = s.get("drc_errors", {}).get(tool)
+        err = s["drc_errors"].get(tool)
         m[fig] = (float("nan"), f"not measured: {err}") if s[fig] is None or err else \
             (s[fig], ", ".join(f"{k}: {v}" for k, v in s[rules].items())[:120])
     lvs_none = s.get("lvs_kind") == "no result"
-    m["lvs_errors"] = (float("nan"), f"not measured: {s.get('lvs_report', 'lvs.out')} missing or without a final "
+    m["lvs_errors"] = (float("nan"), f"not measured: {s['lvs_report']} missing or without a final "
                                      f"result") if lvs_none else (0 if s["lvs_pass"] else 1, s["lvs_detail"])
-    counts = s.get("check_counts", {})
     for name, ok in s["checks"].items():
-        n = counts.get(name, 0 if ok else 1)
+        n = s["check_counts"][name]
         m[name] = (n, "present" if ok and not n else f"MISSING ({n})")
     if blk.has("layout_rows"):
         m.update(blk.hook("layout_rows")(blk, s))

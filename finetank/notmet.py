@@ -149,7 +149,7 @@ def judge(rows: list, listed: list, block: str, spec=None, signoff: bool = False
              and is_worse(spec, mine[k]["figure"], mine[k]["measured"], held[k]["measured"])]
     # a listed row must quote the spec's limit and brief as they are now
     drift = [x for k, x in mine.items() if k in held and (held[k]["limit"] != x["limit"] or
-                                                           held[k].get("brief", x["brief"]) != x["brief"])]
+                                                           held[k]["brief"] != x["brief"])]
     uncommitted = [] if signoff else [x for x in unheld if not x.get("commit")]
     commit = [dict(x, now_commit=held[k].get("commit", "not recorded")) for k, x in mine.items()
               if signoff and k in held and x.get("commit") and held[k].get("commit") != x["commit"]]

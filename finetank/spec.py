@@ -426,8 +426,7 @@ def _validate(data: Any, path: Path) -> Spec:
         if sq and not settle[sq].relative and unit not in SETTLE_UNITS:
             v.fail(f"{k}.settle", f"the figure's unit {unit!r} cannot take the {sq!r} tolerance "
                                   f"({settle[sq].unit}); units: {sorted(SETTLE_UNITS)}")
-        if sq and not settle[sq].relative and SETTLE_UNITS[unit] and \
-                _dim(unit) != _dim(settle[sq].unit):
+        if sq and not settle[sq].relative and _dim(unit) != _dim(settle[sq].unit):
             v.fail(f"{k}.settle", f"unit {unit!r} and the {sq!r} tolerance's {settle[sq].unit!r} differ in kind")
         figures[fname] = Figure(
             name=fname, unit=unit, limit_min=lv.get("min"), limit_max=lv.get("max"),

@@ -79,6 +79,8 @@ def test_gate_kinds_are_all_present():
     assert {"drc_magic", "drc_klayout", "lvs_errors", "guard_ring", "shield"} <= counts
 
 
+_CHECK = S.Figure.check       # the real gate, for the mutant that wraps it
+
 MUTANTS = {
     "max compared with <": lambda self, v: (not math.isnan(v)) and (self.limit_max is None or v < self.limit_max)
     and (self.limit_min is None or v >= self.limit_min),
@@ -87,16 +89,13 @@ MUTANTS = {
     "min side of a two-sided limit dropped": lambda self, v: (not math.isnan(v)) and (
         self.limit_max is None or v <= self.limit_max) and (self.limit_max is not None or self.limit_min is None
                                                             or (v > self.limit_min if self.strict else v >= self.limit_min)),
-    "NaN passes": lambda self, v: True if math.isnan(v) else S.Figure.check(self, v),
+    "NaN passes": lambda self, v: True if math.isnan(float(v)) else _CHECK(self, v),
 }
 
 
 @pytest.mark.parametrize("mutant", sorted(MUTANTS))
 def test_gate_cases_catch_mutant(monkeypatch, mutant):
-    orig = S.Figure.check
-    m = MUTANTS[mutant]
-    monkeypatch.setattr(S.Figure, "check", lambda self, v: m(self, v) if mutant != "NaN passes"
-                        else (True if math.isnan(float(v)) else orig(self, v)))
+    monkeypatch.setattr(S.Figure, "check", MUTANTS[mutant])
     assert gate_failures(_blocks()), mutant
 
 

@@ -190,7 +190,7 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
                "density_report_only": drc_k.get("density_report_only"),
                "lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs.get("kind"),
                "checks": {k: bool(v["pass"]) for k, v in lc.items()},
-               "check_counts": {k: v.get("count", 0 if v["pass"] else 1) for k, v in lc.items()}, **area, "fault": fault,
+               "check_counts": {k: v["count"] for k, v in lc.items()}, **area, "fault": fault,
                "rc_netlist": rc_net and str(rc_net.relative_to(out)), "rc_error": rc_err,
                "notes": {k: v for k, v in notes.items() if isinstance(v, (int, float, str, dict))},
                "seconds": round(time.time() - t0, 1)}
