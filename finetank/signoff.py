@@ -54,38 +54,6 @@ def report(blk, rows: list, verdict: dict, elapsed: float, views: list, sims: st
     return "\n".join(md)
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
-    ap.add_argument("--views", default=None)
-    ap.add_argument("--report-only", action="store_true", help="hold and report what has been simulated")
-    a = ap.parse_args(argv)
-    blk = block_mod.load(a.block)
-    views = a.views.split(",") if a.views else blk.spec.views
-    t0 = time.time()
-    if not a.report_only:
-        for v in views:
-            pts = characterise.points_for(blk, v, "signoff")
-            print(f"signoff {blk.name} {v}: {len(pts)} points", file=sys.stderr, flush=True)
-            res = characterise.run(blk, pts, "signoff", info=False)
-            out = characterise.result_path(blk, "signoff", v)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(json.dumps(res, indent=1, default=float))
-    rows = check.collect(blk, "signoff", views)
-    verdict = notmet.judge(rows, notmet.load(), blk.name, blk.spec, signoff=True)
-    (blk.build / "spec_check_signoff.json").write_text(json.dumps(dict(rows=rows), indent=1, default=str))
-    out = datasheet.DOCS / blk.name / "signoff.md"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(blk, rows, verdict, time.time() - t0, views, sim_commits(blk, views)))
-    print(notmet.report(verdict))
-    print(f"wrote {out}: {sum(r['pass'] for r in rows)} passed, {sum(not r['pass'] for r in rows)} failed")
-    return 0 if verdict["ok"] else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 # ---------------------------------------------------------------- the committed report, read back
 SIMULATED_AT = re.compile(r"the benches were simulated at (.+?); the sizes")
 
@@ -142,3 +110,36 @@ def against_reports(listed: list) -> list[str]:
         elif got != want:
             out.append(f"{where}: listed {want}, the report measured {got}")
     return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
+    ap.add_argument("--views", default=None)
+    ap.add_argument("--report-only", action="store_true", help="hold and report what has been simulated")
+    a = ap.parse_args(argv)
+    blk = block_mod.load(a.block)
+    views = a.views.split(",") if a.views else blk.spec.views
+    t0 = time.time()
+    if not a.report_only:
+        for v in views:
+            pts = characterise.points_for(blk, v, "signoff")
+            print(f"signoff {blk.name} {v}: {len(pts)} points", file=sys.stderr, flush=True)
+            res = characterise.run(blk, pts, "signoff", info=False)
+            out = characterise.result_path(blk, "signoff", v)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps(res, indent=1, default=float))
+    rows = check.collect(blk, "signoff", views)
+    verdict = notmet.judge(rows, notmet.load(), blk.name, blk.spec, signoff=True)
+    (blk.build / "spec_check_signoff.json").write_text(json.dumps(dict(rows=rows), indent=1, default=str))
+    out = datasheet.DOCS / blk.name / "signoff.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(blk, rows, verdict, time.time() - t0, views, sim_commits(blk, views)))
+    print(notmet.report(verdict))
+    print(f"wrote {out}: {sum(r['pass'] for r in rows)} passed, {sum(not r['pass'] for r in rows)} failed")
+    return 0 if verdict["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
