@@ -129,24 +129,23 @@ Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotl
 gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, twice. The first
-run, of 0ef37ad, took 2956 s while the other six CPUs ran the extracted sign-off. The second, of
-3063d23 (2026-12-17), took 3449 s with those CPUs idle but the machine slower (the schematic stage
-took 425 s against 279 s). The table gives the second run:
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of 24e1f96 (2026-12-17), with an empty
+HOME and every ngspice run at one thread (`set num_threads=1`). Two earlier rehearsals, with two
+threads per deck, took 2956 s (0ef37ad) and 3449 s (3063d23).
 
 | stage | s | what runs |
 |---|---|---|
-| venv + unit tests + not-yet-met list + spec + brief | 9 (+ pip) | |
-| dco/layout (+ pex, read-back) | 18 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 425 | schematic benches at the 5 check points |
-| dco/postsim | 2642 | R + C extracted benches at the 5 check points (every bench at every point since issue 19) |
-| dco/sizing-check | 35 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 126 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 55 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 79 | spec check against the list; 10 planted faults beside their controls |
-| **DCO part** | **3380** (56 min) | issue 21 sets the DCO's share at 20 min |
-| tools (pytest tool tier) | 59 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **3449** (57 min) | brief: 60 min (hard limit 120) |
+| venv + unit tests + not-yet-met list + spec + brief | 7 (+ pip) | |
+| dco/layout (+ pex, read-back) | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 293 | schematic benches at the 5 check points |
+| dco/postsim | 2090 | R + C extracted benches at the 5 check points (every bench at every point since issue 19) |
+| dco/sizing-check | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 33 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 100 | spec check against the list; 10 planted faults beside their controls |
+| **DCO part** | **2726** (45 min) | issue 21 sets the DCO's share at 20 min |
+| tools (pytest tool tier) | 62 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2798** (47 min) | brief: 60 min (hard limit 120) |
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the
@@ -163,5 +162,7 @@ move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing). 
 the noise bench runs once per P/T/V; the tool tests read the flow's outputs; LVS-judged faults skip
 DRC and the resistance view; each deck reads a model library cut to the transistors we use.
 
-ngspice runs one process per CPU with `OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE`: with its default
-spinning OpenMP wait, several concurrent decks starved each other.
+ngspice runs one process per CPU, each with one thread: every run folder's `.spiceinit` is the kit's
+spinit plus `set num_threads=1` (`finetank/sim.py`; OMP_NUM_THREADS alone does not set ngspice's
+thread count), and `OMP_WAIT_POLICY=PASSIVE`: with its default spinning OpenMP wait, several
+concurrent decks starved each other.
