@@ -23,10 +23,10 @@ Sources (sky130A, as installed):
 from __future__ import annotations
 
 import functools
-import os
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from .tech import pdk_dir
 
 MU0 = 4e-7 * 3.141592653589793
 EPS0 = 8.8541878128e-12
@@ -37,10 +37,6 @@ NGSPICE_RC = "libs.tech/ngspice/r+c/res_typical__cap_typical.spice"
 # magic plane / type names used in the tech file for each layer we need
 _MAGIC_TYPE = {"li": ("allli", "locali"), "met1": ("allm1", "metal1"),
                "met4": ("allm4", "metal4"), "met5": ("allm5", "metal5")}
-
-
-def pdk_dir() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / os.environ["PDK"]
 
 
 @dataclass(frozen=True)

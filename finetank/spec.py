@@ -2,7 +2,8 @@
 
 ``load(path)`` parses the YAML, checks it against the schema and its own rules (brief rows present
 with their units, every declared condition inside the spec's space, no limit looser than the brief's
-figure: the brief's table is the floor, and no limit is revised) and returns a
+figure: the brief's table is the floor, and no limit is revised; `pdk` names a kit folder under
+$PDK_ROOT, and $PDK where it is set) and returns a
 :class:`Spec`. Any defect raises :class:`SpecError` whose message names the file, the key path
 (e.g. ``figures.fine_lsb.limit.max``) and what was expected. Loading writes nothing.
 
@@ -19,6 +20,8 @@ from pathlib import Path
 from typing import Any
 
 import yaml
+
+from .tech import kit_problem
 
 # bench that every block has: the layout flow (DRC, LVS, area, layout checks), held once, not per point
 LAYOUT_BENCH = "layout"
@@ -300,6 +303,9 @@ def _validate(data: Any, path: Path) -> Spec:
         v.fail("block", f"expected the block folder's name {path.parent.name!r}, got {block!r}")
     name = v.text(data["name"], "name")
     pdk = v.text(data["pdk"], "pdk")
+    problem = kit_problem(pdk)
+    if problem:
+        v.fail("pdk", problem)
     brief_item = v.text(data["brief_item"], "brief_item") if "brief_item" in data else ""
 
     pins = v.seq(data["pins"], "pins")

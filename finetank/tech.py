@@ -31,7 +31,34 @@ _RULE_IDS = {"li.1": "li_w", "met1.1": "m1_w", "met1.2": "m1_s", "met2.1": "m2_w
              "licon.1": "psc_w"}
 
 
+class KitError(RuntimeError):
+    """$PDK_ROOT or $PDK does not name a process kit."""
+
+
+def kit_problem(name: str, environ=os.environ) -> str | None:
+    """Why the kit `name` cannot be used: $PDK_ROOT unset, no kit folder $PDK_ROOT/<name> holding
+    libs.tech, or $PDK set to another kit; None when it can."""
+    if not environ.get("PDK_ROOT"):
+        return "$PDK_ROOT is not set (the folder that holds the process kits)"
+    root = Path(environ["PDK_ROOT"])
+    if not root.is_dir():
+        return f"$PDK_ROOT={root} is not a folder"
+    if not (root / name / "libs.tech").is_dir():
+        kits = sorted(p.parent.name for p in root.glob("*/libs.tech"))
+        return (f"kit {name!r} not found under $PDK_ROOT={root} (kits there: "
+                f"{', '.join(kits) if kits else 'none'})")
+    if environ.get("PDK") and environ["PDK"] != name:
+        return f"$PDK={environ['PDK']} names another kit than {name!r}"
+    return None
+
+
 def pdk_dir() -> Path:
+    """$PDK_ROOT/$PDK: the kit every tool of the flow reads (the only place that resolves it)."""
+    if not os.environ.get("PDK"):
+        raise KitError("$PDK is not set (the process kit's folder name under $PDK_ROOT)")
+    problem = kit_problem(os.environ["PDK"])
+    if problem:
+        raise KitError(problem)
     return Path(os.environ["PDK_ROOT"]) / os.environ["PDK"]
 
 

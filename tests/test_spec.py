@@ -145,3 +145,16 @@ def test_unknown_bench_and_temp(tmp_path):
     p = _mutated(tmp_path, "    - {corner: ss, temp_c: 125, vdd: 1.62}", "    - {corner: ss, temp_c: 175, vdd: 1.62}")
     with pytest.raises(S.SpecError, match=r"conditions\.check_points\[1\]\.temp_c"):
         S.load(p)
+
+
+def test_pdk_is_the_kit_of_the_environment(monkeypatch):
+    """`pdk` names a kit folder under $PDK_ROOT (the unknown_kit case) and, where $PDK is set, the
+    kit $PDK names; $PDK_ROOT unset is an error that says so."""
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(S.SpecError, match=r"spec\.yaml: pdk: \$PDK=nokit names another kit than 'sky130A'"):
+        S.load(SPEC)
+    monkeypatch.delenv("PDK")
+    assert S.load(SPEC).pdk == "sky130A"
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(S.SpecError, match=r"spec\.yaml: pdk: \$PDK_ROOT is not set"):
+        S.load(SPEC)

@@ -67,3 +67,8 @@ unknown_settle_quantity:
   new: "    settle: phase\n"
   key: figures.amplitude.settle
   expect: names no settle quantity
+unknown_kit:
+  old: "pdk: sky130A\n"
+  new: "pdk: nokit\n"
+  key: pdk
+  expect: "kit 'nokit' not found under $PDK_ROOT="
