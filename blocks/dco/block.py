@@ -99,7 +99,7 @@ def startup_ns(blk, rows: list) -> tuple:
         return float("nan"), (f"no start-up: word {dead[0]['coarse']},{dead[0]['fine']} ends at "
                               f"{dead[0]['amp']:.3g} V (< {v0:g} V)")
     return settled_figure(blk, rows, _max(r["t90"] for r in rows) * 1e9,
-                          "supply ramp + trnoise, 90 % of the settled amplitude")
+                          "supply ramp + fixed-seed noise, 90 % of the settled amplitude")
 
 
 def freq_settling_ns(blk, st: dict) -> tuple:

@@ -114,7 +114,7 @@ def job_sweeps(pt, s):
 
 
 def noise_at(pt, s) -> dict:
-    """The .noise sizing of the trnoise sources depends on the corner, temperature and supply, not
+    """The .noise sizing of the noise sources depends on the corner, temperature and supply, not
     on the view (one pair device at the schematic's static bias): computed once per P/T/V and kept
     beside the sizing it was made for (the schematic and extracted start-up benches share it)."""
     f = c.BUILD / "sim" / f"noise_{pt.corner}_{pt.temp:g}C_{pt.vdd:g}V_{c.sizing_tag(s)}.json"
@@ -129,7 +129,7 @@ def noise_at(pt, s) -> dict:
 
 
 def job_startup(pt, s):
-    """.noise at the static bias sizes the trnoise sources (checked against a transient-noise PSD),
+    """.noise at the static bias sizes the fixed-seed noise sources (checked against a transient-noise PSD),
     then start-up from a supply ramp with those sources as the only excitation, run STARTUP_T long:
     its closing window proves the amplitude settled, and t90 is read against that amplitude."""
     nz = noise_at(pt, s)

@@ -3,11 +3,12 @@
 The VA module `dco_va` computes f = 1/(2 pi sqrt(L(f) C(code))) with the same fitted capacitances as
 behav.Model (a CapTable) and a polynomial fit of the spiral's L_eff(f, T) over 1.8-3.0 GHz, solved
 by unrolled fixed-point iterations. Supply pushing: f *= 1 + kpush (V(vdd) - 1.8). Phase noise: a
-white frequency-noise pin `fn` (f += kfn * V(fn)), driven in the bench by an ngspice trnoise source.
+white frequency-noise pin `fn` (f += kfn * V(fn)), driven in the bench by a fixed-seed white noise
+source (finetank.noise: numpy samples played by ngspice's filesource).
 
 Phase-noise relations (white FM, one-sided frequency-noise PSD S_f in Hz^2/Hz):
   phase phi = 2 pi int(df dt)  ->  S_phi(Df) = S_f / Df^2  ->  L(Df) = S_phi / 2 = S_f / (2 Df^2).
-  trnoise with rms sigma and sample time NT is white with one-sided PSD 2 sigma^2 NT, so
+  a noise source with rms sigma and sample time NT is white with one-sided PSD 2 sigma^2 NT, so
   sigma = sqrt(S_f / (2 NT)) (in Hz; divided by kfn for volts).
   Period jitter: over one period T0 = 1/f0 the phase error (in cycles) is int_0^T0 df dt with variance
   (S_f / 2) T0; the period error is that divided by f0, so sigma_T^2 = S_f / (2 f0^3), hence
@@ -25,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from finetank import settle, sim
+from finetank import noise, settle, sim
 from finetank.devices import spiral as sp
 from . import behav, netlist
 from .benches import common as c
@@ -122,9 +123,11 @@ def pwl_sources(words: list, hold: float, vdd: float, nc: int = 5, nf: int = 4, 
 def _run(osdi: Path, pt: c.Point, tag: str, words: list, hold: float, tstep: float,
          noise_rms: float = 0.0, noise_nt: float = 10e-12, seed: int = 1) -> np.ndarray:
     wd = VA_DIR / f"run_{tag}"
+    tstop = hold * len(words)
+    src = noise.write(wd / f"{tag}_fn.txt", noise_rms, noise_nt, tstop, seed, 0).name if noise_rms else ""
     text = c.render("va_steps.spice.j2", osdi=str(Path(osdi).resolve()), hold=hold, vdd=pt.vdd,
                     pwls=pwl_sources(words, hold, pt.vdd), noise_rms=noise_rms, noise_nt=noise_nt,
-                    seed=seed, tstep=tstep, tstop=hold * len(words), tag=tag)
+                    noise_file=src, tstep=tstep, tstop=tstop, tag=tag)
     sim.run_deck(text, wd, tag)
     return sim.read_wrdata(wd / f"{tag}.txt")
 

@@ -1,7 +1,7 @@
 """Noise bench: .noise on one pair device at the DCO's static bias point gives the drain current
-noise density i_n; the start-up benches inject trnoise sources of rms i_n / sqrt(2 NT) on the tank
-nodes. The sizing is checked: a transient-noise run of that source, its PSD (Welch) against i_n^2,
-within TOL_DB."""
+noise density i_n; the start-up benches inject fixed-seed white noise sources (finetank.noise) of rms
+i_n / sqrt(2 NT) on the tank nodes. The sizing is checked: a transient run of that source, its PSD
+(Welch) against i_n^2, within TOL_DB."""
 from __future__ import annotations
 
 import math
@@ -9,20 +9,23 @@ import math
 import numpy as np
 from scipy import signal
 
-from finetank import sim
+from finetank import noise, sim
 from . import common as c
 
 TOL_DB = 1.0
-# trnoise sample interval: white up to 1/(2 NT) = 25 GHz; its linear interpolation costs
-# sinc^4(f NT) = -0.07 dB at 2.5 GHz. A 5 ps interval (the transient's step) put a breakpoint every
-# step: 17850 timepoints for a 20 ns start-up instead of 7005 (2.3x the time, same t90 within 0.01 ns)
+# noise sample interval: white up to 1/(2 NT) = 25 GHz; its linear interpolation costs
+# sinc^4(f NT) = -0.07 dB at 2.5 GHz. (With trnoise, a 5 ps interval put a breakpoint every step:
+# 17850 timepoints for a 20 ns start-up instead of 7005, 2.3x the time, same t90 within 0.01 ns)
 NT = 20e-12
 F0 = 2.4e9
 
 
+SEED = 3         # the sizing check's own noise stream (the start-up benches use theirs)
+
+
 def rms_for(i_n: float, nt: float = NT) -> float:
     """White sampled noise of rms a at interval nt has one-sided PSD 2 a^2 nt."""
-    return i_n / math.sqrt(2 * nt)
+    return noise.rms_for(i_n ** 2, nt)
 
 
 def run(pt: c.Point, s: dict, word=(16, 8)) -> dict:
@@ -31,7 +34,7 @@ def run(pt: c.Point, s: dict, word=(16, 8)) -> dict:
     common = dict(corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
                   layout_estimate=s.get("layout_estimate"))
     # the static bias point is taken from the schematic DUT (same devices; the extracted netlist has
-    # no named tail net); the noise of one pair device at that bias is what the trnoise sources carry
+    # no named tail net); the noise of one pair device at that bias is what the noise sources carry
     sch = dict(common, view="schematic")
     out = sim.run_deck(c.render("noise.spice.j2", step="op", dut=c.dut_path("schematic", s), word=word, **sch),
                        wd, base + "_op")
@@ -43,7 +46,8 @@ def run(pt: c.Point, s: dict, word=(16, 8)) -> dict:
     i_n = sim.parse_kv(out, "NOISE")[0]["in"]
     rms = rms_for(i_n)
     tstop = 400e-9
-    sim.run_deck(c.render("noise.spice.j2", step="trnoise", rms=rms, nt=NT, tstop=tstop, seed=3,
+    src = noise.write(wd / f"{base}_tr_src.txt", rms, NT, tstop, SEED, 0)
+    sim.run_deck(c.render("noise.spice.j2", step="tran", nt=NT, tstop=tstop, noise_file=src.name,
                           tag=base + "_tr", **common), wd, base + "_tr")
     d = sim.read_wrdata(wd / f"{base}_tr.txt")
     t, v = d[:, 0], d[:, 1]

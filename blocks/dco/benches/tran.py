@@ -1,5 +1,5 @@
 """Transient bench: frequency, differential amplitude, supply current (kick start) and start-up time
-(supply ramp + trnoise on the tank nodes) for a list of words at one condition point; and the
+(supply ramp + fixed-seed white noise on the tank nodes, finetank.noise) for a list of words at one condition point; and the
 code-stepped transient (the code pins as PWL sources, one transient through a list of words).
 
 Every run records, besides v(vd) and i(vdd), the mean voltage of the block's probed internal nets
@@ -7,7 +7,7 @@ Every run records, besides v(vd) and i(vdd), the mean voltage of the block's pro
 them ('windows': 'a', 'b'); the figures are read only where they prove the run settled."""
 from __future__ import annotations
 
-from finetank import sim
+from finetank import noise, sim
 from . import common as c
 
 # 12/6 ns: same f as 20/8 ns within 1e-5 (kick start, finetank.characterise); TSTEP is not
@@ -31,12 +31,15 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
     """One transient per word. window: the closing span the figures are read over, whose two halves
     are the settle proof. dut: an explicit DUT netlist file (e.g. a faulted extraction) instead of
     the view's own. tstep: the maximum time step (TSTEP unless a bench reads only relative
-    quantities)."""
+    quantities). startup: each tank node gets its own noise stream of `seed` (one file per node in
+    the run folder), the same for every word of the run."""
     name = f"{'startup' if startup else 'tran'}_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
     pr = c.probes(pt.view, sizing, dut)
-    text = _render(pt, sizing, dut, name, pr, words=words, startup=startup, noise_rms=noise_rms,
-                   noise_nt=f"{noise_nt:g}", tstop=f"{tstop:g}", seed=seed, tstep=f"{tstep:g}")
+    files = [noise.write(wd / f"noise_{node}.txt", noise_rms, noise_nt, tstop, seed, k).name
+             for k, node in enumerate(("outp", "outn"))] if startup else []
+    text = _render(pt, sizing, dut, name, pr, words=words, startup=startup, noise_rms=f"{noise_rms:.6g}",
+                   noise_nt=f"{noise_nt:g}", noise_files=files, tstop=f"{tstop:g}", tstep=f"{tstep:g}")
     sim.run_deck(text, wd, name)
     rows = []
     for k, w in enumerate(words):
@@ -57,6 +60,6 @@ def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float,
     pr = c.probes(pt.view, sizing, dut)
     text = _render(pt, sizing, dut, name, pr, words=[words[0]], pwl=c.pwl(words, edges, pt.vdd), startup=False,
                    ramp=f"{RAMP:g}" if ramp else "", tstep=f"{tstep:g}",
-                   kick_at=f"{kick_at:g}", tstop=f"{tstop:g}", seed=1)
+                   kick_at=f"{kick_at:g}", tstop=f"{tstop:g}")
     sim.run_deck(text, wd, name)
     return sim.read_wrdata(wd / f"{name}_0.txt"), list(pr)

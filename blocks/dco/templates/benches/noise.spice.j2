@@ -31,13 +31,13 @@ echo "NOISE in=$&inz"
 quit
 .endc
 {%- else %}
-* transient-noise check: the trnoise source sized from .noise into a noiseless 1 ohm
+* transient-noise check: the start-up benches' noise source, sized from .noise, into a noiseless 1 ohm
+{% import "benches/_macros.spice.j2" as mac %}
 .temp {{ temp }}
-In 0 d trnoise({{ rms }} {{ nt }} 0 0)
+{{ mac.noise_source("noise", "id", "0 d", noise_file) }}
 Rsense d 0 1 noisy=0
 .control
 set wr_singlescale
-setseed {{ seed }}
 tran {{ nt }} {{ tstop }} 0 {{ nt }}
 wrdata {{ tag }}.txt v(d)
 quit

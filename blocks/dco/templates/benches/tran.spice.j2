@@ -9,14 +9,14 @@ Vdd vdd 0 PWL(0 0 {{ ramp }} {{ vdd }})
 Vdd vdd 0 {{ vdd }}
 {%- endif %}
 {%- if startup %}
-Inp outp 0 trnoise({{ noise_rms }} {{ noise_nt }} 0 0)
-Inn outn 0 trnoise({{ noise_rms }} {{ noise_nt }} 0 0)
+* fixed-seed white current noise into each tank node (rms {{ noise_rms }} A every {{ noise_nt }} s)
+{{ mac.noise_source("noisep", "id", "outp 0", noise_files[0]) }}
+{{ mac.noise_source("noisen", "id", "outn 0", noise_files[1]) }}
 {%- else %}
 Ikick outp outn PULSE(0 {{ kick }} {{ kick_at }} 0.02n 0.02n 0.2n 1)
 {%- endif %}
 .control
 set wr_singlescale
-setseed {{ seed }}
 {%- for w in words %}
 * word {{ w }}
 {%- if not pwl %}

@@ -7,7 +7,9 @@ Vdd vdd 0 {{ vdd }}
 V{{ name }} {{ name }} 0 PWL({{ pwl }})
 {%- endfor %}
 {%- if noise_rms %}
-Vfn fn 0 trnoise({{ noise_rms|fmt("%.6g") }} {{ noise_nt|fmt("%.6g") }} 0 0)
+{% import "benches/_macros.spice.j2" as mac %}
+* fixed-seed white frequency noise on pin fn (rms {{ noise_rms|fmt("%.6g") }} V every {{ noise_nt|fmt("%.6g") }} s)
+{{ mac.noise_source("fn", "v", "fn", noise_file) }}
 {%- else %}
 Vfn fn 0 0
 {%- endif %}
@@ -15,7 +17,6 @@ Rfn fn 0 1meg
 .control
 pre_osdi {{ osdi }}
 set wr_singlescale
-setseed {{ seed }}
 tran {{ tstep|fmt }} {{ tstop|fmt }} 0 {{ tstep|fmt }}
 wrdata {{ tag }}.txt v(outp,outn)
 echo "DONE"

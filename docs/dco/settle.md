@@ -106,3 +106,33 @@ tt and fs in the extracted view exceed 20 ns by 0.5 and 0.9 ns (on the not-yet-m
 | all benches of the stage | 615 | 3932 |
 
 The stage times on 2 CPUs are in the README.
+
+## Noise sources: repeatable start-up (issue 20)
+The start-up bench starts the oscillator from noise alone. Until issue 20 that noise came from
+ngspice's `trnoise`, with `setseed` before the run. In ngspice 45 its sequence follows neither
+`setseed`, nor `set rndseed` in `.spiceinit`, nor `.options seed`: a lone `trnoise(1m 20p 0 0)` into
+1 ohm gives another sequence on every run, with `set num_threads=1` (`tests/test_noise.py` shows it).
+So the start-up row did not repeat: word (0,0) at tt 27 C 1.8 V gave t90 6.555 ns, then 6.560 ns
+on the same deck, and its settled frequency moved by 10 kHz between the two runs.
+
+The noise is now white Gaussian samples that numpy draws (PCG64 seeded by (seed, stream), one stream
+per tank node), written to a file in the run folder and played by ngspice's XSPICE `filesource`:
+piecewise linear between samples every NT, as trnoise is, so the PSD is 2 a^2 NT (`finetank/noise.py`).
+The same deck run twice now gives the same t90, amplitude, frequency and current to the last digit
+(`tests/test_noise.py::test_startup_bench_repeats`). The .noise sizing check (`trnoise_sizing`) now
+measures the PSD of this source.
+
+Same t90 as before, within the spread over noise realizations. Schematic view, start-up bench,
+10 runs each: trnoise (a new sequence every run) against the fixed-seed source (seeds 1-10), t90 in ns:
+
+| point | word | trnoise: mean / sd / range | fixed seed: mean / sd / range | difference of means |
+|---|---|---|---|---|
+| tt 27 C 1.8 V | (0,0) | 6.657 / 0.075 / 6.515-6.800 | 6.668 / 0.159 / 6.430-6.970 | +0.011 |
+| tt 27 C 1.8 V | (31,15) | 7.964 / 0.116 / 7.795-8.147 | 7.963 / 0.166 / 7.736-8.183 | -0.001 |
+| ss 125 C 1.62 V | (0,0) | 10.279 / 0.201 / 9.960-10.635 | 10.199 / 0.263 / 9.811-10.710 | -0.080 |
+| ss 125 C 1.62 V | (31,15) | 13.525 / 0.399 / 12.887-14.241 | 13.617 / 0.275 / 13.263-13.962 | +0.092 |
+
+The means differ by at most 0.09 ns, against a spread (sd) of 0.08-0.40 ns, and the settled
+amplitudes by < 0.5 %. The bench uses seed 1; over seeds, t90 at the binding point (ss 125 C 1.62 V,
+word (31,15)) moves by about +-0.3 ns (1 sigma): a figure within ~0.5 ns of the 20 ns limit is
+within the noise spread of the limit.
