@@ -25,14 +25,18 @@ def st_spec(blk) -> int:
 
 
 def st_netlist(blk) -> int:
+    """Render the block's views; each must hold no ideal element (finetank.ideal)."""
+    from . import ideal
     out = blk.build / "netlist"
     out.mkdir(parents=True, exist_ok=True)
     s = blk.sizing()
+    files = []
     for view in ("sim", "lvs"):
         p = out / f"{blk.name}_{view}.spice"
         p.write_text(blk.hook("render")(blk, s, view))
         print(f"wrote {p}")
-    return 0
+        files.append(p)
+    return 1 if ideal.check_files(files, extracted=False) else 0
 
 
 def st_layout(blk) -> int:
@@ -47,7 +51,12 @@ def st_pex(blk) -> int:
         print(f"{lay / 'summary.json'} missing: run the layout stage first", file=sys.stderr)
         return 1
     blk.hook("extract")(blk, blk.sizing(), lay, blk.build / "pex")
-    return 0
+    from . import ideal
+    files = sorted((blk.build / "pex").glob("*.spice"))
+    if not files:
+        print(f"{blk.build / 'pex'}: no extracted netlist", file=sys.stderr)
+        return 1
+    return 1 if ideal.check_files(files, extracted=True) else 0
 
 
 def st_sizing(blk) -> int:

@@ -92,3 +92,20 @@ def test_band_at_the_inductor_corner():
     assert out["band_low_lcorner"][0] == pytest.approx(2.05 / (1 - u) ** 0.5)
     assert out["band_high_lcorner"][0] == pytest.approx(2.65 / (1 + u) ** 0.5)
     assert out["band_low_lcorner"][0] > 2.05 and out["band_high_lcorner"][0] < 2.65
+
+
+@pytest.mark.parametrize("inject, fails", [("", False), ("K1 La Lb 0.5", True), ("Vx out 0 1", True),
+                                           ("Cx out VSS 1f", True)])
+def test_netlist_stage_holds_no_ideal_element(tmp_path, monkeypatch, capsys, inject, fails):
+    """The flow's netlist stage scans every view it renders (finetank.ideal): one ideal element in
+    the block's subckt fails the stage and names the line; the clean block passes."""
+    monkeypatch.setattr(block, "BUILD", tmp_path)
+    b = block.load(str(INV))
+    render = b.mod.render
+    monkeypatch.setattr(b.mod, "render", lambda blk, s, view: render(blk, s, view).replace(
+        "\n.ends", f"\n{inject}\n.ends", 1) if inject else render(blk, s, view))
+    assert flow.st_netlist(b) == (1 if fails else 0)
+    out = capsys.readouterr().out
+    counts = re.findall(r"ideal elements: \S+: (\d+)", out)
+    assert len(counts) == 2 and sum(map(int, counts)) == (2 if fails else 0), out
+    assert not inject or inject in out

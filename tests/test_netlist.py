@@ -45,9 +45,21 @@ def test_ideal_scanner_can_fail():
     good = netlist.render_dut(p, "sim")
     for bad_line in ("Vx outp 0 1", "Ix VDD tail 1m", "Ex a 0 outp outn 1", "Gx a 0 outp outn 1m",
                      "Bx a 0 v=v(outp)", "Rx outp outn 1k", "Cx outp 0 1p", "Lx outp outn 1n",
-                     "Xx outp outn ideal_cap"):
+                     "Xx outp outn ideal_cap", "K1 L1 L2 0.5", "Sx outp outn cb0 VSS swmod",
+                     "Wx outp outn vctl swmod", "Tx outp 0 outn 0 z0=50 td=1n", "Ax %v([outp]) src",
+                     "Nx outp outn vamod", "Mx outp outn tail VSS nmos", "Dx outp VSS dmod",
+                     "Qx outp outn VSS npn", "Jx outp outn VSS jmod", "Zx outp outn VSS zmod",
+                     "Ox outp 0 outn 0 ltra", "Ux outp outn 0 urc", "Yx outp 0 txl", "Px outp 0 cpl"):
         text = good.replace(".ends dco", bad_line + "\n.ends dco")
         assert ideal.scan(text), bad_line
+    # an element kind the check does not know is flagged as such, not waved through
+    text = good.replace(".ends dco", "@x outp outn 1\n.ends dco")
+    assert [b for b in ideal.scan(text) if "does not know" in b], "unknown kind"
+    # a card that brings in what the scan cannot see
+    for card in (".include other.spice", ".lib other.lib tt", ".model ideal_sw sw"):
+        assert ideal.scan(card + "\n" + good), card
+    # the K coupling of the spiral's model cell is the spiral's model; the same K in the block is not
+    assert re.search(r"^K12 L1 L2 ", good, re.M) and ideal.scan(good) == []
     # parasitics are allowed only in an extracted netlist
     text = good.replace(".ends dco", "C99 outp VSS 1.2f\n.ends dco")
     assert ideal.scan(text) and not ideal.scan(text, extracted=True)
