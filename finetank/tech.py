@@ -12,6 +12,13 @@ from pathlib import Path
 
 MAGIC_TECH = "libs.tech/magic/sky130A.tech"
 GRID = 0.005
+# the smallest W step Magic's MOS generator draws: asked for 0.715 um it draws 0.72 (measured), so a
+# device's W moves in steps of two grid units
+DEVICE_W_STEP = 2 * GRID
+# LVS: relative slop allowed on a device's W and L (the kit's netgen setup allows 0.01); the layout is
+# on GRID and its netlist gives exact sizes, so one step on the widest merged device (0.01 in ~55 um,
+# 2e-4) must still be a property error
+LVS_SIZE_TOL = 1e-6
 
 # Magic paint type names used by the generator
 LAYERS = {"li": "locali", "m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4",

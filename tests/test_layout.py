@@ -172,3 +172,75 @@ def test_every_diffusion_enclosed_by_some_tap_ring():
            gdstk.Polygon([(3.3, 3.3), (-0.3, 3.3), (-0.3, 3.0), (3.0, 3.0), (3.0, -0.3), (3.3, -0.3)])]
     assert enclosed_by_tap(ell, [d1])["pass"]
     assert not enclosed_by_tap([], [d1])["pass"] and not enclosed_by_tap(ell, [])["pass"]
+
+
+# ----------------------------------------------------------------- faults just past a limit (issue 20)
+def _capm_min_gap(gds: Path) -> float:
+    """Smallest edge-to-edge gap between two MiM top plates (capm) that sit side by side (um)."""
+    from finetank import tech
+    boxes = [p.bounding_box() for p in checks._flat_rects(gds, tech.gds_layers()["CAPM"], "dco")]
+    gaps = [max(b[0][0] - a[1][0], a[0][0] - b[1][0]) for i, a in enumerate(boxes) for b in boxes[i + 1:]
+            if min(a[1][1], b[1][1]) > max(a[0][1], b[0][1])]
+    return round(min(gaps), 4)
+
+
+def _fault_summary(name: str) -> dict:
+    p = ROOT / "build" / "dco" / "faults" / name / "summary.json"
+    if not p.exists():
+        pytest.fail(f"{p} missing: run `make faults BLOCK=dco`")
+    return json.loads(p.read_text())
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+def test_mim_spacing_one_grid_step_under_the_rule_and_at_it(tmp_path):
+    """mim_spacing_edge draws two MiM plates 5 nm under capm.2a and nothing else wrong: both DRC tools
+    flag that rule and only it. The same two plates drawn exactly at the rule are DRC clean."""
+    from finetank import block, tech
+    from finetank.layout import flow
+    rule = tech.rules()["capm_s"]
+    s = _fault_summary("mim_spacing_edge")
+    assert _capm_min_gap(ROOT / "build" / "dco" / "faults" / "mim_spacing_edge" / "dco.gds") == \
+        pytest.approx(rule - tech.GRID, abs=1e-4)
+    assert s["drc_klayout_rules"] == {"capm.2a": 1}
+    assert list(s["drc_magic_rules"]) and all("capm.2a" in k for k in s["drc_magic_rules"])
+    assert _capm_min_gap(BUILD / "dco.gds") > rule                  # the design itself
+    blk = block.load("dco")
+    at = flow.main_flow(blk, blk.sizing_path(), tmp_path, fault="mim_at_rule", log=lambda m: None, rc=False)
+    assert _capm_min_gap(tmp_path / "dco.gds") == pytest.approx(rule, abs=1e-4)
+    assert at["drc_magic"] == 0 and at["drc_klayout"] == 0, (at["drc_magic_rules"], at["drc_klayout_rules"])
+    assert at["lvs_pass"], at["lvs_detail"]
+
+
+@pytest.mark.magic
+@pytest.mark.netgen
+def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
+    """fine_w_grid: the extraction holds exactly one fine device one W step (Magic's generator draws W
+    in 10 nm steps) wider than the rest, in the MSB whose 8 units netgen merges: 0.18 % on the merged
+    W. The kit's netgen setup (1 % slop) passes it; the flow's exact-size setup reports a W property
+    error, and passes the unfaulted tile."""
+    import re
+    import shutil
+    from finetank import block, tech
+    from finetank.layout import flow
+    d = ROOT / "build" / "dco" / "faults" / "fine_w_grid"
+    s = _fault_summary("fine_w_grid")
+    assert not s["lvs_pass"] and s["lvs_kind"] == "property", s["lvs_detail"]
+    fi = block.load("dco").sizing()["fine"]
+    ext = (d / "dco_lvs.spice").read_text()
+    cells = [(c, w) for c, w in re.findall(rf"\.subckt (\S+) .*\n\S+ .* w=([0-9.]+) l={fi['l']:g}\n", ext)
+             if abs(float(w) - fi["w"]) < 0.1]          # the fine bank's cells (both gate sides, and the wide one)
+    wide = [c for c, w in cells if float(w) != fi["w"]]
+    assert len(cells) == 3 and [float(w) for c, w in cells if c in wide] == \
+        [round(fi["w"] + tech.DEVICE_W_STEP, 3)], cells
+    assert len(re.findall(rf"^X\S+ .* {re.escape(wide[0])}$", ext, re.M)) == 1
+    n = 2 ** (fi["bits"] - 1)
+    assert re.search(rf"\bw circuit1: {n * fi['w'] + tech.DEVICE_W_STEP:g} +circuit2: {n * fi['w']:g}",
+                     (d / "lvs.out").read_text())
+    # the kit's setup alone lets it through (that is why the flow holds sizes exactly)
+    for f in ("dco_lvs.spice", "dco_ref.spice"):
+        shutil.copy(d / f, tmp_path / f)
+    kit = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
+    flow.run(["netgen", "-batch", "lvs", "dco_lvs.spice dco", "dco_ref.spice dco", str(kit), "kit.out"], tmp_path)
+    assert checks.parse_netgen((tmp_path / "kit.out").read_text())["pass"]
+    assert tech.LVS_SIZE_TOL < tech.DEVICE_W_STEP / (fi["w"] * n) / 10

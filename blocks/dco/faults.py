@@ -1,6 +1,6 @@
-"""The DCO's planted faults (the brief's five, and four more): each is a small, named, data-driven
-change to a copy of the design under build/dco/faults/ (never the sources), with the check that must
-catch it and the reason. Run by the shared harness (finetank.faults) beside an unfaulted control."""
+"""The DCO's planted faults (the brief's five, and eight more, three of them just past a limit): each
+is a small, named, data-driven change to a copy of the design under build/dco/faults/ (never the
+sources), with the check that must catch it and the reason. Run by the shared harness (finetank.faults) beside an unfaulted control."""
 from __future__ import annotations
 
 import copy
@@ -15,9 +15,7 @@ from .jobs import COARSE_WORDS, RELATIVE_TSTEP, STARTUP_T, stepped
 
 
 def pair_third(s: dict) -> dict:
-    f = copy.deepcopy(s)
-    f["pair"]["w_finger"] = round(s["pair"]["w_finger"] / 3, 2)
-    return f
+    return pair_width(s, round(s["pair"]["w_finger"] / 3, 2))
 
 
 def msb_half(s: dict) -> dict:
@@ -37,24 +35,65 @@ def _spec_verdict(blk, values: dict, where: str) -> Verdict:
     return Verdict(not bad, [f"spec:{k}" for k in bad], f"{where}: {det}")
 
 
+def pair_width(s: dict, w: float) -> dict:
+    f = copy.deepcopy(s)
+    f["pair"]["w_finger"] = w
+    return f
+
+
+def _startup(blk, pt, sizing: dict, tag: str) -> tuple:
+    """The start-up bench (supply ramp, the unfaulted design's .noise-sized noise sources, seed 1) on
+    both start-up words of `sizing` at pt -> (rows, t90 in ns or NaN, note)."""
+    from .block import startup_ns
+    from .jobs import noise_at
+    nz = noise_at(pt, blk.sizing())
+    rows = tran.run(pt, [(31, 15), (0, 0)], sizing, startup=True, noise_rms=nz["trnoise_rms"],
+                    noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag=tag,
+                    tstep=RELATIVE_TSTEP)
+    t90, note = startup_ns(blk, rows)
+    return rows, t90, note
+
+
+def startup_reason(blk, t90: float, note: str) -> list:
+    """Why the start-up row fails: it never started, it did not settle, or it started late."""
+    if blk.spec.check("startup", t90):
+        return []
+    return ["startup:none" if note.startswith("no start-up") else
+            "startup:not settled" if note.startswith("not settled") else "startup:late"]
+
+
 def run_pair_third(blk, faulted: bool) -> Verdict:
     """Pair width cut to a third: no start-up at ss 125 C. The check is whether the oscillator
     starts at all: the amplitude at the end of the start-up bench's supply-ramp run, on both start-up
-    words, against the spec's started_v (its start-up row's 'never started' threshold). Whether it
-    also settles in time is the start-up row's business (the unfaulted design is on the not-yet-met
-    list there, issue 13), so this fault is judged on start-up itself, beside its control."""
+    words, against the spec's started_v (its start-up row's 'never started' threshold)."""
     s = blk.sizing()
     pt = c.Point("ss", 125.0, blk.spec.vdd_typ)
-    from .jobs import noise_at
-    nz = noise_at(pt, s)             # the start-up bench's own .noise-sized sources (unfaulted bias)
-    su = tran.run(pt, [(31, 15), (0, 0)], pair_third(s) if faulted else s, startup=True,
-                  noise_rms=nz["trnoise_rms"], noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0],
-                  window=STARTUP_T[1], tag="_fault_pair" if faulted else "_fault_pair_control", tstep=RELATIVE_TSTEP)
+    su, _, _ = _startup(blk, pt, pair_third(s) if faulted else s,
+                        "_fault_pair" if faulted else "_fault_pair_control")
     v0 = blk.spec.figures["startup"].params["started_v"]
     dead = [r for r in su if not r["amp"] >= v0]
     det = ", ".join(f"word {r['coarse']},{r['fine']} ends at {r['amp']:.3g} V" for r in su)
     return Verdict(not dead, ["startup:none"] if dead else [],
                    f"ss 125 C, start-up bench ({STARTUP_T[0] * 1e9:g} ns): {det} (started: >= {v0:g} V)")
+
+
+# the pair's finger width that makes start-up just miss the limit at ss 125 C 1.62 V (um; the
+# committed finger is 2.5 um): hand analysis section 7 (the growth rate against gm(W)), then simulated
+PAIR_EDGE_W = 1.59
+
+
+def run_pair_startup_edge(blk, faulted: bool) -> Verdict:
+    """Pair finger width cut only as far as makes start-up miss 20 ns at ss 125 C 1.62 V: the
+    start-up row itself (t90 against the settled amplitude, settle proof) fails as 'late', beside
+    the unfaulted design's run at the same point."""
+    s = blk.sizing()
+    pt = c.Point("ss", 125.0, blk.spec.conditions["supply"]["min"])
+    _, t90, note = _startup(blk, pt, pair_width(s, PAIR_EDGE_W) if faulted else s,
+                            "_fault_pair_edge" if faulted else "_fault_pair_edge_control")
+    why = startup_reason(blk, t90, note)
+    w = PAIR_EDGE_W if faulted else s["pair"]["w_finger"]
+    return Verdict(not why, why, f"ss 125 C {pt.vdd:g} V, pair finger {w:g} um: start-up {t90:.4g} ns "
+                                 f"(limit {blk.spec.limit_text('startup')}; {note})")
 
 
 def _tt_result(blk) -> dict:
@@ -130,8 +169,14 @@ FAULTS = [
     layout_fault("fine_drain_open", "fine-bank bit 0 MOS caps: S/D not connected to fb0",
                  "lvs + fine step (extracted)", ["lvs:net", "fine step missing"], lvs_verdict, extra=fine_step,
                  brief="one fine-bank switch drain opened (LVS fails, and one code step goes missing)"),
-    layout_fault("mim_spacing", "two MiM units of the MSB closer than the capm spacing", "drc",
+    Fault("pair_startup_edge", f"pair finger width {PAIR_EDGE_W:g} um (schematic): start-up just past 20 ns",
+          "start-up at ss 125 C 1.62 V", ["startup:late"], run_pair_startup_edge),
+    layout_fault("mim_spacing", "two MiM units of the MSB 0.3 um closer than the capm spacing rule", "drc",
                  ["klayout:capm.2a", "magic:MiM cap spacing"], drc_verdict, brief="MiM spacing cut (DRC fails)"),
+    layout_fault("mim_spacing_edge", "two MiM units of the MSB one grid step (5 nm) under the capm spacing rule",
+                 "drc", ["klayout:capm.2a", "magic:MiM cap spacing"], drc_verdict),
+    layout_fault("fine_w_grid", "one unit of the fine MSB drawn one W step (10 nm) wider than its netlist",
+                 "lvs", ["lvs:property"], lvs_verdict),
     layout_fault("pair_missized", "the pair drawn with L 0.20 um against 0.15 um in its netlist", "lvs",
                  ["lvs:property"], lvs_verdict),
     layout_fault("net_open", "bias resistor RBP0 not connected to dp0", "lvs", ["lvs:net"], lvs_verdict),

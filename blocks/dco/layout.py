@@ -14,6 +14,9 @@ from . import layout_bias as LB, netlist
 PFET = "sky130_fd_pr__pfet_01v8"
 SPIRAL_PORT_NETS = {"P1": "outp", "P2": "outn", "CT": "VDD"}     # the DCO's nets on the spiral's ports
 PAIR_MISSIZE_DL = 0.05   # um: the pair_missized fault draws the pair this much longer than its netlist
+# um: how far the MiM faults cut the capm spacing below the rule (a gross cut, and one grid step)
+# (mim_at_rule is their control: the same two units exactly at the rule, DRC clean)
+MIM_CUT = {"mim_spacing": 0.3, "mim_spacing_edge": tech.GRID, "mim_at_rule": 0.0}
 # switch-node bias: the bits' complement inverters sit above the tile's ring at its left end, each
 # bit's cb (met3) and cbb (met4) run in a lane between the ring and the first cap group, and the cbb
 # tracks (met2) run under the bias resistors (docs/dco/hand-analysis.md, section 13)
@@ -42,11 +45,14 @@ TRUNK_VIA_W = 1.3        # via3 array from the met3-doubled drain tracks to the 
 SHEET_ENC = 0.1          # met3 sheet beyond the edge of the switch track it lands on (um)
 TAIL_TRACKS = {"track_w": 1.0, "track_p": 1.8}   # wide: the tail current's IR drop on VSS sets MREF against MTAIL
 
-# layout faults as data: name -> description (applied by draw())
+# layout faults (and one control drawing) as data: name -> description (applied by draw())
 FAULTS = {
     "tank_tail_short": "met4 strap from the tail strap to the outp trunk",
     "fine_drain_open": "fine-bank bit 0 MOS caps (both sides) S/D not connected to fb0",
-    "mim_spacing": "two MiM units of the MSB placed closer than capm spacing",
+    "mim_spacing": "two MiM units of the MSB, capm facing capm, 0.3 um under the capm spacing rule",
+    "mim_spacing_edge": "two MiM units of the MSB, capm facing capm, one grid step (5 nm) under the capm spacing rule",
+    "mim_at_rule": "not a fault: the MiM faults' two units, capm facing capm, exactly at the capm spacing rule",
+    "fine_w_grid": "one unit of the fine MSB (outp side; 8 in parallel) drawn one W step (10 nm) wider than its netlist",
     "pair_missized": "every pair finger drawn with L 0.05 um longer than the netlist's (layout only)",
     "net_open": "bias resistor RBP0 not connected to dp0",
     "no_guard_ring": "guard ring omitted",
@@ -82,6 +88,10 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         want(f"tail{side}", B.NFET, B.nfet_params(tl["w_finger"], tl["l"], side))
         want(f"sw{side}", B.NFET, B.nfet_params(co["sw_w"], co["sw_l"], side))
         want(f"fine{side}", B.NFET, B.nfet_params(fi["w"], fi["l"], side))
+    # the fine_w_grid fault: one fine unit drawn one W step wider than its netlist (LVS property error)
+    w_off = tech.snap(fi["w"] + tech.DEVICE_W_STEP)
+    if fault == "fine_w_grid":
+        want("finetw", B.NFET, B.nfet_params(w_off, fi["l"], "t"))
     want("unit", B.MIM, {"w": co["mim_w"], "l": co["mim_w"]})
     want("fixed", B.MIM, {"w": fx["mim_w"], "l": fx["mim_w"]})
     for i in range(co["bits"]):
@@ -174,13 +184,16 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
             xs = []
             for u in range(g["n"]):
                 xo = g["x0"] - m3[0] + u * upitch
-                if fault == "mim_spacing" and g["bit"] == order[0] and side == "P" and u == 1:
-                    xo -= (cgap + insets) - (r["capm_s"] - 0.3)   # capm gap = rule - 0.3 um
+                # the MiM spacing faults: unit 1 of the MSB's P row mirrored (its capm on its right),
+                # unit 2 moved so the two capm edges face each other at the rule less the cut
+                flip = fault in MIM_CUT and g["bit"] == order[0] and side == "P" and u == 1
+                if fault in MIM_CUT and g["bit"] == order[0] and side == "P" and u == 2:
+                    xo = xs[1] - 2 * capm[0] + r["capm_s"] - MIM_CUT[fault]
                 name = f"C{side}{g['bit']}_{u}"
-                cv.inst(B.MIM, name, var[cell][1], xo, yo, G[cell])
+                cv.inst(B.MIM, name, var[cell][1], xo, yo, G[cell], mirror=flip)
                 xs.append(xo)
                 # top plate to the tank bus
-                tx0, tx1 = xo + top[0], xo + top[2]
+                tx0, tx1 = (xo - top[2], xo - top[0]) if flip else (xo + top[0], xo + top[2])
                 if side == "P":
                     cv.paint("m4", (tx0, yo + top[3] - 0.3, tx1, y_outp))
                 else:
@@ -280,9 +293,13 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     if fault == "fine_drain_open":
         fdevs[0] = ("fbx", "outp", "fbx", "t")
         fdevs[1] = ("fbx", "outn", "fbx", "b")
-    finfo = B.mos_row(cv, "MF", fx0, y_f, fdevs, fi["w"], fi["l"], {"t": G["finet"], "b": G["fineb"]},
-                      fp, sorted({d[0] for d in fdevs}) if False else ["__all__"] if False else [],
-                      ext={"outp": (x_tp, x_tp), "outn": (x_tn, x_tn)})
+    fgeo = {"t": G["finet"], "b": G["fineb"]}
+    if fault == "fine_w_grid":       # the first outp unit of the MSB, merged by LVS with its 7 twins
+        k = sum(2 * fu[j]["m"] for j in range(fi["bits"] - 1))
+        fdevs[k] = fdevs[k][:3] + ("tw",)
+        fgeo["tw"] = G["finetw"]
+    finfo = B.mos_row(cv, "MF", fx0, y_f, fdevs, fi["w"], fi["l"], fgeo, fp, [],
+                      ext={"outp": (x_tp, x_tp), "outn": (x_tn, x_tn)}, widths={"tw": w_off})
     # fb tracks: one y, segments per bit (drawn here since mos_row puts one net per track)
     vs = tech.via_size("m1", "m2")
     sy0, sy1 = finfo["y"]

@@ -22,6 +22,7 @@ class Inst:
     x: float            # wanted cell origin (GDS origin of the generated cell)
     y: float
     geo: dict = field(default_factory=dict)   # probe geometry of the variant
+    mirror: bool = False   # flipped left to right about the cell's x-symmetric bounding box
 
 
 @dataclass
@@ -84,8 +85,11 @@ class Canvas:
         """Name an internal net (kept by extraction, e.g. for probing it in the extracted view)."""
         self.labels.append((net, layer, R(*r)))
 
-    def inst(self, device, name, params, x, y, geo):
-        self.insts.append(Inst(device, name, dict(params), snap(x), snap(y), geo))
+    def inst(self, device, name, params, x, y, geo, mirror: bool = False):
+        if mirror and abs(geo["bbox"][0] + geo["bbox"][2]) > 1e-9:
+            raise ValueError(f"{name}: a mirrored instance needs a bounding box symmetric in x "
+                             f"about its origin (got {geo['bbox']})")
+        self.insts.append(Inst(device, name, dict(params), snap(x), snap(y), geo, mirror))
 
     def bbox(self) -> tuple:
         xs0, ys0, xs1, ys1 = [], [], [], []
@@ -106,6 +110,8 @@ class Canvas:
             ps = " ".join(f"{k} {v}" for k, v in i.params.items())
             L.append(f"box {x}um {y}um {x}um {y}um")
             L.append(f"magic::gencell sky130::{i.device} {i.name} {ps}")
+            if i.mirror:         # Magic flips the selection in place (its bounding box stays)
+                L.append(f"select cell {i.name} ; sideways")
         L.append(f"select top cell")
         L.append("edit")
         for lay in _ORDER:

@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from finetank import tech
+from finetank import tech, tools
 from . import checks
 from .canvas import Canvas
 from .probe import rcfile
@@ -123,9 +123,27 @@ def klayout_drc(out: Path, cell) -> dict:
     return res
 
 
+def lvs_setup(out: Path, ref_netlist: str) -> Path:
+    """The kit's netgen setup, then every kit device the reference netlist names held to its exact
+    drawn size: the kit's setup lets W and L differ by 1 %, which hides a device drawn one 5 nm grid
+    step off (0.7 % of a 0.71 um finger; far less once parallel fingers are summed). Tighter than the
+    kit, never looser: no rule is waived."""
+    import re
+    kit = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
+    devs = sorted(set(re.findall(r"\b(sky130_fd_pr__\w+)", ref_netlist)))
+    tol = " ".join(f"{{{p} {tech.LVS_SIZE_TOL:g}}}" for p in ("w", "l"))
+    body = [f"source {kit}", "# fine-tank: exact device sizes (finetank.layout.flow.lvs_setup)",
+            f"foreach dev {{{' '.join(devs)}}} {{", "  foreach c {1 2} {",
+            "    if {[lsearch [cells list -all -circuit$c] $dev] >= 0} {",
+            f'      property "-circuit$c $dev" tolerance {tol}', "    }", "  }", "}", ""]
+    p = out / "lvs_setup.tcl"
+    p.write_text("\n".join(body))
+    return p
+
+
 def netgen_lvs(out: Path, cell) -> dict:
-    setup = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
-    r = run(["netgen", "-batch", "lvs", f"{cell}_lvs.spice {cell}", f"{cell}_ref.spice {cell}",
+    setup = lvs_setup(out, (out / f"{cell}_ref.spice").read_text())
+    r = run([tools.exe("netgen"), "-batch", "lvs", f"{cell}_lvs.spice {cell}", f"{cell}_ref.spice {cell}",
              str(setup), "lvs.out", "-json"], out, timeout=300)
     return checks.parse_netgen((out / "lvs.out").read_text() if (out / "lvs.out").exists() else r.stdout)
 
@@ -210,6 +228,6 @@ def render_png(out: Path, cell: str):
     script = Path(__file__).with_name("render_png.py")
     gds, png = out / f"{cell}.gds", out / f"{cell}.png"
     cmd = [py, str(script), str(gds), str(png)] if py else \
-        ["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}"]
+        ["klayout", "-zz", "-nc", "-rx", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}"]
     r = run(cmd, out, timeout=120)
     return "ok" if png.exists() and r.returncode == 0 else f"failed: {r.stderr[-300:]}"

@@ -33,9 +33,11 @@ def nfet_geo(geo):
 
 
 def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=None, straps=(),
-            track_w=TRACK_W, track_p=TRACK_P, m3_nets=(), v2_fill=(), m3_ext=(), m3_breaks=(), gate_ext=None):
+            track_w=TRACK_W, track_p=TRACK_P, m3_nets=(), v2_fill=(), m3_ext=(), m3_breaks=(), gate_ext=None,
+            widths=None):
     """Row of nf=1 nfets. devs: list of (d, g, s, side). Device k centre at x0+k*pitch; diffusion
-    bottom at y0. S on the left stripe, D on the right. track_nets: S/D nets bottom-up (one met2
+    bottom at y0. side: 't' or 'b' (gate contact on top / bottom), or a key of geos that starts with
+    one of them and names a device drawn at widths[key] instead of w (its own probe geometry). S on the left stripe, D on the right. track_nets: S/D nets bottom-up (one met2
     track each, track_w wide at track_p pitch). m3_nets: tracks doubled in met3 over the stripes
     (via2 at every stripe; never two adjacent tracks). v2_fill: tracks given via2 (up to a met3
     sheet the caller draws) in every gap between their via1s. ext: net -> (xa, xb) to stretch its
@@ -54,16 +56,16 @@ def mos_row(cv: Canvas, name, x0, y0, devs, w, l, geos, pitch, track_nets, ext=N
         ng = nfet_geo(geo)
         x = x0 + k * pitch
         y = y0 - ng["diff"][1]
-        cv.inst(NFET, f"{name}_{k}", nfet_params(w, l, side), x, y, geo)
+        cv.inst(NFET, f"{name}_{k}", nfet_params((widths or {}).get(side, w), l, side[0]), x, y, geo)
         L = [x + ng["left"][0], y + ng["left"][1], x + ng["left"][2], y + ng["left"][3]]
         Rr = [x + ng["right"][0], y + ng["right"][1], x + ng["right"][2], y + ng["right"][3]]
         P = [x + ng["pad"][0], y + ng["pad"][1], x + ng["pad"][2], y + ng["pad"][3]]
         stripes.setdefault(s, []).append(L)
         stripes.setdefault(d, []).append(Rr)
-        info["pads"].append((g, side, P))
+        info["pads"].append((g, side[0], P))
         info["x"].append(x)
         if d == g == s:        # dummy: gate strapped to its own S/D stripes
-            if side == "t":
+            if side[0] == "t":
                 cv.paint("m1", (L[0], L[3] - 0.3, Rr[2], P[3]))
             else:
                 cv.paint("m1", (L[0], P[1], Rr[2], L[1] + 0.3))

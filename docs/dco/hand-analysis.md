@@ -138,6 +138,38 @@ sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV to 90 % of 0.73 V is ln(12 200) = 9.4
 .noise-sized trnoise sources, i_n = 1.8e-11 A/rtHz per device, gamma = 1.5). At ss 125 C gm drops ~25 % and R_p to 370 ohm: G = 2.9 mS,
 tau = 0.49 ns, ~5 ns. **Confirmed: <= 20 ns**, with 4x margin.
 
+### 7a. How far the pair can be cut before start-up misses 20 ns (issue 20, planted fault)
+The binding point is ss 125 C 1.62 V, word (31,15) (largest C, lowest R_p). The start-up time splits
+into the bias's own start-up and the tail's rise, t_0, which the pair does not set, and the
+exponential growth from the noise floor: t90 = t_0 + N tau(W), tau = 2 C_d / G(W), G = gm(W)/2 - 1/R_p.
+- R_p = 345 ohm and Q = 3.62 at f0 = 2.055 GHz (the .ac bench, pair removed): C_d = Q/(w0 R_p) =
+  0.81 pF, 0.86 pF with the pair (the oscillator runs at 1.91-1.94 GHz). 1/R_p = 2.90 mS.
+- gm(W) of one side (22 fingers) at the oscillator's static bias point (.op of the whole DCO at
+  this point, the tail current held by the mirror): 11.58 / 10.17 / 9.51 / 8.80 / 8.42 / 8.02 /
+  7.16 / 5.38 mS at a finger of 2.5 / 2.0 / 1.8 / 1.6 / 1.5 / 1.4 / 1.2 / 0.83 um. I_D stays
+  1.24-1.36 mA; V_tail falls from 0.68 to 0.50 V. gm follows W^0.66 (moderate inversion, gm/I_D 8.5).
+- Committed pair (2.5 um): G = 5.79 - 2.90 = 2.89 mS, tau = 2 x 0.86 pF / 2.89 mS = 0.60 ns. The
+  floor sqrt(kT/C_d) = 80 uV and 90 % of the settled 0.448 V: N = ln(0.403 V / 80 uV) = 8.5, so the
+  growth is 5.1 ns. The bench gives t90 = 13.3 ns: t_0 = 8.2 ns.
+- 20 ns then needs N tau = 11.8 ns, tau = 1.39 ns, G = 1.24 mS, gm = 8.28 mS: **a finger of about
+  1.47 um** (the table above, between 1.4 and 1.5 um).
+
+Simulated (start-up bench, schematic, the bench's own noise sources, seed 1), t90 of word (31,15):
+
+| finger (um) | 2.5 | 1.8 | 1.6 | 1.59 | 1.57 | 1.55 | 1.52 | 1.5 | 1.45 | 1.4 | 1.3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| t90 (ns) | 13.30 | 16.85 | 19.92 | 20.44 | 20.95 | 21.46 | 22.49 | 23.00 | 25.57 | 28.65 | not settled at 60 ns |
+| settled amplitude (V) | 0.448 | 0.420 | 0.398 | 0.396 | 0.393 | 0.390 | 0.384 | 0.380 | 0.368 | 0.352 | (0.30, growing) |
+
+The limit is crossed between 1.60 um (19.92 ns, passes) and 1.59 um (20.44 ns, fails): 8 % wider than
+the hand estimate. The hand model holds t_0 and N fixed; with the smaller pair the settled amplitude
+falls (0.448 -> 0.396 V) and the final approach to it, where the pair's gm compresses, is slower,
+which the linear growth rate does not see. t90 is read once per cycle (0.51 ns at 1.94 GHz), hence
+its steps. The planted fault `pair_startup_edge` draws the pair at **1.59 um** (a cut of 36 %): t90
+20.44 ns, one cycle past the limit; 1.60 um passes. Over noise seeds t90 here spreads by about
++-0.3 ns (docs/dco/settle.md, "Noise sources"), so the fault is past the limit for the bench's seed,
+not for every realization of the noise.
+
 ## 8. Phase noise (Leeson), noise factor
 L(df) = 10 log10(2 F k T / P_sig * (1 + (f0/(2 Q df))^2)), P_sig = A^2/(2 R_p).
 F = 3 (stated in `blocks/dco/spec.yaml`): 1 + gamma for the pair (gamma = 1.5 measured by the noise bench for
