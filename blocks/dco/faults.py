@@ -85,25 +85,32 @@ PAIR_EDGE_W = 1.59
 def run_pair_startup_edge(blk, faulted: bool) -> Verdict:
     """Pair finger width cut only as far as makes start-up miss 20 ns at ss 125 C 1.62 V: the
     start-up row itself (t90 against the settled amplitude, settle proof) fails as 'late', beside
-    the unfaulted design's run at the same point."""
+    the unfaulted design's run at the same point (the CI's own start-up bench there: same deck,
+    same noise seed)."""
+    from .block import startup_ns
     s = blk.sizing()
     pt = c.Point("ss", 125.0, blk.spec.conditions["supply"]["min"])
-    _, t90, note = _startup(blk, pt, pair_width(s, PAIR_EDGE_W) if faulted else s,
-                            "_fault_pair_edge" if faulted else "_fault_pair_edge_control")
+    if faulted:
+        _, t90, note = _startup(blk, pt, pair_width(s, PAIR_EDGE_W), "_fault_pair_edge")
+    else:                       # the CI's own start-up bench of the unfaulted design at this point
+        t90, note = startup_ns(blk, _ci_result(blk, pt)["startup"]["rows"])
     why = startup_reason(blk, t90, note)
     w = PAIR_EDGE_W if faulted else s["pair"]["w_finger"]
     return Verdict(not why, why, f"ss 125 C {pt.vdd:g} V, pair finger {w:g} um: start-up {t90:.4g} ns "
                                  f"(limit {blk.spec.limit_text('startup')}; {note})")
 
 
-def _tt_result(blk) -> dict:
-    """The CI benches' unfaulted tt point (schematic, typical supply): the control of the spec faults."""
+def _ci_result(blk, pt) -> dict:
+    """The CI benches' unfaulted run at a schematic check point: the control of the spec faults."""
     import json
     path = c.BUILD / "results" / "check" / "schematic.json"
     if not path.exists():
         raise FileNotFoundError(f"{path} missing: the control is the CI's own run of the unfaulted design")
-    key = c.Point("tt", 27.0, blk.spec.vdd_typ).key
-    return json.loads(path.read_text())["points"][key]
+    return json.loads(path.read_text())["points"][pt.key]
+
+
+def _tt_result(blk) -> dict:
+    return _ci_result(blk, c.Point("tt", 27.0, blk.spec.vdd_typ))
 
 
 def run_msb_half(blk, faulted: bool) -> Verdict:

@@ -128,6 +128,38 @@ A row that no CI stage holds (a sign-off point) names the commit of the sign-off
 
 `make release` refuses while the list holds a row.
 
+## Signed-off netlists, LVS and planted faults
+- No ideal element: `finetank/ideal.py` is a whitelist (kit devices, the netlist's own subckts, the
+  extraction's numeric parasitic R and C, and R/L/C/K inside the spiral's model cell). The netlist
+  stage scans every rendered view and the pex stage every extracted netlist; a source, a K coupling,
+  an R/C/L outside the model cell, a line, switch, XSPICE or OSDI instance, any element kind it does
+  not know, or an `.include`/`.lib`/`.model` card fails the stage and names the line.
+- LVS holds sizes exactly. The kit's netgen setup lets a device's W and L differ by 1 %, which hides
+  a unit one W step off once netgen merges it with its parallel twins. The flow's setup
+  (`build/<block>/layout/lvs_setup.tcl`, written by `finetank/layout/flow.py`) sources the kit's and
+  then holds every kit device the reference netlist names to a slop of 1e-6 (`tech.LVS_SIZE_TOL`):
+  tighter than the kit, never looser.
+- Planted faults (`blocks/dco/faults.py`, 13), each judged by its named check for its named reason
+  beside an unfaulted control. The brief's five, four more gross ones, and three just past a limit:
+  - `mim_spacing_edge`: two MiM plates facing each other one grid step (5 nm) under capm.2a; both DRC
+    tools flag that rule and no other, and the same plates exactly at the rule are DRC clean
+    (`tests/test_layout.py`).
+  - `fine_w_grid`: one unit of the fine MSB drawn one W step wider than its netlist. Magic's MOS
+    generator draws W in 10 nm steps (asked for 0.715 um it draws 0.72), so one step is 10 nm: 0.18 %
+    on the 8 merged units, which the kit's setup passes and the flow's flags as a W property error.
+  - `pair_startup_edge`: the pair's fingers cut from 2.5 to 1.59 um, found by hand analysis and then
+    simulated (`docs/dco/hand-analysis.md` section 7a): start-up at ss 125 C 1.62 V is 20.44 ns
+    (limit 20); at 1.60 um it is 19.92 ns.
+
+## Repeatable runs
+Every ngspice run has one thread (`set num_threads=1` in its run folder's `.spiceinit`). The benches
+that start from noise (start-up, the noise-sizing check, the Verilog-A phase-noise check) do not use
+ngspice's `trnoise`: in ngspice 45 it gives another sequence on every run whatever the seed. They play
+white Gaussian samples that numpy draws with a fixed seed (`finetank/noise.py`, one stream per
+source) through ngspice's XSPICE `filesource`, piecewise linear like trnoise. The same deck run twice
+gives identical numbers (`tests/test_noise.py`); over 10 seeds t90 matches 10 trnoise runs within
+0.09 ns (`docs/dco/settle.md`, "Noise sources").
+
 ## Views of the DCO (files)
 - schematic: `build/dco/netlist/dco_sim.spice` (spiral as its lumped model), `dco_lvs.spice`
 - extracted R + C (signed off, `extracted`): `build/dco/pex/dco_pexrc_sim.spice`
@@ -166,7 +198,7 @@ threads per deck, took 2956 s (0ef37ad) and 3449 s (3063d23).
 | dco/sizing-check | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
 | dco/mc30 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
 | dco/veriloga | 33 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 100 | spec check against the list; 10 planted faults beside their controls |
+| dco/check, faults, datasheet | 100 | spec check against the list; planted faults beside their controls |
 | **DCO part** | **2726** (45 min) | issue 21 sets the DCO's share at 20 min |
 | tools (pytest tool tier) | 62 | reads the flow's outputs; the example inverter block through its flow |
 | **total** | **2798** (47 min) | brief: 60 min (hard limit 120) |
