@@ -162,7 +162,24 @@ def parse_kv(stdout: str, tag: str) -> list[dict]:
     return rows
 
 
+def read_raw(path: Path, names: list):
+    """An ngspice binary raw file (`write <file> <vectors>`), read with spicelib by vector name ->
+    numpy array, columns: the scale (time or frequency), then `names` in that order. float64, or
+    complex128 when the plot is complex (.ac; the frequency column then has a zero imaginary part).
+    A name the file does not hold is a SimError naming the file and the vectors it holds."""
+    import numpy as np
+    from spicelib import RawRead
+    raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    have = raw.get_trace_names()
+    lack = [n for n in names if n.lower() not in {h.lower() for h in have}]
+    if lack:
+        raise SimError(f"{path}: no vector {', '.join(lack)} (it holds {', '.join(have)})")
+    return np.column_stack([raw.get_trace(k).get_wave() for k in [0, *names]])   # 0: the scale
+
+
 def read_wrdata(path: Path):
-    """wrdata with wr_singlescale: columns time, v1, v2, ... -> numpy array."""
+    """wrdata text with wr_singlescale (columns by position: time, v1, v2, ...) -> numpy array. Only
+    the parked wip/div_chain (issue 15) still writes wrdata; the flow's benches write raw files
+    (read_raw). Remove this when that block moves to raw files."""
     import numpy as np
     return np.loadtxt(path, skiprows=1)

@@ -225,11 +225,11 @@ def ngspice_z(tmp_path, g, ct_ac_ground):
     ct = "Vct ct 0 dc 0\n" if ct_ac_ground else "R3 ct 0 1g\n"
     deck = ("* spiral Z\n.include sp.sub\nX1 p1 p2 ct 0 spiral_lumped\nI1 p2 p1 dc 0 ac 1\n"
             "R1 p1 0 1g\nR2 p2 0 1g\n" + ct +
-            ".control\nac dec 200 1e8 1e11\nlet z = v(p1)-v(p2)\n"
-            "wrdata z.txt real(z) imag(z)\n.endc\n.end\n")
+            ".control\nset filetype=binary\nac dec 200 1e8 1e11\nlet z = v(p1)-v(p2)\n"
+            "write z.raw z\n.endc\n.end\n")
     sim.run_deck(deck, tmp_path, "t", timeout=120)
-    d = np.loadtxt(tmp_path / "z.txt")
-    return d[:, 0], d[:, 1] + 1j * d[:, 3]
+    d = sim.read_raw(tmp_path / "z.raw", ["z"])
+    return d[:, 0].real, d[:, 1]
 
 
 @pytest.mark.ngspice

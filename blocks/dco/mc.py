@@ -72,7 +72,8 @@ def run_chunk(args) -> list:
                     tstep=f"{TSTEP:g}", tstop=f"{ends[-1]:g}", seed=seed, runs=nruns, tag=name,
                     probes=" ".join(pr.values()))
     sim.run_deck(text, wd, name)
-    return [analyse_run(sim.read_wrdata(wd / f"{name}_run{r}"), list(pr), WORDS, tol) for r in range(nruns)]
+    vecs = c.tran_vectors(pr)
+    return [analyse_run(sim.read_raw(wd / f"{name}_run{r}.raw", vecs), list(pr), WORDS, tol) for r in range(nruns)]
 
 
 def stats(runs: list) -> dict:

@@ -129,7 +129,7 @@ def _run(osdi: Path, pt: c.Point, tag: str, words: list, hold: float, tstep: flo
                     pwls=pwl_sources(words, hold, pt.vdd), noise_rms=noise_rms, noise_nt=noise_nt,
                     noise_file=src, tstep=tstep, tstop=tstop, tag=tag)
     sim.run_deck(text, wd, tag)
-    return sim.read_wrdata(wd / f"{tag}.txt")
+    return sim.read_raw(wd / f"{tag}.raw", ["v(outp,outn)"])
 
 
 def seg_freqs(data: np.ndarray, n: int, hold: float, frac: float = 0.5) -> list:

@@ -8,7 +8,8 @@ from . import common as c
 
 
 def rp_q(data: np.ndarray) -> tuple[float, float, float]:
-    f, z = data[:, 0], np.abs(data[:, 1] + 1j * data[:, 2])
+    """data: frequency, v(vd) (complex; with 1 A driven across the tank, its differential impedance)."""
+    f, z = data[:, 0].real, np.abs(data[:, 1])
     k = int(np.argmax(z))
     half = z >= z[k] / np.sqrt(2)
     lo, hi = k, k
@@ -28,6 +29,6 @@ def run(pt: c.Point, sizing: dict, words: list, tag: str = "") -> list[dict]:
     sim.run_deck(text, wd, name)
     rows = []
     for k, w in enumerate(words):
-        f0, rp, q = rp_q(sim.read_wrdata(wd / f"{name}_{k}.txt"))
+        f0, rp, q = rp_q(sim.read_raw(wd / f"{name}_{k}.raw", ["v(vd)"]))
         rows.append(dict(coarse=w[0], fine=w[1], f0=f0, rp=rp, q=q))
     return rows

@@ -129,6 +129,13 @@ class Wave:
     windows: dict = field(default_factory=dict)   # the two closing windows (finetank.settle): 'a', 'b'
 
 
+def tran_vectors(probes: dict) -> list:
+    """The vectors a transient bench writes (tran, mc: `v(vd) i(vdd) {{ probes }}`), read back by
+    name in this order: v(vd), i(vdd), then one per probe (the columns after time that `columns`
+    and `analyse` read)."""
+    return ["v(vd)", "i(vdd)", *probes.values()]
+
+
 def columns(data: np.ndarray, probes: list | None = None) -> dict:
     """The settle-checked columns of a transient (time, v(vd), i(vdd), then one per probe label)."""
     cols = {"idd": -data[:, 2]}

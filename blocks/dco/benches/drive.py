@@ -46,7 +46,7 @@ def run(pt: c.Point, sizing: dict, amp: float, words: list | None = None,
     rows = []
     w = 2 * np.pi * freq
     for k, (word, a) in enumerate(runs):
-        y = admittance(sim.read_wrdata(wd / f"{name}_{k}.txt"), freq, SETTLE)
+        y = admittance(sim.read_raw(wd / f"{name}_{k}.raw", ["v(vd)", "i(vp)", "i(vn)"]), freq, SETTLE)
         rows.append(dict(coarse=word[0], fine=word[1], C=y.imag / w, G=y.real, amp=a, sweep=k >= len(words)))
     return rows
 

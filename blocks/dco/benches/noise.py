@@ -49,7 +49,7 @@ def run(pt: c.Point, s: dict, word=(16, 8)) -> dict:
     src = noise.write(wd / f"{base}_tr_src.txt", rms, NT, tstop, SEED, 0)
     sim.run_deck(c.render("noise.spice.j2", step="tran", nt=NT, tstop=tstop, noise_file=src.name,
                           tag=base + "_tr", **common), wd, base + "_tr")
-    d = sim.read_wrdata(wd / f"{base}_tr.txt")
+    d = sim.read_raw(wd / f"{base}_tr.raw", ["v(d)"])
     t, v = d[:, 0], d[:, 1]
     fs = 1 / NT
     tu = np.arange(t[0], t[-1], NT)

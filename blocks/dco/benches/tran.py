@@ -43,7 +43,7 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
     sim.run_deck(text, wd, name)
     rows = []
     for k, w in enumerate(words):
-        wv = c.analyse(sim.read_wrdata(wd / f"{name}_{k}.txt"), window, list(pr))
+        wv = c.analyse(sim.read_raw(wd / f"{name}_{k}.raw", c.tran_vectors(pr)), window, list(pr))
         rows.append(dict(corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, coarse=w[0],
                          fine=w[1], freq=wv.freq, amp=wv.amp, idd=wv.idd,
                          t90=wv.t90 if startup else None, windows=wv.windows))
@@ -62,4 +62,4 @@ def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float,
                    ramp=f"{RAMP:g}" if ramp else "", tstep=f"{tstep:g}",
                    kick_at=f"{kick_at:g}", tstop=f"{tstop:g}")
     sim.run_deck(text, wd, name)
-    return sim.read_wrdata(wd / f"{name}_0.txt"), list(pr)
+    return sim.read_raw(wd / f"{name}_0.raw", c.tran_vectors(pr)), list(pr)

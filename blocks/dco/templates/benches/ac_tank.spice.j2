@@ -6,12 +6,12 @@
 Vdd vdd 0 {{ vdd }}
 Iac outp outn dc 0 ac 1
 .control
-set wr_singlescale
+set filetype=binary
 {%- for w in words %}
 * word {{ w }}
 {{ mac.set_word(w, vdd, nc, nf) }}
 ac lin {{ npts }} {{ fstart }} {{ fstop }}
-wrdata {{ tag }}_{{ loop.index0 }}.txt vr(vd) vi(vd)
+write {{ tag }}_{{ loop.index0 }}.raw v(vd)
 destroy all
 {%- endfor %}
 quit

@@ -8,13 +8,13 @@ Vdd vdd 0 {{ vdd }}
 Vp outp 0 SIN({{ vdd }} {adrv/2} {{ freq }})
 Vn outn 0 SIN({{ vdd }} {-adrv/2} {{ freq }})
 .control
-set wr_singlescale
+set filetype=binary
 {%- for w, a in runs %}
 * word {{ w }} amplitude {{ a }}
 alterparam adrv={{ a }}
 {{ mac.set_word(w, vdd, nc, nf) }}
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-wrdata {{ tag }}_{{ loop.index0 }}.txt v(vd) i(vp) i(vn)
+write {{ tag }}_{{ loop.index0 }}.raw v(vd) i(vp) i(vn)
 destroy all
 {%- endfor %}
 quit

@@ -22,13 +22,15 @@ Ed vd 0 outp outn 1
 * trnoise is not used here because its draws did not repeat between two runs with the same seed
 Ikick outp outn PULSE(0 20u 0.1n 5p 5p 20p 1)
 .control
-set wr_singlescale
+set filetype=binary
+* ngspice reads '$&run.raw' as the vector 'run.raw': the suffix is a variable
+set rawsuffix = .raw
 setseed {{ seed }}
 let run = 0
 dowhile run < {{ runs }}
   mc_source
   tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-  wrdata {{ tag }}_run$&run v(vd) i(vdd) {{ probes }}
+  write {{ tag }}_run$&run$rawsuffix v(vd) i(vdd) {{ probes }}
   destroy all
   let run = run + 1
 end

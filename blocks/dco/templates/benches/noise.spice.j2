@@ -37,9 +37,9 @@ quit
 {{ mac.noise_source("noise", "id", "0 d", noise_file) }}
 Rsense d 0 1 noisy=0
 .control
-set wr_singlescale
+set filetype=binary
 tran {{ nt }} {{ tstop }} 0 {{ nt }}
-wrdata {{ tag }}.txt v(d)
+write {{ tag }}.raw v(d)
 quit
 .endc
 {%- endif %}

@@ -16,14 +16,14 @@ Vdd vdd 0 {{ vdd }}
 Ikick outp outn PULSE(0 {{ kick }} {{ kick_at }} 0.02n 0.02n 0.2n 1)
 {%- endif %}
 .control
-set wr_singlescale
+set filetype=binary
 {%- for w in words %}
 * word {{ w }}
 {%- if not pwl %}
 {{ mac.set_word(w, vdd, nc, nf) }}
 {%- endif %}
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-wrdata {{ tag }}_{{ loop.index0 }}.txt v(vd) i(vdd) {{ probes }}
+write {{ tag }}_{{ loop.index0 }}.raw v(vd) i(vdd) {{ probes }}
 echo "DONE k={{ loop.index0 }}"
 destroy all
 {%- endfor %}

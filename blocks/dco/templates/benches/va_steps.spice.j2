@@ -16,9 +16,9 @@ Vfn fn 0 0
 Rfn fn 0 1meg
 .control
 pre_osdi {{ osdi }}
-set wr_singlescale
+set filetype=binary
 tran {{ tstep|fmt }} {{ tstop|fmt }} 0 {{ tstep|fmt }}
-wrdata {{ tag }}.txt v(outp,outn)
+write {{ tag }}.raw v(outp,outn)
 echo "DONE"
 quit
 .endc

@@ -182,7 +182,11 @@ MOS-cap fine bank. The pin interface is `dco VDD VSS outp outn cb0..cb4 fb0..fb3
 
 ## Packages
 Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotlib, pytest, PyYAML, and
-gdstk (GDS reading for the spiral read-back and layout checks). Nothing else is fetched.
+gdstk (GDS reading for the spiral read-back and layout checks). spicelib reads ngspice's binary raw files:
+every bench writes its vectors with `write <file>.raw <vectors>` (`set filetype=binary`, full double
+precision) and `finetank.sim.read_raw` reads them by name (`RawRead`), so a missing or misnamed vector
+is an error naming the file and the vectors it holds, never a column taken by position. Nothing else
+is fetched.
 
 ## How long it takes (CI on 2 CPUs)
 Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of 24e1f96 (2026-12-17), with an empty
