@@ -212,6 +212,18 @@ def test_mim_spacing_one_grid_step_under_the_rule_and_at_it(tmp_path):
     assert at["lvs_pass"], at["lvs_detail"]
 
 
+def _kit_lvs_passes(d: Path, tmp_path: Path) -> bool:
+    """The kit's netgen setup alone (1 % slop on W and L) on a fault's extraction and reference."""
+    import shutil
+    from finetank import tech
+    from finetank.layout import flow
+    for f in ("dco_lvs.spice", "dco_ref.spice"):
+        shutil.copy(d / f, tmp_path / f)
+    kit = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
+    flow.run(["netgen", "-batch", "lvs", "dco_lvs.spice dco", "dco_ref.spice dco", str(kit), "kit.out"], tmp_path)
+    return checks.parse_netgen((tmp_path / "kit.out").read_text())["pass"]
+
+
 @pytest.mark.magic
 @pytest.mark.netgen
 def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
@@ -220,9 +232,7 @@ def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
     W. The kit's netgen setup (1 % slop) passes it; the flow's exact-size setup reports a W property
     error, and passes the unfaulted tile."""
     import re
-    import shutil
     from finetank import block, tech
-    from finetank.layout import flow
     d = ROOT / "build" / "dco" / "faults" / "fine_w_grid"
     s = _fault_summary("fine_w_grid")
     assert not s["lvs_pass"] and s["lvs_kind"] == "property", s["lvs_detail"]
@@ -237,10 +247,25 @@ def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
     n = 2 ** (fi["bits"] - 1)
     assert re.search(rf"\bw circuit1: {n * fi['w'] + tech.DEVICE_W_STEP:g} +circuit2: {n * fi['w']:g}",
                      (d / "lvs.out").read_text())
-    # the kit's setup alone lets it through (that is why the flow holds sizes exactly)
-    for f in ("dco_lvs.spice", "dco_ref.spice"):
-        shutil.copy(d / f, tmp_path / f)
-    kit = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
-    flow.run(["netgen", "-batch", "lvs", "dco_lvs.spice dco", "dco_ref.spice dco", str(kit), "kit.out"], tmp_path)
-    assert checks.parse_netgen((tmp_path / "kit.out").read_text())["pass"]
+    assert _kit_lvs_passes(d, tmp_path)                 # that is why the flow holds sizes exactly
     assert tech.LVS_SIZE_TOL < tech.DEVICE_W_STEP / (fi["w"] * n) / 10
+
+
+@pytest.mark.magic
+@pytest.mark.netgen
+def test_fine_unit_one_grid_step_off_in_the_reference_is_an_lvs_property_error(tmp_path):
+    """fine_w_ref: the layout as designed, the LVS reference with one fine MSB unit 5 nm (one grid
+    step) wider: merged W 5.685 against 5.68 um drawn, 0.09 %. The kit's setup passes it; the flow's
+    flags it as a W property error."""
+    import re
+    from finetank import block, tech
+    d = ROOT / "build" / "dco" / "faults" / "fine_w_ref"
+    s = _fault_summary("fine_w_ref")
+    assert not s["lvs_pass"] and s["lvs_kind"] == "property", s["lvs_detail"]
+    fi = block.load("dco").sizing()["fine"]
+    n = 2 ** (fi["bits"] - 1)
+    ref = (d / "dco_ref.spice").read_text()
+    assert len(re.findall(rf" W={fi['w'] + tech.GRID:g} L={fi['l']:g} nf=1 m=1$", ref, re.M)) == 1
+    assert re.search(rf"\bw circuit1: {n * fi['w']:g} +circuit2: {n * fi['w'] + tech.GRID:g}",
+                     (d / "lvs.out").read_text())
+    assert _kit_lvs_passes(d, tmp_path)

@@ -38,7 +38,7 @@ def layout(blk, sizing: dict, workdir: Path, fault: str | None = None, rc_view: 
     from . import layout as lay
     cv = lay.draw(sizing, workdir, guard_ring=guard_ring, shield=shield, fault=fault,
                   spiral_ports_only=rc_view)
-    return Drawn(cv, lay.ref_netlist(sizing), CELL)
+    return Drawn(cv, lay.ref_netlist(sizing, fault), CELL)
 
 
 def layout_checks(blk, gds: Path, notes: dict) -> dict:

@@ -1,4 +1,4 @@
-"""The DCO's planted faults (the brief's five, and eight more, three of them just past a limit): each
+"""The DCO's planted faults (the brief's five, and nine more, four of them just past a limit): each
 is a small, named, data-driven change to a copy of the design under build/dco/faults/ (never the
 sources), with the check that must catch it and the reason. Run by the shared harness (finetank.faults) beside an unfaulted control."""
 from __future__ import annotations
@@ -183,6 +183,8 @@ FAULTS = [
     layout_fault("mim_spacing_edge", "two MiM units of the MSB one grid step (5 nm) under the capm spacing rule",
                  "drc", ["klayout:capm.2a", "magic:MiM cap spacing"], drc_verdict),
     layout_fault("fine_w_grid", "one unit of the fine MSB drawn one W step (10 nm) wider than its netlist",
+                 "lvs", ["lvs:property"], lvs_verdict),
+    layout_fault("fine_w_ref", "one unit of the fine MSB one grid step (5 nm) wider in the LVS reference than drawn",
                  "lvs", ["lvs:property"], lvs_verdict),
     layout_fault("pair_missized", "the pair drawn with L 0.20 um against 0.15 um in its netlist", "lvs",
                  ["lvs:property"], lvs_verdict),

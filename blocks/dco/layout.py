@@ -53,6 +53,7 @@ FAULTS = {
     "mim_spacing_edge": "two MiM units of the MSB, capm facing capm, one grid step (5 nm) under the capm spacing rule",
     "mim_at_rule": "not a fault: the MiM faults' two units, capm facing capm, exactly at the capm spacing rule",
     "fine_w_grid": "one unit of the fine MSB (outp side; 8 in parallel) drawn one W step (10 nm) wider than its netlist",
+    "fine_w_ref": "layout as designed; the LVS reference gives one unit of the fine MSB one grid step (5 nm) more W",
     "pair_missized": "every pair finger drawn with L 0.05 um longer than the netlist's (layout only)",
     "net_open": "bias resistor RBP0 not connected to dp0",
     "no_guard_ring": "guard ring omitted",
@@ -60,10 +61,23 @@ FAULTS = {
 }
 
 
-def ref_netlist(sizing: dict) -> str:
+def ref_netlist(sizing: dict, fault: str | None = None) -> str:
     """LVS reference = netlist.render_dut(sizing, 'lvs') (its resistors are the kit's fixed-width
-    res_xhigh_po cells, the ones Magic draws)."""
-    return netlist.render_dut(sizing, "lvs")
+    res_xhigh_po cells, the ones Magic draws). Fault 'fine_w_ref': one of the fine MSB's outp units
+    split off at one grid step more W than the layout draws."""
+    text = netlist.render_dut(sizing, "lvs")
+    if fault != "fine_w_ref":
+        return text
+    fi = sizing["fine"]
+    msb = fi["bits"] - 1
+    w, m = fi["w"], 2 ** msb
+    old = f"XMFP{msb} fb{msb} outp fb{msb} VSS sky130_fd_pr__nfet_01v8 W={w:g} L={fi['l']:g} nf=1 m={m}"
+    if text.count(old) != 1:
+        raise ValueError(f"fine_w_ref: the LVS netlist has no single line {old!r}")
+    new = (old.replace(f"m={m}", f"m={m - 1}") + "\n" +
+           old.replace(f"XMFP{msb} ", f"XMFP{msb}W ").replace(f"W={w:g}", f"W={tech.snap(w + tech.GRID):g}")
+           .replace(f"m={m}", "m=1"))
+    return text.replace(old, new)
 
 
 def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str | None = None,

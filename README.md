@@ -139,14 +139,17 @@ A row that no CI stage holds (a sign-off point) names the commit of the sign-off
   (`build/<block>/layout/lvs_setup.tcl`, written by `finetank/layout/flow.py`) sources the kit's and
   then holds every kit device the reference netlist names to a slop of 1e-6 (`tech.LVS_SIZE_TOL`):
   tighter than the kit, never looser.
-- Planted faults (`blocks/dco/faults.py`, 13), each judged by its named check for its named reason
-  beside an unfaulted control. The brief's five, four more gross ones, and three just past a limit:
+- Planted faults (`blocks/dco/faults.py`, 14), each judged by its named check for its named reason
+  beside an unfaulted control. The brief's five, five more gross ones, and four just past a limit:
   - `mim_spacing_edge`: two MiM plates facing each other one grid step (5 nm) under capm.2a; both DRC
     tools flag that rule and no other, and the same plates exactly at the rule are DRC clean
     (`tests/test_layout.py`).
   - `fine_w_grid`: one unit of the fine MSB drawn one W step wider than its netlist. Magic's MOS
     generator draws W in 10 nm steps (asked for 0.715 um it draws 0.72), so one step is 10 nm: 0.18 %
     on the 8 merged units, which the kit's setup passes and the flow's flags as a W property error.
+  - `fine_w_ref`: the layout as designed, and the LVS reference with one unit of the fine MSB one grid
+    step (5 nm) wider: merged W 5.685 against 5.68 um drawn (0.09 %), a W property error; the kit's
+    setup passes this one too.
   - `pair_startup_edge`: the pair's fingers cut from 2.5 to 1.59 um, found by hand analysis and then
     simulated (`docs/dco/hand-analysis.md` section 7a): start-up at ss 125 C 1.62 V is 20.44 ns
     (limit 20); at 1.60 um it is 19.92 ns.
