@@ -117,7 +117,13 @@ def prepare_dir(workdir: Path) -> Path:
     return workdir
 
 
-def run_deck(text: str, workdir: Path, name: str, timeout: float = 1500) -> str:
+# a hang guard, never a budget (budgets are simulated ns and runs): the longest deck, the extracted
+# coarse sweep (~620 ns of R + C), took ~620 s on one CPU of an earlier machine and over 1500 s on a
+# slower one; 1.5 h still ends a hung run inside CI's 2 h hard limit
+HANG_GUARD_S = 5400
+
+
+def run_deck(text: str, workdir: Path, name: str, timeout: float = HANG_GUARD_S) -> str:
     """Run one deck in its run folder (prepare_dir: one thread); raise SimError on a non-zero exit
     or an ngspice error line. Every ngspice run of the project and its tests goes through here."""
     prepare_dir(workdir)
