@@ -1,6 +1,6 @@
-"""finetank.sim.read_raw: ngspice binary raw files read by vector name (spicelib). The fixtures in
-tests/cases/sim/ were written by ngspice 45 from rc.spice there (an RC low-pass, 1 kohm and 1 pF, driven
-by a 1 ns ramp and by 1 V ac); the ngspice-marked tests run decks and read their files back."""
+"""finetank.sim.read_raw: ngspice binary raw files read by vector name (spicelib). ngspice writes the
+files each run from tests/cases/sim/rc.spice (an RC low-pass, 1 kohm and 1 pF, driven by a 1 ns ramp
+and by 1 V ac) into the test's run folder; nothing generated is committed."""
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +10,15 @@ from finetank import sim
 
 CASES = Path(__file__).parent / "cases" / "sim"
 R, C = 1e3, 1e-12
+pytestmark = pytest.mark.ngspice
+
+
+@pytest.fixture(scope="module")
+def rc(tmp_path_factory):
+    """The run folder where ngspice wrote rc_tran.raw and rc_ac.raw from rc.spice."""
+    d = tmp_path_factory.mktemp("rc")
+    sim.run_deck((CASES / "rc.spice").read_text(), d, "rc", timeout=60)
+    return d
 
 
 def check_tran(d):
@@ -30,8 +39,8 @@ def check_ac(d):
     np.testing.assert_allclose(d[:, 2], 1.0, rtol=1e-12)
 
 
-def test_columns_by_name():
-    path = CASES / "rc_tran.raw"           # written in the order v(out) i(v1) v(in)
+def test_columns_by_name(rc):
+    path = rc / "rc_tran.raw"           # written in the order v(out) i(v1) v(in)
     d = sim.read_raw(path, ["v(in)", "i(v1)", "v(out)"])
     check_tran(d)
     back = sim.read_raw(path, ["v(out)", "i(v1)", "v(in)"])
@@ -39,26 +48,18 @@ def test_columns_by_name():
     assert np.array_equal(sim.read_raw(path, ["v(out)"]), back[:, :2])
 
 
-def test_ac_is_complex():
-    check_ac(sim.read_raw(CASES / "rc_ac.raw", ["v(out)", "v(in)"]))
+def test_ac_is_complex(rc):
+    check_ac(sim.read_raw(rc / "rc_ac.raw", ["v(out)", "v(in)"]))
 
 
-def test_unknown_name_names_the_file_and_its_vectors():
-    path = CASES / "rc_tran.raw"
+def test_unknown_name_names_the_file_and_its_vectors(rc):
+    path = rc / "rc_tran.raw"
     with pytest.raises(sim.SimError) as e:
         sim.read_raw(path, ["v(out)", "v(nope)"])
     msg = str(e.value)
     assert str(path) in msg and "no vector v(nope)" in msg and "holds time, v(out), i(v1), v(in)" in msg, msg
 
 
-@pytest.mark.ngspice
-def test_ngspice_writes_what_read_raw_reads(tmp_path):
-    sim.run_deck((CASES / "rc.spice").read_text(), tmp_path, "rc", timeout=60)
-    check_tran(sim.read_raw(tmp_path / "rc_tran.raw", ["v(in)", "i(v1)", "v(out)"]))
-    check_ac(sim.read_raw(tmp_path / "rc_ac.raw", ["v(out)", "v(in)"]))
-
-
-@pytest.mark.ngspice
 def test_ngspice_loop_writes_one_raw_file_per_run(tmp_path):
     """The Monte Carlo deck's names (benches/mc.spice.j2): ngspice reads `$&run.raw` as the vector
     'run.raw', so the suffix is a variable."""

@@ -1,5 +1,5 @@
 * read_raw fixture (tests/test_sim_raw.py): an RC low-pass (1 kohm, 1 pF) driven by a 1 ns ramp and by
-* 1 V ac; ngspice writes two binary raw files, rc_tran.raw and rc_ac.raw (committed beside this deck)
+* 1 V ac; ngspice writes two binary raw files, rc_tran.raw and rc_ac.raw (in the test's run folder)
 V1 in 0 PWL(0 0 1n 1) ac 1
 R1 in out 1k
 C1 out 0 1p
