@@ -215,12 +215,12 @@ def test_mim_spacing_one_grid_step_under_the_rule_and_at_it(tmp_path):
 def _kit_lvs_passes(d: Path, tmp_path: Path) -> bool:
     """The kit's netgen setup alone (1 % slop on W and L) on a fault's extraction and reference."""
     import shutil
-    from finetank import tech
+    from finetank import tech, tools
     from finetank.layout import flow
     for f in ("dco_lvs.spice", "dco_ref.spice"):
         shutil.copy(d / f, tmp_path / f)
     kit = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
-    flow.run(["netgen", "-batch", "lvs", "dco_lvs.spice dco", "dco_ref.spice dco", str(kit), "kit.out"], tmp_path)
+    flow.run([tools.exe("netgen"), "-batch", "lvs", "dco_lvs.spice dco", "dco_ref.spice dco", str(kit), "kit.out"], tmp_path)
     return checks.parse_netgen((tmp_path / "kit.out").read_text())["pass"]
 
 

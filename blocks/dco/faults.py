@@ -1,6 +1,7 @@
 """The DCO's planted faults (the brief's five, and nine more, four of them just past a limit): each
 is a small, named, data-driven change to a copy of the design under build/dco/faults/ (never the
-sources), with the check that must catch it and the reason. Run by the shared harness (finetank.faults) beside an unfaulted control."""
+sources), with the check that must catch it and the reason. Run by the shared harness
+(finetank.faults) beside an unfaulted control."""
 from __future__ import annotations
 
 import copy
