@@ -255,7 +255,7 @@ def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
 @pytest.mark.netgen
 def test_fine_unit_one_grid_step_off_in_the_reference_is_an_lvs_property_error(tmp_path):
     """fine_w_ref: the layout as designed, the LVS reference with one fine MSB unit 5 nm (one grid
-    step) wider: merged W 5.685 against 5.68 um drawn, 0.09 %. The kit's setup passes it; the flow's
+    step) wider: merged W 5.845 against 5.84 um drawn, 0.09 %. The kit's setup passes it; the flow's
     flags it as a W property error."""
     import re
     from finetank import block, tech

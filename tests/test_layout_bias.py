@@ -21,13 +21,17 @@ def test_variants_from_sizing():
     assert v["bias_rf"][0] == netlist.xhigh_device(f["r_w"]) and v["bias_rf"][1]["l"] == f["r_l"]
     assert v["bias_cf"][1] == {"w": f["c_w"], "l": f["c_l"], "nf": f["c_m"], "guard": 0, "topc": 1, "botc": 0}
     assert v["bias_su1"][1]["guard"] == 1 and v["bias_p"][1]["guard"] == 1     # pfets: own nwell + n-tap
+    # the tail's own branch (MBP3, same unit as MBP1/2) and the core's diode MBN1 (gate pads on top)
+    assert v["bias_p3"][1] == dict(v["bias_p"][1], nf=b["p3_m"] // 2)
+    assert v["bias_n1"][1] == {"w": b["n1_w"], "l": b["n1_l"], "nf": b["n1_m"], "guard": 0, "topc": 1, "botc": 0}
 
 
 def test_variants_odd_mirror_refused():
-    S = copy.deepcopy(netlist.load_params())
-    S["bias"]["p_m"] = 15
-    with pytest.raises(ValueError, match="p_m"):
-        LB.variants(S)
+    for key in ("p_m", "p3_m"):
+        S = copy.deepcopy(netlist.load_params())
+        S["bias"][key] = 15
+        with pytest.raises(ValueError, match=key):
+            LB.variants(S)
 
 
 @pytest.mark.magic

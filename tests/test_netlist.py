@@ -15,10 +15,13 @@ def test_sim_view_has_every_block():
     body = dco_body(netlist.render_dut(p, "sim"))
     assert re.search(r"^XL outp outn VDD VSS spiral_lumped$", body, re.M)
     assert re.search(r"^XM1 outp outn tail VSS sky130_fd_pr__nfet_01v8 ", body, re.M)
-    # constant-gm reference (pfet mirror, MREF diode, MBN2 on RS), start-up, tail-gate filter
-    for dev in (r"XMBP1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 ", r"XMBP2 nbias pg VDD VDD sky130_fd_pr__pfet_01v8 ",
-                r"XMREF nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 ", r"XMBN2 pg nbias ns VSS sky130_fd_pr__nfet_01v8 ",
-                r"XRS ns VSS VSS sky130_fd_pr__res_xhigh_po_\w+ ", r"XMSU3 pg su VSS VSS ",
+    # constant-gm core (pfet mirror, MBN1 diode, MBN2 on RS), start-up sensing the core, the tail
+    # mirror's own branch (MBP3 -> MREF), tail-gate filter
+    for dev in (r"XMBP1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 ", r"XMBP2 ncore pg VDD VDD sky130_fd_pr__pfet_01v8 ",
+                r"XMBN1 ncore ncore VSS VSS sky130_fd_pr__nfet_01v8 ", r"XMBN2 pg ncore ns VSS sky130_fd_pr__nfet_01v8 ",
+                r"XRS ns VSS VSS sky130_fd_pr__res_xhigh_po_\w+ ", r"XMSU1 su ncore VDD VDD ",
+                r"XMSU2 su ncore VSS VSS ", r"XMSU3 pg su VSS VSS ",
+                r"XMBP3 nbias pg VDD VDD sky130_fd_pr__pfet_01v8 ", r"XMREF nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 ",
                 r"XRF nbias ngate VSS sky130_fd_pr__res_xhigh_po_\w+ ",
                 r"XMTAIL tail ngate VSS VSS sky130_fd_pr__nfet_01v8 "):
         assert re.search("^" + dev, body, re.M), dev
@@ -31,6 +34,22 @@ def test_sim_view_has_every_block():
             for i in range(5)] == ["0p35", "0p69", "1p41", "2p85", "5p73"]
     assert len(re.findall(r"^XCP\d ", body, re.M)) == 5 and len(re.findall(r"^XMFP\d ", body, re.M)) == 4
     assert re.search(r"XCP4 outp dp4 sky130_fd_pr__cap_mim_m3_1 .* m=16", body)
+
+
+def test_sim_view_passes_mult_with_m():
+    """The kit's mismatch draw scales as 1/sqrt(l w mult) and ngspice's m does not set mult: the sim
+    view writes mult = m on every multi-unit fet and MiM, as the kit's xschem symbols do
+    ('mult=@mult m=@mult'); the LVS view does not (netgen's setup deletes mult)."""
+    p = netlist.load_params()
+    sim = dco_body(netlist.render_dut(p, "sim"))
+    lvs = dco_body(netlist.render_dut(p, "lvs"))
+    lines = [ln for ln in sim.splitlines() if re.search(r"sky130_fd_pr__(nfet|pfet)_01v8|cap_mim_m3_1", ln)]
+    assert lines
+    for ln in lines:
+        m = re.search(r" m=(\d+)", ln).group(1)
+        assert re.search(rf" mult={m} m={m}( |$)", ln), ln
+    assert re.search(r"^XMTAIL .* mult=15 m=15 ", sim, re.M)
+    assert " mult=" not in lvs
 
 
 def test_no_ideal_element_in_the_schematic_views():

@@ -80,7 +80,7 @@ def run_pair_third(blk, faulted: bool) -> Verdict:
 
 # the pair's finger width that makes start-up just miss the limit at ss 125 C 1.62 V (um; the
 # committed finger is 2.5 um): hand analysis section 7 (the growth rate against gm(W)), then simulated
-PAIR_EDGE_W = 1.59
+PAIR_EDGE_W = 1.62
 
 
 def run_pair_startup_edge(blk, faulted: bool) -> Verdict:

@@ -145,14 +145,14 @@ A row that no CI stage holds (a sign-off point) names the commit of the sign-off
     tools flag that rule and no other, and the same plates exactly at the rule are DRC clean
     (`tests/test_layout.py`).
   - `fine_w_grid`: one unit of the fine MSB drawn one W step wider than its netlist. Magic's MOS
-    generator draws W in 10 nm steps (asked for 0.715 um it draws 0.72), so one step is 10 nm: 0.18 %
+    generator draws W in 10 nm steps (asked for 0.715 um it draws 0.72), so one step is 10 nm: 0.17 %
     on the 8 merged units, which the kit's setup passes and the flow's flags as a W property error.
   - `fine_w_ref`: the layout as designed, and the LVS reference with one unit of the fine MSB one grid
-    step (5 nm) wider: merged W 5.685 against 5.68 um drawn (0.09 %), a W property error; the kit's
+    step (5 nm) wider: merged W 5.845 against 5.84 um drawn (0.09 %), a W property error; the kit's
     setup passes this one too.
-  - `pair_startup_edge`: the pair's fingers cut from 2.5 to 1.59 um, found by hand analysis and then
-    simulated (`docs/dco/hand-analysis.md` section 7a): start-up at ss 125 C 1.62 V is 20.44 ns
-    (limit 20); at 1.60 um it is 19.92 ns.
+  - `pair_startup_edge`: the pair's fingers cut from 2.5 to 1.62 um, found by hand analysis and then
+    simulated (`docs/dco/hand-analysis.md` section 7a): start-up at ss 125 C 1.62 V is 20.38 ns
+    (limit 20); at 1.63 um it is 19.86 ns.
 
 ## Repeatable runs
 Every ngspice run has one thread (`set num_threads=1` in its run folder's `.spiceinit`). The benches
@@ -177,11 +177,12 @@ gives identical numbers (`tests/test_noise.py`); over 10 seeds t90 matches 10 tr
 - Device W/L in the netlists are in um (the kit models set `.option scale=1e-6`).
 
 ## Circuit (DCO, `docs/dco/hand-analysis.md` section 13)
-NMOS cross-coupled pair on a centre-tapped met5 spiral; tail mirror (15 x 8/0.5 um, ratio 30) from a
-constant-gm (beta-multiplier) reference set by res_xhigh_po, with start-up, through a tail-gate RC
-filter; 5-bit binary MiM coarse bank whose switch nodes are biased through per-bit res_xhigh_po to the
-bit's complement (an inverter per bit inside the block: off at VDD, on at VSS, ~1 ns); 4-bit nfet
-MOS-cap fine bank. The pin interface is `dco VDD VSS outp outn cb0..cb4 fb0..fb3`.
+NMOS cross-coupled pair on a centre-tapped met5 spiral; tail mirror (15 x 8/0.5 um, ratio 30 to MREF
+beside it) fed by its own branch of a constant-gm (beta-multiplier) reference set by res_xhigh_po, so the
+tail's gate capacitance stays outside the reference's loop; the start-up senses the reference's own
+diode; tail-gate RC filter; 5-bit binary MiM coarse bank whose switch nodes are biased through per-bit
+res_xhigh_po to the bit's complement (an inverter per bit inside the block: off at VDD, on at VSS,
+~1 ns); 4-bit nfet MOS-cap fine bank. The pin interface is `dco VDD VSS outp outn cb0..cb4 fb0..fb3`.
 
 ## Packages
 Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotlib, pytest, PyYAML, and

@@ -95,6 +95,7 @@ With margin the bound is higher still:
 - The benches measure 2.99-3.35 MHz at the in-band coarse code nearest 2.6 GHz, at all 90 points
   of the space (5 corners x 3 temperatures x 3 supplies, schematic and extracted; sign-off simulated
   at a5ae3f7). The numbers per point are in `docs/dco/signoff.md` and on the not-yet-met list.
+  With the issue-13 second pass (fine unit 0.73 um, section 13) the check points read 3.09-3.52 MHz.
 
 What would meet it:
 - **Two overlapping DCOs** (the brief's "second, overlapping DCO with a larger inductor"), each
@@ -149,26 +150,33 @@ exponential growth from the noise floor: t90 = t_0 + N tau(W), tau = 2 C_d / G(W
   7.16 / 5.38 mS at a finger of 2.5 / 2.0 / 1.8 / 1.6 / 1.5 / 1.4 / 1.2 / 0.83 um. I_D stays
   1.24-1.36 mA; V_tail falls from 0.68 to 0.50 V. gm follows W^0.66 (moderate inversion, gm/I_D 8.5).
 - Committed pair (2.5 um): G = 5.79 - 2.90 = 2.89 mS, tau = 2 x 0.86 pF / 2.89 mS = 0.60 ns. The
-  floor sqrt(kT/C_d) = 80 uV and 90 % of the settled 0.448 V: N = ln(0.403 V / 80 uV) = 8.5, so the
-  growth is 5.1 ns. The bench gives t90 = 13.3 ns: t_0 = 8.2 ns.
-- 20 ns then needs N tau = 11.8 ns, tau = 1.39 ns, G = 1.24 mS, gm = 8.28 mS: **a finger of about
-  1.47 um** (the table above, between 1.4 and 1.5 um).
+  floor sqrt(kT/C_d) = 80 uV and 90 % of the settled amplitude: N = ln(0.9 A / 80 uV) = 8.5, so the
+  growth is 5.1 ns. With the first constant-gm cell the bench gave t90 = 13.3 ns (A = 0.448 V):
+  t_0 = 8.2 ns. With the faster reference and the issue-13 units (section 13) it gives 11.6 ns
+  (A = 0.43 V): t_0 = 6.5 ns.
+- 20 ns then needs N tau = 13.5 ns, tau = 1.59 ns, G = 1.08 mS, gm = 7.96 mS: **a finger of about
+  1.39 um** (the table above, between 1.2 and 1.4 um).
 
-Simulated (start-up bench, schematic, the bench's own noise sources, seed 1), t90 of word (31,15):
+Simulated (start-up bench, schematic, the bench's own noise sources, seed 1), t90 of word (31,15),
+with the committed sizes:
 
-| finger (um) | 2.5 | 1.8 | 1.6 | 1.59 | 1.57 | 1.55 | 1.52 | 1.5 | 1.45 | 1.4 | 1.3 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| t90 (ns) | 13.30 | 16.85 | 19.92 | 20.44 | 20.95 | 21.46 | 22.49 | 23.00 | 25.57 | 28.65 | not settled at 60 ns |
-| settled amplitude (V) | 0.448 | 0.420 | 0.398 | 0.396 | 0.393 | 0.390 | 0.384 | 0.380 | 0.368 | 0.352 | (0.30, growing) |
+| finger (um) | 2.5 | 1.66 | 1.65 | 1.64 | 1.63 | 1.62 | 1.61 | 1.60 |
+|---|---|---|---|---|---|---|---|---|
+| t90 (ns) | 11.64 | 18.83 | 19.34 | 19.34 | 19.86 | 20.38 | 20.38 | 20.89 |
+| settled amplitude (V) | 0.43 | 0.380 | 0.379 | 0.378 | 0.376 | 0.374 | 0.373 | 0.372 |
 
-The limit is crossed between 1.60 um (19.92 ns, passes) and 1.59 um (20.44 ns, fails): 8 % wider than
-the hand estimate. The hand model holds t_0 and N fixed; with the smaller pair the settled amplitude
-falls (0.448 -> 0.396 V) and the final approach to it, where the pair's gm compresses, is slower,
-which the linear growth rate does not see. t90 is read once per cycle (0.51 ns at 1.94 GHz), hence
-its steps. The planted fault `pair_startup_edge` draws the pair at **1.59 um** (a cut of 36 %): t90
-20.44 ns, one cycle past the limit; 1.60 um passes. Over noise seeds t90 here spreads by about
-+-0.3 ns (docs/dco/settle.md, "Noise sources"), so the fault is past the limit for the bench's seed,
-not for every realization of the noise.
+(With the reference of section 13 and the fine unit still at 0.71 um: 2.5 / 1.5 / 1.4 / 1.35 / 1.2 um
+gave 11.08 / 23.91 / 31.11 ns / not settled at 60 ns / no start-up.)
+
+The limit is crossed between 1.63 um (19.86 ns, passes) and 1.62 um (20.38 ns, fails), 17 % wider
+than the hand estimate: the hand model holds t_0 and N fixed, but with the smaller pair the settled
+amplitude falls (0.43 -> 0.374 V) and the final approach to it, where the pair's gm compresses, is
+slower, which the linear growth rate does not see. t90 is read once per cycle (0.52 ns at 1.91 GHz),
+hence its steps. The planted fault `pair_startup_edge` draws the pair at **1.62 um** (a cut of 35 %):
+t90 20.38 ns, one cycle past the limit; 1.63 um passes. (With the first constant-gm cell the edge was
+1.59 / 1.60 um: 20.44 / 19.92 ns.) Over noise seeds t90 spreads by about +-0.3 ns
+(docs/dco/settle.md, "Noise sources"), so the fault is past the limit for the bench's seed, not for
+every realization of the noise.
 
 ## 8. Phase noise (Leeson), noise factor
 L(df) = 10 log10(2 F k T / P_sig * (1 + (f0/(2 Q df))^2)), P_sig = A^2/(2 R_p).
@@ -225,7 +233,7 @@ where the amplitude row binds, every branch is on and the bias resistors load on
 The off junctions at VDD also have less C than at VSS: f at (0, 8) rose from 2.667 to 2.765 GHz (tt,
 schematic), the range the inductor corner (L +- 2.88 %, `band_*_lcorner`) needs.
 
-**Constant-gm (beta-multiplier) reference.** MREF (diode, 4/0.5, the tail mirror's reference) and
+**Constant-gm (beta-multiplier) reference (first pass).** MREF (diode, 4/0.5, the tail mirror's reference) and
 MBN2 (8 x 8/1, K = (W/L)_N2/(W/L)_REF = 8) on res_xhigh_po RS (2.85 x 4.0 um), pfet mirror MBP1/MBP2
 (16 x 4/1 each, V_ov ~ 0.22 V so MBN2 keeps V_DS > V_dsat at 1.62 V), start-up (weak pfet pull-up of a
 sense node, an nfet that pulls it down once the tail gate is up, a kick nfet on the pfet gate).
@@ -237,29 +245,94 @@ current 1.79 mA (ff -40 C 1.98 V) to 2.59 mA (ss 125 C 1.62 V, sf 125 C 1.98 V),
 1.62 to 1.98 V at ss 125 C (bias-only .op; it was +17 % with 0.5 um devices, and (VDD - V_GS)/R
 moved x 1.7). The tail mirror ratio is 30 (15 x 8/0.5 against 4/0.5).
 
+**Constant-gm (beta-multiplier) reference, fast enough to settle (second pass of issue 13).** The
+first constant-gm cell (MREF 4/0.5 as the core's diode and the tail's reference, MBN2 8 x 8/1, pfet
+mirror 16 x 4/1) left the frequency's power-up settling at 20.1-21.9 ns in the extracted view (14
+sign-off points over 20 ns, three not settled). A bias-only bench (the cell, the tail at a fixed
+0.85 V, the supply ramp) showed why: the tail current came within 1 % of its final value only after
+24-29 ns and overshot 1.5-5x on the way. Two causes, one per node:
+- The core's loop is positive feedback with a loop gain LG ~ gm_N2,eff / gm_N1 ~ 0.6 at K = 8
+  (gm_N2,eff = gm_N2 / (1 + gm_N2 RS)), so each of its poles is slowed by 1/(1 - LG) ~ 2.5. With
+  L = 1 um pfets (pg: 2 x 64 um^2 of gate, ~1.1 pF, against gm_P1 ~ 0.6 mS) and the tail's own
+  0.5 pF gate hanging on the core's diode node through RF, the closed-loop time constant was
+  ~5-7 ns, and the start-up kick, released only once the filtered tail gate rose, drove pg far below
+  its final value, so the loop then relaxed over several of those time constants.
+- The start-up's sense node su rose through a 0.42/4 um pfet (a few uA) and took 3-4 ns (7-8 ns in
+  the extracted view) before the kick began.
+
+The cell now (`blocks/dco/params.yaml` bias, netlist `templates/dco.spice.j2`, layout
+`layout_bias.py`):
+- the tail's reference has its own branch: MBP3 (8 x 3/0.75, from pg) feeds MREF (4/0.5, beside the
+  tail, ratio 30), so the tail's gate capacitance is outside the core's loop;
+- the core is MBP1/MBP2 8 x 3/0.75 (pg: 3 x 18 um^2 of gate), MBN1 the core's diode (2 x 2/0.5),
+  MBN2 8 x 6/0.75 (K = 8), RS res_xhigh_po 2.85 x 4 um as before;
+- the start-up senses the core's own diode node ncore: MSU1 (0.42/0.5, gate on ncore) pulls su up at
+  once while ncore is low and nearly turns off after, MSU2 (2/0.5, gate on ncore) pulls su down as soon
+  as the core conducts, MSU3 (2/0.15) kicks pg.
+
+Bias-only bench, worst over tt 27 C 1.8 V, sf 27 C 1.62 V, ss 125 C 1.62/1.98 V, ff -40 C 1.98 V,
+fs -40 C 1.62 V, tt 27 C 1.62/1.98 V (tail current within 1 % / 5 % of its final value, peak over
+final, current change from 1.62 to 1.98 V at ss 125 C):
+
+| cell | 1 % | 5 % | peak | 1.62 -> 1.98 V |
+|---|---|---|---|---|
+| first constant-gm cell | 28.7 ns | 21.8 ns | 5.2x | +3.8 % |
+| + start-up sensing the core's diode | 22.3 ns | 15.0 ns | 2.0x | +3.9 % |
+| + own branch for the tail's reference (pfets 4 x 4/1, MBN2 L 0.5) | 17.6 ns | 13.3 ns | 1.6x | +6.6 % |
+| pfets 8 x 2/0.5 | 9.7 ns | 6.3 ns | 1.1x | +7.6 % |
+| **pfets 8 x 3/0.75 (chosen)** | 14.7 ns | 10.9 ns | 1.7x | +5.6 % |
+| pfets 8 x 4/1 | 19.2 ns | 14.3 ns | 2.4x | +4.6 % |
+| tail and MREF at L = 1 um (15 x 16/1, 8/1) | (DCO power-up 20-29 ns) | | | |
+
+Shorter pfets settle faster but let the current follow the supply more (their channel-length
+modulation: MBP2's V_SD moves with VDD, MBP1's is its V_SG); L = 0.75 um is the compromise, since
+the current row binds at 1.98 V and the amplitude row at 1.62 V. In the DCO (schematic, power-up
+settling of the code-stepped deck at ss 125 C 1.62/1.98 V, sf 27 C 1.62 V, sf 125 C 1.98 V):
+8.7-11.2 ns with these pfets (4.4-9.2 ns at L = 0.5 um, 12.7-13.9 ns at L = 1 um), and with the
+start-up on the filtered tail gate instead of ncore 11.8-13.2 ns, with the old start-up 13.2-16.6 ns.
+
 **Tail-gate filter.** RF (res_xhigh_po 1.41 x 0.8 um, ~1.3 kOhm) from nbias into the tail's own gate
-capacitance (~0.5 pF) plus a 2 x 2 um MOS capacitor: with the reference's output resistance (~5 kOhm,
-boosted by the loop) a corner of ~50 MHz, which keeps the reference's noise and the 2 f0 ripple off
-the tail by ~40 dB at 5 GHz. It is small on purpose: the frequency's settling after power-up is the
-reference's relaxation after its start-up overshoot (tau ~ 5 ns); with a 0.2 pF capacitor the
-power-up settling was 19.5-19.9 ns, with 2 x 2 um 15-19 ns (schematic), against 20 ns.
+capacitance (~0.5 pF) plus a 2 x 2 um MOS capacitor: a corner of ~50 MHz with MREF's 1/gm, which keeps
+the reference's noise and the 2 f0 ripple off the tail. It is unchanged.
 
-Measured (2-CPU CI rehearsal, check points, schematic / extracted R + C; `docs/dco/settle.md`): core
-current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) at ss 125 C 1.62 V 0.448 / 0.488 V, start-up
-13.2 / 15.5 ns at ss 125 C, frequency settling after a code step 3-9 ns, after power-up 13.6-20.9 ns
-(two extracted points above 20 ns: not-yet-met, issue 13). The whole space in the schematic view
-(`docs/dco/signoff.md`, 45 points) passes every row; the tightest are the fine range (+0.4 % at ff
-125 C 1.62 V) and the power-up settling (19.9 ns at ss 27 C 1.62 V).
+**Mismatch in the netlist.** The kit draws each device's mismatch as AGAUSS / sqrt(l w mult) and
+ngspice's instance multiplier m does not set mult: a device of m fingers drew the mismatch of one
+finger. The kit's own xschem symbols write `mult=@mult m=@mult`; the schematic view now writes
+mult = m beside m on every fet and MiM (`tests/test_netlist.py`), so m parallel fingers average their
+draws as they do on silicon. On the first constant-gm cell this alone took the bias-only tail current's
+sigma at ss_mm 125 C 1.62 V from 8.75 % to 4.63 % (60 runs); the 30-run DCO Monte Carlo numbers below
+are with it.
 
-Mismatch (30-run Monte Carlo at ss_mm 125 C 1.62 V, settled): the tail current's sigma is 0.195 mA
-(7.5 %), from one 4/0.5 um MREF mirrored x 30 (sigma_Vt of a 2 um^2 device ~ 5 mV at A_Vt ~ 5 mV um,
-times gm/I ~ 8 /V, plus the reference's own spread); the amplitude follows it, 0.453 +- 0.043 V, worst
-0.356 V (not-yet-met, issue 13), and the current's worst run is 2.996 mA. The next step is a larger
-MREF and tail unit (4x the area cuts sigma_Vt 2x) within the same mirror ratio.
+Measured with the first constant-gm cell (2-CPU CI rehearsal, check points, schematic / extracted
+R + C): core current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) at ss 125 C 1.62 V 0.448 /
+0.488 V, start-up 13.2 / 15.5 ns at ss 125 C, frequency settling after power-up 13.6-20.9 ns; the
+30-run Monte Carlo gave a tail-current sigma of 7.5 % (m fingers drawing one finger's mismatch, see
+above) and a worst amplitude of 0.356 V.
 
-What it costs and what is left: the gate area grew by the pfet mirror (128 um^2), MBN2 (64 um^2), the
-tail (60 um^2) and the inverters; the tile is 295.9 x 274.8 um (was 292.5 x 287.9: the shorter bias
-resistors lowered the bank by 13 um). Caveat for silicon: ngspice applies no TC to xhigh_po (its body
+Measured now (`make dco`, check points, schematic / extracted R + C; `docs/dco/settle.md`): core
+current 1.77-2.57 / 1.79-2.60 mA (the extracted view is now within 1.3 % of the schematic: the
+tail's reference no longer shares the core's diode, whose source sat on the tail's VSS drop),
+amplitude of (31, 15) at ss 125 C 1.62 V 0.426 / 0.435 V, start-up 11.6 / 12.0 ns at ss 125 C,
+frequency settling after power-up 7.8-10.4 / 9.5-11.6 ns and after a code step <= 4.5 / 9.6 ns.
+Band at fine 8 with the spiral at L -+ 2.88 %: bottom <= 2.0930 GHz (ss -40 C 1.98 V extracted,
++0.33 %), top >= 2.6099 GHz (ss 125 C 1.62 V extracted, +0.38 %); the coarse unit grew 1.5 %
+(3.73 -> 3.76 um) and the fixed MiM shrank (7.95 -> 7.86 um) for that: with the old units the
+bottom was 2.1007-2.1019 GHz at tt / ss -40 C 1.8-1.98 V. Fine range >= 1.34 coarse steps at the
+check points (the sign-off's worst, sf 125 C 1.62 V schematic, was 1.2986 with a 0.71 um fine unit,
+1.3000 with the new reference, 1.3173 at 0.72 um; 0.73 um now). The supply moves the current by
++8.8 % from 1.62 to 1.98 V at ss 125 C (extracted, 2.60 -> 2.83 mA), which is what the shorter
+pfets cost; the highest current seen is 2.83 mA (ss 125 C 1.98 V extracted, +5.7 % margin).
+
+Mismatch (30-run Monte Carlo at ss_mm 125 C 1.62 V, settled, mult = m): amplitude 0.430 +- 0.018 V
+(4.2 %), worst 0.404 V (+1.0 %); current 2.590 +- 0.085 mA, worst 2.785 mA; start-up <= 9.4 ns;
+MSB step >= 21.7 MHz. The margins the issue asks for as goals (>= 10 % on current, amplitude and
+start-up) are met for start-up only: the amplitude (+6.5 % nominal, +1.0 % worst of 30) and the
+current (+5.7 %) share one budget, set by the tank's R_p at (31, 15) (Q ~ 3.6 at ss 125 C) and by
+the supply sensitivity above.
+
+What it costs and what is left: the bias cell is 43.0 x 19.6 um (was 59.5 x 19.8: the shorter pfets
+more than pay for MBP3 and MBN1); the tile is 296.8 x 274.8 um (the larger coarse units widened it
+by 0.9 um). Caveat for silicon: ngspice applies no TC to xhigh_po (its body
 resistor is a behavioural expression; the model card's tc1 = -2.47e-3/K is not used): with it, RS
 would fall 22 % at 125 C and the current would rise a further x 1.6 there, past 3 mA: a resistor
 with the opposite TC in series with RS (or a PTAT/CTAT blend) is the fix if silicon shows it.

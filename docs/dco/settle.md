@@ -80,8 +80,9 @@ every code-stepped deck failed "not settled": after the supply ramp the switch n
 high and still moved 30-90 mV per window at 40 ns, and after each coarse step the toggled bits' nodes
 moved 5-30 mV per 2.5 ns (22 failing rows, on the not-yet-met list then).
 
-On the issue-13 circuit (hand analysis, section 13) every bench settles at every check point in both
-views; the rows read (2-CPU CI rehearsal of commit 7d05005; schematic / extracted R + C):
+On the first issue-13 circuit (hand analysis, section 13: switch nodes to the bit's complement, the
+first constant-gm cell) every bench settled at every check point in both views; the rows read (2-CPU
+CI rehearsal of commit 7d05005; schematic / extracted R + C):
 
 | row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
 |---|---|---|---|---|---|---|
@@ -91,21 +92,38 @@ views; the rows read (2-CPU CI rehearsal of commit 7d05005; schematic / extracte
 | freq_settling worst code step, ns | 3.7 / 8.4 | 4.3 / 9.2 | 3.5 / 7.2 | 4.3 / 9.2 | 3.2 / 7.2 | <= 20 |
 | amplitude (31,15), V | 0.524 / 0.565 | 0.448 / 0.488 | 0.625 / 0.663 | 0.618 / 0.652 | 0.461 / 0.506 | >= 0.4 (ss 125 C) |
 
-The power-up settling is the bias reference's relaxation after its start-up overshoot (tau ~ 5 ns):
-the frequency overshoots by ~4.5 MHz when the bias comes up and creeps back into the +-1 LSB band;
-tt and fs in the extracted view exceed 20 ns by 0.5 and 0.9 ns (on the not-yet-met list, issue 13).
+Its power-up settling was the bias reference's relaxation after its start-up overshoot (tau ~ 5 ns):
+the frequency overshot by ~4.5 MHz when the bias came up and crept back into the +-1 LSB band; the
+sign-off found 14 extracted points over 20 ns (20.1-21.9 ns), three of them not settled.
+
+The circuit now (hand analysis, section 13, second pass: the tail's reference on its own branch, a
+faster core, the start-up sensing the core's diode; coarse unit 3.76 um, fine unit 0.73 um) reads,
+on 8 CPUs (`make dco`, schematic / extracted R + C):
+
+| row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
+|---|---|---|---|---|---|---|
+| core current, mA | 2.07 / 2.10 | 2.57 / 2.60 | 1.77 / 1.79 | 1.78 / 1.80 | 2.57 / 2.60 | <= 3 |
+| start-up t90, ns | 7.3 / 7.6 | 11.6 / 12.0 | 5.2 / 5.6 | 8.2 / 8.7 | 8.0 / 7.8 | <= 20 |
+| freq_settling power-up, ns | 9.9 / 11.4 | 7.8 / 9.5 | 9.3 / 10.4 | 10.2 / 11.3 | 10.4 / 11.6 | <= 20 |
+| freq_settling worst code step, ns | 3.6 / 8.5 | 4.5 / 9.3 | 3.3 / 7.3 | 4.1 / 9.6 | 3.4 / 7.1 | <= 20 |
+| amplitude (31,15), V | 0.504 / 0.514 | 0.426 / 0.435 | 0.597 / 0.602 | 0.593 / 0.598 | 0.436 / 0.448 | >= 0.4 (ss 125 C) |
+
+The power-up settling is now set by the oscillation's own build-up and the tail's rise (the reference
+is within 5 % of its current by ~6 ns at every check point of the bias-only bench); the worst
+extracted value is 11.6 ns, against 20.5-20.9 ns before.
 
 ## What it costs (CPU seconds, measured on 8 CPUs, `seconds` in the results)
 | bench | schematic (5 points) | extracted R + C (5 points) |
 |---|---|---|
-| sweeps (code-stepped: coarse 34 words, fine 16 words; 3 points) | 306 | 2188 |
-| steps (215 ns per deck at 10 ps) | 74 | 526 at 18 ns holds (25 ns now: ~650) |
-| startup (2 words x 60 ns at 10 ps; 3 points) | 87 | 435 |
-| words (stepped corner words; the 2 points without sweeps) | 50 | 372 |
-| model, ac | 76 | 410 |
-| all benches of the stage | 615 | 3932 |
+| sweeps (code-stepped: coarse 34 words, fine 16 words) | 763 | 7365 |
+| steps (215 ns per deck at 10 ps) | 143 | 1153 |
+| startup (2 words x 60 ns at 10 ps) | 155 | 658 |
+| model, ac | 177 | 1075 |
+| all benches of the stage | 1274 (with pushing, 34) | 10250 |
 
-The stage times on 2 CPUs are in the README.
+Measured on the first `make dco` of the issue-13 second pass (8 ngspice processes on 8 CPUs, nothing
+else running). One extracted sign-off point costs ~2050 CPU-s, so the sign-off's 45 extracted points
+are ~26 CPU-hours and its 45 schematic points ~3 CPU-hours. The stage times on 2 CPUs are in the README.
 
 ## Noise sources: repeatable start-up (issue 20)
 The start-up bench starts the oscillator from noise alone. Until issue 20 that noise came from
