@@ -109,11 +109,22 @@ class Verdict:
 NOTE_WORST = 4      # a note names the worst movements (all of them are in Verdict.moved)
 
 
-def judge(a: dict, b: dict, tolerances: dict) -> Verdict:
+def off_rails(w: dict, lo: float, hi: float) -> list:
+    """The node quantities of a window whose mean lies outside [lo, hi] V: [(quantity, value)]."""
+    return [(q, x) for q, x in w.items() if kind(q) == "node" and not lo <= x <= hi]
+
+
+def judge(a: dict, b: dict, tolerances: dict, rails: tuple | None = None) -> Verdict:
     """Every quantity of window B against window A. tolerances: {kind: object with .si, .relative,
     .text(moved)} (finetank.spec.SettleTolerance). A quantity whose kind has no tolerance is an
-    error; a NaN in either window (no oscillation, no whole cycle) is not settled."""
+    error; a NaN in either window (no oscillation, no whole cycle) is not settled. rails: (lo, hi)
+    in V: a node whose mean lies outside them in either window is no state of the circuit (a
+    spurious solution of the simulator, e.g. a model's negative-resistance region), however still."""
     moved, bad = {}, []
+    if rails is not None:
+        out = dict(off_rails(a, *rails) + off_rails(b, *rails))
+        bad += [(math.inf, f"{label(q)} at {x:.4g} V, outside the rails {rails[0]:g}..{rails[1]:g} V")
+                for q, x in sorted(out.items())]
     for q in b:
         k = kind(q)
         if k not in tolerances:

@@ -14,9 +14,10 @@ def blk():
 
 
 def settled(**q):
-    """A bench row whose two closing windows agree (a settled run), with quantities q."""
+    """A bench row whose two closing windows agree (a settled run), with quantities q (and the
+    supply its rails are held to: 1.62 V unless given)."""
     w = dict(freq=q.get("freq", 2.4e9), amp=q.get("amp", 0.8), idd=q.get("idd", 2.7e-3), **{"node:tail": 0.9})
-    return dict(q, windows=dict(a=dict(w), b=dict(w)))
+    return dict({"vdd": 1.62, **q}, windows=dict(a=dict(w), b=dict(w)))
 
 
 def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):

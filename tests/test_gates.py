@@ -238,6 +238,8 @@ def settle_failures(blk) -> list[str]:
     (its rows are NaN, 'not settled') and 0.999 x (they keep their numbers)."""
     bad = []
     for q, tol in blk.spec.settle.items():
+        if q == "rails":                         # not a movement: held by rails_failures
+            continue
         col = {"node": "node:tail"}.get(q, q)
         for factor, want_settled in ((1.001, False), (0.999, True)):
             p = good_point()
@@ -249,10 +251,45 @@ def settle_failures(blk) -> list[str]:
     return bad
 
 
+def rails_failures(blk) -> list[str]:
+    """A probed net whose mean (in both windows, so it does not move) lies 1.001 x the rails margin
+    past 0 V or past VDD is no state of the circuit (NaN, 'not settled ... outside the rails');
+    0.999 x inside, it keeps its number."""
+    bad = []
+    m = blk.spec.settle["rails"].si
+    for side in ("low", "high"):
+        for factor, want_settled in ((1.001, False), (0.999, True)):
+            p = good_point()
+            w = p["words"]["words"][1]
+            x = -factor * m if side == "low" else w["vdd"] + factor * m
+            w["windows"]["a"]["node:tail"] = w["windows"]["b"]["node:tail"] = x
+            v, note = blk.hook("measure")(blk, p)["core_current"]
+            if want_settled != (not math.isnan(v)) or (not want_settled and "outside the rails" not in note):
+                bad.append(f"rails {side} {factor} x {m:g} V: {v} ({note})")
+    return bad
+
+
 def test_not_settled_each_quantity():
     blk = block.load("dco")
-    assert set(blk.spec.settle) == {"freq", "amp", "idd", "node"}
+    assert set(blk.spec.settle) == {"freq", "amp", "idd", "node", "rails"}
     assert settle_failures(blk) == []
+    assert rails_failures(blk) == []
+
+
+def test_rails_check_can_fail(monkeypatch):
+    """The rails check is what fails the spurious state: with it switched off, the net at 2.8 kV
+    (the extracted sf -40 C 1.62 V operating point before the code pins ramped with the supply)
+    passes as settled."""
+    from finetank import settle
+    blk = block.load("dco")
+    p = good_point()
+    w = p["words"]["words"][1]
+    w["windows"]["a"]["node:tail"] = w["windows"]["b"]["node:tail"] = 2788.0
+    assert math.isnan(blk.hook("measure")(blk, p)["core_current"][0])
+    judge = settle.judge
+    monkeypatch.setattr(settle, "judge", lambda a, b, tol, rails=None: judge(a, b, tol))
+    assert not math.isnan(blk.hook("measure")(blk, p)["core_current"][0])
+    assert rails_failures(blk)
 
 
 def test_not_settled_catches_a_wide_tolerance(monkeypatch):

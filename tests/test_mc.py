@@ -19,11 +19,12 @@ def test_same_seed_same_numbers():
     s = c.load_sizing()
     pt = c.Point(*mc.POINT)
     tol = block.load("dco").spec.settle_tolerances(["freq", "amp", "idd", "node"])
-    a = mc.run_chunk((0, 1, 11, s, pt, tol))
-    b = mc.run_chunk((0, 1, 11, s, pt, tol))
+    rails = (-0.3, pt.vdd + 0.3)
+    a = mc.run_chunk((0, 1, 11, s, pt, tol, rails))
+    b = mc.run_chunk((0, 1, 11, s, pt, tol, rails))
     assert a == b and not a[0]["unsettled"], a[0]["unsettled"]
     # another seed draws another mismatch
-    other = mc.run_chunk((0, 1, 12, s, pt, tol))
+    other = mc.run_chunk((0, 1, 12, s, pt, tol, rails))
     assert other[0]["freq"] != a[0]["freq"]
 
 

@@ -139,3 +139,17 @@ def test_probe_missing_or_ambiguous_is_an_error():
     broken = "\n".join(l for l in EXT.splitlines() if not l.startswith("X4 "))
     with pytest.raises(pex.NetMatchError, match="'bias': 0 nets of the extraction"):
         pex.match_nets(REF, broken, "osc", ["bias"])
+
+
+def test_rails(tols):
+    """A node whose mean lies outside the rails is not settled however still it is; the margin is the
+    caller's (lo, hi); judge without rails does not look."""
+    a = {"freq": 2.4e9, "node:dn0": 1.62}
+    assert settle.judge(a, dict(a), tols, rails=(-0.3, 1.92)).ok
+    for x, ok in ((1.9199, True), (1.9201, False), (-0.2999, True), (-0.3001, False), (2788.0, False)):
+        w = dict(a, **{"node:dn0": x})
+        v = settle.judge(w, dict(w), tols, rails=(-0.3, 1.92))
+        assert v.ok == ok, (x, v.detail)
+        assert ok or "outside the rails" in v.detail
+    w = dict(a, **{"node:dn0": 2788.0})
+    assert settle.judge(w, dict(w), tols).ok

@@ -68,12 +68,18 @@ def _min(vals) -> float:
     return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
 
 
+def rails(blk, vdd: float) -> tuple:
+    """(lo, hi) V that a probed net's mean must lie within: 0 .. VDD widened by conditions.settle.rails."""
+    m = blk.spec.settle_tolerances(["rails"])["rails"].si
+    return (-m, vdd + m)
+
+
 def not_settled(blk, rows: list, label) -> str:
     """'' when every row's closing windows prove it settled (the spec's conditions.settle), else
     the note of the first that did not: 'not settled (<label>: what moved, by how much)'."""
     for r in rows:
         a, b = r["windows"]["a"], r["windows"]["b"]
-        v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})))
+        v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})), rails(blk, r["vdd"]))
         if not v.ok:
             return f"not settled ({label(r)}: {v.detail})"
     return ""

@@ -145,6 +145,7 @@ def steps_md(blk) -> str:
     """Settling time of the frequency (+-1 LSB) after the supply ramp and after each code step, per
     point and view (the freq_settling row's bench); a segment whose end did not settle says so."""
     from finetank import settle
+    from .block import rails
     lines = []
     for view in blk.spec.views:
         path = BUILD / "results" / "check" / f"{view}.json"
@@ -157,7 +158,8 @@ def steps_md(blk) -> str:
             head = f"{p['corner']} {p['temp_c']:g} C {p['vdd']:g} V {view}"
             for sg in st["segments"]:
                 a, b = sg["windows"]["a"], sg["windows"]["b"]
-                v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})))
+                v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})),
+                                 rails(blk, p["vdd"]))
                 ts = "n/a" if math.isnan(sg["settling"]) else f"{sg['settling'] * 1e9:.2f}"
                 lines.append(f"| {head} | {sg['step']} | {sg['freq'] / 1e9:.5f} | {ts} | {v.note} |")
             lines.append(f"| {head} | LSB band | +-{st['lsb'] / 1e6:.3f} MHz | | |")

@@ -144,7 +144,7 @@ def step_edges(words: list) -> list:
     return [0.0] + [STEPS_T["power_up"] + k * STEPS_T["hold"] for k in range(len(words) - 1)]
 
 
-def steps_analysis(data, probes: list, words: list, edges: list, t_end: float) -> dict:
+def steps_analysis(data, probes: list, words: list, edges: list, t_end: float, vdd: float) -> dict:
     """Per segment of the code-stepped deck: its closing windows (settle proof), its settled
     frequency and amplitude, and its settling time: from the segment's start (the supply ramp, or
     the code step) until the frequency (zero crossings over STEPS_T['cycles'] cycles) stays within
@@ -157,7 +157,7 @@ def steps_analysis(data, probes: list, words: list, edges: list, t_end: float) -
     for k, (w, t0, t1) in enumerate(zip(words, edges, ends)):
         cw = settle.closing_windows(t, vd, cols, t1, STEPS_T["window"])
         segs.append(dict(step="power-up" if k == 0 else f"{words[k - 1][0]},{words[k - 1][1]} -> {w[0]},{w[1]}",
-                         coarse=w[0], fine=w[1], t0=t0, t1=t1, freq=cw["span"]["freq"], amp=cw["span"]["amp"],
+                         coarse=w[0], fine=w[1], vdd=vdd, t0=t0, t1=t1, freq=cw["span"]["freq"], amp=cw["span"]["amp"],
                          windows={"a": cw["a"], "b": cw["b"]}))
     k7 = next(k for k, sg in enumerate(segs) if (sg["coarse"], sg["fine"]) == LSB_PAIR[0])
     lsb = abs(segs[k7]["freq"] - segs[k7 + 1]["freq"])
@@ -180,7 +180,7 @@ def job_steps(pt, s):
     t_end = edges[-1] + STEPS_T["hold"]
     data, probes = tran.run_steps(pt, STEP_WORDS, edges, s, tstop=t_end, kick_at=STEPS_T["kick_at"],
                                   tstep=RELATIVE_TSTEP)
-    return dict(words=STEP_WORDS, edges=edges, **steps_analysis(data, probes, STEP_WORDS, edges, t_end))
+    return dict(words=STEP_WORDS, edges=edges, **steps_analysis(data, probes, STEP_WORDS, edges, t_end, pt.vdd))
 
 
 AC_WORDS = [(k, 8) for k in range(32)] + [(0, 0), (31, 15)]   # every coarse code, and the band ends

@@ -37,7 +37,7 @@ def timing(words) -> tuple:
     return [0.0] + [e + shift for e in edges[1:]], [e + shift for e in ends]
 
 
-def analyse_run(data: np.ndarray, probes: list, words, tol) -> dict:
+def analyse_run(data: np.ndarray, probes: list, words, tol, rails: tuple) -> dict:
     """One run's figures, each word over its segment's closing window; NaN figures (and the reason
     in 'unsettled') when a segment's two closing windows do not prove it settled."""
     t, vd = data[:, 0], data[:, 1]
@@ -45,7 +45,7 @@ def analyse_run(data: np.ndarray, probes: list, words, tol) -> dict:
     out, bad = {}, ""
     for w, t1 in zip(words, timing(words)[1]):
         cw = settle.closing_windows(t, vd, cols, t1, SWEEP_T["window"])
-        v = settle.judge(cw["a"], cw["b"], tol)
+        v = settle.judge(cw["a"], cw["b"], tol, rails)
         if not v.ok and not bad:
             bad = f"word {w[0]},{w[1]}: {v.detail}"
         out[w] = cw["span"]
@@ -62,7 +62,7 @@ def analyse_run(data: np.ndarray, probes: list, words, tol) -> dict:
 
 
 def run_chunk(args) -> list:
-    k, nruns, seed, s, pt, tol = args
+    k, nruns, seed, s, pt, tol, rails = args
     name = f"mc_{pt.key}_seed{seed}"
     wd = c.BUILD / "mc" / name
     edges, ends = timing(WORDS)
@@ -73,7 +73,7 @@ def run_chunk(args) -> list:
                     probes=" ".join(pr.values()))
     sim.run_deck(text, wd, name)
     vecs = c.tran_vectors(pr)
-    return [analyse_run(sim.read_raw(wd / f"{name}_run{r}.raw", vecs), list(pr), WORDS, tol) for r in range(nruns)]
+    return [analyse_run(sim.read_raw(wd / f"{name}_run{r}.raw", vecs), list(pr), WORDS, tol, rails) for r in range(nruns)]
 
 
 def stats(runs: list) -> dict:
@@ -94,7 +94,8 @@ def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
     from finetank import block
     spec = block.load("dco").spec
     tol = spec.settle_tolerances(["freq", "amp", "idd", "node"])
-    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt, tol) for k in range(math.ceil(n / CHUNK))]
+    m = spec.settle_tolerances(["rails"])["rails"].si
+    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt, tol, (-m, pt.vdd + m)) for k in range(math.ceil(n / CHUNK))]
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
     return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,

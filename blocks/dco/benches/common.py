@@ -90,6 +90,7 @@ def render(template: str, **ctx) -> str:
     ctx.setdefault("nf", NF)
     ctx.setdefault("layout_estimate", None)
     ctx.setdefault("pwl", None)           # code pins as PWL sources (code-stepped benches)
+    ctx.setdefault("pin_ramp", None)      # static code pins that ramp with the supply (start-up bench)
     ctx.setdefault("kick_at", "0.02n")
     ctx.setdefault("probes", "")
     return netlist.env().get_template(f"benches/{template}").render(**ctx)
@@ -98,9 +99,10 @@ def render(template: str, **ctx) -> str:
 CODE_EDGE = 20e-12     # s, rise/fall of a code pin in the code-stepped benches
 
 
-def pwl(words: list, edges: list, vdd: float, nc: int = NC, nf: int = NF) -> dict:
+def pwl(words: list, edges: list, vdd: float, nc: int = NC, nf: int = NF, ramp: float | None = None) -> dict:
     """PWL strings for every code pin: word k from edges[k] on (edges[0] = 0), each change a
-    CODE_EDGE ramp; fine pins are active-low (cap on = 0 V)."""
+    CODE_EDGE ramp; fine pins are active-low (cap on = 0 V). ramp: the pins start at 0 V and reach
+    the first word's levels with the supply, `ramp` s after t = 0 (a deck that ramps the supply)."""
     out = {}
     for name, n, bit_of in (("cb", nc, lambda w, i: (w[0] >> i) & 1), ("fb", nf, lambda w, j: 1 - ((w[1] >> j) & 1))):
         for b in range(n):
@@ -108,7 +110,7 @@ def pwl(words: list, edges: list, vdd: float, nc: int = NC, nf: int = NF) -> dic
             for t, w in zip(edges, words):
                 v = vdd * bit_of(w, b)
                 if prev is None:
-                    pts.append(f"0 {v}")
+                    pts.append(f"0 0 {ramp:.6g} {v}" if ramp else f"0 {v}")
                 elif v != prev:
                     pts += [f"{t:.6g} {prev}", f"{t + CODE_EDGE:.6g} {v}"]
                 prev = v

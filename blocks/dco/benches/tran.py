@@ -39,6 +39,7 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
     files = [noise.write(wd / f"noise_{node}.txt", noise_rms, noise_nt, tstop, seed, k).name
              for k, node in enumerate(("outp", "outn"))] if startup else []
     text = _render(pt, sizing, dut, name, pr, words=words, startup=startup, noise_rms=f"{noise_rms:.6g}",
+                   pin_ramp=f"{RAMP:g}" if startup else None,
                    noise_nt=f"{noise_nt:g}", noise_files=files, tstop=f"{tstop:g}", tstep=f"{tstep:g}")
     sim.run_deck(text, wd, name)
     rows = []
@@ -58,7 +59,8 @@ def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float,
     name = f"steps_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
     pr = c.probes(pt.view, sizing, dut)
-    text = _render(pt, sizing, dut, name, pr, words=[words[0]], pwl=c.pwl(words, edges, pt.vdd), startup=False,
+    text = _render(pt, sizing, dut, name, pr, words=[words[0]], pwl=c.pwl(words, edges, pt.vdd, ramp=RAMP if ramp else None),
+                   startup=False,
                    ramp=f"{RAMP:g}" if ramp else "", tstep=f"{tstep:g}",
                    kick_at=f"{kick_at:g}", tstop=f"{tstop:g}")
     sim.run_deck(text, wd, name)

@@ -313,7 +313,7 @@ Measured now (`make dco`, check points, schematic / extracted R + C; `docs/dco/s
 current 1.77-2.57 / 1.79-2.60 mA (the extracted view is now within 1.3 % of the schematic: the
 tail's reference no longer shares the core's diode, whose source sat on the tail's VSS drop),
 amplitude of (31, 15) at ss 125 C 1.62 V 0.426 / 0.435 V, start-up 11.6 / 12.0 ns at ss 125 C,
-frequency settling after power-up 7.8-10.4 / 9.5-11.6 ns and after a code step <= 4.5 / 9.6 ns.
+frequency settling after power-up 8.2-10.4 / 9.5-11.6 ns and after a code step <= 4.1 / 9.6 ns.
 Band at fine 8 with the spiral at L -+ 2.88 %: bottom <= 2.0930 GHz (ss -40 C 1.98 V extracted,
 +0.33 %), top >= 2.6099 GHz (ss 125 C 1.62 V extracted, +0.38 %); the coarse unit grew 1.5 %
 (3.73 -> 3.76 um) and the fixed MiM shrank (7.95 -> 7.86 um) for that: with the old units the

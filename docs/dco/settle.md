@@ -22,6 +22,7 @@ voltage of every probed net. From A to B each must move less than its tolerance 
 | differential amplitude | 1 % | |
 | mean supply current | 1 % | |
 | every probed net's mean voltage | 2 mV | |
+| every probed net's mean, in each window | inside 0 V .. VDD, widened by 300 mV (`rails`) | not a movement: a net outside its supply is no state of the circuit |
 
 What two windows can prove: a drift with time constant tau moves a quantity by about W/tau of its
 remaining excursion between windows W apart. The benches that start from `.op` (words, sweeps) begin
@@ -29,8 +30,24 @@ with the bias and switch nodes at their DC values, so little is left to drift th
 start from a supply ramp (start-up, code steps) displace the switch nodes by ~1.3 V, and there the
 check sees the 75 ns drift at once.
 
+**A still run is not always a circuit state.** The first sign-off batch of the issue-13 second pass
+found the code-stepped deck at sf and ss, -40 C, 1.62 V (extracted) "not settled" in its power-up
+segment: the oscillator never started there, and the probed switch node dn0 sat at 2785 V. The
+deck's operating point (supply at 0 V at t = 0) was already there: its code pins started at their
+logic levels (1.62 V) while the supply was 0 V, and ngspice's Newton iteration settled on a spurious
+solution, one the kit's res_xhigh_po model makes possible: its body resistance, R (1 - bp2 + bp2
+sqrt(1 + (bq2 Efac |V|)^2)) with bp2 = -0.1228, turns negative beyond ~60 V across a 0.35 x 4 um
+bias resistor (computed from the model card). Such a node may sit perfectly still, so the movement
+checks above cannot see it. Two changes:
+- the decks that ramp the supply (start-up, code steps) ramp the code pins with it (0 V at t = 0, the
+  word's levels at the end of the 0.5 ns supply ramp), as logic on the same supply does; the two
+  points then settle, power-up 12.6 and 12.2 ns;
+- the settle proof holds every probed net's mean in both windows inside 0 V .. VDD widened by
+  `conditions.settle.rails` (300 mV): a net outside is "not settled (... outside the rails)", and
+  the row fails (`tests/test_gates.py`, `tests/test_settle.py`, just past and just inside each side).
+
 The probed nets are data of the block: `blocks/dco/params.yaml` `settle_probes` (today tail, nbias,
-dp0..4, dn0..4), named as in the schematic. In the extracted views Magic names unlabelled nets by
+ngate, pg, ncore, dp0..4, dn0..4), named as in the schematic. In the extracted views Magic names unlabelled nets by
 position (`a_43181_2700` = tail; the R + C view splits each into sub-nodes `a_43181_2700.t50`), so
 `finetank/pex.py` `match_nets` finds each by its device connections (colour refinement from the pins;
 device families: `res_xhigh_po` W=1.41 extracts as `res_xhigh_po_1p41`; fingers match m=) and probes
@@ -97,15 +114,15 @@ the frequency overshot by ~4.5 MHz when the bias came up and crept back into the
 sign-off found 14 extracted points over 20 ns (20.1-21.9 ns), three of them not settled.
 
 The circuit now (hand analysis, section 13, second pass: the tail's reference on its own branch, a
-faster core, the start-up sensing the core's diode; coarse unit 3.76 um, fine unit 0.73 um) reads,
-on 8 CPUs (`make dco`, schematic / extracted R + C):
+faster core, the start-up sensing the core's diode; coarse unit 3.76 um, fine unit 0.73 um; the code
+pins ramping with the supply in the ramped decks) reads, on 6 CPUs (`make dco`, schematic / extracted R + C):
 
 | row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
 |---|---|---|---|---|---|---|
 | core current, mA | 2.07 / 2.10 | 2.57 / 2.60 | 1.77 / 1.79 | 1.78 / 1.80 | 2.57 / 2.60 | <= 3 |
-| start-up t90, ns | 7.3 / 7.6 | 11.6 / 12.0 | 5.2 / 5.6 | 8.2 / 8.7 | 8.0 / 7.8 | <= 20 |
-| freq_settling power-up, ns | 9.9 / 11.4 | 7.8 / 9.5 | 9.3 / 10.4 | 10.2 / 11.3 | 10.4 / 11.6 | <= 20 |
-| freq_settling worst code step, ns | 3.6 / 8.5 | 4.5 / 9.3 | 3.3 / 7.3 | 4.1 / 9.6 | 3.4 / 7.1 | <= 20 |
+| start-up t90, ns | 7.3 / 7.6 | 11.6 / 12.0 | 5.2 / 5.0 | 8.2 / 8.7 | 8.0 / 8.2 | <= 20 |
+| freq_settling power-up, ns | 10.3 / 11.4 | 8.2 / 9.5 | 9.3 / 10.4 | 10.2 / 11.3 | 10.4 / 11.6 | <= 20 |
+| freq_settling worst code step, ns | 3.8 / 8.5 | 4.1 / 9.6 | 3.3 / 7.3 | 4.1 / 9.5 | 3.4 / 7.1 | <= 20 |
 | amplitude (31,15), V | 0.504 / 0.514 | 0.426 / 0.435 | 0.597 / 0.602 | 0.593 / 0.598 | 0.436 / 0.448 | >= 0.4 (ss 125 C) |
 
 The power-up settling is now set by the oscillation's own build-up and the tail's rise (the reference
