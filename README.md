@@ -193,25 +193,25 @@ is an error naming the file and the vectors it holds, never a column taken by po
 is fetched.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of c4a1de3 (2026-12-17), with an empty
-HOME and every ngspice run at one thread. This machine runs each deck about 2.7 times slower than the
-one of the previous rehearsal (the same tt schematic coarse sweep: 206 s at a7092e6 and 195 s at
-c4a1de3 here; the whole schematic stage took 293 s there and 782 s here), so the second column
-is today's and the third the previous rehearsal's (24e1f96, 2798 s in all).
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME and every ngspice run
+at one thread. The second column is e95c7f5 (2026-12-17, the issue-13 bias reference; the commit after
+it changes the ramped benches' code pins and the settle proof, not the stages), the third c4a1de3
+(earlier the same day, a machine that ran each deck ~2.7x slower than today's: the schematic stage
+took 782 s there and 630 s here), the fourth 24e1f96 (2798 s in all).
 
-| stage | s (c4a1de3) | s (24e1f96) | what runs |
-|---|---|---|---|
-| tools check, venv, unit tests, not-yet-met list, spec, brief | 27 (+ pip) | 7 (+ pip) | |
-| dco/layout (+ pex, read-back) | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 782 | 293 | schematic benches at the 5 check points |
-| dco/postsim | 6277 | 2090 | R + C extracted benches at the 5 check points |
-| dco/sizing-check | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 78 | 33 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
-| **DCO part** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min |
-| tools (pytest tool tier) | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
+| stage | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
+|---|---|---|---|---|
+| tools check, venv, unit tests, not-yet-met list, spec, brief | 18 (+ pip) | 27 (+ pip) | 7 (+ pip) | |
+| dco/layout (+ pex, read-back) | 34 | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
+| dco/sim | 630 | 782 | 293 | schematic benches at the 5 check points |
+| dco/postsim | 3717 | 6277 | 2090 | R + C extracted benches at the 5 check points |
+| dco/sizing-check | 64 | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 315 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 41 | 78 | 33 | Verilog-A view at the 6 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 178 | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
+| **DCO part** | **4983** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min |
+| tools (pytest tool tier) | 191 | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **5192** (87 min) | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the
