@@ -92,10 +92,10 @@ def stats(runs: list) -> dict:
 
 def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
     from finetank import block
-    spec = block.load("dco").spec
-    tol = spec.settle_tolerances(["freq", "amp", "idd", "node"])
-    m = spec.settle_tolerances(["rails"])["rails"].si
-    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt, tol, (-m, pt.vdd + m)) for k in range(math.ceil(n / CHUNK))]
+    from .block import rails
+    blk = block.load("dco")
+    tol = blk.spec.settle_tolerances(["freq", "amp", "idd", "node"])
+    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt, tol, rails(blk, pt.vdd)) for k in range(math.ceil(n / CHUNK))]
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
     return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,

@@ -272,7 +272,8 @@ The cell now (`blocks/dco/params.yaml` bias, netlist `templates/dco.spice.j2`, l
 
 Bias-only bench, worst over tt 27 C 1.8 V, sf 27 C 1.62 V, ss 125 C 1.62/1.98 V, ff -40 C 1.98 V,
 fs -40 C 1.62 V, tt 27 C 1.62/1.98 V (tail current within 1 % / 5 % of its final value, peak over
-final, current change from 1.62 to 1.98 V at ss 125 C):
+final, current change from 1.62 to 1.98 V at ss 125 C; the bench's MBN1 was one 4/0.5 finger and
+MSU2 4/0.5, the DCO's are 2 x 2/0.5 and 2/0.5, which fit the n band's height):
 
 | cell | 1 % | 5 % | peak | 1.62 -> 1.98 V |
 |---|---|---|---|---|

@@ -125,8 +125,9 @@ pins ramping with the supply in the ramped decks) reads, on 6 CPUs (`make dco`, 
 | freq_settling worst code step, ns | 3.8 / 8.5 | 4.1 / 9.6 | 3.3 / 7.3 | 4.1 / 9.5 | 3.4 / 7.1 | <= 20 |
 | amplitude (31,15), V | 0.504 / 0.514 | 0.426 / 0.435 | 0.597 / 0.602 | 0.593 / 0.598 | 0.436 / 0.448 | >= 0.4 (ss 125 C) |
 
-The power-up settling is now set by the oscillation's own build-up and the tail's rise (the reference
-is within 5 % of its current by ~6 ns at every check point of the bias-only bench); the worst
+The power-up settling is now set by the oscillation's own build-up and the tail's rise (in the
+bias-only bench of hand analysis section 13 the chosen reference brings the tail current within 5 %
+of its final value by 10.9 ns at the worst of its eight points, against 21.8 ns before); the worst
 extracted value is 11.6 ns, against 20.5-20.9 ns before.
 
 ## What it costs (CPU seconds, measured on 8 CPUs, `seconds` in the results)
