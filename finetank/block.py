@@ -25,11 +25,14 @@ BLOCKS = ROOT / "blocks"
 BUILD = ROOT / "build"
 
 # every block implements these (the flow calls them)
+# hooks that are data (module attributes in upper case)
+DATA_HOOKS = ("jobs", "faults", "stages", "cost", "stage_cost")
 REQUIRED_HOOKS = {
     "render": "render(blk, sizing, view) -> str: the block's subckt; view 'sim' or 'lvs'",
     "layout": "layout(blk, sizing, workdir, fault=None, **kw) -> Drawn(canvas, ref_netlist, cell)",
     "jobs": "JOBS: {bench name: fn(point, sizing) -> dict}, the benches its spec names",
     "measure": "measure(blk, point_result) -> {figure: (value, note)} from one point's bench results",
+    "cost": "COST: {bench name: fn(point, sizing) -> [finetank.budget.Deck]}, what each bench runs (CI budget)",
 }
 OPTIONAL_HOOKS = {
     "extract": "extract(blk, sizing, layout_dir, out_dir, rc=True) -> dict: simulation netlists",
@@ -40,6 +43,7 @@ OPTIONAL_HOOKS = {
     "faults": "FAULTS: list of finetank.faults.Fault",
     "datasheet": "datasheet(blk, ctx) -> list of (title, markdown) sections",
     "stages": "STAGES: extra CI stages [(name, fn(blk) -> int)] run after the benches",
+    "stage_cost": "STAGE_COST: {stage: fn(blk) -> [finetank.budget.Deck]}, what its own stages and faults run",
     "derive": "derive(blk, point_result) -> None: post-process one point (after its benches)",
 }
 
@@ -83,10 +87,10 @@ class Block:
         return self.params_path
 
     def has(self, hook: str) -> bool:
-        return hasattr(self.mod, hook if hook not in ("jobs", "faults", "stages") else hook.upper())
+        return hasattr(self.mod, hook.upper() if hook in DATA_HOOKS else hook)
 
     def hook(self, name: str):
-        attr = name.upper() if name in ("jobs", "faults", "stages") else name
+        attr = name.upper() if name in DATA_HOOKS else name
         if not hasattr(self.mod, attr):
             raise BlockError(f"{self.root / 'block.py'}: block {self.name!r} has no hook {attr!r}")
         return getattr(self.mod, attr)
@@ -120,13 +124,14 @@ def load(name_or_path: str) -> Block:
         raise BlockError(f"{root / 'block.py'}: missing (the block's hooks for the shared flow)")
     name = root.name
     mod = _import(root.resolve(), name)
-    missing = [h for h in REQUIRED_HOOKS if not hasattr(mod, h.upper() if h == "jobs" else h)]
+    missing = [h for h in REQUIRED_HOOKS if not hasattr(mod, h.upper() if h in DATA_HOOKS else h)]
     if missing:
         raise BlockError(f"{root / 'block.py'}: missing hooks {missing}: "
                          + "; ".join(REQUIRED_HOOKS[h] for h in missing))
     blk = Block(name, root.resolve(), mod)
+    from .spec import LAYOUT_BENCH, PLAN_BENCH
     unknown = sorted({b for f in blk.spec.figures.values() for b in f.benches
-                      if b not in blk.mod.JOBS and b not in ("layout",)})
+                      if b not in blk.mod.JOBS and b not in (LAYOUT_BENCH, PLAN_BENCH)})
     if unknown:
         raise BlockError(f"{root / 'spec.yaml'}: benches {unknown} named by figures have no job in "
                          f"{root / 'block.py'} JOBS ({sorted(blk.mod.JOBS)})")

@@ -17,7 +17,8 @@ import math
 import sys
 from pathlib import Path
 
-from . import block as block_mod, notmet, pvt
+from . import block as block_mod, budget, notmet, pvt
+from .spec import LAYOUT_BENCH
 from .characterise import result_path
 
 
@@ -101,7 +102,7 @@ def supply_row(blk, points: list, results: dict) -> list:
 
 def layout_rows(blk) -> list:
     spec = blk.spec
-    figs = [n for n, f in spec.figures.items() if not f.pvt]
+    figs = [n for n, f in spec.figures.items() if LAYOUT_BENCH in f.benches]
     if not figs:
         return []
     path = blk.build / "layout" / "summary.json"
@@ -141,6 +142,8 @@ def collect(blk, which: str = "check", views: list | None = None) -> list:
     points = pvt.check_set(blk.spec, views) if which == "check" else pvt.full_set(blk.spec, views)
     results, missing = load_results(blk, which, views)
     rows = pvt_rows(blk, points, results, missing) + supply_row(blk, points, results) + layout_rows(blk)
+    if which == "check":
+        rows += budget.rows(blk, row)
     if blk.has("extra_rows"):
         rows += blk.hook("extra_rows")(blk, _CheckApi)
     for r in rows:

@@ -148,10 +148,23 @@ def run_stage(name: str, fn, blk) -> tuple[bool, float]:
 
 
 def ci(blk) -> int:
+    """The short flow, stage by stage; each stage's ngspice runs are held against its plan
+    (finetank.budget: a stage that runs more than its plan counts fails)."""
+    from . import budget, sim
     t0 = time.time()
     times, failed = [], []
+    planned = budget.stage_plan(blk)
     for name, fn in ci_plan(blk):
+        mark = sim.ledger_mark()
         ok, dt = run_stage(name, fn, blk)
+        ran = sim.ledger_since(mark)
+        over = budget.over_plan(name, ran, planned.get(name, []))
+        print(f"=== stage {blk.name}/{name}: {len(ran)} ngspice decks, {sum(x for _, x in ran):.6g} ns simulated "
+              f"(plan: {sum(d.runs for d in planned.get(name, []))} decks, "
+              f"{sum(d.ns for d in planned.get(name, [])):.6g} ns)", flush=True)
+        if over:
+            print(f"=== {over}", flush=True)
+            ok = False
         times.append((name, dt))
         if not ok:
             failed.append(name)

@@ -1,7 +1,9 @@
 """Condition points (corner x temperature x supply x view) and the point sets a run holds.
 
-``check_set(spec)`` is what CI runs (the spec's check points, every view); ``full_set(spec)`` is the
-whole declared space (``make signoff``). ``held(figure, points)`` are the points of a set at which a
+``check_set(spec)`` is what CI runs (the spec's check points, every view, each bench in its short
+form); ``full_set(spec)`` is the whole declared space (``make signoff``, every bench in its full
+form). A point's ``form`` is not part of its key: the same point in CI and in sign-off names the
+same results. ``held(figure, points)`` are the points of a set at which a
 figure is held: the set intersected with the conditions the figure declares. ``benches_at(spec, p)``
 is the union of the benches of the figures held at p, so a point runs only what it is checked for.
 """
@@ -10,12 +12,20 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 
+FORMS = ("short", "full")
+
+
 @dataclass(frozen=True)
 class Point:
     corner: str = "tt"
     temp: float = 27.0
     vdd: float = 1.8
     view: str = "schematic"
+    form: str = "full"          # "short" (CI) or "full" (sign-off): which form of each bench runs
+
+    def __post_init__(self):
+        if self.form not in FORMS:
+            raise ValueError(f"point form {self.form!r} is not one of {FORMS}")
 
     @property
     def key(self) -> str:
@@ -29,19 +39,19 @@ class Point:
         return f"{self.corner} {self.temp:g} C {self.vdd:g} V {self.view}"
 
     def with_(self, **kw) -> "Point":
-        d = dict(corner=self.corner, temp=self.temp, vdd=self.vdd, view=self.view)
+        d = dict(corner=self.corner, temp=self.temp, vdd=self.vdd, view=self.view, form=self.form)
         d.update(kw)
         return Point(**d)
 
 
 def check_set(spec, views=None) -> list[Point]:
     views = views or spec.views
-    return [Point(c, float(t), float(v), view) for view in views for c, t, v in spec.check_points]
+    return [Point(c, float(t), float(v), view, "short") for view in views for c, t, v in spec.check_points]
 
 
 def full_set(spec, views=None) -> list[Point]:
     views = views or spec.views
-    return [Point(c, float(t), float(v), view) for view in views for c in spec.corners
+    return [Point(c, float(t), float(v), view, "full") for view in views for c in spec.corners
             for t in spec.temperatures for v in spec.supplies]
 
 

@@ -123,9 +123,31 @@ def prepare_dir(workdir: Path) -> Path:
 HANG_GUARD_S = 5400
 
 
+# every deck run_deck ran in this process: (run folder / name, simulated transient ns it asked for);
+# flow.ci holds each stage's share against the stage's plan (finetank.budget)
+_LEDGER: list = []
+_LEDGER_LOCK = threading.Lock()
+
+
+def ledger_mark() -> int:
+    with _LEDGER_LOCK:
+        return len(_LEDGER)
+
+
+def ledger_since(mark: int) -> list:
+    """[(deck, ns)] of the decks run since ledger_mark() returned `mark`."""
+    with _LEDGER_LOCK:
+        return list(_LEDGER[mark:])
+
+
 def run_deck(text: str, workdir: Path, name: str, timeout: float = HANG_GUARD_S) -> str:
     """Run one deck in its run folder (prepare_dir: one thread); raise SimError on a non-zero exit
-    or an ngspice error line. Every ngspice run of the project and its tests goes through here."""
+    or an ngspice error line. Every ngspice run of the project and its tests goes through here, and
+    each is counted in the ledger (its simulated ns, finetank.budget.deck_cost)."""
+    from .budget import deck_cost
+    ns = deck_cost(text)
+    with _LEDGER_LOCK:
+        _LEDGER.append((f"{workdir.name}/{name}", ns))
     prepare_dir(workdir)
     deck = workdir / f"{name}.spice"
     deck.write_text(text)

@@ -25,6 +25,9 @@ from .tech import kit_problem
 
 # bench that every block has: the layout flow (DRC, LVS, area, layout checks), held once, not per point
 LAYOUT_BENCH = "layout"
+# bench of the CI budget's figures: the CI plan, counted (finetank.budget), held once
+PLAN_BENCH = "ci_plan"
+PLAN_KINDS = ("ns", "runs")
 
 _BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 KNOWN_CORNERS = frozenset(_BASE_CORNERS) | frozenset(c + "_mm" for c in _BASE_CORNERS)
@@ -82,8 +85,8 @@ class Figure:
 
     @property
     def pvt(self) -> bool:
-        """Held per condition point (False: the layout bench, held once)."""
-        return LAYOUT_BENCH not in self.benches
+        """Held per condition point (False: the layout bench and the CI plan, held once)."""
+        return LAYOUT_BENCH not in self.benches and PLAN_BENCH not in self.benches
 
     def check(self, value: float) -> bool:
         v = float(value)
@@ -395,6 +398,9 @@ def _validate(data: Any, path: Path) -> Spec:
                 v.fail(f"{k}.bench", f"unknown bench {b!r}; known benches: {sorted(benches)}")
         fc = v.mapping(f["conditions"] if f["conditions"] is not None else {}, f"{k}.conditions")
         space, params = {}, {}
+        if PLAN_BENCH in blist:
+            _plan_conditions(v, k, fc, blist)
+            fc = {}
         for ck, cv in fc.items():
             if ck in AXES:
                 vals = v.seq(cv, f"{k}.conditions.{ck}")
@@ -434,6 +440,8 @@ def _validate(data: Any, path: Path) -> Spec:
                                   f"({settle[sq].unit}); units: {sorted(SETTLE_UNITS)}")
         if sq and not settle[sq].relative and _dim(unit) != _dim(settle[sq].unit):
             v.fail(f"{k}.settle", f"unit {unit!r} and the {sq!r} tolerance's {settle[sq].unit!r} differ in kind")
+        if PLAN_BENCH in blist:
+            fc = dict(f["conditions"])
         figures[fname] = Figure(
             name=fname, unit=unit, limit_min=lv.get("min"), limit_max=lv.get("max"),
             typ=lv.get("typ"), brief_text=btext, brief_min=bv.get("min"),
@@ -471,6 +479,24 @@ def _settle(v: _V, raw) -> dict:
 
 def _eq(a, b) -> bool:
     return b is not None and a is not None and math.isclose(a, b, rel_tol=1e-12, abs_tol=1e-12)
+
+
+def _plan_conditions(v, k: str, fc: dict, blist: list) -> None:
+    """A CI-plan figure: conditions {plan: ns, plan_views: [view, ...]} or {plan: runs}."""
+    if len(blist) > 1:
+        v.fail(f"{k}.bench", f"a {PLAN_BENCH!r} figure takes no other bench")
+    extra = set(fc) - {"plan", "plan_views"}
+    if extra:
+        v.fail(f"{k}.conditions", f"a {PLAN_BENCH!r} figure takes only plan and plan_views, not {sorted(extra)}")
+    if fc.get("plan") not in PLAN_KINDS:
+        v.fail(f"{k}.conditions.plan", f"expected one of {PLAN_KINDS}, got {fc.get('plan')!r}")
+    views = fc.get("plan_views")
+    if fc.get("plan") == "ns":
+        vals = v.seq(views, f"{k}.conditions.plan_views")
+        for i, x in enumerate(vals):
+            v.text(x, f"{k}.conditions.plan_views[{i}]")
+    elif views is not None:
+        v.fail(f"{k}.conditions.plan_views", "only a plan: ns figure names views")
 
 
 def _floor(v: _V, k: str, lim: dict, brief: dict, strict: bool) -> None:

@@ -62,8 +62,11 @@ def test_model_frequency_is_lc():
 def test_phase_noise_at_every_ac_word_uses_that_words_amplitude():
     """Leeson per .ac word: amplitude/frequency of the corner word when simulated there, else of the
     coarse sweep; at one amplitude and Q, twice the R_p is 3 dB more phase noise (P_sig = A^2 / 2 R_p)."""
-    from blocks.dco.jobs import phase_noise, AC_WORDS
-    assert {(k, 8) for k in range(32)} <= set(AC_WORDS)
+    from blocks.dco.jobs import ac_words, coarse_words, phase_noise
+    assert {(k, 8) for k in range(32)} <= set(ac_words("full"))
+    # every .ac word of a form is a word that form's coarse deck simulates (its amplitude is there)
+    for form in ("short", "full"):
+        assert set(ac_words(form)) <= set(coarse_words(form))
     words = [dict(coarse=31, fine=15, amp=0.5, freq=2.0e9)]
     sweep = [dict(coarse=k, fine=8, amp=0.4 + 0.01 * k, freq=2.6e9 - 1e7 * k) for k in range(32)]
     ac = [dict(coarse=31, fine=15, rp=350.0, q=4.0), dict(coarse=3, fine=8, rp=700.0, q=5.0),

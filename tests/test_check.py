@@ -195,6 +195,10 @@ def test_declared_pairs_are_the_points_the_check_holds(blk, tmp_path, monkeypatc
     for name, f in raw["figures"].items():
         if f["bench"] == "layout":
             continue
+        if f["bench"] == "ci_plan":        # held once, on the counted plan (tests/test_budget.py)
+            got = [r for r in rows if r["figure"] == name]
+            assert [(r["corner"], r["temp_c"], r["vdd"], r["view"]) for r in got] == [("", None, None, "CI plan")]
+            continue
         c = f.get("conditions") or {}
         corners = c.get("corners", cond["corners"])
         temps = [float(t) for t in c.get("temps", cond["temperatures"])]

@@ -18,6 +18,8 @@ CELL = "dco"
 
 JOBS = {"words": jobs.job_words, "model": jobs.job_model, "sweeps": jobs.job_sweeps,
         "startup": jobs.job_startup, "steps": jobs.job_steps, "ac": jobs.job_ac, "pushing": jobs.job_pushing}
+# what each bench runs (the CI budget, finetank.budget)
+COST = jobs.COST
 # the coarse-sweep deck holds every corner word (one code-stepped transient)
 PROVIDES = {"sweeps": ["words"]}
 # benches no figure holds, run at the first check point in the schematic view (datasheet data)
@@ -220,6 +222,9 @@ def __getattr__(name):          # FAULTS and STAGES are loaded on first use (the
     if name == "STAGES":
         from .stages import STAGES as S
         return S
+    if name == "STAGE_COST":
+        from .stages import STAGE_COST as SC
+        return SC
     if name == "datasheet":
         from .datasheet import sections
         return sections

@@ -38,12 +38,13 @@ def plot_coarse(res: dict) -> str:
 
 
 def plot_fine(res: dict) -> str:
+    from .jobs import adjacent_steps
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
     for p in res["points"].values():
         sw = p.get("sweeps")
         if sw:
-            f = [r["freq"] for r in sw["fine"]]
-            ax.plot(range(1, 16), [(a - b) / 1e6 for a, b in zip(f[:-1], f[1:])], ".-",
+            st = adjacent_steps(sw["fine"], "fine")
+            ax.plot([k + 1 for k, _ in st], [x / 1e6 for _, x in st], ".-",
                     label=f"{p['corner']} {p['temp_c']:g} C, coarse {sw['fine_code_top']}")
     return _finish(fig, ax, "fine code step k-1 -> k", "step (MHz)", "fine.png")
 
@@ -212,8 +213,10 @@ def sections(blk, img) -> list:
     push_md = "\n".join(f"- word ({x['coarse']}, {x['fine']}): {x['mhz_per_v']:.1f} MHz/V "
                         f"(f at 1.62/1.8/1.98 V: {', '.join(f'{v / 1e9:.4f}' for v in x['f'])} GHz)" for x in push) or "not run"
     lay = BUILD / "layout" / "dco.png"
-    out = [("Frequency vs coarse code (schematic)", f"![coarse]({plot_coarse(res_full)})"),
-           ("Fine-code steps at the in-band coarse code nearest 2.6 GHz (schematic)", f"![fine]({plot_fine(res_full)})"),
+    out = [("Frequency vs coarse code (schematic; CI's short form: the carry codes and codes 0-8)",
+            f"![coarse]({plot_coarse(res_full)})"),
+           ("Fine-code steps at the in-band coarse code nearest 2.6 GHz (schematic; CI's short form: the "
+            "steps between adjacent codes it reads)", f"![fine]({plot_fine(res_full)})"),
            ("Phase noise vs code (Leeson) with the w^4/R_p^3 trend (LaRocca et al., eq. 5; compared, not a pass mark)",
             f"![pn]({plot_pn(res_full)})"),
            ("Supply pushing (tt, 27 C)", push_md),

@@ -8,11 +8,12 @@ import copy
 
 import yaml
 
+from finetank.budget import Deck
 from finetank.devices import readback as rb
 from finetank.faults import Fault, Verdict, drc_verdict, layout_check_verdict, layout_fault, lvs_verdict
 from . import behav, netlist
 from .benches import common as c, tran
-from .jobs import COARSE_WORDS, RELATIVE_TSTEP, STARTUP_T, stepped
+from .jobs import RELATIVE_TSTEP, STARTUP_T, adjacent_steps, coarse_words, stepped
 
 
 def pair_third(s: dict) -> dict:
@@ -117,21 +118,25 @@ def _tt_result(blk) -> dict:
 def run_msb_half(blk, faulted: bool) -> Verdict:
     """Coarse MSB halved: coarse monotonicity fails, and the behavioural model (the intended design's
     unit capacitances, as the CI's drive bench fitted them) disagrees with the transistor frequency.
-    The control is the CI's own coarse sweep of the unfaulted design at the same point and window."""
+    The control is the CI's own coarse sweep of the unfaulted design at the same point and window;
+    the faulted sweep runs the same (short) form."""
     s = blk.sizing()
     ref = _tt_result(blk)
     if faulted:
-        pt = c.Point("tt", 27.0, blk.spec.vdd_typ)
-        rows = {(r["coarse"], r["fine"]): r for r in stepped(pt, msb_half(s), COARSE_WORDS, "_fault_msb")}
-        sweep = [rows[(k, 8)] for k in range(32)]
+        pt = c.Point("tt", 27.0, blk.spec.vdd_typ, form="short")
+        rows = stepped(pt, msb_half(s), coarse_words(pt.form), "_fault_msb")
+        sweep = [r for r in rows if r["fine"] == 8]
     else:
         sweep = ref["sweeps"]["coarse"]
-    f = [r["freq"] for r in sweep]
-    min_step = min(a - b for a, b in zip(f[:-1], f[1:])) / 1e6
+    f = {r["coarse"]: r["freq"] for r in sweep}
+    min_step = min(x for _, x in adjacent_steps(sweep, "coarse")) / 1e6
     model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(ref["model"]["cap_table"]))
     err = max(abs(model.f(k, 8) / f[k] - 1) * 100 for k in (0, 15, 16, 31))
     return _spec_verdict(blk, {"coarse_monotonic": min_step, "agreement_schematic": err},
                          "tt 27 C, coarse sweep" + ("" if faulted else " (the CI's run)"))
+
+
+FINE_STEP_WORDS = [(16, k) for k in range(4)]
 
 
 def fine_step(blk, out, faulted: bool) -> Verdict:
@@ -140,7 +145,7 @@ def fine_step(blk, out, faulted: bool) -> Verdict:
     from . import pex
     d = out / "pex"
     pex.build(blk.sizing(), out, d, rc=False)
-    rows = stepped(c.Point("tt", 27.0, blk.spec.vdd_typ, "extracted_c"), blk.sizing(), [(16, k) for k in range(4)],
+    rows = stepped(c.Point("tt", 27.0, blk.spec.vdd_typ, "extracted_c"), blk.sizing(), FINE_STEP_WORDS,
                    "_fault_fine" + ("" if faulted else "_control"), dut=d / "dco_pex_sim.spice")
     f = [r["freq"] for r in rows]
     step0, step1 = f[0] - f[1], (f[0] - f[2]) / 2
@@ -197,3 +202,16 @@ FAULTS = [
     Fault("spiral_mismatch", "spiral drawn 2 um narrower than the model cell", "spiral read-back",
           ["readback:"], run_spiral_mismatch),
 ]
+
+
+def fault_cost(blk) -> list:
+    """What the faults stage runs in ngspice (CI budget, finetank.budget): the start-up bench for
+    pair_third (faulted and control, at ss 125 C and the typical supply, with that point's .noise
+    sizing) and pair_startup_edge (faulted; its control is the CI's run), the short coarse deck for
+    msb_half (faulted; its control is the CI's run), and the fine steps of fine_drain_open (faulted
+    and control, C-only extraction)."""
+    from .jobs import coarse_words, noise_decks, stepped_ns
+    su = Deck("schematic", 2 * STARTUP_T[0] * 1e9, 1)
+    fine = Deck("extracted_c", stepped_ns(FINE_STEP_WORDS), 1)
+    return ([su, su] + noise_decks() + [su] + [Deck("schematic", stepped_ns(coarse_words("short")), 1)]
+            + [fine, fine])

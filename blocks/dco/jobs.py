@@ -4,10 +4,12 @@ from __future__ import annotations
 
 import json
 import math
+import threading
 
 import numpy as np
 
 from finetank import settle
+from finetank.budget import NO_DUT, Deck
 
 from . import behav, netlist
 from .benches import ac_tank, common as c, drive, noise, tran
@@ -21,10 +23,8 @@ MID = (16, 8)
 # resistors, the inverter and the extracted wiring, tau ~ 1.5-2 ns: within 2 mV after ~6.5 tau),
 # `fine` when only fine bits change (the MOS caps are driven directly). Each word's closing `window` is its reading and its settle proof (s).
 SWEEP_T = dict(first=20e-9, coarse=18e-9, fine=6e-9, window=5e-9, kick_at=0.02e-9)
-# the corner words in the order the stepped words deck runs them (few units switched off per step),
-# and the coarse sweep's words (every coarse code at fine 8, between the band ends)
+# the corner words in the order the stepped words deck runs them (few units switched off per step)
 WORD_ORDER = sorted(c.CORNER_WORDS)
-COARSE_WORDS = [(0, 0)] + [(k, 8) for k in range(32)] + [(31, 15)]
 # (tstop, closing window) of the start-up bench, s (see docs/dco/settle.md)
 STARTUP_T = (60e-9, 20e-9)
 # the code-stepped deck: power-up at (16, 8), then fine 8 -> 7 -> 8, coarse 16 -> 15 -> 16, and
@@ -82,35 +82,102 @@ def agree(words: list, cap_table: dict, s: dict) -> list:
     return out
 
 
+def carry_codes(bits: int, last: bool = True) -> list:
+    """The codes of a binary-weighted bank (C grows with the code) whose adjacent steps hold its
+    extreme steps in Hz, and both end codes. The step k -> k+1 of carry class j (k ends in j ones)
+    adds the same capacitance for every such k (the units add up), while |df/dC| shrinks as C grows:
+    the class's largest |step| is its first instance (2^j - 1 -> 2^j), and its smallest signed step
+    its first (a negative class) or its last (2^n - 1 - 2^j -> 2^n - 2^j; a positive class).
+    last: also the last instances (a sweep read for its smallest step)."""
+    top = 2 ** bits - 1
+    out = {0, top}
+    for j in range(bits):
+        out |= {2 ** j - 1, 2 ** j}
+        if last:
+            out |= {top - 2 ** j, top - 2 ** j + 1}
+    return sorted(out)
+
+
+# the short forms CI runs (sign-off runs every code). Coarse (read for its smallest step): the carry
+# codes, and every code from 0 to TOP_CODES[1] so that the in-band code nearest 2.6 GHz (1 to 5 at
+# the check points, a5ae3f7..64b5593) and its neighbours are measured; fine (read for its largest
+# step, the fine LSB, and its range): the first carry codes and the last code
+TOP_CODES = (0, 8)
+SHORT_COARSE = sorted(set(carry_codes(c.NC)) | set(range(TOP_CODES[0], TOP_CODES[1] + 1)))
+SHORT_FINE = carry_codes(c.NF, last=False)
+
+
+def sweep_codes(form: str) -> tuple:
+    """(coarse codes at fine 8, fine codes at the top code) of a sweep's form."""
+    if form == "full":
+        return list(range(2 ** c.NC)), list(range(2 ** c.NF))
+    if form == "short":
+        return SHORT_COARSE, SHORT_FINE
+    raise ValueError(f"unknown form {form!r}")
+
+
+def coarse_words(form: str) -> list:
+    """The coarse deck's words: the band ends around the coarse codes at fine 8."""
+    return [(0, 0)] + [(k, 8) for k in sweep_codes(form)[0]] + [(2 ** c.NC - 1, 2 ** c.NF - 1)]
+
+
+def adjacent_steps(rows: list, key: str) -> list:
+    """(code, f(code) - f(code + 1)) for every pair of adjacent codes among the rows (code: the
+    row's `key`, 'coarse' or 'fine')."""
+    f = {r[key]: r["freq"] for r in rows}
+    return [(k, f[k] - f[k + 1]) for k in sorted(f) if k + 1 in f]
+
+
+def top_code(rows: list, f_top: float = 2.6e9) -> int:
+    """The coarse code whose frequency is nearest f_top, at most the second-highest code (its next
+    code sets the coarse step). A form that does not measure that code and its neighbours cannot
+    place it: an error naming the codes it has."""
+    f = {r["coarse"]: r["freq"] for r in rows}
+    codes = sorted(f)
+    best = min(codes, key=lambda k: abs(f[k] - f_top))
+    best = min(best, 2 ** c.NC - 2)
+    need = {k for k in (best - 1, best, best + 1) if 0 <= k < 2 ** c.NC}
+    if not need <= set(codes):
+        raise ValueError(f"the top code near {f_top / 1e9:g} GHz is {best} by the measured codes, but "
+                         f"{sorted(need - set(codes))} were not measured (codes: {codes})")
+    return best
+
+
 def fine_stats(rows) -> dict:
-    ff = np.array([r["freq"] for r in rows])
-    steps = -np.diff(ff)
-    lsb = (ff[0] - ff[-1]) / 15
-    return dict(code=rows[0]["coarse"], lsb_max=float(np.max(np.abs(steps))), range=float(ff[0] - ff[-1]),
-                dnl=[float(x / lsb - 1) for x in steps])
+    """The fine sweep's steps at one coarse code: largest |step| over adjacent codes, range from code
+    0 to the last, and the DNL of each adjacent step against the mean LSB (keyed by its lower code)."""
+    steps = adjacent_steps(rows, "fine")
+    f = {r["fine"]: r["freq"] for r in rows}
+    last = max(f)
+    lsb = (f[0] - f[last]) / last
+    return dict(code=rows[0]["coarse"], lsb_max=float(max(abs(x) for _, x in steps)), range=float(f[0] - f[last]),
+                dnl={int(k): float(x / lsb - 1) for k, x in steps})
 
 
 def job_sweeps(pt, s):
-    """All 32 coarse codes (fine 8), from (0, 0) to (31, 15), then the 16 fine codes at the in-band
-    code nearest 2.6 GHz, each sweep one code-stepped transient. The coarse deck holds every corner
-    word, so it yields the corner-word bench as well (PROVIDES)."""
-    sweep = [(k, 8) for k in range(32)]
-    rows = stepped(pt, s, COARSE_WORDS, "_coarse")
+    """The coarse codes of the point's form (fine 8), between (0, 0) and (31, 15), then the fine
+    codes of its form at the in-band code nearest 2.6 GHz, each sweep one code-stepped transient.
+    The coarse deck holds every corner word, so it yields the corner-word bench as well (PROVIDES).
+    Full form (sign-off): every code; short form (CI): sweep_codes('short')."""
+    codes, fcodes = sweep_codes(pt.form)
+    rows = stepped(pt, s, coarse_words(pt.form), "_coarse")
     by = {(r["coarse"], r["fine"]): r for r in rows}
-    coarse = [by[w] for w in sweep]
+    coarse = [by[(k, 8)] for k in codes]
     words = dict(words=[by[w] for w in c.CORNER_WORDS])
-    f = np.array([r["freq"] for r in coarse])
-    top = int(np.argmin(np.abs(f - 2.6e9)))
-    top = min(top, 30)
-    fine = stepped(pt, s, [(top, k) for k in range(16)], "_fine")
-    ff = np.array([r["freq"] for r in fine])
-    steps = -np.diff(ff)
+    top = top_code(coarse)
+    fine = stepped(pt, s, [(top, k) for k in fcodes], "_fine")
+    fst = fine_stats(fine)
+    f = {r["coarse"]: r["freq"] for r in coarse}
     coarse_step = f[top] - f[top + 1]
-    return dict(_provides={"words": words}, coarse=coarse, fine=fine, fine_code_top=top, fine_lsb=float(np.max(np.abs(steps))),
-                fine_min_step=float(np.min(steps)), fine_range=float(ff[0] - ff[-1]),
-                coarse_step_at_top=float(coarse_step),
-                fine_range_steps=float((ff[0] - ff[-1]) / coarse_step),
-                coarse_min_step=float(np.min(-np.diff(f))), fine_at=[fine_stats(fine)])
+    return dict(_provides={"words": words}, form=pt.form, coarse=coarse, fine=fine, fine_code_top=top,
+                fine_lsb=fst["lsb_max"], fine_min_step=float(min(x for _, x in adjacent_steps(fine, "fine"))),
+                fine_range=fst["range"], coarse_step_at_top=float(coarse_step),
+                fine_range_steps=float(fst["range"] / coarse_step),
+                coarse_min_step=float(min(x for _, x in adjacent_steps(coarse, "coarse"))), fine_at=[fst])
+
+
+_NOISE_LOCKS: dict = {}
+_NOISE_LOCKS_LOCK = threading.Lock()
 
 
 def noise_at(pt, s) -> dict:
@@ -118,14 +185,17 @@ def noise_at(pt, s) -> dict:
     on the view (one pair device at the schematic's static bias): computed once per P/T/V and kept
     beside the sizing it was made for (the schematic and extracted start-up benches share it)."""
     f = c.BUILD / "sim" / f"noise_{pt.corner}_{pt.temp:g}C_{pt.vdd:g}V_{c.sizing_tag(s)}.json"
-    if f.exists():
-        return json.loads(f.read_text())
-    nz = noise.run(pt, s)
-    f.parent.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".{id(nz)}.tmp")
-    tmp.write_text(json.dumps(nz, default=float))
-    tmp.replace(f)
-    return nz
+    with _NOISE_LOCKS_LOCK:
+        lock = _NOISE_LOCKS.setdefault(f.name, threading.Lock())
+    with lock:                  # two benches at one P/T/V run it once
+        if f.exists():
+            return json.loads(f.read_text())
+        nz = noise.run(pt, s)
+        f.parent.mkdir(parents=True, exist_ok=True)
+        tmp = f.with_suffix(f".{id(nz)}.tmp")
+        tmp.write_text(json.dumps(nz, default=float))
+        tmp.replace(f)
+        return nz
 
 
 def job_startup(pt, s):
@@ -183,11 +253,14 @@ def job_steps(pt, s):
     return dict(words=STEP_WORDS, edges=edges, **steps_analysis(data, probes, STEP_WORDS, edges, t_end, pt.vdd))
 
 
-AC_WORDS = [(k, 8) for k in range(32)] + [(0, 0), (31, 15)]   # every coarse code, and the band ends
+def ac_words(form: str) -> list:
+    """The .ac words: the coarse codes of the form's sweep (fine 8), and the band ends (the phase
+    noise at each needs the amplitude the sweep simulated there)."""
+    return [(k, 8) for k in sweep_codes(form)[0]] + [(0, 0), (2 ** c.NC - 1, 2 ** c.NF - 1)]
 
 
 def job_ac(pt, s):
-    return ac_tank.run(pt, s, AC_WORDS)
+    return ac_tank.run(pt, s, ac_words(pt.form))
 
 
 def leeson(f0, q, rp, amp, F, df=1e6, temp_c=27.0):
@@ -221,3 +294,53 @@ def job_pushing(pt, s):
         out.append(dict(coarse=res[1.8][k]["coarse"], fine=res[1.8][k]["fine"], f=f,
                         mhz_per_v=(f[2] - f[0]) / 0.36 / 1e6))
     return out
+
+
+# ---------------------------------------------------------------- what each bench runs (CI budget)
+# finetank.budget counts the CI plan from these; flow.ci holds every stage's ngspice runs against it
+def _ns(t: float) -> float:
+    return t * 1e9
+
+
+def stepped_ns(words: list) -> float:
+    """Simulated ns of a code-stepped deck through `words` (stepped)."""
+    return _ns(sweep_ends(words)[1][-1])
+
+
+def noise_decks() -> list:
+    """noise_at's decks where it runs (once per P/T/V, the first view that starts up there): the
+    schematic's operating point, the .noise of one pair device, and the sizing's transient check."""
+    return [Deck("schematic", 0.0, 1), Deck(NO_DUT, 0.0, 1), Deck(NO_DUT, _ns(noise.TR_CHECK_T), 1)]
+
+
+def cost_words(pt, s) -> list:
+    return [Deck(pt.view, stepped_ns(WORD_ORDER), 1)]
+
+
+def cost_model(pt, s) -> list:
+    return [Deck(pt.view, _ns((len(drive.words_for_fit()) + len(drive.AMPS)) * drive.CYCLES / drive.F_DRIVE), 1)]
+
+
+def cost_sweeps(pt, s) -> list:
+    fine = sweep_codes(pt.form)[1]
+    return [Deck(pt.view, stepped_ns(coarse_words(pt.form)), 1), Deck(pt.view, stepped_ns([(0, k) for k in fine]), 1)]
+
+
+def cost_startup(pt, s) -> list:
+    return (noise_decks() if pt.view == "schematic" else []) + [Deck(pt.view, 2 * _ns(STARTUP_T[0]), 1)]
+
+
+def cost_steps(pt, s) -> list:
+    return [Deck(pt.view, _ns(step_edges(STEP_WORDS)[-1] + STEPS_T["hold"]), 1)]
+
+
+def cost_ac(pt, s) -> list:
+    return [Deck(pt.view, 0.0, 1)]
+
+
+def cost_pushing(pt, s) -> list:
+    return [Deck(pt.view, 3 * _ns(tran.TSTOP), 1) for _ in (1.62, 1.8, 1.98)]
+
+
+COST = {"words": cost_words, "model": cost_model, "sweeps": cost_sweeps, "startup": cost_startup,
+        "steps": cost_steps, "ac": cost_ac, "pushing": cost_pushing}

@@ -90,12 +90,17 @@ def stats(runs: list) -> dict:
     return out
 
 
+def chunk_sizes(n: int) -> list:
+    """Runs per chunk (one ngspice deck each) of an n-run Monte Carlo."""
+    return [min(CHUNK, n - k * CHUNK) for k in range(math.ceil(n / CHUNK))]
+
+
 def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
     from finetank import block
     from .block import rails
     blk = block.load("dco")
     tol = blk.spec.settle_tolerances(["freq", "amp", "idd", "node"])
-    chunks = [(k, min(CHUNK, n - k * CHUNK), seed + k, s, pt, tol, rails(blk, pt.vdd)) for k in range(math.ceil(n / CHUNK))]
+    chunks = [(k, m, seed + k, s, pt, tol, rails(blk, pt.vdd)) for k, m in enumerate(chunk_sizes(n))]
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
     return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 
+from finetank.budget import Deck
 from finetank.devices import readback as rb
 from . import mc, netlist, veriloga
 
@@ -26,3 +27,36 @@ def va(blk) -> int:
 
 
 STAGES = [("readback", readback, "after_pex"), ("mc30", mc30, "after_sim"), ("veriloga", va, "after_sim")]
+
+
+# ---------------------------------------------------------------- what the own stages run (CI budget)
+def _sizing_check_cost(blk) -> list:
+    from . import sizing
+    from .benches import drive
+    n = len(drive.words_for_fit())
+    return [Deck("extracted", n * drive.CYCLES / drive.F_DRIVE * 1e9, 1) for _ in sizing.BINDING]
+
+
+def _mc30_cost(blk) -> list:
+    ns = mc.timing(mc.WORDS)[1][-1] * 1e9
+    return [Deck("schematic", ns * k, 1) for k in mc.chunk_sizes(30)]
+
+
+def _veriloga_cost(blk) -> list:
+    """Per agreement point (every check point, both views): the stepped words and the noise run; the
+    pushing runs at the point that has the pushing bench."""
+    out = []
+    for view in ("schematic", "extracted"):
+        for _ in blk.spec.check_points:
+            out += [Deck("veriloga", len(veriloga.c.CORNER_WORDS) * veriloga.HOLD * 1e9, 1),
+                    Deck("veriloga", veriloga.NCYC_NOISE / veriloga.F_GUESS * 1e9, 1)]
+    return out + [Deck("veriloga", veriloga.HOLD * 1e9, 1) for _ in range(2)]
+
+
+def _faults_cost(blk) -> list:
+    from .faults import fault_cost
+    return fault_cost(blk)
+
+
+STAGE_COST = {"sizing-check": _sizing_check_cost, "mc30": _mc30_cost, "veriloga": _veriloga_cost,
+              "faults": _faults_cost}

@@ -143,7 +143,11 @@ def seg_freqs(data: np.ndarray, n: int, hold: float, frac: float = 0.5) -> list:
     return out
 
 
-def run_steps(osdi: Path, words: list, pt: c.Point, hold: float = 20e-9, tstep: float = 2e-12,
+HOLD = 20e-9            # s, each word's hold in the stepped Verilog-A deck
+F_GUESS = 2.3e9         # Hz, the noise run's length is NCYC_NOISE periods of this
+
+
+def run_steps(osdi: Path, words: list, pt: c.Point, hold: float = HOLD, tstep: float = 2e-12,
               tag: str = "steps") -> list:
     """Word sequence held `hold` each (as an ADPLL does) -> measured frequency per word."""
     return seg_freqs(_run(osdi, pt, tag, words, hold, tstep), len(words), hold)
@@ -165,8 +169,7 @@ NCYC_NOISE = 1000
 def run_noise(osdi: Path, word: tuple, pt: c.Point, pn_dbc: float, ncyc: int = NCYC_NOISE,
               tstep: float = 2e-12, nt: float = 10e-12, tag: str = "noise") -> dict:
     """Transient-noise run; period jitter -> L(1 MHz) = f0^3 sigma_T^2 / Df^2."""
-    f_guess = 2.3e9
-    tstop = ncyc / f_guess
+    tstop = ncyc / F_GUESS
     d = _run(osdi, pt, tag, [word], tstop, tstep, trnoise_rms(sf_from_leeson(pn_dbc), nt), nt)
     tz = settle.rising_crossings(d[:, 0], d[:, 1])
     per = np.diff(tz[tz > 2e-9])

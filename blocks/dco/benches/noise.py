@@ -21,6 +21,7 @@ F0 = 2.4e9
 
 
 SEED = 3         # the sizing check's own noise stream (the start-up benches use theirs)
+TR_CHECK_T = 400e-9     # s, the transient check's length (its PSD against .noise)
 
 
 def rms_for(i_n: float, nt: float = NT) -> float:
@@ -45,7 +46,7 @@ def run(pt: c.Point, s: dict, word=(16, 8)) -> dict:
     dev = sim.parse_kv(out, "DEV")[0]
     i_n = sim.parse_kv(out, "NOISE")[0]["in"]
     rms = rms_for(i_n)
-    tstop = 400e-9
+    tstop = TR_CHECK_T
     src = noise.write(wd / f"{base}_tr_src.txt", rms, NT, tstop, SEED, 0)
     sim.run_deck(c.render("noise.spice.j2", step="tran", nt=NT, tstop=tstop, noise_file=src.name,
                           tag=base + "_tr", **common), wd, base + "_tr")

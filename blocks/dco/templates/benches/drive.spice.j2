@@ -8,11 +8,13 @@ Vdd vdd 0 {{ vdd }}
 Vp outp 0 SIN({{ vdd }} {adrv/2} {{ freq }})
 Vn outn 0 SIN({{ vdd }} {-adrv/2} {{ freq }})
 .control
+* only the vectors written below are kept during the run (docs/ci-budget.md: same numbers, ~7 % less time)
 set filetype=binary
 {%- for w, a in runs %}
 * word {{ w }} amplitude {{ a }}
 alterparam adrv={{ a }}
 {{ mac.set_word(w, vdd, nc, nf) }}
+save v(vd) i(vp) i(vn)
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 write {{ tag }}_{{ loop.index0 }}.raw v(vd) i(vp) i(vn)
 destroy all

@@ -16,12 +16,14 @@ Vdd vdd 0 {{ vdd }}
 Ikick outp outn PULSE(0 {{ kick }} {{ kick_at }} 0.02n 0.02n 0.2n 1)
 {%- endif %}
 .control
+* only the vectors written below are kept during the run (docs/ci-budget.md: same numbers, ~7 % less time)
 set filetype=binary
 {%- for w in words %}
 * word {{ w }}
 {%- if not pwl %}
 {{ mac.set_word(w, vdd, nc, nf) }}
 {%- endif %}
+save v(vd) i(vdd) {{ probes }}
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 write {{ tag }}_{{ loop.index0 }}.raw v(vd) i(vdd) {{ probes }}
 echo "DONE k={{ loop.index0 }}"

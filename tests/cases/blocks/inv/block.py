@@ -5,6 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from finetank import netlist, sim
+from finetank.budget import Deck
 from finetank.block import BUILD
 from finetank.layout import checks as lchecks
 from finetank.layout import probe as lprobe
@@ -46,6 +47,8 @@ def job_dc(pt, sizing: dict) -> dict:
 
 
 JOBS = {"dc": job_dc}
+# what each bench runs (the CI budget, finetank.budget): one DC deck, no transient
+COST = {"dc": lambda pt, sizing: [Deck(pt.view, 0.0, 1)]}
 
 
 def measure(blk, p: dict) -> dict:

@@ -102,7 +102,11 @@ row of the list.
 Every figure declares the corners, temperatures, supplies and views it is held at (an axis it does
 not name: the whole axis). CI holds every figure at the spec's check points (DCO: tt 27 C 1.8 V, ss
 125 C 1.62 V, ff -40 C 1.98 V, fs -40 C 1.62 V, sf 125 C 1.98 V) in every view it names. A point runs
-exactly the benches of the figures held there. These are failing rows:
+exactly the benches of the figures held there, each in its short form (CI) or its full form
+(`make signoff`): the coarse sweep reads the carry codes of the bank and codes 0-8 instead of all 32,
+the fine sweep its first carry codes and code 15, the .ac bench the short coarse codes; the smallest
+coarse step, the top code, the fine LSB and the fine range are the full form's, shown on banks and on
+the committed full sweeps in `tests/test_short_forms.py` (docs/ci-budget.md). These are failing rows:
 - a declared point without a result, or a bench that did not run there;
 - a missing report (DRC, LVS, layout summary, Monte Carlo), which names the file and has no count.
 
@@ -192,6 +196,16 @@ precision) and `finetank.sim.read_raw` reads them by name (`RawRead`), so a miss
 is an error naming the file and the vectors it holds, never a column taken by position. Nothing else
 is fetched.
 
+## CI budget (issue 21, docs/ci-budget.md)
+Each block's share of the brief's 60 minutes is in `ci-budget.yaml` (DCO 20 min on 2 CPUs). The spec
+holds it as counted budgets: simulated transient ns per view and ngspice runs, the figures whose bench
+is `ci_plan` (DCO: schematic <= 4100 ns, extracted <= 1300 ns, decks without the transistors <= 9000
+ns, <= 120 runs). `finetank/budget.py` counts CI's plan from what each bench and stage declares (the
+block's `COST` and `STAGE_COST`); `flow.ci` parses every deck it runs and fails a stage that runs
+more than its plan; `tests/test_budget.py` holds one ns or one run past each limit as a failure. The
+DCO's plan is over its share in the schematic (8078 ns) and extracted (3974 ns) views: both rows are
+on the not-yet-met list.
+
 ## How long it takes (CI on 2 CPUs)
 Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME and every ngspice run
 at one thread. The second column is e95c7f5 (2026-12-17, the issue-13 bias reference; the commit after
@@ -219,7 +233,8 @@ sweeps, start-up, .ac and drive benches too, which adds ~470 s to the extracted 
 
 Where the time goes: the extracted R + C netlist (~2200 resistors) costs ~1 s of CPU per simulated
 ns. Every figure is read from a settled run (`docs/dco/settle.md`): the sweeps are code-stepped
-transients (coarse: 34 words, 20 ns then 18 ns per coarse step; fine: 16 words, 6 ns per step), the
+transients (coarse: 20 words in CI, 34 in sign-off, 20 ns then 18 ns per coarse step; fine: 8 words in
+CI, 16 in sign-off, 6 ns per step), the
 start-up runs 60 ns and the code-stepped settling deck 215 ns, both at a 10 ps step (they read only
 quantities relative to the same run). The hold per coarse step is set by the switch nodes, which must
 move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing). The issue-12 goal of

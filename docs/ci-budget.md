@@ -1,0 +1,121 @@
+# CI budget by count (issue 21)
+
+The brief: CI "ends within 60 minutes". The release plan (`ci-budget.yaml`) gives each block a share
+on 2 CPUs: DCO 20 min, divider 8, output path 6, frequency detector 6, second DCO 12, system bench 6
+(58 min; the unit tests, the list and the tool-marked tests take the rest). A built block keeps its
+share in its spec as budgets that are counted, never timed: simulated transient ns per view and
+ngspice runs (the figures whose bench is `ci_plan`).
+
+## How the plan is counted and held
+- Each bench declares what it runs at a point (`COST` in `blocks/dco/jobs.py`: decks of (view,
+  ns, runs), from the same word lists and hold times the bench runs). Each own stage and the faults
+  declare theirs (`STAGE_COST`, `blocks/dco/stages.py`, `faults.fault_cost`).
+- `finetank/budget.py` counts CI's plan: the check set's tasks (the same `characterise.plan` that
+  runs them) and the own stages. The spec check holds the plan figures against their limits; a
+  failing one is a row of the not-yet-met list like any figure.
+- `flow.ci` holds every stage against its plan: `sim.run_deck` parses each deck for the transient
+  time it asks ngspice for (`budget.deck_cost`: every `tran` line times its `dowhile` loops; a line
+  or loop it cannot read is an error), and a stage that runs more decks or more ns than its plan
+  fails, naming both. The first run of this plan (work tree of the commit after 64b5593) matched
+  exactly: sim 48 decks, 5960.08 ns against a plan of 48 decks, 5960.08 ns.
+- `tests/test_budget.py`: the plan one ns (one run) past each limit fails, at the limit passes; one
+  view past its limit while the others pass fails that row alone; a stage one deck or 10 ps over its
+  plan fails, 1 ps (inside the decks' 6-digit print) does not; unreadable decks and a bench without
+  a cost are errors; the shares sum to at most 60 and name every block built or listed.
+
+## The DCO's budget (20 min on 2 CPUs = 2400 CPU-s)
+CPU-s per simulated ns, measured from the per-bench seconds of `make dco` at 64b5593 (six decks at
+once on this 8-CPU machine, 2026-12-17; `build/dco/results/check/*.json`, key `seconds`):
+
+| view, bench | step | CPU-s / ns |
+|---|---|---|
+| schematic, sweeps (724 ns) | 5 ps | 0.20 |
+| schematic, code steps (215 ns) | 10 ps | 0.12 |
+| extracted R + C, sweeps (724 ns) | 5 ps | 1.27 |
+| extracted R + C, code steps (215 ns) | 10 ps | 0.70 |
+| extracted R + C, start-up (120 ns) | 10 ps | 0.58 |
+| extracted R + C, drive (33 ns, 16 operating points) | 2 ps | 2.8 |
+
+Each deck also spends ~5 s loading the kit's models. The 2400 CPU-s are split: ~300 for what is not
+ngspice (layout, DRC, LVS, extraction, the layout faults, the check, the datasheet), 700 for the
+schematic view (4100 ns at a blended 0.17), 1300 for the extracted views (1300 ns at a blended
+1.0), ~110 for the decks without the transistor circuit (Verilog-A view, noise-source checks:
+9000 ns), and the runs' start-up (at most 120 runs).
+
+## Where the plan stands (counted at this commit)
+| figure | plan | limit | |
+|---|---|---|---|
+| ci_ns_schematic | 8078 ns | 4100 ns | over: check points 3960 (5 x 792), Monte Carlo 3420, faults 698 |
+| ci_ns_extracted | 3974 ns | 1300 ns | over: check points 3852 (5 x 770), sizing check 46, C-only fault decks 76 |
+| ci_ns_behavioural | 8788 ns | 9000 ns | met |
+| ci_runs | 117 | 120 | met |
+
+Both failing rows are on the not-yet-met list (issue 21). Before the short forms the check points
+alone counted 5 x 1059 ns per view.
+
+## Short forms in CI, full forms in sign-off
+A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in `make signoff`.
+- Coarse sweep: the carry codes of the 5-bit bank and codes 0-8: 0-8, 15, 16, 23, 24, 27-31 at
+  fine 8, between (0, 0) and (31, 15): 338 ns per deck instead of 590. The step k -> k+1 of carry
+  class j adds the same capacitance for every such k, and |df/dC| falls as C grows, so the class's
+  smallest step in Hz is its first instance (2^j - 1 -> 2^j; a class whose capacitance step is
+  negative) or its last (31 - 2^j -> 32 - 2^j; positive). Codes 0-8 hold the top code (the in-band
+  code nearest 2.6 GHz, 1 to 5 at the check points) and its neighbours; a short sweep that cannot
+  place it is an error (`jobs.top_code`).
+- Fine sweep: its first carry codes and the last, 0, 1, 2, 3, 4, 7, 8, 15: 62 ns instead of 110.
+  The largest |step| of a class is its first instance whatever its sign.
+- .ac (R_p for the phase noise): the short coarse codes and the band ends.
+- Shown in `tests/test_short_forms.py`: on unit-capacitance banks (binary, and four with a class
+  negative or short) the short codes give the full form's smallest coarse step, largest fine step
+  and fine range exactly; on the full sweeps of 64b5593 at the ten CI point-views (committed,
+  `tests/cases/dco_sweeps_full_64b5593.yaml`) the short codes picked out of each give its figures
+  exactly (the smallest step is 29 -> 30 or 30 -> 31, the largest fine step 0 -> 1 or 3 -> 4); the
+  short decks of this commit's CI run give the same top code, the smallest coarse step within
+  0.007 MHz and the fine LSB within 0.0001 MHz of the full decks at the same points (schematic).
+- The code-stepped settling deck, the start-up bench, the drive bench and the Monte Carlo keep
+  their one form.
+
+## Solver options, each measured
+Extracted R + C tile, tt 27 C 1.8 V, word (16, 8), from the operating point with a kick, 5 ps step,
+one deck beside six others (so the times carry a few % of noise).
+- `save` of the written vectors only, against every vector kept (KLU both): 10 ns deck, transient
+  10.01 s against 10.72 s (-7 %); amplitude over 8-10 ns 0.6288464 V in both. Taken.
+- Tolerances and method, 30 ns deck with `save` (amplitude over 25-30 ns, f over 35 cycles, mean
+  current):
+
+| option | transient s | amplitude V | f GHz | I mA | verdict |
+|---|---|---|---|---|---|
+| KLU, `save` (the benches now) | 25.4 | 0.628381 | 2.292008 | 2.086866 | |
+| + reltol 2e-3 | 25.6 | 0.628380 | 2.292007 | 2.086874 | not taken: no gain |
+| + method gear | 30.3 | 0.627973 | 2.289088 | 2.090225 | not taken: slower, f -0.13 % |
+| + abstol 1e-10, vntol 1e-5 | 24.3 | 0.628382 | 2.292008 | 2.086866 | not taken: inside the timing noise |
+
+The benches now `save` only the vectors they write (tran, Monte Carlo, drive). Earlier, and kept:
+KLU (~3x on R + C, docs/dco/rc-extraction.md), one thread per run and one run per CPU
+(`finetank/sim.py`), binary raw files read by name. The 10 ps step of the relative benches stays as
+measured in issue 20; the sweeps keep 5 ps (10 ps moves f by -0.16 %).
+
+## A faster extracted view: measured, not in the flow yet
+On the same 30 ns deck (6 decks at once, so the times are rough):
+- **Exact node elimination** (every extraction node that is not a device terminal or a pin, with at
+  most three resistor neighbours and a time constant C/G under 0.1 ps, eliminated by the star-mesh
+  transform; its capacitance shared to its neighbours by conductance): 1925 -> 1449 nodes, 1595
+  -> 1190 capacitors; amplitude 0.628384 V, f 2.292008 GHz, I 2.086866 mA, the same as the full
+  view to 6 digits; 10 ns transient 7.8 s against 10.0 s (1.28x).
+- **Parallel fingers merged** into one device (m = N) with their drain, gate and source contact
+  resistors kept: 249 -> 54 devices (MiM units kept), 3x faster; but each finger's body terminal
+  sits on the VSS wiring that carries the tail current, and no single node stands for 22 of them:
+  tying the body terminals moved f +0.125 % (amplitude +0.37 %), the first finger's body node -0.20 %
+  (-0.8 %), a star of 10 ohm per finger +0.063 % (+0.38 %). All outside the issue's 0.05 %.
+The exact elimination is inside every limit but gains only ~25 %; it is not in the flow yet: the
+issue's check at three check points (frequency, amplitude, current, start-up against the full view)
+has not been run.
+
+## What is left
+The DCO's plan is about twice its share. Where it can come from:
+- the coarse hold (18 ns per coarse step) is set by the switch nodes' settling (tau ~1.5-2 ns
+  through the bias resistors); a faster switch-node bias is circuit work and would also shorten the
+  code-step settling;
+- the exact reduced extracted view (~25 % of the extracted time), once checked at three points;
+- the Monte Carlo's 3420 ns at 5 ps: its figures are relative (amplitude, start-up, MSB step) and
+  could take the 10 ps step if the amplitude holds within its tolerance (not measured).
