@@ -16,8 +16,8 @@ ngspice runs (the figures whose bench is `ci_plan`).
 - `flow.ci` holds every stage against its plan: `sim.run_deck` parses each deck for the transient
   time it asks ngspice for (`budget.deck_cost`: every `tran` line times its `dowhile` loops; a line
   or loop it cannot read is an error), and a stage that runs more decks or more ns than its plan
-  fails, naming both. The first run of this plan (work tree of the commit after 64b5593) matched
-  exactly: sim 48 decks, 5960.08 ns against a plan of 48 decks, 5960.08 ns.
+  fails, naming both. In `make dco` of f6c5a31 (work tree) every stage ran exactly its plan: sim 48
+  decks, 5960.08 ns; postsim 30 decks, 3852.08 ns; faults 9 decks, 1174 ns; the rest likewise.
 - `tests/test_budget.py`: the plan one ns (one run) past each limit fails, at the limit passes; one
   view past its limit while the others pass fails that row alone; a stage one deck or 10 ps over its
   plan fails, 1 ps (inside the decks' 6-digit print) does not; unreadable decks and a bench without
@@ -70,8 +70,12 @@ A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in 
   and fine range exactly; on the full sweeps of 64b5593 at the ten CI point-views (committed,
   `tests/cases/dco_sweeps_full_64b5593.yaml`) the short codes picked out of each give its figures
   exactly (the smallest step is 29 -> 30 or 30 -> 31, the largest fine step 0 -> 1 or 3 -> 4); the
-  short decks of this commit's CI run give the same top code, the smallest coarse step within
-  0.007 MHz and the fine LSB within 0.0001 MHz of the full decks at the same points (schematic).
+  short decks of f6c5a31 (`tests/cases/dco_sweeps_short.yaml`) give the same top code at all ten,
+  the smallest coarse step within 0.007 MHz (schematic) and 0.0025 MHz (extracted), the fine LSB
+  within 0.0001 / 0.018 MHz and the fine range within 0.1 % of the full decks (the test's bounds:
+  0.3 MHz, twice the settle tolerance of a frequency, and 1 %).
+- Cost at the same check points (CPU-s summed over the benches, six decks at once): extracted
+  3878 s at f6c5a31 against 6404 s at 64b5593; the schematic sweeps 67-82 s against 145-150 s.
 - The code-stepped settling deck, the start-up bench, the drive bench and the Monte Carlo keep
   their one form.
 
