@@ -11,7 +11,7 @@ export PDK ?= sky130A
 FLOW   := $(PY) -m finetank.flow
 
 .PHONY: all venv spec sizing sizing-check netlist layout drc lvs pex sim postsim check faults datasheet \
-        signoff mc300 release notmet test unit clean $(BLOCKS)
+        signoff mc300 release notmet test unit clean reduced-check $(BLOCKS)
 
 all: venv
 	@for b in $(BLOCKS); do $(FLOW) ci --block $$b || exit 1; done
@@ -31,8 +31,8 @@ spec netlist pex sizing sizing-check sim postsim check faults datasheet signoff:
 layout drc lvs: venv
 	$(FLOW) layout --block $(BLOCK)
 
-# the block's own stages (e.g. make BLOCK=dco readback | mc30 | veriloga)
-readback mc30 veriloga: venv
+# the block's own stages (e.g. make BLOCK=dco readback | mc30 | veriloga | reduced-check)
+readback mc30 veriloga reduced-check: venv
 	$(FLOW) $@ --block $(BLOCK)
 
 mc300: venv

@@ -10,6 +10,8 @@ extraction: dco_pex_sim* (C only: the view `extracted_c`) and dco_pexrc_sim* (R+
   <stem>.spice           + XL spiral_lumped on the pins (the spiral's own model)
   <stem>_nospiral.spice  spiral removed (drive bench drives outp/outn directly)
   <stem>_nopair.spice    spiral model, cross-coupled pair removed (passive tank AC bench)
+and the reduced R + C set dco_pexrcred_sim* (finetank.reduce, params.yaml reduced_view): CI's
+`extracted` view while its check against the full set holds (blocks/dco/reduced.py).
 """
 from __future__ import annotations
 
@@ -17,11 +19,13 @@ import json
 from pathlib import Path
 
 from finetank.pex import _val, base, flatten, floating_nets, r_summary, render as render_sub, same_devices
+from finetank.reduce import reduce as reduce_rc
 from . import netlist
 
 PINS = ["VDD", "VSS", "outp", "outn"] + [f"cb{i}" for i in range(5)] + [f"fb{i}" for i in range(4)]
 SPIRAL_RES = "sky130_fd_pr__res_generic_m5"
 TANK = ("outp", "outn")
+REDUCED_STEM = "dco_pexrcred_sim"       # the reduced R + C set (params.yaml reduced_view)
 
 
 def is_pair(dev) -> bool:
@@ -115,6 +119,13 @@ def build(sizing: dict, layout: Path, out: Path, rc: bool = True) -> dict:
         files[f"{stem}.spice"] = render(fl, sp_txt, spiral_halves=halves)
         files[f"{stem}_nospiral.spice"] = render(fl, None, spiral_halves=halves)
         files[f"{stem}_nopair.spice"] = render(fl, sp_txt, drop_pair=True, spiral_halves=halves)
+    if rc:                  # the reduced R + C set (finetank.reduce), CI's extracted view while it holds
+        rv = sizing["reduced_view"]
+        for v in ("", "_nospiral", "_nopair"):
+            text, st = reduce_rc(files[f"dco_pexrc_sim{v}.spice"], "dco", rv["tau_max"], rv["max_degree"])
+            files[f"{REDUCED_STEM}{v}.spice"] = text
+            if not v:
+                reduced = st
     for f, t in files.items():
         (out / f).write_text(t)
     s = summary(flat_c)
@@ -124,6 +135,7 @@ def build(sizing: dict, layout: Path, out: Path, rc: bool = True) -> dict:
         same_devices(flat, flat_c)
         if sum(map(is_pair, flat["devices"])) != sum(map(is_pair, flat_c["devices"])):
             raise ValueError("the resistance view and the C-only extraction disagree on the pair")
+        s["rc_reduced"] = reduced
         s["rc"] = {**summary(flat), "resistors": r_summary(flat, SPIRAL_RES),
                    "n_resistors": len(flat["res"]),
                    "r_pin_to_terminals_ohm": {n: r_to_terminals(flat, n) for n in ("outp", "outn", "VDD")}}

@@ -26,7 +26,14 @@ def va(blk) -> int:
     return veriloga.main([])
 
 
-STAGES = [("readback", readback, "after_pex"), ("mc30", mc30, "after_sim"), ("veriloga", va, "after_sim")]
+def reduced_check(blk) -> int:
+    from . import reduced
+    return reduced.main([])
+
+
+# (name, fn, when): after_pex / after_sim run in CI's short flow; manual only by its make target
+STAGES = [("readback", readback, "after_pex"), ("mc30", mc30, "after_sim"), ("veriloga", va, "after_sim"),
+          ("reduced-check", reduced_check, "manual")]
 
 
 # ---------------------------------------------------------------- what the own stages run (CI budget)

@@ -24,7 +24,7 @@ def run(pt: c.Point, sizing: dict, words: list, tag: str = "") -> list[dict]:
     name = f"ac_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
     text = c.render("ac_tank.spice.j2", layout_estimate=sizing.get("layout_estimate"), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
-                    dut=c.dut_path(pt.view, sizing, with_pair=False), words=words, npts=801,
+                    dut=c.dut_path(pt.view, sizing, with_pair=False, form=pt.form), words=words, npts=801,
                     fstart="1.5e9", fstop="3.5e9", tag=name)
     sim.run_deck(text, wd, name)
     rows = []

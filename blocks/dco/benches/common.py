@@ -28,10 +28,15 @@ def load_sizing(path: Path | None = None) -> dict:
 # extracted views -> simulation netlist stem (finetank.pex): the signed-off view is R + C (Magic
 # extresist on the resistance view, docs/rc-extraction.md); extracted_c is the C-only extraction
 EXTRACTED = {"extracted": "dco_pexrc_sim", "extracted_c": "dco_pex_sim"}
+# the reduced R + C set (finetank.reduce): the `extracted` view of the short form (CI) while its
+# check against the full set holds (blocks/dco/reduced.py); sign-off simulates the full set
+REDUCED = "dco_pexrcred_sim"
 
 
-def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool = True) -> Path:
-    """The DUT netlist file of a view: schematic is rendered here; extracted comes from PEX."""
+def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool = True,
+             form: str = "full") -> Path:
+    """The DUT netlist file of a view: schematic is rendered here; extracted comes from PEX (the
+    reduced R + C set for the short form while its check holds)."""
     suffix = ("" if with_spiral else "_nospiral") + ("" if with_pair else "_nopair")
     if view == "schematic":
         out = BUILD / "netlist" / f"dco_sim{suffix}_{sizing_tag(sizing)}.spice"
@@ -45,7 +50,12 @@ def dut_path(view: str, sizing: dict, with_spiral: bool = True, with_pair: bool 
             os.replace(tmp, out)
         return out
     if view in EXTRACTED:
-        p = BUILD / "pex" / f"{EXTRACTED[view]}{suffix}.spice"
+        stem = EXTRACTED[view]
+        if view == "extracted" and form == "short":
+            from ..reduced import holds
+            if holds(sizing)[0]:
+                stem = REDUCED
+        p = BUILD / "pex" / f"{stem}{suffix}.spice"
         if not p.exists():
             raise FileNotFoundError(f"{p} missing: run `make pex` first")
         return p

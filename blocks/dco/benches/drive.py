@@ -40,7 +40,7 @@ def run(pt: c.Point, sizing: dict, amp: float, words: list | None = None,
     wd = c.BUILD / "sim" / name
     tstep = 1 / (freq * PTS)
     text = c.render("drive.spice.j2", layout_estimate=sizing.get("layout_estimate"), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
-                    dut=c.dut_path(pt.view, sizing, with_spiral=False), runs=runs, amp=amp,
+                    dut=c.dut_path(pt.view, sizing, with_spiral=False, form=pt.form), runs=runs, amp=amp,
                     freq=freq, tstep=f"{tstep:.4g}", tstop=f"{CYCLES / freq:.6g}", tag=name)
     sim.run_deck(text, wd, name)
     rows = []

@@ -20,7 +20,7 @@ def _render(pt: c.Point, sizing: dict, dut, name: str, probes: dict, **kw) -> st
     kw.setdefault("ramp", f"{RAMP:g}")
     kw.setdefault("tstep", f"{TSTEP:g}")
     return c.render("tran.spice.j2", layout_estimate=sizing.get("layout_estimate"), corner=pt.corner,
-                    temp=pt.temp, vdd=pt.vdd, view=pt.view, dut=dut or c.dut_path(pt.view, sizing),
+                    temp=pt.temp, vdd=pt.vdd, view=pt.view, dut=dut,
                     kick="1m", tag=name,
                     probes=" ".join(probes.values()), **kw)
 
@@ -35,6 +35,7 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
     the run folder), the same for every word of the run."""
     name = f"{'startup' if startup else 'tran'}_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
+    dut = dut or c.dut_path(pt.view, sizing, form=pt.form)
     pr = c.probes(pt.view, sizing, dut)
     files = [noise.write(wd / f"noise_{node}.txt", noise_rms, noise_nt, tstop, seed, k).name
              for k, node in enumerate(("outp", "outn"))] if startup else []
@@ -58,6 +59,7 @@ def run_steps(pt: c.Point, words: list, edges: list, sizing: dict, tstop: float,
     per probe) and the probe labels."""
     name = f"steps_{pt.key}{tag}"
     wd = c.BUILD / "sim" / name
+    dut = dut or c.dut_path(pt.view, sizing, form=pt.form)
     pr = c.probes(pt.view, sizing, dut)
     text = _render(pt, sizing, dut, name, pr, words=[words[0]], pwl=c.pwl(words, edges, pt.vdd, ramp=RAMP if ramp else None),
                    startup=False,
