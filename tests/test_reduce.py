@@ -165,3 +165,22 @@ def test_a_record_that_does_not_hold_is_not_used(mut):
     elif mut == "words swapped":
         rec["points"]["p0"]["reduced"]["words"].reverse()
     assert judge(rec, SIZING, fp) != []
+
+
+def test_the_committed_record_holds_for_the_committed_parameters():
+    import yaml
+    from blocks.dco import reduced
+    from blocks.dco.benches import common as c
+    rec = yaml.safe_load(reduced.RECORD.read_text())
+    assert reduced.judge(rec, c.load_sizing(), None) == []
+    assert len(rec["points"]) == reduced.POINTS
+
+
+@pytest.mark.magic
+def test_ci_simulates_the_reduced_view_of_this_extraction():
+    """After the flow: the committed record was made on this very extraction (its fingerprint), so
+    CI's extracted view is the reduced set; a stale record fails here instead of slowing CI down."""
+    from blocks.dco import reduced
+    from blocks.dco.benches import common as c
+    ok, why = reduced.holds(c.load_sizing())
+    assert ok, why

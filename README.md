@@ -82,6 +82,7 @@ flow takes through spec, bench, layout, DRC, LVS and the spec check in the tool-
 | `make BLOCK=dco <stage>` | `spec`, `netlist`, `layout` (= `drc`, `lvs`), `pex`, `sim` (schematic view at the check points), `postsim` (the extracted views), `check`, `faults`, `datasheet`, and the block's own: `readback`, `mc30`, `veriloga`, `sizing-check` |
 | `make dco` / `make all` | the short flow of one block / every block (`python -m finetank.flow ci --block dco`) |
 | `make sizing BLOCK=dco` | the DCO sizing loop (Jurgo & Navickas): L from the band, C_min measured, unit caps from the ratio, f_max with every switch off, then rounds of layout + R + C extraction that back-annotate the loop; writes its proposal to `build/dco/sizing.yaml`; accepted sizes are committed as `blocks/dco/params.yaml`. CI's `sizing-check` confirms the committed sizes still meet the loop's exit criterion on the extracted tile |
+| `make reduced-check BLOCK=dco` | the reduced R + C set against the full one at three check points (corner words, start-up): writes `blocks/dco/reduced_view.yaml`, which CI needs to simulate the reduced set (docs/ci-budget.md) |
 | `make signoff BLOCK=dco` | the whole space (5 corners x 3 temperatures x 3 supplies, both views), resumable, with progress; writes `docs/dco/signoff.md` (header names the commit) |
 | `make mc300` | 300-run Monte Carlo |
 | `make notmet` | prints the not-yet-met list |
@@ -169,7 +170,9 @@ gives identical numbers (`tests/test_noise.py`); over 10 seeds t90 matches 10 tr
 
 ## Views of the DCO (files)
 - schematic: `build/dco/netlist/dco_sim.spice` (spiral as its lumped model), `dco_lvs.spice`
-- extracted R + C (signed off, `extracted`): `build/dco/pex/dco_pexrc_sim.spice`
+- extracted R + C (signed off, `extracted`): `build/dco/pex/dco_pexrc_sim.spice`; in CI (short form) the
+  reduced set `dco_pexrcred_sim.spice` (`finetank/reduce.py`: nodes with at most 4 resistor neighbours and
+  C/G <= 0.1 ps eliminated exactly), while `blocks/dco/reduced_view.yaml` holds for today's extraction
 - extracted C only (`extracted_c`): `build/dco/pex/dco_pex_sim.spice`
 - behavioural: `blocks/dco/behav.py` (Python) and the Verilog-A view (`blocks/dco/templates/dco.va.j2`,
   compiled by OpenVAF into `build/dco/va/`)
@@ -204,7 +207,9 @@ ns, <= 120 runs). `finetank/budget.py` counts CI's plan from what each bench and
 block's `COST` and `STAGE_COST`); `flow.ci` parses every deck it runs and fails a stage that runs
 more than its plan; `tests/test_budget.py` holds one ns or one run past each limit as a failure. The
 DCO's plan is over its share in the schematic (8078 ns) and extracted (3974 ns) views: both rows are
-on the not-yet-met list.
+on the not-yet-met list. Cuts so far: the short forms of the sweeps (a third of the extracted time),
+`save` of the written vectors only (~7 %), and the reduced R + C set in CI (5-25 %, inside the issue's
+numbers by three orders of magnitude).
 
 ## How long it takes (CI on 2 CPUs)
 Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME and every ngspice run

@@ -99,21 +99,32 @@ KLU (~3x on R + C, docs/dco/rc-extraction.md), one thread per run and one run pe
 (`finetank/sim.py`), binary raw files read by name. The 10 ps step of the relative benches stays as
 measured in issue 20; the sweeps keep 5 ps (10 ps moves f by -0.16 %).
 
-## A faster extracted view: measured, not in the flow yet
-On the same 30 ns deck (6 decks at once, so the times are rough):
-- **Exact node elimination** (every extraction node that is not a device terminal or a pin, with at
-  most three resistor neighbours and a time constant C/G under 0.1 ps, eliminated by the star-mesh
-  transform; its capacitance shared to its neighbours by conductance): 1925 -> 1449 nodes, 1595
-  -> 1190 capacitors; amplitude 0.628384 V, f 2.292008 GHz, I 2.086866 mA, the same as the full
-  view to 6 digits; 10 ns transient 7.8 s against 10.0 s (1.28x).
-- **Parallel fingers merged** into one device (m = N) with their drain, gate and source contact
-  resistors kept: 249 -> 54 devices (MiM units kept), 3x faster; but each finger's body terminal
-  sits on the VSS wiring that carries the tail current, and no single node stands for 22 of them:
-  tying the body terminals moved f +0.125 % (amplitude +0.37 %), the first finger's body node -0.20 %
-  (-0.8 %), a star of 10 ohm per finger +0.063 % (+0.38 %). All outside the issue's 0.05 %.
-The exact elimination is inside every limit but gains only ~25 %; it is not in the flow yet: the
-issue's check at three check points (frequency, amplitude, current, start-up against the full view)
-has not been run.
+## A faster extracted view: the reduced R + C set
+`finetank/reduce.py` eliminates every extraction node that is no pin and no terminal of a device,
+has at most `max_degree` resistor neighbours and a time constant C/G of at most `tau_max`, by the
+star-mesh transform (exact for the resistors at every frequency); the node's capacitors go to its
+neighbours in proportion to their conductances (first order in omega C/G; 0.1 ps is 0.00016 of a
+2.6 GHz period). `blocks/dco/pex.py` writes it beside the full set; the short form's `extracted`
+view simulates it while `blocks/dco/reduced_view.yaml` holds (`blocks/dco/reduced.py`): made by
+`make reduced-check` at the first three check points (corner-word deck: frequency, amplitude,
+current of all ten words; start-up bench: t90 of both words), full against reduced, it must hold
+today's reduction parameters and the fingerprint of today's full extraction (element counts, sum of
+R, sum of C), every word inside the issue's numbers (frequency 0.05 %, amplitude 1 %, current 1 %,
+start-up 0.5 ns) and less CPU time reduced than full. Otherwise CI simulates the full set and says
+so. `make signoff` always simulates the full set.
+
+Choice of `max_degree` (30 ns deck above, one deck per CPU): full 31.3 s; 3: 25.6 s (1925 -> 1457
+nodes); 4: 23.1 s (1271 nodes, 2304 resistors, 1041 capacitors); 6: 26.7 s (1096 nodes but 2626
+resistors: the fill-in costs more than the nodes save). Amplitude 0.628382-0.628384 V and f 2.292008
+GHz in all four. The check of max_degree 3 at 0c43cb0 (three points, ten words each) found the
+largest differences f 2.0e-4 %, amplitude 5.9e-3 %, current 2.9e-4 %, t90 1.6e-5 ns, and 669 CPU-s
+against 755; the committed record is max_degree 4 (below).
+
+Tried and left out: parallel fingers merged into one device (m = N) with their drain, gate and
+source contact resistors kept: 249 -> 54 devices (MiM units kept), 3x faster; but each finger's body
+terminal sits on the VSS wiring that carries the tail current, and no single node stands for 22 of
+them: tying the body terminals moved f +0.125 % (amplitude +0.37 %), the first finger's body node
+-0.20 % (-0.8 %), a star of 10 ohm per finger +0.063 % (+0.38 %); all outside 0.05 %.
 
 ## What is left
 The DCO's plan is about twice its share. Where it can come from:
