@@ -114,8 +114,12 @@ def _record():
     su = [dict(coarse=0, fine=0, t90_ns=5.0), dict(coarse=31, fine=15, t90_ns=8.0)]
     pt = {"full": dict(words=copy.deepcopy(words), startup=copy.deepcopy(su), cpu_s=100.0),
           "reduced": dict(words=copy.deepcopy(words), startup=copy.deepcopy(su), cpu_s=80.0)}
-    return {"reduced_view": {"tau_max": 1e-13, "max_degree": 3}, "fingerprint": {"resistors": 5},
+    return {"reduced_view": {"tau_max": 1e-13, "max_degree": 3}, "fingerprint": dict(FP),
+            "reduced_fingerprint": dict(FP, rc_nodes=90, resistors=4),
             "points": {f"p{k}": copy.deepcopy(pt) for k in range(3)}}
+
+
+FP = {"instances": 3, "resistors": 5, "capacitors": 2, "rc_nodes": 100}
 
 
 SIZING = {"reduced_view": {"tau_max": 1e-13, "max_degree": 3}}
@@ -123,7 +127,7 @@ SIZING = {"reduced_view": {"tau_max": 1e-13, "max_degree": 3}}
 
 def test_a_record_within_every_limit_holds():
     from blocks.dco.reduced import judge
-    assert judge(_record(), SIZING, {"resistors": 5}) == []
+    assert judge(_record(), SIZING, dict(FP)) == []
 
 
 @pytest.mark.parametrize("q,limit_pct", [("freq", 0.05), ("amp", 1.0), ("idd", 1.0)])
@@ -135,7 +139,7 @@ def test_one_word_just_past_a_limit_fails_just_inside_passes(q, limit_pct, sign,
         rec = _record()
         w = rec["points"]["p1"]["reduced"]["words"][word]
         w[q] *= 1 + sign * frac * limit_pct / 100
-        assert (judge(rec, SIZING, {"resistors": 5}) == []) is ok, (q, sign, word, frac)
+        assert (judge(rec, SIZING, dict(FP)) == []) is ok, (q, sign, word, frac)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
@@ -144,20 +148,24 @@ def test_start_up_just_past_half_a_ns_fails(sign):
     for d, ok in ((0.51, False), (0.49, True)):
         rec = _record()
         rec["points"]["p2"]["reduced"]["startup"][1]["t90_ns"] += sign * d
-        assert (judge(rec, SIZING, {"resistors": 5}) == []) is ok
+        assert (judge(rec, SIZING, dict(FP)) == []) is ok
 
 
-@pytest.mark.parametrize("mut", ["slower", "params", "fingerprint", "two points", "no start-up", "words swapped"])
+@pytest.mark.parametrize("mut", ["as many nodes", "as many elements", "other devices", "params", "fingerprint",
+                                 "two points", "no start-up", "words swapped"])
 def test_a_record_that_does_not_hold_is_not_used(mut):
     from blocks.dco.reduced import judge
-    rec, fp = _record(), {"resistors": 5}
-    if mut == "slower":
-        for p in rec["points"].values():
-            p["reduced"]["cpu_s"] = p["full"]["cpu_s"]
+    rec, fp = _record(), dict(FP)
+    if mut == "as many nodes":
+        rec["reduced_fingerprint"]["rc_nodes"] = 100
+    elif mut == "as many elements":
+        rec["reduced_fingerprint"]["resistors"] = 5
+    elif mut == "other devices":
+        rec["reduced_fingerprint"]["instances"] = 2
     elif mut == "params":
         rec["reduced_view"] = {"tau_max": 1e-12, "max_degree": 3}
     elif mut == "fingerprint":
-        fp = {"resistors": 6}
+        fp = dict(FP, resistors=6)
     elif mut == "two points":
         rec["points"].pop("p0")
     elif mut == "no start-up":

@@ -6,7 +6,8 @@ amplitude, supply current of every corner word, settled) and the start-up bench 
 start-up words) on the full and on the reduced R + C netlists, and writes blocks/dco/reduced_view.yaml
 (committed): the numbers, the CPU seconds of each, the reduction's parameters and the full
 netlist's fingerprint. `holds(sizing)` reads it: the reduction's parameters and the full netlist's
-fingerprint must be today's, every word within LIMITS, and the reduced decks faster. Anything else
+fingerprint must be today's, every word within LIMITS, and the reduced set smaller (the same devices
+on fewer nodes and fewer R and C elements: less work at every solver step, counted). Anything else
 (no record, a stale one, one number past a limit) and CI simulates the full view.
 """
 from __future__ import annotations
@@ -29,21 +30,24 @@ POINTS = 3          # the first three of the spec's check points
 
 
 def fingerprint(path: Path) -> dict:
-    """What identifies an extracted netlist's content: element counts and the sums of its R and C."""
+    """What identifies an extracted netlist's content: element counts, the sums of its R and C, and
+    the nodes of its R and C network (the size of the matrix the solver factors at every step)."""
     from finetank.reduce import value
     n = {"X": 0, "R": 0, "C": 0}
     r_sum = c_sum = 0.0
+    nodes = set()
     for ln in path.read_text().splitlines():
         t = ln.split()
         if not t or t[0][0].upper() not in n:
             continue
         n[t[0][0].upper()] += 1
         if t[0][0].upper() in "RC" and len(t) == 4:
+            nodes.update(t[1:3])
             if t[0][0].upper() == "R":
                 r_sum += value(t[3])
             else:
                 c_sum += value(t[3])
-    return {"instances": n["X"], "resistors": n["R"], "capacitors": n["C"],
+    return {"instances": n["X"], "resistors": n["R"], "capacitors": n["C"], "rc_nodes": len(nodes),
             "r_sum_ohm": float(f"{r_sum:.6g}"), "c_sum_f": float(f"{c_sum:.6g}")}
 
 
@@ -80,10 +84,16 @@ def judge(rec: dict, sizing: dict, fp_now: dict | None) -> list:
         bad.append(f"{len(pts)} points compared, {POINTS} needed")
     for k, p in pts.items():
         bad += [f"{k}: {b}" for b in compare(p["full"], p["reduced"])]
-    t_full = sum(p["full"]["cpu_s"] for p in pts.values())
-    t_red = sum(p["reduced"]["cpu_s"] for p in pts.values())
-    if not t_red < t_full:
-        bad.append(f"not faster: {t_red:.0f} CPU-s reduced against {t_full:.0f} full")
+    # faster, by count: the same devices on fewer nodes and fewer R and C elements (the wall seconds
+    # of the check's decks are recorded beside; six decks at once they move by several %)
+    f, r = rec.get("fingerprint") or {}, rec.get("reduced_fingerprint") or {}
+    try:
+        smaller = (r["instances"] == f["instances"] and r["rc_nodes"] < f["rc_nodes"]
+                   and r["resistors"] + r["capacitors"] < f["resistors"] + f["capacitors"])
+    except KeyError as e:
+        return bad + [f"record without {e} in its fingerprints"]
+    if not smaller:
+        bad.append(f"not smaller: reduced {r}, full {f}")
     return bad
 
 
@@ -142,7 +152,8 @@ def run() -> dict:
     tasks = [(p, s, d, f"_{which}") for p in pts for which, d in (("full", full), ("reduced", red))]
     res = sim.run_many(tasks, _one, "reduced-check")
     out = {"commit": commit(), "reduced_view": s["reduced_view"], "fingerprint": fingerprint(full),
-           "limits": dict(LIMITS), "cpu_s_is": "wall seconds of each comparison's two decks, one per CPU",
+           "reduced_fingerprint": fingerprint(red),
+           "limits": dict(LIMITS), "cpu_s_is": "wall seconds of each comparison's two decks, six decks at once",
            "points": {}}
     for (p, _, _, tag), r in zip(tasks, res):
         out["points"].setdefault(p.key, {})[tag[1:]] = r
