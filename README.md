@@ -212,39 +212,43 @@ on the not-yet-met list. Cuts so far: the short forms of the sweeps (a third of 
 numbers by three orders of magnitude).
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME and every ngspice run
-at one thread. The second column is e95c7f5 (2026-12-17, the issue-13 bias reference; the commit after
-it changes the ramped benches' code pins and the settle proof, not the stages), the third c4a1de3
-(earlier the same day, a machine that ran each deck ~2.7x slower than today's: the schematic stage
-took 782 s there and 630 s here), the fourth 24e1f96 (2798 s in all).
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME, every ngspice run at
+one thread and nothing else running. The first column is 6e22eeb (2026-12-17, issue 21: short forms,
+the reduced R + C set, `save` of the written vectors; `.ci/run` took 38.5 min from its first line,
+pip included); beside it what the stage ran, counted by the flow (`flow.ci` prints each stage's decks
+and simulated ns and holds them against the plan, docs/ci-budget.md). The earlier columns: e95c7f5
+(the same machine kind, before issue 21), c4a1de3 (a machine that ran each deck ~2.7x slower) and
+24e1f96.
 
-| stage | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
-|---|---|---|---|---|
-| tools check, venv, unit tests, not-yet-met list, spec, brief | 18 (+ pip) | 27 (+ pip) | 7 (+ pip) | |
-| dco/layout (+ pex, read-back) | 34 | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction |
-| dco/sim | 630 | 782 | 293 | schematic benches at the 5 check points |
-| dco/postsim | 3717 | 6277 | 2090 | R + C extracted benches at the 5 check points |
-| dco/sizing-check | 64 | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 315 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 41 | 78 | 33 | Verilog-A view at the 6 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 178 | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
-| **DCO part** | **4983** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min |
-| tools (pytest tool tier) | 191 | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **5192** (87 min) | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
+| stage | s (6e22eeb) | decks, simulated ns (6e22eeb) | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
+|---|---|---|---|---|---|---|
+| tools check, venv, unit tests, not-yet-met list, spec, brief | 15 (+ pip) | | 18 (+ pip) | 27 (+ pip) | 7 (+ pip) | |
+| dco/layout (+ pex, read-back) | 19 | 0 | 34 | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction and its reduced set |
+| dco/sim | 307 | 48, 5960 (2000 of them without the DCO) | 630 | 782 | 293 | schematic benches at the 5 check points, short forms; the .noise sizing |
+| dco/postsim | 1375 | 30, 3852 | 3717 | 6277 | 2090 | reduced R + C benches at the 5 check points, short forms |
+| dco/sizing-check | 54 | 2, 46 | 64 | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 224 | 6, 3420 | 315 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 33 | 22, 6388 | 41 | 78 | 33 | Verilog-A view at the 10 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 110 | 9, 1174 | 178 | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
+| **DCO part** | **2123** (35 min) | **117, 20840** | **4983** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min: not met yet |
+| tools (pytest tool tier) | 137 | | 191 | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2276** (38 min) | | **5192** (87 min) | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the
 sweeps, start-up, .ac and drive benches too, which adds ~470 s to the extracted stage.
 
-Where the time goes: the extracted R + C netlist (~2200 resistors) costs ~1 s of CPU per simulated
-ns. Every figure is read from a settled run (`docs/dco/settle.md`): the sweeps are code-stepped
-transients (coarse: 20 words in CI, 34 in sign-off, 20 ns then 18 ns per coarse step; fine: 8 words in
-CI, 16 in sign-off, 6 ns per step), the
+Where the time goes: the reduced R + C netlist (~1280 nodes, ~2300 resistors, 249 devices) costs
+~0.7 s of CPU per simulated ns at a 5 ps step. Every figure is read from a settled run
+(`docs/dco/settle.md`): the sweeps are code-stepped transients (coarse: 20 words in CI, 34 in
+sign-off, 20 ns then 18 ns per coarse step; fine: 8 words in CI, 16 in sign-off, 6 ns per step), the
 start-up runs 60 ns and the code-stepped settling deck 215 ns, both at a 10 ps step (they read only
 quantities relative to the same run). The hold per coarse step is set by the switch nodes, which must
-move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing). The issue-12 goal of
-25 min for the DCO was set before the settle proof; with it the extracted benches alone take ~29 min on
-2 CPUs. Earlier cuts (issue 12): the sizing loop (652 s) became a 52 s check of the committed sizes;
+move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing through the bias
+resistors; by hand analysis, docs/ci-budget.md, an off bit's loss conductance on the tank grows as
+1/R_bias, so a faster bias costs Q). Each deck spends ~3.2 s
+loading the kit's models (the FET bins are not the cost: cutting them to the used lengths saved
+0.2 s). Earlier cuts (issue 12): the sizing loop (652 s) became a 52 s check of the committed sizes;
 the noise bench runs once per P/T/V; the tool tests read the flow's outputs; LVS-judged faults skip
 DRC and the resistance view; each deck reads a model library cut to the transistors we use.
 

@@ -42,7 +42,9 @@ schematic view (4100 ns at a blended 0.17), 1300 for the extracted views (1300 n
 1.0), ~110 for the decks without the transistor circuit (Verilog-A view, noise-source checks:
 9000 ns), and the runs' start-up (at most 120 runs).
 
-## Where the plan stands (counted at this commit)
+## Where the plan stands
+Counted by `finetank/budget.py` (the same at 6e22eeb and after it) and held by the spec check:
+
 | figure | plan | limit | |
 |---|---|---|---|
 | ci_ns_schematic | 8078 ns | 4100 ns | over: check points 3960 (5 x 792), Monte Carlo 3420, faults 698 |
@@ -52,6 +54,18 @@ schematic view (4100 ns at a blended 0.17), 1300 for the extracted views (1300 n
 
 Both failing rows are on the not-yet-met list (issue 21). Before the short forms the check points
 alone counted 5 x 1059 ns per view.
+
+Measured: `taskset -c 0,1 bash .ci/run` on a clean clone of 6e22eeb, nothing else running
+(2026-12-17): green in 38.5 min. The DCO's part took 2123 s (35.4 min; 4983 s at e95c7f5): layout 19,
+schematic benches 307, reduced R + C benches 1375, sizing check 54, Monte Carlo 224, Verilog-A 33,
+check, faults and datasheet 110. Every stage ran exactly its plan (e.g. postsim 30 decks, 3852.08
+ns). Check: 119 rows pass, 12 fail, all 12 on the list (0 unlisted, 0 that now pass, 0 worse);
+faults 14 of 14 caught; unit tier 387 passed, tool tier 35 passed. The CPU seconds per bench in that
+run (2 CPUs, `seconds` in build/dco/results/check): extracted sweeps 1478 (0.74 CPU-s per ns), code
+steps 413 (0.38), start-up 236, drive 344 (2 ps step, 16 operating points: 2.1 CPU-s per ns), .ac
+89; schematic 603 in all.
+
+The DCO's part is 35 min against its 20: short by 15 min (the two failing rows above).
 
 ## Short forms in CI, full forms in sign-off
 A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in `make signoff`.
@@ -110,15 +124,24 @@ view simulates it while `blocks/dco/reduced_view.yaml` holds (`blocks/dco/reduce
 current of all ten words; start-up bench: t90 of both words), full against reduced, it must hold
 today's reduction parameters and the fingerprint of today's full extraction (element counts, sum of
 R, sum of C), every word inside the issue's numbers (frequency 0.05 %, amplitude 1 %, current 1 %,
-start-up 0.5 ns) and less CPU time reduced than full. Otherwise CI simulates the full set and says
-so. `make signoff` always simulates the full set.
+start-up 0.5 ns), and the reduced set smaller: the same devices on fewer nodes and fewer R and C
+elements, counted (the check's wall seconds, six decks at once, moved by several % between runs:
+779 against 763 s at 5d2717c, 694 against 606 s at 9691d9d, same numbers otherwise). Otherwise CI
+simulates the full set and says so, and a tool-tier test fails. `make signoff` always simulates the
+full set.
+
+The committed record (`make reduced-check` of 9691d9d, clean tree; tt 27 C 1.8 V, ss 125 C 1.62 V,
+ff -40 C 1.98 V, extracted, ten corner words and two start-up words each), largest differences:
+frequency 2.4e-4 % (limit 0.05 %), amplitude 1.9e-2 % (1 %, at ff -40 C), current 2.7e-4 % (1 %),
+t90 1.2e-5 ns (0.5 ns). Reduced set: 1278 nodes against 1932, 2309 resistors and 1048 capacitors
+against 2198 and 1602, 249 devices in both.
 
 Choice of `max_degree` (30 ns deck above, one deck per CPU): full 31.3 s; 3: 25.6 s (1925 -> 1457
 nodes); 4: 23.1 s (1271 nodes, 2304 resistors, 1041 capacitors); 6: 26.7 s (1096 nodes but 2626
 resistors: the fill-in costs more than the nodes save). Amplitude 0.628382-0.628384 V and f 2.292008
 GHz in all four. The check of max_degree 3 at 0c43cb0 (three points, ten words each) found the
 largest differences f 2.0e-4 %, amplitude 5.9e-3 %, current 2.9e-4 %, t90 1.6e-5 ns, and 669 CPU-s
-against 755; the committed record is max_degree 4 (below).
+against 755; the committed record is max_degree 4 (above).
 
 Tried and left out: parallel fingers merged into one device (m = N) with their drain, gate and
 source contact resistors kept: 249 -> 54 devices (MiM units kept), 3x faster; but each finger's body
@@ -127,10 +150,17 @@ them: tying the body terminals moved f +0.125 % (amplitude +0.37 %), the first f
 -0.20 % (-0.8 %), a star of 10 ohm per finger +0.063 % (+0.38 %); all outside 0.05 %.
 
 ## What is left
-The DCO's plan is about twice its share. Where it can come from:
-- the coarse hold (18 ns per coarse step) is set by the switch nodes' settling (tau ~1.5-2 ns
-  through the bias resistors); a faster switch-node bias is circuit work and would also shorten the
-  code-step settling;
-- the exact reduced extracted view (~25 % of the extracted time), once checked at three points;
-- the Monte Carlo's 3420 ns at 5 ps: its figures are relative (amplitude, start-up, MSB step) and
-  could take the 10 ps step if the amplitude holds within its tolerance (not measured).
+The DCO's part is 35 min against 20, its plan about twice its share in two views. Where it can come
+from (each is work of its own, not done here):
+- the coarse hold (18 ns per coarse step: 306 of the short coarse deck's 338 ns) is
+  set by the switch nodes' settling through the bias resistors (tau ~1.5-2 ns). By hand analysis an
+  off bit loads the tank with Re(Y) ~ (C_mim / (C_mim + C_x))^2 / R_bias (omega R_bias (C_mim + C_x)
+  ~ 15 >> 1), so a smaller R_bias costs Q, and the amplitude has 1 % margin in the Monte Carlo: a
+  faster bias needs another circuit (e.g. a switched low-ohm path while the code changes);
+- the drive bench: 2.1 CPU-s per simulated ns (a 2 ps step and an operating point for each of 16
+  runs): 344 CPU-s of the extracted 2560 for 33 ns; a coarser step moves the fitted capacitances,
+  so the agreement figures move (not tried);
+- the Monte Carlo's 3420 ns at 5 ps: its figures are relative (start-up, MSB step) or the amplitude;
+  the 10 ps step would move the amplitude (not measured);
+- each deck loads the kit's models in ~3.2 s (117 decks: ~370 CPU-s); the FET bins are not the cost
+  (keeping only the bins of the used lengths, 36 of 96, saved 0.2 s a deck).
