@@ -43,12 +43,16 @@ def used_fets() -> set:
 _LIB_LOCK = threading.Lock()
 
 
-def model_lib() -> Path:
+def model_lib(corner: str | None = None) -> Path:
     """The kit's combined library, read as it is except that its FET model file is cut down to the
     transistors the project uses (parsing the 2 MB file of every FET cost ~1.5 s of each deck's
     ~5 s start). Every other include is the kit's own file; the copy lives in build/models/ and is
     rebuilt when the kit or the device set changes. Same numbers as the kit's library
-    (tests/test_sim_models.py)."""
+    (tests/test_sim_models.py).
+
+    corner: a library holding only that corner's section and its mismatch variant (`<corner>_mm`):
+    ngspice reads every section's includes of a library it is pointed at, 3.2 s a deck, and 0.16 s
+    for one corner's (docs/ci-budget.md). A corner the library does not have is an error."""
     import hashlib
     kit = pdk_dir() / "libs.tech" / "combined"
     keep = used_fets()
@@ -58,7 +62,36 @@ def model_lib() -> Path:
     with _LIB_LOCK:          # benches start in threads: one of them builds the copy
         if not lib.exists():
             _cut_lib(kit, keep, out, lib)
-    return lib
+        if corner is None:
+            return lib
+        one = out / f"sky130.{corner}.lib.spice"
+        if not one.exists():
+            _corner_lib(lib, corner, one)
+    return one
+
+
+def _corner_lib(lib: Path, corner: str, one: Path) -> None:
+    """The sections `corner` and `corner`_mm (where the library has it) of `lib`, as they are."""
+    lines = lib.read_text().splitlines(True)
+    sections = {}
+    cur = None
+    for ln in lines:
+        t = ln.split()
+        if t[:1] == [".lib"] and len(t) == 2:
+            cur = t[1]
+            sections[cur] = [ln]
+        elif cur is not None:
+            sections[cur].append(ln)
+            if t[:1] == [".endl"]:
+                cur = None
+    if corner not in sections:
+        raise SimError(f"{lib}: no section {corner!r} (sections: {', '.join(sections)})")
+    text = [f"* the sections {corner} and {corner}_mm of {lib} (finetank.sim.model_lib)\n"]
+    for name in (corner, f"{corner}_mm"):
+        text += sections.get(name, [])
+    tmp = one.with_name(f"{one.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text("".join(text))
+    os.replace(tmp, one)
 
 
 def _cut_lib(kit: Path, keep: set, out: Path, lib: Path) -> None:

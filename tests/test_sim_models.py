@@ -35,4 +35,13 @@ def test_every_run_is_one_thread(tmp_path):
 def test_subset_library_matches_the_kit(corner, tmp_path):
     a = op_current(sim.kit_lib(), corner, tmp_path, "kit")
     b = op_current(sim.model_lib(), corner, tmp_path, "subset")
-    assert a != 0 and a == b, (a, b)
+    c = op_current(sim.model_lib(corner.removesuffix("_mm")), corner, tmp_path, "one_corner")
+    assert a != 0 and a == b == c, (a, b, c)
+
+
+def test_one_corner_library_holds_that_corner_and_its_mismatch_only():
+    lib = sim.model_lib("ff")
+    secs = [ln.split()[1] for ln in lib.read_text().splitlines() if ln.split()[:1] == [".lib"]]
+    assert secs == ["ff", "ff_mm"]
+    with pytest.raises(sim.SimError, match="no section"):
+        sim.model_lib("nokit_corner")

@@ -95,7 +95,7 @@ def sizing_tag(sizing: dict) -> str:
 
 
 def render(template: str, **ctx) -> str:
-    ctx.setdefault("lib", str(sim.model_lib()))
+    ctx.setdefault("lib", str(sim.model_lib(ctx.get("corner"))))
     ctx.setdefault("nc", NC)
     ctx.setdefault("nf", NF)
     ctx.setdefault("layout_estimate", None)

@@ -38,7 +38,7 @@ def job_dc(pt, sizing: dict) -> dict:
     dut = wd / "inv.spice"
     dut.write_text(render(None, sizing, "sim"))
     deck = _env().get_template("benches/dc.spice.j2").render(
-        lib=sim.model_lib(), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
+        lib=sim.model_lib(pt.corner), corner=pt.corner, temp=pt.temp, vdd=pt.vdd, view=pt.view,
         dut=dut.name, step=0.001)
     rows = sim.parse_kv(sim.run_deck(deck, wd, "dc", timeout=120), "INV")
     if len(rows) != 1:
