@@ -213,26 +213,27 @@ numbers by three orders of magnitude).
 
 ## How long it takes (CI on 2 CPUs)
 Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME, every ngspice run at
-one thread and nothing else running. The first column is 6e22eeb (2026-12-17, issue 21: short forms,
-the reduced R + C set, `save` of the written vectors; `.ci/run` took 38.5 min from its first line,
-pip included); beside it what the stage ran, counted by the flow (`flow.ci` prints each stage's decks
-and simulated ns and holds them against the plan, docs/ci-budget.md). The earlier columns: e95c7f5
-(the same machine kind, before issue 21), c4a1de3 (a machine that ran each deck ~2.7x slower) and
-24e1f96.
+one thread and nothing else running. The first column is 243af58 (2026-12-17, issue 21: short forms,
+the reduced R + C set, `save` of the written vectors, a model library per corner; `.ci/run` took 39
+min from its first line, pip included); beside it what each stage ran, counted by the flow (`flow.ci`
+prints each stage's decks and simulated ns and holds them against the plan, docs/ci-budget.md). Then
+6e22eeb (the same code but the library per corner, 38.5 min; the two differ by the machine's
+run-to-run spread: the same extracted sweeps took 1478 CPU-s there and 1697 here), e95c7f5 (the same
+machine kind, before issue 21), c4a1de3 (a machine that ran each deck ~2.7x slower) and 24e1f96.
 
-| stage | s (6e22eeb) | decks, simulated ns (6e22eeb) | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
-|---|---|---|---|---|---|---|
-| tools check, venv, unit tests, not-yet-met list, spec, brief | 15 (+ pip) | | 18 (+ pip) | 27 (+ pip) | 7 (+ pip) | |
-| dco/layout (+ pex, read-back) | 19 | 0 | 34 | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction and its reduced set |
-| dco/sim | 307 | 48, 5960 (2000 of them without the DCO) | 630 | 782 | 293 | schematic benches at the 5 check points, short forms; the .noise sizing |
-| dco/postsim | 1375 | 30, 3852 | 3717 | 6277 | 2090 | reduced R + C benches at the 5 check points, short forms |
-| dco/sizing-check | 54 | 2, 46 | 64 | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 224 | 6, 3420 | 315 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 33 | 22, 6388 | 41 | 78 | 33 | Verilog-A view at the 10 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 110 | 9, 1174 | 178 | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
-| **DCO part** | **2123** (35 min) | **117, 20840** | **4983** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min: not met yet |
-| tools (pytest tool tier) | 137 | | 191 | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **2276** (38 min) | | **5192** (87 min) | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
+| stage | s (243af58) | decks, simulated ns | s (6e22eeb) | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
+|---|---|---|---|---|---|---|---|
+| tools check, venv, unit tests, not-yet-met list, spec, brief | 17 (+ pip) | | 15 (+ pip) | 18 (+ pip) | 27 (+ pip) | 7 (+ pip) | |
+| dco/layout (+ pex, read-back) | 20 | 0 | 19 | 34 | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction and its reduced set |
+| dco/sim | 262 | 48, 5960 (2000 of them without the DCO) | 307 | 630 | 782 | 293 | schematic benches at the 5 check points, short forms; the .noise sizing |
+| dco/postsim | 1385 | 30, 3852 | 1375 | 3717 | 6277 | 2090 | reduced R + C benches at the 5 check points, short forms |
+| dco/sizing-check | 57 | 2, 46 | 54 | 64 | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 251 | 6, 3420 | 224 | 315 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 37 | 22, 6388 | 33 | 41 | 78 | 33 | Verilog-A view at the 10 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 137 | 9, 1174 | 110 | 178 | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
+| **DCO part** | **2150** (36 min) | **117, 20840** | **2123** | **4983** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min: not met yet |
+| tools (pytest tool tier) | 133 | | 137 | 191 | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2303** (38 min) | | **2276** | **5192** (87 min) | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the
@@ -246,9 +247,9 @@ start-up runs 60 ns and the code-stepped settling deck 215 ns, both at a 10 ps s
 quantities relative to the same run). The hold per coarse step is set by the switch nodes, which must
 move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing through the bias
 resistors; by hand analysis, docs/ci-budget.md, an off bit's loss conductance on the tank grows as
-1/R_bias, so a faster bias costs Q). Each deck spends ~3.2 s
-loading the kit's models (the FET bins are not the cost: cutting them to the used lengths saved
-0.2 s). Earlier cuts (issue 12): the sizing loop (652 s) became a 52 s check of the committed sizes;
+1/R_bias, so a faster bias costs Q). Each deck reads a library of its own corner (its section and the
+_mm variant, `sim.model_lib(corner)`): pointed at the whole library, ngspice read every section's
+includes, 3.35 s a deck; one corner's take 0.16 s, with the same numbers. Earlier cuts (issue 12): the sizing loop (652 s) became a 52 s check of the committed sizes;
 the noise bench runs once per P/T/V; the tool tests read the flow's outputs; LVS-judged faults skip
 DRC and the resistance view; each deck reads a model library cut to the transistors we use.
 

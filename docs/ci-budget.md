@@ -36,7 +36,7 @@ once on this 8-CPU machine, 2026-12-17; `build/dco/results/check/*.json`, key `s
 | extracted R + C, start-up (120 ns) | 10 ps | 0.58 |
 | extracted R + C, drive (33 ns, 16 operating points) | 2 ps | 2.8 |
 
-Each deck also spends ~5 s loading the kit's models. The 2400 CPU-s are split: ~300 for what is not
+Each deck also spent ~3-5 s loading the kit's models (now 0.16 s: below). The 2400 CPU-s are split: ~300 for what is not
 ngspice (layout, DRC, LVS, extraction, the layout faults, the check, the datasheet), 700 for the
 schematic view (4100 ns at a blended 0.17), 1300 for the extracted views (1300 ns at a blended
 1.0), ~110 for the decks without the transistor circuit (Verilog-A view, noise-source checks:
@@ -55,17 +55,21 @@ Counted by `finetank/budget.py` (the same at 6e22eeb and after it) and held by t
 Both failing rows are on the not-yet-met list (issue 21). Before the short forms the check points
 alone counted 5 x 1059 ns per view.
 
-Measured: `taskset -c 0,1 bash .ci/run` on a clean clone of 6e22eeb, nothing else running
-(2026-12-17): green in 38.5 min. The DCO's part took 2123 s (35.4 min; 4983 s at e95c7f5): layout 19,
-schematic benches 307, reduced R + C benches 1375, sizing check 54, Monte Carlo 224, Verilog-A 33,
-check, faults and datasheet 110. Every stage ran exactly its plan (e.g. postsim 30 decks, 3852.08
-ns). Check: 119 rows pass, 12 fail, all 12 on the list (0 unlisted, 0 that now pass, 0 worse);
-faults 14 of 14 caught; unit tier 387 passed, tool tier 35 passed. The CPU seconds per bench in that
-run (2 CPUs, `seconds` in build/dco/results/check): extracted sweeps 1478 (0.74 CPU-s per ns), code
-steps 413 (0.38), start-up 236, drive 344 (2 ps step, 16 operating points: 2.1 CPU-s per ns), .ac
-89; schematic 603 in all.
+Measured: `taskset -c 0,1 bash .ci/run` on a clean clone, nothing else running (2026-12-17):
+- 243af58 (with the per-corner model library): green in 39 min. The DCO's part took 2150 s (35.8
+  min; 4983 s at e95c7f5): layout 20, schematic benches 262, reduced R + C benches 1385, sizing check
+  57, Monte Carlo 251, Verilog-A 37, check, faults and datasheet 137. Every stage ran exactly its
+  plan (e.g. postsim 30 decks, 3852.08 ns). Check: 119 rows pass, 12 fail, all 12 on the list (0
+  unlisted, 0 that now pass, 0 worse); faults 14 of 14 caught; unit tier 387 passed, tool tier 36.
+- 6e22eeb (before the per-corner library): green in 38.5 min, the DCO's part 2123 s (postsim 1375).
+  The two runs differ by the machine's spread more than by the library: the same extracted sweeps
+  took 1478 CPU-s in the first and 1697 in the second, while the short decks that are mostly loading
+  fell (schematic start-up 101 -> 58 CPU-s, .ac 35 -> 16).
+- CPU seconds per bench at 243af58 (2 CPUs, `seconds` in build/dco/results/check): extracted sweeps
+  1697 (0.85 CPU-s per ns), code steps 433 (0.40), start-up 191, drive 348 (2 ps step, 16 operating
+  points: 2.1 CPU-s per ns), .ac 88; schematic 521 in all.
 
-The DCO's part is 35 min against its 20: short by 15 min (the two failing rows above).
+The DCO's part is ~36 min against its 20: short by ~16 min (the two failing rows above).
 
 ## Short forms in CI, full forms in sign-off
 A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in `make signoff`.
@@ -150,7 +154,7 @@ them: tying the body terminals moved f +0.125 % (amplitude +0.37 %), the first f
 -0.20 % (-0.8 %), a star of 10 ohm per finger +0.063 % (+0.38 %); all outside 0.05 %.
 
 ## What is left
-The DCO's part is 35 min against 20, its plan about twice its share in two views. Where it can come
+The DCO's part is ~36 min against 20, its plan about twice its share in two views. Where it can come
 from (each is work of its own, not done here):
 - the coarse hold (18 ns per coarse step: 306 of the short coarse deck's 338 ns) is
   set by the switch nodes' settling through the bias resistors (tau ~1.5-2 ns). By hand analysis an
@@ -162,5 +166,8 @@ from (each is work of its own, not done here):
   so the agreement figures move (not tried);
 - the Monte Carlo's 3420 ns at 5 ps: its figures are relative (start-up, MSB step) or the amplitude;
   the 10 ps step would move the amplitude (not measured);
-- each deck loads the kit's models in ~3.2 s (117 decks: ~370 CPU-s); the FET bins are not the cost
-  (keeping only the bins of the used lengths, 36 of 96, saved 0.2 s a deck).
+- done at 243af58: each deck read the kit's whole library (every corner's section and includes),
+  3.35 s a deck; a library of the deck's own corner (its section and the _mm variant) loads in 0.16
+  s with the same numbers (an nfet's operating current -4.67987e-05 A both ways; the code-stepped deck
+  and the drive bench at tt 27 C 1.8 V bit-identical). Cutting the FET bins to the used lengths (36
+  of 96) had saved 0.2 s only.
