@@ -63,7 +63,7 @@ Measured: `taskset -c 0,1 bash .ci/run` on a clean clone, nothing else running (
   unlisted, 0 that now pass, 0 worse); faults 14 of 14 caught; unit tier 387 passed, tool tier 36.
 - 6e22eeb (before the per-corner library): green in 38.5 min, the DCO's part 2123 s (postsim 1375).
   The two runs differ by the machine's spread more than by the library: the same extracted sweeps
-  took 1478 CPU-s in the first and 1697 in the second, while the short decks that are mostly loading
+  took 1478 CPU-s at 6e22eeb and 1697 at 243af58, while the short decks that are mostly loading
   fell (schematic start-up 101 -> 58 CPU-s, .ac 35 -> 16).
 - CPU seconds per bench at 243af58 (2 CPUs, `seconds` in build/dco/results/check): extracted sweeps
   1697 (0.85 CPU-s per ns), code steps 433 (0.40), start-up 191, drive 348 (2 ps step, 16 operating
