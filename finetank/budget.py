@@ -121,7 +121,11 @@ def figure_value(fig, counted: dict) -> float:
         views = fig.conditions.get("plan_views")
         if not views:
             raise PlanError(f"figure {fig.name}: conditions.plan_views missing (the views whose ns it counts)")
-        return sum(counted.get(v, (0.0, 0))[0] for v in views)
+        lack = [v for v in views if v not in counted]
+        if lack:                # a misspelt view would count 0 ns and pass: an error instead
+            raise PlanError(f"figure {fig.name}: conditions.plan_views {lack} run nothing in the plan "
+                            f"(its views: {sorted(k for k in counted if k != 'all')})")
+        return sum(counted[v][0] for v in views)
     if what == "runs":
         return float(counted["all"][1])
     raise PlanError(f"figure {fig.name}: conditions.plan must be 'ns' or 'runs', got {what!r}")
@@ -133,6 +137,11 @@ def rows(blk, row) -> list:
     if not figs:
         return []
     counted = plan(blk)
+    ns_views = {v for n in figs for v in (blk.spec.figures[n].conditions.get("plan_views") or [])}
+    loose = sorted(k for k in counted if k != "all" and k not in ns_views)
+    if loose:                   # a view no budget figure counts would escape the budget
+        raise PlanError(f"{blk.spec.path}: the plan simulates in {loose}, which no ci_plan figure's "
+                        f"plan_views counts")
     out = []
     for n in figs:
         f = blk.spec.figures[n]

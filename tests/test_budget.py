@@ -198,3 +198,25 @@ def test_release_plan_shares_fit_the_brief_and_name_every_block():
 def test_no_ns_count_is_nan(dco):
     for view, (ns, runs) in budget.plan(dco).items():
         assert not math.isnan(ns) and ns >= 0 and runs >= 0, view
+
+
+def test_a_view_misspelt_or_left_out_is_an_error_not_a_zero(dco, monkeypatch):
+    """A plan_view the plan does not run would count 0 ns; a view the plan runs that no figure
+    counts would escape the budget: both are errors."""
+    import dataclasses
+    f = dco.spec.figures["ci_ns_extracted"]
+    f = dataclasses.replace(f, conditions=dict(f.conditions, plan_views=["extracted", "extracted-c"]))
+    with pytest.raises(PlanError, match="extracted-c"):
+        budget.figure_value(f, budget.plan(dco))
+    figs = dict(dco.spec.figures)
+    g = figs["ci_ns_behavioural"]
+    figs["ci_ns_behavioural"] = dataclasses.replace(g, conditions=dict(g.conditions, plan_views=["veriloga"]))
+
+    class Cut:                  # the DCO with that one figure changed
+        spec = dataclasses.replace(dco.spec, figures=figs)
+
+        def __getattr__(self, k):
+            return getattr(dco, k)
+    with pytest.raises(PlanError, match="no DUT"):
+        budget.rows(Cut(), check.row)
+    assert budget.rows(dco, check.row)          # the committed spec counts every view
