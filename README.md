@@ -220,6 +220,9 @@ prints each stage's decks and simulated ns and holds them against the plan, docs
 6e22eeb (the same code but the library per corner, 38.5 min; the two differ by the machine's
 run-to-run spread: the same extracted sweeps took 1478 CPU-s there and 1697 here), e95c7f5 (the same
 machine kind, before issue 21), c4a1de3 (a machine that ran each deck ~2.7x slower) and 24e1f96.
+A third rehearsal, of 170d641 (243af58's decks; the commit after it adds two errors to the budget
+check), was green in 45 min: DCO part 2509 s, postsim 1666 s, the same extracted sweeps 1873 CPU-s.
+Three runs of the same decks took 2123, 2150 and 2509 s: the machine's spread is ~20 %.
 
 | stage | s (243af58) | decks, simulated ns | s (6e22eeb) | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
 |---|---|---|---|---|---|---|---|

@@ -65,11 +65,15 @@ Measured: `taskset -c 0,1 bash .ci/run` on a clean clone, nothing else running (
   The two runs differ by the machine's spread more than by the library: the same extracted sweeps
   took 1478 CPU-s at 6e22eeb and 1697 at 243af58, while the short decks that are mostly loading
   fell (schematic start-up 101 -> 58 CPU-s, .ac 35 -> 16).
+- 170d641 (243af58's decks; two errors added to the budget check): green in 45 min, the DCO's
+  part 2509 s (postsim 1666, Monte Carlo 289, faults 136), the same extracted sweeps 1873 CPU-s.
+  Three runs of the same decks: 2123, 2150, 2509 s; the machine's spread is ~20 %, the more so late
+  in the day.
 - CPU seconds per bench at 243af58 (2 CPUs, `seconds` in build/dco/results/check): extracted sweeps
   1697 (0.85 CPU-s per ns), code steps 433 (0.40), start-up 191, drive 348 (2 ps step, 16 operating
   points: 2.1 CPU-s per ns), .ac 88; schematic 521 in all.
 
-The DCO's part is ~36 min against its 20: short by ~16 min (the two failing rows above).
+The DCO's part is 35-42 min against its 20: short by 15-22 min (the two failing rows above).
 
 ## Short forms in CI, full forms in sign-off
 A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in `make signoff`.
@@ -154,7 +158,7 @@ them: tying the body terminals moved f +0.125 % (amplitude +0.37 %), the first f
 -0.20 % (-0.8 %), a star of 10 ohm per finger +0.063 % (+0.38 %); all outside 0.05 %.
 
 ## What is left
-The DCO's part is ~36 min against 20, its plan about twice its share in two views. Where it can come
+The DCO's part is 35-42 min against 20, its plan about twice its share in two views. Where it can come
 from (each is work of its own, not done here):
 - the coarse hold (18 ns per coarse step: 306 of the short coarse deck's 338 ns) is
   set by the switch nodes' settling through the bias resistors (tau ~1.5-2 ns). By hand analysis an
