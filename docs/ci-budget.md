@@ -165,6 +165,19 @@ from (each is work of its own, not done here):
   off bit loads the tank with Re(Y) ~ (C_mim / (C_mim + C_x))^2 / R_bias (omega R_bias (C_mim + C_x)
   ~ 15 >> 1), so a smaller R_bias costs Q, and the amplitude has 1 % margin in the Monte Carlo: a
   faster bias needs another circuit (e.g. a switched low-ohm path while the code changes);
+  - tried on c36a12f (schematic, tt 27 C 1.8 V, the short coarse deck's 20 words in another order,
+    with a one-off script that was not kept): the words in five chains in which each step only
+    switches units on ([2, 6, 30], [4, 5, 7, 23], [8, 28, 29], [16, 24, 27], then (0, 0), (0, 8),
+    1, 3, 15, 31, (31, 15)), 18 ns after a step that switches a unit off and a shorter hold after one
+    that only switches units on. A unit switched on does not settle faster: both its switch nodes
+    go to 0 V through the same bias resistors (the switch joins dp to dn, and nothing else pulls
+    them down). The switch nodes still moved 226-309 mV per window with 6 ns holds, 31-62 mV with
+    8 ns, 2.1-5.1 mV with 11 and 12 ns (not settled), and settled with 13 ns: 273 ns of transient
+    against 338 ns (-19 %), the same frequencies within 0.01 MHz. Not taken: the gain is a fifth of
+    one deck in the schematic view, and the extracted wiring's time constants were not measured.
+    A pull-down device from each switch node to VSS, on with the unit, would make the on-step fast
+    (then 4 holds of 18 ns and 13 short ones); that is a change to the circuit and the tiles, left
+    for the two new cores (issues 34 and 35);
 - the drive bench: 2.1 CPU-s per simulated ns (a 2 ps step and an operating point for each of 16
   runs): 344 CPU-s of the extracted 2560 for 33 ns; a coarser step moves the fitted capacitances,
   so the agreement figures move (not tried);
