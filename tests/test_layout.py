@@ -184,8 +184,16 @@ def _capm_min_gap(gds: Path) -> float:
     return round(min(gaps), 4)
 
 
+def _fault_dir(name: str) -> Path:
+    """A planted fault's layout output: the faults stage runs the layout flow in a patched copy of
+    the sources (build/dco/faults/NAME/tree), whose build folder holds it; before that stage wrote
+    copies, the flow wrote build/dco/faults/NAME itself."""
+    d = ROOT / "build" / "dco" / "faults" / name
+    return d / "tree" / "build" / "dco" / "layout" if (d / "tree").exists() else d
+
+
 def _fault_summary(name: str) -> dict:
-    p = ROOT / "build" / "dco" / "faults" / name / "summary.json"
+    p = _fault_dir(name) / "summary.json"
     if not p.exists():
         pytest.fail(f"{p} missing: run `make faults BLOCK=dco`")
     return json.loads(p.read_text())
@@ -193,23 +201,33 @@ def _fault_summary(name: str) -> dict:
 
 @pytest.mark.magic
 @pytest.mark.klayout
-def test_mim_spacing_one_grid_step_under_the_rule_and_at_it(tmp_path):
+def test_mim_spacing_one_grid_step_under_the_rule_and_at_it():
     """mim_spacing_edge draws two MiM plates 5 nm under capm.2a and nothing else wrong: both DRC tools
-    flag that rule and only it. The same two plates drawn exactly at the rule are DRC clean."""
-    from finetank import block, tech
-    from finetank.layout import flow
+    flag that rule and only it. The same two plates drawn exactly at the rule (mim_at_rule, the faults
+    stage's case just inside the rule) are DRC clean."""
+    from finetank import tech
     rule = tech.rules()["capm_s"]
     s = _fault_summary("mim_spacing_edge")
-    assert _capm_min_gap(ROOT / "build" / "dco" / "faults" / "mim_spacing_edge" / "dco.gds") == \
+    assert _capm_min_gap(_fault_dir("mim_spacing_edge") / "dco.gds") == \
         pytest.approx(rule - tech.GRID, abs=1e-4)
     assert s["drc_klayout_rules"] == {"capm.2a": 1}
     assert list(s["drc_magic_rules"]) and all("capm.2a" in k for k in s["drc_magic_rules"])
     assert _capm_min_gap(BUILD / "dco.gds") > rule                  # the design itself
-    blk = block.load("dco")
-    at = flow.main_flow(blk, blk.sizing_path(), tmp_path, fault="mim_at_rule", log=lambda m: None, rc=False)
-    assert _capm_min_gap(tmp_path / "dco.gds") == pytest.approx(rule, abs=1e-4)
+    at = _fault_summary("mim_at_rule")
+    assert _capm_min_gap(_fault_dir("mim_at_rule") / "dco.gds") == pytest.approx(rule, abs=1e-4)
     assert at["drc_magic"] == 0 and at["drc_klayout"] == 0, (at["drc_magic_rules"], at["drc_klayout_rules"])
     assert at["lvs_pass"], at["lvs_detail"]
+
+
+def _flow_lvs(d: Path, tmp_path: Path) -> dict:
+    """The flow's LVS stage, as it is now, on a fault's extraction and reference (copied); netgen's
+    own verdict (the port check aside)."""
+    from finetank import block
+    from finetank.layout import flow
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    for f in ("dco_lvs.spice", "dco_ref.spice"):
+        shutil.copy(d / f, tmp_path / f)
+    return flow.netgen_lvs(tmp_path, "dco", block.load("dco").spec.pin_names())["netgen"]
 
 
 def _kit_lvs_passes(d: Path, tmp_path: Path) -> bool:
@@ -228,12 +246,12 @@ def _kit_lvs_passes(d: Path, tmp_path: Path) -> bool:
 @pytest.mark.netgen
 def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
     """fine_w_grid: the extraction holds exactly one fine device one W step (Magic's generator draws W
-    in 10 nm steps) wider than the rest, in the MSB whose 8 units netgen merges: 0.18 % on the merged
-    W. The kit's netgen setup (1 % slop) passes it; the flow's exact-size setup reports a W property
-    error, and passes the unfaulted tile."""
+    in 10 nm steps) wider than the rest, in the MSB whose 8 units the kit's setup merges: 0.18 % on the
+    merged W. The kit's netgen setup (1 % slop, W added in parallel) passes it; the flow's setup (exact
+    sizes, fingers merged only at one W) reports a property error: 7 fingers of the MSB's W against 8."""
     import re
     from finetank import block, tech
-    d = ROOT / "build" / "dco" / "faults" / "fine_w_grid"
+    d = _fault_dir("fine_w_grid")
     s = _fault_summary("fine_w_grid")
     assert not s["lvs_pass"] and s["lvs_kind"] == "property", s["lvs_detail"]
     fi = block.load("dco").sizing()["fine"]
@@ -245,8 +263,9 @@ def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
         [round(fi["w"] + tech.DEVICE_W_STEP, 3)], cells
     assert len(re.findall(rf"^X\S+ .* {re.escape(wide[0])}$", ext, re.M)) == 1
     n = 2 ** (fi["bits"] - 1)
-    assert re.search(rf"\bw circuit1: {n * fi['w'] + tech.DEVICE_W_STEP:g} +circuit2: {n * fi['w']:g}",
-                     (d / "lvs.out").read_text())
+    ng = _flow_lvs(d, tmp_path / "flow")
+    assert not ng["pass"] and ng["kind"] == "property", ng["detail"]
+    assert re.search(rf"\bM circuit1: {n - 1} +circuit2: {n}\b", (tmp_path / "flow" / "lvs.out").read_text())
     assert _kit_lvs_passes(d, tmp_path)                 # that is why the flow holds sizes exactly
     assert tech.LVS_SIZE_TOL < tech.DEVICE_W_STEP / (fi["w"] * n) / 10
 
@@ -256,16 +275,17 @@ def test_fine_unit_one_step_wide_is_an_lvs_property_error(tmp_path):
 def test_fine_unit_one_grid_step_off_in_the_reference_is_an_lvs_property_error(tmp_path):
     """fine_w_ref: the layout as designed, the LVS reference with one fine MSB unit 5 nm (one grid
     step) wider: merged W 5.845 against 5.84 um drawn, 0.09 %. The kit's setup passes it; the flow's
-    flags it as a W property error."""
+    flags it as a property error (8 fingers of the MSB's W drawn, 7 in the reference)."""
     import re
     from finetank import block, tech
-    d = ROOT / "build" / "dco" / "faults" / "fine_w_ref"
+    d = _fault_dir("fine_w_ref")
     s = _fault_summary("fine_w_ref")
     assert not s["lvs_pass"] and s["lvs_kind"] == "property", s["lvs_detail"]
     fi = block.load("dco").sizing()["fine"]
     n = 2 ** (fi["bits"] - 1)
     ref = (d / "dco_ref.spice").read_text()
     assert len(re.findall(rf" W={fi['w'] + tech.GRID:g} L={fi['l']:g} nf=1 m=1$", ref, re.M)) == 1
-    assert re.search(rf"\bw circuit1: {n * fi['w']:g} +circuit2: {n * fi['w'] + tech.GRID:g}",
-                     (d / "lvs.out").read_text())
+    ng = _flow_lvs(d, tmp_path / "flow")
+    assert not ng["pass"] and ng["kind"] == "property", ng["detail"]
+    assert re.search(rf"\bM circuit1: {n} +circuit2: {n - 1}\b", (tmp_path / "flow" / "lvs.out").read_text())
     assert _kit_lvs_passes(d, tmp_path)

@@ -100,8 +100,30 @@ class Canvas:
             xs0.append(i.x + b[0]); ys0.append(i.y + b[1]); xs1.append(i.x + b[2]); ys1.append(i.y + b[3])
         return (min(xs0), min(ys0), max(xs1), max(ys1))
 
+    def port_indices(self, port_order=None) -> list[int]:
+        """Each pin's Magic port index (1-based): its net's position in port_order (the cell's
+        interface, e.g. the spec's pin list; pins of one net share it), or the order of the pin()
+        calls when port_order is None. A pin whose net is not in port_order, a name of port_order
+        that no pin draws, or a name listed twice, is a ValueError naming them."""
+        nets = [p[0] for p in self.pins]
+        if port_order is None:
+            return list(range(1, len(nets) + 1))
+        order = list(port_order)
+        twice = sorted({n for n in order if order.count(n) > 1})
+        stray = sorted(set(nets) - set(order))
+        undrawn = [n for n in order if n not in nets]
+        if twice or stray or undrawn:
+            raise ValueError("port order and pins disagree: " + "; ".join(
+                f"{what}: {', '.join(names)}" for what, names in (
+                    ("listed twice in the port order", twice), ("pins not in the port order", stray),
+                    ("ports without a pin", undrawn)) if names))
+        return [order.index(n) + 1 for n in nets]
+
     # ----------------------------------------------------------------- Tcl
-    def tcl(self, cell: str) -> str:
+    def tcl(self, cell: str, port_order=None) -> str:
+        """Magic Tcl that draws the cell. port_order: the .subckt port order the extraction must
+        write (see port_indices)."""
+        index = self.port_indices(port_order)
         L = [f"cellname rename (UNNAMED) {cell}", f"load {cell} -silent", "drc off", "snap internal",
              "box 0 0 0 0"]
         for i in self.insts:
@@ -121,7 +143,7 @@ class Canvas:
         for net, layer, r in self.labels:
             L.append(f"box {r[0]}um {r[1]}um {r[2]}um {r[3]}um")
             L.append(f"label {net} c {tech.LAYERS[layer]}")
-        for k, (net, layer, r, use, d) in enumerate(self.pins, 1):
+        for k, (net, layer, r, use, d) in zip(index, self.pins):
             L.append(f"box {r[0]}um {r[1]}um {r[2]}um {r[3]}um")
             L.append(f"label {net} c {tech.LAYERS[layer]}")
             L.append(f"port make {k}")

@@ -80,6 +80,154 @@ def parse_netgen(text: str) -> dict:
             "nets": nets[-1] if nets else None}
 
 
+# ------------------------------------------------------------------ LVS: the interface and the finger count
+def spice_groups(text: str) -> list[list[str]]:
+    """The physical lines of a SPICE netlist grouped into logical lines (a line and the '+' lines
+    that continue it)."""
+    groups: list[list[str]] = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def joined(group: list[str]) -> str:
+    """One logical line: its continuation lines appended without their '+'."""
+    return " ".join([group[0]] + [g.lstrip()[1:] for g in group[1:]])
+
+
+def subckt_ports(path: Path, cell: str) -> list[str]:
+    """The ports, in order, of the one `.subckt <cell>` line of a netlist file (continuation lines
+    read). A missing file, no such line, or more than one, is a ValueError naming the file."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path} missing")
+    heads = [joined(g).split() for g in spice_groups(path.read_text())]
+    heads = [t for t in heads if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell]
+    if len(heads) != 1:
+        raise ValueError(f"{path}: {len(heads)} '.subckt {cell}' lines (one expected)")
+    ports = []
+    for tok in heads[0][2:]:
+        if "=" in tok or tok.lower() == "params:":
+            break
+        ports.append(tok)
+    return ports
+
+
+def port_diffs(ports: list[str], pins: list[str]) -> list[str]:
+    """Each position (1-based) where a netlist's port differs from the spec's pin list, as
+    'port i is <port> (spec: <pin>)'; '(none)' past the end of either list."""
+    n = max(len(ports), len(pins))
+    got = list(ports) + ["(none)"] * (n - len(ports))
+    want = list(pins) + ["(none)"] * (n - len(pins))
+    return [f"port {i} is {a} (spec: {b})" for i, (a, b) in enumerate(zip(got, want), 1) if a != b]
+
+
+def port_check(netlists: dict, cell: str, pins: list[str]) -> dict:
+    """The interface: each netlist's `.subckt <cell>` ports (netlists: label -> file, e.g.
+    {'reference': ..., 'extracted': ...}) equal the spec's pin list in order. netgen pairs
+    top-level pins by name, so a port order that differs passes netgen and wires every instance by
+    position wrong: judged here. A missing or unreadable .subckt line is a failure, never a pass."""
+    problems = []
+    for label, path in netlists.items():
+        try:
+            ports = subckt_ports(path, cell)
+        except ValueError as e:        # recorded as a failure of this netlist
+            problems.append(f"{label}: {e}")
+            continue
+        diffs = port_diffs(ports, pins)
+        if diffs:
+            problems.append(f"{label} {Path(path).name}: " + ", ".join(diffs))
+    ok = not problems
+    return {"pass": ok, "kind": "match" if ok else "ports", "pins": list(pins),
+            "detail": "ports in the spec's order" if ok else "; ".join(problems), "problems": problems}
+
+
+def lvs_verdict(netgen: dict, ports: dict) -> dict:
+    """LVS passes only when netgen matches and the ports are in the spec's order. kind: netgen's when
+    netgen fails, else the port check's ('ports' or 'match'); both verdicts are kept."""
+    ok = bool(netgen["pass"] and ports["pass"])
+    kind = netgen["kind"] if not netgen["pass"] else ports["kind"]
+    detail = netgen["detail"] + ("" if ports["pass"] else f"; ports: {ports['detail']}")
+    return {**netgen, "pass": ok, "kind": kind, "detail": detail,
+            "netgen": {k: netgen[k] for k in ("pass", "kind", "detail")}, "ports": ports}
+
+
+MOS = re.compile(r"sky130_fd_pr__(?:special_)?[np]fet_\w+")
+
+
+def is_mos(model: str) -> bool:
+    """A kit MOS transistor (nfet / pfet, any flavour); not a varactor, resistor or capacitor."""
+    return MOS.fullmatch(model) is not None
+
+
+def _num(value: str, where: str) -> float:
+    try:
+        return float(value)
+    except ValueError:
+        raise ValueError(f"{where}: {value!r} is not a plain number") from None
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.12g}"
+
+
+def _params(toks: list) -> dict:
+    """key (lower case) -> index of its `key=value` token."""
+    return {t.split("=", 1)[0].lower(): i for i, t in enumerate(toks) if "=" in t}
+
+
+def _set(toks: list, keys: dict, key: str, value: str) -> None:
+    """Set a parameter's value, keeping the case of its key; appended (lower case) when absent."""
+    if key in keys:
+        toks[keys[key]] = f"{toks[keys[key]].split('=', 1)[0]}={value}"
+    else:
+        toks.append(f"{key}={value}")
+
+
+def unfold_fingers(line: str, where: str) -> str | None:
+    """A MOS device line with nf=k > 1 as k fingers of W/k: W/k, nf=1, m*k (BSIM4 / sky130: W is
+    the total width, nf fingers of W/nf each). None when the line is not such a device."""
+    toks = re.sub(r"\s*=\s*", "=", line).split()
+    if not toks or toks[0][0] not in "xXmM":
+        return None
+    pos, keys = [t for t in toks if "=" not in t], _params(toks)
+    if len(pos) < 2 or not is_mos(pos[-1]) or "nf" not in keys:
+        return None
+
+    def value(key, default=None):
+        return _num(toks[keys[key]].split("=", 1)[1], where) if key in keys else default
+    nf = value("nf")
+    if nf != int(nf) or nf < 1:
+        raise ValueError(f"{where}: nf={nf:g} is not a whole number of fingers")
+    if nf == 1:
+        return None
+    if "w" not in keys:
+        raise ValueError(f"{where}: nf={nf:g} without W")
+    w, m = value("w"), value("m", 1.0)
+    _set(toks, keys, "w", _fmt(w / nf))
+    _set(toks, keys, "nf", "1")
+    _set(toks, keys, "m", _fmt(m * nf))
+    return " ".join(toks)
+
+
+def normalise_fingers(text: str, name: str = "netlist") -> tuple[str, int]:
+    """Every MOS device line with nf=k > 1 rewritten as W/k, nf=1, m*k (one line; continuation
+    lines joined); every other line as it was. netgen deletes nf, so without this nf fingers of W/nf
+    would pass as one device of W. Returns (text, number of lines rewritten); name (the file) names
+    a line that cannot be read."""
+    out, n = [], 0
+    lineno = 1
+    for g in spice_groups(text):
+        new = unfold_fingers(joined(g), f"{name}:{lineno}")
+        out += g if new is None else [new]
+        n += new is not None
+        lineno += len(g)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else ""), n
+
+
 # ------------------------------------------------------------------ geometric checks (gdstk)
 def _flat_rects(gds: Path, layer: tuple, cell):
     import gdstk

@@ -2,9 +2,11 @@
 the netlist it draws; Magic extracts (LVS and C-only PEX netlists), writes GDS and LEF and runs its
 full DRC; KLayout runs the kit's deck; netgen compares the extraction with the generator's netlist;
 the block's own geometric checks (guard ring, shield, ...) run on the GDS; an optional resistance
-view is extracted with R and C (extresist). Summary -> <out>/summary.json.
+view is extracted with R and C (extresist). LVS also holds the interface (the .subckt port order of
+the reference and of the extraction is the spec's pin list) and the finger count (nf unfolded, MOS W
+critical in parallel). Summary -> <out>/summary.json.
 
-python -m finetank.layout --block NAME [--out DIR] [--fault NAME]
+python -m finetank.layout --block NAME [--sizing FILE] [--out DIR]
 """
 from __future__ import annotations
 
@@ -32,8 +34,9 @@ class Drawn:
     notes: dict = field(default_factory=dict)
 
 
-def magic_script(cv, cell, drc: bool = True) -> str:
-    return cv.tcl(cell) + (f"""
+def magic_script(cv, cell, drc: bool = True, port_order=None) -> str:
+    """port_order: the .subckt port order of the extraction (Canvas.tcl)."""
+    return cv.tcl(cell, port_order) + (f"""
 select top cell
 writeall force
 extract path ext
@@ -59,11 +62,11 @@ close $fh
 """)
 
 
-def rc_script(cv, cell) -> str:
+def rc_script(cv, cell, port_order=None) -> str:
     """Resistance + capacitance extraction of the resistance view (spiral -> port pads, see
     top.draw). Flattened first: extresist only ties its networks to devices in the same cell.
     The spiral itself is left to its lumped model (its R_s includes the met4 underpasses)."""
-    return cv.tcl(cell) + f"""
+    return cv.tcl(cell, port_order) + f"""
 select top cell
 writeall force
 flatten {cell}_rc
@@ -84,13 +87,14 @@ quit -noprompt
 """
 
 
-def rc_extract(blk, sizing: dict, out: Path, **draw_kw) -> Path:
-    """Draw the block's resistance view into out/rc, extract R and C; returns the flat RC netlist."""
+def rc_extract(blk, sizing: dict, out: Path, port_order=None, **draw_kw) -> Path:
+    """Draw the block's resistance view into out/rc, extract R and C; returns the flat RC netlist.
+    port_order: the .subckt port order (Canvas.tcl)."""
     d = out / "rc"
     d.mkdir(parents=True, exist_ok=True)
     dr = blk.hook("layout")(blk, sizing, d, rc_view=True, **draw_kw)
     cell = dr.cell
-    (d / "rc.tcl").write_text(rc_script(dr.canvas, cell))
+    (d / "rc.tcl").write_text(rc_script(dr.canvas, cell, port_order))
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "rc.tcl"], d, timeout=600)
     (d / "magic.log").write_text(r.stdout + r.stderr)
     net = d / f"{cell}_rc.spice"
@@ -123,35 +127,91 @@ def klayout_drc(out: Path, cell) -> dict:
     return res
 
 
+def _each_device(devs: list, prop: str) -> list[str]:
+    """Tcl: `property "-circuitN dev" <prop>` for each of devs present in either circuit."""
+    return [f"foreach dev {{{' '.join(devs)}}} {{", "  foreach c {1 2} {",
+            "    if {[lsearch [cells list -all -circuit$c] $dev] >= 0} {",
+            f'      property "-circuit$c $dev" {prop}', "    }", "  }", "}"]
+
+
 def lvs_setup(out: Path, ref_netlist: str) -> Path:
     """The kit's netgen setup, then every kit device the reference netlist names held to its exact
     drawn size: the kit's setup lets W and L differ by 1 %, which hides a device drawn one 5 nm grid
-    step off (0.7 % of a 0.71 um finger; far less once parallel fingers are summed). Tighter than the
-    kit, never looser: no rule is waived."""
+    step off (0.7 % of a 0.71 um finger; far less once parallel fingers are summed). And every MOS
+    device it names held to its finger count: the kit adds the W of parallel fingers ({w add}), so
+    two fingers of W/2 pass as one of W; {w critical} merges only fingers of one W and compares their
+    number (M). Tighter than the kit, never looser: no rule is waived."""
     import re
     kit = tech.pdk_dir() / "libs.tech/netgen/sky130A_setup.tcl"
     devs = sorted(set(re.findall(r"\b(sky130_fd_pr__\w+)", ref_netlist)))
+    mos = [d for d in devs if checks.is_mos(d)]
     tol = " ".join(f"{{{p} {tech.LVS_SIZE_TOL:g}}}" for p in ("w", "l"))
     body = [f"source {kit}", "# fine-tank: exact device sizes (finetank.layout.flow.lvs_setup)",
-            f"foreach dev {{{' '.join(devs)}}} {{", "  foreach c {1 2} {",
-            "    if {[lsearch [cells list -all -circuit$c] $dev] >= 0} {",
-            f'      property "-circuit$c $dev" tolerance {tol}', "    }", "  }", "}", ""]
+            *_each_device(devs, f"tolerance {tol}")]
+    if mos:
+        body += ["# fine-tank: MOS fingers merge only at one W; their number is compared",
+                 *_each_device(mos, "parallel {w critical}")]
     p = out / "lvs_setup.tcl"
-    p.write_text("\n".join(body))
+    p.write_text("\n".join(body + [""]))
     return p
 
 
-def netgen_lvs(out: Path, cell) -> dict:
-    setup = lvs_setup(out, (out / f"{cell}_ref.spice").read_text())
-    r = run([tools.exe("netgen"), "-batch", "lvs", f"{cell}_lvs.spice {cell}", f"{cell}_ref.spice {cell}",
-             str(setup), "lvs.out", "-json"], out, timeout=300)
-    return checks.parse_netgen((out / "lvs.out").read_text() if (out / "lvs.out").exists() else r.stdout)
+def unfolded(src: Path) -> Path:
+    """A copy of a netlist beside it (<stem>_nf.spice) with every MOS device of nf fingers written
+    as nf devices of W/nf (checks.normalise_fingers): what netgen reads. The original is kept."""
+    text, _ = checks.normalise_fingers(src.read_text(), str(src))
+    dst = src.with_name(f"{src.stem}_nf.spice")
+    dst.write_text(text)
+    return dst
 
 
-def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=print, rc: bool = True,
-              drc: bool = True, **draw_kw) -> dict:
+def run_netgen(out: Path, cell: str, layout: Path, ref: Path) -> dict:
+    """netgen with lvs_setup on two netlists in out (layout = circuit 1); its report -> lvs.out."""
+    setup = lvs_setup(out, ref.read_text())
+    rep = out / "lvs.out"
+    if rep.exists():
+        rep.unlink()                  # never judge a report left by an earlier run
+    r = run([tools.exe("netgen"), "-batch", "lvs", f"{layout.name} {cell}", f"{ref.name} {cell}",
+             str(setup), rep.name, "-json"], out, timeout=300)
+    return checks.parse_netgen(rep.read_text() if rep.exists() else r.stdout + r.stderr)
+
+
+def netgen_lvs(out: Path, cell: str, pins: list) -> dict:
+    """The LVS stage on out/<cell>_lvs.spice (extracted) and out/<cell>_ref.spice (reference): the
+    port check against pins (the spec's pin list, in order), then netgen on the finger-unfolded
+    copies. checks.lvs_verdict: it passes only when both do."""
+    out = Path(out)
+    ref, ext = out / f"{cell}_ref.spice", out / f"{cell}_lvs.spice"
+    ports = checks.port_check({"reference": ref, "extracted": ext}, cell, pins)
+    missing = [str(p) for p in (ext, ref) if not p.exists()]
+    if missing:
+        ng = checks.parse_netgen("")
+        ng["detail"] += f" (netgen not run: {', '.join(missing)} missing)"
+    else:
+        ng = run_netgen(out, cell, unfolded(ext), unfolded(ref))
+    return checks.lvs_verdict(ng, ports)
+
+
+def lvs_stage(blk, out: Path, cell: str) -> dict:
+    """The LVS stage of the block's layout in out (netgen_lvs against the spec's pin list) ->
+    out/lvs.json; also what re-judges a generated view edited after the flow (a fault's mutator)."""
+    lvs = netgen_lvs(Path(out), cell, blk.spec.pin_names())
+    (Path(out) / "lvs.json").write_text(json.dumps(lvs, indent=1))
+    return lvs
+
+
+def lvs_summary(lvs: dict) -> dict:
+    """The summary's LVS entries: the verdict (lvs_pass, lvs_kind, lvs_detail), netgen's own and the
+    port check's."""
+    return {"lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs.get("kind"),
+            "lvs_netgen": lvs["netgen"], "lvs_ports": {k: lvs["ports"][k] for k in ("pass", "detail")}}
+
+
+def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc: bool = True,
+              **draw_kw) -> dict:
     """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test); rc=False
-    skips the resistance view (planted faults are judged on DRC, LVS and the C-only extraction)."""
+    skips the resistance view (planted faults are judged on DRC, LVS and the C-only extraction).
+    The extraction's ports are written in the spec's pin order, and LVS holds both netlists to it."""
     import yaml
     t0 = time.time()
     out = Path(out).resolve()
@@ -161,10 +221,11 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
     def step(msg):
         log(f"[{time.time() - t0:6.1f}s] {msg}")
 
-    step(f"draw {blk.name} (sizing {sizing_path}, fault {fault})")
-    dr = blk.hook("layout")(blk, sizing, out, fault=fault, **draw_kw)
+    pins = blk.spec.pin_names()
+    step(f"draw {blk.name} (sizing {sizing_path}" + "".join(f", {k}={v}" for k, v in draw_kw.items()) + ")")
+    dr = blk.hook("layout")(blk, sizing, out, **draw_kw)
     cell = dr.cell
-    (out / f"{cell}.tcl").write_text(magic_script(dr.canvas, cell, drc))
+    (out / f"{cell}.tcl").write_text(magic_script(dr.canvas, cell, drc, pins))
     (out / f"{cell}_ref.spice").write_text(dr.netlist)
     step("magic: draw, extract, gds, lef, drc(full)")
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f"{cell}.tcl"], out, timeout=600)
@@ -173,7 +234,7 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
     if rc and getattr(blk.mod, "RC_VIEW", False):
         step("magic: resistance view, flat R+C extraction")
         try:
-            rc_net = rc_extract(blk, sizing, out, fault=fault, **draw_kw)
+            rc_net = rc_extract(blk, sizing, out, pins, **draw_kw)
         except RuntimeError as e:      # recorded in the summary; the extraction stage fails without it
             rc_err = str(e)
             step(f"resistance view NOT extracted: {e}")
@@ -187,9 +248,8 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
     else:                            # not run (a fault judged by LVS): no number, never a pass
         drc_m = {"total": None, "rules": {}, "error": "DRC not run"}
         drc_k = {"total": None, "categories": {}, "error": "DRC not run"}
-    lvs = netgen_lvs(out, cell)
-    (out / "lvs.json").write_text(json.dumps(lvs, indent=1))
-    step(f"netgen LVS pass={lvs['pass']} ({lvs['detail']})")
+    lvs = lvs_stage(blk, out, cell)
+    step(f"LVS pass={lvs['pass']} kind={lvs['kind']} ({lvs['detail']})")
     notes = {**dr.canvas.notes, **dr.notes}
     (out / "notes.json").write_text(json.dumps(notes, indent=1, default=list))
     gds = out / f"{cell}.gds"
@@ -206,9 +266,9 @@ def main_flow(blk, sizing_path: Path, out: Path, fault: str | None = None, log=p
                "drc_errors": {k: d["error"] for k, d in (("magic", drc_m), ("klayout", drc_k)) if d.get("error")},
                "lvs_report": str(out / "lvs.out"),
                "density_report_only": drc_k.get("density_report_only"),
-               "lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs.get("kind"),
+               **lvs_summary(lvs),
                "checks": {k: bool(v["pass"]) for k, v in lc.items()},
-               "check_counts": {k: v["count"] for k, v in lc.items()}, **area, "fault": fault,
+               "check_counts": {k: v["count"] for k, v in lc.items()}, **area,
                "rc_netlist": rc_net and str(rc_net.relative_to(out)), "rc_error": rc_err,
                "notes": {k: v for k, v in notes.items() if isinstance(v, (int, float, str, dict))},
                "seconds": round(time.time() - t0, 1)}
