@@ -26,10 +26,10 @@ BUILD = ROOT / "build"
 
 # every block implements these (the flow calls them)
 # hooks that are data (module attributes in upper case)
-DATA_HOOKS = ("jobs", "faults", "stages", "cost", "stage_cost")
+DATA_HOOKS = ("jobs", "stages", "cost", "stage_cost")
 REQUIRED_HOOKS = {
     "render": "render(blk, sizing, view) -> str: the block's subckt; view 'sim' or 'lvs'",
-    "layout": "layout(blk, sizing, workdir, fault=None, **kw) -> Drawn(canvas, ref_netlist, cell)",
+    "layout": "layout(blk, sizing, workdir, **kw) -> Drawn(canvas, ref_netlist, cell)",
     "jobs": "JOBS: {bench name: fn(point, sizing) -> dict}, the benches its spec names",
     "measure": "measure(blk, point_result) -> {figure: (value, note)} from one point's bench results",
     "cost": "COST: {bench name: fn(point, sizing) -> [finetank.budget.Deck]}, what each bench runs (CI budget)",
@@ -40,10 +40,9 @@ OPTIONAL_HOOKS = {
     "extra_rows": "extra_rows(blk, check) -> list of rows (Monte Carlo, self-checks)",
     "layout_rows": "layout_rows(blk, summary) -> {figure: (value, note)} block-specific layout checks",
     "layout_checks": "layout_checks(blk, gds, notes) -> dict of named geometric checks",
-    "faults": "FAULTS: list of finetank.faults.Fault",
     "datasheet": "datasheet(blk, ctx) -> list of (title, markdown) sections",
     "stages": "STAGES: extra CI stages [(name, fn(blk) -> int)] run after the benches",
-    "stage_cost": "STAGE_COST: {stage: fn(blk) -> [finetank.budget.Deck]}, what its own stages and faults run",
+    "stage_cost": "STAGE_COST: {stage: fn(blk) -> [finetank.budget.Deck]}, what its own stages run",
     "derive": "derive(blk, point_result) -> None: post-process one point (after its benches)",
 }
 

@@ -96,6 +96,9 @@ def stage_plan(blk) -> dict:
     for stage, fn in own.items():
         out.setdefault(stage, [])
         out[stage] = out[stage] + fn(blk)
+    from . import faults
+    if faults.has_faults(blk):
+        out["faults"] = out.get("faults", []) + faults.stage_cost(blk)
     return out
 
 

@@ -105,12 +105,16 @@ def faults_md(blk) -> str:
     if not p.exists():
         return f"not run ({p.relative_to(block_mod.ROOT)} missing)"
     rows = json.loads(p.read_text())["rows"]
-    lines = ["| fault | check | expected reason | control | faulted | verdict |", "|---|---|---|---|---|---|"]
+    lines = ["Each fault is a patch (or a mutator) in tests/cases/faults/" + blk.name + "/, planted in a copy "
+             "of the sources; the control is the same check on an unpatched copy. 'must pass': a case just "
+             "inside a limit.", "",
+             "| fault | check | expected reason | control | faulted | verdict |", "|---|---|---|---|---|---|"]
     for r in rows:
-        lines.append(f"| {r['fault']}: {r['description']} | {r['check']} | {', '.join(r['expect'])} | "
+        what = f" (brief: {r['brief']})" if r["brief"] else " (must pass)" if r["must"] == "pass" else ""
+        lines.append(f"| {r['fault']}{what} | {r['check']} | {', '.join(r['expect'])} | "
                      f"{'pass' if r['control']['passed'] else 'FAIL'}: {r['control']['detail'][:160]} | "
                      f"{'pass' if r['faulted']['passed'] else 'FAIL'}: {r['faulted']['detail'][:160]} | "
-                     f"{'caught' if r['caught'] else '**' + r['verdict'] + '**'} |")
+                     f"{r['verdict'] if r['caught'] else '**' + r['verdict'] + '**'} |")
     return "\n".join(lines)
 
 

@@ -126,7 +126,8 @@ def ci_plan(blk) -> list[tuple[str, object]]:
         plan.append(("sizing-check", st_sizing_check))
     plan += [(n, f) for n, (f, w) in own.items() if w == "after_sim"]
     plan += [("check", st_check)]
-    if blk.has("faults"):
+    from .faults import has_faults
+    if has_faults(blk):
         plan.append(("faults", st_faults))
     plan.append(("datasheet", st_datasheet))
     return plan

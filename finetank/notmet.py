@@ -3,11 +3,14 @@ not meet its limit yet, each with the measured value, the limit, the brief's fig
 that will close it, and every item of the brief that is not built yet. It is empty only when every
 block, row and fault of the brief is built and met.
 
-Two kinds of row:
+Three kinds of row:
   figure rows     block, figure, condition (corner, temp_c, vdd, view), measured, limit, brief, issue,
                   reason; and `commit` (the sign-off that measured it) when no CI stage holds the row
   not-built rows  block, item ('not built'), brief (the brief's words), issue, reason: a block the
                   brief asks for that has no folder under blocks/ yet
+  fault rows      block, fault (a planted fault of our own that its check misses), check, measured
+                  (what the check reported), issue, reason; judged by the fault harness
+                  (finetank.faults.judge_list): a brief's fault is never listed, it must be caught
 
 judge(rows, listed, block, spec) compares a spec check's rows with the list:
   known     failing rows that are on the list (reported, they do not fail CI)
@@ -44,6 +47,8 @@ ROW_KEYS = {"block", "figure", "condition", "measured", "limit", "brief", "issue
 ROW_REQUIRED = ROW_KEYS - {"reason", "commit"}
 BUILT_KEYS = {"block", "item", "brief", "issue", "reason"}
 NOT_BUILT = "not built"
+FAULT_KEYS = {"block", "fault", "check", "measured", "issue", "reason"}
+FAULT = "fault:"            # a fault row's figure: 'fault:<name>'
 COND_KEYS = {"corner", "temp_c", "vdd", "view"}
 
 
@@ -84,6 +89,22 @@ def _not_built(path, k, r) -> dict:
                 reason=r.get("reason", ""), commit="")
 
 
+def is_fault(x: dict) -> bool:
+    return str(x["figure"]).startswith(FAULT)
+
+
+def _fault_row(path, k, r) -> dict:
+    extra, lack = set(r) - FAULT_KEYS, FAULT_KEYS - {"reason"} - set(r)
+    if extra or lack:
+        raise NotMetError(f"{path}: {k}: a fault row: unknown keys {sorted(extra)} / missing keys {sorted(lack)}")
+    for f in ("block", "fault", "check", "measured"):
+        if not isinstance(r[f], str) or not r[f].strip():
+            raise NotMetError(f"{path}: {k}.{f}: expected a non-empty string")
+    return dict(block=r["block"], figure=FAULT + r["fault"], corner="", temp_c=None, vdd=None, view="",
+                measured=math.nan, measured_text=r["measured"], limit=f"caught by {r['check']}", brief="",
+                issue=_issue(path, k, r), reason=r.get("reason", ""), commit="")
+
+
 def load(path: Path | None = None) -> list[dict]:
     path = path or PATH
     if not path.exists():
@@ -98,6 +119,8 @@ def load(path: Path | None = None) -> list[dict]:
             raise NotMetError(f"{path}: {k}: expected a mapping")
         if "item" in r:
             row = _not_built(path, k, r)
+        elif "fault" in r:
+            row = _fault_row(path, k, r)
         else:
             extra, lack = set(r) - ROW_KEYS, ROW_REQUIRED - set(r)
             if extra or lack:
@@ -138,7 +161,7 @@ def judge(rows: list, listed: list, block: str, spec=None, signoff: bool = False
     """The spec check's rows against the list (see the module's docstring). `spec` (the block's)
     holds the tolerance of 'worse'; without it no row is judged worse. `signoff`: this run is the
     sign-off, whose rows carry the commit their point was simulated at."""
-    mine = {key(x): x for x in listed if x["block"] == block and x["figure"] != NOT_BUILT}
+    mine = {key(x): x for x in listed if x["block"] == block and x["figure"] != NOT_BUILT and not is_fault(x)}
     held = {key(r): r for r in rows}
     known = {k: mine[k]["issue"] for k, r in held.items() if not r["pass"] and k in mine}
     unlisted = [r for k, r in held.items() if not r["pass"] and k not in mine]
@@ -210,7 +233,7 @@ def print_list(rows: list) -> None:
         print(f"  {'block':13s} {'figure':18s} {'point':30s} {'measured':>9s}  {'limit':24s} {'brief':30s} issue")
     for x in rows:
         print(f"  {x['block']:13s} {x['figure']:18s} {_cond(x):30s} "
-              f"{(NOT_BUILT if x['figure'] == NOT_BUILT else _num(x['measured'])):>9s}  {x['limit'][:24]:24s} "
+              f"{(NOT_BUILT if x['figure'] == NOT_BUILT else x['measured_text'][:9] if is_fault(x) else _num(x['measured'])):>9s}  {x['limit'][:24]:24s} "
               f"{x['brief'][:30]:30s} {_issue_text(x)}")
 
 

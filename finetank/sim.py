@@ -167,6 +167,12 @@ def ledger_mark() -> int:
         return len(_LEDGER)
 
 
+def ledger_add(deck: str, ns: float) -> None:
+    """Count a deck another process ran for this one (a planted fault's copy, finetank.faults)."""
+    with _LEDGER_LOCK:
+        _LEDGER.append((deck, float(ns)))
+
+
 def ledger_since(mark: int) -> list:
     """[(deck, ns)] of the decks run since ledger_mark() returned `mark`."""
     with _LEDGER_LOCK:

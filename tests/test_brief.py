@@ -315,14 +315,15 @@ def test_brief_number_change_is_caught(tmp_path, spec):
 
 
 # ---------------------------------------------------------------- items and faults of the brief not built yet
-def _built_or_listed(brief_obj, blocks: list, listed: list) -> list[str]:
+def _built_or_listed(brief_obj, blocks: list, listed: list, planted=None) -> list[str]:
     """Each 'Next release' item of the brief: a block whose spec names it (brief_item), or a
-    not-built row of the list that quotes it; each planted fault of the brief: a block's fault that
-    quotes it, or a not-built row that does. Returns what is neither."""
-    from finetank import notmet
+    not-built row of the list that quotes it; each planted fault of the brief: a block's fault case
+    (tests/cases/faults/<block>/faults.yaml) that quotes it, or a not-built row that does. Returns
+    what is neither. planted: the faults' brief words (default: every block's fault table)."""
+    from finetank import faults as F, notmet
     not_built = {x["brief"] for x in listed if x["figure"] == notmet.NOT_BUILT}
     items = {b.spec.brief_item for b in blocks}
-    faults = {f.brief for b in blocks if b.has("faults") for f in b.hook("faults")}
+    faults = set().union(*(F.briefs(b) for b in blocks)) if planted is None else planted
     return ([f"item not built and not listed: {i}" for i in brief_obj.next_release if i not in items | not_built] +
             [f"fault not planted and not listed: {f}" for f in brief_obj.faults if f not in faults | not_built])
 
@@ -343,10 +344,10 @@ def test_an_item_dropped_from_the_list_is_caught():
     for x in [x for x in listed if x["figure"] == notmet.NOT_BUILT]:
         left = [y for y in listed if y is not x]
         assert _built_or_listed(B.read(), blocks, left), x["brief"]
-    # a planted fault of the brief taken away is caught too
-    class NoFaults:
-        spec = blocks[0].spec
-
-        def has(self, name):
-            return False
-    assert any("fault not planted" in m for m in _built_or_listed(B.read(), [NoFaults()], listed))
+    # a planted fault of the brief taken away is caught too, one at a time
+    from finetank import faults as F
+    planted = set().union(*(F.briefs(b) for b in blocks))
+    assert len(planted) == 5
+    for f in planted:
+        assert any(f"fault not planted and not listed: {f}" == m
+                   for m in _built_or_listed(B.read(), blocks, listed, planted - {f})), f

@@ -186,10 +186,8 @@ def _capm_min_gap(gds: Path) -> float:
 
 def _fault_dir(name: str) -> Path:
     """A planted fault's layout output: the faults stage runs the layout flow in a patched copy of
-    the sources (build/dco/faults/NAME/tree), whose build folder holds it; before that stage wrote
-    copies, the flow wrote build/dco/faults/NAME itself."""
-    d = ROOT / "build" / "dco" / "faults" / name
-    return d / "tree" / "build" / "dco" / "layout" if (d / "tree").exists() else d
+    the sources (build/dco/faults/NAME/tree), whose own build folder holds it."""
+    return ROOT / "build" / "dco" / "faults" / name / "tree" / "build" / "dco" / "layout"
 
 
 def _fault_summary(name: str) -> dict:

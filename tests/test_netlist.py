@@ -2,7 +2,7 @@
 schematic views here; the extracted netlists in the tool tier, test_views.py)."""
 import re
 
-from blocks.dco import faults, netlist
+from blocks.dco import netlist
 from finetank import ideal
 
 
@@ -105,42 +105,3 @@ def test_pins_match_the_spec():
     blk = block.load("dco")
     text = netlist.render_dut(netlist.load_params(), "sim")
     assert shared.subckt_pins(text, "dco") == blk.spec.pin_names()
-
-
-def test_msb_half_fault_is_data():
-    p = netlist.load_params()
-    body = dco_body(netlist.render_dut(faults.msb_half(p), "sim"))
-    assert re.search(r"XCP4 outp dp4 sky130_fd_pr__cap_mim_m3_1 .* m=8\b", body)
-    assert re.search(r"XMS4 .* m=16\b", body)
-
-
-def test_pair_third_fault():
-    p = netlist.load_params()
-    f = faults.pair_third(p)
-    assert abs(f["pair"]["w_finger"] * 3 - p["pair"]["w_finger"]) < 0.02
-    assert p["pair"]["w_finger"] == netlist.load_params()["pair"]["w_finger"]  # source untouched
-
-
-def test_pair_startup_edge_fault_is_data():
-    """The edge fault cuts only the pair's finger width, to PAIR_EDGE_W, in a copy."""
-    p = netlist.load_params()
-    f = faults.pair_width(p, faults.PAIR_EDGE_W)
-    assert f["pair"]["w_finger"] == faults.PAIR_EDGE_W < p["pair"]["w_finger"]
-    assert {k: v for k, v in f["pair"].items() if k != "w_finger"} == \
-        {k: v for k, v in p["pair"].items() if k != "w_finger"}
-    body = dco_body(netlist.render_dut(f, "sim"))
-    assert re.search(rf"XM1 outp outn tail VSS sky130_fd_pr__nfet_01v8 W={faults.PAIR_EDGE_W:g} ", body)
-
-
-def test_startup_reason_names_why_the_row_fails():
-    """late (started and settled, t90 past the limit), none (never started), not settled; nothing
-    when the row passes: just past and just inside the limit."""
-    from finetank import block
-    blk = block.load("dco")
-    lim = blk.spec.figures["startup"].limit_max
-    note = "supply ramp + fixed-seed noise, 90 % of the settled amplitude"
-    assert faults.startup_reason(blk, lim * 1.001, note) == ["startup:late"]
-    assert faults.startup_reason(blk, lim * 0.999, note) == []
-    assert faults.startup_reason(blk, float("nan"), "no start-up: word 31,15 ends at 0.0003 V") == ["startup:none"]
-    assert faults.startup_reason(blk, float("nan"), "not settled (word 31,15: amp moved 3 %)") == \
-        ["startup:not settled"]

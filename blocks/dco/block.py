@@ -1,6 +1,6 @@
 """The DCO block's hooks for the shared flow (finetank.block): netlist, layout generator, extraction,
 benches (JOBS), how a point's bench results become the spec's figures (measure), Monte Carlo rows,
-planted faults, datasheet sections and extra CI stages."""
+datasheet sections and extra CI stages."""
 from __future__ import annotations
 
 import json
@@ -34,13 +34,12 @@ def render(blk, sizing: dict, view: str = "sim") -> str:
     return netlist.render_dut(sizing, view)
 
 
-def layout(blk, sizing: dict, workdir: Path, fault: str | None = None, rc_view: bool = False,
-           guard_ring: bool = True, shield: bool = True) -> Drawn:
+def layout(blk, sizing: dict, workdir: Path, rc_view: bool = False, guard_ring: bool = True,
+           shield: bool = True) -> Drawn:
     """The whole tile; returns the drawing with the netlist it draws (LVS reference)."""
     from . import layout as lay
-    cv = lay.draw(sizing, workdir, guard_ring=guard_ring, shield=shield, fault=fault,
-                  spiral_ports_only=rc_view)
-    return Drawn(cv, lay.ref_netlist(sizing, fault), CELL)
+    cv = lay.draw(sizing, workdir, guard_ring=guard_ring, shield=shield, spiral_ports_only=rc_view)
+    return Drawn(cv, lay.ref_netlist(sizing), CELL)
 
 
 def layout_checks(blk, gds: Path, notes: dict) -> dict:
@@ -205,20 +204,13 @@ def extra_rows(blk, check) -> list:
     ]
 
 
-# ---------------------------------------------------------------- sizing, faults, datasheet, stages
+# ---------------------------------------------------------------- sizing, datasheet, stages
 def sizing(blk, check: bool = False) -> int:
     from . import sizing as sz
     return sz.main(["--check"] if check else ["--with-layout"])
 
 
-def _faults():
-    from .faults import FAULTS as F
-    return F
-
-
-def __getattr__(name):          # FAULTS and STAGES are loaded on first use (they import the benches)
-    if name == "FAULTS":
-        return _faults()
+def __getattr__(name):          # STAGES are loaded on first use (they import the benches)
     if name == "STAGES":
         from .stages import STAGES as S
         return S

@@ -52,7 +52,7 @@ def sweep_ends(words: list) -> tuple:
 
 def stepped(pt, s, words: list, tag: str, dut=None) -> list:
     """The words read one after another in one code-stepped transient (rows as tran.run's); dut: an
-    explicit DUT netlist (a faulted extraction) instead of the view's own."""
+    explicit DUT netlist (another extraction) instead of the view's own."""
     edges, ends = sweep_ends(words)
     data, probes = tran.run_steps(pt, words, edges, s, tstop=ends[-1], kick_at=SWEEP_T["kick_at"],
                                   tag=tag, ramp=False, dut=dut)

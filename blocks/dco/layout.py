@@ -13,10 +13,6 @@ from . import layout_bias as LB, netlist
 
 PFET = "sky130_fd_pr__pfet_01v8"
 SPIRAL_PORT_NETS = {"P1": "outp", "P2": "outn", "CT": "VDD"}     # the DCO's nets on the spiral's ports
-PAIR_MISSIZE_DL = 0.05   # um: the pair_missized fault draws the pair this much longer than its netlist
-# um: how far the MiM faults cut the capm spacing below the rule (a gross cut, and one grid step)
-# (mim_at_rule is their control: the same two units exactly at the rule, DRC clean)
-MIM_CUT = {"mim_spacing": 0.3, "mim_spacing_edge": tech.GRID, "mim_at_rule": 0.0}
 # switch-node bias: the bits' complement inverters sit above the tile's ring at its left end, each
 # bit's cb (met3) and cbb (met4) run in a lane between the ring and the first cap group, and the cbb
 # tracks (met2) run under the bias resistors (docs/dco/hand-analysis.md, section 13)
@@ -45,54 +41,19 @@ TRUNK_VIA_W = 1.3        # via3 array from the met3-doubled drain tracks to the 
 SHEET_ENC = 0.1          # met3 sheet beyond the edge of the switch track it lands on (um)
 TAIL_TRACKS = {"track_w": 1.0, "track_p": 1.8}   # wide: the tail current's IR drop on VSS sets MREF against MTAIL
 
-# layout faults (and one control drawing) as data: name -> description (applied by draw())
-FAULTS = {
-    "tank_tail_short": "met4 strap from the tail strap to the outp trunk",
-    "fine_drain_open": "fine-bank bit 0 MOS caps (both sides) S/D not connected to fb0",
-    "mim_spacing": "two MiM units of the MSB, capm facing capm, 0.3 um under the capm spacing rule",
-    "mim_spacing_edge": "two MiM units of the MSB, capm facing capm, one grid step (5 nm) under the capm spacing rule",
-    "mim_at_rule": "not a fault: the MiM faults' two units, capm facing capm, exactly at the capm spacing rule",
-    "fine_w_grid": "one unit of the fine MSB (outp side; 8 in parallel) drawn one W step (10 nm) wider than its netlist",
-    "fine_w_ref": "layout as designed; the LVS reference gives one unit of the fine MSB one grid step (5 nm) more W",
-    "pair_missized": "every pair finger drawn with L 0.05 um longer than the netlist's (layout only)",
-    "net_open": "bias resistor RBP0 not connected to dp0",
-    "no_guard_ring": "guard ring omitted",
-    "no_shield": "ground shield omitted",
-}
-
-
-def ref_netlist(sizing: dict, fault: str | None = None) -> str:
+def ref_netlist(sizing: dict) -> str:
     """LVS reference = netlist.render_dut(sizing, 'lvs') (its resistors are the kit's fixed-width
-    res_xhigh_po cells, the ones Magic draws). Fault 'fine_w_ref': one of the fine MSB's outp units
-    split off at one grid step more W than the layout draws."""
-    text = netlist.render_dut(sizing, "lvs")
-    if fault != "fine_w_ref":
-        return text
-    fi = sizing["fine"]
-    msb = fi["bits"] - 1
-    w, m = fi["w"], 2 ** msb
-    old = f"XMFP{msb} fb{msb} outp fb{msb} VSS sky130_fd_pr__nfet_01v8 W={w:g} L={fi['l']:g} nf=1 m={m}"
-    if text.count(old) != 1:
-        raise ValueError(f"fine_w_ref: the LVS netlist has no single line {old!r}")
-    new = (old.replace(f"m={m}", f"m={m - 1}") + "\n" +
-           old.replace(f"XMFP{msb} ", f"XMFP{msb}W ").replace(f"W={w:g}", f"W={tech.snap(w + tech.GRID):g}")
-           .replace(f"m={m}", "m=1"))
-    return text.replace(old, new)
+    res_xhigh_po cells, the ones Magic draws)."""
+    return netlist.render_dut(sizing, "lvs")
 
 
-def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str | None = None,
-         spiral_ports_only=False) -> Canvas:
+def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, spiral_ports_only=False) -> Canvas:
     """The whole tile. spiral_ports_only: the resistance-extraction view (spiral -> labelled port
     pads; everything else identical)."""
-    if fault and fault not in FAULTS:
-        raise KeyError(f"unknown fault {fault}; known: {sorted(FAULTS)}")
-    guard_ring = guard_ring and fault != "no_guard_ring"
-    shield = shield and fault != "no_shield"
     S = sizing
     pr, tl, co, fi, fx = S["pair"], S["tail"], S["coarse"], S["fine"], S["fixed"]
     cu, fu = netlist.unit_tables(S)
-    # the pair_missized fault: a key device drawn at another size than its netlist (LVS property error)
-    pl = tech.snap(pr["l"] + PAIR_MISSIZE_DL) if fault == "pair_missized" else pr["l"]
+    pl = pr["l"]
     # ---------------------------------------------------------------- probe gencell variants
     var = {}
     def want(name, dev, p):
@@ -102,10 +63,6 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         want(f"tail{side}", B.NFET, B.nfet_params(tl["w_finger"], tl["l"], side))
         want(f"sw{side}", B.NFET, B.nfet_params(co["sw_w"], co["sw_l"], side))
         want(f"fine{side}", B.NFET, B.nfet_params(fi["w"], fi["l"], side))
-    # the fine_w_grid fault: one fine unit drawn one W step wider than its netlist (LVS property error)
-    w_off = tech.snap(fi["w"] + tech.DEVICE_W_STEP)
-    if fault == "fine_w_grid":
-        want("finetw", B.NFET, B.nfet_params(w_off, fi["l"], "t"))
     want("unit", B.MIM, {"w": co["mim_w"], "l": co["mim_w"]})
     want("fixed", B.MIM, {"w": fx["mim_w"], "l": fx["mim_w"]})
     for i in range(co["bits"]):
@@ -198,11 +155,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
             xs = []
             for u in range(g["n"]):
                 xo = g["x0"] - m3[0] + u * upitch
-                # the MiM spacing faults: unit 1 of the MSB's P row mirrored (its capm on its right),
-                # unit 2 moved so the two capm edges face each other at the rule less the cut
-                flip = fault in MIM_CUT and g["bit"] == order[0] and side == "P" and u == 1
-                if fault in MIM_CUT and g["bit"] == order[0] and side == "P" and u == 2:
-                    xo = xs[1] - 2 * capm[0] + r["capm_s"] - MIM_CUT[fault]
+                flip = False        # a unit drawn mirrored (its capm on the other side)
                 name = f"C{side}{g['bit']}_{u}"
                 cv.inst(B.MIM, name, var[cell][1], xo, yo, G[cell], mirror=flip)
                 xs.append(xo)
@@ -263,8 +216,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
                 cv.via(xv, rb_topc, "m1", "m3")
             else:
                 cv.vwire("m1", xv, rb_topc - 0.2, y_dp, 0.4)
-                if not (fault == "net_open" and i == 0):
-                    cv.via(xv, y_dp, "m1", "m2")
+                cv.via(xv, y_dp, "m1", "m2")
             # bottom terminal down to the bit's cbb track
             cv.vwire("m1", xv, y_cbb[i] - 0.2, y_rb + bot[3], 0.4)
             cv.via(xv, y_cbb[i], "m1", "m2")
@@ -304,31 +256,15 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
     fp = pitch("fine")
     fx0 = x_tn + 3.0
     y_f = y_outn + bus_w / 2 + 2.5
-    if fault == "fine_drain_open":
-        fdevs[0] = ("fbx", "outp", "fbx", "t")
-        fdevs[1] = ("fbx", "outn", "fbx", "b")
     fgeo = {"t": G["finet"], "b": G["fineb"]}
-    if fault == "fine_w_grid":       # the first outp unit of the MSB, merged by LVS with its 7 twins
-        k = sum(2 * fu[j]["m"] for j in range(fi["bits"] - 1))
-        fdevs[k] = fdevs[k][:3] + ("tw",)
-        fgeo["tw"] = G["finetw"]
     finfo = B.mos_row(cv, "MF", fx0, y_f, fdevs, fi["w"], fi["l"], fgeo, fp, [],
-                      ext={"outp": (x_tp, x_tp), "outn": (x_tn, x_tn)}, widths={"tw": w_off})
+                      ext={"outp": (x_tp, x_tp), "outn": (x_tn, x_tn)})
     # fb tracks: one y, segments per bit (drawn here since mos_row puts one net per track)
     vs = tech.via_size("m1", "m2")
     sy0, sy1 = finfo["y"]
     ty = (sy0 + sy1) / 2
     for j in range(fi["bits"]):
-        st = finfo["stripes"].get(f"fb{j}", [])
-        xs = [(q[0] + q[2]) / 2 for q in st]
-        if not xs:
-            # fault 'fine_drain_open': this bit's MOS caps were drawn on a floating net; its pin
-            # stays on the tile edge, connected to nothing
-            fx = [(q[0] + q[2]) / 2 for q in finfo["stripes"].get("fbx", [])]
-            xm = sum(fx) / len(fx)
-            cv.vwire("m3", xm, 0.0, 1.2, 0.4)
-            cv.pin(f"fb{j}", "m3", (xm - 0.2, 0.0, xm + 0.2, 0.6), direction="INPUT")
-            continue
+        xs = [(q[0] + q[2]) / 2 for q in finfo["stripes"][f"fb{j}"]]
         cv.hwire("m2", min(xs) - 0.25, max(xs) + 0.25, ty, 0.3)
         for xc in xs:
             cv.paint("v1", (xc - vs / 2, ty - vs / 2, xc + vs / 2, ty + vs / 2))
@@ -423,8 +359,6 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         cv.vwire("m4", xd, y_strap, t_tail, TAIL_M4_W)
     xs_strap = x_taps + drops
     cv.hwire("m4", min(xs_strap) - TAIL_M4_W / 2, max(xs_strap) + TAIL_M4_W / 2, y_strap, TAIL_M4_W)
-    if fault == "tank_tail_short":
-        cv.hwire("m4", max(xs_strap), x_tp, y_strap, TAIL_M4_W)
     if tinfo["x"][-1] + 2 > x_tail:
         raise ValueError("tail row too wide")
     # bias cell (constant-gm reference, start-up, tail-gate filter) above the tail row
@@ -522,7 +456,7 @@ def draw(sizing: dict, workdir: Path, guard_ring=True, shield=True, fault: str |
         sb = cv.notes["spiral"]
         B.shield(cv, (sb[0], sb[1], sb[2], sb[3]))
         cv.paint("m1", (sb[0], y_top_act - 0.4, sb[0] + 2.0, sb[1] + 1.0))
-    cv.notes.update(ring=list(ring), W=W, fault=fault)
+    cv.notes.update(ring=list(ring), W=W)
     return cv
 
 

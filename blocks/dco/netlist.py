@@ -46,7 +46,8 @@ def spiral_geom(sizing: dict) -> sp.SpiralGeom:
 
 
 def unit_tables(sizing: dict) -> tuple[list, list]:
-    """Per-bit multiplicities; a sizing may override them (used by planted faults)."""
+    """Per-bit multiplicities: binary (2^i units per bit) unless the sizing lists them (coarse.units,
+    fine.units)."""
     c, f = sizing["coarse"], sizing["fine"]
     cu = c.get("units") or [{"mim_m": 2 ** i, "sw_m": 2 ** i} for i in range(c["bits"])]
     rbw = c["rbias_w"]

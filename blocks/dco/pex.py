@@ -106,7 +106,7 @@ def render(flat: dict, spiral_text: str | None, drop_pair: bool = False, spiral_
 
 def build(sizing: dict, layout: Path, out: Path, rc: bool = True) -> dict:
     """layout: the layout flow's output folder (dco_pex.spice and rc/dco_rc.spice). rc=False: the
-    C-only set alone (planted faults whose check runs on the C-only view)."""
+    C-only set alone (a check that needs no resistance view)."""
     layout = Path(layout)
     flat_c = flatten((layout / "dco_pex.spice").read_text(), top="dco")
     flat = flatten((layout / "rc" / "dco_rc.spice").read_text(), top="dco_rc") if rc else None

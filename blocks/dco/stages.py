@@ -60,10 +60,4 @@ def _veriloga_cost(blk) -> list:
     return out + [Deck("veriloga", veriloga.HOLD * 1e9, 1) for _ in range(2)]
 
 
-def _faults_cost(blk) -> list:
-    from .faults import fault_cost
-    return fault_cost(blk)
-
-
-STAGE_COST = {"sizing-check": _sizing_check_cost, "mc30": _mc30_cost, "veriloga": _veriloga_cost,
-              "faults": _faults_cost}
+STAGE_COST = {"sizing-check": _sizing_check_cost, "mc30": _mc30_cost, "veriloga": _veriloga_cost}

@@ -210,7 +210,7 @@ def lvs_summary(lvs: dict) -> dict:
 def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc: bool = True,
               **draw_kw) -> dict:
     """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test); rc=False
-    skips the resistance view (planted faults are judged on DRC, LVS and the C-only extraction).
+    skips the resistance view (a run that needs DRC, LVS and the C-only extraction alone).
     The extraction's ports are written in the spec's pin order, and LVS holds both netlists to it."""
     import yaml
     t0 = time.time()
@@ -245,7 +245,7 @@ def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc
         drc_k = klayout_drc(out, cell)
         (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
         step(f"klayout DRC total {drc_k['total']}")
-    else:                            # not run (a fault judged by LVS): no number, never a pass
+    else:                            # not run (drc=False): no number, never a pass
         drc_m = {"total": None, "rules": {}, "error": "DRC not run"}
         drc_k = {"total": None, "categories": {}, "error": "DRC not run"}
     lvs = lvs_stage(blk, out, cell)

@@ -1,5 +1,7 @@
 """The div_chain block's hooks for the shared flow (finetank.block): netlist, layout generator,
-extraction, benches (JOBS), figures from bench results (measure), faults, datasheet, own stages."""
+extraction, benches (JOBS), figures from bench results (measure), datasheet, own stages. Its planted faults (the first
+cell's clocked NMOS cut to a third, tap2 opened, a met2 spacing cut) were switches in the generator;
+they are to be planted again as patches under tests/cases/faults/div_chain (issues 23, 24)."""
 from __future__ import annotations
 
 import math
@@ -16,9 +18,9 @@ def render(blk, sizing: dict, view: str = "sim") -> str:
     return netlist.render(sizing, view)
 
 
-def layout(blk, sizing: dict, workdir: Path, fault: str | None = None, **kw):
+def layout(blk, sizing: dict, workdir: Path, **kw):
     from . import layout as lay
-    return lay.draw(sizing, Path(workdir), fault=fault)
+    return lay.draw(sizing, Path(workdir))
 
 
 def layout_checks(blk, gds: Path, notes: dict) -> dict:
@@ -102,13 +104,10 @@ def layout_rows(blk, summary: dict) -> dict:
                      f"{summary['width_um']:.1f} x {summary['height_um']:.1f} um")}
 
 
-def __getattr__(name):          # FAULTS, STAGES, datasheet are loaded on first use
-    mod = {"FAULTS": "faults", "STAGES": "stages", "datasheet": "datasheet"}.get(name)
+def __getattr__(name):          # STAGES, datasheet are loaded on first use
+    mod = {"STAGES": "stages", "datasheet": "datasheet"}.get(name)
     if mod is None or not (Path(__file__).parent / f"{mod}.py").exists():
         raise AttributeError(name)
-    if name == "FAULTS":
-        from .faults import FAULTS as F
-        return F
     if name == "STAGES":
         from .stages import STAGES as S
         return S

@@ -79,7 +79,7 @@ def _orient(dev):
     return name, model, s, g, d, w, l
 
 
-def draw(sizing: dict, workdir: Path, fault: str | None = None) -> Drawn:
+def draw(sizing: dict, workdir: Path) -> Drawn:
     devs = [_orient(d) for d in netlist.flat(sizing)]
     variants = sorted({(m, w, l) for _, m, _, _, _, w, l in devs})
     geos = lprobe.probe([(m, _params(w, l)) for m, w, l in variants], workdir)
@@ -171,7 +171,6 @@ def draw(sizing: dict, workdir: Path, fault: str | None = None) -> Drawn:
         for n, (k, a, b) in tracks[c][0].items():
             vy[(c, n)] = track_y(c, k)
             cv.hwire("m2", a, b, track_y(c, k), TRACK_W)
-    opened = False
     for r, row in enumerate(rows):
         for i, (name, m, left, g, right, w, l) in enumerate(row):
             gg = geo[(m, w, l)]
@@ -187,9 +186,6 @@ def draw(sizing: dict, workdir: Path, fault: str | None = None) -> Drawn:
                 x0, x1 = xc + q[0], xc + q[2]
                 cv.paint("m1", (x0, yc + q[1], x1, ty + V1 / 2))
                 xm = (x0 + x1) / 2
-                if fault == "net_open" and not opened and net == "tap2" and r + 1 > 0 and name.startswith("s2_t"):
-                    opened = True          # the tap2 drain (cell 2's output) never reaches its track
-                    continue
                 _via1(cv, xm, ty)
             # rail source tied to its ring in li (mid-height of the S stripe)
             li = gg["layers"]["li"]
@@ -243,14 +239,6 @@ def draw(sizing: dict, workdir: Path, fault: str | None = None) -> Drawn:
         c = chans[t][0]
         a, b = tracks[c][0][t][1:]
         cv.label(t, "m2", (a, vy[(c, t)] - 0.1, a + 0.2, vy[(c, t)] + 0.1))
-    if fault == "spacing":
-        # a met2 sliver 0.1 um (< met2.2, 0.14 um) beside the first track of channel 1
-        n0 = min(tracks[1][0], key=lambda n: tracks[1][0][n][0])
-        _, a, b = tracks[1][0][n0]
-        yy = vy[(1, n0)] + TRACK_W / 2 + 0.1
-        cv.paint("m2", (a, yy, a + 1.0, yy + 0.2))
-    if fault == "net_open" and not opened:
-        raise RuntimeError("net_open: the tap2 drain stripe was not found")
     cv.notes["rows"] = len(rows)
     return Drawn(cv, netlist.render(sizing, "lvs"), CELL)
 

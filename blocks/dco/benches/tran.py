@@ -29,7 +29,7 @@ def run(pt: c.Point, words: list, sizing: dict, startup: bool = False, noise_rms
         tstop: float = TSTOP, tag: str = "", seed: int = 1,
         window: float = WINDOW, dut=None, tstep: float = TSTEP) -> list[dict]:
     """One transient per word. window: the closing span the figures are read over, whose two halves
-    are the settle proof. dut: an explicit DUT netlist file (e.g. a faulted extraction) instead of
+    are the settle proof. dut: an explicit DUT netlist file (e.g. another extraction) instead of
     the view's own. tstep: the maximum time step (TSTEP unless a bench reads only relative
     quantities). startup: each tank node gets its own noise stream of `seed` (one file per node in
     the run folder), the same for every word of the run."""

@@ -88,7 +88,7 @@ def _geo(geo: dict, x: float, y: float) -> dict:
             "li_s": mv(sd[0]), "bbox": mv(geo["bbox"])}
 
 
-def layout(blk, sizing: dict, workdir: Path, fault: str | None = None, **kw) -> Drawn:
+def layout(blk, sizing: dict, workdir: Path, **kw) -> Drawn:
     """nfet (bottom, gate contact below) and pfet (top, gate contact above), each in its own guard
     ring; drains joined by a met1 strap across the gap (out), sources to their rings by li, the gates
     by a met1 loop round the left side (in); VSS/VDD pins on mcon pads on the rings' right sides."""

@@ -1,0 +1,168 @@
+"""The checks the DCO's planted faults name (faults.yaml here), beside the shared layout check of the
+fault harness (finetank/faults.py). Each runs inside a copy of the sources (the faulted one or the
+unpatched control) on that copy's sizing and views, and returns verdict parts {part: Verdict}. They
+know no fault: a check is a measurement with a verdict. COST: what each runs in ngspice (CI budget)."""
+from __future__ import annotations
+
+import json
+
+from finetank.budget import Deck
+from finetank.faults import Verdict
+
+
+def _point(blk, corner: str, temp: float, vdd, view: str = "schematic", form: str = "full"):
+    from blocks.dco.benches import common as c
+    sup = blk.spec.conditions["supply"]
+    v = {"typ": sup["typ"], "min": sup["min"], "max": sup["max"]}.get(vdd, vdd)
+    return c.Point(corner, float(temp), float(v), view, form)
+
+
+def _ci_point(ctx, pt) -> dict:
+    """The CI's own bench results at a schematic check point (its build folder)."""
+    p = ctx["ref_build"] / "results" / "check" / "schematic.json"
+    if not p.exists():
+        raise FileNotFoundError(f"{p} missing: run the CI's benches first")
+    pts = json.loads(p.read_text())["points"]
+    if pt.key not in pts:
+        raise KeyError(f"{p}: the CI ran no benches at {pt.key} (it has {sorted(pts)})")
+    return pts[pt.key]
+
+
+def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> dict:
+    """The start-up bench (supply ramp, fixed-seed noise on the tank nodes sized by .noise of the
+    design as committed: prepare_startup, both start-up words) at the point: the start-up row with
+    its reason when it fails: never started (the settled amplitude under started_v), not settled, or
+    late (t90 past the limit). from_ci: the CI's own run of the same bench at that check point."""
+    from blocks.dco.block import startup_ns
+    from blocks.dco.benches import tran
+    from blocks.dco.jobs import RELATIVE_TSTEP, STARTUP_T
+    pt = _point(blk, corner, temp, vdd)
+    if from_ci:
+        rows = _ci_point(ctx, pt)["startup"]["rows"]
+    else:
+        nz = ctx["prepared"]
+        rows = tran.run(pt, [(0, 0), (31, 15)], blk.sizing(), startup=True, noise_rms=nz["trnoise_rms"],
+                        noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su",
+                        tstep=RELATIVE_TSTEP)
+    t90, note = startup_ns(blk, rows)
+    why = startup_reason(blk, t90, note)
+    return {"startup": Verdict(not why, why, f"{pt.label()}{' (the CI run)' if from_ci else ''}: start-up "
+                                             f"{t90:.4g} ns (limit {blk.spec.limit_text('startup')}; {note})")}
+
+
+def prepare_startup(blk, ctx, corner: str, temp: float, vdd) -> dict:
+    """Run in the main tree before the copies: the .noise sizing of the design as committed at the
+    point (the CI's cached one where its benches ran there), which every copy's start-up bench plays."""
+    from blocks.dco.jobs import noise_at
+    nz = noise_at(_point(blk, corner, temp, vdd), blk.sizing())
+    return {"trnoise_rms": nz["trnoise_rms"], "trnoise_nt": nz["trnoise_nt"]}
+
+
+def startup_reason(blk, t90: float, note: str) -> list:
+    """Why the start-up row fails: it never started, it did not settle, or it started late; [] when
+    it passes."""
+    if blk.spec.check("startup", t90):
+        return []
+    return ["startup:none" if note.startswith("no start-up") else
+            "startup:not settled" if note.startswith("not settled") else "startup:late"]
+
+
+def _ci_model(ctx, key: str) -> dict:
+    """The behavioural model's table the CI's drive bench fitted at a schematic check point (the
+    design's own model), from the CI's build folder."""
+    p = ctx["ref_build"] / "results" / "check" / "schematic.json"
+    if not p.exists():
+        raise FileNotFoundError(f"{p} missing: the model is the CI's fit of the design (run the check stage first)")
+    return json.loads(p.read_text())["points"][key]["model"]["cap_table"]
+
+
+def coarse_vs_model(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> dict:
+    """The short coarse deck at the point: the smallest coarse step (monotonicity) and the transistor
+    frequency against the behavioural model of the design (the CI's fit at that point) at coarse 0,
+    15, 16 and 31 (fine 8), held as the spec's rows. from_ci: the CI's own coarse deck there."""
+    from blocks.dco import behav, netlist
+    from blocks.dco.jobs import adjacent_steps, coarse_words, stepped
+    pt = _point(blk, corner, temp, vdd, form="short")
+    s = blk.sizing()
+    if from_ci:
+        sweep = _ci_point(ctx, pt.with_(form="full"))["sweeps"]["coarse"]
+    else:
+        sweep = [r for r in stepped(pt, s, coarse_words(pt.form), "_coarse_check") if r["fine"] == 8]
+    f = {r["coarse"]: r["freq"] for r in sweep}
+    min_step = min(x for _, x in adjacent_steps(sweep, "coarse")) / 1e6
+    model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(_ci_model(ctx, pt.key)))
+    err = max(abs(model.f(k, 8) / f[k] - 1) * 100 for k in (0, 15, 16, 31))
+    vals = {"coarse_monotonic": min_step, "agreement_schematic": err}
+    bad = [k for k, v in vals.items() if not blk.spec.check(k, v)]
+    det = ", ".join(f"{k} {v:.4g} {blk.spec.figures[k].unit}" for k, v in vals.items())
+    return {"spec": Verdict(not bad, [f"spec:{k}" for k in bad], f"{pt.label()}, short coarse deck: {det}")}
+
+
+FINE_STEP_WORDS = [(16, k) for k in range(4)]
+
+
+def fine_step(blk, ctx) -> dict:
+    """Fine codes 0..3 at coarse 16 on the C-only extraction of the copy's tile (tt 27 C, typical
+    supply): the step of bit 0 must be there, at least a quarter of the mean of the next two."""
+    import math
+    from blocks.dco import pex
+    from blocks.dco.jobs import stepped
+    lay = ctx["layout_dir"]
+    d = lay / "pex_c"
+    pex.build(blk.sizing(), lay, d, rc=False)
+    pt = _point(blk, "tt", 27, "typ", view="extracted_c")
+    rows = stepped(pt, blk.sizing(), FINE_STEP_WORDS, "_fine_check", dut=d / "dco_pex_sim.spice")
+    f = [r["freq"] for r in rows]
+    step0, lsb = f[0] - f[1], (f[0] - f[2]) / 2
+    if any(math.isnan(x) for x in f):
+        return {"fine_step": Verdict(False, ["fine step unread"], f"a frequency is NaN: {f}")}
+    ok = abs(step0) >= 0.25 * abs(lsb)
+    return {"fine_step": Verdict(ok, [] if ok else ["fine step missing"],
+                                 f"fine step 0->1 {step0 / 1e6:.3g} MHz against the LSB {lsb / 1e6:.3g} MHz")}
+
+
+def readback(blk, ctx) -> dict:
+    """The spiral read-back on the copy's GDS: L and R recomputed from the drawn spiral against the
+    model cell of the copy's sizing."""
+    from blocks.dco import netlist
+    from finetank.devices import readback as rb
+    s = blk.sizing()
+    r = rb.run(ctx["layout_dir"], "dco", netlist.spiral_geom(s), netlist.f_model(s))
+    bad = [row.get("name") for row in r["rows"] if not row["ok"]]
+    return {"readback": Verdict(bool(r["pass"]), [f"readback:{b}" for b in bad],
+                                f"read-back {'pass' if r['pass'] else 'fail'} {bad[:3]}")}
+
+
+# ---------------------------------------------------------------- what each check runs (CI budget)
+def _startup_cost(blk, args: dict) -> list:
+    from blocks.dco.jobs import STARTUP_T
+    return [Deck("schematic", 2 * STARTUP_T[0] * 1e9, 1)]
+
+
+def _prepare_startup_cost(blk, args: dict) -> list:
+    """noise_at's decks, unless the CI's benches ran the start-up bench at that point (cached)."""
+    from blocks.dco.jobs import noise_decks
+    return [] if _is_check_point(blk, _point(blk, **args)) else noise_decks()
+
+
+def _is_check_point(blk, pt) -> bool:
+    from finetank import pvt
+    return any(p.pvt == pt.pvt and "startup" in pvt.benches_at(blk.spec, p)
+               for p in pvt.check_set(blk.spec, ["schematic"]))
+
+
+def _coarse_cost(blk, args: dict) -> list:
+    from blocks.dco.jobs import coarse_words, stepped_ns
+    return [Deck("schematic", stepped_ns(coarse_words("short")), 1)]
+
+
+def _fine_step_cost(blk, args: dict) -> list:
+    from blocks.dco.jobs import stepped_ns
+    return [Deck("extracted_c", stepped_ns(FINE_STEP_WORDS), 1)]
+
+
+COST = {"layout": lambda blk, args: [], "startup": _startup_cost, "coarse_vs_model": _coarse_cost,
+        "fine_step": _fine_step_cost, "readback": lambda blk, args: []}
+# run in the main tree before the copies (shared inputs of a check), with what each runs
+PREPARE = {"startup": prepare_startup}
+PREPARE_COST = {"startup": _prepare_startup_cost}

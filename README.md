@@ -52,7 +52,7 @@ blocks/<block>/
   params.yaml    its sizes (tunable numbers are data)
   block.py       its hooks for the shared flow: render (netlist), layout (the generator returns the
                  netlist it draws), extract, JOBS (its benches), measure (bench results -> figures),
-                 FAULTS, datasheet sections, its own CI stages
+                 datasheet sections, its own CI stages
   templates/     Jinja2: the block's netlist and its benches (pure templates of DUT x condition point)
   ...            its own Python (benches, sizing loop, behavioural models)
 finetank/        the shared flow; it names no block
@@ -66,7 +66,9 @@ finetank/        the shared flow; it names no block
   characterise.py  runs a block's benches at a set of points (parallel ngspice) -> build/<block>/results/
   check.py       holds every figure at every point it declares; a point not simulated is a failing row
   notmet.py      the not-yet-met list (not-yet-met.yaml)
-  faults.py      planted-fault harness: named check + expected reason, beside an unfaulted control
+  faults.py      planted-fault harness: each fault a patch (or mutator) from tests/cases/faults/<block>/
+                 planted in a copy of the sources, its named check and expected reason, beside the
+                 same check on an unpatched copy
   layout/        Magic Tcl written by Python (canvas, shapes), Magic + KLayout DRC, netgen LVS, checks
   pex.py         extracted netlists -> simulation subckts
   devices/       shared devices: the spiral inductor (model from geometry, read-back from GDS)
