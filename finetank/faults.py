@@ -389,6 +389,19 @@ def judge_list(rows: list, listed: list, block: str) -> dict:
                 unknown=unknown, ok=ok)
 
 
+# what each term of judge_list prints (by row, or by name)
+_REPORT = [("brief", "BRIEF FAULT MISSED: {fault} ({brief}): {verdict}"),
+           ("brief_listed", "A BRIEF FAULT ON THE LIST: {0}: the brief's faults must be caught, never listed"),
+           ("known", "missed, on the not-yet-met list: {fault}: {verdict}"),
+           ("unlisted", "MISSED, NOT ON THE LIST: {fault}: {verdict}"),
+           ("stale", "STALE: {fault} is caught now: take it off the not-yet-met list"),
+           ("unknown", "UNKNOWN: the not-yet-met list names fault {0}, which the table does not have")]
+
+
+def list_report(v: dict) -> list[str]:
+    return [fmt.format(x, **x) if isinstance(x, dict) else fmt.format(x) for key, fmt in _REPORT for x in v[key]]
+
+
 # ---------------------------------------------------------------- the run
 def _parts(d: dict) -> dict:
     return {k: Verdict(bool(v["passed"]), list(v["reasons"]), str(v["detail"])) for k, v in d["parts"].items()}
@@ -475,18 +488,8 @@ def main(argv=None) -> int:
     out = blk.build / "faults.json"
     out.write_text(json.dumps(dict(rows=rows, list={k: v[k] for k in ("known", "unlisted", "stale", "unknown")}),
                               indent=1, default=str))
-    for r in v["brief"]:
-        print(f"BRIEF FAULT MISSED: {r['fault']} ({r['brief']}): {r['verdict']}")
-    for n in v["brief_listed"]:
-        print(f"A BRIEF FAULT ON THE LIST: {n}: the brief's faults must be caught, never listed")
-    for r in v["known"]:
-        print(f"missed, on the not-yet-met list: {r['fault']}: {r['verdict']}")
-    for r in v["unlisted"]:
-        print(f"MISSED, NOT ON THE LIST: {r['fault']}: {r['verdict']}")
-    for r in v["stale"]:
-        print(f"STALE: {r['fault']} is caught now: take it off the not-yet-met list")
-    for n in v["unknown"]:
-        print(f"UNKNOWN: the not-yet-met list names fault {n}, which the table does not have")
+    for line in list_report(v):
+        print(line)
     caught = sum(r["caught"] for r in rows)
     print(f"faults: {caught} of {len(rows)} caught or passed as they must; {len(v['known'])} listed misses")
     return 0 if rows and v["ok"] else 1

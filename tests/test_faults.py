@@ -141,7 +141,7 @@ def test_the_product_names_no_fault(table):
     """No fault name, fault parameter or fault hook in blocks/ or finetank/ (outside the harness)."""
     files = subprocess.run(["git", "ls-files", "blocks", "finetank"], cwd=ROOT, capture_output=True,
                            text=True, check=True).stdout.split()
-    names = {c.name for c in table} - {"msb_half"}       # a word too common to grep for alone
+    names = {c.name for c in table}
     bad = []
     for f in files:
         if f == "finetank/faults.py" or not f.endswith((".py", ".j2", ".yaml", ".tcl")):
@@ -325,3 +325,14 @@ def test_every_check_the_table_names_exists_and_is_costed(dco, table):
             assert name in m.COST, name
     decks = F.stage_cost(dco)
     assert decks and all(d.runs == 1 for d in decks)
+
+
+def test_the_list_report_prints_every_term():
+    v = dict(brief=[_row("b", False, brief="x")], brief_listed=["b"], known=[_row("k", False)],
+             unlisted=[_row("u", False)], stale=[_row("s", True)], unknown=["z"])
+    lines = F.list_report(v)
+    assert len(lines) == 6
+    for word, name in (("BRIEF FAULT MISSED", "b"), ("ON THE LIST", "b"), ("on the not-yet-met list", "k"),
+                       ("NOT ON THE LIST", "u"), ("STALE", "s"), ("UNKNOWN", "z")):
+        assert any(word in ln and name in ln for ln in lines), word
+    assert F.list_report({k: [] for k in v}) == []

@@ -1,7 +1,6 @@
 """The div_chain block's hooks for the shared flow (finetank.block): netlist, layout generator,
-extraction, benches (JOBS), figures from bench results (measure), datasheet, own stages. Its planted faults (the first
-cell's clocked NMOS cut to a third, tap2 opened, a met2 spacing cut) were switches in the generator;
-they are to be planted again as patches under tests/cases/faults/div_chain (issues 23, 24)."""
+extraction, benches (JOBS), figures from bench results (measure), datasheet, own stages (its planted
+faults: wip/README.md)."""
 from __future__ import annotations
 
 import math

@@ -146,20 +146,45 @@ A row that no CI stage holds (a sign-off point) names the commit of the sign-off
   (`build/<block>/layout/lvs_setup.tcl`, written by `finetank/layout/flow.py`) sources the kit's and
   then holds every kit device the reference netlist names to a slop of 1e-6 (`tech.LVS_SIZE_TOL`):
   tighter than the kit, never looser.
-- Planted faults (`blocks/dco/faults.py`, 14), each judged by its named check for its named reason
-  beside an unfaulted control. The brief's five, five more gross ones, and four just past a limit:
-  - `mim_spacing_edge`: two MiM plates facing each other one grid step (5 nm) under capm.2a; both DRC
-    tools flag that rule and no other, and the same plates exactly at the rule are DRC clean
-    (`tests/test_layout.py`).
-  - `fine_w_grid`: one unit of the fine MSB drawn one W step wider than its netlist. Magic's MOS
-    generator draws W in 10 nm steps (asked for 0.715 um it draws 0.72), so one step is 10 nm: 0.17 %
-    on the 8 merged units, which the kit's setup passes and the flow's flags as a W property error.
-  - `fine_w_ref`: the layout as designed, and the LVS reference with one unit of the fine MSB one grid
-    step (5 nm) wider: merged W 5.845 against 5.84 um drawn (0.09 %), a W property error; the kit's
-    setup passes this one too.
-  - `pair_startup_edge`: the pair's fingers cut from 2.5 to 1.62 um, found by hand analysis and then
-    simulated (`docs/dco/hand-analysis.md` section 7a): start-up at ss 125 C 1.62 V is 20.38 ns
-    (limit 20); at 1.63 um it is 19.86 ns.
+- LVS holds the finger count. The kit's setup adds parallel fingers' W and deletes nf, so two
+  fingers of W/2 passed as one of W, and the pair drawn W 5.0 m=11 passed against W 2.5 m=22. The
+  flow unfolds nf (W/nf per finger, m times nf) in copies of both netlists before netgen, and holds
+  MOS fingers with `parallel {w critical}`: fingers merge only at the same W, and netgen compares
+  their count.
+- LVS holds the interface. netgen pairs top-level pins by name, so two ports swapped on a `.subckt`
+  line passed while every instance by position was wired wrong. Magic now writes the extraction's
+  ports in the spec's pin order (`Canvas.tcl(port_order)`), and the LVS stage compares the port
+  order of the reference and of the extraction with the spec's pin list (`checks.port_check`; a
+  difference fails LVS as kind `ports`, even when netgen matches).
+- Planted faults are deliberate test bugs kept with the tests, never in the product: each is a patch
+  (or a mutator script that edits a generated view) in `tests/cases/faults/<block>/`, listed in that
+  folder's `faults.yaml` with the check that must catch it and the reason. `finetank/faults.py`
+  copies the sources (the tracked files of `blocks/`, `finetank/` and the top level), applies the
+  patch to the copy (a patch that does not apply, or changes nothing, fails the stage), runs the
+  named check inside the copy, and runs the same check on an unpatched copy as the control (or, where
+  the CI's benches ran the same bench at the same check point, reads that run). The layout check runs
+  DRC in both tools, LVS and the layout checks on every copy; `clean` names the parts that must still
+  pass there, so that the named check alone catches it. Cases that must pass sit just inside a limit.
+  The product code takes no fault argument and names no fault (`tests/test_faults.py` greps it).
+  The brief's five must be caught or CI fails; a missed fault of our own fails CI unless the
+  not-yet-met list holds it as a fault row. The DCO's 21 cases:
+  - the brief's five: `pair_third` (start-up bench at ss 125 C 1.8 V: no start-up), `msb_half`
+    (tt coarse deck: monotonicity and agreement with the design's model fail), `tank_tail_short`
+    (LVS net), `fine_drain_open` (LVS net, and the fine step 0 -> 1 gone on the C-only extraction;
+    DRC's floating-metal rule flags fb0's stranded pin too), `mim_spacing` (capm.2a in both tools);
+  - just past and just inside a limit: `mim_spacing_edge` (5 nm under capm.2a; both tools flag that
+    rule alone) beside `mim_at_rule` (exactly at it: clean); `ref_w_past_tol` (MREF's W in the
+    reference at 1 + 2e-6: an LVS property error) beside `ref_w_inside_tol` (1 + 0.5e-6: a match);
+    `fine_w_grid` (one fine unit drawn one 10 nm W step wider) and `fine_w_ref` (the reference 5 nm
+    wider), both now a finger-count error; `pair_startup_edge` (the pair's fingers 2.5 -> 1.62 um:
+    start-up at ss 125 C 1.62 V just past 20 ns, `docs/dco/hand-analysis.md` section 7a);
+  - the interface and the fingers, each with DRC clean on the same copy: `ports_ref_swapped`,
+    `ports_ext_swapped` (outp and outn swapped on the reference's and on the extraction's `.subckt`
+    line: kind `ports`), `nf_same_w` (MREF as nf=2 at the same W: a property error);
+  - `pair_missized`, `net_open`, `no_shield`, `no_guard_ring` (LVS and DRC flag a missing ring too),
+    `guard_ring_gap` (a 2 um gap in the ring's right side: the guard-ring check alone, LVS and DRC
+    clean), `spiral_mismatch` (the spiral drawn 2 um narrower than its model cell: the read-back;
+    LVS flags the met5 resistor's width too).
 
 ## Repeatable runs
 Every ngspice run has one thread (`set num_threads=1` in its run folder's `.spiceinit`). The benches

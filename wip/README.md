@@ -7,9 +7,12 @@ failing rows are on `not-yet-met.yaml` with numbers, and CI still fits its time 
 ## div_chain (issue 15): ETSPC/TSPC divide-by-2 chain, N = 2..256
 Interface `div_chain VDD VSS clk sel0 sel1 sel2 out`. What is here: the transistor netlist (Jinja2),
 behavioural Verilog with an Icarus testbench, the spec, benches, a Magic layout generator (44.6 x 69.4
-um, Magic and KLayout DRC 0, LVS unique match), a C-only extraction hook, three faults, a stage that
+um, Magic and KLayout DRC 0, LVS unique match), a C-only extraction hook, a stage that
 compares the Verilog model's output edges with every transistor view, datasheet sections, and
-`hand-analysis.md` (the diagnosis of the first layout's extracted-view slowdown, with numbers).
+`hand-analysis.md` (the diagnosis of the first layout's extracted-view slowdown, with numbers). Its
+three planted faults (the first cell's clocked NMOS cut to a third, tap2 opened, a met2 spacing cut)
+were switches in its generator and were taken out with issue 31; they are to be planted again as
+patches under tests/cases/faults/div_chain when issues 23 and 24 bring the block into the flow.
 
 To run it, copy the folder to `blocks/div_chain/` (the module imports are relative to its package).
 
