@@ -336,3 +336,27 @@ def test_the_list_report_prints_every_term():
                        ("NOT ON THE LIST", "u"), ("STALE", "s"), ("UNKNOWN", "z")):
         assert any(word in ln and name in ln for ln in lines), word
     assert F.list_report({k: [] for k in v}) == []
+
+
+def _summary(**kw):
+    s = dict(lvs_pass=True, lvs_kind="match", lvs_detail="Circuits match uniquely.", drc_magic=0, drc_klayout=0,
+             drc_magic_rules={}, drc_klayout_rules={}, drc_errors={}, checks={"guard_ring": True, "shield": True})
+    s.update(kw)
+    return s
+
+
+def test_layout_parts_read_the_summary_and_never_pass_what_did_not_run():
+    p = F.layout_parts(_summary())
+    assert set(p) == {"lvs", "drc", "guard_ring", "shield"} and all(v.passed for v in p.values())
+    assert F.layout_parts(_summary(lvs_pass=False, lvs_kind="ports"))["lvs"].reasons == ["lvs:ports"]
+    d = F.layout_parts(_summary(drc_klayout=1, drc_klayout_rules={"capm.2a": 1}))["drc"]
+    assert not d.passed and d.reasons == ["klayout:capm.2a"]
+    d = F.layout_parts(_summary(drc_magic=1, drc_magic_rules={"MiM cap spacing": 1}))["drc"]
+    assert not d.passed and d.reasons == ["magic:MiM cap spacing"]
+    for none in (dict(drc_magic=None), dict(drc_klayout=None)):      # DRC not run or its report unread
+        d = F.layout_parts(_summary(**none))["drc"]
+        assert not d.passed and d.reasons[0].startswith("drc:not run")
+    g = F.layout_parts(_summary(checks={"guard_ring": False, "shield": True}))
+    assert not g["guard_ring"].passed and g["guard_ring"].reasons == ["guard_ring:missing"] and g["shield"].passed
+    with pytest.raises(KeyError):                                    # a summary without its checks
+        F.layout_parts({k: v for k, v in _summary().items() if k != "checks"})
