@@ -452,12 +452,12 @@ def run(blk, only: list | None = None) -> list[dict]:
     with cf.ThreadPoolExecutor(max_workers=max(1, sim.jobs_default())) as ex:
         ctl = dict(zip(groups, ex.map(lambda k: safe(control, k), groups)))
         flt = dict(zip([c.name for c in cases], ex.map(lambda c: safe(faulted, c), cases)))
+    for d, _ in list(ctl.values()) + list(flt.values()):     # each copy's decks once (a control serves a group)
+        for deck, ns in (d or {}).get("ledger", []):
+            sim.ledger_add(deck, ns)
     rows = []
     for c in cases:
         (cd, ce), (fd, fe) = ctl[c.control_key], flt[c.name]
-        for d in (cd, fd):
-            for deck, ns in (d or {}).get("ledger", []):
-                sim.ledger_add(deck, ns)
         rows.append(judge(c, _parts(cd) if cd else None, _parts(fd) if fd else None, ce or fe))
     return rows
 

@@ -360,3 +360,31 @@ def test_layout_parts_read_the_summary_and_never_pass_what_did_not_run():
     assert not g["guard_ring"].passed and g["guard_ring"].reasons == ["guard_ring:missing"] and g["shield"].passed
     with pytest.raises(KeyError):                                    # a summary without its checks
         F.layout_parts({k: v for k, v in _summary().items() if k != "checks"})
+
+
+def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
+    """A control serves every case of its group: its decks join the ledger once, as the plan counts
+    them (finetank.budget holds the stage to it); each faulted copy's once."""
+    import types
+    from finetank import sim
+    calls = []
+
+    def fake_probe(tree, blk, names, tbl, out, control=False, prepared=None):
+        calls.append((tuple(names), control))
+        return {"parts": {"x": {"passed": control, "reasons": [] if control else ["x"], "detail": ""}},
+                "ledger": [[f"{'c' if control else 'f'}:{','.join(names)}", 1.0]]}
+
+    stub = types.SimpleNamespace(PREPARE={}, **{c.check: (lambda blk, ctx, **kw: {"x": Verdict(True, [], "")})
+                                                for c in table})
+    monkeypatch.setattr(F, "probe_in", fake_probe)
+    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
+    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
+    monkeypatch.setattr(F, "_checks_module", lambda cases: stub)
+    monkeypatch.setattr(type(dco), "build", property(lambda self: tmp_path))
+    mark = sim.ledger_mark()
+    rows = F.run(dco)
+    ran = sim.ledger_since(mark)
+    copies = {c.control_key for c in table if c.control == "copy"}
+    assert len(ran) == len(table) + len(copies) == len(calls)
+    assert len({d for d, _ in ran}) == len(ran)            # no copy counted twice
+    assert len(rows) == len(table)
