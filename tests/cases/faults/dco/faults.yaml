@@ -53,6 +53,7 @@ faults:
     check: layout
     catch: [drc]
     expect: ["klayout:capm.2a", "magic:MiM cap spacing"]
+    clean: [lvs, guard_ring, shield]
   # ---- our own: each just past a limit, beside the case just inside it
   - name: pair_startup_edge
     patch: pair_startup_edge.patch
@@ -66,7 +67,7 @@ faults:
     check: layout
     catch: [drc]
     expect: ["klayout:capm.2a", "magic:MiM cap spacing"]
-    clean: [lvs]
+    clean: [lvs, guard_ring, shield]
   - name: mim_at_rule
     patch: mim_at_rule.patch
     check: layout
@@ -76,25 +77,25 @@ faults:
     check: layout
     catch: [lvs]
     expect: ["lvs:property"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: fine_w_ref
     patch: fine_w_ref.patch
     check: layout
     catch: [lvs]
     expect: ["lvs:property"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: pair_missized
     patch: pair_missized.patch
     check: layout
     catch: [lvs]
     expect: ["lvs:property"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: net_open
     patch: net_open.patch
     check: layout
     catch: [lvs]
     expect: ["lvs:net"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: no_guard_ring
     patch: no_guard_ring.patch
     check: layout
@@ -106,33 +107,33 @@ faults:
     check: layout
     catch: [shield]
     expect: ["shield:missing"]
-    clean: [lvs, guard_ring]
+    clean: [lvs, drc, guard_ring]
   - name: spiral_mismatch
     patch: spiral_mismatch.patch
     check: layout
     then: [readback]
     catch: [readback]
     expect: ["readback:"]
-    clean: [drc]            # LVS flags it too: the spiral's met5 resistor width is a property
+    clean: [drc, guard_ring, shield]    # LVS flags it too: the spiral's met5 resistor width is a property
   # ---- the interface and the finger count: LVS alone catches each (DRC clean on the same copy)
   - name: ports_ref_swapped
     patch: ports_ref_swapped.patch
     check: layout
     catch: [lvs]
     expect: ["lvs:ports"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: ports_ext_swapped
     mutate: ports_ext_swapped.py
     check: layout
     catch: [lvs]
     expect: ["lvs:ports"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: ref_w_past_tol
     patch: ref_w_past_tol.patch
     check: layout
     catch: [lvs]
     expect: ["lvs:property"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   - name: ref_w_inside_tol
     patch: ref_w_inside_tol.patch
     check: layout
@@ -142,7 +143,7 @@ faults:
     check: layout
     catch: [lvs]
     expect: ["lvs:property"]
-    clean: [drc]
+    clean: [drc, guard_ring, shield]
   # ---- a ring that is there but open: the guard-ring check alone catches it
   - name: guard_ring_gap
     patch: guard_ring_gap.patch
