@@ -106,8 +106,8 @@ def faults_md(blk) -> str:
         return f"not run ({p.relative_to(block_mod.ROOT)} missing)"
     rows = json.loads(p.read_text())["rows"]
     lines = ["Each fault is a patch (or a mutator) in tests/cases/faults/" + blk.name + "/, planted in a copy "
-             "of the sources; the control is the same check on an unpatched copy. 'must pass': a case just "
-             "inside a limit.", "",
+             "of the sources; the control is the same check on an unpatched copy (or the CI's own run of the same "
+             "bench at the same check point). 'must pass': a case just inside a limit.", "",
              "| fault | check | expected reason | control | faulted | verdict |", "|---|---|---|---|---|---|"]
     for r in rows:
         what = f" (brief: {r['brief']})" if r["brief"] else " (must pass)" if r["must"] == "pass" else ""

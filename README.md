@@ -186,6 +186,12 @@ A row that no CI stage holds (a sign-off point) names the commit of the sign-off
     clean), `spiral_mismatch` (the spiral drawn 2 um narrower than its model cell: the read-back;
     LVS flags the met5 resistor's width too).
 
+  In the 2-CPU rehearsal of a8f06b5 (green) all 21 were caught or passed as they must. Faulted
+  against control: `pair_third` no start-up at ss 125 C 1.8 V (word 31,15 ends at 0.27 mV) against
+  9.50 ns; `msb_half` at tt 27 C 1.8 V: smallest coarse step -215.6 MHz and agreement 9.63 % against
+  15.56 MHz and 0.26 %; `pair_startup_edge` 20.38 ns against the CI's run at 11.63 ns (limit 20 ns);
+  `fine_drain_open` fine step 0 -> 1 of 0.0085 MHz against 2.33 MHz (the LSB 2.32-2.33 MHz).
+
 ## Repeatable runs
 Every ngspice run has one thread (`set num_threads=1` in its run folder's `.spiceinit`). The benches
 that start from noise (start-up, the noise-sizing check, the Verilog-A phase-noise check) do not use
@@ -240,30 +246,30 @@ numbers by three orders of magnitude).
 
 ## How long it takes (CI on 2 CPUs)
 Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME, every ngspice run at
-one thread and nothing else running. The first column is 243af58 (2026-12-17, issue 21: short forms,
-the reduced R + C set, `save` of the written vectors, a model library per corner; `.ci/run` took 39
-min from its first line, pip included); beside it what each stage ran, counted by the flow (`flow.ci`
-prints each stage's decks and simulated ns and holds them against the plan, docs/ci-budget.md). Then
-6e22eeb (the same code but the library per corner, 38.5 min; the two differ by the machine's
-run-to-run spread: the same extracted sweeps took 1478 CPU-s there and 1697 here), e95c7f5 (the same
-machine kind, before issue 21), c4a1de3 (a machine that ran each deck ~2.7x slower) and 24e1f96.
-A third rehearsal, of 170d641 (243af58's decks; the commit after it adds two errors to the budget
-check), was green in 45 min: DCO part 2509 s, postsim 1666 s, the same extracted sweeps 1873 CPU-s.
-Three runs of the same decks took 2123, 2150 and 2509 s: the machine's spread is ~20 %.
+one thread and nothing else running. The first column is a8f06b5 (2026-12-17, issue 31: the planted
+faults as patches, each layout fault's copy through DRC in both tools, LVS and the layout checks;
+green, `scripts/test.sh` 2893 s, about 49 min from `.ci/run`'s first line, pip included); beside it
+what each stage ran, counted by the flow (`flow.ci` prints each stage's decks and simulated ns and
+holds them against the plan, docs/ci-budget.md). Then 243af58 and 6e22eeb (issue 21's decks, the
+same as a8f06b5's but for the faults), e95c7f5 (before issue 21); older runs are in this file's
+history. The same decks took 1385, 1375 and 1916 s of postsim in three runs (and 1540 s in the
+rehearsal of 8343aa8): the machine's spread is 20-40 %. The faults stage ran 137 s with the check
+and the datasheet before issue 31 and 254 s now: its ngspice decks are the same (9, 1174 ns), the
+rest is 19 layout copies at ~24 CPU-s each (Magic 9 s, KLayout's DRC 12 s).
 
-| stage | s (243af58) | decks, simulated ns | s (6e22eeb) | s (e95c7f5) | s (c4a1de3) | s (24e1f96) | what runs |
-|---|---|---|---|---|---|---|---|
-| tools check, venv, unit tests, not-yet-met list, spec, brief | 17 (+ pip) | | 15 (+ pip) | 18 (+ pip) | 27 (+ pip) | 7 (+ pip) | |
-| dco/layout (+ pex, read-back) | 20 | 0 | 19 | 34 | 41 | 17 | Magic draw, extract, DRC; KLayout DRC; netgen LVS; R + C extraction and its reduced set |
-| dco/sim | 262 | 48, 5960 (2000 of them without the DCO) | 307 | 630 | 782 | 293 | schematic benches at the 5 check points, short forms; the .noise sizing |
-| dco/postsim | 1385 | 30, 3852 | 1375 | 3717 | 6277 | 2090 | reduced R + C benches at the 5 check points, short forms |
-| dco/sizing-check | 57 | 2, 46 | 54 | 64 | 159 | 44 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
-| dco/mc30 | 251 | 6, 3420 | 224 | 315 | 485 | 149 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
-| dco/veriloga | 37 | 22, 6388 | 33 | 41 | 78 | 33 | Verilog-A view at the 10 agreement points, noise and pushing |
-| dco/check, faults, datasheet | 137 | 9, 1174 | 110 | 178 | 297 | 100 | spec check against the list; 14 planted faults beside their controls |
-| **DCO part** | **2150** (36 min) | **117, 20840** | **2123** | **4983** | **8121** | **2726** | issue 21 sets the DCO's share at 20 min: not met yet |
-| tools (pytest tool tier) | 133 | | 137 | 191 | 261 | 62 | reads the flow's outputs; the example inverter block through its flow |
-| **total** | **2303** (38 min) | | **2276** | **5192** (87 min) | **8410** (140 min) | **2798** (47 min) | brief: 60 min (hard limit 120) |
+| stage | s (a8f06b5) | decks, simulated ns | s (243af58) | s (6e22eeb) | s (e95c7f5) | what runs |
+|---|---|---|---|---|---|---|
+| tools check, venv, unit tests, not-yet-met list, spec, brief | 23 (+ pip) | | 17 (+ pip) | 15 (+ pip) | 18 (+ pip) | |
+| dco/layout (+ pex, read-back) | 27 | 0 | 20 | 19 | 34 | Magic draw, extract, DRC; KLayout DRC; netgen LVS (ports, fingers); R + C extraction and its reduced set |
+| dco/sim | 274 | 48, 5960 (2000 of them without the DCO) | 262 | 307 | 630 | schematic benches at the 5 check points, short forms; the .noise sizing |
+| dco/postsim | 1916 | 30, 3852 | 1385 | 1375 | 3717 | reduced R + C benches at the 5 check points, short forms |
+| dco/sizing-check | 35 | 2, 46 | 57 | 54 | 64 | the committed sizes against the loop's exit criterion (2 extracted drive decks) |
+| dco/mc30 | 213 | 6, 3420 | 251 | 224 | 315 | 30-run mismatch Monte Carlo at ss_mm 125 C 1.62 V, settled |
+| dco/veriloga | 32 | 22, 6388 | 37 | 33 | 41 | Verilog-A view at the 10 agreement points, noise and pushing |
+| dco/check, faults, datasheet | 257 | 9, 1174 | 137 | 110 | 178 | spec check against the list; 21 planted fault cases, each in a patched copy beside its control |
+| **DCO part** | **2756** (46 min) | **117, 20840** | **2150** | **2123** | **4983** | issue 21 sets the DCO's share at 20 min: not met (issue 21 blocked, see docs/ci-budget.md) |
+| tools (pytest tool tier) | 114 | | 133 | 137 | 191 | reads the flow's outputs; the example inverter block through its flow |
+| **total** | **2893** (48 min) | | **2303** | **2276** | **5192** (87 min) | brief: 60 min (hard limit 120) |
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the

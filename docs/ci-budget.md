@@ -8,8 +8,11 @@ ngspice runs (the figures whose bench is `ci_plan`).
 
 ## How the plan is counted and held
 - Each bench declares what it runs at a point (`COST` in `blocks/dco/jobs.py`: decks of (view,
-  ns, runs), from the same word lists and hold times the bench runs). Each own stage and the faults
-  declare theirs (`STAGE_COST`, `blocks/dco/stages.py`, `faults.fault_cost`).
+  ns, runs), from the same word lists and hold times the bench runs). Each own stage declares its
+  decks (`STAGE_COST`, `blocks/dco/stages.py`); the planted faults' checks declare theirs beside
+  them (`COST` and `PREPARE_COST` in `tests/cases/faults/dco/checks.py`), counted by
+  `finetank.faults.stage_cost` (each faulted copy, each control copy once, each prepared input once;
+  issue 31). A copy's decks are run in its own process and reach the stage's ledger from its probe.
 - `finetank/budget.py` counts CI's plan: the check set's tasks (the same `characterise.plan` that
   runs them) and the own stages. The spec check holds the plan figures against their limits; a
   failing one is a row of the not-yet-met list like any figure.
