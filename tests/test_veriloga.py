@@ -74,3 +74,30 @@ def test_phase_noise_3db_and_pushing(res):
         assert abs(n["pn_meas"] - n["pn_set"]) < va.TOL_PN_DB, (r["key"], n)
         if "push" in r:
             assert r["pass_push"], r["push"]
+
+
+# ---------------------------------------------------------------- the verdict: a missing one fails
+def _pt(key, checks, **passes):
+    return dict(key=key, checks=checks, **{f"pass_{k}": v for k, v in passes.items()})
+
+
+def test_verdict_needs_every_verdict_asked_for():
+    good = [_pt("a", ["py", "tr", "push", "pn"], py=True, tr=True, push=True, pn=True),
+            _pt("b", ["py", "tr", "pn"], py=True, tr=True, pn=True)]
+    assert va.verdict(good) == (True, [])
+    for k in ("py", "tr", "pn"):                                   # one verdict missing, the rest pass
+        bad = [dict(good[0]), {x: y for x, y in good[1].items() if x != f"pass_{k}"}]
+        ok, why = va.verdict(bad)
+        assert not ok and why == [f"b: no verdict pass_{k}"]
+    bad = [{x: y for x, y in good[0].items() if x != "pass_push"}, good[1]]
+    assert va.verdict(bad) == (False, ["a: no verdict pass_push"])
+    bad = [dict(good[0], pass_pn=False), good[1]]                 # one verdict failed
+    assert va.verdict(bad) == (False, ["a: pass_pn failed"])
+
+
+def test_verdict_without_pushing_or_points_or_checks_fails():
+    no_push = [_pt("b", ["py", "tr", "pn"], py=True, tr=True, pn=True)]
+    assert va.verdict(no_push) == (False, ["no point ran the pushing check"])
+    assert not va.verdict([])[0]
+    ok, why = va.verdict([{"key": "c", "pass_py": True, "pass_tr": True, "pass_push": True}])
+    assert not ok and "c: no list of checks" in why

@@ -223,7 +223,9 @@ def check_point(pt, table, rows, pn_dbc, push, words=c.CORNER_WORDS, noise: bool
     osdi = compile_va(render_va(table, sm, table.temp, table.amp, push * 1e6 / f_mid),
                       VA_DIR, f"dco_va_{pt.key.lower()}")
     f_va = run_steps(osdi, words, pt, tag=f"steps_{pt.key.lower()}")
-    out = dict(key=pt.key, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, words=[])
+    # the verdicts this point must give (verdict() fails a point that lacks one)
+    checks = ["py", "tr"] + (["push"] if push else []) + (["pn"] if noise else [])
+    out = dict(key=pt.key, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, checks=checks, words=[])
     tr = {(r["coarse"], r["fine"]): r["freq"] for r in rows or []}
     for w, fv in zip(words, f_va):
         fp = model.f(*w)
@@ -249,8 +251,22 @@ def agreement(points=None, noise: bool = True) -> dict:
     transistor view, at every point where the agreement rows are held."""
     pts = points if points is not None else [x for v in ("schematic", "extracted") for x in load_points(result_file(v))]
     res = sim.run_many(pts, lambda p: check_point(*p, noise=noise), "veriloga")
-    ok = all(r["pass_py"] and r["pass_tr"] and r.get("pass_pn", True) and r.get("pass_push", True) for r in res)
-    return dict(points=res, pass_all=ok)
+    ok, problems = verdict(res)
+    return dict(points=res, pass_all=ok, problems=problems)
+
+
+def verdict(points: list) -> tuple[bool, list]:
+    """(ok, problems): every point gives each verdict it was asked for (its 'checks') and each is a
+    pass; a verdict that is missing is a failure, never a pass. At least one point ran the pushing
+    check (the pushing bench runs at the first check point), and there is at least one point."""
+    problems = [f"{r['key']}: no verdict pass_{k}" if f"pass_{k}" not in r else f"{r['key']}: pass_{k} failed"
+                for r in points for k in r.get("checks") or ["py", "tr"] if r.get(f"pass_{k}") is not True]
+    problems += [f"{r['key']}: no list of checks" for r in points if not r.get("checks")]
+    if not any("push" in (r.get("checks") or []) for r in points):
+        problems.append("no point ran the pushing check")
+    if not points:
+        problems.append("no point")
+    return not problems, problems
 
 
 def table_text(res: dict) -> str:
@@ -281,6 +297,8 @@ def main(argv=None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1))
     print(table_text(res))
+    for x in res["problems"]:
+        print(f"  {x}")
     print(f"{'PASS' if res['pass_all'] else 'FAIL'} ({res['elapsed_s']:.0f} s) -> {out}")
     return 0 if res["pass_all"] else 1
 
