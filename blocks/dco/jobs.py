@@ -326,8 +326,13 @@ def cost_sweeps(pt, s) -> list:
     return [Deck(pt.view, stepped_ns(coarse_words(pt.form)), 1), Deck(pt.view, stepped_ns([(0, k) for k in fine]), 1)]
 
 
+def startup_deck(view: str) -> Deck:
+    """The start-up bench's transient (both start-up words) in a view, without its noise sizing."""
+    return Deck(view, 2 * _ns(STARTUP_T[0]), 1)
+
+
 def cost_startup(pt, s) -> list:
-    return (noise_decks() if pt.view == "schematic" else []) + [Deck(pt.view, 2 * _ns(STARTUP_T[0]), 1)]
+    return (noise_decks() if pt.view == "schematic" else []) + [startup_deck(pt.view)]
 
 
 def cost_steps(pt, s) -> list:

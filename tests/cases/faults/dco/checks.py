@@ -85,7 +85,7 @@ def coarse_vs_model(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = Fal
     pt = _point(blk, corner, temp, vdd, form="short")
     s = blk.sizing()
     if from_ci:
-        sweep = _ci_point(ctx, pt.with_(form="full"))["sweeps"]["coarse"]
+        sweep = _ci_point(ctx, pt)["sweeps"]["coarse"]
     else:
         sweep = [r for r in stepped(pt, s, coarse_words(pt.form), "_coarse_check") if r["fine"] == 8]
     f = {r["coarse"]: r["freq"] for r in sweep}
@@ -135,8 +135,8 @@ def readback(blk, ctx) -> dict:
 
 # ---------------------------------------------------------------- what each check runs (CI budget)
 def _startup_cost(blk, args: dict) -> list:
-    from blocks.dco.jobs import STARTUP_T
-    return [Deck("schematic", 2 * STARTUP_T[0] * 1e9, 1)]
+    from blocks.dco.jobs import startup_deck
+    return [startup_deck("schematic")]
 
 
 def _prepare_startup_cost(blk, args: dict) -> list:
