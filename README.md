@@ -253,8 +253,9 @@ what each stage ran, counted by the flow (`flow.ci` prints each stage's decks an
 holds them against the plan, docs/ci-budget.md). Then 243af58 and 6e22eeb (issue 21's decks, the
 same as a8f06b5's but for the faults), e95c7f5 (before issue 21); older runs are in this file's
 history. The same decks took 1385, 1375 and 1916 s of postsim in three runs, 1540 s in the
-rehearsal of 8343aa8 and 1082 s in that of 65abf64 (green, `scripts/test.sh` 1918 s, DCO part 1810
-s, faults 198 s): on this machine the same run takes from 0.6 to 1.0 of the slowest's time. The faults stage ran 137 s with the check
+rehearsal of 8343aa8, 1082 s in that of 65abf64 (green, `scripts/test.sh` 1918 s, DCO part 1810
+s, faults 198 s) and 1011 s in that of abcd66e (green, `scripts/test.sh` 1783 s, DCO part 1686 s,
+faults 195 s): on this machine the same run takes from 0.5 to 1.0 of the slowest's time. The faults stage ran 137 s with the check
 and the datasheet before issue 31 and 254 s now: its ngspice decks are the same (9, 1174 ns), the
 rest is 19 layout copies at ~24 CPU-s each (Magic 9 s, KLayout's DRC 12 s).
 
