@@ -106,6 +106,8 @@ def _first(entries, pred, src, name, sources):
 def _gds_layers(lines, sources) -> dict:
     want = {"met5": "MET5", "via4": "VIA4", "met4": "MET4", "rm5": "MET5RES",
             "met1": "MET1", "li": "LI"}
+    """GDS (layer, datatype) of each layer the spiral and the checks draw, from the tech file's
+    `calma <CIF> <layer> <datatype>` lines; a layer without its line is an error naming it."""
     out = {}
     for key, cif in want.items():
         for no, raw in enumerate(lines, 1):
@@ -114,6 +116,8 @@ def _gds_layers(lines, sources) -> dict:
                 out[key] = (int(tok[2]), int(tok[3]))
                 sources[f"gds.{key}"] = f"{MAGIC_TECH}:{no}"
                 break
+        else:
+            raise KeyError(f"gds.{key}: no 'calma {cif} <layer> <datatype>' line in {MAGIC_TECH}")
     return out
 
 
@@ -129,6 +133,8 @@ def _drc_rules(lines, sources) -> dict:
                 raw[key] = int(m.group(1)) / 1000.0
                 sources[f"drc.{key}"] = f"{MAGIC_TECH}:{no}"
                 break
+        else:
+            raise KeyError(f"drc.{key}: no line matching {pat!r} in {MAGIC_TECH}")
     # width = via4.1 + 2*via4.4 ; spacing = via4.2 - 2*via4.4 ; via4.1 == via4.2 (square array)
     # -> solve with the magic convention via size = (width + spacing)/2 when via4.1 == via4.2
     via = round((raw["v4w"] + raw["v4s"]) / 2, 3)
@@ -185,10 +191,17 @@ def met5_tc() -> tuple[float, float, float]:
     """(tc1, tc2, tnom) of sky130_fd_pr__res_generic_m5, parsed from the kit's r+c model file
     (`.param tc1rm5=...`, `.param tc2rm5=...`, `.model sky130_fd_pr__res_generic_m5 r ... tnom = 30.0`)."""
     text = (pdk_dir() / RC_MODEL).read_text()
-    tc1 = float(re.search(r"tc1rm5\s*=\s*([-+0-9.eE]+)", text).group(1))
-    tc2 = float(re.search(r"tc2rm5\s*=\s*([-+0-9.eE]+)", text).group(1))
-    tnom = float(re.search(r"model\s+sky130_fd_pr__res_generic_m5\s.*?tnom\s*=\s*([-+0-9.eE]+)", text).group(1))
-    return tc1, tc2, tnom
+    return tuple(_param(text, name, pat) for name, pat in (
+        ("tc1rm5", r"tc1rm5\s*=\s*([-+0-9.eE]+)"), ("tc2rm5", r"tc2rm5\s*=\s*([-+0-9.eE]+)"),
+        ("tnom", r"model\s+sky130_fd_pr__res_generic_m5\s.*?tnom\s*=\s*([-+0-9.eE]+)")))
+
+
+def _param(text: str, name: str, pattern: str) -> float:
+    """The number a pattern captures in the r+c model file; none is an error naming file and name."""
+    m = re.search(pattern, text)
+    if m is None:
+        raise KeyError(f"{name}: not found in {RC_MODEL}")
+    return float(m.group(1))
 
 
 @functools.lru_cache(maxsize=None)
@@ -198,6 +211,9 @@ def kit() -> Kit:
     lines = _lines(MAGIC_TECH)
     entries = _extract_lines(lines)
     p = _ngspice_params(sources)
+    lack = [k for k in ("rm5", "rm4", "rm1", "rl1", "rcvia4") if k not in p]
+    if lack:
+        raise KeyError(f"ngspice.{', '.join(lack)}: no '+ <name> = <value>' line in {NGSPICE_RC}")
     rsh = {"met5": p["rm5"], "met4": p["rm4"], "met1": p["rm1"], "li": p["rl1"]}
     return Kit(gds=_gds_layers(lines, sources), rsh=rsh, r_via4=p["rcvia4"],
                height_um=_heights(entries, sources), cap_area=_caps(entries, sources),

@@ -111,6 +111,14 @@ def gds_layers() -> dict:
 
 
 # GDS layers used by the layout checks (cif names in the tech file)
+GDS_CIF = {"tap": "TAP", "diff": "DIFF", "met1": "MET1", "li": "LI", "met5": "MET5", "psdm": "PSDM"}
+
+
 def gds(name: str) -> tuple:
-    return gds_layers()[{"tap": "TAP", "diff": "DIFF", "met1": "MET1", "li": "LI", "met5": "MET5",
-                         "psdm": "PSDM"}[name]]
+    """(layer, datatype) of a layer the checks read; a layer the tech file does not give is an
+    error naming the file and the layer (a check must never read an empty layer as a clean one)."""
+    cif = GDS_CIF[name]
+    layers = gds_layers()
+    if cif not in layers:
+        raise KeyError(f"{name}: no 'calma {cif} <layer> <datatype>' line in {pdk_dir() / MAGIC_TECH}")
+    return layers[cif]
