@@ -229,19 +229,69 @@ def parse_kv(stdout: str, tag: str) -> list[dict]:
     return rows
 
 
+RAW_KEYS = ("No. Variables", "No. Points", "Flags")
+
+
+def raw_header(path: Path, blob: bytes) -> dict:
+    """The header of an ngspice binary raw file holding one plot: {'nvars', 'npoints', 'complex',
+    'names', 'data': the bytes after 'Binary:'}. A header that is cut (no 'Binary:' line, a key of
+    RAW_KEYS missing, a number that is no integer), whose variable lines do not count 'No. Variables'
+    or do not run 0, 1, 2 ..., or binary data that is not exactly 'No. Points' x 'No. Variables'
+    values (cut short, or more than one plot): a SimError naming the file and the key or line."""
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        why = "an ASCII raw file (Values:), not binary" if b"\nValues:" in blob else "header cut: no 'Binary:' line"
+        raise SimError(f"{path}: {why}")
+    lines = blob[:mark].decode("latin-1").splitlines()
+    head = {k.strip(): v.strip() for k, _, v in (ln.partition(":") for ln in lines if not ln[:1].isspace())}
+    for key in RAW_KEYS + ("Variables",):
+        if key not in head:
+            raise SimError(f"{path}: header key {key!r} missing")
+    try:
+        nvars, npoints = int(head["No. Variables"]), int(head["No. Points"])
+    except ValueError:
+        raise SimError(f"{path}: header 'No. Variables: {head['No. Variables']}', 'No. Points: "
+                       f"{head['No. Points']}': not integers") from None
+    var = [ln.split() for ln in lines[[ln.strip() for ln in lines].index("Variables:") + 1:]]
+    if len(var) != nvars:
+        raise SimError(f"{path}: header 'No. Variables: {nvars}' but {len(var)} variable lines")
+    for k, v in enumerate(var):
+        if len(v) < 2 or v[0] != str(k):
+            raise SimError(f"{path}: variable line {k} reads {' '.join(v)!r} (expected '{k} <name> <type>')")
+    cplx = "complex" in head["Flags"].lower().split()
+    data = blob[mark + len(b"Binary:\n"):]
+    want = npoints * nvars * (16 if cplx else 8)
+    if npoints < 1 or len(data) != want:
+        raise SimError(f"{path}: binary data of {len(data)} bytes, the header's {npoints} points x {nvars} "
+                       f"{'complex' if cplx else 'real'} variables need {want} (cut short or not one plot)")
+    return dict(nvars=nvars, npoints=npoints, complex=cplx, names=[v[1] for v in var], data=data)
+
+
 def read_raw(path: Path, names: list):
     """An ngspice binary raw file (`write <file> <vectors>`), read with spicelib by vector name ->
     numpy array, columns: the scale (time or frequency), then `names` in that order. float64, or
     complex128 when the plot is complex (.ac; the frequency column then has a zero imaginary part).
-    A name the file does not hold is a SimError naming the file and the vectors it holds."""
+    The header and the data's length are checked first (raw_header): a file cut short, with a
+    header that does not match its variable lines or its data, is a SimError naming the file, never
+    a shorter waveform. A name the file does not hold is a SimError naming the file and the vectors
+    it holds."""
     import numpy as np
     from spicelib import RawRead
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path}: no such raw file")
+    head = raw_header(path, path.read_bytes())
     raw = RawRead(str(path), dialect="ngspice", verbose=False)
     have = raw.get_trace_names()
+    if [h.lower() for h in have] != [h.lower() for h in head["names"]]:
+        raise SimError(f"{path}: spicelib reads the vectors {have}, the header lists {head['names']}")
     lack = [n for n in names if n.lower() not in {h.lower() for h in have}]
     if lack:
         raise SimError(f"{path}: no vector {', '.join(lack)} (it holds {', '.join(have)})")
-    return np.column_stack([raw.get_trace(k).get_wave() for k in [0, *names]])   # 0: the scale
+    out = np.column_stack([raw.get_trace(k).get_wave() for k in [0, *names]])   # 0: the scale
+    if out.shape[0] != head["npoints"]:
+        raise SimError(f"{path}: read {out.shape[0]} points, the header holds {head['npoints']}")
+    return out
 
 
 def read_wrdata(path: Path):

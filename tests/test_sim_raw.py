@@ -70,3 +70,83 @@ def test_ngspice_loop_writes_one_raw_file_per_run(tmp_path):
     for r in range(2):
         d = sim.read_raw(tmp_path / f"loop_run{r}.raw", ["v(in)"])
         np.testing.assert_allclose(d[:, 1], 1 + r)
+
+
+# ---------------------------------------------------------------- a cut or garbled raw file is an error
+def planted(rc, tmp_path, name, edit):
+    """rc_tran.raw with `edit(bytes) -> bytes` applied, written as tmp_path/name."""
+    p = tmp_path / name
+    p.write_bytes(edit((rc / "rc_tran.raw").read_bytes()))
+    return p
+
+
+def data_start(blob: bytes) -> int:
+    return blob.index(b"Binary:\n") + len(b"Binary:\n")
+
+
+@pytest.mark.parametrize("cut", [1000, -32, -3, 0], ids=["mid-data", "one-point", "half-value", "no-data"])
+def test_raw_file_cut_in_its_data_is_an_error(rc, tmp_path, cut):
+    """A file cut in its binary data (1000 bytes in, one point short, 3 bytes short, right after
+    'Binary:'): a SimError naming the file and the byte counts, never a shorter waveform. Fails when
+    the data-length check in finetank/sim.py:raw_header (`len(data) != want`) is removed: spicelib
+    then raises its own SpiceReadException, which names no file."""
+    p = planted(rc, tmp_path, "cut.raw", lambda b: b[:data_start(b) + cut] if cut >= 0 else b[:cut])
+    with pytest.raises(sim.SimError, match=r"cut\.raw: binary data of \d+ bytes, the header's 52 points"):
+        sim.read_raw(p, ["v(out)"])
+
+
+def test_raw_file_with_fewer_points_in_its_header_than_data_is_an_error(rc, tmp_path):
+    """'No. Points: 40' over 52 points of data: spicelib alone reads 40 points as a whole waveform.
+    Fails when the data-length check in finetank/sim.py:raw_header is removed (40 points are read)."""
+    p = planted(rc, tmp_path, "pts.raw", lambda b: b.replace(b"No. Points: 52", b"No. Points: 40"))
+    with pytest.raises(sim.SimError, match=r"pts\.raw: binary data of 1664 bytes, the header's 40 points"):
+        sim.read_raw(p, ["v(out)"])
+
+
+def test_raw_file_with_more_data_than_one_plot_is_an_error(rc, tmp_path):
+    """16 bytes past the last point (a second plot, or garbage): spicelib alone ignores them. Fails
+    when the data-length check in finetank/sim.py:raw_header is removed (the file reads whole)."""
+    p = planted(rc, tmp_path, "long.raw", lambda b: b + bytes(16))
+    with pytest.raises(sim.SimError, match=r"long\.raw: binary data of 1680 bytes"):
+        sim.read_raw(p, ["v(out)"])
+
+
+@pytest.mark.parametrize("back", [40, 120, 300], ids=["in-variables", "at-variables", "at-points"])
+def test_raw_file_with_its_header_cut_is_an_error(rc, tmp_path, back):
+    """The header cut `back` bytes before its 'Binary:' line (in the variable lines, at 'Variables:',
+    at 'No. Points'): a SimError naming the file. Fails when the 'Binary:' check in
+    finetank/sim.py:raw_header (`if mark < 0`) is removed."""
+    p = planted(rc, tmp_path, "head.raw", lambda b: b[:data_start(b) - len(b"Binary:\n") - back])
+    with pytest.raises(sim.SimError, match=r"head\.raw: header cut: no 'Binary:' line"):
+        sim.read_raw(p, ["v(out)"])
+
+
+@pytest.mark.parametrize("nvars, npts", [(2, 104), (8, 26)])
+def test_raw_header_variable_count_not_matching_its_lines_is_an_error(rc, tmp_path, nvars, npts):
+    """'No. Variables' that does not count the variable lines, with 'No. Points' set so that the
+    data's length still matches (2 x 104 or 8 x 26 values = 52 x 4): a SimError naming the file.
+    Fails when the variable-line count check in finetank/sim.py:raw_header (`len(var) != nvars`) is
+    removed (the file is then read with another shape, or spicelib fails naming no file)."""
+    p = planted(rc, tmp_path, "vars.raw", lambda b: b.replace(b"No. Variables: 4", f"No. Variables: {nvars}".encode())
+                .replace(b"No. Points: 52", f"No. Points: {npts}".encode()))
+    with pytest.raises(sim.SimError, match=rf"vars\.raw: header 'No. Variables: {nvars}' but 4 variable lines"):
+        sim.read_raw(p, ["v(out)"])
+
+
+def test_raw_header_key_missing_or_garbled_is_an_error(rc, tmp_path):
+    """A header without 'Flags', or with a 'No. Points' that is no integer: a SimError naming the file
+    and the key. Fails when the key check in finetank/sim.py:raw_header (`for key in RAW_KEYS`) is
+    removed (a KeyError naming no file)."""
+    p = planted(rc, tmp_path, "flags.raw", lambda b: b.replace(b"Flags: real\n", b""))
+    with pytest.raises(sim.SimError, match=r"flags\.raw: header key 'Flags' missing"):
+        sim.read_raw(p, ["v(out)"])
+    p = planted(rc, tmp_path, "npts.raw", lambda b: b.replace(b"No. Points: 52", b"No. Points: 5x"))
+    with pytest.raises(sim.SimError, match=r"npts\.raw: header .*not integers"):
+        sim.read_raw(p, ["v(out)"])
+
+
+def test_missing_raw_file_is_an_error(tmp_path):
+    """Fails when read_raw's existence check in finetank/sim.py is removed (a FileNotFoundError
+    from read_bytes, not a SimError)."""
+    with pytest.raises(sim.SimError, match=r"none\.raw: no such raw file"):
+        sim.read_raw(tmp_path / "none.raw", ["v(out)"])
