@@ -10,11 +10,23 @@ and the spec's check set. Two checks hold it:
 - ``flow.ci`` holds every stage's ngspice runs against the stage's plan (``over_plan``): each
   run's deck is parsed for what it asks ngspice to simulate (``deck_cost``), so a stage that runs
   more than its plan says fails, naming both.
+
+The project's own row (issue 32): the brief's CI "ends within 60 minutes" is held against the latest
+timed CI run, ci-budget.yaml's ``measured`` entry (commit, seconds, cpus, what): ``ci_row`` is the
+row project / ci_minutes, ``ci_verdict`` holds it against the not-yet-met list like a block's rows (a
+failing row not listed fails, a listed row that passes fails, a listed row measured worse or naming
+another run fails). ``python -m finetank.budget`` prints it; tests/test_budget.py holds it in CI.
 """
 from __future__ import annotations
 
+import argparse
+import math
 import re
+import sys
 from collections import namedtuple
+from pathlib import Path
+
+import yaml
 
 PLAN_BENCH = "ci_plan"
 # a deck without the block's circuit (e.g. a noise source into a resistor): counted apart
@@ -163,3 +175,147 @@ def over_plan(stage: str, ran: list, planned: list) -> str:
         return (f"stage {stage} ran {runs} ngspice decks, {ns:.6g} ns simulated; its plan says at most "
                 f"{p_runs} decks, {p_ns:.6g} ns (the block's COST / STAGE_COST undercount it)")
     return ""
+
+
+# ---------------------------------------------------------------- the project's CI time (issue 32)
+RELEASE_PLAN = Path(__file__).resolve().parent.parent / "ci-budget.yaml"
+PROJECT = "project"
+CI_FIGURE = "ci_minutes"
+CI_VIEW = "CI run"
+MEASURED_KEYS = ("commit", "seconds", "cpus", "what")
+SHA = re.compile(r"[0-9a-f]{7,40}")
+WORSE_TOL = 1e-3            # the list's rule for a figure without a settle tolerance: 0.1 % of its limit
+
+
+def _count(path, key: str, v) -> int:
+    """A positive whole number (not a bool, not a float), else an error naming the file and key."""
+    if isinstance(v, bool) or not isinstance(v, int) or v <= 0:
+        raise PlanError(f"{path}: {key}: expected a positive whole number, got {v!r}")
+    return v
+
+
+def measured_run(plan: dict, path) -> dict:
+    """The plan's ``measured`` entry checked: the latest timed CI run (commit, seconds, cpus, what).
+    A missing or garbled entry is an error naming the file and the key, never a default."""
+    if "measured" not in plan:
+        raise PlanError(f"{path}: measured: missing (the latest timed CI run: {', '.join(MEASURED_KEYS)})")
+    m = plan["measured"]
+    if not isinstance(m, dict):
+        raise PlanError(f"{path}: measured: expected a mapping with keys {', '.join(MEASURED_KEYS)}")
+    extra, lack = sorted(set(m) - set(MEASURED_KEYS)), [k for k in MEASURED_KEYS if k not in m]
+    if extra or lack:
+        raise PlanError(f"{path}: measured: unknown keys {extra} / missing keys {lack}")
+    if not isinstance(m["commit"], str) or not SHA.fullmatch(m["commit"]):
+        raise PlanError(f"{path}: measured.commit: expected a commit (7-40 hex digits), got {m['commit']!r}")
+    s = m["seconds"]
+    if isinstance(s, bool) or not isinstance(s, (int, float)) or not math.isfinite(s) or s <= 0:
+        raise PlanError(f"{path}: measured.seconds: expected a positive number of seconds, got {s!r}")
+    if _count(path, "measured.cpus", m["cpus"]) != plan["cpus"]:
+        raise PlanError(f"{path}: measured.cpus: {m['cpus']} CPUs, but the plan's time is on {plan['cpus']} (cpus)")
+    if not isinstance(m["what"], str) or not m["what"].strip():
+        raise PlanError(f"{path}: measured.what: expected what was timed (e.g. scripts/test.sh from .ci/run)")
+    return m
+
+
+def release_plan(path: Path | None = None) -> dict:
+    """ci-budget.yaml read and checked: minutes and cpus (whole numbers), blocks, measured."""
+    path = Path(path or RELEASE_PLAN)
+    if not path.exists():
+        raise PlanError(f"{path}: missing (the release plan of CI's time)")
+    plan = yaml.safe_load(path.read_text())
+    if not isinstance(plan, dict):
+        raise PlanError(f"{path}: expected a mapping with keys minutes, cpus, blocks, measured")
+    for k in ("minutes", "cpus"):
+        if k not in plan:
+            raise PlanError(f"{path}: {k}: missing")
+        _count(path, k, plan[k])
+    if not isinstance(plan.get("blocks"), dict):
+        raise PlanError(f"{path}: blocks: expected a mapping block -> minutes")
+    measured_run(plan, path)
+    return plan
+
+
+class CiFigure:
+    """The project row's figure: minutes of one CI run, at most the brief's minutes (the attributes
+    and check() a spec's figure offers notmet.judge)."""
+
+    def __init__(self, minutes: int):
+        self.limit_max, self.limit_min, self.unit = float(minutes), None, "min"
+
+    def check(self, value: float) -> bool:
+        return value <= self.limit_max
+
+
+class CiSpec:
+    """The project's one figure in the shape of a block's spec, so that notmet.judge judges the
+    row's 'worse' by the list's own rule: 0.1 % of the limit (a figure without a settle tolerance)."""
+
+    def __init__(self, minutes: int):
+        self.block, self.figures = PROJECT, {CI_FIGURE: CiFigure(minutes)}
+
+    def regression_tolerance(self, name: str, listed: float) -> float:
+        return WORSE_TOL * abs(self.figures[name].limit_max)
+
+
+def ci_row(path: Path | None = None) -> dict:
+    """The row project / ci_minutes: the measured run's minutes against the brief's (a row in the
+    form of finetank.check.row; its note names the run)."""
+    plan = release_plan(path)
+    m, limit = plan["measured"], plan["minutes"]
+    minutes = m["seconds"] / 60
+    return dict(block=PROJECT, figure=CI_FIGURE, limit=f"<= {limit} min",
+                brief=f"CI ... ends within {limit} minutes", unit="min", measured=minutes, corner="",
+                temp_c=None, vdd=None, view=CI_VIEW, commit=m["commit"],
+                note=f"run {m['commit']}: {m['what']}, {m['seconds']:g} s on {m['cpus']} CPUs",
+                **{"pass": CiFigure(limit).check(minutes)})
+
+
+def ci_verdict(listed: list | None = None, path: Path | None = None) -> dict:
+    """The project row against the not-yet-met list (finetank.notmet.judge, block 'project', with
+    CiSpec for 'worse'), and one more term: a listed failing row whose reason does not name the
+    measured run ('run <commit>') fails, so the list cannot keep an older run's number."""
+    from . import notmet
+    row, limit = ci_row(path), release_plan(path)["minutes"]
+    listed = notmet.load() if listed is None else listed
+    v = notmet.judge([row], listed, PROJECT, CiSpec(limit))
+    mine = [x for x in v["listed"] if notmet.key(x) == notmet.key(row)]
+    v["other_run"] = [x for x in mine if not row["pass"] and f"run {row['commit']}" not in x["reason"]]
+    v["row"] = row
+    v["ok"] = v["ok"] and not v["other_run"]
+    return v
+
+
+def ci_report(v: dict) -> str:
+    """The project row and what is wrong with the list about it, one line each."""
+    r = v["row"]
+    listed = "on the not-yet-met list" if v["known"] else "not listed"
+    lines = [f"project {r['figure']}: {r['measured']:.1f} min, limit {r['limit']} ({r['brief']}); "
+             f"{'PASS' if r['pass'] else 'FAIL'}, {listed}; {r['note']}"]
+    lines += [f"  FAIL, NOT ON THE LIST: {x['figure']} {x['measured']:.2f} min" for x in v["unlisted"]]
+    lines += [f"  STALE: {x['figure']} is listed but passes: take it off the list" for x in v["stale"]]
+    lines += [f"  WORSE: {x['figure']} measured {x['now']:.2f} min, listed {x['measured']:.2f}" for x in v["worse"]]
+    lines += [f"  OTHER RUN: the listed {x['figure']} row's reason does not name run {r['commit']}"
+              for x in v["other_run"]]
+    lines += [f"  STALE LIMIT: {x['figure']} lists {x['limit']!r} / {x['brief']!r}" for x in v["drift"]]
+    lines += [f"  NOT HELD: {x['figure']} {x['view']} is listed for the project but no row holds it"
+              for x in v["uncommitted"]]
+    lines += [f"  {k.upper()}: {x['figure']} {x['view']}" for k in ("undecided", "commit") for x in v.get(k, [])]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    """Print the project row and its verdict against the list; exit 1 when the list disagrees,
+    2 when ci-budget.yaml or the list cannot be read."""
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
+    from . import notmet
+    try:
+        v = ci_verdict()
+    except (PlanError, notmet.NotMetError) as e:
+        print(f"CI budget error: {e}", file=sys.stderr)
+        return 2
+    print(ci_report(v))
+    return 0 if v["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -220,3 +220,126 @@ def test_a_view_misspelt_or_left_out_is_an_error_not_a_zero(dco, monkeypatch):
     with pytest.raises(PlanError, match="no DUT"):
         budget.rows(Cut(), check.row)
     assert budget.rows(dco, check.row)          # the committed spec counts every view
+
+
+# ---------------------------------------------------------------- the project's CI time (issue 32)
+def _plan_file(tmp_path, **measured):
+    """A copy of ci-budget.yaml with its `measured` entry changed (None: the key removed)."""
+    raw = yaml.safe_load((ROOT / "ci-budget.yaml").read_text())
+    for k, v in measured.items():
+        if v is None:
+            raw["measured"].pop(k)
+        else:
+            raw["measured"][k] = v
+    p = tmp_path / "ci-budget.yaml"
+    p.write_text(yaml.safe_dump(raw))
+    return p
+
+
+def _listed(tmp_path, minutes, reason="run abcd66e: scripts/test.sh over the brief's 60 minutes"):
+    """A not-yet-met list holding the project row at `minutes`, read by notmet.load itself."""
+    row = {"block": "project", "figure": "ci_minutes", "condition": {"view": "CI run"}, "measured": minutes,
+           "limit": "<= 60 min", "brief": "CI ... ends within 60 minutes", "issue": 21, "reason": reason}
+    p = tmp_path / "not-yet-met.yaml"
+    p.write_text(yaml.safe_dump({"rows": [row]}))
+    return notmet.load(p)
+
+
+@pytest.mark.parametrize("seconds,ok", [(3601, False), (3600.5, False), (3600, True), (3599, True)])
+def test_ci_time_one_second_past_60_minutes_fails_and_inside_passes(tmp_path, seconds, ok):
+    """3601 s fails, 3600 and 3599 s pass. Fails when `m["seconds"] <= limit * 60` in
+    finetank/budget.py:ci_row is replaced by `< limit * 60` (3600 s fails) or by `<= limit * 61`
+    (3601 s passes)."""
+    row = budget.ci_row(_plan_file(tmp_path, seconds=seconds))
+    assert row["pass"] is ok, row
+    assert row["measured"] == pytest.approx(seconds / 60) and "run abcd66e" in row["note"]
+
+
+def test_ci_time_over_60_minutes_must_be_on_the_list(tmp_path):
+    """3601 s not on the list fails; listed (naming the run) it is known. Fails when ci_verdict's
+    `v["ok"] = v["ok"] and ...` in finetank/budget.py drops judge()'s own verdict (`v["ok"] and`)."""
+    p = _plan_file(tmp_path, seconds=3601)
+    v = budget.ci_verdict([], p)
+    assert not v["ok"] and len(v["unlisted"]) == 1 and "NOT ON THE LIST" in budget.ci_report(v)
+    v = budget.ci_verdict(_listed(tmp_path, 60.0167), p)
+    assert v["ok"] and v["known"], budget.ci_report(v)
+
+
+def test_ci_time_inside_60_minutes_must_not_be_listed(tmp_path):
+    """3599 s listed is stale and fails; not listed it passes. Fails when ci_verdict's
+    `v["ok"] = v["ok"] and ...` in finetank/budget.py drops judge()'s own verdict (`v["ok"] and`)."""
+    p = _plan_file(tmp_path, seconds=3599)
+    assert budget.ci_verdict([], p)["ok"]
+    v = budget.ci_verdict(_listed(tmp_path, 59.9833), p)
+    assert not v["ok"] and v["stale"] and "STALE" in budget.ci_report(v)
+
+
+@pytest.mark.parametrize("seconds,ok", [(3663.5, True), (3664, False)])
+def test_ci_time_worse_than_listed_fails(tmp_path, seconds, ok):
+    """Listed at 61 min: 61.058 min is inside 0.1 % of the 60-minute limit (3.6 s), 61.067 min past
+    it. Fails when WORSE_TOL in finetank/budget.py is 1e-2 (past passes) or when the `worse` term
+    is dropped from ci_verdict's ok."""
+    v = budget.ci_verdict(_listed(tmp_path, 61.0), _plan_file(tmp_path, seconds=seconds))
+    assert v["ok"] is ok and bool(v["worse"]) is (not ok), budget.ci_report(v)
+
+
+def test_a_listed_ci_row_names_the_measured_run(tmp_path):
+    """A listed row whose reason names another run fails. Fails when the `other_run` term is
+    dropped from ci_verdict's ok in finetank/budget.py."""
+    p = _plan_file(tmp_path, seconds=3700)
+    assert budget.ci_verdict(_listed(tmp_path, 61.6667), p)["ok"]
+    v = budget.ci_verdict(_listed(tmp_path, 61.6667, reason="run 65abf64: over"), p)
+    assert not v["ok"] and v["other_run"] and "OTHER RUN" in budget.ci_report(v)
+
+
+@pytest.mark.parametrize("change,key", [
+    (dict(seconds=None), "measured: unknown keys [] / missing keys ['seconds']"),
+    (dict(commit=None), "missing keys ['commit']"),
+    (dict(when="today"), "unknown keys ['when']"),
+    (dict(seconds="1783 s"), "measured.seconds"),
+    (dict(seconds=float("nan")), "measured.seconds"),
+    (dict(seconds=-1783), "measured.seconds"),
+    (dict(seconds=0), "measured.seconds"),
+    (dict(seconds=True), "measured.seconds"),
+    (dict(commit="abcd66"), "measured.commit"),
+    (dict(commit="ABCD66E"), "measured.commit"),
+    (dict(commit=1783, seconds="abcd66e"), "measured.commit"),        # two columns swapped
+    (dict(cpus=8), "measured.cpus"),
+    (dict(cpus=2.0), "measured.cpus"),
+    (dict(what=" "), "measured.what"),
+])
+def test_a_missing_or_garbled_measurement_is_an_error_naming_file_and_key(tmp_path, change, key):
+    """Fails when a check in finetank/budget.py:measured_run is removed, e.g. `not math.isfinite(s)`
+    (a NaN passes), `s <= 0`, the cpus comparison or the commit's pattern."""
+    p = _plan_file(tmp_path, **change)
+    with pytest.raises(PlanError) as e:
+        budget.ci_row(p)
+    assert str(p) in str(e.value) and key in str(e.value), e.value
+
+
+@pytest.mark.parametrize("text,key", [("minutes: 60\ncpus: 2\nblocks: {}\n", "measured: missing"),
+                                      ("minutes: 60\ncpus: 2\nblocks: {}\nmeasured: 1783\n", "measured: expected"),
+                                      ("cpus: 2\nblocks: {}\n", "minutes: missing"),
+                                      ("minutes: sixty\ncpus: 2\nblocks: {}\n", "minutes: expected"),
+                                      ("- minutes\n", "expected a mapping")])
+def test_a_release_plan_without_its_entries_is_an_error(tmp_path, text, key):
+    """Fails when release_plan or measured_run in finetank/budget.py defaults a missing entry."""
+    p = tmp_path / "ci-budget.yaml"
+    p.write_text(text)
+    with pytest.raises(PlanError, match=key):
+        budget.release_plan(p)
+    with pytest.raises(PlanError, match="missing"):
+        budget.release_plan(tmp_path / "none.yaml")
+
+
+def test_the_committed_measurement_names_a_commit_and_agrees_with_the_list():
+    """The committed run exists in git, and the list agrees with its row. Fails when ci-budget.yaml's
+    measured.commit names a commit git does not have."""
+    import subprocess
+    plan = budget.release_plan()
+    c = plan["measured"]["commit"]
+    r = subprocess.run(["git", "cat-file", "-e", f"{c}^{{commit}}"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, f"ci-budget.yaml: measured.commit {c} is no commit of this repository"
+    v = budget.ci_verdict()
+    assert v["ok"], budget.ci_report(v)
+    assert plan["minutes"] == 60 and v["row"]["limit"] == "<= 60 min"
