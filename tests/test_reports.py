@@ -46,3 +46,101 @@ def test_signoff_report_names_commit_and_counts():
     md = signoff.report(blk, rs, v, 60.0, ["schematic", "extracted"])
     assert md.splitlines()[2].startswith("Commit ") and "90 points" in md
     assert "## Failing points" in md and "failing 2" in md
+
+
+# ---------------------------------------------------------------- issue 32: the run a datasheet names
+def _sim_rows(*commits):
+    """Checked rows: one simulated row per commit given, and one layout row that records none."""
+    rs = [dict(figure="core_current", view="schematic", commit=c) for c in commits]
+    return rs + [dict(figure="tile_area", view="layout", commit="")]
+
+
+def test_header_names_one_clean_run():
+    """Every simulated row at one clean commit: 'run <commit>', and what records none. Fails when
+    `len(runs) == 1` in finetank/datasheet.py:run_text is replaced by `len(runs) >= 1`."""
+    t = datasheet.run_text(_sim_rows("abcd66e", "abcd66e"), "abcd66e")
+    assert t.startswith("run abcd66e (") and "layout record none" in t and datasheet.MIXED not in t
+    t = datasheet.run_text(_sim_rows("abcd66e"), "a206714")
+    assert t.startswith("run abcd66e (") and "generated at a206714" in t
+    for rows, head in ((_sim_rows("abcd66e", "65abf64"), "abcd66e"), (_sim_rows("65abf64", "abcd66e"), "abcd66e")):
+        t = datasheet.run_text(rows, head)
+        assert t.startswith(datasheet.MIXED) and "abcd66e (1 rows)" in t and "65abf64 (1 rows)" in t, t
+
+
+def test_header_of_a_dirty_or_unrecorded_run_says_so():
+    """A row simulated on a tree with uncommitted changes, or no row recording a commit, is not a
+    run: the header says MIXED. Fails when `SHA.fullmatch(runs[0])` is dropped from run_text in
+    finetank/datasheet.py (a dirty commit would be named as a run)."""
+    dirty = "64b5593" + datasheet.DIRTY
+    t = datasheet.run_text(_sim_rows(dirty, dirty), "64b5593")
+    assert t.startswith(datasheet.MIXED) and "uncommitted changes" in t and "run 64b5593" not in t
+    t = datasheet.run_text(_sim_rows(), "abcd66e")
+    assert t.startswith(datasheet.MIXED) and "no row records a commit" in t
+    t = datasheet.run_text(_sim_rows("abcd66e"), "abcd66e" + datasheet.DIRTY)
+    assert "uncommitted changes" in t
+
+
+def test_commit_is_read_from_git_and_a_failing_git_is_an_error(monkeypatch):
+    """HEAD's commit, never an empty string. Fails when finetank/datasheet.py:_git returns the
+    output of a failing git instead of raising."""
+    import re
+    assert re.fullmatch(r"[0-9a-f]{7,40}( \(with uncommitted changes\))?", datasheet.commit())
+    monkeypatch.setattr(datasheet.block_mod, "ROOT", datasheet.block_mod.ROOT.parent.parent / "no-such-folder")
+    import pytest
+    with pytest.raises(RuntimeError, match="git"):
+        datasheet.commit()
+
+
+def test_worst_row_in_either_order():
+    """The smallest margin is the worst whatever the rows' order. Fails when `min(rs, key=key)` in
+    finetank/datasheet.py:worst_rows is replaced by `max(rs, key=key)`."""
+    spec = block.load("dco").spec
+    rs = rows()[:2]
+    for order in (rs, rs[::-1]):
+        w = {n: r for n, _, r, _, _ in datasheet.worst_rows(spec, order)}
+        assert w["core_current"]["measured"] == 3.3
+
+
+def test_margin_of_a_two_sided_limit_is_the_nearer_side():
+    """A value near either limit of a two-sided figure: the margin is to the nearer one. Fails when
+    `min(ms, key=...)` in finetank/datasheet.py:margin is replaced by `max(ms, key=...)`."""
+    class Fig:
+        limit_max, limit_min, unit = 1.98, 1.62, "V"
+    for v, near in ((1.64, 1.64 - 1.62), (1.96, 1.98 - 1.96)):
+        m, _ = datasheet.margin(Fig, v)
+        assert math.isclose(m, near), (v, m)
+
+
+def _fom_res(freqs, idds):
+    pn = [dict(coarse=c, fine=f, f0=2.4e9, pn_dbc=-110.0) for c, f in ((0, 0), (16, 8), (31, 15))]
+    return {"points": {"tt": dict(corner="tt", temp_c=27.0, vdd=1.8, phase_noise=pn,
+                                  sweeps={"coarse": [{"freq": x} for x in freqs]},
+                                  words={"words": [{"idd": x} for x in idds]})}}
+
+
+def test_fom_tuning_range_and_power_in_either_order():
+    """TR from the sweep's highest and lowest frequency, P from the highest current, in either order.
+    Fails when `max(f) - min(f)` in blocks/dco/datasheet.py:fom is swapped to `min(f) - max(f)`, or
+    `max(w["idd"] ...)` is replaced by `min(...)`."""
+    from blocks.dco import datasheet as dds
+    f, i = [2.0e9, 2.3e9, 2.7e9], [2.0e-3, 2.5e-3]
+    tr = 200 * 0.7 / 4.7
+    pw = 2.5e-3 * 1.8 * 1e3
+    fo = -110.0 - 20 * math.log10(2400) + 10 * math.log10(pw)
+    for ff, ii in ((f, i), (f[::-1], i[::-1])):
+        line = dds.fom(_fom_res(ff, ii)).splitlines()[2]
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        assert cells[3] == f"{pw:.2f}" and cells[4] == f"{tr:.1f}", cells
+        assert cells[5] == f"{fo:.1f}" and cells[6] == f"{fo - 20 * math.log10(tr / 10):.1f}", cells
+
+
+def test_a_verilog_a_result_without_its_time_says_so(tmp_path, monkeypatch):
+    """No time is printed as 0 s. Fails when blocks/dco/datasheet.py:va_md prints a default for a
+    missing elapsed_s."""
+    import json
+    from blocks.dco import datasheet as dds
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / "veriloga.json").write_text(json.dumps({"points": [], "pass_all": True}))
+    monkeypatch.setattr(dds, "BUILD", tmp_path)
+    md = dds.va_md()
+    assert "time not recorded: veriloga.json has no elapsed_s" in md and "(0 s)" not in md

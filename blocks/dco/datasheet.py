@@ -14,6 +14,12 @@ from .benches.common import BUILD  # noqa: E402
 
 IMG = None      # set by sections()
 
+# the papers, cited by title and section (their text is not copied into the project)
+DICAD = ("\"CMOS Digital Controlled Oscillator with Embedded DiCAD Resonator for 58-64GHz Linear Frequency "
+         "Tuning and Low Phase Noise\"")
+TREND_REF = f"{DICAD}, section IV (Measured DCO Performance), eq. 5"
+FOM_T_REF = f"{DICAD}, section VII (Conclusion), Table I (Comparison with prior arts)"
+
 
 def _finish(fig, ax, xlabel: str, ylabel: str, name: str, legend_size: int = 7) -> str:
     ax.set_xlabel(xlabel)
@@ -124,7 +130,9 @@ def pex_md() -> str:
 
 
 def fom(res: dict) -> str:
-    """FoM = L(df) - 20 log(f0/df) + 10 log(P/1 mW); FoM_T adds -20 log(TR/10 %) (LaRocca et al. table)."""
+    """FoM = L(df) - 20 log(f0/df) + 10 log(P/1 mW); FoM_T adds -20 log(TR/10 %), as FOM_T_REF defines
+    it. TR is the coarse sweep's span over its centre, P the highest supply current of the corner
+    words times VDD."""
     import math
     lines = ["| corner | f0 (GHz) | L(1 MHz) | P (mW) | TR (%) | FoM (dBc/Hz) | FoM_T (dBc/Hz) |", "|---|---|---|---|---|---|---|"]
     for p in res["points"].values():
@@ -195,7 +203,8 @@ def va_md() -> str:
     if extra:
         lines += ["", "| point | noise and pushing of the Verilog-A view | verdict |", "|---|---|---|"] + extra
     lines.append("")
-    lines.append(f"Verilog-A view: {'PASS' if res['pass_all'] else 'FAIL'} ({res.get('elapsed_s', 0):.0f} s).")
+    took = f"{res['elapsed_s']:.0f} s" if "elapsed_s" in res else f"time not recorded: {path.name} has no elapsed_s"
+    lines.append(f"Verilog-A view: {'PASS' if res['pass_all'] else 'FAIL'} ({took}).")
     return "\n".join(lines)
 
 
@@ -217,11 +226,12 @@ def sections(blk, img) -> list:
             f"![coarse]({plot_coarse(res_full)})"),
            ("Fine-code steps at the in-band coarse code nearest 2.6 GHz (schematic; CI's short form: the "
             "steps between adjacent codes it reads)", f"![fine]({plot_fine(res_full)})"),
-           ("Phase noise vs code (Leeson) with the w^4/R_p^3 trend (LaRocca et al., eq. 5; compared, not a pass mark)",
+           (f"Phase noise vs code (Leeson) with the w^4/R_p^3 trend ({TREND_REF}; compared, not a pass mark: "
+            "the brief, section Invariants)",
             f"![pn]({plot_pn(res_full)})"),
            ("Supply pushing (tt, 27 C)", push_md),
            ("Frequency settling (+-1 LSB) after the supply ramp and each code step", steps_md(blk)),
-           ("FoM and FoM_T (as defined in LaRocca et al.)", fom(res_full)),
+           (f"FoM and FoM_T (as defined in {FOM_T_REF})", fom(res_full)),
            ("Extraction (Magic: R + C of the resistance view, the signed-off `extracted` view; C only, `extracted_c`)", pex_md()),
            ("Schematic -> extracted: capacitance of every step (drive bench, differential)", step_shift_md()),
            ("Monte Carlo (mismatch)", mc_tab + (f"\n\n![mc]({mc_img})" if mc_img else "")),
