@@ -39,8 +39,8 @@ def test_pwl_fine_pins_active_low():
 
 
 def test_missing_results_are_an_error(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        va.load_points(tmp_path / "schematic.json")
+    with pytest.raises(FileNotFoundError, match="schematic.json missing"):
+        va.load_points(tmp_path / "schematic.json", "schematic", [("tt", 27.0, 1.8)])
 
 
 @pytest.fixture(scope="module")

@@ -190,66 +190,190 @@ def result_file(view: str) -> Path:
     return c.BUILD / "results" / "check" / f"{view}.json"
 
 
-def load_points(path: Path) -> list:
-    """[(Point, CapTable, transistor rows, pn_dbc, pushing MHz/V)] for every point of a result file
-    that has the corner words and the phase noise (the points where the agreement rows are held).
-    A missing file is an error, never a fallback."""
+MID = (16, 8)            # the word the phase-noise and pushing rows are read at (the mid code)
+
+
+class ResultError(ValueError):
+    """A results file lacks what the Verilog-A view needs, or holds it garbled (file and key named)."""
+
+
+def spec():
+    """The DCO's spec (blocks/dco/spec.yaml): its views and check points."""
+    from finetank import block
+    return block.load("dco").spec
+
+
+def check_points() -> list:
+    """The spec's check points [(corner, temp_c, vdd)]: where every view's agreement rows are held."""
+    return spec().check_points
+
+
+def _finite(path, where: str, v) -> float:
+    """v as a float when it is a finite number (a bool is none), else ResultError naming path/where."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ResultError(f"{path}: {where}: expected a finite number, got {v!r:.60}")
+    return float(v)
+
+
+def _need(path, d, key: str, where: str):
+    """d[key], else ResultError naming the file, the point and the key."""
+    if not isinstance(d, dict) or key not in d:
+        raise ResultError(f"{path}: {where}: no {key!r}")
+    return d[key]
+
+
+def _mid_row(path, rows, key: str, where: str) -> float:
+    """The finite `key` of the MID word's row among rows, else ResultError."""
+    hit = [r for r in rows or [] if (r.get("coarse"), r.get("fine")) == MID]
+    if len(hit) != 1:
+        raise ResultError(f"{path}: {where}: {len(hit)} rows of word {MID[0]},{MID[1]} (expected one)")
+    return _finite(path, f"{where} word {MID[0]},{MID[1]} {key}", _need(path, hit[0], key, where))
+
+
+def read_results(path: Path) -> dict:
+    """A bench results file's JSON; missing, not JSON or cut short: an error naming the file."""
     if not path.exists():
         raise FileNotFoundError(f"{path} missing: run the benches (sim / postsim stage) first")
-    res = json.loads(path.read_text())
-    push = next((r["mhz_per_v"] for p in res["points"].values() for r in p.get("pushing") or []
-                 if (r["coarse"], r["fine"]) == (16, 8)), None)
-    out = []
-    for p in res["points"].values():
-        if "words" not in p or "model" not in p or "phase_noise" not in p:
-            continue
-        t = behav.CapTable.from_dict(p["model"]["cap_table"])
-        pn = next(r["pn_dbc"] for r in p["phase_noise"] if (r["coarse"], r["fine"]) == (16, 8))
-        pt = c.Point(p["corner"], p["temp_c"], p["vdd"], p["view"])
-        out.append((pt, t, p["words"]["words"], pn, push if pt.view == "schematic" and p.get("pushing") else 0.0))
-    if not out:
-        raise ValueError(f"{path}: no point with corner words and phase noise")
-    return out
+    try:
+        res = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise ResultError(f"{path}: not JSON or truncated ({e})") from None
+    return _need(path, res, "points", "the file")
+
+
+def point_entry(path, pts: dict, pt: c.Point, push: bool) -> tuple:
+    """(Point, CapTable, transistor rows, pn_dbc, pushing MHz/V or None) of one check point. It must
+    carry its corner words (finite frequencies), the model's cap table and the phase noise at MID;
+    push: it is the point the pushing bench ran at, so its pushing at MID must be there too."""
+    key = pt.key
+    p = _need(path, pts, key, "points")
+    for k, want in (("corner", pt.corner), ("temp_c", pt.temp), ("vdd", pt.vdd), ("view", pt.view)):
+        if _need(path, p, k, key) != want:
+            raise ResultError(f"{path}: {key}: {k} is {p[k]!r}, the point's key says {want!r}")
+    rows = _need(path, _need(path, p, "words", key), "words", f"{key} words")
+    got = [(r.get("coarse"), r.get("fine")) for r in rows]
+    if sorted(got) != sorted(c.CORNER_WORDS):
+        raise ResultError(f"{path}: {key} words: words {got}, expected the corner words {c.CORNER_WORDS}")
+    for r in rows:
+        _finite(path, f"{key} words word {r['coarse']},{r['fine']} freq", _need(path, r, "freq", f"{key} words"))
+    table = behav.CapTable.from_dict(_need(path, _need(path, p, "model", key), "cap_table", f"{key} model"))
+    pn = _mid_row(path, _need(path, p, "phase_noise", key), "pn_dbc", f"{key} phase_noise")
+    mhz = _mid_row(path, _need(path, p, "pushing", key), "mhz_per_v", f"{key} pushing") if push else None
+    return pt, table, rows, pn, mhz
+
+
+def load_points(path: Path, view: str, points: list | None = None) -> list:
+    """[(Point, CapTable, transistor rows, pn_dbc, pushing MHz/V or None)] at every check point of
+    the spec (`points`: [(corner, temp_c, vdd)], the spec's by default) in `view`, in their order.
+    Each must be in the file with its corner words, model and phase noise; the first check point in
+    the schematic view (where the pushing bench runs, finetank.characterise) must carry its pushing,
+    the others have none (None, never 0). A missing file, a file that is not JSON or is cut short, a
+    point or key missing, a NaN frequency, phase noise or pushing: an error naming the file and the
+    point key. A point of the file that is no check point is not compared."""
+    pts = read_results(path)
+    cps = check_points() if points is None else points
+    if not cps:
+        raise ResultError(f"{path}: no check point to compare at")
+    return [point_entry(path, pts, c.Point(co, float(t), float(v), view), view == "schematic" and k == 0)
+            for k, (co, t, v) in enumerate(cps)]
 
 
 def spiral_model():
     return netlist.spiral_model(c.load_sizing())
 
 
+# ---------------------------------------------------------------- the gates (each a small function)
+def err_pct(f: float, ref: float) -> float:
+    """Relative error of f against ref in % (NaN when either is NaN or ref is 0 / missing)."""
+    if f is None or ref is None or ref == 0:
+        return float("nan")
+    return 100 * (f / ref - 1)
+
+
+def within(err: float, tol: float) -> bool:
+    """|err| (%) strictly inside 100 tol; NaN or None is never inside."""
+    return err is not None and bool(abs(err) < 100 * tol)
+
+
+def tol_tr(view: str) -> float:
+    """The Verilog-A view's tolerance against the transistors of `view`; a view without one is an error."""
+    tols = {"schematic": TOL_TR, "extracted": TOL_TR_EXTRACTED}
+    if view not in tols:
+        raise ValueError(f"view {view!r}: no Verilog-A tolerance against its transistors (views: {sorted(tols)})")
+    return tols[view]
+
+
+def word_rows(words: list, f_va: list, f_py: dict, f_tr: dict) -> list:
+    """Per word: the Verilog-A frequency against the Python model's and the transistors' (None when
+    the transistor rows lack the word). One f_va per word, else an error."""
+    if len(f_va) != len(words):
+        raise ValueError(f"{len(f_va)} Verilog-A frequencies for {len(words)} words")
+    out = []
+    for w, fv in zip(words, f_va):
+        fp, ft = f_py[tuple(w)], f_tr.get(tuple(w))
+        out.append(dict(coarse=w[0], fine=w[1], f_va=fv, f_py=fp, err_py_pct=err_pct(fv, fp),
+                        f_tr=ft, err_tr_pct=None if ft is None else err_pct(fv, ft)))
+    return out
+
+
+def pass_py(rows: list) -> bool:
+    """Every word's Verilog-A frequency within TOL_PY of the Python model's (no word: a fail)."""
+    return bool(rows) and all(within(r["err_py_pct"], TOL_PY) for r in rows)
+
+
+def pass_tr(rows: list, view: str) -> bool:
+    """Every word's Verilog-A frequency within tol_tr(view) of the transistors' (a word without a
+    transistor frequency, or no word: a fail)."""
+    tol = tol_tr(view)
+    return bool(rows) and all(r["f_tr"] is not None and within(r["err_tr_pct"], tol) for r in rows)
+
+
+PUSH_TOL = 0.05         # the Verilog-A model's pushing within 5 % of the transistors' (relative)
+
+
+def pass_push(meas: float, set_: float) -> bool:
+    """The measured pushing within PUSH_TOL of the set one (relative); a set pushing of 0 or NaN
+    has no relative bound: a fail."""
+    if not set_ or not math.isfinite(set_):
+        return False
+    return bool(abs(meas / set_ - 1) < PUSH_TOL)
+
+
+def pass_pn(meas_db: float, set_db: float) -> bool:
+    """The transient-noise phase noise within TOL_PN_DB of the set (Leeson) one; NaN is a fail."""
+    return bool(abs(meas_db - set_db) < TOL_PN_DB)
+
+
 def check_point(pt, table, rows, pn_dbc, push, words=c.CORNER_WORDS, noise: bool = True) -> dict:
+    """The Verilog-A model fitted to this point's drive bench, against the Python model and the
+    transistor rows on the words; push (MHz/V, None where the pushing bench did not run) and the
+    phase noise checked where asked. Lists the verdicts it gives in 'checks' (verdict() needs each)."""
     sm = spiral_model()
     model = behav.Model(sm, table)
-    f_mid = model.f(16, 8)
-    osdi = compile_va(render_va(table, sm, table.temp, table.amp, push * 1e6 / f_mid),
-                      VA_DIR, f"dco_va_{pt.key.lower()}")
+    f_mid = model.f(*MID)
+    kpush = 0.0 if push is None else push * 1e6 / f_mid
+    osdi = compile_va(render_va(table, sm, table.temp, table.amp, kpush), VA_DIR, f"dco_va_{pt.key.lower()}")
     f_va = run_steps(osdi, words, pt, tag=f"steps_{pt.key.lower()}")
-    # the verdicts this point must give (verdict() fails a point that lacks one)
-    checks = ["py", "tr"] + (["push"] if push else []) + (["pn"] if noise else [])
-    out = dict(key=pt.key, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, checks=checks, words=[])
-    tr = {(r["coarse"], r["fine"]): r["freq"] for r in rows or []}
-    for w, fv in zip(words, f_va):
-        fp = model.f(*w)
-        ft = tr.get(tuple(w))
-        out["words"].append(dict(coarse=w[0], fine=w[1], f_va=fv, f_py=fp, err_py_pct=100 * (fv / fp - 1),
-                                 f_tr=ft, err_tr_pct=None if ft is None else 100 * (fv / ft - 1)))
-    out["pass_py"] = all(abs(r["err_py_pct"]) < 100 * TOL_PY for r in out["words"])
-    tol_tr = TOL_TR if pt.view == "schematic" else TOL_TR_EXTRACTED
-    out["tol_tr_pct"] = 100 * tol_tr
-    out["pass_tr"] = bool(tr) and all(r["f_tr"] is not None and abs(r["err_tr_pct"]) < 100 * tol_tr
-                                      for r in out["words"])
-    if push:
-        out["push"] = dict(set_mhz_per_v=push, meas_mhz_per_v=run_push(osdi, (16, 8), pt, tag=f"push_{pt.key.lower()}"))
-        out["pass_push"] = bool(abs(out["push"]["meas_mhz_per_v"] / push - 1) < 0.05)
+    checks = ["py", "tr"] + (["push"] if push is not None else []) + (["pn"] if noise else [])
+    out = dict(key=pt.key, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, checks=checks)
+    tr = {(r["coarse"], r["fine"]): r["freq"] for r in rows}
+    out["words"] = word_rows(words, f_va, {tuple(w): model.f(*w) for w in words}, tr)
+    out["pass_py"] = pass_py(out["words"])
+    out["tol_tr_pct"] = 100 * tol_tr(pt.view)
+    out["pass_tr"] = pass_tr(out["words"], pt.view)
+    if push is not None:
+        out["push"] = dict(set_mhz_per_v=push, meas_mhz_per_v=run_push(osdi, MID, pt, tag=f"push_{pt.key.lower()}"))
+        out["pass_push"] = pass_push(out["push"]["meas_mhz_per_v"], push)
     if noise:
-        out["noise"] = run_noise(osdi, (16, 8), pt, pn_dbc, tag=f"noise_{pt.key.lower()}")
-        out["pass_pn"] = bool(abs(out["noise"]["pn_meas"] - out["noise"]["pn_set"]) < TOL_PN_DB)
+        out["noise"] = run_noise(osdi, MID, pt, pn_dbc, tag=f"noise_{pt.key.lower()}")
+        out["pass_pn"] = pass_pn(out["noise"]["pn_meas"], out["noise"]["pn_set"])
     return out
 
 
 def agreement(points=None, noise: bool = True) -> dict:
     """The model fitted to each view (its drive-bench capacitances), each against its own
-    transistor view, at every point where the agreement rows are held."""
-    pts = points if points is not None else [x for v in ("schematic", "extracted") for x in load_points(result_file(v))]
+    transistor view, at every check point of the spec's views."""
+    pts = points if points is not None else [x for v in spec().views for x in load_points(result_file(v), v)]
     res = sim.run_many(pts, lambda p: check_point(*p, noise=noise), "veriloga")
     ok, problems = verdict(res)
     return dict(points=res, pass_all=ok, problems=problems)
