@@ -1,10 +1,16 @@
-"""Monte Carlo: a fixed seed gives identical numbers run after run; another seed gives others."""
+"""Monte Carlo: a fixed seed gives identical numbers run after run; another seed gives others (ngspice).
+Its statistics (unit): the worst values block.extra_rows reads (min of the MSB step and amplitude,
+max of the start-up time and current) on unequal runs in both orders, a run without figures counted
+in `nan`, a NaN never hidden by Python's max ordering."""
+import math
+
+import numpy as np
 import pytest
 
 from blocks.dco import mc
 from blocks.dco.benches import common as c
 
-pytestmark = [pytest.mark.ngspice, pytest.mark.slow]
+NAN = float("nan")
 
 
 def test_pwl_words_apply_fine_pins_active_low():
@@ -14,6 +20,8 @@ def test_pwl_words_apply_fine_pins_active_low():
     assert p["fb0"].endswith("1.8")
 
 
+@pytest.mark.ngspice
+@pytest.mark.slow
 def test_same_seed_same_numbers():
     from finetank import block
     s = c.load_sizing()
@@ -34,3 +42,120 @@ def test_mc_segments_follow_the_sweeps_holds():
     assert edges[0] == 0.0 and ends[0] == pytest.approx(mc.FIRST)
     holds = [b - a for a, b in zip(ends, ends[1:])]
     assert holds == pytest.approx([18e-9, 18e-9, 6e-9])
+
+
+# ---------------------------------------------------------------- statistics (no simulation)
+def run_with(amp=0.43, t90=8.7e-9, idd=2.6e-3, msb=22e6, dnl=0.0, f=2.2e9) -> dict:
+    """One run's figures as analyse_run returns them (every word at frequency f)."""
+    return dict(freq={f"{w[0]},{w[1]}": f for w in mc.WORDS}, amp=amp, t90=t90, idd=idd, msb_step=msb,
+                fine_dnl_7_8=dnl, unsettled="")
+
+
+# the worst side extra_rows reads of each stats key, and a low and a high run value of its figure
+WORST = {"amp_V": ("min", "amp", 0.40, 0.47, 1.0), "t90_ns": ("max", "t90", 7.8e-9, 9.4e-9, 1e9),
+         "idd_mA": ("max", "idd", 2.47e-3, 2.78e-3, 1e3), "msb_step_MHz": ("min", "msb", 21.7e6, 22.3e6, 1e-6)}
+
+
+@pytest.mark.parametrize("key", list(WORST))
+@pytest.mark.parametrize("order", ["low-first", "high-first"])
+def test_stats_min_and_max_on_unequal_runs_in_both_orders(key, order):
+    """Three unequal runs (low, middle, high) given in both orders: min is the low one, max the high
+    one, whichever comes first. Fails when blocks/dco/mc.py:column's min and max change places
+    (min=ok.max(), max=ok.min()), or when either reads the first or last run instead."""
+    side, fig, lo, hi, scale = WORST[key]
+    vals = [lo, 0.5 * (lo + hi), hi] if order == "low-first" else [hi, 0.5 * (lo + hi), lo]
+    st = mc.stats([run_with(**{fig: v}) for v in vals])[key]
+    assert st["min"] == pytest.approx(lo * scale) and st["max"] == pytest.approx(hi * scale)
+    assert st["nan"] == 0 and st["min"] < st["max"]
+    worst = lo if side == "min" else hi             # what extra_rows reads: the worst run
+    assert st[side] == pytest.approx(worst * scale)
+
+
+@pytest.mark.parametrize("key", list(WORST))
+@pytest.mark.parametrize("at", [0, 1, 2])
+def test_stats_count_a_run_without_figures_in_nan(key, at):
+    """One run of three with a NaN figure (first, middle, last): `nan` is 1 and min / max are the
+    other runs' (nanmin / nanmax), never NaN by the order. Fails when column's `nan` count is
+    removed (nan=0, so extra_rows would read the worst of the runs that settled as if all had) or
+    when min / max use Python's min() / max() over all runs (the NaN, or not, by its place)."""
+    side, fig, lo, hi, scale = WORST[key]
+    vals = [lo, hi, hi]
+    vals[at] = NAN
+    st = mc.stats([run_with(**{fig: v}) for v in vals])[key]
+    rest = [v for v in vals if not math.isnan(v)]
+    assert st["nan"] == 1
+    assert st["min"] == pytest.approx(min(rest) * scale) and st["max"] == pytest.approx(max(rest) * scale)
+
+
+def test_stats_every_run_without_figures_and_one_run():
+    """All runs NaN: nan = n and every statistic NaN (no number to read as a worst value); one run:
+    sigma undefined (NaN, it was 0.0), min = max = its value; no run: an error. Fails when column's
+    sigma for one run is 0.0 again, or when its `if not len(v)` check is removed (stats of nothing)."""
+    st = mc.stats([run_with(amp=NAN), run_with(amp=NAN)])["amp_V"]
+    assert st["nan"] == 2 and all(math.isnan(st[k]) for k in ("mean", "sigma", "min", "max"))
+    one = mc.stats([run_with(amp=0.42)])["amp_V"]
+    assert one["min"] == one["max"] == one["mean"] == 0.42 and math.isnan(one["sigma"]) and one["nan"] == 0
+    with pytest.raises(ValueError, match="no run"):
+        mc.stats([])
+
+
+@pytest.mark.parametrize("vals", [[1.0, NAN, 3.0], [NAN, 1.0, 3.0], [1.0, 3.0, NAN]])
+def test_nan_max_propagates_nan_in_any_place(vals):
+    """Python's max([1.0, nan, 3.0]) is 3.0 and max([1.0, 3.0, nan]) 1.0: a NaN anywhere must give
+    NaN. Fails when blocks/dco/mc.py:nan_max returns the builtin max(v)."""
+    assert math.isnan(mc.nan_max(vals))
+    assert mc.nan_max([1.0, 3.0, 2.0]) == 3.0 == mc.nan_max([3.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        mc.nan_max([])
+
+
+# ---------------------------------------------------------------- analyse_run on a planted waveform
+def planted_wave(idd_by_word: dict, drift_word=None, dt=4e-12) -> np.ndarray:
+    """Columns time, v(vd), i(vdd) of mc.WORDS' segments (mc.timing): word k a sine of 0.4 V at
+    2.0 + 0.05 k GHz drawing idd_by_word[w] (i(vdd) is its negative); drift_word's frequency moves
+    by 2 % across its segment (it does not settle)."""
+    ends = mc.timing(mc.WORDS)[1]
+    t = np.arange(0.0, ends[-1] + dt, dt)
+    k = np.searchsorted(ends, t).clip(max=len(ends) - 1)
+    f = 2.0e9 + 0.05e9 * k
+    if drift_word is not None:
+        j = mc.WORDS.index(drift_word)
+        t0 = 0.0 if j == 0 else ends[j - 1]
+        m = k == j
+        f = np.where(m, f * (1 + 0.02 * (t - t0) / (ends[j] - t0)), f)
+    ph = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    idd = np.array([idd_by_word[mc.WORDS[i]] for i in k])
+    return np.column_stack([t, 0.4 * np.sin(ph), -idd])
+
+
+@pytest.fixture(scope="module")
+def settle_tol():
+    from finetank import block
+    return block.load("dco").spec.settle_tolerances(["freq", "amp", "idd", "node"])
+
+
+@pytest.mark.parametrize("hi_word", [mc.WORDS[0], mc.WORDS[-1]])
+def test_analyse_run_current_is_the_largest_word(settle_tol, hi_word):
+    """Unequal supply currents per word, the largest on the first or the last word: the run's idd is
+    the largest, its amplitude the first word's. Fails when analyse_run's nan_max(idd) is replaced by
+    min(), or reads only the first (or only the last) word."""
+    idd = {w: 2.5e-3 + 1e-5 * i for i, w in enumerate(mc.WORDS)}
+    idd[hi_word] = 2.9e-3
+    r = mc.analyse_run(planted_wave(idd), [], mc.WORDS, settle_tol, (-0.3, 1.92))
+    assert r["unsettled"] == "" and r["idd"] == pytest.approx(2.9e-3, rel=1e-6)
+    assert r["amp"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_analyse_run_unsettled_run_has_no_figures_and_counts_in_nan(settle_tol):
+    """A word whose frequency drifts 2 % over its segment: the run's figures are NaN and its
+    reason names the word; with two settled runs, stats count it in `nan` and take min / max from
+    the settled ones. Fails when analyse_run keeps the figures of a run that did not settle (the
+    `if bad:` block removed)."""
+    idd = {w: 2.6e-3 for w in mc.WORDS}
+    tol, rails = settle_tol, (-0.3, 1.92)
+    bad = mc.analyse_run(planted_wave(idd, drift_word=(16, 8)), [], mc.WORDS, tol, rails)
+    assert bad["unsettled"].startswith("word 16,8:") and math.isnan(bad["idd"]) and math.isnan(bad["amp"])
+    good = mc.analyse_run(planted_wave(idd), [], mc.WORDS, tol, rails)
+    st = mc.stats([good, bad, good])
+    assert all(st[k]["nan"] == 1 for k in ("amp_V", "t90_ns", "idd_mA", "msb_step_MHz"))
+    assert st["idd_mA"]["max"] == pytest.approx(2.6, rel=1e-6)

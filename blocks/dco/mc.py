@@ -37,6 +37,15 @@ def timing(words) -> tuple:
     return [0.0] + [e + shift for e in edges[1:]], [e + shift for e in ends]
 
 
+def nan_max(vals) -> float:
+    """max() that propagates a NaN: Python's max keeps the first of two values a NaN compares
+    false with (max([1.0, nan]) is 1.0, max([nan, 1.0]) is nan); no value is an error."""
+    v = [float(x) for x in vals]
+    if not v:
+        raise ValueError("the maximum of no value")
+    return float("nan") if any(math.isnan(x) for x in v) else max(v)
+
+
 def analyse_run(data: np.ndarray, probes: list, words, tol, rails: tuple) -> dict:
     """One run's figures, each word over its segment's closing window; NaN figures (and the reason
     in 'unsettled') when a segment's two closing windows do not prove it settled."""
@@ -53,7 +62,7 @@ def analyse_run(data: np.ndarray, probes: list, words, tol, rails: tuple) -> dic
     first = out[words[0]]
     lsb = (f[(16, 0)] - f[(16, 15)]) / 15
     res = dict(freq={f"{k[0]},{k[1]}": v for k, v in f.items()}, amp=first["amp"], t90=c.t90(t, vd, first["amp"]),
-               idd=max(x["idd"] for x in out.values()), msb_step=f[(15, 8)] - f[(16, 8)],
+               idd=nan_max(x["idd"] for x in out.values()), msb_step=f[(15, 8)] - f[(16, 8)],
                fine_dnl_7_8=(f[(16, 7)] - f[(16, 8)]) / lsb - 1 if lsb > 0 else float("nan"))
     if bad:
         res = {k: ({kk: float("nan") for kk in v} if isinstance(v, dict) else float("nan")) for k, v in res.items()}
@@ -76,11 +85,26 @@ def run_chunk(args) -> list:
     return [analyse_run(sim.read_raw(wd / f"{name}_run{r}.raw", vecs), list(pr), WORDS, tol, rails) for r in range(nruns)]
 
 
+def column(v) -> dict:
+    """mean, sigma, min and max over the runs that have the figure (nanmean, nanmin, ...) and `nan`,
+    how many runs do not (a run that did not settle): a reader takes a worst value only with nan 0
+    (block.extra_rows). sigma of fewer than two runs is undefined (NaN), so is every statistic of a
+    column with no finite value; no run at all is an error."""
+    v = np.array(v, float)
+    if not len(v):
+        raise ValueError("statistics of no run")
+    ok = v[~np.isnan(v)]
+    nan = float("nan")
+    return dict(mean=float(ok.mean()) if len(ok) else nan, sigma=float(ok.std(ddof=1)) if len(ok) > 1 else nan,
+                min=float(ok.min()) if len(ok) else nan, max=float(ok.max()) if len(ok) else nan,
+                nan=int(len(v) - len(ok)))
+
+
 def stats(runs: list) -> dict:
+    """Per figure of the runs (column): the start-up time, current and amplitude, the MSB step, the
+    fine DNL, the frequency of each word."""
     def col(fn):
-        v = np.array([fn(r) for r in runs], float)
-        return dict(mean=float(np.nanmean(v)), sigma=float(np.nanstd(v, ddof=1)) if len(v) > 1 else 0.0,
-                    min=float(np.nanmin(v)), max=float(np.nanmax(v)), nan=int(np.isnan(v).sum()))
+        return column([fn(r) for r in runs])
     out = {"amp_V": col(lambda r: r["amp"]), "t90_ns": col(lambda r: r["t90"] * 1e9),
            "idd_mA": col(lambda r: r["idd"] * 1e3), "msb_step_MHz": col(lambda r: r["msb_step"] / 1e6),
            "fine_dnl_7_8_lsb": col(lambda r: r["fine_dnl_7_8"])}
