@@ -121,11 +121,29 @@ def coarse_words(form: str) -> list:
     return [(0, 0)] + [(k, 8) for k in sweep_codes(form)[0]] + [(2 ** c.NC - 1, 2 ** c.NF - 1)]
 
 
+def lowest(vals) -> float:
+    """min that propagates NaN (Python's min hides a NaN that is not first); NaN when empty."""
+    vals = [float(v) for v in vals]
+    return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
+
+
+def highest(vals) -> float:
+    """max that propagates NaN (as lowest)."""
+    vals = [float(v) for v in vals]
+    return float("nan") if not vals or any(math.isnan(v) for v in vals) else max(vals)
+
+
 def adjacent_steps(rows: list, key: str) -> list:
     """(code, f(code) - f(code + 1)) for every pair of adjacent codes among the rows (code: the
     row's `key`, 'coarse' or 'fine')."""
     f = {r[key]: r["freq"] for r in rows}
     return [(k, f[k] - f[k + 1]) for k in sorted(f) if k + 1 in f]
+
+
+def min_step(rows: list, key: str) -> float:
+    """The smallest signed adjacent step f(code) - f(code + 1) (a negative one: the codes are not
+    monotonic there); NaN when a frequency is NaN or no two adjacent codes were read."""
+    return lowest(x for _, x in adjacent_steps(rows, key))
 
 
 def top_code(rows: list, f_top: float = 2.6e9) -> int:
@@ -150,7 +168,7 @@ def fine_stats(rows) -> dict:
     f = {r["fine"]: r["freq"] for r in rows}
     last = max(f)
     lsb = (f[0] - f[last]) / last
-    return dict(code=rows[0]["coarse"], lsb_max=float(max(abs(x) for _, x in steps)), range=float(f[0] - f[last]),
+    return dict(code=rows[0]["coarse"], lsb_max=highest(abs(x) for _, x in steps), range=float(f[0] - f[last]),
                 dnl={int(k): float(x / lsb - 1) for k, x in steps})
 
 
@@ -170,10 +188,10 @@ def job_sweeps(pt, s):
     f = {r["coarse"]: r["freq"] for r in coarse}
     coarse_step = f[top] - f[top + 1]
     return dict(_provides={"words": words}, form=pt.form, coarse=coarse, fine=fine, fine_code_top=top,
-                fine_lsb=fst["lsb_max"], fine_min_step=float(min(x for _, x in adjacent_steps(fine, "fine"))),
+                fine_lsb=fst["lsb_max"], fine_min_step=min_step(fine, "fine"),
                 fine_range=fst["range"], coarse_step_at_top=float(coarse_step),
                 fine_range_steps=float(fst["range"] / coarse_step),
-                coarse_min_step=float(min(x for _, x in adjacent_steps(coarse, "coarse"))), fine_at=[fst])
+                coarse_min_step=min_step(coarse, "coarse"), fine_at=[fst])
 
 
 _NOISE_LOCKS: dict = {}
