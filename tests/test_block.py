@@ -109,3 +109,105 @@ def test_netlist_stage_holds_no_ideal_element(tmp_path, monkeypatch, capsys, inj
     counts = re.findall(r"ideal elements: \S+: (\d+)", out)
     assert len(counts) == 2 and sum(map(int, counts)) == (2 if fails else 0), out
     assert not inject or inject in out
+
+
+# ---------------------------------------------------------------- the Monte Carlo's rows (extra_rows)
+def _mc_file(tmp_path, monkeypatch, edit=None, text=None):
+    """A 30-run Monte Carlo file as blocks/dco/mc.py writes it (stats by mc.stats), edited by
+    `edit(d)` or replaced by `text`; returns (the DCO block reading it, the file)."""
+    import json
+    from blocks.dco import mc
+    b = block.load("dco")
+    monkeypatch.setattr(type(b), "build", property(lambda self: tmp_path / self.name))
+    runs = [dict(freq={f"{w[0]},{w[1]}": 2.2e9 for w in mc.WORDS}, amp=0.45 + 0.001 * k, t90=9e-9, idd=2.6e-3,
+                 msb_step=22e6, fine_dnl_7_8=0.003, unsettled="") for k in range(30)]
+    d = dict(n=30, seed=1, corner="ss", temp_c=125.0, vdd=1.62, view="schematic", runs=runs,
+             stats=mc.stats(runs), unsettled=[])
+    if edit:
+        edit(d)
+    f = tmp_path / "dco" / "results" / "mc30.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(text(json.dumps(d)) if text else json.dumps(d))
+    return b, f
+
+
+def _mc_rows(b):
+    from finetank import check
+    return {r["figure"]: r for r in b.hook("extra_rows")(b, check._CheckApi)}
+
+
+def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
+    """The four rows at the file's point, each passing (so the failures below are the edits')."""
+    rows = _mc_rows(_mc_file(tmp_path, monkeypatch)[0])
+    assert set(rows) == {"coarse_monotonic", "startup", "core_current", "amplitude"}
+    for r in rows.values():
+        assert r["pass"] and (r["corner"], r["temp_c"], r["vdd"], r["view"]) == ("ss_mm", 125.0, 1.62, "schematic MC30")
+    assert "seed 1; mean 22" in rows["coarse_monotonic"]["note"]
+
+
+@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "stats"])
+def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monkeypatch, key):
+    """A header key missing (the supply above all: no 1.8 V default) fails all four rows, each note
+    naming the file and the key. Fails when blocks/dco/block.py:extra_rows reads vdd as
+    mc.get("vdd", 1.8) (the vdd case passes then)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d.pop(key))
+    rows = _mc_rows(b)
+    assert len(rows) == 4
+    for r in rows.values():
+        assert not r["pass"] and f"{f}: key {key} missing" in r["note"], r
+
+
+@pytest.mark.parametrize("key, bad", [("vdd", "1.62"), ("vdd", float("nan")), ("vdd", None), ("temp_c", True),
+                                      ("n", 30.0), ("n", 0), ("seed", "1"), ("corner", 3), ("stats", [])])
+def test_monte_carlo_header_key_garbled_fails_every_row_naming_it(tmp_path, monkeypatch, key, bad):
+    """A header value of the wrong type (a string supply, a NaN, a bool, no runs) fails all four
+    rows naming the file and the key. Fails when mc_field in blocks/dco/block.py accepts any type."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d.update({key: bad}))
+    for r in _mc_rows(b).values():
+        assert not r["pass"] and f"{f}: key {key}" in r["note"], r
+
+
+@pytest.mark.parametrize("fig, path", [
+    ("amplitude", ["amp_V"]), ("amplitude", ["amp_V", "min"]), ("amplitude", ["amp_V", "nan"]),
+    ("startup", ["t90_ns", "max"]), ("core_current", ["idd_mA"]), ("coarse_monotonic", ["msb_step_MHz", "min"]),
+    ("coarse_monotonic", ["msb_step_MHz", "mean"]),
+])
+def test_monte_carlo_stats_key_missing_fails_its_row_naming_it(tmp_path, monkeypatch, fig, path):
+    """A stats key missing fails the row that reads it, naming the file and the key; the other rows
+    pass. Fails when mc_worst in blocks/dco/block.py reads st.get(side) / st.get('nan', 0)."""
+    def edit(d):
+        st = d["stats"]
+        for k in path[:-1]:
+            st = st[k]
+        st.pop(path[-1])
+    b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
+    rows = _mc_rows(b)
+    assert not rows[fig]["pass"] and f"{f}: key stats.{'.'.join(path)} missing" in rows[fig]["note"], rows[fig]
+    assert all(r["pass"] for k, r in rows.items() if k != fig)
+
+
+@pytest.mark.parametrize("bad", [("amp_V", "nan", 31), ("amp_V", "nan", -1), ("amp_V", "nan", 0.0),
+                                 ("amp_V", "min", "0.45"), ("amp_V", "min", float("nan")), ("amp_V", "min", None)])
+def test_monte_carlo_stats_value_garbled_fails_its_row(tmp_path, monkeypatch, bad):
+    """A NaN count past n, negative or not an integer; a worst value that is a string, NaN or null
+    while every run settled: the row fails naming the key. Fails when mc_worst drops its checks."""
+    key, field, v = bad
+    b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d["stats"][key].update({field: v}))
+    r = _mc_rows(b)["amplitude"]
+    assert not r["pass"] and f"{f}: key stats.{key}.{field}" in r["note"], r
+
+
+@pytest.mark.parametrize("how", ["truncated", "not JSON", "empty", "a list", "binary"])
+def test_monte_carlo_file_unreadable_fails_every_row_naming_it(tmp_path, monkeypatch, how):
+    """A file cut in half, not JSON, empty, a JSON list or binary fails all four rows naming the file.
+    Fails when blocks/dco/block.py:mc_load lets json.loads raise (the check would crash, not fail a
+    row) or accepts a list."""
+    text = {"truncated": lambda s: s[:len(s) // 2], "not JSON": lambda s: "vdd = 1.62\n", "empty": lambda s: "",
+            "a list": lambda s: "[1, 2]", "binary": lambda s: s}[how]
+    b, f = _mc_file(tmp_path, monkeypatch, text=text)
+    if how == "binary":
+        f.write_bytes(b"\xff\xfe\x00garbage")
+    rows = _mc_rows(b)
+    assert len(rows) == 4
+    for r in rows.values():
+        assert not r["pass"] and str(f) in r["note"], r

@@ -65,6 +65,7 @@ def _max(vals) -> float:
 
 
 def _min(vals) -> float:
+    """min that propagates NaN (as _max)."""
     vals = [float(v) for v in vals]
     return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
 
@@ -101,10 +102,16 @@ def startup_ns(blk, rows: list) -> tuple:
     amplitude; a word whose settled amplitude is below the spec's started_v never started: its time
     is undefined (NaN), so the row fails; so does a run that did not settle."""
     v0 = blk.spec.figures["startup"].params["started_v"]
+    if not rows:
+        return float("nan"), "no start-up rows: the bench returned no word"
     dead = [r for r in rows if not r["amp"] >= v0]
     if dead:
         return float("nan"), (f"no start-up: word {dead[0]['coarse']},{dead[0]['fine']} ends at "
                               f"{dead[0]['amp']:.3g} V (< {v0:g} V)")
+    unread = [r for r in rows if math.isnan(r["t90"])]
+    if unread:
+        return float("nan"), (f"t90 unread: word {unread[0]['coarse']},{unread[0]['fine']} has no cycle "
+                              f"at 90 % of its settled amplitude {unread[0]['amp']:.3g} V")
     return settled_figure(blk, rows, _max(r["t90"] for r in rows) * 1e9,
                           "supply ramp + fixed-seed noise, 90 % of the settled amplitude")
 
@@ -113,6 +120,8 @@ def freq_settling_ns(blk, st: dict) -> tuple:
     """(worst settling time in ns, note) over the code-stepped deck's segments: each segment's end
     must prove it settled; a segment whose frequency never stayed inside the band has no time."""
     segs = st["segments"]
+    if not segs:
+        return float("nan"), "no segments: the code-stepped deck returned none"
     label = lambda sg: f"segment {sg['step']}, {sg['t1'] * 1e9:g} ns"   # noqa: E731
     bad = not_settled(blk, segs, label)
     if bad:
@@ -182,26 +191,90 @@ def measure(blk, p: dict) -> dict:
     return out
 
 
+# the Monte Carlo's rows: (figure, stats key, the side its worst run is on, note)
+MC_ROWS = [("coarse_monotonic", "msb_step_MHz", "min", "MSB boundary f(15)-f(16)"),
+           ("startup", "t90_ns", "max", "worst run"),
+           ("core_current", "idd_mA", "max", "worst run"),
+           ("amplitude", "amp_V", "min", "worst run, word 31,15")]
+# the Monte Carlo file's header: key -> (types, what it must be)
+MC_HEAD = {"corner": (str, "a string"), "temp_c": ((int, float), "a number"), "vdd": ((int, float), "a number"),
+           "view": (str, "a string"), "n": (int, "an integer"), "seed": (int, "an integer"),
+           "stats": (dict, "a mapping")}
+
+
+class McError(ValueError):
+    """The Monte Carlo's result file cannot be read as the rows need it (the file and key named)."""
+
+
+def mc_field(path, d: dict, key: str, types, what: str, where: str = "", finite: bool = True):
+    """d[key], which must be present and of `types` (a bool is no number; a float must be finite
+    unless not `finite`), else McError naming the file and the key (`where`: its parents, 'stats.amp_V.')."""
+    if not isinstance(d, dict):
+        raise McError(f"{path}: {where.rstrip('.') or 'the file'}: expected a mapping, got {d!r:.60}")
+    if key not in d:
+        raise McError(f"{path}: key {where}{key} missing")
+    v = d[key]
+    bad = isinstance(v, bool) or not isinstance(v, types) or (finite and isinstance(v, float) and not math.isfinite(v))
+    if bad:
+        raise McError(f"{path}: key {where}{key}: expected {what}, got {v!r:.60}")
+    return v
+
+
+def mc_load(path: Path) -> dict:
+    """The Monte Carlo's result file with its header checked (MC_HEAD; n >= 1); a file that is not
+    JSON, is cut short or lacks a key: McError naming the file (and the key)."""
+    try:
+        mc = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise McError(f"{path}: not JSON or truncated ({e})") from None
+    for key, (types, what) in MC_HEAD.items():
+        mc_field(path, mc, key, types, what)
+    if mc["n"] < 1:
+        raise McError(f"{path}: key n: expected at least 1 run, got {mc['n']}")
+    return mc
+
+
+def mc_worst(path, mc: dict, key: str, side: str) -> tuple:
+    """(worst value, note) of one stats key: its `side` ('min' / 'max'); NaN when a run did not
+    settle (its figures are NaN, so its row fails). A missing or garbled key: McError naming it."""
+    where = f"stats.{key}."
+    st = mc_field(path, mc["stats"], key, dict, "a mapping", "stats.")
+    nan = mc_field(path, st, "nan", int, "an integer", where)
+    if not 0 <= nan <= mc["n"]:
+        raise McError(f"{path}: key {where}nan: expected 0 .. n = {mc['n']}, got {nan}")
+    v = mc_field(path, st, side, (int, float), "a number", where, finite=not nan)
+    if nan:
+        return float("nan"), f"{nan} of {mc['n']} runs did not settle (no figures)"
+    return float(v), ""
+
+
+def mc_row(blk, check, path, mc: dict, fig: str, key: str, side: str, note: str) -> dict:
+    """One Monte Carlo row at the file's point; a stats key missing or garbled fails it, named."""
+    k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc["vdd"], view=f"{mc['view']} MC{mc['n']}")
+    try:
+        v, why = mc_worst(path, mc, key, side)
+        if fig == "coarse_monotonic" and not why:
+            mean = mc_field(path, mc["stats"][key], "mean", (int, float), "a finite number", f"stats.{key}.")
+            note = f"{note}, seed {mc['seed']}; mean {mean:.3g}"
+    except McError as e:
+        return check.row(blk.spec, fig, float("nan"), **k, note=str(e))
+    return check.row(blk.spec, fig, v, **k, note=why or note)
+
+
 def extra_rows(blk, check) -> list:
     """Where matching matters: the 30-run Monte Carlo (build/dco/results/mc30.json) at the P/T/V point
     where the amplitude binds: the MSB step, start-up, current and amplitude of its worst run (a run
-    that did not settle has no figures, so its row fails)."""
+    that did not settle has no figures, so its row fails). A file that is missing, not JSON, cut
+    short, or lacks a key of its header fails every row; a stats key missing fails its row; each
+    note names the file and the key."""
     path = blk.build / "results" / "mc30.json"
     if not path.exists():
         return [check.missing_row("monte_carlo", path)]
-    mc = json.loads(path.read_text())
-    st = mc["stats"]
-    k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc.get("vdd", 1.8), view=f"{mc['view']} MC{mc['n']}")
-
-    def worst(key, side):
-        return float("nan") if st[key]["nan"] > 0 else st[key][side]
-    return [
-        check.row(blk.spec, "coarse_monotonic", worst("msb_step_MHz", "min"), **k,
-                  note=f"MSB boundary f(15)-f(16), seed {mc['seed']}; mean {st['msb_step_MHz']['mean']:.3g}"),
-        check.row(blk.spec, "startup", worst("t90_ns", "max"), **k, note="worst run"),
-        check.row(blk.spec, "core_current", worst("idd_mA", "max"), **k, note="worst run"),
-        check.row(blk.spec, "amplitude", worst("amp_V", "min"), **k, note="worst run, word 31,15"),
-    ]
+    try:
+        mc = mc_load(path)
+    except McError as e:
+        return [check.row(blk.spec, fig, float("nan"), view="Monte Carlo", note=str(e)) for fig, *_ in MC_ROWS]
+    return [mc_row(blk, check, path, mc, *r) for r in MC_ROWS]
 
 
 # ---------------------------------------------------------------- sizing, datasheet, stages
