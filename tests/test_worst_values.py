@@ -1,0 +1,421 @@
+"""Every worst value the DCO's rows judge, on unequal inputs in both orders (a min and a max that
+change places fail), one item of several just past each limit while the rest pass (and just inside
+it, which passes), for each term of the verdict (the value, the settle proof, never started), and a
+NaN among good values in both orders. Hand-made bench results (no simulator): blocks/dco/block.py
+measure and extra_rows, blocks/dco/jobs.py, blocks/dco/mc.py stats. Each test's docstring names the
+mutation of the source it catches."""
+import json
+import math
+import types
+
+import pytest
+
+from blocks.dco import block as dco, jobs, mc
+from finetank import block, check
+
+NAN = float("nan")
+ORDERS = [pytest.param(1, id="given"), pytest.param(-1, id="reversed")]
+EPS = 1e-4          # "just": a relative step past or inside a limit
+
+
+@pytest.fixture(scope="module")
+def blk():
+    return block.load("dco")
+
+
+def settled(node_moved=0.0, **q):
+    """A bench row whose two closing windows hold quantities q (freq, amp, idd) and the tail node at
+    0.9 V; window B's node moved by node_moved V (the settle tolerance is 2 mV)."""
+    q = dict(dict(freq=2.4e9, amp=0.8, idd=2.7e-3), **q)
+    w = dict(freq=q["freq"], amp=q["amp"], idd=q["idd"], **{"node:tail": 0.9})
+    b = dict(w, **{"node:tail": 0.9 + node_moved})
+    return dict({"vdd": 1.62, "coarse": 16, "fine": 8, **q}, windows=dict(a=w, b=b))
+
+
+def passes(blk, fig, value) -> bool:
+    return check.row(blk.spec, fig, value)["pass"]
+
+
+def measured(blk, **p):
+    return dco.measure(blk, dict(view="schematic", **p))
+
+
+def _order(xs, order):
+    return list(xs)[::order]
+
+
+# ---------------------------------------------------------------- worst values, both orders
+@pytest.mark.parametrize("order", ORDERS)
+def test_fine_lsb_is_the_largest_step(order):
+    """fine_stats' lsb_max is the largest |step| (steps -1.0, -1.4, -1.2 MHz: f rises with the code).
+    Fails when highest() in blocks/dco/jobs.py:fine_stats is replaced by lowest()."""
+    steps = _order([1.0e6, 1.4e6, 1.2e6], order)
+    f = [2.2e9]
+    for s in steps:
+        f.append(f[-1] + s)
+    rows = [dict(coarse=2, fine=k, freq=x) for k, x in enumerate(f)]
+    assert jobs.fine_stats(rows)["lsb_max"] == pytest.approx(1.4e6)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_coarse_min_step_is_the_smallest_signed_step(order):
+    """min_step over adjacent coarse codes: the negative step (-3 MHz, a non-monotonic code) wins over
+    the smaller positive one (+1 MHz) and the larger ones. Fails when lowest() in
+    blocks/dco/jobs.py:min_step is replaced by highest()."""
+    steps = _order([25e6, 1e6, -3e6, 20e6], order)
+    f = [2.65e9]
+    for s in steps:
+        f.append(f[-1] - s)
+    rows = [dict(coarse=k, fine=8, freq=x) for k, x in enumerate(f)]
+    assert jobs.min_step(rows, "coarse") == pytest.approx(-3e6)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_band_ends_are_the_least_and_greatest_coarse_word(blk, order):
+    """band_low is the lowest coarse word's frequency, band_high the highest. Fails when _min in
+    blocks/dco/block.py:measure (f_lo) is replaced by _max, or _max (f_hi) by _min."""
+    co = [settled(coarse=k, freq=f) for k, f in zip((0, 9, 31), _order([2.65e9, 2.40e9, 2.03e9], order))]
+    sw = dict(coarse=co, fine=[settled(coarse=2, fine=0)], coarse_min_step=13e6, fine_lsb=1.2e6,
+              fine_range_steps=1.45, fine_code_top=2)
+    m = measured(blk, sweeps=sw)
+    assert m["band_low"][0] == pytest.approx(2.03) and m["band_high"][0] == pytest.approx(2.65)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_core_current_is_the_largest_word(blk, order):
+    """core_current is the largest word's supply current. Fails when _max in
+    blocks/dco/block.py:measure (core_current) is replaced by _min."""
+    words = [settled(coarse=k, idd=i) for k, i in zip((0, 31, 16), _order([2.5e-3, 2.9e-3, 2.6e-3], order))]
+    assert measured(blk, words=dict(words=words))["core_current"][0] == pytest.approx(2.9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_amplitude_is_the_smallest_word(blk, order):
+    """amplitude is the smallest word's amplitude. Fails when _min in blocks/dco/block.py:measure
+    (amplitude) is replaced by _max."""
+    words = [settled(coarse=k, amp=a) for k, a in zip((0, 31, 16), _order([0.9, 0.45, 0.7], order))]
+    assert measured(blk, words=dict(words=words))["amplitude"][0] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_agreement_is_the_largest_error_in_size(blk, order):
+    """The agreement is max |err|: a negative error larger in size (-0.45 %) wins over +0.2 %. Fails
+    when _max in blocks/dco/block.py:measure (agreement) is replaced by _min."""
+    words = [settled(coarse=0), settled(coarse=31)]
+    agr = [dict(err_pct=e) for e in _order([0.2, -0.45], order)]
+    m = measured(blk, words=dict(words=words), agreement=agr)
+    assert m["agreement_schematic"][0] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_startup_is_the_latest_word(blk, order):
+    """The start-up row is the worst (largest) t90. Fails when _max in
+    blocks/dco/block.py:startup_ns is replaced by _min."""
+    rows = [settled(coarse=k, fine=k // 2, t90=t, amp=0.6) for k, t in zip((0, 31), _order([4e-9, 9e-9], order))]
+    assert dco.startup_ns(blk, rows)[0] == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_phase_noise_is_the_least_negative_word(blk, order):
+    """The worst phase noise is the largest (least negative) dBc/Hz: -101 over -115 and -108. Fails
+    when _max in blocks/dco/block.py:measure (phase_noise) is replaced by _min."""
+    words = [settled(coarse=0), settled(coarse=31)]
+    sw = dict(coarse=[settled(coarse=0)], fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6,
+              fine_range_steps=1.45, fine_code_top=2)
+    pn = [dict(pn_dbc=x) for x in _order([-115.0, -101.0, -108.0], order)]
+    m = measured(blk, words=dict(words=words), sweeps=sw, phase_noise=pn)
+    assert m["phase_noise"][0] == pytest.approx(-101.0)
+
+
+def _segs(settling, moved=None):
+    moved = moved or [0.0] * len(settling)
+    return [settled(step=f"s{k}", t1=(40 + 25 * k) * 1e-9, settling=s, node_moved=d)
+            for k, (s, d) in enumerate(zip(settling, moved))]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_freq_settling_is_the_slowest_segment(blk, order):
+    """The frequency settling row is the slowest segment (14 ns over 6 and 9 ns). Fails when max() in
+    blocks/dco/block.py:freq_settling_ns is replaced by min()."""
+    v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs(_order([6e-9, 14e-9, 9e-9], order))))
+    assert v == pytest.approx(14.0) and "worst s1" in note
+
+
+# ---------------------------------------------------------------- the Monte Carlo
+def mc_run(amp=0.45, t90=9e-9, idd=2.6e-3, msb_step=22e6):
+    """One Monte Carlo run as blocks/dco/mc.py analyse_run returns it (a settled one)."""
+    freq = {f"{w[0]},{w[1]}": 2.2e9 - 1e6 * w[0] for w in mc.WORDS}
+    return dict(freq=freq, amp=amp, t90=t90, idd=idd, msb_step=msb_step, fine_dnl_7_8=0.003, unsettled="")
+
+
+def unsettled_run():
+    """A run with a segment that did not settle: every figure NaN (analyse_run)."""
+    r = mc_run()
+    return dict({k: NAN for k in r if k not in ("freq", "unsettled")}, freq={k: NAN for k in r["freq"]},
+                unsettled="word 31,15: amp moved 3 %")
+
+
+def mc_rows(blk, tmp_path, monkeypatch, runs):
+    """extra_rows over a Monte Carlo file written as blocks/dco/mc.py run writes it: {figure: row}."""
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    f = tmp_path / blk.name / "results" / "mc30.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps(dict(n=len(runs), seed=1, corner="ss", temp_c=125.0, vdd=1.62, view="schematic",
+                                 runs=runs, stats=mc.stats(runs), unsettled=[])))
+    api = types.SimpleNamespace(row=check.row, missing_row=check.missing_row)
+    rows = dco.extra_rows(blk, api)
+    return {r["figure"]: r for r in rows}
+
+
+MC_WORST = [  # figure, run key, two unequal values, the worst (as the row reports it)
+    ("coarse_monotonic", "msb_step", (21.5e6, 22.4e6), 21.5),
+    ("startup", "t90", (7.8e-9, 9.4e-9), 9.4),
+    ("core_current", "idd", (2.47e-3, 2.78e-3), 2.78),
+    ("amplitude", "amp", (0.404, 0.47), 0.404),
+]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("fig, key, vals, worst", MC_WORST, ids=[x[0] for x in MC_WORST])
+def test_monte_carlo_rows_report_the_worst_run(blk, tmp_path, monkeypatch, order, fig, key, vals, worst):
+    """Each Monte Carlo row is its worst run: min MSB step, max t90, max current, min amplitude.
+    Fails when the side of that figure in blocks/dco/block.py:MC_ROWS is swapped ('min' <-> 'max')."""
+    runs = [mc_run(**{key: v}) for v in _order(vals, order)]
+    r = mc_rows(blk, tmp_path, monkeypatch, runs)[fig]
+    assert r["measured"] == pytest.approx(worst) and r["pass"], r
+
+
+# ---------------------------------------------------------------- one of several just past its limit
+WORDS5 = [(0, 0), (31, 15), (16, 8), (1, 8), (2, 8)]
+SIDES = [pytest.param(1 + EPS, False, id="just-past"), pytest.param(1 - EPS, True, id="just-inside")]
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", range(5))
+def test_one_corner_word_of_five_past_the_amplitude(blk, k, side, ok):
+    """Four words at 0.6 V, word k at the minimum (0.4 V) divided by (1 +- 1e-4): just below it the
+    row fails, just above it passes. Fails when _min in blocks/dco/block.py:measure (amplitude) is
+    replaced by _max."""
+    lim = blk.spec.figures["amplitude"].limit_min
+    words = [settled(coarse=w[0], fine=w[1], amp=lim / side if i == k else 0.6) for i, w in enumerate(WORDS5)]
+    assert passes(blk, "amplitude", measured(blk, words=dict(words=words))["amplitude"][0]) is ok
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", range(5))
+def test_one_corner_word_of_five_past_the_core_current(blk, k, side, ok):
+    """Four words at 2.5 mA, word k at the maximum (3 mA) times (1 +- 1e-4). Fails when _max in
+    blocks/dco/block.py:measure (core_current) is replaced by _min."""
+    lim = blk.spec.figures["core_current"].limit_max * 1e-3
+    words = [settled(coarse=w[0], fine=w[1], idd=lim * side if i == k else 2.5e-3) for i, w in enumerate(WORDS5)]
+    assert passes(blk, "core_current", measured(blk, words=dict(words=words))["core_current"][0]) is ok
+
+
+MOVES = [pytest.param(2.1e-3, False, id="node-moved-just-past"),
+         pytest.param(1.9e-3, True, id="node-moved-just-inside")]
+
+
+@pytest.mark.parametrize("moved, ok", MOVES)
+@pytest.mark.parametrize("k", [0, 2, 4])
+def test_one_corner_word_of_five_not_settled(blk, k, moved, ok):
+    """The settle term: word k's tail node moves 2.1 mV between its closing windows (tolerance 2 mV)
+    while the others are still: the amplitude and current rows fail; at 1.9 mV they pass. Fails when
+    settled_figure in blocks/dco/block.py returns the value whatever not_settled says."""
+    words = [settled(coarse=w[0], fine=w[1], amp=0.6, node_moved=moved if i == k else 0.0)
+             for i, w in enumerate(WORDS5)]
+    m = measured(blk, words=dict(words=words))
+    for fig in ("amplitude", "core_current"):
+        assert passes(blk, fig, m[fig][0]) is ok, m[fig]
+        assert ok or f"word {WORDS5[k][0]},{WORDS5[k][1]}" in m[fig][1]
+
+
+def _startup_rows(k, **q):
+    """Two start-up words that started early (t90 5 ns, 0.6 V); word k takes q instead."""
+    return [settled(coarse=w[0], fine=w[1], **dict(dict(t90=5e-9, amp=0.6), **(q if i == k else {})))
+            for i, w in enumerate([(0, 0), (31, 15)])]
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", [0, 1])
+def test_one_startup_word_late(blk, k, side, ok):
+    """The value term: word k's t90 at the limit (20 ns) times (1 +- 1e-4), the other at 5 ns. Fails
+    when _max in blocks/dco/block.py:startup_ns is replaced by _min."""
+    lim = blk.spec.figures["startup"].limit_max * 1e-9
+    v, note = dco.startup_ns(blk, _startup_rows(k, t90=lim * side))
+    assert passes(blk, "startup", v) is ok, note
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", [0, 1])
+def test_one_startup_word_never_started(blk, k, side, ok):
+    """The never-started term: word k settles at started_v (0.05 V) divided by (1 +- 1e-4): below it
+    the row fails as 'no start-up' naming the word; above it, a started word, it passes. Fails when
+    the started_v test in blocks/dco/block.py:startup_ns (`not r["amp"] >= v0`) is removed."""
+    v0 = blk.spec.figures["startup"].params["started_v"]
+    v, note = dco.startup_ns(blk, _startup_rows(k, amp=v0 / side))
+    assert passes(blk, "startup", v) is ok, note
+    assert ok or note.startswith(f"no start-up: word {(0, 31)[k]},{(0, 15)[k]}")
+
+
+@pytest.mark.parametrize("moved, ok", MOVES)
+@pytest.mark.parametrize("k", [0, 1])
+def test_one_startup_word_not_settled(blk, k, moved, ok):
+    """The settle term: word k's tail node moves 2.1 mV (fails) or 1.9 mV (passes). Fails when
+    startup_ns in blocks/dco/block.py returns _max(t90) without settled_figure."""
+    v, note = dco.startup_ns(blk, _startup_rows(k, node_moved=moved))
+    assert passes(blk, "startup", v) is ok, note
+    assert ok or note.startswith("not settled (word")
+
+
+@pytest.mark.parametrize("k", [0, 1])
+def test_one_startup_word_without_t90(blk, k):
+    """A word that started (0.6 V) but whose t90 was not read (NaN) fails the row with a note that
+    says so (neither 'no start-up' nor a time), whichever word it is. Fails when the t90-unread test
+    in blocks/dco/block.py:startup_ns is removed (the note would then claim a start-up time)."""
+    v, note = dco.startup_ns(blk, _startup_rows(k, t90=NAN))
+    assert not passes(blk, "startup", v) and note.startswith("t90 unread: word"), note
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", range(5))
+def test_one_phase_noise_word_past(blk, k, side, ok):
+    """Four .ac words at -115 dBc/Hz, word k at the limit (-100) divided by (1 +- 1e-4) (just above
+    -100 fails, just below passes). Fails when _max in blocks/dco/block.py:measure (phase_noise) is
+    replaced by _min."""
+    lim = blk.spec.figures["phase_noise"].limit_max
+    words = [settled(coarse=0), settled(coarse=31)]
+    sw = dict(coarse=[settled(coarse=0)], fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6,
+              fine_range_steps=1.45, fine_code_top=2)
+    pn = [dict(pn_dbc=lim / side if i == k else -115.0) for i in range(5)]
+    m = measured(blk, words=dict(words=words), sweeps=sw, phase_noise=pn)
+    assert passes(blk, "phase_noise", m["phase_noise"][0]) is ok
+
+
+@pytest.mark.parametrize("moved, ok", MOVES)
+@pytest.mark.parametrize("where", ["words", "coarse"])
+def test_phase_noise_word_not_settled(blk, where, moved, ok):
+    """The settle term of the phase-noise row: one word it reads its amplitude from (a corner word
+    or a coarse word) moves 2.1 mV (fails) or 1.9 mV (passes). Fails when the phase-noise row in
+    blocks/dco/block.py:measure is taken without settled_figure."""
+    words = [settled(coarse=0), settled(coarse=31, node_moved=moved if where == "words" else 0.0)]
+    co = [settled(coarse=0, fine=8), settled(coarse=31, fine=8, node_moved=moved if where == "coarse" else 0.0)]
+    sw = dict(coarse=co, fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45,
+              fine_code_top=2)
+    m = measured(blk, words=dict(words=words), sweeps=sw, phase_noise=[dict(pn_dbc=-115.0)] * 3)
+    assert passes(blk, "phase_noise", m["phase_noise"][0]) is ok, m["phase_noise"]
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", [0, 2, 3])
+def test_one_segment_settles_late(blk, k, side, ok):
+    """Three segments at 6 ns, segment k at the limit (20 ns) times (1 +- 1e-4). Fails when max() in
+    blocks/dco/block.py:freq_settling_ns is replaced by min()."""
+    lim = blk.spec.figures["freq_settling"].limit_max * 1e-9
+    st = [lim * side if i == k else 6e-9 for i in range(4)]
+    v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs(st)))
+    assert passes(blk, "freq_settling", v) is ok, note
+
+
+@pytest.mark.parametrize("moved, ok", MOVES)
+@pytest.mark.parametrize("k", [0, 3])
+def test_one_segment_not_settled_or_never_in_band(blk, k, moved, ok):
+    """The settle term (segment k's node moves 2.1 mV: fails; 1.9 mV: passes) and the never-in-band
+    term (segment k has no settling time: fails naming it). Fails when the NaN test (`never`) in
+    blocks/dco/block.py:freq_settling_ns is removed, or its not_settled test."""
+    v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs([6e-9] * 4, [moved if i == k else 0.0
+                                                                               for i in range(4)])))
+    assert passes(blk, "freq_settling", v) is ok, note
+    v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs([NAN if i == k else 6e-9 for i in range(4)])))
+    assert not passes(blk, "freq_settling", v) and note.startswith(f"s{k}: never within"), note
+
+
+MC_PAST = [  # figure, run key, just past, just inside (the limit, in the run's units)
+    ("coarse_monotonic", "msb_step", -1e3, 1e3),          # strict > 0 MHz: -1 kHz fails, +1 kHz passes
+    ("startup", "t90", 20e-9 * (1 + EPS), 20e-9 * (1 - EPS)),
+    ("core_current", "idd", 3e-3 * (1 + EPS), 3e-3 * (1 - EPS)),
+    ("amplitude", "amp", 0.4 * (1 - EPS), 0.4 * (1 + EPS)),
+]
+
+
+@pytest.mark.parametrize("k", [0, 13, 29])
+@pytest.mark.parametrize("fig, key, past, inside", MC_PAST, ids=[x[0] for x in MC_PAST])
+def test_one_monte_carlo_run_of_thirty_past(blk, tmp_path, monkeypatch, fig, key, past, inside, k):
+    """Twenty-nine good runs and run k just past the figure's limit: its row fails, the other rows
+    pass; run k just inside: every row passes (stats by blocks/dco/mc.py stats). Fails when that
+    figure's side in blocks/dco/block.py:MC_ROWS is swapped."""
+    lims = {f: blk.spec.figures[f] for f, *_ in MC_PAST}
+    assert lims["startup"].limit_max == 20.0 and lims["core_current"].limit_max == 3.0
+    assert lims["amplitude"].limit_min == 0.4 and lims["coarse_monotonic"].limit_min == 0.0
+    for v, ok in ((past, False), (inside, True)):
+        runs = [mc_run(**({key: v} if i == k else {})) for i in range(30)]
+        rows = mc_rows(blk, tmp_path, monkeypatch, runs)
+        assert rows[fig]["pass"] is ok, rows[fig]
+        assert all(r["pass"] for f, r in rows.items() if f != fig), rows
+
+
+@pytest.mark.parametrize("k", [0, 29])
+def test_one_monte_carlo_run_not_settled_fails_every_row(blk, tmp_path, monkeypatch, k):
+    """The settle term: one run of thirty did not settle (its figures NaN): every row fails and says
+    how many runs did not settle. Fails when mc_worst in blocks/dco/block.py ignores the stats' nan
+    count (returns the min / max of the runs that settled)."""
+    runs = [unsettled_run() if i == k else mc_run() for i in range(30)]
+    rows = mc_rows(blk, tmp_path, monkeypatch, runs)
+    assert len(rows) == 4
+    for r in rows.values():
+        assert not r["pass"] and math.isnan(r["measured"]) and "1 of 30 runs did not settle" in r["note"], r
+
+
+@pytest.mark.parametrize("k", [0, 29])
+def test_one_monte_carlo_run_that_never_reached_t90(blk, tmp_path, monkeypatch, k):
+    """The never-started term of the Monte Carlo's start-up row: one run without a t90 (NaN) fails
+    that row; the others pass. Fails when mc_worst in blocks/dco/block.py ignores the nan count."""
+    runs = [mc_run(t90=NAN) if i == k else mc_run() for i in range(30)]
+    rows = mc_rows(blk, tmp_path, monkeypatch, runs)
+    assert not rows["startup"]["pass"] and all(r["pass"] for f, r in rows.items() if f != "startup"), rows
+
+
+# ---------------------------------------------------------------- a NaN among good values
+@pytest.mark.parametrize("fn", [dco._max, dco._min, jobs.highest, jobs.lowest],
+                         ids=["block._max", "block._min", "jobs.highest", "jobs.lowest"])
+def test_nan_propagates_in_either_order(fn):
+    """A NaN first, in the middle or last gives NaN; so does an empty list. Fails when the NaN test
+    of blocks/dco/block.py:_max (or _min, jobs.highest, jobs.lowest) is removed (Python's max keeps
+    or drops a NaN by its place)."""
+    for vals in ([NAN, 1.0, 2.0], [1.0, NAN, 2.0], [1.0, 2.0, NAN], []):
+        assert math.isnan(fn(vals)), vals
+    assert fn([2.0, 1.0]) == fn([1.0, 2.0]) in (1.0, 2.0)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("fig, quantity", [("amplitude", "amp"), ("core_current", "idd")])
+def test_nan_word_among_good_fails_the_row(blk, order, fig, quantity):
+    """A corner word whose amplitude (or current) is NaN among good ones, first or last, fails the
+    row. Fails when _min (_max) in blocks/dco/block.py drops its NaN test."""
+    vals = _order([NAN, {"amp": 0.6, "idd": 2.5e-3}[quantity]] + [{"amp": 0.7, "idd": 2.6e-3}[quantity]] * 3, order)
+    words = [dict(settled(coarse=w[0], fine=w[1]), **{quantity: v}) for w, v in zip(WORDS5, vals)]
+    assert not passes(blk, fig, measured(blk, words=dict(words=words))[fig][0])
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_nan_among_good_values_fails_each_row(blk, order):
+    """A NaN agreement error, phase noise, t90 or coarse frequency among good values, first or last,
+    fails its row. Fails when the NaN test of blocks/dco/block.py:_max / _min is removed."""
+    words = [settled(coarse=0), settled(coarse=31)]
+    sw = dict(coarse=[settled(coarse=k, fine=8, freq=f) for k, f in zip((0, 9), _order([NAN, 2.4e9], order))],
+              fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45, fine_code_top=2)
+    m = measured(blk, words=dict(words=words), sweeps=sw,
+                 agreement=[dict(err_pct=e) for e in _order([NAN, 0.1], order)],
+                 phase_noise=[dict(pn_dbc=x) for x in _order([NAN, -115.0], order)])
+    for fig in ("agreement_schematic", "phase_noise", "band_low", "band_high"):
+        assert not passes(blk, fig, m[fig][0]), (fig, m[fig])
+    rows = [settled(coarse=k, fine=k // 2, t90=t, amp=0.6) for k, t in zip((0, 31), _order([NAN, 5e-9], order))]
+    assert not passes(blk, "startup", dco.startup_ns(blk, rows)[0])
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_nan_frequency_among_steps_gives_no_step(order):
+    """A NaN frequency among the coarse (or fine) codes makes the smallest step and the fine LSB NaN,
+    first or last. Fails when lowest() / highest() in blocks/dco/jobs.py drop their NaN test."""
+    f = _order([2.60e9, 2.58e9, NAN, 2.55e9], order)
+    assert math.isnan(jobs.min_step([dict(coarse=k, freq=x) for k, x in enumerate(f)], "coarse"))
+    assert math.isnan(jobs.fine_stats([dict(coarse=2, fine=k, freq=x) for k, x in enumerate(f)])["lsb_max"])
