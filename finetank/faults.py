@@ -211,7 +211,10 @@ def probe_in(tree: Path, blk, case_names: list, table: Path, out: Path, control:
     (out.parent / f"{out.stem}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not out.exists():
         raise FaultError(f"the probe in {tree} failed (exit {r.returncode}): {(r.stdout + r.stderr).strip()[-400:]}")
-    return json.loads(out.read_text())
+    try:
+        return json.loads(out.read_text())
+    except json.JSONDecodeError as e:
+        raise FaultError(f"{out}: not JSON or truncated ({e})") from None
 
 
 # ---------------------------------------------------------------- the probe (inside a copy)
@@ -326,13 +329,33 @@ def stage_cost(blk) -> list:
 
 
 # ---------------------------------------------------------------- the judge
+def garbled(parts, side: str) -> str:
+    """'' when `parts` is a mapping of part name -> Verdict whose passed is a bool, reasons a list of
+    strings and detail a string; else what is wrong, naming the side and the part."""
+    if not isinstance(parts, dict):
+        return f"the {side}'s parts: expected a mapping, got {type(parts).__name__}"
+    for k, v in parts.items():
+        if not isinstance(v, Verdict):
+            return f"the {side}'s part {k!r}: expected a verdict, got {type(v).__name__}"
+        if not isinstance(v.passed, bool):
+            return f"the {side}'s part {k!r}: passed is {v.passed!r:.40}, expected true or false"
+        if not isinstance(v.reasons, list) or not all(isinstance(x, str) for x in v.reasons):
+            return f"the {side}'s part {k!r}: reasons is {v.reasons!r:.40}, expected a list of strings"
+        if not isinstance(v.detail, str):
+            return f"the {side}'s part {k!r}: detail is {v.detail!r:.40}, expected a string"
+    return ""
+
+
 def judge(case: Case, control: dict | None, faulted: dict | None, error: str = "") -> dict:
-    """One case's verdict from the parts of its control and of its faulted copy (dicts of Verdict)."""
+    """One case's verdict from the parts of its control and of its faulted copy (dicts of Verdict).
+    A run that did not finish, or parts that are garbled (garbled), are not judged: never a catch."""
+    bad = error or ("" if control is None else garbled(control, "control")) or \
+        ("" if faulted is None else garbled(faulted, "faulted copy"))
     row = dict(fault=case.name, check=case.check + "".join(f" + {t}" for t in case.then), must=case.must,
                catch=case.catch, clean=case.clean, expect=case.expect, brief=case.brief,
-               control=_side(control), faulted=_side(faulted))
-    if error or control is None or faulted is None:
-        return dict(row, caught=False, verdict=f"not judged: {error or 'no verdict'}")
+               control=_side(None if bad else control), faulted=_side(None if bad else faulted))
+    if bad or control is None or faulted is None:
+        return dict(row, caught=False, verdict=f"not judged: {case.name}: {bad or 'no verdict'}")
     if not control or not all(v.passed for v in control.values()):
         bad = [k for k, v in control.items() if not v.passed] or ["no parts"]
         return dict(row, caught=False, verdict=f"control FAILED the check ({', '.join(bad)})")
@@ -403,8 +426,31 @@ def list_report(v: dict) -> list[str]:
 
 
 # ---------------------------------------------------------------- the run
-def _parts(d: dict) -> dict:
-    return {k: Verdict(bool(v["passed"]), list(v["reasons"]), str(v["detail"])) for k, v in d["parts"].items()}
+def read_probe(d, where: str) -> tuple[dict, list]:
+    """A probe's result {'parts': {part: {passed, reasons, detail}}, 'ledger': [[deck, ns]]} as
+    (parts as Verdicts, ledger). A key missing or of the wrong type (a passed that is not true or
+    false, reasons that are not a list of strings): FaultError naming `where` and the key."""
+    if not isinstance(d, dict) or "parts" not in d or "ledger" not in d:
+        got = sorted(d) if isinstance(d, dict) else d
+        raise FaultError(f"{where}: expected keys parts and ledger, got {got!r:.80}")
+    if not isinstance(d["parts"], dict):
+        raise FaultError(f"{where}: parts: expected a mapping, got {type(d['parts']).__name__}")
+    parts = {}
+    for k, v in d["parts"].items():
+        need = {"passed", "reasons", "detail"}
+        lack = sorted(need - set(v)) if isinstance(v, dict) else sorted(need)
+        if lack:
+            raise FaultError(f"{where}: parts.{k}: missing {', '.join(lack)}")
+        parts[k] = Verdict(v["passed"], v["reasons"], v["detail"])
+        bad = garbled({k: parts[k]}, "probe")
+        if bad:
+            raise FaultError(f"{where}: parts.{k}: {bad.split(': ', 1)[1]}")
+    led = d["ledger"]
+    if not isinstance(led, list) or not all(isinstance(x, list) and len(x) == 2 and isinstance(x[0], str)
+                                            and isinstance(x[1], (int, float)) and not isinstance(x[1], bool)
+                                            for x in led):
+        raise FaultError(f"{where}: ledger: expected a list of [deck, ns], got {led!r:.80}")
+    return parts, led
 
 
 def run(blk, only: list | None = None) -> list[dict]:
@@ -431,17 +477,22 @@ def run(blk, only: list | None = None) -> list[dict]:
 
     def control(key):
         first = groups[key][0]
+        names = ", ".join(c.name for c in groups[key])
         if first.control == "ci":       # the CI's own run of the same check on the same sources
             parts = _check_fn(mod, first.check)(blk, ctx, **first.args, from_ci=True)
-            return {"parts": {k: vars(v) for k, v in parts.items()}, "ledger": []}
+            return read_probe({"parts": {k: vars(v) for k, v in parts.items()}, "ledger": []},
+                              f"the control of {names} (the CI's run of {first.check})")
         tree = make_copy(work / f"_control_{sorted(groups).index(key)}" / "tree", files)
-        return probe_in(tree, blk, [c.name for c in groups[key]], table, tree.parent / "probe.json",
-                        control=True, prepared=prepared.get(first.prepare_key))
+        return read_probe(probe_in(tree, blk, [c.name for c in groups[key]], table, tree.parent / "probe.json",
+                                   control=True, prepared=prepared.get(first.prepare_key)),
+                          f"the control of {names} ({tree.parent / 'probe.json'})")
 
     def faulted(c):
         tree = make_copy(work / c.name / "tree", files)
         plant(c, tree, cases_dir)
-        return probe_in(tree, blk, [c.name], table, tree.parent / "probe.json", prepared=prepared.get(c.prepare_key))
+        return read_probe(probe_in(tree, blk, [c.name], table, tree.parent / "probe.json",
+                                   prepared=prepared.get(c.prepare_key)),
+                          f"the faulted copy of {c.name} ({tree.parent / 'probe.json'})")
 
     def safe(fn, x):
         try:
@@ -453,12 +504,12 @@ def run(blk, only: list | None = None) -> list[dict]:
         ctl = dict(zip(groups, ex.map(lambda k: safe(control, k), groups)))
         flt = dict(zip([c.name for c in cases], ex.map(lambda c: safe(faulted, c), cases)))
     for d, _ in list(ctl.values()) + list(flt.values()):     # each copy's decks once (a control serves a group)
-        for deck, ns in (d or {}).get("ledger", []):
+        for deck, ns in (d[1] if d else []):
             sim.ledger_add(deck, ns)
     rows = []
     for c in cases:
         (cd, ce), (fd, fe) = ctl[c.control_key], flt[c.name]
-        rows.append(judge(c, _parts(cd) if cd else None, _parts(fd) if fd else None, ce or fe))
+        rows.append(judge(c, cd[0] if cd else None, fd[0] if fd else None, ce or fe))
     return rows
 
 

@@ -388,3 +388,286 @@ def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
     assert len(ran) == len(table) + len(copies) == len(calls)
     assert len({d for d, _ in ran}) == len(ran)            # no copy counted twice
     assert len(rows) == len(table)
+
+
+# ---------------------------------------------------------------- the fine-step check, at its limit
+def _settled_row(coarse, fine, freq, moved=0.0):
+    """A bench row whose closing windows agree (settled); window B's tail node moved by `moved` V."""
+    w = {"freq": freq, "amp": 0.8, "idd": 2.7e-3, "node:tail": 0.9}
+    return dict(coarse=coarse, fine=fine, freq=freq, vdd=1.8,
+                windows={"a": w, "b": dict(w, **{"node:tail": 0.9 + moved})})
+
+
+def _fine_rows(bit0, bit1=8e6, sign=1, f0=2.2e9):
+    """The rows of checks.FINE_STEP_WORDS for a bank whose bits add up: f(code) = f0 - sign (bit0 b0
+    + bit1 b1); the LSB the check reads, (f(0) - f(2)) / 2, is sign bit1 / 2 (4 MHz here)."""
+    return [_settled_row(16, k, f0 - sign * (bit0 * (k & 1) + bit1 * (k >> 1 & 1))) for k in range(4)]
+
+
+SIGNS = [pytest.param(1, id="f-falls"), pytest.param(-1, id="f-rises")]
+
+
+@pytest.mark.parametrize("sign", SIGNS)
+def test_fine_step_just_past_and_just_inside_a_quarter(dco, sign):
+    """Bit 0's step at 25 % of the 4 MHz LSB times (1 - 1e-6) is missing, at (1 + 1e-6) and at 25 %
+    exactly it is there, in either direction of the code. Fails when FINE_STEP_FRACTION in
+    tests/cases/faults/dco/checks.py is 0.2 instead of 0.25 (just past passes), when >= becomes >
+    (exactly 25 % fails), or when abs() is dropped from step0 and lsb (the rising bank fails)."""
+    m = _checks()
+    assert m.FINE_STEP_FRACTION == 0.25
+    q = 0.25 * 4e6
+    past = m.fine_step_verdict(dco, _fine_rows(q * (1 - 1e-6), sign=sign))
+    assert not past.passed and past.reasons == ["fine step missing"], past
+    for b0 in (q * (1 + 1e-6), q):
+        v = m.fine_step_verdict(dco, _fine_rows(b0, sign=sign))
+        assert v.passed and v.reasons == [] and v.passed is True, (b0, v)
+
+
+def _garble(rows, k, how):
+    rows = [dict(r) for r in rows]
+    if how == "nan":
+        rows[k]["freq"] = float("nan")
+    elif how == "missing":
+        del rows[k]["freq"]
+    elif how == "string":
+        rows[k]["freq"] = "2.2e9"
+    elif how == "bool":
+        rows[k]["freq"] = True
+    elif how == "row gone":
+        del rows[k]
+    elif how == "swapped":
+        rows[k], rows[(k + 1) % 4] = rows[(k + 1) % 4], rows[k]
+    return rows
+
+
+@pytest.mark.parametrize("sign", SIGNS)
+@pytest.mark.parametrize("how", ["nan", "missing", "string", "bool", "row gone", "swapped"])
+@pytest.mark.parametrize("k", [0, 1, 2, 3])
+def test_fine_step_unread_is_never_the_missing_step(dco, table, k, how, sign):
+    """A NaN step or LSB (a NaN frequency at any of the four words), a frequency missing or not a
+    number, a row gone or two rows swapped: the part fails as 'fine step unread', which is not the
+    reason fine_drain_open expects, so the judge does not count it as caught (and a control that
+    reads so fails). Fails when the NaN test in checks.py:fine_step_verdict is removed (a NaN step
+    then reads as 'fine step missing', the expected catch)."""
+    m = _checks()
+    v = m.fine_step_verdict(dco, _garble(_fine_rows(0.0, sign=sign), k, how))     # bit 0 gone: a catch if read
+    assert not v.passed and v.reasons == ["fine step unread"], v
+    case = next(c for c in table if c.name == "fine_drain_open")
+    ctl = dict(CONTROL, fine_step=m.fine_step_verdict(dco, _fine_rows(4e6, sign=sign)), shield=OK)
+    r = F.judge(case, ctl, {"lvs": _lvs("net"), "fine_step": v, "guard_ring": OK, "shield": OK})
+    assert not r["caught"] and "another reason" in r["verdict"], r["verdict"]
+    r = F.judge(case, dict(ctl, fine_step=v), {"lvs": _lvs("net"), "fine_step": v, "guard_ring": OK, "shield": OK})
+    assert not r["caught"] and "control FAILED the check (fine_step)" in r["verdict"], r["verdict"]
+
+
+def test_fine_step_zero_lsb_is_not_a_pass(dco):
+    """A bank whose bit 1 moves nothing has no LSB to judge bit 0 by: the part fails ('fine LSB zero',
+    not the expected 'fine step missing'), where |step0| >= 0.25 * 0 would pass a dead bank. Fails
+    when the zero-LSB test in checks.py:fine_step_verdict is removed."""
+    m = _checks()
+    for b0 in (0.0, 1e6):
+        v = m.fine_step_verdict(dco, _fine_rows(b0, bit1=0.0))
+        assert not v.passed and v.reasons == ["fine LSB zero"], v
+
+
+@pytest.mark.parametrize("sign", SIGNS)
+def test_judge_the_fine_step_fault_at_the_limit(dco, table, sign):
+    """fine_drain_open through the judge as the table states it (catch lvs and fine_step, clean
+    guard_ring and shield): the faulted step just past the quarter is caught; just inside it the
+    fault is missed ('PASSED fine_step'); a control just past fails the case; a control just inside
+    passes it. Fails when judge in finetank/faults.py no longer requires every control part to pass,
+    or no longer requires every `catch` part to fail."""
+    m = _checks()
+    case = next(c for c in table if c.name == "fine_drain_open")
+    past, inside = (m.fine_step_verdict(dco, _fine_rows(1e6 * x, sign=sign)) for x in (1 - 1e-6, 1 + 1e-6))
+    ctl = {"lvs": OK, "drc": OK, "guard_ring": OK, "shield": OK, "fine_step": inside}
+    flt = {"lvs": _lvs("net"), "drc": Verdict(False, ["klayout:m3.x"], "x"), "guard_ring": OK, "shield": OK}
+    assert F.judge(case, ctl, dict(flt, fine_step=past))["verdict"] == "caught"
+    r = F.judge(case, ctl, dict(flt, fine_step=inside))
+    assert not r["caught"] and "PASSED fine_step" in r["verdict"], r["verdict"]
+    r = F.judge(case, dict(ctl, fine_step=past), dict(flt, fine_step=past))
+    assert not r["caught"] and r["verdict"] == "control FAILED the check (fine_step)"
+    r = F.judge(case, dict(ctl, shield=Verdict(False, ["shield:missing"], "x")), dict(flt, fine_step=past))
+    assert not r["caught"] and r["verdict"] == "control FAILED the check (shield)"
+
+
+@pytest.mark.parametrize("moved, ok", [(2.1e-3, False), (1.9e-3, True)])
+@pytest.mark.parametrize("k", [0, 3])
+def test_fine_step_not_settled_is_never_the_missing_step(dco, table, k, moved, ok):
+    """One of the four words whose tail node moves 2.1 mV between its closing windows (tolerance
+    2 mV) fails the part as 'fine step not settled' (not the expected 'fine step missing', even
+    with bit 0 gone); at 1.9 mV the missing step is read and caught. Fails when fine_step_verdict in
+    tests/cases/faults/dco/checks.py drops its not_settled test."""
+    m = _checks()
+    rows = _fine_rows(0.0)
+    rows[k] = _settled_row(16, k, rows[k]["freq"], moved)
+    v = m.fine_step_verdict(dco, rows)
+    assert not v.passed and v.reasons == (["fine step missing"] if ok else ["fine step not settled"]), v
+    case = next(c for c in table if c.name == "fine_drain_open")
+    ctl = {"lvs": OK, "guard_ring": OK, "shield": OK, "fine_step": m.fine_step_verdict(dco, _fine_rows(4e6))}
+    r = F.judge(case, ctl, {"lvs": _lvs("net"), "guard_ring": OK, "shield": OK, "fine_step": v})
+    assert r["caught"] is ok, r["verdict"]
+
+
+def _coarse_rows(steps_mhz, f0=2.75e9, moved=None):
+    """Coarse rows 0..len(steps) at fine 8: f(k) - f(k + 1) = steps_mhz[k] MHz."""
+    f = [f0]
+    for s in steps_mhz:
+        f.append(f[-1] - s * 1e6)
+    moved = moved or {}
+    return [dict(_settled_row(k, 8, x, moved.get(k, 0.0))) for k, x in enumerate(f)]
+
+
+STEPS32 = [20.0] * 31
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_coarse_verdict_smallest_step_and_worst_error_at_the_limits(dco, order):
+    """coarse_vs_model's verdict: one step of 31 just below 0 MHz (strict: 0 fails too) fails
+    'spec:coarse_monotonic', just above passes; one model code of four off by the limit (0.5 %)
+    times (1 +- 1e-4), either sign, fails / passes 'spec:agreement_schematic'; the rest at 20 MHz and
+    0.1 %. order: the planted step first or last. Fails when min_step in blocks/dco/jobs.py takes
+    the largest step (highest), or when coarse_verdict takes the least error (lowest)."""
+    m = _checks()
+    lim = dco.spec.figures["agreement_schematic"].limit_max
+    at = 0 if order == 1 else 30
+    for step, ok in ((-1e-3, False), (0.0, False), (1e-3, True)):
+        rows = _coarse_rows([step if i == at else s for i, s in enumerate(STEPS32)])
+        v = m.coarse_verdict(dco, rows, lambda k: {r["coarse"]: r["freq"] for r in rows}[k] * 1.001, "x")
+        assert v.passed is ok and v.reasons == ([] if ok else ["spec:coarse_monotonic"]), (step, v)
+    rows = _coarse_rows(STEPS32)
+    f = {r["coarse"]: r["freq"] for r in rows}
+    codes = list(m.MODEL_CODES)[::order]
+    for sign in (1, -1):
+        for x, ok in ((1 + 1e-4, False), (1 - 1e-4, True)):
+            err = {k: (sign * lim * x if k == codes[0] else 0.1) for k in codes}
+            v = m.coarse_verdict(dco, rows, lambda k: f[k] * (1 + err[k] / 100), "x")
+            assert v.passed is ok and v.reasons == ([] if ok else ["spec:agreement_schematic"]), (sign, x, v)
+
+
+@pytest.mark.parametrize("how", ["nan step", "nan model", "code gone", "not settled"])
+def test_coarse_verdict_unread_is_never_the_msb_fault(dco, table, how):
+    """A NaN frequency in the deck, a NaN from the model, a model code missing from the deck, or a
+    row that did not settle: the spec part fails with 'spec:unread ...' / 'spec:not settled', which
+    msb_half does not expect, so the judge does not count it as caught even with a -200 MHz step in
+    the deck. Fails when coarse_verdict in tests/cases/faults/dco/checks.py reads a NaN as
+    'spec:<figure>' (or drops its not_settled test)."""
+    m = _checks()
+    steps = [20.0] * 15 + [-200.0] + [20.0] * 15                   # the MSB halved: a real catch if read
+    rows = _coarse_rows(steps, moved={16: 2.1e-3} if how == "not settled" else None)
+    f = {r["coarse"]: r["freq"] for r in rows}
+    model = dict(f)
+    if how == "nan step":
+        rows[16] = dict(rows[16], freq=float("nan"))
+    elif how == "nan model":
+        model[31] = float("nan")
+    elif how == "code gone":
+        rows = [r for r in rows if r["coarse"] != 31]
+    v = m.coarse_verdict(dco, rows, lambda k: model[k] * 1.1, "x")
+    case = next(c for c in table if c.name == "msb_half")
+    assert not v.passed and any(r.startswith(("spec:unread", "spec:not settled")) for r in v.reasons), v
+    assert not F.matched(case.expect, v.reasons), v
+    good = _coarse_rows(STEPS32)
+    fg = {r["coarse"]: r["freq"] for r in good}
+    ctl = m.coarse_verdict(dco, good, lambda k: fg[k], "control")
+    assert ctl.passed, ctl
+    r = F.judge(case, {"spec": ctl}, {"spec": v})
+    assert not r["caught"] and "another reason" in r["verdict"], r["verdict"]
+
+
+def test_startup_reason_never_reads_an_unread_time_as_late(dco):
+    """A NaN start-up time whose note is neither 'no start-up' nor 'not settled' (t90 unread) is
+    'startup:unread', never the 'startup:late' that pair_startup_edge expects. Fails when
+    startup_reason in checks.py maps every other failure to 'startup:late'."""
+    m = _checks()
+    assert m.startup_reason(dco, float("nan"), "t90 unread: word 31,15 has no cycle at 90 %") == ["startup:unread"]
+    assert m.startup_reason(dco, float("nan"), "supply ramp + fixed-seed noise") == ["startup:unread"]
+    assert not F.matched(["startup:late"], ["startup:unread"])
+
+
+# ---------------------------------------------------------------- a garbled probe result
+GOOD_PROBE = {"parts": {"lvs": {"passed": True, "reasons": [], "detail": "ok"}}, "ledger": [["schematic", 10.0]]}
+
+
+@pytest.mark.parametrize("garble, key", [
+    (lambda d: d.pop("parts"), "parts"),
+    (lambda d: d.pop("ledger"), "ledger"),
+    (lambda d: d.update(parts=[]), "parts"),
+    (lambda d: d["parts"]["lvs"].pop("passed"), "parts.lvs: missing passed"),
+    (lambda d: d["parts"]["lvs"].pop("reasons"), "parts.lvs: missing reasons"),
+    (lambda d: d["parts"]["lvs"].update(passed="False"), "parts.lvs: passed is 'False'"),
+    (lambda d: d["parts"]["lvs"].update(passed=1), "parts.lvs: passed is 1"),
+    (lambda d: d["parts"]["lvs"].update(reasons="lvs:net"), "parts.lvs: reasons is 'lvs:net'"),
+    (lambda d: d["parts"]["lvs"].update(detail=None), "parts.lvs: detail is None"),
+    (lambda d: d["parts"].update(lvs="pass"), "parts.lvs: missing"),
+    (lambda d: d.update(ledger=[["schematic"]]), "ledger"),
+])
+def test_a_garbled_probe_result_is_an_error_naming_the_key(garble, key):
+    """read_probe refuses a result with a key missing or of the wrong type (a passed of "False",
+    which bool() reads as true), naming where it came from and the key. Fails when read_probe in
+    finetank/faults.py converts with bool(v["passed"]) as before."""
+    import copy
+    d = copy.deepcopy(GOOD_PROBE)
+    parts, ledger = F.read_probe(copy.deepcopy(d), "x")
+    assert parts == {"lvs": OK} and ledger == [["schematic", 10.0]]
+    garble(d)
+    with pytest.raises(F.FaultError) as e:
+        F.read_probe(d, "the faulted copy of c (probe.json)")
+    assert str(e.value).startswith("the faulted copy of c (probe.json): ") and key in str(e.value), str(e.value)
+
+
+@pytest.mark.parametrize("side", ["control", "faulted"])
+@pytest.mark.parametrize("bad", [Verdict("False", [], "x"), Verdict(True, "lvs:net", "x"), Verdict(True, [], None),
+                                 {"passed": True}])
+def test_judge_a_garbled_part_is_not_judged_naming_the_fault(side, bad):
+    """A part whose passed is not a bool (a "False" string is truthy), whose reasons are not a list
+    of strings, or that is no verdict: the case is not judged, never caught, and the verdict names
+    the fault and the part. Fails when judge in finetank/faults.py does not call garbled()."""
+    ctl = dict(CONTROL, lvs=bad) if side == "control" else CONTROL
+    flt = {"lvs": bad if side == "faulted" else _lvs("net"), "drc": OK, "guard_ring": OK}
+    r = F.judge(CASE, ctl, flt)
+    assert not r["caught"] and r["verdict"].startswith("not judged: c: the ") and "'lvs'" in r["verdict"], r["verdict"]
+    p = Case(name="p", check="layout", patch="p.patch", must="pass")
+    r = F.judge(p, ctl, dict(flt, lvs=bad))
+    assert not r["caught"] and r["verdict"].startswith("not judged: p: "), r["verdict"]
+
+
+def test_run_a_garbled_probe_fails_that_fault_alone(monkeypatch, dco, table, tmp_path):
+    """F.run with one faulted copy's probe garbled (passed "False", a truthy string): that fault's
+    row is not judged and names it and the probe file; every other row is judged; the run does not
+    crash. Fails when run() in finetank/faults.py parses the probe outside the per-copy error
+    capture (a KeyError / TypeError would end the whole run) or reads passed with bool()."""
+    import types
+    victim = next(c.name for c in table if c.control == "copy" and c.must == "fail")
+
+    def fake_probe(tree, blk, names, tbl, out, control=False, prepared=None):
+        passed = "False" if names == [victim] and not control else control
+        return {"parts": {"x": {"passed": passed, "reasons": [] if control else ["x"], "detail": ""}}, "ledger": []}
+
+    stub = types.SimpleNamespace(PREPARE={}, **{c.check: (lambda blk, ctx, **kw: {"x": Verdict(True, [], "")})
+                                                for c in table})
+    monkeypatch.setattr(F, "probe_in", fake_probe)
+    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
+    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
+    monkeypatch.setattr(F, "_checks_module", lambda cases: stub)
+    monkeypatch.setattr(type(dco), "build", property(lambda self: tmp_path))
+    rows = {r["fault"]: r for r in F.run(dco)}
+    assert len(rows) == len(table)
+    v = rows[victim]
+    assert not v["caught"]
+    assert v["verdict"].startswith(f"not judged: {victim}: FaultError: the faulted copy of {victim} (")
+    assert "probe.json): parts.x: passed is 'False'" in v["verdict"], v["verdict"]
+    assert all(not r["verdict"].startswith("not judged") for n, r in rows.items() if n != victim)
+
+
+def test_probe_in_a_truncated_result_names_the_file(monkeypatch, dco, tmp_path):
+    """A probe whose result file is cut short is an error naming the file, not a bare JSON error.
+    Fails when probe_in in finetank/faults.py returns json.loads(...) unguarded."""
+    out = tmp_path / "probe.json"
+
+    def fake_run(cmd, **kw):
+        out.write_text('{"parts": {"lvs": {"passed": tr')
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+    monkeypatch.setattr(F.subprocess, "run", fake_run)
+    with pytest.raises(F.FaultError, match=rf"{re.escape(str(out))}: not JSON or truncated"):
+        F.probe_in(tmp_path, dco, ["c"], tmp_path / "faults.yaml", out)

@@ -5,6 +5,7 @@ know no fault: a check is a measurement with a verdict. COST: what each runs in 
 from __future__ import annotations
 
 import json
+import math
 
 from finetank.budget import Deck
 from finetank.faults import Verdict
@@ -59,12 +60,16 @@ def prepare_startup(blk, ctx, corner: str, temp: float, vdd) -> dict:
 
 
 def startup_reason(blk, t90: float, note: str) -> list:
-    """Why the start-up row fails: it never started, it did not settle, or it started late; [] when
-    it passes."""
+    """Why the start-up row fails: it never started, it did not settle, it started late (a number
+    past the limit), or its time was not read (NaN for another reason: never counted as late);
+    [] when it passes."""
     if blk.spec.check("startup", t90):
         return []
-    return ["startup:none" if note.startswith("no start-up") else
-            "startup:not settled" if note.startswith("not settled") else "startup:late"]
+    if note.startswith("no start-up"):
+        return ["startup:none"]
+    if note.startswith("not settled"):
+        return ["startup:not settled"]
+    return ["startup:unread"] if math.isnan(t90) else ["startup:late"]
 
 
 def _ci_model(ctx, key: str) -> dict:
@@ -81,30 +86,88 @@ def coarse_vs_model(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = Fal
     frequency against the behavioural model of the design (the CI's fit at that point) at coarse 0,
     15, 16 and 31 (fine 8), held as the spec's rows. from_ci: the CI's own coarse deck there."""
     from blocks.dco import behav, netlist
-    from blocks.dco.jobs import adjacent_steps, coarse_words, stepped
+    from blocks.dco.jobs import coarse_words, stepped
     pt = _point(blk, corner, temp, vdd, form="short")
     s = blk.sizing()
     if from_ci:
         sweep = _ci_point(ctx, pt)["sweeps"]["coarse"]
     else:
         sweep = [r for r in stepped(pt, s, coarse_words(pt.form), "_coarse_check") if r["fine"] == 8]
-    f = {r["coarse"]: r["freq"] for r in sweep}
-    min_step = min(x for _, x in adjacent_steps(sweep, "coarse")) / 1e6
     model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(_ci_model(ctx, pt.key)))
-    err = max(abs(model.f(k, 8) / f[k] - 1) * 100 for k in (0, 15, 16, 31))
-    vals = {"coarse_monotonic": min_step, "agreement_schematic": err}
+    return {"spec": coarse_verdict(blk, sweep, lambda k: model.f(k, 8), f"{pt.label()}, short coarse deck")}
+
+
+# the coarse codes (fine 8) where coarse_vs_model holds the transistor against the model
+MODEL_CODES = (0, 15, 16, 31)
+
+
+def coarse_verdict(blk, sweep: list, model_f, label: str) -> Verdict:
+    """The spec part of coarse_vs_model from the coarse deck's rows (fine 8) and model_f(code), the
+    model's frequency there: the smallest coarse step and the worst |model / transistor - 1| at
+    MODEL_CODES against the spec's rows ('spec:<figure>' when one fails). A row whose closing windows
+    do not prove it settled: 'spec:not settled'; a code of MODEL_CODES not in the deck or a value
+    that is NaN: 'spec:unread <figure>'. Neither is a reason a fault expects ('spec:<figure>')."""
+    from blocks.dco.block import not_settled
+    from blocks.dco.jobs import highest, min_step
+    moved = not_settled(blk, sweep, lambda r: f"word {r['coarse']},{r['fine']}")
+    if moved:
+        return Verdict(False, ["spec:not settled"], f"{label}: {moved}")
+    f = {r["coarse"]: r["freq"] for r in sweep}
+    lack = [k for k in MODEL_CODES if k not in f]
+    if lack:
+        return Verdict(False, ["spec:unread agreement_schematic"], f"{label}: coarse codes {lack} not in the deck")
+    vals = {"coarse_monotonic": min_step(sweep, "coarse") / 1e6,
+            "agreement_schematic": highest(abs(model_f(k) / f[k] - 1) * 100 for k in MODEL_CODES)}
     bad = [k for k, v in vals.items() if not blk.spec.check(k, v)]
     det = ", ".join(f"{k} {v:.4g} {blk.spec.figures[k].unit}" for k, v in vals.items())
-    return {"spec": Verdict(not bad, [f"spec:{k}" for k in bad], f"{pt.label()}, short coarse deck: {det}")}
+    return Verdict(not bad, [f"spec:unread {k}" if math.isnan(vals[k]) else f"spec:{k}" for k in bad],
+                   f"{label}: {det}")
 
 
 FINE_STEP_WORDS = [(16, k) for k in range(4)]
+# the step of bit 0 against the LSB: at least this fraction of it, else the step is missing
+FINE_STEP_FRACTION = 0.25
+
+
+def _word_of(r):
+    """(coarse, fine) of a row; the row itself when it is not a row with both."""
+    return (r["coarse"], r["fine"]) if isinstance(r, dict) and "coarse" in r and "fine" in r else r
+
+
+def _number(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and not math.isnan(x)
+
+
+def fine_step_verdict(blk, rows: list) -> Verdict:
+    """The fine-step part from the rows of FINE_STEP_WORDS (in order): the step 0 -> 1 (bit 0) at
+    least FINE_STEP_FRACTION of the LSB, (f(0) - f(2)) / 2 (half of bit 1's step; with the bits
+    adding up, the mean of the steps 1 -> 2 and 2 -> 3), on magnitudes (either direction of the
+    code). A row missing, out of order, without a frequency or with a NaN one: 'fine step unread';
+    a row whose closing windows do not prove it settled: 'fine step not settled'; a zero LSB (bit 1
+    moves nothing, the step cannot be judged): 'fine LSB zero'. None of them is the fault's reason,
+    'fine step missing', which needs both numbers read, settled, and the LSB there."""
+    from blocks.dco.block import not_settled
+    got = [_word_of(r) for r in rows]
+    if got != FINE_STEP_WORDS:
+        return Verdict(False, ["fine step unread"], f"the rows are words {got}, expected {FINE_STEP_WORDS}")
+    f = [r["freq"] if "freq" in r else None for r in rows]
+    if not all(_number(x) for x in f):
+        return Verdict(False, ["fine step unread"], f"a frequency is missing or NaN: {f}")
+    moved = not_settled(blk, rows, lambda r: f"word {r['coarse']},{r['fine']}")
+    if moved:
+        return Verdict(False, ["fine step not settled"], moved)
+    step0, lsb = f[0] - f[1], (f[0] - f[2]) / 2
+    if lsb == 0:
+        return Verdict(False, ["fine LSB zero"],
+                       f"f(16,0) = f(16,2) = {f[0] / 1e6:.6g} MHz: no LSB to judge the step by")
+    ok = bool(abs(step0) >= FINE_STEP_FRACTION * abs(lsb))
+    return Verdict(ok, [] if ok else ["fine step missing"],
+                   f"fine step 0->1 {step0 / 1e6:.3g} MHz against the LSB {lsb / 1e6:.3g} MHz")
 
 
 def fine_step(blk, ctx) -> dict:
     """Fine codes 0..3 at coarse 16 on the C-only extraction of the copy's tile (tt 27 C, typical
-    supply): the step of bit 0 must be there, at least a quarter of the mean of the next two."""
-    import math
+    supply): the step of bit 0 must be there, at least a quarter of the LSB (fine_step_verdict)."""
     from blocks.dco import pex
     from blocks.dco.jobs import stepped
     lay = ctx["layout_dir"]
@@ -112,13 +175,7 @@ def fine_step(blk, ctx) -> dict:
     pex.build(blk.sizing(), lay, d, rc=False)
     pt = _point(blk, "tt", 27, "typ", view="extracted_c")
     rows = stepped(pt, blk.sizing(), FINE_STEP_WORDS, "_fine_check", dut=d / "dco_pex_sim.spice")
-    f = [r["freq"] for r in rows]
-    step0, lsb = f[0] - f[1], (f[0] - f[2]) / 2
-    if any(math.isnan(x) for x in f):
-        return {"fine_step": Verdict(False, ["fine step unread"], f"a frequency is NaN: {f}")}
-    ok = abs(step0) >= 0.25 * abs(lsb)
-    return {"fine_step": Verdict(ok, [] if ok else ["fine step missing"],
-                                 f"fine step 0->1 {step0 / 1e6:.3g} MHz against the LSB {lsb / 1e6:.3g} MHz")}
+    return {"fine_step": fine_step_verdict(blk, rows)}
 
 
 def readback(blk, ctx) -> dict:
