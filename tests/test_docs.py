@@ -1,0 +1,247 @@
+"""Documents name their runs and cite by title and section (issue 32).
+
+- No tracked document says "uncommitted changes": a figure comes from a run of a clean commit.
+- Every commit a document names ("run <commit>", or any word that looks like a commit) is a commit
+  of this repository (`git rev-list --all`; CI runs from a clean clone, which has the history).
+- The datasheet's header names one clean run ("run <commit>", finetank.datasheet.run_text).
+- The README's latest timed CI run is ci-budget.yaml's `measured` entry (finetank.budget).
+- README, docs and the datasheet generators cite a paper by its title and a section it has
+  ("<title>", section <n> (<heading>), and an eq. or table that section holds), the brief as "the
+  brief, section <heading>" (a paragraph of the brief opens with it); no "et al.", no author-only
+  citation, no reference file named as a citation.
+Each check is a function over text, tested on the project's files and on planted text.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from finetank import brief as brief_mod, budget, datasheet
+
+ROOT = Path(__file__).resolve().parent.parent
+REFS = ROOT.parent / "shared" / "references"
+PAPERS = {      # title -> the text extraction of the paper (read here to check a cited section exists)
+    "CMOS Digital Controlled Oscillator with Embedded DiCAD Resonator for 58-64GHz Linear Frequency Tuning "
+    "and Low Phase Noise": "larocca-dicad-dco-60ghz.txt",
+    "Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um CMOS":
+    "jurgo-navickas-lc-dco-5ghz.txt",
+}
+GENERATORS = ["finetank/datasheet.py", "blocks/dco/datasheet.py"]
+SHA = r"[0-9a-f]{7,40}"
+RUN = re.compile(rf"\brun ({SHA})\b")
+# a word that looks like a commit (hex, a digit and a letter); the kit's commits are not ours
+LOOKS = re.compile(r"(?<![\w.-])(?<!open_pdks )(?<!sky130_fd_pr )([0-9a-f]{7,40})(?![\w-])")
+DIRTY = "uncommitted changes"
+AUTHOR = re.compile(r"\bet al\b|\bLaRocca\b|\bJurgo\b|\bNavickas\b|\bMohan\b")
+REF_FILE = re.compile(r"\.\./shared/README\.md|shared/references|[\w-]+-(?:60|5)ghz\.txt")
+BRIEF_CITE = re.compile(r"the brief, section ([A-Z][\w' -]*?)(?=[),;:.\"]|$)", re.M)
+README_RUN = re.compile(rf"Latest\s+timed\s+run:\s+run\s+({SHA})\s+\(([^)]*)\):\s+`scripts/test\.sh`\s+(\d+)\s+s"
+                        rf"\s+\((\d+\.\d)\s+min\)")
+
+
+def git(*args: str) -> str:
+    """git's output; a failing git fails the test (never a skip)."""
+    r = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, f"git {' '.join(args)}: {r.stderr}"
+    return r.stdout
+
+
+def docs() -> list[str]:
+    """Every tracked Markdown file."""
+    out = [p for p in git("ls-files", "--", "*.md").split() if p]
+    assert "README.md" in out and "docs/dco/datasheet.md" in out, out
+    return out
+
+
+def cited_files() -> list[str]:
+    """The files that cite: README, docs and the datasheet generators."""
+    return [p for p in docs() if p == "README.md" or p.startswith("docs/")] + GENERATORS
+
+
+def text(p: str) -> str:
+    return (ROOT / p).read_text()
+
+
+def norm(s: str) -> str:
+    """Titles and headings compared in one form: lower case, um for the micro sign, one space."""
+    return " ".join(s.replace("μ", "u").replace("µ", "u").split()).casefold()
+
+
+# ---------------------------------------------------------------- the checks, as functions of text
+def dirty_lines(t: str) -> list[int]:
+    return [n for n, ln in enumerate(t.splitlines(), 1) if DIRTY in ln]
+
+
+def named_commits(t: str) -> set[str]:
+    """The commits a text names: 'run <commit>' and every word that looks like one."""
+    looks = {m for m in LOOKS.findall(t) if re.search(r"\d", m) and re.search(r"[a-f]", m)}
+    return set(RUN.findall(t)) | looks
+
+
+def missing_commits(t: str, known: list[str]) -> list[str]:
+    return sorted(c for c in named_commits(t) if not any(k.startswith(c) for k in known))
+
+
+def sections(paper: str) -> dict:
+    """{number: (heading, [lines of the section])} of a paper's text extraction."""
+    out, cur = {}, None
+    for ln in paper.splitlines():
+        m = re.fullmatch(r"([IVX]+)\. (.+)|(\d+(?:\.\d+)?) ([A-Z].+)", ln.strip())
+        if m:
+            cur = m.group(1) or m.group(3)
+            out[cur] = (m.group(2) or m.group(4), [])
+        elif cur:
+            out[cur][1].append(ln)
+    return out
+
+
+def citation_problems(t: str, papers: dict) -> list[str]:
+    """What is wrong with a text's citations of the papers ({title: paper text}) and the authors."""
+    out = [f"author or reference file cited: {m.group(0)!r}" for r in (AUTHOR, REF_FILE) for m in r.finditer(t)]
+    flat = norm(t)
+    for title, paper in papers.items():
+        secs = sections(paper)
+        for m in re.finditer(re.escape(norm(title)), flat):
+            rest = flat[m.end():m.end() + 200]
+            c = re.match(r"\"?, section ([\w.]+) \(([^)]+)\)(?:, (eq\.|table) ([\w.]+)(?: \(([^)]+)\))?)?", rest)
+            if not c:
+                out.append(f"{title[:30]}...: cited without a section: {rest[:60]!r}")
+                continue
+            n, head, kind, num, what = c.groups()
+            if n.upper() not in secs or norm(secs[n.upper()][0]) != head:
+                out.append(f"{title[:30]}...: no section {n} ({head}); it has {sorted(secs)}")
+                continue
+            body = "\n".join(secs[n.upper()][1])
+            if kind == "eq." and not re.search(rf"\({re.escape(num)}\)\s*\$\$", body):
+                out.append(f"{title[:30]}...: section {n} holds no eq. {num}")
+            if kind == "table" and not re.search(rf"(?im)^table {re.escape(num)} {re.escape(what or '')}", body):
+                out.append(f"{title[:30]}...: section {n} holds no table {num} ({what})")
+    return out
+
+
+def brief_problems(t: str, brief: str) -> list[str]:
+    """'the brief, section X' where no paragraph of the brief opens with X."""
+    paras = [" ".join(p.split()) for p in re.split(r"\n\s*\n", brief) if p.strip()]
+    return [f"the brief has no section {h!r}" for h in BRIEF_CITE.findall(t)
+            if not any(p.startswith(h.strip()) for p in paras)]
+
+
+def readme_run_problems(readme: str, measured: dict, cpus: int) -> list[str]:
+    """The README's 'Latest timed run' line against ci-budget.yaml's measured entry."""
+    found = README_RUN.findall(readme)
+    if len(found) != 1:
+        return [f"README: expected one 'Latest timed run: run <commit> (...): `scripts/test.sh` <s> s (<min> min)' "
+                f"line, found {len(found)}"]
+    c, what, s, mins = found[0]
+    want = (measured["commit"], str(measured["seconds"]), f"{measured['seconds'] / 60:.1f}")
+    out = [f"README says {x}, ci-budget.yaml {y}" for x, y in zip((c, s, mins), want) if x != y]
+    if f"{cpus}-CPU" not in what:
+        out.append(f"README's run is not on {cpus} CPUs: {what!r}")
+    return out
+
+
+# ---------------------------------------------------------------- the project's documents
+def test_no_tracked_doc_says_uncommitted_changes():
+    """Fails when docs/dco/datasheet.md's header says 'commit abcd66e (with uncommitted changes)'
+    (finetank/datasheet.py:run_text naming a dirty tree)."""
+    bad = {p: dirty_lines(text(p)) for p in docs()}
+    assert not {p: n for p, n in bad.items() if n}, bad
+
+
+def test_every_commit_a_doc_names_exists():
+    """Fails when a document names 'run 1234abc' (no such commit) or any commit git does not have."""
+    known = git("rev-list", "--all").split()
+    bad = {p: missing_commits(text(p), known) for p in docs()}
+    assert not {p: c for p, c in bad.items() if c}, bad
+
+
+def test_the_datasheet_names_one_clean_run():
+    """Fails when docs/dco/datasheet.md's header names no run or not one clean run (the old
+    'commit abcd66e' form, or finetank/datasheet.py:MIXED)."""
+    head = text("docs/dco/datasheet.md").splitlines()[2]
+    assert len(RUN.findall(head)) == 1 and datasheet.MIXED not in head, head
+
+
+def test_the_readme_states_the_measured_run():
+    """Fails when README.md's 'Latest timed run' line and ci-budget.yaml's measured entry differ
+    (e.g. 1783 s in one, 1784 s in the other)."""
+    plan = budget.release_plan()
+    assert not readme_run_problems(text("README.md"), plan["measured"], plan["cpus"])
+
+
+def test_papers_are_cited_by_title_and_a_section_they_have():
+    """Fails when README, docs or a datasheet generator cites 'LaRocca et al., eq. 5' or
+    '(Jurgo & Navickas)', names a reference file, or cites a section the paper does not have."""
+    papers = {t: (REFS / f).read_text() for t, f in PAPERS.items()}
+    bad = {p: citation_problems(text(p), papers) for p in cited_files()}
+    assert not {p: x for p, x in bad.items() if x}, bad
+
+
+def test_the_brief_is_cited_by_a_section_it_has():
+    """Fails when a document cites 'the brief, section Budget' (no paragraph of the brief opens so)."""
+    brief = brief_mod.brief_path().read_text()
+    bad = {p: brief_problems(text(p), brief) for p in cited_files()}
+    assert not {p: x for p, x in bad.items() if x}, bad
+
+
+# ---------------------------------------------------------------- each check on planted text
+def test_a_dirty_header_is_found():
+    """Fails when dirty_lines misses the phrase finetank/datasheet.py writes for a dirty tree."""
+    t = "# x\n\nfrom build/dco/ of run abcd66e (...; generated at abcd66e" + datasheet.DIRTY + ")\n"
+    assert dirty_lines(t) == [3] and dirty_lines("clean\n") == []
+
+
+@pytest.mark.parametrize("planted,missing", [
+    ("(run 1234abc, CI rehearsal)", ["1234abc"]),
+    ("(run deadbee)", ["deadbee"]),                 # a commit of letters only, named as a run
+    ("measured at 1234abc on 2 CPUs", ["1234abc"]),
+    ("run abcd66e and run a206714", []),
+    ("kit sky130A, open_pdks 3e0e31dcce, sky130_fd_pr afc63d29f8", []),
+    ("1783 s, 29.7 min, 2026-12-17, 0.16 s", []),
+])
+def test_a_commit_that_does_not_exist_is_found(planted, missing):
+    """Fails when RUN or LOOKS in tests/test_docs.py stops matching a named commit."""
+    known = git("rev-list", "--all").split()
+    assert missing_commits(planted, known) == missing
+
+
+def test_a_planted_readme_line_that_disagrees_is_found():
+    """One term wrong at a time: commit, seconds, minutes, CPUs, a second line, no line."""
+    m = {"commit": "abcd66e", "seconds": 1783}
+    good = "Latest timed run: run abcd66e (2-CPU CI rehearsal, green): `scripts/test.sh` 1783 s (29.7 min)"
+    assert readme_run_problems(good, m, 2) == []
+    for bad in (good.replace("abcd66e", "65abf64"), good.replace("1783 s", "1784 s"),
+                good.replace("29.7", "29.8"), good.replace("2-CPU", "8-CPU"), good + "\n" + good, "no line"):
+        assert readme_run_problems(bad, m, 2), bad
+
+
+PLANTED_PAPERS = {"A Paper": "I. INTRODUCTION\ntext\nII. DESIGN\n$$x = y \\quad (5)$$\n"
+                             "III. Conclusion\nTable I Comparison with prior arts.\n"}
+
+
+@pytest.mark.parametrize("t,ok", [
+    ('"A Paper", section II (Design), eq. 5', True),
+    ('"A Paper", section III (Conclusion), Table I (Comparison with prior arts)', True),
+    ('"A Paper", section II (Design)', True),
+    ('"A Paper", section III (Design), eq. 5', False),          # heading of another section
+    ('"A Paper", section IV (Design)', False),                  # no such section
+    ('"A Paper", section I (Introduction), eq. 5', False),      # eq. 5 is in section II
+    ('"A Paper", section II (Design), Table I (Comparison with prior arts)', False),
+    ('"A Paper", eq. 5', False),                                # no section
+    ('Smith et al., eq. 5', False), ('(Jurgo & Navickas)', False), ('LaRocca et al. table', False),
+    ('indexed in `../shared/README.md`', False), ('../shared/references/larocca-dicad-dco-60ghz.txt', False),
+])
+def test_a_planted_citation_is_judged(t, ok):
+    """Fails when citation_problems accepts a citation without a section, with a section, eq. or
+    table the paper does not have, or by authors or file name."""
+    assert (citation_problems(t, PLANTED_PAPERS) == []) is ok, citation_problems(t, PLANTED_PAPERS)
+
+
+def test_a_planted_brief_citation_is_judged():
+    brief = "Intro line.\n\nInvariants, from the table:\n- a\n\nNext release. More.\n\nCI must run this.\n"
+    assert brief_problems("(the brief, section Invariants; the brief, section CI)", brief) == []
+    assert brief_problems("(the brief, section Next release)", brief) == []
+    assert brief_problems("(the brief, section Budget)", brief) == ["the brief has no section 'Budget'"]

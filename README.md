@@ -4,8 +4,18 @@ The analog front end of an all-digital PLL on SKY130, designed in the open: a di
 oscillator (DCO, 2.1-2.6 GHz) in the least area we can get, and next the blocks around it (ETSPC
 divide-by-2 chain, output path with tri-state buffer, frequency detector, a second DCO). Each block is
 kept honest by views that must agree: a behavioural model and the transistor circuit, before and after
-extraction. The product brief is `../shared/brief.md`; the reference papers are indexed in
-`../shared/README.md`.
+extraction. The product brief is `../shared/brief.md`, cited as "the brief, section <the words its
+paragraph opens with>". Two papers are cited by title and section where their results are used:
+- "Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um CMOS",
+  section 2.1 (Core of the DCO): the sizing loop and the second, overlapping DCO; its section 2.4
+  (Tri-state buffer) and section 2.5 (Frequency divider) for blocks not built yet;
+- "CMOS Digital Controlled Oscillator with Embedded DiCAD Resonator for 58-64GHz Linear Frequency
+  Tuning and Low Phase Noise", section IV (Measured DCO Performance), eq. 5: the w^4/R_p^3 trend of
+  the phase noise across codes.
+
+A measured figure names the run that made it as "run <commit>" (a clean commit of this repository);
+where no run was recorded, the text says so and names the commit the figure came in with
+(`tests/test_docs.py` holds every commit a document names to this repository's history).
 
 ## The two commands
 On a fresh `chip` machine (needs `$PDK_ROOT` and `$PDK`, e.g. /opt/pdk and sky130A):
@@ -83,7 +93,7 @@ flow takes through spec, bench, layout, DRC, LVS and the spec check in the tool-
 |---|---|
 | `make BLOCK=dco <stage>` | `spec`, `netlist`, `layout` (= `drc`, `lvs`), `pex`, `sim` (schematic view at the check points), `postsim` (the extracted views), `check`, `faults`, `datasheet`, and the block's own: `readback`, `mc30`, `veriloga`, `sizing-check` |
 | `make dco` / `make all` | the short flow of one block / every block (`python -m finetank.flow ci --block dco`) |
-| `make sizing BLOCK=dco` | the DCO sizing loop (Jurgo & Navickas): L from the band, C_min measured, unit caps from the ratio, f_max with every switch off, then rounds of layout + R + C extraction that back-annotate the loop; writes its proposal to `build/dco/sizing.yaml`; accepted sizes are committed as `blocks/dco/params.yaml`. CI's `sizing-check` confirms the committed sizes still meet the loop's exit criterion on the extracted tile |
+| `make sizing BLOCK=dco` | the DCO sizing loop ("Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um CMOS", section 2.1 (Core of the DCO)): L from the band, C_min measured, unit caps from the ratio, f_max with every switch off, then rounds of layout + R + C extraction that back-annotate the loop; writes its proposal to `build/dco/sizing.yaml`; accepted sizes are committed as `blocks/dco/params.yaml`. CI's `sizing-check` confirms the committed sizes still meet the loop's exit criterion on the extracted tile |
 | `make reduced-check BLOCK=dco` | the reduced R + C set against the full one at three check points (corner words, start-up): writes `blocks/dco/reduced_view.yaml`, which CI needs to simulate the reduced set (docs/ci-budget.md) |
 | `make signoff BLOCK=dco` | the whole space (5 corners x 3 temperatures x 3 supplies, both views), resumable, with progress; writes `docs/dco/signoff.md` (header names the commit) |
 | `make mc300` | 300-run Monte Carlo |
@@ -186,11 +196,12 @@ A row that no CI stage holds (a sign-off point) names the commit of the sign-off
     clean), `spiral_mismatch` (the spiral drawn 2 um narrower than its model cell: the read-back;
     LVS flags the met5 resistor's width too).
 
-  In the 2-CPU rehearsal of a8f06b5 (green) all 21 were caught or passed as they must. Faulted
-  against control: `pair_third` no start-up at ss 125 C 1.8 V (word 31,15 ends at 0.27 mV) against
-  9.50 ns; `msb_half` at tt 27 C 1.8 V: smallest coarse step -215.6 MHz and agreement 9.63 % against
-  15.56 MHz and 0.26 %; `pair_startup_edge` 20.38 ns against the CI's run at 11.63 ns (limit 20 ns);
-  `fine_drain_open` fine step 0 -> 1 of 0.0085 MHz against 2.33 MHz (the LSB 2.32-2.33 MHz).
+  In run a8f06b5 (2-CPU CI rehearsal, green) all 21 were caught or passed as they must. Faulted
+  against control, in that run: `pair_third` no start-up at ss 125 C 1.8 V (word 31,15 ends at 0.27
+  mV) against 9.50 ns; `msb_half` at tt 27 C 1.8 V: smallest coarse step -215.6 MHz and agreement
+  9.63 % against 15.56 MHz and 0.26 %; `pair_startup_edge` 20.38 ns against the CI's run at 11.63 ns
+  (limit 20 ns); `fine_drain_open` fine step 0 -> 1 of 0.0085 MHz against 2.33 MHz (the LSB
+  2.32-2.33 MHz).
 
 ## Repeatable runs
 Every ngspice run has one thread (`set num_threads=1` in its run folder's `.spiceinit`). The benches
@@ -199,7 +210,8 @@ ngspice's `trnoise`: in ngspice 45 it gives another sequence on every run whatev
 white Gaussian samples that numpy draws with a fixed seed (`finetank/noise.py`, one stream per
 source) through ngspice's XSPICE `filesource`, piecewise linear like trnoise. The same deck run twice
 gives identical numbers (`tests/test_noise.py`); over 10 seeds t90 matches 10 trnoise runs within
-0.09 ns (`docs/dco/settle.md`, "Noise sources").
+0.09 ns (`docs/dco/settle.md`, "Noise sources"; run not recorded, the figures came in with commit
+727ee02).
 
 ## Views of the DCO (files)
 - schematic: `build/dco/netlist/dco_sim.spice` (spiral as its lumped model), `dco_lvs.spice`
@@ -239,27 +251,38 @@ is `ci_plan` (DCO: schematic <= 4100 ns, extracted <= 1300 ns, decks without the
 ns, <= 120 runs). `finetank/budget.py` counts CI's plan from what each bench and stage declares (the
 block's `COST` and `STAGE_COST`); `flow.ci` parses every deck it runs and fails a stage that runs
 more than its plan; `tests/test_budget.py` holds one ns or one run past each limit as a failure. The
-DCO's plan is over its share in the schematic (8078 ns) and extracted (3974 ns) views: both rows are
-on the not-yet-met list. Cuts so far: the short forms of the sweeps (a third of the extracted time),
-`save` of the written vectors only (~7 %), and the reduced R + C set in CI (5-25 %, inside the issue's
-numbers by three orders of magnitude).
+DCO's plan is over its share in the schematic (8078 ns) and extracted (3974 ns) views (counted in run
+abcd66e): both rows are on the not-yet-met list. Cuts so far: the short forms of the sweeps (a third
+of the extracted CPU seconds), `save` of the written vectors only (~7 % of one deck), and the reduced
+R + C set in CI (5-25 % of a deck's time, its differences inside the issue's numbers by three orders
+of magnitude); docs/ci-budget.md gives each with the run that measured it, or says that none was
+recorded.
 
 ## How long it takes (CI on 2 CPUs)
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME, every ngspice run at
-one thread and nothing else running. The first column is a8f06b5 (2026-12-17, issue 31: the planted
-faults as patches, each layout fault's copy through DRC in both tools, LVS and the layout checks;
-green, `scripts/test.sh` 2893 s, about 49 min from `.ci/run`'s first line, pip included); beside it
-what each stage ran, counted by the flow (`flow.ci` prints each stage's decks and simulated ns and
-holds them against the plan, docs/ci-budget.md). Then 243af58 and 6e22eeb (issue 21's decks, the
-same as a8f06b5's but for the faults), e95c7f5 (before issue 21); older runs are in this file's
-history. The same decks took 1385, 1375 and 1916 s of postsim in three runs, 1540 s in the
-rehearsal of 8343aa8, 1082 s in that of 65abf64 (green, `scripts/test.sh` 1918 s, DCO part 1810
-s, faults 198 s) and 1011 s in that of abcd66e (green, `scripts/test.sh` 1783 s, DCO part 1686 s,
-faults 195 s): on this machine the same run takes from 0.5 to 1.0 of the slowest's time. The faults stage ran 137 s with the check
-and the datasheet before issue 31 and 254 s now: its ngspice decks are the same (9, 1174 ns), the
-rest is 19 layout copies at ~24 CPU-s each (Magic 9 s, KLayout's DRC 12 s).
+Latest timed run: run abcd66e (2-CPU CI rehearsal on a clean clone, green): `scripts/test.sh` 1783 s
+(29.7 min) against the brief's 60 minutes (the brief, section CI). It is `ci-budget.yaml`'s
+`measured` entry: `finetank/budget.py` holds it as the row project / ci_minutes (`python -m
+finetank.budget` prints it), which fails over 60 minutes and must then be on the not-yet-met list;
+`tests/test_docs.py` holds this line and that entry together. The tools check and `make venv` that
+`.ci/run` runs before `scripts/test.sh` are not in its time (in run a8f06b5 they added about a
+minute).
 
-| stage | s (a8f06b5) | decks, simulated ns | s (243af58) | s (6e22eeb) | s (e95c7f5) | what runs |
+Every run below is `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME, every ngspice
+run at one thread and nothing else running. The first column is run a8f06b5 (2026-12-17, issue 31:
+the planted faults as patches, each layout fault's copy through DRC in both tools, LVS and the layout
+checks; green, `scripts/test.sh` 2893 s, about 49 min from `.ci/run`'s first line, pip included);
+beside it what each stage ran, counted by the flow (`flow.ci` prints each stage's decks and simulated
+ns and holds them against the plan, docs/ci-budget.md). Then runs 243af58 and 6e22eeb (issue 21's
+decks, the same as a8f06b5's but for the faults) and run e95c7f5 (before issue 21); older runs are in
+this file's history. The same decks took 1385, 1375 and 1916 s of postsim in runs 243af58, 6e22eeb
+and a8f06b5, 1540 s in run 8343aa8, 1082 s in run 65abf64 (green, `scripts/test.sh` 1918 s, DCO part
+1810 s, faults 198 s) and 1011 s in run abcd66e (green, `scripts/test.sh` 1783 s, DCO part 1686 s,
+faults 195 s): on this machine the same run takes from 0.5 to 1.0 of the slowest's time. The faults
+stage ran 137 s with the check and the datasheet in run 243af58 (before issue 31) and 254 s alone in
+run a8f06b5: its ngspice decks are the same (9, 1174 ns), the rest is 19 layout copies at ~24 CPU-s
+each (Magic 9 s, KLayout's DRC 12 s).
+
+| stage | s (run a8f06b5) | decks, simulated ns | s (run 243af58) | s (run 6e22eeb) | s (run e95c7f5) | what runs |
 |---|---|---|---|---|---|---|
 | tools check, venv, unit tests, not-yet-met list, spec, brief | 23 (+ pip) | | 17 (+ pip) | 15 (+ pip) | 18 (+ pip) | |
 | dco/layout (+ pex, read-back) | 27 | 0 | 20 | 19 | 34 | Magic draw, extract, DRC; KLayout DRC; netgen LVS (ports, fingers); R + C extraction and its reduced set |
@@ -275,21 +298,25 @@ rest is 19 layout copies at ~24 CPU-s each (Magic 9 s, KLayout's DRC 12 s).
 
 Since issue 19 the brief's rows that name no corner (start-up, fine LSB, fine range, monotonicity,
 phase noise, agreement) are held at all five corners. The fs and sf check points now run the
-sweeps, start-up, .ac and drive benches too, which adds ~470 s to the extracted stage.
+sweeps, start-up, .ac and drive benches too, which added ~470 s to the extracted stage (postsim 2257 s
+in run 0ef37ad against 1786 s in run bf59944).
 
-Where the time goes: the reduced R + C netlist (~1280 nodes, ~2300 resistors, 249 devices) costs
-~0.7 s of CPU per simulated ns at a 5 ps step. Every figure is read from a settled run
-(`docs/dco/settle.md`): the sweeps are code-stepped transients (coarse: 20 words in CI, 34 in
-sign-off, 20 ns then 18 ns per coarse step; fine: 8 words in CI, 16 in sign-off, 6 ns per step), the
-start-up runs 60 ns and the code-stepped settling deck 215 ns, both at a 10 ps step (they read only
-quantities relative to the same run). The hold per coarse step is set by the switch nodes, which must
-move < 2 mV between the two closing windows (tau ~ 1-2 ns after a 1.8 V swing through the bias
-resistors; by hand analysis, docs/ci-budget.md, an off bit's loss conductance on the tank grows as
-1/R_bias, so a faster bias costs Q). Each deck reads a library of its own corner (its section and the
-_mm variant, `sim.model_lib(corner)`): pointed at the whole library, ngspice read every section's
-includes, 3.35 s a deck; one corner's take 0.16 s, with the same numbers. Earlier cuts (issue 12): the sizing loop (652 s) became a 52 s check of the committed sizes;
-the noise bench runs once per P/T/V; the tool tests read the flow's outputs; LVS-judged faults skip
-DRC and the resistance view; each deck reads a model library cut to the transistors we use.
+Where the time goes: the reduced R + C netlist (~1280 nodes, ~2300 resistors, 249 devices: the
+record of run 9691d9d) costs ~0.7 s of CPU per simulated ns at a 5 ps step (run 6e22eeb). Every
+figure is read from a settled run (`docs/dco/settle.md`): the sweeps are code-stepped transients
+(coarse: 20 words in CI, 34 in sign-off, 20 ns then 18 ns per coarse step; fine: 8 words in CI, 16
+in sign-off, 6 ns per step), the start-up runs 60 ns and the code-stepped settling deck 215 ns, both
+at a 10 ps step (they read only quantities relative to the same run). The hold per coarse step is
+set by the switch nodes, which must move < 2 mV between the two closing windows (tau ~ 1-2 ns after
+a 1.8 V swing through the bias resistors: 1.0 ns by hand, `docs/dco/hand-analysis.md` section 13; by
+hand analysis, docs/ci-budget.md, an off bit's loss conductance on the tank grows as 1/R_bias, so a
+faster bias costs Q). Each deck reads a library of its own corner (its section and the _mm variant,
+`sim.model_lib(corner)`): pointed at the whole library, ngspice read every section's includes, 3.35
+s a deck; one corner's take 0.16 s, with the same numbers (run not recorded; came in with commit
+243af58). Earlier cuts (issue 12): the sizing loop (652 s in run e1f15e9) became a 52 s check of the
+committed sizes (run ddb071e); the noise bench runs once per P/T/V; the tool tests read the flow's
+outputs; LVS-judged faults skip DRC and the resistance view; each deck reads a model library cut to
+the transistors we use.
 
 ngspice runs one process per CPU, each with one thread: every run folder's `.spiceinit` is the kit's
 spinit plus `set num_threads=1` (`finetank/sim.py`; OMP_NUM_THREADS alone does not set ngspice's

@@ -1,11 +1,14 @@
 # Hand analysis (milestone 1): every row of the brief's table, confirmed or shown out of reach
 
-Numbers below are hand calculations; where a number comes from the kit or from a bench it says so.
-Symbols: f = oscillation frequency, L = differential tank inductance (P1-P2), C = differential tank
-capacitance, R_p = differential parallel loss resistance, A = differential peak amplitude.
-The committed sizes are in `blocks/dco/params.yaml` (the converged result of `make sizing BLOCK=dco`;
-CI's sizing-check confirms them). This analysis was written at milestone 1, when some sizes differed;
-where a size has changed since, the text gives both. The sizes now:
+Numbers below are hand calculations; where a number comes from the kit or from a bench it says so,
+and a bench figure names its run ("run <commit>", a clean commit) or says "run not recorded" and
+names the commit it came in with. The bench figures of sections 1-9 were measured on the milestone-1
+circuit (the sizes table below) and their runs were not recorded. Symbols: f = oscillation
+frequency, L = differential tank inductance (P1-P2), C = differential tank capacitance, R_p =
+differential parallel loss resistance, A = differential peak amplitude. The committed sizes are in
+`blocks/dco/params.yaml` (the converged result of `make sizing BLOCK=dco`; CI's sizing-check
+confirms them). This analysis was written at milestone 1, when some sizes differed; where a size has
+changed since, the text gives both. The sizes now:
 
 | device | milestone 1 | now (`blocks/dco/params.yaml`) | why it changed |
 |---|---|---|---|
@@ -36,37 +39,43 @@ Candidates (f0 = 2.4 GHz, model from the drawn geometry, `python -m finetank.dev
 | 5 | 200 | 8 | 5.98 | 5.1 | 523 |
 | **5** | **220** | **8** | **7.15** | **5.3** | **665** |
 
-The 5-turn, 200 um spiral was tried first: at ss, 125 C the all-on word reached only 0.29 V (bench),
-so the outer size went to 220 um (+27 % R_p). Chosen: 5 turns, 8 um wide, 2 um spacing, 220 um outer.
-L_diff = 7.15 nH (modified Wheeler, Mohan 1999), 7.08 nH (current sheet), 6.94 nH (Greenhouse sum over
-the drawn segments); R_dc = 13.5 ohm, R_s(2.4 GHz) = 18.0 ohm, Q = 5.3, R_p = 665 ohm, shunt C_s = 39 fF,
-self-resonance 7.1 GHz, so the effective inductance at 2.4 GHz is L_eff = 8.37 nH (8.26 at -40 C, 8.58 at 125 C).
+The 5-turn, 200 um spiral was tried first: at ss, 125 C the all-on word reached only 0.29 V (bench;
+run not recorded, came in with commit 10922d1), so the outer size went to 220 um (+27 % R_p).
+Chosen: 5 turns, 8 um wide, 2 um spacing, 220 um outer. L_diff = 7.15 nH (the modified Wheeler
+expression of "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of
+Solid-State Circuits, October 1999: a paper that is not among the project's references, so its
+section is not given here; `finetank/devices/spiral.py` names the equation it codes), 7.08 nH
+(current sheet), 6.94 nH (Greenhouse sum over the drawn segments); R_dc = 13.5 ohm, R_s(2.4 GHz) =
+18.0 ohm, Q = 5.3, R_p = 665 ohm, shunt C_s = 39 fF, self-resonance 7.1 GHz, so the effective
+inductance at 2.4 GHz is L_eff = 8.37 nH (8.26 at -40 C, 8.58 at 125 C).
 
 C needed: C(f) = 1/((2 pi f)^2 L_eff): C_top = C(2.652 GHz) = 434 fF, C_bot = C(2.058 GHz) = 712 fF,
 so the banks must switch 278 fF, a ratio C_bot/C_top = 1.64.
 
 ## 2. C_min from parasitics (measured)
-The drive bench (`blocks/dco/benches/drive.py`) drives the tank nodes with a sine and takes C from the
-fundamental of the current, with the kit's models: pair (2 x 8 x 5 um then; 2 x 22 x 2.5 um now), tail, switches off, fine bank,
-bias resistors (S/D areas as drawn). With every switch off the circuit without the fixed cap is ~80 fF
-differential at tt; the spiral model adds its own C through L_eff. The first layout added ~100 fF
-differential of routing (tank buses over the coarse bank: outp/outn to VSS 109/106 fF, outp-outn
-14.5 fF, ~65 fF to switch and bias nodes), so the loop's second pass measures the **extracted** tile
-(`make sizing` draws and extracts the tile in every pass). C_min stays far below C_top = 434 fF, so f_max
-is not parasitic-limited: a fixed MiM of 12 x 12 um per side at milestone 1 (~150 fF differential; now
-7.42 x 7.42 um, ~60 fF, since the 22-finger pair and the wider buses add C) tops it up to C_top,
-sized from the slowest corner's measured all-off C.
+The drive bench (`blocks/dco/benches/drive.py`) drives the tank nodes with a sine and takes C from
+the fundamental of the current, with the kit's models: pair (2 x 8 x 5 um then; 2 x 22 x 2.5 um
+now), tail, switches off, fine bank, bias resistors (S/D areas as drawn). With every switch off the
+circuit without the fixed cap is ~80 fF differential at tt (run not recorded; came in with commit
+c6789c9); the spiral model adds its own C through L_eff. The first layout added ~100 fF differential
+of routing (tank buses over the coarse bank: outp/outn to VSS 109/106 fF, outp-outn 14.5 fF, ~65 fF
+to switch and bias nodes; extraction run not recorded, came in with commit 4bc8b12), so the loop's
+second pass measures the **extracted** tile (`make sizing` draws and extracts the tile in every
+pass). C_min stays far below C_top = 434 fF, so f_max is not parasitic-limited: a fixed MiM of 12 x
+12 um per side at milestone 1 (~150 fF differential; now 7.42 x 7.42 um, ~60 fF, since the 22-finger
+pair and the wider buses add C) tops it up to C_top, sized from the slowest corner's measured
+all-off C.
 
 ## 3. Unit capacitors from the required ratio
 Coarse: 31 units must give 278 fF at the corner with the smallest unit step: dC_c = 278/31 = 9.0 fF
 differential per unit; the extracted pass grows it to ~10 fF because the routing adds to the units'
-off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.73 um now) (C = 2 fF/um^2 * (3.66+0.15)^2
-= 29 fF each, 14.5 fF in series) minus the off-state residue (switch junction, bottom plate and routing
-in series) ~ 10 fF measured. Switch: 7 um/0.15 um per unit (7.4 um now), R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30
-at 2.4 GHz.
+off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.73 um now) (C = 2 fF/um^2 *
+(3.66+0.15)^2 = 29 fF each, 14.5 fF in series) minus the off-state residue (switch junction, bottom
+plate and routing in series) ~ 10 fF measured (run not recorded; came in with commit c6789c9).
+Switch: 7 um/0.15 um per unit (7.4 um now), R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30 at 2.4 GHz.
 Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 1.0 fF differential per LSB (1.8 fF single-ended): an nfet MOS
-cap W = 0.68 um (0.71 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4 fF/um^2 * 0.34
-um^2 = 2.7 fF, of which ~65 % switches.
+cap W = 0.68 um (0.71 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4
+fF/um^2 * 0.34 um^2 = 2.7 fF, of which ~65 % switches.
 
 ## 4. Why one 5 + 4-bit binary DCO covering 2.1-2.6 GHz cannot meet the fine LSB (<= 1.5 MHz)
 The brief's table is the floor: the fine LSB is held at the brief's 1.5 MHz (issue 19; the
@@ -92,32 +101,38 @@ With margin the bound is higher still:
   of the sizing loop give f_hi/f_lo = 2.652/2.058 = 1.289 and C_top/C(2.6) = 0.96:
   LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.661 / 930 * 0.96 = 2.31 MHz.
 - With the 15 % sizing margin on the fine unit (`sizing.fine_margin`): 2.66 MHz.
-- The benches measure 2.99-3.35 MHz at the in-band coarse code nearest 2.6 GHz, at all 90 points
-  of the space (5 corners x 3 temperatures x 3 supplies, schematic and extracted; sign-off simulated
-  at a5ae3f7). The numbers per point are in `docs/dco/signoff.md` and on the not-yet-met list.
-  With the issue-13 second pass (fine unit 0.73 um, section 13) the check points read 3.09-3.52 MHz.
+- The benches measure 2.99-3.35 MHz at the in-band coarse code nearest 2.6 GHz, at all 90 points of
+  the space (5 corners x 3 temperatures x 3 supplies, schematic and extracted; run a5ae3f7, the
+  sign-off). The numbers per point are in `docs/dco/signoff.md` and on the not-yet-met list. With
+  the issue-13 second pass (fine unit 0.73 um, section 13) the check points read 3.09-3.52 MHz (run
+  abcd66e, the datasheet).
 
 What would meet it:
-- **Two overlapping DCOs** (the brief's "second, overlapping DCO with a larger inductor"), each
-  covering half the band. Each one's ratio is sqrt(2.6/2.1) = 1.113, so (f_hi/f_lo)^2 - 1 = 0.238 and
-  LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.238 / 930 = 0.87 MHz with no margin.
+- **Two overlapping DCOs** (the brief, section Next release: a second, overlapping DCO with a larger
+  inductor; "Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um
+  CMOS", section 2.1 (Core of the DCO), uses two), each covering half the band. Each one's ratio is
+  sqrt(2.6/2.1) = 1.113, so (f_hi/f_lo)^2 - 1 = 0.238 and LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.238 / 930
+  = 0.87 MHz with no margin.
   - With the same corner spread and margins as above, each DCO's ratio is 1.113 * 1.289/1.238 = 1.159,
     so LSB >= 2.6e9 * 1.3 * 0.343 / 930 * 0.96 = 1.20 MHz; with the 15 % fine-unit margin 1.38 MHz.
   - That is under 1.5 MHz, with 8 % left.
-  - This is the route the not-yet-met list names. The attempts (three, recorded in docs/ with
-    numbers) come with the second DCO, which has no issue filed yet.
+  - This is the route the not-yet-met list names. The attempts (three, to be recorded in docs/ with
+    their numbers and runs) come with the second DCO, which has no issue filed yet.
 - Any of these also meets it, but lies outside the brief's architecture:
   - fine range < 1 coarse step (gaps in the tuning curve);
   - a 6-bit coarse bank;
   - a fine bank with more bits (5 bits: the bound halves to 0.94 MHz).
 
-The fine range >= 1.3 coarse steps is kept. It is the sizing rule of Jurgo & Navickas: fine tuning
-must cover one coarse step, with 30 % overlap.
+The fine range >= 1.3 coarse steps is kept (the brief, section Invariants). It is the sizing rule of
+"Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um CMOS", section
+2.1 (Core of the DCO): fine tuning must cover one coarse step; the brief's 1.3 adds 30 % overlap.
 
 ## 5. Tank Q and R_p
-R_p = Q w L_eff of the spiral (665 ohm at 2.4 GHz, 27 C) in parallel with the banks' loss. The AC tank
-bench (pair removed) measures R_p = 891 / 617 / 488 ohm at the all-off / mid / all-on words at tt
-27 C (Q = 7.0 / 5.7 / 5.1) and 667 / 466 / 370 ohm at ss 125 C.
+R_p = Q w L_eff of the spiral (665 ohm at 2.4 GHz, 27 C) in parallel with the banks' loss. The AC
+tank bench (pair removed) measures R_p = 891 / 617 / 488 ohm at the all-off / mid / all-on words at
+tt 27 C (Q = 7.0 / 5.7 / 5.1) and 667 / 466 / 370 ohm at ss 125 C (run not recorded; came in with
+commit 10922d1, as did the bench figures of section 6, the bench's Leeson figure of section 8 and
+the milestone-1 currents of section 9, 2.70 and 2.83 mA).
 
 ## 6. Amplitude (current- and voltage-limited)
 Current-limited: A = (2/pi) I_tail R_p. tt, all on: 0.637 * 2.5 mA * 488 ohm = 0.78 V (bench 0.73 V);
@@ -130,19 +145,22 @@ at tt and ff, bench 1.18 and 1.57 V), where the current-limited formula would gi
 **Confirmed: A >= 0.4 V at ss, 125 C** (0.55 V by hand, 0.48 V bench).
 
 ## 7. Start-up
-Small-signal: the pair gives -gm/2 differentially. gm = 13.0 mS per device at I_D = 1.40 mA
-(gm/I_D = 9.3, W = 40 um, L = 0.15 um at milestone 1, 55 um now; the noise bench's .op at tt). Net G = gm/2 - 1/R_p =
-6.5 mS - 2.05 mS = 4.45 mS (all on, tt). The envelope grows as exp(t G/(2C)): tau = 2 * 712 fF /
-4.45 mS = 0.32 ns. From the thermal noise floor
-sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV to 90 % of 0.73 V is ln(12 200) = 9.4 tau = 3.0 ns, plus the
-0.5 ns supply ramp and the time the tail needs to reach its current: ~4 ns (bench: 4.2-4.7 ns with the
-.noise-sized trnoise sources, i_n = 1.8e-11 A/rtHz per device, gamma = 1.5). At ss 125 C gm drops ~25 % and R_p to 370 ohm: G = 2.9 mS,
-tau = 0.49 ns, ~5 ns. **Confirmed: <= 20 ns**, with 4x margin.
+Small-signal: the pair gives -gm/2 differentially. gm = 13.0 mS per device at I_D = 1.40 mA (gm/I_D
+= 9.3, W = 40 um, L = 0.15 um at milestone 1, 55 um now; the noise bench's .op at tt). Net G = gm/2
+- 1/R_p = 6.5 mS - 2.05 mS = 4.45 mS (all on, tt). The envelope grows as exp(t G/(2C)): tau = 2 *
+712 fF / 4.45 mS = 0.32 ns. From the thermal noise floor sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV
+to 90 % of 0.73 V is ln(12 200) = 9.4 tau = 3.0 ns, plus the 0.5 ns supply ramp and the time the
+tail needs to reach its current: ~4 ns (bench: 4.2-4.7 ns with the .noise-sized trnoise sources, i_n
+= 1.8e-11 A/rtHz per device, gamma = 1.5; gm, the start-up times and gamma: run not recorded, came
+in with commit c6789c9). At ss 125 C gm drops ~25 % and R_p to 370 ohm: G = 2.9 mS, tau = 0.49 ns,
+~5 ns. **Confirmed: <= 20 ns**, with 4x margin.
 
 ### 7a. How far the pair can be cut before start-up misses 20 ns (issue 20, planted fault)
 The binding point is ss 125 C 1.62 V, word (31,15) (largest C, lowest R_p). The start-up time splits
 into the bias's own start-up and the tail's rise, t_0, which the pair does not set, and the
 exponential growth from the noise floor: t90 = t_0 + N tau(W), tau = 2 C_d / G(W), G = gm(W)/2 - 1/R_p.
+- Bench figures of this section: run not recorded; R_p, Q, gm(W) and the first cell's t90 came in
+  with commit 4e25a89, the rest with commit e95c7f5, except where a run is named.
 - R_p = 345 ohm and Q = 3.62 at f0 = 2.055 GHz (the .ac bench, pair removed): C_d = Q/(w0 R_p) =
   0.81 pF, 0.86 pF with the pair (the oscillator runs at 1.91-1.94 GHz). 1/R_p = 2.90 mS.
 - gm(W) of one side (22 fingers) at the oscillator's static bias point (.op of the whole DCO at
@@ -151,9 +169,9 @@ exponential growth from the noise floor: t90 = t_0 + N tau(W), tau = 2 C_d / G(W
   1.24-1.36 mA; V_tail falls from 0.68 to 0.50 V. gm follows W^0.66 (moderate inversion, gm/I_D 8.5).
 - Committed pair (2.5 um): G = 5.79 - 2.90 = 2.89 mS, tau = 2 x 0.86 pF / 2.89 mS = 0.60 ns. The
   floor sqrt(kT/C_d) = 80 uV and 90 % of the settled amplitude: N = ln(0.9 A / 80 uV) = 8.5, so the
-  growth is 5.1 ns. With the first constant-gm cell the bench gave t90 = 13.3 ns (A = 0.448 V):
-  t_0 = 8.2 ns. With the faster reference and the issue-13 units (section 13) it gives 11.6 ns
-  (A = 0.43 V): t_0 = 6.5 ns.
+  growth is 5.1 ns. With the first constant-gm cell the bench gave t90 = 13.3 ns (A = 0.448 V): t_0
+  = 8.2 ns. With the faster reference and the issue-13 units (section 13) it gives 11.6 ns (A = 0.43
+  V; 11.63 ns in run abcd66e): t_0 = 6.5 ns.
 - 20 ns then needs N tau = 13.5 ns, tau = 1.59 ns, G = 1.08 mS, gm = 7.96 mS: **a finger of about
   1.39 um** (the table above, between 1.2 and 1.4 um).
 
@@ -172,30 +190,35 @@ The limit is crossed between 1.63 um (19.86 ns, passes) and 1.62 um (20.38 ns, f
 than the hand estimate: the hand model holds t_0 and N fixed, but with the smaller pair the settled
 amplitude falls (0.43 -> 0.374 V) and the final approach to it, where the pair's gm compresses, is
 slower, which the linear growth rate does not see. t90 is read once per cycle (0.52 ns at 1.91 GHz),
-hence its steps. The planted fault `pair_startup_edge` draws the pair at **1.62 um** (a cut of 35 %):
-t90 20.38 ns, one cycle past the limit; 1.63 um passes. (With the first constant-gm cell the edge was
-1.59 / 1.60 um: 20.44 / 19.92 ns.) Over noise seeds t90 spreads by about +-0.3 ns
-(docs/dco/settle.md, "Noise sources"), so the fault is past the limit for the bench's seed, not for
-every realization of the noise.
+hence its steps. The planted fault `pair_startup_edge` draws the pair at **1.62 um** (a cut of 35
+%): t90 20.38 ns, one cycle past the limit (20.38 ns again in run a8f06b5, the planted fault against
+the CI's own 11.63 ns); 1.63 um passes. (With the first constant-gm cell the edge was 1.59 / 1.60
+um: 20.44 / 19.92 ns.) Over noise seeds t90 spreads by about +-0.3 ns (docs/dco/settle.md, "Noise
+sources"), so the fault is past the limit for the bench's seed, not for every realization of the
+noise.
 
 ## 8. Phase noise (Leeson), noise factor
-L(df) = 10 log10(2 F k T / P_sig * (1 + (f0/(2 Q df))^2)), P_sig = A^2/(2 R_p).
-F = 3 (stated in `blocks/dco/spec.yaml`): 1 + gamma for the pair (gamma = 1.5 measured by the noise bench for
-L = 0.15 um) plus ~0.5 for the tail's noise folded around f0; F = 3 is a round, slightly pessimistic
-figure for this topology (Hajimiri & Lee's analysis gives 2-4 for an NMOS-only pair with a tail source).
-tt, mid word: A = 0.94 V, R_p = 617 ohm, Q = 5.7, f0 = 2.28 GHz: P_sig = 0.71 mW,
-2FkT/P_sig = 3.5e-17 (-164.5 dB), (f0/(2 Q df))^2 = 200^2 (+46 dB): **-118.5 dBc/Hz** (bench Leeson
--118.5). Worst (ss 125 C all on): A = 0.48 V, R_p = 370 ohm, Q = 3.8: -111 dBc/Hz.
-**Confirmed: <= -100 dBc/Hz** (11 dB margin). Across codes L ~ w^4/R_p^3 (LaRocca et al., eq. 5) is only
-compared in the datasheet.
+L(df) = 10 log10(2 F k T / P_sig * (1 + (f0/(2 Q df))^2)), P_sig = A^2/(2 R_p). F = 3 (stated in
+`blocks/dco/spec.yaml`): 1 + gamma for the pair (gamma = 1.5 measured by the noise bench for L =
+0.15 um, section 7) plus ~0.5 for the tail's noise folded around f0; F = 3 is a round, slightly
+pessimistic figure for this topology (a hand estimate: the 2-4 range for an NMOS-only pair with a
+tail source was taken from Hajimiri and Lee's analysis of oscillator phase noise, whose title and
+section were not recorded, so that range is not a checked citation). tt, mid word: A = 0.94 V, R_p =
+617 ohm, Q = 5.7, f0 = 2.28 GHz: P_sig = 0.71 mW, 2FkT/P_sig = 3.5e-17 (-164.5 dB), (f0/(2 Q df))^2
+= 200^2 (+46 dB): **-118.5 dBc/Hz** (bench Leeson -118.5). Worst (ss 125 C all on): A = 0.48 V, R_p
+= 370 ohm, Q = 3.8: -111 dBc/Hz. **Confirmed: <= -100 dBc/Hz** (11 dB margin). Across codes L ~
+w^4/R_p^3 ("CMOS Digital Controlled Oscillator with Embedded DiCAD Resonator for 58-64GHz Linear
+Frequency Tuning and Low Phase Noise", section IV (Measured DCO Performance), eq. 5) is only
+compared in the datasheet (the brief, section Invariants).
 
 ## 9. Core current, supply
 Milestone 1 used a resistor reference, I_ref = (VDD - V_GS)/R_ref with a 1:15 mirror: 2.70 mA at tt,
-2.83 mA at ff -40 C, **confirmed <= 3 mA** at 1.8 V. Held at 1.62 and 1.98 V (issue 12) it followed the
-supply, x 1.26 at 1.98 V (3.39 mA at ff -40 C) and x 0.74 at 1.62 V (amplitude 0.34 V at ss 125 C):
-both rows went on the not-yet-met list, and issue 13 replaced the reference with a constant-gm cell
-(section 13): 1.79-2.59 mA over the check points, +6.5 % from 1.62 to 1.98 V. **Supply 1.8 V
-confirmed**; pushing is measured at 1.62/1.8/1.98 V; the limit stays.
+2.83 mA at ff -40 C, **confirmed <= 3 mA** at 1.8 V. Held at 1.62 and 1.98 V (issue 12) it followed
+the supply, x 1.26 at 1.98 V (3.39 mA at ff -40 C) and x 0.74 at 1.62 V (amplitude 0.34 V at ss 125
+C; run not recorded, came in with commit 0f0a460): both rows went on the not-yet-met list, and issue
+13 replaced the reference with a constant-gm cell (section 13): 1.79-2.59 mA over the check points
+(run 7d05005), +6.5 % from 1.62 to 1.98 V (bias-only .op; run not recorded, came in with commit
+78617a1). **Supply 1.8 V confirmed**; pushing is measured at 1.62/1.8/1.98 V; the limit stays.
 
 ## 10. Monotonic coarse codes
 The binary bank is monotonic when the MSB step error is below one unit: 16 dC_u - 15 dC_u >= 0 ->
@@ -205,7 +228,7 @@ mismatch of the 16-unit group against the 15 smaller units must be < 1 unit (6 %
 
 ## 11. Tile
 Spiral footprint 220 x 230 um; active circuit beside/below it. **Confirmed: <= 300 x 300 um**
-(measured on the layout by `make layout`).
+(measured on the layout by `make layout`: 296.8 x 274.8 um in run abcd66e).
 
 ## 12. Agreement
 The model uses C(code) from per-unit on/off capacitances measured at the oscillation amplitude and
@@ -223,15 +246,17 @@ ramp the switch nodes started ~1.3 V high and relaxed through 150 kOhm to VSS (t
 cbb<i>, the output of an inverter inside the block (4/0.15 nfet, 8/0.15 pfet): off, the nodes sit at
 VDD (junctions reverse-biased by 1.8 V, V_GS = -1.8 V, no rectification of the tank swing); on, at
 VSS. One time constant for every bit from the kit's fixed widths, which double from bit to bit
-(0.35, 0.69, 1.41, 2.85, 5.73 um) at one length, L = 4 um: R_MSB = 2000 ohm/sq x 3.94/5.67 + 2 x 27 =
-1.44 kOhm, plus the inverter's ~0.35 kOhm, into C = 16 x (30 + 6) fF: tau = 1.0 ns; R_LSB = 27 kOhm
-into 36 fF: tau = 1.0 ns. A code step therefore settles in ~3-4.5 ns to +-1 fine LSB (simulated, every
-check point) and its switch nodes to 2 mV in ~7 tau. The price is loss in the off state: the off
-branch is C_mim in series with (R_b || C_x), whose series loss X_x^2/R_b ~ 0.9^2/1.44 kOhm ~ 0.5 kOhm
-on the MSB gives Q_off ~ 2 and lowers R_p at low codes (amplitude at code 0 about -20 %); at code 31,
-where the amplitude row binds, every branch is on and the bias resistors load only the common mode.
-The off junctions at VDD also have less C than at VSS: f at (0, 8) rose from 2.667 to 2.765 GHz (tt,
-schematic), the range the inductor corner (L +- 2.88 %, `band_*_lcorner`) needs.
+(0.35, 0.69, 1.41, 2.85, 5.73 um) at one length, L = 4 um: R_MSB = 2000 ohm/sq x 3.94/5.67 + 2 x 27
+= 1.44 kOhm, plus the inverter's ~0.35 kOhm, into C = 16 x (30 + 6) fF: tau = 1.0 ns; R_LSB = 27
+kOhm into 36 fF: tau = 1.0 ns. A code step therefore settles in ~3-4.5 ns to +-1 fine LSB (simulated
+at every check point, schematic; run not recorded, came in with commit 78617a1, as did the figures
+of this section's first pass below) and its switch nodes to 2 mV in ~7 tau. The price is loss in the
+off state: the off branch is C_mim in series with (R_b || C_x), whose series loss X_x^2/R_b ~
+0.9^2/1.44 kOhm ~ 0.5 kOhm on the MSB gives Q_off ~ 2 and lowers R_p at low codes (amplitude at code
+0 about -20 %); at code 31, where the amplitude row binds, every branch is on and the bias resistors
+load only the common mode. The off junctions at VDD also have less C than at VSS: f at (0, 8) rose
+from 2.667 to 2.765 GHz (tt, schematic), the range the inductor corner (L +- 2.88 %,
+`band_*_lcorner`) needs.
 
 **Constant-gm (beta-multiplier) reference (first pass).** MREF (diode, 4/0.5, the tail mirror's reference) and
 MBN2 (8 x 8/1, K = (W/L)_N2/(W/L)_REF = 8) on res_xhigh_po RS (2.85 x 4.0 um), pfet mirror MBP1/MBP2
@@ -248,9 +273,9 @@ moved x 1.7). The tail mirror ratio is 30 (15 x 8/0.5 against 4/0.5).
 **Constant-gm (beta-multiplier) reference, fast enough to settle (second pass of issue 13).** The
 first constant-gm cell (MREF 4/0.5 as the core's diode and the tail's reference, MBN2 8 x 8/1, pfet
 mirror 16 x 4/1) left the frequency's power-up settling at 20.1-21.9 ns in the extracted view (14
-sign-off points over 20 ns, three not settled). A bias-only bench (the cell, the tail at a fixed
-0.85 V, the supply ramp) showed why: the tail current came within 1 % of its final value only after
-24-29 ns and overshot 1.5-5x on the way. Two causes, one per node:
+sign-off points over 20 ns, three not settled; run a5ae3f7). A bias-only bench (the cell, the tail
+at a fixed 0.85 V, the supply ramp) showed why: the tail current came within 1 % of its final value
+only after 24-29 ns and overshot 1.5-5x on the way. Two causes, one per node:
 - The core's loop is positive feedback with a loop gain LG ~ gm_N2,eff / gm_N1 ~ 0.6 at K = 8
   (gm_N2,eff = gm_N2 / (1 + gm_N2 RS)), so each of its poles is slowed by 1/(1 - LG) ~ 2.5. With
   L = 1 um pfets (pg: 2 x 64 um^2 of gate, ~1.1 pF, against gm_P1 ~ 0.6 mS) and the tail's own
@@ -269,6 +294,9 @@ The cell now (`blocks/dco/params.yaml` bias, netlist `templates/dco.spice.j2`, l
 - the start-up senses the core's own diode node ncore: MSU1 (0.42/0.5, gate on ncore) pulls su up at
   once while ncore is low and nearly turns off after, MSU2 (2/0.5, gate on ncore) pulls su down as soon
   as the core conducts, MSU3 (2/0.15) kicks pg.
+
+The bias-only bench's figures and the DCO's below (to the Monte Carlo's sigma): run not recorded;
+they came in with commit e95c7f5, the chosen row's with commit 64b5593.
 
 Bias-only bench, worst over tt 27 C 1.8 V, sf 27 C 1.62 V, ss 125 C 1.62/1.98 V, ff -40 C 1.98 V,
 fs -40 C 1.62 V, tt 27 C 1.62/1.98 V (tail current within 1 % / 5 % of its final value, peak over
@@ -304,39 +332,44 @@ draws as they do on silicon. On the first constant-gm cell this alone took the b
 sigma at ss_mm 125 C 1.62 V from 8.75 % to 4.63 % (60 runs); the 30-run DCO Monte Carlo numbers below
 are with it.
 
-Measured with the first constant-gm cell (2-CPU CI rehearsal, check points, schematic / extracted
-R + C): core current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) at ss 125 C 1.62 V 0.448 /
-0.488 V, start-up 13.2 / 15.5 ns at ss 125 C, frequency settling after power-up 13.6-20.9 ns; the
-30-run Monte Carlo gave a tail-current sigma of 7.5 % (m fingers drawing one finger's mismatch, see
-above) and a worst amplitude of 0.356 V.
+Measured with the first constant-gm cell (run 7d05005, 2-CPU CI rehearsal, check points, schematic /
+extracted R + C): core current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) at ss 125 C 1.62 V
+0.448 / 0.488 V, start-up 13.2 / 15.5 ns at ss 125 C, frequency settling after power-up 13.6-20.9
+ns; the 30-run Monte Carlo (run bf59944, 2-CPU CI rehearsal) gave a tail-current sigma of 7.5 % (m
+fingers drawing one finger's mismatch, see above) and a worst amplitude of 0.356 V.
 
-Measured now (`make dco`, check points, schematic / extracted R + C; `docs/dco/settle.md`): core
-current 1.77-2.57 / 1.79-2.60 mA (the extracted view is now within 1.3 % of the schematic: the
-tail's reference no longer shares the core's diode, whose source sat on the tail's VSS drop),
-amplitude of (31, 15) at ss 125 C 1.62 V 0.426 / 0.435 V, start-up 11.6 / 12.0 ns at ss 125 C,
-frequency settling after power-up 8.2-10.4 / 9.5-11.6 ns and after a code step <= 4.1 / 9.6 ns.
-Band at fine 8 with the spiral at L -+ 2.88 %: bottom <= 2.0930 GHz (ss -40 C 1.98 V extracted,
-+0.33 %), top >= 2.6099 GHz (ss 125 C 1.62 V extracted, +0.38 %); the coarse unit grew 1.5 %
-(3.73 -> 3.76 um) and the fixed MiM shrank (7.95 -> 7.86 um) for that: with the old units the
-bottom was 2.1007-2.1019 GHz at tt / ss -40 C 1.8-1.98 V. Fine range >= 1.34 coarse steps at the
-check points (the sign-off's worst, sf 125 C 1.62 V schematic, was 1.2986 with a 0.71 um fine unit,
-1.3000 with the new reference, 1.3173 at 0.72 um; 0.73 um now). The supply moves the current by
-+8.8 % from 1.62 to 1.98 V at ss 125 C (extracted, 2.60 -> 2.83 mA), which is what the shorter
-pfets cost; the highest current seen is 2.83 mA (ss 125 C 1.98 V extracted, +5.7 % margin).
+Measured now (first by `make dco` on the work tree of commit e95c7f5, check points, schematic /
+extracted R + C; `docs/dco/settle.md`). Run abcd66e (2-CPU CI rehearsal, extracted view the reduced
+R + C set) reads the same to the digits shown for the current, the amplitude, the start-up and the
+settling: core current 1.77-2.57 / 1.79-2.60 mA (the extracted view is now within 1.3 % of the
+schematic: the tail's reference no longer shares the core's diode, whose source sat on the tail's
+VSS drop), amplitude of (31, 15) at ss 125 C 1.62 V 0.426 / 0.435 V, start-up 11.6 / 12.0 ns at ss
+125 C, frequency settling after power-up 8.2-10.4 / 9.5-11.6 ns and after a code step <= 4.1 / 9.6
+ns. Band at fine 8 with the spiral at L -+ 2.88 %: bottom <= 2.0930 GHz (ss -40 C 1.98 V extracted,
++0.33 %), top >= 2.6099 GHz (ss 125 C 1.62 V extracted, +0.38 %; run not recorded for both, came in
+with commit e95c7f5); the coarse unit grew 1.5 % (3.73 -> 3.76 um) and the fixed MiM shrank (7.95 ->
+7.86 um) for that: with the old units the bottom was 2.1007-2.1019 GHz at tt / ss -40 C 1.8-1.98 V
+(run a5ae3f7). Fine range >= 1.34 coarse steps at the check points (run abcd66e; the sign-off's
+worst, sf 125 C 1.62 V schematic, was 1.2986 with a 0.71 um fine unit in run a5ae3f7, then 1.3000
+with the new reference and 1.3173 at 0.72 um, run not recorded, came in with commit e95c7f5; 0.73 um
+now). The supply moves the current by +8.8 % from 1.62 to 1.98 V at ss 125 C (extracted, 2.60 ->
+2.83 mA), which is what the shorter pfets cost; the highest current seen is 2.83 mA (ss 125 C 1.98 V
+extracted, +5.7 % margin; run not recorded, came in with commit e95c7f5).
 
-Mismatch (30-run Monte Carlo at ss_mm 125 C 1.62 V, settled, mult = m): amplitude 0.430 +- 0.018 V
-(4.2 %), worst 0.404 V (+1.0 %); current 2.590 +- 0.085 mA, worst 2.785 mA; start-up <= 9.4 ns;
-MSB step >= 21.7 MHz. The margins the issue asks for as goals (>= 10 % on current, amplitude and
-start-up) are met for start-up only: the amplitude (+6.5 % nominal, +1.0 % worst of 30) and the
-current (+5.7 %) share one budget, set by the tank's R_p at (31, 15) (Q ~ 3.6 at ss 125 C) and by
-the supply sensitivity above.
+Mismatch (30-run Monte Carlo at ss_mm 125 C 1.62 V, settled, mult = m; run abcd66e, the datasheet,
+and the same in the commit message of e95c7f5): amplitude 0.430 +- 0.018 V (4.2 %), worst 0.404 V
+(+1.0 %); current 2.590 +- 0.085 mA, worst 2.785 mA; start-up <= 9.4 ns; MSB step >= 21.7 MHz. The
+margins the issue asks for as goals (>= 10 % on current, amplitude and start-up) are met for
+start-up only: the amplitude (+6.5 % nominal, +1.0 % worst of 30) and the current (+5.7 %) share one
+budget, set by the tank's R_p at (31, 15) (Q ~ 3.6 at ss 125 C) and by the supply sensitivity above.
 
 What it costs and what is left: the bias cell is 43.0 x 19.6 um (was 59.5 x 19.8: the shorter pfets
-more than pay for MBP3 and MBN1); the tile is 296.8 x 274.8 um (the larger coarse units widened it
-by 0.9 um). Caveat for silicon: ngspice applies no TC to xhigh_po (its body
-resistor is a behavioural expression; the model card's tc1 = -2.47e-3/K is not used): with it, RS
-would fall 22 % at 125 C and the current would rise a further x 1.6 there, past 3 mA: a resistor
-with the opposite TC in series with RS (or a PTAT/CTAT blend) is the fix if silicon shows it.
+more than pay for MBP3 and MBN1; drawn sizes, came in with commit e95c7f5); the tile is 296.8 x
+274.8 um (run abcd66e; the larger coarse units widened it by 0.9 um). Caveat for silicon: ngspice
+applies no TC to xhigh_po (its body resistor is a behavioural expression; the model card's tc1 =
+-2.47e-3/K is not used): with it, RS would fall 22 % at 125 C and the current would rise a further x
+1.6 there, past 3 mA: a resistor with the opposite TC in series with RS (or a PTAT/CTAT blend) is
+the fix if silicon shows it.
 
 ## Summary
 | row | brief | decision |
