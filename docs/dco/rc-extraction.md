@@ -2,7 +2,9 @@
 
 The signed-off extracted view (`extracted`) is the **R + C** extraction. The C-only extraction is kept as
 `extracted_c` for comparison and for the planted-fault check that runs on an extracted fault layout.
-Run on 2026-12-16. The points are tt 27 °C, ss 125 °C and ff −40 °C, all at VDD 1.8 V.
+Run on 2026-12-16. The points are tt 27 °C, ss 125 °C and ff −40 °C, all at VDD 1.8 V. The
+figures of "Results" and "Cost" are of run e1f15e9 (the 2-CPU CI rehearsal below); the diagnostics
+before and after it were run on work trees whose runs were not recorded, and each says so.
 
 ## How the resistance is extracted
 - **Why a second layout view.** Magic's `extresist` segfaults on the tile as drawn. It crashes in
@@ -13,21 +15,24 @@ Run on 2026-12-16. The points are tt 27 °C, ss 125 °C and ff −40 °C, all at
   lumped model lands where the drawn spiral meets the routing. The tile-edge pins of those three nets
   are left unlabelled (two same-named labels on one net are shorted together by ext2spice).
   The view is flattened before extraction: `extresist` only ties its networks to devices in the same
-  cell. Script: `flow.rc_script`, about 4 s.
+  cell. Script: `flow.rc_script`, about 4 s (run not recorded; came in with commit 31802a6).
 - **The spiral's own R** (met5 track, met4 underpasses, via4) stays in its lumped model, which the
   read-back checks against the GDS.
 - **Device check.** `pex.same_devices` fails the build if the resistance view's devices (model, W, L,
   pair fingers) differ from the LVS-checked extraction.
-- **What is extracted** (1494 resistors): tank buses and trunks; the pair's drain, source and gate
+- **What is extracted** (1494 resistors in run e1f15e9): tank buses and trunks; the pair's drain, source and gate
   connections including poly and licon (185 Ω per diffusion cut, 152 Ω per poly cut in the kit's Magic
   tech); the switch nodes; the fine-bank lines; the VDD centre-tap lead; VSS, the tail and the ring.
   Wiring C is lumped on each net's pin node; device C is on its own terminal.
 - **Solver.** All benches use `.options klu`: the R + C netlist runs ~3× faster (drive bench
-  90 s → 33 s), with the same results to the printed digit.
+  90 s → 33 s; run not recorded, came in with commit 7103271), with the same results to the printed
+  digit.
 
 ## What the first R + C extraction showed (layout of commit be2c026)
 With the old layout the R + C view failed at ss 125 °C: amplitude 0.273 V (≥ 0.4 V) and f_max
-2.553 GHz at the corner word (≥ 2.6 GHz); the C-only view passed (0.470 V, 2.663 GHz).
+2.553 GHz at the corner word (≥ 2.6 GHz); the C-only view passed (0.470 V, 2.663 GHz). Run not
+recorded: these figures came in with commit 31802a6, the diagnostics' table below with commit
+7103271.
 
 To find where the loss was, two diagnostics were run on the extracted netlist (scripts kept out of
 the repository; method below):
@@ -63,8 +68,8 @@ The coarse step now scales the measured sum of the bits (the extracted MSB is be
 routing R is in), not 31 × bit 0.
 
 ## Results (R + C view signed off)
-Run: `bash .ci/run` on a clean clone of commit e1f15e9, pinned to 2 CPUs (`taskset -c 0,1`); the
-figures are the same as an 8-CPU run of the flow. Check over schematic and extracted:
+Run e1f15e9: `bash .ci/run` on a clean clone of commit e1f15e9, pinned to 2 CPUs (`taskset -c
+0,1`); the figures are the same as an 8-CPU run of the flow. Check over schematic and extracted:
 **72 passed, 0 failed**; planted faults 10/10 caught.
 
 Sizing result: pair 22 × 2.5 µm / 0.15 µm per side, coarse MiM 3.73 µm with 7.4 µm switches, fine
@@ -77,7 +82,7 @@ with the old layout; brief ≤ 300 × 300 µm).
 | f_min, GHz (≤ 2.1; band 2.1–2.6) | 1.986 / 2.054 | 1.945 / 2.004 | 2.006 / 2.081 |
 | f_max, GHz (≥ 2.6) | 2.667 / 2.688 | 2.631 / 2.652 | 2.683 / 2.694 |
 | smallest coarse step, MHz (> 0; monotonic) | 14.99 / 14.79 | 14.71 / 14.52 | 14.81 / 14.57 |
-| fine LSB, MHz (≤ 3.5; brief ≤ 1.5, revised at milestone 1) | 2.873 / 2.858 | 3.127 / 3.227 | 2.810 / 2.818 |
+| fine LSB, MHz (≤ 3.5 then, a milestone-1 revision withdrawn since: the spec holds the brief's ≤ 1.5) | 2.873 / 2.858 | 3.127 / 3.227 | 2.810 / 2.818 |
 | fine range, coarse steps (≥ 1.3) | 1.432 / 1.631 | 1.437 / 1.660 | 1.374 / 1.584 |
 | start-up, ns (≤ 20) | 3.92 / 3.54 | 4.23 / 3.97 | 3.89 / 3.51 |
 | phase noise, worst word, dBc/Hz (≤ −100) | −117.2 / −116.2 | −111.0 / −110.1 | −122.5 / −121.4 |
@@ -95,6 +100,8 @@ MiM top plates 1.76 / 0.88 Ω (outn 3.43 / 1.83 Ω), VDD lead 42.1 Ω. Tail sour
 from the VSS pin (was 45–59 Ω), the mirror reference 31.4 Ω.
 
 ### What the extracted R still costs (final layout, ss 125 °C, word (31,15), 15 ns transient)
+Run not recorded: the diagnostics (scripts kept out of the repository) came in with commit e1f15e9.
+
 | variant | A(31,15) | f(0,0) | I |
 |---|---|---|---|
 | R + C as extracted | 0.434 V | 2.678 GHz | 2.47 mA |
@@ -105,13 +112,15 @@ from the VSS pin (was 45–59 Ω), the mirror reference 31.4 Ω.
 | tail / bias nets shorted | 0.438 V | 2.680 GHz | 2.49 mA |
 | every extracted R shorted | 0.505 V | 2.709 GHz | 2.56 mA |
 
-The amplitude margin at ss 125 °C is 8.5 % on the extracted view (0.434 V against 0.4 V).
+The amplitude margin at ss 125 °C is 8.5 % on the extracted view (0.434 V against 0.4 V; 0.4340 V
+in run e1f15e9's results above).
 The largest remaining share is the tank-net wiring, spread over many sub-ohm segments: no single
 resistor dominates any more.
 
 ## Cost
 The R + C benches run ~1.9× slower than the C-only ones (15 ns transient, same words: 24.8 s vs
-13.1 s). On 2 CPUs the whole CI rehearsal (`.ci/run`) took 2893 s (brief: 60 min): sizing 652 s, schematic
-benches 192 s, R + C benches 1407 s, MC 116 s, Verilog-A 130 s, faults 127 s, tool tests 240 s.
-Before KLU, the shortened bench windows and the back-annotated sizing, the same run with the R + C
-postsim took 3022 s.
+13.1 s; run not recorded, came in with commit e1f15e9). On 2 CPUs the whole CI rehearsal (`.ci/run`,
+run e1f15e9) took 2893 s (brief: 60 min): sizing 652 s, schematic benches 192 s, R + C benches
+1407 s, MC 116 s, Verilog-A 130 s, faults 127 s, tool tests 240 s. Before KLU, the shortened bench
+windows and the back-annotated sizing, the same rehearsal with the R + C postsim took 3022 s (run
+not recorded).

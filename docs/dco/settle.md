@@ -9,12 +9,13 @@ turns a run that did not settle into NaN figures with the note `not settled (<ru
 ## The proof
 Every transient ends in two consecutive windows A and B (the halves of the closing span the figures
 are read over). Each window is cut to whole cycles of v(outp) - v(outn) (first to last rising zero
-crossing inside it), so a node that carries the carrier (the switch nodes swing with the tank) leaves
-no residue in its mean: with plain windows of 10 ns the switch-node means of a settled run beat by
-+-5 mV; cut to whole cycles they move < 0.1 mV. Per window: frequency (cycles / time between the
-first and last crossing), amplitude (mean half peak-to-peak per cycle), mean supply current, mean
-voltage of every probed net. From A to B each must move less than its tolerance (spec.yaml
-`conditions.settle`, each with its reason, validated by `finetank/spec.py`):
+crossing inside it), so a node that carries the carrier (the switch nodes swing with the tank)
+leaves no residue in its mean: with plain windows of 10 ns the switch-node means of a settled run
+beat by +-5 mV; cut to whole cycles they move < 0.1 mV (run not recorded; came in with commit
+51074a3). Per window: frequency (cycles / time between the first and last crossing), amplitude (mean
+half peak-to-peak per cycle), mean supply current, mean voltage of every probed net. From A to B
+each must move less than its tolerance (spec.yaml `conditions.settle`, each with its reason,
+validated by `finetank/spec.py`):
 
 | quantity | tolerance | |
 |---|---|---|
@@ -31,14 +32,15 @@ start from a supply ramp (start-up, code steps) displace the switch nodes by ~1.
 check sees the 75 ns drift at once.
 
 **A still run is not always a circuit state.** The first sign-off batch of the issue-13 second pass
-found the code-stepped deck at sf and ss, -40 C, 1.62 V (extracted) "not settled" in its power-up
-segment: the oscillator never started there, and the probed switch node dn0 sat at 2785 V. The
-deck's operating point (supply at 0 V at t = 0) was already there: its code pins started at their
-logic levels (1.62 V) while the supply was 0 V, and ngspice's Newton iteration settled on a spurious
-solution, one the kit's res_xhigh_po model makes possible: its body resistance, R (1 - bp2 + bp2
-sqrt(1 + (bq2 Efac |V|)^2)) with bp2 = -0.1228, turns negative beyond ~60 V across a 0.35 x 4 um
-bias resistor (computed from the model card). Such a node may sit perfectly still, so the movement
-checks above cannot see it. Two changes:
+(run not recorded; the figures of this paragraph and the next came in with commit c2f43e8) found the
+code-stepped deck at sf and ss, -40 C, 1.62 V (extracted) "not settled" in its power-up segment: the
+oscillator never started there, and the probed switch node dn0 sat at 2785 V. The deck's operating
+point (supply at 0 V at t = 0) was already there: its code pins started at their logic levels (1.62
+V) while the supply was 0 V, and ngspice's Newton iteration settled on a spurious solution, one the
+kit's res_xhigh_po model makes possible: its body resistance, R (1 - bp2 + bp2 sqrt(1 + (bq2 Efac
+|V|)^2)) with bp2 = -0.1228, turns negative beyond ~60 V across a 0.35 x 4 um bias resistor
+(computed from the model card). Such a node may sit perfectly still, so the movement checks above
+cannot see it. Two changes:
 - the decks that ramp the supply (start-up, code steps) ramp the code pins with it (0 V at t = 0, the
   word's levels at the end of the 0.5 ns supply ramp), as logic on the same supply does; the two
   points then settle, power-up 12.6 and 12.2 ns;
@@ -56,8 +58,9 @@ naming the view, its file and the list (it is never skipped).
 
 ## Numerical floor of the frequency estimate (measured)
 Schematic view, 300 ns runs (kick start) and 200 ns start-up runs (supply ramp + the .noise-sized
-trnoise); the floor is the rms of the difference of two consecutive window estimates, from the
-second differences of a series of windows (which cancel a smooth drift):
+trnoise; run not recorded, the figures came in with commit 51074a3); the floor is the rms of the
+difference of two consecutive window estimates, from the second differences of a series of windows
+(which cancel a smooth drift):
 
 | run | windows | floor (1 sigma of a difference) |
 |---|---|---|
@@ -94,12 +97,13 @@ The +-1 LSB band of the settling time (2-5 MHz) is 30x the per-cycle floor.
 ## Results (check points, both views)
 On the issue-12 circuit (switch nodes 150 kOhm to VSS, a reference following VDD) every start-up and
 every code-stepped deck failed "not settled": after the supply ramp the switch nodes started ~1.3 V
-high and still moved 30-90 mV per window at 40 ns, and after each coarse step the toggled bits' nodes
-moved 5-30 mV per 2.5 ns (22 failing rows, on the not-yet-met list then).
+high and still moved 30-90 mV per window at 40 ns, and after each coarse step the toggled bits'
+nodes moved 5-30 mV per 2.5 ns (22 failing rows, on the not-yet-met list then; run not recorded,
+came in with commit 51074a3).
 
 On the first issue-13 circuit (hand analysis, section 13: switch nodes to the bit's complement, the
-first constant-gm cell) every bench settled at every check point in both views; the rows read (2-CPU
-CI rehearsal of commit 7d05005; schematic / extracted R + C):
+first constant-gm cell) every bench settled at every check point in both views; the rows read (run
+7d05005, 2-CPU CI rehearsal; schematic / extracted R + C):
 
 | row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
 |---|---|---|---|---|---|---|
@@ -111,11 +115,17 @@ CI rehearsal of commit 7d05005; schematic / extracted R + C):
 
 Its power-up settling was the bias reference's relaxation after its start-up overshoot (tau ~ 5 ns):
 the frequency overshot by ~4.5 MHz when the bias came up and crept back into the +-1 LSB band; the
-sign-off found 14 extracted points over 20 ns (20.1-21.9 ns), three of them not settled.
+sign-off (run a5ae3f7) found 14 extracted points over 20 ns (20.1-21.9 ns), three of them not
+settled.
 
 The circuit now (hand analysis, section 13, second pass: the tail's reference on its own branch, a
 faster core, the start-up sensing the core's diode; coarse unit 3.76 um, fine unit 0.73 um; the code
-pins ramping with the supply in the ramped decks) reads, on 6 CPUs (`make dco`, schematic / extracted R + C):
+pins ramping with the supply in the ramped decks) read, on 6 CPUs (`make dco` on the work trees of
+commits e95c7f5 and, for the power-up row, c2f43e8: run not recorded; schematic / extracted R + C).
+Run abcd66e (2-CPU CI rehearsal, extracted view the reduced R + C set; its datasheet) reads the same
+core current, start-up, power-up settling and amplitude at ss 125 C to the digits shown; its worst
+code step differs by up to 0.4 ns (extracted ss 125 C 1.62 V: 9.27 ns), and it does not print the
+amplitude at the other points:
 
 | row | tt 27 C 1.8 V | ss 125 C 1.62 V | ff -40 C 1.98 V | fs -40 C 1.62 V | sf 125 C 1.98 V | limit |
 |---|---|---|---|---|---|---|
@@ -127,8 +137,9 @@ pins ramping with the supply in the ramped decks) reads, on 6 CPUs (`make dco`, 
 
 The power-up settling is now set by the oscillation's own build-up and the tail's rise (in the
 bias-only bench of hand analysis section 13 the chosen reference brings the tail current within 5 %
-of its final value by 10.9 ns at the worst of its eight points, against 21.8 ns before); the worst
-extracted value is 11.6 ns, against 20.5-20.9 ns before.
+of its final value by 10.9 ns at the worst of its eight points, against 21.8 ns before; run not
+recorded, came in with commit 64b5593); the worst extracted value is 11.6 ns (11.59 ns in run
+abcd66e), against 20.5-20.9 ns in run 7d05005.
 
 ## What it costs (CPU seconds, measured on 8 CPUs, `seconds` in the results)
 | bench | schematic (5 points) | extracted R + C (5 points) |
@@ -140,16 +151,18 @@ extracted value is 11.6 ns, against 20.5-20.9 ns before.
 | all benches of the stage | 1274 (with pushing, 34) | 10250 |
 
 Measured on the first `make dco` of the issue-13 second pass (8 ngspice processes on 8 CPUs, nothing
-else running). One extracted sign-off point costs ~2050 CPU-s, so the sign-off's 45 extracted points
-are ~26 CPU-hours and its 45 schematic points ~3 CPU-hours. The stage times on 2 CPUs are in the README.
+else running; run not recorded, came in with commit e95c7f5). One extracted sign-off point costs
+~2050 CPU-s, so the sign-off's 45 extracted points are ~26 CPU-hours and its 45 schematic points ~3
+CPU-hours. The stage times on 2 CPUs are in the README.
 
 ## Noise sources: repeatable start-up (issue 20)
 The start-up bench starts the oscillator from noise alone. Until issue 20 that noise came from
 ngspice's `trnoise`, with `setseed` before the run. In ngspice 45 its sequence follows neither
 `setseed`, nor `set rndseed` in `.spiceinit`, nor `.options seed`: a lone `trnoise(1m 20p 0 0)` into
-1 ohm gives another sequence on every run, with `set num_threads=1` (`tests/test_noise.py` shows it).
-So the start-up row did not repeat: word (0,0) at tt 27 C 1.8 V gave t90 6.555 ns, then 6.560 ns
-on the same deck, and its settled frequency moved by 10 kHz between the two runs.
+1 ohm gives another sequence on every run, with `set num_threads=1` (`tests/test_noise.py` shows
+it). So the start-up row did not repeat: word (0,0) at tt 27 C 1.8 V gave t90 6.555 ns, then 6.560
+ns on the same deck (run not recorded; the figures of this section came in with commit 727ee02), and
+its settled frequency moved by 10 kHz between the two runs.
 
 The noise is now white Gaussian samples that numpy draws (PCG64 seeded by (seed, stream), one stream
 per tank node), written to a file in the run folder and played by ngspice's XSPICE `filesource`:
