@@ -75,6 +75,9 @@ uses 2 x 5 ns windows (0.15 MHz is 2.4 sigma there; the noise seed is fixed, so 
 The +-1 LSB band of the settling time (2-5 MHz) is 30x the per-cycle floor.
 
 ## Run lengths (data in blocks/dco/jobs.py)
+The measurements that set these lengths (the settling of the switch nodes, the wander of a short
+window, the shift of a 10 ps step) came in with commits 55a2218 and 7d05005; their runs were not
+recorded.
 - sweeps and corner words: code-stepped transients (`SWEEP_T`), one per sweep, from the operating
   point with a kick, the code pins PWL. The coarse deck runs (0,0), every coarse code at fine 8, and
   (31,15); the fine deck the 16 fine codes at the in-band code nearest 2.6 GHz; the corner-word deck
