@@ -264,3 +264,154 @@ def test_l_uncertainty_from_measured_spirals(tmp_path):
     assert spiral.l_uncertainty(90, path=f) == pytest.approx(0.1)
     with pytest.raises(FileNotFoundError):
         spiral.l_uncertainty(90, path=tmp_path / "missing.yaml")
+
+
+# ----------------------------------------------------------------- read-back gates (issue 32)
+from finetank.devices import readback as rbmod   # noqa: E402
+
+INSIDE, PAST = 0.98, 1.02        # fractions of a tolerance: just inside, just past
+GEOM_Q = ("turns", "width", "spacing", "outer")
+
+
+def exact_rb(g, m) -> dict:
+    """A read-back dict that matches the model and the geometry exactly."""
+    return dict(L=m.L_diff, Rdc=m.Rdc, turns=g.turns, width=g.width, spacing=g.spacing, outer=g.outer,
+                turns_consistent=True)
+
+
+def off(rb, g, m, name, frac, sign) -> dict:
+    """rb with quantity `name` moved by sign x frac of its tolerance (L, Rdc relative; geometry in um)."""
+    rb = dict(rb)
+    if name == "L":
+        rb["L"] = m.L_diff * (1 + sign * frac * rbmod.TOL_L)
+    elif name == "Rdc":
+        rb["Rdc"] = m.Rdc * (1 + sign * frac * rbmod.TOL_R)
+    else:
+        rb[name] = getattr(g, name) + sign * frac * spiral.GEOM_TOL
+    return rb
+
+
+def judged(rb, g, m):
+    """(pass, names of the rows that failed) with the flow's tolerances (readback.TOL_L / TOL_R)."""
+    res = spiral.compare(rb, m, tol_L=rbmod.TOL_L, tol_R=rbmod.TOL_R, geom=g)
+    return res["pass"], [r["name"] for r in res["rows"] if not r["ok"]]
+
+
+ROW = {"L": "L_nH", "Rdc": "Rdc_ohm", "turns": "turns", "width": "width", "spacing": "spacing", "outer": "outer"}
+
+
+@pytest.mark.parametrize("name", list(ROW))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_readback_gate_just_past_fails_just_inside_passes(name, sign):
+    """L and Rdc at 0.98 of TOL_L / TOL_R (10 %) pass and at 1.02 fail; turns, width, spacing and
+    outer at 0.98 GEOM_TOL (0.01 um) pass and at 1.02 fail; each sign. Fails when compare's tol_L or
+    tol_R is taken 1.03 x (or 0.97 x), when GEOM_TOL in geom_ok is 1.03 x (or 0.97 x), or when
+    rel_ok / geom_ok drop abs() (the negative side passes)."""
+    g = spiral.default_geom()
+    m = spiral.model(g, F0)
+    rb = exact_rb(g, m)
+    assert judged(off(rb, g, m, name, INSIDE, sign), g, m) == (True, [])
+    assert judged(off(rb, g, m, name, PAST, sign), g, m) == (False, [ROW[name]])
+
+
+@pytest.mark.parametrize("name", list(ROW) + ["turns_consistent"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_readback_one_quantity_past_among_passing_fails(name, sign):
+    """Every quantity just inside its tolerance on alternating sides, one just past (or the rings'
+    turn counts inconsistent): the read-back fails on that row alone. Fails when compare's
+    all(r["ok"]) is replaced by any(), or reads only its first rows."""
+    g = spiral.default_geom()
+    m = spiral.model(g, F0)
+    rb = exact_rb(g, m)
+    for i, q in enumerate(ROW):
+        rb = off(rb, g, m, q, INSIDE, (-1) ** i)
+    assert judged(rb, g, m) == (True, [])
+    if name == "turns_consistent":
+        rb["turns_consistent"] = False
+    else:
+        rb = off(rb, g, m, name, PAST, sign)
+    assert judged(rb, g, m) == (False, [ROW.get(name, name)])
+
+
+@pytest.mark.parametrize("key, value, row", [
+    ("L", float("nan"), "L_nH"), ("L", None, "L_nH"), ("L", float("inf"), "L_nH"), ("Rdc", float("nan"), "Rdc_ohm"),
+    ("spacing", None, "spacing"), ("width", float("nan"), "width"), ("turns", "3", "turns"),
+    ("turns_consistent", "True", "turns_consistent"), ("turns_consistent", 1, "turns_consistent"),
+    ("turns_consistent", None, "turns_consistent")])
+def test_garbled_readback_value_fails_its_row(key, value, row):
+    """A NaN, infinite, None or string value in the read-back dict, the rest exact: that row
+    fails, never passes by default. Fails when rel_ok / geom_ok lose their _num() guard (None or a
+    string: a TypeError; NaN with `not abs(a - b) > tol`: a pass) or turns_consistent is read as
+    bool(x) or `is not False`."""
+    g = spiral.default_geom()
+    m = spiral.model(g, F0)
+    rb = dict(exact_rb(g, m), **{key: value})
+    assert judged(rb, g, m) == (False, [row])
+
+
+def test_model_nan_fails_its_row():
+    """A NaN in the model side (L_diff) fails the L row. Fails when rel_ok's _num(b) guard is removed
+    and the comparison written `not abs(a - b) > tol * abs(b)`."""
+    g = spiral.default_geom()
+    m = spiral.model(g, F0)
+    rb = exact_rb(g, m)
+    assert judged(rb, g, replace(m, L_diff=float("nan"))) == (False, ["L_nH"])
+
+
+@pytest.mark.parametrize("key", spiral.RB_KEYS)
+def test_truncated_readback_dict_is_an_error(key):
+    """A read-back dict without one of its keys: a KeyError naming it. Fails when compare's RB_KEYS
+    check is removed (a bare KeyError without the read-back's keys, or, for the geometry and
+    turns_consistent, a pass through a default)."""
+    g = spiral.default_geom()
+    m = spiral.model(g, F0)
+    rb = exact_rb(g, m)
+    del rb[key]
+    with pytest.raises(KeyError, match=rf"spiral read-back: no {key} \(it holds"):
+        spiral.compare(rb, m, geom=g)
+
+
+def without(gds, tmp_path, layer, keep=None):
+    """A copy of gds with every polygon of `layer` (kit name) removed, or (keep) all but `keep` of them."""
+    lib = gdstk.read_gds(str(gds))
+    cell = lib.cells[0]
+    ld = kit().gds[layer]
+    polys = [p for p in cell.polygons if (p.layer, p.datatype) == ld]
+    cell.filter([ld], True)
+    if keep is not None:
+        cell.add(*polys[:keep])
+    out = tmp_path / f"no_{layer}.gds"
+    lib.write_gds(str(out))
+    return out
+
+
+@pytest.mark.parametrize("layer, msg", [("via4", "holds no via4"), ("met4", "no met4 polygon"),
+                                        ("met5", "no met5 polygon")])
+def test_readback_of_a_gds_without_a_layer_is_an_error(tmp_path, layer, msg):
+    """The spiral's GDS with its via4, met4 or met5 removed: a ReadbackError naming the file and
+    the layer. Without the check the via4-less and met4-less spirals read back inside both
+    tolerances (Rdc -2.2 % and -9.5 %, L -2.6 %) and passed. Fails when
+    finetank/devices/spiral.py:check_layers is not called in readback (via4, met4), or its `if not
+    m5` check is removed (met5: a ValueError from numpy naming no file)."""
+    g = spiral.default_geom()
+    gds = without(spiral.write_gds(g, tmp_path / "s.gds"), tmp_path, layer)
+    with pytest.raises(spiral.ReadbackError, match=rf"no_{layer}\.gds cell spiral.*{msg}"):
+        spiral.readback(gds)
+
+
+def test_readback_with_one_underpass_without_vias_is_an_error(tmp_path):
+    """The vias of one of the two underpasses removed (the first half of the via4 cuts kept): the
+    other underpass's met4 holds no via4, a ReadbackError. Fails when check_layers only checks
+    that some via4 exists (`if not vias`) instead of one in each met4 piece."""
+    g = spiral.default_geom()
+    n = len(spiral.polygons(g)["via4"])
+    gds = without(spiral.write_gds(g, tmp_path / "s.gds"), tmp_path, "via4", keep=n // 2)
+    with pytest.raises(spiral.ReadbackError, match="holds no via4"):
+        spiral.readback(gds)
+
+
+def test_readback_of_a_missing_cell_is_an_error(tmp_path):
+    """Fails when readback's cell check is removed (a StopIteration / IndexError naming no file)."""
+    gds = spiral.write_gds(spiral.default_geom(), tmp_path / "s.gds")
+    with pytest.raises(spiral.ReadbackError, match=r"s\.gds: no cell 'dco'"):
+        spiral.readback(gds, cell="dco")

@@ -2,7 +2,8 @@
 cell (the lumped model rendered from the sizing). The drawn geometry is reconstructed from the
 met5/met4/via4 polygons inside a window (the only input taken from the layout run: where the spiral
 sits, from the generator's notes); turns, width, spacing, outer size, path length, L (Greenhouse sum
-over the drawn segments) and R_dc come from the polygons alone. Fails outside TOL_L / TOL_R."""
+over the drawn segments) and R_dc come from the polygons alone. Fails outside TOL_L / TOL_R; a
+value the read-back could not read (a spacing of None) is reported as it is and fails its row."""
 from __future__ import annotations
 
 import json
@@ -24,5 +25,5 @@ def window(layout_dir: Path, note: str = "shield", margin: float = 0.5) -> tuple
 def run(layout_dir: Path, cell: str, geom: sp.SpiralGeom, f_model: float) -> dict:
     rb = sp.readback(layout_dir / f"{cell}.gds", cell=cell, window=window(layout_dir))
     res = sp.compare(rb, sp.model(geom, f_model), tol_L=TOL_L, tol_R=TOL_R, geom=geom)
-    return dict(readback={k: v for k, v in rb.items() if isinstance(v, (int, float, bool))},
+    return dict(readback={k: v for k, v in rb.items() if v is None or isinstance(v, (int, float, bool))},
                 rows=res["rows"], table=sp.format_table(res), **{"pass": bool(res["pass"])})

@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import numbers
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -645,6 +646,29 @@ def _crop(polys, window):
     return gdstk.boolean(polys, box, "and") if polys else []
 
 
+class ReadbackError(ValueError):
+    """A GDS the read-back cannot read a spiral from (the file, the cell and the layer named)."""
+
+
+def _centre_in(v, q) -> bool:
+    (x0, y0), (x1, y1) = v.bounding_box()
+    return q.contain(((x0 + x1) / 2, (y0 + y1) / 2))
+
+
+def check_layers(where: str, turns: int, m4: list, vias: list) -> None:
+    """A spiral of more than one turn crosses its rings on met4, each met4 piece joined by via4:
+    no met4 (with turns > 1), or a met4 piece holding no via4, is a ReadbackError naming `where`
+    (the file and cell) and the layer. Without it the read-back R misses the underpasses and
+    their vias and L is read from met5 alone, inside the tolerances."""
+    if turns > 1 and not m4:
+        raise ReadbackError(f"{where}: no met4 polygon (a {turns}-turn spiral crosses its rings on met4)")
+    for q in m4:
+        if not any(_centre_in(v, q) for v in vias):
+            (x0, y0), (x1, y1) = q.bounding_box()
+            raise ReadbackError(f"{where}: the met4 piece at ({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f}) "
+                                f"holds no via4 (an underpass joined to nothing)")
+
+
 def readback(gds_path, cell=None, met5=None, via4=None, met4=None, window=None) -> dict:
     """Reconstruct the spiral from a GDS (no generator parameters) and recompute L and Rdc.
 
@@ -657,16 +681,23 @@ def readback(gds_path, cell=None, met5=None, via4=None, met4=None, window=None) 
     k = kit()
     met5, via4, met4 = met5 or k.gds["met5"], via4 or k.gds["via4"], met4 or k.gds["met4"]
     lib = gdstk.read_gds(str(gds_path))
-    top = next(c for c in lib.cells if c.name == cell) if cell else lib.top_level()[0]
+    cells = [c for c in lib.cells if c.name == cell] if cell else lib.top_level()[:1]
+    if not cells:
+        raise ReadbackError(f"{gds_path}: no cell {cell!r}" if cell else f"{gds_path}: no top cell")
+    top = cells[0]
+    where = f"{gds_path} cell {top.name}" + (f" window {tuple(round(x, 3) for x in window)}" if window else "")
     m5, m4 = _crop(_layer_polys(top, met5), window), _crop(_layer_polys(top, met4), window)
     vias = top.get_polygons(layer=via4[0], datatype=via4[1])
     if window is not None:
         vias = [v for v in vias if window[0] <= v.bounding_box()[0][0] and v.bounding_box()[1][0] <= window[2]
                 and window[1] <= v.bounding_box()[0][1] and v.bounding_box()[1][1] <= window[3]]
-    n_via = len(vias)
-    bb = _bbox(m5)
-    sc = _rings_from_scans(m5, bb)
-    return _readback_numbers(sc, m5, m4, n_via, k)
+    if not m5:
+        raise ReadbackError(f"{where}: no met5 polygon")
+    sc = _rings_from_scans(m5, _bbox(m5))
+    if not sc["left"]:
+        raise ReadbackError(f"{where}: no met5 ring on the scan through the middle")
+    check_layers(where, len(sc["left"]), m4, vias)
+    return _readback_numbers(sc, m5, m4, len(vias), k)
 
 
 def _readback_numbers(sc, m5, m4, n_via, k) -> dict:
@@ -688,21 +719,46 @@ def _readback_numbers(sc, m5, m4, n_via, k) -> dict:
             "Rdc": k.rsh["met5"] * a5 / w ** 2 + k.rsh["met4"] * a4 / w ** 2 + r_vias}
 
 
+GEOM_TOL = 0.01          # um: the drawn turns, width, spacing and outer size match the sizing's within this
+RB_KEYS = ("L", "Rdc", "turns", "width", "spacing", "outer", "turns_consistent")
+
+
+def _num(x) -> bool:
+    """A finite real number (a bool, None, a string or NaN is none)."""
+    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def rel_ok(a, b, tol: float) -> bool:
+    """|a - b| <= tol |b|, both finite numbers; anything else (NaN, None) fails."""
+    return _num(a) and _num(b) and abs(a - b) <= tol * abs(b)
+
+
+def geom_ok(a, b) -> bool:
+    """|a - b| < GEOM_TOL (um, or turns), both finite numbers; None (no spacing read) fails."""
+    return _num(a) and _num(b) and abs(a - b) < GEOM_TOL
+
+
+def _err(a, b) -> float:
+    return (a - b) / b if _num(a) and _num(b) and b else float("nan")
+
+
 def compare(rb: dict, m: SpiralModel, tol_L: float = 0.10, tol_R: float = 0.10,
             geom: SpiralGeom | None = None) -> dict:
     """Read-back vs model: L (Greenhouse on drawn) vs L_diff (formula), Rdc vs Rdc;
-    with `geom`, also turns/width/spacing/outer must match exactly (0.01 um)."""
-    rows = [("L_nH", rb["L"] * 1e9, m.L_diff * 1e9, tol_L),
-            ("Rdc_ohm", rb["Rdc"], m.Rdc, tol_R)]
-    out = [dict(name=n, readback=a, model=b, err=(a - b) / b, ok=abs(a - b) <= t * abs(b))
-           for n, a, b, t in rows]
+    with `geom`, also turns/width/spacing/outer must match (GEOM_TOL, 0.01 um). A read-back
+    without one of RB_KEYS is a KeyError naming it; a value that is no finite number fails its row."""
+    lack = [k for k in RB_KEYS if k not in rb]
+    if lack:
+        raise KeyError(f"spiral read-back: no {', '.join(lack)} (it holds {', '.join(rb)})")
+    rows = [("L_nH", rb["L"], m.L_diff, tol_L, 1e9), ("Rdc_ohm", rb["Rdc"], m.Rdc, tol_R, 1.0)]
+    out = [dict(name=n, readback=a * s if _num(a) else a, model=b * s if _num(b) else b, err=_err(a, b),
+                ok=rel_ok(a, b, t)) for n, a, b, t, s in rows]
     if geom is not None:
         for n in ("turns", "width", "spacing", "outer"):
             a, b = rb[n], getattr(geom, n)
-            out.append(dict(name=n, readback=a, model=b, err=0.0 if a == b else float("nan"),
-                            ok=a is not None and abs(a - b) < 0.01))
+            out.append(dict(name=n, readback=a, model=b, err=_err(a, b), ok=geom_ok(a, b)))
     out.append(dict(name="turns_consistent", readback=rb["turns_consistent"], model=True,
-                    err=0.0, ok=bool(rb["turns_consistent"])))
+                    err=0.0, ok=rb["turns_consistent"] is True))
     return {"pass": all(r["ok"] for r in out), "rows": out}
 
 
