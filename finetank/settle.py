@@ -114,23 +114,51 @@ def off_rails(w: dict, lo: float, hi: float) -> list:
     return [(q, x) for q, x in w.items() if kind(q) == "node" and not lo <= x <= hi]
 
 
+def _number(x) -> bool:
+    """A real number (not a bool, a string or None); NaN counts as a number here (it is judged apart)."""
+    return isinstance(x, (int, float)) and not isinstance(x, bool)
+
+
+def unreadable(a: dict, b: dict) -> list:
+    """What keeps two windows from being compared, one entry per problem: a window that holds no
+    quantity, a quantity present in one window and missing from the other, a value that is not a
+    number. [] when every quantity of either window is a number in both."""
+    bad = [f"window {n} is not a mapping ({w!r})" for n, w in (("A", a), ("B", b)) if not isinstance(w, dict)]
+    if bad:
+        return bad
+    bad = [f"window {n} holds no quantity" for n, w in (("A", a), ("B", b)) if not w]
+    for q in sorted(set(a) | set(b)):
+        lack = [n for n, w in (("A", a), ("B", b)) if q not in w]
+        if lack:
+            bad.append(f"{label(q)} missing from window {lack[0]}")
+        elif not (_number(a[q]) and _number(b[q])):
+            bad.append(f"{label(q)} not a number ({a[q]!r} in A, {b[q]!r} in B)")
+    return bad
+
+
 def judge(a: dict, b: dict, tolerances: dict, rails: tuple | None = None) -> Verdict:
-    """Every quantity of window B against window A. tolerances: {kind: object with .si, .relative,
-    .text(moved)} (finetank.spec.SettleTolerance). A quantity whose kind has no tolerance is an
-    error; a NaN in either window (no oscillation, no whole cycle) is not settled. rails: (lo, hi)
-    in V: a node whose mean lies outside them in either window is no state of the circuit (a
-    spurious solution of the simulator, e.g. a model's negative-resistance region), however still."""
-    moved, bad = {}, []
+    """Every quantity of window A and of window B against the other window. tolerances: {kind:
+    object with .si, .relative, .text(moved)} (finetank.spec.SettleTolerance). A quantity whose kind
+    has no tolerance is an error; an empty window, a quantity missing from either window, a value
+    that is not a number and a NaN in either window (no oscillation, no whole cycle) are not settled.
+    rails: (lo, hi) in V: a node whose mean lies outside them in either window is no state of the
+    circuit (a spurious solution of the simulator, e.g. a model's negative-resistance region),
+    however still."""
+    moved = {}
+    bad = [(math.inf, x) for x in unreadable(a, b)]
+    if not (isinstance(a, dict) and isinstance(b, dict)):
+        return Verdict(False, "; ".join(x[1] for x in bad), moved)
+    both = sorted(q for q in set(a) & set(b) if _number(a[q]) and _number(b[q]))
     if rails is not None:
-        out = dict(off_rails(a, *rails) + off_rails(b, *rails))
+        out = dict(off_rails({q: a[q] for q in both}, *rails) + off_rails({q: b[q] for q in both}, *rails))
         bad += [(math.inf, f"{label(q)} at {x:.4g} V, outside the rails {rails[0]:g}..{rails[1]:g} V")
                 for q, x in sorted(out.items())]
-    for q in b:
+    for q in both:
         k = kind(q)
         if k not in tolerances:
             raise SettleError(f"quantity {q!r}: no settle tolerance for {k!r} (stated: {sorted(tolerances)})")
         tol = tolerances[k]
-        x, y = a.get(q, math.nan), b[q]
+        x, y = a[q], b[q]
         if math.isnan(x) or math.isnan(y):
             moved[q] = math.nan
             bad.append((math.inf, f"{label(q)} undefined (no whole cycles)"))

@@ -153,3 +153,71 @@ def test_rails(tols):
         assert ok or "outside the rails" in v.detail
     w = dict(a, **{"node:dn0": 2788.0})
     assert settle.judge(w, dict(w), tols).ok
+
+
+# ---------------------------------------------------------------- garbled windows are never settled
+GOOD = {"freq": 2.4e9, "amp": 0.8, "idd": 2.7e-3, "node:tail": 0.9}
+
+
+def _garbled(a: dict, b: dict, tols) -> settle.Verdict:
+    """judge on windows a, b with the rails of a 1.62 V point (-0.3 .. 1.92 V)."""
+    return settle.judge(a, b, tols, rails=(-0.3, 1.92))
+
+
+def test_empty_window_is_not_settled(tols):
+    """An empty closing window (A or B) proves nothing: not settled, naming the window. Fails when
+    finetank/settle.py:unreadable's line `bad = [f"window {n} holds no quantity" ...]` is replaced
+    by `return []` (the windows are not read for gaps: an empty B passes, as under the old
+    `for q in b:`)."""
+    assert _garbled(dict(GOOD), dict(GOOD), tols).ok
+    for a, b, which in (({}, dict(GOOD), "A"), (dict(GOOD), {}, "B"), ({}, {}, "A")):
+        v = _garbled(a, b, tols)
+        assert not v.ok and f"window {which} holds no quantity" in v.detail, (which, v.detail)
+
+
+@pytest.mark.parametrize("q", sorted(GOOD))
+@pytest.mark.parametrize("side", ["A", "B"])
+def test_quantity_missing_from_one_window_is_not_settled(tols, q, side):
+    """A quantity in one window and not the other is not settled, naming the quantity and the window
+    it is missing from (each quantity, each side). Fails when finetank/settle.py:unreadable's
+    `for q in sorted(set(a) | set(b)):` is replaced by `for q in sorted(set(a) & set(b)):`."""
+    short = {k: x for k, x in GOOD.items() if k != q}
+    a, b = (short, dict(GOOD)) if side == "A" else (dict(GOOD), short)
+    v = _garbled(a, b, tols)
+    assert not v.ok and f"{settle.label(q)} missing from window {side}" in v.detail, v.detail
+
+
+@pytest.mark.parametrize("garble", ["a string", "None", "a bool", "NaN", "a list"])
+def test_value_not_a_number_is_not_settled(tols, garble):
+    """A value that is not a number (a string, None, a bool, a list) in window B, or a NaN, is not
+    settled, never a crash that hides the quantity. Fails when finetank/settle.py:_number is replaced
+    by `return True` (the string crashes math.isnan, a bool True passes as 1.0)."""
+    x = {"a string": "0.9", "None": None, "a bool": True, "NaN": math.nan, "a list": [0.9]}[garble]
+    a = dict(GOOD, **{"node:tail": 1.0})
+    b = dict(a, **{"node:tail": x})
+    v = _garbled(a, b, tols)
+    assert not v.ok and "node tail" in v.detail, v.detail
+    assert ("undefined" if garble == "NaN" else "not a number") in v.detail, v.detail
+
+
+def test_window_not_a_mapping_is_not_settled(tols):
+    """A window that is not a mapping (null, a list) is not settled, naming the window. Fails when
+    finetank/settle.py:judge's early `return Verdict(False, ...)` for it is removed (set(None) crashes)."""
+    for a, b, which in ((None, dict(GOOD), "A"), (dict(GOOD), [1, 2], "B")):
+        v = _garbled(a, b, tols)
+        assert not v.ok and f"window {which} is not a mapping" in v.detail, v.detail
+
+
+def test_one_quantity_of_several_just_past_is_not_settled(tols):
+    """One quantity of four moved 1.001 x its tolerance (up, and down) while the others stay still:
+    not settled, naming that one; 0.999 x: settled. Fails when finetank/settle.py:judge's
+    `if not d < tol.si:` is replaced by `if not d < 2 * tol.si:`."""
+    for q in sorted(GOOD):
+        tol = tols[settle.kind(q)]
+        x = GOOD[q]
+        step = tol.si * (abs(x) if tol.relative else 1.0)
+        for factor, want in ((1.001, False), (0.999, True)):
+            for sign in (+1, -1):
+                v = _garbled(dict(GOOD), dict(GOOD, **{q: x + sign * factor * step}), tols)
+                assert v.ok == want, (q, factor, sign, v.detail)
+                assert want or f"{settle.label(q)} moved" in v.detail
