@@ -2,7 +2,9 @@
 run's set (CI: the spec's check points; `--set signoff`: the whole space), in every view it names.
 
 A point a figure declares that has no result, or whose result lacks that figure, is a failing row
-(the file or the bench is named). Layout figures (DRC, LVS, area, geometric checks) are held once.
+(the file or the bench is named); so is every row read from a result file or a layout summary that
+cannot be read (not JSON, truncated, a key or a point's field missing or of the wrong kind): the
+file and the key are named. A check that held no row exits 1. Layout figures (DRC, LVS, area, geometric checks) are held once.
 Failing rows are then matched against the not-yet-met list (finetank.notmet): a failing row on the
 list is reported as known; a failing row not on it fails the check; a row on the list that now
 passes also fails it (the list cannot go stale).
@@ -40,22 +42,76 @@ def missing_row(figure: str, path: Path, block: str = "") -> dict:
                 corner="", temp_c=None, vdd=None, view="", note=f"{path} missing", **{"pass": False})
 
 
-def load_results(blk, which: str, views: list) -> tuple[dict, dict]:
-    """view -> {point key: point result}; view -> path of a missing result file."""
-    out, missing = {}, {}
-    for v in views:
-        p = result_path(blk, which, v)
-        if p.exists():
-            d = json.loads(p.read_text())
-            out[v] = d["points"]
-            for pr in out[v].values():         # the commit each point was simulated at (resumed: its own)
-                pr.setdefault("commit", d.get("commit", ""))
+POINT_FIELDS = ("corner", "temp_c", "vdd", "view")
+
+
+class SummaryError(ValueError):
+    """A key of the layout summary that a row reads is missing or not of its kind (file and key named)."""
+
+
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def point_problem(key: str, pr, view: str) -> str:
+    """Why a point of a result file cannot be held ('' when it can): not a mapping, a field missing
+    or not of its kind (corner and view: strings; temp_c and vdd: finite numbers), fields that name
+    another point than its key, or a point of another view than its file's."""
+    if not isinstance(pr, dict):
+        return "not a mapping"
+    lack = [f for f in POINT_FIELDS if f not in pr]
+    if lack:
+        return f"no {lack[0]!r}"
+    bad = [f for f in ("temp_c", "vdd") if not _finite(pr[f])] + [f for f in ("corner", "view")
+                                                                   if not isinstance(pr[f], str)]
+    if bad:
+        return f"{bad[0]} {pr[bad[0]]!r} is not a {'number' if bad[0] in ('temp_c', 'vdd') else 'string'}"
+    named = pvt.Point(pr["corner"], float(pr["temp_c"]), float(pr["vdd"]), pr["view"]).key
+    if named != key:
+        return f"its fields name the point {named}"
+    if pr["view"] != view:
+        return f"view {pr['view']!r} in the {view} results"
+    return ""
+
+
+def read_results(path: Path, view: str) -> tuple[dict, str, dict]:
+    """One result file: (points that can be held, why the file cannot be read at all ('' when it
+    can), {point key: why that point cannot be held}). Each point keeps the commit it was simulated
+    at (a resumed sign-off point: its own), else the file's."""
+    if not path.exists():
+        return {}, f"{path} missing", {}
+    try:
+        d = json.loads(path.read_text())
+    except ValueError as e:                 # not JSON, truncated, not text
+        return {}, f"{path}: not JSON ({e})", {}
+    if not isinstance(d, dict) or "points" not in d:
+        return {}, f"{path}: no key 'points'", {}
+    if not isinstance(d["points"], dict):
+        return {}, f"{path}: points: expected a mapping of point key -> result", {}
+    good, bad = {}, {}
+    for k, pr in d["points"].items():
+        why = point_problem(k, pr, view)
+        if why:
+            bad[k] = f"{path}: points.{k}: {why}"
         else:
-            missing[v] = p
-    return out, missing
+            good[k] = dict(pr, commit=pr["commit"] if "commit" in pr else d.get("commit", ""))
+    return good, "", bad
 
 
-def pvt_rows(blk, points: list, results: dict, missing: dict) -> list:
+def load_results(blk, which: str, views: list) -> tuple[dict, dict, dict]:
+    """view -> {point key: point result}; view -> why its result file cannot be read (missing, not
+    JSON, no 'points'); view -> {point key: why that point cannot be held}."""
+    out, missing, bad = {}, {}, {}
+    for v in views:
+        out[v], why, bad[v] = read_results(result_path(blk, which, v), v)
+        if why:
+            missing[v] = why
+    return out, missing, bad
+
+
+def pvt_rows(blk, points: list, results: dict, missing: dict, bad: dict) -> list:
+    """Every figure at every point of the set that holds it: its value there, or a failing row
+    naming what is missing (the result file, the point, the bench)."""
     spec = blk.spec
     rows = []
     cache = {}
@@ -66,7 +122,10 @@ def pvt_rows(blk, points: list, results: dict, missing: dict) -> list:
         for p in pvt.held(f, points):
             k = dict(corner=p.corner, temp=p.temp, vdd=p.vdd, view=p.view)
             if p.view in missing:
-                rows.append(row(spec, name, float("nan"), **k, note=f"not simulated: {missing[p.view]} missing"))
+                rows.append(row(spec, name, float("nan"), **k, note=f"not simulated: {missing[p.view]}"))
+                continue
+            if p.key in bad[p.view]:
+                rows.append(row(spec, name, float("nan"), **k, note=f"not read: {bad[p.view][p.key]}"))
                 continue
             pr = results[p.view].get(p.key)
             if pr is None:
@@ -80,27 +139,130 @@ def pvt_rows(blk, points: list, results: dict, missing: dict) -> list:
                                 note=f"not measured: bench {'/'.join(f.benches)} did not run here"))
                 continue
             val, note = m[name]
-            rows.append(row(spec, name, val, **k, note=note, commit=pr.get("commit", "")))
+            rows.append(row(spec, name, val, **k, note=note, commit=pr["commit"]))
     return rows
 
 
-def supply_row(blk, points: list, results: dict) -> list:
+def unread_rows(blk, points: list, bad: dict) -> list:
+    """A failing row for each point of a result file that cannot be held and that no figure row of
+    the run's set names (a garbled point is never skipped in silence)."""
+    held = {p.key for p in points}
+    return [dict(block=blk.spec.block, figure="results", limit="a result that can be read", brief="", unit="",
+                 measured=float("nan"), corner="", temp_c=None, vdd=None, view=v, note=f"not read: {why}",
+                 **{"pass": False})
+            for v, pts in bad.items() for k, why in sorted(pts.items()) if k not in held]
+
+
+def supply_row(blk, points: list, results: dict, bad: dict) -> list:
     """The brief's supply row is the supply axis: every supply of the run's set must have been
-    simulated (every other row is held there)."""
+    simulated (every other row is held there). A point whose supply is not a finite number, or a
+    point of a result file that cannot be read (bad: view -> {key: why}), fails it: which supply it
+    was simulated at is not known."""
     spec = blk.spec
     if "supply" not in spec.brief_rows:
         return []
     want = sorted({p.vdd for p in points})
-    got = sorted({float(r["vdd"]) for v in results.values() for r in v.values()})
+    vals = [(k, r["vdd"] if isinstance(r, dict) and "vdd" in r else None)
+            for v in results.values() for k, r in v.items()]
+    garbled = [f"{k}: {x!r}" for k, x in vals if not _finite(x)] + [k for v in bad.values() for k in sorted(v)]
+    got = sorted({float(x) for _, x in vals if _finite(x)})
     lack = [x for x in want if x not in got]
     s = spec.conditions["supply"]
+    note = "supplies every row was held at" + (f"; NOT simulated: {lack}" if lack else "") + \
+        (f"; supply not read at {', '.join(garbled)}" if garbled else "")
     return [dict(block=spec.block, figure="supply", limit=f"{s['min']:g} .. {s['max']:g} V (typ {s['typ']:g})",
                  brief=s["brief"], unit="V", measured="/".join(f"{x:g}" for x in got), corner="", temp_c=None,
-                 vdd=None, view="", note="supplies every row was held at" + (f"; NOT simulated: {lack}" if lack else ""),
-                 **{"pass": not lack and bool(got)})]
+                 vdd=None, view="", note=note, **{"pass": not lack and not garbled and bool(got)})]
+
+
+def _read(s, path, *keys, kind=None):
+    """s[k1][k2]..., each level a mapping; a key missing, or a value not of `kind`, is a SummaryError
+    naming the file and the key."""
+    x, at = s, []
+    for k in keys:
+        if not isinstance(x, dict):
+            raise SummaryError(f"{path}: {'.'.join(at) or 'the file'}: expected a mapping")
+        at.append(k)
+        if k not in x:
+            raise SummaryError(f"{path}: key {'.'.join(at)} missing")
+        x = x[k]
+    if kind is not None and (not isinstance(x, kind) or (kind is not bool and isinstance(x, bool))):
+        raise SummaryError(f"{path}: {'.'.join(at)}: expected {kind.__name__}, got {x!r}")
+    return x
+
+
+def _count(x, path, key: str):
+    """A count read from the summary: a number (NaN fails its row), never a bool, a string or null."""
+    if not isinstance(x, (int, float)) or isinstance(x, bool):
+        raise SummaryError(f"{path}: {key}: expected a count, got {x!r}")
+    return x
+
+
+def _drc(s, path, fig: str, tool: str, rules: str) -> tuple:
+    """A DRC count: NaN (not measured) when the flow recorded an error for the tool or no count."""
+    errs = _read(s, path, "drc_errors", kind=dict)
+    n = _read(s, path, fig)
+    by_rule = _read(s, path, rules, kind=dict)
+    if tool in errs:
+        return float("nan"), f"not measured: {errs[tool]}"
+    if n is None:
+        return float("nan"), f"not measured: {path}: {fig} is null"
+    return _count(n, path, fig), ", ".join(f"{k}: {v}" for k, v in by_rule.items())[:120]
+
+
+def _lvs(s, path) -> tuple:
+    """LVS as a count: 0 on a match, 1 otherwise; NaN when netgen gave no final result."""
+    if _read(s, path, "lvs_kind") == "no result":
+        return float("nan"), f"not measured: {_read(s, path, 'lvs_report')} missing or without a final result"
+    ok = _read(s, path, "lvs_pass", kind=bool)
+    return (0 if ok else 1), _read(s, path, "lvs_detail", kind=str)
+
+
+def _layout_check(s, path, name: str) -> tuple:
+    """A geometric check: its count, failing whenever its pass flag is false (a false flag with a
+    zero count is no count: NaN)."""
+    ok = _read(s, path, "checks", name, kind=bool)
+    n = _count(_read(s, path, "check_counts", name), path, f"check_counts.{name}")
+    if not ok and not n:
+        return float("nan"), f"MISSING: {path}: checks.{name} is false with check_counts.{name} = {n}"
+    return n, "present" if ok and not n else f"MISSING ({n})"
+
+
+def _measured(fn, *a) -> tuple:
+    """fn(*a), or (NaN, 'not measured: <file>: <key> ...') when the summary lacks what it reads."""
+    try:
+        return fn(*a)
+    except SummaryError as e:
+        return float("nan"), f"not measured: {e}"
+
+
+def layout_measures(blk, path: Path, figs: list) -> dict:
+    """{figure: (value, note)} for the layout figures from the layout summary at path."""
+    try:
+        s = json.loads(path.read_text())
+    except ValueError as e:                 # not JSON, truncated, not text
+        return {n: (float("nan"), f"not measured: {path}: not JSON ({e})") for n in figs}
+    if not isinstance(s, dict):
+        return {n: (float("nan"), f"not measured: {path}: expected a JSON object") for n in figs}
+    m = {fig: _measured(_drc, s, path, fig, tool, rules) for fig, tool, rules in
+         (("drc_magic", "magic", "drc_magic_rules"), ("drc_klayout", "klayout", "drc_klayout_rules"))}
+    m["lvs_errors"] = _measured(_lvs, s, path)
+    hook_err = ""
+    if blk.has("layout_rows"):
+        try:
+            m.update(blk.hook("layout_rows")(blk, s))
+        except (KeyError, TypeError, ValueError) as e:      # named in the rows it leaves unmeasured
+            hook_err = f"{path}: the block's layout_rows could not read it ({type(e).__name__}: {e})"
+    for n in figs:
+        if n not in m:
+            v, note = _measured(_layout_check, s, path, n)
+            m[n] = (v, note + f"; {hook_err}") if hook_err and isinstance(v, float) and math.isnan(v) else (v, note)
+    return m
 
 
 def layout_rows(blk) -> list:
+    """The layout figures, held once from build/<block>/layout/summary.json: a summary that is
+    missing or not JSON, or lacks a key a row reads, fails that row naming the file and the key."""
     spec = blk.spec
     figs = [n for n, f in spec.figures.items() if LAYOUT_BENCH in f.benches]
     if not figs:
@@ -108,27 +270,8 @@ def layout_rows(blk) -> list:
     path = blk.build / "layout" / "summary.json"
     if not path.exists():
         return [row(spec, n, float("nan"), view="layout", note=f"not measured: {path} missing") for n in figs]
-    s = json.loads(path.read_text())
-    m = {}
-    for fig, tool, rules in (("drc_magic", "magic", "drc_magic_rules"), ("drc_klayout", "klayout", "drc_klayout_rules")):
-        err = s["drc_errors"].get(tool)
-        m[fig] = (float("nan"), f"not measured: {err}") if s[fig] is None or err else \
-            (s[fig], ", ".join(f"{k}: {v}" for k, v in s[rules].items())[:120])
-    lvs_none = s.get("lvs_kind") == "no result"
-    m["lvs_errors"] = (float("nan"), f"not measured: {s['lvs_report']} missing or without a final "
-                                     f"result") if lvs_none else (0 if s["lvs_pass"] else 1, s["lvs_detail"])
-    for name, ok in s["checks"].items():
-        n = s["check_counts"][name]
-        m[name] = (n, "present" if ok and not n else f"MISSING ({n})")
-    if blk.has("layout_rows"):
-        m.update(blk.hook("layout_rows")(blk, s))
-    out = []
-    for n in figs:
-        if n in m:
-            out.append(row(spec, n, m[n][0], view="layout", note=m[n][1]))
-        else:
-            out.append(row(spec, n, float("nan"), view="layout", note="not measured by the layout flow"))
-    return out
+    m = layout_measures(blk, path, figs)
+    return [row(spec, n, m[n][0], view="layout", note=m[n][1]) for n in figs]
 
 
 class _CheckApi:
@@ -140,8 +283,9 @@ class _CheckApi:
 def collect(blk, which: str = "check", views: list | None = None) -> list:
     views = views or blk.spec.views
     points = pvt.check_set(blk.spec, views) if which == "check" else pvt.full_set(blk.spec, views)
-    results, missing = load_results(blk, which, views)
-    rows = pvt_rows(blk, points, results, missing) + supply_row(blk, points, results) + layout_rows(blk)
+    results, missing, bad = load_results(blk, which, views)
+    rows = pvt_rows(blk, points, results, missing, bad) + unread_rows(blk, points, bad) + \
+        supply_row(blk, points, results, bad) + layout_rows(blk)
     if which == "check":
         rows += budget.rows(blk, row)
     if blk.has("extra_rows"):
@@ -206,8 +350,16 @@ def main(argv=None) -> int:
     n_fail = sum(not r["pass"] for r in rows)
     print(f"\n{blk.name}: {len(rows) - n_fail} passed, {n_fail} failed "
           f"({len(verdict['known'])} on the not-yet-met list, {len(verdict['unlisted'])} not on it, "
-          f"{len(verdict['stale'])} listed rows that now pass, {len(verdict['worse'])} worse than listed)")
-    return 0 if verdict["ok"] else 1
+          f"{len(verdict['stale'])} listed rows that now pass, {len(verdict['worse'])} worse than listed, "
+          f"{len(verdict['undecided'])} undecided)")
+    if not rows:
+        print(f"{blk.name}: no row was held: nothing checked is no pass", file=sys.stderr)
+    return exit_code(rows, verdict)
+
+
+def exit_code(rows: list, verdict: dict) -> int:
+    """0 only when rows were held and the not-yet-met judgement passed them (no row: 1)."""
+    return 0 if rows and verdict["ok"] else 1
 
 
 if __name__ == "__main__":

@@ -16,8 +16,10 @@ judge(rows, listed, block, spec) compares a spec check's rows with the list:
   known     failing rows that are on the list (reported, they do not fail CI)
   unlisted  failing rows that are not on the list (fail CI)
   stale     rows on the list that were held in this run and passed (fail CI: take them off)
-  worse     listed rows measured worse than their listed value by more than the spec's tolerance for
-            that figure (Spec.regression_tolerance; a number that became NaN is worse) (fail CI)
+  worse     listed rows measured past their limit by more than their listed value was, by more than
+            the spec's tolerance for that figure (Spec.regression_tolerance; a two-sided figure on the
+            side it fails now; a number that became NaN is worse) (fail CI)
+  undecided listed rows held failing whose 'worse' no spec can judge (fail CI)
   drift     listed rows whose limit or brief text is not the spec's any more (fail CI)
   uncommitted  listed rows this run did not hold that name no sign-off commit (fail CI: nothing holds them)
   commit    (sign-off only) listed rows whose commit is not the one the sign-off simulated them at (fail)
@@ -142,24 +144,35 @@ def load(path: Path | None = None) -> list[dict]:
     return out
 
 
+def past_limit(f, x: float) -> float:
+    """How far x lies past a figure's limit, on the side it fails (0 at or inside the limit)."""
+    over = [x - f.limit_max] if f.limit_max is not None else []
+    under = [f.limit_min - x] if f.limit_min is not None else []
+    return max([0.0] + over + under)
+
+
 def is_worse(spec, figure: str, listed: float, now) -> bool:
-    """A measured value worse than the listed one by more than the figure's tolerance, on the side
-    of the limit it fails; a number that became NaN (or went missing) is worse, a listed NaN cannot
-    get worse."""
+    """A measured value past the figure's limit by more than the listed value was, by more than the
+    figure's tolerance (a two-sided figure: each on the side it fails, so one that crossed to the
+    other side is held there); a number that became NaN (or went missing) is worse, a listed NaN
+    cannot get worse."""
     if math.isnan(listed):
         return False
     if not isinstance(now, (int, float)) or isinstance(now, bool) or math.isnan(now):
         return True
     f = spec.figures[figure]
-    tol = spec.regression_tolerance(figure, listed)
-    if f.limit_max is not None and (f.limit_min is None or listed > f.limit_max or now > f.limit_max):
-        return now > listed + tol
-    return now < listed - tol
+    return past_limit(f, now) > past_limit(f, listed) + spec.regression_tolerance(figure, listed)
+
+
+def worse_undecided(spec, x: dict) -> bool:
+    """A listed row whose 'worse' cannot be judged: a number listed for a figure no spec states."""
+    return not math.isnan(x["measured"]) and (spec is None or x["figure"] not in spec.figures)
 
 
 def judge(rows: list, listed: list, block: str, spec=None, signoff: bool = False) -> dict:
     """The spec check's rows against the list (see the module's docstring). `spec` (the block's)
-    holds the tolerance of 'worse'; without it no row is judged worse. `signoff`: this run is the
+    holds the tolerance of 'worse'; a known row with a listed number that no spec can judge (no
+    spec given, or a figure it does not state) is 'undecided' and fails. `signoff`: this run is the
     sign-off, whose rows carry the commit their point was simulated at."""
     mine = {key(x): x for x in listed if x["block"] == block and x["figure"] != NOT_BUILT and not is_fault(x)}
     held = {key(r): r for r in rows}
@@ -167,19 +180,19 @@ def judge(rows: list, listed: list, block: str, spec=None, signoff: bool = False
     unlisted = [r for k, r in held.items() if not r["pass"] and k not in mine]
     stale = [mine[k] for k, r in held.items() if r["pass"] and k in mine]
     unheld = [x for k, x in mine.items() if k not in held]
-    worse = [dict(mine[k], now=held[k]["measured"]) for k in known
-             if spec is not None and mine[k]["figure"] in spec.figures
+    undecided = [dict(mine[k], now=held[k]["measured"]) for k in known if worse_undecided(spec, mine[k])]
+    worse = [dict(mine[k], now=held[k]["measured"]) for k in known if not worse_undecided(spec, mine[k])
              and is_worse(spec, mine[k]["figure"], mine[k]["measured"], held[k]["measured"])]
     # a listed row must quote the spec's limit and brief as they are now
     drift = [x for k, x in mine.items() if k in held and (held[k]["limit"] != x["limit"] or
                                                            held[k]["brief"] != x["brief"])]
-    uncommitted = [] if signoff else [x for x in unheld if not x.get("commit")]
+    uncommitted = [] if signoff else [x for x in unheld if not x["commit"]]
     commit = [dict(x, now_commit=held[k].get("commit", "not recorded")) for k, x in mine.items()
-              if signoff and k in held and x.get("commit") and held[k].get("commit") != x["commit"]]
+              if signoff and k in held and x["commit"] and held[k].get("commit") != x["commit"]]
     now = {k: held[k]["measured"] for k in mine if k in held}
-    ok = not (unlisted or stale or worse or drift or uncommitted or commit)
-    return dict(known=known, unlisted=unlisted, stale=stale, unheld=unheld, worse=worse, drift=drift,
-                uncommitted=uncommitted, commit=commit, now=now, listed=list(mine.values()), ok=ok)
+    ok = not (unlisted or stale or worse or undecided or drift or uncommitted or commit)
+    return dict(known=known, unlisted=unlisted, stale=stale, unheld=unheld, worse=worse, undecided=undecided,
+                drift=drift, uncommitted=uncommitted, commit=commit, now=now, listed=list(mine.values()), ok=ok)
 
 
 def _cond(x: dict) -> str:
@@ -214,6 +227,9 @@ def report(v: dict) -> str:
     for x in v["worse"]:
         lines.append(f"  WORSE: {x['figure']} {_cond(x)} measured {_num(x['now'])}, listed {_num(x['measured'])} "
                      f"(limit {x['limit']}): a regression the list may not hide")
+    for x in v["undecided"]:
+        lines.append(f"  UNDECIDED: {x['figure']} {_cond(x)} listed {_num(x['measured'])}, measured {_num(x['now'])}: "
+                     f"no spec states the figure, so whether it got worse cannot be judged")
     for x in v["drift"]:
         lines.append(f"  STALE LIMIT: {x['figure']} {_cond(x)} lists limit {x['limit']!r} / brief {x['brief']!r}, "
                      f"the spec says otherwise")

@@ -2,6 +2,7 @@
 failing row, each limit can fail, and the not-yet-met list behaves (known / unlisted / stale)."""
 import copy
 import json
+import math
 
 import pytest
 
@@ -87,8 +88,9 @@ def test_nan_fails(blk):
     assert not check.row(blk.spec, "startup", measured(blk, p)["startup"][0])["pass"]
 
 
-def _results(blk, tmp_path, monkeypatch, drop=None):
-    """Synthetic result files for the check set in both views (a point may be dropped)."""
+def _results(blk, tmp_path, monkeypatch, drop=None, plant=None):
+    """Synthetic result files for the check set in both views (a point may be dropped; plant:
+    {point key: function that changes that point's result in place})."""
     monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
     for view in blk.spec.views:
         pts = {}
@@ -96,6 +98,7 @@ def _results(blk, tmp_path, monkeypatch, drop=None):
             if p.key == drop:
                 continue
             d = good_point(p.corner, p.temp, p.vdd, view)
+            (plant or {}).get(p.key, lambda x: None)(d)
             pts[p.key] = d
         f = tmp_path / blk.name / "results" / "check" / f"{view}.json"
         f.parent.mkdir(parents=True, exist_ok=True)
@@ -147,19 +150,38 @@ def _row(fig, ok, corner="ff", t=-40.0, v=1.98, view="extracted", measured=3.3):
 
 def _listed(fig="core_current", corner="ff", t=-40.0, v=1.98, view="extracted"):
     return dict(block="dco", figure=fig, corner=corner, temp_c=t, vdd=v, view=view, measured=3.3,
-                limit="<= 3 mA", brief="<= 3 mA", issue=13, reason="")
+                limit="<= 3 mA", brief="<= 3 mA", issue=13, reason="", commit="")
 
 
-def test_notmet_known_unlisted_stale():
+def test_notmet_known_unlisted_stale(blk):
     listed = [_listed()]
-    v = notmet.judge([_row("core_current", False)], listed, "dco")
+    v = notmet.judge([_row("core_current", False)], listed, "dco", blk.spec)
     assert v["ok"] and len(v["known"]) == 1
-    v = notmet.judge([_row("core_current", False, corner="sf", t=125.0)], listed, "dco")
+    v = notmet.judge([_row("core_current", False, corner="sf", t=125.0)], listed, "dco", blk.spec)
     assert not v["ok"] and len(v["unlisted"]) == 1 and len(v["unheld"]) == 1
-    v = notmet.judge([_row("core_current", True)], listed, "dco")
+    v = notmet.judge([_row("core_current", True)], listed, "dco", blk.spec)
     assert not v["ok"] and len(v["stale"]) == 1
     other = dict(_row("core_current", False), limit="<= 2.5 mA")
-    assert not notmet.judge([other], listed, "dco")["ok"]       # the list must quote today's limit
+    assert not notmet.judge([other], listed, "dco", blk.spec)["ok"]       # the list must quote today's limit
+
+
+def test_notmet_without_a_spec_is_undecided():
+    """A known row with a listed number and no spec to judge 'worse' by fails as undecided (never a
+    defaulted 'not worse'); a listed NaN cannot get worse and needs no spec. Fails when
+    finetank/notmet.py:judge's `ok = not (... or undecided or ...)` drops `undecided`."""
+    v = notmet.judge([_row("core_current", False)], [_listed()], "dco")
+    assert not v["ok"] and len(v["undecided"]) == 1 and not v["worse"]
+    assert "UNDECIDED: core_current" in notmet.report(v)
+    nan = dict(_listed(), measured=float("nan"))
+    assert notmet.judge([_row("core_current", False)], [nan], "dco")["ok"]
+
+
+def test_no_row_is_no_pass():
+    """A check that held no row exits 1, whatever the not-yet-met judgement. Fails when
+    finetank/check.py:exit_code's `rows and verdict["ok"]` is replaced by `verdict["ok"]`."""
+    assert check.exit_code([], {"ok": True}) == 1
+    assert check.exit_code([_row("core_current", True)], {"ok": True}) == 0
+    assert check.exit_code([_row("core_current", True)], {"ok": False}) == 1
 
 
 def test_notmet_file_loads_and_validates(tmp_path):
@@ -212,3 +234,119 @@ def test_declared_pairs_are_the_points_the_check_holds(blk, tmp_path, monkeypatc
         assert got == want, name
         assert {(x[0], x[3]) for x in want} == {(k, v) for k in corners for v in views}, \
             f"{name}: a declared (corner, view) pair no CI check point holds"
+
+
+# ---------------------------------------------------------------- one point of five
+PLANT = "extracted_fs_-40C_1.62V"          # one of the five check points, in the second view read
+
+
+def _pvt_failures(blk, tmp_path, monkeypatch, plant) -> list:
+    """The failing rows held per point (schematic and extracted) with `plant` applied at PLANT."""
+    _results(blk, tmp_path, monkeypatch, plant={PLANT: plant})
+    return [r for r in check.collect(blk, "check") if r["view"] in blk.spec.views and r["figure"] in blk.spec.figures
+            and not r["pass"]]
+
+
+def _at_plant(r) -> bool:
+    return (r["corner"], r["temp_c"], r["vdd"], r["view"]) == ("fs", -40.0, 1.62, "extracted")
+
+
+def _startup_t90(t):
+    def plant(d):
+        d["startup"]["rows"][0]["t90"] = t
+    return plant
+
+
+def _fine_range(x):
+    def plant(d):
+        d["sweeps"]["fine_range_steps"] = x
+    return plant
+
+
+def _startup_moved(factor):
+    def plant(d):
+        d["startup"]["rows"][0]["windows"]["b"]["node:tail"] += factor * 2e-3
+    return plant
+
+
+def _no_steps(d):
+    del d["steps"]
+
+
+STEP = 1e-3             # 0.1 % of the limit, as the gate cases (tests/test_gates.py)
+ONE_OF_FIVE = {         # case: (plant just past, plant just inside or None, the figure that fails)
+    "max (startup <= 20 ns)": (_startup_t90(20e-9 * (1 + STEP)), _startup_t90(20e-9 * (1 - STEP)), "startup"),
+    "min (fine_range >= 1.3)": (_fine_range(1.3 * (1 - STEP)), _fine_range(1.3 * (1 + STEP)), "fine_range"),
+    "settle proof (node 1.001 x 2 mV)": (_startup_moved(1.001), _startup_moved(0.999), "startup"),
+    "missing figure (no steps bench)": (_no_steps, None, "freq_settling"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(ONE_OF_FIVE))
+def test_one_point_of_five_just_past_fails_there_only(blk, tmp_path, monkeypatch, case):
+    """One check point of five (extracted fs -40 C 1.62 V) just past a limit, or with its settle proof
+    just failed, or with a figure missing, while the other points (and the schematic view) pass: exactly
+    one failing row, at that point; just inside, none. Mutations caught (each fails at least one case):
+    the value: finetank/check.py:row's `ok = (not bad) and spec.check(fig, measured)` replaced by
+    `ok = not bad`; the settle proof: finetank/settle.py:judge's `return Verdict(not bad, ...)`
+    replaced by `return Verdict(True, ...)`; the missing figure: finetank/check.py:pvt_rows's
+    `if name not in m:` followed by `continue` (no row); every case: finetank/check.py:pvt_rows's
+    measurement cache keyed by `p.pvt` (without the view: the extracted point reads the schematic's)."""
+    past, inside, fig = ONE_OF_FIVE[case]
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, past)
+    assert [(r["figure"], _at_plant(r)) for r in bad] == [(fig, True)], [(r["figure"], r["corner"], r["view"],
+                                                                          r["measured"], r["note"]) for r in bad]
+    if inside is not None:
+        bad = _pvt_failures(blk, tmp_path, monkeypatch, inside)
+        assert bad == [], [(r["figure"], r["corner"], r["view"], r["measured"], r["note"]) for r in bad]
+
+
+def test_nan_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch):
+    """A NaN read from a result file (the fine range at one point) fails that row only. Fails when
+    finetank/check.py:row's `ok = (not bad) and spec.check(fig, measured)` becomes
+    `ok = bad or spec.check(fig, measured)` (a value that is not a number passes)."""
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, _fine_range(float("nan")))
+    assert [(r["figure"], _at_plant(r)) for r in bad] == [("fine_range", True)]
+    assert math.isnan(bad[0]["measured"])
+
+
+# ---------------------------------------------------------------- the supply row
+def _supply(blk, results, bad=None):
+    return check.supply_row(blk, pvt.check_set(blk.spec), results, bad or {v: {} for v in blk.spec.views})[0]
+
+
+def _all_points(blk):
+    return {v: {p.key: dict(corner=p.corner, temp_c=p.temp, vdd=p.vdd, view=v) for p in pvt.check_set(blk.spec, [v])}
+            for v in blk.spec.views}
+
+
+@pytest.mark.parametrize("side", ["min", "typ", "max"])
+def test_supply_row_one_supply_of_three_missing(blk, side):
+    """Every supply of the set simulated (in either view): the supply row passes; the points of one
+    supply (min, typ or max) missing in both views: it fails naming that supply. Fails when
+    finetank/check.py:supply_row's pass is `bool(got)` (the `not lack` term dropped)."""
+    res = _all_points(blk)
+    assert _supply(blk, res)["pass"]
+    x = float(blk.spec.conditions["supply"][side])
+    cut = {v: {k: r for k, r in pts.items() if r["vdd"] != x} for v, pts in res.items()}
+    r = _supply(blk, cut)
+    assert not r["pass"] and f"NOT simulated: [{x}]" in r["note"], r
+    # the supply simulated in one view only still counts as simulated (the other view's rows fail)
+    one = dict(cut, schematic=res["schematic"])
+    assert _supply(blk, one)["pass"]
+
+
+@pytest.mark.parametrize("garble", ["a string", "NaN", "null", "no vdd"])
+def test_supply_row_garbled_supply_fails(blk, garble):
+    """A point whose supply is garbled fails the supply row even when its supply is simulated in the
+    other view. Fails when finetank/check.py:supply_row's pass drops the `not garbled` term."""
+    res = _all_points(blk)
+    k = "schematic_ss_125C_1.62V"
+    if garble == "no vdd":
+        del res["schematic"][k]["vdd"]
+    else:
+        res["schematic"][k]["vdd"] = {"a string": "1.62", "NaN": float("nan"), "null": None}[garble]
+    r = _supply(blk, res)
+    assert not r["pass"] and "supply not read at" in r["note"] and k in r["note"], r
+    # a point that cannot be read at all (from its file) fails it too
+    assert not _supply(blk, _all_points(blk), {"schematic": {k: "x.json: points.k: no 'vdd'"}, "extracted": {}})["pass"]
