@@ -195,3 +195,95 @@ def test_release_refuses_while_a_block_is_not_built(tmp_path, monkeypatch):
     p.write_text("rows:\n  - {block: nokit_block, item: not built, brief: 'a thing', issue: 23}\n")
     monkeypatch.setattr(notmet, "PATH", p)
     assert notmet.main(["--release"]) == 1
+
+
+# ---------------------------------------------------------------- worse than listed: both orders
+def order_failures(dco, inv) -> list[str]:
+    """For a max, a min and a two-sided figure: a value just past (1.001 x the tolerance) the listed
+    one on the failing side is worse, just inside (0.999 x) is not, and the same two values with
+    listed and measured exchanged (a row that got better) are not worse."""
+    bad = []
+    for sp, fig, listed, sign in ((dco, "fine_lsb", 3.2, +1), (dco, "core_current", 3.1, +1),
+                                  (dco, "amplitude", 0.356, -1), (inv, "switching_threshold", 0.66, +1),
+                                  (inv, "switching_threshold", 0.34, -1)):
+        tol = tolerance(sp, fig, listed)
+        for factor, want in ((1.001, True), (0.999, False)):
+            now = listed + sign * factor * tol
+            if _worse(sp, fig, listed, now) != want:
+                bad.append(f"{fig} listed {listed} now {now}: worse {not want}, expected {want}")
+            if _worse(sp, fig, now, listed):
+                bad.append(f"{fig} listed {now} now {listed} (better): judged worse")
+    return bad
+
+
+def test_worse_than_listed_both_orders():
+    """Fails when finetank/notmet.py:is_worse's `past_limit(f, now) > past_limit(f, listed) + tol`
+    has now and listed exchanged (`past_limit(f, listed) > past_limit(f, now) + tol`)."""
+    assert order_failures(block.load("dco").spec, block.load("tests/cases/blocks/inv").spec) == []
+
+
+def test_two_sided_figure_that_crossed_is_judged_on_its_new_side():
+    """The example block's V_M (0.35 .. 0.65 V) listed 0.01 V past the maximum and measured 0.05 V
+    past the minimum is worse; listed 0.05 past the minimum and measured 0.001 past the maximum is
+    not (it fails by less). Fails when finetank/notmet.py:is_worse judges on the listed value's side
+    (`return now > listed + tol if listed > f.limit_max else now < listed - tol`), and when
+    past_limit's `max(...)` is replaced by `min(...)`."""
+    inv = block.load("tests/cases/blocks/inv").spec
+    assert _worse(inv, "switching_threshold", 0.66, 0.30)
+    assert _worse(inv, "switching_threshold", 0.34, 0.70)
+    assert not _worse(inv, "switching_threshold", 0.30, 0.651)
+    assert not _worse(inv, "switching_threshold", 0.70, 0.349)
+
+
+def test_worse_row_is_the_same_in_either_order():
+    """Two listed rows, one measured worse, one better, given in both orders (rows and list): the
+    same one row is worse."""
+    sp = block.load("dco").spec
+    other = dict(corner="ss", t=125.0, v=1.62)
+    rows = [_row(sp, "fine_lsb", 3.5), _row(sp, "fine_lsb", 3.0, **other)]
+    listed = [_listed(sp, "fine_lsb", 3.2), _listed(sp, "fine_lsb", 3.3, **other)]
+    for rs, ls in ((rows, listed), (rows[::-1], listed), (rows, listed[::-1]), (rows[::-1], listed[::-1])):
+        v = notmet.judge(rs, ls, "dco", sp)
+        assert [(x["corner"], x["now"]) for x in v["worse"]] == [("tt", 3.5)] and not v["ok"]
+
+
+# ---------------------------------------------------------------- the datasheet's worst value
+def _ds_row(fig, value, corner):
+    return dict(figure=fig, measured=value, corner=corner, temp_c=27.0, vdd=1.8, view="extracted",
+                **{"pass": True})
+
+
+WORST_CASES = [   # (block, figure, [(value, corner)], the worst corner, its margin)
+    ("dco", "core_current", [(2.5, "a"), (2.9, "b"), (2.7, "c")], "b", 0.1),             # max: the largest
+    ("dco", "fine_range", [(1.45, "a"), (1.35, "b"), (1.6, "c")], "b", 0.05),             # min: the smallest
+    ("inv", "switching_threshold", [(0.40, "a"), (0.62, "b"), (0.5, "c")], "b", 0.03),   # two-sided: nearer max
+    ("inv", "switching_threshold", [(0.38, "a"), (0.60, "b"), (0.5, "c")], "a", 0.03),   # two-sided: nearer min
+    ("dco", "core_current", [(2.5, "a"), (math.nan, "b"), (3.2, "c")], "b", None),       # NaN is the worst
+]
+
+
+def worst_failures(ds, blocks) -> list[str]:
+    """Each case's rows given in every order: worst_rows must pick the same worst row and margin its
+    nearest limit."""
+    import itertools
+    bad = []
+    for b, fig, vals, want, m in WORST_CASES:
+        sp = blocks[b]
+        for order in itertools.permutations(vals):
+            rows = [_ds_row(fig, v, c) for v, c in order]
+            got = [w for name, f, w, n, nbad in ds.worst_rows(sp, rows) if name == fig]
+            if len(got) != 1 or got[0]["corner"] != want:
+                bad.append(f"{fig} {order}: worst {[w['corner'] for w in got]}, expected {want}")
+        if m is not None:
+            x = [val for val, c in vals if c == want][0]
+            if not math.isclose(ds.margin(sp.figures[fig], x)[0], m, abs_tol=1e-9):
+                bad.append(f"{fig} margin({x}) = {ds.margin(sp.figures[fig], x)[0]}, expected {m}")
+    return bad
+
+
+def test_datasheet_worst_row_and_margin_either_order():
+    """Fails when finetank/datasheet.py:worst_rows's `w = min(rs, key=key)` is replaced by
+    `max(rs, key=key)` (the best row), and when margin's `min(ms, key=lambda x: x[0])` is replaced by
+    `max(...)` (a two-sided figure's farther limit)."""
+    blocks = {"dco": block.load("dco").spec, "inv": block.load("tests/cases/blocks/inv").spec}
+    assert worst_failures(datasheet, blocks) == []
