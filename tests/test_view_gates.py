@@ -196,7 +196,8 @@ def planted_point(monkeypatch, f_va=None, f_py=None, f_tr=None, push_meas=8.96, 
 
 
 def test_check_point_planted_exact_numbers_pass(monkeypatch):
-    """The control: planted numbers that agree give every verdict asked for, each a pass."""
+    """The control: planted numbers that agree give every verdict asked for, each a pass. Fails when
+    check_point leaves a verdict out of 'checks' (e.g. `(["pn"] if noise else [])` made `[]`)."""
     r = planted_point(monkeypatch)
     assert r["checks"] == ["py", "tr", "push", "pn"] and va.verdict([r]) == (True, [])
 
@@ -382,7 +383,8 @@ def test_no_check_point_is_an_error(tmp_path):
 
 def test_load_points_defaults_to_the_spec_check_points():
     """Without `points`, the spec's check points in their order (the first is where the pushing
-    bench runs, finetank.characterise.plan)."""
+    bench runs, finetank.characterise.plan). Fails when check_points() returns them in another
+    order (e.g. reversed: the pushing would be required at the wrong point)."""
     cps = va.check_points()
     assert cps and all(isinstance(x, tuple) and len(x) == 3 for x in cps)
     assert cps == va.spec().check_points and not math.isnan(cps[0][1])
