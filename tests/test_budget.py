@@ -247,17 +247,18 @@ def _listed(tmp_path, minutes, reason="run abcd66e: scripts/test.sh over the bri
 
 @pytest.mark.parametrize("seconds,ok", [(3601, False), (3600.5, False), (3600, True), (3599, True)])
 def test_ci_time_one_second_past_60_minutes_fails_and_inside_passes(tmp_path, seconds, ok):
-    """3601 s fails, 3600 and 3599 s pass. Fails when `m["seconds"] <= limit * 60` in
-    finetank/budget.py:ci_row is replaced by `< limit * 60` (3600 s fails) or by `<= limit * 61`
-    (3601 s passes)."""
+    """3601 s fails, 3600 and 3599 s pass. Fails when `value <= self.limit_max` in
+    finetank/budget.py:CiFigure.check is replaced by `value < self.limit_max` (3600 s fails) or by
+    `value <= self.limit_max + 1` (3601 s passes)."""
     row = budget.ci_row(_plan_file(tmp_path, seconds=seconds))
     assert row["pass"] is ok, row
     assert row["measured"] == pytest.approx(seconds / 60) and "run abcd66e" in row["note"]
 
 
 def test_ci_time_over_60_minutes_must_be_on_the_list(tmp_path):
-    """3601 s not on the list fails; listed (naming the run) it is known. Fails when ci_verdict's
-    `v["ok"] = v["ok"] and ...` in finetank/budget.py drops judge()'s own verdict (`v["ok"] and`)."""
+    """3601 s not on the list fails; listed (naming the run) it is known. Fails when
+    `v["ok"] = v["ok"] and not v["other_run"]` in finetank/budget.py:ci_verdict drops judge()'s own
+    verdict (`v["ok"] = not v["other_run"]`)."""
     p = _plan_file(tmp_path, seconds=3601)
     v = budget.ci_verdict([], p)
     assert not v["ok"] and len(v["unlisted"]) == 1 and "NOT ON THE LIST" in budget.ci_report(v)
@@ -266,8 +267,9 @@ def test_ci_time_over_60_minutes_must_be_on_the_list(tmp_path):
 
 
 def test_ci_time_inside_60_minutes_must_not_be_listed(tmp_path):
-    """3599 s listed is stale and fails; not listed it passes. Fails when ci_verdict's
-    `v["ok"] = v["ok"] and ...` in finetank/budget.py drops judge()'s own verdict (`v["ok"] and`)."""
+    """3599 s listed is stale and fails; not listed it passes. Fails when
+    `v["ok"] = v["ok"] and not v["other_run"]` in finetank/budget.py:ci_verdict drops judge()'s own
+    verdict (`v["ok"] = not v["other_run"]`)."""
     p = _plan_file(tmp_path, seconds=3599)
     assert budget.ci_verdict([], p)["ok"]
     v = budget.ci_verdict(_listed(tmp_path, 59.9833), p)
@@ -277,15 +279,15 @@ def test_ci_time_inside_60_minutes_must_not_be_listed(tmp_path):
 @pytest.mark.parametrize("seconds,ok", [(3663.5, True), (3664, False)])
 def test_ci_time_worse_than_listed_fails(tmp_path, seconds, ok):
     """Listed at 61 min: 61.058 min is inside 0.1 % of the 60-minute limit (3.6 s), 61.067 min past
-    it. Fails when WORSE_TOL in finetank/budget.py is 1e-2 (past passes) or when the `worse` term
-    is dropped from ci_verdict's ok."""
+    it (notmet.judge's 'worse', with finetank.budget.CiSpec's tolerance). Fails when WORSE_TOL in
+    finetank/budget.py is 1e-2 (past passes) or 1e-4 (inside fails)."""
     v = budget.ci_verdict(_listed(tmp_path, 61.0), _plan_file(tmp_path, seconds=seconds))
     assert v["ok"] is ok and bool(v["worse"]) is (not ok), budget.ci_report(v)
 
 
 def test_a_listed_ci_row_names_the_measured_run(tmp_path):
-    """A listed row whose reason names another run fails. Fails when the `other_run` term is
-    dropped from ci_verdict's ok in finetank/budget.py."""
+    """A listed row whose reason names another run fails. Fails when `and not v["other_run"]` is
+    dropped from `v["ok"] = ...` in finetank/budget.py:ci_verdict."""
     p = _plan_file(tmp_path, seconds=3700)
     assert budget.ci_verdict(_listed(tmp_path, 61.6667), p)["ok"]
     v = budget.ci_verdict(_listed(tmp_path, 61.6667, reason="run 65abf64: over"), p)
@@ -309,7 +311,7 @@ def test_a_listed_ci_row_names_the_measured_run(tmp_path):
     (dict(what=" "), "measured.what"),
 ])
 def test_a_missing_or_garbled_measurement_is_an_error_naming_file_and_key(tmp_path, change, key):
-    """Fails when a check in finetank/budget.py:measured_run is removed, e.g. `not math.isfinite(s)`
+    """Fails when a check in finetank/budget.py:measured_run is removed, e.g. `not math.isfinite(s) or`
     (a NaN passes), `s <= 0`, the cpus comparison or the commit's pattern."""
     p = _plan_file(tmp_path, **change)
     with pytest.raises(PlanError) as e:
@@ -323,7 +325,8 @@ def test_a_missing_or_garbled_measurement_is_an_error_naming_file_and_key(tmp_pa
                                       ("minutes: sixty\ncpus: 2\nblocks: {}\n", "minutes: expected"),
                                       ("- minutes\n", "expected a mapping")])
 def test_a_release_plan_without_its_entries_is_an_error(tmp_path, text, key):
-    """Fails when release_plan or measured_run in finetank/budget.py defaults a missing entry."""
+    """Fails when finetank/budget.py:release_plan's `if k not in plan: raise` is dropped (a missing
+    minutes becomes a KeyError, not an error naming the file and key)."""
     p = tmp_path / "ci-budget.yaml"
     p.write_text(text)
     with pytest.raises(PlanError, match=key):

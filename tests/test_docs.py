@@ -37,7 +37,7 @@ LOOKS = re.compile(r"(?<![\w.-])(?<!open_pdks )(?<!sky130_fd_pr )([0-9a-f]{7,40}
 DIRTY = "uncommitted changes"
 AUTHOR = re.compile(r"\bet al\b|\bLaRocca\b|\bJurgo\b|\bNavickas\b|\bMohan\b")
 REF_FILE = re.compile(r"\.\./shared/README\.md|shared/references|[\w-]+-(?:60|5)ghz\.txt")
-BRIEF_CITE = re.compile(r"the brief, section ([A-Z][\w' -]*?)(?=[),;:.\"]|$)", re.M)
+BRIEF_CITE = re.compile(r"[Tt]he brief, section ([A-Z][\w' -]*?)(?=[),;:.\"]|$)", re.M)
 README_RUN = re.compile(rf"Latest\s+timed\s+run:\s+run\s+({SHA})\s+\(([^)]*)\):\s+`scripts/test\.sh`\s+(\d+)\s+s"
                         rf"\s+\((\d+\.\d)\s+min\)")
 
@@ -119,6 +119,12 @@ def citation_problems(t: str, papers: dict) -> list[str]:
                 out.append(f"{title[:30]}...: section {n} holds no eq. {num}")
             if kind == "table" and not re.search(rf"(?im)^table {re.escape(num)} {re.escape(what or '')}", body):
                 out.append(f"{title[:30]}...: section {n} holds no table {num} ({what})")
+    # a further section of a paper cited after its title ("its section 2.5 (Frequency divider)"):
+    # a heading the papers have must carry its own number
+    heads = {norm(h): n for paper in papers.values() for n, (h, _) in sections(paper).items()}
+    for n, head in re.findall(r"section ([\w.]+) \(([^)]+)\)", flat):
+        if head in heads and heads[head] != n.upper():
+            out.append(f"section {n} ({head}): the papers number that heading {heads[head]}")
     return out
 
 
@@ -189,7 +195,8 @@ def test_the_brief_is_cited_by_a_section_it_has():
 
 # ---------------------------------------------------------------- each check on planted text
 def test_a_dirty_header_is_found():
-    """Fails when dirty_lines misses the phrase finetank/datasheet.py writes for a dirty tree."""
+    """Fails when finetank/datasheet.py:DIRTY no longer says 'uncommitted changes' (dirty_lines would
+    miss the phrase a dirty tree's header carries)."""
     t = "# x\n\nfrom build/dco/ of run abcd66e (...; generated at abcd66e" + datasheet.DIRTY + ")\n"
     assert dirty_lines(t) == [3] and dirty_lines("clean\n") == []
 
@@ -203,13 +210,15 @@ def test_a_dirty_header_is_found():
     ("1783 s, 29.7 min, 2026-12-17, 0.16 s", []),
 ])
 def test_a_commit_that_does_not_exist_is_found(planted, missing):
-    """Fails when RUN or LOOKS in tests/test_docs.py stops matching a named commit."""
+    """Fails when LOOKS in tests/test_docs.py stops matching a 7-digit commit (`{7,40}` made
+    `{8,40}`), or RUN is dropped from named_commits (a commit of letters only goes unchecked)."""
     known = git("rev-list", "--all").split()
     assert missing_commits(planted, known) == missing
 
 
 def test_a_planted_readme_line_that_disagrees_is_found():
-    """One term wrong at a time: commit, seconds, minutes, CPUs, a second line, no line."""
+    """One term wrong at a time: commit, seconds, minutes, CPUs, a second line, no line. Fails when
+    readme_run_problems drops its CPU check (`if f"{cpus}-CPU" not in what`)."""
     m = {"commit": "abcd66e", "seconds": 1783}
     good = "Latest timed run: run abcd66e (2-CPU CI rehearsal, green): `scripts/test.sh` 1783 s (29.7 min)"
     assert readme_run_problems(good, m, 2) == []
@@ -231,17 +240,23 @@ PLANTED_PAPERS = {"A Paper": "I. INTRODUCTION\ntext\nII. DESIGN\n$$x = y \\quad 
     ('"A Paper", section I (Introduction), eq. 5', False),      # eq. 5 is in section II
     ('"A Paper", section II (Design), Table I (Comparison with prior arts)', False),
     ('"A Paper", eq. 5', False),                                # no section
+    ('"A Paper", section II (Design); its section III (Conclusion)', True),
+    ('"A Paper", section II (Design); its section IV (Conclusion)', False),     # heading of section III
     ('Smith et al., eq. 5', False), ('(Jurgo & Navickas)', False), ('LaRocca et al. table', False),
     ('indexed in `../shared/README.md`', False), ('../shared/references/larocca-dicad-dco-60ghz.txt', False),
 ])
 def test_a_planted_citation_is_judged(t, ok):
     """Fails when citation_problems accepts a citation without a section, with a section, eq. or
-    table the paper does not have, or by authors or file name."""
+    table the paper does not have, a heading under another section's number, or by authors or file
+    name (e.g. its `kind == "eq."` check dropped)."""
     assert (citation_problems(t, PLANTED_PAPERS) == []) is ok, citation_problems(t, PLANTED_PAPERS)
 
 
 def test_a_planted_brief_citation_is_judged():
+    """Fails when brief_problems accepts a heading no paragraph opens with (`p.startswith(h.strip())`
+    replaced by `True`)."""
     brief = "Intro line.\n\nInvariants, from the table:\n- a\n\nNext release. More.\n\nCI must run this.\n"
     assert brief_problems("(the brief, section Invariants; the brief, section CI)", brief) == []
     assert brief_problems("(the brief, section Next release)", brief) == []
     assert brief_problems("(the brief, section Budget)", brief) == ["the brief has no section 'Budget'"]
+    assert brief_problems("The brief, section Budget: x", brief) == ["the brief has no section 'Budget'"]

@@ -80,14 +80,19 @@ def test_header_of_a_dirty_or_unrecorded_run_says_so():
     assert "uncommitted changes" in t
 
 
-def test_commit_is_read_from_git_and_a_failing_git_is_an_error(monkeypatch):
-    """HEAD's commit, never an empty string. Fails when finetank/datasheet.py:_git returns the
-    output of a failing git instead of raising."""
+def test_commit_is_read_from_git_and_a_failing_git_is_an_error(monkeypatch, tmp_path):
+    """HEAD's commit, never an empty string: outside a repository git fails (exit 128), and without
+    git on the PATH it cannot run; both are errors. Fails when `if r.returncode: raise ...` in
+    finetank/datasheet.py:_git is dropped (an empty commit would be written)."""
     import re
-    assert re.fullmatch(r"[0-9a-f]{7,40}( \(with uncommitted changes\))?", datasheet.commit())
-    monkeypatch.setattr(datasheet.block_mod, "ROOT", datasheet.block_mod.ROOT.parent.parent / "no-such-folder")
     import pytest
-    with pytest.raises(RuntimeError, match="git"):
+    assert re.fullmatch(r"[0-9a-f]{7,40}( \(with uncommitted changes\))?", datasheet.commit())
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    monkeypatch.setattr(datasheet.block_mod, "ROOT", tmp_path)
+    with pytest.raises(RuntimeError, match="exit 128"):
+        datasheet.commit()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="cannot be read"):
         datasheet.commit()
 
 
