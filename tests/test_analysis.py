@@ -44,12 +44,29 @@ def test_admittance_of_capacitor():
 
 
 def test_captable_decodes_and_adds():
-    rows = [dict(coarse=0, fine=0, C=400e-15)]
-    rows += [dict(coarse=2 ** i, fine=0, C=400e-15 + 9e-15 * 2 ** i) for i in range(5)]
-    rows += [dict(coarse=0, fine=2 ** j, C=400e-15 + 0.9e-15 * 2 ** j) for j in range(4)]
+    rows = [dict(coarse=0, fine=0, C=400e-15, G=-2e-3)]
+    rows += [dict(coarse=2 ** i, fine=0, C=400e-15 + 9e-15 * 2 ** i, G=-2e-3 + 1e-5 * 2 ** i) for i in range(5)]
+    rows += [dict(coarse=0, fine=2 ** j, C=400e-15 + 0.9e-15 * 2 ** j, G=-2e-3) for j in range(4)]
     t = behav.CapTable.from_drive(rows)
     assert t.c(31, 15) == pytest.approx(400e-15 + 9e-15 * 31 + 0.9e-15 * 15)
     assert t.c(5, 0) == pytest.approx(400e-15 + 9e-15 * 5)
+    assert t.dg_coarse[2] == pytest.approx(4e-5)
+
+
+def test_captable_needs_every_key():
+    """A drive row without G, or a stored table without one key (each in turn, the rest present),
+    is an error naming it: never the dataclass's default amplitude (0.6 V) or temperature (27 C).
+    Fails when from_dict goes back to `if k in d` or from_drive to r.get("G", 0.0)."""
+    rows = [dict(coarse=0, fine=0, C=400e-15, G=-2e-3), dict(coarse=1, fine=0, C=409e-15),
+            dict(coarse=0, fine=1, C=401e-15, G=-2e-3)]
+    with pytest.raises(KeyError, match="without G.*word.*1,0"):
+        behav.CapTable.from_drive(rows)
+    rows[1]["G"] = -2e-3
+    d = behav.CapTable.from_drive(rows, corner="ss", temp=125.0, amp=0.5).as_dict()
+    assert behav.CapTable.from_dict(d).amp == 0.5
+    for k in d:
+        with pytest.raises(KeyError, match=f"cap_table without {k}"):
+            behav.CapTable.from_dict({x: v for x, v in d.items() if x != k})
 
 
 def test_model_frequency_is_lc():

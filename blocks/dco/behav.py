@@ -56,7 +56,10 @@ class CapTable:
         base = by[(0, 0)]
         nc = sum(1 for (a, b) in by if b == 0 and a and a & (a - 1) == 0)
         nf = sum(1 for (a, b) in by if a == 0 and b and b & (b - 1) == 0)
-        g = {(r["coarse"], r["fine"]): r.get("G", 0.0) for r in rows}
+        lack = [f"{r['coarse']},{r['fine']}" for r in rows if "G" not in r]
+        if lack:
+            raise KeyError(f"drive rows without G (Re Y) at word(s) {', '.join(lack)}")
+        g = {(r["coarse"], r["fine"]): r["G"] for r in rows}
         return cls(base, [by[(2 ** i, 0)] - base for i in range(nc)],
                    [by[(0, 2 ** j)] - base for j in range(nf)],
                    dg_coarse=[g[(2 ** i, 0)] - g[(0, 0)] for i in range(nc)],
@@ -70,9 +73,14 @@ class CapTable:
 
     @classmethod
     def from_dict(cls, d: dict) -> "CapTable":
+        """The table as_dict wrote; every key is required (a table without its amplitude or
+        temperature is an error naming the key, never the dataclass's default)."""
         keys = ("c_base", "d_coarse", "d_fine", "corner", "temp", "view", "amp", "amps", "c_base_a",
                 "g_base_a", "dg_coarse", "dg_fine")
-        return cls(**{k: d[k] for k in keys if k in d})
+        lack = [k for k in keys if k not in d]
+        if lack:
+            raise KeyError(f"cap_table without {', '.join(lack)}")
+        return cls(**{k: d[k] for k in keys})
 
 
 def _interp(x: float, xs: list, ys: list) -> float:
