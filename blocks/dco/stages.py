@@ -50,10 +50,11 @@ def _mc30_cost(blk) -> list:
 
 
 def _veriloga_cost(blk) -> list:
-    """Per agreement point (every check point, both views): the stepped words and the noise run; the
-    pushing runs at the point that has the pushing bench."""
+    """Per agreement point (every check point of every view of the spec, as veriloga.agreement
+    runs them): the stepped words and the noise run; the pushing runs at the point that has the
+    pushing bench."""
     out = []
-    for view in ("schematic", "extracted"):
+    for _view in blk.spec.views:
         for _ in blk.spec.check_points:
             out += [Deck("veriloga", len(veriloga.c.CORNER_WORDS) * veriloga.HOLD * 1e9, 1),
                     Deck("veriloga", veriloga.NCYC_NOISE / veriloga.F_GUESS * 1e9, 1)]
