@@ -4,7 +4,10 @@ The brief, section CI: CI "ends within 60 minutes". The release plan (`ci-budget
 block a share on 2 CPUs: DCO 20 min, divider 8, output path 6, frequency detector 6, second DCO 12,
 system bench 6 (58 min; the unit tests, the list and the tool-marked tests take the rest). A built
 block keeps its share in its spec as budgets that are counted, never timed: simulated transient ns
-per view and ngspice runs (the figures whose bench is `ci_plan`).
+per view and ngspice runs (the figures whose bench is `ci_plan`). The whole CI's time is held too:
+`ci-budget.yaml`'s `measured` entry (the latest timed run, the README's "Latest timed run") is the
+row project / ci_minutes of `finetank/budget.py`, which fails over 60 minutes and must then be on the
+not-yet-met list.
 
 ## How the plan is counted and held
 - Each bench declares what it runs at a point (`COST` in `blocks/dco/jobs.py`: decks of (view,
