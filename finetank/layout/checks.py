@@ -8,76 +8,139 @@ from pathlib import Path
 from finetank import tech
 
 
+TOTAL_LINE = re.compile(r"TOTAL (-?\d+)")
+RULE_LINE = re.compile(r"(-?\d+)\t([^\t]+)\t.*")
+
+
+def _drc_fail(path: Path, rules: dict, why: str) -> dict:
+    return {"total": None, "rules": rules, "error": f"{path}{why}"}
+
+
 def parse_magic_drc(path: Path) -> dict:
-    """File written by the flow: 'TOTAL n' then 'count<TAB>message' lines. A missing report, or one
-    without its TOTAL line, has no count (None) and an error that names the file: never a number."""
+    """File written by the flow (magic_script): one 'TOTAL n' line (Magic's `drc list count total`)
+    and one 'count<TAB>message<TAB>box' line per rule (`drc listall why`). Every line is one of
+    these, with whole counts >= 0, TOTAL exactly once. TOTAL counts error areas, a rule line its
+    boxes, so they need not be equal; but TOTAL 0 with a rule line of count > 0, or TOTAL > 0
+    without one, is a report that contradicts itself. A missing report, an unread line or such a
+    contradiction has no count (None) and an error that names the file (and the line): never a number."""
     path = Path(path)
     if not path.exists():
         return {"total": None, "rules": {}, "error": f"{path} missing"}
     total, rules = None, {}
-    for line in path.read_text().splitlines():
-        if line.startswith("TOTAL"):
-            total = int(line.split()[1])
-        elif "\t" in line:
-            n, msg = line.split("\t")[:2]
-            rules[msg] = rules.get(msg, 0) + int(n)
+    for no, line in enumerate(path.read_text().splitlines(), 1):
+        t, r = TOTAL_LINE.fullmatch(line), RULE_LINE.fullmatch(line)
+        if t and total is not None:
+            return _drc_fail(path, rules, f":{no}: a second TOTAL line ({line!r})")
+        n = int((t or r).group(1)) if (t or r) else None
+        if n is None or n < 0:
+            return _drc_fail(path, rules, f":{no}: not 'TOTAL n' nor 'count<TAB>message<TAB>box' ({line!r})")
+        if t:
+            total = n
+        else:
+            rules[r.group(2)] = rules.get(r.group(2), 0) + n
     if total is None:
-        return {"total": None, "rules": rules, "error": f"{path}: no TOTAL line"}
+        return _drc_fail(path, rules, ": no TOTAL line")
+    flagged = sum(rules.values())
+    if (total == 0) != (flagged == 0):
+        return _drc_fail(path, rules, f": TOTAL {total} but the rule lines count {flagged}")
     return {"total": total, "rules": rules}
 
 
+def _lyrdb_fail(path: Path, why: str) -> dict:
+    return {"total": None, "categories": {}, "error": f"{path}: {why}"}
+
+
 def count_lyrdb(path: Path) -> dict:
-    """Count <item> per <category> in a KLayout report database; a missing or unreadable report has
-    no count (None) and an error that names the file."""
+    """Count <item> per <category> in a KLayout report database (root <report-database>, exactly
+    one <items> section, each of its children an <item> naming its <category>). A missing,
+    truncated or unreadable report, another root, no <items> section or an item without its
+    category has no count (None) and an error that names the file and what is wrong."""
     path = Path(path)
     if not path.exists():
         return {"total": None, "categories": {}, "error": f"{path} missing"}
     try:
         root = ET.parse(path).getroot()
     except ET.ParseError as e:
-        return {"total": None, "categories": {}, "error": f"{path}: unreadable ({e})"}
+        return _lyrdb_fail(path, f"unreadable ({e})")
+    if root.tag != "report-database":
+        return _lyrdb_fail(path, f"root <{root.tag}> is not <report-database>")
+    sections = root.findall("items")
+    if len(sections) != 1:
+        return _lyrdb_fail(path, f"{len(sections)} <items> sections (one expected)")
     cats = {}
-    items = root.find("items")
-    for it in (items if items is not None else []):
-        c = (it.findtext("category") or "?").strip().strip("'")
+    for k, it in enumerate(sections[0], 1):
+        c = (it.findtext("category") or "").strip().strip("'") if it.tag == "item" else ""
+        if not c:
+            return _lyrdb_fail(path, f"<items> entry {k} (<{it.tag}>) without a <category>")
         cats[c] = cats.get(c, 0) + 1
     return {"total": sum(cats.values()), "categories": cats}
 
 
-def parse_netgen(text: str) -> dict:
-    """Pass only on 'Circuits match uniquely' in the final result, no property errors,
-    and no pin mismatch."""
+SUMMARY_LINE = {what: re.compile(rf"Number of {what}:\s*(\d+)\b[^|]*\|\s*Number of {what}:\s*(\d+)\b.*")
+                for what in ("devices", "nets")}
+
+
+def netgen_counts(text: str, name: str) -> tuple[dict, list]:
+    """netgen's circuit summaries: {'devices': [(c1, c2), ...], 'nets': [...]} and the lines that
+    name a count but cannot be read (as '<name>:<line>: ...')."""
+    counts, bad = {"devices": [], "nets": []}, []
+    for no, line in enumerate(text.splitlines(), 1):
+        for what, rx in SUMMARY_LINE.items():
+            if f"Number of {what}:" in line:
+                m = rx.fullmatch(line.strip())
+                if m:
+                    counts[what].append((m.group(1), m.group(2)))
+                else:
+                    bad.append(f"{name}:{no}: unread count line {line.strip()!r}")
+    return counts, bad
+
+
+def parse_netgen(text: str, name: str = "netgen report") -> dict:
+    """Pass only on 'Circuits match uniquely' in the final result, no property errors, no pin
+    mismatch, and the last circuit summary (the top cell's) read with equal device and net counts
+    in the two circuits. A report without a final result, without that summary, or with a count
+    line that cannot be read is no verdict (kind 'no result'); name (the file) is in its detail."""
     finals = re.findall(r"Final result:\s*(.+)", text)
-    final = finals[-1].strip() if finals else "no final result"
+    final = finals[-1].strip() if finals else f"no final result in {name}"
     prop = "property error" in text.lower() or "with property errors" in text
     pins_bad = "failed pin matching" in text or "Pin mismatch" in text
-    ok = final.startswith("Circuits match uniquely") and not prop and not pins_bad
-    detail = final + ("; property errors" if prop else "") + ("; pin mismatch" if pins_bad else "")
-    devs = re.findall(r"Number of devices:\s*(\d+).*?\|\s*Number of devices:\s*(\d+)", text)
-    nets = re.findall(r"Number of nets:\s*(\d+).*?\|\s*Number of nets:\s*(\d+)", text)
-    # what kind of failure it is (a planted fault names the kind it must produce). netgen's last
-    # "Final result" is often the pin matching that follows a topology mismatch: read them all.
-    allf = " ".join(finals) + (" do not match" if "Netlists do not match" in text else "")
+    counts, unread = netgen_counts(text, name)
+    devs, nets = counts["devices"], counts["nets"]
     dev_bad = bool(devs) and devs[-1][0] != devs[-1][1]
     net_bad = (bool(nets) and nets[-1][0] != nets[-1][1]) or "NET mismatches" in text
+    no_summary = [w for w in ("devices", "nets") if not counts[w]]
+    ok = (final.startswith("Circuits match uniquely") and not prop and not pins_bad and not unread
+          and not no_summary and not dev_bad and not net_bad)
+    detail = final + ("; property errors" if prop else "") + ("; pin mismatch" if pins_bad else "")
+    detail += "".join(f"; {u}" for u in unread[:3])
+    detail += f"; no 'Number of {' / '.join(no_summary)}' summary in {name}" if no_summary else ""
+    detail += f"; devices {devs[-1][0]} vs {devs[-1][1]}" if dev_bad else ""
+    detail += f"; nets {nets[-1][0]} vs {nets[-1][1]}" if nets and nets[-1][0] != nets[-1][1] else ""
+    return {"pass": ok, "detail": detail, "kind": netgen_kind(ok, finals, text, unread, dev_bad, net_bad,
+                                                               prop, pins_bad, no_summary),
+            "devices": devs[-1] if devs else None, "nets": nets[-1] if nets else None}
+
+
+def netgen_kind(ok, finals, text, unread, dev_bad, net_bad, prop, pins_bad, no_summary) -> str:
+    """What kind of LVS failure a report is (a planted fault names the kind it must produce).
+    netgen's last "Final result" is often the pin matching that follows a topology mismatch: all
+    of them are read. A report netgen did not finish, or one that cannot be read, is no verdict."""
+    allf = " ".join(finals) + (" do not match" if "Netlists do not match" in text else "")
     if ok:
-        kind = "match"
-    elif not finals:
-        kind = "no result"          # netgen did not finish: a crash is not an LVS verdict
-    elif "do not match" in allf and dev_bad:
-        kind = "device"
-    elif "do not match" in allf and net_bad:
-        kind = "net"
-    elif "do not match" in allf:
-        kind = "topology"
-    elif prop:
-        kind = "property"
-    elif pins_bad:
-        kind = "pins"
-    else:
-        kind = "other"
-    return {"pass": ok, "detail": detail, "kind": kind, "devices": devs[-1] if devs else None,
-            "nets": nets[-1] if nets else None}
+        return "match"
+    if not finals or unread:
+        return "no result"
+    if "do not match" in allf:
+        return "device" if dev_bad else "net" if net_bad else "topology"
+    if dev_bad:
+        return "device"
+    if net_bad:
+        return "net"
+    if prop:
+        return "property"
+    if pins_bad:
+        return "pins"
+    return "no result" if no_summary else "other"
 
 
 # ------------------------------------------------------------------ LVS: the interface and the finger count
@@ -230,18 +293,15 @@ def normalise_fingers(text: str, name: str = "netlist") -> tuple[str, int]:
 
 # ------------------------------------------------------------------ geometric checks (gdstk)
 def _flat_rects(gds: Path, layer: tuple, cell):
-    import gdstk
-    lib = gdstk.read_gds(str(gds))
-    c = [x for x in lib.cells if x.name == cell][0]
-    polys = c.get_polygons(layer=layer[0], datatype=layer[1])
-    return polys
+    return _cell(gds, cell).get_polygons(layer=layer[0], datatype=layer[1])
 
 
 def gds_bbox(gds: Path, cell):
-    import gdstk
-    lib = gdstk.read_gds(str(gds))
-    c = [x for x in lib.cells if x.name == cell][0]
-    (a, b), (cc, d) = c.bounding_box()
+    """(x0, y0, x1, y1) of the cell; an empty cell is a ValueError naming the file."""
+    bb = _cell(gds, cell).bounding_box()
+    if bb is None:
+        raise ValueError(f"{gds}: cell {cell!r} is empty")
+    (a, b), (cc, d) = bb
     return (a, b, cc, d)
 
 
@@ -303,11 +363,19 @@ def ring_encloses(polys, box, step=0.2) -> dict:
     return {"pass": leak == 0, "outside_cells_in_active_bbox": leak, "step_um": step}
 
 
-def _flat(gds: Path, cell: str):
+def _cell(gds: Path, cell: str):
+    """The named cell of a GDS file; a missing file or cell is a ValueError naming the file."""
     import gdstk
-    lib = gdstk.read_gds(str(gds))
-    c = [x for x in lib.cells if x.name == cell][0]
-    return c.copy("flat").flatten()
+    if not Path(gds).exists():
+        raise ValueError(f"{gds} missing")
+    found = [x for x in gdstk.read_gds(str(gds)).cells if x.name == cell]
+    if len(found) != 1:
+        raise ValueError(f"{gds}: {len(found)} cells named {cell!r} (one expected)")
+    return found[0]
+
+
+def _flat(gds: Path, cell: str):
+    return _cell(gds, cell).copy("flat").flatten()
 
 
 def _cells(p, x0: float, y0: float, step: float):
@@ -336,10 +404,12 @@ def enclosed_by_tap(tap, diff, step: float = 0.05) -> dict:
     outside; no diffusion may be reached. (Each device may have its own ring, or share one.)"""
     import numpy as np
     from scipy import ndimage
-    if not diff:
-        return {"pass": False, "reason": "no active devices"}
-    if not tap:
-        return {"pass": False, "reason": "no tap"}
+    if not diff:          # a drawing that lost its devices: one count, never a pass
+        return {"pass": False, "reason": "no active devices", "diffusions": 0, "not_enclosed": [],
+                "not_enclosed_count": 1}
+    if not tap:           # every diffusion open
+        return {"pass": False, "reason": "no tap", "diffusions": len(diff), "not_enclosed": [],
+                "not_enclosed_count": len(diff)}
     bbs = [p.bounding_box() for p in tap + diff]
     x0, y0 = min(b[0][0] for b in bbs) - 2 * step, min(b[0][1] for b in bbs) - 2 * step
     x1, y1 = max(b[1][0] for b in bbs) + 2 * step, max(b[1][1] for b in bbs) + 2 * step
@@ -374,7 +444,7 @@ def guard_ring_check(gds: Path, cell: str) -> dict:
     diff = flat.get_polygons(layer=tech.gds("diff")[0], datatype=tech.gds("diff")[1])
     tap = flat.get_polygons(layer=tech.gds("tap")[0], datatype=tech.gds("tap")[1])
     r = enclosed_by_tap(tap, diff)
-    r["count"] = r.get("not_enclosed_count", len(diff) or 1)
+    r["count"] = r["not_enclosed_count"]
     return r
 
 
