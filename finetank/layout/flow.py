@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -91,7 +92,8 @@ def rc_extract(blk, sizing: dict, out: Path, port_order=None, **draw_kw) -> Path
     """Draw the block's resistance view into out/rc, extract R and C; returns the flat RC netlist.
     port_order: the .subckt port order (Canvas.tcl)."""
     d = out / "rc"
-    d.mkdir(parents=True, exist_ok=True)
+    remove_outputs(out, "rc")
+    d.mkdir(parents=True)
     dr = blk.hook("layout")(blk, sizing, d, rc_view=True, **draw_kw)
     cell = dr.cell
     (d / "rc.tcl").write_text(rc_script(dr.canvas, cell, port_order))
@@ -107,16 +109,53 @@ def run(cmd, cwd, timeout=300, env=None):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
 
 
+# what each stage of main_flow writes in its folder ({cell}: the top cell); each is deleted before
+# its stage runs, so that no output of an earlier run is read as this run's
+OUTPUTS = {
+    "flow": ["summary.json", "notes.json", "layout_check.json", "drc_magic.json", "drc_klayout.json"],
+    "magic": ["{cell}.tcl", "{cell}_ref.spice", "{cell}.gds", "{cell}.lef", "{cell}_lvs.spice",
+              "{cell}_pex.spice", "drc_magic.txt", "magic.log", "ext", "*.mag"],
+    "rc": ["rc"],
+    "klayout": ["drc_klayout.lyrdb", "density.lyrdb"],
+    "lvs": ["lvs.out", "lvs.json", "lvs_setup.tcl", "{cell}_lvs_nf.spice", "{cell}_ref_nf.spice"],
+    "png": ["{cell}.png"],
+}
+
+
+def remove_outputs(out: Path, stage: str, cell: str = "") -> list[str]:
+    """Delete what `stage` (a key of OUTPUTS) writes in out (files, folders, glob patterns);
+    returns the names deleted."""
+    gone = []
+    for pat in OUTPUTS[stage]:
+        for p in sorted(Path(out).glob(pat.format(cell=cell))):
+            shutil.rmtree(p) if p.is_dir() else p.unlink()
+            gone.append(p.name)
+    return gone
+
+
+def tool_error(tool: str, r, log: Path | None = None) -> str | None:
+    """A non-zero exit of a tool as the error the summary records (None: exit 0)."""
+    if r.returncode == 0:
+        return None
+    return f"{tool} exit {r.returncode}" + (f"; see {log}" if log else f": {(r.stdout + r.stderr)[-300:]}")
+
+
 def klayout_drc(out: Path, cell) -> dict:
+    """The kit's KLayout deck on out/<cell>.gds -> out/drc_klayout.lyrdb, counted. A non-zero exit
+    of KLayout is no count (None), whatever the report holds: the error names it. The density
+    report (report only, no verdict) beside it."""
     deck = tech.pdk_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
     rep = out / "drc_klayout.lyrdb"
-    if rep.exists():
-        rep.unlink()
+    remove_outputs(out, "klayout")
     r = run(["klayout", "-b", "-r", str(deck), "-rd", f"input={out / (cell + '.gds')}",
              "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
              "-rd", "floating_met=1", "-rd", f"top_cell={cell}", "-rd", "thr=2"], out, timeout=600)
     res = checks.count_lyrdb(rep)
-    if res["total"] is None:
+    err = tool_error("klayout", r)
+    if err:
+        res = {"total": None, "categories": res["categories"],
+               "error": f"{rep}: not counted, {err}" + (f" ({res['error']})" if "error" in res else "")}
+    elif res["total"] is None:
         res["error"] += f" (klayout exit {r.returncode}: {r.stderr[-500:]})"
     dens = tech.pdk_dir() / "libs.tech/klayout/drc/met_min_ca_density.lydrc"
     drep = out / "density.lyrdb"
@@ -173,7 +212,11 @@ def run_netgen(out: Path, cell: str, layout: Path, ref: Path) -> dict:
         rep.unlink()                  # never judge a report left by an earlier run
     r = run([tools.exe("netgen"), "-batch", "lvs", f"{layout.name} {cell}", f"{ref.name} {cell}",
              str(setup), rep.name, "-json"], out, timeout=300)
-    return checks.parse_netgen(rep.read_text() if rep.exists() else r.stdout + r.stderr)
+    if not rep.exists():              # what netgen printed is not its report: no verdict
+        ng = checks.parse_netgen("", str(rep))
+        ng["detail"] += f" ({rep} missing; netgen exit {r.returncode}: {(r.stdout + r.stderr)[-300:]})"
+        return ng
+    return checks.parse_netgen(rep.read_text(), str(rep))
 
 
 def netgen_lvs(out: Path, cell: str, pins: list) -> dict:
@@ -203,19 +246,70 @@ def lvs_stage(blk, out: Path, cell: str) -> dict:
 def lvs_summary(lvs: dict) -> dict:
     """The summary's LVS entries: the verdict (lvs_pass, lvs_kind, lvs_detail), netgen's own and the
     port check's."""
-    return {"lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs.get("kind"),
+    return {"lvs_pass": lvs["pass"], "lvs_detail": lvs["detail"], "lvs_kind": lvs["kind"],
             "lvs_netgen": lvs["netgen"], "lvs_ports": {k: lvs["ports"][k] for k in ("pass", "detail")}}
+
+
+def drc_stage(out: Path, cell: str, drc: bool, magic_err: str | None) -> tuple[dict, dict]:
+    """Magic's DRC report (written by the Magic run) and KLayout's deck on the GDS -> drc_*.json.
+    Not run (drc=False), or Magic exited non-zero: no count in either tool (None), the error says why."""
+    if not drc:                      # not run: no number, never a pass
+        return ({"total": None, "rules": {}, "error": "DRC not run"},
+                {"total": None, "categories": {}, "error": "DRC not run"})
+    if magic_err:
+        drc_m = {"total": None, "rules": {}, "error": f"{out / 'drc_magic.txt'} not read: {magic_err}"}
+        drc_k = {"total": None, "categories": {}, "error": f"{out / 'drc_klayout.lyrdb'} not made: {magic_err}"}
+    else:
+        drc_m, drc_k = checks.parse_magic_drc(out / "drc_magic.txt"), klayout_drc(out, cell)
+    (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
+    (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
+    return drc_m, drc_k
+
+
+def lvs_after_magic(blk, out: Path, cell: str, magic_err: str | None) -> dict:
+    """The LVS stage (lvs_stage) when Magic exited 0; else no verdict (kind 'no result'): the
+    extraction of a failed run is not judged (the port check still runs) -> out/lvs.json."""
+    if not magic_err:
+        return lvs_stage(blk, out, cell)
+    ng = checks.parse_netgen("", str(out / "lvs.out"))
+    ng["detail"] += f" (netgen not run: {magic_err})"
+    ports = checks.port_check({"reference": out / f"{cell}_ref.spice", "extracted": out / f"{cell}_lvs.spice"},
+                              cell, blk.spec.pin_names())
+    lvs = checks.lvs_verdict(ng, ports)
+    (out / "lvs.json").write_text(json.dumps(lvs, indent=1))
+    return lvs
+
+
+def gds_stage(blk, out: Path, cell: str, notes: dict, magic_err: str | None, errors: dict) -> tuple[dict, dict]:
+    """The block's geometric checks and the bounding box on out/<cell>.gds -> layout_check.json.
+    Magic exited non-zero or wrote no GDS: neither is judged (no checks, NaN sides) and errors['gds']
+    says why."""
+    gds = out / f"{cell}.gds"
+    why = magic_err or (None if gds.exists() else f"{gds} missing")
+    if why:
+        errors["gds"] = f"geometric checks and area not judged: {why}"
+        lc, bb = {}, (0.0, 0.0, float("nan"), float("nan"))
+    else:
+        lc = blk.hook("layout_checks")(blk, gds, notes) if blk.has("layout_checks") else {}
+        bb = checks.gds_bbox(gds, cell)
+    (out / "layout_check.json").write_text(json.dumps(lc, indent=1))
+    area = {"width_um": round(bb[2] - bb[0], 3), "height_um": round(bb[3] - bb[1], 3)}
+    area["area_um2"] = round(area["width_um"] * area["height_um"], 1)
+    return lc, area
 
 
 def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc: bool = True,
               **draw_kw) -> dict:
     """draw_kw go to the block's generator (e.g. guard_ring=False for a check's own test); rc=False
     skips the resistance view (a run that needs DRC, LVS and the C-only extraction alone).
-    The extraction's ports are written in the spec's pin order, and LVS holds both netlists to it."""
+    The extraction's ports are written in the spec's pin order, and LVS holds both netlists to it.
+    Every output of an earlier run is deleted before the stage that writes it; a non-zero exit of
+    Magic is recorded (summary['errors']['magic']) and nothing it made is judged."""
     import yaml
     t0 = time.time()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    remove_outputs(out, "flow")
     sizing = yaml.safe_load(Path(sizing_path).read_text())
 
     def step(msg):
@@ -225,11 +319,15 @@ def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc
     step(f"draw {blk.name} (sizing {sizing_path}" + "".join(f", {k}={v}" for k, v in draw_kw.items()) + ")")
     dr = blk.hook("layout")(blk, sizing, out, **draw_kw)
     cell = dr.cell
+    for stage in ("magic", "rc", "klayout", "lvs", "png"):     # rc: also when this run makes none
+        remove_outputs(out, stage, cell)
     (out / f"{cell}.tcl").write_text(magic_script(dr.canvas, cell, drc, pins))
     (out / f"{cell}_ref.spice").write_text(dr.netlist)
     step("magic: draw, extract, gds, lef, drc(full)")
     r = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), f"{cell}.tcl"], out, timeout=600)
     (out / "magic.log").write_text(r.stdout + r.stderr)
+    magic_err = tool_error("magic", r, out / "magic.log")
+    errors = {"magic": magic_err} if magic_err else {}
     rc_net, rc_err = None, None
     if rc and getattr(blk.mod, "RC_VIEW", False):
         step("magic: resistance view, flat R+C extraction")
@@ -238,32 +336,20 @@ def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc
         except RuntimeError as e:      # recorded in the summary; the extraction stage fails without it
             rc_err = str(e)
             step(f"resistance view NOT extracted: {e}")
-    if drc:
-        drc_m = checks.parse_magic_drc(out / "drc_magic.txt")
-        (out / "drc_magic.json").write_text(json.dumps(drc_m, indent=1))
-        step(f"magic DRC total {drc_m['total']}")
-        drc_k = klayout_drc(out, cell)
-        (out / "drc_klayout.json").write_text(json.dumps(drc_k, indent=1))
-        step(f"klayout DRC total {drc_k['total']}")
-    else:                            # not run (drc=False): no number, never a pass
-        drc_m = {"total": None, "rules": {}, "error": "DRC not run"}
-        drc_k = {"total": None, "categories": {}, "error": "DRC not run"}
-    lvs = lvs_stage(blk, out, cell)
+    drc_m, drc_k = drc_stage(out, cell, drc, magic_err)
+    step(f"magic DRC total {drc_m['total']}; klayout DRC total {drc_k['total']}")
+    lvs = lvs_after_magic(blk, out, cell, magic_err)
     step(f"LVS pass={lvs['pass']} kind={lvs['kind']} ({lvs['detail']})")
     notes = {**dr.canvas.notes, **dr.notes}
     (out / "notes.json").write_text(json.dumps(notes, indent=1, default=list))
-    gds = out / f"{cell}.gds"
-    lc = blk.hook("layout_checks")(blk, gds, notes) if blk.has("layout_checks") else {}
-    (out / "layout_check.json").write_text(json.dumps(lc, indent=1))
+    lc, area = gds_stage(blk, out, cell, notes, magic_err, errors)
     step("layout checks " + ", ".join(f"{k}={v['pass']}" for k, v in lc.items()))
-    bb = checks.gds_bbox(gds, cell) if gds.exists() else (0, 0, float("nan"), float("nan"))
-    area = {"width_um": round(bb[2] - bb[0], 3), "height_um": round(bb[3] - bb[1], 3)}
-    area["area_um2"] = round(area["width_um"] * area["height_um"], 1)
     png = render_png(out, cell)
     step(f"area {area['width_um']} x {area['height_um']} um; png {png}")
-    summary = {"block": blk.name, "cell": cell, "drc_magic": drc_m["total"], "drc_magic_rules": drc_m["rules"],
-               "drc_klayout": drc_k["total"], "drc_klayout_rules": drc_k.get("categories", {}),
-               "drc_errors": {k: d["error"] for k, d in (("magic", drc_m), ("klayout", drc_k)) if d.get("error")},
+    summary = {"block": blk.name, "cell": cell, "errors": errors,
+               "drc_magic": drc_m["total"], "drc_magic_rules": drc_m["rules"],
+               "drc_klayout": drc_k["total"], "drc_klayout_rules": drc_k["categories"],
+               "drc_errors": {k: d["error"] for k, d in (("magic", drc_m), ("klayout", drc_k)) if "error" in d},
                "lvs_report": str(out / "lvs.out"),
                "density_report_only": drc_k.get("density_report_only"),
                **lvs_summary(lvs),
@@ -278,9 +364,10 @@ def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc
 
 
 def clean(summary: dict) -> bool:
-    """Zero DRC in both tools, an LVS match, and every geometric check present."""
-    return (summary["drc_magic"] == 0 and summary["drc_klayout"] == 0 and summary["lvs_pass"]
-            and all(summary["checks"].values()) and summary["rc_error"] is None)
+    """Zero DRC in both tools, an LVS match, every geometric check present, and no stage error
+    (a tool that exited non-zero, a GDS not judged)."""
+    return (summary["drc_magic"] == 0 and summary["drc_klayout"] == 0 and summary["lvs_pass"] is True
+            and all(summary["checks"].values()) and summary["rc_error"] is None and not summary["errors"])
 
 
 def render_png(out: Path, cell: str):
