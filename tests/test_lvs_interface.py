@@ -77,6 +77,17 @@ def test_extra_or_missing_port_fails(tmp_path, head, diff):
     assert not r["pass"] and r["problems"] == [f"extracted dco_lvs.spice: {diff}"]
 
 
+@pytest.mark.parametrize("i", range(1, len(PINS) + 1))
+def test_one_port_of_six_wrong(tmp_path, i):
+    """The extraction's i-th port wrong (named 'x'), the five others in the spec's place: fails
+    naming that port only (issue 32). Fails when port_diffs compares all ports but the last
+    (zip(got[:-1], want[:-1]))."""
+    ports = PINS[:i - 1] + ["x"] + PINS[i:]
+    r = checks.port_check(_pair(tmp_path, ext_head=".subckt dco " + " ".join(ports)), "dco", PINS)
+    assert not r["pass"] and r["kind"] == "ports"
+    assert r["problems"] == [f"extracted dco_lvs.spice: port {i} is x (spec: {PINS[i - 1]})"]
+
+
 def test_lvs_verdict_kinds():
     ok = {"pass": True, "kind": "match", "detail": "Circuits match uniquely."}
     bad = {"pass": False, "kind": "net", "detail": "Netlists do not match."}
