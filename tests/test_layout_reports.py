@@ -101,14 +101,14 @@ def test_lyrdb_one_item_among_empty_categories():
     """A real report of the mim_spacing_edge fault (its 241 categories cut to 8): one item of
     capm.2a, every other category empty, is 1; the design's clean report is 0. Fails when
     count_lyrdb reads the <categories> section in place of <items>."""
-    assert checks.count_lyrdb(FIX / "drc_klayout_one_item.lyrdb") == {"total": 1, "categories": {"capm.2a": 1}}
-    assert checks.count_lyrdb(FIX / "drc_klayout_clean.lyrdb") == {"total": 0, "categories": {}}
+    assert checks.count_lyrdb(FIX / "drc_klayout_one_item.lyrdb.xml") == {"total": 1, "categories": {"capm.2a": 1}}
+    assert checks.count_lyrdb(FIX / "drc_klayout_clean.lyrdb.xml") == {"total": 0, "categories": {}}
 
 
 def test_lyrdb_without_items_section_is_an_error(tmp_path):
     """A report without its <items> section (or with two) is no count, not 0. Fails when count_lyrdb
     reads a missing <items> as empty (the code before issue 32)."""
-    text = (FIX / "drc_klayout_clean.lyrdb").read_text()
+    text = (FIX / "drc_klayout_clean.lyrdb.xml").read_text()
     start, end = text.index(" <items>"), text.index("</items>") + len("</items>")
     for body, n in ((text[:start] + text[end:], 0), (text[:end] + text[start:end] + text[end:], 2)):
         p = _write(tmp_path / "drc_klayout.lyrdb", body)
@@ -126,7 +126,7 @@ def test_lyrdb_wrong_root_or_item_is_an_error(tmp_path, old, new, why):
     """Another root, an item without its category, a stranger in <items>: no count, the error names
     the file and what is wrong. Fails when count_lyrdb counts an item without a category as '?'
     (the code before issue 32) or does not look at the root."""
-    text = (FIX / "drc_klayout_one_item.lyrdb").read_text()
+    text = (FIX / "drc_klayout_one_item.lyrdb.xml").read_text()
     body = text.replace(old, new).replace("</report-database>", "</other-database>") \
         if old == "<report-database>" else text.replace(old, new, 1)
     p = _write(tmp_path / "drc_klayout.lyrdb", body)
@@ -138,7 +138,7 @@ def test_lyrdb_wrong_root_or_item_is_an_error(tmp_path, old, new, why):
 def test_lyrdb_truncated_is_an_error(tmp_path, frac):
     """The real one-item report cut at half and just before its end: no count. Fails when count_lyrdb
     returns a count (0) for an unreadable file."""
-    text = (FIX / "drc_klayout_one_item.lyrdb").read_text()
+    text = (FIX / "drc_klayout_one_item.lyrdb.xml").read_text()
     p = _write(tmp_path / "drc_klayout.lyrdb", text[:int(len(text) * frac)])
     r = checks.count_lyrdb(p)
     assert r["total"] is None and r["error"].startswith(f"{p}: unreadable"), r
@@ -375,8 +375,8 @@ def _previous_run(d: Path) -> None:
     """A clean earlier run's outputs in the folder (and its summary)."""
     d.mkdir(parents=True, exist_ok=True)
     _good_outputs(d)
-    shutil.copy(FIX / "drc_klayout_clean.lyrdb", d / "drc_klayout.lyrdb")
-    shutil.copy(FIX / "drc_klayout_clean.lyrdb", d / "density.lyrdb")
+    shutil.copy(FIX / "drc_klayout_clean.lyrdb.xml", d / "drc_klayout.lyrdb")
+    shutil.copy(FIX / "drc_klayout_clean.lyrdb.xml", d / "density.lyrdb")
     shutil.copy(CASES / "lvs_pass.out", d / "lvs.out")
     for f in ("t.mag", "sub.mag", "t.png", "t_lvs_nf.spice"):
         (d / f).write_text("x\n")
@@ -400,7 +400,7 @@ def _fake_run(magic_exit=0, magic_writes=True, klayout_exit=0, klayout_writes=Tr
         elif cmd[0] == "klayout":
             rep = Path(next(c for c in cmd if str(c).startswith("report=")).split("=", 1)[1])
             if klayout_writes:
-                shutil.copy(FIX / "drc_klayout_clean.lyrdb", rep)
+                shutil.copy(FIX / "drc_klayout_clean.lyrdb.xml", rep)
             code = klayout_exit
         elif "netgen" in Path(cmd[0]).name:
             if netgen_writes:
