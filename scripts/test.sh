@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# The project's test command (README): fast unit tests; the not-yet-met list; then every block's
+# The project's test command (README): fast unit tests; the not-yet-met list; the whole CI's last
+# measured time against the brief's 60 minutes (finetank.budget: the project row); then every block's
 # short flow (finetank.flow ci: netlist, layout with DRC/LVS/checks, extraction, the block's own
 # stages, the benches at the spec's check points in every view, the spec check against the list,
 # the planted faults beside their controls, the datasheet); then the tool-marked tests, which read
@@ -20,6 +21,7 @@ stage() {
 }
 stage unit    $PY -m pytest -q -m "not ngspice and not magic and not klayout and not netgen"
 stage notmet  $PY -m finetank.notmet
+stage citime  $PY -m finetank.budget
 stage spec    $PY -m finetank.spec
 stage brief   $PY -m finetank.brief
 for b in $(ls blocks/*/spec.yaml | xargs -n1 dirname | xargs -n1 basename); do
