@@ -44,7 +44,9 @@ def test_signoff_report_names_commit_and_counts():
     rs = rows()
     v = notmet.judge(rs, [], "dco")
     md = signoff.report(blk, rs, v, 60.0, ["schematic", "extracted"])
-    assert md.splitlines()[2].startswith("Commit ") and "90 points" in md
+    head = md.splitlines()[2]
+    assert head.startswith("Rows of ") and "90 points" in md
+    assert head.startswith(f"Rows of {datasheet.run_text(rs, datasheet.commit())};")
     assert "## Failing points" in md and "failing 2" in md
 
 
