@@ -127,7 +127,8 @@ def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
     chunks = [(k, m, seed + k, s, pt, tol, rails(blk, pt.vdd)) for k, m in enumerate(chunk_sizes(n))]
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
-    return dict(n=n, seed=seed, corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,
+    from finetank.datasheet import commit
+    return dict(n=n, seed=seed, commit=commit(), corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,
                 stats=stats(runs), unsettled=[r["unsettled"] for r in runs if r["unsettled"]])
 
 

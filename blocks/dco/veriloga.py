@@ -417,6 +417,8 @@ def main(argv=None) -> int:
     t0 = time.time()
     res = agreement(noise=not a.no_noise)
     res["elapsed_s"] = time.time() - t0
+    from finetank.datasheet import commit
+    res["commit"] = commit()
     out = c.BUILD / "results" / "veriloga.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1))
