@@ -171,7 +171,7 @@ def test_readback_recovers_geometry_and_agrees_with_model(g, tmp_path):
     m = spiral.model(g, F0)
     res = spiral.compare(rb, m, geom=g)
     assert res["pass"], spiral.format_table(res)
-    # Greenhouse on the drawn rings vs the Mohan formula: within 10 %
+    # Greenhouse on the drawn rings vs the modified-Wheeler formula: within 10 %
     assert abs(rb["L"] - m.L_wheeler) / m.L_wheeler < 0.10
 
 

@@ -1,4 +1,5 @@
-"""Sizing loop after Jurgo & Navickas (2.1): set L from the band, take C_min from parasitics measured
+"""Sizing loop of 'Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in
+0.18 um CMOS', section 2.1 (Core of the DCO): set L from the band, take C_min from parasitics measured
 with ngspice (drive bench: pair, tail, switch off-state, fine bank, spiral model), size the unit
 capacitors from the required ratio, check f_max with every switch off, grow the coarse bank, resize
 L (here: the fixed capacitance that sets f_max; the spiral is resized only if C_min alone is too large)

@@ -12,7 +12,7 @@ Phase-noise relations (white FM, one-sided frequency-noise PSD S_f in Hz^2/Hz):
   sigma = sqrt(S_f / (2 NT)) (in Hz; divided by kfn for volts).
   Period jitter: over one period T0 = 1/f0 the phase error (in cycles) is int_0^T0 df dt with variance
   (S_f / 2) T0; the period error is that divided by f0, so sigma_T^2 = S_f / (2 f0^3), hence
-  L(Df) = f0^3 sigma_T^2 / Df^2  (Hajimiri: sigma_T^2 = c T0, L = f0^2 c / Df^2).
+  L(Df) = f0^3 sigma_T^2 / Df^2  (written with the jitter constant c = sigma_T^2 / T0: L = f0^2 c / Df^2).
 """
 from __future__ import annotations
 

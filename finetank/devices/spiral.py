@@ -35,7 +35,8 @@ GRID = 0.005
 TEMPLATES = Path(__file__).parent
 CELL = "spiral_lumped"      # the model cell's name (a netlist scanner allows its R, L, C)
 
-# Mohan et al. 1999, Table I (modified Wheeler, square) and Table II (current sheet, square)
+# "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE JSSC, Oct. 1999; not among ../shared's references),
+# Table I (modified Wheeler, square) and Table II (current sheet, square)
 WHEELER_SQUARE = (2.34, 2.75)
 CURRENT_SHEET_SQUARE = (1.27, 2.07, 0.18, 0.13)
 
@@ -80,7 +81,7 @@ class SpiralGeom:
 
     @property
     def inner(self) -> float:
-        """Inner side d_in (Mohan): d_out - 2*(n*w + (n-1)*s)."""
+        """Inner side d_in (as the modified-Wheeler expression defines it): d_out - 2*(n*w + (n-1)*s)."""
         return self.outer - 2 * (self.turns * self.width + (self.turns - 1) * self.spacing)
 
 
@@ -317,7 +318,7 @@ def geom_segments(g: SpiralGeom, split: bool = True) -> list[Seg]:
 
 # --------------------------------------------------------------------------- formulas
 def l_modified_wheeler(n: int, d_out_um: float, d_in_um: float) -> float:
-    """Mohan et al., IEEE JSSC 34(10):1419-1424, 1999, eq. (1), Table I (square):
+    """'Simple Accurate Expressions for Planar Spiral Inductances' (IEEE JSSC, Oct. 1999; not among ../shared's references), eq. (1), Table I (square):
     L = K1 * mu0 * n^2 * d_avg / (1 + K2*rho), K1=2.34, K2=2.75,
     d_avg = (d_out+d_in)/2, rho = (d_out-d_in)/(d_out+d_in).  Claimed typical error ~2-3 %."""
     k1, k2 = WHEELER_SQUARE
@@ -326,7 +327,7 @@ def l_modified_wheeler(n: int, d_out_um: float, d_in_um: float) -> float:
 
 
 def l_current_sheet(n: int, d_out_um: float, d_in_um: float) -> float:
-    """Mohan et al. 1999, eq. (3), Table II (square): current-sheet approximation
+    """The same paper, eq. (3), Table II (square): current-sheet approximation
     L = mu0 n^2 d_avg c1/2 * (ln(c2/rho) + c3*rho + c4*rho^2), c = 1.27, 2.07, 0.18, 0.13."""
     c1, c2, c3, c4 = CURRENT_SHEET_SQUARE
     davg, rho = (d_out_um + d_in_um) / 2 * 1e-6, (d_out_um - d_in_um) / (d_out_um + d_in_um)

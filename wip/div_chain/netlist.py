@@ -2,7 +2,7 @@
 and expanded flat for the layout generator. One topology for both, so the layout draws what the
 netlist says and LVS compares them.
 
-Cell (ports VDD VSS ck q): the TSPC/ETSPC divide-by-2 of Jurgo & Navickas section 2.5 (three stages,
+Cell (ports VDD VSS ck q): the TSPC/ETSPC divide-by-2 of 'Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um CMOS', section 2.5 (Frequency divider) (three stages,
 qb fed back to the data input) with a tap inverter q = not qb that clocks the next cell and a second
 inverter m = not qb (the mux tap) that drives the long route to the mux. Mux: a tree of transmission-gate 2:1 muxes (sel0 first), sel inverted by our own inverters.
 Buffer: two inverters driving the load.

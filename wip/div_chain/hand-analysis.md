@@ -3,7 +3,7 @@
 Sizes are data: `blocks/div_chain/params.yaml`. W, L in um; every device L = 0.15 um (minimum, speed).
 
 ## The cell
-The divide-by-2 cell is the three-stage single-phase-clock flip-flop of Jurgo & Navickas section 2.5
+The divide-by-2 cell is the three-stage single-phase-clock flip-flop of "Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator in 0.18 um CMOS", section 2.5 (Frequency divider)
 (TSPC/ETSPC family) with its inverted output fed back to its data input:
 
 - stage 1 (mp1 D, mp2 ck, mn1 D): p-latch, transparent while ck is low: x = not qb;
