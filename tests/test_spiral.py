@@ -211,7 +211,8 @@ def test_render_subckt():
     assert re.search(r"^\.subckt spiral_lumped P1 P2 CT SUB$", text, re.M)
     assert re.search(r"^K12 L1 L2 0\.\d+$", text, re.M)
     assert re.search(r"^\.ends spiral_lumped$", text, re.M)
-    assert ".param" not in text and "pi" not in text.replace("spiral", "")
+    cards = "\n".join(ln for ln in text.splitlines() if not ln.startswith("*"))   # comments may cite papers
+    assert ".param" not in cards and "pi" not in cards.replace("spiral", "")
     body = [ln for ln in text.splitlines() if ln and ln[0] in "LRC"]
     for ln in body:
         name, n1, n2, val, *tc = ln.split()
