@@ -137,7 +137,9 @@ def _mc_rows(b):
 
 
 def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
-    """The four rows at the file's point, each passing (so the failures below are the edits')."""
+    """The four rows at the file's point, each passing (so the failures below are the edits'), the
+    MSB row's note with its seed and mean. Fails when mc_row in blocks/dco/block.py drops the seed
+    and mean from that note."""
     rows = _mc_rows(_mc_file(tmp_path, monkeypatch)[0])
     assert set(rows) == {"coarse_monotonic", "startup", "core_current", "amplitude"}
     for r in rows.values():
@@ -201,7 +203,7 @@ def test_monte_carlo_stats_value_garbled_fails_its_row(tmp_path, monkeypatch, ba
 def test_monte_carlo_file_unreadable_fails_every_row_naming_it(tmp_path, monkeypatch, how):
     """A file cut in half, not JSON, empty, a JSON list or binary fails all four rows naming the file.
     Fails when blocks/dco/block.py:mc_load lets json.loads raise (the check would crash, not fail a
-    row) or accepts a list."""
+    row)."""
     text = {"truncated": lambda s: s[:len(s) // 2], "not JSON": lambda s: "vdd = 1.62\n", "empty": lambda s: "",
             "a list": lambda s: "[1, 2]", "binary": lambda s: s}[how]
     b, f = _mc_file(tmp_path, monkeypatch, text=text)

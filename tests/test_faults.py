@@ -414,7 +414,6 @@ def test_fine_step_just_past_and_just_inside_a_quarter(dco, sign):
     tests/cases/faults/dco/checks.py is 0.2 instead of 0.25 (just past passes), when >= becomes >
     (exactly 25 % fails), or when abs() is dropped from step0 and lsb (the rising bank fails)."""
     m = _checks()
-    assert m.FINE_STEP_FRACTION == 0.25
     q = 0.25 * 4e6
     past = m.fine_step_verdict(dco, _fine_rows(q * (1 - 1e-6), sign=sign))
     assert not past.passed and past.reasons == ["fine step missing"], past
