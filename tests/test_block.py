@@ -150,8 +150,8 @@ def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
 @pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "stats"])
 def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monkeypatch, key):
     """A header key missing (the supply above all: no 1.8 V default) fails all four rows, each note
-    naming the file and the key. Fails when blocks/dco/block.py:extra_rows reads vdd as
-    mc.get("vdd", 1.8) (the vdd case passes then)."""
+    naming the file and the key. Fails when blocks/dco/block.py reads vdd as before: not in MC_HEAD
+    and mc.get("vdd", 1.8) in mc_row (the vdd case passes then)."""
     b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d.pop(key))
     rows = _mc_rows(b)
     assert len(rows) == 4
@@ -192,7 +192,9 @@ def test_monte_carlo_stats_key_missing_fails_its_row_naming_it(tmp_path, monkeyp
                                  ("amp_V", "min", "0.45"), ("amp_V", "min", float("nan")), ("amp_V", "min", None)])
 def test_monte_carlo_stats_value_garbled_fails_its_row(tmp_path, monkeypatch, bad):
     """A NaN count past n, negative or not an integer; a worst value that is a string, NaN or null
-    while every run settled: the row fails naming the key. Fails when mc_worst drops its checks."""
+    while every run settled: the row fails naming the key. Fails when mc_field in
+    blocks/dco/block.py accepts any type (its `if bad` test removed), or mc_worst drops its range
+    test of the nan count."""
     key, field, v = bad
     b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d["stats"][key].update({field: v}))
     r = _mc_rows(b)["amplitude"]

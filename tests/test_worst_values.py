@@ -261,7 +261,7 @@ def test_one_startup_word_never_started(blk, k, side, ok):
 @pytest.mark.parametrize("k", [0, 1])
 def test_one_startup_word_not_settled(blk, k, moved, ok):
     """The settle term: word k's tail node moves 2.1 mV (fails) or 1.9 mV (passes). Fails when
-    startup_ns in blocks/dco/block.py returns _max(t90) without settled_figure."""
+    not_settled in blocks/dco/block.py never reports a movement (its `if not v.ok` test removed)."""
     v, note = dco.startup_ns(blk, _startup_rows(k, node_moved=moved))
     assert passes(blk, "startup", v) is ok, note
     assert ok or note.startswith("not settled (word")
@@ -296,7 +296,8 @@ def test_one_phase_noise_word_past(blk, k, side, ok):
 def test_phase_noise_word_not_settled(blk, where, moved, ok):
     """The settle term of the phase-noise row: one word it reads its amplitude from (a corner word
     or a coarse word) moves 2.1 mV (fails) or 1.9 mV (passes). Fails when the phase-noise row in
-    blocks/dco/block.py:measure is taken without settled_figure."""
+    blocks/dco/block.py:measure proves no row settled (settled_figure given [] instead of the words
+    and the coarse words)."""
     words = [settled(coarse=0), settled(coarse=31, node_moved=moved if where == "words" else 0.0)]
     co = [settled(coarse=0, fine=8), settled(coarse=31, fine=8, node_moved=moved if where == "coarse" else 0.0)]
     sw = dict(coarse=co, fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45,
