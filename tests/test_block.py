@@ -1,12 +1,13 @@
 """The block loader and the flow's plan: a block is a folder; a folder that lacks a hook or names a
 bench it does not implement is refused with the file named; the shared flow names no block."""
+import math
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from finetank import block, flow, pvt
+from finetank import block, check, flow, pvt
 
 ROOT = Path(__file__).resolve().parents[1]
 INV = ROOT / "tests" / "cases" / "blocks" / "inv"
@@ -121,7 +122,7 @@ def _mc_file(tmp_path, monkeypatch, edit=None, text=None):
     monkeypatch.setattr(type(b), "build", property(lambda self: tmp_path / self.name))
     runs = [dict(freq={f"{w[0]},{w[1]}": 2.2e9 for w in mc.WORDS}, amp=0.45 + 0.001 * k, t90=9e-9, idd=2.6e-3,
                  msb_step=22e6, fine_dnl_7_8=0.003, unsettled="") for k in range(30)]
-    d = dict(n=30, seed=1, corner="ss", temp_c=125.0, vdd=1.62, view="schematic", runs=runs,
+    d = dict(n=30, seed=1, commit="abcd66e", corner="ss", temp_c=125.0, vdd=1.62, view="schematic", runs=runs,
              stats=mc.stats(runs), unsettled=[])
     if edit:
         edit(d)
@@ -144,10 +145,11 @@ def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
     assert set(rows) == {"coarse_monotonic", "startup", "core_current", "amplitude"}
     for r in rows.values():
         assert r["pass"] and (r["corner"], r["temp_c"], r["vdd"], r["view"]) == ("ss_mm", 125.0, 1.62, "schematic MC30")
+        assert r["commit"] == "abcd66e"        # the run the datasheet names
     assert "seed 1; mean 22" in rows["coarse_monotonic"]["note"]
 
 
-@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "stats"])
+@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "stats", "commit"])
 def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monkeypatch, key):
     """A header key missing (the supply above all: no 1.8 V default) fails all four rows, each note
     naming the file and the key. Fails when blocks/dco/block.py reads vdd as before: not in MC_HEAD
@@ -215,3 +217,14 @@ def test_monte_carlo_file_unreadable_fails_every_row_naming_it(tmp_path, monkeyp
     assert len(rows) == 4
     for r in rows.values():
         assert not r["pass"] and str(f) in r["note"], r
+
+
+@pytest.mark.parametrize("w, h", [(290.0, float("nan")), (float("nan"), 290.0)])
+def test_tile_side_nan_in_either_place_fails(w, h):
+    """A bounding box with one side unread (NaN) is no tile, whichever side it is: the row is NaN
+    and fails. Fails when layout_rows in blocks/dco/block.py goes back to Python's max, which keeps
+    290 when the NaN comes second."""
+    b = block.load("dco")
+    v, _ = b.hook("layout_rows")(b, {"width_um": w, "height_um": h})["tile_area"]
+    assert math.isnan(v)
+    assert not check.row(b.spec, "tile_area", v, view="layout")["pass"]

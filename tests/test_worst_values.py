@@ -160,7 +160,7 @@ def mc_rows(blk, tmp_path, monkeypatch, runs):
     monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
     f = tmp_path / blk.name / "results" / "mc30.json"
     f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text(json.dumps(dict(n=len(runs), seed=1, corner="ss", temp_c=125.0, vdd=1.62, view="schematic",
+    f.write_text(json.dumps(dict(n=len(runs), seed=1, commit="abcd66e", corner="ss", temp_c=125.0, vdd=1.62, view="schematic",
                                  runs=runs, stats=mc.stats(runs), unsettled=[])))
     api = types.SimpleNamespace(row=check.row, missing_row=check.missing_row)
     rows = dco.extra_rows(blk, api)

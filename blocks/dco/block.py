@@ -199,7 +199,7 @@ MC_ROWS = [("coarse_monotonic", "msb_step_MHz", "min", "MSB boundary f(15)-f(16)
 # the Monte Carlo file's header: key -> (types, what it must be)
 MC_HEAD = {"corner": (str, "a string"), "temp_c": ((int, float), "a number"), "vdd": ((int, float), "a number"),
            "view": (str, "a string"), "n": (int, "an integer"), "seed": (int, "an integer"),
-           "stats": (dict, "a mapping")}
+           "stats": (dict, "a mapping"), "commit": (str, "the commit it was simulated at")}
 
 
 class McError(ValueError):
@@ -250,7 +250,8 @@ def mc_worst(path, mc: dict, key: str, side: str) -> tuple:
 
 def mc_row(blk, check, path, mc: dict, fig: str, key: str, side: str, note: str) -> dict:
     """One Monte Carlo row at the file's point; a stats key missing or garbled fails it, named."""
-    k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc["vdd"], view=f"{mc['view']} MC{mc['n']}")
+    k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc["vdd"], view=f"{mc['view']} MC{mc['n']}",
+             commit=mc["commit"])
     try:
         v, why = mc_worst(path, mc, key, side)
         if fig == "coarse_monotonic" and not why:
@@ -297,6 +298,7 @@ def __getattr__(name):          # STAGES are loaded on first use (they import th
 
 
 def layout_rows(blk, summary: dict) -> dict:
-    """The tile row of the brief: the larger side of the bounding box."""
-    return {"tile_area": (max(summary["width_um"], summary["height_um"]),
+    """The tile row of the brief: the larger side of the bounding box (NaN when either side is: a
+    missing GDS is no tile)."""
+    return {"tile_area": (_max([summary["width_um"], summary["height_um"]]),
                           f"{summary['width_um']:.1f} x {summary['height_um']:.1f} um")}

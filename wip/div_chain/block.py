@@ -99,7 +99,8 @@ def measure(blk, p: dict) -> dict:
 
 
 def layout_rows(blk, summary: dict) -> dict:
-    return {"tile": (max(summary["width_um"], summary["height_um"]),
+    sides = [float(summary["width_um"]), float(summary["height_um"])]
+    return {"tile": (float("nan") if any(math.isnan(x) for x in sides) else max(sides),
                      f"{summary['width_um']:.1f} x {summary['height_um']:.1f} um")}
 
 
