@@ -218,9 +218,30 @@ def probe_in(tree: Path, blk, case_names: list, table: Path, out: Path, control:
 
 
 # ---------------------------------------------------------------- the probe (inside a copy)
+def plain(o):
+    """json's default for a probe's result: numpy's scalars as Python's (a numpy bool as a bool), a
+    path as text; anything else is an error, never its str() (a 'False' string would read as true)."""
+    import numpy as np
+    if isinstance(o, np.bool_):
+        return bool(o)
+    if isinstance(o, (np.integer, np.floating)):
+        return o.item()
+    if isinstance(o, Path):
+        return str(o)
+    raise TypeError(f"probe result: {type(o).__name__} {o!r:.60} cannot be written as JSON")
+
+
 def layout_parts(s: dict) -> dict:
-    """The layout flow's summary as verdict parts: lvs, drc, and each of the block's layout checks."""
-    parts = {"lvs": Verdict(bool(s["lvs_pass"]), [] if s["lvs_pass"] else [f"lvs:{s.get('lvs_kind')}"],
+    """The layout flow's summary as verdict parts: lvs, drc, and each of the block's layout checks.
+    A flow that recorded an error (Magic exiting non-zero, no GDS) gives no verdict, and a pass flag
+    that is not a bool is garbled: FaultError naming the key, never a part read by bool()."""
+    if s["errors"]:
+        raise FaultError(f"the layout flow did not run through: errors {s['errors']}")
+    flags = [("lvs_pass", s["lvs_pass"])] + [(f"checks.{k}", v) for k, v in s["checks"].items()]
+    bad = [f"{k} = {v!r}" for k, v in flags if not isinstance(v, bool)]
+    if bad:
+        raise FaultError(f"layout summary: {', '.join(bad)} (a pass flag must be true or false)")
+    parts = {"lvs": Verdict(s["lvs_pass"], [] if s["lvs_pass"] else [f"lvs:{s.get('lvs_kind')}"],
                             f"LVS {s.get('lvs_kind')}: {s['lvs_detail']}")}
     dm, dk = s["drc_magic"], s["drc_klayout"]
     ok = dm == 0 and dk == 0
@@ -229,7 +250,7 @@ def layout_parts(s: dict) -> dict:
         reasons = [f"drc:not run or unread ({s.get('drc_errors')})"]
     parts["drc"] = Verdict(ok, [] if ok else reasons, f"DRC magic {dm} klayout {dk}")
     for name, passed in s["checks"].items():
-        parts[name] = Verdict(bool(passed), [] if passed else [f"{name}:missing"],
+        parts[name] = Verdict(passed, [] if passed else [f"{name}:missing"],
                               f"{name} {'present' if passed else 'missing'}")
     return parts
 
@@ -295,7 +316,7 @@ def probe(argv) -> int:
     else:
         parts = _check_fn(mod, first.check)(blk, ctx, **first.args)
     a.out.write_text(json.dumps({"parts": {k: vars(v) for k, v in parts.items()},
-                                 "ledger": sim.ledger_since(0)}, indent=1, default=str))
+                                 "ledger": sim.ledger_since(0)}, indent=1, default=plain))
     return 0
 
 
@@ -537,7 +558,9 @@ def main(argv=None) -> int:
     print_rows(rows)
     v = judge_list(rows, notmet.load(), blk.name)
     out = blk.build / "faults.json"
-    out.write_text(json.dumps(dict(rows=rows, list={k: v[k] for k in ("known", "unlisted", "stale", "unknown")}),
+    from .datasheet import commit
+    out.write_text(json.dumps(dict(commit=commit(), rows=rows,
+                                   list={k: v[k] for k in ("known", "unlisted", "stale", "unknown")}),
                               indent=1, default=str))
     for line in list_report(v):
         print(line)

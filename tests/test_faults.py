@@ -3,6 +3,7 @@ today's sources and says it is a deliberate test bug; the product code names no 
 of the judge has a case that fails when it is wrong; the table and the list refuse bad input."""
 from __future__ import annotations
 
+import json
 import importlib.util
 import math
 import re
@@ -340,7 +341,8 @@ def test_the_list_report_prints_every_term():
 
 def _summary(**kw):
     s = dict(lvs_pass=True, lvs_kind="match", lvs_detail="Circuits match uniquely.", drc_magic=0, drc_klayout=0,
-             drc_magic_rules={}, drc_klayout_rules={}, drc_errors={}, checks={"guard_ring": True, "shield": True})
+             drc_magic_rules={}, drc_klayout_rules={}, drc_errors={}, checks={"guard_ring": True, "shield": True},
+             errors={})
     s.update(kw)
     return s
 
@@ -360,6 +362,29 @@ def test_layout_parts_read_the_summary_and_never_pass_what_did_not_run():
     assert not g["guard_ring"].passed and g["guard_ring"].reasons == ["guard_ring:missing"] and g["shield"].passed
     with pytest.raises(KeyError):                                    # a summary without its checks
         F.layout_parts({k: v for k, v in _summary().items() if k != "checks"})
+
+
+@pytest.mark.parametrize("kw, word", [(dict(errors={"magic": "magic exit 1"}), "did not run through"),
+                                      (dict(lvs_pass="False"), "lvs_pass = 'False'"),
+                                      (dict(lvs_pass=None), "lvs_pass = None"),
+                                      (dict(checks={"guard_ring": True, "shield": "false"}), "checks.shield = 'false'"),
+                                      (dict(checks={"guard_ring": 1, "shield": True}), "checks.guard_ring = 1")])
+def test_layout_parts_garbled_or_errored_summary_is_no_verdict(kw, word):
+    """A flow that recorded an error, or a pass flag that is not a bool (one flag among good ones),
+    is no verdict (FaultError naming it). Fails when layout_parts reads the flags with bool() again
+    (the string 'False' and 'false' are true) or ignores the flow's errors."""
+    with pytest.raises(F.FaultError, match=word):
+        F.layout_parts(_summary(**kw))
+
+
+def test_probe_json_keeps_bools_and_refuses_the_rest():
+    """A probe's result: numpy's bool as a bool, numpy's numbers as numbers; an object json cannot
+    write is an error, never its str() (which wrote a numpy bool as the string 'True')."""
+    import numpy as np
+    d = json.loads(json.dumps({"a": np.bool_(False), "b": np.float64(2.5), "c": np.int64(3)}, default=F.plain))
+    assert d == {"a": False, "b": 2.5, "c": 3} and d["a"] is False
+    with pytest.raises(TypeError, match="cannot be written"):
+        json.dumps({"x": object()}, default=F.plain)
 
 
 def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
