@@ -8,6 +8,7 @@ import importlib.util
 import math
 import re
 import subprocess
+import types
 
 import pytest
 import yaml
@@ -387,10 +388,20 @@ def test_probe_json_keeps_bools_and_refuses_the_rest():
         json.dumps({"x": object()}, default=F.plain)
 
 
+def _stub_copies(monkeypatch, dco, table, tmp_path, fake_probe) -> None:
+    """F.run with no copy made or planted: each probe is fake_probe, each check passes."""
+    stub = types.SimpleNamespace(PREPARE={}, **{c.check: (lambda blk, ctx, **kw: {"x": Verdict(True, [], "")})
+                                                for c in table})
+    monkeypatch.setattr(F, "probe_in", fake_probe)
+    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
+    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
+    monkeypatch.setattr(F, "_checks_module", lambda cases: stub)
+    monkeypatch.setattr(type(dco), "build", property(lambda self: tmp_path))
+
+
 def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
     """A control serves every case of its group: its decks join the ledger once, as the plan counts
     them (finetank.budget holds the stage to it); each faulted copy's once."""
-    import types
     from finetank import sim
     calls = []
 
@@ -399,13 +410,7 @@ def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
         return {"parts": {"x": {"passed": control, "reasons": [] if control else ["x"], "detail": ""}},
                 "ledger": [[f"{'c' if control else 'f'}:{','.join(names)}", 1.0]]}
 
-    stub = types.SimpleNamespace(PREPARE={}, **{c.check: (lambda blk, ctx, **kw: {"x": Verdict(True, [], "")})
-                                                for c in table})
-    monkeypatch.setattr(F, "probe_in", fake_probe)
-    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
-    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
-    monkeypatch.setattr(F, "_checks_module", lambda cases: stub)
-    monkeypatch.setattr(type(dco), "build", property(lambda self: tmp_path))
+    _stub_copies(monkeypatch, dco, table, tmp_path, fake_probe)
     mark = sim.ledger_mark()
     rows = F.run(dco)
     ran = sim.ledger_since(mark)
@@ -661,20 +666,13 @@ def test_run_a_garbled_probe_fails_that_fault_alone(monkeypatch, dco, table, tmp
     row is not judged and names it and the probe file; every other row is judged; the run does not
     crash. Fails when run() in finetank/faults.py parses the probe outside the per-copy error
     capture (a KeyError / TypeError would end the whole run) or reads passed with bool()."""
-    import types
     victim = next(c.name for c in table if c.control == "copy" and c.must == "fail")
 
     def fake_probe(tree, blk, names, tbl, out, control=False, prepared=None):
         passed = "False" if names == [victim] and not control else control
         return {"parts": {"x": {"passed": passed, "reasons": [] if control else ["x"], "detail": ""}}, "ledger": []}
 
-    stub = types.SimpleNamespace(PREPARE={}, **{c.check: (lambda blk, ctx, **kw: {"x": Verdict(True, [], "")})
-                                                for c in table})
-    monkeypatch.setattr(F, "probe_in", fake_probe)
-    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
-    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
-    monkeypatch.setattr(F, "_checks_module", lambda cases: stub)
-    monkeypatch.setattr(type(dco), "build", property(lambda self: tmp_path))
+    _stub_copies(monkeypatch, dco, table, tmp_path, fake_probe)
     rows = {r["fault"]: r for r in F.run(dco)}
     assert len(rows) == len(table)
     v = rows[victim]

@@ -58,16 +58,8 @@ def extract(blk, sizing: dict, layout_dir: Path, out: Path, rc: bool = True) -> 
 
 
 # ---------------------------------------------------------------- figures from bench results
-def _max(vals) -> float:
-    """max that propagates NaN (a dead oscillator must not be hidden by Python's max ordering)."""
-    vals = [float(v) for v in vals]
-    return float("nan") if not vals or any(math.isnan(v) for v in vals) else max(vals)
-
-
-def _min(vals) -> float:
-    """min that propagates NaN (as _max)."""
-    vals = [float(v) for v in vals]
-    return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
+# max and min that propagate NaN (a dead oscillator must not be hidden by Python's max ordering)
+_max, _min = jobs.highest, jobs.lowest
 
 
 def rails(blk, vdd: float) -> tuple:
