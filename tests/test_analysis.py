@@ -55,18 +55,108 @@ def test_captable_decodes_and_adds():
 
 def test_captable_needs_every_key():
     """A drive row without G, or a stored table without one key (each in turn, the rest present),
-    is an error naming it: never the dataclass's default amplitude (0.6 V) or temperature (27 C).
-    Fails when from_dict goes back to `if k in d` or from_drive to r.get("G", 0.0)."""
+    is an error naming the caller's file and the key: never the dataclass's default amplitude
+    (0.6 V) or temperature (27 C), never a bare KeyError. Fails when the lack test in
+    blocks/dco/behav.py:check_table is removed (a KeyError without the file), or from_drive goes
+    back to r.get("G", 0.0)."""
     rows = [dict(coarse=0, fine=0, C=400e-15, G=-2e-3), dict(coarse=1, fine=0, C=409e-15),
             dict(coarse=0, fine=1, C=401e-15, G=-2e-3)]
     with pytest.raises(KeyError, match="without G.*word.*1,0"):
         behav.CapTable.from_drive(rows)
     rows[1]["G"] = -2e-3
     d = behav.CapTable.from_drive(rows, corner="ss", temp=125.0, amp=0.5).as_dict()
-    assert behav.CapTable.from_dict(d).amp == 0.5
+    assert behav.CapTable.from_dict(d, bits=(1, 1)).amp == 0.5
     for k in d:
-        with pytest.raises(KeyError, match=f"cap_table without {k}"):
-            behav.CapTable.from_dict({x: v for x, v in d.items() if x != k})
+        with pytest.raises(behav.CapTableError, match=f"^r.json: p1 model cap_table: no {k}$"):
+            behav.CapTable.from_dict({x: v for x, v in d.items() if x != k}, "r.json: p1 model cap_table", (1, 1))
+
+
+def _table() -> dict:
+    """A stored table of the DCO's banks (5 coarse, 4 fine bits) with three drive amplitudes."""
+    return behav.CapTable(4.0e-13, [1e-14, 2e-14, 4e-14, 8e-14, 1.6e-13], [1e-15, 2e-15, 4e-15, 8e-15],
+                          "ss", 125.0, "extracted", 0.9, amps=[0.3, 0.9, 1.5], c_base_a=[4.1e-13, 4.0e-13, 4.05e-13],
+                          g_base_a=[-3e-3, -1e-3, -4e-4], dg_coarse=[-1e-5, -2e-5, -4e-5, -8e-5, -1.6e-4],
+                          dg_fine=[1e-7, 2e-7, 4e-7, 8e-7]).as_dict()
+
+
+NAN = float("nan")
+
+
+def _drop_last(d, k):
+    d[k] = d[k][:-1]
+
+
+def _add_one(d, k):
+    d[k] = d[k] + [d[k][-1]]
+
+
+@pytest.mark.parametrize("key, garble", [
+    ("c_base", lambda d, k: d.update({k: NAN})), ("c_base", lambda d, k: d.update({k: None})),
+    ("c_base", lambda d, k: d.update({k: True})), ("temp", lambda d, k: d.update({k: "125"})),
+    ("temp", lambda d, k: d.update({k: float("inf")})), ("amp", lambda d, k: d.update({k: NAN})),
+    ("d_coarse", lambda d, k: d[k].__setitem__(4, NAN)), ("d_coarse", lambda d, k: d[k].__setitem__(0, None)),
+    ("d_fine", lambda d, k: d[k].__setitem__(2, NAN)), ("dg_coarse", lambda d, k: d[k].__setitem__(1, NAN)),
+    ("dg_fine", lambda d, k: d[k].__setitem__(3, "1e-7")), ("amps", lambda d, k: d[k].__setitem__(1, NAN)),
+    ("c_base_a", lambda d, k: d[k].__setitem__(0, NAN)), ("g_base_a", lambda d, k: d[k].__setitem__(2, NAN)),
+    ("d_coarse", lambda d, k: d.update({k: 1e-14})), ("amps", lambda d, k: d.update({k: {"0.3": 1}})),
+    ("d_coarse", _drop_last), ("d_coarse", _add_one), ("d_fine", _drop_last), ("d_fine", _add_one),
+    ("dg_coarse", _drop_last), ("dg_coarse", _add_one), ("dg_fine", _drop_last), ("dg_fine", _add_one),
+    ("c_base_a", _drop_last), ("c_base_a", _add_one), ("g_base_a", _drop_last), ("g_base_a", _add_one),
+    ("amps", lambda d, k: d.update({k: d[k][::-1]})), ("amps", lambda d, k: d[k].__setitem__(1, 0.3)),
+    ("amps", lambda d, k: d.update({k: d["c_base_a"], "c_base_a": d[k]})),
+    ("corner", lambda d, k: d.update({k: ""})), ("corner", lambda d, k: d.update({k: 3})),
+    ("view", lambda d, k: d.update({k: None})),
+])
+def test_captable_garbled_value_is_an_error_naming_where_and_key(key, garble):
+    """Each value of a stored table garbled in turn (NaN, inf, None, a bool, a string, a list for a
+    number or a number for a list, one value too few or too many against the DCO's 5 coarse and 4
+    fine bits and the amplitudes' length, amplitudes not ascending, amps and c_base_a swapped, a
+    corner or view that is no name): CapTableError naming where and the key; the table as written
+    loads (the control). Fails when blocks/dco/behav.py:check_table drops the finite test of the
+    scalars (NaN c_base loads), _numbers drops its finite test or its length test, c_base_a /
+    g_base_a are not held to len(amps), the ascending test is removed, or the name test of corner
+    and view is removed."""
+    good = _table()
+    t = behav.CapTable.from_dict(good, "r.json: p")
+    assert (len(t.d_coarse), len(t.d_fine), t.view) == (5, 4, "extracted")
+    d = _table()
+    garble(d, key)
+    with pytest.raises(behav.CapTableError, match=f"^r.json: p: {key}: "):
+        behav.CapTable.from_dict(d, "r.json: p")
+
+
+@pytest.mark.parametrize("bad", [None, [], "cap_table", 4.0e-13])
+def test_captable_that_is_no_mapping_is_an_error(bad):
+    """A cap_table that is no mapping: CapTableError naming where. Fails when check_table's mapping
+    test is removed (a TypeError / AttributeError without the file)."""
+    with pytest.raises(behav.CapTableError, match="^r.json: p: expected a mapping"):
+        behav.CapTable.from_dict(bad, "r.json: p")
+
+
+def test_captable_lengths_are_the_dcos_bank_bits():
+    """from_dict's default lengths are the DCO's own banks: coarse.bits and fine.bits of params.yaml,
+    whose top codes are the corner word 31,15; a sizing of other bits is held to its own. Fails when
+    bank_bits in blocks/dco/behav.py swaps the coarse and fine bits (every stored table fails) or
+    from_dict ignores `bits`."""
+    nc, nf = behav.bank_bits()
+    assert (2 ** nc - 1, 2 ** nf - 1) in c.CORNER_WORDS and (nc, nf) == (5, 4)
+    assert behav.bank_bits({"coarse": {"bits": 6}, "fine": {"bits": 3}}) == (6, 3)
+    behav.CapTable.from_dict(_table())
+    with pytest.raises(behav.CapTableError, match="d_coarse: 5 values, expected 6"):
+        behav.CapTable.from_dict(_table(), bits=(6, 4))
+
+
+@pytest.mark.parametrize("at, ok", [(("ss", 125.0, "extracted"), True), (("tt", 125.0, "extracted"), False),
+                                    (("ss", 27.0, "extracted"), False), (("ss", 125.0, "schematic"), False)])
+def test_captable_of_another_point_is_an_error(at, ok):
+    """at: the point the caller reads the table for; a table of another corner, temperature or view
+    (a table swapped between points) is an error naming both. Fails when check_table's `at` test is
+    removed."""
+    if ok:
+        assert behav.CapTable.from_dict(_table(), "r.json: p", at=at).corner == "ss"
+        return
+    with pytest.raises(behav.CapTableError, match="^r.json: p: a table of ss 125 C extracted, expected"):
+        behav.CapTable.from_dict(_table(), "r.json: p", at=at)
 
 
 def test_model_frequency_is_lc():

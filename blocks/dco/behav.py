@@ -72,15 +72,73 @@ class CapTable:
                     dg_coarse=list(self.dg_coarse), dg_fine=list(self.dg_fine))
 
     @classmethod
-    def from_dict(cls, d: dict) -> "CapTable":
-        """The table as_dict wrote; every key is required (a table without its amplitude or
-        temperature is an error naming the key, never the dataclass's default)."""
-        keys = ("c_base", "d_coarse", "d_fine", "corner", "temp", "view", "amp", "amps", "c_base_a",
-                "g_base_a", "dg_coarse", "dg_fine")
-        lack = [k for k in keys if k not in d]
-        if lack:
-            raise KeyError(f"cap_table without {', '.join(lack)}")
-        return cls(**{k: d[k] for k in keys})
+    def from_dict(cls, d: dict, where: str = "cap_table", bits: tuple | None = None,
+                  at: tuple | None = None) -> "CapTable":
+        """The table as_dict wrote, every key required and checked (check_table): a key missing, a
+        value that is no finite number, a list of the wrong length (bits: (coarse, fine), the DCO's
+        own by default, bank_bits), amplitudes not ascending, a corner or view that is no name, or
+        (at: (corner, temp, view)) a table of another point is a CapTableError starting with `where`
+        (the caller's file and point), never the dataclass's default."""
+        check_table(d, where, bank_bits() if bits is None else bits, at)
+        return cls(**{k: d[k] for k in TABLE_KEYS})
+
+
+class CapTableError(ValueError):
+    """A stored cap table lacks a key or holds a value that cannot be read (where and key named)."""
+
+
+TABLE_KEYS = ("c_base", "d_coarse", "d_fine", "corner", "temp", "view", "amp", "amps", "c_base_a",
+              "g_base_a", "dg_coarse", "dg_fine")
+
+
+def bank_bits(sizing: dict | None = None) -> tuple[int, int]:
+    """(coarse bits, fine bits) of the DCO's banks: the sizing's coarse.bits and fine.bits (the
+    committed params.yaml when no sizing is given)."""
+    from . import netlist
+    s = netlist.load_params() if sizing is None else sizing
+    return int(s["coarse"]["bits"]), int(s["fine"]["bits"])
+
+
+def _finite(x) -> bool:
+    """A finite real number (a bool, None, a string or NaN is none)."""
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def _numbers(d: dict, where: str, key: str, n: int | None) -> list:
+    """d[key] as a list of finite numbers of length n (any length when n is None), else CapTableError."""
+    v = d[key]
+    if not isinstance(v, list) or not all(_finite(x) for x in v):
+        raise CapTableError(f"{where}: {key}: expected a list of finite numbers, got {v!r:.80}")
+    if n is not None and len(v) != n:
+        raise CapTableError(f"{where}: {key}: {len(v)} values, expected {n}")
+    return v
+
+
+def check_table(d, where: str, bits: tuple, at: tuple | None = None) -> None:
+    """Every key of TABLE_KEYS in d and readable (from_dict's checks); CapTableError naming `where`
+    and the key otherwise."""
+    if not isinstance(d, dict):
+        raise CapTableError(f"{where}: expected a mapping, got {type(d).__name__}")
+    lack = [k for k in TABLE_KEYS if k not in d]
+    if lack:
+        raise CapTableError(f"{where}: no {', '.join(lack)}")
+    for k in ("c_base", "temp", "amp"):
+        if not _finite(d[k]):
+            raise CapTableError(f"{where}: {k}: expected a finite number, got {d[k]!r:.60}")
+    for k in ("corner", "view"):
+        if not isinstance(d[k], str) or not d[k]:
+            raise CapTableError(f"{where}: {k}: expected a name, got {d[k]!r:.60}")
+    nc, nf = bits
+    for k, n in (("d_coarse", nc), ("dg_coarse", nc), ("d_fine", nf), ("dg_fine", nf)):
+        _numbers(d, where, k, n)
+    amps = _numbers(d, where, "amps", None)
+    for k in ("c_base_a", "g_base_a"):
+        _numbers(d, where, k, len(amps))
+    if any(b <= a for a, b in zip(amps, amps[1:])):
+        raise CapTableError(f"{where}: amps: expected ascending, got {amps}")
+    if at is not None and (d["corner"], d["temp"], d["view"]) != tuple(at):
+        raise CapTableError(f"{where}: a table of {d['corner']} {d['temp']:g} C {d['view']}, "
+                            f"expected {at[0]} {at[1]:g} C {at[2]}")
 
 
 def _interp(x: float, xs: list, ys: list) -> float:
