@@ -2,6 +2,7 @@
 its limit fails and just inside passes, on both signs of the error; one word of several just past
 fails the point; a NaN, a missing word, a missing point or key, a file that is not JSON: never a
 pass. No simulation: check_point runs with its simulator calls replaced by planted numbers."""
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -15,7 +16,9 @@ NAN = float("nan")
 F0 = 2.4e9
 WORDS = c.CORNER_WORDS
 INSIDE, PAST = 0.98, 1.02           # fractions of a tolerance: just inside, just past
-TABLE = behav.CapTable(4.0e-13, [1e-14, 2e-14, 4e-14, 8e-14, 1.6e-13], [1e-15, 2e-15, 4e-15, 8e-15])
+TABLE = behav.CapTable(4.0e-13, [1e-14, 2e-14, 4e-14, 8e-14, 1.6e-13], [1e-15, 2e-15, 4e-15, 8e-15],
+                       amps=[0.3, 0.9, 1.5], c_base_a=[4.1e-13, 4.0e-13, 4.05e-13], g_base_a=[-3e-3, -1e-3, -4e-4],
+                       dg_coarse=[-1e-5, -2e-5, -4e-5, -8e-5, -1.6e-4], dg_fine=[1e-7, 2e-7, 4e-7, 8e-7])
 
 
 def rows_at(rel: dict, f_tr_rel: dict | None = None, words=WORDS) -> list:
@@ -256,7 +259,7 @@ def good_file(view="schematic") -> dict:
     for k, (co, t, v) in enumerate(POINTS):
         p = dict(corner=co, temp_c=t, vdd=v, view=view,
                  words=dict(words=[dict(coarse=w[0], fine=w[1], freq=F0 - 1e6 * i) for i, w in enumerate(WORDS)]),
-                 model=dict(cap_table=TABLE.as_dict()),
+                 model=dict(cap_table=dataclasses.replace(TABLE, corner=co, temp=t, view=view).as_dict()),
                  phase_noise=[dict(coarse=0, fine=8, pn_dbc=-113.0), dict(coarse=16, fine=8, pn_dbc=-114.0 - k)])
         if k == 0 and view == "schematic":
             p["pushing"] = [dict(coarse=0, fine=0, mhz_per_v=26.3), dict(coarse=16, fine=8, mhz_per_v=8.96)]
@@ -388,3 +391,59 @@ def test_load_points_defaults_to_the_spec_check_points():
     cps = va.check_points()
     assert cps and all(isinstance(x, tuple) and len(x) == 3 for x in cps)
     assert cps == va.spec().check_points and not math.isnan(cps[0][1])
+
+
+# ---------------------------------------------------------------- rows and cap tables of another shape
+def _set(d, path, v):
+    """d[path[0]]...[path[-1]] = v."""
+    for k in path[:-1]:
+        d = d[k]
+    d[path[-1]] = v
+
+
+TT = "schematic_tt_27C_1.8V"
+
+
+@pytest.mark.parametrize("path, value, msg", [
+    (("words", "words", 3), [4, 8, F0], rf"{TT} words: row 3: expected a mapping, got list"),
+    (("words", "words", 0), "0,0", rf"{TT} words: row 0: expected a mapping, got str"),
+    (("words", "words"), {"0,0": F0}, rf"{TT} words: expected a list of word rows, got dict"),
+    (("words", "words", 2, "coarse"), "16", rf"{TT} words row 2: coarse: expected an integer code"),
+    (("phase_noise",), {"16,8": {"pn_dbc": -114.0}}, rf"{TT} phase_noise: expected a list of word rows, got dict"),
+    (("phase_noise", 0), [0, 8, -113.0], rf"{TT} phase_noise: row 0: expected a mapping, got list"),
+    (("phase_noise", 1), None, rf"{TT} phase_noise: row 1: expected a mapping, got NoneType"),
+    (("phase_noise", 0, "fine"), 8.0, rf"{TT} phase_noise row 0: fine: expected an integer code"),
+    (("pushing",), {"16,8": 8.96}, rf"{TT} pushing: expected a list of word rows, got dict"),
+    (("pushing", 0), "26.3", rf"{TT} pushing: row 0: expected a mapping, got str"),
+])
+def test_rows_of_another_shape_are_an_error_naming_file_point_and_key(tmp_path, path, value, msg):
+    """A word, phase-noise or pushing row that is no mapping (a list, a string, None), a list of
+    rows given as a mapping, or a code that is no integer: ResultError naming the file, the point and
+    the key, never an AttributeError or a row read by position. Fails when blocks/dco/veriloga.py:
+    _rows' list test or mapping test is removed (r.get / r["coarse"] on a dict key or a list), or its
+    integer-code test (a "16" string or 8.0 read as no word)."""
+    res = good_file()
+    _set(res["points"][TT], path, value)
+    with pytest.raises(va.ResultError, match=rf"schematic\.json: {msg}"):
+        va.load_points(write(tmp_path, res), "schematic", POINTS)
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda t: t.update(c_base=NAN), "c_base: expected a finite number"),
+    (lambda t: t.update(d_coarse=t["d_coarse"][:4]), "d_coarse: 4 values, expected 5"),
+    (lambda t: t["d_fine"].__setitem__(3, None), "d_fine: expected a list of finite numbers"),
+    (lambda t: t.update(g_base_a=t["g_base_a"][:2]), "g_base_a: 2 values, expected 3"),
+    (lambda t: t.pop("amp"), "no amp"),
+    (lambda t: t.update(corner="ss", temp=125.0), "a table of ss 125 C schematic, expected tt 27 C schematic"),
+    (lambda t: t.update(view="extracted"), "a table of tt 27 C extracted, expected tt 27 C schematic"),
+])
+def test_cap_table_garbled_in_the_results_is_an_error_naming_file_and_point(tmp_path, garble, msg):
+    """The tt point's cap table with a NaN (json's bare NaN token), one coarse value short, a None,
+    the amplitude rows of another length, a key missing, or the table of another point (the ss one,
+    or the extracted view's): ResultError naming the file, the point and the key. Fails when
+    blocks/dco/veriloga.py:cap_table calls from_dict without `where` (no file in the message) or
+    without `at` (a swapped table loads), or does not turn CapTableError into ResultError."""
+    res = good_file()
+    garble(res["points"][TT]["model"]["cap_table"])
+    with pytest.raises(va.ResultError, match=rf"schematic\.json: {TT} model cap_table: {msg}"):
+        va.load_points(write(tmp_path, res), "schematic", POINTS)

@@ -222,9 +222,24 @@ def _need(path, d, key: str, where: str):
     return d[key]
 
 
+def _rows(path, rows, where: str) -> list:
+    """rows as a list of word rows (mappings with an integer coarse and fine), else ResultError
+    naming the file, the point and the key (a mapping or a string is no list of rows)."""
+    if not isinstance(rows, list):
+        raise ResultError(f"{path}: {where}: expected a list of word rows, got {type(rows).__name__}")
+    for i, r in enumerate(rows):
+        if not isinstance(r, dict):
+            raise ResultError(f"{path}: {where}: row {i}: expected a mapping, got {type(r).__name__}")
+        for k in ("coarse", "fine"):
+            v = _need(path, r, k, f"{where} row {i}")
+            if isinstance(v, bool) or not isinstance(v, int):
+                raise ResultError(f"{path}: {where} row {i}: {k}: expected an integer code, got {v!r:.40}")
+    return rows
+
+
 def _mid_row(path, rows, key: str, where: str) -> float:
-    """The finite `key` of the MID word's row among rows, else ResultError."""
-    hit = [r for r in rows or [] if (r.get("coarse"), r.get("fine")) == MID]
+    """The finite `key` of the MID word's row among rows (_rows), else ResultError."""
+    hit = [r for r in _rows(path, rows, where) if (r["coarse"], r["fine"]) == MID]
     if len(hit) != 1:
         raise ResultError(f"{path}: {where}: {len(hit)} rows of word {MID[0]},{MID[1]} (expected one)")
     return _finite(path, f"{where} word {MID[0]},{MID[1]} {key}", _need(path, hit[0], key, where))
@@ -250,16 +265,26 @@ def point_entry(path, pts: dict, pt: c.Point, push: bool) -> tuple:
     for k, want in (("corner", pt.corner), ("temp_c", pt.temp), ("vdd", pt.vdd), ("view", pt.view)):
         if _need(path, p, k, key) != want:
             raise ResultError(f"{path}: {key}: {k} is {p[k]!r}, the point's key says {want!r}")
-    rows = _need(path, _need(path, p, "words", key), "words", f"{key} words")
-    got = [(r.get("coarse"), r.get("fine")) for r in rows]
+    rows = _rows(path, _need(path, _need(path, p, "words", key), "words", f"{key} words"), f"{key} words")
+    got = [(r["coarse"], r["fine"]) for r in rows]
     if sorted(got) != sorted(c.CORNER_WORDS):
         raise ResultError(f"{path}: {key} words: words {got}, expected the corner words {c.CORNER_WORDS}")
     for r in rows:
         _finite(path, f"{key} words word {r['coarse']},{r['fine']} freq", _need(path, r, "freq", f"{key} words"))
-    table = behav.CapTable.from_dict(_need(path, _need(path, p, "model", key), "cap_table", f"{key} model"))
+    table = cap_table(path, p, pt)
     pn = _mid_row(path, _need(path, p, "phase_noise", key), "pn_dbc", f"{key} phase_noise")
     mhz = _mid_row(path, _need(path, p, "pushing", key), "mhz_per_v", f"{key} pushing") if push else None
     return pt, table, rows, pn, mhz
+
+
+def cap_table(path, p: dict, pt: c.Point) -> behav.CapTable:
+    """The point's model cap table (behav.CapTable.from_dict: every value checked, and of this
+    point's corner, temperature and view); ResultError naming the file, the point and the key."""
+    d = _need(path, _need(path, p, "model", pt.key), "cap_table", f"{pt.key} model")
+    try:
+        return behav.CapTable.from_dict(d, f"{path}: {pt.key} model cap_table", at=(pt.corner, pt.temp, pt.view))
+    except behav.CapTableError as e:
+        raise ResultError(str(e)) from None
 
 
 def load_points(path: Path, view: str, points: list | None = None) -> list:
@@ -268,7 +293,8 @@ def load_points(path: Path, view: str, points: list | None = None) -> list:
     Each must be in the file with its corner words, model and phase noise; the first check point in
     the schematic view (where the pushing bench runs, finetank.characterise) must carry its pushing,
     the others have none (None, never 0). A missing file, a file that is not JSON or is cut short, a
-    point or key missing, a NaN frequency, phase noise or pushing: an error naming the file and the
+    point or key missing, a NaN frequency, phase noise or pushing, rows that are no list of word rows
+    (_rows), a cap table garbled or of another point (cap_table): an error naming the file and the
     point key. A point of the file that is no check point is not compared."""
     pts = read_results(path)
     cps = check_points() if points is None else points
