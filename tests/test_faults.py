@@ -693,3 +693,177 @@ def test_probe_in_a_truncated_result_names_the_file(monkeypatch, dco, tmp_path):
     monkeypatch.setattr(F.subprocess, "run", fake_run)
     with pytest.raises(F.FaultError, match=rf"{re.escape(str(out))}: not JSON or truncated"):
         F.probe_in(tmp_path, dco, ["c"], tmp_path / "faults.yaml", out)
+
+
+# ---------------------------------------------------------------- the CI's results read by the 'ci' controls
+TT_KEY = "schematic_tt_27C_1.8V"
+
+
+def _ci_table(corner="tt", temp=27.0, view="schematic") -> dict:
+    from blocks.dco import behav
+    return behav.CapTable(3.87e-13, [1.32e-14, 2.63e-14, 5.26e-14, 1.05e-13, 2.10e-13],
+                          [1.17e-15, 2.34e-15, 4.69e-15, 9.37e-15], corner, temp, view, 0.9,
+                          amps=[0.3, 0.9, 1.5], c_base_a=[4.03e-13, 3.87e-13, 4.05e-13],
+                          g_base_a=[-3.1e-3, -9.6e-4, -3.6e-4], dg_coarse=[-7e-6, -1.9e-5, -4.1e-5, -8.5e-5, -1.7e-4],
+                          dg_fine=[6e-8, 1.1e-7, 2.3e-7, 4.6e-7]).as_dict()
+
+
+def _ci_results(tmp_path, garble=None):
+    """A CI build folder whose results/check/schematic.json holds the tt point (coarse sweep, model,
+    start-up rows), garbled by garble(points) when given; returns the harness's ctx."""
+    pt = dict(corner="tt", temp_c=27.0, vdd=1.8, view="schematic", sweeps={"coarse": _coarse_rows(STEPS32)},
+              model={"cap_table": _ci_table()}, startup={"rows": []})
+    res = {"points": {TT_KEY: pt}}
+    if garble:
+        garble(res)
+    d = tmp_path / "results" / "check"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "schematic.json").write_text(res if isinstance(res, str) else json.dumps(res))
+    return {"ref_build": tmp_path, "cases": CASES, "prepared": None}
+
+
+def _tt(res):
+    return res["points"][TT_KEY]
+
+
+CI_GARBLES = [
+    ("points gone", lambda r: r.pop("points"), r"the file: no 'points'"),
+    ("points a list", lambda r: r.update(points=[]), r"points: expected a mapping of check points, got list"),
+    ("point gone", lambda r: r["points"].pop(TT_KEY), rf"the CI ran no benches at {TT_KEY}"),
+    ("sweeps gone", lambda r: _tt(r).pop("sweeps"), rf"{TT_KEY}: no 'sweeps'"),
+    ("coarse gone", lambda r: _tt(r)["sweeps"].pop("coarse"), rf"{TT_KEY} sweeps: no 'coarse'"),
+    ("model gone", lambda r: _tt(r).pop("model"), rf"{TT_KEY}: no 'model'"),
+    ("model a list", lambda r: _tt(r).update(model=[]), rf"{TT_KEY} model: no 'cap_table' \(a list, not a mapping\)"),
+    ("cap_table gone", lambda r: _tt(r)["model"].pop("cap_table"), rf"{TT_KEY} model: no 'cap_table'"),
+    ("cap_table NaN", lambda r: _tt(r)["model"]["cap_table"].update(c_base=float("nan")),
+     rf"{TT_KEY} model cap_table: c_base: expected a finite number, got nan"),
+    ("cap_table short", lambda r: _tt(r)["model"]["cap_table"]["d_coarse"].pop(),
+     rf"{TT_KEY} model cap_table: d_coarse: 4 values, expected 5"),
+    ("cap_table of ss", lambda r: _tt(r)["model"].update(cap_table=_ci_table("ss", 125.0)),
+     rf"{TT_KEY} model cap_table: a table of ss 125 C schematic, expected tt 27 C schematic"),
+]
+
+
+@pytest.mark.parametrize("name, garble, msg", CI_GARBLES, ids=[g[0] for g in CI_GARBLES])
+def test_ci_results_garbled_are_a_fault_error_naming_file_point_and_key(dco, tmp_path, name, garble, msg):
+    """The CI's schematic.json, read by coarse_vs_model(from_ci=True) (msb_half's control), without
+    its points, the point, its sweep, model or cap table, a model that is no mapping, or a cap table
+    with a NaN, a value short or of another point: FaultError naming the file, the point and the
+    key; the file as written gives a verdict (the control). Fails when _ci_point / _ci_model in
+    tests/cases/faults/dco/checks.py index the file directly (the former ["model"]["cap_table"]: a
+    KeyError 'cap_table' without the file), or _ci_model calls CapTable.from_dict without `where` or
+    `at` (a table of another point is read as tt's)."""
+    m = _checks()
+    v = m.coarse_vs_model(dco, _ci_results(tmp_path), "tt", 27, "typ", from_ci=True)["spec"]
+    assert isinstance(v, Verdict) and isinstance(v.passed, bool)
+    path = re.escape(str(tmp_path / "results" / "check" / "schematic.json"))
+    with pytest.raises(F.FaultError, match=rf"^{path}: {msg}"):
+        m.coarse_vs_model(dco, _ci_results(tmp_path, garble), "tt", 27, "typ", from_ci=True)
+
+
+@pytest.mark.parametrize("text, msg", [(None, " missing"), ('{"points": {"schematic_tt', ": not JSON or truncated"),
+                                       ("points: none", ": not JSON or truncated")])
+def test_ci_results_missing_or_not_json_name_the_file(dco, tmp_path, text, msg):
+    """The CI's schematic.json missing, cut short or not JSON: FaultError naming the file, for the
+    start-up and the coarse checks alike. Fails when checks.py:_ci_file drops its JSONDecodeError
+    handling (a bare JSONDecodeError without the file) or its existence test."""
+    m = _checks()
+    ctx = _ci_results(tmp_path)
+    path = tmp_path / "results" / "check" / "schematic.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    for check in (m.coarse_vs_model, m.startup):
+        with pytest.raises(F.FaultError, match=rf"^{re.escape(str(path))}{msg}"):
+            check(dco, ctx, "tt", 27, "typ", from_ci=True)
+
+
+@pytest.mark.parametrize("garble, msg", [(lambda r: _tt(r).pop("startup"), rf"{TT_KEY}: no 'startup'"),
+                                         (lambda r: _tt(r)["startup"].pop("rows"), rf"{TT_KEY} startup: no 'rows'")])
+def test_ci_startup_rows_missing_name_file_point_and_key(dco, tmp_path, garble, msg):
+    """startup(from_ci=True) (pair_startup_edge's control) on a CI file without the start-up result
+    or its rows: FaultError naming the file, the point and the key. Fails when startup in
+    checks.py reads _ci_point(...)["startup"]["rows"] directly (a KeyError 'startup')."""
+    m = _checks()
+    path = re.escape(str(tmp_path / "results" / "check" / "schematic.json"))
+    with pytest.raises(F.FaultError, match=rf"^{path}: {msg}"):
+        m.startup(dco, _ci_results(tmp_path, garble), "tt", 27, "typ", from_ci=True)
+
+
+def test_run_a_garbled_ci_file_is_not_judged_naming_file_point_and_key(monkeypatch, dco, tmp_path):
+    """F.run of msb_half (control: the CI's own run) on a CI build whose tt point has no cap table:
+    the row is not judged, and its verdict names the file, the point and the key (it read
+    "not judged: msb_half: KeyError: 'cap_table'"). Fails when checks.py:_ci_model indexes
+    ["model"]["cap_table"] directly."""
+    _ci_results(tmp_path, lambda r: _tt(r)["model"].pop("cap_table"))
+
+    def fake_probe(tree, blk, names, tbl, out, control=False, prepared=None):
+        return {"parts": {"spec": {"passed": False, "reasons": ["spec:coarse_monotonic"], "detail": ""}},
+                "ledger": []}
+    monkeypatch.setattr(F, "probe_in", fake_probe)
+    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
+    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
+    monkeypatch.setattr(type(dco), "build", property(lambda self: tmp_path))
+    (row,) = F.run(dco, ["msb_half"])
+    path = tmp_path / "results" / "check" / "schematic.json"
+    assert not row["caught"]
+    assert row["verdict"] == f"not judged: msb_half: FaultError: {path}: {TT_KEY} model: no 'cap_table'", row["verdict"]
+
+
+# ---------------------------------------------------------------- the spiral read-back's part and its fault
+RB_NAMES = ["L_nH", "Rdc_ohm", "turns", "width", "spacing", "outer", "turns_consistent"]
+
+
+def _rb(failing=(), passed=None) -> dict:
+    """A read-back result (finetank.devices.readback.run's keys) whose rows in `failing` failed."""
+    rows = [dict(name=n, readback=1.0, model=1.0, err=0.0, ok=n not in failing) for n in RB_NAMES]
+    return {"rows": rows, "pass": not failing if passed is None else passed}
+
+
+def test_spiral_mismatch_expects_what_the_narrow_track_fails(dco, table):
+    """spiral_mismatch (the track 2 um narrower) is caught on the reasons it produced in the last CI
+    run (build/dco/faults.json: readback:L_nH, Rdc_ohm, width); another read-back failure (a spacing,
+    outer size, turn count or turns-consistency row alone, or two of the three) is 'failed for
+    another reason', never the catch. Fails when faults.yaml's expect for spiral_mismatch goes back
+    to ["readback:"] (a prefix every read-back reason matches)."""
+    m = _checks()
+    case = next(c for c in table if c.name == "spiral_mismatch")
+    ctl = {"lvs": OK, "drc": OK, "guard_ring": OK, "shield": OK, "readback": m.readback_verdict(_rb())}
+    flt = dict(ctl, lvs=_lvs("property"))
+    r = F.judge(case, ctl, dict(flt, readback=m.readback_verdict(_rb(("L_nH", "Rdc_ohm", "width")))))
+    assert r["caught"], r["verdict"]
+    for other in (("spacing",), ("outer",), ("turns",), ("turns_consistent",), ("L_nH", "Rdc_ohm"), ("width",)):
+        r = F.judge(case, ctl, dict(flt, readback=m.readback_verdict(_rb(other))))
+        assert not r["caught"] and "another reason" in r["verdict"], (other, r["verdict"])
+
+
+@pytest.mark.parametrize("k", range(len(RB_NAMES)))
+def test_readback_verdict_one_row_of_seven_fails_the_part(dco, k):
+    """One read-back row failing among six passing: the part fails with that row's reason alone; all
+    passing: the part passes. Fails when readback_verdict in checks.py reads only the first row or
+    takes any() for all()."""
+    m = _checks()
+    assert m.readback_verdict(_rb()) == Verdict(True, [], "read-back pass []")
+    v = m.readback_verdict(_rb((RB_NAMES[k],)))
+    assert not v.passed and v.reasons == [f"readback:{RB_NAMES[k]}"], v
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda r: r.update({"pass": True, "rows": _rb(("width",))["rows"]}), "pass is True with failing rows"),
+    (lambda r: r.update({"pass": False}), "pass is False with failing rows \\[\\]"),
+    (lambda r: r.update({"pass": "True"}), "pass is 'True'"),
+    (lambda r: r.update(rows=[]), "rows \\[\\]: expected a list of rows"),
+    (lambda r: r["rows"][2].pop("name"), "row 2: no name"),
+    (lambda r: r["rows"][6].pop("ok"), "row 6: no ok"),
+    (lambda r: r["rows"].__setitem__(1, "Rdc_ohm"), "row 1: no name, ok"),
+])
+def test_readback_verdict_garbled_is_no_verdict(dco, garble, msg):
+    """A pass flag that contradicts the rows (or is a string), no rows, or a row without its name or
+    ok: FaultError, never a part (a row without its name read 'readback:None'). Fails when
+    readback_verdict in checks.py drops its row test or its pass-flag test."""
+    m = _checks()
+    r = _rb()
+    garble(r)
+    with pytest.raises(F.FaultError, match=f"^read-back: {msg}"):
+        m.readback_verdict(r)

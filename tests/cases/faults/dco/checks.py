@@ -8,7 +8,7 @@ import json
 import math
 
 from finetank.budget import Deck
-from finetank.faults import Verdict
+from finetank.faults import FaultError, Verdict
 
 
 def _point(blk, corner: str, temp: float, vdd, view: str = "schematic", form: str = "full"):
@@ -18,15 +18,45 @@ def _point(blk, corner: str, temp: float, vdd, view: str = "schematic", form: st
     return c.Point(corner, float(temp), float(v), view, form)
 
 
-def _ci_point(ctx, pt) -> dict:
-    """The CI's own bench results at a schematic check point (its build folder)."""
-    p = ctx["ref_build"] / "results" / "check" / "schematic.json"
+def _ci_path(ctx):
+    """The CI's schematic results file (its build folder)."""
+    return ctx["ref_build"] / "results" / "check" / "schematic.json"
+
+
+def _ci_file(ctx) -> tuple:
+    """(path, points) of the CI's schematic results (its build folder). Missing, not JSON, cut
+    short, without 'points' or with points that are no mapping: FaultError naming the file."""
+    p = _ci_path(ctx)
     if not p.exists():
-        raise FileNotFoundError(f"{p} missing: run the CI's benches first")
-    pts = json.loads(p.read_text())["points"]
+        raise FaultError(f"{p} missing: run the CI's benches first")
+    try:
+        res = json.loads(p.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise FaultError(f"{p}: not JSON or truncated ({e})") from None
+    pts = _ci_key(p, res, "points", "the file")
+    if not isinstance(pts, dict):
+        raise FaultError(f"{p}: points: expected a mapping of check points, got {type(pts).__name__}")
+    return p, pts
+
+
+def _ci_key(path, d, key: str, where: str):
+    """d[key], else FaultError naming the file, where (the point and its keys above) and the key."""
+    if not isinstance(d, dict) or key not in d:
+        raise FaultError(f"{path}: {where}: no {key!r}" + ("" if isinstance(d, dict) else
+                                                             f" (a {type(d).__name__}, not a mapping)"))
+    return d[key]
+
+
+def _ci_point(ctx, pt, *keys):
+    """The CI's own bench results at a schematic check point (its build folder), down `keys`
+    (e.g. 'startup', 'rows'); a point or key missing: FaultError naming the file, point and key."""
+    p, pts = _ci_file(ctx)
     if pt.key not in pts:
-        raise KeyError(f"{p}: the CI ran no benches at {pt.key} (it has {sorted(pts)})")
-    return pts[pt.key]
+        raise FaultError(f"{p}: the CI ran no benches at {pt.key} (it has {sorted(pts)})")
+    d, where = pts[pt.key], pt.key
+    for k in keys:
+        d, where = _ci_key(p, d, k, where), f"{where} {k}"
+    return d
 
 
 def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> dict:
@@ -39,7 +69,7 @@ def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> d
     from blocks.dco.jobs import RELATIVE_TSTEP, STARTUP_T
     pt = _point(blk, corner, temp, vdd)
     if from_ci:
-        rows = _ci_point(ctx, pt)["startup"]["rows"]
+        rows = _ci_point(ctx, pt, "startup", "rows")
     else:
         nz = ctx["prepared"]
         rows = tran.run(pt, [(0, 0), (31, 15)], blk.sizing(), startup=True, noise_rms=nz["trnoise_rms"],
@@ -72,13 +102,17 @@ def startup_reason(blk, t90: float, note: str) -> list:
     return ["startup:unread"] if math.isnan(t90) else ["startup:late"]
 
 
-def _ci_model(ctx, key: str) -> dict:
+def _ci_model(ctx, pt):
     """The behavioural model's table the CI's drive bench fitted at a schematic check point (the
-    design's own model), from the CI's build folder."""
-    p = ctx["ref_build"] / "results" / "check" / "schematic.json"
-    if not p.exists():
-        raise FileNotFoundError(f"{p} missing: the model is the CI's fit of the design (run the check stage first)")
-    return json.loads(p.read_text())["points"][key]["model"]["cap_table"]
+    design's own model), from the CI's build folder: behav.CapTable.from_dict, every value checked
+    and of this point's corner, temperature and view; FaultError naming the file, point and key."""
+    from blocks.dco import behav
+    d = _ci_point(ctx, pt, "model", "cap_table")
+    try:
+        return behav.CapTable.from_dict(d, f"{_ci_path(ctx)}: {pt.key} model cap_table",
+                                        at=(pt.corner, pt.temp, pt.view))
+    except behav.CapTableError as e:
+        raise FaultError(str(e)) from None
 
 
 def coarse_vs_model(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> dict:
@@ -90,10 +124,10 @@ def coarse_vs_model(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = Fal
     pt = _point(blk, corner, temp, vdd, form="short")
     s = blk.sizing()
     if from_ci:
-        sweep = _ci_point(ctx, pt)["sweeps"]["coarse"]
+        sweep = _ci_point(ctx, pt, "sweeps", "coarse")
     else:
         sweep = [r for r in stepped(pt, s, coarse_words(pt.form), "_coarse_check") if r["fine"] == 8]
-    model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(_ci_model(ctx, pt.key)))
+    model = behav.Model(netlist.spiral_model(s), _ci_model(ctx, pt))
     return {"spec": coarse_verdict(blk, sweep, lambda k: model.f(k, 8), f"{pt.label()}, short coarse deck")}
 
 
@@ -180,14 +214,30 @@ def fine_step(blk, ctx) -> dict:
 
 def readback(blk, ctx) -> dict:
     """The spiral read-back on the copy's GDS: L and R recomputed from the drawn spiral against the
-    model cell of the copy's sizing."""
+    model cell of the copy's sizing (readback_verdict)."""
     from blocks.dco import netlist
     from finetank.devices import readback as rb
     s = blk.sizing()
-    r = rb.run(ctx["layout_dir"], "dco", netlist.spiral_geom(s), netlist.f_model(s))
-    bad = [row.get("name") for row in r["rows"] if not row["ok"]]
-    return {"readback": Verdict(bool(r["pass"]), [f"readback:{b}" for b in bad],
-                                f"read-back {'pass' if r['pass'] else 'fail'} {bad[:3]}")}
+    return {"readback": readback_verdict(rb.run(ctx["layout_dir"], "dco", netlist.spiral_geom(s), netlist.f_model(s)))}
+
+
+def readback_verdict(r: dict) -> Verdict:
+    """The readback part from finetank.devices.readback.run's result: 'readback:<quantity>' for each
+    row that failed (L_nH, Rdc_ohm, turns, width, spacing, outer, turns_consistent). No rows, a row
+    without its name or ok, or a pass flag that is not a bool or contradicts the rows: FaultError
+    (never a verdict)."""
+    rows = r["rows"]
+    if not isinstance(rows, list) or not rows:
+        raise FaultError(f"read-back: rows {rows!r:.60}: expected a list of rows")
+    for i, row in enumerate(rows):
+        lack = [k for k in ("name", "ok") if not isinstance(row, dict) or k not in row]
+        if lack:
+            raise FaultError(f"read-back: row {i}: no {', '.join(lack)}")
+    bad = [row["name"] for row in rows if not row["ok"]]
+    if not isinstance(r["pass"], bool) or r["pass"] != (not bad):
+        raise FaultError(f"read-back: pass is {r['pass']!r:.20} with failing rows {bad}")
+    return Verdict(r["pass"], [f"readback:{b}" for b in bad],
+                   f"read-back {'pass' if r['pass'] else 'fail'} {bad[:3]}")
 
 
 # ---------------------------------------------------------------- what each check runs (CI budget)

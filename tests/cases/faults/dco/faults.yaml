@@ -113,7 +113,7 @@ faults:
     check: layout
     then: [readback]
     catch: [readback]
-    expect: ["readback:"]
+    expect: ["readback:width", "readback:L_nH", "readback:Rdc_ohm"]
     clean: [drc, guard_ring, shield]    # LVS flags it too: the spiral's met5 resistor width is a property
   # ---- the interface and the finger count: LVS alone catches each (DRC clean on the same copy)
   - name: ports_ref_swapped
