@@ -151,3 +151,31 @@ def test_a_verilog_a_result_without_its_time_says_so(tmp_path, monkeypatch):
     monkeypatch.setattr(dds, "BUILD", tmp_path)
     md = dds.va_md()
     assert "time not recorded: veriloga.json has no elapsed_s" in md and "(0 s)" not in md
+
+
+def _fom_cells(freqs, idds) -> list:
+    from blocks.dco import datasheet as dds
+    line = dds.fom(_fom_res(freqs, idds)).splitlines()[2]
+    return [c.strip() for c in line.strip("|").split("|")]
+
+
+def test_fom_a_nan_frequency_or_current_in_any_place_shows():
+    """A NaN coarse-sweep frequency first, in the middle or last, in the sweep's order and reversed,
+    gives a NaN tuning range and FoM_T; a NaN supply current in either place of the two a NaN power
+    and FoM; the good rows beside them give numbers. Fails when blocks/dco/datasheet.py:fom takes
+    Python's max(f) / min(f) (a NaN that is not first is dropped) or max(w["idd"] ...) instead of
+    jobs.highest / lowest."""
+    nan = float("nan")
+    f, i = [2.0e9, 2.3e9, 2.7e9], [2.0e-3, 2.5e-3]
+    good = _fom_cells(f, i)
+    assert "nan" not in " ".join(good), good
+    for k in range(3):
+        for order in (1, -1):
+            ff = [nan if j == k else x for j, x in enumerate(f)][::order]
+            cells = _fom_cells(ff, i)
+            assert cells[4] == "nan" and cells[6] == "nan" and cells[3] == good[3], (ff, cells)
+    for k in range(2):
+        for order in (1, -1):
+            ii = [nan if j == k else x for j, x in enumerate(i)][::order]
+            cells = _fom_cells(f, ii)
+            assert cells[3] == "nan" and cells[5] == "nan" and cells[4] == good[4], (ii, cells)

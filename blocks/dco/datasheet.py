@@ -132,15 +132,16 @@ def pex_md() -> str:
 def fom(res: dict) -> str:
     """FoM = L(df) - 20 log(f0/df) + 10 log(P/1 mW); FoM_T adds -20 log(TR/10 %), as FOM_T_REF defines
     it. TR is the coarse sweep's span over its centre, P the highest supply current of the corner
-    words times VDD."""
-    import math
+    words times VDD; both through jobs.highest / lowest, so a NaN frequency or current in any place
+    shows as NaN (Python's max / min keep or drop it by its place)."""
+    from .jobs import highest, lowest
     lines = ["| corner | f0 (GHz) | L(1 MHz) | P (mW) | TR (%) | FoM (dBc/Hz) | FoM_T (dBc/Hz) |", "|---|---|---|---|---|---|---|"]
     for p in res["points"].values():
         if "phase_noise" not in p or "sweeps" not in p:
             continue
         f = [r["freq"] for r in p["sweeps"]["coarse"]]
-        tr = 200 * (max(f) - min(f)) / (max(f) + min(f))
-        pw = max(w["idd"] for w in p["words"]["words"]) * p["vdd"] * 1e3
+        tr = 200 * (highest(f) - lowest(f)) / (highest(f) + lowest(f))
+        pw = highest(w["idd"] for w in p["words"]["words"]) * p["vdd"] * 1e3
         for r in p["phase_noise"]:
             if (r["coarse"], r["fine"]) not in ((0, 0), (16, 8), (31, 15)):
                 continue                      # the table keeps the band ends and the mid word
