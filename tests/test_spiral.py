@@ -1,4 +1,5 @@
 """Spiral inductor: formulas vs published data, drawing, read-back, planted faults, SPICE."""
+import json
 import math
 import re
 from dataclasses import replace
@@ -416,3 +417,255 @@ def test_readback_of_a_missing_cell_is_an_error(tmp_path):
     gds = spiral.write_gds(spiral.default_geom(), tmp_path / "s.gds")
     with pytest.raises(spiral.ReadbackError, match=r"s\.gds: no cell 'dco'"):
         spiral.readback(gds, cell="dco")
+
+
+# ----------------------------------------------------------------- read-back connectivity (issue 32)
+def _box(p) -> tuple:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return tuple(round(v, 3) for v in (x0, y0, x1, y1))
+
+
+def at(rects, dx=0.0, dy=0.0) -> str:
+    """The bounding box of `rects` (moved by dx, dy) as the read-back's errors name a piece."""
+    x0, y0 = min(r[0] for r in rects) + dx, min(r[1] for r in rects) + dy
+    x1, y1 = max(r[2] for r in rects) + dx, max(r[3] for r in rects) + dy
+    return f"({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f})"
+
+
+def redrawn(g, path, drop=None, add=None) -> Path:
+    """The spiral of `g` as write_gds draws it, without the rectangles of `drop` and with those of
+    `add` (each: kit layer name -> rectangles (x0, y0, x1, y1) um)."""
+    lib = gdstk.read_gds(str(spiral.write_gds(g, path)))
+    cell, k = lib.cells[0], kit()
+    for lay, rects in (drop or {}).items():
+        gone = {tuple(round(v, 3) for v in r) for r in rects}
+        hit = [p for p in cell.polygons if (p.layer, p.datatype) == k.gds[lay] and _box(p) in gone]
+        assert len(hit) == len(gone), f"{lay}: {len(gone)} rectangles to drop, {len(hit)} drawn"
+        cell.remove(*hit)
+    for lay, rects in (add or {}).items():
+        ly, dt = k.gds[lay]
+        cell.add(*[gdstk.rectangle(r[:2], r[2:], layer=ly, datatype=dt) for r in rects])
+    lib.write_gds(str(path))
+    return Path(path)
+
+
+def ends(g, i) -> tuple[list, list]:
+    """The via4 cuts of underpass i as the generator draws them: (the landing on ring i, right of
+    the centre line; the landing on ring i + 1, left of it)."""
+    cuts, cx = spiral._crossover(g, i)["via4"], g.outer / 2
+    return [c for c in cuts if c[0] > cx], [c for c in cuts if c[2] < cx]
+
+
+G4 = spiral.candidates()[-1]          # four turns: three underpasses
+
+
+@pytest.mark.parametrize("g, i", [(g, i) for g in (spiral.default_geom(), G4) for i in range(g.turns - 1)],
+                         ids=lambda v: f"N{v.turns}" if isinstance(v, spiral.SpiralGeom) else f"u{v}")
+@pytest.mark.parametrize("end", [0, 1])
+def test_underpass_with_vias_at_one_end_only_fails_naming_it(tmp_path, g, i, end):
+    """One underpass of the gdstk-drawn spiral (of 2 or 3) with the via4 of one end removed, the
+    rest intact: a ReadbackError naming that met4 piece. Before, it read back inside both
+    tolerances (Rdc -1.3 %) and passed. Fails when finetank/devices/spiral.py:classify_met4 takes a
+    piece landing on one met5 piece for an underpass (`len(land) == 2` -> `len(land) in (1, 2)`,
+    the first round's rule: some via4 in the piece)."""
+    gds = redrawn(g, tmp_path / "s.gds", drop={"via4": ends(g, i)[end]})
+    with pytest.raises(spiral.ReadbackError, match=re.escape(
+            f"s.gds cell spiral: the met4 piece at {at(spiral._crossover(g, i)['met4'])} joins one met5 piece only")):
+        spiral.readback(gds)
+
+
+@pytest.mark.parametrize("i", [0, 1])
+def test_underpass_missing_whole_is_an_open_spiral(tmp_path, i):
+    """One underpass's met4 removed (its via4 left on the met5): no met4 piece is at fault, but the
+    met5 pieces are not joined into one path: a ReadbackError (an open spiral). Fails when
+    readback's check_layers no longer calls check_joined (the read-back then passes)."""
+    g = spiral.default_geom()
+    gds = redrawn(g, tmp_path / "s.gds", drop={"met4": spiral._crossover(g, i)["met4"]})
+    with pytest.raises(spiral.ReadbackError, match=r"s\.gds cell spiral: the met5 piece at .* is not joined .*open spiral"):
+        spiral.readback(gds)
+
+
+def test_strap_across_the_ports_is_a_loop(tmp_path):
+    """A met4 strap with via4 on both port leads (P1's and P2's met5, already joined through the
+    turns): a loop of met5 pieces, turns shorted, a ReadbackError. Fails when check_joined's
+    `if a == b` test is removed."""
+    g = spiral.default_geom()
+    cx, gp, w = g.outer / 2, g.lead_gap, g.width
+    lo, hi = g.lead_len, g.lead_len + w
+    p1, p2 = (cx - gp / 2 - w, lo, cx - gp / 2, hi), (cx + gp / 2, lo, cx + gp / 2 + w, hi)
+    gds = redrawn(g, tmp_path / "s.gds", add={"met4": [(p1[0], lo, p2[2], hi)],
+                                              "via4": spiral._via_array(p1) + spiral._via_array(p2)})
+    with pytest.raises(spiral.ReadbackError, match=r"joins two met5 pieces already joined \(a loop"):
+        spiral.readback(gds)
+
+
+def test_met4_joining_three_met5_pieces_is_an_error(tmp_path):
+    """A met4 bar across the spiral with via4 on ring 0's left and right sides and ring 1's left
+    side (three met5 pieces): a ReadbackError naming the bar. Fails when classify_met4 takes more
+    than two met5 pieces for an underpass (`len(land) == 2` -> `len(land) >= 2`)."""
+    g = spiral.default_geom()
+    y0, y1, w, p = 100.0, 110.0, g.width, g.pitch
+    bar = (0.0, y0, g.outer, y1)
+    cuts = [c for x in (0.0, p, g.outer - w) for c in spiral._via_array((x, y0, x + w, y1))]
+    gds = redrawn(g, tmp_path / "s.gds", add={"met4": [bar], "via4": cuts})
+    with pytest.raises(spiral.ReadbackError, match=re.escape(f"the met4 piece at {at([bar])} joins 3 met5 pieces")):
+        spiral.readback(gds)
+
+
+def test_met4_with_via4_under_no_met5_is_an_error(tmp_path):
+    """A met4 square in the hollow with via4 and no met5 above them: joined to nothing, a
+    ReadbackError naming it. Fails when classify_met4's `elif not land` branch is removed (the
+    piece is then named as joining 0 met5 pieces, not as via4 on no met5)."""
+    g = spiral.default_geom()
+    sq = (60.0, 100.0, 70.0, 110.0)
+    gds = redrawn(g, tmp_path / "s.gds", add={"met4": [sq], "via4": spiral._via_array(sq)})
+    with pytest.raises(spiral.ReadbackError, match=re.escape(f"the met4 piece at {at([sq])} has via4 on no met5")):
+        spiral.readback(gds)
+
+
+WINDOW = (-5.0, -5.0, 195.0, 205.0)      # around the default spiral's footprint (0, 0, 190, 200)
+STEP = 0.005                             # one drawing grid step
+
+
+def ct_lead(g, side: str, short: float) -> list:
+    """A met4 lead from the centre tap to the window's `side`, ending `short` um inside it (0: it
+    reaches the side and is cropped there; the lead is drawn 1 um past it)."""
+    _, port = polygons_ct(g)
+    x0, y0, x1, y1 = port
+    reach = {"left": WINDOW[0] + short - (0 if short else 1), "right": WINDOW[2] - short + (0 if short else 1),
+             "bottom": WINDOW[1] + short - (0 if short else 1), "top": WINDOW[3] - short + (0 if short else 1)}[side]
+    if side == "left":
+        return [(reach, y0, x1, y1)]
+    if side == "right":
+        return [(x0, y0, reach, y1)]
+    xv = x1 + 20.0                        # clear of the crossovers at the centre line
+    leg = (xv, y0, xv + g.width, reach) if side == "top" else (xv, reach, xv + g.width, y1)
+    return [(x0, y0, xv + g.width, y1), leg]
+
+
+def polygons_ct(g):
+    return spiral.polygons(g)["ports"]["CT"]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_lead_out_of_the_window_is_no_underpass(tmp_path, side):
+    """A met4 lead from the centre tap (via4 on the CT stub) that reaches the window's side, on each
+    side: a lead, not an underpass; the read-back passes with the same Rdc, underpasses and via4 as
+    without it (the lead is no part of the P1-P2 path). Fails when reaches_edge drops the term of
+    that side, when readback counts the leads among the underpasses in _readback_numbers (Rdc,
+    n_xover and n_via4 grow), or when classify_met4 has no lead rule (`len(land) == 1 and
+    reaches_edge(...)` removed: the lead is an open underpass)."""
+    g = spiral.default_geom()
+    plain = spiral.readback(spiral.write_gds(g, tmp_path / "plain.gds"), window=WINDOW)
+    gds = redrawn(g, tmp_path / "s.gds", add={"met4": ct_lead(g, side, 0.0), "via4": spiral._via_array(polygons_ct(g)[1])})
+    rb = spiral.readback(gds, window=WINDOW)
+    assert (rb["n_lead"], plain["n_lead"]) == (1, 0)
+    for key in ("Rdc", "n_xover", "n_via4", "L"):
+        assert rb[key] == plain[key], key
+    assert spiral.compare(rb, spiral.model(g, F0), geom=g)["pass"]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_lead_one_step_short_of_the_window_is_an_open_underpass(tmp_path, side):
+    """The same lead ending one grid step (0.005 um) inside the window's side: its other end is in
+    view and joins nothing, a ReadbackError naming it. Fails when reaches_edge's margin EDGE is
+    5 x wider (0.005 um) or reaches_edge returns True."""
+    g = spiral.default_geom()
+    lead = ct_lead(g, side, STEP)
+    gds = redrawn(g, tmp_path / "s.gds", add={"met4": lead, "via4": spiral._via_array(polygons_ct(g)[1])})
+    with pytest.raises(spiral.ReadbackError, match=re.escape(f"the met4 piece at {at(lead)} joins one met5 piece only")):
+        spiral.readback(gds, window=WINDOW)
+
+
+def test_via_resistance_takes_each_landing_in_parallel(tmp_path):
+    """Half the cuts of one landing removed (the underpass still joined): the read-back's Rdc grows
+    by r_via4 (1/18 - 1/36), each landing's cuts in parallel and the landings in series. Fails when
+    _readback_numbers spreads all cuts evenly over 2 x n_xover landings ((2 n)^2 r_via4 / n_via,
+    the first round's formula: +0.0035 ohm less)."""
+    g = spiral.default_geom()
+    land = ends(g, 0)[0]
+    assert len(land) == 36
+    full = spiral.readback(spiral.write_gds(g, tmp_path / "full.gds"))
+    rb = spiral.readback(redrawn(g, tmp_path / "s.gds", drop={"via4": land[:18]}))
+    r = kit().r_via4
+    assert rb["n_via4"] == full["n_via4"] - 18
+    assert rb["Rdc"] == pytest.approx(full["Rdc"] + r / 18 - r / 36, rel=1e-12)
+
+
+# ---------------------------------------------------------------- the last CI run's tile (tool tier)
+TILE = Path(__file__).resolve().parents[1] / "build" / "dco" / "layout"
+
+
+@pytest.fixture(scope="module")
+def tile():
+    """The tile the layout stage wrote (read, never written; the flow ran before the tool tests):
+    the spiral's geometry and model frequency from the committed sizing, and the offset of the
+    generator's origin in the tile (the notes' spiral box is ring 0, lead_len above the origin)."""
+    for f in ("dco.gds", "notes.json"):
+        if not (TILE / f).exists():
+            pytest.fail(f"{TILE / f} missing: run `make layout BLOCK=dco` (CI runs the flow before the tool tests)")
+    from blocks.dco import netlist
+    from finetank import block
+    s = block.load("dco").sizing()
+    g = netlist.spiral_geom(s)
+    box = json.loads((TILE / "notes.json").read_text())["spiral"]
+    return g, netlist.f_model(s), (box[0], box[1] - g.lead_len)
+
+
+def tile_without(tmp_path, rects, dx, dy) -> tuple[Path, int]:
+    """A copy of the tile (GDS and notes) without the via4 cuts of its top cell whose centres lie
+    in the box of the generator's `rects` moved by (dx, dy); (the copy's folder, the cuts removed)."""
+    x0, y0 = min(c[0] for c in rects) + dx, min(c[1] for c in rects) + dy
+    x1, y1 = max(c[2] for c in rects) + dx, max(c[3] for c in rects) + dy
+    lib = gdstk.read_gds(str(TILE / "dco.gds"))
+    top = next(c for c in lib.cells if c.name == "dco")
+    hit = [p for p in top.polygons if (p.layer, p.datatype) == kit().gds["via4"]
+           and x0 <= (_box(p)[0] + _box(p)[2]) / 2 <= x1 and y0 <= (_box(p)[1] + _box(p)[3]) / 2 <= y1]
+    top.remove(*hit)
+    lib.write_gds(str(tmp_path / "dco.gds"))
+    (tmp_path / "notes.json").write_text((TILE / "notes.json").read_text())
+    return tmp_path, len(hit)
+
+
+@pytest.mark.magic
+def test_tile_reads_back_four_underpasses_and_one_lead(tile):
+    """The tile's spiral (5 turns) passes: 4 underpasses joining its 5 met5 pieces, and one met4
+    lead, the centre tap's, from the CT stub to the window's right side (read as a fifth met4
+    piece before, counted in Rdc). Fails when classify_met4 has no lead rule (the CT lead is an
+    open underpass) or takes the lead for an underpass (n_xover 5)."""
+    g, f, _ = tile
+    r = rbmod.run(TILE, "dco", g, f)
+    assert r["pass"], r["table"]
+    assert (r["readback"]["n_xover"], r["readback"]["n_lead"]) == (g.turns - 1, 1) == (4, 1)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("end", [0, 1])
+@pytest.mark.parametrize("i", [0, 1, 2, 3])
+def test_tile_with_one_end_of_an_underpass_without_vias_fails_naming_it(tile, tmp_path, i, end):
+    """A copy of the tile with the via4 of one end of underpass i removed (each of the 4 in turn,
+    each end): a ReadbackError naming that met4 piece (before: PASS, Rdc -1.3 %). Fails when
+    classify_met4 takes a piece landing on one met5 piece for an underpass (`len(land) == 2` ->
+    `len(land) in (1, 2)`)."""
+    g, f, (dx, dy) = tile
+    cuts = ends(g, i)[end]
+    lay, n = tile_without(tmp_path, cuts, dx, dy)
+    assert n == len(cuts) == 25, f"{len(cuts)} cuts drawn by the generator, {n} in the tile"
+    with pytest.raises(spiral.ReadbackError, match=re.escape(
+            f"the met4 piece at {at(spiral._crossover(g, i)['met4'], dx, dy)} joins one met5 piece only")):
+        rbmod.run(lay, "dco", g, f)
+
+
+@pytest.mark.magic
+def test_tile_with_its_ct_lead_without_vias_fails_naming_it(tile, tmp_path):
+    """The tile's centre-tap lead with its via4 removed: a ReadbackError naming the piece (from the
+    CT stub to the window's side) as holding no via4. Fails when classify_met4's `holds no via4`
+    test is removed (the piece is then named as via4 on no met5)."""
+    g, f, (dx, dy) = tile
+    port = polygons_ct(g)[1]
+    lay, n = tile_without(tmp_path, [port], dx, dy)       # the layout's own cuts (16) on the CT stub
+    assert n > 0
+    with pytest.raises(spiral.ReadbackError, match=re.escape(f"the met4 piece at ({port[0] + dx:.3f}, {port[1] + dy:.3f})-")
+                       + r".* holds no via4"):
+        rbmod.run(lay, "dco", g, f)
+

@@ -656,18 +656,100 @@ def _centre_in(v, q) -> bool:
     return q.contain(((x0 + x1) / 2, (y0 + y1) / 2))
 
 
-def check_layers(where: str, turns: int, m4: list, vias: list) -> None:
-    """A spiral of more than one turn crosses its rings on met4, each met4 piece joined by via4:
-    no met4 (with turns > 1), or a met4 piece holding no via4, is a ReadbackError naming `where`
-    (the file and cell) and the layer. Without it the read-back R misses the underpasses and
-    their vias and L is read from met5 alone, inside the tolerances."""
-    if turns > 1 and not m4:
-        raise ReadbackError(f"{where}: no met4 polygon (a {turns}-turn spiral crosses its rings on met4)")
+def _at(q) -> str:
+    """A polygon named by its bounding box (um)."""
+    (x0, y0), (x1, y1) = q.bounding_box()
+    return f"({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f})"
+
+
+EDGE = 1e-3     # um: a cropped polygon whose box is this close to the window's side reaches it
+
+
+def reaches_edge(q, window) -> bool:
+    """q (cropped to the window) reaches a side of the window: it runs on outside the read-back's
+    view. Without a window nothing does."""
+    if window is None:
+        return False
+    (x0, y0), (x1, y1) = q.bounding_box()
+    return (x0 <= window[0] + EDGE or y0 <= window[1] + EDGE or x1 >= window[2] - EDGE
+            or y1 >= window[3] - EDGE)
+
+
+def landings(q, vias: list, m5: list) -> dict:
+    """The via4 cuts whose centre lies in met4 piece q, grouped by the met5 piece (index in m5)
+    the cut's centre lies in: the met5 pieces q joins. A cut under no met5 joins nothing."""
+    out = {}
+    for v in (v for v in vias if _centre_in(v, q)):
+        for j, p in enumerate(m5):
+            if _centre_in(v, p):
+                out.setdefault(j, []).append(v)
+                break
+    return out
+
+
+def classify_met4(where: str, m4: list, vias: list, m5: list, window=None) -> tuple[list, list]:
+    """(underpasses, leads), each a list of (met4 piece, landings). An underpass joins exactly two
+    met5 pieces (via4 landing on met5 at both of its ends); a lead lands on one met5 piece and
+    reaches the window's side (its other end lies outside the read-back's view: the tile's centre
+    tap runs out on met4). Any other met4 piece is a ReadbackError naming `where` and the piece:
+    no via4 in it, via4 on no met5, one met5 piece joined without reaching the window's side (an
+    underpass open at one end), or more than two met5 pieces joined (turns shorted)."""
+    unders, leads = [], []
     for q in m4:
         if not any(_centre_in(v, q) for v in vias):
-            (x0, y0), (x1, y1) = q.bounding_box()
-            raise ReadbackError(f"{where}: the met4 piece at ({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f}) "
-                                f"holds no via4 (an underpass joined to nothing)")
+            raise ReadbackError(f"{where}: the met4 piece at {_at(q)} holds no via4 (an underpass joined to nothing)")
+        land = landings(q, vias, m5)
+        if len(land) == 2:
+            unders.append((q, land))
+        elif len(land) == 1 and reaches_edge(q, window):
+            leads.append((q, land))
+        elif len(land) == 1:
+            raise ReadbackError(f"{where}: the met4 piece at {_at(q)} joins one met5 piece only (its via4 land on "
+                                f"the met5 piece at {_at(m5[next(iter(land))])}): an underpass open at one end")
+        elif not land:
+            raise ReadbackError(f"{where}: the met4 piece at {_at(q)} has via4 on no met5 (joined to nothing)")
+        else:
+            raise ReadbackError(f"{where}: the met4 piece at {_at(q)} joins {len(land)} met5 pieces "
+                                f"(an underpass joins two; turns shorted)")
+    return unders, leads
+
+
+def check_joined(where: str, m5: list, unders: list) -> None:
+    """The underpasses join the met5 pieces into one path without a loop (a tree: each underpass
+    joins two pieces not yet joined, and every piece is joined at the end). A loop shorts turns; a
+    piece left apart is an open spiral (an underpass missing whole). ReadbackError naming the pieces."""
+    group = list(range(len(m5)))
+
+    def root(i):
+        while group[i] != i:
+            i = group[i]
+        return i
+
+    for q, land in unders:
+        a, b = (root(j) for j in land)
+        if a == b:
+            raise ReadbackError(f"{where}: the met4 underpass at {_at(q)} joins two met5 pieces already joined "
+                                f"(a loop: turns shorted)")
+        group[a] = b
+    apart = [j for j in range(len(m5)) if root(j) != root(0)]
+    if apart:
+        raise ReadbackError(f"{where}: the met5 piece at {_at(m5[apart[0]])} is not joined to the piece at "
+                            f"{_at(m5[0])} by any met4 underpass (an open spiral)")
+
+
+def check_layers(where: str, turns: int, m4: list, vias: list, m5: list, window=None) -> tuple[list, list]:
+    """A spiral of more than one turn crosses its rings on met4: no met4 (with turns > 1) is a
+    ReadbackError naming `where` (the file and cell) and the layer; each met4 piece must be an
+    underpass joining two met5 pieces or a lead out of the window (classify_met4), and the
+    underpasses must join every met5 piece into one path (check_joined). Without these the
+    read-back R misses the underpasses and their vias and L is read from met5 alone, inside the
+    tolerances; an underpass open at one end read back at Rdc -1.3 % and passed.
+    Returns (underpasses, leads)."""
+    if turns > 1 and not m4:
+        raise ReadbackError(f"{where}: no met4 polygon (a {turns}-turn spiral crosses its rings on met4)")
+    unders, leads = classify_met4(where, m4, vias, m5, window)
+    check_joined(where, m5, unders)
+    return unders, leads
 
 
 def readback(gds_path, cell=None, met5=None, via4=None, met4=None, window=None) -> dict:
@@ -676,7 +758,9 @@ def readback(gds_path, cell=None, met5=None, via4=None, met4=None, window=None) 
     Turns, width and spacing come from a horizontal scan through the middle of the met5
     bounding box; the top/bottom bands from a vertical scan between the innermost ring and
     the centre line.  L: Greenhouse sum over the four sides of every ring (clockwise current
-    in all rings).  Rdc: met5 squares (area/width^2) + met4 squares + via4 arrays in series.
+    in all rings).  Rdc: met5 squares (area/width^2) + the underpasses' met4 squares + each
+    underpass's two via4 landings (the cuts of a landing in parallel) in series; a met4 lead
+    out of the window (the centre tap's) is no part of the P1-P2 path and is not counted.
     """
     import gdstk
     k = kit()
@@ -697,25 +781,25 @@ def readback(gds_path, cell=None, met5=None, via4=None, met4=None, window=None) 
     sc = _rings_from_scans(m5, _bbox(m5))
     if not sc["left"]:
         raise ReadbackError(f"{where}: no met5 ring on the scan through the middle")
-    check_layers(where, len(sc["left"]), m4, vias)
-    return _readback_numbers(sc, m5, m4, len(vias), k)
+    unders, leads = check_layers(where, len(sc["left"]), m4, vias, m5, window)
+    return _readback_numbers(sc, m5, unders, len(leads), k)
 
 
-def _readback_numbers(sc, m5, m4, n_via, k) -> dict:
+def _readback_numbers(sc, m5, unders, n_lead, k) -> dict:
     widths = [iv[1] - iv[0] for iv in sc["left"]]
     gaps = [b[0] - a[1] for a, b in zip(sc["left"], sc["left"][1:])]
     w = float(np.median(widths))
     a5 = sum(p.area() for p in m5)
-    a4 = sum(p.area() for p in m4)
-    n_x = len(m4)
-    r_vias = (2 * n_x) ** 2 * k.r_via4 / n_via if n_via else 0.0
+    a4 = sum(q.area() for q, _ in unders)
+    lands = [cuts for _, land in unders for cuts in land.values()]
+    r_vias = sum(k.r_via4 / len(cuts) for cuts in lands)
     segs = _segments_from_rings(sc)
     return {"turns": len(sc["left"]), "turns_consistent": len({len(sc[s]) for s in
                                                                ("left", "right", "top", "bottom")}) == 1,
             "width": round(w, 3), "spacing": round(float(np.median(gaps)), 3) if gaps else None,
             "outer": round(float(sc["outer"]), 3), "track_length_um": a5 / w,
             "ring_length_um": sum(s.b - s.a for s in segs),
-            "n_xover": n_x, "n_via4": n_via,
+            "n_xover": len(unders), "n_via4": sum(len(c) for c in lands), "n_lead": n_lead,
             "L": greenhouse(segs, k.height_um["met5"][1]),
             "Rdc": k.rsh["met5"] * a5 / w ** 2 + k.rsh["met4"] * a4 / w ** 2 + r_vias}
 
