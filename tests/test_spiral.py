@@ -669,3 +669,25 @@ def test_tile_with_its_ct_lead_without_vias_fails_naming_it(tile, tmp_path):
                        + r".* holds no via4"):
         rbmod.run(lay, "dco", g, f)
 
+
+# ----------------------------------------------------------------- kit capacitances (issue 32)
+@pytest.mark.parametrize("pair, kw", [(("met1", "sub"), {}), (("met5", "met1"), {}), (("met5", "met4"), {}),
+                                      (("met5", "sub"), dict(shield_layer=None, gsub=1e-9, csub=1e-18))])
+def test_model_without_a_kit_capacitance_is_an_error(monkeypatch, pair, kw):
+    """The kit without one of the area capacitances the model reads: a KeyError naming the layer
+    pair (a missing pair is no zero capacitance). Fails when shield_branch reads the shield's
+    capacitance with `cap_area.get((layer, 'sub'), 0.0)` (the met1-sub case: Csi 0, no error) or
+    model reads the others without kit_cap (a KeyError naming no pair)."""
+    k = kit()
+    caps = {p: c for p, c in k.cap_area.items() if p != pair}
+    monkeypatch.setattr(spiral, "kit", lambda: replace(k, cap_area=caps))
+    with pytest.raises(KeyError, match=re.escape(f"no area capacitance for the layer pair ({pair[0]}, {pair[1]})")):
+        spiral.model(spiral.default_geom(), F0, **kw)
+
+
+def test_shield_on_a_layer_without_a_substrate_capacitance_is_an_error():
+    """A shield on li (its sheet resistance known, its capacitance to the substrate not read from
+    the kit): a KeyError naming (li, sub), never a shield branch of 0 F. Fails when shield_branch
+    reads `cap_area.get((layer, 'sub'), 0.0)`."""
+    with pytest.raises(KeyError, match=re.escape("(li, sub)")):
+        spiral.model(spiral.default_geom(), F0, shield_layer="li")

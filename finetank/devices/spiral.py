@@ -416,14 +416,24 @@ def rdc_parts(g: SpiralGeom) -> tuple[float, float]:
     return r5, r_under
 
 
+def kit_cap(k, upper: str, lower: str) -> float:
+    """The kit's area capacitance (F/um^2) of `upper` over `lower` ('sub': the substrate). A pair
+    the kit does not give is a KeyError naming it: a missing pair is no zero (every layer has a
+    plate capacitance to the layers and the substrate below it; the kit reads some pairs only)."""
+    if (upper, lower) not in k.cap_area:
+        raise KeyError(f"kit ({kit_mod.MAGIC_TECH}): no area capacitance for the layer pair ({upper}, {lower}); "
+                       f"it gives {', '.join(f'({a}, {b})' for a, b in sorted(k.cap_area))}")
+    return k.cap_area[(upper, lower)]
+
+
 def shield_branch(g: SpiralGeom, layer: str, fill: float = 0.5) -> tuple[float, float]:
     """(R, C) of the patterned ground shield path to SUB, whole spiral.
     R: fingers from the spiral centre to the ground ring, D/2 long over a total finger
     width of fill*D per side (4 sides in parallel): Rsh*(D/2)/(fill*D)/4.
-    C: shield-to-substrate area cap (kit) over fill*D^2."""
+    C: shield-to-substrate area cap (kit_cap: a pair the kit lacks is an error) over fill*D^2."""
     k = kit()
     r = k.rsh[layer] * 0.5 / fill / 4
-    c_area = k.cap_area.get((layer, "sub"), 0.0)
+    c_area = kit_cap(k, layer, "sub")
     return r, c_area * fill * g.outer ** 2
 
 
@@ -453,8 +463,8 @@ def model(g: SpiralGeom, f0: float, shield_layer: str | None = "met1",
     delta = skin_depth(k.resistivity("met5"), f0)
     rs = r5 * skin_factor(k.thickness("met5"), delta) + r_under
     lower = shield_layer or "sub"
-    cox = metal_area(g) * k.cap_area[("met5", lower)]
-    cs = polygons(g)["info"]["overlap_um2"] * k.cap_area[("met5", "met4")]
+    cox = metal_area(g) * kit_cap(k, "met5", lower)
+    cs = polygons(g)["info"]["overlap_um2"] * kit_cap(k, "met5", "met4")
     rsi, csi = (shield_branch(g, shield_layer) if shield_layer
                 else yue_wong_substrate(metal_area(g), gsub, csub))
     m = SpiralModel(f0, "modified_wheeler", lw, lcs, lw, lg, l_half, kk, track_length(g),
