@@ -285,6 +285,20 @@ def test_guard_ring_one_diffusion_of_four_outside(k):
     assert checks.enclosed_by_tap(tap + _ring(10 * k, 0, 10 * k + 3, 3), diff)["pass"]
 
 
+def test_guard_ring_diffusion_below_the_grid_is_not_enclosed():
+    """A diffusion 0.04 um wide inside a closed ring holds no centre of the 0.05 um grid (centres at
+    1.025 and 1.075 um): it cannot be judged, so it counts as not enclosed (count 1, below_grid 1)
+    beside three diffusions that are; the same sliver 0.1 um wide (holding two centres) passes.
+    Fails when finetank/layout/checks.py:enclosed_by_tap skips such a diffusion (`continue`, as before)."""
+    diff = [gdstk.rectangle((10 * i + 1, 1), (10 * i + 2, 2)) for i in range(3)]
+    ring = [p for i in range(4) for p in _ring(10 * i, 0, 10 * i + 3, 3)]
+    r = checks.enclosed_by_tap(ring, diff + [gdstk.rectangle((31.03, 1), (31.07, 2))])
+    assert not r["pass"] and r["not_enclosed_count"] == 1 and r["below_grid"] == 1, r
+    assert r["not_enclosed"] == [[31.03, 1.0, 31.07, 2.0]]
+    r = checks.enclosed_by_tap(ring, diff + [gdstk.rectangle((31.0, 1), (31.1, 2))])
+    assert r["pass"] and r["not_enclosed_count"] == 0 and r["below_grid"] == 0, r
+
+
 def _gds(path: Path, tap: list, diff: list, cell: str = "t") -> Path:
     lib, c = gdstk.Library(), gdstk.Cell(cell)
     for polys, name in ((tap, "tap"), (diff, "diff")):
@@ -425,6 +439,16 @@ def test_flow_clean_run_is_clean(tmp_path, monkeypatch):
     s, out = _flow(tmp_path, monkeypatch)
     assert s["errors"] == {} and s["drc_magic"] == 0 and s["drc_klayout"] == 0 and s["lvs_pass"], s
     assert s["checks"] == {"guard_ring": True} and flow.clean(s)
+
+
+def test_flow_records_its_commit(tmp_path, monkeypatch):
+    """The summary records the commit the run started at (finetank.datasheet.commit, as the result
+    files do), and writes it to summary.json, whose rows the spec check reads with it. Fails when
+    main_flow's summary leaves out "commit" (KeyError) or records another value."""
+    import json
+    from finetank import datasheet
+    s, out = _flow(tmp_path, monkeypatch)
+    assert s["commit"] == datasheet.commit() and json.loads((out / "summary.json").read_text())["commit"] == s["commit"]
 
 
 def test_flow_reads_no_output_of_an_earlier_run(tmp_path, monkeypatch):

@@ -401,7 +401,9 @@ def _cells(p, x0: float, y0: float, step: float):
 
 def enclosed_by_tap(tap, diff, step: float = 0.05) -> dict:
     """Every diffusion inside some closed tap ring: flood-fill the area that is not tap from
-    outside; no diffusion may be reached. (Each device may have its own ring, or share one.)"""
+    outside; no diffusion may be reached. (Each device may have its own ring, or share one.) A
+    diffusion that holds no grid cell's centre (narrower than the step) cannot be judged on the
+    grid: it counts as not enclosed ('below_grid' counts them), never skipped."""
     import numpy as np
     from scipy import ndimage
     if not diff:          # a drawing that lost its devices: one count, never a pass
@@ -422,18 +424,20 @@ def enclosed_by_tap(tap, diff, step: float = 0.05) -> dict:
             grid[i0:i1 + 1, j0:j1 + 1] |= True if m is None else m
     lab, _ = ndimage.label(~grid)
     reach = lab == lab[0, 0]
-    open_ = []
+    open_, small = [], 0
     for p in diff:
         c = _cells(p, x0, y0, step)
-        if c is None:
-            continue
-        i0, i1, j0, j1, m = c
-        hit = reach[i0:i1 + 1, j0:j1 + 1]
-        if np.any(hit if m is None else hit & m):
-            (a, b), (cc, d) = p.bounding_box()
-            open_.append([round(a, 3), round(b, 3), round(cc, 3), round(d, 3)])
+        if c is None:                       # below the grid: not judged, so not enclosed
+            small += 1
+        else:
+            i0, i1, j0, j1, m = c
+            hit = reach[i0:i1 + 1, j0:j1 + 1]
+            if not np.any(hit if m is None else hit & m):
+                continue
+        (a, b), (cc, d) = p.bounding_box()
+        open_.append([round(a, 3), round(b, 3), round(cc, 3), round(d, 3)])
     return {"pass": not open_, "diffusions": len(diff), "not_enclosed": open_[:10],
-            "not_enclosed_count": len(open_), "step_um": step}
+            "not_enclosed_count": len(open_), "below_grid": small, "step_um": step}
 
 
 def guard_ring_check(gds: Path, cell: str) -> dict:

@@ -304,8 +304,12 @@ def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc
     skips the resistance view (a run that needs DRC, LVS and the C-only extraction alone).
     The extraction's ports are written in the spec's pin order, and LVS holds both netlists to it.
     Every output of an earlier run is deleted before the stage that writes it; a non-zero exit of
-    Magic is recorded (summary['errors']['magic']) and nothing it made is judged."""
+    Magic is recorded (summary['errors']['magic']) and nothing it made is judged. The summary records
+    the commit the run started at (finetank.datasheet.commit; git failing is an error, before any
+    stage runs)."""
     import yaml
+    from finetank.datasheet import commit
+    run_commit = commit()
     t0 = time.time()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -346,7 +350,7 @@ def main_flow(blk, sizing_path: Path, out: Path, log=print, rc: bool = True, drc
     step("layout checks " + ", ".join(f"{k}={v['pass']}" for k, v in lc.items()))
     png = render_png(out, cell)
     step(f"area {area['width_um']} x {area['height_um']} um; png {png}")
-    summary = {"block": blk.name, "cell": cell, "errors": errors,
+    summary = {"block": blk.name, "cell": cell, "commit": run_commit, "errors": errors,
                "drc_magic": drc_m["total"], "drc_magic_rules": drc_m["rules"],
                "drc_klayout": drc_k["total"], "drc_klayout_rules": drc_k["categories"],
                "drc_errors": {k: d["error"] for k, d in (("magic", drc_m), ("klayout", drc_k)) if "error" in d},
