@@ -464,10 +464,12 @@ G4 = spiral.candidates()[-1]          # four turns: three underpasses
 @pytest.mark.parametrize("end", [0, 1])
 def test_underpass_with_vias_at_one_end_only_fails_naming_it(tmp_path, g, i, end):
     """One underpass of the gdstk-drawn spiral (of 2 or 3) with the via4 of one end removed, the
-    rest intact: a ReadbackError naming that met4 piece. Before, it read back inside both
-    tolerances (Rdc -1.3 %) and passed. Fails when finetank/devices/spiral.py:classify_met4 takes a
-    piece landing on one met5 piece for an underpass (`len(land) == 2` -> `len(land) in (1, 2)`,
-    the first round's rule: some via4 in the piece)."""
+    rest intact: a ReadbackError naming that met4 piece. With the first round's rule it read back
+    inside both tolerances and passed (Rdc -1.29 % with 3 turns, -1.83 % with 4). Fails when
+    finetank/devices/spiral.py:check_layers takes every met4 piece holding via4 for an underpass
+    (the first round's rule, classify_met4 and check_joined not called: no error), or when
+    classify_met4 takes a piece landing on one met5 piece for an underpass (`len(land) == 2` ->
+    `len(land) in (1, 2)`: a ValueError in check_joined naming no piece)."""
     gds = redrawn(g, tmp_path / "s.gds", drop={"via4": ends(g, i)[end]})
     with pytest.raises(spiral.ReadbackError, match=re.escape(
             f"s.gds cell spiral: the met4 piece at {at(spiral._crossover(g, i)['met4'])} joins one met5 piece only")):
@@ -569,7 +571,8 @@ def test_lead_out_of_the_window_is_no_underpass(tmp_path, side):
 def test_lead_one_step_short_of_the_window_is_an_open_underpass(tmp_path, side):
     """The same lead ending one grid step (0.005 um) inside the window's side: its other end is in
     view and joins nothing, a ReadbackError naming it. Fails when reaches_edge's margin EDGE is
-    5 x wider (0.005 um) or reaches_edge returns True."""
+    5 x wider (0.005 um), reaches_edge returns True, or check_layers takes every met4 piece
+    holding via4 for an underpass (the first round's rule)."""
     g = spiral.default_geom()
     lead = ct_lead(g, side, STEP)
     gds = redrawn(g, tmp_path / "s.gds", add={"met4": lead, "via4": spiral._via_array(polygons_ct(g)[1])})
@@ -581,7 +584,7 @@ def test_via_resistance_takes_each_landing_in_parallel(tmp_path):
     """Half the cuts of one landing removed (the underpass still joined): the read-back's Rdc grows
     by r_via4 (1/18 - 1/36), each landing's cuts in parallel and the landings in series. Fails when
     _readback_numbers spreads all cuts evenly over 2 x n_xover landings ((2 n)^2 r_via4 / n_via,
-    the first round's formula: +0.0035 ohm less)."""
+    the first round's formula: 0.0045 ohm less)."""
     g = spiral.default_geom()
     land = ends(g, 0)[0]
     assert len(land) == 36
@@ -632,7 +635,7 @@ def test_tile_reads_back_four_underpasses_and_one_lead(tile):
     """The tile's spiral (5 turns) passes: 4 underpasses joining its 5 met5 pieces, and one met4
     lead, the centre tap's, from the CT stub to the window's right side (read as a fifth met4
     piece before, counted in Rdc). Fails when classify_met4 has no lead rule (the CT lead is an
-    open underpass) or takes the lead for an underpass (n_xover 5)."""
+    open underpass) or check_layers takes every met4 piece for an underpass (n_xover 5, n_lead 0)."""
     g, f, _ = tile
     r = rbmod.run(TILE, "dco", g, f)
     assert r["pass"], r["table"]
@@ -644,9 +647,10 @@ def test_tile_reads_back_four_underpasses_and_one_lead(tile):
 @pytest.mark.parametrize("i", [0, 1, 2, 3])
 def test_tile_with_one_end_of_an_underpass_without_vias_fails_naming_it(tile, tmp_path, i, end):
     """A copy of the tile with the via4 of one end of underpass i removed (each of the 4 in turn,
-    each end): a ReadbackError naming that met4 piece (before: PASS, Rdc -1.3 %). Fails when
-    classify_met4 takes a piece landing on one met5 piece for an underpass (`len(land) == 2` ->
-    `len(land) in (1, 2)`)."""
+    each end): a ReadbackError naming that met4 piece (with the first round's rule each copy read
+    back PASS, Rdc +0.78 %, L -2.93 %). Fails when check_layers takes every met4 piece holding via4
+    for an underpass (the first round's rule), or classify_met4 a piece landing on one met5 piece
+    (`len(land) == 2` -> `len(land) in (1, 2)`: a ValueError in check_joined)."""
     g, f, (dx, dy) = tile
     cuts = ends(g, i)[end]
     lay, n = tile_without(tmp_path, cuts, dx, dy)
