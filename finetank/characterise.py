@@ -21,6 +21,7 @@ from pathlib import Path
 import yaml
 
 from . import block as block_mod, pvt, sim
+from .faults import plain
 
 
 def log(msg):
@@ -50,6 +51,16 @@ def plan(blk, points: list[pvt.Point], info: bool) -> list[tuple]:
         c, t, v = blk.spec.check_points[0]
         tasks += [(pvt.Point(c, t, v, "schematic"), b) for b in getattr(blk.mod, "INFO_JOBS", [])]
     return sorted(tasks, key=lambda x: order.index(x[1]) if x[1] in order else len(order))
+
+
+def to_json(res, path: Path, **kw) -> str:
+    """res as the JSON text of the file at path: numpy's scalars as Python's values, a numpy bool as
+    a bool (finetank.faults.plain; json's default=float made it 1.0 or 0.0); a value JSON cannot
+    hold (an array, an object) is a TypeError naming the file, never its float() or str()."""
+    try:
+        return json.dumps(res, default=plain, **kw)
+    except TypeError as e:
+        raise TypeError(f"{path}: {e}") from e
 
 
 def result_path(blk, which: str, view: str) -> Path:
@@ -101,8 +112,8 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
                 blk.hook("derive")(blk, d)
             if which == "signoff":
                 done_dir.mkdir(parents=True, exist_ok=True)
-                (done_dir / f"{p.key}.json").write_text(json.dumps({"sizing_tag": tag, "commit": res["commit"],
-                                                                     "point": d}, default=float))
+                f = done_dir / f"{p.key}.json"
+                f.write_text(to_json({"sizing_tag": tag, "commit": res["commit"], "point": d}, f))
             log(f"  point {p.label()} done ({time.time() - t0:.0f} s)")
 
     sim.run_many(tasks, one, f"{blk.name} {which} {points[0].view if points else ''}", on_done=finished)
@@ -125,7 +136,7 @@ def main(argv=None) -> int:
     res = run(blk, pts, a.which)
     out = result_path(blk, a.which, a.view)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(res, indent=1, default=float))
+    out.write_text(to_json(res, out, indent=1))
     log(f"wrote {out} ({len(res['points'])} points, {res['elapsed_s']:.0f} s)")
     return 0
 

@@ -24,15 +24,33 @@ from .spec import LAYOUT_BENCH
 from .characterise import result_path
 
 
+# the units of figures that count something (errors, missing checks, ngspice runs): whole numbers >= 0
+COUNT_UNITS = ("errors", "missing", "runs")
+
+
+def value_problem(f, measured) -> str:
+    """Why a figure's measured value cannot be judged ('' when it can): not a number (None, a bool,
+    a string), not finite (NaN, +-Infinity), or, for a count (COUNT_UNITS), not a whole number >= 0."""
+    if measured is None or isinstance(measured, bool) or not isinstance(measured, (int, float)):
+        return f"{measured!r} is not a number"
+    if not math.isfinite(measured):
+        return f"{measured!r} is not a finite number"
+    if f.unit in COUNT_UNITS and not (measured >= 0 and float(measured).is_integer()):
+        return f"{measured!r} is not a count of {f.unit} (a whole number >= 0)"
+    return ""
+
+
 def row(spec, fig, measured, corner="", temp=None, vdd=None, view="", note="", commit="") -> dict:
-    """One row of the check: a figure's value at a point against its limit. A value that is not a
-    number (None, NaN, a count that was never read) fails."""
+    """One row of the check: a figure's value at a point against its limit. A value that cannot be
+    judged (value_problem: None, NaN, +-Infinity, a count below 0 or not whole) fails, measured NaN;
+    the note says why, unless the value is a NaN whose note already explains it."""
     f = spec.figures[fig]
-    bad = measured is None or isinstance(measured, bool) or not isinstance(measured, (int, float)) \
-        or math.isnan(measured)
-    ok = (not bad) and spec.check(fig, measured)
+    why = value_problem(f, measured)
+    ok = (not why) and spec.check(fig, measured)
+    if why and not (note and isinstance(measured, float) and math.isnan(measured)):
+        note = f"{note}; {why}" if note else why
     return dict(block=spec.block, figure=fig, limit=f.limit_text, brief=f.brief_text, unit=f.unit,
-                measured=float("nan") if bad else measured, corner=corner, temp_c=temp, vdd=vdd, view=view,
+                measured=float("nan") if why else measured, corner=corner, temp_c=temp, vdd=vdd, view=view,
                 note=note, commit=commit, **{"pass": bool(ok)})
 
 
@@ -109,13 +127,28 @@ def load_results(blk, which: str, views: list) -> tuple[dict, dict, dict]:
     return out, missing, bad
 
 
-def pvt_rows(blk, points: list, results: dict, missing: dict, bad: dict) -> list:
+# what the block's measure raises on a garbled field of a point (a key or list entry missing, null
+# or a list where a mapping or a number belongs, a string that is no number); any other error is a
+# fault of the code and is not caught
+GARBLED_FIELD = (KeyError, IndexError, TypeError, ValueError)
+
+
+def measure_point(blk, pr: dict, path, key: str) -> tuple[dict, str]:
+    """The block's measure at one point of a result file: ({figure: (value, note)}, ''), or ({}, why)
+    when a field of the point is garbled (GARBLED_FIELD), naming the file, the point and the error."""
+    try:
+        return blk.hook("measure")(blk, pr), ""
+    except GARBLED_FIELD as e:
+        return {}, f"{path}: points.{key}: {type(e).__name__}: {e}"
+
+
+def pvt_rows(blk, points: list, results: dict, missing: dict, bad: dict, files: dict) -> list:
     """Every figure at every point of the set that holds it: its value there, or a failing row
-    naming what is missing (the result file, the point, the bench)."""
+    naming what is missing or garbled (the result file, the point, the bench, the error). files:
+    view -> its result file."""
     spec = blk.spec
     rows = []
     cache = {}
-    measure = blk.hook("measure")
     for name, f in spec.figures.items():
         if not f.pvt:
             continue
@@ -132,8 +165,11 @@ def pvt_rows(blk, points: list, results: dict, missing: dict, bad: dict) -> list
                 rows.append(row(spec, name, float("nan"), **k, note="not simulated: no result at this point"))
                 continue
             if p.key not in cache:
-                cache[p.key] = measure(blk, pr)
-            m = cache[p.key]
+                cache[p.key] = measure_point(blk, pr, files[p.view], p.key)
+            m, why = cache[p.key]
+            if why:
+                rows.append(row(spec, name, float("nan"), **k, note=f"not measured: {why}", commit=pr["commit"]))
+                continue
             if name not in m:
                 rows.append(row(spec, name, float("nan"), **k,
                                 note=f"not measured: bench {'/'.join(f.benches)} did not run here"))
@@ -192,14 +228,25 @@ def _read(s, path, *keys, kind=None):
 
 
 def _count(x, path, key: str):
-    """A count read from the summary: a number (NaN fails its row), never a bool, a string or null."""
-    if not isinstance(x, (int, float)) or isinstance(x, bool):
-        raise SummaryError(f"{path}: {key}: expected a count, got {x!r}")
+    """A count read from the summary: a whole number >= 0. Anything else (a bool, a string, null,
+    NaN, +-Infinity, -1, 0.5) is a SummaryError naming the file and the key."""
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x < 0 \
+            or not float(x).is_integer():
+        raise SummaryError(f"{path}: {key}: expected a count (a whole number >= 0), got {x!r}")
     return x
 
 
+def drc_agrees(tool: str, n, flagged) -> bool:
+    """Whether a DRC count agrees with the sum of its rule list's counts. Magic's TOTAL counts error
+    areas and its rule list boxes (checks.parse_magic_drc), so they need not be equal, but zero on
+    one side only is a contradiction; KLayout's count is its items, the sum of its categories."""
+    return (n == 0) == (flagged == 0) if tool == "magic" else n == flagged
+
+
 def _drc(s, path, fig: str, tool: str, rules: str) -> tuple:
-    """A DRC count: NaN (not measured) when the flow recorded an error for the tool or no count."""
+    """A DRC count: NaN (not measured) when the flow recorded an error for the tool or no count; a
+    count that contradicts its rule list (drc_agrees), or a rule count that is no count, is a
+    SummaryError naming the file and the keys."""
     errs = _read(s, path, "drc_errors", kind=dict)
     n = _read(s, path, fig)
     by_rule = _read(s, path, rules, kind=dict)
@@ -207,14 +254,24 @@ def _drc(s, path, fig: str, tool: str, rules: str) -> tuple:
         return float("nan"), f"not measured: {errs[tool]}"
     if n is None:
         return float("nan"), f"not measured: {path}: {fig} is null"
-    return _count(n, path, fig), ", ".join(f"{k}: {v}" for k, v in by_rule.items())[:120]
+    n = _count(n, path, fig)
+    flagged = sum(_count(v, path, f"{rules}.{k}") for k, v in by_rule.items())
+    if not drc_agrees(tool, n, flagged):
+        raise SummaryError(f"{path}: {fig} = {n} contradicts {rules} (its counts add up to {flagged})")
+    return n, ", ".join(f"{k}: {v}" for k, v in by_rule.items())[:120]
 
 
 def _lvs(s, path) -> tuple:
-    """LVS as a count: 0 on a match, 1 otherwise; NaN when netgen gave no final result."""
-    if _read(s, path, "lvs_kind") == "no result":
+    """LVS as a count: 0 on a match, 1 otherwise; NaN when netgen gave no final result. A pass flag
+    that contradicts the kind (a pass is kind 'match', and a 'match' is a pass) is a SummaryError
+    naming both keys."""
+    kind = _read(s, path, "lvs_kind", kind=str)
+    if kind == "no result":
         return float("nan"), f"not measured: {_read(s, path, 'lvs_report')} missing or without a final result"
     ok = _read(s, path, "lvs_pass", kind=bool)
+    if ok != (kind == "match"):
+        raise SummaryError(f"{path}: lvs_pass {ok} contradicts lvs_kind {kind!r} (a pass is kind 'match', "
+                           f"and only a pass)")
     return (0 if ok else 1), _read(s, path, "lvs_detail", kind=str)
 
 
@@ -236,14 +293,27 @@ def _measured(fn, *a) -> tuple:
         return float("nan"), f"not measured: {e}"
 
 
-def layout_measures(blk, path: Path, figs: list) -> dict:
-    """{figure: (value, note)} for the layout figures from the layout summary at path."""
+def read_summary(path: Path) -> tuple:
+    """(the layout summary at path, '') or (None, why it cannot be read: missing, not JSON, not an
+    object, no commit that is a non-empty string), the file and the key named."""
+    if not path.exists():
+        return None, f"{path} missing"
     try:
         s = json.loads(path.read_text())
     except ValueError as e:                 # not JSON, truncated, not text
-        return {n: (float("nan"), f"not measured: {path}: not JSON ({e})") for n in figs}
+        return None, f"{path}: not JSON ({e})"
     if not isinstance(s, dict):
-        return {n: (float("nan"), f"not measured: {path}: expected a JSON object") for n in figs}
+        return None, f"{path}: expected a JSON object"
+    try:
+        if not _read(s, path, "commit", kind=str):
+            return None, f"{path}: commit is empty (the run is not recorded)"
+    except SummaryError as e:
+        return None, str(e)
+    return s, ""
+
+
+def layout_measures(blk, s: dict, path: Path, figs: list) -> dict:
+    """{figure: (value, note)} for the layout figures from the layout summary s (read from path)."""
     m = {fig: _measured(_drc, s, path, fig, tool, rules) for fig, tool, rules in
          (("drc_magic", "magic", "drc_magic_rules"), ("drc_klayout", "klayout", "drc_klayout_rules"))}
     m["lvs_errors"] = _measured(_lvs, s, path)
@@ -261,17 +331,19 @@ def layout_measures(blk, path: Path, figs: list) -> dict:
 
 
 def layout_rows(blk) -> list:
-    """The layout figures, held once from build/<block>/layout/summary.json: a summary that is
-    missing or not JSON, or lacks a key a row reads, fails that row naming the file and the key."""
+    """The layout figures, held once from build/<block>/layout/summary.json, each recording the
+    commit the summary records: a summary that is missing, not JSON or without its commit fails
+    every row, and one that lacks a key a row reads fails that row, naming the file and the key."""
     spec = blk.spec
     figs = [n for n, f in spec.figures.items() if LAYOUT_BENCH in f.benches]
     if not figs:
         return []
     path = blk.build / "layout" / "summary.json"
-    if not path.exists():
-        return [row(spec, n, float("nan"), view="layout", note=f"not measured: {path} missing") for n in figs]
-    m = layout_measures(blk, path, figs)
-    return [row(spec, n, m[n][0], view="layout", note=m[n][1]) for n in figs]
+    s, why = read_summary(path)
+    if why:
+        return [row(spec, n, float("nan"), view="layout", note=f"not measured: {why}") for n in figs]
+    m = layout_measures(blk, s, path, figs)
+    return [row(spec, n, m[n][0], view="layout", note=m[n][1], commit=s["commit"]) for n in figs]
 
 
 class _CheckApi:
@@ -284,7 +356,8 @@ def collect(blk, which: str = "check", views: list | None = None) -> list:
     views = views or blk.spec.views
     points = pvt.check_set(blk.spec, views) if which == "check" else pvt.full_set(blk.spec, views)
     results, missing, bad = load_results(blk, which, views)
-    rows = pvt_rows(blk, points, results, missing, bad) + unread_rows(blk, points, bad) + \
+    files = {v: result_path(blk, which, v) for v in views}
+    rows = pvt_rows(blk, points, results, missing, bad, files) + unread_rows(blk, points, bad) + \
         supply_row(blk, points, results, bad) + layout_rows(blk)
     if which == "check":
         rows += budget.rows(blk, row)

@@ -350,3 +350,15 @@ def test_supply_row_garbled_supply_fails(blk, garble):
     assert not r["pass"] and "supply not read at" in r["note"] and k in r["note"], r
     # a point that cannot be read at all (from its file) fails it too
     assert not _supply(blk, _all_points(blk), {"schematic": {k: "x.json: points.k: no 'vdd'"}, "extracted": {}})["pass"]
+
+
+@pytest.mark.parametrize("fig,plant", [("fine_range", _fine_range(math.inf)), ("startup", _startup_t90(-math.inf))],
+                         ids=["min limit, +Infinity", "max limit, -Infinity"])
+def test_infinity_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch, fig, plant):
+    """JSON's Infinity read from a result file (written by json.dumps as `Infinity`) fails its row at
+    that point only: +Infinity the fine range (a minimum), -Infinity the start-up time (a maximum).
+    Fails when finetank/check.py:value_problem's `if not math.isfinite(measured):` becomes
+    `if math.isnan(measured):` (each passes its limit)."""
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, plant)
+    assert [(r["figure"], _at_plant(r)) for r in bad] == [(fig, True)], [(r["figure"], r["note"]) for r in bad]
+    assert math.isnan(bad[0]["measured"]) and "inf is not a finite number" in bad[0]["note"], bad[0]

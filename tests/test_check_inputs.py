@@ -11,7 +11,7 @@ import math
 import pytest
 
 from finetank import block, check, pvt
-from tests.test_check import _results
+from tests.test_check import PLANT, _at_plant, _pvt_failures, _results
 
 LAYOUT_FIGS = {"drc_magic", "drc_klayout", "lvs_errors", "guard_ring", "shield", "tile_area"}
 
@@ -26,7 +26,7 @@ SUMMARY = {"block": "dco", "cell": "dco", "drc_magic": 0, "drc_magic_rules": {},
            "drc_klayout_rules": {}, "drc_errors": {}, "lvs_report": "/x/build/dco/layout/lvs.out",
            "lvs_pass": True, "lvs_detail": "Circuits match uniquely.", "lvs_kind": "match",
            "checks": {"guard_ring": True, "shield": True}, "check_counts": {"guard_ring": 0, "shield": 0},
-           "width_um": 296.81, "height_um": 274.84, "area_um2": 81575.3}
+           "width_um": 296.81, "height_um": 274.84, "area_um2": 81575.3, "commit": "abc1234"}
 
 
 def _summary_path(blk, tmp_path, monkeypatch):
@@ -50,8 +50,11 @@ def _failed(rows: dict) -> set:
 
 
 def test_clean_summary_passes(blk, tmp_path, monkeypatch):
+    """The control: a clean summary passes every layout row, and each row records the summary's
+    commit. Fails when finetank/check.py:layout_rows drops `commit=s["commit"]` (rows record none)."""
     rows = _layout(blk, tmp_path, monkeypatch, SUMMARY)
     assert _failed(rows) == set(), rows
+    assert {r["commit"] for r in rows.values()} == {"abc1234"}
 
 
 @pytest.mark.parametrize("name", ["guard_ring", "shield"])
@@ -75,16 +78,18 @@ READS = {"drc_errors": {"drc_magic", "drc_klayout"}, "drc_magic": {"drc_magic"},
          "lvs_pass": {"lvs_errors"}, "lvs_detail": {"lvs_errors"}, "checks": {"guard_ring", "shield"},
          "check_counts": {"guard_ring", "shield"}, "width_um": {"tile_area"}, "height_um": {"tile_area"},
          "checks.guard_ring": {"guard_ring"}, "check_counts.guard_ring": {"guard_ring"},
-         "checks.shield": {"shield"}, "check_counts.shield": {"shield"}}
+         "checks.shield": {"shield"}, "check_counts.shield": {"shield"}, "commit": LAYOUT_FIGS}
 
 
 @pytest.mark.parametrize("key", sorted(READS))
 def test_summary_without_a_key_fails_naming_file_and_key(blk, tmp_path, monkeypatch, key):
     """A summary that lacks a key a row reads fails exactly the rows that read it, each naming
-    summary.json and the key; the others pass. Fails when finetank/check.py:_measured's
+    summary.json and the key; the others pass (a summary without its commit: every row). Fails when
+    finetank/check.py:_measured's
     `return float("nan"), f"not measured: {e}"` becomes `return 0, ""` (a missing key read as a zero
     count), and (for width_um / height_um) when layout_measures' `except (KeyError, TypeError,
-    ValueError)` around the block's hook is removed (a crash)."""
+    ValueError)` around the block's hook is removed (a crash); for commit, when read_summary's commit
+    test is removed and layout_rows reads `s.get("commit", "")` (the rows pass recording no run)."""
     s = copy.deepcopy(SUMMARY)
     top, _, sub = key.partition(".")
     del (s[top] if sub else s)[sub or top]
@@ -102,7 +107,12 @@ GARBLED = {   # (change, the figures it must fail, what their note names besides
     "lvs_detail a number": (dict(lvs_detail=0), {"lvs_errors"}, "lvs_detail: expected str"),
     "drc_magic a string": (dict(drc_magic="0"), {"drc_magic"}, "drc_magic: expected a count"),
     "drc_magic a bool": (dict(drc_magic=False), {"drc_magic"}, "drc_magic: expected a count"),
-    "drc_klayout NaN": (dict(drc_klayout=math.nan), {"drc_klayout"}, ""),
+    "drc_klayout NaN": (dict(drc_klayout=math.nan), {"drc_klayout"}, "drc_klayout: expected a count"),
+    "drc_magic -1": (dict(drc_magic=-1), {"drc_magic"}, "drc_magic: expected a count (a whole number >= 0), got -1"),
+    "drc_magic Infinity": (dict(drc_magic=math.inf), {"drc_magic"}, "drc_magic: expected a count"),
+    "drc_klayout 0.5": (dict(drc_klayout=0.5), {"drc_klayout"}, "drc_klayout: expected a count"),
+    "drc_magic_rules count -1": (dict(drc_magic=1, drc_magic_rules={"MiM cap spacing": -1}), {"drc_magic"},
+                                 "drc_magic_rules.MiM cap spacing: expected a count"),
     "drc_klayout null": (dict(drc_klayout=None), {"drc_klayout"}, "drc_klayout is null"),
     "drc_errors a list": (dict(drc_errors=[]), {"drc_magic", "drc_klayout"}, "drc_errors: expected dict"),
     "checks a list": (dict(checks=["guard_ring", "shield"]), {"guard_ring", "shield"}, "checks: expected a mapping"),
@@ -110,19 +120,31 @@ GARBLED = {   # (change, the figures it must fail, what their note names besides
                              "checks.guard_ring: expected bool"),
     "check count a string": (dict(check_counts={"guard_ring": "0", "shield": 0}), {"guard_ring"},
                              "check_counts.guard_ring: expected a count"),
-    "check count NaN": (dict(check_counts={"guard_ring": 0, "shield": math.nan}), {"shield"}, ""),
+    "check count NaN": (dict(check_counts={"guard_ring": 0, "shield": math.nan}), {"shield"},
+                        "check_counts.shield: expected a count"),
+    "check count -1": (dict(check_counts={"guard_ring": -1, "shield": 0}), {"guard_ring"},
+                       "check_counts.guard_ring: expected a count (a whole number >= 0), got -1"),
+    "check count 0.5": (dict(check_counts={"guard_ring": 0.5, "shield": 0}), {"guard_ring"},
+                        "check_counts.guard_ring: expected a count"),
+    "check count -Infinity": (dict(check_counts={"guard_ring": 0, "shield": -math.inf}), {"shield"},
+                              "check_counts.shield: expected a count"),
+    "lvs_kind a number": (dict(lvs_kind=0), {"lvs_errors"}, "lvs_kind: expected str"),
     "lvs no result, no report key": (dict(lvs_kind="no result"), {"lvs_errors"}, "key lvs_report missing"),
     "width_um a string": (dict(width_um="296.81"), {"tile_area"}, "layout_rows could not read it"),
+    "commit null": (dict(commit=None), LAYOUT_FIGS, "commit: expected str"),
+    "commit empty": (dict(commit=""), LAYOUT_FIGS, "commit is empty"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(GARBLED))
 def test_garbled_summary_value_fails_its_rows(blk, tmp_path, monkeypatch, case):
     """A value of the wrong kind fails the rows that read it, naming summary.json and the key (never a
-    pass: "false" is truthy, a bool is 0 or 1, a string count is no count). Fails when
-    finetank/check.py:_read's kind test is replaced by `if False:` (lvs_pass "false" passes), and when
-    _count's `if not isinstance(x, (int, float)) or isinstance(x, bool):` is replaced by `if False:`
-    (drc_magic False fails only as a NaN that names no key)."""
+    pass: "false" is truthy, a bool is 0 or 1, a string count is no count; a count of -1 passes a
+    maximum of 0; a summary without a commit records no run). Fails when finetank/check.py:_read's
+    kind test is replaced by `if False:` (lvs_pass "false" passes), when _count's whole test is
+    replaced by `if False:` (drc_magic False, -1, Infinity, 0.5 fail only as a row's value that names
+    no key; check_counts.guard_ring -1 passes), and when read_summary's `if not _read(s, path,
+    "commit", kind=str):` becomes `if False:` (an empty commit passes)."""
     change, figs, what = GARBLED[case]
     s = dict(copy.deepcopy(SUMMARY), **change)
     if case == "lvs no result, no report key":
@@ -133,6 +155,49 @@ def test_garbled_summary_value_fails_its_rows(blk, tmp_path, monkeypatch, case):
     for n in figs:
         assert math.isnan(rows[n]["measured"]), rows[n]
         assert not what or (p in rows[n]["note"] and what in rows[n]["note"]), rows[n]["note"]
+
+
+DRC_AGREE = [   # (figure, count, rule list, agrees): Magic's TOTAL counts areas, its rules boxes
+    ("drc_magic", 0, {"MiM cap spacing": 1}, False), ("drc_magic", 1, {}, False),
+    ("drc_magic", 0, {}, True), ("drc_magic", 2, {"MiM cap spacing": 1}, True),
+    ("drc_klayout", 0, {"capm.2a": 1}, False), ("drc_klayout", 1, {}, False), ("drc_klayout", 2, {"capm.2a": 1}, False),
+    ("drc_klayout", 1, {"capm.2a": 1}, True), ("drc_klayout", 3, {"capm.2a": 1, "m1.2": 2}, True),
+]
+
+
+@pytest.mark.parametrize("fig,n,rules,agrees", DRC_AGREE, ids=[f"{f} {n} {r}" for f, n, r, _ in DRC_AGREE])
+def test_drc_count_that_contradicts_its_rule_list_is_no_count(blk, tmp_path, monkeypatch, fig, n, rules, agrees):
+    """A DRC count that its own rule list contradicts (0 beside a flagged rule, a count beside no
+    rule; KLayout's count is the sum of its categories) is no count: the row fails NaN naming the file
+    and both keys; a count that agrees is the row's value. Fails when
+    finetank/check.py:drc_agrees returns True (drc_magic 0 beside a flagged rule passes)."""
+    s = dict(copy.deepcopy(SUMMARY), **{fig: n, f"{fig}_rules": rules})
+    r = _layout(blk, tmp_path, monkeypatch, s)[fig]
+    if agrees:
+        assert r["measured"] == n and r["pass"] is (n == 0), r
+    else:
+        assert not r["pass"] and math.isnan(r["measured"]), r
+        assert f"{_summary_path(blk, tmp_path, monkeypatch)}: {fig} = {n} contradicts {fig}_rules" in r["note"], r
+
+
+LVS_FLAGS = [(True, "match", True), (True, "device", False), (True, "net", False), (True, "ports", False),
+             (True, "garbage", False), (False, "match", False), (False, "net", False)]
+
+
+@pytest.mark.parametrize("ok,kind,passes", LVS_FLAGS, ids=[f"{o} {k}" for o, k, _ in LVS_FLAGS])
+def test_lvs_pass_whose_kind_is_not_match_is_no_verdict(blk, tmp_path, monkeypatch, ok, kind, passes):
+    """lvs_pass true passes only with lvs_kind 'match'; true with any other kind, or false with
+    'match', contradicts itself: NaN, the note naming the file and both keys; false with a failure's
+    kind is one error. Fails when finetank/check.py:_lvs's `if ok != (kind == "match"):` becomes
+    `if False:` (lvs_pass true with kind 'device' passes)."""
+    s = dict(copy.deepcopy(SUMMARY), lvs_pass=ok, lvs_kind=kind)
+    r = _layout(blk, tmp_path, monkeypatch, s)["lvs_errors"]
+    assert r["pass"] is passes, r
+    if ok != (kind == "match"):
+        assert math.isnan(r["measured"]), r
+        assert f"{_summary_path(blk, tmp_path, monkeypatch)}: lvs_pass {ok} contradicts lvs_kind {kind!r}" in r["note"]
+    else:
+        assert r["measured"] == (0 if ok else 1), r
 
 
 def test_drc_error_recorded_fails_that_tool_only(blk, tmp_path, monkeypatch):
@@ -243,3 +308,88 @@ def test_result_file_without_commit_fails_a_signoff_row_with_one(blk, tmp_path, 
                   measured=3.2, limit=f.limit_text, brief=f.brief_text, issue=None, reason="x", commit="abc1234")
     v = notmet.judge([r], [listed], "dco", blk.spec, signoff=True)
     assert not v["ok"] and v["commit"] and v["commit"][0]["now_commit"] == ""
+
+
+# ---------------------------------------------------------------- a point's fields garbled for the block's measure
+def _set_amp(d):
+    d["words"]["words"][0]["amp"] = "x"
+
+
+def _null_lsb(d):
+    d["sweeps"]["fine_lsb"] = None
+
+
+def _sweeps_list(d):
+    d["sweeps"] = []
+
+
+def _no_words(d):
+    del d["words"]
+
+
+MEASURE_GARBLES = {   # garble: (change at the point, the error the note names)
+    "amp a string": (_set_amp, "ValueError"),
+    "fine_lsb null": (_null_lsb, "TypeError"),
+    "sweeps a list": (_sweeps_list, "TypeError"),
+    "words removed, agreement kept": (_no_words, "KeyError: 'words'"),
+}
+
+
+def _held_at_plant(blk) -> set:
+    return {n for n, f in blk.spec.figures.items() if f.pvt and pvt.declares(f, pvt.Point("fs", -40.0, 1.62, "extracted"))}
+
+
+@pytest.mark.parametrize("garble", sorted(MEASURE_GARBLES))
+def test_point_garbled_for_measure_fails_every_figure_there(blk, tmp_path, monkeypatch, garble):
+    """A point whose fields pass point_problem but that the block's measure cannot read (a string
+    amplitude, a null fine LSB, the sweeps a list, the words bench removed while the agreement that
+    reads it is kept) fails every figure that point holds, each note naming the result file, the
+    point and the error; every other point passes; the check does not crash. Fails when
+    finetank/check.py:pvt_rows calls the block's measure without measure_point (the error escapes
+    collect), and when measure_point's GARBLED_FIELD drops the error's kind (each case its own)."""
+    change, what = MEASURE_GARBLES[garble]
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, change)
+    assert {r["figure"] for r in bad} == _held_at_plant(blk) and all(_at_plant(r) for r in bad), \
+        [(r["figure"], r["corner"], r["view"]) for r in bad]
+    for r in bad:
+        assert math.isnan(r["measured"]), r
+        assert f"{_file(blk, tmp_path)}: points.{PLANT}: {what}" in r["note"], r["note"]
+
+
+def test_index_error_of_a_short_list_fails_the_point(blk, tmp_path, monkeypatch):
+    """A list shorter than the block's measure reads (an IndexError) fails every figure of the point,
+    naming it (the block's measure replaced by one that reads a third agreement entry). Fails when
+    finetank/check.py:GARBLED_FIELD drops IndexError."""
+    real = blk.mod.measure
+    monkeypatch.setattr(blk.mod, "measure", lambda b, p: real(b, p) if p["agreement"][2:] or p["corner"] != "fs"
+                        or p["view"] != "extracted" else p["agreement"][2])
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, lambda d: None)
+    assert {r["figure"] for r in bad} == _held_at_plant(blk)
+    assert all(f"points.{PLANT}: IndexError" in r["note"] for r in bad)
+
+
+def test_a_fault_of_the_code_is_not_taken_for_a_garbled_point(blk, tmp_path, monkeypatch):
+    """An error that no garbled field raises (here a ZeroDivisionError in the block's measure) is a
+    fault of the code, not a failing row: it propagates. Fails when finetank/check.py:measure_point's
+    `except GARBLED_FIELD` becomes `except Exception`."""
+    monkeypatch.setattr(blk.mod, "measure", lambda b, p: 1 / 0)
+    _results(blk, tmp_path, monkeypatch)
+    with pytest.raises(ZeroDivisionError):
+        check.collect(blk, "check")
+
+
+# ---------------------------------------------------------------- how the result files are written
+def test_result_file_keeps_numpy_bools_and_refuses_what_json_cannot_hold(tmp_path):
+    """finetank/characterise.py writes numpy's scalars as Python's values: a numpy bool stays a bool
+    (False, not 0.0), an integer an int, a float32 a float; an array is refused, naming the file
+    (never its float()). Fails when characterise.to_json's `default=plain` becomes `default=float`
+    (the json.dumps of the results before: False read back as 0.0, an array of one as its value)."""
+    import numpy as np
+    from finetank import characterise
+    f = tmp_path / "schematic.json"
+    back = json.loads(characterise.to_json({"started": np.bool_(False), "ok": np.bool_(True), "n": np.int64(3),
+                                           "amp": np.float32(0.5), "f": np.float64(2.4e9)}, f))
+    assert back == {"started": False, "ok": True, "n": 3, "amp": 0.5, "f": 2.4e9}
+    assert [type(back[k]) for k in ("started", "ok", "n", "amp")] == [bool, bool, int, float]
+    with pytest.raises(TypeError, match=f"{f}: .*ndarray"):
+        characterise.to_json({"x": np.array([1.0])}, f)

@@ -23,7 +23,7 @@ from finetank import block, check, spec as S
 from finetank.layout import checks as lchecks
 from tests.test_check import good_point, settled
 
-COUNT_UNITS = {"errors", "missing"}
+COUNT_UNITS = {"errors", "missing", "runs"}     # the spec's units of figures that count (whole numbers >= 0)
 STEP = 1e-3          # 0.1 % of the limit
 
 
@@ -32,18 +32,20 @@ def _blocks():
 
 
 def _step(f, lim: float) -> float:
-    if lim == 0:
-        return 1.0 if f.unit in COUNT_UNITS else STEP
-    return STEP * abs(lim)
+    if f.unit in COUNT_UNITS:
+        return 1.0
+    return STEP if lim == 0 else STEP * abs(lim)
 
 
 def limit_cases(f) -> list[tuple[str, float, bool]]:
-    """(case, value, expected pass) just past and just inside each side of a figure's limit."""
+    """(case, value, expected pass) just past and just inside each side of a figure's limit (a
+    count's maximum of 0 has no inside below it: a count is never negative)."""
     out = [("NaN", math.nan, False)]
     if f.limit_max is not None:
         d = _step(f, f.limit_max)
-        out += [("max, just past", f.limit_max + d, False), ("max, at the limit", f.limit_max, True),
-                ("max, just inside", f.limit_max - d, True)]
+        out += [("max, just past", f.limit_max + d, False), ("max, at the limit", f.limit_max, True)]
+        if not (f.unit in COUNT_UNITS and f.limit_max - d < 0):
+            out += [("max, just inside", f.limit_max - d, True)]
     if f.limit_min is not None:
         d = _step(f, f.limit_min)
         out += [("min, just past", f.limit_min - d, False), ("min, just inside", f.limit_min + d, True),
@@ -66,6 +68,39 @@ def gate_failures(blocks) -> list[str]:
 
 def test_every_gate_just_past_and_inside():
     assert gate_failures(_blocks()) == []
+
+
+def value_cases(f) -> list[tuple[str, float]]:
+    """Values no row may pass, whatever the figure's limit: +-Infinity (JSON's Infinity is read as
+    a float), and for a count (COUNT_UNITS) -1 and a fraction half a count inside its maximum."""
+    out = [("+Infinity", math.inf), ("-Infinity", -math.inf)]
+    if f.unit in COUNT_UNITS:
+        out += [("count -1", -1), ("count not whole", (f.limit_max if f.limit_max is not None else 1.0) - 0.5)]
+    return out
+
+
+def value_failures(blocks) -> list[str]:
+    """Every figure of every block through check.row with each of its value_cases: the row must
+    fail, measured NaN, its note naming the value."""
+    bad = []
+    for b in blocks:
+        for name, f in b.spec.figures.items():
+            for case, value in value_cases(f):
+                r = check.row(b.spec, name, value)
+                if r["pass"] or not math.isnan(r["measured"]) or repr(value) not in r["note"]:
+                    bad.append(f"{b.name}.{name} {case} ({value!r}): pass {r['pass']}, {r['measured']!r}, {r['note']!r}")
+    return bad
+
+
+def test_no_row_passes_an_infinity_or_a_count_that_is_none():
+    """+-Infinity fails every figure (a maximum passes -Infinity, a minimum +Infinity); a count of -1
+    fails (a maximum of 0 passes it) and so does 119.5 ngspice runs (ci_runs <= 120). Fails when
+    finetank/check.py:value_problem's `if not math.isfinite(measured):` becomes
+    `if math.isnan(measured):`, when its count test's `measured >= 0 and` term is dropped, and when its
+    `float(measured).is_integer()` term is dropped (each mutation applied and seen to fail)."""
+    units = {f.unit for b in _blocks() for f in b.spec.figures.values()}
+    assert COUNT_UNITS <= units and set(check.COUNT_UNITS) == COUNT_UNITS
+    assert value_failures(_blocks()) == []
 
 
 def test_gate_kinds_are_all_present():
@@ -104,7 +139,7 @@ def _summary(**kw):
     s = {"drc_magic": 0, "drc_magic_rules": {}, "drc_klayout": 0, "drc_klayout_rules": {}, "drc_errors": {},
          "lvs_pass": True, "lvs_detail": "Circuits match uniquely.", "lvs_kind": "match", "lvs_report": "x/lvs.out",
          "checks": {"guard_ring": True, "shield": True}, "check_counts": {"guard_ring": 0, "shield": 0},
-         "width_um": 290.0, "height_um": 280.0}
+         "width_um": 290.0, "height_um": 280.0, "commit": "abc1234"}
     s.update(kw)
     return s
 
