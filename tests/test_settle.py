@@ -94,6 +94,22 @@ def test_settling_time_of_a_frequency_step():
     assert settle.settling_time(tm, fi, 0.0, ts, f1, 1e6) == 0.0
 
 
+@pytest.mark.parametrize("direction,sign", [("rising (from below)", -1.0), ("falling (from above)", 1.0)])
+@pytest.mark.parametrize("factor,t_settled", [(1.001, 5e-9), (0.999, 4e-9)], ids=["just outside", "just inside"])
+def test_settling_time_from_either_side_of_the_band(direction, sign, factor, t_settled):
+    """Estimates 1..10 ns after a step, approaching f_final from below (a rising step) or from above
+    (a falling one): 5, 3, 2 bands away, then the 5 ns estimate factor x band away, then 0.5 band
+    and less. Just outside the band (1.001 x), the run settles at 5 ns; just inside (0.999 x), at
+    4 ns, the last estimate outside. Fails when finetank/settle.py:settling_time's
+    `np.abs(y - f_final) > band` becomes `y - f_final > band` (a frequency still below the band reads
+    as settled: the rising step gives 0.0)."""
+    f_final, band, t_step = 2.4e9, 1e6, 20e-9
+    k = np.array([5.0, 3.0, 2.0, 2.0, factor, 0.5, 0.4, 0.3, 0.2, 0.1])
+    tm = t_step + np.arange(1, 11) * 1e-9
+    got = settle.settling_time(tm, f_final + sign * k * band, t_step, t_step + 10e-9, f_final, band)
+    assert got == pytest.approx(t_settled, abs=1e-15), (direction, factor, got)
+
+
 def test_spec_settle_section(tols):
     assert tols["freq"].si == pytest.approx(0.15e6) and not tols["freq"].relative
     assert tols["amp"].relative and tols["amp"].si == pytest.approx(0.01)
