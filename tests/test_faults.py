@@ -841,8 +841,8 @@ def test_spiral_mismatch_expects_what_the_narrow_track_fails(dco, table):
 @pytest.mark.parametrize("k", range(len(RB_NAMES)))
 def test_readback_verdict_one_row_of_seven_fails_the_part(dco, k):
     """One read-back row failing among six passing: the part fails with that row's reason alone; all
-    passing: the part passes. Fails when readback_verdict in checks.py reads only the first row or
-    takes any() for all()."""
+    passing: the part passes. Fails when readback_verdict in checks.py reads only the first row
+    (rows[:1])."""
     m = _checks()
     assert m.readback_verdict(_rb()) == Verdict(True, [], "read-back pass []")
     v = m.readback_verdict(_rb((RB_NAMES[k],)))
@@ -861,7 +861,7 @@ def test_readback_verdict_one_row_of_seven_fails_the_part(dco, k):
 def test_readback_verdict_garbled_is_no_verdict(dco, garble, msg):
     """A pass flag that contradicts the rows (or is a string), no rows, or a row without its name or
     ok: FaultError, never a part (a row without its name read 'readback:None'). Fails when
-    readback_verdict in checks.py drops its row test or its pass-flag test."""
+    readback_verdict in checks.py drops its row test, its pass-flag test, or its no-rows test."""
     m = _checks()
     r = _rb()
     garble(r)

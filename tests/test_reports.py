@@ -163,8 +163,9 @@ def test_fom_a_nan_frequency_or_current_in_any_place_shows():
     """A NaN coarse-sweep frequency first, in the middle or last, in the sweep's order and reversed,
     gives a NaN tuning range and FoM_T; a NaN supply current in either place of the two a NaN power
     and FoM; the good rows beside them give numbers. Fails when blocks/dco/datasheet.py:fom takes
-    Python's max(f) / min(f) (a NaN that is not first is dropped) or max(w["idd"] ...) instead of
-    jobs.highest / lowest."""
+    Python's max(f) and min(f) for highest(f) and lowest(f) (a NaN that is not first is dropped), or
+    max(w["idd"] ...) for highest(...). (lowest(f) alone made min(f) is not caught: highest(f) still
+    carries the NaN into TR.)"""
     nan = float("nan")
     f, i = [2.0e9, 2.3e9, 2.7e9], [2.0e-3, 2.5e-3]
     good = _fom_cells(f, i)
