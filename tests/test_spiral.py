@@ -480,7 +480,8 @@ def test_underpass_with_vias_at_one_end_only_fails_naming_it(tmp_path, g, i, end
 def test_underpass_missing_whole_is_an_open_spiral(tmp_path, i):
     """One underpass's met4 removed (its via4 left on the met5): no met4 piece is at fault, but the
     met5 pieces are not joined into one path: a ReadbackError (an open spiral). Fails when
-    readback's check_layers no longer calls check_joined (the read-back then passes)."""
+    readback's check_layers no longer calls check_joined (the read-back then passes: L -2.6 %,
+    Rdc -5.5 %)."""
     g = spiral.default_geom()
     gds = redrawn(g, tmp_path / "s.gds", drop={"met4": spiral._crossover(g, i)["met4"]})
     with pytest.raises(spiral.ReadbackError, match=r"s\.gds cell spiral: the met5 piece at .* is not joined .*open spiral"):
