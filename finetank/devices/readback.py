@@ -3,7 +3,11 @@ cell (the lumped model rendered from the sizing). The drawn geometry is reconstr
 met5/met4/via4 polygons inside a window (the only input taken from the layout run: where the spiral
 sits, from the generator's notes); turns, width, spacing, outer size, path length, L (Greenhouse sum
 over the drawn segments) and R_dc come from the polygons alone. Fails outside TOL_L / TOL_R; a
-value the read-back could not read (a spacing of None) is reported as it is and fails its row."""
+value the read-back could not read (a spacing of None) is reported as it is and fails its row.
+The spiral must be joined from port to port: a met4 piece in the window that is neither an
+underpass joining two met5 pieces nor a lead out of the window (the tile's centre tap), or
+underpasses that leave a met5 piece apart or close a loop, is a ReadbackError naming the piece
+(spiral.check_layers); the lead is no part of Rdc."""
 from __future__ import annotations
 
 import json
