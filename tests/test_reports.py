@@ -180,3 +180,44 @@ def test_fom_a_nan_frequency_or_current_in_any_place_shows():
             ii = [nan if j == k else x for j, x in enumerate(i)][::order]
             cells = _fom_cells(f, ii)
             assert cells[3] == "nan" and cells[5] == "nan" and cells[4] == good[4], (ii, cells)
+
+
+def _shift_files(tmp_path, monkeypatch, garble=None):
+    """BUILD with results/check/{schematic,extracted}.json at tt 27 C 1.8 V, each with its cap table
+    (the extracted coarse bits 15 % smaller); garble(points of extracted.json) when given."""
+    import json
+    from blocks.dco import behav, datasheet as dds
+    d = tmp_path / "results" / "check"
+    d.mkdir(parents=True)
+    for view, k in (("schematic", 1.0), ("extracted", 0.85)):
+        t = behav.CapTable(4e-13, [k * 1e-14 * 2 ** i for i in range(5)], [1e-15 * 2 ** j for j in range(4)],
+                           "tt", 27.0, view, 0.9, amps=[0.3, 0.9], c_base_a=[4.1e-13, 4e-13], g_base_a=[-3e-3, -1e-3],
+                           dg_coarse=[-1e-5] * 5, dg_fine=[1e-7] * 4)
+        pts = {f"{view}_tt_27C_1.8V": dict(corner="tt", temp_c=27.0, vdd=1.8, model={"cap_table": t.as_dict()})}
+        if garble and view == "extracted":
+            garble(pts["extracted_tt_27C_1.8V"])
+        (d / f"{view}.json").write_text(json.dumps({"points": pts}))
+    monkeypatch.setattr(dds, "BUILD", tmp_path)
+    return dds.step_shift_md()
+
+
+def test_step_shift_reads_each_table_checked(tmp_path, monkeypatch):
+    """The schematic -> extracted table: the planted tables give -15.0 % on every coarse bit; an
+    extracted table with a NaN coarse bit, a coarse bit too few, or the schematic view's table is an
+    error naming extracted.json, the point and the key (it printed 'nan %', dropped the bit in zip, or
+    compared a table with itself); a point without its model says so. Fails when
+    blocks/dco/datasheet.py:step_shift_md reads the cap_table dicts directly instead of through
+    CapTable.from_dict (NaN printed, the short list zipped), drops `at` (the swapped table read),
+    or when its no-model line is removed (a silent skip)."""
+    import pytest
+    from blocks.dco import behav
+    md = _shift_files(tmp_path / "good", monkeypatch)
+    assert md.count("| -15.0 % |") == 5 and "nan" not in md, md
+    garbles = [(lambda p: p["model"]["cap_table"]["d_coarse"].__setitem__(2, float("nan")), "d_coarse: expected"),
+               (lambda p: p["model"]["cap_table"]["d_coarse"].pop(), "d_coarse: 4 values, expected 5"),
+               (lambda p: p["model"]["cap_table"].update(view="schematic"), "a table of tt 27 C schematic")]
+    for n, (garble, msg) in enumerate(garbles):
+        with pytest.raises(behav.CapTableError, match=rf"extracted\.json: extracted_tt_27C_1.8V model cap_table: {msg}"):
+            _shift_files(tmp_path / f"garbled{n}", monkeypatch, garble)
+    md = _shift_files(tmp_path / "nomodel", monkeypatch, lambda p: p.pop("model"))
+    assert "| tt | 27 | 1.8 | no model in extracted.json |" in md, md

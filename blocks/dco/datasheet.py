@@ -89,21 +89,28 @@ def plot_mc() -> tuple[str, str]:
 
 
 def step_shift_md() -> str:
-    """How much each coarse and fine unit capacitance moved from schematic to extracted (per point)."""
+    """How much each coarse and fine unit capacitance moved from schematic to extracted (per point).
+    Each table is read by behav.CapTable.from_dict (every value checked, of its point: an error
+    naming the file, point and key); a point whose model one of the views lacks says so."""
+    from .behav import CapTable
     ps = BUILD / "results" / "check" / "schematic.json"
     pe = BUILD / "results" / "check" / "extracted.json"
     if not (ps.exists() and pe.exists()):
         return "extracted view not run"
-    rs = {(p["corner"], p["temp_c"], p["vdd"]): p for p in json.loads(ps.read_text())["points"].values()}
-    re_ = {(p["corner"], p["temp_c"], p["vdd"]): p for p in json.loads(pe.read_text())["points"].values()}
+    rs = {(p["corner"], p["temp_c"], p["vdd"]): (k, p) for k, p in json.loads(ps.read_text())["points"].items()}
+    re_ = {(p["corner"], p["temp_c"], p["vdd"]): (k, p) for k, p in json.loads(pe.read_text())["points"].items()}
     lines = ["| corner | T | VDD | term | schematic (fF) | extracted (fF) | moved |", "|---|---|---|---|---|---|---|"]
     for k in sorted(set(rs) & set(re_)):
-        if "model" not in rs[k] or "model" not in re_[k]:
+        lack = [path.name for path, (_, p) in ((ps, rs[k]), (pe, re_[k])) if "model" not in p]
+        if lack:
+            lines.append(f"| {k[0]} | {k[1]:g} | {k[2]:g} | no model in {', '.join(lack)} | | | |")
             continue
-        a, b = rs[k]["model"]["cap_table"], re_[k]["model"]["cap_table"]
-        terms = [("C all off", a["c_base"], b["c_base"])]
-        terms += [(f"coarse bit {i}", x, y) for i, (x, y) in enumerate(zip(a["d_coarse"], b["d_coarse"]))]
-        terms += [(f"fine bit {j}", x, y) for j, (x, y) in enumerate(zip(a["d_fine"], b["d_fine"]))]
+        a, b = (CapTable.from_dict(p["model"]["cap_table"], f"{path}: {key} model cap_table",
+                                   at=(k[0], k[1], view))
+                for path, (key, p), view in ((ps, rs[k], "schematic"), (pe, re_[k], "extracted")))
+        terms = [("C all off", a.c_base, b.c_base)]
+        terms += [(f"coarse bit {i}", x, y) for i, (x, y) in enumerate(zip(a.d_coarse, b.d_coarse))]
+        terms += [(f"fine bit {j}", x, y) for j, (x, y) in enumerate(zip(a.d_fine, b.d_fine))]
         for name, x, y in terms:
             lines.append(f"| {k[0]} | {k[1]:g} | {k[2]:g} | {name} | {x * 1e15:.3f} | {y * 1e15:.3f} | {100 * (y / x - 1):+.1f} % |")
     return "\n".join(lines)
