@@ -13,9 +13,10 @@ paragraph opens with>". Two papers are cited by title and section where their re
   Tuning and Low Phase Noise", section IV (Measured DCO Performance), eq. 5: the w^4/R_p^3 trend of
   the phase noise across codes.
 
-A measured figure names the run that made it as "run <commit>" (a clean commit of this repository);
-where no run was recorded, the text says so and names the commit the figure came in with
-(`tests/test_docs.py` holds every commit a document names to this repository's history).
+A measured figure names the run that made it as "run <commit>" (a clean commit of this repository).
+A one-off measurement that no clean run made is not stated as a figure: the reasoning it led to is
+kept in words, its numbers stay in git history (`tests/test_docs.py` holds every commit a document
+names to this repository's history, and fails on a figure left without its run).
 
 ## The two commands
 On a fresh `chip` machine (needs `$PDK_ROOT` and `$PDK`, e.g. /opt/pdk and sky130A):
@@ -212,9 +213,9 @@ that start from noise (start-up, the noise-sizing check, the Verilog-A phase-noi
 ngspice's `trnoise`: in ngspice 45 it gives another sequence on every run whatever the seed. They play
 white Gaussian samples that numpy draws with a fixed seed (`finetank/noise.py`, one stream per
 source) through ngspice's XSPICE `filesource`, piecewise linear like trnoise. The same deck run twice
-gives identical numbers (`tests/test_noise.py`); over 10 seeds t90 matches 10 trnoise runs within
-0.09 ns (`docs/dco/settle.md`, "Noise sources"; run not recorded, the figures came in with commit
-727ee02).
+gives identical numbers (`tests/test_noise.py`); over 10 seeds its mean t90 matched that of 10
+trnoise runs within their spread (`docs/dco/settle.md`, "Noise sources": a one-off comparison,
+which a clean run cannot repeat for trnoise, so its numbers are not restated).
 
 ## Views of the DCO (files)
 - schematic: `build/dco/netlist/dco_sim.spice` (spiral as its lumped model), `dco_lvs.spice`
@@ -255,11 +256,12 @@ ns, <= 120 runs). `finetank/budget.py` counts CI's plan from what each bench and
 block's `COST` and `STAGE_COST`); `flow.ci` parses every deck it runs and fails a stage that runs
 more than its plan; `tests/test_budget.py` holds one ns or one run past each limit as a failure. The
 DCO's plan is over its share in the schematic (8078 ns) and extracted (3974 ns) views (counted in run
-abcd66e): both rows are on the not-yet-met list. Cuts so far: the short forms of the sweeps (a third
-of the extracted CPU seconds), `save` of the written vectors only (~7 % of one deck), and the reduced
-R + C set in CI (5-25 % of a deck's time, its differences inside the issue's numbers by three orders
-of magnitude); docs/ci-budget.md gives each with the run that measured it, or says that none was
-recorded.
+abcd66e): both rows are on the not-yet-met list. Cuts so far: the short forms of the sweeps (338 +
+62 ns of sweeps per point and view instead of 590 + 110, counted), `save` of the written vectors only
+(a few % of a deck), and the reduced R + C set in CI (fewer nodes and elements, counted; the
+reduced-check's decks took 606 against 694 s of wall time in run 9691d9d, six decks at once, and its
+largest difference was a fiftieth of the issue's number or less); docs/ci-budget.md gives each with
+the run that measured it.
 
 ## How long it takes (CI on 2 CPUs)
 Latest timed run: run abcd66e (2-CPU CI rehearsal on a clean clone, green): `scripts/test.sh` 1783 s
@@ -314,9 +316,9 @@ set by the switch nodes, which must move < 2 mV between the two closing windows 
 a 1.8 V swing through the bias resistors: 1.0 ns by hand, `docs/dco/hand-analysis.md` section 13; by
 hand analysis, docs/ci-budget.md, an off bit's loss conductance on the tank grows as 1/R_bias, so a
 faster bias costs Q). Each deck reads a library of its own corner (its section and the _mm variant,
-`sim.model_lib(corner)`): pointed at the whole library, ngspice read every section's includes, 3.35
-s a deck; one corner's take 0.16 s, with the same numbers (run not recorded; came in with commit
-243af58). Earlier cuts (issue 12): the sizing loop (652 s in run e1f15e9) became a 52 s check of the
+`sim.model_lib(corner)`): pointed at the whole library, ngspice reads every section's includes,
+2.4 s for a one-transistor deck; one corner's take 0.16 s, with the same drain current (timed on a
+clean checkout of commit ba1e662, docs/ci-budget.md). Earlier cuts (issue 12): the sizing loop (652 s in run e1f15e9) became a 52 s check of the
 committed sizes (run ddb071e); the noise bench runs once per P/T/V; the tool tests read the flow's
 outputs; LVS-judged faults skip DRC and the resistance view; each deck reads a model library cut to
 the transistors we use.

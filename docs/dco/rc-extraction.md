@@ -3,8 +3,9 @@
 The signed-off extracted view (`extracted`) is the **R + C** extraction. The C-only extraction is kept as
 `extracted_c` for comparison and for the planted-fault check that runs on an extracted fault layout.
 Run on 2026-12-16. The points are tt 27 °C, ss 125 °C and ff −40 °C, all at VDD 1.8 V. The
-figures of "Results" and "Cost" are of run e1f15e9 (the 2-CPU CI rehearsal below); the diagnostics
-before and after it were run on work trees whose runs were not recorded, and each says so.
+figures of "Results" and "Cost" are of run e1f15e9 (the 2-CPU CI rehearsal below). The diagnostics
+before and after it were one-off runs on work trees that no clean run repeated: what they showed is
+kept in words, and their numbers are in this file's git history only.
 
 ## How the resistance is extracted
 - **Why a second layout view.** Magic's `extresist` segfaults on the tile as drawn. It crashes in
@@ -15,7 +16,7 @@ before and after it were run on work trees whose runs were not recorded, and eac
   lumped model lands where the drawn spiral meets the routing. The tile-edge pins of those three nets
   are left unlabelled (two same-named labels on one net are shorted together by ext2spice).
   The view is flattened before extraction: `extresist` only ties its networks to devices in the same
-  cell. Script: `flow.rc_script`, about 4 s (run not recorded; came in with commit 31802a6).
+  cell. Script: `flow.rc_script`.
 - **The spiral's own R** (met5 track, met4 underpasses, via4) stays in its lumped model, which the
   read-back checks against the GDS.
 - **Device check.** `pex.same_devices` fails the build if the resistance view's devices (model, W, L,
@@ -24,15 +25,15 @@ before and after it were run on work trees whose runs were not recorded, and eac
   connections including poly and licon (185 Ω per diffusion cut, 152 Ω per poly cut in the kit's Magic
   tech); the switch nodes; the fine-bank lines; the VDD centre-tap lead; VSS, the tail and the ring.
   Wiring C is lumped on each net's pin node; device C is on its own terminal.
-- **Solver.** All benches use `.options klu`: the R + C netlist runs ~3× faster (drive bench
-  90 s → 33 s; run not recorded, came in with commit 7103271), with the same results to the printed
-  digit.
+- **Solver.** All benches use `.options klu`: on the R + C netlist it ran the drive bench several
+  times faster than the default solver, with the same results to the printed digit (a one-off
+  comparison on a work tree; its timings are not restated here).
 
 ## What the first R + C extraction showed (layout of commit be2c026)
-With the old layout the R + C view failed at ss 125 °C: amplitude 0.273 V (≥ 0.4 V) and f_max
-2.553 GHz at the corner word (≥ 2.6 GHz); the C-only view passed (0.470 V, 2.663 GHz). Run not
-recorded: these figures came in with commit 31802a6, the diagnostics' table below with commit
-7103271.
+With the old layout the R + C view failed at ss 125 °C on both the amplitude (≥ 0.4 V) and f_max
+at the corner word (≥ 2.6 GHz), while the C-only view passed both: the extracted resistance, not
+the capacitance, cost the margin. (No clean run measured that layout; its figures, and the
+resistances of the table below, are in this file's git history only.)
 
 To find where the loss was, two diagnostics were run on the extracted netlist (scripts kept out of
 the repository; method below):
@@ -43,16 +44,16 @@ the repository; method below):
 
 They pointed at single resistors carrying a whole bit's or the whole pair's current:
 
-| found | R | fix (this change) |
-|---|---|---|
-| MSB switch node: 0.6 µm met3 riser + one via1/via2 stack between the bottom plates and the switch track | 8.3 Ω (each side) | met3 sheet as wide as the cap group on each side, via2 between every pair of stripes (`v2_fill`), 1.2 µm tracks |
-| pair drains: m2-only run from the first finger to one via stack at the trunk | 9–10 Ω | drain tracks doubled in met3 over the row and up to the trunks (`m3_nets`, `m3_ext`), fed from both ends by a second met4 trunk |
-| met4 trunks 1.5 µm, 42 µm long | 2–3 Ω | 3 µm trunks |
-| N fixed cap: 1.6 µm met5 riser, single via4s | 3.9 Ω | 4 µm riser, via4 arrays |
-| pair gate poly, 5 µm fingers contacted at one end | 1050 Ω per finger | 2.5 µm fingers (22 per side): 650 Ω per finger at half the C |
-| tail DC return: shared m2 run and one via1 to the VSS pin | raised every source ~30 mV | VSS track doubled in met3 to the pin, via array |
-| tank buses 2 µm met4 | 6.5 Ω end to end | 4 µm |
-| tail track: m2 to one end of the row | | met4 taps in three empty slots of the pair row (mirror-symmetric, so the common centroid is kept) |
+| found (drawn geometry of the old layout) | fix (this change) |
+|---|---|
+| MSB switch node: 0.6 µm met3 riser + one via1/via2 stack between the bottom plates and the switch track | met3 sheet as wide as the cap group on each side, via2 between every pair of stripes (`v2_fill`), 1.2 µm tracks |
+| pair drains: m2-only run from the first finger to one via stack at the trunk | drain tracks doubled in met3 over the row and up to the trunks (`m3_nets`, `m3_ext`), fed from both ends by a second met4 trunk |
+| met4 trunks 1.5 µm, 42 µm long | 3 µm trunks |
+| N fixed cap: 1.6 µm met5 riser, single via4s | 4 µm riser, via4 arrays |
+| pair gate poly, 5 µm fingers contacted at one end | 2.5 µm fingers (22 per side): half the poly length per contact at half the C per finger (pair gates 661 / 650 Ω max / mean from the spiral port in run e1f15e9, below) |
+| tail DC return: shared m2 run and one via1 to the VSS pin, which raised every source | VSS track doubled in met3 to the pin, via array |
+| tank buses 2 µm met4 | 4 µm |
+| tail track: m2 to one end of the row | met4 taps in three empty slots of the pair row (mirror-symmetric, so the common centroid is kept) |
 
 The pair grew from 8 × 5 µm to 22 × 2.5 µm per side (40 → 55 µm): the oscillator was gm-limited at
 ss 125 °C, code 31, so the amplitude was very sensitive to every loss. The fixed caps and the coarse
@@ -99,28 +100,20 @@ R from the spiral port (`pex_summary.json`, Laplacian solve), max / mean: pair d
 MiM top plates 1.76 / 0.88 Ω (outn 3.43 / 1.83 Ω), VDD lead 42.1 Ω. Tail sources sit 31.4–35.9 Ω
 from the VSS pin (was 45–59 Ω), the mirror reference 31.4 Ω.
 
-### What the extracted R still costs (final layout, ss 125 °C, word (31,15), 15 ns transient)
-Run not recorded: the diagnostics (scripts kept out of the repository) came in with commit e1f15e9.
+### What the extracted R still cost (the layout of run e1f15e9, ss 125 °C, word (31,15))
+The same short-one-class diagnostic on the final layout (scripts kept out of the repository; a
+one-off on a work tree, its table in this file's git history only) shorted, in turn, the tank-net
+wiring under 30 Ω (buses, trunks, tracks, plates), the VSS network, the pair's gate poly, the
+switches' S/D contacts, the tail and bias nets, and every extracted R. The tank-net wiring gave the
+largest share of the amplitude back, spread over many sub-ohm segments: no single resistor
+dominates any more.
 
-| variant | A(31,15) | f(0,0) | I |
-|---|---|---|---|
-| R + C as extracted | 0.434 V | 2.678 GHz | 2.47 mA |
-| tank-net wiring < 30 Ω shorted (buses, trunks, tracks, plates) | 0.468 V | 2.693 GHz | 2.47 mA |
-| VSS network shorted | 0.447 V | 2.684 GHz | 2.53 mA |
-| pair gate poly shorted | 0.442 V | 2.689 GHz | 2.48 mA |
-| switch S/D contacts shorted | 0.442 V | 2.679 GHz | 2.47 mA |
-| tail / bias nets shorted | 0.438 V | 2.680 GHz | 2.49 mA |
-| every extracted R shorted | 0.505 V | 2.709 GHz | 2.56 mA |
-
-The amplitude margin at ss 125 °C is 8.5 % on the extracted view (0.434 V against 0.4 V; 0.4340 V
-in run e1f15e9's results above).
-The largest remaining share is the tank-net wiring, spread over many sub-ohm segments: no single
-resistor dominates any more.
+The amplitude margin at ss 125 °C was 8.5 % on the extracted view in run e1f15e9 (0.4340 V
+against 0.4 V, its results above).
 
 ## Cost
-The R + C benches run ~1.9× slower than the C-only ones (15 ns transient, same words: 24.8 s vs
-13.1 s; run not recorded, came in with commit e1f15e9). On 2 CPUs the whole CI rehearsal (`.ci/run`,
+The R + C benches run slower than the C-only ones on the same words (more nodes and elements; a
+one-off comparison on a work tree, not restated here). On 2 CPUs the whole CI rehearsal (`.ci/run`,
 run e1f15e9) took 2893 s (brief: 60 min): sizing 652 s, schematic benches 192 s, R + C benches
-1407 s, MC 116 s, Verilog-A 130 s, faults 127 s, tool tests 240 s. Before KLU, the shortened bench
-windows and the back-annotated sizing, the same rehearsal with the R + C postsim took 3022 s (run
-not recorded).
+1407 s, MC 116 s, Verilog-A 130 s, faults 127 s, tool tests 240 s. KLU, the shortened bench windows
+and the back-annotated sizing came before that run.
