@@ -867,3 +867,15 @@ def test_readback_verdict_garbled_is_no_verdict(dco, garble, msg):
     garble(r)
     with pytest.raises(F.FaultError, match=f"^read-back: {msg}"):
         m.readback_verdict(r)
+
+
+@pytest.mark.parametrize("vdd, want", [("typ", 1.8), ("min", 1.62), ("max", 1.98), (1.7, 1.7)])
+def test_check_point_supply_from_the_args(dco, vdd, want):
+    """A case's vdd: the spec's typ / min / max supply or a number; a misspelt name, a NaN or a bool
+    is a FaultError naming it (a 'tpy' was float('tpy'): a ValueError naming no key). Fails when
+    checks.py:_point goes back to {typ, min, max}.get(vdd, vdd), or maps min and max the other way."""
+    m = _checks()
+    assert m._point(dco, "tt", 27, vdd).vdd == want
+    for bad in ("tpy", float("nan"), True):
+        with pytest.raises(F.FaultError, match="args.vdd"):
+            m._point(dco, "tt", 27, bad)

@@ -12,9 +12,16 @@ from finetank.faults import FaultError, Verdict
 
 
 def _point(blk, corner: str, temp: float, vdd, view: str = "schematic", form: str = "full"):
+    """The check's point from a case's args: vdd is typ, min or max (the spec's supply) or a
+    number; anything else (a misspelt name, a NaN) is a FaultError naming it."""
     from blocks.dco.benches import common as c
     sup = blk.spec.conditions["supply"]
-    v = {"typ": sup["typ"], "min": sup["min"], "max": sup["max"]}.get(vdd, vdd)
+    if vdd in ("typ", "min", "max"):
+        v = sup[vdd]
+    elif isinstance(vdd, (int, float)) and not isinstance(vdd, bool) and math.isfinite(vdd):
+        v = vdd
+    else:
+        raise FaultError(f"args.vdd {vdd!r}: expected typ, min, max or a finite number of volts")
     return c.Point(corner, float(temp), float(v), view, form)
 
 
