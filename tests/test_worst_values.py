@@ -161,7 +161,7 @@ def mc_rows(blk, tmp_path, monkeypatch, runs):
     f = tmp_path / blk.name / "results" / "mc30.json"
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text(json.dumps(dict(n=len(runs), seed=1, commit="abcd66e", corner="ss", temp_c=125.0, vdd=1.62, view="schematic",
-                                 runs=runs, stats=mc.stats(runs), unsettled=[])))
+                                 runs=runs, stats=mc.stats(runs), unsettled=[r["unsettled"] for r in runs if r["unsettled"]])))
     api = types.SimpleNamespace(row=check.row, missing_row=check.missing_row)
     rows = dco.extra_rows(blk, api)
     return {r["figure"]: r for r in rows}
@@ -178,9 +178,11 @@ MC_WORST = [  # figure, run key, two unequal values, the worst (as the row repor
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("fig, key, vals, worst", MC_WORST, ids=[x[0] for x in MC_WORST])
 def test_monte_carlo_rows_report_the_worst_run(blk, tmp_path, monkeypatch, order, fig, key, vals, worst):
-    """Each Monte Carlo row is its worst run: min MSB step, max t90, max current, min amplitude.
-    Fails when the side of that figure in blocks/dco/block.py:MC_ROWS is swapped ('min' <-> 'max')."""
-    runs = [mc_run(**{key: v}) for v in _order(vals, order)]
+    """Each Monte Carlo row is its worst run: min MSB step, max t90, max current, min amplitude (the
+    two unequal runs first and last of thirty, the others between them). Fails when the side of that
+    figure in blocks/dco/block.py:MC_ROWS is swapped ('min' <-> 'max')."""
+    a, b = _order(vals, order)
+    runs = [mc_run(**{key: v}) for v in [a] + [0.5 * (a + b)] * 28 + [b]]
     r = mc_rows(blk, tmp_path, monkeypatch, runs)[fig]
     assert r["measured"] == pytest.approx(worst) and r["pass"], r
 
@@ -420,3 +422,225 @@ def test_nan_frequency_among_steps_gives_no_step(order):
     f = _order([2.60e9, 2.58e9, NAN, 2.55e9], order)
     assert math.isnan(jobs.min_step([dict(coarse=k, freq=x) for k, x in enumerate(f)], "coarse"))
     assert math.isnan(jobs.fine_stats([dict(coarse=2, fine=k, freq=x) for k, x in enumerate(f)])["lsb_max"])
+
+
+# ---------------------------------------------------------------- the sweeps' figures from their rows
+COARSE_STEPS = [20e6, 25e6, 15e6, 14e6, 13e6]       # f(k) - f(k + 1) for coarse codes 0 .. 5 (fine 8)
+FINE_STEPS = [1.4e6] * 15                          # f(k) - f(k + 1) for fine codes 0 .. 15 at the top code
+
+
+def sweeps(coarse_steps=COARSE_STEPS, fine_steps=FINE_STEPS, **stored):
+    """A sweeps result as blocks/dco/jobs.py job_sweeps stores it: settled coarse rows (codes 0 .. 5
+    from 2.65 GHz down by coarse_steps, and 31 at 2.03 GHz), fine rows at the code nearest 2.6 GHz
+    (jobs.top_code; code 2 here) from its frequency down by fine_steps, and the figures
+    jobs.sweep_figures gives for them; `stored` then replaces stored keys."""
+    f = [2.65e9]
+    for x in coarse_steps:
+        f.append(f[-1] - x)
+    co = [settled(coarse=k, fine=8, freq=x) for k, x in enumerate(f)] + [settled(coarse=31, fine=8, freq=2.03e9)]
+    top = jobs.top_code(co)
+    g = [f[top]]
+    for x in fine_steps:
+        g.append(g[-1] - x)
+    fi = [settled(coarse=top, fine=k, freq=x) for k, x in enumerate(g)]
+    return dict(dict(coarse=co, fine=fi, **jobs.sweep_figures(co, fi, top)), **stored)
+
+
+SWEEP_FIGS = {"coarse_monotonic": "coarse_min_step", "fine_lsb": "fine_lsb", "fine_range": "fine_range_steps"}
+
+
+def test_good_sweeps_pass(blk):
+    """The planted sweeps pass every figure (so the failures below are the edits'), each equal to its
+    stored value (MHz for the steps); the top code is 2. Fails when blocks/dco/block.py:sweep_figure
+    divides by 1e6 for the range too (fine_range 1.4e-6)."""
+    sw = sweeps()
+    m = measured(blk, sweeps=sw)
+    assert sw["fine_code_top"] == 2
+    for fig, key in SWEEP_FIGS.items():
+        assert passes(blk, fig, m[fig][0]), (fig, m[fig])
+        assert m[fig][0] == sw[key] / (1.0 if fig == "fine_range" else 1e6), (fig, m[fig])
+
+
+def test_no_rows_is_not_settled(blk):
+    """An empty row list proves nothing: not_settled names it, settled_figure is NaN. Fails when the
+    `if not rows:` test in blocks/dco/block.py:not_settled is removed (it returned '': settled)."""
+    assert dco.not_settled(blk, [], dco._word, "sweeps.fine") == "no rows: sweeps.fine is empty"
+    assert dco.not_settled(blk, [], dco._word) == "no rows: the rows is empty"
+    v, note = dco.settled_figure(blk, [], 1.0, "x", "words.words")
+    assert math.isnan(v) and note == "no rows: words.words is empty"
+
+
+@pytest.mark.parametrize("part", ["coarse", "fine"])
+def test_empty_sweep_fails_its_figures(blk, part):
+    """"sweeps": {"fine": []} (or "coarse": []) beside the stored figures of a good sweep: every
+    figure read from that list fails, noting 'no rows: sweeps.<part> is empty' (the fine LSB at a
+    top code no coarse row places, for coarse); the others pass. Fails when
+    blocks/dco/block.py:sweeps_figures reads the stored coarse_min_step / fine_lsb /
+    fine_range_steps again (all passed), or when not_settled's `if not rows:` test is removed (the
+    note then is the NaN's, not 'no rows')."""
+    m = measured(blk, sweeps=dict(sweeps(), **{part: []}))
+    hit = {"coarse": ["band_low", "band_high", "band_low_lcorner", "band_high_lcorner", "coarse_monotonic",
+                      "fine_range"], "fine": ["fine_lsb", "fine_range"]}[part]
+    for fig, (v, note) in m.items():
+        if fig in hit:
+            assert not passes(blk, fig, v) and math.isnan(v), (fig, v, note)
+            assert f"no rows: sweeps.{part} is empty" in note, (fig, note)
+        elif (fig, part) == ("fine_lsb", "coarse"):
+            assert math.isnan(v) and note.startswith("sweeps.fine_code_top not recomputed from its rows: no rows"), note
+        else:
+            assert passes(blk, fig, v), (fig, v, note)
+
+
+@pytest.mark.parametrize("fig", list(SWEEP_FIGS))
+@pytest.mark.parametrize("toward", [math.inf, -math.inf])
+def test_stored_figure_one_digit_off_fails_naming_both(blk, fig, toward):
+    """The stored figure one float step (the last digit) above or below the value its rows give: the
+    row fails naming sweeps.<key> and both values, whichever side passes the limit. Fails when
+    blocks/dco/block.py:recomputed returns the recomputed value without comparing the stored one
+    (`if not same_number(...)` removed)."""
+    sw = sweeps()
+    key = SWEEP_FIGS[fig]
+    good = sw[key]
+    sw[key] = math.nextafter(good, toward)
+    v, note = measured(blk, sweeps=sw)[fig]
+    assert math.isnan(v) and note == f"sweeps.{key} {sw[key]!r} differs from {good!r} recomputed from its rows"
+
+
+# the figure, the rows (coarse / fine steps) of a just-past and a just-inside case, and the stored key
+LIM_CASES = {
+    # strictly > 0 MHz: one coarse step of five at -1 kHz fails, +1 kHz passes
+    "coarse_monotonic": lambda k, x: sweeps(coarse_steps=[(-1e3 if x > 1 else 1e3) if i == k else s
+                                                          for i, s in enumerate(COARSE_STEPS)]),
+    # <= 1.5 MHz: one fine step of fifteen at 1.5 MHz times (1 +- 1e-4)
+    "fine_lsb": lambda k, x: sweeps(fine_steps=[1.5e6 * x if i == k else s for i, s in enumerate(FINE_STEPS)]),
+}
+
+
+@pytest.mark.parametrize("side, ok", SIDES)
+@pytest.mark.parametrize("k", [0, 2, 4])
+@pytest.mark.parametrize("fig", list(LIM_CASES))
+def test_one_step_of_several_past_its_limit_fails_through_the_rows(blk, fig, k, side, ok):
+    """One coarse step (of five) or fine step (of fifteen, at k) just past the figure's limit while
+    the rest pass: the row, recomputed from the rows (and stored as the job stores it), fails; just
+    inside it passes. Fails when lowest() in blocks/dco/jobs.py:min_step (coarse) or highest() in
+    jobs.fine_lsb (fine) change places."""
+    sw = LIM_CASES[fig](k, side)
+    assert passes(blk, fig, measured(blk, sweeps=sw)[fig][0]) is ok
+
+
+@pytest.mark.parametrize("side, ok", [pytest.param(1 - EPS, False, id="just-past"),
+                                      pytest.param(1 + EPS, True, id="just-inside")])
+def test_fine_range_just_past_and_inside(blk, side, ok):
+    """The fine range (21 MHz at code 2) over the coarse step there, set to 1.3 (the minimum) times
+    (1 -+ 1e-4) steps: just below fails, just above passes. Fails when blocks/dco/jobs.py:
+    fine_range_steps reads the coarse step the other way (f(top + 1) - f(top): a negative range)."""
+    lim = blk.spec.figures["fine_range"].limit_min
+    steps = list(COARSE_STEPS)
+    steps[2] = sum(FINE_STEPS) / (lim * side)
+    v, note = measured(blk, sweeps=sweeps(coarse_steps=steps))["fine_range"]
+    assert v == pytest.approx(lim * side, rel=1e-12) and passes(blk, "fine_range", v) is ok, note
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("part", ["coarse", "fine"])
+def test_nan_frequency_first_or_last_fails_its_figures(blk, part, order):
+    """A NaN frequency on the first or the last row of the coarse (or fine) sweep: the smallest
+    coarse step (the fine LSB and the range) is NaN and fails, noting that the rows give NaN. Fails
+    when blocks/dco/jobs.py:lowest (highest) drops its NaN test (Python's min hides a NaN that is
+    not first)."""
+    sw = sweeps()
+    rows = sw[part] if part == "fine" else sw[part][:6]
+    rows[0 if order == 1 else -1]["freq"] = NAN
+    m = measured(blk, sweeps=sw)
+    for fig in (["coarse_monotonic"] if part == "coarse" else ["fine_lsb", "fine_range"]):
+        v, note = m[fig]
+        assert math.isnan(v) and not passes(blk, fig, v), (fig, note)
+        assert "recomputed from its rows is NaN" in note or "not settled" in note, (fig, note)
+
+
+def _fine_at(code):
+    def edit(sw):
+        for r in sw["fine"]:
+            r["coarse"] = code
+    return edit
+
+
+def _swap_columns(sw):
+    for r in sw["fine"]:
+        r["coarse"], r["fine"] = r["fine"], r["coarse"]
+
+
+TOP_GARBLES = {   # garble: (edit, what the note says)
+    "stored top 3, rows at 2": (lambda sw: sw.update(fine_code_top=3), "sweeps.fine_code_top 3 differs from 2"),
+    "stored top missing": (lambda sw: sw.pop("fine_code_top"), "sweeps.fine_code_top missing"),
+    "fine rows at code 3": (_fine_at(3), "sweeps.fine holds coarse codes [3], not only the top code 2"),
+    "fine columns swapped": (_swap_columns, "sweeps.fine holds coarse codes [0, 1, 3, 4"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(TOP_GARBLES))
+def test_fine_sweep_at_another_code_fails(blk, garble):
+    """The fine sweep's coarse code is the one the coarse rows place (jobs.top_code): a stored top
+    code that differs or is missing, fine rows at another code (their steps themselves good), or
+    the coarse and fine columns swapped fail the fine LSB and the fine range, naming what differs.
+    Fails when blocks/dco/block.py:top_code drops its stored-code test (stored top 3) or its
+    other-code test (fine rows at code 3: the LSB passed)."""
+    edit, what = TOP_GARBLES[garble]
+    sw = sweeps()
+    edit(sw)
+    m = measured(blk, sweeps=sw)
+    for fig in ("fine_lsb", "fine_range"):
+        v, note = m[fig]
+        assert math.isnan(v) and what in note, (fig, note)
+    assert passes(blk, "coarse_monotonic", m["coarse_monotonic"][0])
+
+
+@pytest.mark.parametrize("fig", list(SWEEP_FIGS))
+@pytest.mark.parametrize("bad", [None, "1.4", True, NAN, "missing"], ids=["null", "string", "bool", "nan", "missing"])
+def test_stored_figure_garbled_fails_naming_it(blk, fig, bad):
+    """A stored figure that is null, a string, a bool, NaN or missing, beside good rows: the row
+    fails naming sweeps.<key> (no crash, no pass). Fails when blocks/dco/block.py:recomputed drops
+    its comparison (every garble passed), or same_number's type test (True == 1.0 for a fine range
+    of exactly 1 step; here: the bool case must still name the key)."""
+    sw = sweeps()
+    key = SWEEP_FIGS[fig]
+    if bad == "missing":
+        sw.pop(key)
+    else:
+        sw[key] = bad
+    v, note = measured(blk, sweeps=sw)[fig]
+    assert math.isnan(v) and note.startswith(f"sweeps.{key} "), note
+
+
+def test_same_number_refuses_a_bool_and_compares_nan():
+    """same_number: a bool is no number even where it equals the value (True == 1.0); NaN matches
+    only NaN; a string or None never. Fails when the bool test in blocks/dco/block.py:same_number
+    is removed."""
+    assert not dco.same_number(True, 1.0) and not dco.same_number(False, 0.0)
+    assert dco.same_number(1.0, 1.0) and dco.same_number(NAN, NAN)
+    assert not dco.same_number(NAN, 1.0) and not dco.same_number(1.0, NAN)
+    assert not dco.same_number("1.0", 1.0) and not dco.same_number(None, 1.0)
+
+
+def test_zero_coarse_step_at_the_top_is_no_range(blk):
+    """f(top) = f(top + 1): the fine range would be infinitely many coarse steps (and pass the
+    minimum); it fails naming the zero step. Fails when the zero-step test in
+    blocks/dco/jobs.py:fine_range_steps is removed (a ZeroDivisionError, not a row)."""
+    sw = sweeps()
+    sw["coarse"][3]["freq"] = sw["coarse"][2]["freq"]
+    v, note = measured(blk, sweeps=sw)["fine_range"]
+    assert math.isnan(v) and "zero coarse step at the top code 2" in note, note
+
+
+@pytest.mark.parametrize("rows, what", [
+    ([dict(coarse=2, fine=1, freq=2.6e9), dict(coarse=2, fine=2, freq=2.599e9)], "needs fine code 0"),
+    ([dict(coarse=2, fine=0, freq=2.6e9)], "needs fine code 0 and a later code"),
+    ([], "no rows: sweeps.fine is empty"),
+])
+def test_fine_range_steps_without_its_codes_is_an_error(rows, what):
+    """fine_range_steps without fine code 0, with only one fine code or no row: a ValueError naming
+    what it lacks, never a number. Fails when its code-0 test in blocks/dco/jobs.py is removed (a
+    KeyError, or a zero range of one code)."""
+    co = [dict(coarse=k, fine=8, freq=2.65e9 - 20e6 * k) for k in range(5)]
+    with pytest.raises(ValueError, match=what):
+        jobs.fine_range_steps(co, rows, 2)

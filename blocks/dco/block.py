@@ -68,9 +68,12 @@ def rails(blk, vdd: float) -> tuple:
     return (-m, vdd + m)
 
 
-def not_settled(blk, rows: list, label) -> str:
+def not_settled(blk, rows: list, label, what: str = "the rows") -> str:
     """'' when every row's closing windows prove it settled (the spec's conditions.settle), else
-    the note of the first that did not: 'not settled (<label>: what moved, by how much)'."""
+    the note of the first that did not: 'not settled (<label>: what moved, by how much)'. No row
+    proves nothing: 'no rows: <what> is empty' (what: the row list's place, 'sweeps.fine')."""
+    if not rows:
+        return f"no rows: {what} is empty"
     for r in rows:
         a, b = r["windows"]["a"], r["windows"]["b"]
         v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})), rails(blk, r["vdd"]))
@@ -83,9 +86,10 @@ def _word(r) -> str:
     return f"word {r['coarse']},{r['fine']}"
 
 
-def settled_figure(blk, rows: list, value: float, note: str, label=_word) -> tuple:
-    """(value, note) when the rows it is read from settled, else (NaN, 'not settled (...)')."""
-    bad = not_settled(blk, rows, label)
+def settled_figure(blk, rows: list, value: float, note: str, what: str, label=_word) -> tuple:
+    """(value, note) when the rows it is read from (`what`: their place) settled, else (NaN,
+    'not settled (...)' or 'no rows: ...')."""
+    bad = not_settled(blk, rows, label, what)
     return (float("nan"), bad) if bad else (value, note)
 
 
@@ -105,7 +109,7 @@ def startup_ns(blk, rows: list) -> tuple:
         return float("nan"), (f"t90 unread: word {unread[0]['coarse']},{unread[0]['fine']} has no cycle "
                               f"at 90 % of its settled amplitude {unread[0]['amp']:.3g} V")
     return settled_figure(blk, rows, _max(r["t90"] for r in rows) * 1e9,
-                          "supply ramp + fixed-seed noise, 90 % of the settled amplitude")
+                          "supply ramp + fixed-seed noise, 90 % of the settled amplitude", "startup.rows")
 
 
 def freq_settling_ns(blk, st: dict) -> tuple:
@@ -115,7 +119,7 @@ def freq_settling_ns(blk, st: dict) -> tuple:
     if not segs:
         return float("nan"), "no segments: the code-stepped deck returned none"
     label = lambda sg: f"segment {sg['step']}, {sg['t1'] * 1e9:g} ns"   # noqa: E731
-    bad = not_settled(blk, segs, label)
+    bad = not_settled(blk, segs, label, "steps.segments")
     if bad:
         return float("nan"), bad
     never = [sg for sg in segs if math.isnan(sg["settling"])]
@@ -146,30 +150,102 @@ def derive(blk, p: dict) -> None:
                                             p["temp_c"])
 
 
+def same_number(stored, value: float) -> bool:
+    """The stored figure is the recomputed one to the last digit (a number, not a bool; NaN only
+    beside NaN)."""
+    if isinstance(stored, bool) or not isinstance(stored, (int, float)):
+        return False
+    return stored == value or (math.isnan(stored) and math.isnan(value))
+
+
+def recomputed(sw: dict, key: str, fn) -> tuple:
+    """(value, '') of the sweeps' figure `key` recomputed from its rows by fn(), else (NaN, why):
+    the rows cannot give it (fn's ValueError), the stored sweeps.<key> is missing, or it differs
+    from the recomputed value (both named)."""
+    try:
+        v = fn()
+    except ValueError as e:
+        return float("nan"), f"sweeps.{key} not recomputed from its rows: {e}"
+    if math.isnan(v):
+        return v, f"sweeps.{key} recomputed from its rows is NaN (a NaN frequency, or no two adjacent codes)"
+    if key not in sw:
+        return float("nan"), f"sweeps.{key} missing (recomputed {v!r} from its rows)"
+    if not same_number(sw[key], v):
+        return float("nan"), f"sweeps.{key} {sw[key]!r} differs from {v!r} recomputed from its rows"
+    return v, ""
+
+
+def top_code(sw: dict) -> tuple:
+    """(the fine sweep's coarse code, '') as the job chose it (jobs.top_code of the coarse rows),
+    else (None, why): the coarse rows cannot place it, the stored fine_code_top differs, or a fine
+    row is at another coarse code."""
+    try:
+        top = jobs.top_code(sw["coarse"])
+    except ValueError as e:
+        return None, f"sweeps.fine_code_top not recomputed from its rows: {e}"
+    if "fine_code_top" not in sw:
+        return None, f"sweeps.fine_code_top missing (recomputed {top} from its rows)"
+    stored = sw["fine_code_top"]
+    if isinstance(stored, bool) or stored != top:
+        return None, f"sweeps.fine_code_top {stored!r} differs from {top} recomputed from its rows"
+    other = sorted({r["coarse"] for r in sw["fine"]} - {top})
+    if other:
+        return None, f"sweeps.fine holds coarse codes {other}, not only the top code {top}"
+    return top, ""
+
+
+def sweep_figure(blk, sw: dict, parts: list, key: str, fn, unit: float, note: str, unread: str) -> tuple:
+    """(value, note) of a sweeps figure: each row list of `parts` ('coarse', 'fine') must hold rows
+    that settled, then unread ('' or why the rows cannot give the figure, top_code) fails it, else
+    the figure is recomputed from the rows (recomputed), in `unit`s (1e6: MHz)."""
+    for part in parts:
+        bad = not_settled(blk, sw[part], _word, f"sweeps.{part}")
+        if bad:
+            return float("nan"), bad
+    if unread:
+        return float("nan"), unread
+    v, why = recomputed(sw, key, fn)
+    return (float("nan"), why) if why else (v / unit, note)
+
+
+def sweeps_figures(blk, sw: dict) -> dict:
+    """The sweeps' figures: band ends (and at the inductor's corners) from the coarse rows; the
+    smallest coarse step, the fine LSB and the fine range recomputed from the rows (jobs), each
+    failing when its stored value differs or its rows are empty or did not settle."""
+    out, co = {}, sw["coarse"]
+    f_lo, f_hi = _min(w["freq"] for w in co) / 1e9, _max(w["freq"] for w in co) / 1e9
+    out["band_low"] = settled_figure(blk, co, f_lo, "coarse 31, fine 8", "sweeps.coarse")
+    out["band_high"] = settled_figure(blk, co, f_hi, "coarse 0, fine 8", "sweeps.coarse")
+    for fig, (v, note) in band_lcorner(blk, f_lo, f_hi).items():
+        out[fig] = settled_figure(blk, co, v, note, "sweeps.coarse")
+    out["coarse_monotonic"] = sweep_figure(blk, sw, ["coarse"], "coarse_min_step",
+                                           lambda: jobs.min_step(co, "coarse"), 1e6, "smallest coarse step", "")
+    top, why = top_code(sw)
+    for fig, key, parts, fn, unit in (
+            ("fine_lsb", "fine_lsb", ["fine"], lambda: jobs.fine_lsb(sw["fine"]), 1e6),
+            ("fine_range", "fine_range_steps", ["coarse", "fine"],
+             lambda: jobs.fine_range_steps(co, sw["fine"], top), 1.0)):
+        out[fig] = sweep_figure(blk, sw, parts, key, fn, unit, f"coarse code {top}", why)
+    return out
+
+
 def measure(blk, p: dict) -> dict:
     """{figure: (value, note)} for every figure whose benches ran at this point; a figure read from
-    a transient that did not prove it settled is NaN with the note 'not settled (...)'."""
+    a transient that did not prove it settled, or from no row, is NaN with the note 'not settled
+    (...)' or 'no rows: ...'."""
     out = {}
     if "words" in p:
         words = p["words"]["words"]
-        out["core_current"] = settled_figure(blk, words, _max(w["idd"] for w in words) * 1e3, "max over corner words")
-        out["amplitude"] = settled_figure(blk, words, _min(w["amp"] for w in words), "worst corner word")
+        out["core_current"] = settled_figure(blk, words, _max(w["idd"] for w in words) * 1e3, "max over corner words",
+                                             "words.words")
+        out["amplitude"] = settled_figure(blk, words, _min(w["amp"] for w in words), "worst corner word", "words.words")
     if "agreement" in p:
         agr = "agreement_schematic" if p["view"] == "schematic" else "agreement_extracted"
         out[agr] = settled_figure(blk, p["words"]["words"], _max(abs(w["err_pct"]) for w in p["agreement"]),
-                                  "worst corner word")
+                                  "worst corner word", "words.words") if p["agreement"] else (
+            float("nan"), "no rows: agreement is empty")
     if "sweeps" in p:
-        sw = p["sweeps"]
-        co, both = sw["coarse"], sw["coarse"] + sw["fine"]
-        top = f"coarse code {sw['fine_code_top']}"
-        f_lo, f_hi = _min(w["freq"] for w in co) / 1e9, _max(w["freq"] for w in co) / 1e9
-        out["band_low"] = settled_figure(blk, co, f_lo, "coarse 31, fine 8")
-        out["band_high"] = settled_figure(blk, co, f_hi, "coarse 0, fine 8")
-        for fig, (v, note) in band_lcorner(blk, f_lo, f_hi).items():
-            out[fig] = settled_figure(blk, co, v, note)
-        out["coarse_monotonic"] = settled_figure(blk, co, sw["coarse_min_step"] / 1e6, "smallest coarse step")
-        out["fine_lsb"] = settled_figure(blk, sw["fine"], sw["fine_lsb"] / 1e6, top)
-        out["fine_range"] = settled_figure(blk, both, sw["fine_range_steps"], top)
+        out.update(sweeps_figures(blk, p["sweeps"]))
     if "startup" in p:
         su = p["startup"]
         out["startup"] = startup_ns(blk, su["rows"])
@@ -177,7 +253,9 @@ def measure(blk, p: dict) -> dict:
         out["trnoise_sizing"] = (abs(nz["err_db"]), f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}")
     if "phase_noise" in p:
         out["phase_noise"] = settled_figure(blk, p["words"]["words"] + p["sweeps"]["coarse"],
-                                            _max(x["pn_dbc"] for x in p["phase_noise"]), "worst word")
+                                            _max(x["pn_dbc"] for x in p["phase_noise"]), "worst word",
+                                            "words.words + sweeps.coarse") if p["phase_noise"] else (
+            float("nan"), "no rows: phase_noise is empty")
     if "steps" in p:
         out["freq_settling"] = freq_settling_ns(blk, p["steps"])
     return out

@@ -150,6 +150,8 @@ def top_code(rows: list, f_top: float = 2.6e9) -> int:
     """The coarse code whose frequency is nearest f_top, at most the second-highest code (its next
     code sets the coarse step). A form that does not measure that code and its neighbours cannot
     place it: an error naming the codes it has."""
+    if not rows:
+        raise ValueError("no rows: no coarse code to place the top code by")
     f = {r["coarse"]: r["freq"] for r in rows}
     codes = sorted(f)
     best = min(codes, key=lambda k: abs(f[k] - f_top))
@@ -161,6 +163,12 @@ def top_code(rows: list, f_top: float = 2.6e9) -> int:
     return best
 
 
+def fine_lsb(fine: list) -> float:
+    """The fine LSB: the largest |step| over adjacent fine codes (NaN when a frequency is NaN or no
+    two adjacent codes were read)."""
+    return highest(abs(x) for _, x in adjacent_steps(fine, "fine"))
+
+
 def fine_stats(rows) -> dict:
     """The fine sweep's steps at one coarse code: largest |step| over adjacent codes, range from code
     0 to the last, and the DNL of each adjacent step against the mean LSB (keyed by its lower code)."""
@@ -168,8 +176,44 @@ def fine_stats(rows) -> dict:
     f = {r["fine"]: r["freq"] for r in rows}
     last = max(f)
     lsb = (f[0] - f[last]) / last
-    return dict(code=rows[0]["coarse"], lsb_max=highest(abs(x) for _, x in steps), range=float(f[0] - f[last]),
+    return dict(code=rows[0]["coarse"], lsb_max=fine_lsb(rows), range=float(f[0] - f[last]),
                 dnl={int(k): float(x / lsb - 1) for k, x in steps})
+
+
+def fine_range_steps(coarse: list, fine: list, top: int) -> float:
+    """The fine range at coarse code `top` (f(fine 0) - f(its last fine code)) in coarse steps there
+    (f(top) - f(top + 1), from the coarse rows). Rows that cannot give it are a ValueError naming
+    what is missing: no fine row, a fine row at another coarse code, fine code 0 or a second fine
+    code not read, coarse code top or top + 1 not read, or a zero coarse step (the range would be
+    infinitely many steps)."""
+    if not fine:
+        raise ValueError("no rows: sweeps.fine is empty")
+    other = sorted({r["coarse"] for r in fine} - {top})
+    if other:
+        raise ValueError(f"sweeps.fine holds coarse codes {other}, not only the top code {top}")
+    ff = {r["fine"]: r["freq"] for r in fine}
+    if 0 not in ff or len(ff) < 2:
+        raise ValueError(f"sweeps.fine needs fine code 0 and a later code, has {sorted(ff)}")
+    fc = {r["coarse"]: r["freq"] for r in coarse}
+    lack = [k for k in (top, top + 1) if k not in fc]
+    if lack:
+        raise ValueError(f"sweeps.coarse lacks coarse code {lack} (the coarse step at the top code {top})")
+    step = fc[top] - fc[top + 1]
+    if step == 0:
+        raise ValueError(f"sweeps.coarse: zero coarse step at the top code {top}")
+    return float((ff[0] - ff[max(ff)]) / step)
+
+
+def sweep_figures(coarse: list, fine: list, top: int) -> dict:
+    """The sweeps' figures from their rows (the job stores them; block.measure recomputes them from
+    the stored rows and fails a figure whose stored value differs): the smallest coarse step, the
+    fine LSB and smallest fine step, the fine range in Hz and in coarse steps at the top code."""
+    fst = fine_stats(fine)
+    f = {r["coarse"]: r["freq"] for r in coarse}
+    return dict(fine_code_top=top, fine_lsb=fine_lsb(fine), fine_min_step=min_step(fine, "fine"),
+                fine_range=fst["range"], coarse_step_at_top=float(f[top] - f[top + 1]),
+                fine_range_steps=fine_range_steps(coarse, fine, top),
+                coarse_min_step=min_step(coarse, "coarse"), fine_at=[fst])
 
 
 def job_sweeps(pt, s):
@@ -184,14 +228,8 @@ def job_sweeps(pt, s):
     words = dict(words=[by[w] for w in c.CORNER_WORDS])
     top = top_code(coarse)
     fine = stepped(pt, s, [(top, k) for k in fcodes], "_fine")
-    fst = fine_stats(fine)
-    f = {r["coarse"]: r["freq"] for r in coarse}
-    coarse_step = f[top] - f[top + 1]
-    return dict(_provides={"words": words}, form=pt.form, coarse=coarse, fine=fine, fine_code_top=top,
-                fine_lsb=fst["lsb_max"], fine_min_step=min_step(fine, "fine"),
-                fine_range=fst["range"], coarse_step_at_top=float(coarse_step),
-                fine_range_steps=float(fst["range"] / coarse_step),
-                coarse_min_step=min_step(coarse, "coarse"), fine_at=[fst])
+    return dict(_provides={"words": words}, form=pt.form, coarse=coarse, fine=fine,
+                **sweep_figures(coarse, fine, top))
 
 
 _NOISE_LOCKS: dict = {}
