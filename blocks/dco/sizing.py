@@ -21,6 +21,7 @@ import yaml
 
 from finetank.devices import spiral as sp
 from . import behav, netlist
+from .jobs import highest, lowest
 from .benches import common as c, drive, tran
 
 CORNERS = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0), ("ss", -40.0), ("ff", 125.0)]
@@ -81,9 +82,15 @@ def c_for_f(mo: behav.Model, f: float) -> float:
 
 
 def binding(models: dict) -> list:
-    """The corners that set the band: slowest with every cap off, fastest with every cap on."""
+    """The corners that set the band: slowest with every cap off (the lowest f_max), fastest with
+    every cap on (the highest f_min). A band edge that is no number (NaN) leaves them undecided: a
+    ValueError naming the corner (Python's min and max would keep or drop it by its place)."""
     edges = band_edges(models)
-    return sorted({min(edges, key=lambda k: edges[k][0]), max(edges, key=lambda k: edges[k][1])})
+    nan = {k: e for k, e in edges.items() if math.isnan(e[0]) or math.isnan(e[1])}
+    if nan:
+        raise ValueError(f"binding corners undecided: band edges (f_max, f_min) not numbers at {nan}")
+    hi, lo = lowest(e[0] for e in edges.values()), highest(e[1] for e in edges.values())
+    return sorted({next(k for k, e in edges.items() if e[0] == hi), next(k for k, e in edges.items() if e[1] == lo)})
 
 
 def step(sizing: dict, models: dict, tgt: dict) -> dict:
@@ -137,10 +144,12 @@ def draw_and_extract(s: dict) -> None:
 
 
 def covered(models: dict, tgt: dict, tol: float = 1e-3) -> tuple[bool, float, float]:
-    """Band edges within tol of the targets (which already hold the sizing margin beyond the band)."""
+    """(covered, hi, lo): hi the lowest f_max (every cap off) and lo the highest f_min (every cap on)
+    over the corners, each within tol of its target (which already holds the sizing margin beyond
+    the band). A NaN edge at any corner, in any place, makes hi or lo NaN and the band not covered."""
     edges = band_edges(models)
-    lo, hi = max(e[1] for e in edges.values()), min(e[0] for e in edges.values())
-    return hi >= tgt["f_hi"] * (1 - tol) and lo <= tgt["f_lo"] * (1 + tol), hi, lo
+    lo, hi = highest(e[1] for e in edges.values()), lowest(e[0] for e in edges.values())
+    return bool(hi >= tgt["f_hi"] * (1 - tol) and lo <= tgt["f_lo"] * (1 + tol)), hi, lo
 
 
 def _row(it, view, hi, lo, s, models) -> dict:
