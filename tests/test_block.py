@@ -149,7 +149,7 @@ def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
     assert "seed 1; mean 22" in rows["coarse_monotonic"]["note"]
 
 
-@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "stats", "commit"])
+@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "runs", "stats", "unsettled", "commit"])
 def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monkeypatch, key):
     """A header key missing (the supply above all: no 1.8 V default) fails all four rows, each note
     naming the file and the key. Fails when blocks/dco/block.py reads vdd as before: not in MC_HEAD
@@ -162,7 +162,8 @@ def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monk
 
 
 @pytest.mark.parametrize("key, bad", [("vdd", "1.62"), ("vdd", float("nan")), ("vdd", None), ("temp_c", True),
-                                      ("n", 30.0), ("n", 0), ("seed", "1"), ("corner", 3), ("stats", [])])
+                                      ("vdd", float("inf")), ("n", 30.0), ("n", 0), ("seed", "1"), ("corner", 3),
+                                      ("stats", []), ("runs", {}), ("commit", None)])
 def test_monte_carlo_header_key_garbled_fails_every_row_naming_it(tmp_path, monkeypatch, key, bad):
     """A header value of the wrong type (a string supply, a NaN, a bool, no runs) fails all four
     rows naming the file and the key. Fails when mc_field in blocks/dco/block.py accepts any type."""
@@ -228,3 +229,154 @@ def test_tile_side_nan_in_either_place_fails(w, h):
     v, _ = b.hook("layout_rows")(b, {"width_um": w, "height_um": h})["tile_area"]
     assert math.isnan(v)
     assert not check.row(b.spec, "tile_area", v, view="layout")["pass"]
+
+
+# ---------------------------------------------------------------- the Monte Carlo file against itself (issue 32)
+def _runs(d, runs):
+    """Replace the file's runs by `runs`, with n, stats and the unsettled list as mc.py writes them."""
+    from blocks.dco import mc
+    d.update(runs=runs, n=len(runs), stats=mc.stats(runs), unsettled=[r["unsettled"] for r in runs if r["unsettled"]])
+
+
+def _all_fail(rows, f, key):
+    assert len(rows) == 4
+    for r in rows.values():
+        assert not r["pass"] and f"{f}: key {key}" in r["note"], r
+
+
+@pytest.mark.parametrize("count, ok", [(1, False), (29, False), (30, True), (31, False)])
+def test_monte_carlo_run_count_is_cis(tmp_path, monkeypatch, count, ok):
+    """A file of `count` runs, consistent in itself (n = len(runs), stats of those runs): only CI's
+    count (mc.CI_RUNS, 30, the mc30 stage) passes; one run fewer or more, or one run, fails every
+    row naming n. Fails when blocks/dco/block.py:mc_point drops its `mc["n"] != montecarlo.CI_RUNS`
+    test (a one-run file passed all four rows)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: _runs(d, (d["runs"] * 2)[:count]))
+    rows = _mc_rows(b)
+    if ok:
+        assert all(r["pass"] for r in rows.values()), rows
+    else:
+        _all_fail(rows, f, "n: expected the run count CI asks for, 30")
+
+
+@pytest.mark.parametrize("held", [0, 29, 31])
+def test_monte_carlo_runs_not_n_fail_every_row(tmp_path, monkeypatch, held):
+    """n = 30 beside 0, 29 or 31 runs (stats as the file stored them for 30): every row fails naming
+    runs. Fails when blocks/dco/block.py:mc_point drops its `len(mc["runs"]) != mc["n"]` test (29
+    runs beside stored stats of 30 ... passed, or crashed on none)."""
+    def edit(d):
+        d["runs"] = (d["runs"] * 2)[:held]
+    b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
+    _all_fail(_mc_rows(b), f, f"runs: n = 30, but it holds {held} runs")
+
+
+@pytest.mark.parametrize("point", [dict(corner="tt", temp_c=27.0, vdd=1.8), dict(corner="tt"), dict(temp_c=27.0),
+                                   dict(vdd=1.8), dict(vdd=math.nextafter(1.62, 2.0)), dict(view="extracted")],
+                         ids=["tt 27 C 1.8 V", "corner", "temp", "vdd", "vdd one digit off", "view"])
+def test_monte_carlo_at_another_point_fails_every_row(tmp_path, monkeypatch, point):
+    """A file simulated at another point than the Monte Carlo's (mc.POINT ss 125 C 1.62 V, mc.VIEW
+    schematic): tt 27 C 1.8 V, or one of its keys changed (the supply by its last digit): every row
+    fails naming the key. Fails when blocks/dco/block.py:mc_point drops its MC_POINT test (the rows
+    were held at whatever point the file said)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d.update(point))
+    _all_fail(_mc_rows(b), f, f"{next(iter(point))}: expected the Monte Carlo's point")
+
+
+@pytest.mark.parametrize("commit, ok", [("", False), ("abcd66", False), ("abcd66e", True), ("a" * 40, True),
+                                        ("a" * 41, False), ("abcd66e (with uncommitted changes)", False),
+                                        ("ABCD66E", False), ("abcd66g", False)])
+def test_monte_carlo_commit_must_be_a_clean_commit(tmp_path, monkeypatch, commit, ok):
+    """The commit the runs were simulated at: 7 to 40 lower-case hex digits (6 and 41 fail), never
+    empty, never a tree with uncommitted changes. Fails when blocks/dco/block.py:mc_point drops its
+    SHA test (commit "" passed all four rows)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d.update(commit=commit))
+    rows = _mc_rows(b)
+    if ok:
+        assert all(r["pass"] and r["commit"] == commit for r in rows.values()), rows
+    else:
+        _all_fail(rows, f, "commit: expected a clean commit")
+
+
+@pytest.mark.parametrize("fig, key, field", [("amplitude", "amp_V", "min"), ("amplitude", "amp_V", "max"),
+                                             ("startup", "t90_ns", "mean"), ("core_current", "idd_mA", "sigma"),
+                                             ("coarse_monotonic", "msb_step_MHz", "max")])
+@pytest.mark.parametrize("toward", [math.inf, -math.inf])
+def test_monte_carlo_stat_one_digit_off_fails_its_row(tmp_path, monkeypatch, fig, key, field, toward):
+    """A statistic a row reads one float step above or below the one its runs give: that row fails
+    naming stats.<key>.<field> and both values; the other rows pass. Fails when
+    blocks/dco/block.py:mc_same drops its comparison (`if not same_number(...)`)."""
+    def edit(d):
+        d["stats"][key][field] = math.nextafter(d["stats"][key][field], toward)
+    b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
+    rows = _mc_rows(b)
+    assert not rows[fig]["pass"] and f"{f}: key stats.{key}.{field}: " in rows[fig]["note"], rows[fig]
+    assert "recomputed from the runs" in rows[fig]["note"]
+    assert all(r["pass"] for k, r in rows.items() if k != fig)
+
+
+@pytest.mark.parametrize("order", ["min above max", "max below min"])
+def test_monte_carlo_stats_min_above_max_fails(tmp_path, monkeypatch, order):
+    """The amplitude's stored min and max exchanged (min > max), or both set to the other's value:
+    the amplitude row fails naming the key, whichever is wrong. Fails when blocks/dco/block.py:mc_same
+    is not called from mc_worst (the row read stats.amp_V.min as stored: the file's max, 0.479 V)."""
+    def edit(d):
+        st = d["stats"]["amp_V"]
+        if order == "min above max":
+            st["min"], st["max"] = st["max"], st["min"]
+        else:
+            st["max"] = st["min"] - 0.01
+    b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
+    r = _mc_rows(b)["amplitude"]
+    assert not r["pass"] and f"{f}: key stats.amp_V." in r["note"], r
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda d: d["stats"]["f_0,0_GHz"].update(mean=math.nextafter(d["stats"]["f_0,0_GHz"]["mean"], 0)),
+     "stats.f_0,0_GHz.mean"),
+    (lambda d: d["stats"]["fine_dnl_7_8_lsb"].update(max=-1.0), "stats.fine_dnl_7_8_lsb.max"),
+    (lambda d: d["stats"].pop("f_16,8_GHz"), "stats.f_16,8_GHz missing"),
+    (lambda d: d["stats"].update(extra_V=d["stats"]["amp_V"]), "stats.extra_V: not a column of the runs"),
+    (lambda d: d["stats"]["amp_V"].update(median=0.45), "stats.amp_V.median: not a statistic"),
+], ids=["unread mean one digit off", "unread max", "unread key missing", "a column no run has", "a statistic too many"])
+def test_monte_carlo_stats_not_the_runs_fail(tmp_path, monkeypatch, edit, key):
+    """A statistic no row reads that its runs do not give (one digit off, a wrong max, missing, a
+    column or statistic too many): every row fails naming it (the stats section is not the runs').
+    Fails when blocks/dco/block.py:mc_load skips its comparison of the unread keys (the `for key in
+    sorted(set(again) - read)` loop removed; the column and statistic too many: their tests)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
+    rows = _mc_rows(b)
+    if key.startswith("stats.amp_V"):
+        assert not rows["amplitude"]["pass"] and f"{f}: key {key}" in rows["amplitude"]["note"], rows["amplitude"]
+    else:
+        _all_fail(rows, f, key)
+
+
+def _run_edit(k, change):
+    def edit(d):
+        change(d["runs"][k])
+    return edit
+
+
+@pytest.mark.parametrize("k", [0, 29])
+@pytest.mark.parametrize("change, key", [
+    (lambda r: r.pop("amp"), "amp missing"), (lambda r: r.update(t90="8e-9"), "t90: expected a number"),
+    (lambda r: r.update(idd=float("inf")), "idd: expected a number"), (lambda r: r.update(msb_step=None), "msb_step"),
+    (lambda r: r["freq"].pop("16,8"), "freq.16,8 missing"), (lambda r: r.update(unsettled=3), "unsettled"),
+], ids=["amp missing", "t90 a string", "idd infinite", "msb null", "a word missing", "reason not text"])
+def test_monte_carlo_run_garbled_fails_every_row(tmp_path, monkeypatch, k, change, key):
+    """The first or last run without a figure, with one that is a string, infinite or null, without
+    a word's frequency or with a reason that is no text: every row fails naming runs[k] and the key
+    (never a crash in mc.stats, never stats of another run set). Fails when blocks/dco/block.py:mc_runs
+    skips its MC_RUN loop (a KeyError or TypeError escaped from mc.stats: a crash)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=_run_edit(k, change))
+    _all_fail(_mc_rows(b), f, f"runs[{k}].{key}")
+
+
+def test_monte_carlo_unsettled_list_is_the_runs(tmp_path, monkeypatch):
+    """A run that did not settle (its reason given, its figures planted as numbers) beside an empty
+    unsettled list: every row fails naming unsettled. Fails when blocks/dco/block.py:mc_runs drops
+    its unsettled test."""
+    def edit(d):
+        d["runs"][7]["unsettled"] = "word 31,15: amp moved 3 %"
+        d["stats"] = __import__("blocks.dco.mc", fromlist=["stats"]).stats(d["runs"])
+    b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
+    _all_fail(_mc_rows(b), f, "unsettled: [] is not the runs' reasons")

@@ -99,14 +99,49 @@ def test_stats_every_run_without_figures_and_one_run():
         mc.stats([])
 
 
-@pytest.mark.parametrize("vals", [[1.0, NAN, 3.0], [NAN, 1.0, 3.0], [1.0, 3.0, NAN]])
-def test_nan_max_propagates_nan_in_any_place(vals):
-    """Python's max([1.0, nan, 3.0]) is 3.0 and max([1.0, 3.0, nan]) 1.0: a NaN anywhere must give
-    NaN. Fails when blocks/dco/mc.py:nan_max returns the builtin max(v)."""
-    assert math.isnan(mc.nan_max(vals))
-    assert mc.nan_max([1.0, 3.0, 2.0]) == 3.0 == mc.nan_max([3.0, 1.0, 2.0])
-    with pytest.raises(ValueError):
-        mc.nan_max([])
+def test_one_nan_propagating_max():
+    """A run's current is jobs.highest over its words, the one NaN-propagating max (tested in
+    tests/test_worst_values.py): mc.py holds no copy of its own. Fails when blocks/dco/mc.py
+    defines nan_max again (or any other max of its own)."""
+    from blocks.dco import jobs
+    assert mc.highest is jobs.highest
+    assert not hasattr(mc, "nan_max")
+
+
+def test_ci_run_count_is_the_mc30_stage(monkeypatch):
+    """The run count extra_rows requires (mc.CI_RUNS) is the one the mc30 stage runs and the CI
+    budget counts: blocks/dco/stages.py mc30 calls mc.main with --runs CI_RUNS, and its cost holds
+    CI_RUNS runs of the deck (mc.chunk_sizes). Fails when mc.CI_RUNS differs from the stage's 30
+    (e.g. 29 or 31)."""
+    from blocks.dco import stages
+    seen = []
+    monkeypatch.setattr(mc, "main", lambda argv=None: seen.append(list(argv)) or 0)
+    assert stages.mc30(None) == 0
+    a = seen[0]
+    assert int(a[a.index("--runs") + 1]) == mc.CI_RUNS
+    ns = mc.timing(mc.WORDS)[1][-1] * 1e9
+    assert sum(d.ns for d in stages._mc30_cost(None)) == pytest.approx(mc.CI_RUNS * ns)
+
+
+def test_main_writes_the_point_and_view_extra_rows_requires(tmp_path, monkeypatch):
+    """mc.main by default simulates at mc.POINT in mc.VIEW (what block.MC_POINT requires of the
+    file) and writes results/mc<runs>.json. Fails when mc.main's Point drops the VIEW (another
+    view) or its defaults leave POINT."""
+    got = {}
+
+    def fake_run(n, seed, pt, s):
+        got.update(n=n, seed=seed, pt=pt)
+        return dict(n=n, seed=seed, commit="abcd66e", corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view,
+                    runs=[], stats={}, unsettled=[])
+    monkeypatch.setattr(mc, "run", fake_run)
+    monkeypatch.setattr(c, "BUILD", tmp_path)
+    monkeypatch.setattr(c, "load_sizing", lambda: {})
+    assert mc.main(["--runs", str(mc.CI_RUNS)]) == 0
+    pt = got["pt"]
+    assert (pt.corner, pt.temp, pt.vdd, pt.view) == (*mc.POINT, mc.VIEW) and got["n"] == mc.CI_RUNS
+    from blocks.dco import block as dco
+    assert dco.MC_POINT == dict(corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view)
+    assert (tmp_path / "results" / f"mc{mc.CI_RUNS}.json").exists()
 
 
 # ---------------------------------------------------------------- analyse_run on a planted waveform
@@ -137,8 +172,8 @@ def settle_tol():
 @pytest.mark.parametrize("hi_word", [mc.WORDS[0], mc.WORDS[-1]])
 def test_analyse_run_current_is_the_largest_word(settle_tol, hi_word):
     """Unequal supply currents per word, the largest on the first or the last word: the run's idd is
-    the largest, its amplitude the first word's. Fails when analyse_run's nan_max(idd) is replaced by
-    min(), or reads only the first (or only the last) word."""
+    the largest, its amplitude the first word's. Fails when analyse_run's highest(idd) is replaced by
+    lowest(), or reads only the first (or only the last) word."""
     idd = {w: 2.5e-3 + 1e-5 * i for i, w in enumerate(mc.WORDS)}
     idd[hi_word] = 2.9e-3
     r = mc.analyse_run(planted_wave(idd), [], mc.WORDS, settle_tol, (-0.3, 1.92))

@@ -11,7 +11,7 @@ from finetank import settle
 from finetank.devices import spiral
 from finetank.layout import checks as lchecks
 from finetank.layout.flow import Drawn
-from . import jobs, netlist
+from . import jobs, mc as montecarlo, netlist
 
 RC_VIEW = True          # the layout flow also extracts the resistance view (R + C, the signed-off view)
 CELL = "dco"
@@ -269,7 +269,17 @@ MC_ROWS = [("coarse_monotonic", "msb_step_MHz", "min", "MSB boundary f(15)-f(16)
 # the Monte Carlo file's header: key -> (types, what it must be)
 MC_HEAD = {"corner": (str, "a string"), "temp_c": ((int, float), "a number"), "vdd": ((int, float), "a number"),
            "view": (str, "a string"), "n": (int, "an integer"), "seed": (int, "an integer"),
-           "stats": (dict, "a mapping"), "commit": (str, "the commit it was simulated at")}
+           "runs": (list, "a list of runs"), "stats": (dict, "a mapping"), "unsettled": (list, "a list"),
+           "commit": (str, "the commit it was simulated at")}
+# the point the file must be simulated at (blocks/dco/mc.py POINT and VIEW): header key -> value
+MC_POINT = dict(zip(("corner", "temp_c", "vdd", "view"), (*montecarlo.POINT, montecarlo.VIEW)))
+# a run as blocks/dco/mc.py analyse_run writes it: key -> (types, what it must be); a NaN figure is a
+# run that did not settle (mc.stats counts it in nan)
+MC_RUN = {"freq": (dict, "a mapping"), "amp": ((int, float), "a number"), "t90": ((int, float), "a number"),
+          "idd": ((int, float), "a number"), "msb_step": ((int, float), "a number"),
+          "fine_dnl_7_8": ((int, float), "a number"), "unsettled": (str, "a string")}
+# the statistics of a column (blocks/dco/mc.py column)
+MC_STATS = ("mean", "sigma", "min", "max", "nan")
 
 
 class McError(ValueError):
@@ -277,53 +287,112 @@ class McError(ValueError):
 
 
 def mc_field(path, d: dict, key: str, types, what: str, where: str = "", finite: bool = True):
-    """d[key], which must be present and of `types` (a bool is no number; a float must be finite
-    unless not `finite`), else McError naming the file and the key (`where`: its parents, 'stats.amp_V.')."""
+    """d[key], which must be present and of `types` (a bool is no number; a float is never infinite,
+    and NaN only when not `finite`), else McError naming the file and the key (`where`: its parents,
+    'stats.amp_V.')."""
     if not isinstance(d, dict):
         raise McError(f"{path}: {where.rstrip('.') or 'the file'}: expected a mapping, got {d!r:.60}")
     if key not in d:
         raise McError(f"{path}: key {where}{key} missing")
     v = d[key]
-    bad = isinstance(v, bool) or not isinstance(v, types) or (finite and isinstance(v, float) and not math.isfinite(v))
+    bad = isinstance(v, bool) or not isinstance(v, types) or (
+        isinstance(v, float) and (math.isinf(v) or (finite and math.isnan(v))))
     if bad:
         raise McError(f"{path}: key {where}{key}: expected {what}, got {v!r:.60}")
     return v
 
 
-def mc_load(path: Path) -> dict:
-    """The Monte Carlo's result file with its header checked (MC_HEAD; n >= 1); a file that is not
-    JSON, is cut short or lacks a key: McError naming the file (and the key)."""
+def mc_point(path, mc: dict) -> None:
+    """The file's point must be the Monte Carlo's (MC_POINT), its run count the one CI asks for
+    (mc.CI_RUNS, the mc30 stage) with as many runs, and its commit a clean commit (7 to 40 hex
+    digits): else McError naming the file and the key."""
+    from finetank.datasheet import SHA
+    for key, want in MC_POINT.items():
+        if mc[key] != want:
+            raise McError(f"{path}: key {key}: expected the Monte Carlo's point {want!r} (blocks/dco/mc.py), "
+                          f"got {mc[key]!r}")
+    if mc["n"] != montecarlo.CI_RUNS:
+        raise McError(f"{path}: key n: expected the run count CI asks for, {montecarlo.CI_RUNS} (the mc30 "
+                      f"stage), got {mc['n']}")
+    if len(mc["runs"]) != mc["n"]:
+        raise McError(f"{path}: key runs: n = {mc['n']}, but it holds {len(mc['runs'])} runs")
+    if not SHA.fullmatch(mc["commit"]):
+        raise McError(f"{path}: key commit: expected a clean commit (7-40 hex digits), got {mc['commit']!r:.60}")
+
+
+def mc_runs(path, mc: dict) -> dict:
+    """mc.stats of the file's runs, each run checked first (MC_RUN; its freq a number per word of
+    mc.WORDS, NaN allowed: a run that did not settle); the unsettled list must be the runs' own
+    reasons. A run or key missing or garbled: McError naming runs[k] and the key."""
+    for k, r in enumerate(mc["runs"]):
+        for key, (types, what) in MC_RUN.items():
+            mc_field(path, r, key, types, what, f"runs[{k}].", finite=False)
+        for w in montecarlo.WORDS:
+            mc_field(path, r["freq"], f"{w[0]},{w[1]}", (int, float), "a number", f"runs[{k}].freq.", finite=False)
+    why = [r["unsettled"] for r in mc["runs"] if r["unsettled"]]
+    if mc["unsettled"] != why:
+        raise McError(f"{path}: key unsettled: {mc['unsettled']!r:.80} is not the runs' reasons {why!r:.80}")
+    return montecarlo.stats(mc["runs"])
+
+
+def mc_same(path, stored: dict, again: dict, key: str) -> None:
+    """The stored statistics of one stats key (MC_STATS) are those recomputed from the runs, each to
+    the last digit: else McError naming the key and both values."""
+    where = f"stats.{key}."
+    st = mc_field(path, stored, key, dict, "a mapping", "stats.")
+    extra = sorted(set(st) - set(MC_STATS))
+    if extra:
+        raise McError(f"{path}: key {where}{extra[0]}: not a statistic of the runs ({', '.join(MC_STATS)})")
+    for f in MC_STATS:
+        mc_field(path, st, f, (int, float), "a number", where, finite=False)
+        if not same_number(st[f], again[key][f]):
+            raise McError(f"{path}: key {where}{f}: {st[f]!r} differs from {again[key][f]!r} recomputed from the runs")
+
+
+def mc_load(path: Path) -> tuple:
+    """(the Monte Carlo's result file, mc.stats of its runs) with its header checked (MC_HEAD,
+    mc_point), its runs (mc_runs) and every stats key no row reads (mc_same); a file that is not
+    JSON, is cut short, lacks a key or holds a wrong one: McError naming the file and the key."""
     try:
         mc = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as e:
         raise McError(f"{path}: not JSON or truncated ({e})") from None
     for key, (types, what) in MC_HEAD.items():
         mc_field(path, mc, key, types, what)
-    if mc["n"] < 1:
-        raise McError(f"{path}: key n: expected at least 1 run, got {mc['n']}")
-    return mc
+    mc_point(path, mc)
+    again = mc_runs(path, mc)
+    read = {key for _, key, *_ in MC_ROWS}
+    extra = sorted(set(mc["stats"]) - set(again))
+    if extra:
+        raise McError(f"{path}: key stats.{extra[0]}: not a column of the runs")
+    for key in sorted(set(again) - read):
+        mc_same(path, mc["stats"], again, key)
+    return mc, again
 
 
-def mc_worst(path, mc: dict, key: str, side: str) -> tuple:
+def mc_worst(path, mc: dict, again: dict, key: str, side: str) -> tuple:
     """(worst value, note) of one stats key: its `side` ('min' / 'max'); NaN when a run did not
-    settle (its figures are NaN, so its row fails). A missing or garbled key: McError naming it."""
+    settle (its figures are NaN, so its row fails). A missing or garbled key, or one that differs
+    from the statistics recomputed from the runs (again): McError naming it."""
     where = f"stats.{key}."
     st = mc_field(path, mc["stats"], key, dict, "a mapping", "stats.")
     nan = mc_field(path, st, "nan", int, "an integer", where)
     if not 0 <= nan <= mc["n"]:
         raise McError(f"{path}: key {where}nan: expected 0 .. n = {mc['n']}, got {nan}")
     v = mc_field(path, st, side, (int, float), "a number", where, finite=not nan)
+    mc_same(path, mc["stats"], again, key)
     if nan:
         return float("nan"), f"{nan} of {mc['n']} runs did not settle (no figures)"
     return float(v), ""
 
 
-def mc_row(blk, check, path, mc: dict, fig: str, key: str, side: str, note: str) -> dict:
-    """One Monte Carlo row at the file's point; a stats key missing or garbled fails it, named."""
+def mc_row(blk, check, path, mc: dict, again: dict, fig: str, key: str, side: str, note: str) -> dict:
+    """One Monte Carlo row at the file's point; a stats key missing, garbled or not the runs' own
+    (again: mc.stats of the runs) fails it, named."""
     k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc["vdd"], view=f"{mc['view']} MC{mc['n']}",
              commit=mc["commit"])
     try:
-        v, why = mc_worst(path, mc, key, side)
+        v, why = mc_worst(path, mc, again, key, side)
         if fig == "coarse_monotonic" and not why:
             mean = mc_field(path, mc["stats"][key], "mean", (int, float), "a finite number", f"stats.{key}.")
             note = f"{note}, seed {mc['seed']}; mean {mean:.3g}"
@@ -336,16 +405,18 @@ def extra_rows(blk, check) -> list:
     """Where matching matters: the 30-run Monte Carlo (build/dco/results/mc30.json) at the P/T/V point
     where the amplitude binds: the MSB step, start-up, current and amplitude of its worst run (a run
     that did not settle has no figures, so its row fails). A file that is missing, not JSON, cut
-    short, or lacks a key of its header fails every row; a stats key missing fails its row; each
-    note names the file and the key."""
-    path = blk.build / "results" / "mc30.json"
+    short, lacks a key of its header, is not at the Monte Carlo's point, holds another run count
+    than CI's or than its runs, names no clean commit, or holds a garbled run or a statistic that
+    no row reads and that its runs do not give fails every row; a stats key a row reads that is
+    missing, garbled or not its runs' fails that row; each note names the file and the key."""
+    path = blk.build / "results" / f"mc{montecarlo.CI_RUNS}.json"
     if not path.exists():
         return [check.missing_row("monte_carlo", path)]
     try:
-        mc = mc_load(path)
+        mc, again = mc_load(path)
     except McError as e:
         return [check.row(blk.spec, fig, float("nan"), view="Monte Carlo", note=str(e)) for fig, *_ in MC_ROWS]
-    return [mc_row(blk, check, path, mc, *r) for r in MC_ROWS]
+    return [mc_row(blk, check, path, mc, again, *r) for r in MC_ROWS]
 
 
 # ---------------------------------------------------------------- sizing, datasheet, stages

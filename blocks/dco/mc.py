@@ -17,13 +17,18 @@ import numpy as np
 
 from finetank import settle, sim
 from .benches import common as c
-from .jobs import SWEEP_T, sweep_ends
+from .jobs import SWEEP_T, highest, sweep_ends
 
 CHUNK = 5
 TSTEP = 5e-12
 # the P/T/V point of the CI's Monte Carlo: where the amplitude row binds (ss, 125 C, 1.62 V; hand
 # analysis, section 13); the MSB step is held there too
 POINT = ("ss", 125.0, 1.62)
+VIEW = "schematic"
+# the runs of CI's Monte Carlo: the mc30 stage (blocks/dco/stages.py) runs main(["--runs", "30"]),
+# which writes results/mc30.json; block.extra_rows requires a file of this many runs (tests/test_mc.py
+# holds the stage to it)
+CI_RUNS = 30
 # first the band bottom (31, 15), where the amplitude is read; then every step the issue-13 deck
 # holds (the MSB boundary both ways and the fine 7 -> 8 pair)
 WORDS = [(31, 15), (0, 0), (16, 8), (15, 8), (16, 0), (16, 7), (16, 15)]
@@ -35,15 +40,6 @@ def timing(words) -> tuple:
     edges, ends = sweep_ends(words)
     shift = FIRST - SWEEP_T["first"]
     return [0.0] + [e + shift for e in edges[1:]], [e + shift for e in ends]
-
-
-def nan_max(vals) -> float:
-    """max() that propagates a NaN: Python's max keeps the first of two values a NaN compares
-    false with (max([1.0, nan]) is 1.0, max([nan, 1.0]) is nan); no value is an error."""
-    v = [float(x) for x in vals]
-    if not v:
-        raise ValueError("the maximum of no value")
-    return float("nan") if any(math.isnan(x) for x in v) else max(v)
 
 
 def analyse_run(data: np.ndarray, probes: list, words, tol, rails: tuple) -> dict:
@@ -62,7 +58,7 @@ def analyse_run(data: np.ndarray, probes: list, words, tol, rails: tuple) -> dic
     first = out[words[0]]
     lsb = (f[(16, 0)] - f[(16, 15)]) / 15
     res = dict(freq={f"{k[0]},{k[1]}": v for k, v in f.items()}, amp=first["amp"], t90=c.t90(t, vd, first["amp"]),
-               idd=nan_max(x["idd"] for x in out.values()), msb_step=f[(15, 8)] - f[(16, 8)],
+               idd=highest(x["idd"] for x in out.values()), msb_step=f[(15, 8)] - f[(16, 8)],
                fine_dnl_7_8=(f[(16, 7)] - f[(16, 8)]) / lsb - 1 if lsb > 0 else float("nan"))
     if bad:
         res = {k: ({kk: float("nan") for kk in v} if isinstance(v, dict) else float("nan")) for k, v in res.items()}
@@ -141,7 +137,7 @@ def main(argv=None) -> int:
     ap.add_argument("--vdd", type=float, default=POINT[2])
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
-    res = run(a.runs, a.seed, c.Point(a.corner, a.temp, a.vdd), c.load_sizing())
+    res = run(a.runs, a.seed, c.Point(a.corner, a.temp, a.vdd, VIEW), c.load_sizing())
     out = a.out or str(c.BUILD / "results" / f"mc{a.runs}.json")
     c.BUILD.joinpath("results").mkdir(parents=True, exist_ok=True)
     with open(out, "w") as fh:
