@@ -21,16 +21,32 @@ def settled(**q):
     return dict({"vdd": 1.62, **q}, windows=dict(a=dict(w), b=dict(w)))
 
 
+COARSE_STEP = 15e6                       # Hz per coarse code near the top of the band
+FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15]   # the short form's fine codes (adjacent pairs give the LSB)
+
+
+def sweeps(lsb=1.4e6):
+    """A code-stepped sweep whose stored figures are the ones its rows give (as jobs.job_sweeps
+    stores them): coarse codes 0..8 and 31 at fine 8, f = 2.65 GHz - 15 MHz per code (31: 2.03 GHz),
+    so the code nearest 2.6 GHz is 3 with its neighbours read; fine codes FINE_CODES at coarse 3,
+    `lsb` Hz per code. Smallest coarse step 15 MHz, fine LSB `lsb`, fine range 15 lsb / 15 MHz."""
+    fc = {k: 2.65e9 - COARSE_STEP * k for k in range(9)}
+    fc[31] = 2.03e9
+    ff = {j: 2.62e9 - lsb * j for j in FINE_CODES}
+    return dict(coarse=[settled(coarse=k, fine=8, freq=f) for k, f in fc.items()],
+                fine=[settled(coarse=3, fine=j, freq=f) for j, f in ff.items()],
+                coarse_min_step=min(fc[k] - fc[k + 1] for k in range(8)),
+                fine_lsb=max(abs(ff[j] - ff[j + 1]) for j in FINE_CODES if j + 1 in ff),
+                fine_range_steps=float((ff[0] - ff[15]) / (fc[3] - fc[4])), fine_code_top=3)
+
+
 def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):
     words = [settled(coarse=0, fine=0, freq=2.65e9, amp=1.0, idd=2.7e-3),
              settled(coarse=31, fine=15, freq=2.03e9, amp=0.5, idd=2.7e-3)]
     segs = [settled(step="power-up", coarse=16, fine=8, t1=40e-9, settling=6e-9),
             settled(step="16,8 -> 16,7", coarse=16, fine=7, t1=60e-9, settling=2e-9)]
     return dict(corner=corner, temp_c=temp, vdd=vdd, view=view, words=dict(words=words),
-                agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)],
-                sweeps=dict(coarse=[settled(coarse=0, fine=8, freq=2.65e9), settled(coarse=31, fine=8, freq=2.03e9)],
-                            fine=[settled(coarse=2, fine=0), settled(coarse=2, fine=15)],
-                            coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45, fine_code_top=2),
+                agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)], sweeps=sweeps(),
                 startup=dict(rows=[settled(t90=4e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
                 phase_noise=[dict(pn_dbc=-115.0)], steps=dict(lsb=2e6, segments=segs))
 
@@ -258,6 +274,14 @@ def _startup_t90(t):
 
 
 def _fine_range(x):
+    """The fine sweep's rows (and its stored figures) redrawn so that its range is x coarse steps."""
+    def plant(d):
+        d["sweeps"] = sweeps(lsb=x * COARSE_STEP / 15)
+    return plant
+
+
+def _stored_fine_range(x):
+    """The stored fine range alone replaced by x (its rows unchanged)."""
     def plant(d):
         d["sweeps"]["fine_range_steps"] = x
     return plant
@@ -305,7 +329,7 @@ def test_nan_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch):
     """A NaN read from a result file (the fine range at one point) fails that row only. Fails when
     finetank/check.py:row's `ok = (not bad) and spec.check(fig, measured)` becomes
     `ok = bad or spec.check(fig, measured)` (a value that is not a number passes)."""
-    bad = _pvt_failures(blk, tmp_path, monkeypatch, _fine_range(float("nan")))
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, _stored_fine_range(float("nan")))
     assert [(r["figure"], _at_plant(r)) for r in bad] == [("fine_range", True)]
     assert math.isnan(bad[0]["measured"])
 
@@ -352,13 +376,29 @@ def test_supply_row_garbled_supply_fails(blk, garble):
     assert not _supply(blk, _all_points(blk), {"schematic": {k: "x.json: points.k: no 'vdd'"}, "extracted": {}})["pass"]
 
 
-@pytest.mark.parametrize("fig,plant", [("fine_range", _fine_range(math.inf)), ("startup", _startup_t90(-math.inf))],
-                         ids=["min limit, +Infinity", "max limit, -Infinity"])
-def test_infinity_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch, fig, plant):
+def _both_amps(x):
+    def plant(d):
+        for w in d["words"]["words"]:
+            w["amp"] = x
+    return plant
+
+
+INFINITY = {   # case: (figure, the point planted, the plant)
+    "min limit, +Infinity": ("amplitude", pvt.Point("ss", 125.0, 1.62, "extracted"), _both_amps(math.inf)),
+    "max limit, -Infinity": ("startup", pvt.Point("fs", -40.0, 1.62, "extracted"), _startup_t90(-math.inf)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(INFINITY))
+def test_infinity_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch, case):
     """JSON's Infinity read from a result file (written by json.dumps as `Infinity`) fails its row at
-    that point only: +Infinity the fine range (a minimum), -Infinity the start-up time (a maximum).
-    Fails when finetank/check.py:value_problem's `if not math.isfinite(measured):` becomes
-    `if math.isnan(measured):` (each passes its limit)."""
-    bad = _pvt_failures(blk, tmp_path, monkeypatch, plant)
-    assert [(r["figure"], _at_plant(r)) for r in bad] == [(fig, True)], [(r["figure"], r["note"]) for r in bad]
+    that point only: +Infinity the amplitude (a minimum: both corner words), -Infinity the start-up
+    time (a maximum). Fails when finetank/check.py:value_problem's `if not math.isfinite(measured):`
+    becomes `if math.isnan(measured):` (each passes its limit)."""
+    fig, at, plant = INFINITY[case]
+    _results(blk, tmp_path, monkeypatch, plant={at.key: plant})
+    bad = [r for r in check.collect(blk, "check") if r["view"] in blk.spec.views and r["figure"] in blk.spec.figures
+           and not r["pass"]]
+    assert [(r["figure"], (r["corner"], r["temp_c"], r["vdd"], r["view"])) for r in bad] == \
+        [(fig, (at.corner, at.temp, at.vdd, at.view))], [(r["figure"], r["note"]) for r in bad]
     assert math.isnan(bad[0]["measured"]) and "inf is not a finite number" in bad[0]["note"], bad[0]

@@ -319,6 +319,10 @@ def _null_lsb(d):
     d["sweeps"]["fine_lsb"] = None
 
 
+def _pn_strings(d):
+    d["phase_noise"] = ["-115"]
+
+
 def _sweeps_list(d):
     d["sweeps"] = []
 
@@ -329,7 +333,7 @@ def _no_words(d):
 
 MEASURE_GARBLES = {   # garble: (change at the point, the error the note names)
     "amp a string": (_set_amp, "ValueError"),
-    "fine_lsb null": (_null_lsb, "TypeError"),
+    "phase_noise entries strings": (_pn_strings, "TypeError"),
     "sweeps a list": (_sweeps_list, "TypeError"),
     "words removed, agreement kept": (_no_words, "KeyError: 'words'"),
 }
@@ -342,8 +346,8 @@ def _held_at_plant(blk) -> set:
 @pytest.mark.parametrize("garble", sorted(MEASURE_GARBLES))
 def test_point_garbled_for_measure_fails_every_figure_there(blk, tmp_path, monkeypatch, garble):
     """A point whose fields pass point_problem but that the block's measure cannot read (a string
-    amplitude, a null fine LSB, the sweeps a list, the words bench removed while the agreement that
-    reads it is kept) fails every figure that point holds, each note naming the result file, the
+    amplitude, the phase noise a list of strings, the sweeps a list, the words bench removed while
+    the agreement that reads it is kept) fails every figure that point holds, each note naming the result file, the
     point and the error; every other point passes; the check does not crash. Fails when
     finetank/check.py:pvt_rows calls the block's measure without measure_point (the error escapes
     collect), and when measure_point's GARBLED_FIELD drops the error's kind (each case its own)."""
@@ -354,6 +358,17 @@ def test_point_garbled_for_measure_fails_every_figure_there(blk, tmp_path, monke
     for r in bad:
         assert math.isnan(r["measured"]), r
         assert f"{_file(blk, tmp_path)}: points.{PLANT}: {what}" in r["note"], r["note"]
+
+
+def test_null_fine_lsb_fails_there_without_a_crash(blk, tmp_path, monkeypatch):
+    """A null stored fine LSB (a TypeError in a measure that divides it; a stored value that differs
+    from its rows in one that recomputes it) fails the fine LSB at that point, NaN, and nothing
+    elsewhere; the check does not crash. Fails when finetank/check.py:pvt_rows calls the block's
+    measure without measure_point (the TypeError escapes collect)."""
+    bad = _pvt_failures(blk, tmp_path, monkeypatch, _null_lsb)
+    assert "fine_lsb" in {r["figure"] for r in bad} and all(_at_plant(r) for r in bad), \
+        [(r["figure"], r["corner"], r["view"]) for r in bad]
+    assert all(math.isnan(r["measured"]) for r in bad)
 
 
 def test_index_error_of_a_short_list_fails_the_point(blk, tmp_path, monkeypatch):
