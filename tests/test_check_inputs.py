@@ -361,10 +361,11 @@ def test_point_garbled_for_measure_fails_every_figure_there(blk, tmp_path, monke
 
 
 def test_null_fine_lsb_fails_there_without_a_crash(blk, tmp_path, monkeypatch):
-    """A null stored fine LSB (a TypeError in a measure that divides it; a stored value that differs
-    from its rows in one that recomputes it) fails the fine LSB at that point, NaN, and nothing
-    elsewhere; the check does not crash. Fails when finetank/check.py:pvt_rows calls the block's
-    measure without measure_point (the TypeError escapes collect)."""
+    """A null stored fine LSB (blocks/dco/block.py recomputes the LSB from the fine rows: a stored
+    value that differs from them) fails the fine LSB at that point, NaN, and nothing elsewhere; the
+    check does not crash. Fails when blocks/dco/block.py:recomputed's `if not same_number(sw[key], v):`
+    becomes `if False:` (the null passes as the recomputed LSB); before 5a62337 the null raised a
+    TypeError in measure, which measure_point turns into failing rows."""
     bad = _pvt_failures(blk, tmp_path, monkeypatch, _null_lsb)
     assert "fine_lsb" in {r["figure"] for r in bad} and all(_at_plant(r) for r in bad), \
         [(r["figure"], r["corner"], r["view"]) for r in bad]
