@@ -311,8 +311,8 @@ def test_one_point_of_five_just_past_fails_there_only(blk, tmp_path, monkeypatch
     """One check point of five (extracted fs -40 C 1.62 V) just past a limit, or with its settle proof
     just failed, or with a figure missing, while the other points (and the schematic view) pass: exactly
     one failing row, at that point; just inside, none. Mutations caught (each fails at least one case):
-    the value: finetank/check.py:row's `ok = (not bad) and spec.check(fig, measured)` replaced by
-    `ok = not bad`; the settle proof: finetank/settle.py:judge's `return Verdict(not bad, ...)`
+    the value: finetank/check.py:row's `ok = (not why) and spec.check(fig, measured)` replaced by
+    `ok = not why`; the settle proof: finetank/settle.py:judge's `return Verdict(not bad, ...)`
     replaced by `return Verdict(True, ...)`; the missing figure: finetank/check.py:pvt_rows's
     `if name not in m:` followed by `continue` (no row); every case: finetank/check.py:pvt_rows's
     measurement cache keyed by `p.pvt` (without the view: the extracted point reads the schematic's)."""
@@ -327,8 +327,8 @@ def test_one_point_of_five_just_past_fails_there_only(blk, tmp_path, monkeypatch
 
 def test_nan_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch):
     """A NaN read from a result file (the fine range at one point) fails that row only. Fails when
-    finetank/check.py:row's `ok = (not bad) and spec.check(fig, measured)` becomes
-    `ok = bad or spec.check(fig, measured)` (a value that is not a number passes)."""
+    finetank/check.py:row's `ok = (not why) and spec.check(fig, measured)` becomes
+    `ok = bool(why) or spec.check(fig, measured)` (a value that is not a number passes)."""
     bad = _pvt_failures(blk, tmp_path, monkeypatch, _stored_fine_range(float("nan")))
     assert [(r["figure"], _at_plant(r)) for r in bad] == [("fine_range", True)]
     assert math.isnan(bad[0]["measured"])

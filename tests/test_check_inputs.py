@@ -213,7 +213,7 @@ def test_drc_error_recorded_fails_that_tool_only(blk, tmp_path, monkeypatch):
                          ids=["empty", "open brace", "text", "a list", "null", "truncated"])
 def test_summary_not_json_fails_every_layout_row(blk, tmp_path, monkeypatch, text):
     """A summary that is not a JSON object (empty, truncated, text, a list) fails every layout row,
-    each naming the file. Fails when finetank/check.py:layout_measures's `except ValueError as e:`
+    each naming the file. Fails when finetank/check.py:read_summary's `except ValueError as e:`
     becomes `except KeyError as e:` (a crash) or its `if not isinstance(s, dict):` test is removed."""
     rows = _layout(blk, tmp_path, monkeypatch, text=text)
     p = str(_summary_path(blk, tmp_path, monkeypatch))
