@@ -261,8 +261,8 @@ def test_monte_carlo_run_count_is_cis(tmp_path, monkeypatch, count, ok):
 @pytest.mark.parametrize("held", [0, 29, 31])
 def test_monte_carlo_runs_not_n_fail_every_row(tmp_path, monkeypatch, held):
     """n = 30 beside 0, 29 or 31 runs (stats as the file stored them for 30): every row fails naming
-    runs. Fails when blocks/dco/block.py:mc_point drops its `len(mc["runs"]) != mc["n"]` test (29
-    runs beside stored stats of 30 ... passed, or crashed on none)."""
+    runs. Fails when blocks/dco/block.py:mc_point drops its `len(mc["runs"]) != mc["n"]` test (no
+    run: mc.stats raised, a crash; 29 runs: the rows failed on a statistic, never naming runs)."""
     def edit(d):
         d["runs"] = (d["runs"] * 2)[:held]
     b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
@@ -366,7 +366,8 @@ def test_monte_carlo_run_garbled_fails_every_row(tmp_path, monkeypatch, k, chang
     """The first or last run without a figure, with one that is a string, infinite or null, without
     a word's frequency or with a reason that is no text: every row fails naming runs[k] and the key
     (never a crash in mc.stats, never stats of another run set). Fails when blocks/dco/block.py:mc_runs
-    skips its MC_RUN loop (a KeyError or TypeError escaped from mc.stats: a crash)."""
+    checks no run (its loop over the runs removed: a KeyError or TypeError escaped from mc.stats, or
+    an infinite current was counted)."""
     b, f = _mc_file(tmp_path, monkeypatch, edit=_run_edit(k, change))
     _all_fail(_mc_rows(b), f, f"runs[{k}].{key}")
 

@@ -173,7 +173,7 @@ def settle_tol():
 def test_analyse_run_current_is_the_largest_word(settle_tol, hi_word):
     """Unequal supply currents per word, the largest on the first or the last word: the run's idd is
     the largest, its amplitude the first word's. Fails when analyse_run's highest(idd) is replaced by
-    lowest(), or reads only the first (or only the last) word."""
+    min(), or reads only the first (or only the last) word."""
     idd = {w: 2.5e-3 + 1e-5 * i for i, w in enumerate(mc.WORDS)}
     idd[hi_word] = 2.9e-3
     r = mc.analyse_run(planted_wave(idd), [], mc.WORDS, settle_tol, (-0.3, 1.92))

@@ -48,7 +48,7 @@ def _order(xs, order):
 @pytest.mark.parametrize("order", ORDERS)
 def test_fine_lsb_is_the_largest_step(order):
     """fine_stats' lsb_max is the largest |step| (steps -1.0, -1.4, -1.2 MHz: f rises with the code).
-    Fails when highest() in blocks/dco/jobs.py:fine_stats is replaced by lowest()."""
+    Fails when highest() in blocks/dco/jobs.py:fine_lsb (fine_stats' lsb_max) is replaced by lowest()."""
     steps = _order([1.0e6, 1.4e6, 1.2e6], order)
     f = [2.2e9]
     for s in steps:
@@ -474,10 +474,9 @@ def test_no_rows_is_not_settled(blk):
 def test_empty_sweep_fails_its_figures(blk, part):
     """"sweeps": {"fine": []} (or "coarse": []) beside the stored figures of a good sweep: every
     figure read from that list fails, noting 'no rows: sweeps.<part> is empty' (the fine LSB at a
-    top code no coarse row places, for coarse); the others pass. Fails when
-    blocks/dco/block.py:sweeps_figures reads the stored coarse_min_step / fine_lsb /
-    fine_range_steps again (all passed), or when not_settled's `if not rows:` test is removed (the
-    note then is the NaN's, not 'no rows')."""
+    top code no coarse row places, for coarse); the others pass. Fails when the `if not rows:` test
+    of blocks/dco/block.py:not_settled is removed (the band rows' notes then name a word, 'coarse
+    31, fine 8', read from no row; the recomputed figures' notes are a NaN's)."""
     m = measured(blk, sweeps=dict(sweeps(), **{part: []}))
     hit = {"coarse": ["band_low", "band_high", "band_low_lcorner", "band_high_lcorner", "coarse_monotonic",
                       "fine_range"], "fine": ["fine_lsb", "fine_range"]}[part]
@@ -497,7 +496,8 @@ def test_stored_figure_one_digit_off_fails_naming_both(blk, fig, toward):
     """The stored figure one float step (the last digit) above or below the value its rows give: the
     row fails naming sweeps.<key> and both values, whichever side passes the limit. Fails when
     blocks/dco/block.py:recomputed returns the recomputed value without comparing the stored one
-    (`if not same_number(...)` removed)."""
+    (`if not same_number(...)` removed), or when sweep_figure reads the stored value instead of the
+    rows' (13.000000000000002 MHz passed)."""
     sw = sweeps()
     key = SWEEP_FIGS[fig]
     good = sw[key]
@@ -600,8 +600,8 @@ def test_fine_sweep_at_another_code_fails(blk, garble):
 def test_stored_figure_garbled_fails_naming_it(blk, fig, bad):
     """A stored figure that is null, a string, a bool, NaN or missing, beside good rows: the row
     fails naming sweeps.<key> (no crash, no pass). Fails when blocks/dco/block.py:recomputed drops
-    its comparison (every garble passed), or same_number's type test (True == 1.0 for a fine range
-    of exactly 1 step; here: the bool case must still name the key)."""
+    its comparison (a null coarse_min_step passed as the rows' 13 MHz), or when sweep_figure reads
+    the stored value instead of the rows' (null: a TypeError, a crash)."""
     sw = sweeps()
     key = SWEEP_FIGS[fig]
     if bad == "missing":
