@@ -153,7 +153,8 @@ def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
 def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monkeypatch, key):
     """A header key missing (the supply above all: no 1.8 V default) fails all four rows, each note
     naming the file and the key. Fails when blocks/dco/block.py reads vdd as before: not in MC_HEAD
-    and mc.get("vdd", 1.8) in mc_row (the vdd case passes then)."""
+    and mc.get("vdd", 1.8) in mc_row (the vdd case passes then); runs or unsettled: when MC_HEAD
+    drops them (a KeyError, a crash)."""
     b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d.pop(key))
     rows = _mc_rows(b)
     assert len(rows) == 4
@@ -367,7 +368,8 @@ def test_monte_carlo_run_garbled_fails_every_row(tmp_path, monkeypatch, k, chang
     a word's frequency or with a reason that is no text: every row fails naming runs[k] and the key
     (never a crash in mc.stats, never stats of another run set). Fails when blocks/dco/block.py:mc_runs
     checks no run (its loop over the runs removed: a KeyError or TypeError escaped from mc.stats, or
-    an infinite current was counted)."""
+    an infinite current was counted), or when mc_field lets an infinite number pass (finite=False
+    allowing inf: the other three rows passed)."""
     b, f = _mc_file(tmp_path, monkeypatch, edit=_run_edit(k, change))
     _all_fail(_mc_rows(b), f, f"runs[{k}].{key}")
 

@@ -87,7 +87,7 @@ def test_one_corner_of_three_past_an_edge(case, k):
 def test_binding_corners_in_both_orders(order):
     """The slowest all-off corner (lowest f_max: ss) and the fastest all-on (highest f_min: ff), the
     third corner between them, in both orders. Fails when lowest() and highest() in
-    blocks/dco/sizing.py:binding change places (tt and ... would bind)."""
+    blocks/dco/sizing.py:binding change places (ff and tt were returned)."""
     m = models(*[(2.74e9, 1.93e9), (2.82e9, 1.97e9), (2.78e9, 1.90e9)][::order], corners=[A, B, C][::order])
     assert sizing.binding(m) == sorted([A, B])
 
