@@ -228,7 +228,7 @@ def plain(o):
         return o.item()
     if isinstance(o, Path):
         return str(o)
-    raise TypeError(f"probe result: {type(o).__name__} {o!r:.60} cannot be written as JSON")
+    raise TypeError(f"{type(o).__name__} {o!r:.60} cannot be written as JSON")
 
 
 def layout_parts(s: dict) -> dict:
