@@ -21,7 +21,6 @@ from pathlib import Path
 import yaml
 
 from . import block as block_mod, pvt, sim
-from .faults import plain
 
 
 def log(msg):
@@ -55,10 +54,10 @@ def plan(blk, points: list[pvt.Point], info: bool) -> list[tuple]:
 
 def to_json(res, path: Path, **kw) -> str:
     """res as the JSON text of the file at path: numpy's scalars as Python's values, a numpy bool as
-    a bool (finetank.faults.plain; json's default=float made it 1.0 or 0.0); a value JSON cannot
+    a bool (finetank.sim.json_default; json's default=float made it 1.0 or 0.0); a value JSON cannot
     hold (an array, an object) is a TypeError naming the file, never its float() or str()."""
     try:
-        return json.dumps(res, default=plain, **kw)
+        return json.dumps(res, default=sim.json_default, **kw)
     except TypeError as e:
         raise TypeError(f"{path}: {e}") from e
 

@@ -218,19 +218,6 @@ def probe_in(tree: Path, blk, case_names: list, table: Path, out: Path, control:
 
 
 # ---------------------------------------------------------------- the probe (inside a copy)
-def plain(o):
-    """json's default for a probe's result: numpy's scalars as Python's (a numpy bool as a bool), a
-    path as text; anything else is an error, never its str() (a 'False' string would read as true)."""
-    import numpy as np
-    if isinstance(o, np.bool_):
-        return bool(o)
-    if isinstance(o, (np.integer, np.floating)):
-        return o.item()
-    if isinstance(o, Path):
-        return str(o)
-    raise TypeError(f"{type(o).__name__} {o!r:.60} cannot be written as JSON")
-
-
 def layout_parts(s: dict) -> dict:
     """The layout flow's summary as verdict parts: lvs, drc, and each of the block's layout checks.
     A flow that recorded an error (Magic exiting non-zero, no GDS) gives no verdict, and a pass flag
@@ -316,7 +303,7 @@ def probe(argv) -> int:
     else:
         parts = _check_fn(mod, first.check)(blk, ctx, **first.args)
     a.out.write_text(json.dumps({"parts": {k: vars(v) for k, v in parts.items()},
-                                 "ledger": sim.ledger_since(0)}, indent=1, default=plain))
+                                 "ledger": sim.ledger_since(0)}, indent=1, default=sim.json_default))
     return 0
 
 

@@ -300,3 +300,17 @@ def read_wrdata(path: Path):
     (read_raw). Remove this when that block moves to raw files."""
     import numpy as np
     return np.loadtxt(path, skiprows=1)
+
+
+def json_default(o):
+    """json's default for a result file (benches, planted-fault probes): numpy's scalars as Python's
+    (a numpy bool as a bool), a path as text; anything else is an error, never its str() or float()
+    (a 'False' string would read as true, a bool as 1.0)."""
+    import numpy as np
+    if isinstance(o, np.bool_):
+        return bool(o)
+    if isinstance(o, (np.integer, np.floating)):
+        return o.item()
+    if isinstance(o, Path):
+        return str(o)
+    raise TypeError(f"{type(o).__name__} {o!r:.60} cannot be written as JSON")

@@ -398,7 +398,7 @@ def test_a_fault_of_the_code_is_not_taken_for_a_garbled_point(blk, tmp_path, mon
 def test_result_file_keeps_numpy_bools_and_refuses_what_json_cannot_hold(tmp_path):
     """finetank/characterise.py writes numpy's scalars as Python's values: a numpy bool stays a bool
     (False, not 0.0), an integer an int, a float32 a float; an array is refused, naming the file
-    (never its float()). Fails when characterise.to_json's `default=plain` becomes `default=float`
+    (never its float()). Fails when characterise.to_json's `default=sim.json_default` becomes `default=float`
     (the json.dumps of the results before: False read back as 0.0, an array of one as its value)."""
     import numpy as np
     from finetank import characterise

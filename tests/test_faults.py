@@ -13,7 +13,7 @@ import types
 import pytest
 import yaml
 
-from finetank import block, faults as F, notmet
+from finetank import block, faults as F, notmet, sim
 from finetank.faults import Case, Verdict
 
 ROOT = block.ROOT
@@ -382,10 +382,10 @@ def test_probe_json_keeps_bools_and_refuses_the_rest():
     """A probe's result: numpy's bool as a bool, numpy's numbers as numbers; an object json cannot
     write is an error, never its str() (which wrote a numpy bool as the string 'True')."""
     import numpy as np
-    d = json.loads(json.dumps({"a": np.bool_(False), "b": np.float64(2.5), "c": np.int64(3)}, default=F.plain))
+    d = json.loads(json.dumps({"a": np.bool_(False), "b": np.float64(2.5), "c": np.int64(3)}, default=sim.json_default))
     assert d == {"a": False, "b": 2.5, "c": 3} and d["a"] is False
     with pytest.raises(TypeError, match="cannot be written"):
-        json.dumps({"x": object()}, default=F.plain)
+        json.dumps({"x": object()}, default=sim.json_default)
 
 
 def _stub_copies(monkeypatch, dco, table, tmp_path, fake_probe) -> None:
