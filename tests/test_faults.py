@@ -402,7 +402,6 @@ def _stub_copies(monkeypatch, dco, table, tmp_path, fake_probe) -> None:
 def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
     """A control serves every case of its group: its decks join the ledger once, as the plan counts
     them (finetank.budget holds the stage to it); each faulted copy's once."""
-    from finetank import sim
     calls = []
 
     def fake_probe(tree, blk, names, tbl, out, control=False, prepared=None):
