@@ -110,7 +110,7 @@ def _check(monkeypatch, edges: dict, d_c: float) -> int:
     s = netlist.load_params()
     monkeypatch.setattr(sizing, "measure", lambda sz, view, corners=None, corr=None: {
         k: Edges(*e) for k, e in edges.items()})
-    monkeypatch.setattr(sizing, "_tt_models", lambda: {"schematic": types.SimpleNamespace(c_base=100e-15),
+    monkeypatch.setattr(sizing, "_tt_models", lambda vdd: {"schematic": types.SimpleNamespace(c_base=100e-15),
                                                        "extracted": types.SimpleNamespace(c_base=100e-15 + d_c)})
     return sizing.check(s)
 
@@ -166,3 +166,94 @@ def test_check_layout_estimate_just_past_and_inside(monkeypatch, sign, side, ok)
     old = netlist.load_params()["layout_estimate"]["c_node_vss"]
     d = sign * sizing.ESTIMATE_TOL * old / 2 * side
     assert _check(monkeypatch, _good_edges(), d) == ok
+
+
+# ---------------------------------------------------------------- the benches' models the check reads
+def _table(view: str, corner="tt", temp=27.0, c_base=387e-15) -> dict:
+    """A drive-bench cap table as behav.CapTable.as_dict writes it (5 coarse, 4 fine bits)."""
+    return dict(corner=corner, temp=temp, view=view, amp=0.9, c_base=c_base, d_coarse=[1e-15 * 2 ** i for i in range(5)],
+                d_fine=[0.1e-15 * 2 ** i for i in range(4)], amps=[0.3, 0.6, 0.9], c_base_a=[c_base] * 3,
+                g_base_a=[1e-3] * 3, dg_coarse=[0.0] * 5, dg_fine=[0.0] * 4)
+
+
+def _point(view, corner="tt", temp=27.0, vdd=1.8, **table):
+    return dict(corner=corner, temp_c=temp, vdd=vdd, view=view, model=dict(cap_table=_table(view, corner, temp, **table)))
+
+
+def _write(tmp_path, monkeypatch, edit=None, text=None):
+    """Result files of both views (tt 27 C at 1.62 V and at 1.8 V, ss 125 C 1.62 V, each with a
+    model) in tmp_path/results/check, the extracted one changed by edit(d) or replaced by text;
+    returns it."""
+    import json
+    from blocks.dco.benches import common as c
+    monkeypatch.setattr(c, "BUILD", tmp_path)
+    d = tmp_path / "results" / "check"
+    d.mkdir(parents=True, exist_ok=True)
+    for view in ("schematic", "extracted"):
+        pts = {f"{view}_tt_27C_1.62V": _point(view, vdd=1.62, c_base=300e-15),
+               f"{view}_tt_27C_1.8V": _point(view, c_base=387e-15 if view == "schematic" else 390e-15),
+               f"{view}_ss_125C_1.62V": _point(view, "ss", 125.0, 1.62)}
+        r = {"points": pts}
+        if view == "extracted" and edit:
+            edit(r)
+        (d / f"{view}.json").write_text(text if (text is not None and view == "extracted") else json.dumps(r))
+    return d / "extracted.json"
+
+
+def test_tt_models_read_the_one_tt_point_of_each_view(tmp_path, monkeypatch):
+    """The models at tt 27 C and the typical supply (1.8 V) of each view, not the tt point at 1.62 V
+    that comes first in the file. Fails when blocks/dco/sizing.py:_point_at matches on the corner
+    and temperature alone (two points: an error; it took the first tt point before)."""
+    _write(tmp_path, monkeypatch)
+    t = sizing._tt_models(1.8)
+    assert (t["schematic"].c_base, t["extracted"].c_base) == (387e-15, 390e-15)
+    assert (t["extracted"].corner, t["extracted"].view) == ("tt", "extracted")
+
+
+GARBLES = {   # garble: (edit of the extracted file's dict or its text, what the error names)
+    "not JSON": (None, "not JSON or truncated"),
+    "truncated": (None, "not JSON or truncated"),
+    "no points": (lambda r: r.pop("points"), "expected a mapping with a mapping 'points'"),
+    "points a list": (lambda r: r.update(points=[]), "expected a mapping with a mapping 'points'"),
+    "a point without vdd": (lambda r: r["points"]["extracted_ss_125C_1.62V"].pop("vdd"),
+                            "points.extracted_ss_125C_1.62V: expected a mapping with corner, temp_c and vdd"),
+    "no tt point": (lambda r: r["points"].pop("extracted_tt_27C_1.8V"), "0 points at tt 27 C 1.8 V"),
+    "two tt points": (lambda r: r["points"].update(again=_point("extracted")), "2 points at tt 27 C 1.8 V"),
+    "tt at 1.98 V": (lambda r: r["points"]["extracted_tt_27C_1.8V"].update(vdd=1.98), "0 points at tt 27 C 1.8 V"),
+    "no model": (lambda r: r["points"]["extracted_tt_27C_1.8V"].pop("model"),
+                 "points.extracted_tt_27C_1.8V.model.cap_table: missing"),
+    "no cap_table": (lambda r: r["points"]["extracted_tt_27C_1.8V"]["model"].pop("cap_table"),
+                     "points.extracted_tt_27C_1.8V.model.cap_table: missing"),
+    "c_base NaN": (lambda r: r["points"]["extracted_tt_27C_1.8V"]["model"]["cap_table"].update(c_base=NAN),
+                   "points.extracted_tt_27C_1.8V.model.cap_table: c_base"),
+    "a table of ss": (lambda r: r["points"]["extracted_tt_27C_1.8V"]["model"].update(cap_table=_table("extracted", "ss", 125.0)),
+                      "points.extracted_tt_27C_1.8V.model.cap_table: a table of ss 125 C extracted"),
+    "a schematic table": (lambda r: r["points"]["extracted_tt_27C_1.8V"]["model"].update(cap_table=_table("schematic")),
+                          "a table of tt 27 C schematic, expected tt 27 C extracted"),
+}
+
+
+@pytest.mark.parametrize("garble", list(GARBLES))
+def test_tt_models_garbled_is_an_error_naming_the_file(tmp_path, monkeypatch, garble):
+    """The extracted result file not JSON, cut short, without points, with a point lacking its
+    supply, without the tt point or with two, the tt point at another supply, without its model or
+    cap table, a NaN in the table, a table of another corner or view: an error naming the file (and
+    the point and key), never a KeyError without them nor another point's model. Fails when
+    blocks/dco/sizing.py:_tt_models calls CapTable.from_dict without where and at (the NaN's error
+    names no file; the ss and schematic tables were taken), or _point_at takes the first match (two
+    tt points passed)."""
+    edit, what = GARBLES[garble]
+    text = {"not JSON": "points: {}", "truncated": '{"points": {"extracted_tt_27C_1.8V": {"corner": "tt"'}.get(garble)
+    f = _write(tmp_path, monkeypatch, edit=edit, text=text)
+    with pytest.raises(ValueError) as e:
+        sizing._tt_models(1.8)
+    assert str(e.value).startswith(str(f)) and what in str(e.value), str(e.value)
+
+
+def test_tt_models_missing_file_names_it(tmp_path, monkeypatch):
+    """No result file of a view: FileNotFoundError naming it. Fails when _results in
+    blocks/dco/sizing.py drops its exists() test (json would raise without the stage's hint)."""
+    f = _write(tmp_path, monkeypatch)
+    f.unlink()
+    with pytest.raises(FileNotFoundError, match=f"{f} missing"):
+        sizing._tt_models(1.8)

@@ -239,19 +239,52 @@ def check_fmax(s: dict, view: str) -> float:
 ESTIMATE_TOL = 0.05      # the layout estimate may move 5 % before the committed sizes count as stale
 
 
-def _tt_models() -> dict:
-    """view -> the drive-bench model the CI benches fitted at tt, 27 C, typical supply."""
+class SizingCheckError(ValueError):
+    """The benches' results cannot give the sizing check its models (the file, point and key named)."""
+
+
+def _results(path) -> dict:
+    """The points of a benches' result file: {key: point}; a file missing, not JSON, cut short or
+    without a mapping of points is an error naming the file."""
     import json
+    if not path.exists():
+        raise FileNotFoundError(f"{path} missing: the sizing check reads the benches' results (run sim/postsim)")
+    try:
+        d = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise SizingCheckError(f"{path}: not JSON or truncated ({e})") from None
+    if not isinstance(d, dict) or "points" not in d or not isinstance(d["points"], dict):
+        raise SizingCheckError(f"{path}: expected a mapping with a mapping 'points'")
+    return d["points"]
+
+
+def _point_at(path, points: dict, at: tuple) -> tuple:
+    """(key, point) of the one point at (corner, temp_c, vdd); a point that is no mapping or lacks
+    one of those fields, no such point or two: an error naming the file (and the point)."""
+    hit = []
+    for k, p in points.items():
+        if not isinstance(p, dict) or any(f not in p for f in ("corner", "temp_c", "vdd")):
+            raise SizingCheckError(f"{path}: points.{k}: expected a mapping with corner, temp_c and vdd")
+        if (p["corner"], p["temp_c"], p["vdd"]) == at:
+            hit.append((k, p))
+    if len(hit) != 1:
+        raise SizingCheckError(f"{path}: {len(hit)} points at {at[0]} {at[1]:g} C {at[2]:g} V, expected one "
+                               f"({', '.join(k for k, _ in hit) or 'none'})")
+    return hit[0]
+
+
+def _tt_models(vdd: float) -> dict:
+    """view -> the drive-bench model the CI benches fitted at tt, 27 C and the typical supply vdd
+    (the one point there; its model's cap table checked by CapTable.from_dict as a table of tt 27 C
+    in that view): a point or key missing or garbled is an error naming the file, point and key."""
     out = {}
     for view in ("schematic", "extracted"):
         path = c.BUILD / "results" / "check" / f"{view}.json"
-        if not path.exists():
-            raise FileNotFoundError(f"{path} missing: the sizing check reads the benches' results (run sim/postsim)")
-        p = next((p for p in json.loads(path.read_text())["points"].values()
-                  if (p["corner"], p["temp_c"]) == ("tt", 27.0) and "model" in p), None)
-        if p is None:
-            raise ValueError(f"{path}: no drive-bench model at tt 27 C")
-        out[view] = behav.CapTable.from_dict(p["model"]["cap_table"])
+        k, p = _point_at(path, _results(path), ("tt", 27.0, vdd))
+        where = f"{path}: points.{k}.model.cap_table"
+        if "model" not in p or not isinstance(p["model"], dict) or "cap_table" not in p["model"]:
+            raise SizingCheckError(f"{where}: missing (no drive-bench model at tt 27 C)")
+        out[view] = behav.CapTable.from_dict(p["model"]["cap_table"], where=where, at=("tt", 27.0, view))
     return out
 
 
@@ -266,7 +299,7 @@ def check(s: dict) -> int:
     log(f"extracted tile at the binding corners {BINDING}: f_max(all off, slowest) {hi / 1e9:.4f} GHz (target "
         f"{tgt['f_hi'] / 1e9:.4f}), f_min(all on, fastest) {lo / 1e9:.4f} GHz (target {tgt['f_lo'] / 1e9:.4f}), "
         f"tolerance {EXTRACTED_TOL:.1%}: {'covered' if ok else 'NOT covered'}")
-    t = _tt_models()
+    t = _tt_models(s["sizing"]["vdd"])
     d = t["extracted"].c_base - t["schematic"].c_base        # differential all-off C, extracted - schematic
     old = s["layout_estimate"]["c_node_vss"]
     est_ok = abs(2 * d) <= ESTIMATE_TOL * old
