@@ -257,3 +257,36 @@ def test_tt_models_missing_file_names_it(tmp_path, monkeypatch):
     f.unlink()
     with pytest.raises(FileNotFoundError, match=f"{f} missing"):
         sizing._tt_models(1.8)
+
+
+# ---------------------------------------------------------------- the loop's step: a NaN corner
+def _step_models(bad: str | None, order: int) -> dict:
+    """Two corner models as sizing.step reads them (a real spiral model; cap tables planted), the
+    second's `bad` quantity NaN; given in `order`."""
+    from blocks.dco import behav
+    sm = netlist.spiral_model(netlist.load_params())
+
+    def table(temp, c_base):
+        t = behav.CapTable(c_base, [9e-15 * 2 ** i for i in range(5)], [1e-15] * 4, temp=temp)
+        return behav.Model(sm, t)
+    ms = [("ss", table(125.0, 400e-15)), ("ff", table(-40.0, 390e-15))]
+    if bad == "c_base":
+        ms[1][1].t.c_base = NAN
+    elif bad == "d_coarse":
+        ms[1][1].t.d_coarse[0] = NAN
+    elif bad == "d_fine":
+        ms[1][1].t.d_fine[0] = NAN
+    return dict(ms[::order])
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("bad", ["c_base", "d_coarse", "d_fine"])
+def test_step_with_a_nan_corner_is_an_error_in_either_order(bad, order):
+    """A corner model with a NaN base C (coarse unit, fine unit), first or last: the step is an
+    error naming the quantity, never sizes taken from the other corner (Python's min and max keep
+    or drop a NaN by its place). Fails when step() goes back to min()/max() without _finite."""
+    s = netlist.load_params()
+    tgt = dict(f_hi=2.70e9, f_lo=2.00e9, overlap=1.3, fine_margin=1.15)
+    sizing.step(s, _step_models(None, order), tgt)           # the control: no NaN, a step
+    with pytest.raises(ValueError, match="sizing step: .* not a finite number"):
+        sizing.step(s, _step_models(bad, order), tgt)

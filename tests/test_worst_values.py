@@ -389,6 +389,41 @@ def test_nan_propagates_in_either_order(fn):
     assert fn([2.0, 1.0]) == fn([1.0, 2.0]) in (1.0, 2.0)
 
 
+@pytest.mark.parametrize("fn", [jobs.highest, jobs.lowest], ids=["jobs.highest", "jobs.lowest"])
+@pytest.mark.parametrize("bad", ["0.9", True, None])
+def test_a_value_that_is_no_number_is_refused_in_any_place(fn, bad):
+    """A string (a figure written as "0.9"), a bool or None among numbers, first or last: a
+    TypeError naming it, never float() of it ("0.9" read as 0.9, True as 1.0). Fails when
+    jobs._numbers goes back to [float(v) for v in vals]."""
+    for vals in ([bad, 1.0, 2.0], [1.0, 2.0, bad]):
+        with pytest.raises(TypeError, match="not a number"):
+            fn(vals)
+
+
+@pytest.mark.parametrize("quantity", ["amp", "idd"])
+def test_a_string_figure_in_a_word_fails_the_point(blk, quantity):
+    """A corner word whose amplitude (current) is the string "0.9" ("1") beside good ones: measure
+    raises, which the spec check turns into the point's failing rows (finetank.check.measure_point),
+    never a row read as 0.9 V (1000 mA). Fails when jobs._numbers accepts strings."""
+    words = [settled(coarse=w[0], fine=w[1]) for w in WORDS5]
+    words[-1][quantity] = {"amp": "0.9", "idd": "1"}[quantity]
+    with pytest.raises(TypeError, match="not a number"):
+        dco.measure(blk, {"view": "schematic", "words": {"words": words}})
+
+
+@pytest.mark.ngspice
+def test_agree_names_the_point_of_a_garbled_cap_table():
+    """A cap table of another point in derive's agreement (a point of the flow's results with its
+    table's temperature moved 1 C): an error naming the point, never the table read as if it were
+    this point's. Fails when block.derive passes no where/at. Reads the flow's results (tool tier)."""
+    b = block.load("dco")
+    d = json.loads((b.build / "results" / "check" / "schematic.json").read_text())
+    p = next(p for p in d["points"].values() if "model" in p and "words" in p)
+    p["model"]["cap_table"]["temp"] = p["temp_c"] + 1.0
+    with pytest.raises(ValueError, match=f"point {p['corner']} {p['temp_c']:g} C"):
+        b.hook("derive")(b, p)
+
+
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("fig, quantity", [("amplitude", "amp"), ("core_current", "idd")])
 def test_nan_word_among_good_fails_the_row(blk, order, fig, quantity):

@@ -143,7 +143,9 @@ def derive(blk, p: dict) -> None:
     """The model against the transistors on the corner words; phase noise (Leeson) at each .ac
     word, with the amplitude and frequency simulated there."""
     if "model" in p and "words" in p:
-        p["agreement"] = jobs.agree(p["words"]["words"], p["model"]["cap_table"], blk.sizing())
+        where = f"point {p['corner']} {p['temp_c']:g} C {p['vdd']:g} V {p['view']}: model.cap_table"
+        p["agreement"] = jobs.agree(p["words"]["words"], p["model"]["cap_table"], blk.sizing(), where,
+                                    at=(p["corner"], p["temp_c"], p["view"]))
     if "ac" in p and "words" in p and "sweeps" in p:
         F = blk.spec.figures["phase_noise"].params["noise_factor"]
         p["phase_noise"] = jobs.phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F,

@@ -71,9 +71,10 @@ def job_model(pt, s):
     return dict(cap_table=drive.fit_table(pt, s).as_dict())
 
 
-def agree(words: list, cap_table: dict, s: dict) -> list:
-    """The model's frequency and amplitude beside the transistor's, per corner word."""
-    model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(cap_table))
+def agree(words: list, cap_table: dict, s: dict, where: str = "cap_table", at: tuple | None = None) -> list:
+    """The model's frequency and amplitude beside the transistor's, per corner word. where: the
+    table's file and point (named by a CapTableError); at: (corner, temp, view) it must belong to."""
+    model = behav.Model(netlist.spiral_model(s), behav.CapTable.from_dict(cap_table, where, at=at))
     out = []
     for r in words:
         fm = model.f(r["coarse"], r["fine"])
@@ -121,15 +122,25 @@ def coarse_words(form: str) -> list:
     return [(0, 0)] + [(k, 8) for k in sweep_codes(form)[0]] + [(2 ** c.NC - 1, 2 ** c.NF - 1)]
 
 
+def _numbers(vals) -> list:
+    """The values as floats; a value that is no number (a string such as "0.9", a bool, None) is a
+    TypeError naming it, never float() of it (the spec check turns it into the point's failing rows)."""
+    vals = list(vals)
+    bad = [v for v in vals if isinstance(v, bool) or not isinstance(v, (int, float))]
+    if bad:
+        raise TypeError(f"not a number: {bad[0]!r}")
+    return [float(v) for v in vals]
+
+
 def lowest(vals) -> float:
     """min that propagates NaN (Python's min hides a NaN that is not first); NaN when empty."""
-    vals = [float(v) for v in vals]
+    vals = _numbers(vals)
     return float("nan") if not vals or any(math.isnan(v) for v in vals) else min(vals)
 
 
 def highest(vals) -> float:
     """max that propagates NaN (as lowest)."""
-    vals = [float(v) for v in vals]
+    vals = _numbers(vals)
     return float("nan") if not vals or any(math.isnan(v) for v in vals) else max(vals)
 
 

@@ -93,12 +93,20 @@ def binding(models: dict) -> list:
     return sorted({next(k for k, e in edges.items() if e[0] == hi), next(k for k, e in edges.items() if e[1] == lo)})
 
 
+def _finite(what: str, *vals) -> None:
+    """A sizing quantity from the corner models must be a finite number: a NaN corner (a table
+    that did not read) is an error naming it, never a size taken from the other corners."""
+    if not all(math.isfinite(v) for v in vals):
+        raise ValueError(f"sizing step: {what} is not a finite number ({', '.join(f'{v:g}' for v in vals)})")
+
+
 def step(sizing: dict, models: dict, tgt: dict) -> dict:
     """One pass of the loop: fixed cap from f_max, coarse unit from the range, fine unit from overlap."""
     s = copy.deepcopy(sizing)
     # f_max: all switches off must reach f_hi at the slowest corner -> C_base <= C(f_hi)
-    need_base = min(c_for_f(mo, tgt["f_hi"]) for mo in models.values())
-    worst_base = max(mo.t.c_base for mo in models.values())
+    need_base = lowest(c_for_f(mo, tgt["f_hi"]) for mo in models.values())
+    worst_base = highest(mo.t.c_base for mo in models.values())
+    _finite("C(f_hi) or C_base of a corner", need_base, worst_base)
     fixed_now = MIM_CA * s["fixed"]["m"] * (s["fixed"]["mim_w"] + MIM_DW) ** 2 / 2   # differential
     fixed_new = fixed_now + (need_base - worst_base)
     if fixed_new <= 0:
@@ -109,15 +117,17 @@ def step(sizing: dict, models: dict, tgt: dict) -> dict:
     # bits, not 31 x bit 0: the extracted MSB lands below 16 units once its routing R is in) is
     # scaled to what is still needed on top of the new base C and the fine bank
     d_base = fixed_new - fixed_now
-    ratio = max((c_for_f(mo, tgt["f_lo"]) - (mo.t.c_base + d_base) - sum(mo.t.d_fine)) / sum(mo.t.d_coarse)
-                for mo in models.values())
+    ratio = highest((c_for_f(mo, tgt["f_lo"]) - (mo.t.c_base + d_base) - sum(mo.t.d_fine)) / sum(mo.t.d_coarse)
+                    for mo in models.values())
+    _finite("the coarse bank's ratio", ratio)
     s["coarse"]["mim_w"] = snap((s["coarse"]["mim_w"] + MIM_DW) * math.sqrt(ratio) - MIM_DW)
     s["coarse"]["sw_w"] = snap(max(1.0, s["coarse"]["sw_w"] * ratio), 0.05)
     # fine: 15 LSB >= overlap * largest coarse unit step (bit 0), at every corner
     # (with back-annotation the rule must hold in both views: measure() keeps the schematic table)
     views = [[mo.t for mo in models.values()],
              [mo.t.extra["schematic"] for mo in models.values() if "schematic" in mo.t.extra]]
-    need = max(max(t.d_coarse[0] for t in v) * ratio / min(t.d_fine[0] for t in v) for v in views if v)
+    need = highest(highest(t.d_coarse[0] for t in v) * ratio / lowest(t.d_fine[0] for t in v) for v in views if v)
+    _finite("the fine unit's need", need)
     f_ratio = tgt["overlap"] * tgt["fine_margin"] * need / 15
     s["fine"]["w"] = snap(max(0.42, s["fine"]["w"] * f_ratio), 0.01)
     return s

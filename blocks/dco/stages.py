@@ -19,7 +19,7 @@ def readback(blk) -> int:
 
 
 def mc30(blk) -> int:
-    return mc.main(["--runs", "30"])
+    return mc.main(["--runs", str(mc.CI_RUNS)])
 
 
 def va(blk) -> int:
@@ -46,7 +46,7 @@ def _sizing_check_cost(blk) -> list:
 
 def _mc30_cost(blk) -> list:
     ns = mc.timing(mc.WORDS)[1][-1] * 1e9
-    return [Deck("schematic", ns * k, 1) for k in mc.chunk_sizes(30)]
+    return [Deck("schematic", ns * k, 1) for k in mc.chunk_sizes(mc.CI_RUNS)]
 
 
 def _veriloga_cost(blk) -> list:

@@ -150,7 +150,7 @@ def coarse_verdict(blk, sweep: list, model_f, label: str) -> Verdict:
     that is NaN: 'spec:unread <figure>'. Neither is a reason a fault expects ('spec:<figure>')."""
     from blocks.dco.block import not_settled
     from blocks.dco.jobs import highest, min_step
-    moved = not_settled(blk, sweep, lambda r: f"word {r['coarse']},{r['fine']}")
+    moved = not_settled(blk, sweep, lambda r: f"word {r['coarse']},{r['fine']}", "the coarse deck's rows")
     if moved:
         return Verdict(False, ["spec:not settled"], f"{label}: {moved}")
     f = {r["coarse"]: r["freq"] for r in sweep}
@@ -194,7 +194,7 @@ def fine_step_verdict(blk, rows: list) -> Verdict:
     f = [r["freq"] if "freq" in r else None for r in rows]
     if not all(_number(x) for x in f):
         return Verdict(False, ["fine step unread"], f"a frequency is missing or NaN: {f}")
-    moved = not_settled(blk, rows, lambda r: f"word {r['coarse']},{r['fine']}")
+    moved = not_settled(blk, rows, lambda r: f"word {r['coarse']},{r['fine']}", "the fine-step deck's rows")
     if moved:
         return Verdict(False, ["fine step not settled"], moved)
     step0, lsb = f[0] - f[1], (f[0] - f[2]) / 2
