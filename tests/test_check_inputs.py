@@ -315,6 +315,11 @@ def _set_amp(d):
     d["words"]["words"][0]["amp"] = "x"
 
 
+def _window_quantity_unknown(d):
+    for w in ("a", "b"):
+        d["words"]["words"][0]["windows"][w]["bogus:x"] = 1.0
+
+
 def _null_lsb(d):
     d["sweeps"]["fine_lsb"] = None
 
@@ -332,7 +337,8 @@ def _no_words(d):
 
 
 MEASURE_GARBLES = {   # garble: (change at the point, the error the note names)
-    "amp a string": (_set_amp, "ValueError"),
+    "amp a string": (_set_amp, "TypeError: not a number"),
+    "a window quantity of no known kind": (_window_quantity_unknown, "SpecError"),
     "phase_noise entries strings": (_pn_strings, "TypeError"),
     "sweeps a list": (_sweeps_list, "TypeError"),
     "words removed, agreement kept": (_no_words, "KeyError: 'words'"),
@@ -346,7 +352,8 @@ def _held_at_plant(blk) -> set:
 @pytest.mark.parametrize("garble", sorted(MEASURE_GARBLES))
 def test_point_garbled_for_measure_fails_every_figure_there(blk, tmp_path, monkeypatch, garble):
     """A point whose fields pass point_problem but that the block's measure cannot read (a string
-    amplitude, the phase noise a list of strings, the sweeps a list, the words bench removed while
+    amplitude, a closing window with a quantity no tolerance names (a SpecError, a ValueError),
+    the phase noise a list of strings, the sweeps a list, the words bench removed while
     the agreement that reads it is kept) fails every figure that point holds, each note naming the result file, the
     point and the error; every other point passes; the check does not crash. Fails when
     finetank/check.py:pvt_rows calls the block's measure without measure_point (the error escapes
