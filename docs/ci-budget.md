@@ -22,9 +22,10 @@ not-yet-met list.
 - `flow.ci` holds every stage against its plan: `sim.run_deck` parses each deck for the transient
   time it asks ngspice for (`budget.deck_cost`: every `tran` line times its `dowhile` loops; a line
   or loop it cannot read is an error), and a stage that runs more decks or more ns than its plan
-  fails, naming both. In `make dco` on the work tree of commit f6c5a31 (run not recorded) every
-  stage ran exactly its plan: sim 48 decks, 5960.08 ns; postsim 30 decks, 3852.08 ns; faults 9
-  decks, 1174 ns; the rest likewise. Run a8f06b5 ran the same counts (the README's table).
+  fails, naming both. In run ba1e662 (2-CPU CI rehearsal of a clean clone; its log) every stage
+  ran exactly its plan: sim 48 decks, 5960.08 ns; postsim 30 decks, 3852.08 ns; sizing-check 2
+  decks, 45.8333 ns; mc30 6 decks, 3420 ns; veriloga 22 decks, 6387.83 ns; faults 9 decks, 1174
+  ns; 117 decks in all, the plan's `ci_runs`. Run a8f06b5 ran the same counts (the README's table).
 - `tests/test_budget.py`: the plan one ns (one run) past each limit fails, at the limit passes; one
   view past its limit while the others pass fails that row alone; a stage one deck or 10 ps over its
   plan fails, 1 ps (inside the decks' 6-digit print) does not; unreadable decks and a bench without
@@ -44,8 +45,8 @@ machine, 2026-12-17; `build/dco/results/check/*.json`, key `seconds`):
 | extracted R + C, start-up (120 ns) | 10 ps | 0.58 |
 | extracted R + C, drive (33 ns, 16 operating points) | 2 ps | 2.8 |
 
-Each deck also spent ~3-5 s loading the kit's models (now 0.16 s: below; run not recorded, came in
-with commit 759ae4a). The 2400 CPU-s are split: ~300 for what is not ngspice (layout, DRC, LVS,
+Each deck also spent seconds loading the kit's models (now a fraction of a second: the per-corner
+library, below). The 2400 CPU-s are split: ~300 for what is not ngspice (layout, DRC, LVS,
 extraction, the layout faults, the check, the datasheet), 700 for the schematic view (4100 ns at a
 blended 0.17), 1300 for the extracted views (1300 ns at a blended 1.0), ~110 for the decks without
 the transistor circuit (Verilog-A view, noise-source checks: 9000 ns), and the runs' start-up (at
@@ -104,37 +105,38 @@ A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in 
   and fine range exactly; on the full sweeps of run 64b5593 at the ten CI point-views (committed,
   `tests/cases/dco_sweeps_full_64b5593.yaml`) the short codes picked out of each give its figures
   exactly (the smallest step is 29 -> 30 or 30 -> 31, the largest fine step 0 -> 1 or 3 -> 4); the
-  short decks of `make dco` on the work tree of commit f6c5a31 (`tests/cases/dco_sweeps_short.yaml`;
-  run not recorded) give the same top code at all ten, the smallest coarse step within 0.007 MHz
-  (schematic) and 0.0025 MHz (extracted), the fine LSB within 0.0001 / 0.018 MHz and the fine range
-  within 0.1 % of the full decks (the test's bounds: 0.3 MHz, twice the settle tolerance of a
-  frequency, and 1 %).
-- Cost at the same check points (CPU-s summed over the benches, six decks at once): extracted
-  3878 s (the work tree of commit f6c5a31, run not recorded) against 6404 s (run 64b5593); the
-  schematic sweeps 67-82 s against 145-150 s.
+  short decks of run ba1e662 (the extracted view the reduced R + C set) give the same top code at
+  all ten, the smallest coarse step within 0.0067 MHz (schematic) and 0.0047 MHz (extracted), the
+  fine LSB within 0.0001 / 0.018 MHz and the fine range within 0.02 % / 0.09 % of the full decks of
+  run 64b5593 (the test's bounds: 0.3 MHz, twice the settle tolerance of a frequency, and 1 %). The
+  test holds the committed short decks of `tests/cases/dco_sweeps_short.yaml` to those bounds; they
+  were made on a work tree of f6c5a31, before the reduced set, and their schematic sweeps are run
+  ba1e662's to the digits the file keeps.
+- Cost at the same check points (CPU-s summed over the benches): run ba1e662's short forms took
+  2015 s in the extracted view (the reduced R + C set, two decks at once on 2 CPUs) and 45-48 s per
+  schematic sweep deck, against 6404 s and 145-150 s for run 64b5593's full forms (the full R + C
+  set, six decks at once on 8 CPUs). The two runs differ in the extracted set and in the machine's
+  load as well as in the form, so the ratio is not the short forms' alone; by count the short
+  sweeps simulate 338 + 62 ns per point and view against 590 + 110.
 - The code-stepped settling deck, the start-up bench, the drive bench and the Monte Carlo keep
   their one form.
 
 ## Solver options, each measured
 Extracted R + C tile, tt 27 C 1.8 V, word (16, 8), from the operating point with a kick, 5 ps step,
-one deck beside six others (so the times carry a few % of noise). Run not recorded: the figures of
-this section came in with commit f6c5a31.
-- `save` of the written vectors only, against every vector kept (KLU both): 10 ns deck, transient
-  10.01 s against 10.72 s (-7 %); amplitude over 8-10 ns 0.6288464 V in both. Taken.
-- Tolerances and method, 30 ns deck with `save` (amplitude over 25-30 ns, f over 35 cycles, mean
-  current):
-
-| option | transient s | amplitude V | f GHz | I mA | verdict |
-|---|---|---|---|---|---|
-| KLU, `save` (the benches now) | 25.4 | 0.628381 | 2.292008 | 2.086866 | |
-| + reltol 2e-3 | 25.6 | 0.628380 | 2.292007 | 2.086874 | not taken: no gain |
-| + method gear | 30.3 | 0.627973 | 2.289088 | 2.090225 | not taken: slower, f -0.13 % |
-| + abstol 1e-10, vntol 1e-5 | 24.3 | 0.628382 | 2.292008 | 2.086866 | not taken: inside the timing noise |
+one deck beside six others (so the times carried a few % of noise). These were one-off decks on a
+work tree that no clean run repeated: the choices and their reasons are kept here, their timings and
+read-outs are in this file's git history only.
+- `save` of the written vectors only, against every vector kept (KLU both), on a 10 ns deck: a few
+  % less transient time, the same amplitude to the printed digits. Taken.
+- Tolerances and method, on a 30 ns deck with `save` (amplitude, frequency over the closing cycles,
+  mean current): reltol 2e-3 gave no gain; method gear was slower and moved f by more than the
+  reduced set may (0.05 %); abstol 1e-10 with vntol 1e-5 stayed inside the timing noise. None taken.
 
 The benches now `save` only the vectors they write (tran, Monte Carlo, drive). Earlier, and kept:
-KLU (~3x on R + C, docs/dco/rc-extraction.md), one thread per run and one run per CPU
+KLU (several times faster on R + C, docs/dco/rc-extraction.md), one thread per run and one run per CPU
 (`finetank/sim.py`), binary raw files read by name. The 10 ps step of the relative benches stays as
-measured in issue 20; the sweeps keep 5 ps (10 ps moves f by -0.16 %).
+measured in issue 20; the sweeps keep 5 ps (10 ps lowers f by 0.09-0.18 %: run ba1e662's start-up
+words against the same words at 5 ps, docs/dco/settle.md).
 
 ## A faster extracted view: the reduced R + C set
 `finetank/reduce.py` eliminates every extraction node that is no pin and no terminal of a device,
@@ -148,9 +150,8 @@ current of all ten words; start-up bench: t90 of both words), full against reduc
 today's reduction parameters and the fingerprint of today's full extraction (element counts, sum of
 R, sum of C), every word inside the issue's numbers (frequency 0.05 %, amplitude 1 %, current 1 %,
 start-up 0.5 ns), and the reduced set smaller: the same devices on fewer nodes and fewer R and C
-elements, counted (the check's wall seconds, six decks at once, moved by several % between runs:
-779 against 763 s in a check of commit 5d2717c whose run was not recorded, 694 against 606 s in run
-9691d9d, same numbers otherwise). Otherwise CI
+elements, counted (the check's wall seconds, six decks at once, move by several % between runs of
+the same decks: 694 against 606 s in run 9691d9d, full against reduced). Otherwise CI
 simulates the full set and says so, and a tool-tier test fails. `make signoff` always simulates the
 full set.
 
@@ -160,41 +161,40 @@ differences: frequency 2.4e-4 % (limit 0.05 %), amplitude 1.9e-2 % (1 %, at ff -
 2.7e-4 % (1 %), t90 1.2e-5 ns (0.5 ns). Reduced set: 1278 nodes against 1932, 2309 resistors and
 1048 capacitors against 2198 and 1602, 249 devices in both.
 
-Choice of `max_degree` (30 ns deck above, one deck per CPU; run not recorded, the timings came in
-with commit b2c59e9): full 31.3 s; 3: 25.6 s (1925 -> 1457 nodes); 4: 23.1 s (1271 nodes, 2304
-resistors, 1041 capacitors); 6: 26.7 s (1096 nodes but 2626 resistors: the fill-in costs more than
-the nodes save). Amplitude 0.628382-0.628384 V and f 2.292008 GHz in all four. The check of
-max_degree 3 on commit 0c43cb0 (three points, ten words each; run not recorded) found the largest
-differences f 2.0e-4 %, amplitude 5.9e-3 %, current 2.9e-4 %, t90 1.6e-5 ns, and 669 CPU-s against
-755; the committed record is max_degree 4 (above).
+Choice of `max_degree`: a node with n resistor neighbours leaves n(n-1)/2 resistors among them, so
+a larger degree removes more nodes but adds fill-in. On the 30 ns deck above (one-off timings on a
+work tree, in this file's git history only) 4 was the fastest of 3, 4 and 6, with the same amplitude
+and frequency as the full set to five digits; at 6 the fill-in cost more than the nodes
+saved. The committed record is max_degree 4 (above, run 9691d9d).
 
-Tried and left out (run not recorded; came in with commit f6c5a31): parallel fingers merged into one
-device (m = N) with their drain, gate and source contact resistors kept: 249 -> 54 devices (MiM
-units kept), 3x faster; but each finger's body terminal sits on the VSS wiring that carries the tail
-current, and no single node stands for 22 of them: tying the body terminals moved f +0.125 %
-(amplitude +0.37 %), the first finger's body node -0.20 % (-0.8 %), a star of 10 ohm per finger
-+0.063 % (+0.38 %); all outside 0.05 %.
+Tried and left out: parallel fingers merged into one device (m = N) with their drain, gate and
+source contact resistors kept (249 -> 54 devices by count, MiM units kept). Each finger's body
+terminal sits on the VSS wiring that carries the tail current, and no single node stands for 22 of
+them: tying the body terminals to one node, to the first finger's body node, or through a star of
+equal resistors each moved the frequency by more than the 0.05 % the reduced set must hold (one-off
+decks on a work tree; their numbers are in this file's git history only).
 
 ## What is left
 The DCO's part was 35-42 min against 20 (runs 6e22eeb, 243af58, 170d641; 28 min in run abcd66e),
 its plan about twice its share in two views. Where it can come
 from (each is work of its own, not done here):
 - the coarse hold (18 ns per coarse step: 306 of the short coarse deck's 338 ns) is
-  set by the switch nodes' settling through the bias resistors (tau ~1.5-2 ns). By hand analysis an
-  off bit loads the tank with Re(Y) ~ (C_mim / (C_mim + C_x))^2 / R_bias (omega R_bias (C_mim + C_x)
-  ~ 15 >> 1), so a smaller R_bias costs Q, and the amplitude has 1 % margin in the Monte Carlo: a
+  set by the switch nodes' settling through the bias resistors (tau = 1.0 ns by hand, hand analysis
+  section 13, more with the extracted wiring). By hand analysis an off bit loads the tank with Re(Y)
+  ~ (C_mim / (C_mim + C_x))^2 / R_bias (omega R_bias (C_mim + C_x) ~ 15 >> 1), so a smaller R_bias
+  costs Q, and the amplitude has 1.0 % margin in the Monte Carlo's worst run (run ba1e662): a
   faster bias needs another circuit (e.g. a switched low-ohm path while the code changes);
-  - tried on commit c36a12f (schematic, tt 27 C 1.8 V, the short coarse deck's 20 words in another
-    order, with a one-off script that was not kept; run not recorded): the words in five chains in
-    which each step only switches units on ([2, 6, 30], [4, 5, 7, 23], [8, 28, 29], [16, 24, 27],
-    then (0, 0), (0, 8), 1, 3, 15, 31, (31, 15)), 18 ns after a step that switches a unit off and a
-    shorter hold after one that only switches units on. A unit switched on does not settle faster:
-    both its switch nodes go to 0 V through the same bias resistors (the switch joins dp to dn, and
-    nothing else pulls them down). The switch nodes still moved 226-309 mV per window with 6 ns
-    holds, 31-62 mV with 8 ns, 2.1-5.1 mV with 11 and 12 ns (not settled), and settled with 13 ns:
-    273 ns of transient against 338 ns (-19 %), the same frequencies within 0.01 MHz. Not taken: the
-    gain is a fifth of one deck in the schematic view, and the extracted wiring's time constants
-    were not measured. A pull-down device from each switch node to VSS, on with the unit, would make
+  - tried on commit c36a12f (schematic, tt 27 C 1.8 V, with a one-off script that was not kept, so
+    no clean run holds its numbers; they are in this file's git history only): the short coarse
+    deck's 20 words in another order, in five chains in which each step only switches units on
+    ([2, 6, 30], [4, 5, 7, 23], [8, 28, 29], [16, 24, 27], then (0, 0), (0, 8), 1, 3, 15, 31,
+    (31, 15)), 18 ns after a step that switches a unit off and a shorter hold after one that only
+    switches units on. A unit switched on does not settle much faster: both its switch nodes go to
+    0 V through the same bias resistors (the switch joins dp to dn, and nothing else pulls them
+    down), so the shorter hold could only be cut to most of the 18 ns before the switch nodes failed
+    the 2 mV proof, and the deck shrank by less than a fifth. Not taken: that gain is a fraction of
+    one deck in the schematic view, and the extracted wiring's time constants were not measured. A
+    pull-down device from each switch node to VSS, on with the unit, would make
     the on-step fast (then 4 holds of 18 ns and 13 short ones); that is a change to the circuit and
     the tiles, left for the two new cores (issues 34 and 35);
 - the drive bench: 2.1 CPU-s per simulated ns (a 2 ps step and an operating point for each of 16
@@ -202,8 +202,11 @@ from (each is work of its own, not done here):
   capacitances, so the agreement figures move (not tried);
 - the Monte Carlo's 3420 ns at 5 ps: its figures are relative (start-up, MSB step) or the amplitude;
   the 10 ps step would move the amplitude (not measured);
-- done in commit 243af58 (run not recorded for these timings): each deck read the kit's whole
-  library (every corner's section and includes), 3.35 s a deck; a library of the deck's own corner
-  (its section and the _mm variant) loads in 0.16 s with the same numbers (an nfet's operating
-  current -4.67987e-05 A both ways; the code-stepped deck and the drive bench at tt 27 C 1.8 V
-  bit-identical). Cutting the FET bins to the used lengths (36 of 96) had saved 0.2 s only.
+- done in commit 243af58: each deck read the kit's whole library (every corner's section and
+  includes); a library of the deck's own corner (its section and the _mm variant,
+  `sim.model_lib(corner)`) loads in a fraction of that time with the same numbers. Timed on a clean
+  checkout of commit ba1e662 (2026-12-18, one CPU, `ngspice -b` three times each way, wall time, a
+  deck of one nfet 1/0.15 um at V_GS = V_DS = 0.9 V and `op`): 2.37-2.42 s with the whole library
+  (`.lib ... tt` pointed at `sim.model_lib()`), 0.16-0.17 s with the tt corner's, drain current
+  -3.28893e-05 A both ways. (The earlier timings of commit 243af58, and the FET-bin cut's, were
+  one-offs on a work tree; they are in this file's git history only.)

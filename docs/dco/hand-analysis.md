@@ -1,9 +1,13 @@
 # Hand analysis (milestone 1): every row of the brief's table, confirmed or shown out of reach
 
 Numbers below are hand calculations; where a number comes from the kit or from a bench it says so,
-and a bench figure names its run ("run <commit>", a clean commit) or says "run not recorded" and
-names the commit it came in with. The bench figures of sections 1-9 were measured on the milestone-1
-circuit (the sizes table below) and their runs were not recorded. Symbols: f = oscillation
+and a bench figure names its run ("run <commit>", a clean commit). This analysis was written at
+milestone 1, on the circuit of the sizes table's first column; the benches of that circuit ran on
+work trees that no clean run repeated, so their figures are not restated here (they are in this
+file's git history) and the reasoning they supported is kept in words. Where CI measures the same
+quantity on the circuit now, the figure is run ba1e662's (the 2-CPU CI rehearsal of a clean clone of
+commit ba1e662; schematic view unless the text says extracted), and a hand calculation that uses it
+says so. Symbols: f = oscillation
 frequency, L = differential tank inductance (P1-P2), C = differential tank capacitance, R_p =
 differential parallel loss resistance, A = differential peak amplitude. The committed sizes are in
 `blocks/dco/params.yaml` (the converged result of `make sizing BLOCK=dco`; CI's sizing-check
@@ -13,10 +17,10 @@ changed since, the text gives both. The sizes now:
 | device | milestone 1 | now (`blocks/dco/params.yaml`) | why it changed |
 |---|---|---|---|
 | pair, per side | 8 fingers x 5 um / 0.15 um (40 um) | 22 fingers x 2.5 um / 0.15 um (55 um) | gate resistance in the R + C extraction (`docs/dco/rc-extraction.md`) |
-| fixed MiM per side | 12 x 12 um | 7.42 x 7.42 um | the sizing loop with the extracted tile in it (more routing C) |
-| coarse MiM unit | 3.66 x 3.66 um | 3.73 x 3.73 um | the sizing loop |
+| fixed MiM per side | 12 x 12 um | 7.86 x 7.86 um | the sizing loop with the extracted tile in it (more routing C); section 13 |
+| coarse MiM unit | 3.66 x 3.66 um | 3.76 x 3.76 um | the sizing loop; section 13 |
 | coarse switch unit | 7 um / 0.15 um | 7.4 um / 0.15 um | scaled with the unit |
-| fine MOS cap | 0.68 um / 0.5 um | 0.71 um / 0.5 um | the fine-bank rule held in both views |
+| fine MOS cap | 0.68 um / 0.5 um | 0.73 um / 0.5 um | the fine-bank rule held in both views; section 13 |
 | spiral | 5 turns, 8 um, 2 um spacing, 220 um | unchanged | |
 | bias | res_xhigh_po reference, 1:15 mirror | constant-gm cell, 1:30 mirror (tail 15 x 8/0.5 um) | current independent of VDD (section 13) |
 | switch-node bias | 150 kOhm to VSS | per-bit res_xhigh_po (4 um long) to the bit's complement | settles in ~1 ns, off junctions reverse-biased (section 13) |
@@ -39,8 +43,9 @@ Candidates (f0 = 2.4 GHz, model from the drawn geometry, `python -m finetank.dev
 | 5 | 200 | 8 | 5.98 | 5.1 | 523 |
 | **5** | **220** | **8** | **7.15** | **5.3** | **665** |
 
-The 5-turn, 200 um spiral was tried first: at ss, 125 C the all-on word reached only 0.29 V (bench;
-run not recorded, came in with commit 10922d1), so the outer size went to 220 um (+27 % R_p).
+The 5-turn, 200 um spiral was tried first: at ss, 125 C the all-on word's amplitude fell well short
+of 0.4 V (a bench of the milestone-1 circuit that no clean run repeated), so the outer size went to
+220 um (+27 % R_p by the table above).
 Chosen: 5 turns, 8 um wide, 2 um spacing, 220 um outer. L_diff = 7.15 nH (the modified Wheeler
 expression of "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of
 Solid-State Circuits, October 1999: a paper that is not among the project's references, so its
@@ -55,27 +60,30 @@ so the banks must switch 278 fF, a ratio C_bot/C_top = 1.64.
 ## 2. C_min from parasitics (measured)
 The drive bench (`blocks/dco/benches/drive.py`) drives the tank nodes with a sine and takes C from
 the fundamental of the current, with the kit's models: pair (2 x 8 x 5 um then; 2 x 22 x 2.5 um
-now), tail, switches off, fine bank, bias resistors (S/D areas as drawn). With every switch off the
-circuit without the fixed cap is ~80 fF differential at tt (run not recorded; came in with commit
-c6789c9); the spiral model adds its own C through L_eff. The first layout added ~100 fF differential
-of routing (tank buses over the coarse bank: outp/outn to VSS 109/106 fF, outp-outn 14.5 fF, ~65 fF
-to switch and bias nodes; extraction run not recorded, came in with commit 4bc8b12), so the loop's
-second pass measures the **extracted** tile (`make sizing` draws and extracts the tile in every
-pass). C_min stays far below C_top = 434 fF, so f_max is not parasitic-limited: a fixed MiM of 12 x
-12 um per side at milestone 1 (~150 fF differential; now 7.42 x 7.42 um, ~60 fF, since the 22-finger
+now), tail, switches off, fine bank, bias resistors (S/D areas as drawn); the spiral model adds its
+own C through L_eff. At milestone 1, with every switch off, the circuit without the fixed cap held
+well under C_top, and the first layout added routing C of the same order (the tank buses over the
+coarse bank to VSS, between outp and outn, and to the switch and bias nodes); both were measured on
+work trees that no clean run repeated, so the loop's second pass measures the **extracted** tile
+(`make sizing` draws and extracts the tile in every pass) rather than trusting either number.
+C_min stays below C_top = 434 fF, so f_max is not parasitic-limited: a fixed MiM of 12 x 12 um per
+side at milestone 1 (~150 fF differential by hand; now 7.86 x 7.86 um, ~65 fF, since the 22-finger
 pair and the wider buses add C) tops it up to C_top, sized from the slowest corner's measured
-all-off C.
+all-off C. With it, the all-off word (0,0) runs at 2.682-2.772 GHz over the check points in the
+schematic view (lowest at ss 125 C 1.62 V; run ba1e662), above f_hi = 2.652 GHz.
 
 ## 3. Unit capacitors from the required ratio
 Coarse: 31 units must give 278 fF at the corner with the smallest unit step: dC_c = 278/31 = 9.0 fF
-differential per unit; the extracted pass grows it to ~10 fF because the routing adds to the units'
-off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.73 um now) (C = 2 fF/um^2 *
+differential per unit; the extracted pass grows it because the routing adds to the units'
+off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.76 um now) (C = 2 fF/um^2 *
 (3.66+0.15)^2 = 29 fF each, 14.5 fF in series) minus the off-state residue (switch junction, bottom
-plate and routing in series) ~ 10 fF measured (run not recorded; came in with commit c6789c9).
+plate and routing in series). The drive bench now reads the LSB unit's step as 13.2 fF differential
+at tt 27 C 1.8 V (`cap_table` d_coarse bit 0 at 0.9 V drive; run ba1e662).
 Switch: 7 um/0.15 um per unit (7.4 um now), R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30 at 2.4 GHz.
 Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 1.0 fF differential per LSB (1.8 fF single-ended): an nfet MOS
-cap W = 0.68 um (0.71 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4
-fF/um^2 * 0.34 um^2 = 2.7 fF, of which ~65 % switches.
+cap W = 0.68 um (0.73 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4
+fF/um^2 * 0.34 um^2 = 2.7 fF, of which ~65 % switches. The drive bench now reads the fine LSB
+unit's step as 1.17 fF differential at tt 27 C 1.8 V (`cap_table` d_fine bit 0; run ba1e662).
 
 ## 4. Why one 5 + 4-bit binary DCO covering 2.1-2.6 GHz cannot meet the fine LSB (<= 1.5 MHz)
 The brief's table is the floor: the fine LSB is held at the brief's 1.5 MHz (issue 19; the
@@ -129,96 +137,100 @@ The fine range >= 1.3 coarse steps is kept (the brief, section Invariants). It i
 
 ## 5. Tank Q and R_p
 R_p = Q w L_eff of the spiral (665 ohm at 2.4 GHz, 27 C) in parallel with the banks' loss. The AC
-tank bench (pair removed) measures R_p = 891 / 617 / 488 ohm at the all-off / mid / all-on words at
-tt 27 C (Q = 7.0 / 5.7 / 5.1) and 667 / 466 / 370 ohm at ss 125 C (run not recorded; came in with
-commit 10922d1, as did the bench figures of section 6, the bench's Leeson figure of section 8 and
-the milestone-1 currents of section 9, 2.70 and 2.83 mA).
+tank bench (pair removed; CI's `ac` bench) measures R_p = 655 / 528 / 454 ohm at the all-off / mid /
+all-on words (0,0) / (16,8) / (31,15) at tt 27 C 1.8 V (Q = 4.97 / 4.95 / 4.88) and 535 / 410 / 343
+ohm at ss 125 C 1.62 V (Q = 4.06 / 3.79 / 3.61; run ba1e662). The all-off word lost the most since
+milestone 1: the switch-node bias resistors of section 13 load every off branch.
 
 ## 6. Amplitude (current- and voltage-limited)
-Current-limited: A = (2/pi) I_tail R_p. tt, all on: 0.637 * 2.5 mA * 488 ohm = 0.78 V (bench 0.73 V);
-ss 125 C, all on: 0.637 * 2.35 mA * 370 ohm = 0.55 V (bench 0.48 V). The difference is the pair's
-own output conductance and the tail capacitance at 2f.
+Current-limited: A = (2/pi) I_tail R_p, with I_tail at most the core current (which also feeds the
+bias cell). By hand with run ba1e662's core current and R_p: tt, all on: 0.637 * 2.058 mA * 454.5 ohm
+= 0.60 V (bench 0.504 V); ss 125 C 1.62 V, all on: 0.637 * 2.558 mA * 342.6 ohm = 0.56 V (bench 0.427
+V). The difference is the bias cell's share of the current, the pair's own output conductance and the
+tail capacitance at 2f.
 Voltage-limited: the drains (DC at VDD) swing to VDD - A/2; the pair leaves saturation when
 VDD - A/2 < VDD + A/2 - V_th, i.e. A > V_th ~ 0.7 V, and the tail enters triode when the common
-source node falls below V_dsat(tail) ~ 0.25 V; the swing saturates near A ~ 1.2-1.6 V (all-off words
-at tt and ff, bench 1.18 and 1.57 V), where the current-limited formula would give 1.4-1.9 V.
-**Confirmed: A >= 0.4 V at ss, 125 C** (0.55 V by hand, 0.48 V bench).
+source node falls below V_dsat(tail) ~ 0.25 V. At milestone 1's larger current the all-off words at
+tt and ff were held well below the current-limited formula by this. With ~2 mA now they stay near
+it: 0.770 V at tt and 0.801 V at ff -40 C 1.98 V (run ba1e662), against 0.637 * 2.068 mA * 655 ohm =
+0.86 V and 0.637 * 1.767 mA * 776 ohm = 0.87 V by hand, the pair's triode at the peaks just beginning.
+**Confirmed: A >= 0.4 V at ss, 125 C** (0.56 V by hand; bench 0.427 V at 1.62 V schematic and 0.435 V
+extracted, run ba1e662; 0.404 V the worst of the Monte Carlo's 30 runs, section 13).
 
 ## 7. Start-up
-Small-signal: the pair gives -gm/2 differentially. gm = 13.0 mS per device at I_D = 1.40 mA (gm/I_D
-= 9.3, W = 40 um, L = 0.15 um at milestone 1, 55 um now; the noise bench's .op at tt). Net G = gm/2
-- 1/R_p = 6.5 mS - 2.05 mS = 4.45 mS (all on, tt). The envelope grows as exp(t G/(2C)): tau = 2 *
-712 fF / 4.45 mS = 0.32 ns. From the thermal noise floor sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV
-to 90 % of 0.73 V is ln(12 200) = 9.4 tau = 3.0 ns, plus the 0.5 ns supply ramp and the time the
-tail needs to reach its current: ~4 ns (bench: 4.2-4.7 ns with the .noise-sized trnoise sources, i_n
-= 1.8e-11 A/rtHz per device, gamma = 1.5; gm, the start-up times and gamma: run not recorded, came
-in with commit c6789c9). At ss 125 C gm drops ~25 % and R_p to 370 ohm: G = 2.9 mS, tau = 0.49 ns,
-~5 ns. **Confirmed: <= 20 ns**, with 4x margin.
+Small-signal: the pair gives -gm/2 differentially. gm = 11.9 mS per device at I_D = 1.04 mA (gm/I_D
+= 11.5; W = 55 um, L = 0.15 um, 40 um at milestone 1; the noise bench's .op at tt 27 C 1.8 V, run
+ba1e662). By hand: net G = gm/2 - 1/R_p = 5.95 mS - 2.20 mS = 3.75 mS (all on, tt, R_p of section 5).
+The envelope grows as exp(t G/(2C)): tau = 2 * 712 fF / 3.75 mS = 0.38 ns. From the thermal noise
+floor sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV to 90 % of 0.504 V is ln(8400) = 9.0 tau = 3.4 ns,
+plus the 0.5 ns supply ramp: ~4 ns of growth. The bench (the .noise-sized fixed-seed sources, i_n =
+1.66e-11 A/rtHz per device, gamma = 1.39; run ba1e662) reads t90 = 4.63 ns at (0,0) and 7.28 ns at
+(31,15): the rest is the bias cell's own start-up and the tail's rise, t_0 of section 7a. At ss 125 C
+1.62 V: gm = 11.4 mS and R_p = 343 ohm, G = 5.69 - 2.92 = 2.77 mS, tau = 0.51 ns, ~5 ns of growth;
+the bench reads 11.63 ns at (31,15). **Confirmed: <= 20 ns**: the worst check point reads 11.96 ns
+(ss 125 C 1.62 V extracted), 8.0 ns (40 %) to spare (run ba1e662).
 
 ### 7a. How far the pair can be cut before start-up misses 20 ns (issue 20, planted fault)
 The binding point is ss 125 C 1.62 V, word (31,15) (largest C, lowest R_p). The start-up time splits
 into the bias's own start-up and the tail's rise, t_0, which the pair does not set, and the
 exponential growth from the noise floor: t90 = t_0 + N tau(W), tau = 2 C_d / G(W), G = gm(W)/2 - 1/R_p.
-- Bench figures of this section: run not recorded; R_p, Q, gm(W) and the first cell's t90 came in
-  with commit 4e25a89, the rest with commit e95c7f5, except where a run is named.
-- R_p = 345 ohm and Q = 3.62 at f0 = 2.055 GHz (the .ac bench, pair removed): C_d = Q/(w0 R_p) =
-  0.81 pF, 0.86 pF with the pair (the oscillator runs at 1.91-1.94 GHz). 1/R_p = 2.90 mS.
-- gm(W) of one side (22 fingers) at the oscillator's static bias point (.op of the whole DCO at
-  this point, the tail current held by the mirror): 11.58 / 10.17 / 9.51 / 8.80 / 8.42 / 8.02 /
-  7.16 / 5.38 mS at a finger of 2.5 / 2.0 / 1.8 / 1.6 / 1.5 / 1.4 / 1.2 / 0.83 um. I_D stays
-  1.24-1.36 mA; V_tail falls from 0.68 to 0.50 V. gm follows W^0.66 (moderate inversion, gm/I_D 8.5).
-- Committed pair (2.5 um): G = 5.79 - 2.90 = 2.89 mS, tau = 2 x 0.86 pF / 2.89 mS = 0.60 ns. The
-  floor sqrt(kT/C_d) = 80 uV and 90 % of the settled amplitude: N = ln(0.9 A / 80 uV) = 8.5, so the
-  growth is 5.1 ns. With the first constant-gm cell the bench gave t90 = 13.3 ns (A = 0.448 V): t_0
-  = 8.2 ns. With the faster reference and the issue-13 units (section 13) it gives 11.6 ns (A = 0.43
-  V; 11.63 ns in run abcd66e): t_0 = 6.5 ns.
-- 20 ns then needs N tau = 13.5 ns, tau = 1.59 ns, G = 1.08 mS, gm = 7.96 mS: **a finger of about
-  1.39 um** (the table above, between 1.2 and 1.4 um).
+- Bench figures of this section are run ba1e662's (schematic, ss 125 C 1.62 V), except where
+  another run is named; the rest is by hand.
+- R_p = 342.6 ohm and Q = 3.61 at f0 = 2.0475 GHz (the .ac bench, pair removed, on its 2.5 MHz
+  grid): C_d = Q/(w0 R_p) = 0.82 pF. The oscillator runs at 1.907 GHz, so with the pair the tank
+  holds C_d (f0 / f_osc)^2 = 0.94 pF (by hand, the same L). 1/R_p = 2.92 mS.
+- gm of one side (22 fingers of 2.5 um) at the oscillator's static bias point (the noise bench's
+  .op): 11.37 mS at I_D = 1.32 mA (gm/I_D 8.6, moderate inversion), V_tail 0.68 V. An .op sweep of
+  the finger width on a work tree (a one-off, its table in this file's git history) showed gm
+  falling a little faster than sqrt(W): as the pair narrows its V_GS rises, V_tail falls and I_D
+  drops slightly.
+- Committed pair (2.5 um): G = 5.69 - 2.92 = 2.77 mS, tau = 2 x 0.94 pF / 2.77 mS = 0.68 ns. The
+  floor sqrt(kT/C_d) = 76 uV at 125 C and 90 % of the settled amplitude (0.426 V): N = ln(0.9 A / 76
+  uV) = 8.5, so the growth is 5.8 ns. The bench gives t90 = 11.63 ns (as in run abcd66e): t_0 =
+  5.8 ns. (With the first constant-gm cell it read 13.2 ns, run 7d05005: with the growth unchanged,
+  the faster reference of section 13 took about 1.6 ns off t_0.)
+- 20 ns then needs N tau = 14.2 ns, tau = 1.66 ns, G = 1.14 mS, gm = 8.11 mS, 0.71 of today's: with
+  gm ~ sqrt(W) at a fixed current, **a finger of about 1.3 um** (2.5 um x 0.71^2); gm's faster fall
+  in the sweep above moves it wider.
 
-Simulated (start-up bench, schematic, the bench's own noise sources, seed 1), t90 of word (31,15),
-with the committed sizes:
-
-| finger (um) | 2.5 | 1.66 | 1.65 | 1.64 | 1.63 | 1.62 | 1.61 | 1.60 |
-|---|---|---|---|---|---|---|---|---|
-| t90 (ns) | 11.64 | 18.83 | 19.34 | 19.34 | 19.86 | 20.38 | 20.38 | 20.89 |
-| settled amplitude (V) | 0.43 | 0.380 | 0.379 | 0.378 | 0.376 | 0.374 | 0.373 | 0.372 |
-
-(With the reference of section 13 and the fine unit still at 0.71 um: 2.5 / 1.5 / 1.4 / 1.35 / 1.2 um
-gave 11.08 / 23.91 / 31.11 ns / not settled at 60 ns / no start-up.)
-
-The limit is crossed between 1.63 um (19.86 ns, passes) and 1.62 um (20.38 ns, fails), 17 % wider
-than the hand estimate: the hand model holds t_0 and N fixed, but with the smaller pair the settled
-amplitude falls (0.43 -> 0.374 V) and the final approach to it, where the pair's gm compresses, is
-slower, which the linear growth rate does not see. t90 is read once per cycle (0.52 ns at 1.91 GHz),
-hence its steps. The planted fault `pair_startup_edge` draws the pair at **1.62 um** (a cut of 35
-%): t90 20.38 ns, one cycle past the limit (20.38 ns again in run a8f06b5, the planted fault against
-the CI's own 11.63 ns); 1.63 um passes. (With the first constant-gm cell the edge was 1.59 / 1.60
-um: 20.44 / 19.92 ns.) Over noise seeds t90 spreads by about +-0.3 ns (docs/dco/settle.md, "Noise
-sources"), so the fault is past the limit for the bench's seed, not for every realization of the
-noise.
+The planted fault `pair_startup_edge` draws the pair at **1.62 um** (a cut of 35 %) and is past the
+limit: t90 20.38 ns at word (31,15) against the CI's own 11.63 ns at 2.5 um (schematic, the bench's
+own noise sources, seed 1; the faults stage of run ba1e662, and 20.38 ns in run a8f06b5 too). The
+edge lies at a wider finger than the hand estimate: the hand model holds t_0 and N fixed, but with
+the smaller pair the settled amplitude falls and the final approach to it, where the pair's gm
+compresses, is slower, which the linear growth rate does not see. t90 is read once per cycle (0.52
+ns at 1.907 GHz), hence its steps: 20.38 ns is less than one cycle past the limit. A sweep of the
+finger from 1.60 to 1.66 um (schematic, seed 1) placed the edge between 1.62 and 1.63 um, and earlier
+sweeps placed it with the reference of section 13 at the 0.71 um fine unit and with the first
+constant-gm cell; all ran on work trees that no clean run repeated (their tables are in this file's
+git history), and no planted case holds the passing side just inside the edge yet. Over noise seeds
+t90 moves (docs/dco/settle.md, "Noise sources"), so the fault is past the limit for the bench's
+seed, not for every realization of the noise.
 
 ## 8. Phase noise (Leeson), noise factor
 L(df) = 10 log10(2 F k T / P_sig * (1 + (f0/(2 Q df))^2)), P_sig = A^2/(2 R_p). F = 3 (stated in
-`blocks/dco/spec.yaml`): 1 + gamma for the pair (gamma = 1.5 measured by the noise bench for L =
-0.15 um, section 7) plus ~0.5 for the tail's noise folded around f0; F = 3 is a round, slightly
-pessimistic figure for this topology (a hand estimate: the 2-4 range for an NMOS-only pair with a
-tail source was taken from Hajimiri and Lee's analysis of oscillator phase noise, whose title and
-section were not recorded, so that range is not a checked citation). tt, mid word: A = 0.94 V, R_p =
-617 ohm, Q = 5.7, f0 = 2.28 GHz: P_sig = 0.71 mW, 2FkT/P_sig = 3.5e-17 (-164.5 dB), (f0/(2 Q df))^2
-= 200^2 (+46 dB): **-118.5 dBc/Hz** (bench Leeson -118.5). Worst (ss 125 C all on): A = 0.48 V, R_p
-= 370 ohm, Q = 3.8: -111 dBc/Hz. **Confirmed: <= -100 dBc/Hz** (11 dB margin). Across codes L ~
-w^4/R_p^3 ("CMOS Digital Controlled Oscillator with Embedded DiCAD Resonator for 58-64GHz Linear
-Frequency Tuning and Low Phase Noise", section IV (Measured DCO Performance), eq. 5) is only
+`blocks/dco/spec.yaml`): 1 + gamma for the pair plus ~0.5 for the tail's noise folded around f0, a
+hand estimate; the noise bench reads gamma = 1.27-1.56 for L = 0.15 um over the check points (run
+ba1e662, section 7), so 1 + gamma + 0.5 = 2.8-3.1 and F = 3 is a round figure for it. tt 27 C 1.8 V,
+mid word (16,8), by hand with run ba1e662's bench figures: A = 0.601 V, R_p = 528 ohm, Q = 4.95, f0 =
+2.235 GHz: P_sig = 0.342 mW, 2FkT/P_sig = 7.3e-17 (-161.4 dB), (f0/(2 Q df))^2 = 226^2 (+47.1 dB):
+**-114.3 dBc/Hz** (the bench's Leeson figure -114.3, run ba1e662). Worst of the schematic check
+points (ss 125 C 1.62 V, all on): A = 0.427 V, R_p = 343 ohm, Q = 3.61, f0 = 1.907 GHz: -110.6 dBc/Hz
+(bench -110.6). **Confirmed: <= -100 dBc/Hz**, 10.2 dB to spare at the worst check point (ss 125
+C 1.62 V extracted: -110.2 dBc/Hz, run ba1e662). Across codes L ~ w^4/R_p^3 ("CMOS Digital
+Controlled Oscillator with Embedded DiCAD Resonator for 58-64GHz Linear Frequency Tuning and Low
+Phase Noise", section IV (Measured DCO Performance), eq. 5) is only
 compared in the datasheet (the brief, section Invariants).
 
 ## 9. Core current, supply
-Milestone 1 used a resistor reference, I_ref = (VDD - V_GS)/R_ref with a 1:15 mirror: 2.70 mA at tt,
-2.83 mA at ff -40 C, **confirmed <= 3 mA** at 1.8 V. Held at 1.62 and 1.98 V (issue 12) it followed
-the supply, x 1.26 at 1.98 V (3.39 mA at ff -40 C) and x 0.74 at 1.62 V (amplitude 0.34 V at ss 125
-C; run not recorded, came in with commit 0f0a460): both rows went on the not-yet-met list, and issue
-13 replaced the reference with a constant-gm cell (section 13): 1.79-2.59 mA over the check points
-(run 7d05005), +6.5 % from 1.62 to 1.98 V (bias-only .op; run not recorded, came in with commit
-78617a1). **Supply 1.8 V confirmed**; pushing is measured at 1.62/1.8/1.98 V; the limit stays.
+Milestone 1 used a resistor reference, I_ref = (VDD - V_GS)/R_ref with a 1:15 mirror, under 3 mA at
+1.8 V. Held at 1.62 and 1.98 V (issue 12) its current followed the supply as VDD - V_GS does: past 3
+mA at ff -40 C 1.98 V, and too little amplitude at ss 125 C 1.62 V (benches of that circuit that no
+clean run repeated). Both rows went on the not-yet-met list, and issue 13 replaced the reference with
+a constant-gm cell (section 13): 1.79-2.59 mA over the check points with the first cell (run
+7d05005), and 1.77-2.57 mA with the cell now (schematic; 1.79-2.60 mA extracted; run ba1e662).
+**Confirmed <= 3 mA** at the check points; **supply 1.8 V confirmed**; pushing is measured at
+1.62/1.8/1.98 V; the limit stays.
 
 ## 10. Monotonic coarse codes
 The binary bank is monotonic when the MSB step error is below one unit: 16 dC_u - 15 dC_u >= 0 ->
@@ -248,15 +260,16 @@ VDD (junctions reverse-biased by 1.8 V, V_GS = -1.8 V, no rectification of the t
 VSS. One time constant for every bit from the kit's fixed widths, which double from bit to bit
 (0.35, 0.69, 1.41, 2.85, 5.73 um) at one length, L = 4 um: R_MSB = 2000 ohm/sq x 3.94/5.67 + 2 x 27
 = 1.44 kOhm, plus the inverter's ~0.35 kOhm, into C = 16 x (30 + 6) fF: tau = 1.0 ns; R_LSB = 27
-kOhm into 36 fF: tau = 1.0 ns. A code step therefore settles in ~3-4.5 ns to +-1 fine LSB (simulated
-at every check point, schematic; run not recorded, came in with commit 78617a1, as did the figures
-of this section's first pass below) and its switch nodes to 2 mV in ~7 tau. The price is loss in the
-off state: the off branch is C_mim in series with (R_b || C_x), whose series loss X_x^2/R_b ~
-0.9^2/1.44 kOhm ~ 0.5 kOhm on the MSB gives Q_off ~ 2 and lowers R_p at low codes (amplitude at code
-0 about -20 %); at code 31, where the amplitude row binds, every branch is on and the bias resistors
-load only the common mode. The off junctions at VDD also have less C than at VSS: f at (0, 8) rose
-from 2.667 to 2.765 GHz (tt, schematic), the range the inductor corner (L +- 2.88 %,
-`band_*_lcorner`) needs.
+kOhm into 36 fF: tau = 1.0 ns. A code step therefore settles to +-1 fine LSB within a few ns: at most
+3.3-4.1 ns over the check points (the worst code step of the code-stepped deck, schematic; run
+ba1e662, docs/dco/settle.md for both views), and its switch nodes to 2 mV in ln(900) ~ 7 tau. The
+price is loss in the off state: the off branch is C_mim in series with (R_b || C_x), whose series
+loss X_x^2/R_b ~ 0.9^2/1.44 kOhm ~ 0.5 kOhm on the MSB gives Q_off ~ 2 and lowers R_p and the
+amplitude at low codes (section 5); at code 31, where the amplitude row binds, every branch is on and
+the bias resistors load only the common mode. The off junctions at VDD also have less C than at VSS,
+which raised f at the all-off end by the range the inductor corner (L +- 2.88 %, `band_*_lcorner`)
+needs (the before-and-after comparison ran on a work tree that no clean run repeated; its numbers
+are in this file's git history).
 
 **Constant-gm (beta-multiplier) reference (first pass).** MREF (diode, 4/0.5, the tail mirror's reference) and
 MBN2 (8 x 8/1, K = (W/L)_N2/(W/L)_REF = 8) on res_xhigh_po RS (2.85 x 4.0 um), pfet mirror MBP1/MBP2
@@ -264,26 +277,30 @@ MBN2 (8 x 8/1, K = (W/L)_N2/(W/L)_REF = 8) on res_xhigh_po RS (2.85 x 4.0 um), p
 sense node, an nfet that pulls it down once the tail gate is up, a kick nfet on the pfet gate).
 I = 2 (1 - 1/sqrt(K))^2 / (mu C_ox (W/L)_REF RS^2): set by RS and mu, so it rises with temperature as
 ~T^1.5, which is what the tank needs (R_p falls with temperature: met5 TCR, switch R_on): simulated
-current 1.79 mA (ff -40 C 1.98 V) to 2.59 mA (ss 125 C 1.62 V, sf 125 C 1.98 V), amplitude of
-(31, 15) 0.46 V at ss 125 C 1.62 V. Supply: the loop amplifies a mirror error by
-1 + 1/(1 - 1/sqrt(K)) = 2.55 at K = 8; with L = 1 um pfets and MBN2 the current moves +6.5 % from
-1.62 to 1.98 V at ss 125 C (bias-only .op; it was +17 % with 0.5 um devices, and (VDD - V_GS)/R
-moved x 1.7). The tail mirror ratio is 30 (15 x 8/0.5 against 4/0.5).
+current 1.79 mA (ff -40 C 1.98 V) to 2.59 mA (sf 125 C 1.98 V; 2.58 mA at ss 125 C 1.62 V),
+amplitude of (31, 15) 0.448 V at ss 125 C 1.62 V (run 7d05005, schematic; below). Supply: the loop
+amplifies a mirror error by 1 + 1/(1 - 1/sqrt(K)) = 2.55 at K = 8 (by hand); with L = 1 um pfets and
+MBN2 the current moved far less from 1.62 to 1.98 V at ss 125 C than with 0.5 um devices, or than
+(VDD - V_GS)/R did (a bias-only .op on a work tree that no clean run repeated; its numbers are in
+this file's git history). The tail mirror ratio is 30 (15 x 8/0.5 against 4/0.5).
 
 **Constant-gm (beta-multiplier) reference, fast enough to settle (second pass of issue 13).** The
 first constant-gm cell (MREF 4/0.5 as the core's diode and the tail's reference, MBN2 8 x 8/1, pfet
 mirror 16 x 4/1) left the frequency's power-up settling at 20.1-21.9 ns in the extracted view (14
 sign-off points over 20 ns, three not settled; run a5ae3f7). A bias-only bench (the cell, the tail
-at a fixed 0.85 V, the supply ramp) showed why: the tail current came within 1 % of its final value
-only after 24-29 ns and overshot 1.5-5x on the way. Two causes, one per node:
+at a fixed 0.85 V, the supply ramp; not in the repository, and its runs were on work trees that no
+clean run repeated, so its numbers are in this file's git history only) showed why: the tail current
+came within 1 % of its final value only well after 20 ns and overshot its final value several times
+over on the way. Two causes, one per node:
 - The core's loop is positive feedback with a loop gain LG ~ gm_N2,eff / gm_N1 ~ 0.6 at K = 8
   (gm_N2,eff = gm_N2 / (1 + gm_N2 RS)), so each of its poles is slowed by 1/(1 - LG) ~ 2.5. With
   L = 1 um pfets (pg: 2 x 64 um^2 of gate, ~1.1 pF, against gm_P1 ~ 0.6 mS) and the tail's own
   0.5 pF gate hanging on the core's diode node through RF, the closed-loop time constant was
-  ~5-7 ns, and the start-up kick, released only once the filtered tail gate rose, drove pg far below
+  several ns by hand (C_pg / gm_P1 ~ 1.8 ns, times 2.5), and the start-up kick, released only once
+  the filtered tail gate rose, drove pg far below
   its final value, so the loop then relaxed over several of those time constants.
-- The start-up's sense node su rose through a 0.42/4 um pfet (a few uA) and took 3-4 ns (7-8 ns in
-  the extracted view) before the kick began.
+- The start-up's sense node su rose through a 0.42/4 um pfet (a few uA) and took several ns (longer
+  in the extracted view) before the kick began.
 
 The cell now (`blocks/dco/params.yaml` bias, netlist `templates/dco.spice.j2`, layout
 `layout_bias.py`):
@@ -295,30 +312,24 @@ The cell now (`blocks/dco/params.yaml` bias, netlist `templates/dco.spice.j2`, l
   once while ncore is low and nearly turns off after, MSU2 (2/0.5, gate on ncore) pulls su down as soon
   as the core conducts, MSU3 (2/0.15) kicks pg.
 
-The bias-only bench's figures and the DCO's below (to the Monte Carlo's sigma): run not recorded;
-they came in with commit e95c7f5, the chosen row's with commit 64b5593.
-
-Bias-only bench, worst over tt 27 C 1.8 V, sf 27 C 1.62 V, ss 125 C 1.62/1.98 V, ff -40 C 1.98 V,
-fs -40 C 1.62 V, tt 27 C 1.62/1.98 V (tail current within 1 % / 5 % of its final value, peak over
-final, current change from 1.62 to 1.98 V at ss 125 C; the bench's MBN1 was one 4/0.5 finger and
-MSU2 4/0.5, the DCO's are 2 x 2/0.5 and 2/0.5, which fit the n band's height):
-
-| cell | 1 % | 5 % | peak | 1.62 -> 1.98 V |
-|---|---|---|---|---|
-| first constant-gm cell | 28.7 ns | 21.8 ns | 5.2x | +3.8 % |
-| + start-up sensing the core's diode | 22.3 ns | 15.0 ns | 2.0x | +3.9 % |
-| + own branch for the tail's reference (pfets 4 x 4/1, MBN2 L 0.5) | 17.6 ns | 13.3 ns | 1.6x | +6.6 % |
-| pfets 8 x 2/0.5 | 9.7 ns | 6.3 ns | 1.1x | +7.6 % |
-| **pfets 8 x 3/0.75 (chosen)** | 14.7 ns | 10.9 ns | 1.7x | +5.6 % |
-| pfets 8 x 4/1 | 19.2 ns | 14.3 ns | 2.4x | +4.6 % |
-| tail and MREF at L = 1 um (15 x 16/1, 8/1) | (DCO power-up 20-29 ns) | | | |
+The bias-only bench compared, at eight points (tt 27 C 1.8 V, sf 27 C 1.62 V, ss 125 C 1.62/1.98 V,
+ff -40 C 1.98 V, fs -40 C 1.62 V, tt 27 C 1.62/1.98 V), the tail current's settling to within 1 % and
+5 % of its final value, its peak over its final value, and its change from 1.62 to 1.98 V at ss 125
+C (the bench's MBN1 was one 4/0.5 finger and MSU2 4/0.5; the DCO's are 2 x 2/0.5 and 2/0.5, which fit
+the n band's height). Each step of the list settled faster than the one before: the first constant-gm
+cell; the start-up sensing the core's diode (the overshoot fell most); the tail's reference on its
+own branch. Then the pfets' length traded settling against supply sensitivity: 8 x 2/0.5 settled
+fastest but let the current follow the supply most, 8 x 4/1 the reverse, and **8 x 3/0.75 was
+chosen** between them; a tail and MREF at L = 1 um made the DCO's power-up far slower. The DCO's
+power-up settling (schematic, code-stepped deck at ss 125 C 1.62/1.98 V, sf 27 C 1.62 V, sf 125 C
+1.98 V) ranked the same way, and the start-up sensing ncore beat sensing the filtered tail gate and
+the old start-up. These were one-offs on work trees that no clean run repeated (the bias-only bench
+is not in the repository); their tables are in this file's git history, and the chosen cell's
+figures in the DCO are run ba1e662's, below.
 
 Shorter pfets settle faster but let the current follow the supply more (their channel-length
 modulation: MBP2's V_SD moves with VDD, MBP1's is its V_SG); L = 0.75 um is the compromise, since
-the current row binds at 1.98 V and the amplitude row at 1.62 V. In the DCO (schematic, power-up
-settling of the code-stepped deck at ss 125 C 1.62/1.98 V, sf 27 C 1.62 V, sf 125 C 1.98 V):
-8.7-11.2 ns with these pfets (4.4-9.2 ns at L = 0.5 um, 12.7-13.9 ns at L = 1 um), and with the
-start-up on the filtered tail gate instead of ncore 11.8-13.2 ns, with the old start-up 13.2-16.6 ns.
+the current row binds at 1.98 V and the amplitude row at 1.62 V.
 
 **Tail-gate filter.** RF (res_xhigh_po 1.41 x 0.8 um, ~1.3 kOhm) from nbias into the tail's own gate
 capacitance (~0.5 pF) plus a 2 x 2 um MOS capacitor: a corner of ~50 MHz with MREF's 1/gm, which keeps
@@ -329,7 +340,8 @@ ngspice's instance multiplier m does not set mult: a device of m fingers drew th
 finger. The kit's own xschem symbols write `mult=@mult m=@mult`; the schematic view now writes
 mult = m beside m on every fet and MiM (`tests/test_netlist.py`), so m parallel fingers average their
 draws as they do on silicon. On the first constant-gm cell this alone took the bias-only tail current's
-sigma at ss_mm 125 C 1.62 V from 8.75 % to 4.63 % (60 runs); the 30-run DCO Monte Carlo numbers below
+sigma at ss_mm 125 C 1.62 V by about half (a 60-run Monte Carlo of the bias-only bench, a one-off
+on a work tree; its numbers are in this file's git history); the 30-run DCO Monte Carlo numbers below
 are with it.
 
 Measured with the first constant-gm cell (run 7d05005, 2-CPU CI rehearsal, check points, schematic /
@@ -338,34 +350,39 @@ extracted R + C): core current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) a
 ns; the 30-run Monte Carlo (run bf59944, 2-CPU CI rehearsal) gave a tail-current sigma of 7.5 % (m
 fingers drawing one finger's mismatch, see above) and a worst amplitude of 0.356 V.
 
-Measured now (first by `make dco` on the work tree of commit e95c7f5, check points, schematic /
-extracted R + C; `docs/dco/settle.md`). Run abcd66e (2-CPU CI rehearsal, extracted view the reduced
-R + C set) reads the same to the digits shown for the current, the amplitude, the start-up and the
-settling: core current 1.77-2.57 / 1.79-2.60 mA (the extracted view is now within 1.3 % of the
-schematic: the tail's reference no longer shares the core's diode, whose source sat on the tail's
-VSS drop), amplitude of (31, 15) at ss 125 C 1.62 V 0.426 / 0.435 V, start-up 11.6 / 12.0 ns at ss
-125 C, frequency settling after power-up 8.2-10.4 / 9.5-11.6 ns and after a code step <= 4.1 / 9.6
-ns. Band at fine 8 with the spiral at L -+ 2.88 %: bottom <= 2.0930 GHz (ss -40 C 1.98 V extracted,
-+0.33 %), top >= 2.6099 GHz (ss 125 C 1.62 V extracted, +0.38 %; run not recorded for both, came in
-with commit e95c7f5); the coarse unit grew 1.5 % (3.73 -> 3.76 um) and the fixed MiM shrank (7.95 ->
-7.86 um) for that: with the old units the bottom was 2.1007-2.1019 GHz at tt / ss -40 C 1.8-1.98 V
-(run a5ae3f7). Fine range >= 1.34 coarse steps at the check points (run abcd66e; the sign-off's
-worst, sf 125 C 1.62 V schematic, was 1.2986 with a 0.71 um fine unit in run a5ae3f7, then 1.3000
-with the new reference and 1.3173 at 0.72 um, run not recorded, came in with commit e95c7f5; 0.73 um
-now). The supply moves the current by +8.8 % from 1.62 to 1.98 V at ss 125 C (extracted, 2.60 ->
-2.83 mA), which is what the shorter pfets cost; the highest current seen is 2.83 mA (ss 125 C 1.98 V
-extracted, +5.7 % margin; run not recorded, came in with commit e95c7f5).
+Measured now (run ba1e662, 2-CPU CI rehearsal of a clean clone, check points, schematic /
+extracted, the extracted view the reduced R + C set; `docs/dco/settle.md`; run abcd66e's datasheet
+reads the same wherever it prints the row): core current 1.77-2.57 / 1.79-2.60 mA (the extracted view
+is now within 1.3 % of the schematic: the tail's reference no longer shares the core's diode, whose
+source sat on the tail's VSS drop), amplitude of (31, 15) at ss 125 C 1.62 V 0.426 / 0.435 V,
+start-up 11.6 / 12.0 ns at ss 125 C, frequency settling after power-up 8.2-10.4 / 9.5-11.6 ns and
+after a code step <= 4.1 / 9.5 ns. Band at fine 8 with the spiral at L -+ 2.88 %, at the check
+points: bottom <= 2.0904 GHz (ff -40 C 1.98 V extracted, +0.45 %), top >= 2.6099 GHz (ss 125 C 1.62
+V extracted, +0.38 %; run ba1e662). The coarse unit grew 1.5 % (3.73 -> 3.76 um) and the fixed MiM
+shrank (7.95 -> 7.86 um) for that: with the old units the bottom was 2.1007-2.1019 GHz at tt / ss
+-40 C 1.8-1.98 V (run a5ae3f7). The bottom's sign-off points at -40 C 1.98 V in the other corners
+are not in CI's run, and no clean sign-off of this circuit is committed yet. Fine range >= 1.34
+coarse steps at the check points (run abcd66e, and run ba1e662; the sign-off's worst, sf 125 C 1.62
+V schematic, was 1.2986 with a 0.71 um fine unit in run a5ae3f7; the new reference and a 0.72 um
+unit were tried on work trees that no clean run repeated, which led to 0.73 um now). The supply
+raises the current from 1.62 to 1.98 V, which is what the shorter pfets cost; at the check points
+the highest current is 2.60 mA (ss 125 C 1.62 V and sf 125 C 1.98 V extracted, +13.3 %; run
+ba1e662). The sign-off points at 125 C and 1.98 V in the slower corners, which CI does not run, draw
+more (a work-tree figure, not restated).
 
 Mismatch (30-run Monte Carlo at ss_mm 125 C 1.62 V, settled, mult = m; run abcd66e, the datasheet,
 and the same in the commit message of e95c7f5): amplitude 0.430 +- 0.018 V (4.2 %), worst 0.404 V
 (+1.0 %); current 2.590 +- 0.085 mA, worst 2.785 mA; start-up <= 9.4 ns; MSB step >= 21.7 MHz. The
 margins the issue asks for as goals (>= 10 % on current, amplitude and start-up) are met for
-start-up only: the amplitude (+6.5 % nominal, +1.0 % worst of 30) and the current (+5.7 %) share one
+start-up only: the amplitude (+6.5 % nominal, +1.0 % worst of 30) and the current (+7.2 % for the
+worst of 30, 2.785 mA; less at the sign-off points above, which CI does not run) share one
 budget, set by the tank's R_p at (31, 15) (Q ~ 3.6 at ss 125 C) and by the supply sensitivity above.
+Run ba1e662's Monte Carlo reads the same to the digits shown.
 
-What it costs and what is left: the bias cell is 43.0 x 19.6 um (was 59.5 x 19.8: the shorter pfets
-more than pay for MBP3 and MBN1; drawn sizes, came in with commit e95c7f5); the tile is 296.8 x
-274.8 um (run abcd66e; the larger coarse units widened it by 0.9 um). Caveat for silicon: ngspice
+What it costs and what is left: the bias cell is 43.0 x 19.6 um (its drawn box in run ba1e662's
+`build/dco/layout/notes.json`; the first cell's was wider: the shorter pfets more than pay for MBP3
+and MBN1); the tile is 296.8 x 274.8 um (run abcd66e, and run ba1e662; the larger coarse units
+widened it slightly). Caveat for silicon: ngspice
 applies no TC to xhigh_po (its body resistor is a behavioural expression; the model card's tc1 =
 -2.47e-3/K is not used): with it, RS would fall 22 % at 125 C and the current would rise a further x
 1.6 there, past 3 mA: a resistor with the opposite TC in series with RS (or a PTAT/CTAT blend) is
