@@ -5,6 +5,9 @@
   of this repository (`git rev-list --all`; CI runs from a clean clone, which has the history).
 - The datasheet's header names one clean run ("run <commit>", finetank.datasheet.run_text).
 - The README's latest timed CI run is ci-budget.yaml's `measured` entry (finetank.budget).
+- No figure of the README or of a hand-written document under docs/ is left without its run: no
+  "run not recorded", "came in with commit" or the like (a generated datasheet or sign-off report,
+  headed "(generated)", names its runs by its generator).
 - README, docs and the datasheet generators cite a paper by its title and a section it has
   ("<title>", section <n> (<heading>), and an eq. or table that section holds), the brief as "the
   brief, section <heading>" (a paragraph of the brief opens with it); no "et al.", no author-only
@@ -35,6 +38,11 @@ RUN = re.compile(rf"\brun ({SHA})\b")
 # a word that looks like a commit (hex, a digit and a letter); the kit's commits are not ours
 LOOKS = re.compile(r"(?<![\w.-])(?<!open_pdks )(?<!sky130_fd_pr )([0-9a-f]{7,40})(?![\w-])")
 DIRTY = "uncommitted changes"
+# the forms a figure without its run took ("run not recorded; came in with commit X", "whose run was not
+# recorded", "the rows ... record no run"), also across a line break and at a sentence's start
+UNRECORDED = re.compile(r"not\s+recorded|unrecorded|came\s+in\s+with|records?\s+no\s+run"
+                        r"|no\s+(?:clean\s+)?run\s+(?:was\s+|is\s+)?recorded", re.I)
+GENERATED = re.compile(r"docs/[^/]+/(?:datasheet|signoff)\.md")
 AUTHOR = re.compile(r"\bet al\b|\bLaRocca\b|\bJurgo\b|\bNavickas\b|\bMohan\b")
 REF_FILE = re.compile(r"\.\./shared/README\.md|shared/references|[\w-]+-(?:60|5)ghz\.txt")
 BRIEF_CITE = re.compile(r"[Tt]he brief, section ([A-Z][\w' -]*?)(?=[),;:.\"]|$)", re.M)
@@ -56,6 +64,11 @@ def docs() -> list[str]:
     return out
 
 
+def hand_written() -> list[str]:
+    """README and every document under docs/ that is not a generated datasheet or sign-off report."""
+    return [p for p in docs() if (p == "README.md" or p.startswith("docs/")) and not GENERATED.fullmatch(p)]
+
+
 def cited_files() -> list[str]:
     """The files that cite: README, docs and the datasheet generators."""
     return [p for p in docs() if p == "README.md" or p.startswith("docs/")] + GENERATORS
@@ -73,6 +86,11 @@ def norm(s: str) -> str:
 # ---------------------------------------------------------------- the checks, as functions of text
 def dirty_lines(t: str) -> list[int]:
     return [n for n, ln in enumerate(t.splitlines(), 1) if DIRTY in ln]
+
+
+def unrecorded_lines(t: str) -> list[int]:
+    """The lines where a text says a figure has no recorded run (the line a phrase split over two starts on)."""
+    return [t.count("\n", 0, m.start()) + 1 for m in UNRECORDED.finditer(t)]
 
 
 def named_commits(t: str) -> set[str]:
@@ -157,6 +175,16 @@ def test_no_tracked_doc_says_uncommitted_changes():
     assert not {p: n for p, n in bad.items() if n}, bad
 
 
+def test_no_figure_is_left_without_its_run():
+    """Fails when README.md says, as before issue 32's second round, '(run not recorded; came in with
+    commit 243af58)' (the line put back in a scratch clone), or when a hand-written document is taken
+    for a generated one (GENERATED matching docs/dco/settle.md)."""
+    bad = {p: unrecorded_lines(text(p)) for p in hand_written()}
+    assert not {p: n for p, n in bad.items() if n}, bad
+    skipped = [p for p in docs() if GENERATED.fullmatch(p)]
+    assert skipped and all("(generated)" in text(p).splitlines()[0] for p in skipped), skipped
+
+
 def test_every_commit_a_doc_names_exists():
     """Fails when a document names 'run 1234abc' (no such commit) or any commit git does not have."""
     known = git("rev-list", "--all").split()
@@ -199,6 +227,23 @@ def test_a_dirty_header_is_found():
     miss the phrase a dirty tree's header carries)."""
     t = "# x\n\nfrom build/dco/ of run abcd66e (...; generated at abcd66e" + datasheet.DIRTY + ")\n"
     assert dirty_lines(t) == [3] and dirty_lines("clean\n") == []
+
+
+@pytest.mark.parametrize("planted,lines", [
+    ("a\n3878 s (run not recorded) against 6404 s (run 64b5593)\n", [2]),
+    ("a\nx 3022 s (run not\nrecorded).\n", [2]),                 # split over a line break
+    ("Not recorded by a clean run: the figures came in with commit f6c5a31.\n", [1, 1]),
+    ("about 4 s (came in with commit 31802a6)\n", [1]),
+    ("779 s in a check whose run was not\nrecorded\n", [1]),
+    ("the layout rows record no run; a run unrecorded\n", [1, 1]),
+    ("no clean run was recorded for it\n", [1]),
+    ("11.63 ns (run ba1e662); the run is recorded in faults.json\n", []),
+])
+def test_a_figure_without_its_run_is_found(planted, lines):
+    """Fails when UNRECORDED loses re.I ('Not recorded' at a sentence's start unseen), matches 'not
+    recorded' with one space instead of \\s+ (a phrase split over two lines unseen), or drops any one
+    of its alternatives ('came in with', 'record no run', 'no clean run was recorded', 'unrecorded')."""
+    assert unrecorded_lines(planted) == lines
 
 
 @pytest.mark.parametrize("planted,missing", [

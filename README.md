@@ -318,10 +318,10 @@ hand analysis, docs/ci-budget.md, an off bit's loss conductance on the tank grow
 faster bias costs Q). Each deck reads a library of its own corner (its section and the _mm variant,
 `sim.model_lib(corner)`): pointed at the whole library, ngspice reads every section's includes,
 2.4 s for a one-transistor deck; one corner's take 0.16 s, with the same drain current (timed on a
-clean checkout of commit ba1e662, docs/ci-budget.md). Earlier cuts (issue 12): the sizing loop (652 s in run e1f15e9) became a 52 s check of the
-committed sizes (run ddb071e); the noise bench runs once per P/T/V; the tool tests read the flow's
-outputs; LVS-judged faults skip DRC and the resistance view; each deck reads a model library cut to
-the transistors we use.
+clean checkout of commit ba1e662, docs/ci-budget.md). Earlier cuts (issue 12): the sizing loop
+(652 s in run e1f15e9) became a 52 s check of the committed sizes (run ddb071e); the noise bench
+runs once per P/T/V; the tool tests read the flow's outputs; LVS-judged faults skip DRC and the
+resistance view; each deck reads a model library cut to the transistors we use.
 
 ngspice runs one process per CPU, each with one thread: every run folder's `.spiceinit` is the kit's
 spinit plus `set num_threads=1` (`finetank/sim.py`; OMP_NUM_THREADS alone does not set ngspice's
