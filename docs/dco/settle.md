@@ -125,7 +125,7 @@ first constant-gm cell) every bench settled at every check point in both views; 
 | amplitude (31,15), V | 0.524 / 0.565 | 0.448 / 0.488 | 0.625 / 0.663 | 0.618 / 0.652 | 0.461 / 0.506 | >= 0.4 (ss 125 C) |
 
 Its power-up settling was the bias reference's relaxation after its start-up overshoot (tau ~ 5 ns):
-the frequency overshot by ~4.5 MHz when the bias came up and crept back into the +-1 LSB band; the
+the frequency overshot when the bias came up and crept back into the +-1 LSB band; the
 sign-off (run a5ae3f7) found 14 extracted points over 20 ns (20.1-21.9 ns), three of them not
 settled.
 
