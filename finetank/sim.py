@@ -51,8 +51,8 @@ def model_lib(corner: str | None = None) -> Path:
     (tests/test_sim_models.py).
 
     corner: a library holding only that corner's section and its mismatch variant (`<corner>_mm`):
-    ngspice reads every section's includes of a library it is pointed at, 3.2 s a deck, and 0.16 s
-    for one corner's (docs/ci-budget.md). A corner the library does not have is an error."""
+    ngspice reads every section's includes of a library it is pointed at, against one corner's
+    (docs/ci-budget.md gives both load times, with their run). A corner the library does not have is an error."""
     import hashlib
     kit = pdk_dir() / "libs.tech" / "combined"
     keep = used_fets()

@@ -36,9 +36,8 @@ LSB_PAIR = ((16, 7), (16, 8))
 STEPS_T = dict(power_up=40e-9, hold=25e-9, window=5e-9, kick_at=0.6e-9, cycles=2)
 # maximum time step of the start-up and code-stepped benches: they read only quantities relative to
 # the same run's settled frequency and amplitude (t90, settling to +-1 LSB, the settle proof); a 10 ps
-# step shifts the whole run's f by -0.16 % (tran.TSTEP's note), which cancels: on the R + C view the
-# settling times at 10 ps and 5 ps agree within 0.5 ns at the five check points (power-up 20.5 /
-# 19.3 / 13.6 / 20.9 / 18.9 ns against 20.5 / 19.3 / 13.6 / 20.9 / 18.4), for half the CPU
+# step lowers the whole run's f, which cancels (docs/dco/settle.md gives the shift, with its run),
+# for half the CPU
 RELATIVE_TSTEP = 10e-12
 
 

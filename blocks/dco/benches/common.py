@@ -26,7 +26,7 @@ def load_sizing(path: Path | None = None) -> dict:
 
 
 # extracted views -> simulation netlist stem (finetank.pex): the signed-off view is R + C (Magic
-# extresist on the resistance view, docs/rc-extraction.md); extracted_c is the C-only extraction
+# extresist on the resistance view, docs/dco/rc-extraction.md); extracted_c is the C-only extraction
 EXTRACTED = {"extracted": "dco_pexrc_sim", "extracted_c": "dco_pex_sim"}
 # the reduced R + C set (finetank.reduce): the `extracted` view of the short form (CI) while its
 # check against the full set holds (blocks/dco/reduced.py); sign-off simulates the full set

@@ -1,9 +1,9 @@
 {#- shared bench header: kit models at a corner, temperature, the DUT (schematic or extracted) and its sources;
     in a deck that ramps the supply from 0 V (pin_ramp, or a pwl that starts at 0) the code pins ramp with
     it: a logic input above a 0 V supply let ngspice's operating point settle on a spurious solution
-    (a switch node at 2.8 kV, docs/dco/settle.md) -#}
+    (a switch node kilovolts outside the supply, docs/dco/settle.md) -#}
 .lib {{ lib }} {{ corner }}
-* KLU sparse solver: the R + C extraction runs ~3x faster, same results (docs/rc-extraction.md)
+* KLU sparse solver: the R + C extraction runs several times faster, same results (docs/dco/rc-extraction.md)
 .options klu
 .include {{ dut }}
 .temp {{ temp }}

@@ -8,7 +8,7 @@ Vdd vdd 0 {{ vdd }}
 Vp outp 0 SIN({{ vdd }} {adrv/2} {{ freq }})
 Vn outn 0 SIN({{ vdd }} {-adrv/2} {{ freq }})
 .control
-* only the vectors written below are kept during the run (docs/ci-budget.md: same numbers, ~7 % less time)
+* only the vectors written below are kept during the run (docs/ci-budget.md: the same numbers in less time)
 set filetype=binary
 {%- for w, a in runs %}
 * word {{ w }} amplitude {{ a }}

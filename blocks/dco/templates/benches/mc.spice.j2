@@ -22,7 +22,7 @@ Ed vd 0 outp outn 1
 * trnoise is not used here because its draws did not repeat between two runs with the same seed
 Ikick outp outn PULSE(0 20u 0.1n 5p 5p 20p 1)
 .control
-* only the vectors written below are kept during the run (docs/ci-budget.md: same numbers, ~7 % less time)
+* only the vectors written below are kept during the run (docs/ci-budget.md: the same numbers in less time)
 set filetype=binary
 * ngspice reads '$&run.raw' as the vector 'run.raw': the suffix is a variable
 set rawsuffix = .raw

@@ -16,7 +16,7 @@ Vdd vdd 0 {{ vdd }}
 Ikick outp outn PULSE(0 {{ kick }} {{ kick_at }} 0.02n 0.02n 0.2n 1)
 {%- endif %}
 .control
-* only the vectors written below are kept during the run (docs/ci-budget.md: same numbers, ~7 % less time)
+* only the vectors written below are kept during the run (docs/ci-budget.md: the same numbers in less time)
 set filetype=binary
 {%- for w in words %}
 * word {{ w }}
