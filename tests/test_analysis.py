@@ -125,6 +125,77 @@ def test_captable_garbled_value_is_an_error_naming_where_and_key(key, garble):
         behav.CapTable.from_dict(d, "r.json: p")
 
 
+def _swap(a, b):
+    """A garble that exchanges columns a and b of a stored table."""
+    return lambda d: d.update({a: d[b], b: d[a]})
+
+
+@pytest.mark.parametrize("swap, key", [
+    (_swap("d_coarse", "dg_coarse"), "d_coarse"), (_swap("d_fine", "dg_fine"), "d_fine"),
+    (_swap("c_base_a", "g_base_a"), "c_base_a"),
+    (lambda d: d.update(d_fine=[5.5e-8, 1.1e-7, 2.2e-7, 4.4e-7]), "d_fine"),
+    (lambda d: d.update(c_base=d["g_base_a"][1]), "c_base"),
+])
+def test_captable_with_a_conductance_in_a_capacitance_column_is_an_error(swap, key):
+    """A conductance (S) where a capacitance (F) belongs: the coarse, fine or amplitude columns
+    swapped with their conductances, the smallest conductance a run's table holds (5.5e-8 S, a
+    fine bit's in the schematic view of run ba1e662) in the fine column, a G as c_base: CapTableError
+    naming where and the capacitance column. Fails when blocks/dco/behav.py:check_table no longer
+    calls _capacitances (each loads), or CAP_KEYS drops "c_base_a" (the amplitude swap loads), or
+    _capacitances drops its upper bound C_MAX (the fine swap and the 5.5e-8 S column load)."""
+    d = _table()
+    swap(d)
+    with pytest.raises(behav.CapTableError, match=f"^r.json: p: {key}: .* is no capacitance of a capacitor"):
+        behav.CapTable.from_dict(d, "r.json: p")
+
+
+CAP_ITEMS = [("c_base", None), ("d_coarse", 0), ("d_coarse", 4), ("d_fine", 0), ("d_fine", 3),
+             ("c_base_a", 0), ("c_base_a", 2)]
+
+
+def _put(d: dict, key: str, i, x: float) -> dict:
+    """d with d[key] (i None) or d[key][i] set to x, the rest as written."""
+    if i is None:
+        d[key] = x
+    else:
+        d[key][i] = x
+    return d
+
+
+@pytest.mark.parametrize("key, i", CAP_ITEMS)
+@pytest.mark.parametrize("how", ["negative", "zero"])
+def test_captable_negative_or_zero_capacitance_is_an_error(key, i, how):
+    """One capacitance of a table (the base, the first or last coarse and fine bit, the first or last
+    amplitude's base) negated or zero while the rest are as written: CapTableError naming where and
+    the key. Fails when _capacitances in blocks/dco/behav.py drops its lower bound (a negative
+    c_base or bit loads) or reads only the first value of each column (d[k][:1]: the last bit's
+    sign flip loads)."""
+    d = _table()
+    x = -(d[key] if i is None else d[key][i]) if how == "negative" else 0.0
+    with pytest.raises(behav.CapTableError, match=f"^r.json: p: {key}: {x!r} F"):
+        behav.CapTable.from_dict(_put(d, key, i, x), "r.json: p")
+
+
+@pytest.mark.parametrize("key, i", CAP_ITEMS)
+@pytest.mark.parametrize("x, ok", [
+    (1e-9, True), (math.nextafter(1e-9, 0.0), True), (math.nextafter(1e-9, 1.0), False),
+    (1e-18, True), (math.nextafter(1e-18, 1.0), True), (math.nextafter(1e-18, 0.0), False),
+])
+def test_captable_capacitance_just_past_its_bounds_fails_just_inside_passes(key, i, x, ok):
+    """One capacitance at 1 nF or 1 aF (the bounds of a capacitor's size, C_MAX and C_MIN), one float
+    step inside or past, while the rest are as written: inside loads, past is a CapTableError naming
+    where and the key. Fails when _capacitances in blocks/dco/behav.py takes C_MIN <= x <= C_MAX
+    for C_MIN < x <= C_MAX (1 aF refused) or C_MIN <= x < C_MAX (1 nF refused), or when C_MAX is
+    made 1e-8 or C_MIN 1e-19 (the step past loads)."""
+    d = _put(_table(), key, i, x)
+    if ok:
+        t = behav.CapTable.from_dict(d, "r.json: p")
+        assert (getattr(t, key) if i is None else getattr(t, key)[i]) == x
+        return
+    with pytest.raises(behav.CapTableError, match=f"^r.json: p: {key}: {x!r} F"):
+        behav.CapTable.from_dict(d, "r.json: p")
+
+
 @pytest.mark.parametrize("bad", [None, [], "cap_table", 4.0e-13])
 def test_captable_that_is_no_mapping_is_an_error(bad):
     """A cap_table that is no mapping: CapTableError naming where. Fails when check_table's mapping

@@ -447,3 +447,19 @@ def test_cap_table_garbled_in_the_results_is_an_error_naming_file_and_point(tmp_
     garble(res["points"][TT]["model"]["cap_table"])
     with pytest.raises(va.ResultError, match=rf"schematic\.json: {TT} model cap_table: {msg}"):
         va.load_points(write(tmp_path, res), "schematic", POINTS)
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda t: t.update(d_coarse=t["dg_coarse"], dg_coarse=t["d_coarse"]), r"d_coarse: -1e-05 F \(value 0\)"),
+    (lambda t: t.update(c_base_a=t["g_base_a"], g_base_a=t["c_base_a"]), r"c_base_a: -0.003 F \(value 0\)"),
+    (lambda t: t.update(c_base=-t["c_base"]), r"c_base: -4e-13 F is no capacitance"),
+])
+def test_cap_table_with_swapped_columns_or_a_negative_capacitance_is_an_error(tmp_path, garble, msg):
+    """The tt point's cap table with its coarse or amplitude columns swapped with their
+    conductances, or a negative c_base: ResultError naming the file, the point and the column (the
+    Verilog-A view's parameters are never written from it). Fails when blocks/dco/behav.py:
+    check_table no longer calls _capacitances (each table loads)."""
+    res = good_file()
+    garble(res["points"][TT]["model"]["cap_table"])
+    with pytest.raises(va.ResultError, match=rf"schematic\.json: {TT} model cap_table: {msg}"):
+        va.load_points(write(tmp_path, res), "schematic", POINTS)

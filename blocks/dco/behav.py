@@ -89,6 +89,12 @@ class CapTableError(ValueError):
 
 TABLE_KEYS = ("c_base", "d_coarse", "d_fine", "corner", "temp", "view", "amp", "amps", "c_base_a",
               "g_base_a", "dg_coarse", "dg_fine")
+# the capacitance columns (F) and the size of a capacitor they must hold: a sanity bound of the kind,
+# no spec limit. Run ba1e662's tables (both views, five check points) hold 1.14 fF (a fine bit) to
+# 0.428 pF (the base word) there, and 5.5e-8 S to 3.6e-3 S in magnitude, most of them negative, in the
+# conductance columns: a conductance in a capacitance column, a sign flip or a zero falls outside.
+CAP_KEYS = ("c_base", "d_coarse", "d_fine", "c_base_a")
+C_MIN, C_MAX = 1e-18, 1e-9
 
 
 def bank_bits(sizing: dict | None = None) -> tuple[int, int]:
@@ -114,9 +120,20 @@ def _numbers(d: dict, where: str, key: str, n: int | None) -> list:
     return v
 
 
+def _capacitances(d: dict, where: str) -> None:
+    """Every value of CAP_KEYS a capacitance of a capacitor's size, C_MIN <= C <= C_MAX (a negative,
+    a zero or a conductance in a capacitance column is a CapTableError naming the key and value)."""
+    for k in CAP_KEYS:
+        for i, x in enumerate(d[k] if isinstance(d[k], list) else [d[k]]):
+            if not C_MIN <= x <= C_MAX:
+                at = f" (value {i})" if isinstance(d[k], list) else ""
+                raise CapTableError(f"{where}: {k}: {x!r} F{at} is no capacitance of a capacitor "
+                                    f"({C_MIN:g} to {C_MAX:g} F)")
+
+
 def check_table(d, where: str, bits: tuple, at: tuple | None = None) -> None:
-    """Every key of TABLE_KEYS in d and readable (from_dict's checks); CapTableError naming `where`
-    and the key otherwise."""
+    """Every key of TABLE_KEYS in d and readable (from_dict's checks), the capacitances of a
+    capacitor's size (_capacitances); CapTableError naming `where` and the key otherwise."""
     if not isinstance(d, dict):
         raise CapTableError(f"{where}: expected a mapping, got {type(d).__name__}")
     lack = [k for k in TABLE_KEYS if k not in d]
@@ -136,6 +153,7 @@ def check_table(d, where: str, bits: tuple, at: tuple | None = None) -> None:
         _numbers(d, where, k, len(amps))
     if any(b <= a for a, b in zip(amps, amps[1:])):
         raise CapTableError(f"{where}: amps: expected ascending, got {amps}")
+    _capacitances(d, where)
     if at is not None and (d["corner"], d["temp"], d["view"]) != tuple(at):
         raise CapTableError(f"{where}: a table of {d['corner']} {d['temp']:g} C {d['view']}, "
                             f"expected {at[0]} {at[1]:g} C {at[2]}")
