@@ -10,6 +10,7 @@ import numpy as np
 
 from finetank import settle
 from finetank.budget import NO_DUT, Deck
+from finetank.sim import json_default
 
 from . import behav, netlist
 from .benches import ac_tank, common as c, drive, noise, tran
@@ -156,14 +157,27 @@ def min_step(rows: list, key: str) -> float:
     return lowest(x for _, x in adjacent_steps(rows, key))
 
 
+def _placeable(code, freq) -> None:
+    """A coarse row's frequency top_code can place by: a number (TypeError naming the code) and not
+    NaN (ValueError naming the code)."""
+    if isinstance(freq, bool) or not isinstance(freq, (int, float)):
+        raise TypeError(f"coarse code {code}: frequency {freq!r:.40} is not a number: no top code placed")
+    if math.isnan(freq):
+        raise ValueError(f"coarse code {code}: frequency is NaN: no top code placed")
+
+
 def top_code(rows: list, f_top: float = 2.6e9) -> int:
     """The coarse code whose frequency is nearest f_top, at most the second-highest code (its next
     code sets the coarse step). A form that does not measure that code and its neighbours cannot
-    place it: an error naming the codes it has."""
+    place it: an error naming the codes it has. A frequency that is no number (TypeError) or NaN
+    (ValueError) is an error naming its code: the nearest code cannot be placed beside it (min()
+    over |f - f_top| chose by the NaN's place: a NaN at code 0 gave 0, at the true top the next)."""
     if not rows:
         raise ValueError("no rows: no coarse code to place the top code by")
     f = {r["coarse"]: r["freq"] for r in rows}
     codes = sorted(f)
+    for k in codes:
+        _placeable(k, f[k])
     best = min(codes, key=lambda k: abs(f[k] - f_top))
     best = min(best, 2 ** c.NC - 2)
     need = {k for k in (best - 1, best, best + 1) if 0 <= k < 2 ** c.NC}
@@ -249,7 +263,8 @@ _NOISE_LOCKS_LOCK = threading.Lock()
 def noise_at(pt, s) -> dict:
     """The .noise sizing of the noise sources depends on the corner, temperature and supply, not
     on the view (one pair device at the schematic's static bias): computed once per P/T/V and kept
-    beside the sizing it was made for (the schematic and extracted start-up benches share it)."""
+    beside the sizing it was made for (the schematic and extracted start-up benches share it),
+    written through finetank.sim.json_default (a value JSON cannot hold: a TypeError naming the file)."""
     f = c.BUILD / "sim" / f"noise_{pt.corner}_{pt.temp:g}C_{pt.vdd:g}V_{c.sizing_tag(s)}.json"
     with _NOISE_LOCKS_LOCK:
         lock = _NOISE_LOCKS.setdefault(f.name, threading.Lock())
@@ -257,9 +272,13 @@ def noise_at(pt, s) -> dict:
         if f.exists():
             return json.loads(f.read_text())
         nz = noise.run(pt, s)
+        try:
+            text = json.dumps(nz, default=json_default)
+        except TypeError as e:
+            raise TypeError(f"{f}: {e}") from None
         f.parent.mkdir(parents=True, exist_ok=True)
         tmp = f.with_suffix(f".{id(nz)}.tmp")
-        tmp.write_text(json.dumps(nz, default=float))
+        tmp.write_text(text)
         tmp.replace(f)
         return nz
 
