@@ -3,6 +3,7 @@ today's sources and says it is a deliberate test bug; the product code names no 
 of the judge has a case that fails when it is wrong; the table and the list refuse bad input."""
 from __future__ import annotations
 
+import functools
 import json
 import importlib.util
 import math
@@ -420,9 +421,15 @@ def test_run_counts_each_copys_decks_once(monkeypatch, dco, table, tmp_path):
 
 
 # ---------------------------------------------------------------- the fine-step check, at its limit
+@functools.lru_cache(maxsize=1)
+def _probed_nets() -> tuple:
+    return tuple(block.load("dco").sizing()["settle_probes"])
+
+
 def _settled_row(coarse, fine, freq, moved=0.0):
-    """A bench row whose closing windows agree (settled); window B's tail node moved by `moved` V."""
-    w = {"freq": freq, "amp": 0.8, "idd": 2.7e-3, "node:tail": 0.9}
+    """A bench row whose closing windows agree (settled) and hold every probed net of the sizing's
+    settle_probes; window B's tail node moved by `moved` V."""
+    w = dict({"freq": freq, "amp": 0.8, "idd": 2.7e-3}, **{f"node:{n}": 0.9 for n in _probed_nets()})
     return dict(coarse=coarse, fine=fine, freq=freq, vdd=1.8,
                 windows={"a": w, "b": dict(w, **{"node:tail": 0.9 + moved})})
 
@@ -547,6 +554,7 @@ def _coarse_rows(steps_mhz, f0=2.75e9, moved=None):
 
 
 STEPS32 = [20.0] * 31
+FULL = list(range(32))      # the full coarse deck's codes (the rows of _coarse_rows(STEPS32))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -561,7 +569,7 @@ def test_coarse_verdict_smallest_step_and_worst_error_at_the_limits(dco, order):
     at = 0 if order == 1 else 30
     for step, ok in ((-1e-3, False), (0.0, False), (1e-3, True)):
         rows = _coarse_rows([step if i == at else s for i, s in enumerate(STEPS32)])
-        v = m.coarse_verdict(dco, rows, lambda k: {r["coarse"]: r["freq"] for r in rows}[k] * 1.001, "x")
+        v = m.coarse_verdict(dco, rows, FULL, lambda k: {r["coarse"]: r["freq"] for r in rows}[k] * 1.001, "x")
         assert v.passed is ok and v.reasons == ([] if ok else ["spec:coarse_monotonic"]), (step, v)
     rows = _coarse_rows(STEPS32)
     f = {r["coarse"]: r["freq"] for r in rows}
@@ -569,7 +577,7 @@ def test_coarse_verdict_smallest_step_and_worst_error_at_the_limits(dco, order):
     for sign in (1, -1):
         for x, ok in ((1 + 1e-4, False), (1 - 1e-4, True)):
             err = {k: (sign * lim * x if k == codes[0] else 0.1) for k in codes}
-            v = m.coarse_verdict(dco, rows, lambda k: f[k] * (1 + err[k] / 100), "x")
+            v = m.coarse_verdict(dco, rows, FULL, lambda k: f[k] * (1 + err[k] / 100), "x")
             assert v.passed is ok and v.reasons == ([] if ok else ["spec:agreement_schematic"]), (sign, x, v)
 
 
@@ -591,13 +599,13 @@ def test_coarse_verdict_unread_is_never_the_msb_fault(dco, table, how):
         model[31] = float("nan")
     elif how == "code gone":
         rows = [r for r in rows if r["coarse"] != 31]
-    v = m.coarse_verdict(dco, rows, lambda k: model[k] * 1.1, "x")
+    v = m.coarse_verdict(dco, rows, FULL, lambda k: model[k] * 1.1, "x")
     case = next(c for c in table if c.name == "msb_half")
     assert not v.passed and any(r.startswith(("spec:unread", "spec:not settled")) for r in v.reasons), v
     assert not F.matched(case.expect, v.reasons), v
     good = _coarse_rows(STEPS32)
     fg = {r["coarse"]: r["freq"] for r in good}
-    ctl = m.coarse_verdict(dco, good, lambda k: fg[k], "control")
+    ctl = m.coarse_verdict(dco, good, FULL, lambda k: fg[k], "control")
     assert ctl.passed, ctl
     r = F.judge(case, {"spec": ctl}, {"spec": v})
     assert not r["caught"] and "another reason" in r["verdict"], r["verdict"]
@@ -878,3 +886,229 @@ def test_check_point_supply_from_the_args(dco, vdd, want):
     for bad in ("tpy", float("nan"), True):
         with pytest.raises(F.FaultError, match="args.vdd"):
             m._point(dco, "tt", 27, bad)
+
+
+# ---------------------------------------------------------------- the coarse deck held to its codes (round three)
+def _deck_rows(codes, steps=None):
+    """Rows at (code, 8) for codes, f(code) from the coarse rows of _coarse_rows(STEPS32) (20 MHz
+    steps), every step k -> k + 1 in `steps` (MHz) replacing its 20 MHz."""
+    f = {r["coarse"]: r["freq"] for r in _coarse_rows([(steps or {}).get(k, s) for k, s in enumerate(STEPS32)])}
+    return [_settled_row(k, 8, f[k]) for k in codes]
+
+
+def _short():
+    from blocks.dco.jobs import sweep_codes
+    return sweep_codes("short")[0]
+
+
+def _deck_garbles(codes):
+    """(name, rows) of the deck's rows with one word missing, extra, duplicated, out of order or at
+    another fine code, in the first and the last place."""
+    rows = _deck_rows(codes)
+    extra = next(k for k in range(32) if k not in codes) if len(codes) < 32 else None
+    out = [("first gone", rows[1:]), ("last gone", rows[:-1]),
+           ("first twice", rows[:1] + rows), ("last twice", rows + rows[-1:]),
+           ("first two swapped", [rows[1], rows[0]] + rows[2:]),
+           ("last two swapped", rows[:-2] + [rows[-1], rows[-2]]),
+           ("first at fine 7", [dict(rows[0], fine=7)] + rows[1:]),
+           ("last at fine 7", rows[:-1] + [dict(rows[-1], fine=7)])]
+    if extra is not None:
+        out += [("extra code", sorted(rows + [_settled_row(extra, 8, 2.5e9)], key=lambda r: r["coarse"]))]
+    return out
+
+
+@pytest.mark.parametrize("deck", ["full", "short"])
+def test_coarse_verdict_holds_the_rows_to_the_decks_codes(dco, table, deck):
+    """The deck's rows with a word missing, extra, duplicated, out of order or at fine 7, first or
+    last: the part fails as both 'spec:unread' reasons, never passes and never is msb_half's catch;
+    the rows as the deck gives them pass. Full deck: coarse row 11 dropped, where the step
+    10 -> 11 is -1 kHz (past the limit), read 10 -> 12 as +19.999 MHz and passed. Fails when the
+    deck test (got != want) in tests/cases/faults/dco/checks.py:coarse_verdict is removed."""
+    m = _checks()
+    codes = FULL if deck == "full" else _short()
+    ident = lambda k: next(r["freq"] for r in _deck_rows(codes) if r["coarse"] == k)   # noqa: E731
+    assert m.coarse_verdict(dco, _deck_rows(codes), codes, ident, "x").passed is True
+    case = next(c for c in table if c.name == "msb_half")
+    for name, rows in _deck_garbles(codes):
+        v = m.coarse_verdict(dco, rows, codes, ident, "x")
+        assert v.passed is False and v.reasons == m.COARSE_UNREAD, (name, v)
+        assert not F.matched(case.expect, v.reasons), name
+    if deck == "full":
+        rows = _deck_rows(codes, {10: -1e-3})
+        fr = {r["coarse"]: r["freq"] for r in rows}
+        assert m.coarse_verdict(dco, rows, codes, fr.__getitem__, "x").reasons == ["spec:coarse_monotonic"]
+        v = m.coarse_verdict(dco, [r for r in rows if r["coarse"] != 11], codes, fr.__getitem__, "x")
+        assert v.passed is False and v.reasons == m.COARSE_UNREAD and "missing [(11, 8)]" in v.detail, v
+
+
+@pytest.mark.parametrize("bad", ["2.7e9", None, True, float("inf"), float("-inf"), "gone"])
+@pytest.mark.parametrize("k", [0, 15, 31])
+def test_coarse_verdict_a_frequency_that_is_no_number_is_unread(dco, table, k, bad):
+    """A coarse row whose frequency is a string, None, a bool, infinite or missing, at code 0, 15 or
+    31 of the full deck: both figures unread, never a crash and never msb_half's catch (an infinite
+    frequency read a -inf step: 'spec:coarse_monotonic', the fault's own reason). Fails when the
+    frequency test (odd) in tests/cases/faults/dco/checks.py:coarse_verdict is removed."""
+    m = _checks()
+    rows = _deck_rows(FULL)
+    f = {r["coarse"]: r["freq"] for r in rows}
+    rows[k] = dict(rows[k])
+    if bad == "gone":
+        del rows[k]["freq"]
+    else:
+        rows[k]["freq"] = bad
+    v = m.coarse_verdict(dco, rows, FULL, f.__getitem__, "x")
+    assert v.passed is False and v.reasons == m.COARSE_UNREAD and f"coarse codes [{k}]" in v.detail, v
+    assert not F.matched(next(c for c in table if c.name == "msb_half").expect, v.reasons)
+
+
+# ---------------------------------------------------------------- the CI's rows read through a checker (round three)
+def _model_f(dco):
+    """f(code) at fine 8 of the model the CI file of _ci_results holds (its _ci_table)."""
+    return _model_freqs().__getitem__
+
+
+@functools.lru_cache(maxsize=1)
+def _model_freqs() -> dict:
+    from blocks.dco import behav, netlist
+    model = behav.Model(netlist.spiral_model(block.load("dco").sizing()), behav.CapTable.from_dict(_ci_table()))
+    return {k: model.f(k, 8) for k in range(32)}
+
+
+def _ci_deck(dco, tmp_path, garble=None, f=None, t90=(5e-9, 5e-9)):
+    """_ci_results whose tt point holds the short coarse deck at the model's own frequencies (f: a
+    change of them, {code: f}) and two start-up words with t90 (s) at 0.6 V; garble(points) after."""
+    fm = _model_f(dco)
+    freqs = {k: fm(k) for k in _short()}
+    freqs.update(f or {})
+
+    def fill(r):
+        _tt(r)["sweeps"]["coarse"] = [_settled_row(k, 8, freqs[k]) for k in _short()]
+        _tt(r)["startup"]["rows"] = [dict(_settled_row(w[0], w[1], 2.5e9), amp=0.6, t90=t)
+                                     for w, t in zip([(0, 0), (31, 15)], t90)]
+        if garble:
+            garble(r)
+    return _ci_results(tmp_path, fill)
+
+
+def _coarse_row(r, i):
+    return _tt(r)["sweeps"]["coarse"][i]
+
+
+def _su_row(r, i):
+    return _tt(r)["startup"]["rows"][i]
+
+
+ROW_GARBLES = [
+    ("rows a mapping", lambda r, i: _tt(r)["sweeps"].update(coarse={"0": 1}), "sweeps coarse: expected a list of rows"),
+    ("row a list", lambda r, i: _tt(r)["sweeps"]["coarse"].__setitem__(i, [0, 8]), "sweeps coarse row {i}: expected a mapping"),
+    ("freq string", lambda r, i: _coarse_row(r, i).update(freq="2.6e9"), "sweeps coarse row {i} freq: '2.6e9' is not a number"),
+    ("freq None", lambda r, i: _coarse_row(r, i).update(freq=None), "sweeps coarse row {i} freq: None is not a number"),
+    ("freq bool", lambda r, i: _coarse_row(r, i).update(freq=True), "sweeps coarse row {i} freq: True is not a number"),
+    ("freq infinite", lambda r, i: _coarse_row(r, i).update(freq=float("inf")), "sweeps coarse row {i} freq: inf is infinite"),
+    ("freq gone", lambda r, i: _coarse_row(r, i).pop("freq"), "sweeps coarse row {i}: no 'freq'"),
+    ("coarse string", lambda r, i: _coarse_row(r, i).update(coarse="3"), "sweeps coarse row {i} coarse: '3' is not a code"),
+    ("coarse float", lambda r, i: _coarse_row(r, i).update(coarse=3.0), "sweeps coarse row {i} coarse: 3.0 is not a code"),
+    ("fine gone", lambda r, i: _coarse_row(r, i).pop("fine"), "sweeps coarse row {i}: no 'fine'"),
+    ("vdd string", lambda r, i: _coarse_row(r, i).update(vdd="1.8"), "sweeps coarse row {i} vdd: '1.8' is not a number"),
+    ("vdd NaN", lambda r, i: _coarse_row(r, i).update(vdd=float("nan")), "sweeps coarse row {i} vdd: nan is not a supply"),
+    ("windows gone", lambda r, i: _coarse_row(r, i).pop("windows"), "sweeps coarse row {i}: no 'windows'"),
+    ("window b gone", lambda r, i: _coarse_row(r, i)["windows"].pop("b"), "sweeps coarse row {i} windows: window 'b' missing"),
+    ("window a a list", lambda r, i: _coarse_row(r, i)["windows"].update(a=[]), "sweeps coarse row {i} windows: window 'a' missing or not a mapping"),
+]
+
+
+@pytest.mark.parametrize("i", [0, -1], ids=["first", "last"])
+@pytest.mark.parametrize("name, garble, msg", ROW_GARBLES, ids=[g[0] for g in ROW_GARBLES])
+def test_ci_coarse_rows_garbled_name_file_point_row_and_key(dco, tmp_path, name, garble, msg, i):
+    """The CI's coarse rows (msb_half's control) with a row that is no mapping, a frequency that is
+    a string, None, a bool, infinite or missing, a code that is a string or a float, a supply that
+    is a string or NaN, or closing windows missing, in the first or the last row: FaultError naming
+    the file, the point, the row and the key (a string frequency was a TypeError in
+    jobs.adjacent_steps naming none of them); the rows as written give a passing control. Fails when
+    coarse_vs_model in tests/cases/faults/dco/checks.py reads the rows by _ci_point instead of
+    _ci_rows."""
+    m = _checks()
+    v = m.coarse_vs_model(dco, _ci_deck(dco, tmp_path), "tt", 27, "typ", from_ci=True)["spec"]
+    assert v.passed is True, v
+    row = len(_short()) - 1 if i == -1 else 0
+    path = re.escape(str(tmp_path / "results" / "check" / "schematic.json"))
+    with pytest.raises(F.FaultError, match=rf"^{path}: {TT_KEY} {re.escape(msg.format(i=row))}"):
+        m.coarse_vs_model(dco, _ci_deck(dco, tmp_path, lambda r: garble(r, i)), "tt", 27, "typ", from_ci=True)
+
+
+SU_GARBLES = [
+    ("amp string", lambda r, i: _su_row(r, i).update(amp="0.6"), "startup rows row {i} amp: '0.6' is not a number"),
+    ("amp None", lambda r, i: _su_row(r, i).update(amp=None), "startup rows row {i} amp: None is not a number"),
+    ("amp gone", lambda r, i: _su_row(r, i).pop("amp"), "startup rows row {i}: no 'amp'"),
+    ("t90 string", lambda r, i: _su_row(r, i).update(t90="5e-9"), "startup rows row {i} t90: '5e-9' is not a number"),
+    ("t90 None", lambda r, i: _su_row(r, i).update(t90=None), "startup rows row {i} t90: None is not a number"),
+    ("t90 infinite", lambda r, i: _su_row(r, i).update(t90=float("-inf")), "startup rows row {i} t90: -inf is infinite"),
+    ("windows a string", lambda r, i: _su_row(r, i).update(windows="a b"), "startup rows row {i} windows: 'a b' is not a mapping"),
+    ("fine a bool", lambda r, i: _su_row(r, i).update(fine=False), "startup rows row {i} fine: False is not a code"),
+    ("row a string", lambda r, i: _tt(r)["startup"]["rows"].__setitem__(i, "0,0"), "startup rows row {i}: expected a mapping"),
+    ("rows a string", lambda r, i: _tt(r)["startup"].update(rows="none"), "startup rows: expected a list of rows"),
+]
+
+
+@pytest.mark.parametrize("i", [0, 1], ids=["first", "last"])
+@pytest.mark.parametrize("name, garble, msg", SU_GARBLES, ids=[g[0] for g in SU_GARBLES])
+def test_ci_startup_rows_garbled_name_file_point_row_and_key(dco, tmp_path, name, garble, msg, i):
+    """The CI's start-up rows (pair_startup_edge's control) with an amplitude or t90 that is a string,
+    None, infinite or missing, windows that are no mapping, a fine code that is a bool, a row or the
+    rows that are no list of mappings, in the first or the second word: FaultError naming the file,
+    the point, the row and the key (a string amplitude was a TypeError in block.startup_ns); the
+    rows as written give a passing control. Fails when startup in tests/cases/faults/dco/checks.py
+    reads the rows by _ci_point instead of _ci_rows."""
+    m = _checks()
+    v = m.startup(dco, _ci_deck(dco, tmp_path), "tt", 27, "typ", from_ci=True)["startup"]
+    assert v.passed is True, v
+    path = re.escape(str(tmp_path / "results" / "check" / "schematic.json"))
+    with pytest.raises(F.FaultError, match=rf"^{path}: {TT_KEY} {re.escape(msg.format(i=i))}"):
+        m.startup(dco, _ci_deck(dco, tmp_path, lambda r: garble(r, i)), "tt", 27, "typ", from_ci=True)
+
+
+@pytest.mark.parametrize("i", [0, 1], ids=["first", "last"])
+@pytest.mark.parametrize("x, ok", [(1 + 1e-4, False), (1 - 1e-4, True)], ids=["past", "inside"])
+def test_ci_startup_one_word_just_past_and_just_inside(dco, tmp_path, i, x, ok):
+    """The CI's start-up rows: word i's t90 at the limit (20 ns) times (1 +- 1e-4), the other at 5 ns:
+    just past fails as 'startup:late', just inside passes. Fails when _max in
+    blocks/dco/block.py:startup_ns is replaced by _min (the late word hidden by the early one)."""
+    m = _checks()
+    lim = dco.spec.figures["startup"].limit_max * 1e-9
+    t90 = [5e-9, 5e-9]
+    t90[i] = lim * x
+    v = m.startup(dco, _ci_deck(dco, tmp_path, t90=t90), "tt", 27, "typ", from_ci=True)["startup"]
+    assert v.passed is ok and v.reasons == ([] if ok else ["startup:late"]), v
+
+
+@pytest.mark.parametrize("name, garble", [
+    ("late word gone", lambda rows: rows.pop(1)), ("early word gone", lambda rows: rows.pop(0)),
+    ("late word twice", lambda rows: rows.append(dict(rows[1]))),
+    ("swapped", lambda rows: rows.reverse()), ("no rows", lambda rows: rows.clear()),
+    ("late word at fine 14", lambda rows: rows[1].update(fine=14))])
+def test_ci_startup_rows_held_to_the_benchs_words(dco, table, tmp_path, name, garble):
+    """The CI's start-up rows with the late word (t90 just past the limit) or the early word gone,
+    a word twice, the two swapped, none, or the late word at another fine code: 'startup:unread',
+    never a pass and never pair_startup_edge's catch ('startup:late'); dropping the late word passed.
+    Fails when the word test (got != STARTUP_WORDS) in tests/cases/faults/dco/checks.py:startup is
+    removed."""
+    m = _checks()
+    lim = dco.spec.figures["startup"].limit_max * 1e-9
+    ctx = _ci_deck(dco, tmp_path, lambda r: garble(_tt(r)["startup"]["rows"]), t90=(5e-9, lim * (1 + 1e-4)))
+    v = m.startup(dco, ctx, "tt", 27, "typ", from_ci=True)["startup"]
+    assert v.passed is False and v.reasons == ["startup:unread"], v
+    assert not F.matched(next(c for c in table if c.name == "pair_startup_edge").expect, v.reasons)
+
+
+@pytest.mark.parametrize("at", [(0, 1), (30, 31)], ids=["first step", "last step"])
+@pytest.mark.parametrize("step, ok", [(-1e3, False), (0.0, False), (1e3, True)], ids=["past", "at", "inside"])
+def test_ci_coarse_one_step_just_past_and_just_inside(dco, tmp_path, at, step, ok):
+    """The CI's short coarse deck at the model's frequencies, one step (the first, 0 -> 1, or the
+    last, 30 -> 31) moved to -1 kHz, 0 or +1 kHz: below zero and at zero it fails as
+    'spec:coarse_monotonic', above it passes (agreement unchanged: neither moved code is a model
+    code). Fails when min_step in blocks/dco/jobs.py takes the largest step (highest)."""
+    m = _checks()
+    fm = _model_f(dco)
+    moved = {at[1]: fm(at[0]) - step} if at[0] == 0 else {at[0]: fm(at[1]) + step}
+    v = m.coarse_vs_model(dco, _ci_deck(dco, tmp_path, f=moved), "tt", 27, "typ", from_ci=True)["spec"]
+    assert v.passed is ok and v.reasons == ([] if ok else ["spec:coarse_monotonic"]), v

@@ -66,6 +66,64 @@ def _ci_point(ctx, pt, *keys):
     return d
 
 
+def _code(v) -> str:
+    """'' when v is a code (a whole number >= 0, not a bool), else what it is."""
+    return "" if isinstance(v, int) and not isinstance(v, bool) and v >= 0 else f"{v!r:.40} is not a code"
+
+
+def _figure(v) -> str:
+    """'' when v is a number that is not infinite (NaN: a figure the bench did not read, which the
+    verdict names as unread), else what it is."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return f"{v!r:.40} is not a number"
+    return f"{v!r} is infinite" if math.isinf(v) else ""
+
+
+def _supply(v) -> str:
+    """'' when v is a finite number of volts, else what it is."""
+    return _figure(v) or ("" if math.isfinite(v) else f"{v!r} is not a supply")
+
+
+def _windows(v) -> str:
+    """'' when v holds the closing windows 'a' and 'b' as mappings (their quantities are judged by
+    settle.judge, which names a garbled one), else what is missing."""
+    if not isinstance(v, dict):
+        return f"{v!r:.40} is not a mapping of closing windows"
+    bad = [k for k in ("a", "b") if k not in v or not isinstance(v[k], dict)]
+    return f"window {bad[0]!r} missing or not a mapping" if bad else ""
+
+
+# the keys of a CI row each check reads, and the test each value must pass ('' when it does)
+ROW_KEYS = {"coarse": _code, "fine": _code, "vdd": _supply, "windows": _windows}
+CI_COARSE_ROW = dict(ROW_KEYS, freq=_figure)
+CI_STARTUP_ROW = dict(ROW_KEYS, amp=_figure, t90=_figure)
+
+
+def _ci_rows(ctx, pt, keys: tuple, need: dict) -> list:
+    """The CI's rows at a schematic check point down `keys` (e.g. ('sweeps', 'coarse')): a list of
+    mappings, each with every key of `need` passing its test (ROW_KEYS' kinds). Anything else is a
+    FaultError naming the file, the point, the row and the key (a string frequency or amplitude was
+    a TypeError in jobs.adjacent_steps or block.startup_ns, naming none of them)."""
+    rows = _ci_point(ctx, pt, *keys)
+    where = f"{_ci_path(ctx)}: {pt.key} {' '.join(keys)}"
+    if not isinstance(rows, list):
+        raise FaultError(f"{where}: expected a list of rows, got {type(rows).__name__}")
+    for i, r in enumerate(rows):
+        if not isinstance(r, dict):
+            raise FaultError(f"{where} row {i}: expected a mapping, got {type(r).__name__}")
+        for k, test in need.items():
+            if k not in r:
+                raise FaultError(f"{where} row {i}: no {k!r}")
+            why = test(r[k])
+            if why:
+                raise FaultError(f"{where} row {i} {k}: {why}")
+    return rows
+
+
+# the start-up bench's words (both band ends)
+STARTUP_WORDS = [(0, 0), (31, 15)]
+
+
 def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> dict:
     """The start-up bench (supply ramp, fixed-seed noise on the tank nodes sized by .noise of the
     design as committed: prepare_startup, both start-up words) at the point: the start-up row with
@@ -76,15 +134,20 @@ def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> d
     from blocks.dco.jobs import RELATIVE_TSTEP, STARTUP_T
     pt = _point(blk, corner, temp, vdd)
     if from_ci:
-        rows = _ci_point(ctx, pt, "startup", "rows")
+        rows = _ci_rows(ctx, pt, ("startup", "rows"), CI_STARTUP_ROW)
     else:
         nz = ctx["prepared"]
-        rows = tran.run(pt, [(0, 0), (31, 15)], blk.sizing(), startup=True, noise_rms=nz["trnoise_rms"],
+        rows = tran.run(pt, STARTUP_WORDS, blk.sizing(), startup=True, noise_rms=nz["trnoise_rms"],
                         noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su",
                         tstep=RELATIVE_TSTEP)
+    label = f"{pt.label()}{' (the CI run)' if from_ci else ''}"
+    got = [_word_of(r) for r in rows]
+    if got != STARTUP_WORDS:
+        return {"startup": Verdict(False, ["startup:unread"], f"{label}: start-up rows: "
+                                                              f"{_deck_difference(got, STARTUP_WORDS)}")}
     t90, note = startup_ns(blk, rows)
     why = startup_reason(blk, t90, note)
-    return {"startup": Verdict(not why, why, f"{pt.label()}{' (the CI run)' if from_ci else ''}: start-up "
+    return {"startup": Verdict(not why, why, f"{label}: start-up "
                                              f"{t90:.4g} ns (limit {blk.spec.limit_text('startup')}; {note})")}
 
 
@@ -127,29 +190,54 @@ def coarse_vs_model(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = Fal
     frequency against the behavioural model of the design (the CI's fit at that point) at coarse 0,
     15, 16 and 31 (fine 8), held as the spec's rows. from_ci: the CI's own coarse deck there."""
     from blocks.dco import behav, netlist
-    from blocks.dco.jobs import coarse_words, stepped
+    from blocks.dco.jobs import coarse_words, stepped, sweep_codes
     pt = _point(blk, corner, temp, vdd, form="short")
     s = blk.sizing()
     if from_ci:
-        sweep = _ci_point(ctx, pt, "sweeps", "coarse")
+        sweep = _ci_rows(ctx, pt, ("sweeps", "coarse"), CI_COARSE_ROW)
     else:
         sweep = [r for r in stepped(pt, s, coarse_words(pt.form), "_coarse_check") if r["fine"] == 8]
     model = behav.Model(netlist.spiral_model(s), _ci_model(ctx, pt))
-    return {"spec": coarse_verdict(blk, sweep, lambda k: model.f(k, 8), f"{pt.label()}, short coarse deck")}
+    return {"spec": coarse_verdict(blk, sweep, sweep_codes(pt.form)[0], lambda k: model.f(k, 8),
+                                   f"{pt.label()}, short coarse deck")}
 
 
 # the coarse codes (fine 8) where coarse_vs_model holds the transistor against the model
 MODEL_CODES = (0, 15, 16, 31)
 
 
-def coarse_verdict(blk, sweep: list, model_f, label: str) -> Verdict:
-    """The spec part of coarse_vs_model from the coarse deck's rows (fine 8) and model_f(code), the
-    model's frequency there: the smallest coarse step and the worst |model / transistor - 1| at
-    MODEL_CODES against the spec's rows ('spec:<figure>' when one fails). A row whose closing windows
-    do not prove it settled: 'spec:not settled'; a code of MODEL_CODES not in the deck or a value
-    that is NaN: 'spec:unread <figure>'. Neither is a reason a fault expects ('spec:<figure>')."""
+def _deck_difference(got: list, want: list) -> str:
+    """How the rows' words differ from the deck's: the words missing, extra and duplicated, else
+    'out of order'."""
+    parts = [f"{what} {ws}" for what, ws in (
+        ("missing", [w for w in want if w not in got]),
+        ("extra", [w for w in got if w not in want]),
+        ("duplicated", [w for i, w in enumerate(got) if w in got[:i]])) if ws]
+    return f"words {'; '.join(parts) or 'out of order'} (expected {want})"
+
+
+# what coarse_verdict cannot read: neither figure, never a reason a fault expects
+COARSE_UNREAD = ["spec:unread coarse_monotonic", "spec:unread agreement_schematic"]
+
+
+def coarse_verdict(blk, sweep: list, codes: list, model_f, label: str) -> Verdict:
+    """The spec part of coarse_vs_model from the coarse deck's rows and model_f(code), the model's
+    frequency there: the smallest coarse step and the worst |model / transistor - 1| at MODEL_CODES
+    against the spec's rows ('spec:<figure>' when one fails). The rows must be the deck's words,
+    (code, 8) for each of `codes` in order (none missing, extra or duplicated: the smallest step
+    over a sweep without a code skips that code's steps), each with a frequency that is a number;
+    else both figures are 'spec:unread <figure>'. A row whose closing windows do not prove it
+    settled: 'spec:not settled'; a code of MODEL_CODES not in the deck or a value that is NaN:
+    'spec:unread <figure>'. None of these is a reason a fault expects ('spec:<figure>')."""
     from blocks.dco.block import not_settled
     from blocks.dco.jobs import highest, min_step
+    got, want = [_word_of(r) for r in sweep], [(k, 8) for k in codes]
+    if got != want:
+        return Verdict(False, list(COARSE_UNREAD), f"{label}: {_deck_difference(got, want)}")
+    odd = [r["coarse"] for r in sweep if not ("freq" in r and _figure(r["freq"]) == "")]
+    if odd:
+        return Verdict(False, list(COARSE_UNREAD), f"{label}: coarse codes {odd}: frequency missing, not a "
+                                                   f"number or infinite")
     moved = not_settled(blk, sweep, lambda r: f"word {r['coarse']},{r['fine']}", "the coarse deck's rows")
     if moved:
         return Verdict(False, ["spec:not settled"], f"{label}: {moved}")
