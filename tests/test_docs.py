@@ -8,6 +8,11 @@
 - No figure of the README or of a hand-written document under docs/ is left without its run: no
   "run not recorded", "came in with commit" or the like (a generated datasheet or sign-off report,
   headed "(generated)", names its runs by its generator).
+- Every paragraph of the README and of docs/ci-budget.md (SOURCED_DOCS) that states a number with a
+  unit of time, frequency, current, voltage, resistance, capacitance or percent names its source:
+  "run <commit>", a hand calculation ("by hand", "hand analysis"), a limit, the brief or the spec.
+  A title in quotes is no figure. docs/dco/*.md are not held to it (paragraphs there state figures
+  without one of these words).
 - README, docs and the datasheet generators cite a paper by its title and a section it has
   ("<title>", section <n> (<heading>), and an eq. or table that section holds), the brief as "the
   brief, section <heading>" (a paragraph of the brief opens with it); no "et al.", no author-only
@@ -43,6 +48,14 @@ DIRTY = "uncommitted changes"
 UNRECORDED = re.compile(r"not\s+recorded|unrecorded|came\s+in\s+with|records?\s+no\s+run"
                         r"|no\s+(?:clean\s+)?run\s+(?:was\s+|is\s+)?recorded", re.I)
 GENERATED = re.compile(r"docs/[^/]+/(?:datasheet|signoff)\.md")
+SOURCED_DOCS = ("README.md", "docs/ci-budget.md")
+# a number with a unit of time, frequency, current, voltage, resistance, capacitance or percent
+FIGURE = re.compile(r"(?<![\w.])\d+(?:\.\d+)?(?:e[-+]?\d+)?\s?(?:[pnum]?s|seconds|min|minutes?|[kMG]?Hz|[munp]?A|[mu]?V"
+                    r"|[kM]?ohms?|Ω|[afpnu]?F|%|CPU-s)(?!\w)")
+# what names a figure's source: its run, a hand calculation, a limit, the brief, the spec
+SOURCED = re.compile(rf"\brun\s+{SHA}\b|\bby\s+hand\b|\bhand\s+(?:analysis|calculation)|\blimits?\b"
+                     r"|\bthe\s+brief\b|\bthe\s+spec\b", re.I)
+QUOTED = re.compile(r'"[^"]*"')
 AUTHOR = re.compile(r"\bet al\b|\bLaRocca\b|\bJurgo\b|\bNavickas\b|\bMohan\b")
 REF_FILE = re.compile(r"\.\./shared/README\.md|shared/references|[\w-]+-(?:60|5)ghz\.txt")
 BRIEF_CITE = re.compile(r"[Tt]he brief, section ([A-Z][\w' -]*?)(?=[),;:.\"]|$)", re.M)
@@ -91,6 +104,26 @@ def dirty_lines(t: str) -> list[int]:
 def unrecorded_lines(t: str) -> list[int]:
     """The lines where a text says a figure has no recorded run (the line a phrase split over two starts on)."""
     return [t.count("\n", 0, m.start()) + 1 for m in UNRECORDED.finditer(t)]
+
+
+def paragraphs(t: str) -> list[tuple[int, str]]:
+    """(first line, text) of each paragraph: lines between blank lines, a heading a paragraph alone."""
+    out, cur = [], []
+    for n, ln in enumerate(t.splitlines() + [""], 1):
+        head = ln.lstrip().startswith("#")
+        if cur and (head or not ln.strip()):
+            out.append((cur[0][0], "\n".join(x for _, x in cur)))
+            cur = []
+        if head:
+            out.append((n, ln))
+        elif ln.strip():
+            cur.append((n, ln))
+    return out
+
+
+def unsourced_lines(t: str) -> list[int]:
+    """The first lines of the paragraphs that state a FIGURE (outside quotes) and name no SOURCED."""
+    return [n for n, p in paragraphs(t) if FIGURE.search(QUOTED.sub("", p)) and not SOURCED.search(p)]
 
 
 def named_commits(t: str) -> set[str]:
@@ -183,6 +216,15 @@ def test_no_figure_is_left_without_its_run():
     assert not {p: n for p, n in bad.items() if n}, bad
     skipped = [p for p in docs() if GENERATED.fullmatch(p)]
     assert skipped and all("(generated)" in text(p).splitlines()[0] for p in skipped), skipped
+
+
+def test_every_figure_of_the_readme_and_ci_budget_names_its_source():
+    """Fails when README.md's circuit paragraph says the switch nodes settle in '~1 ns' again (no
+    'by hand'), or docs/ci-budget.md's CPU-s per ns table names no run as before issue 32's third
+    round (each put back in a scratch clone), or when FIGURE reads a paper's title in quotes ('5 GHz'
+    in the README's flow table: QUOTED.sub dropped)."""
+    bad = {p: unsourced_lines(text(p)) for p in SOURCED_DOCS}
+    assert not {p: n for p, n in bad.items() if n}, bad
 
 
 def test_every_commit_a_doc_names_exists():
@@ -305,3 +347,53 @@ def test_a_planted_brief_citation_is_judged():
     assert brief_problems("(the brief, section Next release)", brief) == []
     assert brief_problems("(the brief, section Budget)", brief) == ["the brief has no section 'Budget'"]
     assert brief_problems("The brief, section Budget: x", brief) == ["the brief has no section 'Budget'"]
+
+
+FIG = "The coarse deck took {} on 2 CPUs."
+
+
+@pytest.mark.parametrize("figure", [
+    "12 ps", "12 ns", "12 us", "12 ms", "338 s", "0.16 s", "12 seconds", "20 min", "60 minutes",
+    "2.6 GHz", "15.6 MHz", "50 kHz", "12 Hz", "64GHz", "3 mA", "25 uA", "2 nA", "-3.28893e-05 A", "2 mV",
+    "1.8 V", "13.26 ohm", "1.3 kohm", "470 Ω", "434 fF", "0.5 pF", "1e-9 F", "0.26 %", "2400 CPU-s",
+])
+def test_a_figure_of_each_unit_without_its_source_is_found(figure):
+    """A number with a unit of each kind (time, frequency, current, voltage, resistance, capacitance,
+    percent, and CPU-s), in a paragraph that names no source: found on its line. Fails when FIGURE
+    in tests/test_docs.py drops a unit (e.g. [kMG]?Hz made [kM]?Hz: '2.6 GHz' unseen, or
+    [afpnu]?F made [afpn]F: '1e-9 F' unseen) or `\\s?` between number and unit becomes `\\s`
+    ('64GHz' unseen)."""
+    assert unsourced_lines("# Heading\n\n" + FIG.format(figure) + "\n") == [3]
+
+
+@pytest.mark.parametrize("planted, lines", [
+    (FIG.format("338 s") + " (run ba1e662)\n", []),
+    ("The switch node settles in 1.0 ns by\nhand.\n", []),
+    ("The deck took 338 s (run\nba1e662).\n", []),
+    ("At the\nspec's check point tt 27 C 1.8 V.\n", []),
+    ("By hand: 1.0 ns.\n", []),
+    ("The hand analysis gives 434 fF.\n", []),
+    ("Start-up must end within the limit, 20 ns.\n", []),
+    ("The brief's 60 minutes.\n", []),
+    ("At the spec's check point tt 27 C 1.8 V.\n", []),
+    ('"Design of Gigahertz Tuning Range 5 GHz LC Digitally Controlled Oscillator", section 2.1\n', []),
+    ("117 decks, 20840 of them; 5 x 792; codes 0-8; 2-CPU; 13 second pass\n", []),
+    (FIG.format("338 s") + " in the last run\n", [1]),
+    ("(run ba1e662)\n\n" + FIG.format("338 s") + "\n", [3]),
+    ("## Costs of run ba1e662\n" + FIG.format("338 s") + "\n", [2]),
+    ("First line.\nSecond line.\n" + FIG.format("338 s") + "\n\nNext (run ba1e662): 2 s.\n", [1]),
+    ('"A title with 5 GHz" and 2.6 GHz measured.\n', [1]),
+    ("Run ba1e662 took 338 s.\n", []),
+])
+def test_a_paragraph_without_its_source_is_found(planted, lines):
+    """Each source (a run, 'by hand', 'hand analysis', a limit, the brief, the spec; across a line
+    break and at a sentence's start) makes a paragraph pass; numbers without a unit and an ordinal
+    'second' are no figure; 'run' without its commit names none; a run in the paragraph before or
+    in the heading above names no figure of this one; a figure outside quotes beside a quoted title
+    is found. Fails when SOURCED loses re.I ('By hand', 'Run ba1e662' at a sentence's start unseen),
+    drops any one of its alternatives, matches 'by hand', 'run <commit>' or 'the spec' with one
+    space instead of \\s+ (split over two lines unseen), when FIGURE's 'seconds' takes an optional
+    s (the ordinal 'second' read as a unit), or paragraphs() stops splitting at blank lines (the run
+    before names the next) or at headings (the heading's run names the paragraph)."""
+    assert unsourced_lines(planted) == lines
+

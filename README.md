@@ -15,8 +15,15 @@ paragraph opens with>". Two papers are cited by title and section where their re
 
 A measured figure names the run that made it as "run <commit>" (a clean commit of this repository).
 A one-off measurement that no clean run made is not stated as a figure: the reasoning it led to is
-kept in words, its numbers stay in git history (`tests/test_docs.py` holds every commit a document
-names to this repository's history, and fails on a figure left without its run).
+kept in words, its numbers stay in git history. `tests/test_docs.py` holds every commit a document
+names to this repository's history. It fails on a hand-written document under docs/ or this README
+that says, in one of the phrases the test lists, that a figure has no run; and on a paragraph of this
+README or of docs/ci-budget.md that states a number with a unit of time, frequency, current,
+voltage, resistance, capacitance or percent (outside quotes) and names neither a run ("run
+<commit>"), a hand calculation ("by hand", "hand analysis"), a limit, the brief nor the spec. It
+reads no more than that: the run a paragraph names is not matched against its figures, and
+docs/dco/*.md are not held to the paragraph rule (paragraphs there state figures without one of
+those words).
 
 ## The two commands
 On a fresh `chip` machine (needs `$PDK_ROOT` and `$PDK`, e.g. /opt/pdk and sky130A):
@@ -221,7 +228,8 @@ which a clean run cannot repeat for trnoise, so its numbers are not restated).
 - schematic: `build/dco/netlist/dco_sim.spice` (spiral as its lumped model), `dco_lvs.spice`
 - extracted R + C (signed off, `extracted`): `build/dco/pex/dco_pexrc_sim.spice`; in CI (short form) the
   reduced set `dco_pexrcred_sim.spice` (`finetank/reduce.py`: nodes with at most 4 resistor neighbours and
-  C/G <= 0.1 ps eliminated exactly), while `blocks/dco/reduced_view.yaml` holds for today's extraction
+  C/G within the limit `tau_max`, 0.1 ps, eliminated exactly), while `blocks/dco/reduced_view.yaml`
+  (which sets both) holds for today's extraction
 - extracted C only (`extracted_c`): `build/dco/pex/dco_pex_sim.spice`
 - behavioural: `blocks/dco/behav.py` (Python) and the Verilog-A view (`blocks/dco/templates/dco.va.j2`,
   compiled by OpenVAF into `build/dco/va/`)
@@ -229,7 +237,7 @@ which a clean run cannot repeat for trnoise, so its numbers are not restated).
 ## Conventions (DCO)
 - Coarse code: bit i = 1 switches 2^i MiM units on (frequency down).
 - Fine code (datasheet, model): bit j = 1 puts 2^j MOS caps at high C (frequency down). The pins `fb<j>`
-  are active-low: `fb<j>` = 0 V is high C (S/D at 0 V, inverted channel).
+  are active-low: `fb<j>` at VSS is high C (S/D at VSS, inverted channel).
 - Device W/L in the netlists are in um (the kit models set `.option scale=1e-6`).
 
 ## Circuit (DCO, `docs/dco/hand-analysis.md` section 13)
@@ -238,7 +246,8 @@ beside it) fed by its own branch of a constant-gm (beta-multiplier) reference se
 tail's gate capacitance stays outside the reference's loop; the start-up senses the reference's own
 diode; tail-gate RC filter; 5-bit binary MiM coarse bank whose switch nodes are biased through per-bit
 res_xhigh_po to the bit's complement (an inverter per bit inside the block: off at VDD, on at VSS,
-~1 ns); 4-bit nfet MOS-cap fine bank. The pin interface is `dco VDD VSS outp outn cb0..cb4 fb0..fb3`.
+one time constant of 1.0 ns by hand); 4-bit nfet MOS-cap fine bank. The pin interface is
+`dco VDD VSS outp outn cb0..cb4 fb0..fb3`.
 
 ## Packages
 Python packages from PyPI into `.venv`: jinja2, numpy, scipy, spicelib, matplotlib, pytest, PyYAML, and

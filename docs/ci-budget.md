@@ -31,26 +31,33 @@ not-yet-met list.
   plan fails, 1 ps (inside the decks' 6-digit print) does not; unreadable decks and a bench without
   a cost are errors; the shares sum to at most 60 and name every block built or listed.
 
-## The DCO's budget (20 min on 2 CPUs = 2400 CPU-s)
-CPU-s per simulated ns, measured from the per-bench seconds of `make dco` in run 64b5593 (a clean
-clone, as `tests/cases/dco_sweeps_full_64b5593.yaml` records; six decks at once on this 8-CPU
-machine, 2026-12-17; `build/dco/results/check/*.json`, key `seconds`):
+## The DCO's budget (its limit: 20 min on 2 CPUs = 2400 CPU-s)
+CPU-s per simulated ns in run ba1e662 (the 2-CPU CI rehearsal of a clean clone: short forms, the
+extracted view the reduced R + C set, two decks at once on the 2 CPUs, each at one thread). Each
+row is a bench's `seconds` (its wall time, its own reading of the raw files included, read as CPU-s)
+in that run's `build/dco/results/check/schematic.json` and `extracted.json`, summed over the five
+check points, over the transient ns its decks there ask for (`finetank.budget.deck_cost` of each
+deck that run wrote). These are that run's numbers: the results files are build outputs that every
+run overwrites, so the table is not read from a tree.
 
-| view, bench | step | CPU-s / ns |
-|---|---|---|
-| schematic, sweeps (724 ns) | 5 ps | 0.20 |
-| schematic, code steps (215 ns) | 10 ps | 0.12 |
-| extracted R + C, sweeps (724 ns) | 5 ps | 1.27 |
-| extracted R + C, code steps (215 ns) | 10 ps | 0.70 |
-| extracted R + C, start-up (120 ns) | 10 ps | 0.58 |
-| extracted R + C, drive (33 ns, 16 operating points) | 2 ps | 2.8 |
+| view, bench (ns of its decks per point) | step | s over 5 points, run ba1e662 | CPU-s / ns |
+|---|---|---|---|
+| schematic, sweeps (400: coarse 338, fine 62) | 5 ps | 230.2 | 0.12 |
+| schematic, code steps (215) | 10 ps | 62.4 | 0.058 |
+| schematic, drive (35.4: 17 operating points) | 2 ps | 52.4 | 0.30 |
+| extracted (reduced R + C), sweeps (400) | 5 ps | 1191.7 | 0.60 |
+| extracted (reduced R + C), code steps (215) | 10 ps | 351.8 | 0.33 |
+| extracted (reduced R + C), start-up (120) | 10 ps | 174.8 | 0.29 |
+| extracted (reduced R + C), drive (35.4: 17 operating points) | 2 ps | 235.4 | 1.33 |
 
-Each deck also spent seconds loading the kit's models (now a fraction of a second: the per-corner
-library, below). The 2400 CPU-s are split: ~300 for what is not ngspice (layout, DRC, LVS,
-extraction, the layout faults, the check, the datasheet), 700 for the schematic view (4100 ns at a
-blended 0.17), 1300 for the extracted views (1300 ns at a blended 1.0), ~110 for the decks without
-the transistor circuit (Verilog-A view, noise-source checks: 9000 ns), and the runs' start-up (at
-most 120 runs).
+The 2400 CPU-s were split when the budgets were set (commit f6c5a31, issue 21), from the rates run
+64b5593 measured for the full forms on the full R + C set (six decks at once on an 8-CPU machine;
+this file's git history has that table): ~300 for what is not ngspice (layout, DRC, LVS, extraction,
+the layout faults, the check, the datasheet), 700 for the schematic view (its limit of 4100 ns at
+0.17 CPU-s per ns), 1300 for the extracted views (the limit of 1300 ns at 1.0), ~110 for the decks
+without the transistor circuit (Verilog-A view, noise-source checks: the limit of 9000 ns), and the
+runs' start-up (at most 120 runs). Run ba1e662's rates in the table are below the split's but for
+the drive bench's (0.30 schematic, 1.33 extracted).
 
 ## Where the plan stands
 Counted by `finetank/budget.py` (the same at 6e22eeb and after it; run abcd66e's datasheet shows
@@ -64,7 +71,7 @@ these counts) and held by the spec check:
 | ci_runs | 117 | 120 | met |
 
 Both failing rows are on the not-yet-met list (issue 21). Before the short forms the check points
-alone counted 5 x 1059 ns per view.
+alone counted more per view (the count is in this file's git history).
 
 Measured: `taskset -c 0,1 bash .ci/run` on a clean clone, nothing else running (2026-12-17):
 - run 243af58 (with the per-corner model library): green in 39 min. The DCO's part took 2150 s (35.8
@@ -122,15 +129,16 @@ A point's `form` (`finetank/pvt.py`) is `short` in CI's check set and `full` in 
   their one form.
 
 ## Solver options, each measured
-Extracted R + C tile, tt 27 C 1.8 V, word (16, 8), from the operating point with a kick, 5 ps step,
-one deck beside six others (so the times carried a few % of noise). These were one-off decks on a
-work tree that no clean run repeated: the choices and their reasons are kept here, their timings and
-read-outs are in this file's git history only.
+Extracted R + C tile, at the spec's check point tt 27 C 1.8 V, word (16, 8), from the operating
+point with a kick, 5 ps step, one deck beside six others (so the times carried a few % of noise).
+These were one-off decks on a work tree that no clean run repeated: the choices and their reasons
+are kept here, their timings and read-outs are in this file's git history only.
 - `save` of the written vectors only, against every vector kept (KLU both), on a 10 ns deck: a few
   % less transient time, the same amplitude to the printed digits. Taken.
 - Tolerances and method, on a 30 ns deck with `save` (amplitude, frequency over the closing cycles,
   mean current): reltol 2e-3 gave no gain; method gear was slower and moved f by more than the
-  reduced set may (0.05 %); abstol 1e-10 with vntol 1e-5 stayed inside the timing noise. None taken.
+  reduced set's limit (0.05 %); abstol 1e-10 with vntol 1e-5 stayed inside the timing noise. None
+  taken.
 
 The benches now `save` only the vectors they write (tran, Monte Carlo, drive). Earlier, and kept:
 KLU (several times faster on R + C, docs/dco/rc-extraction.md), one thread per run and one run per CPU
@@ -171,7 +179,7 @@ Tried and left out: parallel fingers merged into one device (m = N) with their d
 source contact resistors kept (249 -> 54 devices by count, MiM units kept). Each finger's body
 terminal sits on the VSS wiring that carries the tail current, and no single node stands for 22 of
 them: tying the body terminals to one node, to the first finger's body node, or through a star of
-equal resistors each moved the frequency by more than the 0.05 % the reduced set must hold (one-off
+equal resistors each moved the frequency by more than the reduced set's limit of 0.05 % (one-off
 decks on a work tree; their numbers are in this file's git history only).
 
 ## What is left
