@@ -62,6 +62,24 @@ def to_json(res, path: Path, **kw) -> str:
         raise TypeError(f"{path}: {e}") from e
 
 
+def resumed(f: Path, tag: str) -> tuple[dict | None, str]:
+    """A finished sign-off point file: (its point, '') when it can be kept, or (None, why it is
+    simulated again: not JSON or cut short, 'sizing_tag' missing or of another sizing, 'point' not
+    a mapping or without the commit it was simulated at), naming the file and the key. A point is
+    never kept with a commit it does not record (finetank.check holds each point's own)."""
+    try:
+        d = json.loads(f.read_text())
+    except ValueError as e:                 # not JSON, truncated, not text
+        return None, f"{f}: not JSON ({e})"
+    if not isinstance(d, dict) or "sizing_tag" not in d:
+        return None, f"{f}: key 'sizing_tag' missing"
+    if d["sizing_tag"] != tag:
+        return None, f"{f}: sizing_tag {d['sizing_tag']!r} is not this sizing's {tag!r}"
+    if "point" not in d or not isinstance(d["point"], dict) or "commit" not in d["point"]:
+        return None, f"{f}: point or point.commit missing"
+    return d["point"], ""
+
+
 def result_path(blk, which: str, view: str) -> Path:
     return blk.build / "results" / which / f"{view}.json"
 
@@ -78,9 +96,11 @@ def run(blk, points: list[pvt.Point], which: str = "check", info: bool = True) -
         for p in {t[0] for t in tasks}:
             f = done_dir / f"{p.key}.json"
             if f.exists():
-                d = json.loads(f.read_text())
-                if d.get("sizing_tag") == tag:
-                    keep[p.key] = dict(d["point"], commit=d["point"].get("commit", d.get("commit", "")))
+                pt, why = resumed(f, tag)
+                if why:
+                    log(f"simulated again: {why}")
+                else:
+                    keep[p.key] = pt
         tasks = [t for t in tasks if t[0].key not in keep]
         if keep:
             log(f"resuming: {len(keep)} points already simulated on sizing {tag}")

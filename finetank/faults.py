@@ -35,6 +35,7 @@ from pathlib import Path
 import yaml
 
 from . import block as block_mod, sim
+from .characterise import to_json
 
 ROOT = block_mod.ROOT
 CASES = ROOT / "tests" / "cases" / "faults"
@@ -480,7 +481,7 @@ def run(blk, only: list | None = None) -> list[dict]:
         fn = getattr(mod, "PREPARE", {}).get(c.check) if mod is not None else None
         if fn is not None and c.prepare_key not in prepared:
             p = work / f"_prepared_{len(prepared)}.json"
-            p.write_text(json.dumps(fn(blk, ctx, **c.args), default=float))
+            p.write_text(to_json(fn(blk, ctx, **c.args), p))
             prepared[c.prepare_key] = p
 
     def control(key):
@@ -548,7 +549,7 @@ def main(argv=None) -> int:
     from .datasheet import commit
     out.write_text(json.dumps(dict(commit=commit(), rows=rows,
                                    list={k: v[k] for k in ("known", "unlisted", "stale", "unknown")}),
-                              indent=1, default=str))
+                              indent=1, default=sim.json_default))
     for line in list_report(v):
         print(line)
     caught = sum(r["caught"] for r in rows)

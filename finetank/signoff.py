@@ -18,7 +18,7 @@ import re
 import sys
 import time
 
-from . import block as block_mod, characterise, check, datasheet, notmet, pvt
+from . import block as block_mod, characterise, check, datasheet, notmet, pvt, sim
 
 
 def sim_commits(blk, views: list) -> str:
@@ -128,10 +128,10 @@ def main(argv=None) -> int:
             res = characterise.run(blk, pts, "signoff", info=False)
             out = characterise.result_path(blk, "signoff", v)
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(json.dumps(res, indent=1, default=float))
+            out.write_text(characterise.to_json(res, out, indent=1))
     rows = check.collect(blk, "signoff", views)
     verdict = notmet.judge(rows, notmet.load(), blk.name, blk.spec, signoff=True)
-    (blk.build / "spec_check_signoff.json").write_text(json.dumps(dict(rows=rows), indent=1, default=str))
+    (blk.build / "spec_check_signoff.json").write_text(json.dumps(dict(rows=rows), indent=1, default=sim.json_default))
     out = datasheet.DOCS / blk.name / "signoff.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(blk, rows, verdict, time.time() - t0, views, sim_commits(blk, views)))

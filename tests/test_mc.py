@@ -2,6 +2,7 @@
 Its statistics (unit): the worst values block.extra_rows reads (min of the MSB step and amplitude,
 max of the start-up time and current) on unequal runs in both orders, a run without figures counted
 in `nan`, a NaN never hidden by Python's max ordering."""
+import json
 import math
 
 import numpy as np
@@ -194,3 +195,23 @@ def test_analyse_run_unsettled_run_has_no_figures_and_counts_in_nan(settle_tol):
     st = mc.stats([good, bad, good])
     assert all(st[k]["nan"] == 1 for k in ("amp_V", "t90_ns", "idd_mA", "msb_step_MHz"))
     assert st["idd_mA"]["max"] == pytest.approx(2.6, rel=1e-6)
+
+
+def test_main_writes_numpy_scalars_as_json_values_and_refuses_the_rest(tmp_path, monkeypatch):
+    """mc30.json keeps a numpy bool a bool (False, not 0.0) and a numpy integer an int; a value JSON
+    cannot hold (an array) is a TypeError naming the file and nothing is written (the simulation
+    replaced by a planted result). Fails when blocks/dco/mc.py:main writes with `default=float`
+    (False read back as 0.0, the array of one as its value)."""
+    res = dict(n=1, seed=1, commit="abc1234", corner="tt", temp_c=27.0, vdd=1.8, view="extracted",
+               runs=[dict(started=np.bool_(False), nan=np.int64(2), amp=np.float64(0.5))], stats={}, unsettled=[])
+    monkeypatch.setattr(mc, "run", lambda n, seed, pt, s: res)
+    monkeypatch.setattr(c, "load_sizing", lambda: {})
+    out = tmp_path / "mc1.json"
+    assert mc.main(["--runs", "1", "--out", str(out)]) == 0
+    run = json.loads(out.read_text())["runs"][0]
+    assert run == {"started": False, "nan": 2, "amp": 0.5} and run["started"] is False and type(run["nan"]) is int
+    out.unlink()
+    res["runs"][0]["amp"] = np.array([0.5])
+    with pytest.raises(TypeError, match=f"{out}: .*ndarray"):
+        mc.main(["--runs", "1", "--out", str(out)])
+    assert not out.exists()

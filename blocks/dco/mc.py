@@ -9,13 +9,13 @@ of cores; the same seed gives identical numbers."""
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import sys
 
 import numpy as np
 
 from finetank import settle, sim
+from finetank.characterise import to_json
 from .benches import common as c
 from .jobs import SWEEP_T, highest, sweep_ends
 
@@ -140,8 +140,9 @@ def main(argv=None) -> int:
     res = run(a.runs, a.seed, c.Point(a.corner, a.temp, a.vdd, VIEW), c.load_sizing())
     out = a.out or str(c.BUILD / "results" / f"mc{a.runs}.json")
     c.BUILD.joinpath("results").mkdir(parents=True, exist_ok=True)
+    text = to_json(res, out, indent=1)        # numpy's scalars as Python's; anything else refused, naming the file
     with open(out, "w") as fh:
-        json.dump(res, fh, indent=1, default=float)
+        fh.write(text)
     for k, v in res["stats"].items():
         print(f"{k:22s} mean {v['mean']:.5g}  sigma {v['sigma']:.3g}  min {v['min']:.5g}  max {v['max']:.5g}  nan {v['nan']}")
     for u in res["unsettled"][:5]:
