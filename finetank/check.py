@@ -4,7 +4,11 @@ run's set (CI: the spec's check points; `--set signoff`: the whole space), in ev
 A point a figure declares that has no result, or whose result lacks that figure, is a failing row
 (the file or the bench is named); so is every row read from a result file or a layout summary that
 cannot be read (not JSON, truncated, a key or a point's field missing or of the wrong kind): the
-file and the key are named. A check that held no row exits 1. Layout figures (DRC, LVS, area, geometric checks) are held once.
+file and the key are named. Results of another sizing than the block's params.yaml (sizing_tag),
+a commit that is missing or not a clean one (CI's check set: the file's, each point's the same;
+the sign-off set: each point's own) and a layout summary without a clean commit or with a flow
+error fail the rows they hold. A check that held no row exits 1. Layout figures (DRC, LVS, area,
+geometric checks) are held once.
 Failing rows are then matched against the not-yet-met list (finetank.notmet): a failing row on the
 list is reported as known; a failing row not on it fails the check; a row on the list that now
 passes also fails it (the list cannot go stale).
@@ -19,9 +23,10 @@ import math
 import sys
 from pathlib import Path
 
-from . import block as block_mod, budget, notmet, pvt
+from . import block as block_mod, budget, notmet, pvt, sim
 from .spec import LAYOUT_BENCH
-from .characterise import result_path
+from .characterise import result_path, sizing_tag
+from .datasheet import DIRTY, SHA
 
 
 # the units of figures that count something (errors, missing checks, ngspice runs): whole numbers >= 0
@@ -92,36 +97,87 @@ def point_problem(key: str, pr, view: str) -> str:
     return ""
 
 
-def read_results(path: Path, view: str) -> tuple[dict, str, dict]:
-    """One result file: (points that can be held, why the file cannot be read at all ('' when it
-    can), {point key: why that point cannot be held}). Each point keeps the commit it was simulated
-    at (a resumed sign-off point: its own), else the file's."""
+def commit_problem(c) -> str:
+    """Why a recorded commit names no run ('' when it does): not a string, or not a commit as
+    finetank.datasheet.commit writes a clean one (7-40 hex digits, SHA); a tree with uncommitted
+    changes (DIRTY) is named as such."""
+    if not isinstance(c, str):
+        return f"{c!r} is not a commit"
+    if c.endswith(DIRTY) and SHA.fullmatch(c[: -len(DIRTY)]):
+        return f"{c!r}: simulated on a tree with uncommitted changes (no run of a commit)"
+    if not SHA.fullmatch(c):
+        return f"{c!r} is not a commit (7-40 hex digits)"
+    return ""
+
+
+def file_problem(path: Path, d, which: str, tag: str) -> str:
+    """Why a result file's header cannot be held ('' when it can): 'points' missing or not a mapping;
+    'sizing_tag' missing or not the block's current sizing (tag: characterise.sizing_tag of its
+    params), so results of an earlier sizing never pass; for CI's check set (one run) 'commit'
+    missing or no clean commit (commit_problem). The sign-off set's points carry their own commits
+    (a resumed run spans several), which point_commit holds."""
+    if not isinstance(d, dict) or "points" not in d:
+        return f"{path}: no key 'points'"
+    if not isinstance(d["points"], dict):
+        return f"{path}: points: expected a mapping of point key -> result"
+    if "sizing_tag" not in d:
+        return f"{path}: key 'sizing_tag' missing (the sizing it was simulated on is not known)"
+    if d["sizing_tag"] != tag:
+        return f"{path}: sizing_tag {d['sizing_tag']!r} is not the block's current sizing {tag!r} (results of another params.yaml)"
+    if which == "check":
+        if "commit" not in d:
+            return f"{path}: key 'commit' missing (the run is not recorded)"
+        why = commit_problem(d["commit"])
+        if why:
+            return f"{path}: commit {why}"
+    return ""
+
+
+def point_commit(pr: dict, d: dict, which: str) -> str:
+    """Why a point's commit cannot be held ('' when it can): each point records the commit it was
+    simulated at (finetank.characterise); it must be a clean commit, and in CI's check set the
+    file's own."""
+    if "commit" not in pr:
+        return "no 'commit'"
+    why = commit_problem(pr["commit"])
+    if why:
+        return f"commit {why}"
+    if which == "check" and pr["commit"] != d["commit"]:
+        return f"commit {pr['commit']!r} is not the file's {d['commit']!r}"
+    return ""
+
+
+def read_results(path: Path, view: str, which: str, tag: str) -> tuple[dict, str, dict]:
+    """One result file of a set (which: check or signoff): (points that can be held, why the file
+    cannot be read at all ('' when it can; file_problem), {point key: why that point cannot be held
+    (point_problem, point_commit)}). Each point keeps the commit it was simulated at."""
     if not path.exists():
         return {}, f"{path} missing", {}
     try:
         d = json.loads(path.read_text())
     except ValueError as e:                 # not JSON, truncated, not text
         return {}, f"{path}: not JSON ({e})", {}
-    if not isinstance(d, dict) or "points" not in d:
-        return {}, f"{path}: no key 'points'", {}
-    if not isinstance(d["points"], dict):
-        return {}, f"{path}: points: expected a mapping of point key -> result", {}
+    why = file_problem(path, d, which, tag)
+    if why:
+        return {}, why, {}
     good, bad = {}, {}
     for k, pr in d["points"].items():
-        why = point_problem(k, pr, view)
+        why = point_problem(k, pr, view) or point_commit(pr, d, which)
         if why:
             bad[k] = f"{path}: points.{k}: {why}"
         else:
-            good[k] = dict(pr, commit=pr["commit"] if "commit" in pr else d.get("commit", ""))
+            good[k] = pr
     return good, "", bad
 
 
 def load_results(blk, which: str, views: list) -> tuple[dict, dict, dict]:
     """view -> {point key: point result}; view -> why its result file cannot be read (missing, not
-    JSON, no 'points'); view -> {point key: why that point cannot be held}."""
+    JSON, no 'points', another sizing, no clean commit); view -> {point key: why that point cannot
+    be held}. The sizing is the block's current one (characterise.sizing_tag(blk.sizing()))."""
+    tag = sizing_tag(blk.sizing())
     out, missing, bad = {}, {}, {}
     for v in views:
-        out[v], why, bad[v] = read_results(result_path(blk, which, v), v)
+        out[v], why, bad[v] = read_results(result_path(blk, which, v), v, which, tag)
         if why:
             missing[v] = why
     return out, missing, bad
@@ -293,9 +349,21 @@ def _measured(fn, *a) -> tuple:
         return float("nan"), f"not measured: {e}"
 
 
+def flow_errors(s, path) -> str:
+    """What the layout flow recorded as not run through ('' when nothing): a non-empty 'errors'
+    (Magic exiting non-zero, no GDS: finetank/layout/flow.py judges nothing it made) or an
+    'rc_error' that is not null (the resistance view not extracted). Either key missing, or
+    'errors' not a mapping, is a SummaryError naming the file and the key."""
+    errors = _read(s, path, "errors", kind=dict)
+    rc = _read(s, path, "rc_error")
+    out = ([f"errors {errors}"] if errors else []) + ([f"rc_error {rc!r}"] if rc is not None else [])
+    return f"{path}: the layout flow did not run through: {'; '.join(out)}" if out else ""
+
+
 def read_summary(path: Path) -> tuple:
     """(the layout summary at path, '') or (None, why it cannot be read: missing, not JSON, not an
-    object, no commit that is a non-empty string), the file and the key named."""
+    object, no commit or one that is no clean commit (commit_problem), a recorded flow error or
+    those keys missing (flow_errors)), the file and the key named."""
     if not path.exists():
         return None, f"{path} missing"
     try:
@@ -305,11 +373,16 @@ def read_summary(path: Path) -> tuple:
     if not isinstance(s, dict):
         return None, f"{path}: expected a JSON object"
     try:
-        if not _read(s, path, "commit", kind=str):
+        c = _read(s, path, "commit")
+        if c == "":
             return None, f"{path}: commit is empty (the run is not recorded)"
+        why = commit_problem(c)
+        if why:
+            return None, f"{path}: commit {why}"
+        why = flow_errors(s, path)
     except SummaryError as e:
         return None, str(e)
-    return s, ""
+    return (None, why) if why else (s, "")
 
 
 def layout_measures(blk, s: dict, path: Path, figs: list) -> dict:
@@ -332,8 +405,9 @@ def layout_measures(blk, s: dict, path: Path, figs: list) -> dict:
 
 def layout_rows(blk) -> list:
     """The layout figures, held once from build/<block>/layout/summary.json, each recording the
-    commit the summary records: a summary that is missing, not JSON or without its commit fails
-    every row, and one that lacks a key a row reads fails that row, naming the file and the key."""
+    commit the summary records: a summary that is missing, not JSON, without a clean commit or with
+    a recorded flow error (read_summary) fails every row, and one that lacks a key a row reads fails
+    that row, naming the file and the key."""
     spec = blk.spec
     figs = [n for n, f in spec.figures.items() if LAYOUT_BENCH in f.benches]
     if not figs:
@@ -418,7 +492,7 @@ def main(argv=None) -> int:
     out = blk.build / f"spec_check_{a.which}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(dict(rows=rows, verdict={k: v for k, v in verdict.items() if k not in ("known", "now")}),
-                              indent=1, default=str))
+                              indent=1, default=sim.json_default))
     print(notmet.report(verdict))
     n_fail = sum(not r["pass"] for r in rows)
     print(f"\n{blk.name}: {len(rows) - n_fail} passed, {n_fail} failed "

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from finetank import block, check, notmet, pvt
+from finetank import block, characterise, check, notmet, pvt
 
 
 @pytest.fixture(scope="module")
@@ -104,21 +104,27 @@ def test_nan_fails(blk):
     assert not check.row(blk.spec, "startup", measured(blk, p)["startup"][0])["pass"]
 
 
+COMMIT = "abc1234"      # the clean commit the synthetic results were simulated at
+
+
 def _results(blk, tmp_path, monkeypatch, drop=None, plant=None):
-    """Synthetic result files for the check set in both views (a point may be dropped; plant:
-    {point key: function that changes that point's result in place})."""
+    """Synthetic result files for the check set in both views, as finetank.characterise writes them
+    (the block's current sizing_tag, the commit COMMIT in the header and at each point; a point may
+    be dropped; plant: {point key: function that changes that point's result in place})."""
     monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    tag = characterise.sizing_tag(blk.sizing())
     for view in blk.spec.views:
         pts = {}
         for p in pvt.check_set(blk.spec, [view]):
             if p.key == drop:
                 continue
-            d = good_point(p.corner, p.temp, p.vdd, view)
+            d = dict(good_point(p.corner, p.temp, p.vdd, view), commit=COMMIT)
             (plant or {}).get(p.key, lambda x: None)(d)
             pts[p.key] = d
         f = tmp_path / blk.name / "results" / "check" / f"{view}.json"
         f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text(json.dumps({"points": pts}))
+        f.write_text(json.dumps({"block": blk.name, "set": "check", "sizing_tag": tag, "commit": COMMIT,
+                                 "points": pts}))
 
 
 def test_every_declared_point_is_held(blk, tmp_path, monkeypatch):

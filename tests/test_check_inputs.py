@@ -11,7 +11,7 @@ import math
 import pytest
 
 from finetank import block, check, pvt
-from tests.test_check import PLANT, _at_plant, _pvt_failures, _results
+from tests.test_check import COMMIT, PLANT, _at_plant, _pvt_failures, _results, good_point
 
 LAYOUT_FIGS = {"drc_magic", "drc_klayout", "lvs_errors", "guard_ring", "shield", "tile_area"}
 
@@ -26,7 +26,8 @@ SUMMARY = {"block": "dco", "cell": "dco", "drc_magic": 0, "drc_magic_rules": {},
            "drc_klayout_rules": {}, "drc_errors": {}, "lvs_report": "/x/build/dco/layout/lvs.out",
            "lvs_pass": True, "lvs_detail": "Circuits match uniquely.", "lvs_kind": "match",
            "checks": {"guard_ring": True, "shield": True}, "check_counts": {"guard_ring": 0, "shield": 0},
-           "width_um": 296.81, "height_um": 274.84, "area_um2": 81575.3, "commit": "abc1234"}
+           "width_um": 296.81, "height_um": 274.84, "area_um2": 81575.3, "commit": "abc1234", "errors": {},
+           "rc_error": None}
 
 
 def _summary_path(blk, tmp_path, monkeypatch):
@@ -78,7 +79,8 @@ READS = {"drc_errors": {"drc_magic", "drc_klayout"}, "drc_magic": {"drc_magic"},
          "lvs_pass": {"lvs_errors"}, "lvs_detail": {"lvs_errors"}, "checks": {"guard_ring", "shield"},
          "check_counts": {"guard_ring", "shield"}, "width_um": {"tile_area"}, "height_um": {"tile_area"},
          "checks.guard_ring": {"guard_ring"}, "check_counts.guard_ring": {"guard_ring"},
-         "checks.shield": {"shield"}, "check_counts.shield": {"shield"}, "commit": LAYOUT_FIGS}
+         "checks.shield": {"shield"}, "check_counts.shield": {"shield"}, "commit": LAYOUT_FIGS,
+         "errors": LAYOUT_FIGS, "rc_error": LAYOUT_FIGS}
 
 
 @pytest.mark.parametrize("key", sorted(READS))
@@ -89,7 +91,9 @@ def test_summary_without_a_key_fails_naming_file_and_key(blk, tmp_path, monkeypa
     `return float("nan"), f"not measured: {e}"` becomes `return 0, ""` (a missing key read as a zero
     count), and (for width_um / height_um) when layout_measures' `except (KeyError, TypeError,
     ValueError)` around the block's hook is removed (a crash); for commit, when read_summary's commit
-    test is removed and layout_rows reads `s.get("commit", "")` (the rows pass recording no run)."""
+    test is removed and layout_rows reads `s.get("commit", "")` (the rows pass recording no run); for
+    errors and rc_error, when finetank/check.py:flow_errors reads `s.get("errors", {})` and
+    `s.get("rc_error")` (a summary without them passes every row)."""
     s = copy.deepcopy(SUMMARY)
     top, _, sub = key.partition(".")
     del (s[top] if sub else s)[sub or top]
@@ -131,8 +135,14 @@ GARBLED = {   # (change, the figures it must fail, what their note names besides
     "lvs_kind a number": (dict(lvs_kind=0), {"lvs_errors"}, "lvs_kind: expected str"),
     "lvs no result, no report key": (dict(lvs_kind="no result"), {"lvs_errors"}, "key lvs_report missing"),
     "width_um a string": (dict(width_um="296.81"), {"tile_area"}, "layout_rows could not read it"),
-    "commit null": (dict(commit=None), LAYOUT_FIGS, "commit: expected str"),
+    "commit null": (dict(commit=None), LAYOUT_FIGS, "commit None is not a commit"),
     "commit empty": (dict(commit=""), LAYOUT_FIGS, "commit is empty"),
+    "commit a number": (dict(commit=1234567), LAYOUT_FIGS, "commit 1234567 is not a commit"),
+    "commit of a dirty tree": (dict(commit="abc1234 (with uncommitted changes)"), LAYOUT_FIGS,
+                               "simulated on a tree with uncommitted changes"),
+    "commit not a commit": (dict(commit="not a commit"), LAYOUT_FIGS, "'not a commit' is not a commit (7-40 hex digits)"),
+    "errors a list": (dict(errors=[]), LAYOUT_FIGS, "errors: expected dict"),
+    "errors null": (dict(errors=None), LAYOUT_FIGS, "errors: expected dict"),
 }
 
 
@@ -143,8 +153,11 @@ def test_garbled_summary_value_fails_its_rows(blk, tmp_path, monkeypatch, case):
     maximum of 0; a summary without a commit records no run). Fails when finetank/check.py:_read's
     kind test is replaced by `if False:` (lvs_pass "false" passes), when _count's whole test is
     replaced by `if False:` (drc_magic False, -1, Infinity, 0.5 fail only as a row's value that names
-    no key; check_counts.guard_ring -1 passes), and when read_summary's `if not _read(s, path,
-    "commit", kind=str):` becomes `if False:` (an empty commit passes)."""
+    no key; check_counts.guard_ring -1 passes), when read_summary's `if c == "":` becomes `if False:`
+    (an empty commit fails only as no commit, not as empty), when read_summary's `why =
+    commit_problem(c)` becomes `why = ""` (null, a number, a dirty tree's commit and 'not a commit'
+    pass), and when flow_errors' `_read(s, path, "errors", kind=dict)` drops `kind=dict` (an empty
+    list of errors passes, a null one crashes)."""
     change, figs, what = GARBLED[case]
     s = dict(copy.deepcopy(SUMMARY), **change)
     if case == "lvs no result, no report key":
@@ -207,6 +220,49 @@ def test_drc_error_recorded_fails_that_tool_only(blk, tmp_path, monkeypatch):
     s = dict(copy.deepcopy(SUMMARY), drc_errors={"magic": "/x/drc_magic.txt: no TOTAL line"})
     rows = _layout(blk, tmp_path, monkeypatch, s)
     assert _failed(rows) == {"drc_magic"} and "/x/drc_magic.txt: no TOTAL line" in rows["drc_magic"]["note"]
+
+
+FLOW_ERRORS = {   # what the layout flow recorded: (change, what every row's note names besides the file)
+    "Magic exited 1": (dict(errors={"magic": "exit 1"}), "errors {'magic': 'exit 1'}"),
+    "no GDS judged": (dict(errors={"gds": "geometric checks and area not judged: no GDS"}),
+                      "errors {'gds': 'geometric checks and area not judged: no GDS'}"),
+    "resistance view not extracted": (dict(rc_error="ext2spice: exit 1"), "rc_error 'ext2spice: exit 1'"),
+    "rc_error empty text": (dict(rc_error=""), "rc_error ''"),
+    "both": (dict(errors={"magic": "exit 1"}, rc_error="x"), "errors {'magic': 'exit 1'}; rc_error 'x'"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FLOW_ERRORS))
+def test_flow_error_fails_every_layout_row_whatever_the_counts(blk, tmp_path, monkeypatch, case):
+    """A summary whose counts are all clean but whose flow recorded an error (Magic exiting non-zero,
+    no GDS judged: finetank/layout/flow.py judges nothing it made) or an rc_error that is not null
+    fails every layout row, NaN, each naming summary.json and the error; the clean summary (errors
+    {}, rc_error null) passes (test_clean_summary_passes). Fails when finetank/check.py:read_summary's
+    `why = flow_errors(s, path)` becomes `why = ""` (every case passes) and when flow_errors'
+    `if rc is not None` becomes `if rc` (an empty rc_error passes)."""
+    change, what = FLOW_ERRORS[case]
+    rows = _layout(blk, tmp_path, monkeypatch, dict(copy.deepcopy(SUMMARY), **change))
+    p = _summary_path(blk, tmp_path, monkeypatch)
+    assert _failed(rows) == LAYOUT_FIGS, {n: r["note"] for n, r in rows.items() if r["pass"]}
+    for r in rows.values():
+        assert math.isnan(r["measured"]) and f"{p}: the layout flow did not run through: {what}" in r["note"], r["note"]
+
+
+SUMMARY_COMMITS = [("abc123", False), ("abc1234", True), ("0123456789abcdef" * 2 + "01234567", True),
+                   ("0123456789abcdef" * 2 + "012345678", False), ("ABC1234", False), ("abc123g", False)]
+
+
+@pytest.mark.parametrize("c,passes", SUMMARY_COMMITS, ids=[f"{len(c)} {c[:7]}" for c, _ in SUMMARY_COMMITS])
+def test_summary_commit_just_past_and_inside_its_length(blk, tmp_path, monkeypatch, c, passes):
+    """The summary's commit is a clean commit as finetank.datasheet.commit writes it (SHA: 7-40
+    lower-case hex digits): 6 and 41 digits, upper case or a letter past f fail every layout row
+    naming the file and the commit; 7 and 40 pass and every row records it. Fails when
+    finetank/check.py:commit_problem's `SHA.fullmatch(c)` becomes `SHA.search(c)` (41 digits pass)
+    and when read_summary's `why = commit_problem(c)` becomes `why = ""` (each failing case passes)."""
+    rows = _layout(blk, tmp_path, monkeypatch, dict(copy.deepcopy(SUMMARY), commit=c))
+    assert _failed(rows) == (set() if passes else LAYOUT_FIGS), {n: r["note"] for n, r in rows.items()}
+    p = _summary_path(blk, tmp_path, monkeypatch)
+    assert all(r["commit"] == c if passes else f"{p}: commit {c!r} is not a commit" in r["note"] for r in rows.values())
 
 
 @pytest.mark.parametrize("text", ["", "{", "not json", "[]", "null", json.dumps(SUMMARY)[:200]],
@@ -293,21 +349,186 @@ def test_garbled_point_outside_the_set_is_a_failing_row(blk, tmp_path, monkeypat
     assert "points.extracted_tt_-40C_1.8V: no 'temp_c'" in rows[0]["note"]
 
 
-def test_result_file_without_commit_fails_a_signoff_row_with_one(blk, tmp_path, monkeypatch):
-    """A result file that names no commit gives its rows commit '' (never a defaulted match): the
-    sign-off judgement of a listed row that names its commit fails. Fails when
-    finetank/notmet.py:judge's `held[k].get("commit") != x["commit"]` becomes
-    `held[k].get("commit") not in ("", x["commit"])` (an unrecorded commit taken as the listed one)."""
-    from finetank import notmet
+# ---------------------------------------------------------------- the run and sizing a result file records
+def _rewrite(f, change):
+    """Apply change(d) to the JSON file f in place."""
+    d = json.loads(f.read_text())
+    change(d)
+    f.write_text(json.dumps(d))
+
+
+def _other_tag(blk) -> str:
+    """The sizing_tag of the block's params with one number changed by 1 % (an earlier params.yaml)."""
+    from finetank import characterise
+    sz = copy.deepcopy(blk.sizing())
+    leaf, key = sz, None
+    while key is None or isinstance(leaf[key], dict):
+        leaf = leaf if key is None else leaf[key]
+        key = next(k for k, v in leaf.items() if isinstance(v, dict) or _num(v))
+    leaf[key] *= 1.01
+    return characterise.sizing_tag(sz)
+
+
+def _num(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and v != 0
+
+
+def _all_commits(c):
+    """A change that sets the file's commit and every point's to c."""
+    def change(d):
+        d["commit"] = c
+        for p in d["points"].values():
+            p["commit"] = c
+    return change
+
+
+HEX6, HEX7, HEX40, HEX41 = "abc1234"[:6], "abc1234", "0123456789abcdef" * 2 + "01234567", "0123456789abcdef" * 2 + "012345678"
+FILE_GARBLES = {   # garble of the extracted results' header: (change, what each note names)
+    "commit missing": (lambda d: d.pop("commit"), "key 'commit' missing"),
+    "commit null": (_all_commits(None), "commit None is not a commit"),
+    "commit empty": (_all_commits(""), "commit '' is not a commit"),
+    "commit of a dirty tree": (_all_commits("abc1234 (with uncommitted changes)"),
+                               "commit 'abc1234 (with uncommitted changes)': simulated on a tree with uncommitted changes"),
+    "commit not a commit": (_all_commits("not a commit"), "commit 'not a commit' is not a commit (7-40 hex digits)"),
+    "commit 6 hex digits": (_all_commits(HEX6), f"commit {HEX6!r} is not a commit"),
+    "commit 41 hex digits": (_all_commits(HEX41), f"commit {HEX41!r} is not a commit"),
+    "commit upper case": (_all_commits("ABC1234"), "commit 'ABC1234' is not a commit"),
+    "sizing_tag missing": (lambda d: d.pop("sizing_tag"), "key 'sizing_tag' missing"),
+    "sizing_tag null": (lambda d: d.update(sizing_tag=None), "sizing_tag None is not the block's current sizing"),
+    "sizing_tag of an earlier params.yaml": (lambda d: d.update(sizing_tag="EARLIER"), "is not the block's current sizing"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(FILE_GARBLES))
+def test_result_file_of_another_run_or_sizing_fails_its_views_rows(blk, tmp_path, monkeypatch, garble):
+    """CI's check set is one run of the block's current sizing: a result file whose commit is
+    missing, null, empty, of a tree with uncommitted changes or not a commit (6 or 41 hex digits,
+    upper case; 7 and 40 pass: test_result_file_commit_inside_its_length_passes), or whose sizing_tag
+    is missing or not characterise.sizing_tag of the block's params.yaml, fails every row of its
+    view, each naming the file and the key; the other view's rows pass. Fails when
+    finetank/check.py:file_problem's `if which == "check":` becomes `if False:` (every commit case
+    passes) and when its `if d["sizing_tag"] != tag:` becomes `if False:` (null and an earlier
+    sizing pass; a missing tag is caught by its own test)."""
+    change, what = FILE_GARBLES[garble]
+    if garble == "sizing_tag of an earlier params.yaml":
+        earlier = _other_tag(blk)
+        change, what = (lambda d: d.update(sizing_tag=earlier)), f"sizing_tag {earlier!r} {what}"
     _results(blk, tmp_path, monkeypatch)
-    rows = [r for r in check.collect(blk, "check") if r["figure"] == "fine_lsb"]
-    assert rows and all(r["commit"] == "" for r in rows)
-    r = dict(rows[0], measured=3.2, **{"pass": False})
-    f = blk.spec.figures["fine_lsb"]
-    listed = dict(block="dco", figure="fine_lsb", corner=r["corner"], temp_c=r["temp_c"], vdd=r["vdd"], view=r["view"],
-                  measured=3.2, limit=f.limit_text, brief=f.brief_text, issue=None, reason="x", commit="abc1234")
-    v = notmet.judge([r], [listed], "dco", blk.spec, signoff=True)
-    assert not v["ok"] and v["commit"] and v["commit"][0]["now_commit"] == ""
+    f = _file(blk, tmp_path)
+    _rewrite(f, change)
+    rows = check.collect(blk, "check")
+    ext, sch = _pvt(blk, rows, "extracted"), _pvt(blk, rows, "schematic")
+    assert ext and all(not r["pass"] and math.isnan(r["measured"]) for r in ext), [r["note"] for r in ext if r["pass"]]
+    assert all(f"{f}: {what}" in r["note"] for r in ext), ext[0]["note"]
+    assert sch and all(r["pass"] and r["commit"] == COMMIT for r in sch)
+
+
+@pytest.mark.parametrize("c", [HEX7, HEX40], ids=["7 hex digits", "40 hex digits"])
+def test_result_file_commit_inside_its_length_passes(blk, tmp_path, monkeypatch, c):
+    """A clean commit of 7 or 40 hex digits (finetank.datasheet.SHA; 6 and 41 fail above) passes, and
+    every row of the view records it. Fails when finetank/check.py:commit_problem's
+    `if not SHA.fullmatch(c):` becomes `if len(c) != 7 or not SHA.fullmatch(c):` (40 digits refused)."""
+    _results(blk, tmp_path, monkeypatch)
+    _rewrite(_file(blk, tmp_path), _all_commits(c))
+    ext = _pvt(blk, check.collect(blk, "check"), "extracted")
+    assert ext and all(r["pass"] and r["commit"] == c for r in ext), [r["note"] for r in ext if not r["pass"]]
+
+
+POINT_COMMITS = {   # the commit of one point of the check set: (change, what its rows' notes name)
+    "no commit": (lambda d: d.pop("commit"), "no 'commit'"),
+    "another clean commit": (lambda d: d.update(commit="def5678"), "commit 'def5678' is not the file's 'abc1234'"),
+    "a dirty tree's": (lambda d: d.update(commit="abc1234 (with uncommitted changes)"),
+                       "commit 'abc1234 (with uncommitted changes)': simulated on a tree with uncommitted changes"),
+    "null": (lambda d: d.update(commit=None), "commit None is not a commit"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(POINT_COMMITS))
+def test_point_of_another_run_fails_there_in_the_check_set(blk, tmp_path, monkeypatch, garble):
+    """In CI's check set every point records the file's clean commit: one point without a commit,
+    with another (clean) commit, a dirty tree's or null fails every row there, naming the file, the
+    point and its commit; every other point passes. Fails when finetank/check.py:point_commit
+    returns '' at once (each case passes) and when its `pr["commit"] != d["commit"]` test becomes
+    `False` (another clean commit passes)."""
+    change, what = POINT_COMMITS[garble]
+    _results(blk, tmp_path, monkeypatch, plant={POINT: change})
+    rows = _pvt(blk, check.collect(blk, "check"))
+    bad = [r for r in rows if not r["pass"]]
+    assert bad and all((r["corner"], r["temp_c"], r["vdd"], r["view"]) == ("sf", 125.0, 1.98, "extracted")
+                       for r in bad), [(r["figure"], r["corner"], r["view"]) for r in bad]
+    assert len(bad) == len([f for f in blk.spec.figures.values()
+                            if f.pvt and pvt.declares(f, pvt.Point("sf", 125.0, 1.98, "extracted"))])
+    assert all(f"{_file(blk, tmp_path)}: points.{POINT}: {what}" in r["note"] for r in bad), bad[0]["note"]
+
+
+def _signoff_results(blk, tmp_path, monkeypatch, commits: dict, file_commit="abc1234"):
+    """Synthetic sign-off results over the whole space in both views, each point recording COMMIT
+    unless commits ({point key: change of the point}) says otherwise; the file records file_commit."""
+    from finetank import characterise
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    for view in blk.spec.views:
+        pts = {}
+        for p in pvt.full_set(blk.spec, [view]):
+            d = dict(good_point(p.corner, p.temp, p.vdd, view), commit=COMMIT)
+            commits.get(p.key, lambda x: None)(d)
+            pts[p.key] = d
+        f = tmp_path / blk.name / "results" / "signoff" / f"{view}.json"
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text(json.dumps({"block": blk.name, "set": "signoff", "sizing_tag": characterise.sizing_tag(blk.sizing()),
+                                 "commit": file_commit, "points": pts}))
+
+
+RESUMED, DIRTY_PT, BARE_PT = "schematic_ff_125C_1.62V", "extracted_ss_-40C_1.8V", "extracted_fs_27C_1.98V"
+
+
+def test_signoff_points_hold_each_their_own_clean_commit(blk, tmp_path, monkeypatch):
+    """The sign-off set (a resumed run spans several commits): a point recording another clean commit
+    than the file's passes and its rows record that commit (what the not-yet-met list's sign-off rows
+    are judged against: a listed row naming it agrees, one naming the file's commit is stale); a
+    point of a dirty tree, or one without a commit (never the file's in its place), fails every row
+    there naming the file, the point and the commit; every other point passes. Fails when
+    finetank/check.py:point_commit returns '' at once (the dirty and bare points pass), when its
+    `which == "check" and` is dropped (the resumed point fails as not the file's commit), and when
+    read_results keeps `dict(pr, commit=d["commit"])` (the resumed point's rows record the file's)."""
+    from finetank import notmet
+    _signoff_results(blk, tmp_path, monkeypatch, {
+        RESUMED: lambda d: d.update(commit="def5678"),
+        DIRTY_PT: lambda d: d.update(commit="abc1234 (with uncommitted changes)"),
+        BARE_PT: lambda d: d.pop("commit")}, file_commit="fedcba9")
+    rows = _pvt(blk, check.collect(blk, "signoff"))
+    f = tmp_path / blk.name / "results" / "signoff"
+    key = lambda r: pvt.Point(r["corner"], r["temp_c"], r["vdd"], r["view"]).key        # noqa: E731
+    bad = [r for r in rows if not r["pass"]]
+    assert {key(r) for r in bad} == {DIRTY_PT, BARE_PT}, sorted({key(r) for r in bad})
+    for r in bad:
+        why = "uncommitted changes" if key(r) == DIRTY_PT else "no 'commit'"
+        assert f"{f / (r['view'] + '.json')}: points.{key(r)}: " in r["note"] and why in r["note"], r["note"]
+    resumed = [r for r in rows if key(r) == RESUMED]
+    assert resumed and all(r["pass"] and r["commit"] == "def5678" for r in resumed)
+    assert {r["commit"] for r in rows if r["pass"] and key(r) != RESUMED} == {COMMIT}
+    r = dict(resumed[0], measured=float("nan"), **{"pass": False})
+    fig = blk.spec.figures[r["figure"]]
+    for listed_at, stale in (("def5678", False), ("fedcba9", True)):
+        listed = dict(block="dco", figure=r["figure"], corner=r["corner"], temp_c=r["temp_c"], vdd=r["vdd"],
+                      view=r["view"], measured=float("nan"), limit=fig.limit_text, brief=fig.brief_text, issue=None,
+                      reason="x", commit=listed_at)
+        v = notmet.judge([r], [listed], "dco", blk.spec, signoff=True)
+        assert bool(v["commit"]) is stale and v["ok"] is not stale, (listed_at, v["commit"])
+
+
+def test_signoff_file_of_another_sizing_fails_its_view(blk, tmp_path, monkeypatch):
+    """A sign-off result file of an earlier params.yaml fails its view like a check set's, naming the
+    file and sizing_tag; its own commit is not judged (the points hold theirs). Fails when
+    finetank/check.py:file_problem's `if d["sizing_tag"] != tag:` becomes `if False:`."""
+    from finetank import characterise
+    tag = characterise.sizing_tag(blk.sizing())
+    f = tmp_path / "extracted.json"
+    pt = dict(good_point("tt", 27.0, 1.8, "extracted"), commit=COMMIT)
+    for t, why in ((tag, ""), (_other_tag(blk), "is not the block's current sizing")):
+        f.write_text(json.dumps({"sizing_tag": t, "points": {"extracted_tt_27C_1.8V": pt}}))
+        good, problem, bad = check.read_results(f, "extracted", "signoff", tag)
+        assert (set(good), bad) == (({"extracted_tt_27C_1.8V"} if not why else set()), {})
+        assert (why in problem and f"{f}: sizing_tag" in problem) if why else problem == "", problem
 
 
 # ---------------------------------------------------------------- a point's fields garbled for the block's measure
@@ -416,3 +637,108 @@ def test_result_file_keeps_numpy_bools_and_refuses_what_json_cannot_hold(tmp_pat
     assert [type(back[k]) for k in ("started", "ok", "n", "amp")] == [bool, bool, int, float]
     with pytest.raises(TypeError, match=f"{f}: .*ndarray"):
         characterise.to_json({"x": np.array([1.0])}, f)
+
+
+def test_signoff_writes_results_and_rows_with_numpy_scalars_as_json_values(blk, tmp_path, monkeypatch):
+    """finetank/signoff.py writes the sign-off results through characterise.to_json (a numpy bool
+    stays a bool, an array is refused naming the file) and its spec_check_signoff.json through
+    sim.json_default (a numpy integer a number, never its str()); the simulation, the check and the
+    report are replaced by planted ones, the build and docs folders by tmp_path. Fails when
+    signoff.main's results are written with `default=float` (False read back as 0.0) and when its
+    rows are written with `default=str` (the count read back as the string '3')."""
+    import numpy as np
+    from finetank import characterise, datasheet, signoff
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    monkeypatch.setattr(datasheet, "DOCS", tmp_path / "docs")
+    monkeypatch.setattr(signoff, "report", lambda *a, **k: "planted")
+    monkeypatch.setattr(characterise, "points_for", lambda b, v, w: [])
+    pt = {"started": np.bool_(False), "n": np.int64(3)}
+    monkeypatch.setattr(characterise, "run", lambda b, pts, w, info=False: {"sizing_tag": "x", "points": {"p": pt}})
+    r = check.row(blk.spec, "fine_lsb", 1.0e6, "tt", 27.0, 1.8, "schematic", commit=COMMIT)
+    monkeypatch.setattr(check, "collect", lambda b, w, v: [dict(r, measured=np.int64(3))])
+    signoff.main(["--block", "dco", "--views", "schematic"])
+    res = json.loads((tmp_path / "dco" / "results" / "signoff" / "schematic.json").read_text())
+    assert res["points"]["p"] == {"started": False, "n": 3} and res["points"]["p"]["started"] is False
+    back = json.loads((tmp_path / "dco" / "spec_check_signoff.json").read_text())["rows"][0]
+    assert back["measured"] == 3 and type(back["measured"]) is int
+    pt["amp"] = np.array([0.5])
+    f = tmp_path / "dco" / "results" / "signoff" / "schematic.json"
+    with pytest.raises(TypeError, match=f"{f}: .*ndarray"):
+        signoff.main(["--block", "dco", "--views", "schematic"])
+
+
+def test_check_writes_its_rows_with_numpy_scalars_as_json_values(blk, tmp_path, monkeypatch):
+    """build/<block>/spec_check_check.json keeps a numpy integer a number (sim.json_default); the
+    rows are planted. Fails when finetank/check.py:main writes with `default=str` (read back as the
+    string '3')."""
+    import numpy as np
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    r = check.row(blk.spec, "fine_lsb", 1.0e6, "tt", 27.0, 1.8, "schematic", commit=COMMIT)
+    monkeypatch.setattr(check, "collect", lambda b, w, v: [dict(r, measured=np.int64(3))])
+    check.main(["--block", "dco"])
+    back = json.loads((tmp_path / "dco" / "spec_check_check.json").read_text())["rows"][0]
+    assert back["measured"] == 3 and type(back["measured"]) is int
+
+
+def test_fault_harness_writes_prepared_inputs_and_faults_json_as_json_values(blk, tmp_path, monkeypatch):
+    """finetank/faults.py writes a check's prepared inputs through characterise.to_json (a numpy bool
+    a bool, numpy numbers as numbers) and faults.json through sim.json_default (a numpy bool a bool,
+    not the string 'True'); copies, probes and the judgement are planted. Fails when faults.run
+    writes the prepared inputs with `default=float` (True read back as 1.0) and when faults.main
+    writes faults.json with `default=str` ('True')."""
+    import types
+    import numpy as np
+    from finetank import datasheet, faults as F
+    from finetank.faults import Verdict
+    seen = {}
+
+    def probe(tree, b, names, table, out, control=False, prepared=None):
+        seen[tuple(names)] = json.loads(prepared.read_text())
+        return {"parts": {"x": {"passed": control, "reasons": [], "detail": ""}}, "ledger": []}
+
+    table = F.load(blk)
+    stub = types.SimpleNamespace(PREPARE={"startup": lambda b, ctx, **kw: {"rms": np.float64(3e-6), "ok": np.bool_(True)}},
+                                 **{c.check: (lambda b, ctx, **kw: {"x": Verdict(True, [], "")}) for c in table})
+    monkeypatch.setattr(F, "probe_in", probe)
+    monkeypatch.setattr(F, "make_copy", lambda dst, files: dst)
+    monkeypatch.setattr(F, "plant", lambda c, tree, cases: None)
+    monkeypatch.setattr(F, "_checks_module", lambda cases: stub)
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    F.run(blk, ["pair_third"])
+    assert seen[("pair_third",)] == {"rms": 3e-6, "ok": True} and seen[("pair_third",)]["ok"] is True
+    monkeypatch.setattr(F, "run", lambda b, only: [dict(fault="pair_third", caught=np.bool_(True))])
+    monkeypatch.setattr(F, "print_rows", lambda rows: None)
+    monkeypatch.setattr(F, "judge_list", lambda rows, listed, name: dict(known=[], unlisted=[], stale=[], unknown=[], ok=True))
+    monkeypatch.setattr(F, "list_report", lambda v: [])
+    monkeypatch.setattr(datasheet, "commit", lambda: COMMIT)
+    assert F.main(["--block", "dco"]) == 0
+    back = json.loads((tmp_path / "dco" / "faults.json").read_text())
+    assert back["rows"] == [{"fault": "pair_third", "caught": True}] and back["rows"][0]["caught"] is True
+
+
+def _done(f, **d):
+    f.write_text(json.dumps(d))
+    return f
+
+
+def test_resumed_signoff_point_is_kept_only_with_its_sizing_and_commit(tmp_path):
+    """A finished sign-off point is kept only when its file is JSON, of this sizing and its point
+    records the commit it was simulated at (kept as recorded, never the file's commit in its place);
+    anything else is simulated again, naming the file and the key. Fails when
+    finetank/characterise.py:resumed's `"commit" not in d["point"]` test is removed (a point without
+    its commit is kept) and when its `d["sizing_tag"] != tag` test is removed (another sizing kept)."""
+    from finetank import characterise
+    f = tmp_path / "schematic_tt_27C_1.8V.json"
+    pt = {"corner": "tt", "commit": "def5678"}
+    assert characterise.resumed(_done(f, sizing_tag="t", commit="abc1234", point=pt), "t") == (pt, "")
+    cases = {"another sizing": (dict(sizing_tag="u", commit="abc1234", point=pt), "sizing_tag 'u' is not this sizing's 't'"),
+             "no sizing_tag": (dict(commit="abc1234", point=pt), "key 'sizing_tag' missing"),
+             "point without commit": (dict(sizing_tag="t", commit="abc1234", point={"corner": "tt"}),
+                                      "point or point.commit missing"),
+             "no point": (dict(sizing_tag="t", commit="abc1234"), "point or point.commit missing")}
+    for case, (d, what) in cases.items():
+        got, why = characterise.resumed(_done(f, **d), "t")
+        assert got is None and why == f"{f}: {what}", (case, why)
+    f.write_text(json.dumps(dict(sizing_tag="t", point=pt))[:20])
+    got, why = characterise.resumed(f, "t")
+    assert got is None and why.startswith(f"{f}: not JSON"), why

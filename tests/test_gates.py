@@ -139,7 +139,7 @@ def _summary(**kw):
     s = {"drc_magic": 0, "drc_magic_rules": {}, "drc_klayout": 0, "drc_klayout_rules": {}, "drc_errors": {},
          "lvs_pass": True, "lvs_detail": "Circuits match uniquely.", "lvs_kind": "match", "lvs_report": "x/lvs.out",
          "checks": {"guard_ring": True, "shield": True}, "check_counts": {"guard_ring": 0, "shield": 0},
-         "width_um": 290.0, "height_um": 280.0, "commit": "abc1234"}
+         "width_um": 290.0, "height_um": 280.0, "commit": "abc1234", "errors": {}, "rc_error": None}
     s.update(kw)
     return s
 
