@@ -922,8 +922,9 @@ def test_coarse_verdict_holds_the_rows_to_the_decks_codes(dco, table, deck):
     """The deck's rows with a word missing, extra, duplicated, out of order or at fine 7, first or
     last: the part fails as both 'spec:unread' reasons, never passes and never is msb_half's catch;
     the rows as the deck gives them pass. Full deck: coarse row 11 dropped, where the step
-    10 -> 11 is -1 kHz (past the limit), read 10 -> 12 as +19.999 MHz and passed. Fails when the
-    deck test (got != want) in tests/cases/faults/dco/checks.py:coarse_verdict is removed."""
+    10 -> 11 is -1 kHz (past the limit), skipped the steps into and out of code 11 and passed at
+    20 MHz. Fails when the deck test (got != want) in tests/cases/faults/dco/checks.py:coarse_verdict
+    is removed."""
     m = _checks()
     codes = FULL if deck == "full" else _short()
     ident = lambda k: next(r["freq"] for r in _deck_rows(codes) if r["coarse"] == k)   # noqa: E731
@@ -945,9 +946,11 @@ def test_coarse_verdict_holds_the_rows_to_the_decks_codes(dco, table, deck):
 @pytest.mark.parametrize("k", [0, 15, 31])
 def test_coarse_verdict_a_frequency_that_is_no_number_is_unread(dco, table, k, bad):
     """A coarse row whose frequency is a string, None, a bool, infinite or missing, at code 0, 15 or
-    31 of the full deck: both figures unread, never a crash and never msb_half's catch (an infinite
-    frequency read a -inf step: 'spec:coarse_monotonic', the fault's own reason). Fails when the
-    frequency test (odd) in tests/cases/faults/dco/checks.py:coarse_verdict is removed."""
+    31 of the full deck: both figures unread, never a crash and never msb_half's catch. Fails when
+    the frequency test (odd) in tests/cases/faults/dco/checks.py:coarse_verdict is removed (a string
+    or None crashed with a TypeError, a missing one with a KeyError; a bool or an infinite frequency
+    read as the fault's own reasons, 'spec:agreement_schematic' with or without
+    'spec:coarse_monotonic')."""
     m = _checks()
     rows = _deck_rows(FULL)
     f = {r["coarse"]: r["freq"] for r in rows}
@@ -1023,10 +1026,10 @@ def test_ci_coarse_rows_garbled_name_file_point_row_and_key(dco, tmp_path, name,
     """The CI's coarse rows (msb_half's control) with a row that is no mapping, a frequency that is
     a string, None, a bool, infinite or missing, a code that is a string or a float, a supply that
     is a string or NaN, or closing windows missing, in the first or the last row: FaultError naming
-    the file, the point, the row and the key (a string frequency was a TypeError in
-    jobs.adjacent_steps naming none of them); the rows as written give a passing control. Fails when
-    coarse_vs_model in tests/cases/faults/dco/checks.py reads the rows by _ci_point instead of
-    _ci_rows."""
+    the file, the point, the row and the key (before this round a string frequency was a TypeError
+    in jobs.adjacent_steps naming none of them); the rows as written give a passing control. Fails
+    when coarse_vs_model in tests/cases/faults/dco/checks.py reads the rows by _ci_point instead of
+    _ci_rows (no FaultError: a verdict, a KeyError or a TypeError)."""
     m = _checks()
     v = m.coarse_vs_model(dco, _ci_deck(dco, tmp_path), "tt", 27, "typ", from_ci=True)["spec"]
     assert v.passed is True, v
@@ -1058,7 +1061,7 @@ def test_ci_startup_rows_garbled_name_file_point_row_and_key(dco, tmp_path, name
     rows that are no list of mappings, in the first or the second word: FaultError naming the file,
     the point, the row and the key (a string amplitude was a TypeError in block.startup_ns); the
     rows as written give a passing control. Fails when startup in tests/cases/faults/dco/checks.py
-    reads the rows by _ci_point instead of _ci_rows."""
+    reads the rows by _ci_point instead of _ci_rows (a TypeError, a KeyError or a verdict)."""
     m = _checks()
     v = m.startup(dco, _ci_deck(dco, tmp_path), "tt", 27, "typ", from_ci=True)["startup"]
     assert v.passed is True, v
@@ -1089,9 +1092,10 @@ def test_ci_startup_one_word_just_past_and_just_inside(dco, tmp_path, i, x, ok):
 def test_ci_startup_rows_held_to_the_benchs_words(dco, table, tmp_path, name, garble):
     """The CI's start-up rows with the late word (t90 just past the limit) or the early word gone,
     a word twice, the two swapped, none, or the late word at another fine code: 'startup:unread',
-    never a pass and never pair_startup_edge's catch ('startup:late'); dropping the late word passed.
-    Fails when the word test (got != STARTUP_WORDS) in tests/cases/faults/dco/checks.py:startup is
-    removed."""
+    never a pass and never pair_startup_edge's catch ('startup:late'). Fails when the word test
+    (got != STARTUP_WORDS) in tests/cases/faults/dco/checks.py:startup is removed (the late word
+    dropped passed at 5 ns; the early word dropped, a word twice, swapped or at fine 14 read as
+    'startup:late'; no rows as 'startup:none')."""
     m = _checks()
     lim = dco.spec.figures["startup"].limit_max * 1e-9
     ctx = _ci_deck(dco, tmp_path, lambda r: garble(_tt(r)["startup"]["rows"]), t90=(5e-9, lim * (1 + 1e-4)))

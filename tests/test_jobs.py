@@ -26,7 +26,8 @@ def _coarse(freqs: list) -> list:
 def test_top_code_refuses_a_nan_frequency_naming_its_code(k, order):
     """A NaN frequency at code 0, at the true top code 3, beside it (4) or at the last code (8), rows
     in either order: a ValueError naming that code, never a top code. Fails when the _placeable
-    loop in blocks/dco/jobs.py:top_code is removed (a NaN at code 0 gave top 0, at code 3 top 4)."""
+    loop in blocks/dco/jobs.py:top_code is removed (with these rows a NaN at code 0 gave top 0, one
+    at code 3 top 2)."""
     assert jobs.top_code(_coarse(F_TOP3)[::order]) == 3
     f = list(F_TOP3)
     f[k] = float("nan")
@@ -66,9 +67,9 @@ def _noise_at(monkeypatch, tmp_path, nz: dict):
 
 
 def test_noise_sizing_keeps_numpy_bools_and_numbers(monkeypatch, tmp_path):
-    """A .noise result holding numpy's bool, float and int is written as true, a float and an int
-    (default=float wrote the bool as 1.0, which a pass flag test reads as no bool). Fails when
-    blocks/dco/jobs.py:noise_at writes with default=float."""
+    """A .noise result holding numpy's bool, float and int is written as true, a float and an int.
+    Fails when blocks/dco/jobs.py:noise_at writes with default=float (it wrote pass_ 1.0 and n
+    3.0)."""
     run, f = _noise_at(monkeypatch, tmp_path, dict(pass_=np.bool_(True), err_db=np.float64(-0.36),
                                                    n=np.int64(3), trnoise_rms=2.6e-6))
     run()
@@ -80,9 +81,9 @@ def test_noise_sizing_keeps_numpy_bools_and_numbers(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("bad", [np.array([0.5]), {0.5}, object()], ids=["array", "set", "object"])
 def test_noise_sizing_refuses_what_json_cannot_hold_naming_the_file(monkeypatch, tmp_path, bad):
-    """A value JSON cannot hold (a one-element array that float() would read as 0.5, a set, an
-    object): a TypeError naming the file, and no file written. Fails when blocks/dco/jobs.py:noise_at
-    writes with default=float (the array is written as 0.5), or drops the file from the error."""
+    """A value JSON cannot hold (a one-element array, a set, an object): a TypeError naming the file
+    and json_default's refusal, and no file written. Fails when blocks/dco/jobs.py:noise_at writes
+    with default=float (float()'s own TypeError, not the refusal) or re-raises without the file."""
     run, f = _noise_at(monkeypatch, tmp_path, dict(pass_=True, err_db=bad))
     with pytest.raises(TypeError, match=rf"^{re.escape(str(f))}: .* cannot be written as JSON"):
         run()

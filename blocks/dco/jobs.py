@@ -171,7 +171,8 @@ def top_code(rows: list, f_top: float = 2.6e9) -> int:
     code sets the coarse step). A form that does not measure that code and its neighbours cannot
     place it: an error naming the codes it has. A frequency that is no number (TypeError) or NaN
     (ValueError) is an error naming its code: the nearest code cannot be placed beside it (min()
-    over |f - f_top| chose by the NaN's place: a NaN at code 0 gave 0, at the true top the next)."""
+    over |f - f_top| chose by the NaN's place: a NaN at code 0 gave 0, one at the true top the
+    next nearest code)."""
     if not rows:
         raise ValueError("no rows: no coarse code to place the top code by")
     f = {r["coarse"]: r["freq"] for r in rows}
