@@ -156,8 +156,8 @@ def test_garbled_summary_value_fails_its_rows(blk, tmp_path, monkeypatch, case):
     no key; check_counts.guard_ring -1 passes), when read_summary's `if c == "":` becomes `if False:`
     (an empty commit fails only as no commit, not as empty), when read_summary's `why =
     commit_problem(c)` becomes `why = ""` (null, a number, a dirty tree's commit and 'not a commit'
-    pass), and when flow_errors' `_read(s, path, "errors", kind=dict)` drops `kind=dict` (an empty
-    list of errors passes, a null one crashes)."""
+    pass), and when flow_errors' `_read(s, path, "errors", kind=dict)` drops `kind=dict` (errors
+    an empty list or null pass every row)."""
     change, figs, what = GARBLED[case]
     s = dict(copy.deepcopy(SUMMARY), **change)
     if case == "lvs no result, no report key":
@@ -291,14 +291,16 @@ def _pvt(blk, rows, view=None) -> list:
 @pytest.mark.parametrize("garble", ["not JSON", "truncated", "empty", "no points", "points a list", "a list"])
 def test_result_file_garbled_fails_its_views_rows(blk, tmp_path, monkeypatch, garble):
     """A result file that is not JSON, truncated, empty, without "points" or whose points are not a
-    mapping fails every row of its view naming the file; the other view's rows pass. Fails when
-    finetank/check.py:read_results's `except ValueError as e:` becomes `except KeyError as e:` (a
-    crash), or its `"points" not in d` / `isinstance(d["points"], dict)` tests are removed."""
+    mapping (its header, sizing_tag and commit, as written) fails every row of its view naming the
+    file; the other view's rows pass. Fails when finetank/check.py:read_results's `except ValueError
+    as e:` becomes `except KeyError as e:` (a crash), or file_problem's `"points" not in d` /
+    `isinstance(d["points"], dict)` tests are removed (a crash)."""
     _results(blk, tmp_path, monkeypatch)
     f = _file(blk, tmp_path)
     text = f.read_text()
+    head = {k: v for k, v in json.loads(text).items() if k != "points"}
     f.write_text({"not JSON": "points: {}", "truncated": text[: len(text) // 2], "empty": "",
-                  "no points": json.dumps({"block": "dco"}), "points a list": json.dumps({"points": []}),
+                  "no points": json.dumps(head), "points a list": json.dumps(dict(head, points=[])),
                   "a list": "[]"}[garble])
     rows = check.collect(blk, "check")
     ext, sch = _pvt(blk, rows, "extracted"), _pvt(blk, rows, "schematic")
@@ -448,8 +450,9 @@ def test_point_of_another_run_fails_there_in_the_check_set(blk, tmp_path, monkey
     """In CI's check set every point records the file's clean commit: one point without a commit,
     with another (clean) commit, a dirty tree's or null fails every row there, naming the file, the
     point and its commit; every other point passes. Fails when finetank/check.py:point_commit
-    returns '' at once (each case passes) and when its `pr["commit"] != d["commit"]` test becomes
-    `False` (another clean commit passes)."""
+    returns '' at once (another, a dirty and a null commit pass; a point without one crashes
+    pvt_rows with KeyError 'commit') and when its `which == "check" and pr["commit"] != d["commit"]`
+    test becomes `False` (another clean commit passes)."""
     change, what = POINT_COMMITS[garble]
     _results(blk, tmp_path, monkeypatch, plant={POINT: change})
     rows = _pvt(blk, check.collect(blk, "check"))
@@ -487,9 +490,10 @@ def test_signoff_points_hold_each_their_own_clean_commit(blk, tmp_path, monkeypa
     are judged against: a listed row naming it agrees, one naming the file's commit is stale); a
     point of a dirty tree, or one without a commit (never the file's in its place), fails every row
     there naming the file, the point and the commit; every other point passes. Fails when
-    finetank/check.py:point_commit returns '' at once (the dirty and bare points pass), when its
-    `which == "check" and` is dropped (the resumed point fails as not the file's commit), and when
-    read_results keeps `dict(pr, commit=d["commit"])` (the resumed point's rows record the file's)."""
+    finetank/check.py:point_commit returns '' at once (the point without a commit crashes pvt_rows
+    with KeyError 'commit'), when its `which == "check" and` is dropped (every point fails as not
+    the file's commit 'fedcba9'), and when read_results keeps `dict(pr, commit=d["commit"])` (the
+    resumed point's rows record the file's commit)."""
     from finetank import notmet
     _signoff_results(blk, tmp_path, monkeypatch, {
         RESUMED: lambda d: d.update(commit="def5678"),
