@@ -23,18 +23,23 @@ changed since, the text gives both. The sizes now:
 | fine MOS cap | 0.68 um / 0.5 um | 0.73 um / 0.5 um | the fine-bank rule held in both views; section 13 |
 | spiral | 5 turns, 8 um, 2 um spacing, 220 um | unchanged | |
 | bias | res_xhigh_po reference, 1:15 mirror | constant-gm cell, 1:30 mirror (tail 15 x 8/0.5 um) | current independent of VDD (section 13) |
-| switch-node bias | 150 kOhm to VSS | per-bit res_xhigh_po (4 um long) to the bit's complement | settles in ~1 ns, off junctions reverse-biased (section 13) |
+| switch-node bias | 150 kOhm to VSS | per-bit res_xhigh_po (4 um long) to the bit's complement | settles in ~1 ns by hand, off junctions reverse-biased (section 13) |
 
 ## 1. L from the band (and why this spiral)
-The band is 2.1-2.6 GHz; with a 2 % margin beyond the worst corner the coarse range must cover
-f_lo = 2.058 GHz to f_hi = 2.652 GHz at every corner (`blocks/dco/params.yaml: sizing.margin`).
-L is set by amplitude and area, not by the band alone: the amplitude row (>= 0.4 V at ss, 125 C) with
-<= 3 mA needs R_p >= A / ((2/pi) I_tail) = 0.4 / (0.637 * 2.3 mA) = 273 ohm at the bottom of the band,
-at 125 C, after the bank losses. R_p = Q w L, and a met5 spiral in SKY130 has Q ~ 5 (met5 0.0285 ohm/sq,
-1.26 um thick, skin depth 1.95 um at 2.4 GHz: `finetank/kit.py`, `finetank/devices/spiral.py`), and the met5
-TCR (tc1rm5 = 3.5e-3/K from the kit) lowers Q by 1/(1 + 3.5e-3*95) = 0.75 at 125 C.
-So L must be large: R_p(2.0 GHz, 125 C) = 0.75 * (w L)^2 / R_s.
-Candidates (f0 = 2.4 GHz, model from the drawn geometry, `python -m finetank.devices.spiral candidates`):
+The band is the brief's 2.1-2.6 GHz; with a 2 % margin beyond the worst corner
+(`blocks/dco/params.yaml: sizing.margin`) the coarse range must cover, by hand, f_lo = 2.058 GHz to
+f_hi = 2.652 GHz at every corner. L is set by amplitude and area, not by the band alone: the
+amplitude row (the spec's limit, >= 0.4 V at ss, 125 C) with <= 3 mA needs, by hand with an assumed
+2.3 mA tail, R_p >= A / ((2/pi) I_tail) = 0.4 / (0.637 * 2.3 mA) = 273 ohm at the bottom of the band,
+at 125 C, after the bank losses. R_p = Q w L, and a met5 spiral in SKY130 has Q ~ 5 (the kit's met5:
+0.0285 ohm/sq in `libs.tech/ngspice/r+c/res_typical__cap_typical.spice`, 1.26 um thick in
+`libs.tech/magic/sky130A.tech`, both read by `finetank/kit.py`; a skin depth of 1.95 um at 2.4 GHz by
+hand), and the met5 TCR (tc1rm5 = 3.5e-3/K above tnom 30 C, the kit's
+`libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice`) lowers Q by 1/(1 + 3.5e-3*95) = 0.75 at
+125 C. So L must be large: R_p(2.0 GHz, 125 C) = 0.75 * (w L)^2 / R_s.
+Candidates (f0 = 2.4 GHz; by hand, with the closed-form spiral model `model()` of
+`finetank/devices/spiral.py` on the drawn geometry; its `candidates` command now lists other
+geometries):
 
 | turns | outer (um) | w (um) | L (nH) | Q | R_p (ohm) |
 |---|---|---|---|---|---|
@@ -44,18 +49,20 @@ Candidates (f0 = 2.4 GHz, model from the drawn geometry, `python -m finetank.dev
 | **5** | **220** | **8** | **7.15** | **5.3** | **665** |
 
 The 5-turn, 200 um spiral was tried first: at ss, 125 C the all-on word's amplitude fell well short
-of 0.4 V (a bench of the milestone-1 circuit that no clean run repeated), so the outer size went to
-220 um (+27 % R_p by the table above).
-Chosen: 5 turns, 8 um wide, 2 um spacing, 220 um outer. L_diff = 7.15 nH (the modified Wheeler
+of the spec's 0.4 V limit (a bench of the milestone-1 circuit that no clean run repeated), so the outer
+size went to 220 um (+27 % R_p by hand from the table above).
+Chosen: 5 turns, 8 um wide, 2 um spacing, 220 um outer. By hand with the same spiral model (its
+`model()`, and `blocks/dco/behav.py` `l_eff` for L_eff): L_diff = 7.15 nH (the modified Wheeler
 expression of "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of
 Solid-State Circuits, October 1999: a paper that is not among the project's references, so its
 section is not given here; `finetank/devices/spiral.py` names the equation it codes), 7.08 nH
 (current sheet), 6.94 nH (Greenhouse sum over the drawn segments); R_dc = 13.5 ohm, R_s(2.4 GHz) =
 18.0 ohm, Q = 5.3, R_p = 665 ohm, shunt C_s = 39 fF, self-resonance 7.1 GHz, so the effective
-inductance at 2.4 GHz is L_eff = 8.37 nH (8.26 at -40 C, 8.58 at 125 C).
+inductance at 2.4 GHz is L_eff = 8.37 nH (8.26 at -40 C, 8.57 at 125 C).
 
-C needed: C(f) = 1/((2 pi f)^2 L_eff): C_top = C(2.652 GHz) = 434 fF, C_bot = C(2.058 GHz) = 712 fF,
-so the banks must switch 278 fF, a ratio C_bot/C_top = 1.64.
+C needed, by hand: C(f) = 1/((2 pi f)^2 L_eff) with L_eff held at its 2.4 GHz value: C_top =
+C(2.652 GHz) = 430 fF, C_bot = C(2.058 GHz) = 715 fF, so the banks must switch 284 fF, a ratio
+C_bot/C_top = 1.66.
 
 ## 2. C_min from parasitics (measured)
 The drive bench (`blocks/dco/benches/drive.py`) drives the tank nodes with a sine and takes C from
@@ -66,26 +73,26 @@ well under C_top, and the first layout added routing C of the same order (the ta
 coarse bank to VSS, between outp and outn, and to the switch and bias nodes); both were measured on
 work trees that no clean run repeated, so the loop's second pass measures the **extracted** tile
 (`make sizing` draws and extracts the tile in every pass) rather than trusting either number.
-C_min stays below C_top = 434 fF, so f_max is not parasitic-limited: a fixed MiM of 12 x 12 um per
+C_min stays below C_top = 430 fF, so f_max is not parasitic-limited: a fixed MiM of 12 x 12 um per
 side at milestone 1 (~150 fF differential by hand; now 7.86 x 7.86 um, ~65 fF, since the 22-finger
 pair and the wider buses add C) tops it up to C_top, sized from the slowest corner's measured
 all-off C. With it, the all-off word (0,0) runs at 2.682-2.772 GHz over the check points in the
 schematic view (lowest at ss 125 C 1.62 V; run ba1e662), above f_hi = 2.652 GHz.
 
 ## 3. Unit capacitors from the required ratio
-Coarse: 31 units must give 278 fF at the corner with the smallest unit step: dC_c = 278/31 = 9.0 fF
+Coarse: 31 units must give 284 fF at the corner with the smallest unit step: dC_c = 284/31 = 9.2 fF
 differential per unit; the extracted pass grows it because the routing adds to the units'
 off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.76 um now) (C = 2 fF/um^2 *
 (3.66+0.15)^2 = 29 fF each, 14.5 fF in series) minus the off-state residue (switch junction, bottom
 plate and routing in series). The drive bench now reads the LSB unit's step as 13.2 fF differential
 at tt 27 C 1.8 V (`cap_table` d_coarse bit 0 at 0.9 V drive; run ba1e662).
 Switch: 7 um/0.15 um per unit (7.4 um now), R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30 at 2.4 GHz.
-Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 1.0 fF differential per LSB (1.8 fF single-ended): an nfet MOS
+Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 0.9 fF differential per LSB (1.8 fF single-ended): an nfet MOS
 cap W = 0.68 um (0.73 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4
 fF/um^2 * 0.34 um^2 = 2.7 fF, of which ~65 % switches. The drive bench now reads the fine LSB
 unit's step as 1.17 fF differential at tt 27 C 1.8 V (`cap_table` d_fine bit 0; run ba1e662).
 
-## 4. Why one 5 + 4-bit binary DCO covering 2.1-2.6 GHz cannot meet the fine LSB (<= 1.5 MHz)
+## 4. Why one 5 + 4-bit binary DCO covering the brief's 2.1-2.6 GHz cannot meet its fine LSB (<= 1.5 MHz)
 The brief's table is the floor: the fine LSB is held at the brief's 1.5 MHz (issue 19; the
 milestone-1 revision to 3.5 MHz is withdrawn). This section shows that the brief's own architecture
 cannot reach it, so every point where it fails is on the not-yet-met list with its measured value.
@@ -100,9 +107,9 @@ The LSB at frequency f is LSB(f) = f dC_f / (2 C(f)). Chaining the two inequalit
 
     LSB(f) >= f * 1.3 * ((f_hi/f_lo)^2 - 1) / (2 * 31 * 15) * C_top / C(f)
 
-At the band top (f = 2.6 GHz, C = C_top), with no corner margin at all:
-(2.6/2.1)^2 - 1 = 0.533, so LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.533 / 930 = **1.94 MHz > 1.5 MHz**.
-This bound holds before any corner, temperature, extraction or sizing margin.
+By hand, at the band top (f = 2.6 GHz, C = C_top), with no corner margin at all:
+(2.6/2.1)^2 - 1 = 0.533, so LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.533 / 930 = **1.94 MHz > 1.5 MHz** (the
+brief's limit). This bound holds before any corner, temperature, extraction or sizing margin.
 
 With margin the bound is higher still:
 - The corner spread (the band moves by about +-2 % over tt/ss/ff and -40..125 C) and the 2 % margin
@@ -161,7 +168,7 @@ extracted, run ba1e662; 0.404 V the worst of the Monte Carlo's 30 runs, section 
 Small-signal: the pair gives -gm/2 differentially. gm = 11.9 mS per device at I_D = 1.04 mA (gm/I_D
 = 11.5; W = 55 um, L = 0.15 um, 40 um at milestone 1; the noise bench's .op at tt 27 C 1.8 V, run
 ba1e662). By hand: net G = gm/2 - 1/R_p = 5.95 mS - 2.20 mS = 3.75 mS (all on, tt, R_p of section 5).
-The envelope grows as exp(t G/(2C)): tau = 2 * 712 fF / 3.75 mS = 0.38 ns. From the thermal noise
+The envelope grows as exp(t G/(2C)): tau = 2 * 715 fF / 3.75 mS = 0.38 ns. From the thermal noise
 floor sqrt(kT/C) = sqrt(4.1e-21/1.4e-12) = 54 uV to 90 % of 0.504 V is ln(8400) = 9.0 tau = 3.4 ns,
 plus the 0.5 ns supply ramp: ~4 ns of growth. The bench (the .noise-sized fixed-seed sources, i_n =
 1.66e-11 A/rtHz per device, gamma = 1.39; run ba1e662) reads t90 = 4.63 ns at (0,0) and 7.28 ns at
@@ -170,7 +177,7 @@ plus the 0.5 ns supply ramp: ~4 ns of growth. The bench (the .noise-sized fixed-
 the bench reads 11.63 ns at (31,15). **Confirmed: <= 20 ns**: the worst check point reads 11.96 ns
 (ss 125 C 1.62 V extracted), 8.0 ns (40 %) to spare (run ba1e662).
 
-### 7a. How far the pair can be cut before start-up misses 20 ns (issue 20, planted fault)
+### 7a. How far the pair can be cut before start-up misses its 20 ns limit (issue 20, planted fault)
 The binding point is ss 125 C 1.62 V, word (31,15) (largest C, lowest R_p). The start-up time splits
 into the bias's own start-up and the tail's rise, t_0, which the pair does not set, and the
 exponential growth from the noise floor: t90 = t_0 + N tau(W), tau = 2 C_d / G(W), G = gm(W)/2 - 1/R_p.
@@ -233,10 +240,12 @@ a constant-gm cell (section 13): 1.79-2.59 mA over the check points with the fir
 1.62/1.8/1.98 V; the limit stays.
 
 ## 10. Monotonic coarse codes
-The binary bank is monotonic when the MSB step error is below one unit: 16 dC_u - 15 dC_u >= 0 ->
-mismatch of the 16-unit group against the 15 smaller units must be < 1 unit (6 %): MiM matching
-(sigma ~ 1 % for a 3.3 um unit, kit mismatch models) gives sigma(16 - 15 units) ~ sqrt(31) * 1 % * dC_u
-= 0.06 dC_u. **Confirmed: monotonic** with > 10 sigma.
+By hand: the binary bank is monotonic when the MSB step error is below one unit:
+16 dC_u - 15 dC_u >= 0 -> mismatch of the 16-unit group against the 15 smaller units must be < 1 unit
+(6 %). The kit's MiM mismatch is sigma = 2.8 % / sqrt(W L / um^2) per capacitor
+(`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice`): 0.75 % for the 3.76 um unit.
+Taken as 1 %, sigma(16 - 15 units) ~ sqrt(31) * 1 % * dC_u = 0.06 dC_u. **Confirmed: monotonic**
+with > 10 sigma.
 
 ## 11. Tile
 Spiral footprint 220 x 230 um; active circuit beside/below it. **Confirmed: <= 300 x 300 um**
@@ -244,14 +253,18 @@ Spiral footprint 220 x 230 um; active circuit beside/below it. **Confirmed: <= 3
 
 ## 12. Agreement
 The model uses C(code) from per-unit on/off capacitances measured at the oscillation amplitude and
-the spiral's L_eff(f, T). Residual errors: Groszkowski's harmonic shift, df/f = -sum n^2/(n^2-1)
-(I_n/I_1)^2/(2Q^2) ~ -(0.167)/(2 * 36) = -0.23 % for a hard-switched pair at Q = 6, and the pair's
-amplitude-dependent C. Both stay below 0.5 %. **Confirmed: 0.5 % schematic, 1 % extracted.**
+the spiral's L_eff(f, T). Residual errors, by hand: Groszkowski's harmonic shift, df/f = -sum
+n^2/(n^2-1) (I_n/I_1)^2/(2Q^2) ~ -(0.167)/(2 * 36) = -0.23 % for a hard-switched pair at Q = 6 (the
+3rd and 5th harmonics of a square-wave current), and the pair's amplitude-dependent C. Both stay
+below the spec's limits, 0.5 % schematic and 1 % extracted. **Confirmed:** over the check points
+the worst corner word is 0.29 % off in the schematic view and 0.36 % in the extracted one (run
+ba1e662).
 
 ## 13. Steady state (issue 13): switch-node bias, a supply-independent reference, the tail-gate filter
-The settled benches (`docs/dco/settle.md`) showed what 12 ns windows from `.op` hid: after a supply
-ramp the switch nodes started ~1.3 V high and relaxed through 150 kOhm to VSS (tau = R (C_mim + C_x)
-~ 75 ns on the MSB), and the reference current followed VDD. The circuit now in `blocks/dco/`
+The settled benches (`docs/dco/settle.md`) showed what the earlier benches' 12 ns runs from `.op` (the
+corner words of run e1f15e9) hid: after a supply ramp the switch nodes started high (the ramp couples
+through the MiM units) and relaxed through 150 kOhm to VSS (tau = R (C_mim + C_x) ~ 75 ns on the MSB,
+by hand), and the reference current followed VDD. The circuit now in `blocks/dco/`
 (netlist `templates/dco.spice.j2`, sizes `params.yaml`, layout `layout.py` + `layout_bias.py`):
 
 **Switch nodes biased to the bit's complement.** Each bit's switch nodes go through res_xhigh_po to
@@ -329,20 +342,25 @@ figures in the DCO are run ba1e662's, below.
 
 Shorter pfets settle faster but let the current follow the supply more (their channel-length
 modulation: MBP2's V_SD moves with VDD, MBP1's is its V_SG); L = 0.75 um is the compromise, since
-the current row binds at 1.98 V and the amplitude row at 1.62 V.
+the current row binds at the spec's highest supply, 1.98 V, and the amplitude row at its lowest,
+1.62 V.
 
-**Tail-gate filter.** RF (res_xhigh_po 1.41 x 0.8 um, ~1.3 kOhm) from nbias into the tail's own gate
-capacitance (~0.5 pF) plus a 2 x 2 um MOS capacitor: a corner of ~50 MHz with MREF's 1/gm, which keeps
-the reference's noise and the 2 f0 ripple off the tail. It is unchanged.
+**Tail-gate filter.** RF (res_xhigh_po 1.41 x 0.8 um) from nbias into the tail's own gate
+capacitance plus a 2 x 2 um MOS capacitor, which keeps the reference's noise and the 2 f0 ripple off
+the tail. By hand: RF is ~1.2 kOhm (the kit's
+`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice`: 2000 ohm/sq x 0.74/1.35 um plus
+two 68 ohm heads) and the tail's gate ~0.5 pF (60 um^2 at 8.3 fF/um^2), so RF alone
+puts the corner near 250 MHz, far below 2 f0, and MREF's 1/gm in series with RF lowers it further.
+It is unchanged.
 
 **Mismatch in the netlist.** The kit draws each device's mismatch as AGAUSS / sqrt(l w mult) and
 ngspice's instance multiplier m does not set mult: a device of m fingers drew the mismatch of one
 finger. The kit's own xschem symbols write `mult=@mult m=@mult`; the schematic view now writes
 mult = m beside m on every fet and MiM (`tests/test_netlist.py`), so m parallel fingers average their
 draws as they do on silicon. On the first constant-gm cell this alone took the bias-only tail current's
-sigma at ss_mm 125 C 1.62 V by about half (a 60-run Monte Carlo of the bias-only bench, a one-off
-on a work tree; its numbers are in this file's git history); the 30-run DCO Monte Carlo numbers below
-are with it.
+sigma at ss_mm 125 C and the spec's lowest supply, 1.62 V, by about half (a 60-run Monte Carlo of the
+bias-only bench, a one-off on a work tree; its numbers are in this file's git history); the 30-run DCO
+Monte Carlo numbers below are with it.
 
 Measured with the first constant-gm cell (run 7d05005, 2-CPU CI rehearsal, check points, schematic /
 extracted R + C): core current 1.79-2.59 / 1.89-2.77 mA, amplitude of (31, 15) at ss 125 C 1.62 V
@@ -389,13 +407,13 @@ applies no TC to xhigh_po (its body resistor is a behavioural expression; the mo
 the fix if silicon shows it.
 
 ## Summary
-| row | brief | decision |
+| row | the brief | decision |
 |---|---|---|
 | supply | 1.8 V | confirmed |
 | core current | <= 3 mA | confirmed |
 | band | 2.1-2.6 GHz at tt/ss/ff, -40/125 C | confirmed |
 | coarse monotonic | monotonic | confirmed |
-| fine LSB | <= 1.5 MHz | held at 1.5 MHz; out of reach for one 5 + 4-bit DCO over 2.1-2.6 GHz (>= 1.94 MHz, section 4): on the not-yet-met list |
+| fine LSB | <= 1.5 MHz | held at 1.5 MHz; out of reach for one 5 + 4-bit DCO over 2.1-2.6 GHz (>= 1.94 MHz by hand, section 4): on the not-yet-met list |
 | fine range | >= 1.3 coarse steps | confirmed |
 | start-up | <= 20 ns | confirmed |
 | amplitude | >= 0.4 V at ss, 125 C | confirmed |
