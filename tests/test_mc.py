@@ -215,3 +215,16 @@ def test_main_writes_numpy_scalars_as_json_values_and_refuses_the_rest(tmp_path,
     with pytest.raises(TypeError, match=f"{out}: .*ndarray"):
         mc.main(["--runs", "1", "--out", str(out)])
     assert not out.exists()
+
+
+def test_run_records_the_sizing_it_simulated(monkeypatch):
+    """mc30.json records the sizing_tag of the sizes it simulated (characterise.sizing_tag, as the
+    bench results do), so its rows can be held to the block's params.yaml; the decks are replaced
+    by two planted runs. Fails when blocks/dco/mc.py:run drops `sizing_tag=sizing_tag(s)`."""
+    from finetank import block, characterise, datasheet
+    monkeypatch.setattr(mc.sim, "run_many", lambda chunks, fn, what: [[run_with(), run_with(amp=0.47)]])
+    monkeypatch.setattr(datasheet, "commit", lambda: "abc1234")
+    s = c.load_sizing()
+    res = mc.run(2, 1, c.Point(*mc.POINT, mc.VIEW), s)
+    assert res["sizing_tag"] == characterise.sizing_tag(block.load("dco").sizing()) == characterise.sizing_tag(s)
+    assert res["stats"]["amp_V"]["min"] == 0.43 and res["commit"] == "abc1234"

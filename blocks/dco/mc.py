@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from finetank import settle, sim
-from finetank.characterise import to_json
+from finetank.characterise import sizing_tag, to_json
 from .benches import common as c
 from .jobs import SWEEP_T, highest, sweep_ends
 
@@ -124,8 +124,9 @@ def run(n: int, seed: int, pt: c.Point, s: dict) -> dict:
     res = sim.run_many(chunks, run_chunk, f"mc {n}")
     runs = [r for ch in res for r in ch]
     from finetank.datasheet import commit
-    return dict(n=n, seed=seed, commit=commit(), corner=pt.corner, temp_c=pt.temp, vdd=pt.vdd, view=pt.view, runs=runs,
-                stats=stats(runs), unsettled=[r["unsettled"] for r in runs if r["unsettled"]])
+    return dict(n=n, seed=seed, commit=commit(), sizing_tag=sizing_tag(s), corner=pt.corner, temp_c=pt.temp,
+                vdd=pt.vdd, view=pt.view, runs=runs, stats=stats(runs),
+                unsettled=[r["unsettled"] for r in runs if r["unsettled"]])
 
 
 def main(argv=None) -> int:
