@@ -30,17 +30,18 @@ kept in words, and their numbers are in this file's git history only.
   comparison on a work tree; its timings are not restated here).
 
 ## What the first R + C extraction showed (layout of commit be2c026)
-With the old layout the R + C view failed at ss 125 °C on both the amplitude (≥ 0.4 V) and f_max
-at the corner word (≥ 2.6 GHz), while the C-only view passed both: the extracted resistance, not
-the capacitance, cost the margin. (No clean run measured that layout; its figures, and the
+With the old layout the R + C view failed at ss 125 °C on both the amplitude (the spec's limit,
+≥ 0.4 V) and f_max at the corner word (its limit ≥ 2.6 GHz), while the C-only view passed both: the
+extracted resistance, not the capacitance, cost the margin. (No clean run measured that layout; its figures, and the
 resistances of the table below, are in this file's git history only.)
 
 To find where the loss was, two diagnostics were run on the extracted netlist (scripts kept out of
 the repository; method below):
-1. **Short one class of extracted resistor** (set it to 1 mΩ) and re-run a 15 ns transient at
+1. **Short one class of extracted resistor** (set it to 1 mΩ) and re-run a short transient at
    ss 125 °C, words (31,15) and (0,0).
-2. **Per-resistor RF power**: one AC point at resonance, 1 A differential drive, |ΔV|²/2R for every
-   extracted resistor, located on the layout from the `rnode` coordinates of `extresist`.
+2. **Per-resistor RF power**: one AC point at resonance, a differential drive of unit current,
+   |ΔV|²/2R for every extracted resistor, located on the layout from the `rnode` coordinates of
+   `extresist`.
 
 They pointed at single resistors carrying a whole bit's or the whole pair's current:
 
@@ -63,8 +64,10 @@ units were then re-sized by the sizing loop on the R + C view (below).
 `make sizing BLOCK=dco` (`blocks/dco/sizing.py --with-layout`): the schematic loop first, then rounds of
 draw → extract (R + C) → drive bench at the two binding corners (slowest all-off, fastest all-on) →
 back-annotate the schematic benches with the per-corner difference (base C, coarse and fine ranges) →
-re-run the schematic loop. A round ends when the extracted tile itself covers the band within 0.3 % of
-the targets (2 % margin beyond the band), then every sizing corner is checked on the extracted view.
+re-run the schematic loop. A round ends when the extracted tile itself covers the band within the
+loop's limit of 0.3 % of the targets (`EXTRACTED_TOL` in `blocks/dco/sizing.py`; the targets lie 2 %
+beyond the band, `params.yaml` `sizing.margin`), then every sizing corner is checked on the extracted
+view.
 The coarse step now scales the measured sum of the bits (the extracted MSB is below 16 units once its
 routing R is in), not 31 × bit 0.
 
@@ -90,22 +93,23 @@ with the old layout; brief ≤ 300 × 300 µm).
 | amplitude, worst corner word, V (≥ 0.4 at ss 125 °C) | | **0.4543 / 0.4340** | |
 | agreement with the model, % (≤ 0.5 sch; ≤ 1 ext after refit) | 0.34 / 0.28 | 0.29 / 0.29 | 0.32 / 0.34 |
 
-R_p and Q from the .ac bench on the extracted view (fine 8), coarse codes 0 / 16 / 31:
+R_p and Q from the .ac bench on the extracted view (fine 8), coarse codes 0 / 16 / 31 (run e1f15e9):
 tt 907 / 599 / 470 Ω, Q 6.89 / 5.37 / 4.74; ss 125 °C 680 / 458 / 362 Ω, Q 5.17 / 4.08 / 3.59;
 ff −40 °C 1185 / 776 / 608 Ω, Q 9.03 / 6.99 / 6.18. Phase noise is now computed at every coarse
 code (32 .ac words plus the band ends) with the amplitude simulated at that code.
 
-R from the spiral port (`pex_summary.json`, Laplacian solve), max / mean: pair drains 45.7 / 44.6 Ω
-(contact of one 2.5 µm finger, ~36 Ω, is most of it), pair gates 661 / 650 Ω, fine gates 263 / 256 Ω,
-MiM top plates 1.76 / 0.88 Ω (outn 3.43 / 1.83 Ω), VDD lead 42.1 Ω. Tail sources sit 31.4–35.9 Ω
-from the VSS pin (was 45–59 Ω), the mirror reference 31.4 Ω.
+R from the spiral port (`pex_summary.json`, Laplacian solve; run e1f15e9), max / mean: pair drains
+45.7 / 44.6 Ω (contact of one 2.5 µm finger, ~36 Ω, is most of it), pair gates 661 / 650 Ω, fine gates
+263 / 256 Ω, MiM top plates 1.76 / 0.88 Ω (outn 3.43 / 1.83 Ω), VDD lead 42.1 Ω. Tail sources sit
+31.4–35.9 Ω from the VSS pin (more with the old layout, which no clean run measured), the mirror
+reference 31.4 Ω.
 
 ### What the extracted R still cost (the layout of run e1f15e9, ss 125 °C, word (31,15))
 The same short-one-class diagnostic on the final layout (scripts kept out of the repository; a
 one-off on a work tree, its table in this file's git history only) shorted, in turn, the tank-net
-wiring under 30 Ω (buses, trunks, tracks, plates), the VSS network, the pair's gate poly, the
-switches' S/D contacts, the tail and bias nets, and every extracted R. The tank-net wiring gave the
-largest share of the amplitude back, spread over many sub-ohm segments: no single resistor
+wiring's low-ohm segments (buses, trunks, tracks, plates), the VSS network, the pair's gate poly,
+the switches' S/D contacts, the tail and bias nets, and every extracted R. The tank-net wiring gave
+the largest share of the amplitude back, spread over many sub-ohm segments: no single resistor
 dominates any more.
 
 The amplitude margin at ss 125 °C was 8.5 % on the extracted view in run e1f15e9 (0.4340 V
