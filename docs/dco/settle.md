@@ -30,26 +30,28 @@ reason, validated by `finetank/spec.py`):
 What two windows can prove: a drift with time constant tau moves a quantity by about W/tau of its
 remaining excursion between windows W apart. The benches that start from `.op` (words, sweeps) begin
 with the bias and switch nodes at their DC values, so little is left to drift there; the benches that
-start from a supply ramp (start-up, code steps) displace the switch nodes by ~1.3 V, and there the
-check sees the 75 ns drift at once.
+start from a supply ramp (start-up, code steps) displace the switch nodes (the ramp couples through
+the MiM units), and there the check saw at once the issue-12 circuit's drift through 150 kOhm
+(tau ~ 75 ns by hand, hand analysis section 13).
 
 **A still run is not always a circuit state.** The first sign-off batch of the issue-13 second pass
 (a batch on a work tree that no clean run repeated; its numbers are in this file's git history) found
-the code-stepped deck at sf and ss, -40 C, 1.62 V (extracted) "not settled" in its power-up segment:
-the oscillator never started there, and the probed switch node dn0 sat kilovolts outside the
-supply. The deck's operating
-point (supply at 0 V at t = 0) was already there: its code pins started at their logic levels (1.62
-V) while the supply was 0 V, and ngspice's Newton iteration settled on a spurious solution, one the
-kit's res_xhigh_po model makes possible: its body resistance, R (1 - bp2 + bp2 sqrt(1 + (bq2 Efac
-|V|)^2)) with bp2 = -0.1228, turns negative beyond ~60 V across a 0.35 x 4 um bias resistor
-(computed from the model card). Such a node may sit perfectly still, so the movement checks above
-cannot see it. Two changes:
+the code-stepped deck at sf and ss, -40 C, at the spec's lowest supply (extracted) "not settled" in
+its power-up segment: the oscillator never started there, and the probed switch node dn0 sat
+kilovolts outside the supply. The deck's operating point (supply at 0 V at t = 0) was already there:
+its code pins started at their logic levels (the supply's final value) while the supply was 0 V, and
+ngspice's Newton iteration settled on a spurious solution, one the kit's res_xhigh_po model makes
+possible: its body resistance, R (1 - bp2 + bp2 sqrt(1 + (bq2 Efac |V|)^2)) with bp2 = -0.1228,
+turns negative beyond ~60 V across a 0.35 x 4 um bias resistor (by hand from the model card,
+`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice`). Such a node may sit perfectly
+still, so the movement checks above cannot see it. Two changes:
 - the decks that ramp the supply (start-up, code steps) ramp the code pins with it (0 V at t = 0, the
-  word's levels at the end of the 0.5 ns supply ramp), as logic on the same supply does; the two
-  points then settled (sign-off points, which CI does not run);
-- the settle proof holds every probed net's mean in both windows inside 0 V .. VDD widened by
-  `conditions.settle.rails` (300 mV): a net outside is "not settled (... outside the rails)", and
-  the row fails (`tests/test_gates.py`, `tests/test_settle.py`, just past and just inside each side).
+  word's levels at the end of the supply ramp), as logic on the same supply does; the two points then
+  settled (sign-off points, which CI does not run);
+- the settle proof holds every probed net's mean in both windows inside 0 V .. VDD widened by the
+  spec's `conditions.settle.rails` (300 mV): a net outside is "not settled (... outside the rails)",
+  and the row fails (`tests/test_gates.py`, `tests/test_settle.py`, just past and just inside each
+  side).
 
 The probed nets are data of the block: `blocks/dco/params.yaml` `settle_probes` (today tail, nbias,
 ngate, pg, ncore, dp0..4, dn0..4), named as in the schematic. In the extracted views Magic names unlabelled nets by
@@ -107,10 +109,10 @@ afterwards by the settle proof of every run that uses it (a length too short fai
 ## Results (check points, both views)
 On the issue-12 circuit (switch nodes 150 kOhm to VSS, a reference following VDD) every start-up and
 every code-stepped deck failed "not settled": after the supply ramp the switch nodes started high and
-still moved by tens of mV per window at 40 ns, and after each coarse step the toggled bits' nodes
-moved by several times the 2 mV tolerance per 2.5 ns (the failing rows were on the not-yet-met list
-then; those runs were on a work tree that no clean run repeated, their numbers are in this file's
-git history).
+still moved by tens of mV per window at the end of the power-up, and after each coarse step the
+toggled bits' nodes moved by several times the spec's 2 mV tolerance from one window to the next (the
+failing rows were on the not-yet-met list then; those runs were on a work tree that no clean run
+repeated, their numbers are in this file's git history).
 
 On the first issue-13 circuit (hand analysis, section 13: switch nodes to the bit's complement, the
 first constant-gm cell) every bench settled at every check point in both views; the rows read (run
@@ -165,7 +167,7 @@ are in the README.
 The start-up bench starts the oscillator from noise alone. Until issue 20 that noise came from
 ngspice's `trnoise`, with `setseed` before the run. In ngspice 45 its sequence follows neither
 `setseed`, nor `set rndseed` in `.spiceinit`, nor `.options seed`: a lone `trnoise(1m 20p 0 0)` into
-1 ohm gives another sequence on every run, with `set num_threads=1` (`tests/test_noise.py` shows
+a resistor gives another sequence on every run, with `set num_threads=1` (`tests/test_noise.py` shows
 it). So the start-up row did not repeat: the same start-up deck, run twice, gave another t90 and
 another settled frequency (a one-off pair of runs, which a clean run cannot repeat for trnoise; its
 numbers are in this file's git history).
