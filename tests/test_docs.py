@@ -8,11 +8,10 @@
 - No figure of the README or of a hand-written document under docs/ is left without its run: no
   "run not recorded", "came in with commit" or the like (a generated datasheet or sign-off report,
   headed "(generated)", names its runs by its generator).
-- Every paragraph of the README and of docs/ci-budget.md (SOURCED_DOCS) that states a number with a
-  unit of time, frequency, current, voltage, resistance, capacitance or percent names its source:
-  "run <commit>", a hand calculation ("by hand", "hand analysis"), a limit, the brief or the spec.
-  A title in quotes is no figure. docs/dco/*.md are not held to it (paragraphs there state figures
-  without one of these words).
+- Every paragraph of the README and of every hand-written document under docs/ (SOURCED_DOCS) that
+  states a number with a unit of time, frequency, current, voltage, resistance, capacitance or
+  percent names its source: "run <commit>", a hand calculation ("by hand", "hand analysis"), a
+  limit, the brief or the spec. A title in quotes is no figure.
 - README, docs and the datasheet generators cite a paper by its title and a section it has
   ("<title>", section <n> (<heading>), and an eq. or table that section holds), the brief as "the
   brief, section <heading>" (a paragraph of the brief opens with it); no "et al.", no author-only
@@ -48,7 +47,8 @@ DIRTY = "uncommitted changes"
 UNRECORDED = re.compile(r"not\s+recorded|unrecorded|came\s+in\s+with|records?\s+no\s+run"
                         r"|no\s+(?:clean\s+)?run\s+(?:was\s+|is\s+)?recorded", re.I)
 GENERATED = re.compile(r"docs/[^/]+/(?:datasheet|signoff)\.md")
-SOURCED_DOCS = ("README.md", "docs/ci-budget.md")
+SOURCED_DOCS = ("README.md", "docs/ci-budget.md", "docs/dco/hand-analysis.md", "docs/dco/rc-extraction.md",
+                "docs/dco/settle.md")
 # a number with a unit of time, frequency, current, voltage, resistance, capacitance or percent
 FIGURE = re.compile(r"(?<![\w.])\d+(?:\.\d+)?(?:e[-+]?\d+)?\s?(?:[pnum]?s|seconds|min|minutes?|[kMG]?Hz|[munp]?A|[mu]?V"
                     r"|[kM]?ohms?|Ω|[afpnu]?F|%|CPU-s)(?!\w)")
@@ -218,13 +218,23 @@ def test_no_figure_is_left_without_its_run():
     assert skipped and all("(generated)" in text(p).splitlines()[0] for p in skipped), skipped
 
 
-def test_every_figure_of_the_readme_and_ci_budget_names_its_source():
+def test_every_figure_of_the_hand_written_docs_names_its_source():
     """Fails when README.md's circuit paragraph says the switch nodes settle in '~1 ns' again (no
-    'by hand'), or docs/ci-budget.md's CPU-s per ns table names no run as before issue 32's third
-    round (each put back in a scratch clone), or when FIGURE reads a paper's title in quotes ('5 GHz'
-    in the README's flow table: QUOTED.sub dropped)."""
+    'by hand'), docs/ci-budget.md's CPU-s per ns table names no run as before issue 32's third
+    round, docs/dco/hand-analysis.md's sizes table says 'settles in ~1 ns' without 'by hand',
+    docs/dco/rc-extraction.md's R_p and Q paragraph drops '(run e1f15e9)', or docs/dco/settle.md
+    says 'the 2 mV tolerance' for the spec's (each as before issue 32's fourth round, put back in a
+    scratch clone), or when FIGURE reads a paper's title in quotes ('5 GHz' in the README's flow
+    table: QUOTED.sub dropped)."""
     bad = {p: unsourced_lines(text(p)) for p in SOURCED_DOCS}
     assert not {p: n for p, n in bad.items() if n}, bad
+
+
+def test_every_hand_written_doc_is_held_to_its_sources():
+    """SOURCED_DOCS is the README and every hand-written document under docs/ (hand_written()), so a
+    new document cannot state figures unchecked. Fails when docs/dco/settle.md is dropped from
+    SOURCED_DOCS (as before issue 32's fourth round), or a new document under docs/ is not added."""
+    assert sorted(SOURCED_DOCS) == sorted(hand_written()), (SOURCED_DOCS, hand_written())
 
 
 def test_every_commit_a_doc_names_exists():
