@@ -18,12 +18,12 @@ A one-off measurement that no clean run made is not stated as a figure: the reas
 kept in words, its numbers stay in git history. `tests/test_docs.py` holds every commit a document
 names to this repository's history. It fails on a hand-written document under docs/ or this README
 that says, in one of the phrases the test lists, that a figure has no run; and on a paragraph of this
-README or of docs/ci-budget.md that states a number with a unit of time, frequency, current,
-voltage, resistance, capacitance or percent (outside quotes) and names neither a run ("run
-<commit>"), a hand calculation ("by hand", "hand analysis"), a limit, the brief nor the spec. It
-reads no more than that: the run a paragraph names is not matched against its figures, and
-docs/dco/*.md are not held to the paragraph rule (paragraphs there state figures without one of
-those words).
+README or of a hand-written document under docs/ (docs/ci-budget.md, docs/dco/hand-analysis.md,
+rc-extraction.md, settle.md; not the generated datasheet and sign-off report) that states a number
+with a unit of time, frequency, current, voltage, resistance, capacitance or percent (outside
+quotes) and names neither a run ("run <commit>"), a hand calculation ("by hand", "hand analysis"), a
+limit, the brief nor the spec. It reads no more than that: the run a paragraph names is not matched
+against its figures.
 
 ## The two commands
 On a fresh `chip` machine (needs `$PDK_ROOT` and `$PDK`, e.g. /opt/pdk and sky130A):
