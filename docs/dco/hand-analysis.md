@@ -87,7 +87,8 @@ off-state C. A unit is MiM - switch - MiM: two MiM of 3.66 x 3.66 um (3.76 um no
 plate and routing in series). The drive bench now reads the LSB unit's step as 13.2 fF differential
 at tt 27 C 1.8 V (`cap_table` d_coarse bit 0 at 0.9 V drive; run ba1e662).
 Switch: 7 um/0.15 um per unit (7.4 um now), R_on ~ 150 ohm, Q_sw = 1/(w R_on C_s) ~ 30 at 2.4 GHz.
-Fine: dC_f = 1.3 * 1.15 * dC_c / 15 ~ 0.9 fF differential per LSB (1.8 fF single-ended): an nfet MOS
+Fine: dC_f = 1.3 * 1.08 * dC_c / 15 ~ 0.86 fF differential per LSB (1.7 fF single-ended; by hand, with
+`sizing.fine_margin` 1.08 of `blocks/dco/params.yaml`): an nfet MOS
 cap W = 0.68 um (0.73 um now), L = 0.5 um, inversion (S/D at 0) vs depletion (S/D at VDD), Cox = 8.4
 fF/um^2 * 0.34 um^2 = 2.7 fF, of which ~65 % switches. The drive bench now reads the fine LSB
 unit's step as 1.17 fF differential at tt 27 C 1.8 V (`cap_table` d_fine bit 0; run ba1e662).
@@ -115,7 +116,8 @@ With margin the bound is higher still:
 - The corner spread (the band moves by about +-2 % over tt/ss/ff and -40..125 C) and the 2 % margin
   of the sizing loop give f_hi/f_lo = 2.652/2.058 = 1.289 and C_top/C(2.6) = 0.96:
   LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.661 / 930 * 0.96 = 2.31 MHz.
-- With the 15 % sizing margin on the fine unit (`sizing.fine_margin`): 2.66 MHz.
+- With the 8 % sizing margin on the fine unit (`sizing.fine_margin` 1.08, `blocks/dco/params.yaml`;
+  by hand): 2.49 MHz.
 - The benches measure 2.99-3.35 MHz at the in-band coarse code nearest 2.6 GHz, at all 90 points of
   the space (5 corners x 3 temperatures x 3 supplies, schematic and extracted; run a5ae3f7, the
   sign-off). The numbers per point are in `docs/dco/signoff.md` and on the not-yet-met list. With
@@ -129,8 +131,9 @@ What would meet it:
   sqrt(2.6/2.1) = 1.113, so (f_hi/f_lo)^2 - 1 = 0.238 and LSB(2.6 GHz) >= 2.6e9 * 1.3 * 0.238 / 930
   = 0.87 MHz with no margin.
   - With the same corner spread and margins as above, each DCO's ratio is 1.113 * 1.289/1.238 = 1.159,
-    so LSB >= 2.6e9 * 1.3 * 0.343 / 930 * 0.96 = 1.20 MHz; with the 15 % fine-unit margin 1.38 MHz.
-  - That is under 1.5 MHz, with 8 % left.
+    so LSB >= 2.6e9 * 1.3 * 0.343 / 930 * 0.96 = 1.20 MHz; with the 8 % fine-unit margin 1.30 MHz
+    (by hand).
+  - That is under 1.5 MHz, with 14 % left.
   - This is the route the not-yet-met list names. The attempts (three, to be recorded in docs/ with
     their numbers and runs) come with the second DCO, which has no issue filed yet.
 - Any of these also meets it, but lies outside the brief's architecture:
