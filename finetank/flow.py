@@ -95,8 +95,11 @@ def st_faults(blk) -> int:
 
 
 def st_datasheet(blk) -> int:
+    """The datasheet into build/<block>/datasheet/ (datasheet.md, img/): a flow never edits a tracked
+    file, so the tree stays the commit it names while the rest of CI runs. docs/<block>/ is written
+    by `python -m finetank.datasheet --block <block>` (the committed copy, from a clean run's build)."""
     from . import datasheet
-    return datasheet.main(["--block", blk.name])
+    return datasheet.main(["--block", blk.name, "--out", str(blk.build / "datasheet")])
 
 
 def st_signoff(blk) -> int:

@@ -407,3 +407,15 @@ def test_a_paragraph_without_its_source_is_found(planted, lines):
     before names the next) or at headings (the heading's run names the paragraph)."""
     assert unsourced_lines(planted) == lines
 
+
+
+@pytest.mark.ngspice
+def test_the_flow_left_every_tracked_file_as_committed():
+    """Tool tier (after CI's flow): no stage edited a tracked file, so every result records a clean
+    commit and the spec check's commit test holds (the datasheet stage writes build/<block>/datasheet/,
+    never docs/). Fails when finetank/flow.py's st_datasheet writes docs/<block>/ again (CI's run
+    then leaves docs/dco/datasheet.md modified), or on a work tree with uncommitted edits."""
+    r = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "", f"tracked files modified:\n{r.stdout}"
