@@ -19,7 +19,7 @@ def _simulate(blk):
     res = characterise.run(blk, pts, "check")
     out = characterise.result_path(blk, "check", "schematic")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(res, indent=1, default=float))
+    out.write_text(characterise.to_json(res, out, indent=1))
     return res
 
 
@@ -88,7 +88,7 @@ def test_negative_control_missing_point(flowed, tmp_path):
         broken = dict(res, points={k: v for k, v in res["points"].items() if k != dropped.key})
         out = characterise.result_path(bad, "check", "schematic")
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(broken, default=float))
+        out.write_text(characterise.to_json(broken, out))
         lay = bad.build / "layout"
         lay.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(blk.build / "layout" / "summary.json", lay / "summary.json")
