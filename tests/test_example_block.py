@@ -1,6 +1,5 @@
 """'A block is a folder': a tiny example block (a CMOS inverter, tests/cases/blocks/inv/) taken by the
 shared flow through spec, bench, layout, DRC, LVS and the spec check, with a negative control."""
-import json
 import shutil
 from pathlib import Path
 
