@@ -180,7 +180,9 @@ def test_monte_carlo_header_key_garbled_fails_every_row_naming_it(tmp_path, monk
 ])
 def test_monte_carlo_stats_key_missing_fails_its_row_naming_it(tmp_path, monkeypatch, fig, path):
     """A stats key missing fails the row that reads it, naming the file and the key; the other rows
-    pass. Fails when mc_worst in blocks/dco/block.py reads st.get(side) / st.get('nan', 0)."""
+    pass. Fails when mc_field in blocks/dco/block.py drops its `if key not in d` test (a KeyError
+    escapes extra_rows). mc_worst's own reads (st.get(side), st.get('nan', 0)) are held by
+    test_mc_worst_* below: here mc_same, called beside it, names the same key."""
     def edit(d):
         st = d["stats"]
         for k in path[:-1]:
@@ -197,8 +199,9 @@ def test_monte_carlo_stats_key_missing_fails_its_row_naming_it(tmp_path, monkeyp
 def test_monte_carlo_stats_value_garbled_fails_its_row(tmp_path, monkeypatch, bad):
     """A NaN count past n, negative or not an integer; a worst value that is a string, NaN or null
     while every run settled: the row fails naming the key. Fails when mc_field in
-    blocks/dco/block.py accepts any type (its `if bad` test removed), or mc_worst drops its range
-    test of the nan count."""
+    blocks/dco/block.py accepts any type (its `if bad` test removed: a nan count of 0.0 passed). The
+    range test of the nan count is held by test_mc_worst_nan_count_range (mc_same, beside it here,
+    fails 31 as not the runs' 0)."""
     key, field, v = bad
     b, f = _mc_file(tmp_path, monkeypatch, edit=lambda d: d["stats"][key].update({field: v}))
     r = _mc_rows(b)["amplitude"]
@@ -318,7 +321,7 @@ def test_monte_carlo_stat_one_digit_off_fails_its_row(tmp_path, monkeypatch, fig
 def test_monte_carlo_stats_min_above_max_fails(tmp_path, monkeypatch, order):
     """The amplitude's stored min and max exchanged (min > max), or both set to the other's value:
     the amplitude row fails naming the key, whichever is wrong. Fails when blocks/dco/block.py:mc_same
-    is not called from mc_worst (the row read stats.amp_V.min as stored: the file's max, 0.479 V)."""
+    is not called from mc_row (the row read stats.amp_V.min as stored: the file's max, 0.479 V)."""
     def edit(d):
         st = d["stats"]["amp_V"]
         if order == "min above max":
@@ -383,3 +386,86 @@ def test_monte_carlo_unsettled_list_is_the_runs(tmp_path, monkeypatch):
         d["stats"] = __import__("blocks.dco.mc", fromlist=["stats"]).stats(d["runs"])
     b, f = _mc_file(tmp_path, monkeypatch, edit=edit)
     _all_fail(_mc_rows(b), f, "unsettled: [] is not the runs' reasons")
+
+
+# ---------------------------------------------------------------- a run with a reason has no figures (issue 32)
+MC_FIGURES = ["amp", "t90", "idd", "msb_step", "fine_dnl_7_8", "freq.16,8", "freq.31,15"]
+
+
+def _reason_beside(k, keep):
+    """Run k did not settle (its reason given and listed): every figure NaN but those of `keep`
+    ('freq.<word>' for a word's frequency), which keep their numbers; stats as mc.stats gives them."""
+    def edit(d):
+        r = d["runs"][k]
+        for key in ("amp", "t90", "idd", "msb_step", "fine_dnl_7_8"):
+            r[key] = r[key] if key in keep else float("nan")
+        r["freq"] = {w: (x if f"freq.{w}" in keep else float("nan")) for w, x in r["freq"].items()}
+        r["unsettled"] = "word 31,15: amp moved 3 %"
+        _runs(d, d["runs"])
+    return edit
+
+
+@pytest.mark.parametrize("k", [0, 29])
+@pytest.mark.parametrize("keep", [[f] for f in MC_FIGURES] + [MC_FIGURES], ids=MC_FIGURES + ["every figure"])
+def test_monte_carlo_run_with_a_reason_and_a_number_fails_every_row(tmp_path, monkeypatch, k, keep):
+    """The first or last run with a reason (in the file's unsettled list too) and one figure a
+    number (each in turn, a word's frequency among them), or every figure a number (the review's
+    case: the four rows passed): every row fails naming runs[k] and the figure. Fails when
+    blocks/dco/block.py:mc_runs does not call unsettled_run."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=_reason_beside(k, keep))
+    _all_fail(_mc_rows(b), f, f"runs[{k}].{keep[0]}: ")
+
+
+@pytest.mark.parametrize("k", [0, 29])
+def test_monte_carlo_run_with_a_reason_and_no_figure_is_counted(tmp_path, monkeypatch, k):
+    """The control: a run with a reason and every figure NaN (as mc.analyse_run writes it) is a run
+    that did not settle, counted in each stats key's nan: every row fails as '1 of 30 runs did not
+    settle', none names the run as garbled. Fails when blocks/dco/block.py:unsettled_run refuses a
+    NaN figure (its `not math.isnan(x)` test dropped)."""
+    b, f = _mc_file(tmp_path, monkeypatch, edit=_reason_beside(k, []))
+    for r in _mc_rows(b).values():
+        assert not r["pass"] and r["note"] == "1 of 30 runs did not settle (no figures)", r
+
+
+# ---------------------------------------------------------------- mc_worst alone (its own reads)
+def _stats(**change):
+    """A file's header and stats for mc_worst: n 30, amp_V's statistics with `change`."""
+    st = dict(dict(mean=0.45, sigma=0.01, min=0.404, max=0.47, nan=0), **change)
+    return {"n": 30, "stats": {"amp_V": {k: v for k, v in st.items() if v != "missing"}}}
+
+
+@pytest.mark.parametrize("nan, ok", [(-1, False), (0, True), (30, True), (31, False)])
+def test_mc_worst_nan_count_range(nan, ok):
+    """mc_worst alone (no mc_same beside it): a nan count of 0 .. n is read (0: the min; 30: NaN,
+    '30 of 30 runs did not settle'), -1 and 31 are McError naming stats.amp_V.nan and the range.
+    Fails when blocks/dco/block.py:mc_worst drops its range test of the nan count."""
+    from blocks.dco import block as dco
+    mc = _stats(nan=nan, min=float("nan") if nan else 0.404)
+    if ok and not nan:
+        assert dco.mc_worst("f.json", mc, "amp_V", "min") == (0.404, "")
+    elif ok:
+        v, note = dco.mc_worst("f.json", mc, "amp_V", "min")
+        assert math.isnan(v) and note == "30 of 30 runs did not settle (no figures)", (v, note)
+    else:
+        with pytest.raises(dco.McError, match=rf"^f\.json: key stats\.amp_V\.nan: expected 0 \.\. n = 30, got {nan}$"):
+            dco.mc_worst("f.json", mc, "amp_V", "min")
+
+
+@pytest.mark.parametrize("side", ["min", "max"])
+@pytest.mark.parametrize("key", ["side", "nan"])
+def test_mc_worst_key_missing_is_named(side, key):
+    """mc_worst alone: the worst side's statistic (min or max) or the nan count missing is McError
+    naming stats.amp_V.<key>, never a default. Fails when blocks/dco/block.py:mc_worst reads
+    st.get(side) (a TypeError from float(None), not McError) or st.get('nan', 0) (the min read)."""
+    from blocks.dco import block as dco
+    name = side if key == "side" else "nan"
+    with pytest.raises(dco.McError, match=rf"^f\.json: key stats\.amp_V\.{name} missing$"):
+        dco.mc_worst("f.json", _stats(**{name: "missing"}), "amp_V", side)
+
+
+@pytest.mark.parametrize("side, worst", [("min", 0.404), ("max", 0.47)])
+def test_mc_worst_reads_its_side(side, worst):
+    """mc_worst alone reads the side it is given, min or max of unequal statistics. Fails when
+    blocks/dco/block.py:mc_worst reads st['min'] whatever the side."""
+    from blocks.dco import block as dco
+    assert dco.mc_worst("f.json", _stats(), "amp_V", side) == (worst, "")

@@ -322,10 +322,24 @@ def mc_point(path, mc: dict) -> None:
         raise McError(f"{path}: key commit: expected a clean commit (7-40 hex digits), got {mc['commit']!r:.60}")
 
 
+def unsettled_run(path, r: dict, k: int) -> None:
+    """A run with a reason (it did not settle) has NaN figures, every one (mc.analyse_run): a number
+    beside a reason is McError naming runs[k] and the figure."""
+    if not r["unsettled"]:
+        return
+    vals = [(key, r[key]) for key, (types, _) in MC_RUN.items() if types == (int, float)]
+    vals += [(f"freq.{w[0]},{w[1]}", r["freq"][f"{w[0]},{w[1]}"]) for w in montecarlo.WORDS]
+    num = [(key, x) for key, x in vals if not math.isnan(x)]
+    if num:
+        raise McError(f"{path}: key runs[{k}].{num[0][0]}: {num[0][1]!r} beside the run's reason "
+                      f"{r['unsettled']!r:.60} (a run that did not settle has NaN figures)")
+
+
 def mc_runs(path, mc: dict) -> dict:
     """mc.stats of the file's runs, each run checked first (MC_RUN; its freq a number per word of
     mc.WORDS, NaN allowed: a run that did not settle); the unsettled list must be the runs' own
-    reasons. A run or key missing or garbled: McError naming runs[k] and the key."""
+    reasons, and a run with a reason NaN figures (unsettled_run). A run or key missing or garbled:
+    McError naming runs[k] and the key."""
     for k, r in enumerate(mc["runs"]):
         for key, (types, what) in MC_RUN.items():
             mc_field(path, r, key, types, what, f"runs[{k}].", finite=False)
@@ -334,6 +348,8 @@ def mc_runs(path, mc: dict) -> dict:
     why = [r["unsettled"] for r in mc["runs"] if r["unsettled"]]
     if mc["unsettled"] != why:
         raise McError(f"{path}: key unsettled: {mc['unsettled']!r:.80} is not the runs' reasons {why!r:.80}")
+    for k, r in enumerate(mc["runs"]):
+        unsettled_run(path, r, k)
     return montecarlo.stats(mc["runs"])
 
 
@@ -372,29 +388,30 @@ def mc_load(path: Path) -> tuple:
     return mc, again
 
 
-def mc_worst(path, mc: dict, again: dict, key: str, side: str) -> tuple:
-    """(worst value, note) of one stats key: its `side` ('min' / 'max'); NaN when a run did not
-    settle (its figures are NaN, so its row fails). A missing or garbled key, or one that differs
-    from the statistics recomputed from the runs (again): McError naming it."""
+def mc_worst(path, mc: dict, key: str, side: str) -> tuple:
+    """(worst value, note) of one stats key as stored: its `side` ('min' / 'max'); NaN when a run
+    did not settle (nan > 0: its figures are NaN, so its row fails). A missing or garbled key, or a
+    nan count outside 0 .. n: McError naming it. mc_row holds the statistics to the runs (mc_same)."""
     where = f"stats.{key}."
     st = mc_field(path, mc["stats"], key, dict, "a mapping", "stats.")
     nan = mc_field(path, st, "nan", int, "an integer", where)
     if not 0 <= nan <= mc["n"]:
         raise McError(f"{path}: key {where}nan: expected 0 .. n = {mc['n']}, got {nan}")
     v = mc_field(path, st, side, (int, float), "a number", where, finite=not nan)
-    mc_same(path, mc["stats"], again, key)
     if nan:
         return float("nan"), f"{nan} of {mc['n']} runs did not settle (no figures)"
     return float(v), ""
 
 
 def mc_row(blk, check, path, mc: dict, again: dict, fig: str, key: str, side: str, note: str) -> dict:
-    """One Monte Carlo row at the file's point; a stats key missing, garbled or not the runs' own
-    (again: mc.stats of the runs) fails it, named."""
+    """One Monte Carlo row at the file's point: its worst value (mc_worst) from statistics that are
+    the runs' own (mc_same against again, mc.stats of the runs); a stats key missing, garbled or not
+    the runs' fails it, named."""
     k = dict(corner=f"{mc['corner']}_mm", temp=mc["temp_c"], vdd=mc["vdd"], view=f"{mc['view']} MC{mc['n']}",
              commit=mc["commit"])
     try:
-        v, why = mc_worst(path, mc, again, key, side)
+        v, why = mc_worst(path, mc, key, side)
+        mc_same(path, mc["stats"], again, key)
         if fig == "coarse_monotonic" and not why:
             mean = mc_field(path, mc["stats"][key], "mean", (int, float), "a finite number", f"stats.{key}.")
             note = f"{note}, seed {mc['seed']}; mean {mean:.3g}"
