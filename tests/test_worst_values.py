@@ -12,6 +12,7 @@ import pytest
 
 from blocks.dco import block as dco, jobs, mc
 from finetank import block, check
+from tests.test_measure_rows import COARSE_STEPS, FINE_STEPS, bench_point, settled, sweeps
 
 NAN = float("nan")
 ORDERS = [pytest.param(1, id="given"), pytest.param(-1, id="reversed")]
@@ -23,21 +24,30 @@ def blk():
     return block.load("dco")
 
 
-def settled(node_moved=0.0, **q):
-    """A bench row whose two closing windows hold quantities q (freq, amp, idd) and the tail node at
-    0.9 V; window B's node moved by node_moved V (the settle tolerance is 2 mV)."""
-    q = dict(dict(freq=2.4e9, amp=0.8, idd=2.7e-3), **q)
-    w = dict(freq=q["freq"], amp=q["amp"], idd=q["idd"], **{"node:tail": 0.9})
-    b = dict(w, **{"node:tail": 0.9 + node_moved})
-    return dict({"vdd": 1.62, "coarse": 16, "fine": 8, **q}, windows=dict(a=w, b=b))
+# the point of the hand-made results (the benches' rows: tests/test_measure_rows.py bench_point)
+POINT = dict(corner="ss", temp_c=125.0, vdd=1.62, view="schematic")
 
 
 def passes(blk, fig, value) -> bool:
     return check.row(blk.spec, fig, value)["pass"]
 
 
-def measured(blk, **p):
-    return dco.measure(blk, dict(view="schematic", **p))
+def measured(blk, **benches):
+    """measure at POINT of the benches given (a point that ran only those)."""
+    return dco.measure(blk, dict(POINT, **benches))
+
+
+def move(row, moved):
+    """Window B's tail node of a row moved by `moved` V from window A's."""
+    row["windows"]["b"]["node:tail"] = row["windows"]["a"]["node:tail"] + moved
+
+
+def spread(n, vals, rest, order):
+    """n values: vals (in `order`) first, in the middle and last, `rest` elsewhere."""
+    out = [rest] * n
+    for i, v in zip((0, n // 2, n - 1), list(vals)[::order]):
+        out[i] = v
+    return out
 
 
 def _order(xs, order):
@@ -72,11 +82,12 @@ def test_coarse_min_step_is_the_smallest_signed_step(order):
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_band_ends_are_the_least_and_greatest_coarse_word(blk, order):
-    """band_low is the lowest coarse word's frequency, band_high the highest. Fails when _min in
-    blocks/dco/block.py:measure (f_lo) is replaced by _max, or _max (f_hi) by _min."""
-    co = [settled(coarse=k, freq=f) for k, f in zip((0, 9, 31), _order([2.65e9, 2.40e9, 2.03e9], order))]
-    sw = dict(coarse=co, fine=[settled(coarse=2, fine=0)], coarse_min_step=13e6, fine_lsb=1.2e6,
-              fine_range_steps=1.45, fine_code_top=2)
+    """band_low is the lowest coarse word's frequency, band_high the highest (2.03 and 2.65 GHz on
+    the first, middle and last coarse rows in either order, 2.3 GHz elsewhere). Fails when _min in
+    blocks/dco/block.py:sweeps_figures (f_lo) is replaced by _max, or _max (f_hi) by _min."""
+    sw = sweeps()
+    for r, f in zip(sw["coarse"], spread(len(sw["coarse"]), [2.65e9, 2.40e9, 2.03e9], 2.3e9, order)):
+        r["freq"] = f
     m = measured(blk, sweeps=sw)
     assert m["band_low"][0] == pytest.approx(2.03) and m["band_high"][0] == pytest.approx(2.65)
 
@@ -85,26 +96,31 @@ def test_band_ends_are_the_least_and_greatest_coarse_word(blk, order):
 def test_core_current_is_the_largest_word(blk, order):
     """core_current is the largest word's supply current. Fails when _max in
     blocks/dco/block.py:measure (core_current) is replaced by _min."""
-    words = [settled(coarse=k, idd=i) for k, i in zip((0, 31, 16), _order([2.5e-3, 2.9e-3, 2.6e-3], order))]
-    assert measured(blk, words=dict(words=words))["core_current"][0] == pytest.approx(2.9)
+    p = bench_point()
+    for r, i in zip(p["words"]["words"], spread(10, [2.5e-3, 2.9e-3, 2.6e-3], 2.55e-3, order)):
+        r["idd"] = i
+    assert dco.measure(blk, p)["core_current"][0] == pytest.approx(2.9)
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_amplitude_is_the_smallest_word(blk, order):
     """amplitude is the smallest word's amplitude. Fails when _min in blocks/dco/block.py:measure
     (amplitude) is replaced by _max."""
-    words = [settled(coarse=k, amp=a) for k, a in zip((0, 31, 16), _order([0.9, 0.45, 0.7], order))]
-    assert measured(blk, words=dict(words=words))["amplitude"][0] == pytest.approx(0.45)
+    p = bench_point()
+    for r, a in zip(p["words"]["words"], spread(10, [0.9, 0.45, 0.7], 0.8, order)):
+        r["amp"] = a
+    assert dco.measure(blk, p)["amplitude"][0] == pytest.approx(0.45)
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_agreement_is_the_largest_error_in_size(blk, order):
-    """The agreement is max |err|: a negative error larger in size (-0.45 %) wins over +0.2 %. Fails
-    when _max in blocks/dco/block.py:measure (agreement) is replaced by _min."""
-    words = [settled(coarse=0), settled(coarse=31)]
-    agr = [dict(err_pct=e) for e in _order([0.2, -0.45], order)]
-    m = measured(blk, words=dict(words=words), agreement=agr)
-    assert m["agreement_schematic"][0] == pytest.approx(0.45)
+    """The agreement is max |err|, recomputed from the words and the model: a negative error larger
+    in size (-0.45 %) wins over +0.2 % (first and last of ten words, 0.1 % elsewhere). Fails when
+    _max in blocks/dco/block.py:agreement_figure is replaced by _min."""
+    errs = [0.1] * 10
+    errs[0], errs[9] = _order([0.2, -0.45], order)
+    m = dco.measure(blk, bench_point(err_pct=errs))
+    assert m["agreement_schematic"][0] == pytest.approx(0.45, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -117,14 +133,11 @@ def test_startup_is_the_latest_word(blk, order):
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_phase_noise_is_the_least_negative_word(blk, order):
-    """The worst phase noise is the largest (least negative) dBc/Hz: -101 over -115 and -108. Fails
-    when _max in blocks/dco/block.py:measure (phase_noise) is replaced by _min."""
-    words = [settled(coarse=0), settled(coarse=31)]
-    sw = dict(coarse=[settled(coarse=0)], fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6,
-              fine_range_steps=1.45, fine_code_top=2)
-    pn = [dict(pn_dbc=x) for x in _order([-115.0, -101.0, -108.0], order)]
-    m = measured(blk, words=dict(words=words), sweeps=sw, phase_noise=pn)
-    assert m["phase_noise"][0] == pytest.approx(-101.0)
+    """The worst phase noise is the largest (least negative) dBc/Hz: -101 over -115 and -108 (first,
+    middle and last of the twenty .ac words, -112 elsewhere). Fails when _max in
+    blocks/dco/block.py:phase_noise_figure is replaced by _min."""
+    m = dco.measure(blk, bench_point(pn=spread(20, [-115.0, -101.0, -108.0], -112.0, order)))
+    assert m["phase_noise"][0] == pytest.approx(-101.0, rel=1e-9)
 
 
 def _segs(settling, moved=None):
@@ -188,28 +201,34 @@ def test_monte_carlo_rows_report_the_worst_run(blk, tmp_path, monkeypatch, order
 
 
 # ---------------------------------------------------------------- one of several just past its limit
-WORDS5 = [(0, 0), (31, 15), (16, 8), (1, 8), (2, 8)]
 SIDES = [pytest.param(1 + EPS, False, id="just-past"), pytest.param(1 - EPS, True, id="just-inside")]
 
 
+def corner_words(**at_k):
+    """The ten corner words (the benches' rows, 0.6 V, 2.5 mA), word k's quantities replaced:
+    at_k = {k: {quantity: value}}."""
+    return [dict(settled(coarse=w[0], fine=w[1], amp=0.6, idd=2.5e-3), **at_k.get(str(i), {}))
+            for i, w in enumerate(dco.CORNER_WORDS)]
+
+
 @pytest.mark.parametrize("side, ok", SIDES)
-@pytest.mark.parametrize("k", range(5))
-def test_one_corner_word_of_five_past_the_amplitude(blk, k, side, ok):
-    """Four words at 0.6 V, word k at the minimum (0.4 V) divided by (1 +- 1e-4): just below it the
+@pytest.mark.parametrize("k", [0, 4, 9])
+def test_one_corner_word_of_ten_past_the_amplitude(blk, k, side, ok):
+    """Nine words at 0.6 V, word k at the minimum (0.4 V) divided by (1 +- 1e-4): just below it the
     row fails, just above it passes. Fails when _min in blocks/dco/block.py:measure (amplitude) is
     replaced by _max."""
     lim = blk.spec.figures["amplitude"].limit_min
-    words = [settled(coarse=w[0], fine=w[1], amp=lim / side if i == k else 0.6) for i, w in enumerate(WORDS5)]
+    words = corner_words(**{str(k): dict(amp=lim / side)})
     assert passes(blk, "amplitude", measured(blk, words=dict(words=words))["amplitude"][0]) is ok
 
 
 @pytest.mark.parametrize("side, ok", SIDES)
-@pytest.mark.parametrize("k", range(5))
-def test_one_corner_word_of_five_past_the_core_current(blk, k, side, ok):
-    """Four words at 2.5 mA, word k at the maximum (3 mA) times (1 +- 1e-4). Fails when _max in
+@pytest.mark.parametrize("k", [0, 4, 9])
+def test_one_corner_word_of_ten_past_the_core_current(blk, k, side, ok):
+    """Nine words at 2.5 mA, word k at the maximum (3 mA) times (1 +- 1e-4). Fails when _max in
     blocks/dco/block.py:measure (core_current) is replaced by _min."""
     lim = blk.spec.figures["core_current"].limit_max * 1e-3
-    words = [settled(coarse=w[0], fine=w[1], idd=lim * side if i == k else 2.5e-3) for i, w in enumerate(WORDS5)]
+    words = corner_words(**{str(k): dict(idd=lim * side)})
     assert passes(blk, "core_current", measured(blk, words=dict(words=words))["core_current"][0]) is ok
 
 
@@ -218,17 +237,18 @@ MOVES = [pytest.param(2.1e-3, False, id="node-moved-just-past"),
 
 
 @pytest.mark.parametrize("moved, ok", MOVES)
-@pytest.mark.parametrize("k", [0, 2, 4])
-def test_one_corner_word_of_five_not_settled(blk, k, moved, ok):
+@pytest.mark.parametrize("k", [0, 4, 9])
+def test_one_corner_word_of_ten_not_settled(blk, k, moved, ok):
     """The settle term: word k's tail node moves 2.1 mV between its closing windows (tolerance 2 mV)
     while the others are still: the amplitude and current rows fail; at 1.9 mV they pass. Fails when
     settled_figure in blocks/dco/block.py returns the value whatever not_settled says."""
-    words = [settled(coarse=w[0], fine=w[1], amp=0.6, node_moved=moved if i == k else 0.0)
-             for i, w in enumerate(WORDS5)]
+    words = corner_words()
+    move(words[k], moved)
     m = measured(blk, words=dict(words=words))
+    w = dco.CORNER_WORDS[k]
     for fig in ("amplitude", "core_current"):
         assert passes(blk, fig, m[fig][0]) is ok, m[fig]
-        assert ok or f"word {WORDS5[k][0]},{WORDS5[k][1]}" in m[fig][1]
+        assert ok or f"word {w[0]},{w[1]}" in m[fig][1]
 
 
 def _startup_rows(k, **q):
@@ -279,18 +299,14 @@ def test_one_startup_word_without_t90(blk, k):
 
 
 @pytest.mark.parametrize("side, ok", SIDES)
-@pytest.mark.parametrize("k", range(5))
+@pytest.mark.parametrize("k", [0, 10, 19])
 def test_one_phase_noise_word_past(blk, k, side, ok):
-    """Four .ac words at -115 dBc/Hz, word k at the limit (-100) divided by (1 +- 1e-4) (just above
-    -100 fails, just below passes). Fails when _max in blocks/dco/block.py:measure (phase_noise) is
-    replaced by _min."""
+    """Nineteen .ac words at -115 dBc/Hz, word k at the limit (-100) divided by (1 +- 1e-4) (just
+    above -100 fails, just below passes). Fails when _max in blocks/dco/block.py:phase_noise_figure
+    is replaced by _min."""
     lim = blk.spec.figures["phase_noise"].limit_max
-    words = [settled(coarse=0), settled(coarse=31)]
-    sw = dict(coarse=[settled(coarse=0)], fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6,
-              fine_range_steps=1.45, fine_code_top=2)
-    pn = [dict(pn_dbc=lim / side if i == k else -115.0) for i in range(5)]
-    m = measured(blk, words=dict(words=words), sweeps=sw, phase_noise=pn)
-    assert passes(blk, "phase_noise", m["phase_noise"][0]) is ok
+    pn = [lim / side if i == k else -115.0 for i in range(20)]
+    assert passes(blk, "phase_noise", dco.measure(blk, bench_point(pn=pn))["phase_noise"][0]) is ok
 
 
 @pytest.mark.parametrize("moved, ok", MOVES)
@@ -300,11 +316,9 @@ def test_phase_noise_word_not_settled(blk, where, moved, ok):
     or a coarse word) moves 2.1 mV (fails) or 1.9 mV (passes). Fails when the phase-noise row in
     blocks/dco/block.py:measure proves no row settled (settled_figure given [] instead of the words
     and the coarse words)."""
-    words = [settled(coarse=0), settled(coarse=31, node_moved=moved if where == "words" else 0.0)]
-    co = [settled(coarse=0, fine=8), settled(coarse=31, fine=8, node_moved=moved if where == "coarse" else 0.0)]
-    sw = dict(coarse=co, fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45,
-              fine_code_top=2)
-    m = measured(blk, words=dict(words=words), sweeps=sw, phase_noise=[dict(pn_dbc=-115.0)] * 3)
+    p = bench_point()
+    move({"words": p["words"]["words"], "coarse": p["sweeps"]["coarse"]}[where][-1], moved)
+    m = dco.measure(blk, p)
     assert passes(blk, "phase_noise", m["phase_noise"][0]) is ok, m["phase_noise"]
 
 
@@ -405,10 +419,10 @@ def test_a_string_figure_in_a_word_fails_the_point(blk, quantity):
     """A corner word whose amplitude (current) is the string "0.9" ("1") beside good ones: measure
     raises, which the spec check turns into the point's failing rows (finetank.check.measure_point),
     never a row read as 0.9 V (1000 mA). Fails when jobs._numbers accepts strings."""
-    words = [settled(coarse=w[0], fine=w[1]) for w in WORDS5]
+    words = corner_words()
     words[-1][quantity] = {"amp": "0.9", "idd": "1"}[quantity]
     with pytest.raises(TypeError, match="not a number"):
-        dco.measure(blk, {"view": "schematic", "words": {"words": words}})
+        measured(blk, words={"words": words})
 
 
 @pytest.mark.ngspice
@@ -429,23 +443,49 @@ def test_agree_names_the_point_of_a_garbled_cap_table():
 def test_nan_word_among_good_fails_the_row(blk, order, fig, quantity):
     """A corner word whose amplitude (or current) is NaN among good ones, first or last, fails the
     row. Fails when _min (_max) in blocks/dco/block.py drops its NaN test."""
-    vals = _order([NAN, {"amp": 0.6, "idd": 2.5e-3}[quantity]] + [{"amp": 0.7, "idd": 2.6e-3}[quantity]] * 3, order)
-    words = [dict(settled(coarse=w[0], fine=w[1]), **{quantity: v}) for w, v in zip(WORDS5, vals)]
+    vals = _order([NAN, {"amp": 0.6, "idd": 2.5e-3}[quantity]] + [{"amp": 0.7, "idd": 2.6e-3}[quantity]] * 8, order)
+    words = corner_words(**{str(i): {quantity: v} for i, v in enumerate(vals)})
     assert not passes(blk, fig, measured(blk, words=dict(words=words))[fig][0])
 
 
+def _nan_word_freq(p, k):
+    p["words"]["words"][k]["freq"] = NAN
+    p["agreement"] = dco.agreement_rows(BLK, p)
+
+
+def _nan_rp(p, k):
+    p["ac"][k]["rp"] = NAN
+    p["phase_noise"] = dco.phase_noise_rows(BLK, p)
+
+
+def _nan_coarse_freq(p, k):
+    p["sweeps"]["coarse"][k]["freq"] = NAN
+
+
+NAN_AMONG_GOOD = {  # figures: how a NaN is planted at row k (the derived rows derived again)
+    ("agreement_schematic",): _nan_word_freq, ("phase_noise",): _nan_rp, ("band_low", "band_high"): _nan_coarse_freq,
+}
+BLK = block.load("dco")
+
+
+@pytest.mark.parametrize("k", [0, -1], ids=["first", "last"])
+@pytest.mark.parametrize("figs", list(NAN_AMONG_GOOD), ids=["+".join(f) for f in NAN_AMONG_GOOD])
+def test_nan_among_good_values_fails_each_row(blk, figs, k):
+    """A NaN agreement error (a word's frequency NaN, the agreement derived again), a NaN phase noise
+    (an .ac row's R_p NaN) or a NaN coarse frequency, on the first or the last row among good ones:
+    its rows are NaN and fail. Fails when the NaN test of jobs.highest / lowest (block._max / _min)
+    is removed."""
+    p = bench_point()
+    NAN_AMONG_GOOD[figs](p, k)
+    m = dco.measure(blk, p)
+    for fig in figs:
+        assert math.isnan(m[fig][0]) and not passes(blk, fig, m[fig][0]), (fig, m[fig])
+
+
 @pytest.mark.parametrize("order", ORDERS)
-def test_nan_among_good_values_fails_each_row(blk, order):
-    """A NaN agreement error, phase noise, t90 or coarse frequency among good values, first or last,
-    fails its row. Fails when the NaN test of blocks/dco/block.py:_max / _min is removed."""
-    words = [settled(coarse=0), settled(coarse=31)]
-    sw = dict(coarse=[settled(coarse=k, fine=8, freq=f) for k, f in zip((0, 9), _order([NAN, 2.4e9], order))],
-              fine=[settled(coarse=2)], coarse_min_step=13e6, fine_lsb=1.2e6, fine_range_steps=1.45, fine_code_top=2)
-    m = measured(blk, words=dict(words=words), sweeps=sw,
-                 agreement=[dict(err_pct=e) for e in _order([NAN, 0.1], order)],
-                 phase_noise=[dict(pn_dbc=x) for x in _order([NAN, -115.0], order)])
-    for fig in ("agreement_schematic", "phase_noise", "band_low", "band_high"):
-        assert not passes(blk, fig, m[fig][0]), (fig, m[fig])
+def test_nan_t90_among_good_fails_the_startup_row(blk, order):
+    """A NaN t90 beside a good one, first or last, fails the start-up row. Fails when the t90-unread
+    test in blocks/dco/block.py:_startup is removed and _max drops its NaN test."""
     rows = [settled(coarse=k, fine=k // 2, t90=t, amp=0.6) for k, t in zip((0, 31), _order([NAN, 5e-9], order))]
     assert not passes(blk, "startup", dco.startup_ns(blk, rows)[0])
 
@@ -460,27 +500,6 @@ def test_nan_frequency_among_steps_gives_no_step(order):
 
 
 # ---------------------------------------------------------------- the sweeps' figures from their rows
-COARSE_STEPS = [20e6, 25e6, 15e6, 14e6, 13e6]       # f(k) - f(k + 1) for coarse codes 0 .. 5 (fine 8)
-FINE_STEPS = [1.4e6] * 15                          # f(k) - f(k + 1) for fine codes 0 .. 15 at the top code
-
-
-def sweeps(coarse_steps=COARSE_STEPS, fine_steps=FINE_STEPS, **stored):
-    """A sweeps result as blocks/dco/jobs.py job_sweeps stores it: settled coarse rows (codes 0 .. 5
-    from 2.65 GHz down by coarse_steps, and 31 at 2.03 GHz), fine rows at the code nearest 2.6 GHz
-    (jobs.top_code; code 2 here) from its frequency down by fine_steps, and the figures
-    jobs.sweep_figures gives for them; `stored` then replaces stored keys."""
-    f = [2.65e9]
-    for x in coarse_steps:
-        f.append(f[-1] - x)
-    co = [settled(coarse=k, fine=8, freq=x) for k, x in enumerate(f)] + [settled(coarse=31, fine=8, freq=2.03e9)]
-    top = jobs.top_code(co)
-    g = [f[top]]
-    for x in fine_steps:
-        g.append(g[-1] - x)
-    fi = [settled(coarse=top, fine=k, freq=x) for k, x in enumerate(g)]
-    return dict(dict(coarse=co, fine=fi, **jobs.sweep_figures(co, fi, top)), **stored)
-
-
 SWEEP_FIGS = {"coarse_monotonic": "coarse_min_step", "fine_lsb": "fine_lsb", "fine_range": "fine_range_steps"}
 
 
@@ -508,19 +527,17 @@ def test_no_rows_is_not_settled(blk):
 @pytest.mark.parametrize("part", ["coarse", "fine"])
 def test_empty_sweep_fails_its_figures(blk, part):
     """"sweeps": {"fine": []} (or "coarse": []) beside the stored figures of a good sweep: every
-    figure read from that list fails, noting 'no rows: sweeps.<part> is empty' (the fine LSB at a
-    top code no coarse row places, for coarse); the others pass. Fails when the `if not rows:` test
-    of blocks/dco/block.py:not_settled is removed (the band rows' notes then name a word, 'coarse
-    31, fine 8', read from no row; the recomputed figures' notes are a NaN's)."""
+    figure read from that list (the fine LSB too for coarse: its top code is placed by the coarse
+    rows) fails, noting 'no rows: sweeps.<part> is empty'; the others pass. Fails when the `if not
+    rows:` test of blocks/dco/block.py:list_problem is removed (an IndexError, the point's rows all
+    failing as garbled)."""
     m = measured(blk, sweeps=dict(sweeps(), **{part: []}))
     hit = {"coarse": ["band_low", "band_high", "band_low_lcorner", "band_high_lcorner", "coarse_monotonic",
-                      "fine_range"], "fine": ["fine_lsb", "fine_range"]}[part]
+                      "fine_lsb", "fine_range"], "fine": ["fine_lsb", "fine_range"]}[part]
     for fig, (v, note) in m.items():
         if fig in hit:
             assert not passes(blk, fig, v) and math.isnan(v), (fig, v, note)
             assert f"no rows: sweeps.{part} is empty" in note, (fig, note)
-        elif (fig, part) == ("fine_lsb", "coarse"):
-            assert math.isnan(v) and note.startswith("sweeps.fine_code_top not recomputed from its rows: no rows"), note
         else:
             assert passes(blk, fig, v), (fig, v, note)
 
@@ -549,17 +566,19 @@ LIM_CASES = {
     # <= 1.5 MHz: one fine step of fifteen at 1.5 MHz times (1 +- 1e-4)
     "fine_lsb": lambda k, x: sweeps(fine_steps=[1.5e6 * x if i == k else s for i, s in enumerate(FINE_STEPS)]),
 }
+# the steps planted (f(k) - f(k + 1)): first, middle and last of those the short form reads
+STEP_AT = {"coarse_monotonic": [0, 2, 4], "fine_lsb": [0, 2, 7]}
 
 
 @pytest.mark.parametrize("side, ok", SIDES)
-@pytest.mark.parametrize("k", [0, 2, 4])
+@pytest.mark.parametrize("at", [0, 1, 2])
 @pytest.mark.parametrize("fig", list(LIM_CASES))
-def test_one_step_of_several_past_its_limit_fails_through_the_rows(blk, fig, k, side, ok):
+def test_one_step_of_several_past_its_limit_fails_through_the_rows(blk, fig, at, side, ok):
     """One coarse step (of five) or fine step (of fifteen, at k) just past the figure's limit while
     the rest pass: the row, recomputed from the rows (and stored as the job stores it), fails; just
     inside it passes. Fails when lowest() in blocks/dco/jobs.py:min_step (coarse) or highest() in
     jobs.fine_lsb (fine) change places."""
-    sw = LIM_CASES[fig](k, side)
+    sw = LIM_CASES[fig](STEP_AT[fig][at], side)
     assert passes(blk, fig, measured(blk, sweeps=sw)[fig][0]) is ok
 
 
@@ -579,10 +598,10 @@ def test_fine_range_just_past_and_inside(blk, side, ok):
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("part", ["coarse", "fine"])
 def test_nan_frequency_first_or_last_fails_its_figures(blk, part, order):
-    """A NaN frequency on the first or the last row of the coarse (or fine) sweep: the smallest
-    coarse step (the fine LSB and the range) is NaN and fails, noting that the rows give NaN. Fails
-    when blocks/dco/jobs.py:lowest (highest) drops its NaN test (Python's min hides a NaN that is
-    not first)."""
+    """A NaN frequency on the first or the last row of the coarse sweep's codes 0..5 (or of the fine
+    sweep: code 15, which no adjacent code reads, the fine LSB passed at 1.4 MHz beside it): the
+    smallest coarse step (the fine LSB and the range) is NaN and fails, naming the row. Fails when
+    blocks/dco/block.py:sweep_figure drops freq_problem (fine code 15's NaN passed the LSB)."""
     sw = sweeps()
     rows = sw[part] if part == "fine" else sw[part][:6]
     rows[0 if order == 1 else -1]["freq"] = NAN
@@ -590,7 +609,8 @@ def test_nan_frequency_first_or_last_fails_its_figures(blk, part, order):
     for fig in (["coarse_monotonic"] if part == "coarse" else ["fine_lsb", "fine_range"]):
         v, note = m[fig]
         assert math.isnan(v) and not passes(blk, fig, v), (fig, note)
-        assert "recomputed from its rows is NaN" in note or "not settled" in note, (fig, note)
+        k = 0 if order == 1 else len(rows) - 1
+        assert f"sweeps.{part}[{k}].freq is NaN" in note, (fig, note)
 
 
 def _fine_at(code):

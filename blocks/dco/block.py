@@ -3,8 +3,10 @@ benches (JOBS), how a point's bench results become the spec's figures (measure),
 datasheet sections and extra CI stages."""
 from __future__ import annotations
 
+import functools
 import json
 import math
+from collections import Counter
 from pathlib import Path
 
 from finetank import settle
@@ -60,6 +62,41 @@ def extract(blk, sizing: dict, layout_dir: Path, out: Path, rc: bool = True) -> 
 # ---------------------------------------------------------------- figures from bench results
 # max and min that propagate NaN (a dead oscillator must not be hidden by Python's max ordering)
 _max, _min = jobs.highest, jobs.lowest
+# the words each bench runs, in its order (blocks/dco/jobs.py): the corner-word bench (and the coarse
+# deck that provides it), the start-up bench (jobs.job_startup's two words) and the code-stepped deck
+CORNER_WORDS = list(jobs.c.CORNER_WORDS)
+STARTUP_WORDS = [(0, 0), (2 ** jobs.c.NC - 1, 2 ** jobs.c.NF - 1)]
+STEP_WORDS = [tuple(w) for w in jobs.STEP_WORDS]
+# what every closing window of a transient bench holds beside its probed nets ('node:<net>', the
+# sizing's settle_probes: blocks/dco/benches/common.py columns, finetank/settle.py window)
+WINDOW_QUANTITIES = ("freq", "amp", "idd")
+
+
+class Unread(ValueError):
+    """A value a row reads that is no number, or a time or size out of its range (its place named):
+    the row fails (NaN) with that note."""
+
+
+def number(d: dict, key: str, where: str, least: float | None = None, strict: bool = False) -> float:
+    """d[key] as a float, read before any abs() or scaling: a number (a bool, a string or None is
+    none); below `least` (or at it, when strict) an Unread naming `where`.key. NaN passes (its
+    caller judges it: a time never read, a dead run)."""
+    if key not in d:
+        raise Unread(f"{where}.{key} missing")
+    v = d[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise Unread(f"{where}.{key}: expected a number, got {v!r:.60}")
+    if least is not None and (v < least or (strict and v == least)):
+        raise Unread(f"{where}.{key}: {v!r} is {'not above' if strict else 'below'} {least:g}")
+    return float(v)
+
+
+def unread_row(fn) -> tuple:
+    """fn()'s (value, note), or (NaN, why) when a value it reads is Unread."""
+    try:
+        return fn()
+    except Unread as e:
+        return float("nan"), str(e)
 
 
 def rails(blk, vdd: float) -> tuple:
@@ -68,13 +105,45 @@ def rails(blk, vdd: float) -> tuple:
     return (-m, vdd + m)
 
 
+def window_quantities(blk) -> list:
+    """What each closing window of a transient bench records: freq, amp, idd and 'node:<net>' for
+    every net of the sizing's settle_probes (the benches probe them all, in every view); read
+    again whenever the sizing's file changes."""
+    st = blk.sizing_path().stat()
+    return list(_window_quantities(blk, st.st_mtime_ns, st.st_size))
+
+
+@functools.lru_cache(maxsize=8)
+def _window_quantities(blk, mtime_ns: int, size: int) -> tuple:
+    """window_quantities of the sizing file as it is at (mtime_ns, size)."""
+    return WINDOW_QUANTITIES + tuple(f"node:{n}" for n in blk.sizing()["settle_probes"])
+
+
+def lacking(r: dict, need: list) -> str:
+    """The first quantity of `need` that a row's closing window A or B lacks ('' when both hold
+    all, or when a window is no mapping: settle.judge names that)."""
+    for name in ("a", "b"):
+        w = r["windows"][name]
+        if isinstance(w, dict):
+            miss = [q for q in need if q not in w]
+            if miss:
+                return f"{settle.label(miss[0])} missing from window {name.upper()}"
+    return ""
+
+
 def not_settled(blk, rows: list, label, what: str = "the rows") -> str:
     """'' when every row's closing windows prove it settled (the spec's conditions.settle), else
-    the note of the first that did not: 'not settled (<label>: what moved, by how much)'. No row
-    proves nothing: 'no rows: <what> is empty' (what: the row list's place, 'sweeps.fine')."""
+    the note of the first that did not: 'not settled (<label>: what moved, by how much)', or
+    'not settled (<label>: <quantity> missing from window A)' when a window lacks freq, amp, idd or
+    a probed net (window_quantities). No row proves nothing: 'no rows: <what> is empty' (what: the
+    row list's place, 'sweeps.fine')."""
     if not rows:
         return f"no rows: {what} is empty"
+    need = window_quantities(blk)
     for r in rows:
+        miss = lacking(r, need)
+        if miss:
+            return f"not settled ({label(r)}: {miss})"
         a, b = r["windows"]["a"], r["windows"]["b"]
         v = settle.judge(a, b, blk.spec.settle_tolerances(sorted({settle.kind(q) for q in b})), rails(blk, r["vdd"]))
         if not v.ok:
@@ -86,35 +155,75 @@ def _word(r) -> str:
     return f"word {r['coarse']},{r['fine']}"
 
 
-def settled_figure(blk, rows: list, value: float, note: str, what: str, label=_word) -> tuple:
-    """(value, note) when the rows it is read from (`what`: their place) settled, else (NaN,
-    'not settled (...)' or 'no rows: ...')."""
-    bad = not_settled(blk, rows, label, what)
+def _words(ws) -> str:
+    return " ".join(f"{w[0]},{w[1]}" for w in ws)
+
+
+def point_label(p: dict) -> str:
+    """'point <corner> <temp> C <vdd> V <view>' of a point's result."""
+    return f"point {p['corner']} {p['temp_c']:g} C {p['vdd']:g} V {p['view']}"
+
+
+def list_problem(rows: list, want: list, what: str, at: str, form: str = "") -> str:
+    """'' when the rows are the bench's words `want` ((coarse, fine) each), in its order; else why,
+    naming the point (at), the list (what) and the bench's form: no row, a word missing, extra or
+    duplicated, or the first row out of order."""
+    if not rows:
+        return f"{at}: no rows: {what} is empty"
+    got = [(r["coarse"], r["fine"]) for r in rows]
+    if got == want:
+        return ""
+    g, w = Counter(got), Counter(want)
+    over = sorted((g - w).elements())
+    parts = [f"{kind} {_words(ws)}" for kind, ws in (
+        ("missing", sorted((w - g).elements())), ("extra", [x for x in over if x not in w]),
+        ("duplicated", [x for x in over if x in w])) if ws]
+    if not parts:
+        k = next(i for i, (x, y) in enumerate(zip(got, want)) if x != y)
+        parts = [f"out of order: row {k} is word {_words([got[k]])} where the bench runs {_words([want[k]])}"]
+    runs = f"the bench runs {len(want)}{', ' + form if form else ''}"
+    return f"{at}: {what} is not the bench's words ({len(got)} rows, {runs}): {'; '.join(parts)}"
+
+
+def settled_figure(blk, rows: list, value: float, note: str, what: str, label=_word, held: str = "") -> tuple:
+    """(value, note) when the rows it is read from (`what`: their place) are the bench's (held: ''
+    or why not, list_problem) and settled, else (NaN, why, 'not settled (...)' or 'no rows: ...')."""
+    bad = held or not_settled(blk, rows, label, what)
     return (float("nan"), bad) if bad else (value, note)
 
 
 def startup_ns(blk, rows: list) -> tuple:
     """(worst t90 in ns, note) over the start-up words, t90 read against each word's settled
     amplitude; a word whose settled amplitude is below the spec's started_v never started: its time
-    is undefined (NaN), so the row fails; so does a run that did not settle."""
+    is undefined (NaN), so the row fails; so does a run that did not settle. An amplitude or t90
+    that is no number, or a negative t90: the row fails naming it."""
     v0 = blk.spec.figures["startup"].params["started_v"]
     if not rows:
         return float("nan"), "no start-up rows: the bench returned no word"
-    dead = [r for r in rows if not r["amp"] >= v0]
+    return unread_row(lambda: _startup(blk, rows, v0))
+
+
+def _startup(blk, rows: list, v0: float) -> tuple:
+    """startup_ns on rows whose amplitudes and times are read first (number)."""
+    amp = [number(r, "amp", f"startup.rows[{k}]") for k, r in enumerate(rows)]
+    dead = [k for k, a in enumerate(amp) if not a >= v0]
     if dead:
-        return float("nan"), (f"no start-up: word {dead[0]['coarse']},{dead[0]['fine']} ends at "
-                              f"{dead[0]['amp']:.3g} V (< {v0:g} V)")
-    unread = [r for r in rows if math.isnan(r["t90"])]
+        r = rows[dead[0]]
+        return float("nan"), f"no start-up: word {r['coarse']},{r['fine']} ends at {amp[dead[0]]:.3g} V (< {v0:g} V)"
+    t90 = [number(r, "t90", f"startup.rows[{k}]", least=0.0) for k, r in enumerate(rows)]
+    unread = [k for k, t in enumerate(t90) if math.isnan(t)]
     if unread:
-        return float("nan"), (f"t90 unread: word {unread[0]['coarse']},{unread[0]['fine']} has no cycle "
-                              f"at 90 % of its settled amplitude {unread[0]['amp']:.3g} V")
-    return settled_figure(blk, rows, _max(r["t90"] for r in rows) * 1e9,
+        r = rows[unread[0]]
+        return float("nan"), (f"t90 unread: word {r['coarse']},{r['fine']} has no cycle "
+                              f"at 90 % of its settled amplitude {amp[unread[0]]:.3g} V")
+    return settled_figure(blk, rows, _max(t90) * 1e9,
                           "supply ramp + fixed-seed noise, 90 % of the settled amplitude", "startup.rows")
 
 
 def freq_settling_ns(blk, st: dict) -> tuple:
     """(worst settling time in ns, note) over the code-stepped deck's segments: each segment's end
-    must prove it settled; a segment whose frequency never stayed inside the band has no time."""
+    must prove it settled; a segment whose frequency never stayed inside the band has no time; a
+    settling time that is no number or negative fails the row naming it."""
     segs = st["segments"]
     if not segs:
         return float("nan"), "no segments: the code-stepped deck returned none"
@@ -122,11 +231,17 @@ def freq_settling_ns(blk, st: dict) -> tuple:
     bad = not_settled(blk, segs, label, "steps.segments")
     if bad:
         return float("nan"), bad
-    never = [sg for sg in segs if math.isnan(sg["settling"])]
+    return unread_row(lambda: _settling(segs, st))
+
+
+def _settling(segs: list, st: dict) -> tuple:
+    """freq_settling_ns on settled segments, each settling time read first (number, >= 0)."""
+    t = [number(sg, "settling", f"steps.segments[{k}]", least=0.0) for k, sg in enumerate(segs)]
+    never = [k for k, x in enumerate(t) if math.isnan(x)]
     if never:
-        return float("nan"), f"{never[0]['step']}: never within +-{st['lsb'] / 1e6:.3g} MHz"
-    worst = max(segs, key=lambda sg: sg["settling"])
-    return worst["settling"] * 1e9, f"worst {worst['step']}; band +-{st['lsb'] / 1e6:.3g} MHz"
+        return float("nan"), f"{segs[never[0]]['step']}: never within +-{st['lsb'] / 1e6:.3g} MHz"
+    k = max(range(len(t)), key=lambda i: t[i])
+    return t[k] * 1e9, f"worst {segs[k]['step']}; band +-{st['lsb'] / 1e6:.3g} MHz"
 
 
 def band_lcorner(blk, f_low: float, f_high: float) -> dict:
@@ -139,17 +254,26 @@ def band_lcorner(blk, f_low: float, f_high: float) -> dict:
     return out
 
 
+def agreement_rows(blk, p: dict) -> list:
+    """The model against the transistors on the corner words (jobs.agree), the table named by its
+    point and held to it."""
+    return jobs.agree(p["words"]["words"], p["model"]["cap_table"], blk.sizing(), f"{point_label(p)}: model.cap_table",
+                      at=(p["corner"], p["temp_c"], p["view"]))
+
+
+def phase_noise_rows(blk, p: dict) -> list:
+    """Leeson at each .ac word (jobs.phase_noise), with the amplitude and frequency simulated there."""
+    F = blk.spec.figures["phase_noise"].params["noise_factor"]
+    return jobs.phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F, p["temp_c"])
+
+
 def derive(blk, p: dict) -> None:
     """The model against the transistors on the corner words; phase noise (Leeson) at each .ac
     word, with the amplitude and frequency simulated there."""
     if "model" in p and "words" in p:
-        where = f"point {p['corner']} {p['temp_c']:g} C {p['vdd']:g} V {p['view']}: model.cap_table"
-        p["agreement"] = jobs.agree(p["words"]["words"], p["model"]["cap_table"], blk.sizing(), where,
-                                    at=(p["corner"], p["temp_c"], p["view"]))
+        p["agreement"] = agreement_rows(blk, p)
     if "ac" in p and "words" in p and "sweeps" in p:
-        F = blk.spec.figures["phase_noise"].params["noise_factor"]
-        p["phase_noise"] = jobs.phase_noise(p["ac"], p["words"]["words"] + p["sweeps"]["coarse"], F,
-                                            p["temp_c"])
+        p["phase_noise"] = phase_noise_rows(blk, p)
 
 
 def same_number(stored, value: float) -> bool:
@@ -158,6 +282,26 @@ def same_number(stored, value: float) -> bool:
     if isinstance(stored, bool) or not isinstance(stored, (int, float)):
         return False
     return stored == value or (math.isnan(stored) and math.isnan(value))
+
+
+def same_rows(stored, again: list, what: str, at: str, src: str) -> str:
+    """'' when the stored derived rows (`what`: 'agreement') are those recomputed from `src`, word by
+    word (list_problem) and key by key to the last digit (same_number), else the first difference,
+    naming the point, the row and the key. Stored rows that are not a list of mappings: TypeError."""
+    if not isinstance(stored, list) or not all(isinstance(r, dict) for r in stored):
+        raise TypeError(f"{at}: {what}: expected a list of rows (mappings), got {stored!r:.60}")
+    held = list_problem(stored, [(r["coarse"], r["fine"]) for r in again], what, at)
+    if held:
+        return f"{held} (recomputed from {src})"
+    for k, (s, a) in enumerate(zip(stored, again)):
+        for key in sorted(set(s) | set(a)):
+            if key not in s:
+                return f"{at}: {what}[{k}].{key} missing (recomputed {a[key]!r} from {src})"
+            if key not in a:
+                return f"{at}: {what}[{k}].{key}: not a key of the rows recomputed from {src}"
+            if not same_number(s[key], a[key]):
+                return f"{at}: {what}[{k}].{key} {s[key]!r} differs from {a[key]!r} recomputed from {src}"
+    return ""
 
 
 def recomputed(sw: dict, key: str, fn) -> tuple:
@@ -196,12 +340,48 @@ def top_code(sw: dict) -> tuple:
     return top, ""
 
 
-def sweep_figure(blk, sw: dict, parts: list, key: str, fn, unit: float, note: str, unread: str) -> tuple:
-    """(value, note) of a sweeps figure: each row list of `parts` ('coarse', 'fine') must hold rows
-    that settled, then unread ('' or why the rows cannot give the figure, top_code) fails it, else
+def form_codes(sw: dict, at: str) -> tuple:
+    """((coarse codes, fine codes) of the sweeps' form (jobs.sweep_codes), '') or (None, why): the
+    stored sweeps.form missing or not a form the job runs."""
+    if "form" not in sw:
+        return None, f"{at}: sweeps.form missing (the codes the sweeps ran are not known)"
+    try:
+        return jobs.sweep_codes(sw["form"]), ""
+    except ValueError as e:
+        return None, f"{at}: sweeps.form: {e}"
+
+
+def sweep_lists(sw: dict, at: str) -> dict:
+    """Why each sweep list is not the bench's ('' when it is; list_problem): 'coarse' the form's
+    coarse codes at fine 8, 'fine' the form's fine codes at the top code (jobs.job_sweeps)."""
+    codes, why = form_codes(sw, at)
+    if why:
+        return {"coarse": why, "fine": why}
+    out = {"coarse": list_problem(sw["coarse"], [(k, 8) for k in codes[0]], "sweeps.coarse", at, f"{sw['form']} form")}
+    top, bad = top_code(sw)
+    out["fine"] = bad or list_problem(sw["fine"], [(top, k) for k in codes[1]], "sweeps.fine", at,
+                                      f"{sw['form']} form at coarse code {top}")
+    return out
+
+
+def freq_problem(rows: list, part: str) -> str:
+    """'' when every row's frequency is a number, else the first that is none or NaN (a row no
+    adjacent code reads, fine code 15 of the short form, would not reach the figure otherwise)."""
+    try:
+        bad = [k for k, r in enumerate(rows) if math.isnan(number(r, "freq", f"sweeps.{part}[{k}]"))]
+    except Unread as e:
+        return str(e)
+    return f"sweeps.{part}[{bad[0]}].freq is NaN (word {rows[bad[0]]['coarse']},{rows[bad[0]]['fine']})" if bad else ""
+
+
+def sweep_figure(blk, sw: dict, parts: list, key: str, fn, unit: float, note: str, unread: str,
+                 held: dict) -> tuple:
+    """(value, note) of a sweeps figure: each row list of `parts` ('coarse', 'fine') must be the
+    bench's (held: part -> '' or why, sweep_lists) and hold rows that settled, each with a frequency
+    (freq_problem), then unread ('' or why the rows cannot give the figure, top_code) fails it, else
     the figure is recomputed from the rows (recomputed), in `unit`s (1e6: MHz)."""
     for part in parts:
-        bad = not_settled(blk, sw[part], _word, f"sweeps.{part}")
+        bad = held[part] or not_settled(blk, sw[part], _word, f"sweeps.{part}") or freq_problem(sw[part], part)
         if bad:
             return float("nan"), bad
     if unread:
@@ -210,56 +390,144 @@ def sweep_figure(blk, sw: dict, parts: list, key: str, fn, unit: float, note: st
     return (float("nan"), why) if why else (v / unit, note)
 
 
-def sweeps_figures(blk, sw: dict) -> dict:
+def sweeps_figures(blk, sw: dict, at: str) -> dict:
     """The sweeps' figures: band ends (and at the inductor's corners) from the coarse rows; the
     smallest coarse step, the fine LSB and the fine range recomputed from the rows (jobs), each
-    failing when its stored value differs or its rows are empty or did not settle."""
+    failing when its stored value differs, its rows are not the bench's codes (at: the point), are
+    empty or did not settle."""
     out, co = {}, sw["coarse"]
+    held = sweep_lists(sw, at)
     f_lo, f_hi = _min(w["freq"] for w in co) / 1e9, _max(w["freq"] for w in co) / 1e9
-    out["band_low"] = settled_figure(blk, co, f_lo, "coarse 31, fine 8", "sweeps.coarse")
-    out["band_high"] = settled_figure(blk, co, f_hi, "coarse 0, fine 8", "sweeps.coarse")
+    out["band_low"] = settled_figure(blk, co, f_lo, "coarse 31, fine 8", "sweeps.coarse", held=held["coarse"])
+    out["band_high"] = settled_figure(blk, co, f_hi, "coarse 0, fine 8", "sweeps.coarse", held=held["coarse"])
     for fig, (v, note) in band_lcorner(blk, f_lo, f_hi).items():
-        out[fig] = settled_figure(blk, co, v, note, "sweeps.coarse")
+        out[fig] = settled_figure(blk, co, v, note, "sweeps.coarse", held=held["coarse"])
     out["coarse_monotonic"] = sweep_figure(blk, sw, ["coarse"], "coarse_min_step",
-                                           lambda: jobs.min_step(co, "coarse"), 1e6, "smallest coarse step", "")
+                                           lambda: jobs.min_step(co, "coarse"), 1e6, "smallest coarse step", "", held)
     top, why = top_code(sw)
     for fig, key, parts, fn, unit in (
-            ("fine_lsb", "fine_lsb", ["fine"], lambda: jobs.fine_lsb(sw["fine"]), 1e6),
+            ("fine_lsb", "fine_lsb", ["coarse", "fine"], lambda: jobs.fine_lsb(sw["fine"]), 1e6),
             ("fine_range", "fine_range_steps", ["coarse", "fine"],
              lambda: jobs.fine_range_steps(co, sw["fine"], top), 1.0)):
-        out[fig] = sweep_figure(blk, sw, parts, key, fn, unit, f"coarse code {top}", why)
+        out[fig] = sweep_figure(blk, sw, parts, key, fn, unit, f"coarse code {top}", why, held)
     return out
+
+
+def agreement_figure(blk, p: dict, at: str) -> tuple:
+    """(worst |model / transistor - 1| in %, note) over the corner words: the words the bench's
+    (CORNER_WORDS) and settled, the stored agreement the one recomputed from the words and the
+    model's table (a row cut, added or edited fails, named); a table that cannot be read fails
+    naming it."""
+    words = p["words"]["words"]
+    if "model" not in p:
+        return float("nan"), f"{at}: agreement stored without model.cap_table to recompute it from"
+    if "agreement" not in p:
+        return float("nan"), f"{at}: agreement missing (derive computes it from words and model)"
+    held = list_problem(words, CORNER_WORDS, "words.words", at)
+    if held:
+        return float("nan"), held
+    try:
+        again = agreement_rows(blk, p)
+    except ValueError as e:
+        return float("nan"), f"agreement not recomputed: {e}"
+    bad = same_rows(p["agreement"], again, "agreement", at, "words.words and model.cap_table")
+    return settled_figure(blk, words, _max(abs(r["err_pct"]) for r in again), "worst corner word", "words.words",
+                          held=bad)
+
+
+def ac_problem(p: dict, at: str) -> str:
+    """'' when the .ac rows are the form's words (jobs.ac_words of sweeps.form) with R_p and Q
+    numbers above 0, and the amplitude and frequency at each are readable (pn_inputs), else why
+    (the point, the list and the row named). The corner words and coarse rows must be the benches'
+    first (phase_noise_figure)."""
+    _, why = form_codes(p["sweeps"], at)
+    if why:
+        return why
+    want = [tuple(w) for w in jobs.ac_words(p["sweeps"]["form"])]
+    held = list_problem(p["ac"], want, "ac", at, f"{p['sweeps']['form']} form")
+    if held:
+        return held
+    try:
+        for k, a in enumerate(p["ac"]):
+            for key in ("rp", "q"):
+                number(a, key, f"{at}: ac[{k}]", least=0.0, strict=True)
+        pn_inputs(p, at)
+    except Unread as e:
+        return str(e)
+    return ""
+
+
+def pn_inputs(p: dict, at: str) -> None:
+    """The amplitude and frequency jobs.phase_noise takes at each .ac word (the corner word's, else
+    the coarse row's) must be numbers above 0 and not infinite (NaN passes: the figure is NaN);
+    else an Unread naming the row and the key."""
+    rows = [(f"words.words[{k}]", r) for k, r in enumerate(p["words"]["words"])]
+    rows += [(f"sweeps.coarse[{k}]", r) for k, r in enumerate(p["sweeps"]["coarse"])]
+    at_word = {}
+    for where, r in reversed(rows):
+        at_word[(r["coarse"], r["fine"])] = (where, r)
+    for a in p["ac"]:
+        where, r = at_word[(a["coarse"], a["fine"])]
+        for key in ("amp", "freq"):
+            if math.isinf(number(r, key, f"{at}: {where}", least=0.0, strict=True)):
+                raise Unread(f"{at}: {where}.{key}: {r[key]!r} is not a finite number")
+
+
+def phase_noise_figure(blk, p: dict, at: str) -> tuple:
+    """(worst phase noise in dBc/Hz, note) over the .ac words: the .ac, corner-word and coarse rows
+    the benches' (ac_problem, CORNER_WORDS, sweep_lists) and settled, the stored phase noise the one
+    recomputed from them (jobs.phase_noise: a row cut, added or edited fails, named)."""
+    if not all(k in p for k in ("ac", "words", "sweeps")):
+        return float("nan"), f"{at}: phase_noise stored without ac, words and sweeps to recompute it from"
+    if "phase_noise" not in p:
+        return float("nan"), f"{at}: phase_noise missing (derive computes it from ac, words and sweeps)"
+    rows = p["words"]["words"] + p["sweeps"]["coarse"]
+    held = (list_problem(p["words"]["words"], CORNER_WORDS, "words.words", at)
+            or sweep_lists(p["sweeps"], at)["coarse"] or ac_problem(p, at))
+    if held:
+        return float("nan"), held
+    again = phase_noise_rows(blk, p)
+    bad = same_rows(p["phase_noise"], again, "phase_noise", at, "ac, words.words and sweeps.coarse")
+    return settled_figure(blk, rows, _max(x["pn_dbc"] for x in again), "worst word", "words.words + sweeps.coarse",
+                          held=bad)
+
+
+def trnoise_figure(nz: dict) -> tuple:
+    """(|the noise sources' error| in dB, note): err_db read as a number first."""
+    err = number(nz, "err_db", "startup.noise")
+    return abs(err), f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}"
 
 
 def measure(blk, p: dict) -> dict:
     """{figure: (value, note)} for every figure whose benches ran at this point; a figure read from
-    a transient that did not prove it settled, or from no row, is NaN with the note 'not settled
-    (...)' or 'no rows: ...'."""
-    out = {}
+    rows that are not the bench's words (a row missing, extra, duplicated or out of order), from a
+    transient that did not prove it settled, or from no row, is NaN with a note naming the point and
+    the list, 'not settled (...)' or 'no rows: ...'; the derived rows (agreement, phase noise) are
+    recomputed and must be the stored ones."""
+    out, at = {}, point_label(p)
     if "words" in p:
         words = p["words"]["words"]
+        held = list_problem(words, CORNER_WORDS, "words.words", at)
         out["core_current"] = settled_figure(blk, words, _max(w["idd"] for w in words) * 1e3, "max over corner words",
-                                             "words.words")
-        out["amplitude"] = settled_figure(blk, words, _min(w["amp"] for w in words), "worst corner word", "words.words")
-    if "agreement" in p:
+                                             "words.words", held=held)
+        out["amplitude"] = settled_figure(blk, words, _min(w["amp"] for w in words), "worst corner word", "words.words",
+                                          held=held)
+    if "agreement" in p or ("model" in p and "words" in p):
         agr = "agreement_schematic" if p["view"] == "schematic" else "agreement_extracted"
-        out[agr] = settled_figure(blk, p["words"]["words"], _max(abs(w["err_pct"]) for w in p["agreement"]),
-                                  "worst corner word", "words.words") if p["agreement"] else (
-            float("nan"), "no rows: agreement is empty")
+        out[agr] = agreement_figure(blk, p, at)
     if "sweeps" in p:
-        out.update(sweeps_figures(blk, p["sweeps"]))
+        out.update(sweeps_figures(blk, p["sweeps"], at))
     if "startup" in p:
         su = p["startup"]
-        out["startup"] = startup_ns(blk, su["rows"])
-        nz = su["noise"]
-        out["trnoise_sizing"] = (abs(nz["err_db"]), f"i_n {nz['i_n']:.3g} A/rtHz, gamma {nz['gamma']:.2f}")
-    if "phase_noise" in p:
-        out["phase_noise"] = settled_figure(blk, p["words"]["words"] + p["sweeps"]["coarse"],
-                                            _max(x["pn_dbc"] for x in p["phase_noise"]), "worst word",
-                                            "words.words + sweeps.coarse") if p["phase_noise"] else (
-            float("nan"), "no rows: phase_noise is empty")
+        held = list_problem(su["rows"], STARTUP_WORDS, "startup.rows", at) if su["rows"] else ""
+        out["startup"] = (float("nan"), held) if held else startup_ns(blk, su["rows"])
+        out["trnoise_sizing"] = unread_row(lambda: trnoise_figure(su["noise"]))
+    if "phase_noise" in p or "ac" in p:
+        out["phase_noise"] = phase_noise_figure(blk, p, at)
     if "steps" in p:
-        out["freq_settling"] = freq_settling_ns(blk, p["steps"])
+        st = p["steps"]
+        held = list_problem(st["segments"], STEP_WORDS, "steps.segments", at) if st["segments"] else ""
+        out["freq_settling"] = (float("nan"), held) if held else freq_settling_ns(blk, st)
     return out
 
 
@@ -457,8 +725,19 @@ def __getattr__(name):          # STAGES are loaded on first use (they import th
     raise AttributeError(name)
 
 
+def tile_side(summary: dict, key: str) -> float:
+    """A side of the tile's bounding box, um: a number above 0 (NaN passes: no tile), else a
+    TypeError or ValueError naming the key (the spec check fails the row with it)."""
+    v = summary[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise TypeError(f"{key}: expected a number, got {v!r:.60}")
+    if not v > 0 and not math.isnan(v):
+        raise ValueError(f"{key}: {v!r} um is no side (a side is > 0)")
+    return float(v)
+
+
 def layout_rows(blk, summary: dict) -> dict:
     """The tile row of the brief: the larger side of the bounding box (NaN when either side is: a
-    missing GDS is no tile)."""
-    return {"tile_area": (_max([summary["width_um"], summary["height_um"]]),
-                          f"{summary['width_um']:.1f} x {summary['height_um']:.1f} um")}
+    missing GDS is no tile); a side that is no number or not above 0 is an error naming it."""
+    w, h = tile_side(summary, "width_um"), tile_side(summary, "height_um")
+    return {"tile_area": (_max([w, h]), f"{w:.1f} x {h:.1f} um")}
