@@ -404,14 +404,14 @@ def test_windows_stripped_to_freq_are_not_settled(what, k):
         assert note.startswith("not settled (")
 
 
+@pytest.mark.ngspice
 def test_every_window_of_the_ci_runs_holds_every_quantity():
-    """The benches' real windows (build/dco/results/check/*.json of the last CI run, when present)
-    hold every quantity window_quantities asks: the requirement changes no verdict there. Fails when
-    blocks/dco/block.py:window_quantities asks a quantity no bench records."""
+    """The benches' real windows (build/dco/results/check/*.json of the flow's run; tool tier) hold
+    every quantity window_quantities asks: the requirement changes no verdict there. No result file
+    fails. Fails when blocks/dco/block.py:WINDOW_QUANTITIES asks a quantity no bench records."""
     need = set(dco.window_quantities(BLK))
     files = sorted((BLK.build / "results" / "check").glob("*.json"))
-    if not files:
-        pytest.skip("no CI results in build/dco/results/check (this test reads a CI run's output)")
+    assert files, f"no result file in {BLK.build / 'results' / 'check'}: run the flow's sim stage first"
     for f in files:
         for key, p in json.loads(f.read_text())["points"].items():
             for what in ("words.words", "sweeps.coarse", "sweeps.fine", "startup.rows", "steps.segments"):

@@ -529,8 +529,8 @@ def test_empty_sweep_fails_its_figures(blk, part):
     """"sweeps": {"fine": []} (or "coarse": []) beside the stored figures of a good sweep: every
     figure read from that list (the fine LSB too for coarse: its top code is placed by the coarse
     rows) fails, noting 'no rows: sweeps.<part> is empty'; the others pass. Fails when the `if not
-    rows:` test of blocks/dco/block.py:list_problem is removed (an IndexError, the point's rows all
-    failing as garbled)."""
+    rows:` test of blocks/dco/block.py:list_problem is removed (the note lists every code as
+    missing, never that the list is empty)."""
     m = measured(blk, sweeps=dict(sweeps(), **{part: []}))
     hit = {"coarse": ["band_low", "band_high", "band_low_lcorner", "band_high_lcorner", "coarse_monotonic",
                       "fine_lsb", "fine_range"], "fine": ["fine_lsb", "fine_range"]}[part]
