@@ -91,6 +91,10 @@ def segments(settling=None, vdd=1.62) -> list:
             for k, (w, t0, t1, s) in enumerate(zip(words, edges, ends, settling))]
 
 
+# the words jobs.job_startup runs (test_block_holds_the_words_the_jobs_run holds block.py's to them)
+STARTUP_WORDS = [(0, 0), (31, 15)]
+
+
 def bench_point(corner="ss", temp=125.0, vdd=1.62, view="schematic", err_pct=None, pn=None, sw=None,
                 edit=None) -> dict:
     """A point's result as the benches and derive write it (_bench_point; a fresh copy of the one
@@ -108,17 +112,17 @@ def _cached_point(corner, temp, vdd, view, err_pct: tuple, pn: tuple) -> dict:
 def _bench_point(corner="ss", temp=125.0, vdd=1.62, view="schematic", err_pct=None, pn=None, sw=None,
                  edit=None) -> dict:
     """A point's result as the benches and derive write it, every figure passing: the ten corner
-    words (amplitude 0.7 V, 2.6 mA) whose frequencies are the model's with error err_pct[k] % (0.1 %
+    words in the bench's order (jobs: benches/common.py CORNER_WORDS; amplitude 0.7 V, 2.6 mA) whose frequencies are the model's with error err_pct[k] % (0.1 %
     each unless given), the model's table, the sweeps (sw, else sweeps()), both start-up words (t90
     5 ns), the code-stepped deck, and the .ac words with R_p giving pn[k] dBc/Hz (-115 unless given);
     edit(p) then changes the benches' rows before derive computes the agreement and phase noise."""
     p = dict(corner=corner, temp_c=temp, vdd=vdd, view=view, commit="abcd66e", model=dict(cap_table=cap_table(
         corner, temp, view)))
-    errs, m = err_pct or [0.1] * len(dco.CORNER_WORDS), model(p)
+    errs, m = err_pct or [0.1] * len(jobs.c.CORNER_WORDS), model(p)
     p["words"] = dict(words=[settled(coarse=w[0], fine=w[1], amp=0.7, idd=2.6e-3, vdd=vdd,
-                                     freq=m.f(*w) / (1 + e / 100)) for w, e in zip(dco.CORNER_WORDS, errs)])
+                                     freq=m.f(*w) / (1 + e / 100)) for w, e in zip(jobs.c.CORNER_WORDS, errs)])
     p["sweeps"] = sw or sweeps(vdd=vdd)
-    p["startup"] = dict(rows=[settled(coarse=w[0], fine=w[1], t90=5e-9, amp=0.6, vdd=vdd) for w in dco.STARTUP_WORDS],
+    p["startup"] = dict(rows=[settled(coarse=w[0], fine=w[1], t90=5e-9, amp=0.6, vdd=vdd) for w in STARTUP_WORDS],
                         noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5))
     p["steps"] = dict(words=jobs.STEP_WORDS, edges=jobs.step_edges(jobs.STEP_WORDS), lsb=2e6,
                       segments=segments(vdd=vdd))

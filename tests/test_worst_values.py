@@ -574,9 +574,10 @@ STEP_AT = {"coarse_monotonic": [0, 2, 4], "fine_lsb": [0, 2, 7]}
 @pytest.mark.parametrize("at", [0, 1, 2])
 @pytest.mark.parametrize("fig", list(LIM_CASES))
 def test_one_step_of_several_past_its_limit_fails_through_the_rows(blk, fig, at, side, ok):
-    """One coarse step (of five) or fine step (of fifteen, at k) just past the figure's limit while
-    the rest pass: the row, recomputed from the rows (and stored as the job stores it), fails; just
-    inside it passes. Fails when lowest() in blocks/dco/jobs.py:min_step (coarse) or highest() in
+    """One coarse step (of the five from code 0: the first, third or fifth) or fine step (of those
+    the short form reads: 0 -> 1, 2 -> 3 or 7 -> 8) just past the figure's limit while the rest
+    pass: the row, recomputed from the rows (and stored as the job stores it), fails; just inside
+    it passes. Fails when lowest() in blocks/dco/jobs.py:min_step (coarse) or highest() in
     jobs.fine_lsb (fine) change places."""
     sw = LIM_CASES[fig](STEP_AT[fig][at], side)
     assert passes(blk, fig, measured(blk, sweeps=sw)[fig][0]) is ok
