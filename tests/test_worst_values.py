@@ -126,7 +126,7 @@ def test_agreement_is_the_largest_error_in_size(blk, order):
 @pytest.mark.parametrize("order", ORDERS)
 def test_startup_is_the_latest_word(blk, order):
     """The start-up row is the worst (largest) t90. Fails when _max in
-    blocks/dco/block.py:startup_ns is replaced by _min."""
+    blocks/dco/block.py:_startup (startup_ns) is replaced by _min."""
     rows = [settled(coarse=k, fine=k // 2, t90=t, amp=0.6) for k, t in zip((0, 31), _order([4e-9, 9e-9], order))]
     assert dco.startup_ns(blk, rows)[0] == pytest.approx(9.0)
 
@@ -149,7 +149,7 @@ def _segs(settling, moved=None):
 @pytest.mark.parametrize("order", ORDERS)
 def test_freq_settling_is_the_slowest_segment(blk, order):
     """The frequency settling row is the slowest segment (14 ns over 6 and 9 ns). Fails when max() in
-    blocks/dco/block.py:freq_settling_ns is replaced by min()."""
+    blocks/dco/block.py:_settling (freq_settling_ns) is replaced by min()."""
     v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs(_order([6e-9, 14e-9, 9e-9], order))))
     assert v == pytest.approx(14.0) and "worst s1" in note
 
@@ -261,7 +261,7 @@ def _startup_rows(k, **q):
 @pytest.mark.parametrize("k", [0, 1])
 def test_one_startup_word_late(blk, k, side, ok):
     """The value term: word k's t90 at the limit (20 ns) times (1 +- 1e-4), the other at 5 ns. Fails
-    when _max in blocks/dco/block.py:startup_ns is replaced by _min."""
+    when _max in blocks/dco/block.py:_startup (startup_ns) is replaced by _min."""
     lim = blk.spec.figures["startup"].limit_max * 1e-9
     v, note = dco.startup_ns(blk, _startup_rows(k, t90=lim * side))
     assert passes(blk, "startup", v) is ok, note
@@ -272,7 +272,7 @@ def test_one_startup_word_late(blk, k, side, ok):
 def test_one_startup_word_never_started(blk, k, side, ok):
     """The never-started term: word k settles at started_v (0.05 V) divided by (1 +- 1e-4): below it
     the row fails as 'no start-up' naming the word; above it, a started word, it passes. Fails when
-    the started_v test in blocks/dco/block.py:startup_ns (`not r["amp"] >= v0`) is removed."""
+    the started_v test in blocks/dco/block.py:_startup (`not a >= v0`) is removed."""
     v0 = blk.spec.figures["startup"].params["started_v"]
     v, note = dco.startup_ns(blk, _startup_rows(k, amp=v0 / side))
     assert passes(blk, "startup", v) is ok, note
@@ -293,7 +293,7 @@ def test_one_startup_word_not_settled(blk, k, moved, ok):
 def test_one_startup_word_without_t90(blk, k):
     """A word that started (0.6 V) but whose t90 was not read (NaN) fails the row with a note that
     says so (neither 'no start-up' nor a time), whichever word it is. Fails when the t90-unread test
-    in blocks/dco/block.py:startup_ns is removed (the note would then claim a start-up time)."""
+    in blocks/dco/block.py:_startup is removed (the note would then claim a start-up time)."""
     v, note = dco.startup_ns(blk, _startup_rows(k, t90=NAN))
     assert not passes(blk, "startup", v) and note.startswith("t90 unread: word"), note
 
@@ -326,7 +326,7 @@ def test_phase_noise_word_not_settled(blk, where, moved, ok):
 @pytest.mark.parametrize("k", [0, 2, 3])
 def test_one_segment_settles_late(blk, k, side, ok):
     """Three segments at 6 ns, segment k at the limit (20 ns) times (1 +- 1e-4). Fails when max() in
-    blocks/dco/block.py:freq_settling_ns is replaced by min()."""
+    blocks/dco/block.py:_settling (freq_settling_ns) is replaced by min()."""
     lim = blk.spec.figures["freq_settling"].limit_max * 1e-9
     st = [lim * side if i == k else 6e-9 for i in range(4)]
     v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs(st)))
@@ -338,7 +338,7 @@ def test_one_segment_settles_late(blk, k, side, ok):
 def test_one_segment_not_settled_or_never_in_band(blk, k, moved, ok):
     """The settle term (segment k's node moves 2.1 mV: fails; 1.9 mV: passes) and the never-in-band
     term (segment k has no settling time: fails naming it). Fails when the NaN test (`never`) in
-    blocks/dco/block.py:freq_settling_ns is removed, or its not_settled test."""
+    blocks/dco/block.py:_settling is removed, or freq_settling_ns's not_settled test."""
     v, note = dco.freq_settling_ns(blk, dict(lsb=2e6, segments=_segs([6e-9] * 4, [moved if i == k else 0.0
                                                                                for i in range(4)])))
     assert passes(blk, "freq_settling", v) is ok, note
