@@ -353,8 +353,10 @@ def test_derived_row_edited_fails_naming_it(k, what, key, change):
 @pytest.mark.parametrize("what", ["agreement", "phase_noise"])
 def test_derived_rows_without_their_sources_fail(what):
     """A stored agreement without the model it is recomputed from, a phase noise without its .ac
-    rows, or either missing beside its sources: the figure fails naming it. Fails when
-    blocks/dco/block.py:measure reads the agreement / phase noise as stored (no source: it passed)."""
+    rows, or either missing beside its sources: the figure fails naming it. Fails when the source
+    test (`if "model" not in p` in blocks/dco/block.py:agreement_figure, `if not all(...)` in
+    phase_noise_figure) or the stored-rows test (`if "agreement" not in p`, `if "phase_noise" not in
+    p`) is removed: a KeyError, the whole point failing without naming what is missing."""
     src = {"agreement": "model", "phase_noise": "ac"}[what]
     p = bench_point()
     p.pop(src)
