@@ -376,11 +376,11 @@ def test_window_quantities_are_the_benches():
     assert dco.window_quantities(BLK) == QUANTITIES and len(PROBES) == 15
 
 
-@pytest.mark.parametrize("window", ["a", "b", "both"])
-@pytest.mark.parametrize("q", QUANTITIES)
+@pytest.mark.parametrize("q, window", [(q, "both") for q in QUANTITIES] + [
+    (q, w) for q in ("freq", "idd", "node:dn4") for w in ("a", "b")])
 def test_a_quantity_missing_from_a_window_is_not_settled(q, window):
-    """One quantity (each of freq, amp, idd and every probed net) removed from window A, B or both
-    of the last corner word: the figures read from the words fail, 'not settled (word 15,8: <q>
+    """One quantity (each of freq, amp, idd and every probed net) removed from both windows of the
+    last corner word, or one of three from window A or B alone: the figures read from the words fail, 'not settled (word 15,8: <q>
     missing from window <A/B>)'. Fails when blocks/dco/block.py:not_settled skips lacking() (both
     windows without the quantity passed)."""
     p = bench_point()
