@@ -63,9 +63,9 @@ def extract(blk, sizing: dict, layout_dir: Path, out: Path, rc: bool = True) -> 
 # max and min that propagate NaN (a dead oscillator must not be hidden by Python's max ordering)
 _max, _min = jobs.highest, jobs.lowest
 # the words each bench runs, in its order (blocks/dco/jobs.py): the corner-word bench (and the coarse
-# deck that provides it), the start-up bench (jobs.job_startup's two words) and the code-stepped deck
+# deck that provides it), the start-up bench (jobs.STARTUP_WORDS, job_startup's) and the code-stepped deck
 CORNER_WORDS = list(jobs.c.CORNER_WORDS)
-STARTUP_WORDS = [(0, 0), (2 ** jobs.c.NC - 1, 2 ** jobs.c.NF - 1)]
+STARTUP_WORDS = [tuple(w) for w in jobs.STARTUP_WORDS]
 STEP_WORDS = [tuple(w) for w in jobs.STEP_WORDS]
 # what every closing window of a transient bench holds beside its probed nets ('node:<net>', the
 # sizing's settle_probes: blocks/dco/benches/common.py columns, finetank/settle.py window)

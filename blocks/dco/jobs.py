@@ -28,6 +28,8 @@ SWEEP_T = dict(first=20e-9, coarse=18e-9, fine=6e-9, window=5e-9, kick_at=0.02e-
 WORD_ORDER = sorted(c.CORNER_WORDS)
 # (tstop, closing window) of the start-up bench, s (see docs/dco/settle.md)
 STARTUP_T = (60e-9, 20e-9)
+# the start-up bench's words, in the order it runs them (job_startup): the band ends
+STARTUP_WORDS = [(0, 0), (2 ** c.NC - 1, 2 ** c.NF - 1)]
 # the code-stepped deck: power-up at (16, 8), then fine 8 -> 7 -> 8, coarse 16 -> 15 -> 16, and
 # 16 -> 0 -> 31 -> 0 (the 16 -> 0 step is on the way); the fine 7 -> 8 pair sets the +-1 LSB band
 STEP_WORDS = [(16, 8), (16, 7), (16, 8), (15, 8), (16, 8), (0, 8), (31, 8), (0, 8)]
@@ -289,7 +291,7 @@ def job_startup(pt, s):
     then start-up from a supply ramp with those sources as the only excitation, run STARTUP_T long:
     its closing window proves the amplitude settled, and t90 is read against that amplitude."""
     nz = noise_at(pt, s)
-    rows = tran.run(pt, [(0, 0), (31, 15)], s, startup=True, noise_rms=nz["trnoise_rms"],
+    rows = tran.run(pt, STARTUP_WORDS, s, startup=True, noise_rms=nz["trnoise_rms"],
                     noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su",
                     tstep=RELATIVE_TSTEP)
     return dict(rows=rows, noise=nz)
@@ -414,7 +416,7 @@ def cost_sweeps(pt, s) -> list:
 
 def startup_deck(view: str) -> Deck:
     """The start-up bench's transient (both start-up words) in a view, without its noise sizing."""
-    return Deck(view, 2 * _ns(STARTUP_T[0]), 1)
+    return Deck(view, len(STARTUP_WORDS) * _ns(STARTUP_T[0]), 1)
 
 
 def cost_startup(pt, s) -> list:
