@@ -7,6 +7,7 @@ import math
 import pytest
 
 from finetank import block, characterise, check, notmet, pvt
+from tests.test_measure_rows import READ_FROM, bench_point, settled, sweeps
 
 
 @pytest.fixture(scope="module")
@@ -14,41 +15,21 @@ def blk():
     return block.load("dco")
 
 
-def settled(**q):
-    """A bench row whose two closing windows agree (a settled run), with quantities q (and the
-    supply its rails are held to: 1.62 V unless given)."""
-    w = dict(freq=q.get("freq", 2.4e9), amp=q.get("amp", 0.8), idd=q.get("idd", 2.7e-3), **{"node:tail": 0.9})
-    return dict({"vdd": 1.62, **q}, windows=dict(a=dict(w), b=dict(w)))
-
-
-COARSE_STEP = 15e6                       # Hz per coarse code near the top of the band
-FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15]   # the short form's fine codes (adjacent pairs give the LSB)
-
-
-def sweeps(lsb=1.4e6):
-    """A code-stepped sweep whose stored figures are the ones its rows give (as jobs.job_sweeps
-    stores them): coarse codes 0..8 and 31 at fine 8, f = 2.65 GHz - 15 MHz per code (31: 2.03 GHz),
-    so the code nearest 2.6 GHz is 3 with its neighbours read; fine codes FINE_CODES at coarse 3,
-    `lsb` Hz per code. Smallest coarse step 15 MHz, fine LSB `lsb`, fine range 15 lsb / 15 MHz."""
-    fc = {k: 2.65e9 - COARSE_STEP * k for k in range(9)}
-    fc[31] = 2.03e9
-    ff = {j: 2.62e9 - lsb * j for j in FINE_CODES}
-    return dict(coarse=[settled(coarse=k, fine=8, freq=f) for k, f in fc.items()],
-                fine=[settled(coarse=3, fine=j, freq=f) for j, f in ff.items()],
-                coarse_min_step=min(fc[k] - fc[k + 1] for k in range(8)),
-                fine_lsb=max(abs(ff[j] - ff[j + 1]) for j in FINE_CODES if j + 1 in ff),
-                fine_range_steps=float((ff[0] - ff[15]) / (fc[3] - fc[4])), fine_code_top=3)
-
-
 def good_point(corner="ss", temp=125.0, vdd=1.62, view="schematic"):
-    words = [settled(coarse=0, fine=0, freq=2.65e9, amp=1.0, idd=2.7e-3),
-             settled(coarse=31, fine=15, freq=2.03e9, amp=0.5, idd=2.7e-3)]
-    segs = [settled(step="power-up", coarse=16, fine=8, t1=40e-9, settling=6e-9),
-            settled(step="16,8 -> 16,7", coarse=16, fine=7, t1=60e-9, settling=2e-9)]
-    return dict(corner=corner, temp_c=temp, vdd=vdd, view=view, words=dict(words=words),
-                agreement=[dict(err_pct=0.2), dict(err_pct=-0.3)], sweeps=sweeps(),
-                startup=dict(rows=[settled(t90=4e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=0.1, i_n=1.8e-11, gamma=1.5)),
-                phase_noise=[dict(pn_dbc=-115.0)], steps=dict(lsb=2e6, segments=segs))
+    """A point's result as the benches and derive write it, every figure passing (bench_point of
+    tests/test_measure_rows.py: the ten corner words, the short form's sweeps, both start-up words,
+    the eight step segments, the .ac words, the agreement and phase noise derived from them)."""
+    return bench_point(corner, temp, vdd, view)
+
+
+def _failing_point_edit(p):
+    """The rows of bench_point edited so that a figure read from each fails its limit by value: the
+    first corner word at 3.2 mA and 0.3 V, the first start-up word's t90 25 ns, the noise sizing
+    2 dB off, the second step segment settling in 21 ns."""
+    p["words"]["words"][0].update(idd=3.2e-3, amp=0.3)
+    p["startup"]["rows"][0]["t90"] = 25e-9
+    p["startup"]["noise"]["err_db"] = 2.0
+    p["steps"]["segments"][1]["settling"] = 21e-9
 
 
 def measured(blk, p):
@@ -56,39 +37,46 @@ def measured(blk, p):
 
 
 def test_good_point_passes(blk):
+    """The control: the bench-shaped point passes every figure with a number (so each failure below
+    is its edit's)."""
     m = measured(blk, good_point())
     assert all(blk.spec.check(k, v) for k, (v, _) in m.items()), m
 
 
 def test_each_limit_can_fail(blk):
-    bad = good_point()
-    bad["words"]["words"][0].update(idd=3.2e-3, amp=0.3)
-    bad["agreement"][0]["err_pct"] = 0.8
-    bad["sweeps"] = dict(coarse=[settled(coarse=0, fine=8, freq=2.55e9), settled(coarse=31, fine=8, freq=2.2e9)],
-                         fine=[settled(coarse=2, fine=0)], coarse_min_step=-1e6,
-                         fine_lsb=4e6, fine_range_steps=1.1, fine_code_top=2)
-    bad["startup"] = dict(rows=[settled(t90=25e-9, amp=0.6, coarse=0, fine=0)], noise=dict(tol_db=1.0, err_db=2.0, i_n=1.8e-11, gamma=1.5))
-    bad["phase_noise"] = [dict(pn_dbc=-95.0)]
-    bad["steps"]["segments"][1]["settling"] = 21e-9
+    """Each figure read from a point fails its limit by value (a number, not NaN): a corner word at
+    3.2 mA and 0.3 V, one word's model error 0.8 %, a sweep from 2.55 GHz with a -1 MHz first coarse
+    step and a 4 MHz first fine step (band 2.13-2.551 GHz, range 0.79 coarse steps), a t90 of 25 ns,
+    a noise sizing 2 dB off, one .ac word at -95 dBc/Hz, a segment settling in 21 ns."""
+    sw = sweeps(coarse_steps=[-1e6] + [14e6] * 30, fine_steps=[4e6] + [0.5e6] * 14, f0=2.55e9)
+    bad = bench_point(err_pct=[0.8] + [0.1] * 9, pn=[-95.0] + [-115.0] * 19, sw=sw, edit=_failing_point_edit)
     m = measured(blk, bad)
-    for fig in ("core_current", "band_low", "band_high", "coarse_monotonic", "fine_lsb", "fine_range",
-                "startup", "phase_noise", "agreement_schematic", "amplitude", "trnoise_sizing", "freq_settling"):
-        assert not blk.spec.check(fig, m[fig][0]), fig
+    for fig in ("core_current", "band_low", "band_high", "band_low_lcorner", "band_high_lcorner", "coarse_monotonic",
+                "fine_lsb", "fine_range", "startup", "phase_noise", "agreement_schematic", "amplitude",
+                "trnoise_sizing", "freq_settling"):
+        v, note = m[fig]
+        assert not math.isnan(v) and not blk.spec.check(fig, v), (fig, v, note)
 
 
-@pytest.mark.parametrize("where", ["words", "coarse", "fine", "startup", "steps"])
+UNSETTLED_ROWS = {   # run: (where in the point, the figures read from it)
+    "words": (lambda p: p["words"]["words"][1], READ_FROM["words.words"]),
+    "coarse": (lambda p: p["sweeps"]["coarse"][0], READ_FROM["sweeps.coarse"]),
+    "fine": (lambda p: p["sweeps"]["fine"][1], READ_FROM["sweeps.fine"]),
+    "startup": (lambda p: p["startup"]["rows"][0], READ_FROM["startup.rows"]),
+    "steps": (lambda p: p["steps"]["segments"][1], READ_FROM["steps.segments"]),
+}
+
+
+@pytest.mark.parametrize("where", sorted(UNSETTLED_ROWS))
 def test_unsettled_run_fails_its_rows_with_a_number_nowhere(blk, where):
     """One run whose closing windows disagree (a node still moving 5 mV) turns every row read from it
-    into NaN with the note naming what moved; the good point's other rows keep their numbers."""
+    into NaN with the note naming what moved (the coarse rows: the band ends, the coarse step, the
+    fine LSB and range, which read the coarse rows for their top code, and the phase noise); the
+    good point's other rows keep their numbers."""
     p = good_point()
-    row = {"words": p["words"]["words"][1], "coarse": p["sweeps"]["coarse"][0], "fine": p["sweeps"]["fine"][1],
-           "startup": p["startup"]["rows"][0], "steps": p["steps"]["segments"][1]}[where]
-    row["windows"]["b"]["node:tail"] += 5e-3
+    row, figs = UNSETTLED_ROWS[where]
+    row(p)["windows"]["b"]["node:tail"] += 5e-3
     m = measured(blk, p)
-    figs = {"words": ["core_current", "amplitude", "agreement_schematic", "phase_noise"],
-            "coarse": ["band_low", "band_high", "band_low_lcorner", "band_high_lcorner", "coarse_monotonic",
-                       "fine_range", "phase_noise"],
-            "fine": ["fine_lsb", "fine_range"], "startup": ["startup"], "steps": ["freq_settling"]}[where]
     for fig in figs:
         v, note = m[fig]
         assert v != v and note.startswith("not settled (") and "node tail moved 5 mV > 2 mV" in note, (fig, m[fig])
@@ -98,10 +86,15 @@ def test_unsettled_run_fails_its_rows_with_a_number_nowhere(blk, where):
             assert v == v and blk.spec.check(fig, v), (fig, v, note)
 
 
-def test_nan_fails(blk):
+@pytest.mark.parametrize("k", [0, 1])
+def test_nan_fails(blk, k):
+    """A start-up word (either of the two) that never started (0.01 V settled) gives NaN, which
+    fails the row."""
     p = good_point()
-    p["startup"]["rows"] = [dict(t90=1e-9, amp=0.01, coarse=31, fine=15)]     # never started
-    assert not check.row(blk.spec, "startup", measured(blk, p)["startup"][0])["pass"]
+    p["startup"]["rows"][k] = settled(coarse=p["startup"]["rows"][k]["coarse"], fine=p["startup"]["rows"][k]["fine"],
+                                      t90=1e-9, amp=0.01)
+    v, note = measured(blk, p)["startup"]
+    assert math.isnan(v) and "no start-up" in note and not check.row(blk.spec, "startup", v)["pass"], note
 
 
 COMMIT = "abc1234"      # the clean commit the synthetic results were simulated at
@@ -280,9 +273,10 @@ def _startup_t90(t):
 
 
 def _fine_range(x):
-    """The fine sweep's rows (and its stored figures) redrawn so that its range is x coarse steps."""
+    """The fine sweep's rows (and its stored figures) redrawn so that its range is x coarse steps
+    (fifteen equal fine steps of x / 15 coarse steps at the top code; the coarse rows unchanged)."""
     def plant(d):
-        d["sweeps"] = sweeps(lsb=x * COARSE_STEP / 15)
+        d["sweeps"] = sweeps(fine_steps=[x * TOP_STEP / 15] * 15, vdd=d["vdd"])
     return plant
 
 
@@ -304,6 +298,7 @@ def _no_steps(d):
 
 
 STEP = 1e-3             # 0.1 % of the limit, as the gate cases (tests/test_gates.py)
+TOP_STEP = sweeps()["coarse_step_at_top"]       # Hz: the coarse step at the top code of sweeps()
 ONE_OF_FIVE = {         # case: (plant just past, plant just inside or None, the figure that fails)
     "max (startup <= 20 ns)": (_startup_t90(20e-9 * (1 + STEP)), _startup_t90(20e-9 * (1 - STEP)), "startup"),
     "min (fine_range >= 1.3)": (_fine_range(1.3 * (1 - STEP)), _fine_range(1.3 * (1 + STEP)), "fine_range"),
@@ -382,29 +377,37 @@ def test_supply_row_garbled_supply_fails(blk, garble):
     assert not _supply(blk, _all_points(blk), {"schematic": {k: "x.json: points.k: no 'vdd'"}, "extracted": {}})["pass"]
 
 
-def _both_amps(x):
+def _all_amps(x):
     def plant(d):
         for w in d["words"]["words"]:
             w["amp"] = x
     return plant
 
 
-INFINITY = {   # case: (figure, the point planted, the plant)
-    "min limit, +Infinity": ("amplitude", pvt.Point("ss", 125.0, 1.62, "extracted"), _both_amps(math.inf)),
-    "max limit, -Infinity": ("startup", pvt.Point("fs", -40.0, 1.62, "extracted"), _startup_t90(-math.inf)),
+AMP_AT = pvt.Point("ss", 125.0, 1.62, "extracted")
+INFINITY = {   # case: (the point planted, the plant, {figure that fails there: what its note names})
+    "min limit, +Infinity": (AMP_AT, _all_amps(math.inf), {
+        "amplitude": "inf is not a finite number",
+        "phase_noise": "point ss 125 C 1.62 V extracted: words.words[3].amp: inf is not a finite number"}),
+    "max limit, -Infinity": (pvt.Point("fs", -40.0, 1.62, "extracted"), _startup_t90(-math.inf),
+                             {"startup": "startup.rows[0].t90: -inf is below 0"}),
 }
 
 
 @pytest.mark.parametrize("case", sorted(INFINITY))
 def test_infinity_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch, case):
-    """JSON's Infinity read from a result file (written by json.dumps as `Infinity`) fails its row at
-    that point only: +Infinity the amplitude (a minimum: both corner words), -Infinity the start-up
-    time (a maximum). Fails when finetank/check.py:value_problem's `if not math.isfinite(measured):`
-    becomes `if math.isnan(measured):` (each passes its limit)."""
-    fig, at, plant = INFINITY[case]
+    """JSON's Infinity read from a result file (written by json.dumps as `Infinity`) fails its rows at
+    that point only, NaN, each note naming the value: +Infinity the amplitude (a minimum: every
+    corner word) and the phase noise (Leeson's amplitude at word 1,8, the first .ac word that is a
+    corner word: words.words[3]), -Infinity the start-up time (a maximum: a time below 0). Fails when finetank/check.py:value_problem's
+    `if not math.isfinite(measured):` becomes `if math.isnan(measured):` (+Infinity passes the
+    amplitude) and when blocks/dco/block.py:_startup reads t90 without `least=0.0` (-Infinity
+    passes as the other word's 5 ns)."""
+    at, plant, want = INFINITY[case]
     _results(blk, tmp_path, monkeypatch, plant={at.key: plant})
     bad = [r for r in check.collect(blk, "check") if r["view"] in blk.spec.views and r["figure"] in blk.spec.figures
            and not r["pass"]]
-    assert [(r["figure"], (r["corner"], r["temp_c"], r["vdd"], r["view"])) for r in bad] == \
-        [(fig, (at.corner, at.temp, at.vdd, at.view))], [(r["figure"], r["note"]) for r in bad]
-    assert math.isnan(bad[0]["measured"]) and "inf is not a finite number" in bad[0]["note"], bad[0]
+    assert sorted((r["figure"], (r["corner"], r["temp_c"], r["vdd"], r["view"])) for r in bad) == \
+        sorted((fig, (at.corner, at.temp, at.vdd, at.view)) for fig in want), [(r["figure"], r["note"]) for r in bad]
+    for r in bad:
+        assert math.isnan(r["measured"]) and want[r["figure"]] in r["note"], r

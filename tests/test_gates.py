@@ -334,16 +334,20 @@ def test_not_settled_catches_a_wide_tolerance(monkeypatch):
 
 
 def started_failures(blk) -> list[str]:
-    """A start-up word whose settled amplitude is 0.1 % under started_v never started (NaN); 0.1 %
-    over, it did (its t90 is the row's value)."""
+    """Either start-up word (the other one started, 0.6 V) whose settled amplitude is 0.1 % under
+    started_v never started (NaN, 'no start-up' naming the word); 0.1 % over, it did (the row is
+    the worse t90 of the two words, 5 ns)."""
     v0 = blk.spec.figures["startup"].params["started_v"]
     bad = []
-    for amp, want in ((v0 * (1 - STEP), False), (v0 * (1 + STEP), True)):
-        p = good_point()
-        p["startup"]["rows"] = [settled(t90=4e-9, amp=amp, coarse=0, fine=0)]
-        v, note = blk.hook("measure")(blk, p)["startup"]
-        if want != (not math.isnan(v)) or (not want and "no start-up" not in note):
-            bad.append(f"amplitude {amp:.5g} V: {v} ({note})")
+    for k in (0, 1):
+        for amp, want in ((v0 * (1 - STEP), False), (v0 * (1 + STEP), True)):
+            p = good_point()
+            r = p["startup"]["rows"][k]
+            p["startup"]["rows"][k] = settled(coarse=r["coarse"], fine=r["fine"], t90=4e-9, amp=amp, vdd=r["vdd"])
+            v, note = blk.hook("measure")(blk, p)["startup"]
+            word = f"word {r['coarse']},{r['fine']}"
+            if want != (not math.isnan(v)) or (not want and f"no start-up: {word}" not in note) or (want and v != 5.0):
+                bad.append(f"{word} amplitude {amp:.5g} V: {v} ({note})")
     return bad
 
 

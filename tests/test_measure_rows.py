@@ -55,14 +55,14 @@ TAIL_STEP = 20e6                                   # f(k) - f(k + 1) for every l
 FINE_STEPS = [1.4e6] * 15                          # f(k) - f(k + 1) for fine codes 0 .. 15 at the top code
 
 
-def sweeps(coarse_steps=COARSE_STEPS, fine_steps=FINE_STEPS, form="short", vdd=1.62, **stored):
-    """A sweeps result as jobs.job_sweeps stores it: the form's coarse codes at fine 8, from 2.65 GHz
-    down by coarse_steps (then TAIL_STEP per code: code 31 at 2.043 GHz), the form's fine codes at
-    the code nearest 2.6 GHz (jobs.top_code; code 2 here) from its frequency down by fine_steps,
-    and the figures jobs.sweep_figures gives for them; `stored` then replaces stored keys."""
+def sweeps(coarse_steps=COARSE_STEPS, fine_steps=FINE_STEPS, form="short", vdd=1.62, f0=2.65e9, **stored):
+    """A sweeps result as jobs.job_sweeps stores it: the form's coarse codes at fine 8, from f0
+    (2.65 GHz) down by coarse_steps (then TAIL_STEP per code: code 31 at 2.043 GHz), the form's fine
+    codes at the code nearest 2.6 GHz (jobs.top_code; code 2 here) from its frequency down by
+    fine_steps, and the figures jobs.sweep_figures gives for them; `stored` then replaces stored keys."""
     codes, fcodes = jobs.sweep_codes(form)
     steps = list(coarse_steps) + [TAIL_STEP] * (31 - len(coarse_steps))
-    f = [2.65e9]
+    f = [f0]
     for x in steps:
         f.append(f[-1] - x)
     co = [settled(coarse=k, fine=8, freq=f[k], vdd=vdd) for k in codes]
