@@ -12,6 +12,7 @@ import pytest
 
 from finetank import block, check, pvt
 from tests.test_check import COMMIT, PLANT, _at_plant, _pvt_failures, _results, good_point
+from tests.test_measure_rows import READ_FROM, only_failing
 
 LAYOUT_FIGS = {"drc_magic", "drc_klayout", "lvs_errors", "guard_ring", "shield", "tile_area"}
 
@@ -604,13 +605,40 @@ def test_null_fine_lsb_fails_there_without_a_crash(blk, tmp_path, monkeypatch):
     assert all(math.isnan(r["measured"]) for r in bad)
 
 
+COARSE_FREQ_GARBLES = {   # coarse code 5's frequency (a code no corner word reads): (change, what the notes name)
+    "a string": (lambda r: r.update(freq="2.4e9"), "expected a number, got '2.4e9'"),
+    "true": (lambda r: r.update(freq=True), "expected a number, got True"),
+    "null": (lambda r: r.update(freq=None), "expected a number, got None"),
+    "missing": (lambda r: r.pop("freq"), "sweeps.coarse[5].freq missing"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(COARSE_FREQ_GARBLES))
+def test_coarse_frequency_not_a_number_fails_the_sweeps_figures(blk, garble):
+    """A coarse row's frequency that is no number (a string, true, null) or missing fails the figures
+    read from the coarse rows (the band ends and their inductor corners, the coarse step, the fine
+    LSB and range, whose top code the coarse rows place, and the phase noise), NaN, each naming
+    sweeps.coarse[5].freq; every other figure of the point passes (the block's measure raises no
+    error, which would fail the whole point). Fails when blocks/dco/block.py:top_code catches only
+    ValueError from jobs.top_code (a string, true or null: a TypeError), when it drops its
+    `except KeyError` (missing: a KeyError), and when sweeps_figures takes the band ends without
+    unread_freq (_min of a string: a TypeError)."""
+    change, what = COARSE_FREQ_GARBLES[garble]
+    p = good_point()
+    change(p["sweeps"]["coarse"][5])
+    m = blk.hook("measure")(blk, p)
+    only_failing(m, READ_FROM["sweeps.coarse"], what)
+    for fig in READ_FROM["sweeps.coarse"]:
+        assert "sweeps.coarse[5].freq" in m[fig][1], (fig, m[fig])
+
+
 def test_index_error_of_a_short_list_fails_the_point(blk, tmp_path, monkeypatch):
     """A list shorter than the block's measure reads (an IndexError) fails every figure of the point,
-    naming it (the block's measure replaced by one that reads a third agreement entry). Fails when
-    finetank/check.py:GARBLED_FIELD drops IndexError."""
+    naming it (the block's measure replaced by one that reads an eleventh agreement entry, past the
+    ten corner words'). Fails when finetank/check.py:GARBLED_FIELD drops IndexError."""
     real = blk.mod.measure
-    monkeypatch.setattr(blk.mod, "measure", lambda b, p: real(b, p) if p["agreement"][2:] or p["corner"] != "fs"
-                        or p["view"] != "extracted" else p["agreement"][2])
+    monkeypatch.setattr(blk.mod, "measure", lambda b, p: real(b, p) if p["agreement"][10:] or p["corner"] != "fs"
+                        or p["view"] != "extracted" else p["agreement"][10])
     bad = _pvt_failures(blk, tmp_path, monkeypatch, lambda d: None)
     assert {r["figure"] for r in bad} == _held_at_plant(blk)
     assert all(f"points.{PLANT}: IndexError" in r["note"] for r in bad)

@@ -323,12 +323,15 @@ def recomputed(sw: dict, key: str, fn) -> tuple:
 
 def top_code(sw: dict) -> tuple:
     """(the fine sweep's coarse code, '') as the job chose it (jobs.top_code of the coarse rows),
-    else (None, why): the coarse rows cannot place it, the stored fine_code_top differs, or a fine
-    row is at another coarse code."""
+    else (None, why): the coarse rows cannot place it (a frequency NaN, no number or missing, or
+    the codes around it not read), the stored fine_code_top differs, or a fine row is at another
+    coarse code."""
     try:
         top = jobs.top_code(sw["coarse"])
-    except ValueError as e:
+    except (ValueError, TypeError) as e:
         return None, f"sweeps.fine_code_top not recomputed from its rows: {e}"
+    except KeyError as e:
+        return None, f"sweeps.fine_code_top not recomputed from its rows: a coarse row lacks {e}"
     if "fine_code_top" not in sw:
         return None, f"sweeps.fine_code_top missing (recomputed {top} from its rows)"
     stored = sw["fine_code_top"]
@@ -364,13 +367,24 @@ def sweep_lists(sw: dict, at: str) -> dict:
     return out
 
 
+def unread_freq(rows: list, part: str) -> str:
+    """'' when every row's frequency is a number (NaN passes: the figure read from it is NaN), else
+    the first that is none or missing, named (sweeps.<part>[k].freq)."""
+    try:
+        for k, r in enumerate(rows):
+            number(r, "freq", f"sweeps.{part}[{k}]")
+    except Unread as e:
+        return str(e)
+    return ""
+
+
 def freq_problem(rows: list, part: str) -> str:
     """'' when every row's frequency is a number, else the first that is none or NaN (a row no
     adjacent code reads, fine code 15 of the short form, would not reach the figure otherwise)."""
-    try:
-        bad = [k for k, r in enumerate(rows) if math.isnan(number(r, "freq", f"sweeps.{part}[{k}]"))]
-    except Unread as e:
-        return str(e)
+    why = unread_freq(rows, part)
+    if why:
+        return why
+    bad = [k for k, r in enumerate(rows) if math.isnan(r["freq"])]
     return f"sweeps.{part}[{bad[0]}].freq is NaN (word {rows[bad[0]]['coarse']},{rows[bad[0]]['fine']})" if bad else ""
 
 
@@ -394,14 +408,17 @@ def sweeps_figures(blk, sw: dict, at: str) -> dict:
     """The sweeps' figures: band ends (and at the inductor's corners) from the coarse rows; the
     smallest coarse step, the fine LSB and the fine range recomputed from the rows (jobs), each
     failing when its stored value differs, its rows are not the bench's codes (at: the point), are
-    empty or did not settle."""
+    empty, did not settle or hold a frequency that is no number (named: the other figures keep
+    theirs)."""
     out, co = {}, sw["coarse"]
     held = sweep_lists(sw, at)
-    f_lo, f_hi = _min(w["freq"] for w in co) / 1e9, _max(w["freq"] for w in co) / 1e9
-    out["band_low"] = settled_figure(blk, co, f_lo, "coarse 31, fine 8", "sweeps.coarse", held=held["coarse"])
-    out["band_high"] = settled_figure(blk, co, f_hi, "coarse 0, fine 8", "sweeps.coarse", held=held["coarse"])
+    ends = held["coarse"] or unread_freq(co, "coarse")
+    f = [math.nan] if ends else [w["freq"] for w in co]
+    f_lo, f_hi = _min(f) / 1e9, _max(f) / 1e9
+    out["band_low"] = settled_figure(blk, co, f_lo, "coarse 31, fine 8", "sweeps.coarse", held=ends)
+    out["band_high"] = settled_figure(blk, co, f_hi, "coarse 0, fine 8", "sweeps.coarse", held=ends)
     for fig, (v, note) in band_lcorner(blk, f_lo, f_hi).items():
-        out[fig] = settled_figure(blk, co, v, note, "sweeps.coarse", held=held["coarse"])
+        out[fig] = settled_figure(blk, co, v, note, "sweeps.coarse", held=ends)
     out["coarse_monotonic"] = sweep_figure(blk, sw, ["coarse"], "coarse_min_step",
                                            lambda: jobs.min_step(co, "coarse"), 1e6, "smallest coarse step", "", held)
     top, why = top_code(sw)
