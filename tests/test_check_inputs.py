@@ -774,3 +774,55 @@ def test_resumed_signoff_point_is_kept_only_with_its_sizing_and_commit(tmp_path)
     f.write_text(json.dumps(dict(sizing_tag="t", point=pt))[:20])
     got, why = characterise.resumed(f, "t")
     assert got is None and why.startswith(f"{f}: not JSON"), why
+
+
+# ---------------------------------------------------------------- the Monte Carlo file's sizing
+def _mc_rows(blk, tmp_path, monkeypatch, edit) -> tuple:
+    """({figure: row} of the block's extra_rows, the file) over a 30-run Monte Carlo file as
+    blocks/dco/mc.py run writes it (its sizing_tag the block's current one), edited by edit(d)."""
+    from blocks.dco import mc
+    from finetank import characterise
+    monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
+    runs = [dict(freq={f"{w[0]},{w[1]}": 2.2e9 for w in mc.WORDS}, amp=0.45 + 0.001 * k, t90=9e-9, idd=2.6e-3,
+                 msb_step=22e6, fine_dnl_7_8=0.003, unsettled="") for k in range(mc.CI_RUNS)]
+    d = dict(n=mc.CI_RUNS, seed=1, commit=COMMIT, sizing_tag=characterise.sizing_tag(blk.sizing()),
+             corner=mc.POINT[0], temp_c=mc.POINT[1], vdd=mc.POINT[2], view=mc.VIEW, runs=runs, stats=mc.stats(runs),
+             unsettled=[])
+    edit(d)
+    f = tmp_path / blk.name / "results" / f"mc{mc.CI_RUNS}.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps(d))
+    return {r["figure"]: r for r in blk.hook("extra_rows")(blk, check._CheckApi)}, f
+
+
+MC_TAGS = {   # the file's sizing_tag: (change, what every row's note names after the file; '' passes)
+    "the current sizing's": (lambda d: None, ""),
+    "missing": (lambda d: d.pop("sizing_tag"), "key sizing_tag missing"),
+    "null": (lambda d: d.update(sizing_tag=None), "key sizing_tag: expected the sizing_tag"),
+    "a number": (lambda d: d.update(sizing_tag=993), "key sizing_tag: expected the sizing_tag"),
+    "empty": (lambda d: d.update(sizing_tag=""), "key sizing_tag: '' is not the block's current sizing"),
+    "an earlier params.yaml's": (None, "is not the block's current sizing"),
+}
+
+
+@pytest.mark.parametrize("case", list(MC_TAGS))
+def test_monte_carlo_of_another_sizing_fails_its_rows(blk, tmp_path, monkeypatch, case):
+    """The Monte Carlo file records the sizing it simulated (blocks/dco/mc.py run: sizing_tag); the
+    rows hold it to characterise.sizing_tag of the block's params.yaml, as finetank/check.py holds a
+    result file's: the current tag passes all four rows; a tag missing, null, a number, empty or of
+    an earlier params.yaml (one number 1 % off) fails all four, NaN, naming the file and
+    sizing_tag. Fails when blocks/dco/block.py:mc_point's `if mc["sizing_tag"] != tag:` becomes
+    `if False:` (empty and an earlier sizing pass) and when MC_HEAD drops sizing_tag (missing: a
+    KeyError in mc_point escapes extra_rows; null and a number are named as another sizing, not as
+    no tag)."""
+    change, what = MC_TAGS[case]
+    if change is None:
+        earlier = _other_tag(blk)
+        change, what = (lambda d: d.update(sizing_tag=earlier)), f"key sizing_tag: {earlier!r} {what}"
+    rows, f = _mc_rows(blk, tmp_path, monkeypatch, change)
+    assert set(rows) == {"coarse_monotonic", "startup", "core_current", "amplitude"}
+    for r in rows.values():
+        if not what:
+            assert r["pass"] and r["commit"] == COMMIT, r
+        else:
+            assert not r["pass"] and math.isnan(r["measured"]) and f"{f}: {what}" in r["note"], r

@@ -9,7 +9,7 @@ import math
 from collections import Counter
 from pathlib import Path
 
-from finetank import settle
+from finetank import characterise, settle
 from finetank.devices import spiral
 from finetank.layout import checks as lchecks
 from finetank.layout.flow import Drawn
@@ -557,7 +557,8 @@ MC_ROWS = [("coarse_monotonic", "msb_step_MHz", "min", "MSB boundary f(15)-f(16)
 MC_HEAD = {"corner": (str, "a string"), "temp_c": ((int, float), "a number"), "vdd": ((int, float), "a number"),
            "view": (str, "a string"), "n": (int, "an integer"), "seed": (int, "an integer"),
            "runs": (list, "a list of runs"), "stats": (dict, "a mapping"), "unsettled": (list, "a list"),
-           "commit": (str, "the commit it was simulated at")}
+           "commit": (str, "the commit it was simulated at"),
+           "sizing_tag": (str, "the sizing_tag of the sizes it simulated (characterise.sizing_tag)")}
 # the point the file must be simulated at (blocks/dco/mc.py POINT and VIEW): header key -> value
 MC_POINT = dict(zip(("corner", "temp_c", "vdd", "view"), (*montecarlo.POINT, montecarlo.VIEW)))
 # a run as blocks/dco/mc.py analyse_run writes it: key -> (types, what it must be); a NaN figure is a
@@ -589,10 +590,11 @@ def mc_field(path, d: dict, key: str, types, what: str, where: str = "", finite:
     return v
 
 
-def mc_point(path, mc: dict) -> None:
+def mc_point(path, mc: dict, tag: str) -> None:
     """The file's point must be the Monte Carlo's (MC_POINT), its run count the one CI asks for
-    (mc.CI_RUNS, the mc30 stage) with as many runs, and its commit a clean commit (7 to 40 hex
-    digits): else McError naming the file and the key."""
+    (mc.CI_RUNS, the mc30 stage) with as many runs, its sizing_tag the block's current sizing (tag:
+    characterise.sizing_tag of its params, as finetank/check.py holds a result file's) and its
+    commit a clean commit (7 to 40 hex digits): else McError naming the file and the key."""
     from finetank.datasheet import SHA
     for key, want in MC_POINT.items():
         if mc[key] != want:
@@ -603,6 +605,9 @@ def mc_point(path, mc: dict) -> None:
                       f"stage), got {mc['n']}")
     if len(mc["runs"]) != mc["n"]:
         raise McError(f"{path}: key runs: n = {mc['n']}, but it holds {len(mc['runs'])} runs")
+    if mc["sizing_tag"] != tag:
+        raise McError(f"{path}: key sizing_tag: {mc['sizing_tag']!r} is not the block's current sizing {tag!r} "
+                      f"(a Monte Carlo of another params.yaml)")
     if not SHA.fullmatch(mc["commit"]):
         raise McError(f"{path}: key commit: expected a clean commit (7-40 hex digits), got {mc['commit']!r:.60}")
 
@@ -652,9 +657,9 @@ def mc_same(path, stored: dict, again: dict, key: str) -> None:
             raise McError(f"{path}: key {where}{f}: {st[f]!r} differs from {again[key][f]!r} recomputed from the runs")
 
 
-def mc_load(path: Path) -> tuple:
+def mc_load(path: Path, tag: str) -> tuple:
     """(the Monte Carlo's result file, mc.stats of its runs) with its header checked (MC_HEAD,
-    mc_point), its runs (mc_runs) and every stats key no row reads (mc_same); a file that is not
+    mc_point against the sizing tag), its runs (mc_runs) and every stats key no row reads (mc_same); a file that is not
     JSON, is cut short, lacks a key or holds a wrong one: McError naming the file and the key."""
     try:
         mc = json.loads(path.read_text())
@@ -662,7 +667,7 @@ def mc_load(path: Path) -> tuple:
         raise McError(f"{path}: not JSON or truncated ({e})") from None
     for key, (types, what) in MC_HEAD.items():
         mc_field(path, mc, key, types, what)
-    mc_point(path, mc)
+    mc_point(path, mc, tag)
     again = mc_runs(path, mc)
     read = {key for _, key, *_ in MC_ROWS}
     extra = sorted(set(mc["stats"]) - set(again))
@@ -710,14 +715,15 @@ def extra_rows(blk, check) -> list:
     where the amplitude binds: the MSB step, start-up, current and amplitude of its worst run (a run
     that did not settle has no figures, so its row fails). A file that is missing, not JSON, cut
     short, lacks a key of its header, is not at the Monte Carlo's point, holds another run count
-    than CI's or than its runs, names no clean commit, or holds a garbled run or a statistic that
+    than CI's or than its runs, is of another sizing than the block's params.yaml (sizing_tag),
+    names no clean commit, or holds a garbled run or a statistic that
     no row reads and that its runs do not give fails every row; a stats key a row reads that is
     missing, garbled or not its runs' fails that row; each note names the file and the key."""
     path = blk.build / "results" / f"mc{montecarlo.CI_RUNS}.json"
     if not path.exists():
         return [check.missing_row("monte_carlo", path)]
     try:
-        mc, again = mc_load(path)
+        mc, again = mc_load(path, characterise.sizing_tag(blk.sizing()))
     except McError as e:
         return [check.row(blk.spec, fig, float("nan"), view="Monte Carlo", note=str(e)) for fig, *_ in MC_ROWS]
     return [mc_row(blk, check, path, mc, again, *r) for r in MC_ROWS]
