@@ -38,7 +38,8 @@ def measured(blk, p):
 
 def test_good_point_passes(blk):
     """The control: the bench-shaped point passes every figure with a number (so each failure below
-    is its edit's)."""
+    is its edit's). Fails when blocks/dco/block.py:STARTUP_WORDS is reversed (the start-up rows are
+    out of the bench's order)."""
     m = measured(blk, good_point())
     assert all(blk.spec.check(k, v) for k, (v, _) in m.items()), m
 
@@ -47,7 +48,8 @@ def test_each_limit_can_fail(blk):
     """Each figure read from a point fails its limit by value (a number, not NaN): a corner word at
     3.2 mA and 0.3 V, one word's model error 0.8 %, a sweep from 2.55 GHz with a -1 MHz first coarse
     step and a 4 MHz first fine step (band 2.13-2.551 GHz, range 0.79 coarse steps), a t90 of 25 ns,
-    a noise sizing 2 dB off, one .ac word at -95 dBc/Hz, a segment settling in 21 ns."""
+    a noise sizing 2 dB off, one .ac word at -95 dBc/Hz, a segment settling in 21 ns. Fails when
+    blocks/dco/block.py:measure takes the core current with _min instead of _max (2.6 mA passes)."""
     sw = sweeps(coarse_steps=[-1e6] + [14e6] * 30, fine_steps=[4e6] + [0.5e6] * 14, f0=2.55e9)
     bad = bench_point(err_pct=[0.8] + [0.1] * 9, pn=[-95.0] + [-115.0] * 19, sw=sw, edit=_failing_point_edit)
     m = measured(blk, bad)
@@ -72,7 +74,10 @@ def test_unsettled_run_fails_its_rows_with_a_number_nowhere(blk, where):
     """One run whose closing windows disagree (a node still moving 5 mV) turns every row read from it
     into NaN with the note naming what moved (the coarse rows: the band ends, the coarse step, the
     fine LSB and range, which read the coarse rows for their top code, and the phase noise); the
-    good point's other rows keep their numbers."""
+    good point's other rows keep their numbers. Fails (every case) when
+    blocks/dco/block.py:not_settled's `if not v.ok:` becomes `if False:`, and (the coarse case) when
+    sweeps_figures reads the fine LSB from ["fine"] alone (the LSB passes beside an unsettled
+    coarse row)."""
     p = good_point()
     row, figs = UNSETTLED_ROWS[where]
     row(p)["windows"]["b"]["node:tail"] += 5e-3
@@ -89,7 +94,8 @@ def test_unsettled_run_fails_its_rows_with_a_number_nowhere(blk, where):
 @pytest.mark.parametrize("k", [0, 1])
 def test_nan_fails(blk, k):
     """A start-up word (either of the two) that never started (0.01 V settled) gives NaN, which
-    fails the row."""
+    fails the row. Fails (the second word) when blocks/dco/block.py:_startup looks for a word that
+    never started in the first word alone (`enumerate(amp[:1])`)."""
     p = good_point()
     p["startup"]["rows"][k] = settled(coarse=p["startup"]["rows"][k]["coarse"], fine=p["startup"]["rows"][k]["fine"],
                                       t90=1e-9, amp=0.01)
@@ -399,10 +405,11 @@ def test_infinity_in_a_result_file_fails_its_row(blk, tmp_path, monkeypatch, cas
     """JSON's Infinity read from a result file (written by json.dumps as `Infinity`) fails its rows at
     that point only, NaN, each note naming the value: +Infinity the amplitude (a minimum: every
     corner word) and the phase noise (Leeson's amplitude at word 1,8, the first .ac word that is a
-    corner word: words.words[3]), -Infinity the start-up time (a maximum: a time below 0). Fails when finetank/check.py:value_problem's
-    `if not math.isfinite(measured):` becomes `if math.isnan(measured):` (+Infinity passes the
-    amplitude) and when blocks/dco/block.py:_startup reads t90 without `least=0.0` (-Infinity
-    passes as the other word's 5 ns)."""
+    corner word: words.words[3]), -Infinity the start-up time (a maximum: a time below 0). Fails
+    when finetank/check.py:value_problem's `if not math.isfinite(measured):` becomes
+    `if math.isnan(measured):` (+Infinity passes the amplitude) and when
+    blocks/dco/block.py:_startup reads t90 without `least=0.0` (-Infinity passes as the other
+    word's 5 ns)."""
     at, plant, want = INFINITY[case]
     _results(blk, tmp_path, monkeypatch, plant={at.key: plant})
     bad = [r for r in check.collect(blk, "check") if r["view"] in blk.spec.views and r["figure"] in blk.spec.figures

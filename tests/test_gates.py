@@ -352,6 +352,9 @@ def started_failures(blk) -> list[str]:
 
 
 def test_never_started():
+    """Fails when blocks/dco/block.py:_startup looks for a word that never started in the first word
+    alone (`enumerate(amp[:1])`: word 31,15 under started_v keeps its number); the ignored threshold
+    is test_never_started_catches_an_ignored_threshold's."""
     assert started_failures(block.load("dco")) == []
 
 
