@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from finetank import block, check, flow, pvt
+from finetank import block, characterise, check, flow, pvt
 
 ROOT = Path(__file__).resolve().parents[1]
 INV = ROOT / "tests" / "cases" / "blocks" / "inv"
@@ -122,8 +122,8 @@ def _mc_file(tmp_path, monkeypatch, edit=None, text=None):
     monkeypatch.setattr(type(b), "build", property(lambda self: tmp_path / self.name))
     runs = [dict(freq={f"{w[0]},{w[1]}": 2.2e9 for w in mc.WORDS}, amp=0.45 + 0.001 * k, t90=9e-9, idd=2.6e-3,
                  msb_step=22e6, fine_dnl_7_8=0.003, unsettled="") for k in range(30)]
-    d = dict(n=30, seed=1, commit="abcd66e", corner="ss", temp_c=125.0, vdd=1.62, view="schematic", runs=runs,
-             stats=mc.stats(runs), unsettled=[])
+    d = dict(n=30, seed=1, commit="abcd66e", sizing_tag=characterise.sizing_tag(b.sizing()), corner="ss",
+             temp_c=125.0, vdd=1.62, view="schematic", runs=runs, stats=mc.stats(runs), unsettled=[])
     if edit:
         edit(d)
     f = tmp_path / "dco" / "results" / "mc30.json"

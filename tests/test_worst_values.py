@@ -11,7 +11,7 @@ import types
 import pytest
 
 from blocks.dco import block as dco, jobs, mc
-from finetank import block, check
+from finetank import block, characterise, check
 from tests.test_measure_rows import COARSE_STEPS, FINE_STEPS, bench_point, settled, sweeps
 
 NAN = float("nan")
@@ -173,7 +173,8 @@ def mc_rows(blk, tmp_path, monkeypatch, runs):
     monkeypatch.setattr(type(blk), "build", property(lambda self: tmp_path / self.name))
     f = tmp_path / blk.name / "results" / "mc30.json"
     f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text(json.dumps(dict(n=len(runs), seed=1, commit="abcd66e", corner="ss", temp_c=125.0, vdd=1.62, view="schematic",
+    f.write_text(json.dumps(dict(n=len(runs), seed=1, commit="abcd66e", sizing_tag=characterise.sizing_tag(blk.sizing()),
+                                 corner="ss", temp_c=125.0, vdd=1.62, view="schematic",
                                  runs=runs, stats=mc.stats(runs), unsettled=[r["unsettled"] for r in runs if r["unsettled"]])))
     api = types.SimpleNamespace(row=check.row, missing_row=check.missing_row)
     rows = dco.extra_rows(blk, api)
