@@ -149,7 +149,8 @@ def test_monte_carlo_rows_pass_on_a_good_file(tmp_path, monkeypatch):
     assert "seed 1; mean 22" in rows["coarse_monotonic"]["note"]
 
 
-@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "runs", "stats", "unsettled", "commit"])
+@pytest.mark.parametrize("key", ["vdd", "corner", "temp_c", "view", "n", "seed", "runs", "stats", "unsettled", "commit",
+                                 "sizing_tag"])
 def test_monte_carlo_header_key_missing_fails_every_row_naming_it(tmp_path, monkeypatch, key):
     """A header key missing (the supply above all: no 1.8 V default) fails all four rows, each note
     naming the file and the key. Fails when blocks/dco/block.py reads vdd as before: not in MC_HEAD

@@ -1093,7 +1093,7 @@ def test_ci_startup_rows_held_to_the_benchs_words(dco, table, tmp_path, name, ga
     """The CI's start-up rows with the late word (t90 just past the limit) or the early word gone,
     a word twice, the two swapped, none, or the late word at another fine code: 'startup:unread',
     never a pass and never pair_startup_edge's catch ('startup:late'). Fails when the word test
-    (got != STARTUP_WORDS) in tests/cases/faults/dco/checks.py:startup is removed (the late word
+    (got != words, the bench's STARTUP_WORDS) in tests/cases/faults/dco/checks.py:startup is removed (the late word
     dropped passed at 5 ns; the early word dropped, a word twice, swapped or at fine 14 read as
     'startup:late'; no rows as 'startup:none')."""
     m = _checks()

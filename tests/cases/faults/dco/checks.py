@@ -120,10 +120,6 @@ def _ci_rows(ctx, pt, keys: tuple, need: dict) -> list:
     return rows
 
 
-# the start-up bench's words (both band ends)
-STARTUP_WORDS = [(0, 0), (31, 15)]
-
-
 def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> dict:
     """The start-up bench (supply ramp, fixed-seed noise on the tank nodes sized by .noise of the
     design as committed: prepare_startup, both start-up words) at the point: the start-up row with
@@ -131,20 +127,21 @@ def startup(blk, ctx, corner: str, temp: float, vdd, from_ci: bool = False) -> d
     late (t90 past the limit). from_ci: the CI's own run of the same bench at that check point."""
     from blocks.dco.block import startup_ns
     from blocks.dco.benches import tran
-    from blocks.dco.jobs import RELATIVE_TSTEP, STARTUP_T
+    from blocks.dco.jobs import RELATIVE_TSTEP, STARTUP_T, STARTUP_WORDS
+    words = [tuple(w) for w in STARTUP_WORDS]            # the start-up bench's words, as it runs them
     pt = _point(blk, corner, temp, vdd)
     if from_ci:
         rows = _ci_rows(ctx, pt, ("startup", "rows"), CI_STARTUP_ROW)
     else:
         nz = ctx["prepared"]
-        rows = tran.run(pt, STARTUP_WORDS, blk.sizing(), startup=True, noise_rms=nz["trnoise_rms"],
+        rows = tran.run(pt, words, blk.sizing(), startup=True, noise_rms=nz["trnoise_rms"],
                         noise_nt=nz["trnoise_nt"], tstop=STARTUP_T[0], window=STARTUP_T[1], tag="_su",
                         tstep=RELATIVE_TSTEP)
     label = f"{pt.label()}{' (the CI run)' if from_ci else ''}"
     got = [_word_of(r) for r in rows]
-    if got != STARTUP_WORDS:
+    if got != words:
         return {"startup": Verdict(False, ["startup:unread"], f"{label}: start-up rows: "
-                                                              f"{_deck_difference(got, STARTUP_WORDS)}")}
+                                                              f"{_deck_difference(got, words)}")}
     t90, note = startup_ns(blk, rows)
     why = startup_reason(blk, t90, note)
     return {"startup": Verdict(not why, why, f"{label}: start-up "
