@@ -12,7 +12,7 @@ import pytest
 
 from finetank import block, check, pvt
 from tests.test_check import COMMIT, PLANT, _at_plant, _pvt_failures, _results, good_point
-from tests.test_measure_rows import READ_FROM, only_failing
+from tests.test_measure_rows import READ_FROM, SUMMARY, only_failing   # SUMMARY: a clean layout summary
 
 LAYOUT_FIGS = {"drc_magic", "drc_klayout", "lvs_errors", "guard_ring", "shield", "tile_area"}
 
@@ -22,13 +22,6 @@ def blk():
     return block.load("dco")
 
 
-# a summary as the layout flow writes it (the keys of a real build/dco/layout/summary.json), clean
-SUMMARY = {"block": "dco", "cell": "dco", "drc_magic": 0, "drc_magic_rules": {}, "drc_klayout": 0,
-           "drc_klayout_rules": {}, "drc_errors": {}, "lvs_report": "/x/build/dco/layout/lvs.out",
-           "lvs_pass": True, "lvs_detail": "Circuits match uniquely.", "lvs_kind": "match",
-           "checks": {"guard_ring": True, "shield": True}, "check_counts": {"guard_ring": 0, "shield": 0},
-           "width_um": 296.81, "height_um": 274.84, "area_um2": 81575.3, "commit": "abc1234", "errors": {},
-           "rc_error": None}
 
 
 def _summary_path(blk, tmp_path, monkeypatch):

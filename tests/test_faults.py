@@ -707,12 +707,8 @@ TT_KEY = "schematic_tt_27C_1.8V"
 
 
 def _ci_table(corner="tt", temp=27.0, view="schematic") -> dict:
-    from blocks.dco import behav
-    return behav.CapTable(3.87e-13, [1.32e-14, 2.63e-14, 5.26e-14, 1.05e-13, 2.10e-13],
-                          [1.17e-15, 2.34e-15, 4.69e-15, 9.37e-15], corner, temp, view, 0.9,
-                          amps=[0.3, 0.9, 1.5], c_base_a=[4.03e-13, 3.87e-13, 4.05e-13],
-                          g_base_a=[-3.1e-3, -9.6e-4, -3.6e-4], dg_coarse=[-7e-6, -1.9e-5, -4.1e-5, -8.5e-5, -1.7e-4],
-                          dg_fine=[6e-8, 1.1e-7, 2.3e-7, 4.6e-7]).as_dict()
+    from tests.test_measure_rows import cap_table
+    return cap_table(corner, temp, view)
 
 
 def _ci_results(tmp_path, garble=None):
