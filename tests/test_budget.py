@@ -224,9 +224,10 @@ def test_a_view_misspelt_or_left_out_is_an_error_not_a_zero(dco, monkeypatch):
 
 # ---------------------------------------------------------------- the project's CI time (issue 32)
 def _plan_file(tmp_path, **measured):
-    """A copy of ci-budget.yaml with its `measured` entry changed (None: the key removed)."""
+    """A copy of ci-budget.yaml with its `measured` entry changed (None: the key removed); its run is
+    abcd66e unless changed (the committed entry names the latest timed run, which moves)."""
     raw = yaml.safe_load((ROOT / "ci-budget.yaml").read_text())
-    for k, v in measured.items():
+    for k, v in {"commit": "abcd66e", **measured}.items():
         if v is None:
             raw["measured"].pop(k)
         else:

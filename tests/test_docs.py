@@ -59,7 +59,7 @@ QUOTED = re.compile(r'"[^"]*"')
 AUTHOR = re.compile(r"\bet al\b|\bLaRocca\b|\bJurgo\b|\bNavickas\b|\bMohan\b")
 REF_FILE = re.compile(r"\.\./shared/README\.md|shared/references|[\w-]+-(?:60|5)ghz\.txt")
 BRIEF_CITE = re.compile(r"[Tt]he brief, section ([A-Z][\w' -]*?)(?=[),;:.\"]|$)", re.M)
-README_RUN = re.compile(rf"Latest\s+timed\s+run:\s+run\s+({SHA})\s+\(([^)]*)\):\s+`scripts/test\.sh`\s+(\d+)\s+s"
+README_RUN = re.compile(rf"Latest\s+timed\s+run:\s+run\s+({SHA})\s+\(([^)]*)\):\s+`\.ci/run`\s+(\d+)\s+s"
                         rf"\s+\((\d+\.\d)\s+min\)")
 
 
@@ -190,7 +190,7 @@ def readme_run_problems(readme: str, measured: dict, cpus: int) -> list[str]:
     """The README's 'Latest timed run' line against ci-budget.yaml's measured entry."""
     found = README_RUN.findall(readme)
     if len(found) != 1:
-        return [f"README: expected one 'Latest timed run: run <commit> (...): `scripts/test.sh` <s> s (<min> min)' "
+        return [f"README: expected one 'Latest timed run: run <commit> (...): `.ci/run` <s> s (<min> min)' "
                 f"line, found {len(found)}"]
     c, what, s, mins = found[0]
     want = (measured["commit"], str(measured["seconds"]), f"{measured['seconds'] / 60:.1f}")
@@ -317,7 +317,7 @@ def test_a_planted_readme_line_that_disagrees_is_found():
     """One term wrong at a time: commit, seconds, minutes, CPUs, a second line, no line. Fails when
     readme_run_problems drops its CPU check (`if f"{cpus}-CPU" not in what`)."""
     m = {"commit": "abcd66e", "seconds": 1783}
-    good = "Latest timed run: run abcd66e (2-CPU CI rehearsal, green): `scripts/test.sh` 1783 s (29.7 min)"
+    good = "Latest timed run: run abcd66e (2-CPU CI rehearsal, green): `.ci/run` 1783 s (29.7 min)"
     assert readme_run_problems(good, m, 2) == []
     for bad in (good.replace("abcd66e", "65abf64"), good.replace("1783 s", "1784 s"),
                 good.replace("29.7", "29.8"), good.replace("2-CPU", "8-CPU"), good + "\n" + good, "no line"):

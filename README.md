@@ -275,13 +275,14 @@ largest difference was a fiftieth of the issue's number or less); docs/ci-budget
 the run that measured it.
 
 ## How long it takes (CI on 2 CPUs)
-Latest timed run: run abcd66e (2-CPU CI rehearsal on a clean clone, green): `scripts/test.sh` 1783 s
-(29.7 min) against the brief's 60 minutes (the brief, section CI). It is `ci-budget.yaml`'s
-`measured` entry: `finetank/budget.py` holds it as the row project / ci_minutes (`python -m
-finetank.budget` prints it), which fails over 60 minutes and must then be on the not-yet-met list;
-`tests/test_docs.py` holds this line and that entry together. The tools check and `make venv` that
-`.ci/run` runs before `scripts/test.sh` are not in its time (in run a8f06b5 they added about a
-minute).
+Latest timed run: run ba6da8a (2-CPU CI rehearsal on a clean clone, green): `.ci/run` 2151 s
+(35.9 min) from its first line to its exit, the tools check and pip included (`scripts/test.sh` 2128
+s of it: unit tests 153 s, the DCO part 1873 s with postsim 1129 s, tool tests 102 s), against the
+brief's 60 minutes (the brief, section CI). It is `ci-budget.yaml`'s `measured` entry:
+`finetank/budget.py` holds it as the row project / ci_minutes (`python -m finetank.budget` prints it),
+which fails over 60 minutes and must then be on the not-yet-met list; `tests/test_docs.py` holds this
+line and that entry together. The runs before ba6da8a below were timed by `scripts/test.sh` alone
+(run abcd66e: 1783 s).
 
 Every run below is `taskset -c 0,1 bash .ci/run` on a clean clone, with an empty HOME, every ngspice
 run at one thread and nothing else running. The first column is run a8f06b5 (2026-12-17, issue 31:
