@@ -1,5 +1,6 @@
-"""A block's datasheet, generated (Markdown + small PNG plots): docs/<block>/datasheet.md and
-docs/<block>/img/. From build/<block>/spec_check_check.json, faults.json and the block's own
+"""A block's datasheet, generated (Markdown + small PNG plots): datasheet.md and img/ in the folder
+given by --out (CI's datasheet stage: build/<block>/datasheet/), else in docs/<block>/ (the committed
+copy, written from a clean run's build). From build/<block>/spec_check_check.json, faults.json and the block's own
 sections (its `datasheet` hook: plots, view agreement, Monte Carlo, ...).
 
 Summary: per figure, the worst value over every checked point (and where), the limit, the brief's
@@ -187,10 +188,10 @@ def header(blk, rows: list, head: str, kit: str) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write docs/<block>/datasheet.md and its plots from build/<block>/.")
+    ap = argparse.ArgumentParser(description="Write a block's datasheet.md and its plots from build/<block>/.")
     ap.add_argument("--block", required=True, help="a block name (blocks/NAME) or a block folder")
-    ap.add_argument("--out", default=None, help="write datasheet.md and img/ into this folder instead of "
-                    "docs/<block>/ (to compare with the committed one)")
+    ap.add_argument("--out", default=None, help="write datasheet.md and img/ into this folder (CI: "
+                    "build/<block>/datasheet/) instead of docs/<block>/ (the committed copy)")
     a = ap.parse_args(argv)
     blk = block_mod.load(a.block)
     src = blk.build / "spec_check_check.json"
@@ -198,7 +199,7 @@ def main(argv=None) -> int:
         print(f"{src} missing: run the check stage first", file=sys.stderr)
         return 1
     rows = json.loads(src.read_text())["rows"]
-    at = commit()            # before the plots below are written (they are tracked files)
+    at = commit()            # before the plots below are written (in docs/<block>/ they are tracked files)
     known = notmet.judge(rows, notmet.load(), blk.name, blk.spec)["known"]
     out_dir = Path(a.out) if a.out else DOCS / blk.name
     img = out_dir / "img"

@@ -462,6 +462,8 @@ def _garble(rows, k, how):
     rows = [dict(r) for r in rows]
     if how == "nan":
         rows[k]["freq"] = float("nan")
+    elif how in ("+inf", "-inf"):
+        rows[k]["freq"] = float(how)
     elif how == "missing":
         del rows[k]["freq"]
     elif how == "string":
@@ -476,14 +478,15 @@ def _garble(rows, k, how):
 
 
 @pytest.mark.parametrize("sign", SIGNS)
-@pytest.mark.parametrize("how", ["nan", "missing", "string", "bool", "row gone", "swapped"])
+@pytest.mark.parametrize("how", ["nan", "+inf", "-inf", "missing", "string", "bool", "row gone", "swapped"])
 @pytest.mark.parametrize("k", [0, 1, 2, 3])
 def test_fine_step_unread_is_never_the_missing_step(dco, table, k, how, sign):
-    """A NaN step or LSB (a NaN frequency at any of the four words), a frequency missing or not a
-    number, a row gone or two rows swapped: the part fails as 'fine step unread', which is not the
-    reason fine_drain_open expects, so the judge does not count it as caught (and a control that
-    reads so fails). Fails when the NaN test in checks.py:fine_step_verdict is removed (a NaN step
-    then reads as 'fine step missing', the expected catch)."""
+    """A NaN or infinite step or LSB (a NaN or +-inf frequency at any of the four words), a frequency
+    missing or not a number, a row gone or two rows swapped: the part fails as 'fine step unread',
+    which is not the reason fine_drain_open expects, so the judge does not count it as caught (and a
+    control that reads so fails). Fails when the NaN test in checks.py:fine_step_verdict is removed (a
+    NaN step then reads as 'fine step missing', the expected catch), and when checks.py:_number
+    tests `not math.isnan(x)` instead of `math.isfinite(x)` (an infinite step passed)."""
     m = _checks()
     v = m.fine_step_verdict(dco, _garble(_fine_rows(0.0, sign=sign), k, how))     # bit 0 gone: a catch if read
     assert not v.passed and v.reasons == ["fine step unread"], v
@@ -617,6 +620,8 @@ def test_startup_reason_never_reads_an_unread_time_as_late(dco):
     startup_reason in checks.py maps every other failure to 'startup:late'."""
     m = _checks()
     assert m.startup_reason(dco, float("nan"), "t90 unread: word 31,15 has no cycle at 90 %") == ["startup:unread"]
+    assert m.startup_reason(dco, float("nan"), "amplitude unread: word 31,15 has a NaN settled amplitude") \
+        == ["startup:unread"]
     assert m.startup_reason(dco, float("nan"), "supply ramp + fixed-seed noise") == ["startup:unread"]
     assert not F.matched(["startup:late"], ["startup:unread"])
 

@@ -570,7 +570,10 @@ def test_block_holds_the_words_the_jobs_run(monkeypatch):
 PN_INPUTS = [(where, k, key, bad, what) for where, k in (("words.words", 0), ("words.words", 9), ("sweeps.coarse", 5))
              for key, bad, what in (("amp", 0.0, "0.0 is not above 0"), ("amp", math.inf, "inf is not a finite"),
                                     ("freq", -2.4e9, "is not above 0"))] + [
-    ("sweeps.coarse", 5, "amp", True, "expected a number"), ("sweeps.coarse", 5, "amp", "0.7", "expected a number")]
+    ("sweeps.coarse", 5, "amp", True, "expected a number"), ("sweeps.coarse", 5, "amp", "0.7", "expected a number")] + [
+    ("ac", k, key, bad, what) for k in (0, len(jobs.ac_words("short")) - 1) for key in ("rp", "q")
+    for bad, what in ((0.0, "0.0 is not above 0"), (-300.0, "is not above 0"), ("617", "expected a number"),
+                      (None, "expected a number"))]
 
 
 @pytest.mark.parametrize("where, k, key, bad, what", PN_INPUTS)
@@ -579,8 +582,10 @@ def test_phase_noise_inputs_read_first(where, k, key, bad, what):
     last, or coarse code 5, which only the sweep reads) 0, infinite or negative, or at code 5 true or
     a string (a corner word's is read by the amplitude row first: a TypeError for the point): the
     phase noise fails naming <list>[k].<key> (amplitude 0 was a ZeroDivisionError in jobs.leeson, which
-    the spec check does not catch: a crash; infinity a math domain error failing the whole point).
-    Fails when blocks/dco/block.py:ac_problem does not call pn_inputs."""
+    the spec check does not catch: a crash; infinity a math domain error failing the whole point);
+    the .ac R_p or Q of the first or last .ac word 0, negative, a string or null: the phase noise
+    fails naming ac[k].<key> (0 was a ZeroDivisionError in jobs.leeson). Fails when
+    blocks/dco/block.py:ac_problem does not call pn_inputs, and when it drops its R_p / Q test."""
     p = bench_point()
     rows_of(p, where)[k][key] = bad
     v, note = measured(p)["phase_noise"]

@@ -280,6 +280,17 @@ def test_one_startup_word_never_started(blk, k, side, ok):
     assert ok or note.startswith(f"no start-up: word {(0, 31)[k]},{(0, 15)[k]}")
 
 
+@pytest.mark.parametrize("k", [0, 1])
+def test_one_startup_word_with_a_nan_amplitude_is_unread(blk, k):
+    """Word k's settled amplitude NaN (not read), the other word good: the row fails as 'amplitude
+    unread' naming the word, never 'no start-up' (which a planted fault, pair_third, expects as
+    'startup:none'). Fails when blocks/dco/block.py:_startup drops its NaN test (`not a >= v0` then
+    reads the NaN as a word that never started)."""
+    v, note = dco.startup_ns(blk, _startup_rows(k, amp=float("nan")))
+    assert math.isnan(v) and not passes(blk, "startup", v)
+    assert note.startswith(f"amplitude unread: word {(0, 31)[k]},{(0, 15)[k]}"), note
+
+
 @pytest.mark.parametrize("moved, ok", MOVES)
 @pytest.mark.parametrize("k", [0, 1])
 def test_one_startup_word_not_settled(blk, k, moved, ok):
@@ -633,6 +644,17 @@ TOP_GARBLES = {   # garble: (edit, what the note says)
     "fine rows at code 3": (_fine_at(3), "sweeps.fine holds coarse codes [3], not only the top code 2"),
     "fine columns swapped": (_swap_columns, "sweeps.fine holds coarse codes [0, 1, 3, 4"),
 }
+
+
+@pytest.mark.parametrize("stored, ok", [(True, False), (1.0, True), (1, True), ("1", False)])
+def test_stored_top_code_true_is_no_code_1(monkeypatch, stored, ok):
+    """Where the coarse rows place the fine sweep at code 1 (the real top at ss 125 C), a stored
+    fine_code_top of true (or "1") is no code: top_code refuses it; 1 (or 1.0) is the code. Fails
+    when blocks/dco/block.py:top_code drops its bool test (True == 1 in Python)."""
+    monkeypatch.setattr(jobs, "top_code", lambda rows: 1)
+    sw = {"coarse": [], "fine": [{"coarse": 1, "fine": 0}], "fine_code_top": stored}
+    top, why = dco.top_code(sw)
+    assert (top == 1 and why == "") if ok else (top is None and "differs from 1" in why), (top, why)
 
 
 @pytest.mark.parametrize("garble", sorted(TOP_GARBLES))

@@ -206,6 +206,10 @@ def startup_ns(blk, rows: list) -> tuple:
 def _startup(blk, rows: list, v0: float) -> tuple:
     """startup_ns on rows whose amplitudes and times are read first (number)."""
     amp = [number(r, "amp", f"startup.rows[{k}]") for k, r in enumerate(rows)]
+    nan = [k for k, a in enumerate(amp) if math.isnan(a)]
+    if nan:                          # a settled amplitude not read: unread, never "did not start"
+        r = rows[nan[0]]
+        return float("nan"), f"amplitude unread: word {r['coarse']},{r['fine']} has a NaN settled amplitude"
     dead = [k for k, a in enumerate(amp) if not a >= v0]
     if dead:
         r = rows[dead[0]]

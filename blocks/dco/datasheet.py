@@ -1,5 +1,6 @@
 """The DCO's datasheet sections (plots, pushing, FoM, extraction, Monte Carlo, Verilog-A agreement,
-layout), for the shared datasheet (finetank.datasheet). Images go to docs/dco/img/."""
+layout), for the shared datasheet (finetank.datasheet). Images go to the img/ folder it is given
+(build/dco/datasheet/img/ in CI, docs/dco/img/ for the committed copy)."""
 from __future__ import annotations
 
 import json

@@ -261,7 +261,8 @@ def _word_of(r):
 
 
 def _number(x) -> bool:
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and not math.isnan(x)
+    """A finite number (not a bool, NaN or an infinity)."""
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
 def fine_step_verdict(blk, rows: list) -> Verdict:
