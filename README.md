@@ -275,10 +275,11 @@ largest difference was a fiftieth of the issue's number or less); docs/ci-budget
 the run that measured it.
 
 ## How long it takes (CI on 2 CPUs)
-Latest timed run: run ba6da8a (2-CPU CI rehearsal on a clean clone, green): `.ci/run` 2151 s
-(35.9 min) from its first line to its exit, the tools check and pip included (`scripts/test.sh` 2128
-s of it: unit tests 153 s, the DCO part 1873 s with postsim 1129 s, tool tests 102 s), against the
-brief's 60 minutes (the brief, section CI). It is `ci-budget.yaml`'s `measured` entry:
+Latest timed run: run 77cc6ab (2-CPU CI rehearsal on a clean clone, green): `.ci/run` 2307 s
+(38.5 min) from its first line to its exit, the tools check and pip included (`scripts/test.sh` 2287
+s of it: unit tests 160 s, the DCO part 2024 s with postsim 1237 s, tool tests 102 s), against the
+brief's 60 minutes (the brief, section CI). Run ba6da8a, the same decks before the last review's
+earlier, took 2151 s (postsim 1129 s). It is `ci-budget.yaml`'s `measured` entry:
 `finetank/budget.py` holds it as the row project / ci_minutes (`python -m finetank.budget` prints it),
 which fails over 60 minutes and must then be on the not-yet-met list; `tests/test_docs.py` holds this
 line and that entry together. The runs before ba6da8a below were timed by `scripts/test.sh` alone
