@@ -279,7 +279,7 @@ Latest timed run: run 77cc6ab (2-CPU CI rehearsal on a clean clone, green): `.ci
 (38.5 min) from its first line to its exit, the tools check and pip included (`scripts/test.sh` 2287
 s of it: unit tests 160 s, the DCO part 2024 s with postsim 1237 s, tool tests 102 s), against the
 brief's 60 minutes (the brief, section CI). Run ba6da8a, the same decks before the last review's
-earlier, took 2151 s (postsim 1129 s). It is `ci-budget.yaml`'s `measured` entry:
+fixes, took 2151 s (postsim 1129 s). It is `ci-budget.yaml`'s `measured` entry:
 `finetank/budget.py` holds it as the row project / ci_minutes (`python -m finetank.budget` prints it),
 which fails over 60 minutes and must then be on the not-yet-met list; `tests/test_docs.py` holds this
 line and that entry together. The runs before ba6da8a below were timed by `scripts/test.sh` alone
