@@ -72,8 +72,7 @@ class SummaryError(ValueError):
     """A key of the layout summary that a row reads is missing or not of its kind (file and key named)."""
 
 
-def _finite(x) -> bool:
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+_finite = sim.finite_number
 
 
 def point_problem(key: str, pr, view: str) -> str:

@@ -314,3 +314,11 @@ def json_default(o):
     if isinstance(o, Path):
         return str(o)
     raise TypeError(f"{type(o).__name__} {o!r:.60} cannot be written as JSON")
+
+
+def finite_number(x) -> bool:
+    """A finite real number as a result file holds it (int, float, a numpy scalar); a bool, None, a
+    string, NaN or an infinity is none. The one test every reader of results uses."""
+    import math
+    import numbers
+    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)

@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass, field
 
 from finetank.devices import spiral as sp
+from finetank.sim import finite_number
 
 
 @dataclass
@@ -105,9 +106,7 @@ def bank_bits(sizing: dict | None = None) -> tuple[int, int]:
     return int(s["coarse"]["bits"]), int(s["fine"]["bits"])
 
 
-def _finite(x) -> bool:
-    """A finite real number (a bool, None, a string or NaN is none)."""
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+_finite = finite_number          # a finite real number (a bool, None, a string or NaN is none)
 
 
 def _numbers(d: dict, where: str, key: str, n: int | None) -> list:

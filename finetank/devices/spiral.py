@@ -21,7 +21,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import numbers
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -29,6 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from finetank import kit as kit_mod
+from finetank.sim import finite_number
 from finetank.kit import MU0, kit
 
 GRID = 0.005
@@ -818,9 +818,7 @@ GEOM_TOL = 0.01          # um: the drawn turns, width, spacing and outer size ma
 RB_KEYS = ("L", "Rdc", "turns", "width", "spacing", "outer", "turns_consistent")
 
 
-def _num(x) -> bool:
-    """A finite real number (a bool, None, a string or NaN is none)."""
-    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
+_num = finite_number            # a finite real number (a bool, None, a string or NaN is none)
 
 
 def rel_ok(a, b, tol: float) -> bool:

@@ -9,6 +9,7 @@ import math
 
 from finetank.budget import Deck
 from finetank.faults import FaultError, Verdict
+from finetank.sim import finite_number
 
 
 def _point(blk, corner: str, temp: float, vdd, view: str = "schematic", form: str = "full"):
@@ -260,9 +261,7 @@ def _word_of(r):
     return (r["coarse"], r["fine"]) if isinstance(r, dict) and "coarse" in r and "fine" in r else r
 
 
-def _number(x) -> bool:
-    """A finite number (not a bool, NaN or an infinity)."""
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+_number = finite_number         # a finite number (not a bool, NaN or an infinity)
 
 
 def fine_step_verdict(blk, rows: list) -> Verdict:
